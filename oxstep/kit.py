@@ -1,0 +1,104 @@
+"""The SG13G2 kit on this machine: paths, corners and the environment every tool run gets."""
+import itertools
+import os
+import shutil
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+
+MOS_CORNERS = ["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"]
+CAP_CORNERS = ["cap_typ", "cap_wcs", "cap_bcs"]
+RES_CORNERS = ["res_typ", "res_wcs", "res_bcs"]
+VDD = 1.2
+TEMP_C = 27
+
+# The three corners CI runs (specification 4.1); `make` runs all 45.
+SHORT_CORNERS = [("mos_tt", "cap_typ", "res_typ"),
+                 ("mos_ss", "cap_wcs", "res_wcs"),
+                 ("mos_ff", "cap_bcs", "res_bcs")]
+ALL_CORNERS = list(itertools.product(MOS_CORNERS, CAP_CORNERS, RES_CORNERS))
+
+
+class KitError(RuntimeError):
+    """A tool, file or kit path that a step needs is missing."""
+
+
+def corner_name(corner):
+    """('mos_tt', 'cap_typ', 'res_typ') -> 'mos_tt-cap_typ-res_typ'."""
+    return "-".join(corner)
+
+
+def parse_corner(name):
+    parts = tuple(name.split("-"))
+    if len(parts) != 3 or parts[0] not in MOS_CORNERS or parts[1] not in CAP_CORNERS \
+            or parts[2] not in RES_CORNERS:
+        raise ValueError(f"not a corner name: {name!r}")
+    return parts
+
+
+def corners(form):
+    """form 'short' (CI) or 'full' (datasheet)."""
+    if form == "short":
+        return list(SHORT_CORNERS)
+    if form == "full":
+        return list(ALL_CORNERS)
+    raise ValueError(f"unknown corner form {form!r}")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise KitError(f"kit {KIT} not found under PDK_ROOT={root}")
+    return Path(root)
+
+
+def kit_dir():
+    return pdk_root() / KIT
+
+
+def klayout_tech():
+    return kit_dir() / "libs.tech" / "klayout"
+
+
+def need_tool(name):
+    """Path of a tool on PATH, or KitError: a missing tool fails the step, never skips it."""
+    path = shutil.which(name)
+    if not path:
+        raise KitError(f"tool not found on PATH: {name}")
+    return path
+
+
+def tool_env(run_dir):
+    """Environment for ngspice, KLayout and Magic runs in run_dir: this kit, one thread,
+    and a private KLayout home so that an empty HOME works and parallel runs do not collide."""
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk_root())
+    env["PDK"] = KIT
+    env["OMP_NUM_THREADS"] = "1"
+    home = Path(run_dir) / ".klayout_home"
+    home.mkdir(parents=True, exist_ok=True)
+    env["KLAYOUT_HOME"] = str(home)
+    env["KLAYOUT_PATH"] = str(klayout_tech())
+    return env
+
+
+def spice_run_dir(run_dir):
+    """Make run_dir ready for ngspice: the kit's .spiceinit beside the deck."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    src = kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not src.is_file():
+        raise KitError(f"missing {src}")
+    shutil.copyfile(src, run_dir / ".spiceinit")
+    return run_dir
+
+
+def block_build(block):
+    d = BUILD / block
+    d.mkdir(parents=True, exist_ok=True)
+    return d
