@@ -6,7 +6,13 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 REPO = Path(__file__).resolve().parent.parent
-BUILD = REPO / "build"
+
+
+def build_root():
+    """Where outputs go: $OXSTEP_BUILD if set (tests on a copy), else <repo>/build."""
+    env = os.environ.get("OXSTEP_BUILD")
+    return Path(env) if env else REPO / "build"
+
 
 MOS_CORNERS = ["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"]
 CAP_CORNERS = ["cap_typ", "cap_wcs", "cap_bcs"]
@@ -99,6 +105,6 @@ def spice_run_dir(run_dir):
 
 
 def block_build(block):
-    d = BUILD / block
+    d = build_root() / block
     d.mkdir(parents=True, exist_ok=True)
     return d
