@@ -1,0 +1,47 @@
+# OXSTEP flow. `make` runs the main job (every step at all 45 corners, then the datasheet);
+# `make test` runs the flow at the three CI corners, the tests (gates, cross-checks, planted
+# faults) and prints the unmet list. Each step runs alone: make <step> BLOCK=<block>.
+BLOCK ?= ota
+FORM ?= full
+JOBS ?= $(shell nproc)
+PYTHON ?= python3
+export PDK := ihp-sg13g2
+OX = $(PYTHON) -m oxstep
+LVS_OPTS = $(if $(LVS_NETLIST),--lvs-netlist $(abspath $(LVS_NETLIST))) $(if $(LVS_GDS),--lvs-gds $(abspath $(LVS_GDS)))
+STEPS = netlist sim layout drc lvs pex pexsim check
+
+.PHONY: all flow test unmet datasheet clean setup $(STEPS)
+
+# pinned Python packages (requirements.txt); the tools (ngspice, KLayout, Magic) and the kit come
+# with the machine and are checked, not installed.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@for t in ngspice klayout magic git; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+
+all: setup
+	$(MAKE) --no-print-directory flow FORM=full
+	$(OX) datasheet --block $(BLOCK) --form full
+	$(OX) unmet --block $(BLOCK)
+
+flow:
+	@set -e; for s in $(STEPS); do \
+	  echo "=== $$s ($(BLOCK), $(FORM) corners)"; \
+	  $(OX) $$s --block $(BLOCK) --form $(FORM) --jobs $(JOBS); \
+	done
+
+$(STEPS) datasheet:
+	$(OX) $@ --block $(BLOCK) --form $(FORM) --jobs $(JOBS) $(LVS_OPTS)
+
+unmet:
+	$(OX) unmet --block $(BLOCK)
+
+test: setup
+	@rc=0; \
+	$(MAKE) --no-print-directory flow FORM=short || rc=1; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests || rc=1; \
+	$(OX) unmet --block $(BLOCK) || rc=1; \
+	echo "make test: exit $$rc"; exit $$rc
+
+clean:
+	rm -rf build
