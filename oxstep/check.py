@@ -1,0 +1,413 @@
+"""The figure check: each figure of blocks/<b>/datasheet.yaml against its min and/or max at every
+corner of the chosen form, for the schematic and the extracted netlist, plus the DRC, LVS and PEX
+verdicts. Writes build/<b>/check.json and prints the figure table; exits non-zero on any miss.
+
+Anything that cannot be read is a failure, never a pass, a zero or a skip: a missing or garbled
+result file, a missing figure, a value that is not a finite number, a result file naming another
+block, source or corner, a figure without a limit, a missing or malformed DRC/LVS/PEX report.
+The judging functions (judge, figure_limits, worst_*, judge_drc, judge_lvs, judge_pex, evaluate)
+take plain data and return verdicts; step() does the file reading and printing.
+"""
+import json
+import math
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+SOURCES = ("schematic", "extracted")
+
+
+class CheckError(ValueError):
+    """An input of the check is missing or garbled."""
+
+
+# ---------------------------------------------------------------- pure judging functions
+
+def is_number(x):
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def figure_limits(fid, entry):
+    """(lo, hi) of a datasheet figure; either may be None but not both. CheckError if garbled."""
+    if not isinstance(entry, dict):
+        raise CheckError(f"figure {fid}: entry is not a mapping")
+    if not isinstance(entry.get("unit"), str) or not entry["unit"].strip():
+        raise CheckError(f"figure {fid}: no unit")
+    lo, hi = entry.get("min"), entry.get("max")
+    if lo is None and hi is None:
+        raise CheckError(f"figure {fid}: neither min nor max")
+    for name, v in (("min", lo), ("max", hi)):
+        if name in entry and not is_number(v):
+            raise CheckError(f"figure {fid}: {name} is not a finite number: {v!r}")
+    if lo is not None and hi is not None and lo > hi:
+        raise CheckError(f"figure {fid}: min {lo} > max {hi}")
+    return lo, hi
+
+
+def judge(value, lo, hi):
+    """(ok, note): lo <= value <= hi, a bound of None not applying; equality passes."""
+    if not is_number(value):
+        return False, f"not a finite number: {value!r}"
+    if lo is None and hi is None:
+        return False, "no limit"
+    if lo is not None and value < lo:
+        return False, f"{value:.6g} < min {lo:.6g}"
+    if hi is not None and value > hi:
+        return False, f"{value:.6g} > max {hi:.6g}"
+    return True, "pass"
+
+
+def _numbers(values):
+    if not values:
+        raise CheckError("no values to reduce")
+    for c, v in values.items():
+        if not is_number(v):
+            raise CheckError(f"value at {c} is not a finite number: {v!r}")
+    return values
+
+
+def worst_low(values):
+    """(corner, value) of the lowest value: the worst case of a min limit."""
+    _numbers(values)
+    c = min(values, key=lambda k: values[k])
+    return c, values[c]
+
+
+def worst_high(values):
+    """(corner, value) of the highest value: the worst case of a max limit."""
+    _numbers(values)
+    c = max(values, key=lambda k: values[k])
+    return c, values[c]
+
+
+def worst_for_limit(values, lo, hi):
+    """{'low': (corner, value)} for a min limit, {'high': ...} for a max limit, both for two-sided."""
+    out = {}
+    if lo is not None:
+        out["low"] = worst_low(values)
+    if hi is not None:
+        out["high"] = worst_high(values)
+    if not out:
+        raise CheckError("no limit")
+    return out
+
+
+def best_for_limit(values, lo, hi):
+    """The value farthest inside the limit: highest for a min limit, lowest for a max limit; for a
+    two-sided limit the value with the largest margin to the nearer bound."""
+    _numbers(values)
+    if lo is not None and hi is not None:
+        c = max(values, key=lambda k: min(values[k] - lo, hi - values[k]))
+    elif lo is not None:
+        c = max(values, key=lambda k: values[k])
+    else:
+        c = min(values, key=lambda k: values[k])
+    return c, values[c]
+
+
+def limit_text(lo, hi, unit=""):
+    u = f" {unit}" if unit else ""
+    if lo is not None and hi is not None:
+        return f"{lo:.6g} .. {hi:.6g}{u}"
+    if lo is not None:
+        return f">= {lo:.6g}{u}"
+    return f"<= {hi:.6g}{u}"
+
+
+def _int(x):
+    return isinstance(x, int) and not isinstance(x, bool)
+
+
+def judge_drc(d):
+    """drc.json: errors_total an integer equal to the sum of by_rule's counts, and zero."""
+    if not isinstance(d, dict):
+        return False, "drc.json is not a mapping"
+    tot, by = d.get("errors_total"), d.get("by_rule")
+    if not _int(tot) or tot < 0:
+        return False, f"drc.json: errors_total is not a count: {tot!r}"
+    if not isinstance(by, dict) or not all(isinstance(k, str) and _int(v) and v >= 0 for k, v in by.items()):
+        return False, f"drc.json: by_rule is not a mapping of rule to count: {by!r}"
+    if sum(by.values()) != tot:
+        return False, f"drc.json: by_rule sums to {sum(by.values())}, errors_total is {tot}"
+    if tot != 0:
+        rules = ", ".join(f"{k}: {v}" for k, v in sorted(by.items()) if v)
+        return False, f"DRC: {tot} errors ({rules})"
+    return True, "DRC: 0 errors"
+
+
+def judge_lvs(d):
+    """lvs.json: match and port_order_ok both exactly true."""
+    if not isinstance(d, dict):
+        return False, "lvs.json is not a mapping"
+    notes = []
+    for key in ("match", "port_order_ok"):
+        if key not in d:
+            notes.append(f"lvs.json: no {key}")
+        elif d[key] is not True:
+            notes.append(f"LVS: {key} is {d[key]!r}")
+    if notes:
+        return False, "; ".join(notes)
+    return True, "LVS: netlists match, port order as declared"
+
+
+def judge_pex(d):
+    """pex.json: present, naming the route that ran."""
+    if not isinstance(d, dict):
+        return False, "pex.json is not a mapping"
+    route = d.get("route")
+    if not isinstance(route, str) or not route.strip():
+        return False, f"pex.json: no route named ({route!r})"
+    return True, f"PEX: route {route.strip()}"
+
+
+def result_figures(data, block, source, corner):
+    """The figures mapping of one result file's data; CheckError if it names another
+    block/source/corner or lacks a figures mapping."""
+    if not isinstance(data, dict):
+        raise CheckError("result is not a mapping")
+    for key, want in (("block", block), ("source", source), ("corner", corner)):
+        if data.get(key) != want:
+            raise CheckError(f"result names {key} {data.get(key)!r}, expected {want!r}")
+    figs = data.get("figures")
+    if not isinstance(figs, dict):
+        raise CheckError("result has no figures mapping")
+    return figs
+
+
+def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=None):
+    """Judge everything. results: {(source, corner_name): data dict or CheckError}; gates:
+    {'drc': data or CheckError, 'lvs': ..., 'pex': ...}. Returns the report (pass: bool)."""
+    problems = []
+    rep = {"block": block, "form": form, "corners": list(corners), "sources": list(sources),
+           "figures": {}, "gates": {}, "problems": problems}
+    figs = datasheet.get("figures") if isinstance(datasheet, dict) else None
+    if not isinstance(figs, dict) or not figs:
+        problems.append("datasheet.yaml: no figures")
+        figs = {}
+    for s in sources:
+        if s not in SOURCES:
+            problems.append(f"unknown source {s!r}")
+    for c in corners:
+        try:
+            kit.parse_corner(c)
+        except ValueError as e:
+            problems.append(str(e))
+    for fid, entry in figs.items():
+        fr = {"values": {}, "crosscheck": {}, "verdicts": {}, "worst": {}, "best": {}, "pass": False}
+        rep["figures"][fid] = fr
+        try:
+            lo, hi = figure_limits(fid, entry)
+        except CheckError as e:
+            problems.append(str(e))
+            fr["error"] = str(e)
+            lo = hi = None
+        fr.update(description=(entry or {}).get("description") if isinstance(entry, dict) else None,
+                  unit=entry.get("unit") if isinstance(entry, dict) else None, min=lo, max=hi)
+        ok_all = "error" not in fr
+        for s in sources:
+            vals, xc, verd = {}, {}, {}
+            for c in corners:
+                data = results.get((s, c))
+                try:
+                    if data is None:
+                        raise CheckError("no result")
+                    if isinstance(data, Exception):
+                        raise data
+                    v = result_figures(data, block, s, c).get(fid, None)
+                    if fid not in data["figures"]:
+                        raise CheckError(f"figure {fid} missing")
+                    x = data.get("crosscheck", {})
+                    if isinstance(x, dict) and is_number(x.get(fid)):
+                        xc[c] = x[fid]
+                    if not is_number(v):
+                        raise CheckError(f"figure {fid} is not a finite number: {v!r}")
+                    vals[c] = v
+                    if lo is None and hi is None:
+                        verd[c] = "ERROR: no limit"
+                        ok_all = False
+                    else:
+                        ok, note = judge(v, lo, hi)
+                        verd[c] = "pass" if ok else "MISS"
+                        if not ok:
+                            ok_all = False
+                            problems.append(f"{fid} {s} {c}: MISS {note}")
+                except CheckError as e:
+                    verd[c] = f"ERROR: {e}"
+                    ok_all = False
+                    problems.append(f"{fid} {s} {c}: {e}")
+            fr["values"][s] = {c: vals.get(c) for c in corners}
+            fr["crosscheck"][s] = xc
+            fr["verdicts"][s] = verd
+            if vals and (lo is not None or hi is not None):
+                fr["worst"][s] = {k: {"corner": c, "value": v}
+                                  for k, (c, v) in worst_for_limit(vals, lo, hi).items()}
+                bc, bv = best_for_limit(vals, lo, hi)
+                fr["best"][s] = {"corner": bc, "value": bv}
+        # worst over both sources together
+        allv = {f"{s}:{c}": v for s in sources for c, v in fr["values"][s].items() if v is not None}
+        if allv and (lo is not None or hi is not None):
+            fr["worst_all"] = {k: {"where": w, "value": v} for k, (w, v) in worst_for_limit(allv, lo, hi).items()}
+            bw, bv = best_for_limit(allv, lo, hi)
+            fr["best_all"] = {"where": bw, "value": bv}
+        fr["pass"] = ok_all and len(allv) == len(sources) * len(corners)
+    for name, judge_fn in (("drc", judge_drc), ("lvs", judge_lvs), ("pex", judge_pex)):
+        d = gates.get(name)
+        if d is None:
+            ok, note = False, f"{name}.json missing"
+        elif isinstance(d, Exception):
+            ok, note = False, str(d)
+        else:
+            ok, note = judge_fn(d)
+        rep["gates"][name] = {"ok": ok, "note": note}
+        if not ok:
+            problems.append(note)
+    rep["pass"] = (not problems and bool(rep["figures"])
+                   and all(f["pass"] for f in rep["figures"].values())
+                   and all(g["ok"] for g in rep["gates"].values()))
+    return rep
+
+
+# ---------------------------------------------------------------- file reading
+
+def read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"missing {path.name} ({path.parent.name}/)")
+    try:
+        return json.loads(path.read_text(encoding="utf-8"))
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise CheckError(f"garbled JSON in {path.parent.name}/{path.name}: {e}") from None
+
+
+def load_datasheet(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"missing {path}")
+    try:
+        data = yaml.safe_load(path.read_text(encoding="utf-8"))
+    except yaml.YAMLError as e:
+        raise CheckError(f"{path}: not YAML: {e}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("figures"), dict) or not data["figures"]:
+        raise CheckError(f"{path}: no figures mapping")
+    return data
+
+
+def collect(block, corners, sources=SOURCES, build_dir=None):
+    """Read result files and gate reports from build_dir/<block>; errors become CheckError values."""
+    bdir = Path(build_dir) if build_dir else kit.build_root()
+    bdir = bdir / block
+    results, stray = {}, []
+    for s in sources:
+        for c in corners:
+            try:
+                results[(s, c)] = read_json(bdir / "results" / s / f"{c}.json")
+            except CheckError as e:
+                results[(s, c)] = e
+    rdir = bdir / "results"
+    if rdir.is_dir():
+        for sub in sorted(rdir.iterdir()):
+            if sub.is_dir() and sub.name not in SOURCES:
+                stray.append(f"results/{sub.name}: unknown source")
+            elif sub.is_dir():
+                for f in sorted(sub.glob("*.json")):
+                    try:
+                        kit.parse_corner(f.stem)
+                    except ValueError:
+                        stray.append(f"results/{sub.name}/{f.name}: unknown corner")
+    gates = {}
+    for name, rel in (("drc", "drc/drc.json"), ("lvs", "lvs/lvs.json"), ("pex", "pex/pex.json")):
+        try:
+            gates[name] = read_json(bdir / rel)
+        except CheckError as e:
+            gates[name] = e
+    return results, gates, stray
+
+
+def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES):
+    """Read everything and judge it: the report (without writing or printing)."""
+    corners = [kit.corner_name(c) for c in kit.corners(form)]
+    bdir = Path(blocks_dir) if blocks_dir else kit.REPO / "blocks"
+    try:
+        ds = load_datasheet(bdir / block / "datasheet.yaml")
+    except CheckError as e:
+        ds = None
+        err = str(e)
+    results, gates, stray = collect(block, corners, sources, build_dir)
+    rep = evaluate(block, ds or {}, results, gates, corners, sources, form)
+    if ds is None:
+        rep["problems"].insert(0, err)
+        rep["pass"] = False
+    if stray:
+        rep["problems"] += stray
+        rep["pass"] = False
+    return rep
+
+
+# ---------------------------------------------------------------- printing
+
+def fmt(v):
+    return "-" if v is None else f"{v:.6g}"
+
+
+def render(rep):
+    lines = []
+    corners = rep["corners"]
+    figs = rep["figures"]
+    lines.append(f"FIGURE CHECK {rep['block']}: {rep['form']} form, {len(corners)} corners, "
+                 f"sources {', '.join(rep['sources'])}")
+    for s in rep["sources"]:
+        lines.append("")
+        lines.append(f"== {rep['block']} / {s}")
+        head = ["corner"] + list(figs)
+        rows = [["limit"] + [limit_text(f.get("min"), f.get("max"), f.get("unit") or "")
+                             if (f.get("min") is not None or f.get("max") is not None) else "NO LIMIT"
+                             for f in figs.values()]]
+        for c in corners:
+            row = [c]
+            for f in figs.values():
+                v = f["values"].get(s, {}).get(c)
+                verd = f["verdicts"].get(s, {}).get(c, "ERROR")
+                row.append(f"{fmt(v)} {verd}" if not verd.startswith("ERROR") else "ERROR")
+            rows.append(row)
+        w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
+        for r in [head] + rows:
+            lines.append(" | ".join(str(x).ljust(w[i]) for i, x in enumerate(r)))
+    lines.append("")
+    lines.append("worst value per figure (min limit: lowest; max limit: highest; two-sided: both)")
+    for fid, f in figs.items():
+        parts = []
+        for s in rep["sources"]:
+            wst = f["worst"].get(s)
+            if not wst:
+                parts.append(f"{s}: not run")
+                continue
+            parts.append(f"{s}: " + ", ".join(f"{side} {fmt(x['value'])} at {x['corner']}"
+                                              for side, x in wst.items()))
+        lim = limit_text(f.get("min"), f.get("max"), f.get("unit") or "") \
+            if (f.get("min") is not None or f.get("max") is not None) else "NO LIMIT"
+        lines.append(f"  {fid} [{lim}] {'pass' if f['pass'] else 'MISS'}: " + "; ".join(parts))
+    lines.append("")
+    for name, g in rep["gates"].items():
+        lines.append(f"{name.upper()}: {'pass' if g['ok'] else 'FAIL'}: {g['note']}")
+    if rep["problems"]:
+        lines.append("")
+        lines.append(f"problems ({len(rep['problems'])}):")
+        shown = rep["problems"][:60]
+        lines += [f"  {p}" for p in shown]
+        if len(rep["problems"]) > len(shown):
+            lines.append(f"  ... {len(rep['problems']) - len(shown)} more in check.json")
+    lines.append("")
+    lines.append(f"CHECK {rep['block']}: {'PASS' if rep['pass'] else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def step(block, form="short", blocks_dir=None, build_dir=None, quiet=False, **_opts):
+    rep = run(block, form, blocks_dir=blocks_dir, build_dir=build_dir)
+    out = (Path(build_dir) if build_dir else kit.build_root()) / block
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "check.json").write_text(json.dumps(rep, indent=1, sort_keys=False) + "\n")
+    if not quiet:
+        print(render(rep))
+    return 0 if rep["pass"] else 1

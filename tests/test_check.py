@@ -1,0 +1,357 @@
+"""The figure check (oxstep/check.py) on the made-up block in tests/cases/check: limits at and just
+past each bound, one corner past a limit while the others pass, missing and garbled inputs, the
+DRC/LVS/PEX gates, and the worst-value reductions in both orders."""
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from oxstep import check, kit
+
+CASE = Path(__file__).parent / "cases" / "check"
+CORNERS = [kit.corner_name(c) for c in kit.SHORT_CORNERS]
+INF = math.inf
+
+
+class Case:
+    def __init__(self, root):
+        self.root = root
+        shutil.copytree(CASE / "blocks", root / "blocks")
+        shutil.copytree(CASE / "outputs", root / "build")
+        self.bdir = root / "build" / "demo"
+
+    def result_path(self, source, corner):
+        return self.bdir / "results" / source / f"{corner}.json"
+
+    def edit_result(self, source, corner, fn):
+        p = self.result_path(source, corner)
+        d = json.loads(p.read_text())
+        fn(d)
+        p.write_text(json.dumps(d))
+
+    def set_value(self, source, corner, fid, value):
+        self.edit_result(source, corner, lambda d: d["figures"].__setitem__(fid, value))
+
+    def write_gate(self, name, data):
+        p = self.bdir / name / f"{name}.json"
+        p.write_text(data if isinstance(data, str) else json.dumps(data))
+
+    def run(self, form="short", **kw):
+        return check.run("demo", form, blocks_dir=self.root / "blocks", build_dir=self.root / "build", **kw)
+
+
+@pytest.fixture
+def case(tmp_path):
+    return Case(tmp_path)
+
+
+def test_case_passes(case):
+    rep = case.run()
+    assert rep["pass"], rep["problems"]
+    assert rep["problems"] == []
+
+
+def test_step_honours_build_env(case, monkeypatch, capsys):
+    monkeypatch.setenv("OXSTEP_BUILD", str(case.root / "build"))
+    assert kit.build_root() == case.root / "build"
+    assert check.step("demo", "short", blocks_dir=case.root / "blocks") == 0
+    out = json.loads((case.bdir / "check.json").read_text())
+    assert out["pass"] is True
+    assert "CHECK demo: PASS" in capsys.readouterr().out
+    case.set_value("schematic", CORNERS[0], "gain_db", 59.0)
+    assert check.step("demo", "short", blocks_dir=case.root / "blocks") == 1
+    assert json.loads((case.bdir / "check.json").read_text())["pass"] is False
+
+
+# ---------------------------------------------------------------- judge at and just past each bound
+
+@pytest.mark.parametrize("lo,hi,at,toward", [
+    (60, None, 60, -INF),      # min limit, lower side
+    (None, 120, 120, INF),     # max limit, upper side
+    (-20, 20, -20, -INF),      # two-sided, lower side
+    (-20, 20, 20, INF),        # two-sided, upper side
+    (-50.5, None, -50.5, -INF),
+    (None, -50, -50, INF),
+])
+def test_judge_at_and_just_past(lo, hi, at, toward):
+    assert check.judge(at, lo, hi)[0] is True
+    assert check.judge(float(at), lo, hi)[0] is True
+    assert check.judge(math.nextafter(at, toward), lo, hi)[0] is False
+    assert check.judge(math.nextafter(at, -toward), lo, hi)[0] is True
+
+
+@pytest.mark.parametrize("v", [math.nan, math.inf, -math.inf, None, "65", True, [65]])
+def test_judge_non_number_fails(v):
+    assert check.judge(v, 60, None)[0] is False
+    assert check.judge(v, None, 120)[0] is False
+
+
+def test_judge_without_limit_fails():
+    assert check.judge(1.0, None, None)[0] is False
+
+
+# ---------------------------------------------------------------- over corners, each source
+
+FIG_SIDES = [("gain_db", 60, -INF), ("idd_ua", 120, INF), ("vocm_mv", -20, -INF), ("vocm_mv", 20, INF)]
+
+
+@pytest.mark.parametrize("source", check.SOURCES)
+@pytest.mark.parametrize("fid,bound,toward", FIG_SIDES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_corner_just_past_fails(case, source, fid, bound, toward, corner):
+    case.set_value(source, corner, fid, bound)
+    rep = case.run()
+    assert rep["pass"], rep["problems"]
+    case.set_value(source, corner, fid, math.nextafter(bound, toward))
+    rep = case.run()
+    assert rep["pass"] is False
+    f = rep["figures"][fid]
+    assert f["pass"] is False
+    assert f["verdicts"][source][corner] == "MISS"
+    others = [(s, c) for s in check.SOURCES for c in CORNERS if (s, c) != (source, corner)]
+    assert all(f["verdicts"][s][c] == "pass" for s, c in others)
+    assert [p for p in rep["problems"] if "MISS" in p] and len(rep["problems"]) == 1
+    side = "low" if toward < 0 else "high"
+    assert f["worst"][source][side] == {"corner": corner, "value": math.nextafter(bound, toward)}
+
+
+# ---------------------------------------------------------------- missing and garbled results
+
+def _fails_at(rep, source, corner, fid=None):
+    assert rep["pass"] is False
+    figs = [fid] if fid else list(rep["figures"])
+    for f in figs:
+        assert rep["figures"][f]["pass"] is False
+        assert rep["figures"][f]["verdicts"][source][corner].startswith("ERROR")
+
+
+@pytest.mark.parametrize("source", check.SOURCES)
+def test_missing_result_file_fails(case, source):
+    case.result_path(source, CORNERS[1]).unlink()
+    _fails_at(case.run(), source, CORNERS[1])
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"block": "demo", "figures": {"gain_db": 65.0,', "not json", "[]", "null"])
+def test_garbled_result_fails(case, text):
+    case.result_path("extracted", CORNERS[2]).write_text(text)
+    _fails_at(case.run(), "extracted", CORNERS[2])
+
+
+def test_missing_figure_fails(case):
+    case.edit_result("schematic", CORNERS[0], lambda d: d["figures"].pop("idd_ua"))
+    _fails_at(case.run(), "schematic", CORNERS[0], "idd_ua")
+
+
+def test_missing_figures_mapping_fails(case):
+    case.edit_result("schematic", CORNERS[0], lambda d: d.pop("figures"))
+    _fails_at(case.run(), "schematic", CORNERS[0])
+
+
+@pytest.mark.parametrize("raw", ["NaN", "Infinity", "-Infinity", "null", '"65.0"', "true", "[65.0]"])
+def test_non_number_fails(case, raw):
+    p = case.result_path("extracted", CORNERS[0])
+    d = json.loads(p.read_text())
+    text = json.dumps(d).replace('"gain_db": 64.5', f'"gain_db": {raw}')
+    assert text != json.dumps(d)
+    p.write_text(text)
+    _fails_at(case.run(), "extracted", CORNERS[0], "gain_db")
+
+
+@pytest.mark.parametrize("key,value", [("block", "ota"), ("source", "schematic"),
+                                       ("corner", "mos_tt-cap_wcs-res_typ"), ("corner", None)])
+def test_result_naming_another_run_fails(case, key, value):
+    case.edit_result("extracted", CORNERS[1], lambda d: d.__setitem__(key, value))
+    _fails_at(case.run(), "extracted", CORNERS[1])
+
+
+def test_unknown_corner_file_fails(case):
+    shutil.copy(case.result_path("schematic", CORNERS[0]), case.bdir / "results" / "schematic" / "mos_xx-cap_typ-res_typ.json")
+    rep = case.run()
+    assert rep["pass"] is False
+    assert any("unknown corner" in p for p in rep["problems"])
+
+
+def test_unknown_source_dir_fails(case):
+    shutil.copytree(case.bdir / "results" / "schematic", case.bdir / "results" / "layout")
+    rep = case.run()
+    assert rep["pass"] is False
+    assert any("unknown source" in p for p in rep["problems"])
+
+
+def test_unknown_source_requested_fails(case):
+    rep = case.run(sources=("schematic", "measured"))
+    assert rep["pass"] is False
+
+
+def test_full_form_without_full_results_fails(case):
+    rep = case.run("full")
+    assert rep["pass"] is False
+    assert len(rep["corners"]) == 45
+
+
+# ---------------------------------------------------------------- the datasheet's limits
+
+def _edit_datasheet(case, fn):
+    import yaml
+    p = case.root / "blocks" / "demo" / "datasheet.yaml"
+    d = yaml.safe_load(p.read_text())
+    fn(d)
+    p.write_text(yaml.safe_dump(d))
+
+
+@pytest.mark.parametrize("fn", [
+    lambda d: d["figures"]["gain_db"].pop("min"),
+    lambda d: d["figures"]["idd_ua"].pop("max"),
+    lambda d: d["figures"]["gain_db"].pop("unit"),
+    lambda d: d["figures"]["gain_db"].__setitem__("min", "60"),
+    lambda d: d["figures"]["gain_db"].__setitem__("min", None),
+    lambda d: d["figures"]["idd_ua"].__setitem__("max", float("nan")),
+    lambda d: d["figures"]["vocm_mv"].__setitem__("min", 30),
+    lambda d: d["figures"].__setitem__("gain_db", "60 dB"),
+    lambda d: d.__setitem__("figures", {}),
+    lambda d: d.pop("figures"),
+])
+def test_garbled_limit_fails(case, fn):
+    _edit_datasheet(case, fn)
+    assert case.run()["pass"] is False
+
+
+def test_missing_or_garbled_datasheet_fails(case):
+    p = case.root / "blocks" / "demo" / "datasheet.yaml"
+    p.write_text("figures: {gain_db: {min: 60\n")
+    assert case.run()["pass"] is False
+    p.unlink()
+    assert case.run()["pass"] is False
+
+
+# ---------------------------------------------------------------- DRC, LVS, PEX gates
+
+@pytest.mark.parametrize("data", [
+    {"errors_total": 1, "by_rule": {"M1.b": 1}},
+    {"errors_total": 0, "by_rule": {"M1.b": 1}},
+    {"errors_total": 2, "by_rule": {"M1.b": 1}},
+    {"by_rule": {}},
+    {"errors_total": 0},
+    {"errors_total": "0", "by_rule": {}},
+    {"errors_total": False, "by_rule": {}},
+    {"errors_total": 0.0, "by_rule": {}},
+    {"errors_total": -1, "by_rule": {"M1.b": -1}},
+    {"errors_total": 0, "by_rule": []},
+    [],
+    "{",
+    "",
+])
+def test_drc_gate_fails(case, data):
+    case.write_gate("drc", data)
+    rep = case.run()
+    assert rep["pass"] is False and rep["gates"]["drc"]["ok"] is False
+
+
+def test_drc_gate_pass_and_just_past():
+    assert check.judge_drc({"errors_total": 0, "by_rule": {}})[0] is True
+    assert check.judge_drc({"errors_total": 0, "by_rule": {"M1.b": 0}})[0] is True
+    assert check.judge_drc({"errors_total": 1, "by_rule": {"M1.b": 1}})[0] is False
+
+
+def test_missing_drc_fails(case):
+    (case.bdir / "drc" / "drc.json").unlink()
+    rep = case.run()
+    assert rep["pass"] is False and rep["gates"]["drc"]["ok"] is False
+
+
+@pytest.mark.parametrize("data", [
+    {"match": False, "port_order_ok": True},
+    {"match": True, "port_order_ok": False},
+    {"match": True},
+    {"port_order_ok": True},
+    {"match": "true", "port_order_ok": True},
+    {"match": 1, "port_order_ok": True},
+    {"match": True, "port_order_ok": None},
+    [],
+    "not json",
+])
+def test_lvs_gate_fails(case, data):
+    case.write_gate("lvs", data)
+    rep = case.run()
+    assert rep["pass"] is False and rep["gates"]["lvs"]["ok"] is False
+
+
+def test_missing_lvs_fails(case):
+    (case.bdir / "lvs" / "lvs.json").unlink()
+    rep = case.run()
+    assert rep["pass"] is False and rep["gates"]["lvs"]["ok"] is False
+
+
+@pytest.mark.parametrize("data", [{"route": ""}, {"route": "  "}, {"route": None}, {}, {"route": 1}, "{"])
+def test_pex_gate_fails(case, data):
+    case.write_gate("pex", data)
+    rep = case.run()
+    assert rep["pass"] is False and rep["gates"]["pex"]["ok"] is False
+
+
+def test_missing_pex_fails(case):
+    (case.bdir / "pex" / "pex.json").unlink()
+    rep = case.run()
+    assert rep["pass"] is False and rep["gates"]["pex"]["ok"] is False
+
+
+# ---------------------------------------------------------------- worst-value reductions
+
+@pytest.mark.parametrize("order", [["a", "b", "c"], ["c", "b", "a"], ["b", "a", "c"]])
+def test_worst_reductions_both_orders(order):
+    base = {"a": 1.0, "b": 5.0, "c": 3.0}
+    vals = {k: base[k] for k in order}
+    assert check.worst_low(vals) == ("a", 1.0)
+    assert check.worst_high(vals) == ("b", 5.0)
+    assert check.worst_for_limit(vals, 0, None) == {"low": ("a", 1.0)}
+    assert check.worst_for_limit(vals, None, 9) == {"high": ("b", 5.0)}
+    assert check.worst_for_limit(vals, 0, 9) == {"low": ("a", 1.0), "high": ("b", 5.0)}
+    assert check.best_for_limit(vals, 0, None) == ("b", 5.0)
+    assert check.best_for_limit(vals, None, 9) == ("a", 1.0)
+    assert check.best_for_limit(vals, 0, 6) == ("c", 3.0)
+
+
+def test_worst_reduction_rejects_non_numbers():
+    for bad in ({}, {"a": math.nan}, {"a": None}, {"a": 1.0, "b": "2"}):
+        with pytest.raises(check.CheckError):
+            check.worst_low(bad)
+        with pytest.raises(check.CheckError):
+            check.worst_high(bad)
+
+
+@pytest.mark.parametrize("first,second", [(61.0, 70.0), (70.0, 61.0)])
+def test_report_worst_in_both_orders(case, first, second):
+    # gain_db (min limit): worst is the lowest; idd_ua (max limit): worst is the highest
+    case.set_value("schematic", CORNERS[0], "gain_db", first)
+    case.set_value("schematic", CORNERS[1], "gain_db", second)
+    case.set_value("schematic", CORNERS[2], "gain_db", 65.0)
+    case.set_value("schematic", CORNERS[0], "idd_ua", first)
+    case.set_value("schematic", CORNERS[1], "idd_ua", second)
+    case.set_value("schematic", CORNERS[2], "idd_ua", 65.0)
+    case.set_value("schematic", CORNERS[0], "vocm_mv", first - 65)
+    case.set_value("schematic", CORNERS[1], "vocm_mv", second - 65)
+    case.set_value("schematic", CORNERS[2], "vocm_mv", 0.0)
+    rep = case.run()
+    assert rep["pass"], rep["problems"]
+    lo_c = CORNERS[0] if first < second else CORNERS[1]
+    hi_c = CORNERS[1] if first < second else CORNERS[0]
+    f = rep["figures"]
+    assert f["gain_db"]["worst"]["schematic"] == {"low": {"corner": lo_c, "value": 61.0}}
+    assert f["idd_ua"]["worst"]["schematic"] == {"high": {"corner": hi_c, "value": 70.0}}
+    assert f["vocm_mv"]["worst"]["schematic"] == {"low": {"corner": lo_c, "value": -4.0},
+                                                  "high": {"corner": hi_c, "value": 5.0}}
+    assert f["gain_db"]["best"]["schematic"] == {"corner": hi_c, "value": 70.0}
+    assert f["idd_ua"]["best"]["schematic"] == {"corner": lo_c, "value": 61.0}
+    # over both sources: extracted gain_db at mos_ss is 61.5 (> 61.0), idd_ua at mos_ff 111 (> 70)
+    assert f["gain_db"]["worst_all"]["low"] == {"where": f"schematic:{lo_c}", "value": 61.0}
+    assert f["idd_ua"]["worst_all"]["high"] == {"where": f"extracted:{CORNERS[2]}", "value": 111.0}
+
+
+def test_render_shows_miss_and_worst(case):
+    case.set_value("extracted", CORNERS[1], "idd_ua", 121.0)
+    text = check.render(case.run())
+    assert "121 MISS" in text
+    assert "high 121 at " + CORNERS[1] in text
+    assert "CHECK demo: FAIL" in text
