@@ -1,0 +1,111 @@
+"""Netlist step: blocks/<b>/sizing.py devices() through blocks/<b>/<b>.spice.j2 and <b>.cdl.j2.
+
+Writes build/<b>/<b>.spice (simulation form: kit subcircuits, `X... sg13_lv_nmos w= l= ng=`) and
+build/<b>/<b>.cdl (LVS form: element letters `M...`, `C...`). Both `.subckt` lines list the pins of
+blocks/<b>/block.yaml in their declared order. A missing template, block file or a sizing error
+fails the step.
+"""
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import jinja2
+import yaml
+
+from . import kit
+
+FORMS = {"spice": "{b}.spice.j2", "cdl": "{b}.cdl.j2"}
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def block_dir(block):
+    return kit.REPO / "blocks" / block
+
+
+def block_info(block):
+    path = block_dir(block) / "block.yaml"
+    if not path.is_file():
+        raise NetlistError(f"missing {path}")
+    info = yaml.safe_load(path.read_text())
+    if not isinstance(info, dict) or not info.get("pins"):
+        raise NetlistError(f"{path}: no pins")
+    return info
+
+
+def load_sizing(block):
+    path = block_dir(block) / "sizing.py"
+    if not path.is_file():
+        raise NetlistError(f"missing {path}")
+    name = f"oxstep_sizing_{block}"
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def check_nets(devices, pins):
+    """Every pin used by some device; every device net a string."""
+    used = set()
+    for d in devices:
+        for net in d["nets"].values():
+            if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
+                raise NetlistError(f"{d['name']}: bad net name {net!r}")
+            used.add(net)
+    unused = [p for p in pins if p not in used]
+    if unused:
+        raise NetlistError(f"pins connected to no device: {unused}")
+
+
+def render(block):
+    """Return {'spice': text, 'cdl': text} for a block."""
+    info = block_info(block)
+    sizing = load_sizing(block)
+    try:
+        devices = sizing.devices()
+    except Exception as exc:  # a sizing error fails the step
+        raise NetlistError(f"sizing error: {exc}") from exc
+    if not devices:
+        raise NetlistError("sizing gave no devices")
+    pins = list(info["pins"])
+    check_nets(devices, pins)
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(block_dir(block))),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    out = {}
+    for form, pattern in FORMS.items():
+        name = pattern.format(b=block)
+        try:
+            tmpl = env.get_template(name)
+        except jinja2.TemplateNotFound:
+            raise NetlistError(f"missing template blocks/{block}/{name}") from None
+        out[form] = tmpl.render(block=block, title=info.get("spec_id", block),
+                                subckt=info.get("subckt", block), pins=pins, devices=devices)
+        got = subckt_pins(out[form], info.get("subckt", block))
+        if got != pins:
+            raise NetlistError(f"{name}: .subckt pins {got} differ from block.yaml {pins}")
+    return out
+
+
+def subckt_pins(text, subckt):
+    for line in text.splitlines():
+        parts = line.split()
+        if len(parts) >= 2 and parts[0].lower() == ".subckt" and parts[1] == subckt:
+            return parts[2:]
+    raise NetlistError(f"no .subckt {subckt} line")
+
+
+def step(block, **opts):
+    try:
+        out = render(block)
+    except (NetlistError, kit.KitError) as exc:
+        print(f"netlist: FAIL {block}: {exc}")
+        return 1
+    bdir = kit.block_build(block)
+    (bdir / f"{block}.spice").write_text(out["spice"])
+    (bdir / f"{block}.cdl").write_text(out["cdl"])
+    print(f"netlist: wrote {bdir / (block + '.spice')} and {bdir / (block + '.cdl')}")
+    return 0
