@@ -1,0 +1,368 @@
+"""The unmet list: every id of the specification that is not built or not met yet, every block
+figure or gate that misses (from build/<b>/check.json), and every row that spec/met.yaml lists as
+once met and that is not met now (a regression).
+
+Inputs: spec/oxstep.yaml (the ids), spec/status.yaml (per id: status, what exists, reason, the
+evidence that makes it met), spec/met.yaml (the ratchet), and the build outputs named by the
+evidence. Exit status: non-zero on a regression or a broken input (a missing or garbled status or
+ratchet file, an unknown or missing id, a garbled build output); unmet rows alone do not fail.
+
+Evidence kinds (all must hold for a row with status 'built' to be met):
+  {check: <block>}              build/<block>/check.json says pass
+  {drc: <block>} {lvs: <block>} {pex: <block>}   that gate's report judged by oxstep.check
+  {gds: <block>}                build/<block>/<block>.gds exists
+  {fault: <id>, check: <step>}  build/faults/<id>.json: caught true, caught by exactly that step
+A row with status 'not built' or 'partial' is never met; 'partial' shows its evidence as its best
+figure. out_of_reach (analysis, at least three recorded attempts, best) lets a once-met row stay on
+the list without failing; none is out of reach now.
+
+`python3 -m oxstep.unmet --record` adds the rows met now to spec/met.yaml (run by hand, committed).
+"""
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import yaml
+
+from . import check, kit, specfile
+
+STATUS_PATH = kit.REPO / "spec" / "status.yaml"
+MET_PATH = kit.REPO / "spec" / "met.yaml"
+STATUSES = ("not built", "partial", "built")
+GATES = ("drc", "lvs", "pex")
+
+
+class UnmetError(ValueError):
+    """A broken input: the unmet list cannot be trusted."""
+
+
+def _load_yaml(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise UnmetError(f"{what} missing: {path}")
+    try:
+        data = yaml.safe_load(path.read_text(encoding="utf-8"))
+    except yaml.YAMLError as e:
+        raise UnmetError(f"{what} {path.name}: not YAML: {e}") from None
+    if not isinstance(data, dict):
+        raise UnmetError(f"{what} {path.name}: not a mapping")
+    return data
+
+
+def _text(x):
+    return isinstance(x, str) and x.strip() != ""
+
+
+def validate_out_of_reach(key, oor):
+    if not isinstance(oor, dict) or not _text(oor.get("analysis")) or not _text(oor.get("best")):
+        raise UnmetError(f"{key}: out_of_reach needs analysis and best")
+    att = oor.get("attempts")
+    if not isinstance(att, list) or len(att) < 3 or not all(a for a in att):
+        raise UnmetError(f"{key}: out_of_reach needs at least three recorded attempts")
+    return oor
+
+
+def validate_status(status, ids):
+    """status.yaml data against the spec ids; UnmetError on anything malformed."""
+    rows = status.get("ids")
+    if not isinstance(rows, dict):
+        raise UnmetError("status.yaml: no ids mapping")
+    unknown = [k for k in rows if k not in ids]
+    if unknown:
+        raise UnmetError(f"status.yaml: unknown ids {unknown}")
+    missing = [k for k in ids if k not in rows]
+    if missing:
+        raise UnmetError(f"status.yaml: ids missing {missing}")
+    for k, r in rows.items():
+        if not isinstance(r, dict):
+            raise UnmetError(f"status.yaml {k}: not a mapping")
+        if r.get("status") not in STATUSES:
+            raise UnmetError(f"status.yaml {k}: status {r.get('status')!r} not one of {STATUSES}")
+        if r["status"] != "built" and not _text(r.get("reason")):
+            raise UnmetError(f"status.yaml {k}: a row not built needs a reason")
+        ev = r.get("evidence", [])
+        if not isinstance(ev, list):
+            raise UnmetError(f"status.yaml {k}: evidence is not a list")
+        if r["status"] == "built" and not ev:
+            raise UnmetError(f"status.yaml {k}: 'built' needs evidence")
+        for e in ev:
+            validate_evidence(k, e, ids)
+        if "out_of_reach" in r:
+            validate_out_of_reach(k, r["out_of_reach"])
+    blocks = status.get("blocks", {}) or {}
+    if not isinstance(blocks, dict):
+        raise UnmetError("status.yaml: blocks is not a mapping")
+    for b, figs in blocks.items():
+        if not isinstance(figs, dict):
+            raise UnmetError(f"status.yaml blocks.{b}: not a mapping")
+        for f, note in figs.items():
+            if not isinstance(note, dict):
+                raise UnmetError(f"status.yaml blocks.{b}.{f}: not a mapping")
+            if "out_of_reach" in note:
+                validate_out_of_reach(f"{b}/{f}", note["out_of_reach"])
+    return rows
+
+
+BLOCK_RE = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+def validate_evidence(key, e, ids):
+    if not isinstance(e, dict) or not e:
+        raise UnmetError(f"status.yaml {key}: evidence item {e!r} is not a mapping")
+    kinds = [k for k in e if k in ("check", "drc", "lvs", "pex", "gds", "fault")]
+    if "fault" in e:
+        if e["fault"] not in ids or not str(e["fault"]).startswith("F"):
+            raise UnmetError(f"status.yaml {key}: fault {e['fault']!r} is not a fault id")
+        if not _text(e.get("check")) or set(e) != {"fault", "check"}:
+            raise UnmetError(f"status.yaml {key}: fault evidence needs exactly fault and check")
+        return
+    if len(kinds) != 1 or len(e) != 1:
+        raise UnmetError(f"status.yaml {key}: evidence item {e!r} not understood")
+    if not isinstance(e[kinds[0]], str) or not BLOCK_RE.match(e[kinds[0]]):
+        raise UnmetError(f"status.yaml {key}: evidence item {e!r} does not name a block")
+
+
+def _read_json(path):
+    """data, or None if the file is missing; UnmetError if garbled."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        return json.loads(path.read_text(encoding="utf-8"))
+    except (json.JSONDecodeError, UnicodeDecodeError) as e:
+        raise UnmetError(f"garbled JSON {path}: {e}") from None
+
+
+def judge_evidence(e, build_dir):
+    """(ok, note) for one evidence item; a missing output is not met, a garbled one raises."""
+    b = Path(build_dir)
+    if "fault" in e:
+        fid, want = e["fault"], e["check"].strip().lower()
+        d = _read_json(b / "faults" / f"{fid}.json")
+        if d is None:
+            return False, f"build/faults/{fid}.json missing (fault test not run)"
+        if not isinstance(d, dict) or d.get("id") != fid or not isinstance(d.get("caught"), bool) \
+                or not isinstance(d.get("check"), str):
+            raise UnmetError(f"build/faults/{fid}.json: needs id {fid}, caught (bool), check (text)")
+        by = {s.strip().lower() for s in d["check"].split(",") if s.strip()}
+        if d["caught"] is not True:
+            return False, f"{fid} not caught by {d['check'] or 'any check'}"
+        if by != {want}:
+            return False, f"{fid} caught by {d['check']!r}, expected {want} alone"
+        return True, f"{fid} caught by {want}"
+    (kind, blk), = e.items()
+    if kind == "gds":
+        p = b / blk / f"{blk}.gds"
+        return (True, f"{blk}.gds exists") if p.is_file() else (False, f"build/{blk}/{blk}.gds missing")
+    if kind == "check":
+        d = _read_json(b / blk / "check.json")
+        if d is None:
+            return False, f"build/{blk}/check.json missing (check not run)"
+        if not isinstance(d, dict) or not isinstance(d.get("pass"), bool):
+            raise UnmetError(f"build/{blk}/check.json: no pass verdict")
+        n = len(d.get("corners", []))
+        return d["pass"], f"{blk} check {'pass' if d['pass'] else 'FAIL'} ({d.get('form')}, {n} corners)"
+    rel = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "pex": "pex/pex.json"}[kind]
+    d = _read_json(b / blk / rel)
+    if d is None:
+        return False, f"build/{blk}/{rel} missing ({kind} not run)"
+    ok, note = getattr(check, f"judge_{kind}")(d)
+    return ok, f"{blk}: {note}"
+
+
+def _fmt(v):
+    return check.fmt(v) if check.is_number(v) else "-"
+
+
+def block_rows(block, blocks_dir, build_dir, notes):
+    """Rows {key, met, status, best, reason} of one block's figures and gates from check.json."""
+    rows = []
+    if not (Path(blocks_dir) / block / "datasheet.yaml").is_file():
+        rows.append({"key": f"{block}/datasheet", "met": False, "status": "not built",
+                     "best": "-", "reason": f"blocks/{block}/datasheet.yaml missing"})
+        return rows
+    d = _read_json(Path(build_dir) / block / "check.json")
+    if d is None:
+        rows.append({"key": f"{block}/check", "met": False, "status": "not run", "best": "-",
+                     "reason": f"build/{block}/check.json missing: run make check BLOCK={block}"})
+        return rows
+    if not isinstance(d, dict) or not isinstance(d.get("figures"), dict) or not isinstance(d.get("gates"), dict) \
+            or not isinstance(d.get("pass"), bool):
+        raise UnmetError(f"build/{block}/check.json: garbled")
+    form = f"{d.get('form')}, {len(d.get('corners', []))} corners"
+    for fid, f in d["figures"].items():
+        if not isinstance(f, dict) or not isinstance(f.get("pass"), bool):
+            raise UnmetError(f"build/{block}/check.json: figure {fid} garbled")
+        key = f"{block}/{fid}"
+        note = notes.get(fid, {}) if isinstance(notes, dict) else {}
+        lim = check.limit_text(f.get("min"), f.get("max"), f.get("unit") or "") \
+            if (f.get("min") is not None or f.get("max") is not None) else "no limit"
+        worst = []
+        for s, w in (f.get("worst") or {}).items():
+            for side, x in w.items():
+                worst.append(f"{s} {side} {_fmt(x.get('value'))} at {x.get('corner')}")
+        best = []
+        for s, x in (f.get("best") or {}).items():
+            best.append(f"{s} {_fmt(x.get('value'))} at {x.get('corner')}")
+        nmiss = sum(1 for v in (f.get("verdicts") or {}).values() for x in v.values() if x != "pass")
+        ntot = sum(len(v) for v in (f.get("verdicts") or {}).values())
+        reason = f"misses {lim} at {nmiss} of {ntot} runs ({form})"
+        if note.get("tried"):
+            reason += f"; tried: {note['tried']}"
+        if note.get("reason"):
+            reason += f"; {note['reason']}"
+        rows.append({"key": key, "met": f["pass"], "status": "MISS",
+                     "best": "worst " + "; ".join(worst) + (" | best " + "; ".join(best) if best else "")
+                     if worst else "not measured",
+                     "reason": reason, "out_of_reach": note.get("out_of_reach")})
+    for g, v in d["gates"].items():
+        if not isinstance(v, dict) or not isinstance(v.get("ok"), bool):
+            raise UnmetError(f"build/{block}/check.json: gate {g} garbled")
+        rows.append({"key": f"{block}/{g}", "met": v["ok"], "status": "FAIL", "best": "-",
+                     "reason": str(v.get("note"))})
+    if not d["pass"] and all(r["met"] for r in rows):
+        probs = d.get("problems") or ["check failed"]
+        rows.append({"key": f"{block}/check", "met": False, "status": "FAIL", "best": "-",
+                     "reason": str(probs[0])})
+    return rows
+
+
+def evaluate(spec_copy, status, met, build_dir, blocks_dir):
+    """The rows of the list and the regressions. Raises UnmetError on a broken input."""
+    ids = spec_copy["ids"]
+    srows = validate_status(status, ids)
+    met_rows = met.get("met")
+    if met_rows is None:
+        met_rows = []
+    if not isinstance(met_rows, list) or not all(isinstance(x, str) for x in met_rows):
+        raise UnmetError("met.yaml: met is not a list of row names")
+    rows = []
+    for rid, info in ids.items():
+        st = srows[rid]
+        notes = [judge_evidence(e, build_dir) for e in st.get("evidence", [])]
+        ok = st["status"] == "built" and bool(notes) and all(n[0] for n in notes)
+        best = "; ".join(n[1] for n in notes) if notes else (st.get("best") or "-")
+        reason = st.get("reason") or ""
+        if st["status"] == "built" and not ok:
+            best = "; ".join(n[1] for n in notes if n[0]) or "-"
+            reason = "; ".join(n[1] for n in notes if not n[0]) + (f"; {reason}" if reason else "")
+        status_txt = {"not built": "not built", "partial": "partial",
+                      "built": "met" if ok else "built, not met"}[st["status"]]
+        rows.append({"key": rid, "met": ok, "status": status_txt, "best": best, "reason": reason,
+                     "kind": info.get("kind"), "out_of_reach": st.get("out_of_reach")})
+    blocks = sorted(p.name for p in Path(blocks_dir).iterdir() if (p / "block.yaml").is_file()) \
+        if Path(blocks_dir).is_dir() else []
+    bnotes = status.get("blocks", {}) or {}
+    for b in blocks:
+        rows += block_rows(b, blocks_dir, build_dir, bnotes.get(b, {}))
+    keys = {r["key"] for r in rows}
+    for m in met_rows:
+        if m not in keys and not (m.split("/")[0] in blocks and "/" in m):
+            raise UnmetError(f"met.yaml: unknown row {m!r}")
+    regressions, stretch_missed = [], []
+    bykey = {r["key"]: r for r in rows}
+    for m in met_rows:
+        r = bykey.get(m)
+        if r is None:
+            r = {"key": m, "met": False, "status": "missing", "best": "-",
+                 "reason": "listed as met but no longer reported"}
+            rows.append(r)
+            bykey[m] = r
+        if r["met"]:
+            continue
+        if r.get("out_of_reach"):
+            r["status"] = "out of reach"
+            r["reason"] = f"{r['out_of_reach']['analysis']} (best {r['out_of_reach']['best']}; " \
+                          f"{len(r['out_of_reach']['attempts'])} attempts)"
+        elif r.get("kind") == "stretch":
+            r["status"] = "regressed (stretch)"
+            stretch_missed.append(m)
+        else:
+            r["status"] = "REGRESSION"
+            regressions.append(m)
+    unmet = [r for r in rows if not r["met"]]
+    newly = [r["key"] for r in rows if r["met"] and r["key"] not in met_rows]
+    return {"rows": unmet, "regressions": regressions, "stretch_regressed": stretch_missed,
+            "newly_met": newly, "met_now": [r["key"] for r in rows if r["met"]]}
+
+
+def render(res):
+    head = ["id", "status", "best figure", "reason"]
+    rows = [[r["key"], r["status"], r["best"], r["reason"]] for r in res["rows"]]
+    w = [max([len(head[i])] + [len(str(x[i])) for x in rows]) for i in range(3)]
+    lines = [f"UNMET LIST ({len(rows)} rows, {len(res['regressions'])} regressions)",
+             " | ".join(head[i].ljust(w[i]) if i < 3 else head[i] for i in range(4))]
+    lines.append("-+-".join("-" * x for x in w) + "-+-" + "-" * 6)
+    for r in rows:
+        lines.append(" | ".join(str(r[i]).ljust(w[i]) if i < 3 else str(r[i]) for i in range(4)))
+    if res["regressions"]:
+        lines.append("")
+        lines.append("REGRESSIONS (rows once met, missed now): " + ", ".join(res["regressions"]))
+    if res["newly_met"]:
+        lines.append("")
+        lines.append("met now, not yet in spec/met.yaml (python3 -m oxstep.unmet --record): "
+                     + ", ".join(res["newly_met"]))
+    return "\n".join(lines)
+
+
+def run(status_path=None, met_path=None, copy_path=None, build_dir=None, blocks_dir=None):
+    try:
+        spec_copy = specfile.load_copy(copy_path)
+    except specfile.SpecError as e:
+        raise UnmetError(str(e)) from None
+    if not isinstance(spec_copy.get("ids"), dict):
+        raise UnmetError("spec/oxstep.yaml: no ids")
+    status = _load_yaml(status_path or STATUS_PATH, "status file")
+    met = _load_yaml(met_path or MET_PATH, "ratchet file")
+    return evaluate(spec_copy, status, met, Path(build_dir) if build_dir else kit.build_root(),
+                    Path(blocks_dir) if blocks_dir else kit.REPO / "blocks")
+
+
+def step(block=None, status_path=None, met_path=None, copy_path=None, build_dir=None, blocks_dir=None,
+         quiet=False, **_opts):
+    bdir = Path(blocks_dir) if blocks_dir else kit.REPO / "blocks"
+    if block is not None and not (bdir / block / "block.yaml").is_file():
+        print(f"UNMET LIST: broken input: unknown block {block!r} (no blocks/{block}/block.yaml)")
+        return 2
+    try:
+        res = run(status_path, met_path, copy_path, build_dir, blocks_dir)
+    except UnmetError as e:
+        print(f"UNMET LIST: broken input: {e}")
+        return 2
+    if not quiet:
+        print(render(res))
+    return 1 if res["regressions"] else 0
+
+
+def record_met(met_path=None, **kw):
+    """Add the rows met now to met.yaml (keeps the rows already there)."""
+    met_path = Path(met_path or MET_PATH)
+    res = run(met_path=met_path, **kw)
+    data = _load_yaml(met_path, "ratchet file")
+    rows = list(data.get("met") or [])
+    rows += [k for k in res["newly_met"] if k not in rows]
+    text = met_path.read_text(encoding="utf-8")
+    head = "".join(l + "\n" for l in text.splitlines() if l.startswith("#"))
+    met_path.write_text(head + yaml.safe_dump({"met": rows}, default_flow_style=False, sort_keys=False))
+    return res["newly_met"]
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m oxstep.unmet")
+    ap.add_argument("--record", action="store_true", help="add the rows met now to spec/met.yaml")
+    args = ap.parse_args(argv)
+    if args.record:
+        try:
+            added = record_met()
+        except UnmetError as e:
+            print(f"broken input: {e}")
+            return 2
+        print("added to spec/met.yaml: " + (", ".join(added) if added else "nothing"))
+        return 0
+    return step()
+
+
+if __name__ == "__main__":
+    sys.exit(main())

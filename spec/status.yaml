@@ -1,0 +1,91 @@
+# Status of every id of the specification, read by oxstep/unmet.py (`make unmet`).
+#   status: not built | partial | built
+#   exists: what is there now;  reason: why the row is not met (needed unless built)
+#   evidence: build outputs that must all pass for a 'built' row to count as met
+#     {check: <block>}  build/<block>/check.json pass (figures at every corner run, DRC, LVS, PEX)
+#     {drc: <block>} {lvs: <block>} {pex: <block>}  that gate's report
+#     {gds: <block>}    build/<block>/<block>.gds exists
+#     {fault: <id>, check: <step>}  build/faults/<id>.json caught true by that step alone
+#   out_of_reach: {analysis, attempts: [three or more], best}: only after analysis and three
+#     recorded attempts; such a row stays on the list. None is out of reach now.
+# blocks.<block>.<figure>: {tried, reason} shown beside a block figure that misses its limit.
+ids:
+  B1: {status: not built, reason: "constant-gm reference not started; the OTA bench drives its bias pin from an ideal current source"}
+  B2:
+    status: built
+    exists: "blocks/ota: sizing, netlists, benches, layout, DRC, LVS, PEX (issue 2)"
+    evidence: [{check: ota}]
+  B3: {status: not built, reason: "biquad not started (needs two B2 and the capacitor array)"}
+  B4: {status: not built, reason: "sequencer and clock divider not started"}
+  B5: {status: not built, reason: "subsystem bench not started (needs B1, B3, B4)"}
+
+  L1:
+    status: partial
+    exists: "B2 laid out with a klayout.db script"
+    reason: "B1 and B3 not built"
+    evidence: [{gds: ota}]
+  L2: {status: not built, reason: "the capacitor array belongs to B3, not built"}
+  L3: {status: not built, reason: "the reference B1 is not built"}
+  L4:
+    status: partial
+    exists: "DRC of B2 on the kit's full deck"
+    reason: "B1 and B3 not laid out"
+    evidence: [{drc: ota}]
+  L5:
+    status: partial
+    exists: "LVS of B2 with pins, device sizes and the port-order check"
+    reason: "B1 and B3 not laid out"
+    evidence: [{lvs: ota}]
+  L6:
+    status: partial
+    exists: "Magic extraction of B2"
+    reason: "B1 and B3 not laid out"
+    evidence: [{pex: ota}]
+  L7: {status: not built, reason: "no top-level bench yet (needs B5)"}
+
+  R1: {status: not built, reason: "THD needs the biquad B3 and the subsystem B5"}
+  R2: {status: not built, reason: "amplitude scaling needs B3 and B5"}
+  R3: {status: not built, reason: "reference current needs B1"}
+  R4: {status: not built, reason: "start-up needs B1"}
+  R5: {status: not built, reason: "total supply current needs B1 and B3 laid out"}
+  R6: {status: not built, reason: "area needs the top-level layout"}
+  S1: {status: not built, reason: "THD needs B3 and B5 (stretch)"}
+  S2: {status: not built, reason: "SFDR needs B3 and B5 (stretch)"}
+
+  A1: {status: not built, reason: "needs the extracted subsystem output (B5)"}
+  A2: {status: not built, reason: "signature check not written; needs the generator's output"}
+  A3: {status: not built, reason: "Monte Carlo of THD needs B3 and B5"}
+
+  F1: {status: not built, reason: "needs THD from B3 (R1)"}
+  F2: {status: not built, reason: "needs THD from B3 (R1)"}
+  F3:
+    status: built
+    exists: "patch under tests/cases/faults: OTA outputs shorted in the layout"
+    evidence: [{fault: F3, check: lvs}]
+  F4:
+    status: built
+    exists: "patch under tests/cases/faults: two CMFB capacitors closer than the MIM spacing rule"
+    evidence: [{fault: F4, check: drc}]
+  F5:
+    status: built
+    exists: "patch under tests/cases/faults: the OTA's input pair mis-sized"
+    evidence: [{fault: F5, check: check}]
+  F6:
+    status: built
+    exists: "patch under tests/cases/faults: a net opened in the OTA layout"
+    evidence: [{fault: F6, check: lvs}]
+  F7:
+    status: built
+    exists: "patch under tests/cases/faults: one device one grid step past the LVS tolerance"
+    evidence: [{fault: F7, check: lvs}]
+  F8:
+    status: built
+    exists: "patch under tests/cases/faults: two ports swapped in the .subckt line"
+    evidence: [{fault: F8, check: lvs}]
+
+  P1: {status: not built, reason: "next phase"}
+  P2: {status: not built, reason: "next phase"}
+  P3: {status: not built, reason: "next phase"}
+
+blocks:
+  ota: {}

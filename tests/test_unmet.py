@@ -1,0 +1,268 @@
+"""The unmet list (oxstep/unmet.py): every spec id is in spec/status.yaml, the ratchet fails on a
+row once met and missed now, broken inputs fail, block figures that miss are listed with their
+worst and best values."""
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+import yaml
+
+from oxstep import check, kit, specfile, unmet
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = [kit.corner_name(c) for c in kit.SHORT_CORNERS]
+
+
+class Env:
+    def __init__(self, root):
+        self.root = root
+        self.status = root / "status.yaml"
+        shutil.copy(unmet.STATUS_PATH, self.status)
+        self.met = root / "met.yaml"
+        self.set_met([])
+        self.build = root / "build"
+        self.build.mkdir()
+        self.blocks = root / "blocks"
+        shutil.copytree(CASES / "check" / "blocks", self.blocks)
+
+    def set_met(self, rows):
+        self.met.write_text("# test\n" + yaml.safe_dump({"met": rows}))
+
+    def edit_status(self, fn):
+        d = yaml.safe_load(self.status.read_text())
+        fn(d)
+        self.status.write_text(yaml.safe_dump(d))
+
+    def fault(self, src_or_data, fid="F3"):
+        (self.build / "faults").mkdir(exist_ok=True)
+        p = self.build / "faults" / f"{fid}.json"
+        if isinstance(src_or_data, Path):
+            shutil.copy(src_or_data, p)
+        else:
+            p.write_text(src_or_data if isinstance(src_or_data, str) else json.dumps(src_or_data))
+
+    def demo_check(self, edit=None):
+        """check.json of the made-up block, judged by oxstep.check from tests/cases/check."""
+        shutil.copytree(CASES / "check" / "outputs" / "demo", self.build / "demo", dirs_exist_ok=True)
+        if edit:
+            edit(self.build / "demo")
+        assert check.step("demo", "short", blocks_dir=self.blocks, build_dir=self.build, quiet=True) in (0, 1)
+        return json.loads((self.build / "demo" / "check.json").read_text())
+
+    def step(self, **kw):
+        return unmet.step(None, status_path=self.status, met_path=self.met, build_dir=self.build,
+                          blocks_dir=self.blocks, **kw)
+
+    def run(self):
+        return unmet.run(self.status, self.met, None, self.build, self.blocks)
+
+
+@pytest.fixture
+def env(tmp_path):
+    return Env(tmp_path)
+
+
+def _rows(res):
+    return {r["key"]: r for r in res["rows"]}
+
+
+def test_every_spec_id_in_status():
+    ids = specfile.load_copy()["ids"]
+    status = yaml.safe_load(unmet.STATUS_PATH.read_text())
+    assert set(status["ids"]) == set(ids)
+    unmet.validate_status(status, ids)
+
+
+def test_committed_ratchet_is_readable():
+    data = yaml.safe_load(unmet.MET_PATH.read_text())
+    assert isinstance(data["met"], list)
+
+
+def test_nothing_built_lists_every_id(env, capsys):
+    assert env.step() == 0
+    out = capsys.readouterr().out
+    assert out.startswith("UNMET LIST")
+    assert "id" in out.splitlines()[1] and "best figure" in out.splitlines()[1] and "reason" in out.splitlines()[1]
+    rows = _rows(env.run())
+    for rid in specfile.load_copy()["ids"]:
+        assert rid in rows, rid
+    assert rows["demo/check"]["status"] == "not run"
+
+
+def test_fault_caught_is_met_and_missed_is_regression(env, capsys):
+    env.set_met(["F3"])
+    env.fault(CASES / "unmet" / "F3_caught.json")
+    assert env.step() == 0
+    assert "F3" not in _rows(env.run())
+    env.fault(CASES / "unmet" / "F3_missed.json")
+    assert env.step() == 1
+    out = capsys.readouterr().out
+    assert "REGRESSION" in out and "F3" in out.split("REGRESSIONS")[1]
+
+
+def test_fault_record_removed_is_regression(env):
+    env.set_met(["F3"])
+    assert env.step() == 1
+
+
+def test_fault_caught_by_another_check_is_not_met(env):
+    env.fault({"id": "F3", "caught": True, "check": "drc", "details": ""})
+    assert _rows(env.run())["F3"]["status"] == "built, not met"
+    env.fault({"id": "F7", "caught": True, "check": "lvs, drc", "details": ""}, "F7")
+    assert "F7" in _rows(env.run())
+    env.fault({"id": "F7", "caught": True, "check": "lvs", "details": ""}, "F7")
+    assert "F7" not in _rows(env.run())
+
+
+@pytest.mark.parametrize("data", ["{", {"id": "F4", "caught": True, "check": "lvs"},
+                                  {"id": "F3", "caught": "yes", "check": "lvs"}, {"id": "F3", "caught": True}, []])
+def test_garbled_fault_record_is_broken_input(env, data):
+    env.fault(data)
+    assert env.step() == 2
+
+
+def test_block_figure_miss_listed_with_worst_and_best(env):
+    def miss(d):
+        p = d / "results" / "extracted" / f"{CORNERS[1]}.json"
+        r = json.loads(p.read_text())
+        r["figures"]["idd_ua"] = 121.0
+        p.write_text(json.dumps(r))
+    env.demo_check(miss)
+    rows = _rows(env.run())
+    r = rows["demo/idd_ua"]
+    assert r["status"] == "MISS"
+    assert f"extracted high 121 at {CORNERS[1]}" in r["best"]
+    assert f"schematic high 110 at {CORNERS[2]}" in r["best"]
+    assert "best" in r["best"] and f"schematic 90 at {CORNERS[1]}" in r["best"]
+    assert "misses <= 120 uA at 1 of 6 runs" in r["reason"]
+    assert "demo/gain_db" not in rows and "demo/drc" not in rows
+
+
+def test_block_figure_ratchet(env):
+    env.demo_check()
+    env.set_met(["demo/gain_db", "demo/drc"])
+    assert env.step() == 0
+
+    def low_gain(d):
+        p = d / "results" / "schematic" / f"{CORNERS[0]}.json"
+        r = json.loads(p.read_text())
+        r["figures"]["gain_db"] = 59.999
+        p.write_text(json.dumps(r))
+    env.demo_check(low_gain)
+    assert env.step() == 1
+    assert env.run()["regressions"] == ["demo/gain_db"]
+
+
+def test_block_gate_ratchet(env):
+    env.demo_check()
+    env.set_met(["demo/drc"])
+    assert env.step() == 0
+    env.demo_check(lambda d: (d / "drc" / "drc.json").write_text(json.dumps({"errors_total": 1, "by_rule": {"M1.b": 1}})))
+    assert env.step() == 1
+
+
+def test_block_check_removed_is_regression(env):
+    env.set_met(["demo/gain_db"])
+    assert env.step() == 1
+
+
+def test_b2_met_from_check(env):
+    (env.build / "ota").mkdir()
+    (env.build / "ota" / "check.json").write_text(json.dumps({"pass": True, "form": "short", "corners": CORNERS}))
+    assert "B2" not in _rows(env.run())
+    env.set_met(["B2"])
+    assert env.step() == 0
+    (env.build / "ota" / "check.json").write_text(json.dumps({"pass": False, "form": "short", "corners": CORNERS}))
+    assert env.step() == 1
+    (env.build / "ota" / "check.json").write_text("{")
+    assert env.step() == 2
+
+
+def test_partial_row_shows_evidence_but_stays_unmet(env):
+    (env.build / "ota" / "drc").mkdir(parents=True)
+    (env.build / "ota" / "drc" / "drc.json").write_text(json.dumps({"errors_total": 0, "by_rule": {}}))
+    r = _rows(env.run())["L4"]
+    assert r["status"] == "partial" and "DRC: 0 errors" in r["best"]
+
+
+def test_stretch_regression_printed_not_failing(env, capsys):
+    env.set_met(["S1"])
+    assert env.step() == 0
+    assert "regressed (stretch)" in capsys.readouterr().out
+
+
+def test_out_of_reach_needs_three_attempts(env):
+    env.set_met(["F3"])
+    oor = {"analysis": "test analysis", "best": "test best", "attempts": ["a", "b"]}
+    env.edit_status(lambda d: d["ids"]["F3"].__setitem__("out_of_reach", oor))
+    assert env.step() == 2
+    oor["attempts"].append("c")
+    env.edit_status(lambda d: d["ids"]["F3"].__setitem__("out_of_reach", oor))
+    assert env.step() == 0
+    assert _rows(env.run())["F3"]["status"] == "out of reach"
+    del oor["analysis"]
+    env.edit_status(lambda d: d["ids"]["F3"].__setitem__("out_of_reach", oor))
+    assert env.step() == 2
+
+
+def test_no_row_is_out_of_reach_now():
+    status = yaml.safe_load(unmet.STATUS_PATH.read_text())
+    assert not any("out_of_reach" in r for r in status["ids"].values())
+
+
+# ---------------------------------------------------------------- broken inputs -> exit 2
+
+def test_garbled_status_fails(env):
+    shutil.copy(CASES / "unmet" / "status_garbled.yaml", env.status)
+    assert env.step() == 2
+
+
+def test_missing_status_fails(env):
+    env.status.unlink()
+    assert env.step() == 2
+
+
+def test_missing_met_fails(env):
+    env.met.unlink()
+    assert env.step() == 2
+
+
+@pytest.mark.parametrize("fn", [
+    lambda d: d["ids"].pop("L7"),
+    lambda d: d["ids"].__setitem__("R7", {"status": "not built", "reason": "x"}),
+    lambda d: d["ids"]["B1"].__setitem__("status", "done"),
+    lambda d: d["ids"]["B1"].pop("reason"),
+    lambda d: d["ids"]["B2"].__setitem__("evidence", []),
+    lambda d: d["ids"]["B2"].__setitem__("evidence", [{"check": "ota", "drc": "ota"}]),
+    lambda d: d["ids"]["B2"].__setitem__("evidence", [{"simulate": "ota"}]),
+    lambda d: d["ids"]["B2"].__setitem__("evidence", "check ota"),
+    lambda d: d["ids"]["F3"].__setitem__("evidence", [{"fault": "F9", "check": "lvs"}]),
+    lambda d: d["ids"]["F3"].__setitem__("evidence", [{"fault": "F3"}]),
+    lambda d: d.pop("ids"),
+    lambda d: d["ids"].__setitem__("B1", "not built"),
+])
+def test_broken_status_fails(env, fn):
+    env.edit_status(fn)
+    assert env.step() == 2
+
+
+@pytest.mark.parametrize("rows", [["R9"], ["nosuch/gain_db"], [3], "B2"])
+def test_broken_ratchet_fails(env, rows):
+    env.set_met(rows)
+    assert env.step() == 2
+
+
+def test_unknown_block_fails(env):
+    assert unmet.step("nokit", status_path=env.status, met_path=env.met, build_dir=env.build,
+                      blocks_dir=env.blocks) == 2
+
+
+def test_record_adds_met_rows(env):
+    env.fault(CASES / "unmet" / "F3_caught.json")
+    added = unmet.record_met(env.met, status_path=env.status, build_dir=env.build, blocks_dir=env.blocks)
+    assert added == ["F3"]
+    assert yaml.safe_load(env.met.read_text())["met"] == ["F3"]
+    assert env.met.read_text().startswith("# test")
+    env.fault(CASES / "unmet" / "F3_missed.json")
+    assert env.step() == 1
