@@ -1,0 +1,171 @@
+"""Write blocks/<b>/datasheet.md from blocks/<b>/datasheet.yaml and the build outputs: each figure's
+limit, bench, cross-check and derivation; its values per corner for the schematic and the extracted
+netlist with the worst values; the DRC, LVS and PEX verdicts; and the run that made them (command,
+corner set, git commit, date). A value that was not measured shows 'not run', never a number.
+
+Exit status: 0 when the datasheet is written with every figure measured at every corner of the
+form; 1 when something was not run or an input is missing (the file is still written when the
+datasheet.yaml can be read). Misses against the limits are shown and are the figure check's gate.
+"""
+import datetime
+import re
+import subprocess
+from pathlib import Path
+
+from . import check, kit
+
+ABS_PATH = re.compile(r"(?<![\w.])/(?:[\w.+-]+/)*[\w.+-]+")
+
+
+def scrub(text, roots=()):
+    """Replace machine paths in text: known roots by '.', other absolute paths by their last part."""
+    s = str(text)
+    for r in roots:
+        s = s.replace(str(r), ".")
+    return ABS_PATH.sub(lambda m: "<path>/" + m.group(0).rsplit("/", 1)[-1], s)
+
+
+def git_commit(repo=None):
+    """'<sha>' or '<sha>-dirty' (tracked or untracked changes); 'unknown (...)' if git fails."""
+    repo = Path(repo or kit.REPO)
+    try:
+        sha = subprocess.run(["git", "rev-parse", "HEAD"], cwd=repo, stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True, check=True).stdout.strip()
+        st = subprocess.run(["git", "status", "--porcelain"], cwd=repo, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as e:
+        return f"unknown (git failed: {type(e).__name__})"
+    return sha + ("-dirty" if st.strip() else "")
+
+
+def fmt(v):
+    return "not run" if not check.is_number(v) else f"{v:.5g}"
+
+
+def _limit(f):
+    if f.get("min") is None and f.get("max") is None:
+        return "NO LIMIT"
+    return check.limit_text(f.get("min"), f.get("max"), f.get("unit") or "")
+
+
+def _worst_text(f, source):
+    w = f["worst"].get(source)
+    if not w:
+        return "not run"
+    n = sum(1 for v in f["values"].get(source, {}).values() if v is not None)
+    tot = len(f["values"].get(source, {}))
+    part = "" if n == tot else f" (only {n} of {tot} corners run)"
+    return "; ".join(f"{side} {fmt(x['value'])} at {x['corner']}" for side, x in w.items()) + part
+
+
+def _verdict(f, sources):
+    verds = [v for s in sources for v in f["verdicts"].get(s, {}).values()]
+    if any(v == "MISS" for v in verds):
+        return "MISS"
+    if not verds or any(v != "pass" for v in verds):
+        return "incomplete (not run at some corners)"
+    return "pass"
+
+
+def _cell(s):
+    return str(s).replace("|", "\\|").replace("\n", " ").strip()
+
+
+def render(block, ds, rep, run_info, results, png=None):
+    figs = ds.get("figures", {})
+    srcs = rep["sources"]
+    L = [f"# {block}: datasheet", "",
+         f"Written by `{run_info['command']}` from `blocks/{block}/datasheet.yaml` (limits, benches, "
+         f"derivations) and the results under `build/{block}/`. Do not edit by hand.", ""]
+    L += ["## Run", "", "| item | value |", "|---|---|",
+          f"| command | `{run_info['command']}` |",
+          f"| corner set | {rep['form']} ({len(rep['corners'])} corners) |",
+          f"| git commit | {run_info['commit']} |",
+          f"| date | {run_info['date']} |",
+          f"| figure check | {'PASS' if rep['pass'] else 'FAIL'} |"]
+    for s in srcs:
+        runs = sorted({scrub(r, run_info.get("roots", ())) for r in results.get(s, [])})
+        L.append(f"| results, {s} | " + ("; ".join(_cell(r) for r in runs) if runs else "not run") + " |")
+    L.append("")
+    cond = ds.get("conditions")
+    if isinstance(cond, dict) and cond:
+        L += ["## Conditions", "", "| condition | value |", "|---|---|"]
+        L += [f"| {_cell(k)} | {_cell(v)} |" for k, v in cond.items()]
+        L.append("")
+    L += ["## Figures", "", "worst: the lowest value for a min limit, the highest for a max limit, both "
+          "for a two-sided limit, over the corners run.", "",
+          "| id | figure | limit | bench | cross-check | " + " | ".join(f"worst, {s}" for s in srcs)
+          + " | verdict |", "|---" * (6 + len(srcs)) + "|"]
+    for fid, f in rep["figures"].items():
+        e = figs.get(fid) if isinstance(figs.get(fid), dict) else {}
+        L.append(f"| {fid} | {_cell(e.get('description', ''))} | {_limit(f)} | {_cell(e.get('bench', ''))} | "
+                 f"{_cell(e.get('crosscheck', ''))} | " + " | ".join(_cell(_worst_text(f, s)) for s in srcs)
+                 + f" | {_verdict(f, srcs)} |")
+    L.append("")
+    L += ["## Derivation of the limits", ""]
+    for fid in rep["figures"]:
+        e = figs.get(fid) if isinstance(figs.get(fid), dict) else {}
+        L += [f"### {fid}", "", str(e.get("derivation") or "no derivation given").strip(), ""]
+    for s in srcs:
+        L += [f"## Values per corner: {s}", ""]
+        L.append("| corner | " + " | ".join(rep["figures"]) + " |")
+        L.append("|---" * (1 + len(rep["figures"])) + "|")
+        L.append("| limit | " + " | ".join(_limit(f) for f in rep["figures"].values()) + " |")
+        for c in rep["corners"]:
+            cells = []
+            for f in rep["figures"].values():
+                v = f["values"].get(s, {}).get(c)
+                verd = f["verdicts"].get(s, {}).get(c, "")
+                if v is None:
+                    cells.append("not run")
+                else:
+                    x = f.get("crosscheck", {}).get(s, {}).get(c)
+                    cells.append(fmt(v) + (" **MISS**" if verd == "MISS" else "")
+                                 + (f" (x-check {fmt(x)})" if x is not None else ""))
+            L.append(f"| {c} | " + " | ".join(cells) + " |")
+        L.append("| worst | " + " | ".join(_cell(_worst_text(f, s)) for f in rep["figures"].values()) + " |")
+        L.append("")
+    L += ["## Sign-off verdicts", "", "| step | verdict | report |", "|---|---|---|"]
+    for g, v in rep["gates"].items():
+        L.append(f"| {g.upper()} | {'pass' if v['ok'] else 'FAIL'} | {_cell(scrub(v['note'], run_info.get('roots', ())))} |")
+    L.append("")
+    if png:
+        L += ["## Layout", "", f"![{block} layout]({png})", ""]
+    return "\n".join(L)
+
+
+def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_opts):
+    bdir = Path(blocks_dir) if blocks_dir else kit.REPO / "blocks"
+    broot = Path(build_dir) if build_dir else kit.build_root()
+    try:
+        ds = check.load_datasheet(bdir / block / "datasheet.yaml")
+    except check.CheckError as e:
+        print(f"datasheet {block}: {e}")
+        return 1
+    corners = [kit.corner_name(c) for c in kit.corners(form)]
+    res, gates, stray = check.collect(block, corners, check.SOURCES, broot)
+    rep = check.evaluate(block, ds, res, gates, corners, check.SOURCES, form)
+    if stray:
+        rep["problems"] += stray
+        rep["pass"] = False
+    runs = {}
+    for (s, _c), d in res.items():
+        if isinstance(d, dict) and isinstance(d.get("run"), dict):
+            r = d["run"]
+            keys = [k for k in ("command", "commit", "date", "form") if k in r]
+            txt = ", ".join(f"{k} {r[k]}" for k in keys) if keys else "run record without command"
+            runs.setdefault(s, []).append(txt)
+    info = {"command": f"python3 -m oxstep datasheet --block {block} --form {form}",
+            "commit": git_commit(), "roots": (broot, kit.REPO, bdir),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+    png = f"{block}_layout.png" if (bdir / block / f"{block}_layout.png").is_file() else None
+    text = render(block, ds, rep, info, runs, png)
+    out = Path(out_path) if out_path else bdir / block / "datasheet.md"
+    out.write_text(text + "\n", encoding="utf-8")
+    missing = [fid for fid, f in rep["figures"].items()
+               if any(v is None for s in rep["sources"] for v in f["values"].get(s, {}).values())]
+    print(f"datasheet {block}: wrote {out.name} ({form}, {len(corners)} corners); "
+          f"figure check {'PASS' if rep['pass'] else 'FAIL'}"
+          + (f"; not run: {', '.join(missing)}" if missing else ""))
+    bad_gates = [g for g, v in gates.items() if isinstance(v, Exception)]
+    return 1 if (missing or bad_gates or not rep["figures"]) else 0
