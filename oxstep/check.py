@@ -120,8 +120,16 @@ def _int(x):
     return isinstance(x, int) and not isinstance(x, bool)
 
 
+def _pass_field(d, name):
+    """A report's own 'pass' field, when it has one, must be exactly true."""
+    if "pass" in d and d["pass"] is not True:
+        return f"{name}: its own verdict is pass={d['pass']!r}" + (f" ({d['error']})" if d.get("error") else "")
+    return None
+
+
 def judge_drc(d):
-    """drc.json: errors_total an integer equal to the sum of by_rule's counts, and zero."""
+    """drc.json: errors_total an integer equal to the sum of by_rule's counts, and zero (and its
+    own pass field, if any, true)."""
     if not isinstance(d, dict):
         return False, "drc.json is not a mapping"
     tot, by = d.get("errors_total"), d.get("by_rule")
@@ -134,11 +142,14 @@ def judge_drc(d):
     if tot != 0:
         rules = ", ".join(f"{k}: {v}" for k, v in sorted(by.items()) if v)
         return False, f"DRC: {tot} errors ({rules})"
+    bad = _pass_field(d, "drc.json")
+    if bad:
+        return False, bad
     return True, "DRC: 0 errors"
 
 
 def judge_lvs(d):
-    """lvs.json: match and port_order_ok both exactly true."""
+    """lvs.json: match and port_order_ok both exactly true (and its own pass field, if any)."""
     if not isinstance(d, dict):
         return False, "lvs.json is not a mapping"
     notes = []
@@ -147,18 +158,24 @@ def judge_lvs(d):
             notes.append(f"lvs.json: no {key}")
         elif d[key] is not True:
             notes.append(f"LVS: {key} is {d[key]!r}")
+    bad = _pass_field(d, "lvs.json")
+    if bad:
+        notes.append(bad)
     if notes:
         return False, "; ".join(notes)
     return True, "LVS: netlists match, port order as declared"
 
 
 def judge_pex(d):
-    """pex.json: present, naming the route that ran."""
+    """pex.json: present, naming the route that ran (and its own pass field, if any, true)."""
     if not isinstance(d, dict):
         return False, "pex.json is not a mapping"
     route = d.get("route")
     if not isinstance(route, str) or not route.strip():
         return False, f"pex.json: no route named ({route!r})"
+    bad = _pass_field(d, "pex.json")
+    if bad:
+        return False, bad
     return True, f"PEX: route {route.strip()}"
 
 

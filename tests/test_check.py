@@ -239,6 +239,7 @@ def test_missing_or_garbled_datasheet_fails(case):
     {"errors_total": 0.0, "by_rule": {}},
     {"errors_total": -1, "by_rule": {"M1.b": -1}},
     {"errors_total": 0, "by_rule": []},
+    {"errors_total": 0, "by_rule": {}, "pass": False},
     [],
     "{",
     "",
@@ -269,6 +270,7 @@ def test_missing_drc_fails(case):
     {"match": "true", "port_order_ok": True},
     {"match": 1, "port_order_ok": True},
     {"match": True, "port_order_ok": None},
+    {"match": True, "port_order_ok": True, "pass": False},
     [],
     "not json",
 ])
@@ -284,11 +286,19 @@ def test_missing_lvs_fails(case):
     assert rep["pass"] is False and rep["gates"]["lvs"]["ok"] is False
 
 
-@pytest.mark.parametrize("data", [{"route": ""}, {"route": "  "}, {"route": None}, {}, {"route": 1}, "{"])
+@pytest.mark.parametrize("data", [{"route": ""}, {"route": "  "}, {"route": None}, {}, {"route": 1}, "{",
+                                  {"route": "magic C", "pass": False}, {"route": "magic C", "pass": "true"},
+                                  {"block": "demo", "pass": False, "route": None, "error": "magic crashed"}])
 def test_pex_gate_fails(case, data):
     case.write_gate("pex", data)
     rep = case.run()
     assert rep["pass"] is False and rep["gates"]["pex"]["ok"] is False
+
+
+def test_gates_pass_with_own_pass_field():
+    assert check.judge_drc({"errors_total": 0, "by_rule": {}, "pass": True})[0] is True
+    assert check.judge_lvs({"match": True, "port_order_ok": True, "pass": True})[0] is True
+    assert check.judge_pex({"route": "magic C+R", "pass": True})[0] is True
 
 
 def test_missing_pex_fails(case):
