@@ -1,0 +1,609 @@
+"""Parasitic extraction with Magic and the kit's tech file: build/<b>/<b>.gds -> build/<b>/pex/<b>_pex.spice.
+
+Two Magic runs on a flattened copy of the top cell, each in its own folder under build/<b>/pex/:
+  c/   capacitance with coupling (always);
+  rc/  the same plus resistance (`extract do resistance`: Magic 8.3.6xx runs extresist inside
+       `extract all`), written with `ext2spice extresist on`.
+The RC result is used when its run ends cleanly and agrees with the C run (same devices, same
+ports, same total capacitance); otherwise the C result is used and the report says why. Magic's
+resistance extraction adds each coupling capacitor once more to the substrate (Magic issue 550);
+the script zeroes those rnode capacitances and the total-capacitance comparison checks the result.
+
+Gates (each fails the step, none is skipped): missing GDS or tool, a GDS the top cell cannot be read
+from, a Magic crash, non-zero exit or missing end marker, missing or empty .ext/.spice, a declared pin
+missing from the extracted ports or connected to no device or resistor, zero devices, device counts
+by kind differing from the gates and MIM plates drawn in the GDS, no parasitic capacitor, and an
+extracted netlist that ngspice cannot load and solve (an operating point at mos_tt, cap_typ).
+
+Report: build/<b>/pex/pex.json. Netlist: build/<b>/pex/<b>_pex.spice with `.subckt <b>` and the
+declared pin order (a wrapper subckt reorders Magic's ports by name when they differ).
+"""
+import hashlib
+import json
+import math
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import jinja2
+import yaml
+
+from . import kit, spice
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+MAGICRC = ("libs.tech", "magic", "ihp-sg13g2.magicrc")
+ROUTE_RC = "magic RC: extresist"
+ROUTE_C = "magic C+coupling, no R"
+# Bias of the operating-point check per block (pins not named: vdd 1.2 V, vss 0 V, others 0.6 V
+# through 100 kOhm). ('v', V): source to ground; ('i', A): current from vdd into the pin;
+# ('open',): left unconnected.
+OP_BIAS = {
+    "ota": {"ibias": ("i", 15e-6), "vcm": ("v", 0.6), "inp": ("v", 0.45), "inn": ("v", 0.45),
+            "phi1": ("v", 1.2), "phi1b": ("v", 0.0), "phi2": ("v", 0.0), "phi2b": ("v", 1.2),
+            "outp": ("open",), "outn": ("open",)},
+}
+# Device models Magic writes for the layers drawn by the SG13_dev PCells the flow uses.
+MODEL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
+# The RC result must keep the C run's total capacitance within this fraction (plus 1 fF).
+CTOTAL_REL_TOL = 0.02
+CTOTAL_ABS_TOL = 1e-15
+SUPPLY_PINS = {"vdd": 1.2, "vss": 0.0}
+# Sum of extracted w*l per kind against the drawn gate (GatPoly AND Activ) and MIM areas.
+AREA_REL_TOL = 0.01
+AREA_ABS_TOL_UM2 = 1e-3
+
+# GDS layers (layer, datatype) of the kit used for the device count from geometry.
+L_ACTIV, L_GATPOLY, L_NWELL, L_MIM, L_THICKOX = (1, 0), (5, 0), (31, 0), (36, 0), (44, 0)
+
+
+class PexError(RuntimeError):
+    """The extraction gate failed."""
+
+
+# ---------------------------------------------------------------- block and layout facts
+
+def block_info(block):
+    """(subckt name, declared pins) from blocks/<b>/block.yaml."""
+    path = kit.REPO / "blocks" / block / "block.yaml"
+    if not path.is_file():
+        raise PexError(f"missing {path}")
+    data = yaml.safe_load(path.read_text())
+    pins = data.get("pins") if isinstance(data, dict) else None
+    if not isinstance(pins, list) or not pins or not all(isinstance(p, str) for p in pins):
+        raise PexError(f"{path}: no pins list")
+    return str(data.get("subckt", block)), [p for p in pins]
+
+
+def layout_devices(gds, top):
+    """Devices drawn in the GDS, counted from geometry with klayout.db (independent of Magic):
+    MOS fingers = polygons of GatPoly AND Activ (pmos inside NWell, nmos outside), MIM plates =
+    polygons of MIM. Returns {'nmos': n, 'pmos': n, 'cmim': n, 'gate_area_um2': {...},
+    'mim_area_um2': a}; PexError when the file cannot be read or has no such top cell."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as exc:  # klayout raises RuntimeError with the reader's message
+        raise PexError(f"cannot read GDS {gds}: {exc}") from None
+    cell = ly.cell(top)
+    if cell is None:
+        names = sorted(c.name for c in ly.each_cell())
+        raise PexError(f"GDS {gds} has no cell {top!r} (cells: {', '.join(names[:20])})")
+
+    def region(ld):
+        li = ly.find_layer(*ld)
+        if li is None:
+            return kdb.Region()
+        return kdb.Region(cell.begin_shapes_rec(li)).merged()
+
+    if not region(L_THICKOX).is_empty():
+        raise PexError("the layout has ThickGateOx: only low-voltage MOS is expected")
+    gates = region(L_GATPOLY) & region(L_ACTIV)
+    nwell = region(L_NWELL)
+    pgates = gates & nwell
+    ngates = gates - nwell
+    mim = region(L_MIM)
+    um2 = ly.dbu ** 2
+    return {"nmos": ngates.count(), "pmos": pgates.count(), "cmim": mim.count(),
+            "gate_area_um2": {"nmos": ngates.area() * um2, "pmos": pgates.area() * um2},
+            "mim_area_um2": mim.area() * um2}
+
+
+# ---------------------------------------------------------------- SPICE reading
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+           "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUM_RE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$",
+                     re.IGNORECASE)
+
+
+def spice_number(text):
+    """'0.82282f' -> 8.2282e-16; PexError on anything else."""
+    m = _NUM_RE.match(text.strip())
+    if not m:
+        raise PexError(f"not a SPICE number: {text!r}")
+    val = float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+    if not math.isfinite(val):
+        raise PexError(f"not a finite number: {text!r}")
+    return val
+
+
+def logical_lines(text):
+    """SPICE lines with '+' continuations joined; comments and blank lines dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(" $ ", 1)[0].strip()  # ngspice in-line comment (Magic: `$ **FLOATING`)
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise PexError("continuation line before any line")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def parse_netlist(text):
+    """Read one Magic netlist: {'subckt', 'ports', 'devices': [{name, model, nodes, params}],
+    'caps': [(n1, n2, F)], 'res': [(n1, n2, ohm)]}. PexError on anything not understood."""
+    sub, ports, devices, caps, res = None, None, [], [], []
+    ended = False
+    for line in logical_lines(text):
+        tok = line.split()
+        head = tok[0].lower()
+        if head == ".subckt":
+            if sub is not None:
+                raise PexError("more than one .subckt in the extracted netlist")
+            sub, ports = tok[1], tok[2:]
+        elif head == ".ends":
+            ended = True
+        elif head == ".end":
+            continue
+        elif sub is None or ended:
+            raise PexError(f"element outside the .subckt: {line!r}")
+        elif head.startswith("x"):
+            params = {}
+            rest = []
+            for t in tok[1:]:
+                if "=" in t:
+                    k, v = t.split("=", 1)
+                    params[k.lower()] = spice_number(v)
+                else:
+                    rest.append(t)
+            if len(rest) < 2:
+                raise PexError(f"device line without nodes and model: {line!r}")
+            devices.append({"name": tok[0], "model": rest[-1], "nodes": rest[:-1], "params": params})
+        elif head.startswith("c"):
+            if len(tok) != 4:
+                raise PexError(f"capacitor line not understood: {line!r}")
+            caps.append((tok[1], tok[2], spice_number(tok[3])))
+        elif head.startswith("r"):
+            if len(tok) != 4:
+                raise PexError(f"resistor line not understood: {line!r}")
+            res.append((tok[1], tok[2], spice_number(tok[3])))
+        else:
+            raise PexError(f"element not expected in an extracted netlist: {line!r}")
+    if sub is None:
+        raise PexError("no .subckt in the extracted netlist (the top cell has no ports)")
+    if not ended:
+        raise PexError("extracted netlist has no .ends")
+    return {"subckt": sub, "ports": ports, "devices": devices, "caps": caps, "res": res}
+
+
+def floating_nets(text):
+    """Nets Magic marks `**FLOATING` (no device terminal, only capacitors): the first node of
+    each capacitor line so marked."""
+    nets = set()
+    for raw in text.splitlines():
+        if "**FLOATING" in raw:
+            tok = raw.split()
+            if len(tok) >= 3 and tok[0][:1].upper() == "C":
+                nets.add(tok[1])
+    return sorted(nets)
+
+
+def summarize(net):
+    """Counts for the report."""
+    by_model = {}
+    for d in net["devices"]:
+        by_model[d["model"]] = by_model.get(d["model"], 0) + 1
+    caps = [c for _, _, c in net["caps"]]
+    pos = [c for c in caps if c > 0]
+    neg = [c for c in caps if c < 0]
+    res = [r for _, _, r in net["res"]]
+    return {
+        "devices_total": len(net["devices"]),
+        "devices_by_model": dict(sorted(by_model.items())),
+        "cap_count": len(pos),
+        "cap_total_fF": sum(caps) * 1e15,
+        "cap_zero_count": sum(1 for c in caps if c == 0),
+        "cap_negative_count": len(neg),
+        "cap_negative_total_fF": sum(neg) * 1e15,
+        "res_count": len(res),
+        "res_total_ohm": sum(res),
+        "res_max_ohm": max(res) if res else 0.0,
+    }
+
+
+def device_kinds(net):
+    """{'nmos': n, 'pmos': n, 'cmim': n}; PexError on a model the flow does not draw."""
+    kinds = {"nmos": 0, "pmos": 0, "cmim": 0}
+    for d in net["devices"]:
+        kind = MODEL_KIND.get(d["model"])
+        if kind is None:
+            raise PexError(f"extracted device {d['name']} is a {d['model']}: not a device of this flow")
+        kinds[kind] += 1
+    return kinds
+
+
+def gate_areas(net):
+    """Sum of w*l (um^2) per MOS kind and of the cmim w*l, from the extracted device lines."""
+    out = {"nmos": 0.0, "pmos": 0.0, "cmim": 0.0}
+    for d in net["devices"]:
+        kind = MODEL_KIND.get(d["model"])
+        w, l = d["params"].get("w"), d["params"].get("l")
+        if w is None or l is None:
+            raise PexError(f"extracted device {d['name']} has no w or l")
+        out[kind] += w * l * 1e12
+    return out
+
+
+# ---------------------------------------------------------------- running Magic
+
+def render(template, **ctx):
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return env.get_template(template).render(**ctx)
+
+
+def magic_env(run_dir):
+    """tool_env plus a private HOME for Magic (it writes crash backups and reads ~/.magicrc)."""
+    env = kit.tool_env(run_dir)
+    home = Path(run_dir) / ".home"
+    home.mkdir(parents=True, exist_ok=True)
+    env["HOME"] = str(home)
+    return env
+
+
+def run_magic(run_dir, gds, top, pins, resistance):
+    """One Magic run in run_dir; returns {'netlist': Path, 'log': str, 'seconds': float,
+    'markers': {...}}. PexError on a crash, a non-zero exit, a PEX_ERROR line, a missing end
+    marker or missing/empty .ext/.spice output."""
+    magic = kit.need_tool("magic")
+    rc_file = kit.kit_dir().joinpath(*MAGICRC)
+    if not rc_file.is_file():
+        raise kit.KitError(f"missing {rc_file}")
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    shutil.copyfile(gds, run_dir / "layout.gds")
+    out = f"{top}_magic.spice"
+    route = ROUTE_RC if resistance else ROUTE_C
+    script = render("pex_magic.tcl.j2", gds="layout.gds", top=top, pins=pins,
+                    resistance=resistance, out=out, route=route)
+    (run_dir / "pex.tcl").write_text(script)
+    t0 = time.monotonic()
+    proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), "pex.tcl"],
+                          cwd=run_dir, env=magic_env(run_dir), stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                          errors="replace")
+    seconds = time.monotonic() - t0
+    log = proc.stdout
+    (run_dir / "magic.log").write_text(log)
+    errs = [l for l in log.splitlines() if l.startswith("PEX_ERROR")]
+    if proc.returncode < 0:
+        raise PexError(f"magic crashed (signal {-proc.returncode}) in {run_dir}; see magic.log")
+    if errs:
+        raise PexError(f"magic: {errs[0][len('PEX_ERROR:'):].strip()} (exit {proc.returncode})")
+    if proc.returncode != 0:
+        raise PexError(f"magic exited {proc.returncode} in {run_dir}; see magic.log")
+    if "PEX_DONE" not in log.splitlines():
+        raise PexError(f"magic did not reach the end of its script in {run_dir}; see magic.log")
+    ext = run_dir / f"{top}.ext"
+    netlist = run_dir / out
+    for path in (ext, netlist):
+        if not path.is_file() or path.stat().st_size == 0:
+            raise PexError(f"magic left no or an empty {path.name} in {run_dir}")
+    markers = {}
+    for line in log.splitlines():
+        m = re.match(r"^(PEX_[A-Z_]+): ?(.*)$", line)
+        if m:
+            markers[m.group(1)] = m.group(2)
+    return {"netlist": netlist, "ext": ext, "log": log, "seconds": seconds, "markers": markers}
+
+
+def substrate_node(ext_path):
+    """Name of the substrate node in a Magic .ext file, or None."""
+    for line in Path(ext_path).read_text(errors="replace").splitlines():
+        if line.startswith("substrate "):
+            m = re.match(r'^substrate "([^"]*)"', line)
+            if m:
+                return m.group(1)
+    return None
+
+
+# ---------------------------------------------------------------- checks on one netlist
+
+def check_netlist(net, pins, layout, want_caps=True):
+    """The gates on one extracted netlist; returns a list of failure strings (empty = pass)."""
+    fails = []
+    missing = [p for p in pins if p not in net["ports"]]
+    if missing:
+        fails.append(f"declared pins missing from the extracted ports: {', '.join(missing)} "
+                     f"(extracted ports: {' '.join(net['ports']) or 'none'})")
+    extra = [p for p in net["ports"] if p not in pins]
+    if extra:
+        fails.append(f"extracted ports that are not declared pins: {', '.join(extra)}")
+    if not net["devices"]:
+        fails.append("no devices extracted")
+        return fails
+    try:
+        kinds = device_kinds(net)
+    except PexError as exc:
+        fails.append(str(exc))
+        return fails
+    drawn = {k: layout[k] for k in ("nmos", "pmos", "cmim")}
+    if kinds != drawn:
+        fails.append(f"extracted devices {kinds} differ from the layout's gates and MIM plates {drawn}")
+    try:
+        areas = gate_areas(net)
+    except PexError as exc:
+        fails.append(str(exc))
+        return fails
+    drawn_area = {"nmos": layout["gate_area_um2"]["nmos"], "pmos": layout["gate_area_um2"]["pmos"],
+                  "cmim": layout["mim_area_um2"]}
+    for kind, want in drawn_area.items():
+        if abs(areas[kind] - want) > AREA_REL_TOL * want + AREA_ABS_TOL_UM2:
+            fails.append(f"extracted {kind} w*l sum {areas[kind]:.4f} um2 differs from the layout's "
+                         f"{want:.4f} um2")
+    if want_caps and not any(c > 0 for _, _, c in net["caps"]):
+        fails.append("no parasitic capacitor in the extracted netlist although capacitance was extracted")
+    touched = set()
+    for d in net["devices"]:
+        touched.update(d["nodes"])
+    for a, b, _ in net["res"]:
+        touched.update((a, b))
+    floating = [p for p in pins if p in net["ports"] and p not in touched]
+    if floating:
+        fails.append(f"pins connected to no device or resistor: {', '.join(floating)}")
+    return fails
+
+
+def compare_runs(c_net, r_net):
+    """Failures of the RC netlist against the C netlist of the same layout: ports, devices,
+    at least one resistor, and the total capacitance within CTOTAL_REL_TOL (+ CTOTAL_ABS_TOL)."""
+    fails = []
+    c_sum, r_sum = summarize(c_net), summarize(r_net)
+    if r_net["ports"] != c_net["ports"]:
+        fails.append(f"ports {r_net['ports']} differ from the C run's {c_net['ports']}")
+    if r_sum["devices_by_model"] != c_sum["devices_by_model"]:
+        fails.append(f"devices {r_sum['devices_by_model']} differ from the C run's "
+                     f"{c_sum['devices_by_model']}")
+    if r_sum["res_count"] == 0:
+        fails.append("no resistor extracted")
+    c_tot, r_tot = c_sum["cap_total_fF"] * 1e-15, r_sum["cap_total_fF"] * 1e-15
+    if abs(r_tot - c_tot) > CTOTAL_REL_TOL * abs(c_tot) + CTOTAL_ABS_TOL:
+        fails.append(f"total capacitance {r_tot * 1e15:.3f} fF differs from the C run's "
+                     f"{c_tot * 1e15:.3f} fF by more than {CTOTAL_REL_TOL:.0%} + "
+                     f"{CTOTAL_ABS_TOL * 1e15:g} fF")
+    return fails
+
+
+# ---------------------------------------------------------------- the drop-in netlist
+
+def dropin_text(magic_text, net, subckt, pins, header):
+    """The netlist the benches include: Magic's subckt, renamed when a wrapper is needed, and
+    `.subckt <subckt> <pins in declared order>`."""
+    body = magic_text
+    if net["ports"] == list(pins) and net["subckt"] == subckt:
+        return header + body
+    core = f"{subckt}_pex_core"
+    body = re.sub(rf"^(\.subckt\s+){re.escape(net['subckt'])}(\s)", rf"\g<1>{core}\g<2>", body,
+                  count=1, flags=re.MULTILINE | re.IGNORECASE)
+    body = re.sub(rf"^(\.ends)\s+{re.escape(net['subckt'])}\s*$", r"\1", body,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    wrapper = [f".subckt {subckt} {' '.join(pins)}",
+               f"* Magic's port order: {' '.join(net['ports'])}",
+               f"Xcore {' '.join(net['ports'])} {core}",
+               ".ends", ""]
+    return header + body + "\n" + "\n".join(wrapper)
+
+
+# ---------------------------------------------------------------- ngspice load check
+
+def op_check_deck(netlist_name, subckt, pins, bias=None):
+    """A deck that loads the extracted netlist at mos_tt/cap_typ and solves one operating point.
+    bias: {pin: ('v', volts) | ('i', amps from vdd into the pin)}; pins not in bias are tied to
+    0.6 V through 100 kOhm, vdd/vss to 1.2 V/0 V."""
+    bias = dict(bias or {})
+    lines = ["* oxstep.pex operating-point check of the extracted netlist",
+             ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
+             f".include {netlist_name}", ".temp 27",
+             f"Xdut {' '.join(pins)} {subckt}",
+             "Vmid oxmid 0 0.6"]
+    for p in pins:
+        kind = bias.get(p)
+        if kind is None and p in SUPPLY_PINS:
+            kind = ("v", SUPPLY_PINS[p])
+        if kind is None:
+            lines.append(f"R_{p} {p} oxmid 100k")
+        elif kind[0] == "v":
+            lines.append(f"V_{p} {p} 0 {kind[1]}")
+        elif kind[0] == "open":
+            continue
+        elif kind[0] == "i":
+            src = "vdd" if "vdd" in pins else "oxmid"
+            lines.append(f"I_{p} {src} {p} {kind[1]}")
+        else:
+            raise ValueError(f"bias kind {kind!r}")
+    lines += [".control", "set num_threads=1", "op"]
+    for p in pins:
+        lines.append(f'echo "RESULT v_{p} $&v({p})"')
+    if "vdd" in pins and bias.get("vdd", ("v",))[0] == "v":
+        lines.append('echo "RESULT i_vdd $&i(V_vdd)"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def op_check(netlist, subckt, pins, run_dir, bias=None):
+    """Run the op check in run_dir; returns the RESULT values; PexError when ngspice fails."""
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    shutil.copyfile(netlist, run_dir / Path(netlist).name)
+    expect = [f"v_{p}" for p in pins]
+    deck = op_check_deck(Path(netlist).name, subckt, pins, bias)
+    try:
+        return spice.run_deck(deck, run_dir, name="opcheck", expect=expect)
+    except spice.SpiceError as exc:
+        raise PexError(f"ngspice cannot load or solve the extracted netlist: {exc}") from None
+
+
+# ---------------------------------------------------------------- the whole extraction
+
+def _sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
+    """Extract gds (top cell `top`) in run_dir; write <subckt>_pex.spice there and return the
+    report dict. PexError when a gate fails (the report then is not written by this function)."""
+    subckt = subckt or top
+    run_dir = Path(run_dir)
+    gds = Path(gds)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise PexError(f"missing or empty GDS: {gds}")
+    kit.need_tool("magic")
+    kit.need_tool("ngspice")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    layout = layout_devices(gds, top)
+    if layout["nmos"] + layout["pmos"] + layout["cmim"] == 0:
+        raise PexError(f"the layout {gds} draws no MOS gate and no MIM plate")
+
+    report = {"block_top": top, "subckt": subckt, "gds": gds.name, "gds_sha256": _sha256(gds),
+              "declared_pins": list(pins), "layout_devices": layout, "magic_seconds": {}}
+
+    # C with coupling: always, and the fallback.
+    c_run = run_magic(run_dir / "c", gds, top, pins, resistance=False)
+    report["magic_seconds"]["c"] = round(c_run["seconds"], 2)
+    c_text = c_run["netlist"].read_text()
+    c_net = parse_netlist(c_text)
+    fails = check_netlist(c_net, pins, layout)
+    if fails:
+        raise PexError("C extraction: " + "; ".join(fails))
+    c_sum = summarize(c_net)
+    report["c_run"] = c_sum
+    report["substrate_node"] = substrate_node(c_run["ext"])
+
+    candidates = []  # (route, why, text, net), best first
+    c_why = "resistance not asked for"
+    if resistance:
+        try:
+            r_run = run_magic(run_dir / "rc", gds, top, pins, resistance=True)
+            report["magic_seconds"]["rc"] = round(r_run["seconds"], 2)
+            r_text = r_run["netlist"].read_text()
+            r_net = parse_netlist(r_text)
+            r_fails = check_netlist(r_net, pins, layout)
+            report["rc_run"] = summarize(r_net)
+            report["rc_rnode_cap_zeroed_fF"] = float(r_run["markers"].get("PEX_RNODE_CAP_AF", "nan")) * 1e-3
+            r_fails += compare_runs(c_net, r_net)
+            if r_fails:
+                c_why = "RC result rejected: " + "; ".join(r_fails)
+            else:
+                candidates.append((ROUTE_RC, "extresist ran; devices, ports and total C agree with "
+                                             "the C run", r_text, r_net))
+        except PexError as exc:
+            c_why = f"resistance extraction failed: {exc}"
+            report["rc_error"] = str(exc)
+    candidates.append((ROUTE_C, c_why, c_text, c_net))
+
+    out = run_dir / f"{subckt}_pex.spice"
+    for route, why, text, net in candidates:
+        header = (f"* {subckt}: extracted by oxstep.pex from {gds.name} (top cell {top}), kit {kit.KIT}\n"
+                  f"* route: {route} ({why})\n"
+                  f"* ports in the declared order: {' '.join(pins)}\n")
+        out.write_text(dropin_text(text, net, subckt, pins, header))
+        final = parse_netlist_any(out.read_text(), subckt)
+        if final != list(pins):
+            raise PexError(f"written netlist's .subckt {subckt} ports {final} differ from the "
+                           f"declared {pins}")
+        try:
+            op = op_check(out, subckt, pins, run_dir / "opcheck", bias=bias)
+        except PexError as exc:
+            if route == ROUTE_RC:
+                report["rc_error"] = str(exc)
+                nxt = candidates[-1]
+                candidates[-1] = (nxt[0], f"RC netlist failed the ngspice check: {exc}", nxt[2], nxt[3])
+                continue
+            raise
+        break
+    chosen_text, chosen_net = text, net
+    report["route"] = route
+    report["route_reason"] = why
+    report["op_check"] = {"corner": "mos_tt-cap_typ", "bias": {p: list(v) for p, v in (bias or {}).items()},
+                          "values": op}
+    report["netlist"] = out.name
+    report["ports"] = parse_netlist_any(out.read_text(), subckt)
+    report["magic_ports"] = chosen_net["ports"]
+    report["wrapper"] = chosen_net["ports"] != list(pins) or chosen_net["subckt"] != subckt
+    s = summarize(chosen_net)
+    report.update({
+        "devices_total": s["devices_total"],
+        "devices_by_type": s["devices_by_model"],
+        "parasitic_cap_count": s["cap_count"],
+        "parasitic_cap_total_fF": round(s["cap_total_fF"], 6),
+        "parasitic_cap_negative_count": s["cap_negative_count"],
+        "parasitic_cap_negative_total_fF": round(s["cap_negative_total_fF"], 6),
+        "res_count": s["res_count"],
+        "res_total_ohm": round(s["res_total_ohm"], 6),
+        "floating_nets": floating_nets(chosen_text),
+        "extracted_area_um2": gate_areas(chosen_net),
+    })
+    report["pass"] = True
+    return report
+
+
+def parse_netlist_any(text, subckt):
+    """Port list of `.subckt <subckt>` in a netlist that may hold several subckts."""
+    for line in logical_lines(text):
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == subckt:
+            return tok[2:]
+    raise PexError(f"no .subckt {subckt} in the written netlist")
+
+
+# ---------------------------------------------------------------- the flow step
+
+def step(block, **opts):
+    """make pex BLOCK=<block>: 0 when the extraction gate passes."""
+    build = kit.block_build(block)
+    run_dir = build / "pex"
+    report_path = run_dir / "pex.json"
+    try:
+        subckt, pins = block_info(block)
+        gds = Path(opts.get("gds") or build / f"{block}.gds")
+        if run_dir.exists():
+            shutil.rmtree(run_dir)
+        run_dir.mkdir(parents=True)
+        rep = extract(gds, subckt, pins, run_dir, subckt=subckt,
+                      resistance=opts.get("resistance", True),
+                      bias=opts.get("bias", OP_BIAS.get(block)))
+    except (PexError, kit.KitError) as exc:
+        run_dir.mkdir(parents=True, exist_ok=True)
+        report_path.write_text(json.dumps({"block": block, "pass": False, "route": None,
+                                           "error": str(exc)}, indent=2) + "\n")
+        print(f"PEX FAIL {block}: {exc}")
+        return 1
+    rep["block"] = block
+    report_path.write_text(json.dumps(rep, indent=2) + "\n")
+    print(f"PEX {block}: route {rep['route']} ({rep['route_reason']})")
+    print(f"  devices {rep['devices_by_type']}, parasitic C {rep['parasitic_cap_count']} "
+          f"({rep['parasitic_cap_total_fF']:.2f} fF), R {rep['res_count']}, "
+          f"magic {rep['magic_seconds']} s")
+    print(f"  netlist {run_dir / rep['netlist']}")
+    return 0

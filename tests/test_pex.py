@@ -1,0 +1,369 @@
+"""Extraction step (oxstep.pex) on small layouts drawn here with the kit's SG13_dev PCells, its gates
+on removed, garbled and short inputs, and cross-checks of the extracted R and C against hand
+computations from the kit's Magic tech numbers and the cmim model's area capacitance."""
+import json
+import os
+import re
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from oxstep import kit, pex, spice
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases" / "pex"))
+import layouts  # noqa: E402
+
+EXTRACT_TECH = ("libs.tech", "magic", "ihp-sg13g2-extract.tech")
+
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    """The tiny layout extracted once: (report, run folder)."""
+    d = tmp_path_factory.mktemp("pex_tiny")
+    gds = layouts.draw_tiny(d / "tiny.gds")
+    rep = pex.extract(gds, layouts.TINY_TOP, layouts.TINY_PINS, d / "pex")
+    return rep, d / "pex"
+
+
+# ---------------------------------------------------------------- the tiny layout passes
+
+def test_tiny_extraction_passes_with_devices_caps_and_resistors(tiny):
+    rep, run = tiny
+    assert rep["pass"] is True
+    assert rep["route"] == pex.ROUTE_RC, rep["route_reason"]
+    assert rep["devices_by_type"] == {"cap_cmim": 1, "sg13_lv_nmos": 2}
+    assert rep["layout_devices"]["nmos"] == 2 and rep["layout_devices"]["cmim"] == 1
+    assert rep["parasitic_cap_count"] > 0 and rep["parasitic_cap_total_fF"] > 0
+    assert rep["res_count"] > 0
+    assert rep["ports"] == layouts.TINY_PINS
+    assert rep["magic_ports"] != layouts.TINY_PINS  # the wrapper reorders
+    assert rep["wrapper"] is True
+    assert set(rep["op_check"]["values"]) == {f"v_{p}" for p in layouts.TINY_PINS}
+
+
+def test_tiny_netlist_is_a_dropin_with_declared_port_order(tiny):
+    rep, run = tiny
+    text = (run / rep["netlist"]).read_text()
+    assert pex.parse_netlist_any(text, "tiny") == layouts.TINY_PINS
+    # kit device subcircuits with w and l as the models take them
+    lines = pex.logical_lines(text)
+    mos = [l for l in lines if l.split()[0].upper().startswith("X") and "sg13_lv_nmos" in l.split()]
+    assert len(mos) == 2
+    assert all(re.search(r"\bw=1u\b", l) and re.search(r"\bl=0.5u\b", l) for l in mos)
+    cap = [l for l in lines if "cap_cmim" in l.split()]
+    assert len(cap) == 1 and re.search(r"\bw=10u\b", cap[0]) and re.search(r"\bl=10u\b", cap[0])
+
+
+def test_c_run_and_rc_run_agree_on_total_capacitance(tiny):
+    rep, _ = tiny
+    c, rc = rep["c_run"]["cap_total_fF"], rep["rc_run"]["cap_total_fF"]
+    assert abs(rc - c) <= 0.02 * c
+    # the rnode capacitance zeroed is the doubled coupling (Magic issue 550), not nothing
+    assert rep["rc_rnode_cap_zeroed_fF"] > 0
+
+
+def _measure_cmim(run, rep, cap_corner):
+    """C seen at pin top with every other pin at AC ground, from the extracted netlist."""
+    pins = layouts.TINY_PINS
+    lines = [f"* cmim capacitance of the extracted tiny layout, {cap_corner}",
+             ".lib cornerMOSlv.lib mos_tt", f".lib cornerCAP.lib {cap_corner}",
+             f".include {rep['netlist']}", f"Xdut {' '.join(pins)} tiny"]
+    for p in pins:
+        lines.append(f"V_{p} {p} 0 dc 0" + (" ac 1" if p == "top" else ""))
+    lines += [".control", "set num_threads=1", "ac lin 1 1e6 1e6",
+              "let c = -imag(i(V_top))/(2*pi*1e6)", 'echo "RESULT c_top $&c"', ".endc", ".end", ""]
+    d = run / f"cmim_{cap_corner}"
+    d.mkdir(exist_ok=True)
+    (d / rep["netlist"]).write_text((run / rep["netlist"]).read_text())
+    return spice.run_deck("\n".join(lines), d, name="cmim", expect=["c_top"])["c_top"]
+
+
+def test_extracted_cmim_capacitance_matches_hand_value(tiny):
+    """1.5 fF/um2 x w x l + 40 aF/um x perimeter (cap_typ), plus a few fF of extracted parasitics
+    at most: within 3 %, which a factor of 2 or a w/l in the wrong unit would miss by far."""
+    rep, run = tiny
+    w, l = layouts.MIM_W_UM, layouts.MIM_L_UM
+    hand = (1.5 * w * l + 0.040 * 2 * (w + l)) * 1e-15
+    c = _measure_cmim(run, rep, "cap_typ")
+    assert abs(c - hand) <= 0.03 * hand, (c, hand)
+    assert c >= hand  # parasitics only add
+
+
+# ---------------------------------------------------------------- R and C of a wire vs the tech file
+
+def _tech_number(keyword, args):
+    """First (nominal-variant) value of `<keyword> <args> value` in the kit's Magic extract tech."""
+    text = kit.kit_dir().joinpath(*EXTRACT_TECH).read_text()
+    m = re.search(rf"^\s*{keyword}\s+{re.escape(args)}\s+([-\d.]+)", text, re.MULTILINE)
+    assert m, f"{keyword} {args} not found in the extract tech"
+    return float(m.group(1))
+
+
+def _resistance_between(res, a, b):
+    """Effective resistance between nodes a and b of a resistor list."""
+    nodes = sorted({n for r in res for n in r[:2]})
+    idx = {n: i for i, n in enumerate(nodes)}
+    g = np.zeros((len(nodes), len(nodes)))
+    for n1, n2, r in res:
+        i, j = idx[n1], idx[n2]
+        g[i, i] += 1 / r
+        g[j, j] += 1 / r
+        g[i, j] -= 1 / r
+        g[j, i] -= 1 / r
+    ref = idx[b]
+    keep = [i for i in range(len(nodes)) if i != ref]
+    inj = np.zeros(len(nodes))
+    inj[idx[a]] = 1.0
+    v = np.linalg.solve(g[np.ix_(keep, keep)], inj[keep])
+    return v[keep.index(idx[a])]
+
+
+def _wire_run(tmp_path, length_um, resistance):
+    gds = layouts.draw_wire(tmp_path / f"wire{length_um}.gds", length_um)
+    run = pex.run_magic(tmp_path / f"w{length_um}_{int(resistance)}", gds, layouts.WIRE_TOP,
+                        ["a"], resistance=resistance)
+    return pex.parse_netlist(run["netlist"].read_text())
+
+
+def test_wire_r_and_c_match_the_tech_file(tmp_path):
+    """A Metal1 wire 1 um wide lengthened by 100 um adds 100 squares of Metal1 sheet resistance
+    and 100 um2 of area plus 200 um of edge capacitance to the substrate."""
+    area = _tech_number("defaultareacap", "allm1 metal1")       # aF/um2
+    perim = _tech_number("defaultperimeter", "allm1 metal1")    # aF/um
+    sheet = _tech_number("resist", "(allm1)/metal1") * 1e-3     # mOhm/sq -> Ohm/sq
+    dl = 100.0
+    hand_c = (dl * layouts.WIRE_W_UM * area + 2 * dl * perim) * 1e-18
+    hand_r = sheet * dl / layouts.WIRE_W_UM
+
+    def node_c(net):
+        return sum(c for n1, n2, c in net["caps"] if "a" in (n1, n2) or n1.startswith("a."))
+
+    c1, c2 = _wire_run(tmp_path, 100, False), _wire_run(tmp_path, 200, False)
+    dc = node_c(c2) - node_c(c1)
+    assert abs(dc - hand_c) <= 0.02 * hand_c, (dc, hand_c)
+
+    def r_to_drain(net):
+        drain = net["devices"][0]["nodes"][0]
+        return _resistance_between(net["res"], "a", drain)
+
+    r1, r2 = _wire_run(tmp_path, 100, True), _wire_run(tmp_path, 200, True)
+    dr = r_to_drain(r2) - r_to_drain(r1)
+    assert abs(dr - hand_r) <= 0.02 * hand_r, (dr, hand_r)
+
+
+# ---------------------------------------------------------------- gates: inputs removed, garbled, short
+
+def test_removed_gds_fails(tmp_path):
+    with pytest.raises(pex.PexError, match="missing or empty GDS"):
+        pex.extract(tmp_path / "none.gds", "tiny", layouts.TINY_PINS, tmp_path / "pex")
+
+
+def test_empty_gds_fails(tmp_path):
+    (tmp_path / "e.gds").write_bytes(b"")
+    with pytest.raises(pex.PexError, match="missing or empty GDS"):
+        pex.extract(tmp_path / "e.gds", "tiny", layouts.TINY_PINS, tmp_path / "pex")
+
+
+def test_garbled_gds_fails(tmp_path):
+    rng = np.random.default_rng(7)
+    (tmp_path / "g.gds").write_bytes(rng.integers(0, 256, 4000, dtype=np.uint8).tobytes())
+    with pytest.raises(pex.PexError, match="cannot read GDS"):
+        pex.extract(tmp_path / "g.gds", "tiny", layouts.TINY_PINS, tmp_path / "pex")
+
+
+def test_truncated_gds_fails(tmp_path):
+    good = layouts.draw_tiny(tmp_path / "t.gds").read_bytes()
+    (tmp_path / "t.gds").write_bytes(good[: len(good) // 2])
+    with pytest.raises(pex.PexError):
+        pex.extract(tmp_path / "t.gds", "tiny", layouts.TINY_PINS, tmp_path / "pex")
+
+
+def test_wrong_top_cell_fails(tmp_path):
+    gds = layouts.draw_tiny(tmp_path / "t.gds")
+    with pytest.raises(pex.PexError, match="no cell 'nocell'"):
+        pex.extract(gds, "nocell", layouts.TINY_PINS, tmp_path / "pex")
+
+
+def test_missing_pin_label_fails(tmp_path):
+    gds = layouts.draw_tiny(tmp_path / "t.gds", drop=("g",))
+    with pytest.raises(pex.PexError, match=r"declared pins missing from the extracted ports: g\b"):
+        pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
+
+
+def test_layout_without_devices_fails(tmp_path):
+    pya = layouts._pya()
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("tiny")
+    top.shapes(ly.layer(8, 0)).insert(pya.Box(0, 0, 5000, 1000))
+    top.shapes(ly.layer(8, 25)).insert(pya.Text("g", pya.Trans(100, 500)))
+    ly.write(str(tmp_path / "w.gds"))
+    with pytest.raises(pex.PexError, match="draws no MOS gate and no MIM plate"):
+        pex.extract(tmp_path / "w.gds", "tiny", ["g"], tmp_path / "pex")
+
+
+def _path_with(tmp_path, tools):
+    """A PATH holding only links to the named tools (and a fake magic when given as text)."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir(exist_ok=True)
+    for name, target in tools.items():
+        p = bindir / name
+        if isinstance(target, str) and target.startswith("#!"):
+            p.write_text(target)
+            p.chmod(p.stat().st_mode | stat.S_IXUSR)
+        else:
+            p.symlink_to(target)
+    return str(bindir)
+
+
+def test_path_without_magic_fails(tmp_path, monkeypatch):
+    gds = layouts.draw_tiny(tmp_path / "t.gds")
+    ng = kit.need_tool("ngspice")
+    monkeypatch.setenv("PATH", _path_with(tmp_path, {"ngspice": ng}))
+    with pytest.raises(kit.KitError, match="magic"):
+        pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
+
+
+FAKE_MAGIC = {
+    "crash": "#!/bin/sh\nkill -SEGV $$\n",
+    "exit1": "#!/bin/sh\necho something\nexit 1\n",
+    "no_end_marker": "#!/bin/sh\necho 'Loading pex.tcl'\nexit 0\n",
+    "no_output": "#!/bin/sh\necho PEX_DONE\nexit 0\n",
+    "empty_output": "#!/bin/sh\n: > tiny.ext\n: > tiny_magic.spice\necho PEX_DONE\nexit 0\n",
+    "script_error": "#!/bin/sh\necho 'PEX_ERROR: top cell tiny not found'\nexit 2\n",
+}
+FAKE_MATCH = {"crash": "crashed", "exit1": "exited 1", "no_end_marker": "did not reach the end",
+              "no_output": "left no or an empty", "empty_output": "left no or an empty",
+              "script_error": "top cell tiny not found"}
+
+
+@pytest.mark.parametrize("kind", sorted(FAKE_MAGIC))
+def test_magic_failures_fail(tmp_path, monkeypatch, kind):
+    gds = layouts.draw_tiny(tmp_path / "t.gds")
+    path = _path_with(tmp_path, {"magic": FAKE_MAGIC[kind], "ngspice": kit.need_tool("ngspice")})
+    monkeypatch.setenv("PATH", path + os.pathsep + "/bin")
+    with pytest.raises(pex.PexError, match=FAKE_MATCH[kind]):
+        pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
+
+
+def test_unloadable_netlist_fails_the_ngspice_check(tiny, tmp_path):
+    rep, run = tiny
+    bad = tmp_path / "tiny_pex.spice"
+    bad.write_text((run / rep["netlist"]).read_text().replace("sg13_lv_nmos", "sg13_lv_nmos_nokit"))
+    with pytest.raises(pex.PexError, match="ngspice cannot load"):
+        pex.op_check(bad, "tiny", layouts.TINY_PINS, tmp_path / "op")
+
+
+def test_step_without_gds_fails_and_reports_no_route(tmp_path, monkeypatch):
+    monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path / "build"))
+    assert pex.step("ota") == 1
+    rep = json.loads((tmp_path / "build" / "ota" / "pex" / "pex.json").read_text())
+    assert rep["pass"] is False and rep["route"] is None and "missing or empty GDS" in rep["error"]
+
+
+# ---------------------------------------------------------------- gates on parsed netlists
+
+NETLIST = """* test
+.subckt t a b vss
+X0 a b vss vss sg13_lv_nmos w=1u l=0.5u
+X1 a b cap_cmim w=10u l=10u
+C0 a vss 1f
+C1 a b 0.5f $ **FLOATING
+R0 a b 2
+.ends
+"""
+LAYOUT = {"nmos": 1, "pmos": 0, "cmim": 1, "gate_area_um2": {"nmos": 0.5, "pmos": 0.0},
+          "mim_area_um2": 100.0}
+
+
+def test_check_netlist_passes_the_reference():
+    net = pex.parse_netlist(NETLIST)
+    assert pex.check_netlist(net, ["a", "b", "vss"], LAYOUT) == []
+    assert pex.floating_nets(NETLIST) == ["a"]
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda t: t.replace(".subckt t a b vss", ".subckt t a vss"), "missing from the extracted ports: b"),
+    (lambda t: t.replace(".subckt t a b vss", ".subckt t a b vss x"), "not declared pins: x"),
+    (lambda t: re.sub(r"^X.*\n", "", t, flags=re.M), "no devices extracted"),
+    (lambda t: re.sub(r"^C.*\n", "", t, flags=re.M), "no parasitic capacitor"),
+    (lambda t: t.replace("C0 a vss 1f", "C0 a vss 0"), None),
+    (lambda t: t.replace("sg13_lv_nmos", "sg13_lv_pmos"), "differ from the layout"),
+    (lambda t: t.replace("X1 a b cap_cmim w=10u l=10u", "X1 a b cap_cmim w=10u l=10u\nX2 a b cap_cmim w=10u l=10u"),
+     "differ from the layout"),
+    (lambda t: t.replace("w=1u l=0.5u", "w=1.015u l=0.5u"), "w\\*l sum"),
+    (lambda t: t.replace("w=1u l=0.5u", "w=0.985u l=0.5u"), "w\\*l sum"),
+    (lambda t: t.replace("cap_cmim w=10u", "cap_cmim w=10.2u"), "w\\*l sum"),
+    (lambda t: t.replace("cap_cmim w=10u", "cap_cmim w=9.8u"), "w\\*l sum"),
+    (lambda t: t.replace("sg13_lv_nmos", "rppd"), "not a device of this flow"),
+])
+def test_check_netlist_gates(edit, match):
+    text = edit(NETLIST)
+    net = pex.parse_netlist(text)
+    fails = pex.check_netlist(net, ["a", "b", "vss"], LAYOUT)
+    if match is None:  # C0 at zero: C1 is still a parasitic capacitor
+        assert fails == []
+    else:
+        assert any(re.search(match, f) for f in fails), fails
+
+
+def test_check_netlist_area_within_tolerance_passes():
+    text = NETLIST.replace("w=1u l=0.5u", "w=1.005u l=0.5u")
+    assert pex.check_netlist(pex.parse_netlist(text), ["a", "b", "vss"], LAYOUT) == []
+
+
+def test_pin_tied_only_to_capacitors_fails():
+    text = NETLIST.replace(".subckt t a b vss", ".subckt t a b vss f").replace("C0 a vss 1f", "C0 f vss 1f")
+    fails = pex.check_netlist(pex.parse_netlist(text), ["a", "b", "vss", "f"], LAYOUT)
+    assert any("connected to no device or resistor: f" in f for f in fails), fails
+
+
+@pytest.mark.parametrize("text, match", [
+    (NETLIST.replace(".ends\n", ""), "no .ends"),
+    (NETLIST.replace(".subckt t a b vss\n", ""), "outside the .subckt|no .subckt"),
+    (NETLIST.replace("C0 a vss 1f", "C0 a vss 1q!"), "not a SPICE number"),
+    (NETLIST.replace("C0 a vss 1f", "C0 a vss"), "capacitor line not understood"),
+    (NETLIST.replace("R0 a b 2", "L0 a b 2n"), "not expected"),
+    (NETLIST + ".subckt u a\n.ends\n", "more than one"),
+])
+def test_garbled_netlists_fail(text, match):
+    with pytest.raises(pex.PexError, match=match):
+        pex.parse_netlist(text)
+
+
+@pytest.mark.parametrize("text, value", [("0.82282f", 8.2282e-16), ("1.5p", 1.5e-12), ("17.2411", 17.2411),
+                                         ("2meg", 2e6), ("10u", 1e-5), ("-0.01149f", -1.149e-17)])
+def test_spice_numbers(text, value):
+    assert pex.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_compare_runs_total_capacitance_limit_both_sides():
+    c_net = pex.parse_netlist(NETLIST.replace("C0 a vss 1f", "C0 a vss 100f"))
+    # C total 100.5 fF; limit 2 % + 1 fF = 3.01 fF: totals 103.4/97.6 pass, 103.6/97.4 fail
+    for val, ok in [("102.9f", True), ("97.1f", True), ("103.1f", False), ("96.9f", False)]:
+        r_net = pex.parse_netlist(NETLIST.replace("C0 a vss 1f", f"C0 a vss {val}"))
+        fails = pex.compare_runs(c_net, r_net)
+        assert (fails == []) is ok, (val, fails)
+
+
+def test_compare_runs_needs_resistors_and_same_devices_and_ports():
+    c_net = pex.parse_netlist(NETLIST)
+    no_r = pex.parse_netlist(NETLIST.replace("R0 a b 2\n", ""))
+    assert any("no resistor" in f for f in pex.compare_runs(c_net, no_r))
+    more = pex.parse_netlist(NETLIST.replace("X1 a b cap_cmim", "X2 a b vss vss sg13_lv_nmos w=1u l=0.5u\nX1 a b cap_cmim"))
+    assert any("devices" in f for f in pex.compare_runs(c_net, more))
+    assert any("devices" in f for f in pex.compare_runs(more, c_net))
+    swapped = pex.parse_netlist(NETLIST.replace(".subckt t a b vss", ".subckt t b a vss"))
+    assert any("ports" in f for f in pex.compare_runs(c_net, swapped))
+
+
+def test_dropin_wrapper_reorders_by_name():
+    net = pex.parse_netlist(NETLIST)
+    text = pex.dropin_text(NETLIST, net, "t", ["vss", "b", "a"], "* h\n")
+    assert pex.parse_netlist_any(text, "t") == ["vss", "b", "a"]
+    assert "Xcore a b vss t_pex_core" in text
+    same = pex.dropin_text(NETLIST, net, "t", ["a", "b", "vss"], "* h\n")
+    assert "t_pex_core" not in same and pex.parse_netlist_any(same, "t") == ["a", "b", "vss"]
