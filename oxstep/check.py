@@ -336,7 +336,10 @@ def collect(block, corners, sources=SOURCES, build_dir=None):
     gates = {}
     for name, rel in (("drc", "drc/drc.json"), ("lvs", "lvs/lvs.json"), ("pex", "pex/pex.json")):
         try:
-            gates[name] = read_json(bdir / rel)
+            d = read_json(bdir / rel)
+            if isinstance(d, dict) and d.get("block", block) != block:
+                raise CheckError(f"{rel} names block {d.get('block')!r}, expected {block!r}")
+            gates[name] = d
         except CheckError as e:
             gates[name] = e
     return results, gates, stray

@@ -295,6 +295,17 @@ def test_pex_gate_fails(case, data):
     assert rep["pass"] is False and rep["gates"]["pex"]["ok"] is False
 
 
+@pytest.mark.parametrize("name,data", [("drc", {"block": "ota", "errors_total": 0, "by_rule": {}}),
+                                       ("lvs", {"block": "ota", "match": True, "port_order_ok": True}),
+                                       ("pex", {"block": "ota", "route": "magic C"})])
+def test_gate_report_of_another_block_fails(case, name, data):
+    case.write_gate(name, dict(data, block="demo"))
+    assert case.run()["pass"] is True
+    case.write_gate(name, data)
+    rep = case.run()
+    assert rep["pass"] is False and rep["gates"][name]["ok"] is False
+
+
 def test_gates_pass_with_own_pass_field():
     assert check.judge_drc({"errors_total": 0, "by_rule": {}, "pass": True})[0] is True
     assert check.judge_lvs({"match": True, "port_order_ok": True, "pass": True})[0] is True
