@@ -209,14 +209,22 @@ def block_rows(block, blocks_dir, build_dir, notes):
         nmiss = sum(1 for v in (f.get("verdicts") or {}).values() for x in v.values() if x != "pass")
         ntot = sum(len(v) for v in (f.get("verdicts") or {}).values())
         reason = f"misses {lim} at {nmiss} of {ntot} runs ({form})"
-        if note.get("tried"):
-            reason += f"; tried: {note['tried']}"
+        reason += f"; tried: {note['tried']}" if note.get("tried") else \
+            f"; tried: not recorded (spec/status.yaml blocks.{block}.{fid}.tried)"
         if note.get("reason"):
             reason += f"; {note['reason']}"
         rows.append({"key": key, "met": f["pass"], "status": "MISS",
                      "best": "worst " + "; ".join(worst) + (" | best " + "; ".join(best) if best else "")
                      if worst else "not measured",
                      "reason": reason, "out_of_reach": note.get("out_of_reach")})
+    try:
+        ds_figs = check.load_datasheet(Path(blocks_dir) / block / "datasheet.yaml")["figures"]
+    except check.CheckError as e:
+        raise UnmetError(str(e)) from None
+    for fid in ds_figs:
+        if fid not in d["figures"]:
+            rows.append({"key": f"{block}/{fid}", "met": False, "status": "not run", "best": "-",
+                         "reason": f"in datasheet.yaml but not in build/{block}/check.json: run make check"})
     for g, v in d["gates"].items():
         if not isinstance(v, dict) or not isinstance(v.get("ok"), bool):
             raise UnmetError(f"build/{block}/check.json: gate {g} garbled")

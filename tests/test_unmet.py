@@ -136,7 +136,26 @@ def test_block_figure_miss_listed_with_worst_and_best(env):
     assert f"schematic high 110 at {CORNERS[2]}" in r["best"]
     assert "best" in r["best"] and f"schematic 90 at {CORNERS[1]}" in r["best"]
     assert "misses <= 120 uA at 1 of 6 runs" in r["reason"]
+    assert "tried: not recorded" in r["reason"]
     assert "demo/gain_db" not in rows and "demo/drc" not in rows
+
+
+def test_block_figure_tried_note(env):
+    env.demo_check(lambda d: (d / "results" / "schematic" / f"{CORNERS[0]}.json").write_text("{"))
+    env.edit_status(lambda s: s.setdefault("blocks", {}).__setitem__("demo", {"gain_db": {"tried": "wider input pair"}}))
+    r = _rows(env.run())["demo/gain_db"]
+    assert "tried: wider input pair" in r["reason"] and r["best"].startswith("worst")
+
+
+def test_datasheet_figure_missing_from_check(env):
+    env.demo_check()
+    import yaml as _y
+    p = env.blocks / "demo" / "datasheet.yaml"
+    d = _y.safe_load(p.read_text())
+    d["figures"]["pm_deg"] = {"unit": "deg", "min": 60, "bench": "ac"}
+    p.write_text(_y.safe_dump(d))
+    r = _rows(env.run())["demo/pm_deg"]
+    assert r["status"] == "not run" and r["met"] is False
 
 
 def test_block_figure_ratchet(env):
