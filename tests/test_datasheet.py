@@ -145,9 +145,9 @@ def test_missing_gate_report_fails(case):
 
 def test_no_machine_paths(case, tmp_path):
     case.edit("schematic", CORNERS[0], lambda d: d["run"].update(
-        command=f"python3 {tmp_path}/x/bench.py --deck /opt/kit/models/a.lib"))
+        command=f"python3 {tmp_path}/x/bench.py --deck /data/models/a.lib"))
     rc, text = case.step()
-    assert str(tmp_path) not in text and "/opt/" not in text
+    assert str(tmp_path) not in text and "/data/" not in text
     assert "<path>/a.lib" in text
 
 
