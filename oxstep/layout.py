@@ -1,0 +1,687 @@
+"""A small analog layout engine on klayout.db with the kit's SG13_dev PCells.
+
+The layout is generated from a block's device list (flow.md: `{name, kind: nmos|pmos|cmim,
+w_um, l_um, ng, nets, group}`), so that new sizes give a new layout with no hand edits.
+
+Floor plan (bottom to top):
+
+    ptap strip (vss)                    substrate ties, Metal1, dropped to the vss track
+    NMOS row                            gate straps face up
+    lower channel                       horizontal Metal3 tracks, one net each (packed)
+    upper channel                       horizontal Metal3 tracks
+    PMOS row (one NWell)                mirrored in y: gate straps face down
+    ntap strip (vdd)                    NWell ties
+    capacitor row                       cap_cmim, plates taken down in Metal4
+
+Every MOS terminal (source strap, drain strap, gate strap) is taken by a vertical Metal2 wire from
+its own x position to its net's track in the channel next to its row; the capacitor plates come
+down in Metal4 (which nothing else uses except the jumpers). A net with a track in both channels is
+joined by a Metal4 jumper at the right end. Because every vertical of a row lies inside its own
+device's x range and the two rows' verticals end in different channels, no two wires of different
+nets can meet, whatever the sizes. Pins are Metal3 labels on the text datatype (30/25) with a pin
+box (30/2) at the left end of their net's track.
+
+Devices of one group of two are placed side by side about the row's centre, the second mirrored
+in x (input pair, matched mirrors); other groups are kept together.
+
+`step(block)` runs blocks/<block>/layout.py, which calls `build()` and `write()`.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import kit
+
+# ---------------------------------------------------------------- layers (layer, datatype)
+L_ACTIV = (1, 0)
+L_POLY = (5, 0)
+L_CONT = (6, 0)
+L_M1 = (8, 0)
+L_PSD = (14, 0)
+L_M2 = (10, 0)
+L_V1 = (19, 0)
+L_V2 = (29, 0)
+L_M3 = (30, 0)
+L_M3_PIN = (30, 2)
+L_M3_TEXT = (30, 25)
+L_NWELL = (31, 0)
+L_V3 = (49, 0)
+L_M4 = (50, 0)
+L_V4 = (66, 0)
+L_M5 = (67, 0)
+L_TV1 = (125, 0)
+L_TM1 = (126, 0)
+
+# ---------------------------------------------------------------- dimensions, nm (5 nm grid)
+GRID = 5
+VIA = 190          # Via1..Via4 side
+PAD = 290          # metal pad around a via: 50 nm enclosure on every side
+HP = PAD // 2
+WIRE = 200         # Metal2/Metal4 vertical width (M2.a, M4.a = 0.20)
+TRACK = 290        # Metal3 track width (holds a Via2/Via3 with 50 nm enclosure)
+TRACK_PITCH = 600
+TRACK_GAP_X = 400  # gap between two track segments sharing a line
+ROW_GAP = 600      # between device bounding boxes in a row
+CHAN_GAP = 700     # between a row's farthest point and the first track, and between channels
+CONT = 160
+MIN_FINGER_W = 300
+MAX_PFINGER_W = 18000  # LU.a: any P+ Activ within 20 um of the NWell tie strip
+CAP_PITCH_EXTRA = 3600  # beyond the MIM width, see _cap_cell
+MIN_CAP_SIDE = 1700
+
+
+class LayoutError(RuntimeError):
+    """The device list cannot be drawn by this engine (the step fails)."""
+
+
+def nm(x_um):
+    """um -> nm integer on the 5 nm grid; off-grid values are an error, not a rounding."""
+    v = round(x_um * 1000)
+    if abs(v - x_um * 1000) > 1e-6 or v % GRID:
+        raise LayoutError(f"{x_um} um is not on the {GRID} nm grid")
+    return v
+
+
+def snap(v):
+    return int(GRID * round(v / GRID))
+
+
+# ---------------------------------------------------------------- kit PCells
+_DB = None
+
+
+def _kit_db():
+    """Import pya with the kit's SG13_dev PCell library registered."""
+    global _DB
+    if _DB is not None:
+        return _DB
+    tech = kit.klayout_tech()
+    for p in (tech / "python" / "pycell4klayout-api" / "source" / "python", tech / "python"):
+        if str(p) not in sys.path:
+            sys.path.insert(0, str(p))
+    import pya  # noqa: E402
+    import sg13g2_pycell_lib  # noqa: F401,E402
+    import sg13g2_native_pcell_lib  # noqa: F401,E402
+    _DB = pya
+    return pya
+
+
+# ---------------------------------------------------------------- device list checks
+def check_devices(devices, vdd="vdd", vss="vss"):
+    names = set()
+    for d in devices:
+        for key in ("name", "kind", "w_um", "l_um", "nets"):
+            if key not in d:
+                raise LayoutError(f"device {d!r} has no {key}")
+        if d["name"] in names:
+            raise LayoutError(f"device name {d['name']} twice")
+        names.add(d["name"])
+        kind = d["kind"]
+        nets = d["nets"]
+        if kind in ("nmos", "pmos"):
+            if set(nets) != {"d", "g", "s", "b"}:
+                raise LayoutError(f"{d['name']}: MOS nets must be d, g, s, b: {nets}")
+            ng = int(d.get("ng", 1))
+            if ng < 1 or ng != d.get("ng", 1):
+                raise LayoutError(f"{d['name']}: ng must be a positive integer")
+            w, l = nm(d["w_um"]), nm(d["l_um"])
+            if w % ng:
+                raise LayoutError(f"{d['name']}: W {d['w_um']} um is not divisible into {ng} fingers")
+            if (w // ng) < MIN_FINGER_W:
+                raise LayoutError(f"{d['name']}: finger width {w / ng / 1000} um < "
+                                  f"{MIN_FINGER_W / 1000} um (this engine's minimum)")
+            if kind == "pmos" and (w // ng) > MAX_PFINGER_W:
+                raise LayoutError(f"{d['name']}: PMOS finger width {w / ng / 1000} um > "
+                                  f"{MAX_PFINGER_W / 1000} um (latch-up rule LU.a with one tie strip)")
+            if l < 130:
+                raise LayoutError(f"{d['name']}: L below 0.13 um")
+            want_b = vss if kind == "nmos" else vdd
+            if nets["b"] != want_b:
+                raise LayoutError(f"{d['name']}: {kind} bulk must be {want_b}, is {nets['b']}")
+        elif kind == "cmim":
+            if set(nets) != {"top", "bot"}:
+                raise LayoutError(f"{d['name']}: cmim nets must be top, bot: {nets}")
+            for k in ("w_um", "l_um"):
+                if nm(d[k]) < MIN_CAP_SIDE:
+                    raise LayoutError(f"{d['name']}: cmim side {d[k]} um < {MIN_CAP_SIDE / 1000} um")
+        else:
+            raise LayoutError(f"{d['name']}: unknown kind {kind!r}")
+
+
+def all_nets(devices):
+    nets = set()
+    for d in devices:
+        nets.update(d["nets"].values())
+    return nets
+
+
+# ---------------------------------------------------------------- the drawing
+class _Drawer:
+    def __init__(self, layout):
+        self.ly = layout
+        self._li = {}
+
+    def li(self, ld):
+        if ld not in self._li:
+            self._li[ld] = self.ly.layer(ld[0], ld[1])
+        return self._li[ld]
+
+    def box(self, cell, ld, x1, y1, x2, y2):
+        pya = _DB
+        for v in (x1, y1, x2, y2):
+            if v % GRID:
+                raise LayoutError(f"off-grid coordinate {v} nm on layer {ld}")
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"empty box on {ld}: {(x1, y1, x2, y2)}")
+        cell.shapes(self.li(ld)).insert(pya.Box(x1, y1, x2, y2))
+
+    def cbox(self, cell, ld, x, y, w, h=None):
+        h = w if h is None else h
+        self.box(cell, ld, x - w // 2, y - h // 2, x + w // 2, y + h // 2)
+
+    def via(self, cell, vld, lo, hi, x, y):
+        """A via with a PAD of metal on both of its layers."""
+        self.cbox(cell, vld, x, y, VIA)
+        self.cbox(cell, lo, x, y, PAD)
+        self.cbox(cell, hi, x, y, PAD)
+
+
+def _pcell(layout, name, params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise LayoutError(f"the kit's SG13_dev library did not give a {name} PCell")
+    return cell
+
+
+def _shapes(layout, cell, ld):
+    li = layout.find_layer(ld[0], ld[1])
+    if li is None:
+        return []
+    out = set()
+    for s in cell.shapes(li).each():
+        if s.is_box() or s.is_polygon():
+            b = s.bbox()
+            out.add((b.left, b.bottom, b.right, b.top))
+    return sorted(out)
+
+
+class _Dev:
+    """A device cell in local coordinates with its terminal points (pad centres) and bbox."""
+
+    def __init__(self, spec, cell, terms, bbox, kind):
+        self.spec = spec
+        self.cell = cell
+        self.terms = terms    # role -> (x, y, layer_of_vertical)
+        self.bbox = bbox      # (x1, y1, x2, y2), NWell excluded
+        self.kind = kind
+        self.trans = None
+
+
+def _mos_cell(dr, spec):
+    """MOS PCell plus source bar (bottom), drain bar and gate strap (top), local coordinates.
+
+    The active area spans y 0..Wf; every terminal pad lies below the gate strap so that a vertical
+    Metal2 wire can go from it straight up (towards +y) without meeting another net."""
+    ly = dr.ly
+    ng = int(spec.get("ng", 1))
+    w, l = nm(spec["w_um"]), nm(spec["l_um"])
+    pc = _pcell(ly, spec["kind"], {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "ng": str(ng)})
+    cell = ly.create_cell(f"dev_{spec['name']}")
+    cell.insert(_DB.CellInstArray(pc.cell_index(), _DB.Trans()))
+
+    act = _shapes(ly, pc, L_ACTIV)
+    ax1 = min(b[0] for b in act)
+    ax2 = max(b[2] for b in act)
+    ay1 = min(b[1] for b in act)
+    ay2 = max(b[3] for b in act)
+    if ay1 != 0:
+        raise LayoutError(f"{spec['name']}: unexpected PCell active origin {ay1}")
+    wf = ay2 - ay1
+    if wf * ng != w:
+        raise LayoutError(f"{spec['name']}: PCell finger width {wf} nm x {ng} != W {w} nm")
+    strips = [b for b in _shapes(ly, pc, L_M1) if b[1] == 0 and b[3] == wf]
+    xs = sorted({(b[0] + b[2]) // 2 for b in strips})
+    if len(xs) != ng + 1:
+        raise LayoutError(f"{spec['name']}: found {len(xs)} source/drain strips for ng={ng}")
+    polys = sorted({(b[0], b[2]) for b in _shapes(ly, pc, L_POLY)})
+    if len(polys) != ng:
+        raise LayoutError(f"{spec['name']}: found {len(polys)} gate fingers for ng={ng}")
+    sx = xs[0::2]
+    dx = xs[1::2]
+    half_strip = 80
+
+    # source: strips extended down to a Metal1 bar below the active area
+    sb_y1, sb_y2 = -490, -200
+    for x in sx:
+        dr.box(cell, L_M1, x - half_strip, sb_y1, x + half_strip, 0)
+    dr.box(cell, L_M1, sx[0] - HP, sb_y1, sx[-1] + HP, sb_y2)
+    s_y = (sb_y1 + sb_y2) // 2
+    dr.via(cell, L_V1, L_M1, L_M2, sx[0], s_y)
+
+    # drain: a Via1 on every drain strip, joined in Metal2 across the active area
+    d_y = snap(wf / 2)
+    for x in dx:
+        dr.via(cell, L_V1, L_M1, L_M2, x, d_y)
+    if len(dx) > 1:
+        dr.box(cell, L_M2, dx[0] - HP, d_y - HP, dx[-1] + HP, d_y + HP)
+
+    # gate: poly bar above the active area, contacts, Metal1 bar, Via1 right of the last strip
+    xf = [(a + b) // 2 for a, b in polys]
+    g_x = xs[-1] + 550
+    g_y = wf + 330
+    for a, b in polys:  # finger extensions under the bar
+        dr.box(cell, L_POLY, a, wf, b, wf + 200)
+    dr.box(cell, L_POLY, min(polys[0][0], xf[0] - 150), wf + 140,
+           max(polys[-1][1], xf[-1] + 150), wf + 480)
+    for x in xf:
+        dr.cbox(cell, L_CONT, x, wf + 330, CONT)
+    dr.box(cell, L_M1, xf[0] - 130, wf + 200, g_x + HP, wf + 460)
+    dr.via(cell, L_V1, L_M1, L_M2, g_x, g_y)
+
+    core = _core_bbox(ly, cell)
+    terms = {"s": (sx[0], s_y), "d": (dx[0], d_y), "g": (g_x, g_y)}
+    return _Dev(spec, cell, terms, core, spec["kind"])
+
+
+def _core_bbox(ly, cell):
+    """Bounding box over all layers except NWell (one NWell covers the PMOS row)."""
+    x1 = y1 = 10 ** 12
+    x2 = y2 = -10 ** 12
+    skip = {ly.find_layer(*L_NWELL)}
+    for li in ly.layer_indexes():
+        if li in skip:
+            continue
+        b = cell.bbox(li)
+        if b.empty():
+            continue
+        x1, y1, x2, y2 = min(x1, b.left), min(y1, b.bottom), max(x2, b.right), max(y2, b.top)
+    return (x1, y1, x2, y2)
+
+
+def _cap_cell(dr, spec):
+    """cap_cmim with its bottom plate (Metal5) widened to the left for a Via4, and its top plate
+    (TopMetal1) widened to the right over a TopVia1 on a Metal5 island with a Via4.
+    Terminal points are Metal4 pads at y = -300 (below the MIM), taken down in Metal4."""
+    ly = dr.ly
+    w, l = nm(spec["w_um"]), nm(spec["l_um"])
+    pc = _pcell(ly, "cmim", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u"})
+    cell = ly.create_cell(f"dev_{spec['name']}")
+    cell.insert(_DB.CellInstArray(pc.cell_index(), _DB.Trans()))
+    mim = _shapes(ly, pc, (36, 0))
+    if not mim or mim[0][:2] != (0, 0) or mim[0][2] != w or mim[0][3] != l:
+        raise LayoutError(f"{spec['name']}: unexpected cmim PCell MIM box {mim}")
+    # bottom plate: Metal5 extended 700 nm further left; Via4 in it
+    dr.box(cell, L_M5, -1300, -600, -600, l + 600)
+    bx, by = -950, -300
+    dr.cbox(cell, L_V4, bx, by, VIA)
+    dr.cbox(cell, L_M4, bx, by, PAD)
+    # top plate: TopMetal1 extended over a Metal5 island (210 nm clear of the bottom plate)
+    dr.box(cell, L_TM1, -20, -20, w + 1750, l + 20)
+    dr.box(cell, L_M5, w + 810, -600, w + 1430, 920)
+    dr.box(cell, L_TV1, w + 910, 400, w + 1330, 820)
+    tx, ty = w + 1120, -300
+    dr.cbox(cell, L_V4, tx, ty, VIA)
+    dr.cbox(cell, L_M4, tx, ty, PAD)
+    terms = {"bot": (bx, by), "top": (tx, ty)}
+    return _Dev(spec, cell, terms, _core_bbox(ly, cell), "cmim")
+
+
+# ---------------------------------------------------------------- placement
+def row_order(specs):
+    """Order a row: groups of exactly two sit about the centre (second one mirrored), nested in
+    list order; other devices keep list order, groups together, split between the two ends.
+    Returns [(spec, mirrored)]."""
+    groups = {}
+    order = []
+    for s in specs:
+        g = s.get("group") or f"__single_{s['name']}"
+        if g not in groups:
+            groups[g] = []
+            order.append(g)
+        groups[g].append(s)
+    pairs = [groups[g] for g in order if len(groups[g]) == 2]
+    others = [groups[g] for g in order if len(groups[g]) != 2]
+    left, right = [], []
+    for p in pairs:                       # innermost first
+        left.insert(0, (p[0], False))
+        right.append((p[1], True))
+    for i, grp in enumerate(others):
+        items = [(s, j % 2 == 1) for j, s in enumerate(grp)]
+        if i % 2 == 0:
+            left = items + left
+        else:
+            right = right + items
+    return left + right
+
+
+def _place_row(devs_mirror, x0, y_anchor, flip_y):
+    """Place device cells left to right from x0. flip_y: gate side faces down (PMOS row);
+    y_anchor is where the source-bar side (local y=-490) lands. Returns right edge."""
+    pya = _DB
+    x = x0
+    for dev, mirror_x in devs_mirror:
+        x1, y1, x2, y2 = dev.bbox
+        if not flip_y:
+            if mirror_x:  # M90: x -> -x
+                t = pya.Trans(pya.Trans.M90, x + x2, y_anchor - y1)
+            else:
+                t = pya.Trans(pya.Trans.R0, x - x1, y_anchor - y1)
+        else:
+            if mirror_x:  # R180: x -> -x, y -> -y
+                t = pya.Trans(pya.Trans.R180, x + x2, y_anchor + y1)
+            else:         # M0: y -> -y
+                t = pya.Trans(pya.Trans.M0, x - x1, y_anchor + y1)
+        dev.trans = t
+        x += (x2 - x1) + ROW_GAP
+    return x - ROW_GAP
+
+
+def _tpoint(dev, role):
+    x, y = dev.terms[role]
+    p = dev.trans * _DB.Point(x, y)
+    return p.x, p.y
+
+
+def _tbbox(dev):
+    b = dev.trans * _DB.Box(*dev.bbox)
+    return b.left, b.bottom, b.right, b.top
+
+
+# ---------------------------------------------------------------- tracks
+def _pack(spans):
+    """spans: {net: (x1, x2)} -> {net: line index}; left-edge packing, nets sorted for repeatability."""
+    lines = []   # right end of the last segment on each line
+    out = {}
+    for net, (a, b) in sorted(spans.items(), key=lambda kv: (kv[1][0], kv[1][1], kv[0])):
+        for i, end in enumerate(lines):
+            if a >= end + TRACK_GAP_X:
+                lines[i] = b
+                out[net] = i
+                break
+        else:
+            lines.append(b)
+            out[net] = len(lines) - 1
+    return out, len(lines)
+
+
+def build(devices, pins, top, vdd="vdd", vss="vss"):
+    """Draw the block. Returns (layout, top_cell, info) with info: bbox_um, tracks, rows."""
+    pya = _kit_db()
+    check_devices(devices, vdd=vdd, vss=vss)
+    nets = all_nets(devices)
+    for p in pins:
+        if p not in nets:
+            raise LayoutError(f"pin {p} is on no device")
+    for s in (vdd, vss):
+        if s not in pins:
+            raise LayoutError(f"supply {s} is not a pin")
+
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    dr = _Drawer(ly)
+    topc = ly.create_cell(top)
+
+    nspecs = [d for d in devices if d["kind"] == "nmos"]
+    pspecs = [d for d in devices if d["kind"] == "pmos"]
+    cspecs = [d for d in devices if d["kind"] == "cmim"]
+    made = {}
+    for d in nspecs + pspecs:
+        made[d["name"]] = _mos_cell(dr, d)
+    for d in cspecs:
+        made[d["name"]] = _cap_cell(dr, d)
+
+    x_tap = 0                      # tie drops (Metal2) at the left of both rows
+    x_rows = x_tap + HP + ROW_GAP + 300
+    nrow = [(made[s["name"]], m) for s, m in row_order(nspecs)]
+    prow = [(made[s["name"]], m) for s, m in row_order(pspecs)]
+    crow = [(made[s["name"]], m) for s, m in row_order(cspecs)]
+
+    # ---- NMOS row: source-bar side at y=0, gates up
+    y_nrow = 0
+    xr_n = _place_row(nrow, x_rows, y_nrow, flip_y=False) if nrow else x_rows
+    n_top = max((_tbbox(d)[3] for d, _ in nrow), default=y_nrow)
+    xr_p_guess = _place_row(prow, x_rows, 0, flip_y=True) if prow else x_rows
+    x_right = max(xr_n, xr_p_guess)
+
+    # ---- terminal points per channel
+    lower, upper = {}, {}          # net -> list of x
+    pts = []                       # (channel, net, x, y, kind) kind: m2 (device) or m4 (cap)
+    for d, _ in nrow:
+        for role in ("s", "d", "g"):
+            x, y = _tpoint(d, role)
+            net = d.spec["nets"][role]
+            lower.setdefault(net, []).append(x)
+            pts.append(("L", net, x, y, "m2"))
+    for d, _ in prow:
+        for role in ("s", "d", "g"):
+            x, _y = _tpoint(d, role)
+            net = d.spec["nets"][role]
+            upper.setdefault(net, []).append(x)
+    lower.setdefault(vss, []).append(x_tap)
+    upper.setdefault(vdd, []).append(x_tap)
+
+    # capacitor row x positions (y later)
+    xc = x_rows
+    for d, m in crow:
+        x1, y1, x2, y2 = d.bbox
+        d._x = xc - x1
+        d._m = m
+        xc += (x2 - x1) + 1800
+    x_right = max(x_right, xc - 1800)
+    cap_pts = []
+    for d, m in crow:
+        for role in ("bot", "top"):
+            x = d._x + d.terms[role][0]
+            net = d.spec["nets"][role]
+            ch = "U" if net in upper else ("L" if net in lower else "U")
+            (upper if ch == "U" else lower).setdefault(net, []).append(x)
+            cap_pts.append((ch, net, x, d, role))
+
+    # ---- jumpers for nets in both channels, at the right end
+    both = sorted(set(lower) & set(upper))
+    x_jump = {}
+    xj = x_right + 1000
+    for net in both:
+        x_jump[net] = xj
+        lower[net].append(xj)
+        upper[net].append(xj)
+        xj += 800
+    x_left = x_tap - 1500
+    pin_ch = {}
+    for p in pins:
+        ch = "L" if p in lower else "U"
+        pin_ch[p] = ch
+        (lower if ch == "L" else upper)[p].append(x_left + 300)
+
+    def spans(chan):
+        return {n: (min(xs) - 300, max(xs) + 300) for n, xs in chan.items()}
+    lspan, uspan = spans(lower), spans(upper)
+    for p, ch in pin_ch.items():
+        sp = lspan if ch == "L" else uspan
+        sp[p] = (x_left, sp[p][1])
+    lline, nl = _pack(lspan)
+    uline, nu = _pack(uspan)
+
+    y_l0 = n_top + CHAN_GAP
+    ly_of = {n: y_l0 + i * TRACK_PITCH for n, i in lline.items()}
+    y_u0 = y_l0 + max(nl - 1, 0) * TRACK_PITCH + CHAN_GAP + TRACK_PITCH
+    uy_of = {n: y_u0 + i * TRACK_PITCH for n, i in uline.items()}
+    y_ctop = y_u0 + max(nu - 1, 0) * TRACK_PITCH
+
+    # ---- PMOS row: gate side down, lowest point CHAN_GAP above the top track
+    if prow:
+        depth = max(d.bbox[3] - d.bbox[1] for d, _ in prow)  # source-bar side to gate side
+        y_panchor = y_ctop + CHAN_GAP + depth
+        _place_row(prow, x_rows, y_panchor, flip_y=True)
+        p_top = max(_tbbox(d)[3] for d, _ in prow)
+    else:
+        y_panchor = p_top = y_ctop + CHAN_GAP
+    for d, _ in nrow + prow:
+        topc.insert(pya.CellInstArray(d.cell.cell_index(), d.trans))
+
+    # ---- Metal2 verticals from MOS terminals to their tracks
+    for d, _ in nrow:
+        for role in ("s", "d", "g"):
+            x, y = _tpoint(d, role)
+            yt = ly_of[d.spec["nets"][role]]
+            dr.box(topc, L_M2, x - WIRE // 2, y, x + WIRE // 2, yt)
+            dr.via(topc, L_V2, L_M2, L_M3, x, yt)
+    for d, _ in prow:
+        for role in ("s", "d", "g"):
+            x, y = _tpoint(d, role)
+            yt = uy_of[d.spec["nets"][role]]
+            dr.box(topc, L_M2, x - WIRE // 2, yt, x + WIRE // 2, y)
+            dr.via(topc, L_V2, L_M2, L_M3, x, yt)
+
+    # ---- substrate tie strip under the NMOS row, NWell tie strip over the PMOS row
+    x_t1, x_t2 = x_tap - 400, max(xr_n, x_rows) + 300
+    y_tm2 = y_nrow - 190          # 190 nm below the source bars (Metal1)
+    y_tm1 = y_tm2 - 260
+    _tie(dr, topc, x_t1, x_t2, y_tm1, y_tm2, p_type=True)
+    dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_tm1 + y_tm2) // 2)
+    dr.box(topc, L_M2, x_tap - WIRE // 2, (y_tm1 + y_tm2) // 2, x_tap + WIRE // 2, ly_of[vss])
+    dr.via(topc, L_V2, L_M2, L_M3, x_tap, ly_of[vss])
+
+    xr_p = max((_tbbox(d)[2] for d, _ in prow), default=x_rows)
+    y_nt1 = y_panchor + 190
+    y_nt2 = y_nt1 + 260
+    _tie(dr, topc, x_t1, max(xr_p, x_rows) + 300, y_nt1, y_nt2, p_type=False)
+    dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_nt1 + y_nt2) // 2)
+    dr.box(topc, L_M2, x_tap - WIRE // 2, uy_of[vdd], x_tap + WIRE // 2, (y_nt1 + y_nt2) // 2)
+    dr.via(topc, L_V2, L_M2, L_M3, x_tap, uy_of[vdd])
+    # one NWell over the PMOS row and the tie strip
+    nw_y1 = min((_tbbox_layer(ly, d, L_NWELL)[1] for d, _ in prow), default=y_nt1 - 400)
+    dr.box(topc, L_NWELL, x_t1 - 400, min(nw_y1, y_nt1 - 400), max(xr_p, x_rows) + 700,
+           y_nt2 + 20 + 400)
+    nw_top = y_nt2 + 420
+
+    # ---- capacitor row above the NWell, plates taken down in Metal4
+    y_cap = nw_top + 1500          # the MIM's lower edge
+    for d, m in crow:
+        d.trans = pya.Trans(pya.Trans.R0, d._x, y_cap)
+        topc.insert(pya.CellInstArray(d.cell.cell_index(), d.trans))
+    for ch, net, x, d, role in cap_pts:
+        yt = (uy_of if ch == "U" else ly_of)[net]
+        ytop = y_cap + d.terms[role][1]
+        dr.box(topc, L_M4, x - WIRE // 2, yt, x + WIRE // 2, ytop)
+        dr.via(topc, L_V3, L_M3, L_M4, x, yt)
+
+    # ---- jumpers
+    for net, x in x_jump.items():
+        dr.box(topc, L_M4, x - WIRE // 2, ly_of[net], x + WIRE // 2, uy_of[net])
+        dr.via(topc, L_V3, L_M3, L_M4, x, ly_of[net])
+        dr.via(topc, L_V3, L_M3, L_M4, x, uy_of[net])
+
+    # ---- tracks
+    for chan_span, y_of in ((lspan, ly_of), (uspan, uy_of)):
+        for net, (a, b) in chan_span.items():
+            dr.box(topc, L_M3, snap(a), y_of[net] - TRACK // 2, snap(b), y_of[net] + TRACK // 2)
+
+    # ---- pins: label (text datatype) and pin box at the left end of the net's track
+    for p in pins:
+        y = (ly_of if pin_ch[p] == "L" else uy_of)[p]
+        dr.box(topc, L_M3_PIN, x_left, y - TRACK // 2, x_left + 600, y + TRACK // 2)
+        t = pya.Text(p, pya.Trans(x_left + 300, y))
+        t.size = 200
+        topc.shapes(dr.li(L_M3_TEXT)).insert(t)
+
+    bb = topc.bbox()
+    info = {
+        "bbox_um": [bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000],
+        "size_um": [bb.width() / 1000, bb.height() / 1000],
+        "tracks": {"lower": nl, "upper": nu},
+        "rows": {"nmos": [d.spec["name"] for d, _ in nrow], "pmos": [d.spec["name"] for d, _ in prow],
+                 "cmim": [d.spec["name"] for d, _ in crow]},
+    }
+    return ly, topc, info
+
+
+def _tbbox_layer(ly, dev, ld):
+    li = ly.find_layer(*ld)
+    b = dev.cell.bbox(li) if li is not None else None
+    if b is None or b.empty():
+        return _tbbox(dev)
+    t = dev.trans * b
+    return t.left, t.bottom, t.right, t.top
+
+
+def _tie(dr, cell, x1, x2, y1, y2, p_type):
+    """A tie strip: Metal1 y1..y2 (260 nm) on Activ with a contact every 720 nm
+    (p_type: pSD substrate tie, else an N+ NWell tie)."""
+    x1, x2 = snap(x1), snap(x2)
+    dr.box(cell, L_M1, x1, y1, x2, y2)
+    dr.box(cell, L_ACTIV, x1 - 20, y1 - 20, x2 + 20, y2 + 20)
+    if p_type:
+        dr.box(cell, L_PSD, x1 - 120, y1 - 120, x2 + 120, y2 + 120)
+    yc = (y1 + y2) // 2
+    x = x1 + 130
+    while x + 130 <= x2:
+        dr.cbox(cell, L_CONT, x, yc, CONT)
+        x += 720
+
+
+# ---------------------------------------------------------------- output
+def write(layout, top, gds, png=None, png_width=900):
+    """Write the GDS and, if asked, a small PNG drawn with the kit's layer properties."""
+    gds = Path(gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    if png:
+        render_png(gds, top.name, png, png_width)
+
+
+def render_png(gds, topname, png, width=900):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(kit.klayout_tech() / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    cv = view.cellview(0)
+    cv.cell_name = topname
+    view.zoom_fit()
+    b = cv.layout().top_cell().dbbox() if cv.layout().top_cell() else None
+    height = width
+    if b is not None and b.width() > 0:
+        height = max(200, min(2 * width, int(width * b.height() / b.width())))
+    view.set_config("background-color", "#ffffff")
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+
+
+# ---------------------------------------------------------------- the flow step
+def step(block, **opts):
+    """Run blocks/<block>/layout.py; pass only if it exits 0 and wrote the GDS with top cell
+    <block> and the PNG."""
+    script = kit.REPO / "blocks" / block / "layout.py"
+    if not script.is_file():
+        print(f"layout: no {script.relative_to(kit.REPO)}", file=sys.stderr)
+        return 1
+    out = kit.block_build(block)
+    gds = out / f"{block}.gds"
+    png = kit.REPO / "blocks" / block / f"{block}_layout.png"
+    run_dir = out / "layout"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for f in (gds,):
+        if f.exists():
+            f.unlink()
+    env = kit.tool_env(run_dir)
+    env["PYTHONPATH"] = str(kit.REPO) + os.pathsep + env.get("PYTHONPATH", "")
+    r = subprocess.run([sys.executable, str(script)], cwd=str(kit.REPO), env=env)
+    if r.returncode != 0:
+        print(f"layout: {script.name} exited {r.returncode}", file=sys.stderr)
+        return 1
+    if not gds.is_file():
+        print(f"layout: {gds} was not written", file=sys.stderr)
+        return 1
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    tops = [c.name for c in ly.top_cells()]
+    if tops != [block]:
+        print(f"layout: top cells of {gds.name} are {tops}, expected [{block}]", file=sys.stderr)
+        return 1
+    if not png.is_file():
+        print(f"layout: {png} was not written", file=sys.stderr)
+        return 1
+    return 0
