@@ -15,6 +15,9 @@ missing from the extracted ports or connected to no device or resistor, zero dev
 by kind differing from the gates and MIM plates drawn in the GDS, no parasitic capacitor, and an
 extracted netlist that ngspice cannot load and solve (an operating point at mos_tt, cap_typ).
 
+The step also solves the same operating point on the schematic netlist build/<b>/<b>.spice when it
+exists and reports the largest pin-voltage difference (a figure for the report, not a gate).
+
 Report: build/<b>/pex/pex.json. Netlist: build/<b>/pex/<b>_pex.spice with `.subckt <b>` and the
 declared pin order (a wrapper subckt reorders Magic's ports by name when they differ).
 """
@@ -193,16 +196,33 @@ def parse_netlist(text):
     return {"subckt": sub, "ports": ports, "devices": devices, "caps": caps, "res": res}
 
 
-def floating_nets(text):
-    """Nets Magic marks `**FLOATING` (no device terminal, only capacitors): the first node of
-    each capacitor line so marked."""
-    nets = set()
-    for raw in text.splitlines():
-        if "**FLOATING" in raw:
-            tok = raw.split()
-            if len(tok) >= 3 and tok[0][:1].upper() == "C":
-                nets.add(tok[1])
-    return sorted(nets)
+def base_net(node):
+    """The layout net of a node: Magic names resistor-network subnodes <net>.t<n> and <net>.n<n>."""
+    m = re.match(r"^(.*)\.[tn]\d+$", node)
+    return m.group(1) if m else node
+
+
+def cap_only_nets(net):
+    """Nodes tied only to capacitors (no device terminal, no resistor, not a port): the nodes that
+    make ngspice's matrix singular without `.option rshunt`."""
+    tied = set(net["ports"])
+    for d in net["devices"]:
+        tied.update(d["nodes"])
+    for a, b, _ in net["res"]:
+        tied.update((a, b))
+    return sorted({n for a, b, _ in net["caps"] for n in (a, b)} - tied)
+
+
+def body_fails(net, pins):
+    """MOS bodies on a net that is no declared pin (no substrate or well tie to a pin)."""
+    bad = {}
+    for d in net["devices"]:
+        if MODEL_KIND.get(d["model"]) in ("nmos", "pmos") and len(d["nodes"]) == 4:
+            body = base_net(d["nodes"][3])
+            if body not in pins:
+                bad.setdefault(body, []).append(d["name"])
+    return [f"MOS bodies on net {b}, which is no pin (no substrate/well tie to a pin): "
+            f"{', '.join(names[:5])}{' ...' if len(names) > 5 else ''}" for b, names in sorted(bad.items())]
 
 
 def summarize(net):
@@ -268,7 +288,7 @@ def magic_env(run_dir):
     return env
 
 
-def run_magic(run_dir, gds, top, pins, resistance):
+def run_magic(run_dir, gds, top, pins, resistance, zero_rnode_caps=True):
     """One Magic run in run_dir; returns {'netlist': Path, 'log': str, 'seconds': float,
     'markers': {...}}. PexError on a crash, a non-zero exit, a PEX_ERROR line, a missing end
     marker or missing/empty .ext/.spice output."""
@@ -284,7 +304,7 @@ def run_magic(run_dir, gds, top, pins, resistance):
     out = f"{top}_magic.spice"
     route = ROUTE_RC if resistance else ROUTE_C
     script = render("pex_magic.tcl.j2", gds="layout.gds", top=top, pins=pins,
-                    resistance=resistance, out=out, route=route)
+                    resistance=resistance, zero_rnode_caps=zero_rnode_caps, out=out, route=route)
     (run_dir / "pex.tcl").write_text(script)
     t0 = time.monotonic()
     proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), "pex.tcl"],
@@ -370,6 +390,7 @@ def check_netlist(net, pins, layout, want_caps=True):
     floating = [p for p in pins if p in net["ports"] and p not in touched]
     if floating:
         fails.append(f"pins connected to no device or resistor: {', '.join(floating)}")
+    fails += body_fails(net, pins)
     return fails
 
 
@@ -470,9 +491,11 @@ def _sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
+def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None, zero_rnode_caps=True):
     """Extract gds (top cell `top`) in run_dir; write <subckt>_pex.spice there and return the
-    report dict. PexError when a gate fails (the report then is not written by this function)."""
+    report dict. PexError when a gate fails (the report then is not written by this function).
+    zero_rnode_caps=False keeps the capacitance extresist doubles (for the test that the C/RC
+    comparison rejects it)."""
     subckt = subckt or top
     run_dir = Path(run_dir)
     gds = Path(gds)
@@ -504,7 +527,8 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
     c_why = "resistance not asked for"
     if resistance:
         try:
-            r_run = run_magic(run_dir / "rc", gds, top, pins, resistance=True)
+            r_run = run_magic(run_dir / "rc", gds, top, pins, resistance=True,
+                              zero_rnode_caps=zero_rnode_caps)
             report["magic_seconds"]["rc"] = round(r_run["seconds"], 2)
             r_text = r_run["netlist"].read_text()
             r_net = parse_netlist(r_text)
@@ -561,7 +585,7 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
         "parasitic_cap_negative_total_fF": round(s["cap_negative_total_fF"], 6),
         "res_count": s["res_count"],
         "res_total_ohm": round(s["res_total_ohm"], 6),
-        "floating_nets": floating_nets(chosen_text),
+        "cap_only_nets": cap_only_nets(chosen_net),
         "extracted_area_um2": gate_areas(chosen_net),
     })
     report["pass"] = True
@@ -575,6 +599,24 @@ def parse_netlist_any(text, subckt):
         if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == subckt:
             return tok[2:]
     raise PexError(f"no .subckt {subckt} in the written netlist")
+
+
+def op_vs_schematic(schematic, subckt, pins, run_dir, extracted, bias):
+    """For the report only (no gate): the same operating point on the schematic netlist and the
+    largest pin-voltage difference to the extracted one; the reason when it could not run."""
+    if not Path(schematic).is_file():
+        return {"ran": False, "reason": f"no schematic netlist {Path(schematic).name}"}
+    try:
+        vals = op_check(schematic, subckt, pins, Path(run_dir) / "opcheck_schematic", bias=bias)
+    except PexError as exc:
+        return {"ran": False, "reason": str(exc)}
+    diffs = {k: extracted[k] - vals[k] for k in vals if k.startswith("v_") and k in extracted}
+    worst = max(diffs, key=lambda k: abs(diffs[k])) if diffs else None
+    out = {"ran": True, "values": vals, "max_abs_dv": abs(diffs[worst]) if worst else None,
+           "max_abs_dv_at": worst}
+    if "i_vdd" in vals and "i_vdd" in extracted:
+        out["i_vdd_schematic"], out["i_vdd_extracted"] = vals["i_vdd"], extracted["i_vdd"]
+    return out
 
 
 # ---------------------------------------------------------------- the flow step
@@ -600,10 +642,17 @@ def step(block, **opts):
         print(f"PEX FAIL {block}: {exc}")
         return 1
     rep["block"] = block
+    rep["op_vs_schematic"] = op_vs_schematic(build / f"{block}.spice", subckt, pins, run_dir,
+                                             rep["op_check"]["values"],
+                                             opts.get("bias", OP_BIAS.get(block)))
     report_path.write_text(json.dumps(rep, indent=2) + "\n")
     print(f"PEX {block}: route {rep['route']} ({rep['route_reason']})")
     print(f"  devices {rep['devices_by_type']}, parasitic C {rep['parasitic_cap_count']} "
           f"({rep['parasitic_cap_total_fF']:.2f} fF), R {rep['res_count']}, "
           f"magic {rep['magic_seconds']} s")
+    ovs = rep["op_vs_schematic"]
+    if ovs.get("ran"):
+        print(f"  op point vs schematic: largest pin difference {ovs['max_abs_dv'] * 1e3:.2f} mV "
+              f"({ovs['max_abs_dv_at']})")
     print(f"  netlist {run_dir / rep['netlist']}")
     return 0

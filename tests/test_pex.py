@@ -282,7 +282,7 @@ LAYOUT = {"nmos": 1, "pmos": 0, "cmim": 1, "gate_area_um2": {"nmos": 0.5, "pmos"
 def test_check_netlist_passes_the_reference():
     net = pex.parse_netlist(NETLIST)
     assert pex.check_netlist(net, ["a", "b", "vss"], LAYOUT) == []
-    assert pex.floating_nets(NETLIST) == ["a"]
+    assert pex.cap_only_nets(net) == []
 
 
 @pytest.mark.parametrize("edit, match", [
@@ -312,6 +312,23 @@ def test_check_netlist_gates(edit, match):
 
 def test_check_netlist_area_within_tolerance_passes():
     text = NETLIST.replace("w=1u l=0.5u", "w=1.005u l=0.5u")
+    assert pex.check_netlist(pex.parse_netlist(text), ["a", "b", "vss"], LAYOUT) == []
+
+
+def test_cap_only_nets_found():
+    net = pex.parse_netlist(NETLIST.replace("C0 a vss 1f", "C0 a vss 1f\nC9 q vss 1f"))
+    assert pex.cap_only_nets(net) == ["q"]
+
+
+@pytest.mark.parametrize("body", ["sub", "w_n26_n36#", "vss_x.t0"])
+def test_mos_body_on_no_pin_fails(body):
+    text = NETLIST.replace("X0 a b vss vss sg13_lv_nmos", f"X0 a b vss {body} sg13_lv_nmos")
+    fails = pex.check_netlist(pex.parse_netlist(text), ["a", "b", "vss"], LAYOUT)
+    assert any("MOS bodies on net" in f for f in fails), fails
+
+
+def test_mos_body_on_a_pin_subnode_passes():
+    text = NETLIST.replace("X0 a b vss vss sg13_lv_nmos", "X0 a b vss vss.t3 sg13_lv_nmos")
     assert pex.check_netlist(pex.parse_netlist(text), ["a", "b", "vss"], LAYOUT) == []
 
 
@@ -367,3 +384,49 @@ def test_dropin_wrapper_reorders_by_name():
     assert "Xcore a b vss t_pex_core" in text
     same = pex.dropin_text(NETLIST, net, "t", ["a", "b", "vss"], "* h\n")
     assert "t_pex_core" not in same and pex.parse_netlist_any(same, "t") == ["a", "b", "vss"]
+
+
+# ---------------------------------------------------------------- the RC route falls back, and says why
+
+def test_rc_with_magic_doubled_coupling_is_rejected_for_c(tmp_path):
+    """Without zeroing extresist's rnode capacitance, the RC netlist's total C exceeds the C
+    run's by the doubled coupling: the step falls back to C and names the reason."""
+    gds = layouts.draw_tiny(tmp_path / "t.gds")
+    rep = pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex", zero_rnode_caps=False)
+    assert rep["route"] == pex.ROUTE_C
+    assert "RC result rejected" in rep["route_reason"] and "total capacitance" in rep["route_reason"]
+    assert rep["rc_run"]["cap_total_fF"] > 1.2 * rep["c_run"]["cap_total_fF"]
+    assert "route: magic C+coupling, no R (RC result rejected" in (tmp_path / "pex" / "tiny_pex.spice").read_text()
+
+
+def test_rc_crash_falls_back_to_c_and_says_so(tmp_path, monkeypatch):
+    real = pex.run_magic
+
+    def crashing(run_dir, gds, top, pins, resistance, **kw):
+        if resistance:
+            raise pex.PexError("magic crashed (signal 11) in rc; see magic.log")
+        return real(run_dir, gds, top, pins, resistance, **kw)
+
+    monkeypatch.setattr(pex, "run_magic", crashing)
+    gds = layouts.draw_tiny(tmp_path / "t.gds")
+    rep = pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
+    assert rep["route"] == pex.ROUTE_C and rep["res_count"] == 0
+    assert "resistance extraction failed: magic crashed (signal 11)" in rep["route_reason"]
+    assert rep["pass"] is True and rep["parasitic_cap_count"] > 0
+
+
+def test_rc_netlist_ngspice_failure_falls_back_to_c(tmp_path, monkeypatch):
+    real = pex.op_check
+    calls = []
+
+    def failing_first(netlist, *a, **kw):
+        calls.append(Path(netlist).read_text())
+        if len(calls) == 1:
+            raise pex.PexError("ngspice cannot load or solve the extracted netlist: planted")
+        return real(netlist, *a, **kw)
+
+    monkeypatch.setattr(pex, "op_check", failing_first)
+    gds = layouts.draw_tiny(tmp_path / "t.gds")
+    rep = pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
+    assert "route: magic RC" in calls[0] and len(calls) == 2
+    assert rep["route"] == pex.ROUTE_C and "RC netlist failed the ngspice check" in rep["route_reason"]
