@@ -154,6 +154,23 @@ def test_wire_r_and_c_match_the_tech_file(tmp_path):
     assert abs(dr - hand_r) <= 0.02 * hand_r, (dr, hand_r)
 
 
+def test_sidewall_coupling_matches_the_tech_file(tmp_path):
+    """Two Metal1 wires 100 um long, 1 um apart: coupling = length x sidewall / (space + offset)
+    with the tech file's `defaultsidewall allm1 metal1 <sidewall> <offset>` (Magic 8.3.679 was
+    reported to halve it; a factor of 2 fails here)."""
+    text = kit.kit_dir().joinpath(*EXTRACT_TECH).read_text()
+    m = re.search(r"^\s*defaultsidewall\s+allm1\s+metal1\s+([-\d.]+)\s+([-\d.]+)", text, re.MULTILINE)
+    assert m, "defaultsidewall allm1 metal1 not found in the extract tech"
+    side, offset = float(m.group(1)), float(m.group(2))
+    length, space = 100.0, 1.0
+    hand = length * side / (space + offset) * 1e-18
+    gds = layouts.draw_pair(tmp_path / "pair.gds", length, space)
+    run = pex.run_magic(tmp_path / "pair", gds, layouts.PAIR_TOP, ["a", "b"], resistance=False)
+    net = pex.parse_netlist(run["netlist"].read_text())
+    coupling = sum(c for n1, n2, c in net["caps"] if {n1, n2} == {"a", "b"})
+    assert abs(coupling - hand) <= 0.02 * hand, (coupling, hand)
+
+
 # ---------------------------------------------------------------- gates: inputs removed, garbled, short
 
 def test_removed_gds_fails(tmp_path):

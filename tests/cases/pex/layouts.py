@@ -4,6 +4,7 @@ tiny: one nmos (w 2u over 2 fingers, l 0.5u) with a poly gate strap and a Metal1
 ptap1 tying the substrate to `vss`, one cmim 10u x 10u; pin labels on the text datatype 25.
 wire: an nmos whose drain runs on as a Metal1 wire 1 um wide to the label `a`; two lengths give
 the wire's own R and C by difference.
+pair: two parallel Metal1 wires labelled `a` and `b`.
 """
 import os
 import sys
@@ -12,6 +13,7 @@ from pathlib import Path
 TINY_PINS = ["g", "d", "s", "top", "bot", "vss"]  # declared order, not Magic's label order
 TINY_TOP = "tiny"
 WIRE_TOP = "wire"
+PAIR_TOP = "pair"
 WIRE_W_UM = 1.0
 MIM_W_UM = MIM_L_UM = 10.0
 
@@ -78,5 +80,22 @@ def draw_wire(path, length_um):
     length = int(round(length_um * 1000))
     top.shapes(m1).insert(pya.Box(x0, 0, x0 + length, width))
     top.shapes(m1t).insert(pya.Text("a", pya.Trans(x0 + length - 100, width // 2)))
+    ly.write(str(path))
+    return Path(path)
+
+
+def draw_pair(path, length_um, space_um):
+    """Write two parallel Metal1 wires, 1 um wide, length_um long, space_um apart, labelled `a`
+    and `b` (no device): their coupling is Magic's Metal1 sidewall capacitance."""
+    pya = _pya()
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(PAIR_TOP)
+    m1, m1t = ly.layer(8, 0), ly.layer(8, 25)
+    length, width, space = int(round(length_um * 1000)), int(WIRE_W_UM * 1000), int(round(space_um * 1000))
+    top.shapes(m1).insert(pya.Box(0, 0, length, width))
+    top.shapes(m1).insert(pya.Box(0, width + space, length, 2 * width + space))
+    top.shapes(m1t).insert(pya.Text("a", pya.Trans(100, width // 2)))
+    top.shapes(m1t).insert(pya.Text("b", pya.Trans(100, width + space + width // 2)))
     ly.write(str(path))
     return Path(path)
