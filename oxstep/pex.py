@@ -10,7 +10,8 @@ resistance extraction adds each coupling capacitor once more to the substrate (M
 the script zeroes those rnode capacitances and the total-capacitance comparison checks the result.
 
 Gates (each fails the step, none is skipped): missing GDS or tool, a GDS the top cell cannot be read
-from, a Magic crash, non-zero exit or missing end marker, missing or empty .ext/.spice, a declared pin
+from, a Magic crash, non-zero exit or missing end marker, an extraction warning of Magic (such as one
+label on two unconnected nets), missing or empty .ext/.spice, a declared pin
 missing from the extracted ports or connected to no device or resistor, zero devices, device counts
 by kind differing from the gates and MIM plates drawn in the GDS, no parasitic capacitor, and an
 extracted netlist that ngspice cannot load and solve (an operating point at mos_tt, cap_typ).
@@ -333,6 +334,15 @@ def run_magic(run_dir, gds, top, pins, resistance, zero_rnode_caps=True):
         m = re.match(r"^(PEX_[A-Z_]+): ?(.*)$", line)
         if m:
             markers[m.group(1)] = m.group(2)
+    feedback = [m.group(1) for m in re.finditer(r"^Feedback #\d+: (.*)$", log, re.MULTILINE)]
+    try:
+        nfb = int(markers.get("PEX_FEEDBACK_COUNT", ""))
+    except ValueError:
+        raise PexError(f"magic printed no extraction warning count in {run_dir}") from None
+    if nfb != len(feedback):
+        raise PexError(f"magic reported {nfb} extraction warnings but printed {len(feedback)}")
+    if feedback:
+        raise PexError(f"magic extraction warnings ({nfb}): " + "; ".join(sorted(set(feedback))))
     return {"netlist": netlist, "ext": ext, "log": log, "seconds": seconds, "markers": markers}
 
 

@@ -210,6 +210,32 @@ def test_missing_pin_label_fails(tmp_path):
         pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
 
 
+def test_label_on_two_unconnected_nets_fails(tmp_path):
+    """A second `g` label on a separate Metal1 piece: Magic would join the two by name in the
+    netlist and hide the open; its extraction warning fails the step."""
+    pya = layouts._pya()
+    gds = layouts.draw_tiny(tmp_path / "t.gds")
+    ly = pya.Layout()
+    ly.read(str(gds))
+    top = ly.cell("tiny")
+    top.shapes(ly.layer(8, 0)).insert(pya.Box(-5000, 3000, -3000, 4000))
+    top.shapes(ly.layer(8, 25)).insert(pya.Text("g", pya.Trans(-4000, 3500)))
+    ly.write(str(gds))
+    with pytest.raises(pex.PexError, match='Label "g" attached to more than one unconnected node'):
+        pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
+
+
+def test_two_labels_on_one_net_pass(tmp_path):
+    pya = layouts._pya()
+    gds = layouts.draw_tiny(tmp_path / "t.gds")
+    ly = pya.Layout()
+    ly.read(str(gds))
+    ly.cell("tiny").shapes(ly.layer(8, 25)).insert(pya.Text("d", pya.Trans(1030, 900)))
+    ly.write(str(gds))
+    rep = pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
+    assert rep["pass"] is True and rep["devices_by_type"] == {"cap_cmim": 1, "sg13_lv_nmos": 2}
+
+
 def test_layout_without_devices_fails(tmp_path):
     pya = layouts._pya()
     ly = pya.Layout()
@@ -248,13 +274,18 @@ FAKE_MAGIC = {
     "crash": "#!/bin/sh\nkill -SEGV $$\n",
     "exit1": "#!/bin/sh\necho something\nexit 1\n",
     "no_end_marker": "#!/bin/sh\necho 'Loading pex.tcl'\nexit 0\n",
-    "no_output": "#!/bin/sh\necho PEX_DONE\nexit 0\n",
-    "empty_output": "#!/bin/sh\n: > tiny.ext\n: > tiny_magic.spice\necho PEX_DONE\nexit 0\n",
+    "no_output": "#!/bin/sh\necho 'PEX_FEEDBACK_COUNT: 0'\necho PEX_DONE\nexit 0\n",
+    "empty_output": "#!/bin/sh\n: > tiny.ext\n: > tiny_magic.spice\necho 'PEX_FEEDBACK_COUNT: 0'\n"
+                    "echo PEX_DONE\nexit 0\n",
+    "no_warning_count": "#!/bin/sh\necho x > tiny.ext\necho x > tiny_magic.spice\necho PEX_DONE\nexit 0\n",
+    "warning_count_mismatch": "#!/bin/sh\necho x > tiny.ext\necho x > tiny_magic.spice\n"
+                              "echo 'PEX_FEEDBACK_COUNT: 2'\necho 'Feedback #1: planted'\necho PEX_DONE\n",
     "script_error": "#!/bin/sh\necho 'PEX_ERROR: top cell tiny not found'\nexit 2\n",
 }
 FAKE_MATCH = {"crash": "crashed", "exit1": "exited 1", "no_end_marker": "did not reach the end",
               "no_output": "left no or an empty", "empty_output": "left no or an empty",
-              "script_error": "top cell tiny not found"}
+              "script_error": "top cell tiny not found", "no_warning_count": "no extraction warning count",
+              "warning_count_mismatch": "2 extraction warnings but printed 1"}
 
 
 @pytest.mark.parametrize("kind", sorted(FAKE_MAGIC))

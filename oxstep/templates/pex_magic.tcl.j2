@@ -62,12 +62,19 @@ extract style ngspice()
 extract do capacitance
 extract do coupling
 {% if resistance %}
+# Magic 8.3.6xx runs extresist inside `extract all` when resistance is on (no separate
+# `extresist all`, which would only redo it); it writes <top>.res.ext.
 extract do resistance
 {% else %}
 extract no resistance
 {% endif %}
 extract all
 if {![file exists {{ top }}.ext]} { pex_fail "extract wrote no {{ top }}.ext" }
+# Extraction warnings (such as one label on two unconnected nets, which the netlist would join by
+# name) are feedback areas: `feedback find` prints each as "Feedback #<n>: <why>".
+set nfb [feedback count]
+puts "PEX_FEEDBACK_COUNT: $nfb"
+for {set i 1} {$i <= $nfb} {incr i} { feedback find $i }
 {% if resistance %}
 if {![file exists {{ top }}.res.ext]} { pex_fail "resistance extraction wrote no {{ top }}.res.ext" }
 {% endif %}
