@@ -446,35 +446,46 @@ def dropin_text(magic_text, net, subckt, pins, header):
 
 # ---------------------------------------------------------------- ngspice load check
 
-def op_check_deck(netlist_name, subckt, pins, bias=None):
-    """A deck that loads the extracted netlist at mos_tt/cap_typ and solves one operating point.
-    bias: {pin: ('v', volts) | ('i', amps from vdd into the pin)}; pins not in bias are tied to
-    0.6 V through 100 kOhm, vdd/vss to 1.2 V/0 V."""
+def effective_bias(pins, bias=None):
+    """{pin: ('v', V) | ('i', A) | ('open',) | ('r', ohm, V)} for every pin: bias as given,
+    vdd/vss at 1.2 V/0 V, any other pin 0.6 V through 100 kOhm."""
     bias = dict(bias or {})
+    out = {}
+    for p in pins:
+        kind = bias.get(p)
+        if kind is None and p in SUPPLY_PINS:
+            kind = ("v", SUPPLY_PINS[p])
+        if kind is None:
+            kind = ("r", 100e3, 0.6)
+        if kind[0] not in ("v", "i", "open", "r"):
+            raise ValueError(f"bias kind {kind!r}")
+        out[p] = tuple(kind)
+    return out
+
+
+def op_check_deck(netlist_name, subckt, pins, bias=None):
+    """A deck that loads the extracted netlist at mos_tt/cap_typ and solves one operating point
+    with the pins connected as effective_bias() says (currents flow from vdd into the pin)."""
+    eff = effective_bias(pins, bias)
     lines = ["* oxstep.pex operating-point check of the extracted netlist",
              ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
              f".include {netlist_name}", ".temp 27",
              f"Xdut {' '.join(pins)} {subckt}",
              "Vmid oxmid 0 0.6"]
     for p in pins:
-        kind = bias.get(p)
-        if kind is None and p in SUPPLY_PINS:
-            kind = ("v", SUPPLY_PINS[p])
-        if kind is None:
-            lines.append(f"R_{p} {p} oxmid 100k")
+        kind = eff[p]
+        if kind[0] == "r":
+            lines.append(f"V_{p}_ref oxref_{p} 0 {kind[2]}")
+            lines.append(f"R_{p} {p} oxref_{p} {kind[1]}")
         elif kind[0] == "v":
             lines.append(f"V_{p} {p} 0 {kind[1]}")
-        elif kind[0] == "open":
-            continue
         elif kind[0] == "i":
             src = "vdd" if "vdd" in pins else "oxmid"
             lines.append(f"I_{p} {src} {p} {kind[1]}")
-        else:
-            raise ValueError(f"bias kind {kind!r}")
     lines += [".control", "set num_threads=1", "op"]
     for p in pins:
         lines.append(f'echo "RESULT v_{p} $&v({p})"')
-    if "vdd" in pins and bias.get("vdd", ("v",))[0] == "v":
+    if "vdd" in pins and eff["vdd"][0] == "v":
         lines.append('echo "RESULT i_vdd $&i(V_vdd)"')
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -579,7 +590,8 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None, ze
     chosen_text, chosen_net = text, net
     report["route"] = route
     report["route_reason"] = why
-    report["op_check"] = {"corner": "mos_tt-cap_typ", "bias": {p: list(v) for p, v in (bias or {}).items()},
+    report["op_check"] = {"corner": "mos_tt-cap_typ",
+                          "bias": {p: list(v) for p, v in effective_bias(pins, bias).items()},
                           "values": op}
     report["netlist"] = out.name
     report["ports"] = parse_netlist_any(out.read_text(), subckt)
