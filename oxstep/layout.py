@@ -263,6 +263,7 @@ def _mos_cell(dr, spec):
     d_y = snap(wf / 2)
     for x in dx:
         dr.via(cell, L_V1, L_M1, L_M2, x, d_y)
+        dr.cbox(cell, L_M1, x, d_y, PAD, 330)  # M1.d: 0.09 um2 even on a 0.3 um finger
     if len(dx) > 1:
         dr.box(cell, L_M2, dx[0] - HP, d_y - HP, dx[-1] + HP, d_y + HP)
 

@@ -1,0 +1,268 @@
+"""LVS with the kit's KLayout deck (pins and device sizes), plus the port-order check.
+
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=<gds>
+        --netlist=<cdl> --topcell=<top> --run_dir=<dir> --run_mode=deep
+
+The runner exits 0 whether or not the netlists match, so the verdict is read from its outputs, all
+of which must agree: the deck log (<gds stem>.log) must hold exactly one verdict line and its
+completion line; the cross-reference in <gds stem>.lvsdb must pair every circuit, device, net and
+pin with status Match (a device paired with status Mismatch is a property error, e.g. W or L);
+neither netlist may hold a black box (a circuit with no devices and no subcircuits, or a log line
+naming one). A missing or truncated log or database, or a missing tool, fails.
+
+The deck pairs top-level pins by name, so two swapped ports in the reference netlist's `.subckt`
+line would pass; the port-order check compares that line with the block's declared pin order
+(blocks/<block>/block.yaml `pins:`).
+
+step(block, lvs_netlist=None, lvs_gds=None): LVS of build/<block>/<block>.gds (or lvs_gds) against
+build/<block>/<block>.cdl (or lvs_netlist); writes build/<block>/lvs/lvs.json
+{match, port_order_ok, details} and returns 0 only if both pass.
+"""
+import json
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+MATCH_LINE = "Congratulations! Netlists match."
+NOMATCH_LINE = "Netlists don't match"
+DONE_LINE = re.compile(r"LVS Total Run time [0-9.]+ seconds")
+
+
+class LvsError(RuntimeError):
+    """The LVS could not give a trustworthy verdict."""
+
+
+def block_pins(block):
+    f = kit.REPO / "blocks" / block / "block.yaml"
+    if not f.is_file():
+        raise LvsError(f"no {f.relative_to(kit.REPO)}")
+    data = yaml.safe_load(f.read_text())
+    pins = data.get("pins") if isinstance(data, dict) else None
+    if not isinstance(pins, list) or not pins or not all(isinstance(p, str) for p in pins):
+        raise LvsError(f"{f.name}: no list of pins")
+    return pins
+
+
+def subckt_ports(netlist_text, name):
+    """Ports of `.subckt <name>` in a SPICE/CDL text ('+' continuation lines joined); LvsError
+    if the line is missing or appears twice. Parameters (a=b) after the ports are dropped."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    found = []
+    for ln in lines:
+        toks = ln.split()
+        if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1].lower() == name.lower():
+            found.append([t for t in toks[2:] if "=" not in t])
+    if not found:
+        raise LvsError(f"no .subckt {name} line in the netlist")
+    if len(found) > 1:
+        raise LvsError(f".subckt {name} is defined {len(found)} times")
+    return found[0]
+
+
+def port_order(netlist, top, pins):
+    """(ok, message): the .subckt line's ports must equal pins, in order."""
+    try:
+        ports = subckt_ports(Path(netlist).read_text(), top)
+    except (LvsError, OSError) as e:
+        return False, str(e)
+    if ports == list(pins):
+        return True, "ports in declared order"
+    if sorted(ports) == sorted(pins):
+        bad = [f"{i}:{a}!={b}" for i, (a, b) in enumerate(zip(ports, pins)) if a != b]
+        return False, f"ports out of declared order at {', '.join(bad)}"
+    return False, f"ports {ports} are not the declared pins {list(pins)}"
+
+
+def lvs_dir():
+    return kit.klayout_tech() / "tech" / "lvs"
+
+
+def run_deck(gds, netlist, top, run_dir):
+    gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    kit.need_tool("klayout")
+    script = lvs_dir() / "run_lvs.py"
+    if not script.is_file():
+        raise kit.KitError(f"missing {script}")
+    for f in (gds, netlist):
+        if not f.is_file():
+            raise LvsError(f"no input {f}")
+    cmd = [sys.executable, str(script), f"--layout={gds}", f"--netlist={netlist}",
+           f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"]
+    t0 = time.monotonic()
+    r = subprocess.run(cmd, cwd=str(run_dir), env=kit.tool_env(run_dir),
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    dt = time.monotonic() - t0
+    (run_dir / "run_lvs.out").write_text(r.stdout)
+    return r.returncode, r.stdout, dt
+
+
+def outputs(gds, run_dir):
+    base = Path(gds).name.split(".")[0]   # as run_lvs.py names them
+    return Path(run_dir) / f"{base}.log", Path(run_dir) / f"{base}.lvsdb"
+
+
+def read_verdict(log, lvsdb, top):
+    """(match, details) from the deck log and the cross-reference; LvsError if either is
+    missing, truncated or undecided."""
+    import klayout.db as kdb
+    log, lvsdb = Path(log), Path(lvsdb)
+    if not log.is_file():
+        raise LvsError(f"no LVS log {log.name}")
+    text = log.read_text(errors="replace")
+    n_ok, n_bad = text.count(MATCH_LINE), text.count(NOMATCH_LINE)
+    if n_ok + n_bad != 1:
+        raise LvsError(f"LVS log has {n_ok} match and {n_bad} mismatch lines (need exactly one)")
+    if not DONE_LINE.search(text):
+        raise LvsError("LVS log has no completion line (truncated run)")
+    log_match = n_ok == 1
+    details = {"log_verdict": "match" if log_match else "mismatch"}
+    if re.search(r"black[ -]?box", text, re.IGNORECASE):
+        details["black_box"] = "log names a black box"
+
+    if not lvsdb.is_file():
+        raise LvsError(f"no LVS database {lvsdb.name}")
+    db = kdb.LayoutVsSchematic()
+    try:
+        db.read(str(lvsdb))
+    except Exception as e:  # klayout raises RuntimeError subclasses on a bad file
+        raise LvsError(f"LVS database {lvsdb.name} does not read: {e}") from None
+    xref, lay, ref = db.xref(), db.netlist(), db.reference
+    if xref is None or lay is None or ref is None:
+        raise LvsError(f"LVS database {lvsdb.name} lacks a netlist or the cross-reference")
+    NX = kdb.NetlistCrossReference
+    pairs = list(xref.each_circuit_pair())
+    if not pairs:
+        raise LvsError("cross-reference holds no circuit pair")
+    tops = [p for p in pairs if p.first() and p.second()
+            and p.first().name.lower() == top.lower() and p.second().name.lower() == top.lower()]
+    if len(tops) != 1:
+        raise LvsError(f"cross-reference does not pair the top cell {top} exactly once")
+    problems, prop_errors = [], []
+    for cp in pairs:
+        a, b = cp.first(), cp.second()
+        cname = (a or b).name
+        if cp.status() != NX.Match:
+            problems.append(f"circuit {cname}: {_status(cp.status())}")
+        for dp in xref.each_device_pair(cp):
+            if dp.status() == NX.Match:
+                continue
+            da, dbv = dp.first(), dp.second()
+            if da is not None and dbv is not None:
+                prop_errors.append(f"{cname}: {_dev(da)} vs {_dev(dbv)}")
+            else:
+                problems.append(f"{cname}: unpaired device "
+                                f"{_dev(da) if da else '-'} / {_dev(dbv) if dbv else '-'}")
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() != NX.Match:
+                na, nb = np_.first(), np_.second()
+                problems.append(f"{cname}: net {na.name if na else '-'} / {nb.name if nb else '-'} "
+                                f"{_status(np_.status())}")
+        for pp in xref.each_pin_pair(cp):
+            if pp.status() != NX.Match:
+                pa, pb = pp.first(), pp.second()
+                problems.append(f"{cname}: pin {pa.name() if pa else '-'} / "
+                                f"{pb.name() if pb else '-'} {_status(pp.status())}")
+    black = []
+    for nl, side in ((lay, "layout"), (ref, "reference")):
+        n_dev = 0
+        for c in nl.each_circuit():
+            nd = sum(1 for _ in c.each_device())
+            ns = sum(1 for _ in c.each_subcircuit())
+            n_dev += nd
+            if nd == 0 and ns == 0:
+                black.append(f"{side} circuit {c.name} has no devices")
+        if n_dev == 0:
+            black.append(f"{side} netlist has no devices")
+    if black:
+        details["black_box"] = "; ".join(black)
+    details["problems"] = problems[:50]
+    details["property_errors"] = prop_errors[:50]
+    xref_match = not problems and not prop_errors
+    details["xref_verdict"] = "match" if xref_match else "mismatch"
+    if log_match != xref_match:
+        details["disagreement"] = "log and cross-reference disagree"
+    match = log_match and xref_match and not black and "black_box" not in details
+    return match, details
+
+
+def _status(s):
+    import klayout.db as kdb
+    NX = kdb.NetlistCrossReference
+    for name in ("Match", "MatchWithWarning", "Mismatch", "NoMatch", "Skipped", "None_"):
+        if s == getattr(NX, name):
+            return name
+    return str(s)
+
+
+def _dev(d):
+    params = []
+    dc = d.device_class()
+    for pd in dc.parameter_definitions():
+        if pd.name in ("W", "L", "w", "l"):
+            params.append(f"{pd.name}={d.parameter(pd.name):g}")
+    return f"{dc.name} {d.expanded_name()} ({', '.join(params)})"
+
+
+def run(gds, netlist, top, run_dir, pins):
+    """Run and judge; never raises for a failed or broken run (the failure is in the dict)."""
+    res = {"gds": str(gds), "netlist": str(netlist), "top": top,
+           "deck": "ihp-sg13g2 klayout run_lvs.py --run_mode=deep",
+           "match": False, "port_order_ok": False, "runtime_s": None, "passed": False,
+           "details": {}}
+    ok, msg = port_order(netlist, top, pins)
+    res["port_order_ok"] = ok
+    res["details"]["port_order"] = msg
+    try:
+        rc, out, dt = run_deck(gds, netlist, top, run_dir)
+        res["runtime_s"] = round(dt, 1)
+        if rc != 0:
+            raise LvsError(f"run_lvs.py exited {rc}")
+        log, db = outputs(gds, run_dir)
+        match, det = read_verdict(log, db, top)
+        res["match"] = match
+        res["details"].update(det)
+    except (LvsError, kit.KitError, OSError) as e:
+        res["details"]["error"] = str(e)
+    res["passed"] = bool(res["match"] and res["port_order_ok"])
+    return res
+
+
+def step(block, lvs_netlist=None, lvs_gds=None, **opts):
+    out = kit.block_build(block)
+    gds = Path(lvs_gds or out / f"{block}.gds")
+    netlist = Path(lvs_netlist or out / f"{block}.cdl")
+    lvs_out = out / "lvs"
+    try:
+        pins = block_pins(block)
+    except (LvsError, OSError) as e:
+        print(f"LVS {block}: FAIL: {e}", file=sys.stderr)
+        return 1
+    res = run(gds, netlist, block, lvs_out / "run", pins)
+    lvs_out.mkdir(parents=True, exist_ok=True)
+    (lvs_out / "lvs.json").write_text(json.dumps(res, indent=1) + "\n")
+    if res["passed"]:
+        print(f"LVS {block}: match, ports in declared order ({res['runtime_s']} s)")
+        return 0
+    print(f"LVS {block}: FAIL: match={res['match']} port_order_ok={res['port_order_ok']}",
+          file=sys.stderr)
+    for k in ("error", "port_order", "black_box", "disagreement"):
+        if k in res["details"]:
+            print(f"  {k}: {res['details'][k]}", file=sys.stderr)
+    for p in res["details"].get("property_errors", [])[:10] + res["details"].get("problems", [])[:10]:
+        print(f"  {p}", file=sys.stderr)
+    return 1
