@@ -241,7 +241,7 @@ def _mos_cell(dr, spec):
     if wf * ng != w:
         raise LayoutError(f"{spec['name']}: PCell finger width {wf} nm x {ng} != W {w} nm")
     strips = [b for b in _shapes(ly, pc, L_M1) if b[1] == 0 and b[3] == wf]
-    xs = sorted({(b[0] + b[2]) // 2 for b in strips})
+    xs = sorted({snap((b[0] + b[2]) / 2) for b in strips})
     if len(xs) != ng + 1:
         raise LayoutError(f"{spec['name']}: found {len(xs)} source/drain strips for ng={ng}")
     polys = sorted({(b[0], b[2]) for b in _shapes(ly, pc, L_POLY)})
@@ -254,7 +254,7 @@ def _mos_cell(dr, spec):
     # source: strips extended down to a Metal1 bar below the active area
     sb_y1, sb_y2 = -490, -200
     for x in sx:
-        dr.box(cell, L_M1, x - half_strip, sb_y1, x + half_strip, 0)
+        dr.box(cell, L_M1, x - half_strip, sb_y1, x + half_strip, HP)
     dr.box(cell, L_M1, sx[0] - HP, sb_y1, sx[-1] + HP, sb_y2)
     s_y = (sb_y1 + sb_y2) // 2
     dr.via(cell, L_V1, L_M1, L_M2, sx[0], s_y)
@@ -268,7 +268,7 @@ def _mos_cell(dr, spec):
         dr.box(cell, L_M2, dx[0] - HP, d_y - HP, dx[-1] + HP, d_y + HP)
 
     # gate: poly bar above the active area, contacts, Metal1 bar, Via1 right of the last strip
-    xf = [(a + b) // 2 for a, b in polys]
+    xf = [snap((a + b) / 2) for a, b in polys]  # finger centre on the grid (L may be odd in nm/5)
     g_x = xs[-1] + 550
     g_y = wf + 330
     for a, b in polys:  # finger extensions under the bar
@@ -414,9 +414,10 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
     for p in pins:
         if p not in nets:
             raise LayoutError(f"pin {p} is on no device")
-    for s in (vdd, vss):
-        if s not in pins:
-            raise LayoutError(f"supply {s} is not a pin")
+    kinds = {d["kind"] for d in devices}
+    for s, k in ((vss, "nmos"), (vdd, "pmos")):
+        if k in kinds and s not in pins:
+            raise LayoutError(f"supply {s} (the {k} bulk) is not a pin")
 
     ly = pya.Layout()
     ly.dbu = 0.001
@@ -459,8 +460,10 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
             x, _y = _tpoint(d, role)
             net = d.spec["nets"][role]
             upper.setdefault(net, []).append(x)
-    lower.setdefault(vss, []).append(x_tap)
-    upper.setdefault(vdd, []).append(x_tap)
+    if nrow:
+        lower.setdefault(vss, []).append(x_tap)
+    if prow:
+        upper.setdefault(vdd, []).append(x_tap)
 
     # capacitor row x positions (y later)
     xc = x_rows
@@ -537,25 +540,29 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
 
     # ---- substrate tie strip under the NMOS row, NWell tie strip over the PMOS row
     x_t1, x_t2 = x_tap - 400, max(xr_n, x_rows) + 300
-    y_tm2 = y_nrow - 190          # 190 nm below the source bars (Metal1)
-    y_tm1 = y_tm2 - 260
-    _tie(dr, topc, x_t1, x_t2, y_tm1, y_tm2, p_type=True)
-    dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_tm1 + y_tm2) // 2)
-    dr.box(topc, L_M2, x_tap - WIRE // 2, (y_tm1 + y_tm2) // 2, x_tap + WIRE // 2, ly_of[vss])
-    dr.via(topc, L_V2, L_M2, L_M3, x_tap, ly_of[vss])
+    if nrow:
+        y_tm2 = y_nrow - 190          # 190 nm below the source bars (Metal1)
+        y_tm1 = y_tm2 - 260
+        _tie(dr, topc, x_t1, x_t2, y_tm1, y_tm2, p_type=True)
+        dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_tm1 + y_tm2) // 2)
+        dr.box(topc, L_M2, x_tap - WIRE // 2, (y_tm1 + y_tm2) // 2, x_tap + WIRE // 2,
+               ly_of[vss])
+        dr.via(topc, L_V2, L_M2, L_M3, x_tap, ly_of[vss])
 
-    xr_p = max((_tbbox(d)[2] for d, _ in prow), default=x_rows)
-    y_nt1 = y_panchor + 190
-    y_nt2 = y_nt1 + 260
-    _tie(dr, topc, x_t1, max(xr_p, x_rows) + 300, y_nt1, y_nt2, p_type=False)
-    dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_nt1 + y_nt2) // 2)
-    dr.box(topc, L_M2, x_tap - WIRE // 2, uy_of[vdd], x_tap + WIRE // 2, (y_nt1 + y_nt2) // 2)
-    dr.via(topc, L_V2, L_M2, L_M3, x_tap, uy_of[vdd])
-    # one NWell over the PMOS row and the tie strip
-    nw_y1 = min((_tbbox_layer(ly, d, L_NWELL)[1] for d, _ in prow), default=y_nt1 - 400)
-    dr.box(topc, L_NWELL, x_t1 - 400, min(nw_y1, y_nt1 - 400), max(xr_p, x_rows) + 700,
-           y_nt2 + 20 + 400)
-    nw_top = y_nt2 + 420
+    nw_top = p_top
+    if prow:
+        xr_p = max(_tbbox(d)[2] for d, _ in prow)
+        y_nt1 = y_panchor + 190
+        y_nt2 = y_nt1 + 260
+        _tie(dr, topc, x_t1, xr_p + 300, y_nt1, y_nt2, p_type=False)
+        dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_nt1 + y_nt2) // 2)
+        dr.box(topc, L_M2, x_tap - WIRE // 2, uy_of[vdd], x_tap + WIRE // 2,
+               (y_nt1 + y_nt2) // 2)
+        dr.via(topc, L_V2, L_M2, L_M3, x_tap, uy_of[vdd])
+        # one NWell over the PMOS row and the tie strip
+        nw_y1 = min(_tbbox_layer(ly, d, L_NWELL)[1] for d, _ in prow)
+        dr.box(topc, L_NWELL, x_t1 - 400, nw_y1, xr_p + 700, y_nt2 + 20 + 400)
+        nw_top = y_nt2 + 420
 
     # ---- capacitor row above the NWell, plates taken down in Metal4
     y_cap = nw_top + 1500          # the MIM's lower edge

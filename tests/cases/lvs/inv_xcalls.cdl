@@ -1,0 +1,5 @@
+* inverter with kit subcircuit calls (X) in place of element letters: an empty reference
+.subckt inv a y vdd vss
+XMN y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMP y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1
+.ends

@@ -1,0 +1,178 @@
+"""Layout engine (oxstep.layout): a stand-in device list of the OTA's shape and a copy with other
+sizes are drawn, then checked with the kit's full DRC deck (zero errors) and its LVS deck against
+a netlist written from the same list (match, sizes and pins); pins, device parameters, symmetric
+placement of pairs and the engine's refusals are checked on the drawn database."""
+import copy
+import sys
+from pathlib import Path
+
+import pytest
+
+from oxstep import drc, kit, layout, lvs
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE / "cases" / "layout"))
+import cdl  # noqa: E402
+import standin_ota  # noqa: E402
+import tiny  # noqa: E402
+
+
+def _perturbed():
+    """The stand-in with other sizes: W x1.37 (finger width kept on the 5 nm grid), L + 65 nm,
+    ng of the pairs changed, capacitor sides + 2.35 um."""
+    devs = copy.deepcopy(standin_ota.devices())
+    for i, d in enumerate(devs):
+        if d["kind"] == "cmim":
+            d["w_um"] = round(d["w_um"] + 2.35, 3)
+            d["l_um"] = round(d["l_um"] + 2.35, 3)
+            continue
+        ng = d["ng"] + (1 if d["group"] in ("inpair", "psrc") else 0)
+        wf = max(0.3, round(d["w_um"] * 1.37 / ng / 0.005) * 0.005)
+        d["ng"] = ng
+        d["w_um"] = round(wf * ng, 3)
+        d["l_um"] = round(d["l_um"] + 0.065, 3)
+    return devs
+
+
+CASES = {"standin": standin_ota.devices, "perturbed": _perturbed}
+
+
+@pytest.fixture(scope="module", params=sorted(CASES))
+def drawn(request, tmp_path_factory):
+    d = tmp_path_factory.mktemp(f"layout_{request.param}")
+    devs = CASES[request.param]()
+    ly, top, info = layout.build(devs, standin_ota.PINS, "ota")
+    gds = d / "ota.gds"
+    layout.write(ly, top, gds, png=d / "ota.png")
+    net = d / "ota.cdl"
+    net.write_text(cdl.cdl(devs, "ota", standin_ota.PINS))
+    return {"devs": devs, "ly": ly, "top": top, "info": info, "gds": gds, "cdl": net, "dir": d}
+
+
+def test_full_drc_deck_is_clean(drawn):
+    res = drc.run(drawn["gds"], "ota", drawn["dir"] / "drc")
+    assert res["passed"] is True, (res["reason"], res["by_rule"])
+    assert res["errors_total"] == 0
+
+
+def test_lvs_matches_with_sizes_and_pins(drawn):
+    res = lvs.run(drawn["gds"], drawn["cdl"], "ota", drawn["dir"] / "lvs", standin_ota.PINS)
+    assert res["passed"] is True, res["details"]
+
+
+def test_every_pin_has_one_label_on_the_text_datatype_and_a_pin_box(drawn):
+    ly, top = drawn["ly"], drawn["top"]
+    pts = tiny.label_points(ly, top, (30, 25))
+    assert sorted(pts) == sorted(standin_ota.PINS)
+    pin_li = ly.find_layer(30, 2)
+    boxes = [s.bbox() for s in top.shapes(pin_li).each()]
+    import pya
+    for name, (x, y) in pts.items():
+        assert sum(1 for b in boxes if b.contains(pya.Point(x, y))) == 1, name
+    # no label on the pin datatype (LVS would see no ports)
+    assert not [s for s in top.shapes(pin_li).each() if s.is_text()]
+
+
+def test_pcell_instances_carry_the_list_sizes(drawn):
+    ly = drawn["ly"]
+    want = {}
+    for d in drawn["devs"]:
+        key = (d["kind"], round(d["w_um"], 3), round(d["l_um"], 3),
+               d["ng"] if d["kind"] != "cmim" else None)
+        want[key] = want.get(key, 0) + 1
+    got = {}
+    for c in ly.each_cell():
+        if c.is_pcell_variant():
+            p = c.pcell_parameters_by_name()
+            kind = c.pcell_declaration().name()
+            w = float(str(p["w"]).rstrip("u"))
+            l = float(str(p["l"]).rstrip("u"))
+            ng = int(p["ng"]) if kind != "cmim" else None
+            n = sum(1 for _ in c.each_parent_inst())
+            key = (kind, round(w, 3), round(l, 3), ng)
+            got[key] = got.get(key, 0) + n
+    assert got == want
+
+
+def test_bbox_is_reported_in_um(drawn):
+    b = drawn["info"]["bbox_um"]
+    top = drawn["top"].dbbox()
+    assert b == pytest.approx([top.left, top.bottom, top.right, top.top], abs=1e-9)
+    assert drawn["info"]["size_um"][0] > 10 and drawn["info"]["size_um"][1] > 10
+
+
+def test_png_is_small(drawn):
+    png = drawn["dir"] / "ota.png"
+    assert png.is_file() and 1000 < png.stat().st_size < 300_000
+
+
+def test_committed_ota_png_is_small():
+    png = kit.REPO / "blocks" / "ota" / "ota_layout.png"
+    assert png.is_file() and png.stat().st_size < 300_000
+
+
+# ---------------------------------------------------------------- placement
+
+def test_pairs_sit_about_the_row_centre_second_mirrored():
+    specs = [{"name": n, "group": g} for n, g in
+             [("A", None), ("P1", "p"), ("Q1", "q"), ("P2", "p"), ("B", None), ("Q2", "q")]]
+    order = [(s["name"], m) for s, m in layout.row_order(specs)]
+    names = [n for n, _ in order]
+    i = names.index("P1")
+    assert names[i + 1] == "P2"                      # innermost pair in the middle
+    assert names.index("Q1") == i - 1 and names.index("Q2") == i + 2
+    assert dict(order)["P2"] is True and dict(order)["Q2"] is True
+    assert dict(order)["P1"] is False and dict(order)["Q1"] is False
+    assert set(names) == {"A", "B", "P1", "P2", "Q1", "Q2"}
+
+
+def test_mirrored_pair_is_symmetric_in_the_drawn_layout(tmp_path):
+    devs = [d for d in standin_ota.devices() if d["name"] in ("MN1", "MN2", "MN0")]
+    pins = ["inp", "inn", "vss", "tail", "f1", "f2"]
+    ly, top, info = layout.build(devs, pins, "pair")
+    insts = {i.cell.name: i for i in top.each_inst()}
+    b1, b2 = insts["dev_MN1"].bbox(), insts["dev_MN2"].bbox()
+    assert b1.width() == b2.width() and b1.bottom == b2.bottom
+    assert b2.left - b1.right == layout.ROW_GAP
+    assert insts["dev_MN2"].trans.is_mirror() and not insts["dev_MN1"].trans.is_mirror()
+
+
+# ---------------------------------------------------------------- refusals
+
+def _one(**kw):
+    d = {"name": "M", "kind": "nmos", "w_um": 1.0, "l_um": 0.13, "ng": 1,
+         "nets": {"d": "y", "g": "a", "s": "vss", "b": "vss"}, "group": None}
+    d.update(kw)
+    return d
+
+
+@pytest.mark.parametrize("dev,msg", [
+    (_one(nets={"d": "y", "g": "a", "s": "vss", "b": "vdd"}), "bulk must be vss"),
+    (_one(kind="pmos"), "bulk must be vdd"),
+    (_one(w_um=1.002), "grid"),
+    (_one(w_um=0.5, ng=2), "finger width"),
+    (_one(w_um=1.0, ng=3), "divisible"),
+    (_one(l_um=0.12), "L below"),
+    (_one(kind="pmos", w_um=19.0, nets={"d": "y", "g": "a", "s": "vdd", "b": "vdd"}), "LU.a"),
+    (_one(kind="res"), "unknown kind"),
+    (_one(kind="cmim", w_um=1.5, l_um=5.0, nets={"top": "a", "bot": "y"}), "cmim side"),
+    (_one(nets={"d": "y", "g": "a", "s": "vss"}), "nets must be"),
+])
+def test_engine_refuses(dev, msg):
+    with pytest.raises(layout.LayoutError, match=msg):
+        layout.build([dev], ["a", "y", "vss", "vdd"], "t")
+
+
+def test_engine_refuses_a_pin_on_no_device():
+    with pytest.raises(layout.LayoutError, match="pin nc is on no device"):
+        layout.build([_one()], ["a", "y", "vss", "nc"], "t")
+
+
+def test_engine_refuses_a_missing_supply_pin():
+    with pytest.raises(layout.LayoutError, match="supply vss"):
+        layout.build([_one()], ["a", "y"], "t")
+
+
+def test_step_fails_without_a_layout_script(tmp_path, monkeypatch):
+    monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path))
+    assert layout.step("nokit_block") == 1

@@ -1,0 +1,205 @@
+"""LVS gate (oxstep.lvs) with the kit's deck on a tiny inverter drawn by the layout engine: the
+matching netlist passes; W or L one grid step (5 nm) off, two pins shorted in the layout and kit
+subcircuit calls in place of element letters fail; two ports swapped in the `.subckt` line pass the
+deck but fail the port-order check; a missing, truncated or garbled log or database and a missing
+klayout fail."""
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from oxstep import lvs
+
+HERE = Path(__file__).resolve().parent
+CASES = HERE / "cases" / "lvs"
+sys.path.insert(0, str(HERE / "cases" / "layout"))
+import tiny  # noqa: E402
+
+PINS = tiny.INV_PINS
+TOP = tiny.INV_TOP
+
+
+@pytest.fixture(scope="module")
+def inv_gds(tmp_path_factory):
+    return tiny.draw_inv(tmp_path_factory.mktemp("lvs_inv") / "inv.gds")
+
+
+@pytest.fixture(scope="module")
+def match_run(inv_gds, tmp_path_factory):
+    run = tmp_path_factory.mktemp("lvs_match") / "run"
+    return lvs.run(inv_gds, CASES / "inv.cdl", TOP, run, PINS), run
+
+
+def test_matching_inverter_passes(match_run):
+    res, _ = match_run
+    assert res["passed"] is True, res["details"]
+    assert res["match"] is True and res["port_order_ok"] is True
+    assert res["details"]["log_verdict"] == "match" and res["details"]["xref_verdict"] == "match"
+    assert res["details"]["property_errors"] == [] and "black_box" not in res["details"]
+
+
+@pytest.mark.parametrize("case,dev", [("inv_w_plus_5nm.cdl", "MN"), ("inv_l_plus_5nm.cdl", "MP")])
+def test_size_one_grid_step_off_fails_as_property_error(inv_gds, tmp_path, case, dev):
+    res = lvs.run(inv_gds, CASES / case, TOP, tmp_path / "run", PINS)
+    assert res["passed"] is False and res["match"] is False
+    assert res["port_order_ok"] is True
+    assert any(dev in p for p in res["details"]["property_errors"]), res["details"]
+
+
+def test_swapped_ports_pass_the_deck_but_fail_port_order(inv_gds, tmp_path):
+    res = lvs.run(inv_gds, CASES / "inv_ports_swapped.cdl", TOP, tmp_path / "run", PINS)
+    assert res["match"] is True          # the deck pairs top-level pins by name
+    assert res["port_order_ok"] is False
+    assert res["passed"] is False
+    assert "0:y!=a" in res["details"]["port_order"]
+
+
+def test_shorted_pins_fail(tmp_path):
+    gds = tiny.draw_inv_short(tmp_path / "inv.gds", "a", "y")
+    res = lvs.run(gds, CASES / "inv.cdl", TOP, tmp_path / "run", PINS)
+    assert res["passed"] is False and res["match"] is False
+    assert res["details"]["log_verdict"] == "mismatch"
+
+
+def test_subcircuit_calls_in_reference_fail(inv_gds, tmp_path):
+    res = lvs.run(inv_gds, CASES / "inv_xcalls.cdl", TOP, tmp_path / "run", PINS)
+    assert res["passed"] is False and res["match"] is False
+
+
+def test_missing_klayout_fails(inv_gds, tmp_path, monkeypatch):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    res = lvs.run(inv_gds, CASES / "inv.cdl", TOP, tmp_path / "run", PINS)
+    assert res["passed"] is False and res["match"] is False
+    assert "klayout" in res["details"]["error"]
+
+
+def test_missing_inputs_fail(inv_gds, tmp_path):
+    res = lvs.run(tmp_path / "none.gds", CASES / "inv.cdl", TOP, tmp_path / "r1", PINS)
+    assert res["passed"] is False and "error" in res["details"]
+    res = lvs.run(inv_gds, tmp_path / "none.cdl", TOP, tmp_path / "r2", PINS)
+    assert res["passed"] is False and res["port_order_ok"] is False
+
+
+# ---------------------------------------------------------------- broken outputs
+
+def _copy(match_run, inv_gds, tmp_path):
+    _, run = match_run
+    dst = tmp_path / "run"
+    shutil.copytree(run, dst)
+    return lvs.outputs(inv_gds, dst)
+
+
+def test_copied_match_reads_as_match(match_run, inv_gds, tmp_path):
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    match, det = lvs.read_verdict(log, db, TOP)
+    assert match is True and det["xref_verdict"] == "match"
+
+
+def test_removed_database_fails(match_run, inv_gds, tmp_path):
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    db.unlink()
+    with pytest.raises(lvs.LvsError, match="no LVS database"):
+        lvs.read_verdict(log, db, TOP)
+
+
+def test_removed_log_fails(match_run, inv_gds, tmp_path):
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    log.unlink()
+    with pytest.raises(lvs.LvsError, match="no LVS log"):
+        lvs.read_verdict(log, db, TOP)
+
+
+def test_truncated_log_fails(match_run, inv_gds, tmp_path):
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    text = log.read_text()
+    cut = text.index(lvs.MATCH_LINE)
+    log.write_text(text[:cut])                       # stops before the verdict
+    with pytest.raises(lvs.LvsError, match="0 match and 0 mismatch"):
+        lvs.read_verdict(log, db, TOP)
+    log.write_text(text[: cut + len(lvs.MATCH_LINE)])  # verdict, but no completion line
+    with pytest.raises(lvs.LvsError, match="completion"):
+        lvs.read_verdict(log, db, TOP)
+
+
+def test_log_with_both_verdicts_fails(match_run, inv_gds, tmp_path):
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    log.write_text(log.read_text() + "\nERROR : Netlists don't match\n")
+    with pytest.raises(lvs.LvsError, match="exactly one"):
+        lvs.read_verdict(log, db, TOP)
+
+
+def test_log_match_with_mismatching_database_fails(match_run, inv_gds, tmp_path):
+    """The log says match but the database is that of a W mismatch: the pair disagrees -> fail."""
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    other = lvs.run(inv_gds, CASES / "inv_w_plus_5nm.cdl", TOP, tmp_path / "w", PINS)
+    assert other["match"] is False
+    shutil.copy(lvs.outputs(inv_gds, tmp_path / "w")[1], db)
+    match, det = lvs.read_verdict(log, db, TOP)
+    assert match is False and det["disagreement"]
+
+
+@pytest.mark.parametrize("cut", [0.5, 0.9])
+def test_truncated_database_fails(match_run, inv_gds, tmp_path, cut):
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    text = db.read_text()
+    db.write_text(text[: int(len(text) * cut)])
+    with pytest.raises(lvs.LvsError):
+        lvs.read_verdict(log, db, TOP)
+
+
+def test_garbled_database_fails(match_run, inv_gds, tmp_path):
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    db.write_text(db.read_text().replace("(", "<", 7))
+    with pytest.raises(lvs.LvsError):
+        lvs.read_verdict(log, db, TOP)
+
+
+def test_black_box_named_in_log_fails(match_run, inv_gds, tmp_path):
+    log, db = _copy(match_run, inv_gds, tmp_path)
+    log.write_text(log.read_text() + "\nWARNING: circuit foo is a black box\n")
+    match, det = lvs.read_verdict(log, db, TOP)
+    assert match is False and "black_box" in det
+
+
+# ---------------------------------------------------------------- port order
+
+def test_subckt_ports_reads_continuation_lines_and_drops_parameters():
+    text = ".SUBCKT inv a y\n+ vdd vss w=1\nM1 y a vss vss sg13_lv_nmos w=1u l=1u\n.ENDS\n"
+    assert lvs.subckt_ports(text, "inv") == ["a", "y", "vdd", "vss"]
+
+
+def test_subckt_missing_or_twice_fails():
+    with pytest.raises(lvs.LvsError, match="no .subckt"):
+        lvs.subckt_ports(".subckt other a b\n.ends\n", "inv")
+    with pytest.raises(lvs.LvsError, match="2 times"):
+        lvs.subckt_ports(".subckt inv a\n.ends\n.subckt inv a\n.ends\n", "inv")
+
+
+def test_port_order_cases(tmp_path):
+    f = tmp_path / "n.cdl"
+    f.write_text(".subckt inv a y vdd vss\n.ends\n")
+    assert lvs.port_order(f, "inv", PINS)[0] is True
+    f.write_text(".subckt inv a y vss vdd\n.ends\n")
+    ok, msg = lvs.port_order(f, "inv", PINS)
+    assert ok is False and "2:vss!=vdd" in msg
+    f.write_text(".subckt inv a y vdd\n.ends\n")
+    assert lvs.port_order(f, "inv", PINS)[0] is False
+    f.write_text(".subckt inv a y vdd vss extra\n.ends\n")
+    assert lvs.port_order(f, "inv", PINS)[0] is False
+    assert lvs.port_order(tmp_path / "none.cdl", "inv", PINS)[0] is False
+
+
+def test_block_pin_order_is_read_from_block_yaml():
+    pins = lvs.block_pins("ota")
+    assert pins[:4] == ["inp", "inn", "outp", "outn"] and "vdd" in pins and "vss" in pins
+
+
+def test_step_without_inputs_fails_and_writes_verdict(tmp_path, monkeypatch):
+    monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path))
+    assert lvs.step("ota") == 1
+    res = json.loads((tmp_path / "ota" / "lvs" / "lvs.json").read_text())
+    assert res["passed"] is False and res["match"] is False
