@@ -121,9 +121,11 @@ def _int(x):
 
 
 def _pass_field(d, name):
-    """A report's own 'pass' field, when it has one, must be exactly true."""
-    if "pass" in d and d["pass"] is not True:
-        return f"{name}: its own verdict is pass={d['pass']!r}" + (f" ({d['error']})" if d.get("error") else "")
+    """A report's own 'pass' or 'passed' field, when it has one, must be exactly true."""
+    for key in ("pass", "passed"):
+        if key in d and d[key] is not True:
+            why = d.get("error") or d.get("reason")
+            return f"{name}: its own verdict is {key}={d[key]!r}" + (f" ({why})" if why else "")
     return None
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import check, kit
 
+STEP_OF_SOURCE = {"schematic": "sim", "extracted": "pexsim"}
 ABS_PATH = re.compile(r"(?<![\w.])/(?:[\w.+-]+/)*[\w.+-]+")
 
 
@@ -152,9 +153,13 @@ def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_
     for (s, _c), d in res.items():
         if isinstance(d, dict) and isinstance(d.get("run"), dict):
             r = d["run"]
-            keys = [k for k in ("command", "commit", "date", "form") if k in r]
-            txt = ", ".join(f"{k} {r[k]}" for k in keys) if keys else "run record without command"
-            runs.setdefault(s, []).append(txt)
+            parts = [f"`{r['command']}`" if r.get("command") else
+                     f"step {STEP_OF_SOURCE.get(s, '?')} (the flow's step for {s} results)"]
+            for k in ("form", "commit", "date", "netlist", "benches"):
+                if k in r:
+                    v = ", ".join(map(str, r[k])) if isinstance(r[k], list) else r[k]
+                    parts.append(f"{k} {v}")
+            runs.setdefault(s, []).append(", ".join(parts))
     info = {"command": f"python3 -m oxstep datasheet --block {block} --form {form}",
             "commit": git_commit(), "roots": (broot, kit.REPO, bdir),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}

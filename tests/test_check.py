@@ -240,6 +240,7 @@ def test_missing_or_garbled_datasheet_fails(case):
     {"errors_total": -1, "by_rule": {"M1.b": -1}},
     {"errors_total": 0, "by_rule": []},
     {"errors_total": 0, "by_rule": {}, "pass": False},
+    {"errors_total": 0, "by_rule": {}, "passed": False, "reason": "deck crashed"},
     [],
     "{",
     "",
@@ -271,6 +272,7 @@ def test_missing_drc_fails(case):
     {"match": 1, "port_order_ok": True},
     {"match": True, "port_order_ok": None},
     {"match": True, "port_order_ok": True, "pass": False},
+    {"match": True, "port_order_ok": True, "passed": None},
     [],
     "not json",
 ])
@@ -308,6 +310,7 @@ def test_gate_report_of_another_block_fails(case, name, data):
 
 def test_gates_pass_with_own_pass_field():
     assert check.judge_drc({"errors_total": 0, "by_rule": {}, "pass": True})[0] is True
+    assert check.judge_drc({"errors_total": 0, "by_rule": {}, "passed": True})[0] is True
     assert check.judge_lvs({"match": True, "port_order_ok": True, "pass": True})[0] is True
     assert check.judge_pex({"route": "magic C+R", "pass": True})[0] is True
 
