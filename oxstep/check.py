@@ -213,6 +213,7 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             kit.parse_corner(c)
         except ValueError as e:
             problems.append(str(e))
+    file_errors = set()
     for fid, entry in figs.items():
         fr = {"values": {}, "crosscheck": {}, "verdicts": {}, "worst": {}, "best": {}, "pass": False}
         rep["figures"][fid] = fr
@@ -230,11 +231,20 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             for c in corners:
                 data = results.get((s, c))
                 try:
-                    if data is None:
-                        raise CheckError("no result")
-                    if isinstance(data, Exception):
-                        raise data
-                    v = result_figures(data, block, s, c).get(fid, None)
+                    try:
+                        if data is None:
+                            raise CheckError("no result")
+                        if isinstance(data, Exception):
+                            raise data
+                        figs_sc = result_figures(data, block, s, c)
+                    except CheckError as e:
+                        verd[c] = f"ERROR: {e}"
+                        ok_all = False
+                        if (s, c) not in file_errors:
+                            file_errors.add((s, c))
+                            problems.append(f"{s} {c}: {e}")
+                        continue
+                    v = figs_sc.get(fid, None)
                     if fid not in data["figures"]:
                         raise CheckError(f"figure {fid} missing")
                     x = data.get("crosscheck", {})
@@ -409,7 +419,9 @@ def render(rep):
                                               for side, x in wst.items()))
         lim = limit_text(f.get("min"), f.get("max"), f.get("unit") or "") \
             if (f.get("min") is not None or f.get("max") is not None) else "NO LIMIT"
-        lines.append(f"  {fid} [{lim}] {'pass' if f['pass'] else 'MISS'}: " + "; ".join(parts))
+        verds = [v for s in rep["sources"] for v in f["verdicts"].get(s, {}).values()]
+        state = "pass" if f["pass"] else ("MISS" if "MISS" in verds else "ERROR (not run or unreadable)")
+        lines.append(f"  {fid} [{lim}] {state}: " + "; ".join(parts))
     lines.append("")
     for name, g in rep["gates"].items():
         lines.append(f"{name.upper()}: {'pass' if g['ok'] else 'FAIL'}: {g['note']}")

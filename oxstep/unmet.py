@@ -206,14 +206,20 @@ def block_rows(block, blocks_dir, build_dir, notes):
         best = []
         for s, x in (f.get("best") or {}).items():
             best.append(f"{s} {_fmt(x.get('value'))} at {x.get('corner')}")
-        nmiss = sum(1 for v in (f.get("verdicts") or {}).values() for x in v.values() if x != "pass")
-        ntot = sum(len(v) for v in (f.get("verdicts") or {}).values())
-        reason = f"misses {lim} at {nmiss} of {ntot} runs ({form})"
+        verds = [x for v in (f.get("verdicts") or {}).values() for x in v.values()]
+        nmiss = sum(1 for x in verds if x == "MISS")
+        nerr = sum(1 for x in verds if x not in ("MISS", "pass"))
+        parts = []
+        if nmiss:
+            parts.append(f"misses {lim} at {nmiss} of {len(verds)} runs")
+        if nerr or not verds:
+            parts.append(f"not run or unreadable at {nerr} of {len(verds)} runs (limit {lim})")
+        reason = "; ".join(parts) + f" ({form})"
         reason += f"; tried: {note['tried']}" if note.get("tried") else \
             f"; tried: not recorded (spec/status.yaml blocks.{block}.{fid}.tried)"
         if note.get("reason"):
             reason += f"; {note['reason']}"
-        rows.append({"key": key, "met": f["pass"], "status": "MISS",
+        rows.append({"key": key, "met": f["pass"], "status": "MISS" if nmiss else "not run",
                      "best": "worst " + "; ".join(worst) + (" | best " + "; ".join(best) if best else "")
                      if worst else "not measured",
                      "reason": reason, "out_of_reach": note.get("out_of_reach")})
