@@ -215,12 +215,14 @@ def block_rows(block, blocks_dir, build_dir, notes):
         if nerr or not verds:
             parts.append(f"not run or unreadable at {nerr} of {len(verds)} runs (limit {lim})")
         reason = "; ".join(parts) + f" ({form})"
-        reason += f"; tried: {note['tried']}" if note.get("tried") else \
-            f"; tried: not recorded (spec/status.yaml blocks.{block}.{fid}.tried)"
+        if note.get("tried"):
+            reason += f"; tried: {note['tried']}"
+        elif nmiss:
+            reason += f"; tried: not recorded (spec/status.yaml blocks.{block}.{fid}.tried)"
         if note.get("reason"):
             reason += f"; {note['reason']}"
         rows.append({"key": key, "met": f["pass"], "status": "MISS" if nmiss else "not run",
-                     "best": "worst " + "; ".join(worst) + (" | best " + "; ".join(best) if best else "")
+                     "best": "worst " + "; ".join(worst) + (" -- best " + "; ".join(best) if best else "")
                      if worst else "not measured",
                      "reason": reason, "out_of_reach": note.get("out_of_reach")})
     try:
