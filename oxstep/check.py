@@ -151,7 +151,8 @@ def judge_drc(d):
 
 
 def judge_lvs(d):
-    """lvs.json: match and port_order_ok both exactly true (and its own pass field, if any)."""
+    """lvs.json: match and port_order_ok both exactly true (and its own pass field, if any; and no
+    property errors or black box in its details, if it lists them)."""
     if not isinstance(d, dict):
         return False, "lvs.json is not a mapping"
     notes = []
@@ -163,6 +164,12 @@ def judge_lvs(d):
     bad = _pass_field(d, "lvs.json")
     if bad:
         notes.append(bad)
+    det = d.get("details")
+    if isinstance(det, dict):
+        if det.get("property_errors"):
+            notes.append(f"LVS: property errors {det['property_errors']!r:.200}")
+        if det.get("black_box"):
+            notes.append(f"LVS: black box {det['black_box']!r:.200}")
     if notes:
         return False, "; ".join(notes)
     return True, "LVS: netlists match, port order as declared"

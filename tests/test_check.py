@@ -273,6 +273,8 @@ def test_missing_drc_fails(case):
     {"match": True, "port_order_ok": None},
     {"match": True, "port_order_ok": True, "pass": False},
     {"match": True, "port_order_ok": True, "passed": None},
+    {"match": True, "port_order_ok": True, "details": {"property_errors": ["M1 W 1.0 vs 1.005"]}},
+    {"match": True, "port_order_ok": True, "details": {"black_box": "layout circuit ota has no devices"}},
     [],
     "not json",
 ])
@@ -312,6 +314,8 @@ def test_gates_pass_with_own_pass_field():
     assert check.judge_drc({"errors_total": 0, "by_rule": {}, "pass": True})[0] is True
     assert check.judge_drc({"errors_total": 0, "by_rule": {}, "passed": True})[0] is True
     assert check.judge_lvs({"match": True, "port_order_ok": True, "pass": True})[0] is True
+    assert check.judge_lvs({"match": True, "port_order_ok": True, "passed": True,
+                            "details": {"property_errors": [], "problems": []}})[0] is True
     assert check.judge_pex({"route": "magic C+R", "pass": True})[0] is True
 
 
