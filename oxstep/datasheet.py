@@ -103,10 +103,22 @@ def render(block, ds, rep, run_info, results, png=None):
                  f"{_cell(e.get('crosscheck', ''))} | " + " | ".join(_cell(_worst_text(f, s)) for s in srcs)
                  + f" | {_verdict(f, srcs)} |")
     L.append("")
+    benches = ds.get("benches")
+    if isinstance(benches, dict) and benches:
+        L += ["## Benches", "", "| bench | what it runs |", "|---|---|"]
+        L += [f"| {_cell(k)} | {_cell(v)} |" for k, v in benches.items()]
+        L.append("")
     L += ["## Derivation of the limits", ""]
     for fid in rep["figures"]:
         e = figs.get(fid) if isinstance(figs.get(fid), dict) else {}
         L += [f"### {fid}", "", str(e.get("derivation") or "no derivation given").strip(), ""]
+    der = ds.get("derivation")
+    if isinstance(der, dict) and der:
+        L += ["## Design derivation", ""]
+        for k, v in der.items():
+            L += [f"### {k}", "", str(v).strip(), ""]
+    elif isinstance(der, str) and der.strip():
+        L += ["## Design derivation", "", der.strip(), ""]
     for s in srcs:
         L += [f"## Values per corner: {s}", ""]
         L.append("| corner | " + " | ".join(rep["figures"]) + " |")

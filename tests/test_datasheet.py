@@ -65,6 +65,8 @@ def test_full_datasheet(case):
         assert row[-1] == "pass"
         assert f"### {fid}" in text
     assert "made-up budget for the test" in text
+    assert "| ac | made-up AC bench description |" in text
+    assert "### currents\n\nmade-up design derivation" in text
     r = _row(_section(text, "Figures"), "gain_db")
     assert r[5] == f"low 62 at {CORNERS[1]}" and r[6] == f"low 61.5 at {CORNERS[1]}"
     r = _row(_section(text, "Figures"), "vocm_mv")

@@ -27,3 +27,7 @@ figures:
     bench: cmfb
     crosscheck: dc operating point
     derivation: made-up budget for the test
+benches:
+  ac: made-up AC bench description
+derivation:
+  currents: made-up design derivation
