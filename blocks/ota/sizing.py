@@ -22,7 +22,97 @@ DC operating point (AC and DC benches, the start of every transient here and in 
 bench-only DC loop on it (an ideal loop behind a very large inductor: closed at DC, open at every
 frequency of interest and during the transient). In use it is left open.
 """
+import math
 from pathlib import Path
+
+# ---------------------------------------------------------------------------------------------
+# 1. The biquad's needs (estimates until B3 is sized)
+FCLK_HZ = 1.6e6
+T_NONOVERLAP_NS = 10.0        # estimate; B4 sets the real non-overlap
+T_EDGE_NS = 1.0               # clock edges in the benches
+# Fleischer-Laker low-pass biquad of the thesis (Practical Design of Analog Sinewave Generators,
+# section 3.3.2 A, Table 3.10): normalised capacitors, f0 = fclk/16, Q = 5, 6 dB peak. Our biquad has
+# the same f0/fclk, Q and peak gain, so the same ratios serve as estimates until B3 sizes its own.
+CAP_RATIOS = {"CA": 5.194, "CB": 12.749, "CC": 1.0, "CD": 2.574, "CF": 1.014, "CJ": 2.0}
+Q_BIQUAD = 5.0
+C_UNIT_FF = 100.0             # unit capacitor (estimate, see derivation)
+CMIM_FF_PER_UM2 = 1.5         # kit notes: cap_cmim 1.50 fF/um2 typical
+CMIM_PAIR_SIGMA_10X10 = 0.13  # kit notes: measured pair ratio sigma (%) of 10x10 um cmim
+C_PAR_VG_FF = 30.0            # estimate: switches and wiring at each virtual ground
+C_IN_OTA_FF = 20.0            # estimate: the OTA's own input capacitance (input pair, L=1 um)
+C_WIRE_OUT_FF = 30.0          # estimate: wiring and switch parasitics at each output
+C_EXT_LOAD_FF = 200.0         # estimate: what the biquad's output drives (probe/evaluator input)
+VOUT_PK_DIFF = 0.4            # spec R1: 0.4 V peak differential
+SWING_MARGIN_V = 0.1          # brief: 0.5 V peak differential linear swing
+SETTLE_ACCURACY = 1e-3        # settle to 0.1 % within one phase
+LINEAR_SETTLE_SHARE = 0.5     # share of the phase given to small-signal settling
+SLEW_SHARE = 0.2              # share of the phase given to slewing the largest step
+STEP_BIG_V = 0.4              # largest differential output step per phase (bench step)
+STEP_SMALL_V = 0.01           # small step for the linear fit (UGF/PM from the step)
+R2_LIMIT = 0.03               # spec R2: amplitude within 3 %
+R2_SHARE_FINITE_GAIN = 2.0 / 3.0   # share of R2 given to the OTA's finite gain
+CM_ERROR_MAX_MV = 20.0        # brief: output common mode within 20 mV of vcm
+SUPPLY_MAX_UA = 120.0         # brief: at most 120 uA from the supply
+CMFB_STEP_MV = 50.0           # initial CM error the CMFB bench starts from
+CMFB_SETTLE_TOL_MV = 1.0
+CMFB_SETTLE_MAX_US = 10.0     # CMFB must recover well inside the biquad's own start-up
+PM_MIN_DEG = 60.0
+
+VDD = 1.2
+VCM = 0.6
+TEMP_C = 27
+
+
+def derive():
+    """Every number of the budget, with the arithmetic that gives it. Returns a dict."""
+    r = CAP_RATIOS
+    cu = C_UNIT_FF
+    period_ns = 1e9 / FCLK_HZ
+    t_phase_ns = period_ns / 2 - T_NONOVERLAP_NS
+    # unit capacitor: matching of the smallest array element CJ*sin(pi/8)
+    c_small = r["CJ"] * math.sin(math.pi / 8) * cu
+    area_small = c_small / CMIM_FF_PER_UM2
+    sigma_small = CMIM_PAIR_SIGMA_10X10 / math.sqrt(2) * math.sqrt(100.0 / area_small)
+    ktc_uv = math.sqrt(1.380649e-23 * 300.15 / (cu * 1e-15)) * 1e6
+    # integrator 1: feedback CD, inputs CJ (array at its largest level) and CC; loads CA
+    cp = C_PAR_VG_FF + C_IN_OTA_FF
+    cmfb_load = 2 * (C1_SIDE_UM ** 2) * CMIM_FF_PER_UM2      # C2 always, C1 in phi2
+    i1 = {"cf": r["CD"] * cu, "cin": (r["CJ"] + r["CC"]) * cu, "cp": cp}
+    i1["cl"] = r["CA"] * cu + C_WIRE_OUT_FF + cmfb_load
+    i2 = {"cf": r["CB"] * cu, "cin": (r["CA"] + r["CF"]) * cu, "cp": cp}
+    i2["cl"] = r["CC"] * cu + C_EXT_LOAD_FF + C_WIRE_OUT_FF + cmfb_load
+    for i in (i1, i2):
+        i["beta"] = i["cf"] / (i["cf"] + i["cin"] + i["cp"])
+        i["cleff"] = i["cl"] + i["cf"] * (1 - i["beta"])
+        i["c_over_beta"] = i["cleff"] / i["beta"]
+    worst = i1 if i1["c_over_beta"] >= i2["c_over_beta"] else i2
+    worst_name = "integrator 1 (feedback CD)" if worst is i1 else "integrator 2 (feedback CB)"
+    n_tau = math.log(1 / SETTLE_ACCURACY)
+    tau_ns = LINEAR_SETTLE_SHARE * t_phase_ns / n_tau
+    f_cl_mhz = 1e3 / (2 * math.pi * tau_ns)
+    ugf_min = f_cl_mhz / worst["beta"]
+    gm_min_us = 2 * math.pi * ugf_min * 1e6 * worst["cleff"] * 1e-15 * 1e6
+    slew_min = STEP_BIG_V / (SLEW_SHARE * t_phase_ns * 1e-3)        # V/us, differential
+    # finite gain: each integrator's pole moves to 1 - (1-beta)/(beta A); the biquad's damping
+    # term (omega0 T / Q) grows by the sum, so dQ/Q = Q/(omega0 T) * sum((1-beta)/beta) / A
+    w0t = 2 * math.pi / 16
+    k_q = Q_BIQUAD / w0t * sum((1 - i["beta"]) / i["beta"] for i in (i1, i2))
+    a_min = k_q / (R2_LIMIT * R2_SHARE_FINITE_GAIN)
+    gain_min_db = math.ceil(20 * math.log10(a_min) * 10) / 10
+    swing = VOUT_PK_DIFF + SWING_MARGIN_V
+    # bench load of the open-loop AC: C_L + C_f(1-beta), the CMFB capacitors being inside the cell
+    cl_step_ext = worst["cl"] - cmfb_load
+    cl_ac = cl_step_ext + worst["cf"] * (1 - worst["beta"])
+    return {
+        "period_ns": period_ns, "t_phase_ns": t_phase_ns, "c_unit_ff": cu,
+        "c_small_ff": c_small, "sigma_small_pct": sigma_small, "ktc_uv": ktc_uv,
+        "i1": i1, "i2": i2, "worst": worst, "worst_name": worst_name, "cmfb_load_ff": cmfb_load,
+        "n_tau": n_tau, "tau_ns": tau_ns, "f_cl_mhz": f_cl_mhz, "ugf_min_mhz": ugf_min,
+        "gm_min_us": gm_min_us, "slew_min": slew_min, "k_q": k_q, "a_min": a_min,
+        "gain_min_db": gain_min_db, "swing_min": swing, "cl_step_ext_ff": cl_step_ext,
+        "cl_ac_ff": cl_ac,
+    }
+
 
 GRID_UM = 0.005
 MIN_FINGER_W_UM = 0.15
@@ -31,7 +121,7 @@ MIN_FINGER_W_UM = 0.15
 # Currents (first cut; see the derivation below for where they come from)
 IBIAS_UA = 10.0        # into pin ibias from the bench (later B1)
 I_IN_UA = 10.0         # each input transistor
-I_BR_UA = 10.0         # each output branch (cascodes and sinks)
+I_BR_UA = 5.0         # each output branch (cascodes and sinks)
 I_BIAS_BR_UA = 5.0     # each bias branch and the replica's output branch
 
 # CMFB capacitors (cap_cmim, square, side in um)
@@ -43,9 +133,14 @@ def _grid(x):
     return round(round(x / GRID_UM) * GRID_UM, 3)
 
 
+MAX_FINGER_W_UM = 8.0   # wider single fingers fall outside the models' range (seen: 64 um, ng=1)
+
+
 def mos(name, kind, w_um, l_um, ng, d, g, s, group):
     b = "vss" if kind == "nmos" else "vdd"
-    return {"name": name, "kind": kind, "w_um": _grid(w_um), "l_um": _grid(l_um), "ng": int(ng),
+    ng = max(int(ng), math.ceil(w_um / MAX_FINGER_W_UM - 1e-9))
+    fw = _grid(w_um / ng)
+    return {"name": name, "kind": kind, "w_um": _grid(fw * ng), "l_um": _grid(l_um), "ng": ng,
             "nets": {"d": d, "g": g, "s": s, "b": b}, "group": group}
 
 
@@ -54,64 +149,96 @@ def cap(name, side_um, top, bot, group):
             "nets": {"top": top, "bot": bot}, "group": group}
 
 
+# Core sizes (W total um, L um, fingers). The bias and replica devices are scaled copies.
+CORE = {
+    "tail":  (12.0, 1.0, 2),   # M0, NMOS, 2*I_IN
+    "input": (12.0, 1.0, 2),   # M1, M2, NMOS, I_IN each
+    "icas":  (6.0, 0.5, 1),    # M11, M12, NMOS cascodes on the input pair, I_IN each
+    "top":   (64.0, 2.0, 8),   # M3, M4, PMOS, I_IN + I_BR each
+    "pcas":  (10.0, 1.0, 2),   # M5, M6, PMOS, I_BR
+    "ncas":  (5.0, 2.0, 1),    # M7, M8, NMOS, I_BR
+    "sink":  (4.0, 3.0, 1),    # M9, M10, NMOS, I_BR
+}
+VBPC_DIODE = (2.5, 2.0, 1)     # MB6: PMOS diode making vbpc
+VBNC_DIODE = (1.3, 4.0, 1)     # MB8: NMOS diode making vbnc
+VBIC_DIODE = (1.0, 1.0, 1)     # MB10, MB11: stacked NMOS diodes making vbic
+SWITCH = (0.3, 0.13, 1)        # CMFB switches
+
+
+def _scaled(kind_key, ratio, ng=1):
+    w, l, _ = CORE[kind_key]
+    return w * ratio, l, ng
+
+
 def devices():
     """The OTA's devices. Nets: pins of block.yaml plus internal nets
-    tail, fp/fn (fold nodes), sp/sn (sink drains), vbn, vbp, vbpc, vbnc, vbref, replica nets r*,
-    bias-chain nets, CMFB capacitor plates c1ap/c1an (output side) and c1bp/c1bn (control side)."""
+    tail, fp/fn (fold nodes), sp/sn (sink drains), vbp, vbpc, vbnc, vbref, replica nets r*,
+    bias-chain nets, CMFB capacitor plates c1ap/c1an (output side) and c1bp/c1bn (control side).
+    The tail and the mirrors' gate net is the ibias pin itself (diode through a cascode)."""
     d = []
+    C = CORE
     # --- core: NMOS input pair, tail, PMOS fold sources, cascodes, NMOS sinks -----------------
-    d.append(mos("M0", "nmos", 6.0, 1.0, 2, "tail", "vbn", "vss", "tail"))
-    d.append(mos("M1", "nmos", 8.0, 0.5, 2, "fn", "inp", "tail", "input"))
-    d.append(mos("M2", "nmos", 8.0, 0.5, 2, "fp", "inn", "tail", "input"))
-    d.append(mos("M3", "pmos", 24.0, 1.0, 4, "fn", "vbp", "vdd", "top"))
-    d.append(mos("M4", "pmos", 24.0, 1.0, 4, "fp", "vbp", "vdd", "top"))
-    # inp up -> fn down -> outn down (outn via the PMOS cascode from fn): outp is the non-inverting
-    d.append(mos("M5", "pmos", 14.0, 0.5, 2, "outn", "vbpc", "fn", "pcas"))
-    d.append(mos("M6", "pmos", 14.0, 0.5, 2, "outp", "vbpc", "fp", "pcas"))
-    d.append(mos("M7", "nmos", 7.0, 1.0, 2, "outn", "vbnc", "sn", "ncas"))
-    d.append(mos("M8", "nmos", 7.0, 1.0, 2, "outp", "vbnc", "sp", "ncas"))
-    d.append(mos("M9", "nmos", 3.0, 1.0, 2, "sn", "cmfb", "vss", "sink"))
-    d.append(mos("M10", "nmos", 3.0, 1.0, 2, "sp", "cmfb", "vss", "sink"))
+    d.append(mos("M0", "nmos", *C["tail"], "tail", "ibias", "vss", "tail"))
+    # inp up -> fn down -> outn down (outn hangs from fn through the PMOS cascode): outp follows inp
+    d.append(mos("M1", "nmos", *C["input"], "dn", "inp", "tail", "input"))
+    d.append(mos("M2", "nmos", *C["input"], "dp", "inn", "tail", "input"))
+    d.append(mos("M11", "nmos", *C["icas"], "fn", "vbic", "dn", "icas"))
+    d.append(mos("M12", "nmos", *C["icas"], "fp", "vbic", "dp", "icas"))
+    d.append(mos("M3", "pmos", *C["top"], "fn", "vbp", "vdd", "top"))
+    d.append(mos("M4", "pmos", *C["top"], "fp", "vbp", "vdd", "top"))
+    d.append(mos("M5", "pmos", *C["pcas"], "outn", "vbpc", "fn", "pcas"))
+    d.append(mos("M6", "pmos", *C["pcas"], "outp", "vbpc", "fp", "pcas"))
+    d.append(mos("M7", "nmos", *C["ncas"], "outn", "vbnc", "sn", "ncas"))
+    d.append(mos("M8", "nmos", *C["ncas"], "outp", "vbnc", "sp", "ncas"))
+    d.append(mos("M9", "nmos", *C["sink"], "sn", "cmfb", "vss", "sink"))
+    d.append(mos("M10", "nmos", *C["sink"], "sp", "cmfb", "vss", "sink"))
     # --- bias from ibias -----------------------------------------------------------------------
-    # ibias diode, cascoded so its Vds matches the tail's
-    d.append(mos("MB1", "nmos", 3.0, 1.0, 1, "nb1", "ibias", "vss", "bias"))
-    d.append(mos("MB1C", "nmos", 3.5, 1.0, 1, "ibias", "vbnc", "nb1", "bias"))
-    # vbp: PMOS (replica of M3 at a quarter) with cascode, diode through the cascode
-    d.append(mos("MB2", "nmos", 1.5, 1.0, 1, "vbp", "vbn", "vss", "bias"))
-    d.append(mos("MB3", "pmos", 6.0, 1.0, 1, "pb3", "vbp", "vdd", "bias"))
-    d.append(mos("MB4", "pmos", 7.0, 0.5, 1, "vbp", "vbpc", "pb3", "bias"))
-    # vbpc: long PMOS diode
-    d.append(mos("MB5", "nmos", 1.5, 1.0, 1, "vbpc", "vbn", "vss", "bias"))
-    d.append(mos("MB6", "pmos", 1.0, 4.0, 1, "vbpc", "vbpc", "vdd", "bias"))
-    # vbnc: long NMOS diode fed from a PMOS mirror
-    d.append(mos("MB7", "pmos", 6.0, 1.0, 1, "vbnc", "vbp", "vdd", "bias"))
-    d.append(mos("MB8", "nmos", 0.5, 4.0, 1, "vbnc", "vbnc", "vss", "bias"))
-    # --- CMFB reference: half-scale replica of one half of the OTA -----------------------------
-    d.append(mos("MR3", "pmos", 12.0, 1.0, 2, "rf", "vbp", "vdd", "replica"))
-    d.append(mos("MR1", "nmos", 4.0, 0.5, 1, "rf", "vcm", "rt", "replica"))
-    d.append(mos("MR0", "nmos", 1.5, 1.0, 1, "rt", "vbn", "vss", "replica"))
-    d.append(mos("MR5", "pmos", 7.0, 0.5, 1, "vbref", "vbpc", "rf", "replica"))
-    d.append(mos("MR7", "nmos", 3.5, 1.0, 1, "vbref", "vbnc", "rs", "replica"))
-    d.append(mos("MR9", "nmos", 1.5, 1.0, 1, "rs", "vbref", "vss", "replica"))
-    # --- vbn: gate of tail and mirrors = ibias pin (diode through the cascode MB1C) ------------
-    # (MB1's gate is the ibias net; vbn is that same net)
-    for dev in d:
-        for k, v in dev["nets"].items():
-            if v == "vbn":
-                dev["nets"][k] = "ibias"
+    kt = IBIAS_UA / (2 * I_IN_UA)            # ibias diode against the tail
+    kb = I_BIAS_BR_UA / (2 * I_IN_UA)        # bias branch NMOS against the tail
+    kp = I_BIAS_BR_UA / (I_IN_UA + I_BR_UA)  # bias branch PMOS against a top source
+    kc = I_BIAS_BR_UA / I_BR_UA              # bias branch cascode against a core cascode
+    # ibias diode, cascoded so that its Vds is near the tail's
+    d.append(mos("MB1", "nmos", *_scaled("tail", kt), "nb1", "ibias", "vss", "bias"))
+    d.append(mos("MB1C", "nmos", *_scaled("ncas", IBIAS_UA / I_BR_UA), "ibias", "vbnc", "nb1",
+                 "bias"))
+    # vbp: PMOS replica of a top source with its cascode, diode-connected through the cascode
+    d.append(mos("MB2", "nmos", *_scaled("tail", kb), "vbp", "ibias", "vss", "bias"))
+    d.append(mos("MB3", "pmos", *_scaled("top", kp), "pb3", "vbp", "vdd", "bias"))
+    d.append(mos("MB4", "pmos", *_scaled("pcas", kc), "vbp", "vbpc", "pb3", "bias"))
+    # vbpc: PMOS diode
+    d.append(mos("MB5", "nmos", *_scaled("tail", kb), "vbpc", "ibias", "vss", "bias"))
+    d.append(mos("MB6", "pmos", *VBPC_DIODE, "vbpc", "vbpc", "vdd", "bias"))
+    # vbnc: NMOS diode fed from a PMOS mirror
+    d.append(mos("MB7", "pmos", *_scaled("top", kp), "vbnc", "vbp", "vdd", "bias"))
+    d.append(mos("MB8", "nmos", *VBNC_DIODE, "vbnc", "vbnc", "vss", "bias"))
+    # vbic: two stacked NMOS diodes fed from a PMOS mirror
+    d.append(mos("MB9", "pmos", *_scaled("top", kp), "vbic", "vbp", "vdd", "bias"))
+    d.append(mos("MB10", "nmos", *VBIC_DIODE, "vbic", "vbic", "nb10", "bias"))
+    d.append(mos("MB11", "nmos", *VBIC_DIODE, "nb10", "nb10", "vss", "bias"))
+    # --- CMFB reference: scaled replica of one half of the OTA ---------------------------------
+    # top source at I_IN+I_BR scaled by kr; input and tail replicas take I_IN*kr; the rest flows
+    # through both cascode replicas into the sink replica, whose gate (vbref) is its diode node.
+    kr = I_BIAS_BR_UA / I_BR_UA
+    d.append(mos("MR3", "pmos", *_scaled("top", kr), "rf", "vbp", "vdd", "replica"))
+    d.append(mos("MR1C", "nmos", *_scaled("icas", kr), "rf", "vbic", "rd", "replica"))
+    d.append(mos("MR1", "nmos", *_scaled("input", kr), "rd", "vcm", "rt", "replica"))
+    d.append(mos("MR0", "nmos", *_scaled("tail", kr / 2), "rt", "ibias", "vss", "replica"))
+    d.append(mos("MR5", "pmos", *_scaled("pcas", kr), "vbref", "vbpc", "rf", "replica"))
+    d.append(mos("MR7", "nmos", *_scaled("ncas", kr), "vbref", "vbnc", "rs", "replica"))
+    d.append(mos("MR9", "nmos", *_scaled("sink", kr), "rs", "vbref", "vss", "replica"))
     # --- dynamic SC CMFB ---------------------------------------------------------------------
     for side, out in (("p", "outp"), ("n", "outn")):
-        a, b = f"c1a{side}", f"c1b{side}"
-        d.append(cap(f"C2{side.upper()}", C2_SIDE_UM, out, "cmfb", "cmfb_cap"))
-        d.append(cap(f"C1{side.upper()}", C1_SIDE_UM, a, b, "cmfb_cap"))
+        a, b, s = f"c1a{side}", f"c1b{side}", side.upper()
+        d.append(cap(f"C2{s}", C2_SIDE_UM, out, "cmfb", "cmfb_cap"))
+        d.append(cap(f"C1{s}", C1_SIDE_UM, a, b, "cmfb_cap"))
         # output-side plate: transmission gates to vcm (phi1) and to the output (phi2)
-        d.append(mos(f"MS1N{side.upper()}", "nmos", 0.3, 0.13, 1, a, "phi1", "vcm", "cmfb_sw"))
-        d.append(mos(f"MS1P{side.upper()}", "pmos", 0.3, 0.13, 1, a, "phi1b", "vcm", "cmfb_sw"))
-        d.append(mos(f"MS2N{side.upper()}", "nmos", 0.3, 0.13, 1, a, "phi2", out, "cmfb_sw"))
-        d.append(mos(f"MS2P{side.upper()}", "pmos", 0.3, 0.13, 1, a, "phi2b", out, "cmfb_sw"))
+        d.append(mos(f"MS1N{s}", "nmos", *SWITCH, a, "phi1", "vcm", "cmfb_sw"))
+        d.append(mos(f"MS1P{s}", "pmos", *SWITCH, a, "phi1b", "vcm", "cmfb_sw"))
+        d.append(mos(f"MS2N{s}", "nmos", *SWITCH, a, "phi2", out, "cmfb_sw"))
+        d.append(mos(f"MS2P{s}", "pmos", *SWITCH, a, "phi2b", out, "cmfb_sw"))
         # control-side plate (about 0.4 V): NMOS switches to vbref (phi1) and to cmfb (phi2)
-        d.append(mos(f"MS3{side.upper()}", "nmos", 0.3, 0.13, 1, b, "phi1", "vbref", "cmfb_sw"))
-        d.append(mos(f"MS4{side.upper()}", "nmos", 0.3, 0.13, 1, b, "phi2", "cmfb", "cmfb_sw"))
+        d.append(mos(f"MS3{s}", "nmos", *SWITCH, b, "phi1", "vbref", "cmfb_sw"))
+        d.append(mos(f"MS4{s}", "nmos", *SWITCH, b, "phi2", "cmfb", "cmfb_sw"))
     check_devices(d)
     return d
 
@@ -148,6 +275,252 @@ def check_devices(devs):
     return True
 
 
+# ---------------------------------------------------------------------------------------------
+# Bench conditions (template values for blocks/ota/benches/*.cir.j2)
+L_BIG_H = 1e9
+SWING_TARGETS = [0.0, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.4, -0.4, 0.45, -0.45, 0.5, -0.5,
+                 0.55, -0.55, 0.6, -0.6, 0.65, -0.65, 0.7, -0.7, 0.8, -0.8]
+SWING_DROP_DB = 6.0
+CMFB_PERIODS = 20
+SUPPLY_PERIODS = 12
+
+
+def bench_context():
+    dv = derive()
+    w = dv["worst"]
+    per = dv["period_ns"]
+    half = per / 2
+    t_on = dv["t_phase_ns"]
+    # steps at the start of phase 2 (after its rising edge) of periods 1, 2 and 3
+    t_steps = [k * per + half + T_EDGE_NS for k in (1, 2, 3)]
+    s_big = STEP_BIG_V * w["cf"] / w["cin"]
+    s_small = STEP_SMALL_V * w["cf"] / w["cin"]
+    levels = [0.0, s_big, 0.0, s_small]
+
+    def pwl(sign):
+        pts, level = ["0 0"], 0.0
+        for tk, new in zip(t_steps, levels[1:]):
+            pts.append(f"{tk:.3f}n {sign * level / 2:.6f}")
+            pts.append(f"{tk + T_EDGE_NS:.3f}n {sign * new / 2:.6f}")
+            level = new
+        return " ".join(pts)
+
+    windows = [(tk + T_EDGE_NS, tk + per - 20.0) for tk in t_steps]
+    i_slew_ua = I_IN_UA + min(I_IN_UA, I_BR_UA)
+    return {
+        "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "ibias_ua": IBIAS_UA,
+        "period_ns": per, "half_ns": half, "t_on_ns": t_on, "t_edge_ns": T_EDGE_NS,
+        "t_off1_ns": per - t_on - 2 * T_EDGE_NS, "t_on2_ns": t_on - T_EDGE_NS,
+        "l_big": f"{L_BIG_H:g}", "t_release": "1p", "cm_v0": 0.4, "cm_k": 50, "fb_gain": 1.0,
+        "cl_ac_ff": round(dv["cl_ac_ff"], 2), "inv_beta_db": round(-20 * math.log10(w["beta"]), 4),
+        "beta": w["beta"], "worst_name": dv["worst_name"],
+        "ac_points_per_dec": 20, "swing_targets": SWING_TARGETS, "swing_f_hz": 1.0,
+        "swing_drop_db": SWING_DROP_DB,
+        "dc_vid_from": -0.003, "dc_vid_to": 0.003, "dc_vid_step": 5e-6,
+        "cin_ff": round(w["cin"], 2), "cf_ff": round(w["cf"], 2), "cp_ext_ff": C_PAR_VG_FF,
+        "cl_step_ff": round(dv["cl_step_ext_ff"], 2),
+        "step_pwl_p": pwl(+1), "step_pwl_n": pwl(-1), "step_tstep_ns": 0.5,
+        "step_tstop_ns": round(t_steps[-1] + per, 3),
+        "step_windows_ns": windows, "settle_tol": SETTLE_ACCURACY, "final_span_ns": 100.0,
+        "slew_span_ns": 150.0, "slew_window_ns": 4.0,
+        "prony_skip_ns": 4.0, "prony_span_ns": 150.0, "prony_dt_ns": 2.0,
+        "slew_predicted_v_per_us": 2 * i_slew_ua / 2 / dv["worst"]["cleff"] * 1e3,
+        "clk_tstep_ns": 2.0, "cmfb_step_mv": CMFB_STEP_MV, "cmfb_step_v": CMFB_STEP_MV / 1e3,
+        "cmfb_tstop_ns": CMFB_PERIODS * per, "cmfb_periods": CMFB_PERIODS,
+        "t_sample_ns": t_on - 5.0, "cmfb_tol_v": CMFB_SETTLE_TOL_MV / 1e3,
+        "supply_tstop_ns": SUPPLY_PERIODS * per, "supply_avg_from_ns": 4 * per,
+    }
+
+
+# ---------------------------------------------------------------------------------------------
+# The budget: blocks/ota/datasheet.yaml
+BENCHES = {
+    "ac": "open-loop AC at the operating point held by the bench's DC loops (differential on the "
+          "inputs, common mode on pin cmfb, both behind 1e9 H); outputs loaded with C_L + C_f(1-beta) "
+          "of the worst integrator; phases static (phi1 high); then op + AC at 1 Hz with the "
+          "differential loop holding each output level of swing_targets",
+    "dc": "open-loop DC sweep of the differential input (5 uV steps, +-3 mV) with the common mode "
+          "held on pin cmfb; gain at vod = 0 and incremental gain against output level",
+    "step": "the worst integrator's capacitors around the OTA, CMFB clocked at fclk: 0.4 V "
+            "differential output step up and down at the start of phase 2, then a 10 mV step; "
+            "settling to 0.1 %, slew, and two closed-loop poles of the small step (Prony fit)",
+    "cmfb": "CMFB clocked at fclk for 20 periods from an operating point whose output common mode "
+            "is 50 mV above vcm; output common mode against vcm",
+    "supply": "supply current at the operating point (phi1 high) and averaged over 8 periods of a "
+              "clocked transient; output common mode over the last period",
+}
+
+
+def _f(x, nd=3):
+    return float(f"{x:.{nd}g}") if isinstance(x, float) else x
+
+
+def datasheet():
+    """The OTA's budget with the derivation that produced it (deterministic: no simulation)."""
+    dv = derive()
+    w, i1, i2 = dv["worst"], dv["i1"], dv["i2"]
+    tph = dv["t_phase_ns"]
+    ctx = bench_context()
+    cu = dv["c_unit_ff"]
+
+    def integ(name, i):
+        return (f"{name}: C_f {i['cf']:.1f} fF, C_in {i['cin']:.1f} fF, C_p {i['cp']:.1f} fF, "
+                f"beta = C_f/(C_f+C_in+C_p) = {i['beta']:.3f}; C_L {i['cl']:.1f} fF, "
+                f"C_Leff = C_L + C_f(1-beta) = {i['cleff']:.1f} fF; C_Leff/beta = "
+                f"{i['c_over_beta']:.0f} fF")
+
+    caps = (
+        f"Biquad: the thesis's fully differential Fleischer-Laker low-pass (Practical Design of "
+        f"Analog Sinewave Generators, section 3.3.2 A, Table 3.10: CA {CAP_RATIOS['CA']}, CB "
+        f"{CAP_RATIOS['CB']}, CC 1, CD {CAP_RATIOS['CD']}, CF {CAP_RATIOS['CF']}, CJ 2; f0 = fclk/16, "
+        f"Q = 5, 6 dB peak), the same f0/fclk and Q as ours; its ratios are ESTIMATES until B3 is "
+        f"sized. Input array (section 3.3.2 B): C_jk = CJ sin(k pi/8), k = 1..4. Unit capacitor "
+        f"C_u = {cu:.0f} fF (estimate): the smallest array element CJ sin(pi/8) = "
+        f"{dv['c_small_ff']:.1f} fF ({dv['c_small_ff'] / CMIM_FF_PER_UM2:.0f} um2 of cap_cmim) has a "
+        f"sigma of {dv['sigma_small_pct']:.2f} % from the kit notes' 0.13 % pair sigma at 10x10 um "
+        f"(the thesis asks below 1 % step error for 70 dB); kT/C of C_u is "
+        f"{dv['ktc_uv']:.0f} uV rms, far below a coherent FFT bin's level at -62 dBc (S2). "
+        f"Parasitics (estimates): {C_PAR_VG_FF:.0f} fF switches and wiring plus "
+        f"{C_IN_OTA_FF:.0f} fF OTA input at each virtual ground; {C_WIRE_OUT_FF:.0f} fF at each "
+        f"output; the CMFB capacitors C2 (always) and C1 (phase 2) add "
+        f"{dv['cmfb_load_ff']:.0f} fF per output; the biquad output drives an estimated "
+        f"{C_EXT_LOAD_FF:.0f} fF.")
+    worst_txt = (f"{integ('Integrator 1 (feedback CD; inputs CJ at its largest level and CC; load CA)', i1)}. "
+                 f"{integ('Integrator 2 (feedback CB; inputs CA and CF; load CC and the output)', i2)}. "
+                 f"Worst (largest C_Leff/beta, slowest): {dv['worst_name']}.")
+    settle = (f"fclk = {FCLK_HZ / 1e6:g} MHz, period {dv['period_ns']:.1f} ns; one phase minus an "
+              f"estimated {T_NONOVERLAP_NS:g} ns non-overlap: t_phase = {tph:.1f} ns. Settling to "
+              f"0.1 % takes ln(1000) = {dv['n_tau']:.2f} time constants; half of t_phase goes to "
+              f"small-signal settling (the rest to slewing, the second pole and parasitics after "
+              f"extraction): tau <= {dv['tau_ns']:.1f} ns, closed-loop bandwidth >= "
+              f"{dv['f_cl_mhz']:.2f} MHz, UGF with the worst load >= f_cl/beta = "
+              f"{dv['ugf_min_mhz']:.2f} MHz (gm >= 2 pi UGF C_Leff = {dv['gm_min_us']:.0f} uS).")
+    figs = {
+        "dc_gain_db": {
+            "description": "open-loop differential DC gain at balance", "unit": "dB",
+            "min": dv["gain_min_db"], "bench": "ac (|A| at 1 Hz)",
+            "crosscheck": "dc: slope of the open-loop DC transfer at vod = 0",
+            "derivation": (
+                f"A finite gain A moves each integrator's pole to 1 - (1-beta)/(beta A); the "
+                f"biquad's damping term omega0 T/Q (omega0 T = 2 pi/16) grows by the sum, so "
+                f"dQ/Q = Q/(omega0 T) * sum((1-beta)/beta)/A = {dv['k_q']:.1f}/A, and the amplitude "
+                f"at f0 moves with Q. Giving the finite gain {R2_SHARE_FINITE_GAIN:.2f} of R2's "
+                f"{R2_LIMIT * 100:.0f} %: A >= {dv['a_min']:.0f} = {20 * math.log10(dv['a_min']):.2f} dB, "
+                f"rounded up to {dv['gain_min_db']} dB (the brief's floor is 60 dB).")},
+        "ugf_mhz": {
+            "description": "unity-gain frequency with the worst integrator's load C_L + C_f(1-beta)",
+            "unit": "MHz", "min": round(math.ceil(dv["ugf_min_mhz"] * 10) / 10, 1),
+            "bench": "ac",
+            "crosscheck": "step: two closed-loop poles of the 10 mV step (Prony), "
+                          "beta*wu = s1 s2/(s1+s2), UGF = beta*wu/(2 pi beta)",
+            "derivation": settle},
+        "phase_margin_deg": {
+            "description": "phase margin at the UGF (unity feedback, the worst case of any beta)",
+            "unit": "deg", "min": PM_MIN_DEG, "bench": "ac",
+            "crosscheck": "step: two-pole loop from the small step's poles, extrapolated to unity "
+                          "feedback (a two-pole model: it ignores the higher poles)",
+            "derivation": (f"{PM_MIN_DEG:g} deg keeps the closed loop (beta = {w['beta']:.3f}) free "
+                           f"of ringing and its 0.1 % settling within a few of the time constants "
+                           f"above; held at unity feedback, which any beta < 1 only improves.")},
+        "pm_beta_deg": {
+            "description": "phase margin of the loop gain beta*A of the worst integrator",
+            "unit": "deg", "min": PM_MIN_DEG, "bench": "ac (phase at |A| = 1/beta)",
+            "crosscheck": "step: two-pole loop from the small step's poles",
+            "derivation": "the margin of the loop that actually settles; not below the unity-"
+                          "feedback limit."},
+        "settling_ns": {
+            "description": "settling of the 0.4 V differential output step to 0.1 %, worst of up "
+                           "and down, in the worst integrator with the CMFB clocked",
+            "unit": "ns", "max": round(tph, 1), "bench": "step",
+            "crosscheck": "ac: ln(1000)/(2 pi f_beta), f_beta where |A| = 1/beta (linear settling "
+                          "only)",
+            "derivation": (f"{worst_txt} The step must settle within one phase: t_phase = "
+                           f"{tph:.1f} ns. The bench step {STEP_BIG_V} V is the largest differential "
+                           f"output change per phase assumed for the biquad (its 0.4 V peak tone "
+                           f"changes by at most 2 pi/16 of its peak per clock; the 16-level input "
+                           f"steps add to it).")},
+        "slew_v_per_us": {
+            "description": "differential slew rate of the large step, worst of up and down",
+            "unit": "V/us", "min": round(math.ceil(dv["slew_min"] * 10) / 10, 1), "bench": "step",
+            "crosscheck": "design currents over load: (I_in + min(I_in, I_br))/C_Leff",
+            "derivation": (f"Slewing the {STEP_BIG_V} V step may take {SLEW_SHARE * 100:.0f} % of "
+                           f"t_phase: SR >= {STEP_BIG_V}/({SLEW_SHARE} * {tph:.1f} ns) = "
+                           f"{dv['slew_min']:.2f} V/us differential.")},
+        "swing_vpk_diff": {
+            "description": "linear swing: the smaller output level (peak differential), positive "
+                           "or negative, at which the incremental open-loop gain is "
+                           f"{SWING_DROP_DB:g} dB below its value at balance",
+            "unit": "V", "min": round(dv["swing_min"], 3), "bench": "ac (gain at output levels)",
+            "crosscheck": "dc: incremental gain from the DC transfer sweep",
+            "derivation": (f"R1 wants {VOUT_PK_DIFF} V peak differential; {SWING_MARGIN_V} V margin "
+                           f"for the internal integrator's level and corners: "
+                           f"{dv['swing_min']:.2f} V. At the edge the gain is half its balance "
+                           f"value, so the finite-gain error there is twice that of dc_gain_db.")},
+        "cm_error_mv": {
+            "description": "largest |output common mode - vcm| over the last clock period after "
+                           "20 periods of the clocked CMFB",
+            "unit": "mV", "max": CM_ERROR_MAX_MV, "bench": "cmfb",
+            "crosscheck": "supply: the same measure after 12 periods started from balance",
+            "derivation": (f"The brief's {CM_ERROR_MAX_MV:g} mV keeps both outputs of the 0.5 V "
+                           f"peak differential swing inside the range where the gain holds.")},
+        "cmfb_settle_us": {
+            "description": f"time until the output common mode, sampled at the end of each phase "
+                           f"1, stays within {CMFB_SETTLE_TOL_MV:g} mV of its final value, from a "
+                           f"{CMFB_STEP_MV:g} mV initial error",
+            "unit": "us", "max": CMFB_SETTLE_MAX_US, "bench": "cmfb",
+            "crosscheck": "cmfb: geometric fit of the sample-to-sample changes (same run, "
+                          "a second reading of it)",
+            "derivation": (f"The biquad's tone settles with its envelope time constant Q/(pi f0) = "
+                           f"{Q_BIQUAD / (math.pi * FCLK_HZ / 16) * 1e6:.0f} us; the CMFB must "
+                           f"recover from a start-up error well inside it: {CMFB_SETTLE_MAX_US:g} us.")},
+        "supply_current_ua": {
+            "description": "current from the 1.2 V supply, the bench's ibias source included",
+            "unit": "uA", "max": SUPPLY_MAX_UA, "bench": "supply (operating point)",
+            "crosscheck": "supply: average over 8 clocked periods",
+            "derivation": (f"The brief's {SUPPLY_MAX_UA:g} uA per OTA: two OTAs plus B1 and the "
+                           f"switch drivers stay inside R5's 400 uA. Design: ibias "
+                           f"{IBIAS_UA:g} uA, tail {2 * I_IN_UA:g} uA, fold sources "
+                           f"2 x {I_IN_UA + I_BR_UA:g} uA, bias and replica branches.")},
+    }
+    return {
+        "block": "ota", "spec_id": "B2",
+        "generated_by": "python3 blocks/ota/sizing.py (do not edit by hand)",
+        "conditions": {
+            "vdd_v": VDD, "temp_c": TEMP_C, "corners": "all 45 of cornerMOSlv x cornerCAP x "
+            "cornerRES (form full); CI: the three of form short",
+            "vcm_v": VCM, "input_common_mode_v": VCM, "ibias_ua": IBIAS_UA,
+            "fclk_mhz": FCLK_HZ / 1e6, "t_phase_ns": round(tph, 2),
+            "worst_integrator": dv["worst_name"],
+            "load_ac_ff_per_output": round(ctx["cl_ac_ff"], 1),
+            "step_caps_ff": {"c_in": ctx["cin_ff"], "c_f": ctx["cf_ff"],
+                             "c_p_external": ctx["cp_ext_ff"], "c_l": ctx["cl_step_ff"]},
+            "feedback_factor": round(w["beta"], 4),
+            "phases": "phi1 high at t = 0; static benches hold phi1 high, phi2 low",
+        },
+        "derivation": {
+            "capacitors": caps, "worst_integrator": worst_txt, "settling": settle,
+            "currents": (f"gm >= {dv['gm_min_us']:.0f} uS: NMOS input pair at I_in = {I_IN_UA:g} uA "
+                         f"each (gm/Id about 19 at L = 1 um, measured: device_char.json), so "
+                         f"gm about {19 * I_IN_UA:.0f} uS, a margin for the slow corners; output "
+                         f"branches I_br = {I_BR_UA:g} uA each (below I_in: the NMOS side's "
+                         f"output resistance, set by the kit's low NMOS Early voltage, doubles; "
+                         f"slewing up is then limited to I_br per output, enough for "
+                         f"slew_v_per_us)."),
+            "topology": __doc__.strip().split("\n\n", 1)[1],
+        },
+        "benches": BENCHES,
+        "figures": figs,
+    }
+
+
+def write_datasheet(path=None):
+    import yaml
+    path = Path(path) if path else Path(__file__).resolve().parent / "datasheet.yaml"
+    text = ("# B2 OTA budget and its derivation. Generated by `python3 blocks/ota/sizing.py`; "
+            "do not edit.\n" + yaml.safe_dump(datasheet(), sort_keys=False, width=100))
+    path.write_text(text)
+    return path
+
+
 if __name__ == "__main__":
-    import json
-    print(json.dumps(devices(), indent=1))
+    print(f"wrote {write_datasheet()}")

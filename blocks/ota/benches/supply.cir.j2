@@ -1,0 +1,27 @@
+{% import '_common.j2' as c with context %}
+{{ c.header('supply current: operating point and clocked transient average') }}
+{{ c.clocked_phases() }}
+* inputs at vcm, outputs loaded as in the step bench; the ibias source is fed from vdd and counts
+Vip inp vcm 0
+Vin inn vcm 0
+CLp outp 0 {{ cl_step_ff }}f
+CLn outn 0 {{ cl_step_ff }}f
+{{ c.cm_dc_loop('1', 'outp', 'outn', 'v(vcm)', 'tran') }}
+{{ c.release() }}
+{{ c.ota('1', 'inp', 'inn', 'outp', 'outn') }}
+.control
+{{ c.options() }}
+op
+let iop = -i(Vdd)*1e6
+echo "RESULT supply_current_ua $&iop"
+tran {{ clk_tstep_ns }}n {{ supply_tstop_ns }}n 0 {{ clk_tstep_ns }}n
+let idd = -i(Vdd)
+meas tran iavg avg idd from={{ supply_avg_from_ns }}n to={{ supply_tstop_ns }}n
+let iavg_ua = iavg*1e6
+echo "RESULT supply_current_tran_ua $&iavg_ua"
+let vocm = (v(outp)+v(outn))/2
+wrdata supply.dat vocm v(phi1)
+let npts = length(vocm)
+echo "RESULT supply_points $&npts"
+.endc
+.end
