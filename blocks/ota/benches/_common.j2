@@ -1,12 +1,12 @@
 {#- Shared parts of the OTA benches. ctx: see oxstep/bench.py bench_context(). -#}
-{% macro header(title) -%}
+{% macro header(title, opiter=True) -%}
 * OXSTEP ota bench: {{ title }} ({{ corner_name }}, {{ source }} netlist)
 .lib cornerMOSlv.lib {{ mos }}
 .lib cornerCAP.lib {{ cap }}
 .lib cornerRES.lib {{ res }}
 .include {{ netlist }}
 .temp {{ temp }}
-.options savecurrents=0 noopiter
+.options savecurrents=0{{ '' if opiter else ' noopiter' }}
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 Vcm vcm 0 {{ vcm }}

@@ -1,5 +1,5 @@
 {% import '_common.j2' as c with context %}
-{{ c.header('CMFB settling under clocked phases from an initial common-mode error') }}
+{{ c.header('CMFB settling under clocked phases from an initial common-mode error', opiter=False) }}
 {{ c.clocked_phases() }}
 * the DC loop places the output common mode {{ cmfb_step_mv }} mV above vcm at the operating
 * point; from the release time only the cell's SC CMFB acts

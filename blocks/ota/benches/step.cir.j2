@@ -1,5 +1,5 @@
 {% import '_common.j2' as c with context %}
-{{ c.header('closed-loop SC-like step of the worst integrator: settling, slew, small-step poles') }}
+{{ c.header('closed-loop SC-like step of the worst integrator: settling, slew, small-step poles', opiter=False) }}
 {{ c.clocked_phases() }}
 * {{ worst_name }}: C_in from the step source to each input, C_f from each output back to the
 * opposite input, C_p at each input, C_L at each output (the CMFB capacitors are inside the cell);

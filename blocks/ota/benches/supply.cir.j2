@@ -1,5 +1,5 @@
 {% import '_common.j2' as c with context %}
-{{ c.header('supply current: operating point and clocked transient average') }}
+{{ c.header('supply current: operating point and clocked transient average', opiter=False) }}
 {{ c.clocked_phases() }}
 * inputs at vcm, outputs loaded as in the step bench; the ibias source is fed from vdd and counts
 Vip inp vcm 0
