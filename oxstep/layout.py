@@ -66,7 +66,9 @@ ROW_GAP = 600      # between device bounding boxes in a row
 CHAN_GAP = 700     # between a row's farthest point and the first track, and between channels
 CONT = 160
 MIN_FINGER_W = 300
-MAX_PFINGER_W = 18000  # LU.a: any P+ Activ within 20 um of the NWell tie strip
+ONE_TIE_PFINGER_W = 18000  # LU.a (P+ Activ within 20 um of an NWell tie) with the top tie strip
+MAX_PFINGER_W = 38000      # ... with a second tie strip on the gate side of the PMOS row
+BOTTOM_TIE_H = 870         # room for that strip: 190 gap + 260 Metal1 + 20 Activ + 400 NWell
 CAP_PITCH_EXTRA = 3600  # beyond the MIM width, see _cap_cell
 MIN_CAP_SIDE = 1700
 
@@ -133,7 +135,7 @@ def check_devices(devices, vdd="vdd", vss="vss"):
                                   f"{MIN_FINGER_W / 1000} um (this engine's minimum)")
             if kind == "pmos" and (w // ng) > MAX_PFINGER_W:
                 raise LayoutError(f"{d['name']}: PMOS finger width {w / ng / 1000} um > "
-                                  f"{MAX_PFINGER_W / 1000} um (latch-up rule LU.a with one tie strip)")
+                                  f"{MAX_PFINGER_W / 1000} um (latch-up rule LU.a with two tie strips)")
             if l < 130:
                 raise LayoutError(f"{d['name']}: L below 0.13 um")
             want_b = vss if kind == "nmos" else vdd
@@ -435,6 +437,8 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
 
     x_tap = 0                      # tie drops (Metal2) at the left of both rows
     x_rows = x_tap + HP + ROW_GAP + 300
+    # a second NWell tie strip under the PMOS row when its tallest finger needs it (LU.a)
+    bottom_tie = any(nm(d["w_um"]) // int(d.get("ng", 1)) > ONE_TIE_PFINGER_W for d in pspecs)
     nrow = [(made[s["name"]], m) for s, m in row_order(nspecs)]
     prow = [(made[s["name"]], m) for s, m in row_order(pspecs)]
     crow = [(made[s["name"]], m) for s, m in row_order(cspecs)]
@@ -516,7 +520,7 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
     # ---- PMOS row: gate side down, lowest point CHAN_GAP above the top track
     if prow:
         depth = max(d.bbox[3] - d.bbox[1] for d, _ in prow)  # source-bar side to gate side
-        y_panchor = y_ctop + CHAN_GAP + depth
+        y_panchor = y_ctop + CHAN_GAP + depth + (BOTTOM_TIE_H if bottom_tie else 0)
         _place_row(prow, x_rows, y_panchor, flip_y=True)
         p_top = max(_tbbox(d)[3] for d, _ in prow)
     else:
@@ -559,8 +563,15 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         dr.box(topc, L_M2, x_tap - WIRE // 2, uy_of[vdd], x_tap + WIRE // 2,
                (y_nt1 + y_nt2) // 2)
         dr.via(topc, L_V2, L_M2, L_M3, x_tap, uy_of[vdd])
-        # one NWell over the PMOS row and the tie strip
         nw_y1 = min(_tbbox_layer(ly, d, L_NWELL)[1] for d, _ in prow)
+        if bottom_tie:
+            y_low = min(_tbbox(d)[1] for d, _ in prow)
+            y_bt2 = y_low - 190
+            y_bt1 = y_bt2 - 260
+            _tie(dr, topc, x_t1, xr_p + 300, y_bt1, y_bt2, p_type=False)
+            dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_bt1 + y_bt2) // 2)  # on the vdd drop
+            nw_y1 = min(nw_y1, y_bt1 - 20 - 400)
+        # one NWell over the PMOS row and its tie strips
         dr.box(topc, L_NWELL, x_t1 - 400, nw_y1, xr_p + 700, y_nt2 + 20 + 400)
         nw_top = y_nt2 + 420
 
@@ -599,6 +610,14 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         "bbox_um": [bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000],
         "size_um": [bb.width() / 1000, bb.height() / 1000],
         "tracks": {"lower": nl, "upper": nu},
+        "net_tracks": {net: [{"channel": ch, "y_um": yo[net] / 1000,
+                              "x_um": [snap(sp[net][0]) / 1000, snap(sp[net][1]) / 1000]}
+                             for ch, sp, yo in (("lower", lspan, ly_of), ("upper", uspan, uy_of))
+                             if net in sp]
+                       for net in sorted(set(lspan) | set(uspan))},
+        "pins": {p: [(x_left + 300) / 1000, (ly_of if pin_ch[p] == "L" else uy_of)[p] / 1000]
+                 for p in pins},
+        "jumpers_x_um": {net: x / 1000 for net, x in x_jump.items()},
         "rows": {"nmos": [d.spec["name"] for d, _ in nrow], "pmos": [d.spec["name"] for d, _ in prow],
                  "cmim": [d.spec["name"] for d, _ in crow]},
     }

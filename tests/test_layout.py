@@ -19,7 +19,8 @@ import tiny  # noqa: E402
 
 def _perturbed():
     """The stand-in with other sizes: W x1.37 (finger width kept on the 5 nm grid), L + 65 nm,
-    ng of the pairs changed, capacitor sides + 2.35 um."""
+    ng of the pairs changed, capacitor sides + 2.35 um, one PMOS with a 25 um finger (which
+    makes the engine add a second NWell tie strip)."""
     devs = copy.deepcopy(standin_ota.devices())
     for i, d in enumerate(devs):
         if d["kind"] == "cmim":
@@ -31,6 +32,8 @@ def _perturbed():
         d["ng"] = ng
         d["w_um"] = round(wf * ng, 3)
         d["l_um"] = round(d["l_um"] + 0.065, 3)
+        if d["name"] == "MP6":       # one PMOS finger taller than one tie strip covers (LU.a)
+            d["w_um"], d["ng"] = 25.0, 1
     return devs
 
 
@@ -153,7 +156,7 @@ def _one(**kw):
     (_one(w_um=0.5, ng=2), "finger width"),
     (_one(w_um=1.0, ng=3), "divisible"),
     (_one(l_um=0.12), "L below"),
-    (_one(kind="pmos", w_um=19.0, nets={"d": "y", "g": "a", "s": "vdd", "b": "vdd"}), "LU.a"),
+    (_one(kind="pmos", w_um=38.005, nets={"d": "y", "g": "a", "s": "vdd", "b": "vdd"}), "LU.a"),
     (_one(kind="res"), "unknown kind"),
     (_one(kind="cmim", w_um=1.5, l_um=5.0, nets={"top": "a", "bot": "y"}), "cmim side"),
     (_one(nets={"d": "y", "g": "a", "s": "vss"}), "nets must be"),
