@@ -162,8 +162,11 @@ def read_verdict(log, lvsdb, top):
             if dp.status() == NX.Match:
                 continue
             da, dbv = dp.first(), dp.second()
-            if da is not None and dbv is not None:
+            if da is not None and dbv is not None and _sizes(da) != _sizes(dbv):
                 prop_errors.append(f"{cname}: {_dev(da)} vs {_dev(dbv)}")
+            elif da is not None and dbv is not None:
+                problems.append(f"{cname}: device {_dev(da)} / {_dev(dbv)} "
+                                f"{_status(dp.status())} (same sizes, other connections)")
             else:
                 problems.append(f"{cname}: unpaired device "
                                 f"{_dev(da) if da else '-'} / {_dev(dbv) if dbv else '-'}")
@@ -178,6 +181,7 @@ def read_verdict(log, lvsdb, top):
                 problems.append(f"{cname}: pin {pa.name() if pa else '-'} / "
                                 f"{pb.name() if pb else '-'} {_status(pp.status())}")
     black = []
+    details["devices"] = {}
     for nl, side in ((lay, "layout"), (ref, "reference")):
         n_dev = 0
         for c in nl.each_circuit():
@@ -186,6 +190,7 @@ def read_verdict(log, lvsdb, top):
             n_dev += nd
             if nd == 0 and ns == 0:
                 black.append(f"{side} circuit {c.name} has no devices")
+        details["devices"][side] = n_dev
         if n_dev == 0:
             black.append(f"{side} netlist has no devices")
     if black:
@@ -207,6 +212,15 @@ def _status(s):
         if s == getattr(NX, name):
             return name
     return str(s)
+
+
+def _sizes(d):
+    """{W, L (or w, l)} of a device, rounded to 0.1 nm: what a property error is about."""
+    out = {}
+    for pd in d.device_class().parameter_definitions():
+        if pd.name in ("W", "L", "w", "l"):
+            out[pd.name] = round(d.parameter(pd.name), 4)
+    return out
 
 
 def _dev(d):

@@ -38,6 +38,7 @@ def test_matching_inverter_passes(match_run):
     assert res["match"] is True and res["port_order_ok"] is True
     assert res["details"]["log_verdict"] == "match" and res["details"]["xref_verdict"] == "match"
     assert res["details"]["property_errors"] == [] and "black_box" not in res["details"]
+    assert res["details"]["devices"] == {"layout": 2, "reference": 2}
 
 
 @pytest.mark.parametrize("case,dev", [("inv_w_plus_5nm.cdl", "MN"), ("inv_l_plus_5nm.cdl", "MP")])
@@ -61,6 +62,8 @@ def test_shorted_pins_fail(tmp_path):
     res = lvs.run(gds, CASES / "inv.cdl", TOP, tmp_path / "run", PINS)
     assert res["passed"] is False and res["match"] is False
     assert res["details"]["log_verdict"] == "mismatch"
+    assert res["details"]["property_errors"] == []      # sizes agree; connections do not
+    assert any("net a,y" in p for p in res["details"]["problems"]), res["details"]
 
 
 def test_subcircuit_calls_in_reference_fail(inv_gds, tmp_path):
