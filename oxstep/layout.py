@@ -62,6 +62,7 @@ WIRE = 200         # Metal2/Metal4 vertical width (M2.a, M4.a = 0.20)
 TRACK = 290        # Metal3 track width (holds a Via2/Via3 with 50 nm enclosure)
 TRACK_PITCH = 600
 TRACK_GAP_X = 400  # gap between two track segments sharing a line
+JUMPER_CLEAR = 800  # Metal4 centre to centre: 200 nm wires, 290 nm pads, > 0.21 um apart
 ROW_GAP = 600      # between device bounding boxes in a row
 CHAN_GAP = 700     # between a row's farthest point and the first track, and between channels
 CONT = 160
@@ -486,15 +487,19 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
             (upper if ch == "U" else lower).setdefault(net, []).append(x)
             cap_pts.append((ch, net, x, d, role))
 
-    # ---- jumpers for nets in both channels, at the right end
+    # ---- jumpers (Metal4) for nets in both channels: inside the overlap of the net's two spans
+    # where possible, clear of every other Metal4 wire (capacitor drops and other jumpers)
     both = sorted(set(lower) & set(upper))
+    taken = [x for _c, _n, x, _d, _r in cap_pts]
     x_jump = {}
-    xj = x_right + 1000
     for net in both:
+        a = max(min(lower[net]), min(upper[net]))
+        b = min(max(lower[net]), max(upper[net]))
+        xj = _free_x(snap((a + b) / 2), taken)
         x_jump[net] = xj
+        taken.append(xj)
         lower[net].append(xj)
         upper[net].append(xj)
-        xj += 800
     x_left = x_tap - 1500
     pin_ch = {}
     for p in pins:
@@ -622,6 +627,15 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
                  "cmim": [d.spec["name"] for d, _ in crow]},
     }
     return ly, topc, info
+
+
+def _free_x(x0, taken, clear=JUMPER_CLEAR):
+    """The x nearest x0 (5 nm grid, steps of 200 nm) at least `clear` from every x in taken."""
+    for k in range(20000):
+        x = x0 + ((k + 1) // 2) * 200 * (1 if k % 2 else -1)   # x0, +200, -200, +400, ...
+        if all(abs(x - t) >= clear for t in taken):
+            return x
+    raise LayoutError("no free x for a jumper")
 
 
 def _tbbox_layer(ly, dev, ld):
