@@ -179,3 +179,27 @@ def test_engine_refuses_a_missing_supply_pin():
 def test_step_fails_without_a_layout_script(tmp_path, monkeypatch):
     monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path))
     assert layout.step("nokit_block") == 1
+
+
+def test_free_x_keeps_metal4_apart():
+    assert layout._free_x(1000, []) == 1000
+    x = layout._free_x(1000, [1000, 1900])
+    assert all(abs(x - t) >= layout.JUMPER_CLEAR for t in (1000, 1900))
+    assert abs(x - 1000) <= 1000
+
+
+def test_list_without_pmos_is_drc_clean_and_matches(tmp_path):
+    """No PMOS row (no NWell, no vdd pin): NMOS pair and a capacitor on a net of both channels."""
+    devs = [d for d in standin_ota.devices() if d["name"] in ("MN1", "MN2", "MN0", "C5")]
+    pins = ["inp", "inn", "outp", "ibias", "vss"]
+    devs = copy.deepcopy(devs)
+    devs[1]["nets"]["d"] = "outp"          # MN1 drain on the capacitor's top plate
+    ly, top, info = layout.build(devs, pins, "half")
+    assert ly.find_layer(31, 0) is None or top.bbox(ly.find_layer(31, 0)).empty()
+    gds = tmp_path / "half.gds"
+    layout.write(ly, top, gds)
+    (tmp_path / "half.cdl").write_text(cdl.cdl(devs, "half", pins))
+    res = drc.run(gds, "half", tmp_path / "drc")
+    assert res["passed"] is True, (res["reason"], res["by_rule"])
+    res = lvs.run(gds, tmp_path / "half.cdl", "half", tmp_path / "lvs", pins)
+    assert res["passed"] is True, res["details"]
