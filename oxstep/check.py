@@ -202,12 +202,17 @@ def result_figures(data, block, source, corner):
     return figs
 
 
-def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=None):
+def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=None, figures_only=False):
     """Judge everything. results: {(source, corner_name): data dict or CheckError}; gates:
-    {'drc': data or CheckError, 'lvs': ..., 'pex': ...}. Returns the report (pass: bool)."""
+    {'drc': data or CheckError, 'lvs': ..., 'pex': ...}. Returns the report (pass: bool).
+    figures_only judges no gate; the report's scope then says so (it is not a sign-off)."""
     problems = []
+    full_scope = not figures_only and list(sources) == list(SOURCES)
     rep = {"block": block, "form": form, "corners": list(corners), "sources": list(sources),
+           "scope": {"sources": list(sources), "gates": not figures_only, "signoff": full_scope},
            "figures": {}, "gates": {}, "problems": problems}
+    if not sources:
+        problems.append("no source to check")
     figs = datasheet.get("figures") if isinstance(datasheet, dict) else None
     if not isinstance(figs, dict) or not figs:
         problems.append("datasheet.yaml: no figures")
@@ -289,6 +294,8 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             fr["best_all"] = {"where": bw, "value": bv}
         fr["pass"] = ok_all and len(allv) == len(sources) * len(corners)
     for name, judge_fn in (("drc", judge_drc), ("lvs", judge_lvs), ("pex", judge_pex)):
+        if figures_only:
+            break
         d = gates.get(name)
         if d is None:
             ok, note = False, f"{name}.json missing"
@@ -364,7 +371,20 @@ def collect(block, corners, sources=SOURCES, build_dir=None):
     return results, gates, stray
 
 
-def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES):
+def parse_sources(sources):
+    """None -> both; 'schematic' or 'schematic,extracted' or a list -> a list; CheckError if unknown."""
+    if sources is None:
+        return list(SOURCES)
+    if isinstance(sources, str):
+        sources = [x.strip() for x in sources.split(",") if x.strip()]
+    sources = list(sources)
+    bad = [x for x in sources if x not in SOURCES]
+    if bad or not sources or len(set(sources)) != len(sources):
+        raise CheckError(f"sources {sources!r}: each one of {SOURCES}, once")
+    return sources
+
+
+def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, figures_only=False):
     """Read everything and judge it: the report (without writing or printing)."""
     corners = [kit.corner_name(c) for c in kit.corners(form)]
     bdir = Path(blocks_dir) if blocks_dir else kit.REPO / "blocks"
@@ -374,7 +394,7 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES):
         ds = None
         err = str(e)
     results, gates, stray = collect(block, corners, sources, build_dir)
-    rep = evaluate(block, ds or {}, results, gates, corners, sources, form)
+    rep = evaluate(block, ds or {}, results, gates, corners, sources, form, figures_only)
     if ds is None:
         rep["problems"].insert(0, err)
         rep["pass"] = False
@@ -396,6 +416,9 @@ def render(rep):
     figs = rep["figures"]
     lines.append(f"FIGURE CHECK {rep['block']}: {rep['form']} form, {len(corners)} corners, "
                  f"sources {', '.join(rep['sources'])}")
+    if not rep.get("scope", {}).get("signoff", True):
+        lines.append("partial check (not a sign-off): " + ("figures only, DRC/LVS/PEX not judged; "
+                     if not rep["scope"]["gates"] else "") + f"sources {', '.join(rep['sources'])}")
     for s in rep["sources"]:
         lines.append("")
         lines.append(f"== {rep['block']} / {s}")
@@ -444,8 +467,18 @@ def render(rep):
     return "\n".join(lines)
 
 
-def step(block, form="short", blocks_dir=None, build_dir=None, quiet=False, **_opts):
-    rep = run(block, form, blocks_dir=blocks_dir, build_dir=build_dir)
+def step(block, form="short", blocks_dir=None, build_dir=None, quiet=False, sources=None,
+         figures_only=False, **_opts):
+    """make check BLOCK=<b>: 0 when every figure meets its limit at every corner of the form for
+    each source, and DRC, LVS and PEX pass. sources (e.g. 'schematic') and figures_only narrow the
+    check for the planted-fault tests; check.json then records the narrower scope."""
+    try:
+        sources = parse_sources(sources)
+    except CheckError as e:
+        print(f"CHECK {block}: FAIL: {e}")
+        return 1
+    rep = run(block, form, blocks_dir=blocks_dir, build_dir=build_dir, sources=sources,
+              figures_only=bool(figures_only))
     out = (Path(build_dir) if build_dir else kit.build_root()) / block
     out.mkdir(parents=True, exist_ok=True)
     (out / "check.json").write_text(json.dumps(rep, indent=1, sort_keys=False) + "\n")

@@ -163,6 +163,8 @@ def judge_evidence(e, build_dir):
         if not isinstance(d, dict) or not isinstance(d.get("pass"), bool):
             raise UnmetError(f"build/{blk}/check.json: no pass verdict")
         n = len(d.get("corners", []))
+        if (d.get("scope") or {}).get("signoff") is not True:
+            return False, f"build/{blk}/check.json is a partial check (scope {d.get('scope')!r}), not a sign-off"
         return d["pass"], f"{blk} check {'pass' if d['pass'] else 'FAIL'} ({d.get('form')}, {n} corners)"
     rel = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "pex": "pex/pex.json"}[kind]
     d = _read_json(b / blk / rel)
@@ -191,6 +193,11 @@ def block_rows(block, blocks_dir, build_dir, notes):
     if not isinstance(d, dict) or not isinstance(d.get("figures"), dict) or not isinstance(d.get("gates"), dict) \
             or not isinstance(d.get("pass"), bool):
         raise UnmetError(f"build/{block}/check.json: garbled")
+    if (d.get("scope") or {}).get("signoff") is not True:
+        rows.append({"key": f"{block}/check", "met": False, "status": "partial", "best": "-",
+                     "reason": f"build/{block}/check.json is a partial check (scope {d.get('scope')!r}): "
+                               f"run make check BLOCK={block}"})
+        return rows
     form = f"{d.get('form')}, {len(d.get('corners', []))} corners"
     for fid, f in d["figures"].items():
         if not isinstance(f, dict) or not isinstance(f.get("pass"), bool):

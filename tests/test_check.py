@@ -383,3 +383,46 @@ def test_render_shows_miss_and_worst(case):
     assert "121 MISS" in text
     assert "high 121 at " + CORNERS[1] in text
     assert "CHECK demo: FAIL" in text
+
+
+# ---------------------------------------------------------------- narrowed checks (planted-fault tests)
+
+def test_figures_only_schematic(case):
+    for g in ("drc", "lvs", "pex"):
+        (case.bdir / g / f"{g}.json").unlink()
+    shutil.rmtree(case.bdir / "results" / "extracted")
+    assert case.run()["pass"] is False
+    rep = case.run(sources=["schematic"], figures_only=True)
+    assert rep["pass"], rep["problems"]
+    assert rep["gates"] == {} and rep["scope"] == {"sources": ["schematic"], "gates": False, "signoff": False}
+    case.set_value("schematic", CORNERS[2], "gain_db", math.nextafter(60, -INF))
+    assert case.run(sources=["schematic"], figures_only=True)["pass"] is False
+
+
+def test_full_check_scope_is_signoff(case):
+    assert case.run()["scope"] == {"sources": ["schematic", "extracted"], "gates": True, "signoff": True}
+
+
+@pytest.mark.parametrize("arg,want", [(None, ["schematic", "extracted"]), ("schematic", ["schematic"]),
+                                      ("extracted,schematic", ["extracted", "schematic"])])
+def test_parse_sources(arg, want):
+    assert check.parse_sources(arg) == want
+
+
+@pytest.mark.parametrize("arg", ["", "layout", "schematic,schematic", [], "schematic,measured"])
+def test_parse_sources_bad(arg):
+    with pytest.raises(check.CheckError):
+        check.parse_sources(arg)
+
+
+def test_step_with_unknown_source_fails(case, capsys):
+    assert check.step("demo", "short", blocks_dir=case.root / "blocks", build_dir=case.root / "build",
+                      sources="measured") == 1
+
+
+def test_step_figures_only_via_cli_options(case, capsys):
+    (case.bdir / "drc" / "drc.json").unlink()
+    kw = dict(blocks_dir=case.root / "blocks", build_dir=case.root / "build")
+    assert check.step("demo", "short", **kw) == 1
+    assert check.step("demo", "short", sources="schematic", figures_only=True, **kw) == 0
+    assert "partial check (not a sign-off)" in capsys.readouterr().out

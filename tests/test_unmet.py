@@ -181,18 +181,37 @@ def test_block_gate_ratchet(env):
     assert env.step() == 1
 
 
+def test_partial_block_check_is_not_met(env):
+    env.demo_check()
+    env.set_met(["demo/gain_db"])
+    assert env.step() == 0
+    assert check.step("demo", "short", blocks_dir=env.blocks, build_dir=env.build, quiet=True,
+                      sources="schematic", figures_only=True) == 0
+    assert _rows(env.run())["demo/check"]["status"] == "partial"
+    assert env.step() == 1
+
+
 def test_block_check_removed_is_regression(env):
     env.set_met(["demo/gain_db"])
     assert env.step() == 1
 
 
+SIGNOFF = {"sources": ["schematic", "extracted"], "gates": True, "signoff": True}
+
+
 def test_b2_met_from_check(env):
     (env.build / "ota").mkdir()
-    (env.build / "ota" / "check.json").write_text(json.dumps({"pass": True, "form": "short", "corners": CORNERS}))
+    ok = {"pass": True, "form": "short", "corners": CORNERS, "scope": SIGNOFF}
+    (env.build / "ota" / "check.json").write_text(json.dumps(ok))
     assert "B2" not in _rows(env.run())
     env.set_met(["B2"])
     assert env.step() == 0
-    (env.build / "ota" / "check.json").write_text(json.dumps({"pass": False, "form": "short", "corners": CORNERS}))
+    (env.build / "ota" / "check.json").write_text(json.dumps(dict(ok, **{"pass": False})))
+    assert env.step() == 1
+    partial = {"sources": ["schematic"], "gates": False, "signoff": False}
+    (env.build / "ota" / "check.json").write_text(json.dumps(dict(ok, scope=partial)))
+    assert env.step() == 1
+    (env.build / "ota" / "check.json").write_text(json.dumps({"pass": True, "form": "short", "corners": CORNERS}))
     assert env.step() == 1
     (env.build / "ota" / "check.json").write_text("{")
     assert env.step() == 2
