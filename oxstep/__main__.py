@@ -26,11 +26,19 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs")
     ap.add_argument("--lvs-netlist", default=None)
     ap.add_argument("--lvs-gds", default=None)
+    ap.add_argument("--sources", default=None,
+                    help="check: comma list of sources (schematic, extracted); default both")
+    ap.add_argument("--figures-only", action="store_true",
+                    help="check: judge the figures only, not DRC/LVS/PEX (a partial check, not a sign-off)")
     args = ap.parse_args(argv)
     modname, fixed = STEPS[args.step]
     mod = importlib.import_module(modname)
     opts = dict(fixed)
     opts.update(form=args.form, jobs=args.jobs, lvs_netlist=args.lvs_netlist, lvs_gds=args.lvs_gds)
+    if args.sources is not None:
+        opts["sources"] = args.sources
+    if args.figures_only:
+        opts["figures_only"] = True
     rc = mod.step(args.block, **opts)
     return int(rc)
 
