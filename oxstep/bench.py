@@ -71,13 +71,20 @@ def run_one(block, bench, ctx, run_dir):
     return {"results": res, "run_dir": str(run_dir), "seconds": round(time.time() - t0, 2)}
 
 
-def step(block, source="schematic", form="short", jobs=1, **opts):
+def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
+    """only: optional list of corner names (a subset of the form's corners) for quick runs."""
     try:
         sizing = load_sizing(block)
         block_info(block)
         netlist = netlist_path(block, source)
         benches = bench_names(block)
         corners = kit.corners(form)
+        if only:
+            names = [kit.corner_name(c) for c in corners]
+            missing = [c for c in only if c not in names]
+            if missing:
+                raise BenchError(f"corners not in form {form}: {missing}")
+            corners = [c for c in corners if kit.corner_name(c) in only]
         fig_fn = getattr(sys.modules[__name__], f"figures_{block}", None)
         if fig_fn is None:
             raise BenchError(f"no figure function for block {block}")
@@ -176,18 +183,22 @@ def figures_ota(sizing, runs):
         settle.append(ts / ns)
         slew.append(measure.slew_rate(t, vod, t0 * ns, (t0 + c["slew_span_ns"]) * ns,
                                       c["slew_window_ns"] * ns) / 1e6)
-    fig["settling_ns"] = max(settle)
-    fig["slew_v_per_us"] = min(slew)
-    t0, t1 = c["step_windows_ns"][2]
-    vf = measure.final_value(t, vod, t1 * ns, c["final_span_ns"] * ns)
-    e = vf - vod
-    poles = measure.prony2(t, e, (t0 + c["prony_skip_ns"]) * ns, (t0 + c["prony_span_ns"]) * ns,
-                           c["prony_dt_ns"] * ns)
-    ugf_hz, pm_unity, pm_beta = measure.loop_from_poles(poles, c["beta"])
-    cross["ugf_mhz"] = ugf_hz / 1e6
-    cross["phase_margin_deg"] = pm_unity
+    fig["settling_ns"] = measure.largest(settle)
+    fig["slew_v_per_us"] = measure.smallest(slew)
+    # loop bench: small steps in ideal feedback at unity and at beta; two poles each (Prony)
+    tl0 = (c["loop_t_step_ns"] + c["t_edge_ns"] + c["prony_skip_ns"]) * ns
+    tl1 = c["loop_tstop_ns"] * ns
+    res = {}
+    for k, b in (("loop1", 1.0), ("loopb", c["beta"])):   # loop1: beta = 1 - C_in,OTA/5 pF
+        lp = measure.load_wrdata(Path(runs[k]["run_dir"]) / f"{k}.dat", ["vod", "vocm"])
+        vf = measure.final_value(lp["x"], lp["vod"], tl1, c["loop_final_ns"] * ns)
+        poles = measure.prony2(lp["x"], vf - lp["vod"], tl0, tl0 + c["loop_prony_span_ns"] * ns,
+                               c["loop_prony_dt_ns"] * ns)
+        res[k] = measure.loop_from_poles(poles, b)
+    cross["ugf_mhz"] = res["loop1"][0] / 1e6
+    cross["phase_margin_deg"] = res["loop1"][1]
     fig["pm_beta_deg"] = ac["pm_beta_deg"]
-    cross["pm_beta_deg"] = pm_beta
+    cross["pm_beta_deg"] = res["loopb"][2]
     # settling predicted from the AC loop-gain crossover (linear settling only)
     cross["settling_ns"] = math.log(1 / c["settle_tol"]) / (2 * math.pi * ac["f_beta_mhz"] * 1e6) / ns
     cross["slew_v_per_us"] = c["slew_predicted_v_per_us"]

@@ -43,6 +43,22 @@ def load_wrdata(path, columns):
     return out
 
 
+def largest(values):
+    """The worst case of a figure with a max limit (e.g. settling of the up and down steps)."""
+    vals = [float(v) for v in values]
+    if not vals or not all(math.isfinite(v) for v in vals):
+        raise MeasureError("need finite values")
+    return max(vals)
+
+
+def smallest(values):
+    """The worst case of a figure with a min limit (e.g. slew of the up and down steps)."""
+    vals = [float(v) for v in values]
+    if not vals or not all(math.isfinite(v) for v in vals):
+        raise MeasureError("need finite values")
+    return min(vals)
+
+
 # ------------------------------------------------------------------ gain and swing
 def gain_at_zero(vin, vout, window=0.02):
     """Slope d(vout)/d(vin) at the vout = 0 crossing, by a straight-line fit over the points with
@@ -116,9 +132,12 @@ def settling_time(t, v, t_step, t_end, tol_frac, final_span):
     step = vf - v0
     if step == 0:
         raise MeasureError("zero step")
+    tol = tol_frac * abs(step)
+    fin = (t >= t_end - final_span) & (t <= t_end)
+    if np.ptp(v[fin]) > tol:
+        raise MeasureError("still moving in the final-value window: not settled")
     sel = (t >= t_step) & (t <= t_end)
     ts, err = t[sel], np.abs(v[sel] - vf)
-    tol = tol_frac * abs(step)
     out = np.nonzero(err > tol)[0]
     if len(out) == 0:
         return 0.0, step
@@ -163,7 +182,8 @@ def prony2(t, e, t_from, t_to, dt):
 
 def loop_from_poles(s, beta):
     """From the two closed-loop poles of a two-pole loop beta*wu/(s(1+s/wp2)):
-    wp2 = -(s1+s2), beta*wu = s1*s2/wp2. Returns (ugf_hz, pm_unity_deg, pm_beta_deg)."""
+    wp2 = -(s1+s2), beta*wu = s1*s2/wp2. Returns (f_unity_hz, pm_unity_deg, pm_beta_deg) where
+    f_unity is the crossover of the open loop at unity feedback, |wu/(jw(1+jw/wp2))| = 1."""
     s1, s2 = s
     wp2 = float(-(s1 + s2).real)
     prod = float((s1 * s2).real)
@@ -172,13 +192,14 @@ def loop_from_poles(s, beta):
     bwu = prod / wp2
     wu = bwu / beta
 
-    def pm(w_unity):
-        # crossover wc of w_unity/(w sqrt(1+(w/wp2)^2)) = 1
+    def crossing(w_unity):
         x = (w_unity / wp2) ** 2
-        wc = wp2 * math.sqrt((-1 + math.sqrt(1 + 4 * x)) / 2)
-        return 90.0 - math.degrees(math.atan(wc / wp2))
+        return wp2 * math.sqrt((-1 + math.sqrt(1 + 4 * x)) / 2)
 
-    return wu / (2 * math.pi), pm(wu), pm(bwu)
+    def pm(w_unity):
+        return 90.0 - math.degrees(math.atan(crossing(w_unity) / wp2))
+
+    return crossing(wu) / (2 * math.pi), pm(wu), pm(bwu)
 
 
 # ------------------------------------------------------------------ common mode

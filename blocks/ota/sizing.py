@@ -283,6 +283,7 @@ SWING_TARGETS = [0.0, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.4, -0.4, 0.45, -0.45, 0
 SWING_DROP_DB = 6.0
 CMFB_PERIODS = 20
 SUPPLY_PERIODS = 12
+LOOP1_CF_FF = 5000.0         # loop1 bench: feedback factor 1 - C_in,OTA/C_f, near unity
 
 
 def bench_context():
@@ -319,7 +320,11 @@ def bench_context():
         "dc_vid_from": -0.003, "dc_vid_to": 0.003, "dc_vid_step": 5e-6,
         "cin_ff": round(w["cin"], 2), "cf_ff": round(w["cf"], 2), "cp_ext_ff": C_PAR_VG_FF,
         "cl_step_ff": round(dv["cl_step_ext_ff"], 2),
-        "step_pwl_p": pwl(+1), "step_pwl_n": pwl(-1), "step_tstep_ns": 0.5,
+        "step_pwl_p": pwl(+1), "step_pwl_n": pwl(-1),
+        "loop_step_v": STEP_SMALL_V, "loop_t_step_ns": 20.0, "loop_tstep_ns": 0.05,
+        "loop_tstop_ns": 200.0, "loop_final_ns": 50.0, "loop_prony_span_ns": 60.0,
+        "loop1_cf_ff": LOOP1_CF_FF,
+        "loop_prony_dt_ns": 0.25, "step_tstep_ns": 0.5,
         "step_tstop_ns": round(t_steps[-1] + per, 3),
         "step_windows_ns": windows, "settle_tol": SETTLE_ACCURACY, "final_span_ns": 100.0,
         "slew_span_ns": 150.0, "slew_window_ns": 4.0,
@@ -342,8 +347,14 @@ BENCHES = {
     "dc": "open-loop DC sweep of the differential input (5 uV steps, +-3 mV) with the common mode "
           "held on pin cmfb; gain at vod = 0 and incremental gain against output level",
     "step": "the worst integrator's capacitors around the OTA, CMFB clocked at fclk: 0.4 V "
-            "differential output step up and down at the start of phase 2, then a 10 mV step; "
-            "settling to 0.1 %, slew, and two closed-loop poles of the small step (Prony fit)",
+            "differential output step up and down at the start of phase 2; settling to 0.1 % "
+            "and slew",
+    "loop1": "phases static; 5 pF feedback capacitors from each output to the opposite input "
+             "(feedback factor near 1) with a 10 mV step source in series, the open-loop AC "
+             "load; two closed-loop poles of the step (Prony fit) give the loop's UGF and phase "
+             "margin",
+    "loopb": "as loop1 with the worst integrator's C_f, C_in (to vcm), C_p and C_L: the loop at "
+             "beta; its two poles give the phase margin at beta",
     "cmfb": "CMFB clocked at fclk for 20 periods from an operating point whose output common mode "
             "is 50 mV above vcm; output common mode against vcm",
     "supply": "supply current at the operating point (phi1 high) and averaged over 8 periods of a "
@@ -411,21 +422,22 @@ def datasheet():
             "description": "unity-gain frequency with the worst integrator's load C_L + C_f(1-beta)",
             "unit": "MHz", "min": round(math.ceil(dv["ugf_min_mhz"] * 10) / 10, 1),
             "bench": "ac",
-            "crosscheck": "step: two closed-loop poles of the 10 mV step (Prony), "
-                          "beta*wu = s1 s2/(s1+s2), UGF = beta*wu/(2 pi beta)",
+            "crosscheck": "loop1: two closed-loop poles of a 10 mV step in (near) unity "
+                          "capacitive feedback (Prony); two-pole loop wp2 = -(s1+s2), "
+                          "wu = s1 s2/wp2; UGF = its crossover",
             "derivation": settle},
         "phase_margin_deg": {
             "description": "phase margin at the UGF (unity feedback, the worst case of any beta)",
             "unit": "deg", "min": PM_MIN_DEG, "bench": "ac",
-            "crosscheck": "step: two-pole loop from the small step's poles, extrapolated to unity "
-                          "feedback (a two-pole model: it ignores the higher poles)",
+            "crosscheck": "loop1: the same two-pole loop's phase margin (a two-pole model: "
+                          "it lumps the higher poles into one)",
             "derivation": (f"{PM_MIN_DEG:g} deg keeps the closed loop (beta = {w['beta']:.3f}) free "
                            f"of ringing and its 0.1 % settling within a few of the time constants "
                            f"above; held at unity feedback, which any beta < 1 only improves.")},
         "pm_beta_deg": {
             "description": "phase margin of the loop gain beta*A of the worst integrator",
             "unit": "deg", "min": PM_MIN_DEG, "bench": "ac (phase at |A| = 1/beta)",
-            "crosscheck": "step: two-pole loop from the small step's poles",
+            "crosscheck": "loopb: two-pole loop from the poles of a small step at beta",
             "derivation": "the margin of the loop that actually settles; not below the unity-"
                           "feedback limit."},
         "settling_ns": {

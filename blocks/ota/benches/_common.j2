@@ -10,7 +10,6 @@
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 Vcm vcm 0 {{ vcm }}
-Iib vdd ibias {{ ibias_ua }}u
 {%- endmacro %}
 
 {% macro static_phases() -%}
@@ -50,7 +49,9 @@ Vrel rel 0 PWL(0 1 {{ t_release }} 0)
 {%- endmacro %}
 
 {% macro ota(x, inp, inn, outp, outn) -%}
-X{{ x }} {{ inp }} {{ inn }} {{ outp }} {{ outn }} vcm ibias phi1 phi1b phi2 phi2b vdd vss cmfb{{ x }} ota
+* each OTA has its own ideal bias current, fed from vdd (it counts in the supply current)
+Iib{{ x }} vdd ibias{{ x }} {{ ibias_ua }}u
+X{{ x }} {{ inp }} {{ inn }} {{ outp }} {{ outn }} vcm ibias{{ x }} phi1 phi1b phi2 phi2b vdd vss cmfb{{ x }} ota
 {%- endmacro %}
 
 {% macro options() -%}

@@ -1,0 +1,118 @@
+"""blocks/ota/sizing.py: the committed datasheet.yaml is what the sizing generates; the device list
+obeys the flow's rules; the derivation's arithmetic; the device checker rejects planted faults."""
+import copy
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+import yaml
+
+REPO = Path(__file__).resolve().parent.parent
+OTA = REPO / "blocks" / "ota"
+FIG_IDS = ["dc_gain_db", "ugf_mhz", "phase_margin_deg", "settling_ns", "slew_v_per_us",
+           "swing_vpk_diff", "cm_error_mv", "supply_current_ua"]
+
+
+@pytest.fixture(scope="module")
+def sz():
+    spec = importlib.util.spec_from_file_location("ota_sizing_s", OTA / "sizing.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_committed_datasheet_equals_generated(sz, tmp_path):
+    committed = (OTA / "datasheet.yaml").read_text()
+    gen = sz.write_datasheet(tmp_path / "ds.yaml").read_text()
+    assert committed == gen, "run `python3 blocks/ota/sizing.py` and commit datasheet.yaml"
+    assert yaml.safe_load(committed) == yaml.safe_load(yaml.safe_dump(sz.datasheet(), sort_keys=False))
+
+
+def test_datasheet_figures_have_limits_benches_crosschecks_derivations(sz):
+    ds = sz.datasheet()
+    for fid in FIG_IDS:
+        f = ds["figures"][fid]
+        assert f["unit"] and f["bench"] and f["crosscheck"] and f["derivation"] and f["description"]
+        assert ("min" in f) or ("max" in f)
+    for key in ("vdd_v", "temp_c", "corners", "load_ac_ff_per_output", "feedback_factor",
+                "input_common_mode_v", "ibias_ua"):
+        assert key in ds["conditions"]
+    assert set(ds["benches"]) == {p.name[:-7] for p in (OTA / "benches").glob("*.cir.j2")}
+
+
+def test_budget_is_at_least_the_briefs(sz):
+    f = sz.datasheet()["figures"]
+    assert f["dc_gain_db"]["min"] >= 60
+    assert 10 <= f["ugf_mhz"]["min"] <= 40
+    assert f["phase_margin_deg"]["min"] >= 60
+    assert f["swing_vpk_diff"]["min"] >= 0.5
+    assert f["cm_error_mv"]["max"] <= 20
+    assert f["supply_current_ua"]["max"] <= 120
+    assert f["settling_ns"]["max"] <= 1e9 / sz.FCLK_HZ / 2
+
+
+def test_derivation_arithmetic(sz):
+    d = sz.derive()
+    for i in (d["i1"], d["i2"]):
+        assert i["beta"] == pytest.approx(i["cf"] / (i["cf"] + i["cin"] + i["cp"]))
+        assert i["cleff"] == pytest.approx(i["cl"] + i["cf"] * (1 - i["beta"]))
+    # the worst integrator is the one with the larger C_Leff/beta (the slower one)
+    slower = max((d["i1"], d["i2"]), key=lambda i: i["cleff"] / i["beta"])
+    assert d["worst"] is slower
+    # UGF from 0.1 % settling in half a phase
+    tph = 1e9 / sz.FCLK_HZ / 2 - sz.T_NONOVERLAP_NS
+    tau = 0.5 * tph / math.log(1000)
+    assert d["ugf_min_mhz"] == pytest.approx(1e3 / (2 * math.pi * tau) / d["worst"]["beta"])
+    assert d["slew_min"] == pytest.approx(0.4 / (0.2 * tph * 1e-3))
+    assert 10 ** (d["gain_min_db"] / 20) >= d["a_min"]
+
+
+def test_devices_follow_the_rules(sz):
+    devs = sz.devices()
+    pins = yaml.safe_load((OTA / "block.yaml").read_text())["pins"]
+    used = {n for d in devs for n in d["nets"].values()}
+    assert set(pins) <= used
+    names = [d["name"] for d in devs]
+    assert len(names) == len(set(names))
+    for d in devs:
+        assert d["kind"] in ("nmos", "pmos", "cmim")
+        assert "m" not in d
+        for k in ("w_um", "l_um"):
+            assert abs(d[k] / 0.005 - round(d[k] / 0.005)) < 1e-6
+        if d["kind"] == "cmim":
+            assert set(d["nets"]) == {"top", "bot"}
+        else:
+            fw = d["w_um"] / d["ng"]
+            assert fw >= 0.15 - 1e-9 and abs(fw / 0.005 - round(fw / 0.005)) < 1e-6
+            assert d["nets"]["b"] == ("vdd" if d["kind"] == "pmos" else "vss")
+        assert d["group"]
+
+
+def test_core_is_symmetric(sz):
+    by = {d["name"]: d for d in sz.devices()}
+    for a, b in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"),
+                 ("M11", "M12"), ("C1P", "C1N"), ("C2P", "C2N")):
+        assert (by[a]["w_um"], by[a]["l_um"], by[a]["ng"]) == (by[b]["w_um"], by[b]["l_um"], by[b]["ng"])
+
+
+@pytest.mark.parametrize("edit,msg", [
+    (lambda d: d.update(w_um=1.0021), "grid"),
+    (lambda d: d.update(l_um=0.1), "L below"),
+    (lambda d: d.update(ng=7), "finger"),
+    (lambda d: d.update(ng=100), "finger"),
+    (lambda d: d.update(kind="npn"), "kind"),
+    (lambda d: d["nets"].pop("b"), "nets"),
+])
+def test_check_devices_rejects_planted_faults(sz, edit, msg):
+    devs = copy.deepcopy(sz.devices())
+    edit(devs[0])
+    with pytest.raises(sz.SizingError, match=msg):
+        sz.check_devices(devs)
+
+
+def test_check_devices_rejects_duplicate_names(sz):
+    devs = copy.deepcopy(sz.devices())
+    devs[1]["name"] = devs[0]["name"]
+    with pytest.raises(sz.SizingError, match="duplicate"):
+        sz.check_devices(devs)
