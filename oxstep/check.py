@@ -210,7 +210,7 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
     full_scope = not figures_only and list(sources) == list(SOURCES)
     rep = {"block": block, "form": form, "corners": list(corners), "sources": list(sources),
            "scope": {"sources": list(sources), "gates": not figures_only, "signoff": full_scope},
-           "figures": {}, "gates": {}, "problems": problems}
+           "figures": {}, "gates": {}, "problems": problems, "misses": 0}
     if not sources:
         problems.append("no source to check")
     figs = datasheet.get("figures") if isinstance(datasheet, dict) else None
@@ -274,6 +274,7 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
                         if not ok:
                             ok_all = False
                             problems.append(f"{fid} {s} {c}: MISS {note}")
+                            rep["misses"] += 1
                 except CheckError as e:
                     verd[c] = f"ERROR: {e}"
                     ok_all = False
@@ -303,6 +304,8 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             ok, note = False, str(d)
         else:
             ok, note = judge_fn(d)
+            if not ok:
+                rep["misses"] += 1
         rep["gates"][name] = {"ok": ok, "note": note}
         if not ok:
             problems.append(note)
@@ -470,13 +473,14 @@ def render(rep):
 def step(block, form="short", blocks_dir=None, build_dir=None, quiet=False, sources=None,
          figures_only=False, **_opts):
     """make check BLOCK=<b>: 0 when every figure meets its limit at every corner of the form for
-    each source, and DRC, LVS and PEX pass. sources (e.g. 'schematic') and figures_only narrow the
+    each source, and DRC, LVS and PEX pass; 1 when a value misses its limit or a gate report says
+    fail; 2 when nothing misses but an input is missing or unreadable (never a pass). sources (e.g. 'schematic') and figures_only narrow the
     check for the planted-fault tests; check.json then records the narrower scope."""
     try:
         sources = parse_sources(sources)
     except CheckError as e:
         print(f"CHECK {block}: FAIL: {e}")
-        return 1
+        return 2
     rep = run(block, form, blocks_dir=blocks_dir, build_dir=build_dir, sources=sources,
               figures_only=bool(figures_only))
     out = (Path(build_dir) if build_dir else kit.build_root()) / block
@@ -484,4 +488,6 @@ def step(block, form="short", blocks_dir=None, build_dir=None, quiet=False, sour
     (out / "check.json").write_text(json.dumps(rep, indent=1, sort_keys=False) + "\n")
     if not quiet:
         print(render(rep))
-    return 0 if rep["pass"] else 1
+    if rep["pass"]:
+        return 0
+    return 1 if rep["misses"] else 2

@@ -63,6 +63,11 @@ def test_step_honours_build_env(case, monkeypatch, capsys):
     case.set_value("schematic", CORNERS[0], "gain_db", 59.0)
     assert check.step("demo", "short", blocks_dir=case.root / "blocks") == 1
     assert json.loads((case.bdir / "check.json").read_text())["pass"] is False
+    case.set_value("schematic", CORNERS[0], "gain_db", 65.0)
+    case.result_path("extracted", CORNERS[1]).unlink()
+    assert check.step("demo", "short", blocks_dir=case.root / "blocks") == 2
+    case.set_value("schematic", CORNERS[0], "gain_db", 59.0)
+    assert check.step("demo", "short", blocks_dir=case.root / "blocks") == 1
 
 
 # ---------------------------------------------------------------- judge at and just past each bound
@@ -417,12 +422,12 @@ def test_parse_sources_bad(arg):
 
 def test_step_with_unknown_source_fails(case, capsys):
     assert check.step("demo", "short", blocks_dir=case.root / "blocks", build_dir=case.root / "build",
-                      sources="measured") == 1
+                      sources="measured") == 2
 
 
 def test_step_figures_only_via_cli_options(case, capsys):
     (case.bdir / "drc" / "drc.json").unlink()
     kw = dict(blocks_dir=case.root / "blocks", build_dir=case.root / "build")
-    assert check.step("demo", "short", **kw) == 1
+    assert check.step("demo", "short", **kw) == 2
     assert check.step("demo", "short", sources="schematic", figures_only=True, **kw) == 0
     assert "partial check (not a sign-off)" in capsys.readouterr().out

@@ -47,7 +47,7 @@ class Env:
         shutil.copytree(CASES / "check" / "outputs" / "demo", self.build / "demo", dirs_exist_ok=True)
         if edit:
             edit(self.build / "demo")
-        assert check.step("demo", "short", blocks_dir=self.blocks, build_dir=self.build, quiet=True) in (0, 1)
+        assert check.step("demo", "short", blocks_dir=self.blocks, build_dir=self.build, quiet=True) in (0, 1, 2)
         return json.loads((self.build / "demo" / "check.json").read_text())
 
     def step(self, **kw):
