@@ -35,7 +35,7 @@ def fx(result, fid):
 
 def test_result_file_layout(result):
     assert result["block"] == "ota" and result["source"] == "schematic" and result["corner"] == TT
-    assert sorted(result["run"]["benches"]) == ["ac", "cmfb", "dc", "step", "supply"]
+    assert sorted(result["run"]["benches"]) == ["ac", "cmfb", "dc", "loop1", "loopb", "step", "supply"]
     assert result["run"]["netlist"].endswith("ota.spice")
     for fid in ("dc_gain_db", "ugf_mhz", "phase_margin_deg", "settling_ns", "slew_v_per_us",
                 "swing_vpk_diff", "cm_error_mv", "supply_current_ua"):
@@ -55,7 +55,7 @@ def test_ugf_ac_against_step(result):
 
 def test_phase_margin_ac_against_step(result):
     ac, st = fx(result, "phase_margin_deg")
-    assert abs(ac - st) <= 20.0         # the step's two-pole model ignores the higher poles
+    assert abs(ac - st) <= 10.0         # the two-pole model lumps the higher poles
     acb, stb = fx(result, "pm_beta_deg")
     assert abs(acb - stb) <= 10.0
 

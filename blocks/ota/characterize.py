@@ -17,7 +17,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 from oxstep import kit, spice  # noqa: E402
 
-LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0]
+LENGTHS_UM = [0.13, 0.3, 0.5, 1.0, 2.0, 3.0, 4.0]
 GM_ID_TARGETS = [8, 10, 12, 14, 16, 18, 20, 22]
 W_UM = 5.0
 VDS = 0.3

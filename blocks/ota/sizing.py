@@ -63,6 +63,45 @@ VCM = 0.6
 TEMP_C = 27
 
 
+def gm_over_id(kind, l_um, id_per_w_ua_um):
+    """gm/Id at a current density, interpolated (in log density) from the measured tables of
+    blocks/ota/device_char.json (blocks/ota/characterize.py: mos_tt, 27 C, |Vds| = 0.3 V)."""
+    import json
+    data = json.loads((Path(__file__).resolve().parent / "device_char.json").read_text())
+    rows = data["devices"][kind].get(str(float(l_um)))
+    if not rows:
+        raise SizingError(f"no measured gm/Id table for {kind} L={l_um} um")
+    dens = [r["id_per_w_ua_um"] for r in rows]
+    gmid = [r["gm_id"] for r in rows]
+    x = math.log(id_per_w_ua_um)
+    pts = sorted(zip((math.log(d) for d in dens), gmid))
+    if not pts[0][0] <= x <= pts[-1][0]:
+        raise SizingError(f"{kind} L={l_um}: density {id_per_w_ua_um:.3g} uA/um outside the table")
+    for (x0, g0), (x1, g1) in zip(pts, pts[1:]):
+        if x0 <= x <= x1:
+            return g0 + (g1 - g0) * (x - x0) / (x1 - x0)
+    return pts[-1][1]
+
+
+def operating_points():
+    """Design current, density and measured-table gm/Id of each core device."""
+    cur = {"tail": 2 * I_IN_UA, "input": I_IN_UA, "icas": I_IN_UA, "top": I_IN_UA + I_BR_UA,
+           "pcas": I_BR_UA, "ncas": I_BR_UA, "sink": I_BR_UA}
+    kinds = {"tail": "nmos", "input": "nmos", "icas": "nmos", "top": "pmos", "pcas": "pmos",
+             "ncas": "nmos", "sink": "nmos"}
+    out = {}
+    for k, i in cur.items():
+        w, l, _ = CORE[k]
+        dens = i / w
+        try:
+            g = gm_over_id(kinds[k], l, dens)
+        except SizingError:
+            g = None
+        out[k] = {"kind": kinds[k], "i_ua": i, "w_um": w, "l_um": l, "id_per_w_ua_um": dens,
+                  "gm_id": g}
+    return out
+
+
 def derive():
     """Every number of the budget, with the arithmetic that gives it. Returns a dict."""
     r = CAP_RATIOS
@@ -373,6 +412,7 @@ def datasheet():
     tph = dv["t_phase_ns"]
     ctx = bench_context()
     cu = dv["c_unit_ff"]
+    ops = operating_points()
 
     def integ(name, i):
         return (f"{name}: C_f {i['cf']:.1f} fF, C_in {i['cin']:.1f} fF, C_p {i['cp']:.1f} fF, "
@@ -512,13 +552,25 @@ def datasheet():
         "derivation": {
             "capacitors": caps, "worst_integrator": worst_txt, "settling": settle,
             "currents": (f"gm >= {dv['gm_min_us']:.0f} uS: NMOS input pair at I_in = {I_IN_UA:g} uA "
-                         f"each (gm/Id about 19 at L = 1 um, measured: device_char.json), so "
-                         f"gm about {19 * I_IN_UA:.0f} uS, a margin for the slow corners; output "
+                         f"each; at its density {ops['input']['id_per_w_ua_um']:.2f} uA/um "
+                         f"(W/L {CORE['input'][0]:g}/{CORE['input'][1]:g}) the measured table gives "
+                         f"gm/Id = {ops['input']['gm_id']:.1f}, so gm = "
+                         f"{ops['input']['gm_id'] * I_IN_UA:.0f} uS, a margin for the slow corners "
+                         f"and for C_in,OTA; output "
                          f"branches I_br = {I_BR_UA:g} uA each (below I_in: the NMOS side's "
                          f"output resistance, set by the kit's low NMOS Early voltage, doubles; "
                          f"slewing up is then limited to I_br per output, enough for "
                          f"slew_v_per_us)."),
-            "topology": __doc__.strip().split("\n\n", 1)[1],
+            "operating_points": (
+                "design current, density and gm/Id read from the measured tables "
+                "(blocks/ota/device_char.json, made by blocks/ota/characterize.py: one device, "
+                "W = 5 um, |Vds| = 0.3 V, mos_tt, 27 C, gm by differentiating Id(Vgs) in 5 mV "
+                "steps): " + "; ".join(
+                    f"{k} {o['kind']} {o['w_um']:g}/{o['l_um']:g} um at {o['i_ua']:g} uA, "
+                    f"{o['id_per_w_ua_um']:.2f} uA/um, gm/Id "
+                    + (f"{o['gm_id']:.1f}" if o['gm_id'] is not None else "outside the table")
+                    for k, o in ops.items())),
+            "topology": " ".join(__doc__[__doc__.index("Topology ("):].split()),
         },
         "benches": BENCHES,
         "figures": figs,
