@@ -12,6 +12,8 @@ Evidence kinds (all must hold for a row with status 'built' to be met):
   {drc: <block>} {lvs: <block>} {pex: <block>}   that gate's report judged by oxstep.check
   {gds: <block>}                build/<block>/<block>.gds exists
   {fault: <id>, check: <step>}  build/faults/<id>.json: caught true, caught by exactly that step
+  {fault: <id>, check: <step>, alone: true}  ... and its steps show the other gates (drc, lvs,
+                                check) run and passing on the faulty copy
 A row with status 'not built' or 'partial' is never met; 'partial' shows its evidence as its best
 figure. out_of_reach (analysis, at least three recorded attempts, best) lets a once-met row stay on
 the list without failing; none is out of reach now.
@@ -115,8 +117,9 @@ def validate_evidence(key, e, ids):
     if "fault" in e:
         if e["fault"] not in ids or not str(e["fault"]).startswith("F"):
             raise UnmetError(f"status.yaml {key}: fault {e['fault']!r} is not a fault id")
-        if not _text(e.get("check")) or set(e) != {"fault", "check"}:
-            raise UnmetError(f"status.yaml {key}: fault evidence needs exactly fault and check")
+        if not _text(e.get("check")) or not set(e) <= {"fault", "check", "alone"} \
+                or not isinstance(e.get("alone", False), bool):
+            raise UnmetError(f"status.yaml {key}: fault evidence needs fault, check and optionally alone: true")
         return
     if len(kinds) != 1 or len(e) != 1:
         raise UnmetError(f"status.yaml {key}: evidence item {e!r} not understood")
@@ -150,7 +153,17 @@ def judge_evidence(e, build_dir):
         if d["caught"] is not True:
             return False, f"{fid} not caught by {d['check'] or 'any check'}"
         if by != {want}:
-            return False, f"{fid} caught by {d['check']!r}, expected {want} alone"
+            return False, f"{fid} caught by {d['check']!r}, expected {want}"
+        if e.get("alone"):
+            steps = d.get("steps")
+            if not isinstance(steps, list) or not all(isinstance(x, dict) for x in steps):
+                return False, f"{fid}: no steps in the record to show that {want} alone catches it"
+            passed = {x.get("step") for x in steps if x.get("must") == "pass" and x.get("as_expected") is True}
+            need = {"drc", "lvs", "check"} - {want}
+            if not need <= passed or not all(x.get("as_expected") is True for x in steps):
+                return False, (f"{fid}: caught by {want}, but the record does not show "
+                               f"{', '.join(sorted(need - passed)) or 'every step'} still passing")
+            return True, f"{fid} caught by {want} alone ({', '.join(sorted(need))} still pass)"
         return True, f"{fid} caught by {want}"
     (kind, blk), = e.items()
     if kind == "gds":

@@ -5,7 +5,9 @@
 #     {check: <block>}  build/<block>/check.json pass (figures at every corner run, DRC, LVS, PEX)
 #     {drc: <block>} {lvs: <block>} {pex: <block>}  that gate's report
 #     {gds: <block>}    build/<block>/<block>.gds exists
-#     {fault: <id>, check: <step>}  build/faults/<id>.json caught true by that step alone
+#     {fault: <id>, check: <step>}  build/faults/<id>.json caught true by that step
+#     alone: true (F7, F8, 'LVS alone'): the record's steps also show DRC and the figure check
+#       run on the faulty copy and passing
 #   out_of_reach: {analysis, attempts: [three or more], best}: only after analysis and three
 #     recorded attempts; such a row stays on the list. None is out of reach now.
 # blocks.<block>.<figure>: {tried, reason} shown beside a block figure that misses its limit.
@@ -77,11 +79,11 @@ ids:
   F7:
     status: built
     exists: "patch under tests/cases/faults: one device one grid step past the LVS tolerance"
-    evidence: [{fault: F7, check: lvs}]
+    evidence: [{fault: F7, check: lvs, alone: true}]
   F8:
     status: built
     exists: "patch under tests/cases/faults: two ports swapped in the .subckt line"
-    evidence: [{fault: F8, check: lvs}]
+    evidence: [{fault: F8, check: lvs, alone: true}]
 
   P1: {status: not built, reason: "next phase"}
   P2: {status: not built, reason: "next phase"}

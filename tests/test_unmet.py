@@ -106,13 +106,34 @@ def test_fault_record_removed_is_regression(env):
     assert env.step() == 1
 
 
+def _steps(*spec):
+    return [{"step": st, "args": [], "must": must, "exit": 0 if must != "fail" else 1, "as_expected": ok}
+            for st, must, ok in spec]
+
+
 def test_fault_caught_by_another_check_is_not_met(env):
     env.fault({"id": "F3", "caught": True, "check": "drc", "details": ""})
     assert _rows(env.run())["F3"]["status"] == "built, not met"
-    env.fault({"id": "F7", "caught": True, "check": "lvs, drc", "details": ""}, "F7")
-    assert "F7" in _rows(env.run())
-    env.fault({"id": "F7", "caught": True, "check": "lvs", "details": ""}, "F7")
-    assert "F7" not in _rows(env.run())
+    env.fault({"id": "F3", "caught": True, "check": "lvs, drc", "details": ""})
+    assert "F3" in _rows(env.run())
+    env.fault({"id": "F3", "caught": True, "check": "lvs", "details": ""})
+    assert "F3" not in _rows(env.run())
+
+
+@pytest.mark.parametrize("steps,met", [
+    (_steps(("lvs", "fail", True), ("drc", "pass", True), ("check", "pass", True)), True),
+    (_steps(("lvs", "fail", True)), False),
+    (_steps(("lvs", "fail", True), ("drc", "pass", True)), False),
+    (_steps(("lvs", "fail", True), ("drc", "pass", True), ("check", "pass", False)), False),
+    (_steps(("lvs", "fail", True), ("drc", "setup", True), ("check", "pass", True)), False),
+    (None, False),
+])
+def test_fault_caught_by_lvs_alone(env, steps, met):
+    rec = {"id": "F7", "caught": True, "check": "lvs", "details": ""}
+    if steps is not None:
+        rec["steps"] = steps
+    env.fault(rec, "F7")
+    assert ("F7" not in _rows(env.run())) is met
 
 
 @pytest.mark.parametrize("data", ["{", {"id": "F4", "caught": True, "check": "lvs"},
@@ -277,6 +298,8 @@ def test_missing_met_fails(env):
     lambda d: d["ids"]["B2"].__setitem__("evidence", "check ota"),
     lambda d: d["ids"]["F3"].__setitem__("evidence", [{"fault": "F9", "check": "lvs"}]),
     lambda d: d["ids"]["F3"].__setitem__("evidence", [{"fault": "F3"}]),
+    lambda d: d["ids"]["F7"].__setitem__("evidence", [{"fault": "F7", "check": "lvs", "alone": "yes"}]),
+    lambda d: d["ids"]["F7"].__setitem__("evidence", [{"fault": "F7", "check": "lvs", "only": True}]),
     lambda d: d.pop("ids"),
     lambda d: d["ids"].__setitem__("B1", "not built"),
 ])
