@@ -6,7 +6,9 @@
 The runner exits 0 whether or not the netlists match, so the verdict is read from its outputs, all
 of which must agree: the deck log (<gds stem>.log) must hold exactly one verdict line and its
 completion line; the cross-reference in <gds stem>.lvsdb must pair every circuit, device, net and
-pin with status Match (a device paired with status Mismatch is a property error, e.g. W or L);
+pin with status Match and every pin paired with a pin (a pin left on a dangling net is reported
+as Match by KLayout; the deck's flag_missing_ports and this check both catch it); a paired device
+whose W or L differ is a property error;
 neither netlist may hold a black box (a circuit with no devices and no subcircuits, or a log line
 naming one). A missing or truncated log or database, or a missing tool, fails.
 
@@ -176,8 +178,11 @@ def read_verdict(log, lvsdb, top):
                 problems.append(f"{cname}: net {na.name if na else '-'} / {nb.name if nb else '-'} "
                                 f"{_status(np_.status())}")
         for pp in xref.each_pin_pair(cp):
-            if pp.status() != NX.Match:
-                pa, pb = pp.first(), pp.second()
+            pa, pb = pp.first(), pp.second()
+            if pa is None or pb is None:   # KLayout marks a pin on a dangling net as Match
+                problems.append(f"{cname}: unpaired pin {pa.name() if pa else '-'} / "
+                                f"{pb.name() if pb else '-'}")
+            elif pp.status() != NX.Match:
                 problems.append(f"{cname}: pin {pa.name() if pa else '-'} / "
                                 f"{pb.name() if pb else '-'} {_status(pp.status())}")
     black = []

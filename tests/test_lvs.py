@@ -1,6 +1,6 @@
 """LVS gate (oxstep.lvs) with the kit's deck on a tiny inverter drawn by the layout engine: the
-matching netlist passes; W or L one grid step (5 nm) off, two pins shorted in the layout and kit
-subcircuit calls in place of element letters fail; two ports swapped in the `.subckt` line pass the
+matching netlist passes; W or L one grid step (5 nm) off, two pins shorted in the layout, a pin's
+track cut open and kit subcircuit calls in place of element letters fail; two ports swapped in the `.subckt` line pass the
 deck but fail the port-order check; a missing, truncated or garbled log or database and a missing
 klayout fail."""
 import json
@@ -64,6 +64,14 @@ def test_shorted_pins_fail(tmp_path):
     assert res["details"]["log_verdict"] == "mismatch"
     assert res["details"]["property_errors"] == []      # sizes agree; connections do not
     assert any("net a,y" in p for p in res["details"]["problems"]), res["details"]
+
+
+def test_opened_net_fails(tmp_path):
+    gds = tiny.draw_inv_open(tmp_path / "inv.gds", "a")
+    res = lvs.run(gds, CASES / "inv.cdl", TOP, tmp_path / "run", PINS)
+    assert res["passed"] is False and res["match"] is False
+    assert res["details"]["log_verdict"] == "mismatch"
+    assert any("unpaired pin - / A" in p for p in res["details"]["problems"]), res["details"]
 
 
 def test_subcircuit_calls_in_reference_fail(inv_gds, tmp_path):

@@ -89,3 +89,18 @@ def draw_inv_short(gds, net_a, net_b):
     top.shapes(m4).insert(pya.Box(xa - 100, min(ya, yb), xa + 100, max(ya, yb)))
     layout.write(ly, top, gds)
     return Path(gds)
+
+
+def draw_inv_open(gds, net):
+    """The inverter with a 0.6 um gap cut into the net's labelled track between its pin and its
+    first connection, leaving the label on a dangling piece."""
+    import pya
+    ly, top, info = _inv()
+    x_pin, y_pin = (round(v * 1000) for v in info["pins"][net])
+    li = ly.layer(30, 0)
+    r = pya.Region(top.shapes(li))
+    r -= pya.Region(pya.Box(x_pin + 500, y_pin - 300, x_pin + 1100, y_pin + 300))
+    top.shapes(li).clear()
+    top.shapes(li).insert(r)
+    layout.write(ly, top, gds)
+    return Path(gds)

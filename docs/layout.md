@@ -1,0 +1,56 @@
+# Layout, DRC and LVS
+
+## Layout engine (`oxstep/layout.py`)
+
+`layout.build(devices, pins, top)` draws a block from its device list (flow.md) with the kit's
+SG13_dev PCells (`nmos`, `pmos`, `cmim`) and returns `(layout, top_cell, info)`;
+`layout.write(layout, top, gds, png)` writes the GDS and a PNG drawn with the kit's `sg13g2.lyp`.
+`blocks/<b>/layout.py` calls both; `make layout BLOCK=<b>` runs it and checks that
+`build/<b>/<b>.gds` (top cell `<b>`) and `blocks/<b>/<b>_layout.png` were written.
+
+Floor plan, bottom to top: substrate tie strip (vss), NMOS row (gate straps up), lower channel,
+upper channel (horizontal Metal3 tracks, one net per track segment, packed left-edge first), PMOS
+row in one NWell (mirrored: gate straps down), NWell tie strip (vdd), capacitor row. Every MOS
+terminal (source bar, drain bar, gate strap) goes down or up in Metal2 at its own x to its net's
+track in the channel beside its row; capacitor plates come down in Metal4; a net with tracks in
+both channels gets a Metal4 jumper. Pins: a label on Metal3's text datatype (30/25) and a pin box
+(30/2) at the left end of the net's track. Groups of exactly two devices sit side by side about
+the row's centre, the second mirrored in x; other groups stay together.
+
+The engine refuses (LayoutError, the step fails) what it cannot draw clean: sizes off the 5 nm
+grid, W not divisible into ng fingers, fingers under 0.3 um, L under 0.13 um, a PMOS finger over
+38 um (over 18 um adds a second NWell tie strip for LU.a), a PMOS bulk other than vdd or NMOS bulk
+other than vss, a cmim side under 1.7 um, a pin on no device.
+
+`build/<b>/layout/layout.json`: bounding box (um), rows, track counts, each net's track segments
+(channel, y, x span), pin label points and jumper positions.
+
+## DRC (`oxstep/drc.py`)
+
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=<gds> \
+        --topcell=<top> --run_dir=<dir> --no_density --mp=1 --density_thr=1
+
+Main and extra (maximal) decks, density left out, one thread. `make drc BLOCK=<b>` checks
+`build/<b>/<b>.gds` (`LVS_GDS=<file>` checks another GDS) and writes `build/<b>/drc/drc.json`
+`{errors_total, by_rule, deck, options, report_file, runtime_s, passed, reason}`. The merged
+report is read strictly (see the module docstring); the step passes only on zero violations.
+
+## LVS (`oxstep/lvs.py`)
+
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=<gds> \
+        --netlist=<cdl> --topcell=<top> --run_dir=<dir> --run_mode=deep
+
+`make lvs BLOCK=<b>` (`LVS_NETLIST=`, `LVS_GDS=` for other inputs) writes
+`build/<b>/lvs/lvs.json` `{match, port_order_ok, details}`. Match needs the log's single verdict
+line and completion line, every circuit, device, net and pin of the cross-reference paired with
+status Match (a paired device with other W or L is listed as a property error), and no black box;
+the port-order check compares the netlist's `.subckt <b>` line with `pins:` in block.yaml.
+
+## Editing a layout for a planted fault
+
+Between `build()` and `write()` in `blocks/<b>/layout.py` a patch can edit the database: short two
+pins with two Via3s and a Metal4 strap at their label points (`info["pins"]`, as
+`tests/cases/layout/tiny.py: draw_inv_short` does; Metal4 crosses the tracks between without
+touching them), open a net by cutting a gap into one of its tracks (`info["net_tracks"]`), or
+change one device's W by 5 nm in the list given to `build()` (pick a device with ng = 1 so that the
+finger width stays on the grid).
