@@ -162,6 +162,13 @@ def figures_ota(sizing, runs):
     fig, cross = {}, {}
     # -- ac: gain, UGF, PM; incremental gain against output level
     ac = runs["ac"]["results"]
+    # the bench's DC loop holds the output common mode at vcm: anything else is a failed
+    # operating point, never a result
+    for b in ("ac", "supply"):
+        vo = runs[b]["results"]["vocm_op"]
+        if abs(vo - c["vcm"]) > c["op_cm_tol_v"]:
+            raise measure.MeasureError(f"{b}: operating point has output common mode {vo:.4g} V, "
+                                       f"not vcm {c['vcm']} V")
     fig["dc_gain_db"] = ac["dc_gain_db"]
     fig["ugf_mhz"] = ac["ugf_mhz"]
     fig["phase_margin_deg"] = ac["phase_margin_deg"]

@@ -351,7 +351,7 @@ def bench_context():
         "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "ibias_ua": IBIAS_UA,
         "period_ns": per, "half_ns": half, "t_on_ns": t_on, "t_edge_ns": T_EDGE_NS,
         "t_off1_ns": per - t_on - 2 * T_EDGE_NS, "t_on2_ns": t_on - T_EDGE_NS,
-        "l_big": f"{L_BIG_H:g}", "t_release": "1p", "cm_v0": 0.4, "cm_k": 50, "fb_gain": 1.0,
+        "l_big": f"{L_BIG_H:g}", "t_release": "1p", "op_cm_tol_v": 0.02, "cm_v0": 0.4, "cm_k": 50, "fb_gain": 1.0,
         "cl_ac_ff": round(dv["cl_ac_ff"], 2), "inv_beta_db": round(-20 * math.log10(w["beta"]), 4),
         "beta": w["beta"], "worst_name": dv["worst_name"],
         "ac_points_per_dec": 20, "swing_targets": SWING_TARGETS, "swing_f_hz": 1.0,
@@ -380,7 +380,7 @@ def bench_context():
 # The budget: blocks/ota/datasheet.yaml
 BENCHES = {
     "ac": "open-loop AC at the operating point held by the bench's DC loops (differential on the "
-          "inputs, common mode on pin cmfb, both behind 1e9 H); outputs loaded with C_L + C_f(1-beta) "
+          "inputs, common mode on pin cmfb, both behind 1e9 H, drives clamped to the rails); outputs loaded with C_L + C_f(1-beta) "
           "of the worst integrator; phases static (phi1 high); then op + AC at 1 Hz with the "
           "differential loop holding each output level of swing_targets",
     "dc": "open-loop DC sweep of the differential input (5 uV steps, +-3 mV) with the common mode "
@@ -394,10 +394,12 @@ BENCHES = {
              "margin",
     "loopb": "as loop1 with the worst integrator's C_f, C_in (to vcm), C_p and C_L: the loop at "
              "beta; its two poles give the phase margin at beta",
-    "cmfb": "CMFB clocked at fclk for 20 periods from an operating point whose output common mode "
-            "is 50 mV above vcm; output common mode against vcm",
-    "supply": "supply current at the operating point (phi1 high) and averaged over 8 periods of a "
-              "clocked transient; output common mode over the last period",
+    "cmfb": "the worst integrator's capacitors around the OTA (inputs at vcm through C_in), CMFB "
+            "clocked at fclk for 20 periods from an operating point whose output common mode is "
+            "50 mV above vcm; output common mode against vcm",
+    "supply": "the same integrator; supply current at the operating point (phi1 high) and "
+              "averaged over 8 periods of a clocked transient; output common mode over the last "
+              "period",
 }
 
 

@@ -9,8 +9,8 @@ CLn outn 0 {{ cl_ac_ff }}f
 Efb fbx 0 vol='v(outp)-v(outn)-vodt'
 Lfb fbx fbd {{ l_big }}
 Rfb fbd 0 1
-Eipx inpx 0 vol='v(vcm) - {{ fb_gain }}*v(fbd)'
-Einx innx 0 vol='v(vcm) + {{ fb_gain }}*v(fbd)'
+Eipx inpx 0 vol='max(0, min({{ vdd }}, v(vcm) - {{ fb_gain }}*v(fbd)))'
+Einx innx 0 vol='max(0, min({{ vdd }}, v(vcm) + {{ fb_gain }}*v(fbd)))'
 Vacp inp inpx dc 0 ac 0.5
 Vacn inn innx dc 0 ac 0.5 180
 {{ c.cm_dc_loop('1', 'outp', 'outn', 'v(vcm)') }}

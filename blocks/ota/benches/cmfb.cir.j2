@@ -3,10 +3,7 @@
 {{ c.clocked_phases() }}
 * the DC loop places the output common mode {{ cmfb_step_mv }} mV above vcm at the operating
 * point; from the release time only the cell's SC CMFB acts
-Vip inp vcm 0
-Vin inn vcm 0
-CLp outp 0 {{ cl_step_ff }}f
-CLn outn 0 {{ cl_step_ff }}f
+{{ c.integrator('1', 'inp', 'inn', 'outp', 'outn', in_shift=cmfb_step_v) }}
 {{ c.cm_dc_loop('1', 'outp', 'outn', 'v(vcm)+' ~ cmfb_step_v, 'tran') }}
 {{ c.release() }}
 {{ c.ota('1', 'inp', 'inn', 'outp', 'outn') }}

@@ -1,22 +1,10 @@
 {% import '_common.j2' as c with context %}
 {{ c.header('closed-loop SC-like step of the worst integrator: settling, slew, small-step poles', opiter=False) }}
 {{ c.clocked_phases() }}
-* {{ worst_name }}: C_in from the step source to each input, C_f from each output back to the
-* opposite input, C_p at each input, C_L at each output (the CMFB capacitors are inside the cell);
-* an ideal bench switch across each C_f sets the DC point and opens at the release time
-.param cin={{ cin_ff }}f cf={{ cf_ff }}f cp={{ cp_ext_ff }}f cl={{ cl_step_ff }}f
+* {{ worst_name }}, driven by differential steps at sp/sn
 Vsp sp vcm PWL({{ step_pwl_p }})
 Vsn sn vcm PWL({{ step_pwl_n }})
-Cinp sp inp {cin}
-Cinn sn inn {cin}
-Cfp outn inp {cf}
-Cfn outp inn {cf}
-Sfp outn inp rel 0 swrel
-Sfn outp inn rel 0 swrel
-Cpp inp 0 {cp}
-Cpn inn 0 {cp}
-CLp outp 0 {cl}
-CLn outn 0 {cl}
+{{ c.integrator('1', 'inp', 'inn', 'outp', 'outn', 'sp', 'sn') }}
 {{ c.cm_dc_loop('1', 'outp', 'outn', 'v(vcm)', 'tran') }}
 {{ c.release() }}
 {{ c.ota('1', 'inp', 'inn', 'outp', 'outn') }}

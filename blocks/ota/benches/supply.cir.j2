@@ -1,17 +1,16 @@
 {% import '_common.j2' as c with context %}
 {{ c.header('supply current: operating point and clocked transient average', opiter=False) }}
 {{ c.clocked_phases() }}
-* inputs at vcm, outputs loaded as in the step bench; the ibias source is fed from vdd and counts
-Vip inp vcm 0
-Vin inn vcm 0
-CLp outp 0 {{ cl_step_ff }}f
-CLn outn 0 {{ cl_step_ff }}f
+* the ibias source is fed from vdd and counts
+{{ c.integrator('1', 'inp', 'inn', 'outp', 'outn') }}
 {{ c.cm_dc_loop('1', 'outp', 'outn', 'v(vcm)', 'tran') }}
 {{ c.release() }}
 {{ c.ota('1', 'inp', 'inn', 'outp', 'outn') }}
 .control
 {{ c.options() }}
 op
+let vocm0 = (v(outp)+v(outn))/2
+echo "RESULT vocm_op $&vocm0"
 let iop = -i(Vdd)*1e6
 echo "RESULT supply_current_ua $&iop"
 tran {{ clk_tstep_ns }}n {{ supply_tstop_ns }}n 0 {{ clk_tstep_ns }}n
