@@ -57,16 +57,32 @@ def run_step(copy, step, extra=(), jobs=1):
     return proc.returncode, proc.stdout
 
 
+def report(copy, step):
+    """The JSON verdict a step wrote in the copy's build folder (None if absent)."""
+    path = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "check": "check.json"}.get(step)
+    f = Path(copy) / "build" / "ota" / path if path else None
+    if f is None or not f.is_file():
+        return None
+    return json.loads(f.read_text())
+
+
 def plant(fault_id, patch_name, plan, workdir, jobs=1):
-    """plan: list of (step, extra_args, must) with must in {'pass', 'fail', 'setup'}.
-    'setup' steps must pass (they build inputs); a 'fail' step must exit non-zero.
-    Returns the record written to build/faults/<id>.json."""
+    """plan: list of (step, extra_args, must, why) with must in {'pass', 'fail', 'refuses', 'setup'}.
+    'fail' marks the check the specification names; 'refuses' a step before it that also exits 1
+    on the fault (listed in the record, not counted as the named check).
+    'setup' steps must pass (they build inputs); a 'fail' step must exit 1 (a judged failure, not
+    a broken input) and, unless why is None, why(report) must be true of the report it wrote: the
+    fault is caught for the reason it was planted. Returns the record written to build/faults/<id>.json."""
     copy = copy_repo(Path(workdir) / fault_id)
     apply_patch(copy, FAULTS / patch_name)
     steps = []
-    for step, extra, must in plan:
+    for step, extra, must, why in plan:
         rc, out = run_step(copy, step, extra, jobs)
-        ok = (rc != 0) if must == "fail" else (rc == 0)
+        rep = report(copy, step)
+        if must in ("fail", "refuses"):
+            ok = rc == 1 and (why is None or (rep is not None and bool(why(rep))))
+        else:
+            ok = rc == 0
         steps.append({"step": step, "args": list(extra), "must": must, "exit": rc, "as_expected": ok,
                       "tail": out[-1500:]})
         if not ok and must == "setup":
@@ -74,6 +90,7 @@ def plant(fault_id, patch_name, plan, workdir, jobs=1):
     caught = all(s["as_expected"] for s in steps) and len(steps) == len(plan)
     record = {"id": fault_id, "patch": patch_name, "caught": caught,
               "check": ", ".join(s["step"] for s in steps if s["must"] == "fail"),
+              "also_refused_by": [s["step"] for s in steps if s["must"] == "refuses"],
               "steps": steps}
     root = Path(os.environ.get("OXSTEP_BUILD") or REPO / "build")
     (root / "faults").mkdir(parents=True, exist_ok=True)

@@ -10,22 +10,51 @@ import pytest
 import faultlib
 
 FIG = ["--sources", "schematic", "--figures-only"]
+
+
+def _lvs_mismatch(rep):
+    return rep.get("match") is False
+
+
+def _ports_swapped(rep):
+    return rep.get("port_order_ok") is False and rep.get("match") is True
+
+
+def _mim_spacing(rep):
+    return any(rule.startswith("MIM.b") for rule in rep.get("by_rule", {}))
+
+
+def _figure_miss(rep):
+    """Exit 1 of the check for a judged miss: at least one MISS and no missing input."""
+    verdicts = [v for f in rep.get("figures", {}).values()
+                for per_corner in f.get("verdicts", {}).values() for v in per_corner.values()]
+    return "MISS" in verdicts and not rep.get("problems")
+
+
+_ = None
 PLANS = {
-    # id: (patch, [(step, extra args, must)])
+    # id: (patch, [(step, extra args, must, why the failing step must give)])
     "F3": ("F3_outputs_shorted_in_layout.patch",
-           [("netlist", [], "setup"), ("layout", [], "setup"), ("lvs", [], "fail")]),
+           [("netlist", [], "setup", _), ("layout", [], "setup", _),
+            ("lvs", [], "fail", _lvs_mismatch)]),
     "F4": ("F4_cmfb_caps_closer_than_mim_spacing.patch",
-           [("layout", [], "setup"), ("drc", [], "fail")]),
+           [("layout", [], "setup", _), ("drc", [], "fail", _mim_spacing)]),
     "F5": ("F5_input_pair_missized.patch",
-           [("netlist", [], "setup"), ("sim", [], "setup"), ("check", FIG, "fail")]),
+           [("netlist", [], "setup", _), ("sim", [], "setup", _),
+            ("check", FIG, "fail", _figure_miss)]),
     "F6": ("F6_net_opened_in_layout.patch",
-           [("netlist", [], "setup"), ("layout", [], "setup"), ("lvs", [], "fail")]),
-    "F7": ("F7_device_width_one_grid_step_in_layout.patch",
-           [("netlist", [], "setup"), ("layout", [], "setup"), ("lvs", [], "fail"),
-            ("drc", [], "pass"), ("sim", [], "setup"), ("check", FIG, "pass")]),
+           [("netlist", [], "setup", _), ("layout", [], "setup", _),
+            ("lvs", [], "fail", _lvs_mismatch)]),
+    "F7": ("F7_device_length_one_grid_step_in_layout.patch",
+           [("netlist", [], "setup", _), ("layout", [], "setup", _),
+            ("lvs", [], "fail", _lvs_mismatch), ("drc", [], "pass", _),
+            ("sim", [], "setup", _), ("check", FIG, "pass", _)]),
+    # The netlist step writes both forms and then refuses the swapped port order itself; LVS
+    # must refuse the CDL it wrote on its own (port-order check), DRC and figures must not.
     "F8": ("F8_subckt_ports_swapped.patch",
-           [("netlist", [], "setup"), ("layout", [], "setup"), ("lvs", [], "fail"),
-            ("drc", [], "pass"), ("sim", [], "setup"), ("check", FIG, "pass")]),
+           [("netlist", [], "refuses", None), ("layout", [], "setup", _),
+            ("lvs", [], "fail", _ports_swapped), ("drc", [], "pass", _),
+            ("sim", [], "setup", _), ("check", FIG, "pass", _)]),
 }
 
 _RESULTS = {}
