@@ -16,6 +16,7 @@ import yaml
 from . import kit
 
 FORMS = {"spice": "{b}.spice.j2", "cdl": "{b}.cdl.j2"}
+EXT = {"spice": "spice", "cdl": "cdl"}
 
 
 class NetlistError(RuntimeError):
@@ -84,10 +85,20 @@ def render(block):
             raise NetlistError(f"missing template blocks/{block}/{name}") from None
         out[form] = tmpl.render(block=block, title=info.get("spec_id", block),
                                 subckt=info.get("subckt", block), pins=pins, devices=devices)
-        got = subckt_pins(out[form], info.get("subckt", block))
-        if got != pins:
-            raise NetlistError(f"{name}: .subckt pins {got} differ from block.yaml {pins}")
     return out
+
+
+def check_port_order(block, out):
+    """Each form's .subckt pins must be block.yaml's, in order. Returns a list of problems."""
+    info = block_info(block)
+    pins = list(info["pins"])
+    problems = []
+    for form, text in out.items():
+        got = subckt_pins(text, info.get("subckt", block))
+        if got != pins:
+            problems.append(f"{FORMS[form].format(b=block)}: .subckt pins {got} differ from "
+                            f"block.yaml {pins}")
+    return problems
 
 
 def subckt_pins(text, subckt):
@@ -99,13 +110,25 @@ def subckt_pins(text, subckt):
 
 
 def step(block, **opts):
+    """Write both forms, then refuse (exit 1) a .subckt port order that differs from block.yaml.
+    The files are written first so that LVS's own port-order check can be run on them too."""
+    bdir = kit.block_build(block)
+    for form in FORMS:
+        (bdir / f"{block}.{EXT[form]}").unlink(missing_ok=True)
     try:
         out = render(block)
     except (NetlistError, kit.KitError) as exc:
         print(f"netlist: FAIL {block}: {exc}")
         return 1
-    bdir = kit.block_build(block)
-    (bdir / f"{block}.spice").write_text(out["spice"])
-    (bdir / f"{block}.cdl").write_text(out["cdl"])
+    for form, text in out.items():
+        (bdir / f"{block}.{EXT[form]}").write_text(text)
     print(f"netlist: wrote {bdir / (block + '.spice')} and {bdir / (block + '.cdl')}")
+    try:
+        problems = check_port_order(block, out)
+    except NetlistError as exc:
+        problems = [str(exc)]
+    if problems:
+        for p in problems:
+            print(f"netlist: FAIL {block}: {p}")
+        return 1
     return 0

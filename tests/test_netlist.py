@@ -110,3 +110,12 @@ def test_template_with_swapped_ports_fails(block_copy):
 def test_missing_sizing_fails(block_copy):
     (block_copy / "sizing.py").unlink()
     assert netlist.step("ota") != 0
+
+
+def test_cdl_with_swapped_ports_is_written_and_refused(block_copy):
+    p = block_copy / "ota.cdl.j2"
+    p.write_text(p.read_text().replace("{{ pins | join(' ') }}",
+                                       "{{ ([pins[1], pins[0]] + pins[2:]) | join(' ') }}"))
+    assert netlist.step("ota") == 1
+    cdl = (kit.build_root() / "ota" / "ota.cdl").read_text()
+    assert subckt_line(cdl)[2:4] == [PINS[1], PINS[0]]
