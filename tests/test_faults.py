@@ -25,10 +25,11 @@ def _mim_spacing(rep):
 
 
 def _figure_miss(rep):
-    """Exit 1 of the check for a judged miss: at least one MISS and no missing input."""
+    """A judged miss: at least one MISS verdict, and every problem listed is a miss (no missing
+    or unreadable input)."""
     verdicts = [v for f in rep.get("figures", {}).values()
                 for per_corner in f.get("verdicts", {}).values() for v in per_corner.values()]
-    return "MISS" in verdicts and not rep.get("problems")
+    return "MISS" in verdicts and all(": MISS " in p for p in rep.get("problems", []))
 
 
 _ = None

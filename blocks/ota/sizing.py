@@ -356,7 +356,7 @@ def bench_context():
         "beta": w["beta"], "worst_name": dv["worst_name"],
         "ac_points_per_dec": 20, "swing_targets": SWING_TARGETS, "swing_f_hz": 1.0,
         "swing_drop_db": SWING_DROP_DB,
-        "dc_vid_from": -0.003, "dc_vid_to": 0.003, "dc_vid_step": 5e-6,
+        "dc_vid_from": -0.008, "dc_vid_to": 0.008, "dc_vid_step": 4e-6,
         "cin_ff": round(w["cin"], 2), "cf_ff": round(w["cf"], 2), "cp_ext_ff": C_PAR_VG_FF,
         "cl_step_ff": round(dv["cl_step_ext_ff"], 2),
         "step_pwl_p": pwl(+1), "step_pwl_n": pwl(-1),
@@ -383,7 +383,7 @@ BENCHES = {
           "inputs, common mode on pin cmfb, both behind 1e9 H, drives clamped to the rails); outputs loaded with C_L + C_f(1-beta) "
           "of the worst integrator; phases static (phi1 high); then op + AC at 1 Hz with the "
           "differential loop holding each output level of swing_targets",
-    "dc": "open-loop DC sweep of the differential input (5 uV steps, +-3 mV) with the common mode "
+    "dc": "open-loop DC sweep of the differential input (4 uV steps, +-8 mV) with the common mode "
           "held on pin cmfb; gain at vod = 0 and incremental gain against output level",
     "step": "the worst integrator's capacitors around the OTA, CMFB clocked at fclk: 0.4 V "
             "differential output step up and down at the start of phase 2; settling to 0.1 % "
