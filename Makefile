@@ -26,8 +26,9 @@ all: setup
 
 flow:
 	@set -e; for s in $(STEPS); do \
-	  echo "=== $$s ($(BLOCK), $(FORM) corners)"; \
+	  echo "=== $$s ($(BLOCK), $(FORM) corners)"; t0=$$(date +%s); \
 	  $(OX) $$s --block $(BLOCK) --form $(FORM) --jobs $(JOBS); \
+	  echo "=== $$s done in $$(( $$(date +%s) - t0 )) s"; \
 	done
 
 $(STEPS) datasheet:
@@ -39,7 +40,7 @@ unmet:
 test: setup
 	@rc=0; \
 	$(MAKE) --no-print-directory flow FORM=short || rc=1; \
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests || rc=1; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider --durations=15 tests || rc=1; \
 	$(OX) unmet --block $(BLOCK) || rc=1; \
 	echo "make test: exit $$rc"; exit $$rc
 

@@ -14,9 +14,15 @@ the circuit. Every step runs alone as `make <step> BLOCK=<block>` (which calls
 | lvs | `oxstep.lvs` | GDS, CDL (`LVS_GDS`, `LVS_NETLIST` override) | `build/<b>/lvs/`, verdict `build/<b>/lvs/lvs.json` |
 | pex | `oxstep.pex` | GDS | `build/<b>/pex/<b>_pex.spice` (`.subckt <b>` with the declared pin order) |
 | pexsim | `oxstep.bench` | extracted netlist, benches | `build/<b>/results/extracted/<corner>.json` |
-| check | `oxstep.check` | results, `blocks/<b>/datasheet.yaml`, DRC/LVS verdicts | `build/<b>/check.json`; prints figure table and unmet list |
+| check | `oxstep.check` | results, `blocks/<b>/datasheet.yaml`, DRC/LVS/PEX reports | `build/<b>/check.json`; prints the figure table per corner and source, worst values, gate verdicts; exit 1 on a judged miss, 2 on a missing or unreadable input. `--sources schematic --figures-only` narrows it (planted-fault tests; such a check is no sign-off) |
+| datasheet | `oxstep.datasheet` | `datasheet.yaml`, results, reports | `blocks/<b>/datasheet.md` (values per corner and source, the run that made them) |
+| unmet | `oxstep.unmet` | `spec/oxstep.yaml`, `spec/status.yaml`, `spec/met.yaml`, check and fault records | prints the UNMET LIST; exit 1 when a row in `spec/met.yaml` is missed now, 2 on a broken input |
 
 Each step module exposes `step(block, **options) -> int` (0 when its gate passes).
+
+Reports: `drc.json` and `lvs.json` carry `passed`, `pex.json` carries `pass` and `route` (the
+extraction that ran); the check reads either field name. Planted faults (`tests/test_faults.py`)
+write `build/faults/<id>.json` `{id, caught, check, also_refused_by, steps}`.
 
 ## Conventions
 - Corners are named `mos_tt-cap_typ-res_typ` (`oxstep.kit.corner_name`). `FORM=short` runs the three
