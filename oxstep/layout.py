@@ -23,7 +23,22 @@ nets meet by construction (tests/test_layout.py runs the full DRC deck and LVS o
 box (30/2) at the left end of their net's track.
 
 Devices of one group of two are placed side by side about the row's centre, the second mirrored
-in x (input pair, matched mirrors); other groups are kept together.
+in x (input pair, matched mirrors); other groups are kept together. A group of two devices of the
+same kind and size gives net pairs (`net_pairs`: each terminal whose two nets differ); the nets of a
+pair share one span on two adjacent lines.
+
+Net classes: a device may carry `net_class: {terminal: "clock"}`. A list with any net class is
+drawn with shielded channels (`_pack_channel`): from the device row outwards, the clock tracks on
+lines of their own next to the row (short gate wires), the supply's track (vss in the lower
+channel, vdd in the upper) across the whole channel, then slots of net pairs each closed by another
+full-width supply track (every net of a pair has its partner on one side and a supply on the
+other), then the other nets. The supply tracks are joined by the Metal2 tie drop at the left. A
+clock track thus has no other signal track next to it; the remaining clock coupling is where wires
+cross. The nets on a switch's source and drain (a device with a clock gate) get the slots nearest
+the row, and a switch's three wires are drawn further apart (SW_SRC_OFFSET, SW_GATE_OFFSET): the
+coupling of its source and drain wires is a capacitor across the open switch. A list without net
+classes is packed without shields (pairs adjacent). In every row the devices' gate sides lie on the
+channel edge, so that the wires of a short device do not run side by side across the row.
 
 `step(block)` runs blocks/<block>/layout.py, which calls `build()` and `write()`.
 """
@@ -67,12 +82,18 @@ JUMPER_CLEAR = 800  # Metal4 centre to centre: 200 nm wires, 290 nm pads, > 0.21
 ROW_GAP = 600      # between device bounding boxes in a row
 CHAN_GAP = 700     # between a row's farthest point and the first track, and between channels
 CONT = 160
+GATE_OFFSET = 550  # gate wire right of the last strip
+# a device whose gate is a clock net (a switch): its three wires further apart, since the
+# coupling of its source and drain wires is a capacitor across the open switch
+SW_SRC_OFFSET = 800   # source wire left of the first source strip
+SW_GATE_OFFSET = 1350
 MIN_FINGER_W = 300
 ONE_TIE_PFINGER_W = 18000  # LU.a (P+ Activ within 20 um of an NWell tie) with the top tie strip
 MAX_PFINGER_W = 38000      # ... with a second tie strip on the gate side of the PMOS row
 BOTTOM_TIE_H = 870         # room for that strip: 190 gap + 260 Metal1 + 20 Activ + 400 NWell
 CAP_PITCH_EXTRA = 3600  # beyond the MIM width, see _cap_cell
 MIN_CAP_SIDE = 1700
+NET_CLASSES = ("clock",)
 
 
 class LayoutError(RuntimeError):
@@ -259,9 +280,13 @@ def _mos_cell(dr, spec):
     sb_y1, sb_y2 = -490, -200
     for x in sx:
         dr.box(cell, L_M1, x - half_strip, sb_y1, x + half_strip, HP)
-    dr.box(cell, L_M1, sx[0] - HP, sb_y1, sx[-1] + HP, sb_y2)
+    # a switch's source Via1 (and its vertical wire) sits SW_SRC_OFFSET left of the first strip,
+    # so that its source and drain wires are not at the strip pitch
+    switch = (spec.get("net_class") or {}).get("g") == "clock"
+    s_x = sx[0] - (SW_SRC_OFFSET if switch else 0)
+    dr.box(cell, L_M1, s_x - HP, sb_y1, sx[-1] + HP, sb_y2)
     s_y = (sb_y1 + sb_y2) // 2
-    dr.via(cell, L_V1, L_M1, L_M2, sx[0], s_y)
+    dr.via(cell, L_V1, L_M1, L_M2, s_x, s_y)
 
     # drain: a Via1 on every drain strip, joined in Metal2 across the active area
     d_y = snap(wf / 2)
@@ -273,7 +298,7 @@ def _mos_cell(dr, spec):
 
     # gate: poly bar above the active area, contacts, Metal1 bar, Via1 right of the last strip
     xf = [snap((a + b) / 2) for a, b in polys]  # finger centre on the grid (L may be odd in nm/5)
-    g_x = xs[-1] + 550
+    g_x = xs[-1] + (SW_GATE_OFFSET if switch else GATE_OFFSET)
     g_y = wf + 330
     for a, b in polys:  # finger extensions under the bar
         dr.box(cell, L_POLY, a, wf, b, wf + 200)
@@ -285,7 +310,7 @@ def _mos_cell(dr, spec):
     dr.via(cell, L_V1, L_M1, L_M2, g_x, g_y)
 
     core = _core_bbox(ly, cell)
-    terms = {"s": (sx[0], s_y), "d": (dx[0], d_y), "g": (g_x, g_y)}
+    terms = {"s": (s_x, s_y), "d": (dx[0], d_y), "g": (g_x, g_y)}
     return _Dev(spec, cell, terms, core, spec["kind"])
 
 
@@ -362,21 +387,25 @@ def row_order(specs):
 
 def _place_row(devs_mirror, x0, y_anchor, flip_y):
     """Place device cells left to right from x0. flip_y: gate side faces down (PMOS row);
-    y_anchor is where the source-bar side (local y=-490) lands. Returns right edge."""
+    y_anchor is where the source-bar side (local y=-490) of the row's tallest device lands. Every
+    device's gate side lies on the row's channel edge, so that a short device's terminal wires
+    do not run side by side across the row's height. Returns right edge."""
     pya = _DB
     x = x0
+    depth = max((d.bbox[3] - d.bbox[1] for d, _ in devs_mirror), default=0)
     for dev, mirror_x in devs_mirror:
         x1, y1, x2, y2 = dev.bbox
+        y_anchor_d = y_anchor + (depth - (y2 - y1)) * (-1 if flip_y else 1)
         if not flip_y:
             if mirror_x:  # M90: x -> -x
-                t = pya.Trans(pya.Trans.M90, x + x2, y_anchor - y1)
+                t = pya.Trans(pya.Trans.M90, x + x2, y_anchor_d - y1)
             else:
-                t = pya.Trans(pya.Trans.R0, x - x1, y_anchor - y1)
+                t = pya.Trans(pya.Trans.R0, x - x1, y_anchor_d - y1)
         else:
             if mirror_x:  # R180: x -> -x, y -> -y
-                t = pya.Trans(pya.Trans.R180, x + x2, y_anchor + y1)
+                t = pya.Trans(pya.Trans.R180, x + x2, y_anchor_d + y1)
             else:         # M0: y -> -y
-                t = pya.Trans(pya.Trans.M0, x - x1, y_anchor + y1)
+                t = pya.Trans(pya.Trans.M0, x - x1, y_anchor_d + y1)
         dev.trans = t
         x += (x2 - x1) + ROW_GAP
     return x - ROW_GAP
@@ -394,20 +423,148 @@ def _tbbox(dev):
 
 
 # ---------------------------------------------------------------- tracks
-def _pack(spans):
-    """spans: {net: (x1, x2)} -> {net: line index}; left-edge packing, nets sorted for repeatability."""
+def _pack(spans, pairs=()):
+    """spans: {net: (x1, x2)} -> ({net: line index}, line count); left-edge packing, nets sorted
+    for repeatability. A pair (a, b) with both nets in spans is packed as one item on two
+    adjacent lines (a below b) over the union of the two spans."""
+    items = []
+    paired = set()
+    for a, b in pairs:
+        if a in spans and b in spans and a not in paired and b not in paired:
+            x1 = min(spans[a][0], spans[b][0])
+            x2 = max(spans[a][1], spans[b][1])
+            items.append(((x1, x2), (a, b)))
+            paired.update((a, b))
+    items += [(sp, (n,)) for n, sp in spans.items() if n not in paired]
     lines = []   # right end of the last segment on each line
     out = {}
-    for net, (a, b) in sorted(spans.items(), key=lambda kv: (kv[1][0], kv[1][1], kv[0])):
-        for i, end in enumerate(lines):
-            if a >= end + TRACK_GAP_X:
-                lines[i] = b
-                out[net] = i
+    for (a, b), nets in sorted(items, key=lambda it: (it[0][0], it[0][1], it[1])):
+        k = len(nets)
+        for i in range(len(lines) + 1):
+            while len(lines) < i + k:
+                lines.append(None)
+            if all(e is None or a >= e + TRACK_GAP_X for e in lines[i:i + k]):
+                for j, n in enumerate(nets):
+                    lines[i + j] = b
+                    out[n] = i + j
                 break
-        else:
-            lines.append(b)
-            out[net] = len(lines) - 1
     return out, len(lines)
+
+
+def net_classes(devices, vdd="vdd", vss="vss"):
+    """{net: class} from the devices' optional `net_class` ({terminal role: class}); the one
+    class the engine acts on is "clock". A net given two classes, or a supply given one, is an
+    error."""
+    out = {}
+    for d in devices:
+        for role, cls in (d.get("net_class") or {}).items():
+            if role not in d["nets"]:
+                raise LayoutError(f"{d['name']}: net_class names terminal {role!r}, which it has not")
+            if cls not in NET_CLASSES:
+                raise LayoutError(f"{d['name']}: unknown net class {cls!r}")
+            net = d["nets"][role]
+            if net in (vdd, vss):
+                raise LayoutError(f"{d['name']}: supply {net} cannot be of class {cls}")
+            if out.setdefault(net, cls) != cls:
+                raise LayoutError(f"net {net} is given classes {out[net]} and {cls}")
+    return out
+
+
+def net_pairs(devices, exclude=()):
+    """Differential net pairs from matched device pairs: in a group of exactly two devices of the
+    same kind and size, each terminal whose nets differ gives a pair (first device's net, second's).
+    Supplies and nets in `exclude` are left out; a net that would be in two pairs is in none."""
+    groups = {}
+    for d in devices:
+        if d.get("group") is not None:
+            groups.setdefault(d["group"], []).append(d)
+    cand = []
+    for g in sorted(groups, key=str):
+        devs = groups[g]
+        if len(devs) != 2:
+            continue
+        a, b = devs
+        if (a["kind"], a["w_um"], a["l_um"], a.get("ng", 1)) != \
+                (b["kind"], b["w_um"], b["l_um"], b.get("ng", 1)):
+            continue
+        for role in sorted(a["nets"]):
+            na, nb = a["nets"][role], b["nets"].get(role)
+            if nb is None or na == nb or na in exclude or nb in exclude:
+                continue
+            cand.append((na, nb))
+    partner = {}
+    bad = set()
+    for na, nb in cand:
+        for x, y in ((na, nb), (nb, na)):
+            if partner.setdefault(x, y) != y:
+                bad.add(x)
+    out = []
+    for na, nb in cand:
+        if na in bad or nb in bad or partner.get(nb) != na:
+            continue
+        if (na, nb) not in out and (nb, na) not in out:
+            out.append((na, nb))
+    return out
+
+
+def switched_nets(devices, clocks, vdd="vdd", vss="vss"):
+    """Nets on the source or drain of a device whose gate is a clock net (the switches' nets)."""
+    out = set()
+    for d in devices:
+        if d["kind"] in ("nmos", "pmos") and d["nets"]["g"] in clocks:
+            out.update(d["nets"][r] for r in ("s", "d"))
+    return out - set(clocks) - {vdd, vss}
+
+
+def _pack_channel(spans, clocks, supply, pairs, shielded, row_below, near=()):
+    """Lines of one channel: ({net: line index}, line count, [extra supply line indices]).
+
+    Not shielded (or no supply track in the channel and no clock net): _pack of every net, pairs
+    on adjacent lines. Shielded, from the device row outwards: the clock nets on lines of their
+    own next to the row (short gate wires), the supply's track, slots of the `near` pairs (the
+    switches' nets: their terminal wires run side by side only up to the first of their tracks),
+    the other `near` nets, a supply track, slots of the other pairs, the other nets. A slot is
+    (a, b, supply): with the supply track before it, each net of a pair has its partner on one side
+    and a supply track on the other. Every supply track spans the whole channel; the two nets of a
+    pair share one span. row_below: line 0 is next to the channel's device row (below it);
+    otherwise the order is reversed."""
+    for a, b in pairs:               # the two nets of a pair: one span (equal tracks)
+        if a in spans and b in spans:
+            u = (min(spans[a][0], spans[b][0]), max(spans[a][1], spans[b][1]))
+            spans[a] = spans[b] = u
+    if shielded and supply not in spans and any(n in clocks for n in spans):
+        raise LayoutError(f"clock nets {sorted(n for n in spans if n in clocks)} in a channel "
+                          f"without its supply {supply} to shield them")
+    if not shielded or supply not in spans:
+        out, n = _pack(spans, pairs)
+        return out, n, []
+    spans[supply] = (min(s[0] for s in spans.values()), max(s[1] for s in spans.values()))
+    clk = {n: sp for n, sp in spans.items() if n in clocks}
+    rest = {n: sp for n, sp in spans.items() if n not in clk and n != supply}
+    in_pair = {n for p in pairs for n in p if p[0] in rest and p[1] in rest}
+    pos, shields = {}, []
+    cline, nc = _pack(clk, pairs)
+    pos.update(cline)
+    pos[supply] = nc
+    base = nc + 1                    # the line after the last supply track
+    for group in (True, False):
+        sel = {n: sp for n, sp in rest.items() if (n in near) == group}
+        pline, npl = _pack({n: sp for n, sp in sel.items() if n in in_pair}, pairs)
+        sline, ns = _pack({n: sp for n, sp in sel.items() if n not in in_pair})
+        if npl and base != (shields[-1] + 1 if shields else nc + 1):
+            shields.append(base)     # singles before these slots: close them off
+            base += 1
+        for n, k in pline.items():   # _pack puts pairs on lines (2m, 2m+1)
+            pos[n] = base + 3 * (k // 2) + (k % 2)
+        shields += [base + 3 * m + 2 for m in range(npl // 2)]
+        base += 3 * (npl // 2)
+        for n, k in sline.items():
+            pos[n] = base + k
+        base += ns
+    total = base
+    if row_below:
+        return pos, total, shields
+    return ({n: total - 1 - k for n, k in pos.items()}, total, [total - 1 - k for k in shields])
 
 
 def build(devices, pins, top, vdd="vdd", vss="vss"):
@@ -514,13 +671,23 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
     for p, ch in pin_ch.items():
         sp = lspan if ch == "L" else uspan
         sp[p] = (x_left, sp[p][1])
-    lline, nl = _pack(lspan)
-    uline, nu = _pack(uspan)
+    classes = net_classes(devices, vdd=vdd, vss=vss)
+    clocks = {n for n, c in classes.items() if c == "clock"}
+    pairs = net_pairs(devices, exclude={vdd, vss})
+    # a list with net classes gets shielded channels (see _pack_channel)
+    shielded = bool(classes)
+    near = switched_nets(devices, clocks, vdd=vdd, vss=vss)
+    lline, nl, lshield = _pack_channel(lspan, clocks, vss, pairs, shielded, row_below=True,
+                                       near=near)
+    uline, nu, ushield = _pack_channel(uspan, clocks, vdd, pairs, shielded, row_below=False,
+                                       near=near)
 
     y_l0 = n_top + CHAN_GAP
     ly_of = {n: y_l0 + i * TRACK_PITCH for n, i in lline.items()}
     y_u0 = y_l0 + max(nl - 1, 0) * TRACK_PITCH + CHAN_GAP + TRACK_PITCH
     uy_of = {n: y_u0 + i * TRACK_PITCH for n, i in uline.items()}
+    lshield_y = [y_l0 + i * TRACK_PITCH for i in lshield]
+    ushield_y = [y_u0 + i * TRACK_PITCH for i in ushield]
     y_ctop = y_u0 + max(nu - 1, 0) * TRACK_PITCH
 
     # ---- PMOS row: gate side down, lowest point CHAN_GAP above the top track
@@ -556,8 +723,9 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         _tie(dr, topc, x_t1, x_t2, y_tm1, y_tm2, p_type=True)
         dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_tm1 + y_tm2) // 2)
         dr.box(topc, L_M2, x_tap - WIRE // 2, (y_tm1 + y_tm2) // 2, x_tap + WIRE // 2,
-               ly_of[vss])
-        dr.via(topc, L_V2, L_M2, L_M3, x_tap, ly_of[vss])
+               max([ly_of[vss]] + lshield_y))
+        for y in [ly_of[vss]] + lshield_y:
+            dr.via(topc, L_V2, L_M2, L_M3, x_tap, y)
 
     nw_top = p_top
     if prow:
@@ -566,9 +734,10 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         y_nt2 = y_nt1 + 260
         _tie(dr, topc, x_t1, xr_p + 300, y_nt1, y_nt2, p_type=False)
         dr.via(topc, L_V1, L_M1, L_M2, x_tap, (y_nt1 + y_nt2) // 2)
-        dr.box(topc, L_M2, x_tap - WIRE // 2, uy_of[vdd], x_tap + WIRE // 2,
+        dr.box(topc, L_M2, x_tap - WIRE // 2, min([uy_of[vdd]] + ushield_y), x_tap + WIRE // 2,
                (y_nt1 + y_nt2) // 2)
-        dr.via(topc, L_V2, L_M2, L_M3, x_tap, uy_of[vdd])
+        for y in [uy_of[vdd]] + ushield_y:
+            dr.via(topc, L_V2, L_M2, L_M3, x_tap, y)
         nw_y1 = min(_tbbox_layer(ly, d, L_NWELL)[1] for d, _ in prow)
         if bottom_tie:
             y_low = min(_tbbox(d)[1] for d, _ in prow)
@@ -602,6 +771,10 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
     for chan_span, y_of in ((lspan, ly_of), (uspan, uy_of)):
         for net, (a, b) in chan_span.items():
             dr.box(topc, L_M3, snap(a), y_of[net] - TRACK // 2, snap(b), y_of[net] + TRACK // 2)
+    for chan_span, sup, ys in ((lspan, vss, lshield_y), (uspan, vdd, ushield_y)):
+        for y in ys:
+            a, b = chan_span[sup]
+            dr.box(topc, L_M3, snap(a), y - TRACK // 2, snap(b), y + TRACK // 2)
 
     # ---- pins: label (text datatype) and pin box at the left end of the net's track
     for p in pins:
@@ -621,9 +794,16 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
                              for ch, sp, yo in (("lower", lspan, ly_of), ("upper", uspan, uy_of))
                              if net in sp]
                        for net in sorted(set(lspan) | set(uspan))},
+        "shield_tracks": [{"net": sup, "channel": ch, "y_um": y / 1000,
+                           "x_um": [snap(sp[sup][0]) / 1000, snap(sp[sup][1]) / 1000]}
+                          for ch, sup, sp, ys in (("lower", vss, lspan, lshield_y),
+                                                  ("upper", vdd, uspan, ushield_y))
+                          for y in ys],
         "pins": {p: [(x_left + 300) / 1000, (ly_of if pin_ch[p] == "L" else uy_of)[p] / 1000]
                  for p in pins},
         "jumpers_x_um": {net: x / 1000 for net, x in x_jump.items()},
+        "net_classes": {n: classes[n] for n in sorted(classes)},
+        "net_pairs": [list(p) for p in pairs],
         "rows": {"nmos": [d.spec["name"] for d, _ in nrow], "pmos": [d.spec["name"] for d, _ in prow],
                  "cmim": [d.spec["name"] for d, _ in crow]},
     }

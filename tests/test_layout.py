@@ -37,7 +37,16 @@ def _perturbed():
     return devs
 
 
-CASES = {"standin": standin_ota.devices, "perturbed": _perturbed}
+def _clocked():
+    """The stand-in with its switch gates in net class "clock" (shielded clock tracks)."""
+    devs = copy.deepcopy(standin_ota.devices())
+    for d in devs:
+        if d["kind"] != "cmim" and d["nets"]["g"].startswith("phi"):
+            d["net_class"] = {"g": "clock"}
+    return devs
+
+
+CASES = {"standin": standin_ota.devices, "perturbed": _perturbed, "clocked": _clocked}
 
 
 @pytest.fixture(scope="module", params=sorted(CASES))
@@ -203,3 +212,171 @@ def test_list_without_pmos_is_drc_clean_and_matches(tmp_path):
     assert res["passed"] is True, (res["reason"], res["by_rule"])
     res = lvs.run(gds, tmp_path / "half.cdl", "half", tmp_path / "lvs", pins)
     assert res["passed"] is True, res["details"]
+
+
+# ---------------------------------------------------------------- net classes and pairs
+
+CLOCKS = {"phi1", "phi1b", "phi2", "phi2b"}
+
+
+def _lines(info, channel):
+    """{net: y_um} of the tracks in one channel."""
+    return {n: t["y_um"] for n, segs in info["net_tracks"].items() for t in segs
+            if t["channel"] == channel}
+
+
+def _all_lines(info, channel):
+    """{y_um: set of nets} of one channel, the extra supply (shield) tracks included."""
+    out = {}
+    for n, segs in info["net_tracks"].items():
+        for t in segs:
+            if t["channel"] == channel:
+                out.setdefault(t["y_um"], set()).add(n)
+    for t in info["shield_tracks"]:
+        if t["channel"] == channel:
+            out.setdefault(t["y_um"], set()).add(t["net"])
+    return out
+
+
+def test_clock_tracks_are_shielded_from_every_other_track():
+    ly, top, info = layout.build(_clocked(), standin_ota.PINS, "ota")
+    assert set(info["net_classes"]) == CLOCKS
+    low, up = _lines(info, "lower"), _lines(info, "upper")
+    assert {"phi1", "phi2"} <= set(low) and {"phi1b", "phi2b"} <= set(up)
+    # lower channel (NMOS row below): clocks < vss < other nets; upper: other nets < vdd < clocks
+    for n, y in low.items():
+        if n in CLOCKS:
+            assert y < low["vss"], n
+        elif n != "vss":
+            assert y > low["vss"], n
+    for n, y in up.items():
+        if n in CLOCKS:
+            assert y > up["vdd"], n
+        elif n != "vdd":
+            assert y < up["vdd"], n
+    # every supply track spans every track of its channel
+    for sup, chan in (("vss", "lower"), ("vdd", "upper")):
+        segs = [t for t in info["net_tracks"][sup] if t["channel"] == chan]
+        segs += [t for t in info["shield_tracks"] if t["channel"] == chan]
+        assert len(segs) >= 2
+        for seg in segs:
+            for n, tracks in info["net_tracks"].items():
+                for t in tracks:
+                    if t["channel"] == chan:
+                        assert seg["x_um"][0] <= t["x_um"][0] and t["x_um"][1] <= seg["x_um"][1]
+
+
+def test_each_net_of_a_pair_has_its_partner_and_a_supply_beside_it():
+    _ly, _top, info = layout.build(_clocked(), standin_ota.PINS, "ota")
+    assert info["net_pairs"]
+    checked = 0
+    for chan, sup in (("lower", "vss"), ("upper", "vdd")):
+        lines = _all_lines(info, chan)
+        ys = sorted(lines)
+        pitch = layout.TRACK_PITCH / 1000
+        for a, b in info["net_pairs"]:
+            la, lb = _lines(info, chan), None
+            if a not in la or b not in la:
+                continue
+            ya, yb = la[a], la[b]
+            assert abs(abs(ya - yb) - pitch) < 1e-6, (a, b)
+            for n, y, other in ((a, ya, yb), (b, yb, ya)):
+                far = y + (y - other)
+                k = min(ys, key=lambda v: abs(v - far))
+                assert abs(k - far) < 1e-6 and lines[k] == {sup}, (chan, n)
+                checked += 1
+            sa = [t["x_um"] for t in info["net_tracks"][a] if t["channel"] == chan][0]
+            sb = [t["x_um"] for t in info["net_tracks"][b] if t["channel"] == chan][0]
+            assert sa == sb
+    assert checked >= 4
+
+
+def test_without_a_clock_class_no_shield_is_forced():
+    _ly, _top, info = layout.build(standin_ota.devices(), standin_ota.PINS, "ota")
+    assert info["net_classes"] == {}
+    low = _lines(info, "lower")
+    assert any(low[n] > low["vss"] for n in low if n != "vss")
+
+
+def test_net_pairs_come_from_matched_device_pairs_only():
+    pairs = layout.net_pairs(standin_ota.devices(), exclude={"vdd", "vss"})
+    flat = {n for p in pairs for n in p}
+    assert ("inp", "inn") in pairs or ("inn", "inp") in pairs
+    assert ("c1a", "c2a") in pairs                       # sw1: two 1/0.13 switches
+    assert "outp" not in flat or ("outp", "outn") in pairs or ("outn", "outp") in pairs
+    assert not flat & {"vdd", "vss"}
+    # psw2 pairs a 40 um with a 1 um device: no pair from it
+    devs = [d for d in standin_ota.devices() if d["group"] == "psw2"]
+    assert layout.net_pairs(devs) == []
+    # a net that would be in two pairs is in none
+    two = [_one(name="A", nets={"d": "x", "g": "a", "s": "vss", "b": "vss"}, group="g1"),
+           _one(name="B", nets={"d": "y", "g": "a", "s": "vss", "b": "vss"}, group="g1"),
+           _one(name="C", nets={"d": "x", "g": "a", "s": "vss", "b": "vss"}, group="g2"),
+           _one(name="D", nets={"d": "z", "g": "a", "s": "vss", "b": "vss"}, group="g2")]
+    assert layout.net_pairs(two) == []
+
+
+def test_pack_puts_a_pair_on_adjacent_lines_over_one_span():
+    spans = {"a": (0, 1000), "b": (5000, 9000), "c": (0, 20000), "d": (2000, 3000)}
+    out, n = layout._pack(spans, pairs=[("a", "b")])
+    assert out["b"] == out["a"] + 1
+    assert out["c"] not in (out["a"], out["b"])
+    assert n == len(set(out.values()))
+    # without the pair a and b share one line
+    out2, _ = layout._pack(spans)
+    assert out2["a"] == out2["b"]
+
+
+@pytest.mark.parametrize("edit,msg", [
+    (lambda d: d.update(net_class={"g": "clock"}, nets={"d": "y", "g": "vss", "s": "vss",
+                                                        "b": "vss"}), "supply"),
+    (lambda d: d.update(net_class={"g": "noisy"}), "unknown net class"),
+    (lambda d: d.update(net_class={"x": "clock"}), "terminal"),
+])
+def test_engine_refuses_bad_net_classes(edit, msg):
+    dev = _one()
+    edit(dev)
+    with pytest.raises(layout.LayoutError, match=msg):
+        layout.build([dev], ["y", "vss"], "t")
+
+
+def test_clock_in_a_channel_without_its_supply_is_refused():
+    # clock k reaches only the upper channel (a capacitor plate; no PMOS, so no vdd track there)
+    devs = [_one(), {"name": "C", "kind": "cmim", "w_um": 2.0, "l_um": 2.0, "ng": 1,
+                     "nets": {"top": "k", "bot": "y"}, "group": None,
+                     "net_class": {"top": "clock"}}]
+    with pytest.raises(layout.LayoutError, match="without its supply vdd"):
+        layout.build(devs, ["a", "y", "vss"], "t")
+    devs[1]["net_class"] = {"bot": "clock"}           # y: lower channel, shielded by vss
+    _ly, _top, info = layout.build(devs, ["a", "y", "vss"], "t")
+    assert info["net_classes"] == {"y": "clock"}
+
+
+def test_gate_sides_lie_on_the_channel_edge_of_each_row():
+    """Short devices sit at the channel side of their row (their wires do not run side by side
+    across the row's height): equal device tops in the NMOS row, equal bottoms in the PMOS row."""
+    devs = _clocked()
+    _ly, top, info = layout.build(devs, standin_ota.PINS, "ota")
+    insts = {i.cell.name: i for i in top.each_inst()}
+    kinds = {d["name"]: d["kind"] for d in devs}
+    heights = {d["name"]: d["w_um"] / d["ng"] for d in devs if d["kind"] != "cmim"}
+    assert len(set(heights.values())) > 2             # rows of mixed heights
+    tops = {insts[f"dev_{n}"].bbox().top for n in info["rows"]["nmos"]}
+    bottoms = {insts[f"dev_{n}"].bbox().bottom for n in info["rows"]["pmos"]}
+    assert len(tops) == 1 and len(bottoms) == 1
+    assert all(kinds[n] == "nmos" for n in info["rows"]["nmos"])
+
+
+def test_a_switch_has_its_wires_further_apart():
+    pya = layout._kit_db()
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    dr = layout._Drawer(ly)
+    plain = layout._mos_cell(dr, _one(name="A"))
+    sw = layout._mos_cell(dr, _one(name="B", net_class={"g": "clock"}))
+
+    def gaps(dev):
+        return (dev.terms["d"][0] - dev.terms["s"][0], dev.terms["g"][0] - dev.terms["d"][0])
+    assert gaps(sw)[0] - gaps(plain)[0] == layout.SW_SRC_OFFSET
+    assert gaps(sw)[1] - gaps(plain)[1] == layout.SW_GATE_OFFSET - layout.GATE_OFFSET
+    assert layout.SW_SRC_OFFSET > 0 and layout.SW_GATE_OFFSET > layout.GATE_OFFSET

@@ -116,3 +116,33 @@ def test_check_devices_rejects_duplicate_names(sz):
     devs[1]["name"] = devs[0]["name"]
     with pytest.raises(sz.SizingError, match="duplicate"):
         sz.check_devices(devs)
+
+
+def test_cmfb_caps_follow_the_clock_coupling_budget(sz):
+    cc = sz.cmfb_caps()
+    # 2 C2 >= C_cc VDD / (share * CM_max), the side the smallest on its 0.05 um step
+    need = sz.CLOCK_COUPLING_MAX_FF * sz.VDD / (sz.CM_SHARE_CLOCK * sz.CM_ERROR_MAX_MV * 1e-3)
+    assert 2 * cc["c2_ff"] >= need
+    smaller = cc["side_um"] - sz.CMIM_SIDE_STEP_UM
+    assert 2 * smaller ** 2 * sz.CMIM_FF_PER_UM2 < need
+    assert cc["cm_clock_mv"] <= sz.CM_SHARE_CLOCK * sz.CM_ERROR_MAX_MV
+    by = {d["name"]: d for d in sz.devices()}
+    for n in ("C1P", "C1N", "C2P", "C2N"):
+        assert by[n]["w_um"] == by[n]["l_um"] == cc["side_um"]
+    # the output load the budget uses is the drawn CMFB capacitors
+    assert sz.derive()["cmfb_load_ff"] == pytest.approx(2 * cc["c2_ff"])
+
+
+def test_switch_gates_are_clock_nets_and_pn_couples_are_pairs(sz):
+    devs = sz.devices()
+    for d in devs:
+        if d["name"].startswith("MS"):
+            assert d.get("net_class") == {"g": "clock"} and d["nets"]["g"].startswith("phi")
+        else:
+            assert "net_class" not in d
+    groups = {}
+    for d in devs:
+        groups.setdefault(d["group"], []).append(d["name"])
+    for g, names in groups.items():
+        if g.startswith("cmfb"):
+            assert len(names) == 2 and names[0].endswith("P") and names[1].endswith("N"), g

@@ -163,9 +163,30 @@ I_IN_UA = 10.0         # each input transistor
 I_BR_UA = 5.0         # each output branch (cascodes and sinks)
 I_BIAS_BR_UA = 5.0     # each bias branch and the replica's output branch
 
-# CMFB capacitors (cap_cmim, square, side in um)
-C1_SIDE_UM = 5.2
-C2_SIDE_UM = 5.2
+# CMFB capacitors (cap_cmim, square, side in um): derived in cmfb_caps()
+CLOCK_COUPLING_MAX_FF = 0.5   # net clock-to-CMFB-node coupling the layout is held to (shielded
+                              # clock tracks; the measure is the extracted one, see the datasheet)
+CM_SHARE_CLOCK = 0.2          # share of the CM error budget given to that coupling
+CMIM_SIDE_STEP_UM = 0.05
+
+
+def cmfb_caps():
+    """Sense capacitors C2 (each output to the CMFB node) from the clock charge they must absorb:
+    a clock edge of VDD through C_cc onto the CMFB node moves the output common mode by
+    C_cc VDD / (2 C2) (the loop holds the node; the charge sits on the two C2). With C_cc at the
+    layout's limit and CM_SHARE_CLOCK of the CM budget: 2 C2 >= C_cc VDD / (share * CM_max).
+    C1 (refresh) equals C2. kT/C of 2 C2 is reported beside it."""
+    c2_min = CLOCK_COUPLING_MAX_FF * VDD / (CM_SHARE_CLOCK * CM_ERROR_MAX_MV * 1e-3) / 2
+    side = math.ceil(math.sqrt(c2_min / CMIM_FF_PER_UM2) / CMIM_SIDE_STEP_UM - 1e-9) * CMIM_SIDE_STEP_UM
+    side = round(side, 3)
+    c2 = side ** 2 * CMIM_FF_PER_UM2
+    ktc_uv = math.sqrt(1.380649e-23 * 300.15 / (2 * c2 * 1e-15)) * 1e6
+    return {"c2_min_ff": c2_min, "side_um": side, "c2_ff": c2, "ktc_uv": ktc_uv,
+            "cm_clock_mv": CLOCK_COUPLING_MAX_FF * VDD / (2 * c2) * 1e3}
+
+
+C1_SIDE_UM = cmfb_caps()["side_um"]
+C2_SIDE_UM = C1_SIDE_UM
 
 
 def _grid(x):
@@ -266,18 +287,24 @@ def devices():
     d.append(mos("MR7", "nmos", *_scaled("ncas", kr), "vbref", "vbnc", "rs", "replica"))
     d.append(mos("MR9", "nmos", *_scaled("sink", kr), "rs", "vbref", "vss", "replica"))
     # --- dynamic SC CMFB ---------------------------------------------------------------------
+    # every P/N couple is a group of two, so that the layout places it mirrored about the row's
+    # centre and routes its two nets on adjacent tracks of equal span (equal parasitics)
     for side, out in (("p", "outp"), ("n", "outn")):
         a, b, s = f"c1a{side}", f"c1b{side}", side.upper()
-        d.append(cap(f"C2{s}", C2_SIDE_UM, out, "cmfb", "cmfb_cap"))
-        d.append(cap(f"C1{s}", C1_SIDE_UM, a, b, "cmfb_cap"))
+        d.append(cap(f"C2{s}", C2_SIDE_UM, out, "cmfb", "cmfb_c2"))
+        d.append(cap(f"C1{s}", C1_SIDE_UM, a, b, "cmfb_c1"))
         # output-side plate: transmission gates to vcm (phi1) and to the output (phi2)
-        d.append(mos(f"MS1N{s}", "nmos", *SWITCH, a, "phi1", "vcm", "cmfb_sw"))
-        d.append(mos(f"MS1P{s}", "pmos", *SWITCH, a, "phi1b", "vcm", "cmfb_sw"))
-        d.append(mos(f"MS2N{s}", "nmos", *SWITCH, a, "phi2", out, "cmfb_sw"))
-        d.append(mos(f"MS2P{s}", "pmos", *SWITCH, a, "phi2b", out, "cmfb_sw"))
+        d.append(mos(f"MS1N{s}", "nmos", *SWITCH, a, "phi1", "vcm", "cmfb_s1n"))
+        d.append(mos(f"MS1P{s}", "pmos", *SWITCH, a, "phi1b", "vcm", "cmfb_s1p"))
+        d.append(mos(f"MS2N{s}", "nmos", *SWITCH, a, "phi2", out, "cmfb_s2n"))
+        d.append(mos(f"MS2P{s}", "pmos", *SWITCH, a, "phi2b", out, "cmfb_s2p"))
         # control-side plate (about 0.4 V): NMOS switches to vbref (phi1) and to cmfb (phi2)
-        d.append(mos(f"MS3{s}", "nmos", *SWITCH, b, "phi1", "vbref", "cmfb_sw"))
-        d.append(mos(f"MS4{s}", "nmos", *SWITCH, b, "phi2", "cmfb", "cmfb_sw"))
+        d.append(mos(f"MS3{s}", "nmos", *SWITCH, b, "phi1", "vbref", "cmfb_s3"))
+        d.append(mos(f"MS4{s}", "nmos", *SWITCH, b, "phi2", "cmfb", "cmfb_s4"))
+    # the layout engine keeps clock tracks apart from every other track (net class "clock")
+    for dv in d:
+        if dv["group"].startswith("cmfb_s"):
+            dv["net_class"] = {"g": "clock"}
     check_devices(d)
     return d
 
@@ -415,6 +442,7 @@ def datasheet():
     ctx = bench_context()
     cu = dv["c_unit_ff"]
     ops = operating_points()
+    cc = cmfb_caps()
 
     def integ(name, i):
         return (f"{name}: C_f {i['cf']:.1f} fF, C_in {i['cin']:.1f} fF, C_p {i['cp']:.1f} fF, "
@@ -516,7 +544,19 @@ def datasheet():
             "unit": "mV", "max": CM_ERROR_MAX_MV, "bench": "cmfb",
             "crosscheck": "supply: the same measure after 12 periods started from balance",
             "derivation": (f"The brief's {CM_ERROR_MAX_MV:g} mV keeps both outputs of the 0.5 V "
-                           f"peak differential swing inside the range where the gain holds.")},
+                           f"peak differential swing inside the range where the gain holds. "
+                           f"CMFB capacitors: a clock edge of {VDD:g} V coupled through C_cc onto "
+                           f"the CMFB node moves the output common mode by C_cc VDD/(2 C2). The "
+                           f"layout keeps C_cc (net, per clock edge) within "
+                           f"{CLOCK_COUPLING_MAX_FF:g} fF (clock tracks shielded by a supply track); "
+                           f"giving that {CM_SHARE_CLOCK * 100:.0f} % of the budget: 2 C2 >= "
+                           f"{CLOCK_COUPLING_MAX_FF:g} fF * {VDD:g} V / "
+                           f"{CM_SHARE_CLOCK * CM_ERROR_MAX_MV:g} mV, C2 >= {cc['c2_min_ff']:.1f} fF: "
+                           f"square side {cc['side_um']:g} um ({cc['c2_ff']:.1f} fF at "
+                           f"{CMIM_FF_PER_UM2:g} fF/um2, {cc['cm_clock_mv']:.1f} mV at the coupling "
+                           f"limit); C1 = C2. kT/C of 2 C2: {cc['ktc_uv']:.0f} uV rms. The rest of "
+                           f"the budget is for the switches' own charge injection and the CMFB's "
+                           f"static error.")},
         "cmfb_settle_us": {
             "description": f"time until the output common mode, sampled at the end of each phase "
                            f"1, stays within {CMFB_SETTLE_TOL_MV:g} mV of its final value, from a "
