@@ -380,3 +380,70 @@ def test_a_switch_has_its_wires_further_apart():
     assert gaps(sw)[0] - gaps(plain)[0] == layout.SW_SRC_OFFSET
     assert gaps(sw)[1] - gaps(plain)[1] == layout.SW_GATE_OFFSET - layout.GATE_OFFSET
     assert layout.SW_SRC_OFFSET > 0 and layout.SW_GATE_OFFSET > layout.GATE_OFFSET
+
+
+# ---------------------------------------------------------------- the OTA's extracted coupling
+
+@pytest.fixture(scope="module")
+def ota_coupling(tmp_path_factory):
+    """The OTA drawn from blocks/ota/sizing.py, every net labelled on its track, Magic C+coupling
+    extraction (oxstep.pex.run_magic): {(net, net): fF} summed over the coupling capacitors."""
+    import importlib.util
+    import yaml
+    from oxstep import pex
+    ota = kit.REPO / "blocks" / "ota"
+    spec = importlib.util.spec_from_file_location("ota_sizing_l", ota / "sizing.py")
+    sz = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(sz)
+    pins = yaml.safe_load((ota / "block.yaml").read_text())["pins"]
+    ly, top, info = layout.build(sz.devices(), pins, "ota")
+    pya = layout._kit_db()
+    li = ly.layer(*layout.L_M3_TEXT)
+    for net, segs in info["net_tracks"].items():
+        if net not in pins:
+            t = segs[0]
+            x = layout.snap(t["x_um"][0] * 1000 + 400)
+            top.shapes(li).insert(pya.Text(net, pya.Trans(x, round(t["y_um"] * 1000))))
+    d = tmp_path_factory.mktemp("ota_coupling")
+    layout.write(ly, top, d / "lab.gds")
+    r = pex.run_magic(d / "c", d / "lab.gds", "ota", sorted(info["net_tracks"]), resistance=False)
+    cc = {}
+    for line in r["netlist"].read_text().splitlines():
+        p = line.split()
+        if len(p) == 4 and p[0].startswith("C") and p[3].endswith("f") and p[1] != p[2]:
+            key = tuple(sorted((p[1], p[2])))
+            cc[key] = cc.get(key, 0.0) + float(p[3][:-1])
+    assert cc, "no coupling capacitor extracted"
+    return {"cc": cc, "limit_ff": sz.CLOCK_COUPLING_MAX_FF}
+
+
+def _c(cc, a, b):
+    return cc.get(tuple(sorted((a, b))), 0.0)
+
+
+def test_ota_net_clock_coupling_into_the_cmfb_island_is_within_the_sizing_limit(ota_coupling):
+    """Per clock edge (phi and its complement switch together) the net coupling into the CMFB
+    node and into each C1 control plate stays within sizing's CLOCK_COUPLING_MAX_FF."""
+    cc, lim = ota_coupling["cc"], ota_coupling["limit_ff"]
+    for net in ("cmfb", "c1bp", "c1bn"):
+        for phi in ("phi1", "phi2"):
+            net_c = _c(cc, net, phi) - _c(cc, net, phi + "b")
+            assert abs(net_c) < lim, (net, phi, net_c)
+    assert _c(cc, "cmfb", "phi2") < lim and _c(cc, "cmfb", "phi1") < lim
+
+
+def test_ota_pn_nets_see_equal_parasitics(ota_coupling):
+    cc = ota_coupling["cc"]
+
+    def total(n):
+        return sum(v for k, v in cc.items() if n in k)
+    for p, n in (("outp", "outn"), ("c1ap", "c1an"), ("c1bp", "c1bn"), ("inp", "inn")):
+        tp, tn = total(p), total(n)
+        assert abs(tp - tn) <= 0.05 * max(tp, tn), (p, tp, n, tn)
+    # the capacitor across the open output switch (c1a to its own output) against the crossed one:
+    # in phase 1 c1a steps by (vcm - vout) and kicks the output through it. Seen on the step bench
+    # (mos_ff, extracted, 0.4 V level): 3.0 fF gave a 0.5 mV kick (past the 0.4 mV settling band),
+    # 1.2 fF gave 0.2 mV
+    same = _c(cc, "c1ap", "outp") + _c(cc, "c1an", "outn")
+    cross = _c(cc, "c1ap", "outn") + _c(cc, "c1an", "outp")
+    assert same - cross < 1.5, (same, cross)
