@@ -165,7 +165,7 @@ I_BIAS_BR_UA = 5.0     # each bias branch and the replica's output branch
 
 # CMFB capacitors (cap_cmim, square, side in um): derived in cmfb_caps()
 CLOCK_COUPLING_MAX_FF = 0.5   # net clock-to-CMFB-node coupling the layout is held to (shielded
-                              # clock tracks; the measure is the extracted one, see the datasheet)
+                              # clock tracks; tests/test_layout.py checks the Magic extraction)
 CM_SHARE_CLOCK = 0.2          # share of the CM error budget given to that coupling
 CMIM_SIDE_STEP_UM = 0.05
 
