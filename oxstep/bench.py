@@ -156,6 +156,23 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
 
 
 # ------------------------------------------------------------------ the OTA's figures
+def cmfb_settle_predicted_us(devices, c):
+    """CMFB settling computed from the capacitors alone: each phase 2 shares the sense capacitor
+    C2's error with the refresh capacitor C1, leaving r = C2 / (C1 + C2) of it; the output common
+    mode is within tol after n = ceil(ln(e0 / tol) / ln(1 / r)) periods, read at the sample of
+    period n (end of its phase 1)."""
+    area = {}
+    for d in devices:
+        if d["kind"] == "cmim" and d["group"] in ("cmfb_c1", "cmfb_c2"):
+            area.setdefault(d["group"], set()).add(round(d["w_um"] * d["l_um"], 6))
+    if set(area) != {"cmfb_c1", "cmfb_c2"} or any(len(v) != 1 for v in area.values()):
+        raise measure.MeasureError(f"CMFB capacitors not found as one C1 and one C2 size: {area}")
+    c1, c2 = area["cmfb_c1"].pop(), area["cmfb_c2"].pop()
+    r = c2 / (c1 + c2)
+    n = math.ceil(math.log(c["cmfb_step_v"] / c["cmfb_tol_v"]) / math.log(1 / r) - 1e-12)
+    return (c["t_sample_ns"] + n * c["period_ns"]) * 1e-3
+
+
 def figures_ota(sizing, runs):
     """(figures, crosscheck) from the OTA's five bench runs; see blocks/ota/datasheet.yaml."""
     c = sizing.bench_context()
@@ -217,7 +234,7 @@ def figures_ota(sizing, runs):
     times = [(k * c["period_ns"] + c["t_sample_ns"]) * ns for k in range(c["cmfb_periods"])]
     samples = measure.sample_at(cm["x"], cm["vocm"], times)
     fig["cmfb_settle_us"] = measure.settle_of_samples(times, samples, c["cmfb_tol_v"]) / 1e-6
-    cross["cmfb_settle_us"] = measure.geometric_settle(times, samples, c["cmfb_tol_v"]) / 1e-6
+    cross["cmfb_settle_us"] = cmfb_settle_predicted_us(sizing.devices(), c)
     sp = measure.load_wrdata(Path(runs["supply"]["run_dir"]) / "supply.dat", ["vocm", "phi1"])
     tend = sp["x"][-1]
     cross["cm_error_mv"] = measure.max_abs_dev(sp["x"], sp["vocm"], c["vcm"],

@@ -232,23 +232,3 @@ def settle_of_samples(times, samples, tol):
     return float(times[k + 1])
 
 
-def geometric_settle(times, samples, tol):
-    """Settling time predicted from a geometric fit of the sample-to-sample differences
-    d_n = d_0 r^n (the CMFB's charge sharing is a first-order discrete loop): the time at which the
-    remaining error d_n r/(1-r) falls below tol."""
-    times, samples = _arrays(times, samples)
-    d = np.diff(samples)
-    sel = np.abs(d) > 1e-7
-    idx = np.nonzero(sel)[0]
-    if len(idx) < 3:
-        raise MeasureError("too few changing samples for a geometric fit")
-    idx = idx[: max(3, len(idx) // 2)]
-    slope, icpt = np.polyfit(idx, np.log(np.abs(d[idx])), 1)
-    r = math.exp(slope)
-    if not 0 < r < 1:
-        raise MeasureError(f"samples do not converge geometrically (r = {r:.3g})")
-    # remaining error after sample n: |d_n| r/(1-r) with |d_n| = exp(icpt) r^n
-    n = (math.log(tol * (1 - r) / r) - icpt) / slope
-    n = max(0.0, n)
-    dtm = float(np.mean(np.diff(times)))
-    return float(times[0] + (n + 1) * dtm)

@@ -86,9 +86,28 @@ def test_supply_current_op_against_transient_average(result):
     assert abs(op - tr) <= 0.05 * op
 
 
-def test_cmfb_settling_two_readings(result):
+def test_cmfb_settling_against_capacitor_ratio(result):
+    """Within 1.5 clock periods of the charge-sharing prediction: a factor of 2 in the ratio
+    C2/(C1+C2) moves the prediction by about 3 periods."""
     a, b = fx(result, "cmfb_settle_us")
     assert abs(a - b) <= 1.5 * 0.625
+
+
+def test_cmfb_prediction_follows_the_ratio():
+    """Unequal capacitors in both orders: a larger refresh capacitor C1 settles sooner."""
+    ctx = {"cmfb_step_v": 0.05, "cmfb_tol_v": 0.001, "t_sample_ns": 297.5, "period_ns": 625.0}
+
+    def devs(c1, c2):
+        return [{"kind": "cmim", "group": "cmfb_c1", "w_um": c1, "l_um": c1},
+                {"kind": "cmim", "group": "cmfb_c2", "w_um": c2, "l_um": c2}]
+    equal = bench.cmfb_settle_predicted_us(devs(7.1, 7.1), ctx)
+    assert equal == pytest.approx((297.5 + 6 * 625) / 1e3)          # r = 1/2: ln 50 / ln 2 -> 6
+    big_c1 = bench.cmfb_settle_predicted_us(devs(10.0, 5.0), ctx)  # r = 1/5 -> 3 periods
+    big_c2 = bench.cmfb_settle_predicted_us(devs(5.0, 10.0), ctx)  # r = 4/5 -> 18 periods
+    assert big_c1 == pytest.approx((297.5 + 3 * 625) / 1e3)
+    assert big_c2 == pytest.approx((297.5 + 18 * 625) / 1e3)
+    with pytest.raises(measure.MeasureError):
+        bench.cmfb_settle_predicted_us(devs(7.1, 7.1)[:1], ctx)
 
 
 def test_sense_of_the_outputs(result):

@@ -562,8 +562,8 @@ def datasheet():
                            f"1, stays within {CMFB_SETTLE_TOL_MV:g} mV of its final value, from a "
                            f"{CMFB_STEP_MV:g} mV initial error",
             "unit": "us", "max": CMFB_SETTLE_MAX_US, "bench": "cmfb",
-            "crosscheck": "cmfb: geometric fit of the sample-to-sample changes (same run, "
-                          "a second reading of it)",
+            "crosscheck": "computed from the capacitors: each phase 2 leaves C2/(C1+C2) of the "
+                          "error; settled at the sample of period ceil(ln(e0/tol)/ln((C1+C2)/C2))",
             "derivation": (f"The biquad's tone settles with its envelope time constant Q/(pi f0) = "
                            f"{Q_BIQUAD / (math.pi * FCLK_HZ / 16) * 1e6:.0f} us; the CMFB must "
                            f"recover from a start-up error well inside it: {CMFB_SETTLE_MAX_US:g} us.")},
