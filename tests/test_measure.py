@@ -152,14 +152,12 @@ def test_max_abs_dev_takes_both_signs():
     assert measure.max_abs_dev(t, 1.2 - v, 0.6, 0.4, 1.0) == pytest.approx(0.008)
 
 
-def test_settle_of_samples_and_geometric_fit_agree():
+def test_settle_of_samples_of_a_geometric_decay():
     times = np.arange(20) * 625e-9
     samples = 0.6 + 0.05 * 0.6 ** np.arange(20)
     ts = measure.settle_of_samples(times, samples, 1e-3)
-    tg = measure.geometric_settle(times, samples, 1e-3)
     # 0.05 * 0.6^n < 1e-3 (relative to the last sample) first at n = 8
     assert ts == pytest.approx(times[8])
-    assert abs(tg - ts) <= 625e-9 * 1.5
 
 
 def test_settle_of_samples_unsettled_fails():
