@@ -33,7 +33,8 @@ write `build/faults/<id>.json` `{id, caught, check, also_refused_by, steps}`.
 - The declared pin order of a block is `pins:` in `blocks/<b>/block.yaml`; every netlist's
   `.subckt` line must list exactly those pins in that order.
 - Device list (from `blocks/<b>/sizing.py: devices()`): a list of dicts
-  `{name, kind: nmos|pmos|cmim, w_um, l_um, ng, nets: {d,g,s,b} or {top,bot}, group}` with sizes on
+  `{name, kind: nmos|pmos|cmim, w_um, l_um, ng, nets: {d,g,s,b} or {top,bot}, group}`
+  (optionally `net_class: {terminal: "clock"}` for the layout's shielding) with sizes on
   the 5 nm grid; both netlist forms and the layout script are made from this one list.
 - Result files: `{"block", "source": "schematic"|"extracted", "corner", "figures": {id: value},
   "crosscheck": {id: value from the independent route}, "run": {...}}`.

@@ -15,7 +15,18 @@ terminal (source bar, drain bar, gate strap) goes down or up in Metal2 at its ow
 track in the channel beside its row; capacitor plates come down in Metal4; a net with tracks in
 both channels gets a Metal4 jumper. Pins: a label on Metal3's text datatype (30/25) and a pin box
 (30/2) at the left end of the net's track. Groups of exactly two devices sit side by side about
-the row's centre, the second mirrored in x; other groups stay together.
+the row's centre, the second mirrored in x; other groups stay together. In every row the devices'
+gate sides lie on the channel edge.
+
+Net pairs and net classes (the engine's docstring has the detail): a group of two devices of the
+same kind and size gives net pairs, drawn on two adjacent tracks of one shared span. A device may
+carry `net_class: {terminal: "clock"}` (the OTA's CMFB switches do); a list with a net class is
+drawn with shielded channels: clock tracks next to the row, then a full-width supply track (vss in
+the lower channel, vdd in the upper), then slots of net pairs each closed by another supply track,
+then the other nets, so that no clock track runs beside a signal track. A switch's source, drain
+and gate wires are drawn further apart, since their coupling bridges the open switch.
+`tests/test_layout.py` extracts the OTA with Magic and holds the net clock coupling into the CMFB
+nodes, the P/N balance and the coupling across the open output switch to sizing's limits.
 
 The engine refuses (LayoutError, the step fails) what it cannot draw clean: sizes off the 5 nm
 grid, W not divisible into ng fingers, fingers under 0.3 um, L under 0.13 um, a PMOS finger over
@@ -23,7 +34,8 @@ grid, W not divisible into ng fingers, fingers under 0.3 um, L under 0.13 um, a 
 other than vss, a cmim side under 1.7 um, a pin on no device.
 
 `build/<b>/layout/layout.json`: bounding box (um), rows, track counts, each net's track segments
-(channel, y, x span), pin label points and jumper positions.
+(channel, y, x span), pin label points, jumper positions, and the net classes, net pairs and
+shield tracks used.
 
 ## DRC (`oxstep/drc.py`)
 
