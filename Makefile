@@ -1,6 +1,7 @@
 # OXSTEP flow. `make` runs the main job (every step at all 45 corners, then the datasheet);
 # `make test` runs the flow at the three CI corners, the tests (gates, cross-checks, planted
 # faults) and prints the unmet list. Each step runs alone: make <step> BLOCK=<block>.
+.DEFAULT_GOAL := all
 BLOCK ?= ota
 FORM ?= full
 JOBS ?= $(shell nproc)
@@ -15,7 +16,7 @@ STEPS = netlist sim layout drc lvs pex pexsim check
 # pinned Python packages (requirements.txt); the tools (ngspice, KLayout, Magic) and the kit come
 # with the machine and are checked, not installed.
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 	@for t in ngspice klayout magic git; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 
