@@ -1,6 +1,6 @@
-# OXSTEP flow. `make` runs the main job (every step at all 45 corners, then the datasheet);
-# `make test` runs the flow at the three CI corners, the tests (gates, cross-checks, planted
-# faults) and prints the unmet list. Each step runs alone: make <step> BLOCK=<block>.
+# OXSTEP flow. `make` runs the main job (every step at all 45 corners, the datasheet, the planted
+# faults, the unmet list); `make test` runs the flow at the three CI corners, the tests (gates,
+# cross-checks, planted faults) and prints the unmet list. Each step runs alone: make <step> BLOCK=<block>.
 .DEFAULT_GOAL := all
 BLOCK ?= ota
 FORM ?= full
@@ -11,7 +11,7 @@ OX = $(PYTHON) -m oxstep
 LVS_OPTS = $(if $(LVS_NETLIST),--lvs-netlist $(abspath $(LVS_NETLIST))) $(if $(LVS_GDS),--lvs-gds $(abspath $(LVS_GDS)))
 STEPS = netlist sim layout drc lvs pex pexsim check
 
-.PHONY: all flow test unmet datasheet clean setup $(STEPS)
+.PHONY: all flow test unmet datasheet faults clean setup $(STEPS)
 
 # pinned Python packages (requirements.txt); the tools (ngspice, KLayout, Magic) and the kit come
 # with the machine and are checked, not installed.
@@ -23,7 +23,12 @@ setup:
 all: setup
 	$(MAKE) --no-print-directory flow FORM=full
 	$(OX) datasheet --block $(BLOCK) --form full
+	$(MAKE) --no-print-directory faults
 	$(OX) unmet --block $(BLOCK)
+
+# the planted faults of the specification (section 6), each a patch applied to a copy of the repository
+faults:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_faults.py
 
 flow:
 	@set -e; for s in $(STEPS); do \

@@ -9,7 +9,7 @@ The specification is `../shared/specification.md` (kept beside this repository).
 Both install the pinned Python packages (`requirements.txt`) and check that ngspice, KLayout, Magic and
 the kit (`$PDK_ROOT/ihp-sg13g2`) are there.
 
-    make          # main job: every block built so far through every step at all 45 corners, its datasheet, the unmet list
+    make          # main job: every block built so far through every step at all 45 corners, its datasheet, the planted faults, the unmet list
     make test     # the flow at the three CI corners, then the tests (gates, cross-checks, planted faults), then the unmet list
 
 `.ci/run` runs `make test` with a 60-minute limit.
