@@ -4,7 +4,7 @@ build/<b>/results/<source>/<corner>.json. Returns non-zero when any bench fails 
 is missing. It does not judge limits (oxstep.check does).
 
 A block provides blocks/<b>/benches/*.cir.j2 and, in blocks/<b>/sizing.py, `bench_context()` (template
-values) and `BENCH_FIGURES` is handled here per block by `figures_<block>()`.
+values); its figures and cross-checks are computed here by `figures_<block>()`.
 """
 import concurrent.futures as cf
 import json

@@ -19,7 +19,7 @@ down in Metal4 (which nothing else uses except the jumpers). A net with a track 
 joined by a Metal4 jumper inside its span, clear of the other Metal4 wires. A PMOS finger taller
 than 18 um adds a second NWell tie strip under the PMOS row (latch-up rule LU.a). Because every vertical of a row lies inside its own
 device's x range and the two rows' verticals end in different channels, no two wires of different
-nets meet by construction (tests/test_layout.py runs the full DRC deck and LVS on three lists). Pins are Metal3 labels on the text datatype (30/25) with a pin
+nets meet by construction (tests/test_layout.py runs the full DRC deck and LVS on four lists). Pins are Metal3 labels on the text datatype (30/25) with a pin
 box (30/2) at the left end of their net's track.
 
 Devices of one group of two are placed side by side about the row's centre, the second mirrored

@@ -18,7 +18,7 @@ A row with status 'not built' or 'partial' is never met; 'partial' shows its evi
 figure. out_of_reach (analysis, at least three recorded attempts, best) lets a once-met row stay on
 the list without failing; none is out of reach now.
 
-`python3 -m oxstep.unmet --record` adds the rows met now to spec/met.yaml (run by hand, committed).
+`python3 -m oxstep.unmet --record` adds the rows met now to spec/met.yaml (not run by make; the edited spec/met.yaml is committed).
 """
 import argparse
 import json

@@ -1,6 +1,6 @@
 """Extraction step (oxstep.pex) on small layouts drawn here with the kit's SG13_dev PCells, its gates
-on removed, garbled and short inputs, and cross-checks of the extracted R and C against hand
-computations from the kit's Magic tech numbers and the cmim model's area capacitance."""
+on removed, garbled and short inputs, and cross-checks of the extracted R and C against closed-form
+values computed in the test from the kit's Magic tech numbers and the cmim model's area capacitance."""
 import json
 import os
 import re

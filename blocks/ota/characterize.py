@@ -4,8 +4,8 @@ Run: python3 blocks/ota/characterize.py  -> writes blocks/ota/device_char.json (
 reads it). For each device type and channel length: one transistor, W = 5 um with ng = 1 (width per
 finger matches the sizing's fingers within a factor of a few), |Vds| = 0.3 V, bulk at its rail,
 |Vgs| swept 0.2 .. 0.9 V in 5 mV steps; gm = d(Id)/d(Vgs) and gds = (Id(Vds+10 mV) - Id(Vds)) / 10 mV
-from two sweeps. Tabled per gm/Id target: current density Id/W (uA/um), |Vgs|, intrinsic gain gm/gds,
-and Cgg per width is not measured (the sizing estimates gate capacitance from Cox, see sizing.py).
+from two sweeps. Tabled per gm/Id target: current density Id/W (uA/um), |Vgs|, intrinsic gain gm/gds.
+Cgg per width is not measured (sizing.py takes the OTA's input capacitance as an estimate, C_IN_OTA_FF).
 """
 import json
 import sys

@@ -1,4 +1,4 @@
-"""B2 hand sizing: from the biquad's needs at fclk = 1.6 MHz to the OTA's budget, currents and W/L.
+"""B2 sizing by calculation: from the biquad's needs at fclk = 1.6 MHz to the OTA's budget, currents and W/L.
 
 Run `python3 blocks/ota/sizing.py` to (re)write blocks/ota/datasheet.yaml (limits and the derivation
 that produced them). `devices()` is the one device list from which the simulation netlist, the LVS
@@ -31,8 +31,8 @@ FCLK_HZ = 1.6e6
 T_NONOVERLAP_NS = 10.0        # estimate; B4 sets the real non-overlap
 T_EDGE_NS = 1.0               # clock edges in the benches
 # Fleischer-Laker low-pass biquad of the thesis (Practical Design of Analog Sinewave Generators,
-# section 3.3.2 A, Table 3.10): normalised capacitors, f0 = fclk/16, Q = 5, 6 dB peak. Our biquad has
-# the same f0/fclk, Q and peak gain, so the same ratios serve as estimates until B3 sizes its own.
+# section 3.3.2 A, Table 3.10): normalised capacitors, f0 = fclk/16, Q = 5, 6 dB peak. B3 (the OXSTEP biquad)
+# has the same f0/fclk, Q and peak gain, so the same ratios serve as estimates until B3 sizes its own.
 CAP_RATIOS = {"CA": 5.194, "CB": 12.749, "CC": 1.0, "CD": 2.574, "CF": 1.014, "CJ": 2.0}
 Q_BIQUAD = 5.0
 C_UNIT_FF = 100.0             # unit capacitor (estimate, see derivation)
@@ -454,7 +454,7 @@ def datasheet():
         f"Biquad: the thesis's fully differential Fleischer-Laker low-pass (Practical Design of "
         f"Analog Sinewave Generators, section 3.3.2 A, Table 3.10: CA {CAP_RATIOS['CA']}, CB "
         f"{CAP_RATIOS['CB']}, CC 1, CD {CAP_RATIOS['CD']}, CF {CAP_RATIOS['CF']}, CJ 2; f0 = fclk/16, "
-        f"Q = 5, 6 dB peak), the same f0/fclk and Q as ours; its ratios are ESTIMATES until B3 is "
+        f"Q = 5, 6 dB peak), the same f0/fclk and Q as B3's; its ratios are ESTIMATES until B3 is "
         f"sized. Input array (section 3.3.2 B): C_jk = CJ sin(k pi/8), k = 1..4. Unit capacitor "
         f"C_u = {cu:.0f} fF (estimate): the smallest array element CJ sin(pi/8) = "
         f"{dv['c_small_ff']:.1f} fF ({dv['c_small_ff'] / CMIM_FF_PER_UM2:.0f} um2 of cap_cmim) has a "

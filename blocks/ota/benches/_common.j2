@@ -1,4 +1,4 @@
-{#- Shared parts of the OTA benches. ctx: see oxstep/bench.py bench_context(). -#}
+{#- Shared parts of the OTA benches. ctx: see blocks/ota/sizing.py bench_context() and oxstep/bench.py corner_context(). -#}
 {% macro header(title, opiter=True) -%}
 * OXSTEP ota bench: {{ title }} ({{ corner_name }}, {{ source }} netlist)
 .lib cornerMOSlv.lib {{ mos }}

@@ -22,7 +22,7 @@ Each step module exposes `step(block, **options) -> int` (0 when its gate passes
 
 Reports: `drc.json` and `lvs.json` carry `passed`, `pex.json` carries `pass` and `route` (the
 extraction that ran); the check reads either field name. Planted faults (`tests/test_faults.py`)
-write `build/faults/<id>.json` `{id, caught, check, also_refused_by, steps}`.
+write `build/faults/<id>.json` `{id, patch, caught, check, also_refused_by, steps}`.
 
 ## Conventions
 - Corners are named `mos_tt-cap_typ-res_typ` (`oxstep.kit.corner_name`). `FORM=short` runs the three

@@ -25,8 +25,10 @@ drawn with shielded channels: clock tracks next to the row, then a full-width su
 the lower channel, vdd in the upper), then slots of net pairs each closed by another supply track,
 then the other nets, so that no clock track runs beside a signal track. A switch's source, drain
 and gate wires are drawn further apart, since their coupling bridges the open switch.
-`tests/test_layout.py` extracts the OTA with Magic and holds the net clock coupling into the CMFB
-nodes, the P/N balance and the coupling across the open output switch to sizing's limits.
+`tests/test_layout.py` extracts the OTA with Magic (C and coupling) and holds the net clock
+coupling into the CMFB nodes to sizing's `CLOCK_COUPLING_MAX_FF`, the total coupling of each P/N
+net pair to within 5 % of each other, and the coupling across the open output switch (less the
+crossed one) under 1.5 fF; the last two limits are set in the test.
 
 The engine refuses (LayoutError, the step fails) what it cannot draw clean: sizes off the 5 nm
 grid, W not divisible into ng fingers, fingers under 0.3 um, L under 0.13 um, a PMOS finger over
