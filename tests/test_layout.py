@@ -441,9 +441,9 @@ def test_ota_pn_nets_see_equal_parasitics(ota_coupling):
         tp, tn = total(p), total(n)
         assert abs(tp - tn) <= 0.05 * max(tp, tn), (p, tp, n, tn)
     # the capacitor across the open output switch (c1a to its own output) against the crossed one:
-    # in phase 1 c1a steps by (vcm - vout) and kicks the output through it. Seen on the step bench
-    # (mos_ff, extracted, 0.4 V level): 3.0 fF gave a 0.5 mV kick (past the 0.4 mV settling band),
-    # 1.2 fF gave 0.2 mV
+    # in phase 1 c1a steps by (vcm - vout) and kicks the output through it; on the step bench
+    # (extracted, mos_ff) a larger coupling gave a kick past the 0.4 mV settling band, which is why
+    # the layout spreads the switch wires
     same = _c(cc, "c1ap", "outp") + _c(cc, "c1an", "outn")
     cross = _c(cc, "c1ap", "outn") + _c(cc, "c1an", "outp")
     assert same - cross < 1.5, (same, cross)

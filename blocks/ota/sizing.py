@@ -193,7 +193,7 @@ def _grid(x):
     return round(round(x / GRID_UM) * GRID_UM, 3)
 
 
-MAX_FINGER_W_UM = 8.0   # wider single fingers fall outside the models' range (seen: 64 um, ng=1)
+MAX_FINGER_W_UM = 8.0   # wider fingers are split: a 64 um single finger fell outside the models' range
 
 
 def mos(name, kind, w_um, l_um, ng, d, g, s, group):

@@ -30,7 +30,7 @@ Vp2b phi2b 0 PULSE({{ vdd }} 0 {{ half_ns }}n {{ t_edge_ns }}n {{ t_edge_ns }}n 
 
 {% macro cm_dc_loop(x, outp, outn, target, kind='ac') -%}
 * bench-only DC common-mode loop on pin cmfb{{ x }}, its drive clamped to the rails (an unclamped
-* drive let the operating point of an extracted netlist settle at 139 V):
+* drive let the operating point of an extracted netlist settle far outside the rails):
 {%- if kind == 'ac' %}
 * closed at DC through a {{ l_big }} H inductor, open at every frequency of interest
 Ecm{{ x }} cmx{{ x }} 0 vol='max(0, min({{ vdd }}, {{ cm_v0 }} + {{ cm_k }}*((v({{ outp }})+v({{ outn }}))/2 - ({{ target }}))))'
