@@ -94,6 +94,11 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
         print(f"sim: FAIL {block} {source}: {exc}")
         return 1
     jobs = max(1, int(jobs or 1))
+    from .datasheet import git_commit
+    run_of = {"command": f"python3 -m oxstep {'sim' if source == 'schematic' else 'pexsim'} "
+                         f"--block {block} --form {form} --jobs {jobs}",
+              "commit": git_commit(),
+              "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
     sim_root = kit.build_root() / block / "sim" / source
     res_root = kit.build_root() / block / "results" / source
     res_root.mkdir(parents=True, exist_ok=True)
@@ -139,7 +144,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
             continue
         doc = {"block": block, "source": source, "corner": cname, "figures": figures,
                "crosscheck": cross,
-               "run": {"benches": benches, "corner": cname, "source": source,
+               "run": {**run_of, "benches": benches, "corner": cname, "source": source,
                        "netlist": os.path.relpath(netlist, kit.build_root().parent)
                        if kit.build_root().parent in netlist.parents else str(netlist),
                        "form": form,
