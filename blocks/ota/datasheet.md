@@ -8,11 +8,11 @@ Written by `python3 -m oxstep datasheet --block ota --form full` from `blocks/ot
 |---|---|
 | command | `python3 -m oxstep datasheet --block ota --form full` |
 | corner set | full (45 corners) |
-| git commit | de15450f157229a2bca1bd8fefc4bf3df664daea |
-| date | 2026-12-17 20:46 UTC |
+| git commit | fe3bfef0b3ba4b33a7eb4383d73bffcf2e532251 |
+| date | 2026-12-17 21:28 UTC |
 | figure check | PASS |
-| results, schematic | step sim (the flow's step for schematic results), form full, netlist build/ota/ota.spice, benches ac, cmfb, dc, loop1, loopb, step, supply |
-| results, extracted | step pexsim (the flow's step for extracted results), form full, netlist build/ota/pex/ota_pex.spice, benches ac, cmfb, dc, loop1, loopb, step, supply |
+| results, schematic | `python3 -m oxstep sim --block ota --form full --jobs 6`, form full, commit fe3bfef0b3ba4b33a7eb4383d73bffcf2e532251, date 2026-12-17 21:15 UTC, netlist build/ota/ota.spice, benches ac, cmfb, dc, loop1, loopb, step, supply |
+| results, extracted | `python3 -m oxstep pexsim --block ota --form full --jobs 6`, form full, commit fe3bfef0b3ba4b33a7eb4383d73bffcf2e532251, date 2026-12-17 21:19 UTC, netlist build/ota/pex/ota_pex.spice, benches ac, cmfb, dc, loop1, loopb, step, supply |
 
 ## Conditions
 
@@ -107,7 +107,7 @@ The brief's 120 uA per OTA: two OTAs plus B1 and the switch drivers stay inside 
 
 ### capacitors
 
-Biquad: the thesis's fully differential Fleischer-Laker low-pass (Practical Design of Analog Sinewave Generators, section 3.3.2 A, Table 3.10: CA 5.194, CB 12.749, CC 1, CD 2.574, CF 1.014, CJ 2; f0 = fclk/16, Q = 5, 6 dB peak), the same f0/fclk and Q as ours; its ratios are ESTIMATES until B3 is sized. Input array (section 3.3.2 B): C_jk = CJ sin(k pi/8), k = 1..4. Unit capacitor C_u = 100 fF (estimate): the smallest array element CJ sin(pi/8) = 76.5 fF (51 um2 of cap_cmim) has a sigma of 0.13 % from the kit notes' 0.13 % pair sigma at 10x10 um (the thesis asks below 1 % step error for 70 dB); kT/C of C_u is 204 uV rms, far below a coherent FFT bin's level at -62 dBc (S2). Parasitics (estimates): 30 fF switches and wiring plus 20 fF OTA input at each virtual ground; 30 fF at each output; the CMFB capacitors C2 (always) and C1 (phase 2) add 151 fF per output; the biquad output drives an estimated 200 fF.
+Biquad: the thesis's fully differential Fleischer-Laker low-pass (Practical Design of Analog Sinewave Generators, section 3.3.2 A, Table 3.10: CA 5.194, CB 12.749, CC 1, CD 2.574, CF 1.014, CJ 2; f0 = fclk/16, Q = 5, 6 dB peak), the same f0/fclk and Q as B3's; its ratios are ESTIMATES until B3 is sized. Input array (section 3.3.2 B): C_jk = CJ sin(k pi/8), k = 1..4. Unit capacitor C_u = 100 fF (estimate): the smallest array element CJ sin(pi/8) = 76.5 fF (51 um2 of cap_cmim) has a sigma of 0.13 % from the kit notes' 0.13 % pair sigma at 10x10 um (the thesis asks below 1 % step error for 70 dB); kT/C of C_u is 204 uV rms, far below a coherent FFT bin's level at -62 dBc (S2). Parasitics (estimates): 30 fF switches and wiring plus 20 fF OTA input at each virtual ground; 30 fF at each output; the CMFB capacitors C2 (always) and C1 (phase 2) add 151 fF per output; the biquad output drives an estimated 200 fF.
 
 ### worst_integrator
 
