@@ -15,7 +15,6 @@ build/<block>/drc/drc.json and returns 0 only for zero violations.
 """
 import json
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -54,9 +53,7 @@ def run_deck(gds, top, run_dir):
     """Run the kit's runner once. Returns (exit code, runner output text, seconds)."""
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    kit.fresh_dir(run_dir)
     kit.need_tool("klayout")
     script = drc_dir() / "run_drc.py"
     if not script.is_file():

@@ -104,6 +104,35 @@ def spice_run_dir(run_dir):
     return run_dir
 
 
+def read_block_yaml(path):
+    """A block's block.yaml as a dict whose `pins` is a non-empty list of names; KitError otherwise."""
+    import yaml
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"missing {path}")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise KitError(f"{path}: not YAML: {e}") from None
+    pins = data.get("pins") if isinstance(data, dict) else None
+    if not isinstance(pins, list) or not pins or not all(isinstance(p, str) for p in pins):
+        raise KitError(f"{path}: no list of pins")
+    return data
+
+
+def block_yaml(block):
+    return read_block_yaml(REPO / "blocks" / block / "block.yaml")
+
+
+def fresh_dir(path):
+    """An empty folder at path (a previous run's files removed)."""
+    path = Path(path)
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    return path
+
+
 def block_build(block):
     d = build_root() / block
     d.mkdir(parents=True, exist_ok=True)

@@ -22,13 +22,11 @@ build/<block>/<block>.cdl (or lvs_netlist); writes build/<block>/lvs/lvs.json
 """
 import json
 import re
-import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-import yaml
 
 from . import kit
 
@@ -42,14 +40,10 @@ class LvsError(RuntimeError):
 
 
 def block_pins(block):
-    f = kit.REPO / "blocks" / block / "block.yaml"
-    if not f.is_file():
-        raise LvsError(f"no {f.relative_to(kit.REPO)}")
-    data = yaml.safe_load(f.read_text())
-    pins = data.get("pins") if isinstance(data, dict) else None
-    if not isinstance(pins, list) or not pins or not all(isinstance(p, str) for p in pins):
-        raise LvsError(f"{f.name}: no list of pins")
-    return pins
+    try:
+        return kit.block_yaml(block)["pins"]
+    except kit.KitError as e:
+        raise LvsError(str(e)) from None
 
 
 def subckt_ports(netlist_text, name):
@@ -93,9 +87,7 @@ def lvs_dir():
 
 def run_deck(gds, netlist, top, run_dir):
     gds, netlist, run_dir = Path(gds).resolve(), Path(netlist).resolve(), Path(run_dir).resolve()
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    kit.fresh_dir(run_dir)
     kit.need_tool("klayout")
     script = lvs_dir() / "run_lvs.py"
     if not script.is_file():

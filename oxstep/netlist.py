@@ -28,13 +28,10 @@ def block_dir(block):
 
 
 def block_info(block):
-    path = block_dir(block) / "block.yaml"
-    if not path.is_file():
-        raise NetlistError(f"missing {path}")
-    info = yaml.safe_load(path.read_text())
-    if not isinstance(info, dict) or not info.get("pins"):
-        raise NetlistError(f"{path}: no pins")
-    return info
+    try:
+        return kit.read_block_yaml(block_dir(block) / "block.yaml")
+    except kit.KitError as e:
+        raise NetlistError(str(e)) from None
 
 
 def load_sizing(block):

@@ -70,14 +70,11 @@ class PexError(RuntimeError):
 
 def block_info(block):
     """(subckt name, declared pins) from blocks/<b>/block.yaml."""
-    path = kit.REPO / "blocks" / block / "block.yaml"
-    if not path.is_file():
-        raise PexError(f"missing {path}")
-    data = yaml.safe_load(path.read_text())
-    pins = data.get("pins") if isinstance(data, dict) else None
-    if not isinstance(pins, list) or not pins or not all(isinstance(p, str) for p in pins):
-        raise PexError(f"{path}: no pins list")
-    return str(data.get("subckt", block)), [p for p in pins]
+    try:
+        data = kit.block_yaml(block)
+    except kit.KitError as e:
+        raise PexError(str(e)) from None
+    return str(data.get("subckt", block)), list(data["pins"])
 
 
 def layout_devices(gds, top):
