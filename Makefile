@@ -1,8 +1,10 @@
-# OXSTEP flow. `make` runs the main job (every step at all 45 corners, the datasheet, the planted
-# faults, the unmet list); `make test` runs the flow at the three CI corners, the tests (gates,
-# cross-checks, planted faults) and prints the unmet list. Each step runs alone: make <step> BLOCK=<block>.
+# OXSTEP flow. `make` runs the main job (every step of every block at all 45 corners, the
+# datasheets, the planted faults, the unmet list); `make test` runs the flow of every block at the
+# three CI corners, the tests (gates, cross-checks, planted faults) and prints the unmet list.
+# BLOCK=<b> narrows any target to one block; each step runs alone: make <step> BLOCK=<b>.
 .DEFAULT_GOAL := all
-BLOCK ?= ota
+BLOCKS := $(sort $(patsubst blocks/%/block.yaml,%,$(wildcard blocks/*/block.yaml)))
+BLOCK ?= $(BLOCKS)
 FORM ?= full
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
@@ -10,6 +12,9 @@ export PDK := ihp-sg13g2
 OX = $(PYTHON) -m oxstep
 LVS_OPTS = $(if $(LVS_NETLIST),--lvs-netlist $(abspath $(LVS_NETLIST))) $(if $(LVS_GDS),--lvs-gds $(abspath $(LVS_GDS)))
 STEPS = netlist sim layout drc lvs pex pexsim check
+# pytest workers: one per core (pytest-xdist); each test file stays on one worker
+TEST_WORKERS ?= $(JOBS)
+NOW = date +%s
 
 .PHONY: all flow test unmet datasheet faults clean setup $(STEPS)
 
@@ -22,32 +27,38 @@ setup:
 
 all: setup
 	$(MAKE) --no-print-directory flow FORM=full
-	$(OX) datasheet --block $(BLOCK) --form full
+	@set -e; for b in $(BLOCK); do $(OX) datasheet --block $$b --form full; done
 	$(MAKE) --no-print-directory faults
-	$(OX) unmet --block $(BLOCK)
+	$(OX) unmet --block $(firstword $(BLOCK))
 
 # the planted faults of the specification (section 6), each a patch applied to a copy of the repository
 faults:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_faults.py
 
+# every step of every block (BLOCK narrows it), each step's time printed
 flow:
-	@set -e; for s in $(STEPS); do \
-	  echo "=== $$s ($(BLOCK), $(FORM) corners)"; t0=$$(date +%s); \
-	  $(OX) $$s --block $(BLOCK) --form $(FORM) --jobs $(JOBS); \
-	  echo "=== $$s done in $$(( $$(date +%s) - t0 )) s"; \
-	done
+	@set -e; for b in $(BLOCK); do for s in $(STEPS); do \
+	  echo "=== $$s ($$b, $(FORM) corners)"; t0=$$($(NOW)); \
+	  $(OX) $$s --block $$b --form $(FORM) --jobs $(JOBS); \
+	  echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; \
+	done; done
 
 $(STEPS) datasheet:
-	$(OX) $@ --block $(BLOCK) --form $(FORM) --jobs $(JOBS) $(LVS_OPTS)
+	@set -e; for b in $(BLOCK); do $(OX) $@ --block $$b --form $(FORM) --jobs $(JOBS) $(LVS_OPTS); done
 
 unmet:
-	$(OX) unmet --block $(BLOCK)
+	$(OX) unmet --block $(firstword $(BLOCK))
 
+# the flow at the CI corners, then the tests on one worker per core, then the unmet list; each
+# stage's time printed; the exit status is non-zero when any stage fails
 test: setup
-	@rc=0; \
+	@rc=0; t0=$$($(NOW)); \
 	$(MAKE) --no-print-directory flow FORM=short || rc=1; \
-	$(PYTHON) -m pytest -q -p no:cacheprovider --durations=15 tests || rc=1; \
-	$(OX) unmet --block $(BLOCK) || rc=1; \
+	echo "=== stage flow (short corners, blocks: $(BLOCK)) done in $$(( $$($(NOW)) - t0 )) s"; t0=$$($(NOW)); \
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadfile --durations=15 tests || rc=1; \
+	echo "=== stage tests ($(TEST_WORKERS) workers) done in $$(( $$($(NOW)) - t0 )) s"; t0=$$($(NOW)); \
+	$(OX) unmet --block $(firstword $(BLOCK)) || rc=1; \
+	echo "=== stage unmet list done in $$(( $$($(NOW)) - t0 )) s"; \
 	echo "make test: exit $$rc"; exit $$rc
 
 clean:

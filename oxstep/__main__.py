@@ -20,7 +20,7 @@ STEPS = {
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="oxstep")
     ap.add_argument("step", choices=sorted(STEPS))
-    ap.add_argument("--block", default="ota")
+    ap.add_argument("--block", required=True, help="a folder under blocks/ (make runs every one)")
     ap.add_argument("--form", choices=["short", "full"], default="short",
                     help="corner set: short (3 corners, CI) or full (45)")
     ap.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs")

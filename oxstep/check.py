@@ -2,11 +2,20 @@
 corner of the chosen form, for the schematic and the extracted netlist, plus the DRC, LVS and PEX
 verdicts. Writes build/<b>/check.json and prints the figure table; exits non-zero on any miss.
 
+Each figure's value is also judged against its independent cross-check at every corner and on
+each netlist, with the tolerance that datasheet.yaml declares for that figure (`crosscheck_tol`:
+{abs: a} for |value - crosscheck| <= a, or {ratio: [lo, hi]} for lo <= value/crosscheck <= hi);
+a disagreement fails like a limit miss, and a tolerance that would not catch a factor of 2 at the
+cross-check's value (6.02 dB for a figure in dB) is an error.
+
 Anything that cannot be read is a failure, never a pass, a zero or a skip: a missing or garbled
-result file, a missing figure, a value that is not a finite number, a result file naming another
-block, source or corner, a figure without a limit, a missing or malformed DRC/LVS/PEX report.
-The judging functions (judge, figure_limits, worst_*, judge_drc, judge_lvs, judge_pex, evaluate)
-take plain data and return verdicts; step() does the file reading and printing.
+result file, a missing figure or cross-check value, a value that is not a finite number, a result
+file naming another block, source or corner, a result of another netlist than the block's own (its
+SHA-256 differs), a figure without a limit or a cross-check tolerance, a missing or malformed
+DRC/LVS/PEX report, or a report of another block or of other files than build/<b>/ holds (the
+SHA-256 of the GDS, CDL or extracted netlist it names differs, or it is an override run's).
+The judging functions (judge, figure_limits, crosscheck_tol, agree, worst_*, judge_drc, judge_lvs,
+judge_pex, evaluate) take plain data and return verdicts; step() does the file reading and printing.
 """
 import json
 import math
@@ -57,6 +66,64 @@ def judge(value, lo, hi):
     if hi is not None and value > hi:
         return False, f"{value:.6g} > max {hi:.6g}"
     return True, "pass"
+
+
+FACTOR_TWO_DB = 20 * math.log10(2)
+
+
+def crosscheck_tol(fid, entry):
+    """('abs', a) or ('ratio', lo, hi) from a figure's crosscheck_tol; CheckError if garbled."""
+    t = entry.get("crosscheck_tol") if isinstance(entry, dict) else None
+    if not isinstance(t, dict) or len(t) != 1:
+        raise CheckError(f"figure {fid}: no crosscheck_tol ({{abs: a}} or {{ratio: [lo, hi]}})")
+    if "abs" in t:
+        a = t["abs"]
+        if not is_number(a) or a < 0:
+            raise CheckError(f"figure {fid}: crosscheck_tol abs is not a number >= 0: {a!r}")
+        return ("abs", a)
+    if "ratio" in t:
+        r = t["ratio"]
+        if not (isinstance(r, list) and len(r) == 2 and all(is_number(x) for x in r)
+                and 0 < r[0] <= 1 <= r[1]):
+            raise CheckError(f"figure {fid}: crosscheck_tol ratio is not [lo <= 1 <= hi]: {r!r}")
+        return ("ratio", r[0], r[1])
+    raise CheckError(f"figure {fid}: crosscheck_tol {t!r} not understood")
+
+
+def tol_text(tol, unit=""):
+    if tol[0] == "abs":
+        return f"abs(value - x) <= {tol[1]:.6g}{' ' + unit if unit else ''}"
+    return f"{tol[1]:.6g} <= value/x <= {tol[2]:.6g}"
+
+
+def agree(value, cross, tol):
+    """(ok, note): the figure's value against its cross-check within tol; equality at a bound
+    passes."""
+    if not is_number(value) or not is_number(cross):
+        return False, f"not finite numbers: {value!r}, {cross!r}"
+    if tol[0] == "abs":
+        d = value - cross
+        if abs(d) > tol[1]:
+            return False, f"{value:.6g} vs x {cross:.6g}: differs by {d:+.6g} (tolerance {tol[1]:.6g})"
+        return True, "agree"
+    if cross == 0 or (value != 0 and (value > 0) != (cross > 0)):
+        return False, f"{value:.6g} vs x {cross:.6g}: no ratio of the same sign"
+    r = value / cross
+    if not tol[1] <= r <= tol[2]:
+        return False, f"{value:.6g} vs x {cross:.6g}: ratio {r:.6g} outside [{tol[1]:.6g}, {tol[2]:.6g}]"
+    return True, "agree"
+
+
+def catches_factor_two(cross, tol, unit=""):
+    """True when tol rejects a value twice and half the cross-check value (for a figure in dB:
+    6.02 dB above and below it)."""
+    if unit == "dB":
+        if tol[0] != "abs":
+            return False
+        return tol[1] < FACTOR_TWO_DB
+    if cross == 0:
+        return False
+    return not agree(2 * cross, cross, tol)[0] and not agree(cross / 2, cross, tol)[0]
 
 
 def _numbers(values):
@@ -227,19 +294,28 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             problems.append(str(e))
     file_errors = set()
     for fid, entry in figs.items():
-        fr = {"values": {}, "crosscheck": {}, "verdicts": {}, "worst": {}, "best": {}, "pass": False}
+        fr = {"values": {}, "crosscheck": {}, "verdicts": {}, "xverdicts": {}, "worst": {},
+              "best": {}, "pass": False}
         rep["figures"][fid] = fr
+        tol = None
         try:
             lo, hi = figure_limits(fid, entry)
         except CheckError as e:
             problems.append(str(e))
             fr["error"] = str(e)
             lo = hi = None
+        try:
+            tol = crosscheck_tol(fid, entry)
+        except CheckError as e:
+            problems.append(str(e))
+            fr.setdefault("error", str(e))
+        unit = entry.get("unit") if isinstance(entry, dict) else None
         fr.update(description=(entry or {}).get("description") if isinstance(entry, dict) else None,
-                  unit=entry.get("unit") if isinstance(entry, dict) else None, min=lo, max=hi)
+                  unit=unit, min=lo, max=hi,
+                  crosscheck_tol=list(tol) if tol else None)
         ok_all = "error" not in fr
         for s in sources:
-            vals, xc, verd = {}, {}, {}
+            vals, xc, verd, xverd = {}, {}, {}, {}
             for c in corners:
                 data = results.get((s, c))
                 try:
@@ -250,19 +326,18 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
                             raise data
                         figs_sc = result_figures(data, block, s, c)
                     except CheckError as e:
-                        verd[c] = f"ERROR: {e}"
+                        verd[c] = xverd[c] = f"ERROR: {e}"
                         ok_all = False
                         if (s, c) not in file_errors:
                             file_errors.add((s, c))
                             problems.append(f"{s} {c}: {e}")
                         continue
-                    v = figs_sc.get(fid, None)
-                    if fid not in data["figures"]:
+                    if fid not in figs_sc:
+                        xverd[c] = "ERROR: no value"
                         raise CheckError(f"figure {fid} missing")
-                    x = data.get("crosscheck", {})
-                    if isinstance(x, dict) and is_number(x.get(fid)):
-                        xc[c] = x[fid]
+                    v = figs_sc[fid]
                     if not is_number(v):
+                        xverd[c] = "ERROR: no value"
                         raise CheckError(f"figure {fid} is not a finite number: {v!r}")
                     vals[c] = v
                     if lo is None and hi is None:
@@ -275,13 +350,38 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
                             ok_all = False
                             problems.append(f"{fid} {s} {c}: MISS {note}")
                             rep["misses"] += 1
+                    x = data.get("crosscheck")
+                    x = x.get(fid) if isinstance(x, dict) else None
+                    if not is_number(x):
+                        xverd[c] = "ERROR: no cross-check value"
+                        ok_all = False
+                        problems.append(f"{fid} {s} {c}: cross-check value missing or not a "
+                                        f"finite number: {x!r}")
+                        continue
+                    xc[c] = x
+                    if tol is None:
+                        xverd[c] = "ERROR: no tolerance"
+                        ok_all = False
+                    elif not catches_factor_two(x, tol, unit or ""):
+                        xverd[c] = "ERROR: tolerance too loose"
+                        ok_all = False
+                        problems.append(f"{fid} {s} {c}: cross-check tolerance {tol_text(tol, unit)} "
+                                        f"would not catch a factor of 2 at x = {x:.6g}")
+                    else:
+                        ok, note = agree(v, x, tol)
+                        xverd[c] = "agree" if ok else "DISAGREE"
+                        if not ok:
+                            ok_all = False
+                            problems.append(f"{fid} {s} {c}: DISAGREE {note}")
+                            rep["misses"] += 1
                 except CheckError as e:
                     verd[c] = f"ERROR: {e}"
                     ok_all = False
                     problems.append(f"{fid} {s} {c}: {e}")
             fr["values"][s] = {c: vals.get(c) for c in corners}
-            fr["crosscheck"][s] = xc
+            fr["crosscheck"][s] = {c: xc.get(c) for c in corners}
             fr["verdicts"][s] = verd
+            fr["xverdicts"][s] = xverd
             if vals and (lo is not None or hi is not None):
                 fr["worst"][s] = {k: {"corner": c, "value": v}
                                   for k, (c, v) in worst_for_limit(vals, lo, hi).items()}
@@ -293,7 +393,9 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             fr["worst_all"] = {k: {"where": w, "value": v} for k, (w, v) in worst_for_limit(allv, lo, hi).items()}
             bw, bv = best_for_limit(allv, lo, hi)
             fr["best_all"] = {"where": bw, "value": bv}
-        fr["pass"] = ok_all and len(allv) == len(sources) * len(corners)
+        agreed = sum(1 for s in sources for x in fr["xverdicts"][s].values() if x == "agree")
+        fr["pass"] = (ok_all and len(allv) == len(sources) * len(corners)
+                      and agreed == len(sources) * len(corners))
     for name, judge_fn in (("drc", judge_drc), ("lvs", judge_lvs), ("pex", judge_pex)):
         if figures_only:
             break
@@ -340,18 +442,89 @@ def load_datasheet(path):
     return data
 
 
+GATE_FILES = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "pex": "pex/pex.json"}
+
+
+def own_files(bdir, block):
+    """The block's own files under build/<b>/ that its reports must name: {kind: Path}."""
+    bdir = Path(bdir)
+    return {"gds": bdir / f"{block}.gds", "cdl": bdir / f"{block}.cdl",
+            "schematic": bdir / f"{block}.spice", "extracted": bdir / "pex" / f"{block}_pex.spice"}
+
+
+def _sha_or_none(path):
+    try:
+        return kit.sha256(path)
+    except kit.KitError:
+        return None
+
+
+def identity_problem(d, block, wants):
+    """None when report d names `block`, is no override run's, and names each file of wants
+    ({report field: (sha256 or None, what)}) with that SHA-256; else the reason it is refused."""
+    if not isinstance(d, dict):
+        return "not a mapping"
+    if d.get("block") != block:
+        return f"names block {d.get('block')!r}, expected {block!r}"
+    if d.get("override", False) is not False:
+        return "is the report of a run on other files (override), not of the block's own"
+    for field, (want, what) in wants.items():
+        got = d.get(field)
+        if want is None:
+            return f"cannot be tied to the block's {what}: the file is missing"
+        if got != want:
+            return (f"judged another {what} ({field} {str(got)[:12]}..., the block's is "
+                    f"{want[:12]}...)")
+    return None
+
+
+def read_gate(name, block, build_dir=None):
+    """A gate report of the block (drc, lvs, pex) whose identity matches the block's own files;
+    CheckError when missing, garbled, of another block or of other files."""
+    bdir = (Path(build_dir) if build_dir else kit.build_root()) / block
+    rel = GATE_FILES[name]
+    d = read_json(bdir / rel)
+    files = own_files(bdir, block)
+    gds = (_sha_or_none(files["gds"]), "GDS")
+    wants = {"drc": {"gds_sha256": gds},
+             "lvs": {"gds_sha256": gds, "netlist_sha256": (_sha_or_none(files["cdl"]), "CDL netlist")},
+             "pex": {"gds_sha256": gds}}[name]
+    why = identity_problem(d, block, wants)
+    if why:
+        raise CheckError(f"{rel} refused: it {why}")
+    if name == "drc" and d.get("top") != block:
+        raise CheckError(f"{rel} refused: it judged top cell {d.get('top')!r}, expected {block!r}")
+    return d
+
+
+def read_result(block, source, corner, build_dir=None):
+    """One result file, refused (CheckError) unless it names the SHA-256 of the block's own netlist
+    of that source."""
+    bdir = (Path(build_dir) if build_dir else kit.build_root()) / block
+    d = read_json(bdir / "results" / source / f"{corner}.json")
+    run = d.get("run") if isinstance(d, dict) else None
+    got = run.get("netlist_sha256") if isinstance(run, dict) else None
+    want = _sha_or_none(own_files(bdir, block)[source])
+    if want is None:
+        raise CheckError(f"results/{source}/{corner}.json cannot be tied to the {source} netlist: "
+                         f"the netlist is missing")
+    if got != want:
+        raise CheckError(f"results/{source}/{corner}.json refused: it simulated another netlist "
+                         f"(netlist_sha256 {str(got)[:12]}..., the block's is {want[:12]}...)")
+    return d
+
+
 def collect(block, corners, sources=SOURCES, build_dir=None):
     """Read result files and gate reports from build_dir/<block>; errors become CheckError values."""
     bdir = Path(build_dir) if build_dir else kit.build_root()
-    bdir = bdir / block
     results, stray = {}, []
     for s in sources:
         for c in corners:
             try:
-                results[(s, c)] = read_json(bdir / "results" / s / f"{c}.json")
+                results[(s, c)] = read_result(block, s, c, bdir)
             except CheckError as e:
                 results[(s, c)] = e
-    rdir = bdir / "results"
+    rdir = bdir / block / "results"
     if rdir.is_dir():
         for sub in sorted(rdir.iterdir()):
             if sub.is_dir() and sub.name not in SOURCES:
@@ -363,12 +536,9 @@ def collect(block, corners, sources=SOURCES, build_dir=None):
                     except ValueError:
                         stray.append(f"results/{sub.name}/{f.name}: unknown corner")
     gates = {}
-    for name, rel in (("drc", "drc/drc.json"), ("lvs", "lvs/lvs.json"), ("pex", "pex/pex.json")):
+    for name in GATE_FILES:
         try:
-            d = read_json(bdir / rel)
-            if isinstance(d, dict) and d.get("block", block) != block:
-                raise CheckError(f"{rel} names block {d.get('block')!r}, expected {block!r}")
-            gates[name] = d
+            gates[name] = read_gate(name, block, bdir)
         except CheckError as e:
             gates[name] = e
     return results, gates, stray
@@ -390,7 +560,7 @@ def parse_sources(sources):
 def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, figures_only=False):
     """Read everything and judge it: the report (without writing or printing)."""
     corners = [kit.corner_name(c) for c in kit.corners(form)]
-    bdir = Path(blocks_dir) if blocks_dir else kit.REPO / "blocks"
+    bdir = Path(blocks_dir) if blocks_dir else kit.blocks_dir()
     try:
         ds = load_datasheet(bdir / block / "datasheet.yaml")
     except CheckError as e:
@@ -439,6 +609,21 @@ def render(rep):
         w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
         for r in [head] + rows:
             lines.append(" | ".join(str(x).ljust(w[i]) for i, x in enumerate(r)))
+        lines.append("")
+        lines.append(f"== {rep['block']} / {s}: cross-checks (the independent route's value, "
+                     f"and whether the figure agrees with it)")
+        rows = [["tolerance"] + [tol_text(tuple(f["crosscheck_tol"]), f.get("unit") or "")
+                                 if f.get("crosscheck_tol") else "NO TOLERANCE" for f in figs.values()]]
+        for c in corners:
+            row = [c]
+            for f in figs.values():
+                x = f["crosscheck"].get(s, {}).get(c)
+                xv = f.get("xverdicts", {}).get(s, {}).get(c, "ERROR")
+                row.append(f"{fmt(x)} {xv}" if not xv.startswith("ERROR") else f"{fmt(x)} {xv[:40]}")
+            rows.append(row)
+        w = [max(len(str(r[i])) for r in [head] + rows) for i in range(len(head))]
+        for r in [head] + rows:
+            lines.append(" | ".join(str(x).ljust(w[i]) for i, x in enumerate(r)))
     lines.append("")
     lines.append("worst value per figure (min limit: lowest; max limit: highest; two-sided: both)")
     for fid, f in figs.items():
@@ -453,7 +638,10 @@ def render(rep):
         lim = limit_text(f.get("min"), f.get("max"), f.get("unit") or "") \
             if (f.get("min") is not None or f.get("max") is not None) else "NO LIMIT"
         verds = [v for s in rep["sources"] for v in f["verdicts"].get(s, {}).values()]
-        state = "pass" if f["pass"] else ("MISS" if "MISS" in verds else "ERROR (not run or unreadable)")
+        xverds = [v for s in rep["sources"] for v in f.get("xverdicts", {}).get(s, {}).values()]
+        state = "pass" if f["pass"] else ("MISS" if "MISS" in verds else
+                                          "DISAGREES with its cross-check" if "DISAGREE" in xverds
+                                          else "ERROR (not run or unreadable)")
         lines.append(f"  {fid} [{lim}] {state}: " + "; ".join(parts))
     lines.append("")
     for name, g in rep["gates"].items():

@@ -61,8 +61,13 @@ def _worst_text(f, source):
 
 def _verdict(f, sources):
     verds = [v for s in sources for v in f["verdicts"].get(s, {}).values()]
+    xverds = [v for s in sources for v in f.get("xverdicts", {}).get(s, {}).values()]
     if any(v == "MISS" for v in verds):
         return "MISS"
+    if any(v == "DISAGREE" for v in xverds):
+        return "DISAGREES with its cross-check"
+    if any(v != "agree" for v in xverds) or len(xverds) != len(verds):
+        return "incomplete (cross-check not judged at some corners)"
     if not verds or any(v != "pass" for v in verds):
         return "incomplete (not run at some corners)"
     return "pass"
@@ -95,12 +100,14 @@ def render(block, ds, rep, run_info, results, png=None):
         L.append("")
     L += ["## Figures", "", "worst: the lowest value for a min limit, the highest for a max limit, both "
           "for a two-sided limit, over the corners run.", "",
-          "| id | figure | limit | bench | cross-check | " + " | ".join(f"worst, {s}" for s in srcs)
-          + " | verdict |", "|---" * (6 + len(srcs)) + "|"]
+          "| id | figure | limit | bench | cross-check | agreement | " + " | ".join(f"worst, {s}" for s in srcs)
+          + " | verdict |", "|---" * (7 + len(srcs)) + "|"]
     for fid, f in rep["figures"].items():
         e = figs.get(fid) if isinstance(figs.get(fid), dict) else {}
         L.append(f"| {fid} | {_cell(e.get('description', ''))} | {_limit(f)} | {_cell(e.get('bench', ''))} | "
-                 f"{_cell(e.get('crosscheck', ''))} | " + " | ".join(_cell(_worst_text(f, s)) for s in srcs)
+                 f"{_cell(e.get('crosscheck', ''))} | "
+                 f"{check.tol_text(tuple(f['crosscheck_tol']), f.get('unit') or '') if f.get('crosscheck_tol') else 'none declared'} | "
+                 + " | ".join(_cell(_worst_text(f, s)) for s in srcs)
                  + f" | {_verdict(f, srcs)} |")
     L.append("")
     benches = ds.get("benches")
@@ -133,8 +140,10 @@ def render(block, ds, rep, run_info, results, png=None):
                     cells.append("not run")
                 else:
                     x = f.get("crosscheck", {}).get(s, {}).get(c)
+                    xv = f.get("xverdicts", {}).get(s, {}).get(c, "not judged")
+                    xv = {"agree": "agrees", "DISAGREE": "**DISAGREES**"}.get(xv, xv)
                     cells.append(fmt(v) + (" **MISS**" if verd == "MISS" else "")
-                                 + (f" (x-check {fmt(x)})" if x is not None else ""))
+                                 + f" (x-check {fmt(x)}, {_cell(xv)})")
             L.append(f"| {c} | " + " | ".join(cells) + " |")
         L.append("| worst | " + " | ".join(_cell(_worst_text(f, s)) for f in rep["figures"].values()) + " |")
         L.append("")
@@ -148,7 +157,7 @@ def render(block, ds, rep, run_info, results, png=None):
 
 
 def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_opts):
-    bdir = Path(blocks_dir) if blocks_dir else kit.REPO / "blocks"
+    bdir = Path(blocks_dir) if blocks_dir else kit.blocks_dir()
     broot = Path(build_dir) if build_dir else kit.build_root()
     try:
         ds = check.load_datasheet(bdir / block / "datasheet.yaml")

@@ -1,17 +1,26 @@
-"""DRC with the kit's full KLayout deck (main and extra "maximal" rules; density left out for a block).
+"""DRC with the kit's full KLayout deck: main, extra ("maximal") and antenna rules.
 
     python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=<gds> --topcell=<top>
-        --run_dir=<dir> --no_density --mp=1 --density_thr=1
+        --run_dir=<dir> --no_density --mp=1 --density_thr=1 --antenna
 
 (--mp=1: one deck at a time; --density_thr=1: the decks' KLayout thread count, one thread.)
-Nothing else is switched off. The verdict comes from the merged report <gds stem>_<top>_full.lyrdb,
-read strictly: a missing, truncated or unparsable report, an item whose rule is not a declared
-category, a report that lacks the extra deck's rules, a deck log that does not end with its
-completion line, or a runner exit code that disagrees with the report all fail the step.
+What runs: the main deck with all its tables (FEOL, BEOL, forbidden layers, off-grid, angle, pin and
+recommended rules; not the reduced precheck set), the extra deck, and the antenna deck (its table
+7.1, Ant.a to Ant.i), which run_drc.py runs only with --antenna. What is off: the density deck
+(--no_density), because the specification's L4 (section 3) leaves density and fill to a finished
+tile, and a block is not one. Nothing else is switched off.
 
-step(block, **opts): DRC of build/<block>/<block>.gds (another GDS with opts 'gds' or 'lvs_gds',
-as `make drc BLOCK=ota LVS_GDS=<file>` passes it), top cell <block>; writes
-build/<block>/drc/drc.json and returns 0 only for zero violations.
+The verdict comes from the merged report <gds stem>_<top>_full.lyrdb, read strictly: a missing,
+truncated or unparsable report, an item whose rule is not a declared category, a report that lacks
+the extra deck's or the antenna deck's rules, a deck log that does not show its end (main and extra:
+their completion line; antenna, whose deck prints none: the log line of its last rule and the
+runner's "Completed running Antenna checks."), or a runner exit code that disagrees with the report
+all fail the step. The report also places each marker in the top cell (drc.json 'markers').
+
+step(block, lvs_gds=None): DRC of build/<block>/<block>.gds, top cell <block>; writes
+build/<block>/drc/drc.json (naming the block, the top cell and the GDS with its SHA-256) and returns
+0 only for zero violations. Another GDS (`make drc BLOCK=<b> LVS_GDS=<file>`) is judged into
+build/<block>/override/drc/drc.json and leaves the block's own verdict as it was.
 """
 import json
 import re
@@ -23,11 +32,17 @@ from pathlib import Path
 
 from . import kit
 
-OPTIONS = ["--no_density", "--mp=1", "--density_thr=1"]
+OPTIONS = ["--no_density", "--mp=1", "--density_thr=1", "--antenna"]
 # Rules that only the main deck reports; their categories prove that its report was merged.
 MAIN_DECK_MARKERS = ["Act.a", "Gat.a", "Cnt.a", "M1.a", "M1.b", "M2.b", "V1.a"]
-MAIN_LOG_DONE = re.compile(r"KLayout DRC run for tables 'main' completed")
-EXTRA_LOG_DONE = re.compile(r"KLayout DRC run for maximum ruleSet completed")
+# deck -> the line its log must hold. The antenna deck logs no completion line: its last rule's line
+# shows that it got there, and ANTENNA_RUN_DONE (runner, after KLayout exited 0) that it finished.
+DECK_LOG_DONE = {
+    "main": re.compile(r"KLayout DRC run for tables 'main' completed"),
+    "sg13g2_maximal": re.compile(r"KLayout DRC run for maximum ruleSet completed"),
+    "antenna": re.compile(r"Executing rule Ant\.i$", re.M),
+}
+ANTENNA_RUN_DONE = re.compile(r"Completed running Antenna checks\.")
 
 
 class DrcError(RuntimeError):
@@ -44,6 +59,31 @@ def extra_deck_rules():
     if not deck.is_file():
         raise kit.KitError(f"missing {deck}")
     names = set(re.findall(r'\.output\("([^"]+)"', deck.read_text()))
+    if not names:
+        raise DrcError(f"no rule names found in {deck.name}")
+    return names
+
+
+def antenna_deck_rules():
+    """Rule names the antenna deck writes: `.output('Ant.a', ...)`, and
+    `.output("Ant.b_#{met_name}", ...)` expanded over the deck's `met_name: '...'` values.
+    All must be categories of the merged report."""
+    deck = drc_dir() / "rule_decks" / "antenna.drc"
+    if not deck.is_file():
+        raise kit.KitError(f"missing {deck}")
+    text = deck.read_text()
+    names = set()
+    for _, name in re.findall(r"""\.output\((['"])(.*?)\1""", text):
+        m = re.fullmatch(r"([^#]*)#\{(\w+)\}([^#]*)", name)
+        if m:
+            values = re.findall(rf"\b{m.group(2)}:\s*'([^']+)'", text)
+            if not values:
+                raise DrcError(f"{deck.name}: no values for {m.group(2)} in rule name {name!r}")
+            names.update(m.group(1) + v + m.group(3) for v in values)
+        elif "#" in name:
+            raise DrcError(f"{deck.name}: unparsed rule name {name!r}")
+        else:
+            names.add(name)
     if not names:
         raise DrcError(f"no rule names found in {deck.name}")
     return names
@@ -126,6 +166,52 @@ def parse_report(path):
     return by_rule, categories
 
 
+MARKERS_PER_RULE = 50
+_XY = re.compile(r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?),(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
+
+
+def markers(path, top):
+    """{rule: [[x1, y1, x2, y2], ...]}: each item's marker as a box in the top cell's coordinates
+    (um), at most MARKERS_PER_RULE per rule. A marker found in a subcell is placed through the
+    report's own cell references, once per placement. DrcError when a marker's cell cannot be
+    placed in the top cell or its values hold no coordinates."""
+    import klayout.db as kdb
+    root = ET.parse(path).getroot()
+    refs = {}
+    for c in root.find("cells").findall("cell"):
+        name = (c.findtext("name") or "").strip()
+        lst = []
+        rel = c.find("references")
+        for r in (rel.findall("ref") if rel is not None else []):
+            lst.append(((r.findtext("parent") or "").strip(), kdb.DCplxTrans.from_s(r.findtext("trans") or "")))
+        refs[name] = lst
+
+    def to_top(cell, depth=0):
+        if cell == top:
+            return [kdb.DCplxTrans()]
+        if depth > 20 or not refs.get(cell):
+            raise DrcError(f"{Path(path).name}: cell {cell!r} of a marker is not placed in {top}")
+        return [pt * t for parent, t in refs[cell] for pt in to_top(parent, depth + 1)]
+
+    out = {}
+    for it in root.find("items"):
+        raw = (it.findtext("category") or "").strip()
+        m = _QUOTED.match(raw)
+        rule = re.sub(r"\\(.)", r"\1", m.group(1)) if m else raw
+        pts = [kdb.DPoint(float(x), float(y)) for v in it.find("values") for x, y in _XY.findall(v.text or "")]
+        if not pts:
+            raise DrcError(f"{Path(path).name}: a {rule} marker holds no coordinates")
+        box = kdb.DBox()
+        for q in pts:
+            box += q
+        for t in to_top((it.findtext("cell") or "").strip() or top):
+            b = box.transformed(t)
+            lst = out.setdefault(rule, [])
+            if len(lst) < MARKERS_PER_RULE:
+                lst.append([round(b.left, 4), round(b.bottom, 4), round(b.right, 4), round(b.top, 4)])
+    return out
+
+
 def evaluate(rc, runner_out, gds, top, run_dir):
     """Verdict from a finished run. Returns the result dict; raises DrcError if untrustworthy."""
     run_dir = Path(run_dir)
@@ -135,18 +221,23 @@ def evaluate(rc, runner_out, gds, top, run_dir):
         if re.search(pat, runner_out):
             raise DrcError(f"runner output contains {pat!r}")
     stem = Path(gds).stem
-    logs = {"main": (run_dir / f"{stem}_{top}_main.log", MAIN_LOG_DONE),
-            "sg13g2_maximal": (run_dir / f"{stem}_{top}_sg13g2_maximal.log", EXTRA_LOG_DONE)}
-    for deck, (log, done) in logs.items():
+    for deck, done in DECK_LOG_DONE.items():
+        log = run_dir / f"{stem}_{top}_{deck}.log"
         if not log.is_file():
             raise DrcError(f"no log of the {deck} deck ({log.name})")
         if not done.search(log.read_text(errors="replace")):
             raise DrcError(f"the {deck} deck's log has no completion line")
+    if not ANTENNA_RUN_DONE.search(runner_out):
+        raise DrcError("runner output has no completion line of the antenna deck")
     rep = report_path(gds, top, run_dir)
     by_rule, cats = parse_report(rep)
     missing = sorted(extra_deck_rules() - cats)
     if missing:
         raise DrcError(f"report lacks {len(missing)} rules of the extra deck (e.g. {missing[:3]})")
+    missing = sorted(antenna_deck_rules() - cats)
+    if missing:
+        raise DrcError(f"report lacks {len(missing)} rules of the antenna deck "
+                       f"(e.g. {missing[:3]})")
     missing = [m for m in MAIN_DECK_MARKERS if m not in cats]
     if missing:
         raise DrcError(f"report lacks main-deck rules {missing}")
@@ -154,13 +245,14 @@ def evaluate(rc, runner_out, gds, top, run_dir):
     if (rc == 0) != (total == 0):
         raise DrcError(f"runner exit {rc} disagrees with the report's {total} violations")
     return {"errors_total": total, "by_rule": dict(sorted(by_rule.items())),
-            "report_file": rep.name}
+            "markers": markers(rep, top), "report_file": rep.name}
 
 
 def run(gds, top, run_dir):
     """Run and judge. Returns the result dict (with 'passed' and 'reason'); never raises for a
     failed or broken run: the failure is in the dict."""
-    res = {"gds": str(gds), "top": top, "deck": "ihp-sg13g2 klayout run_drc.py: main + sg13g2_maximal",
+    res = {"gds": str(gds), "top": top,
+           "deck": "ihp-sg13g2 klayout run_drc.py: main + sg13g2_maximal + antenna",
            "options": OPTIONS, "errors_total": None, "by_rule": {}, "report_file": None,
            "runtime_s": None, "passed": False, "reason": ""}
     try:
@@ -176,17 +268,26 @@ def run(gds, top, run_dir):
 
 
 def step(block, lvs_gds=None, **opts):
+    """DRC of build/<block>/<block>.gds (report build/<block>/drc/drc.json), or of another GDS
+    (lvs_gds; report build/<block>/override/drc/drc.json, the block's own verdict untouched)."""
     out = kit.block_build(block)
-    gds = Path(opts.get("gds") or lvs_gds or out / f"{block}.gds")
-    run_dir = out / "drc"
+    override = bool(lvs_gds)
+    gds = Path(lvs_gds or out / f"{block}.gds")
+    run_dir = out / "override" / "drc" if override else out / "drc"
     res = run(gds, block, run_dir / "run")
+    try:
+        sha = kit.sha256(gds)
+    except kit.KitError:
+        sha = None
+    res.update({"block": block, "top": block, "override": override, "gds_sha256": sha})
     run_dir.mkdir(parents=True, exist_ok=True)
     res_file = run_dir / "drc.json"
     res_file.write_text(json.dumps(res, indent=1) + "\n")
+    where = f" (other GDS; verdict in {res_file}, the block's own verdict untouched)" if override else ""
     if res["passed"]:
-        print(f"DRC {block}: clean ({res['runtime_s']} s)")
+        print(f"DRC {block}: clean ({res['runtime_s']} s){where}")
         return 0
-    print(f"DRC {block}: FAIL: {res['reason']}", file=sys.stderr)
+    print(f"DRC {block}: FAIL: {res['reason']}{where}", file=sys.stderr)
     for rule, n in res["by_rule"].items():
         print(f"  {rule}: {n}", file=sys.stderr)
     return 1

@@ -89,6 +89,10 @@ def tool_env(run_dir):
     home = Path(run_dir) / ".klayout_home"
     home.mkdir(parents=True, exist_ok=True)
     env["KLAYOUT_HOME"] = str(home)
+    # a private temporary folder: the kit's PCell library writes fixed file names there
+    tmp = Path(run_dir) / ".tmp"
+    tmp.mkdir(parents=True, exist_ok=True)
+    env["TMPDIR"] = str(tmp)
     env["KLAYOUT_PATH"] = str(klayout_tech())
     return env
 
@@ -120,8 +124,49 @@ def read_block_yaml(path):
     return data
 
 
+def blocks_dir():
+    """Where the block folders are: $OXSTEP_BLOCKS if set (tests on a copy), else <repo>/blocks."""
+    env = os.environ.get("OXSTEP_BLOCKS")
+    return Path(env) if env else REPO / "blocks"
+
+
+def all_blocks(root=None):
+    """Names of the block folders (each holds a block.yaml), sorted."""
+    root = Path(root) if root else blocks_dir()
+    if not root.is_dir():
+        raise KitError(f"no blocks folder {root}")
+    return sorted(p.name for p in root.iterdir() if (p / "block.yaml").is_file())
+
+
 def block_yaml(block):
-    return read_block_yaml(REPO / "blocks" / block / "block.yaml")
+    return read_block_yaml(blocks_dir() / block / "block.yaml")
+
+
+def load_block_module(block, name, required=True):
+    """blocks/<block>/<name>.py as a module (a fresh import each call), or None when it does not
+    exist and is not required; KitError when it is required and missing."""
+    import importlib.util
+    import sys
+    path = blocks_dir() / block / f"{name}.py"
+    if not path.is_file():
+        if required:
+            raise KitError(f"missing {path}")
+        return None
+    mod_name = f"oxstep_block_{block}_{name}"
+    spec = importlib.util.spec_from_file_location(mod_name, path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[mod_name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def sha256(path):
+    """SHA-256 of a file's bytes (hex); KitError when the file is missing."""
+    import hashlib
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"missing {path}")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def fresh_dir(path):

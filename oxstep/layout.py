@@ -1,7 +1,7 @@
 """A small analog layout engine on klayout.db with the kit's SG13_dev PCells.
 
 The layout is generated from a block's device list (flow.md: `{name, kind: nmos|pmos|cmim,
-w_um, l_um, ng, nets, group}`), so that new sizes give a new layout with no hand edits.
+w_um, l_um, ng, nets, group}`), so that new sizes give a new layout with no edit of the drawing.
 
 Floor plan (bottom to top):
 
@@ -20,7 +20,8 @@ joined by a Metal4 jumper inside its span, clear of the other Metal4 wires. A PM
 than 18 um adds a second NWell tie strip under the PMOS row (latch-up rule LU.a). Because every vertical of a row lies inside its own
 device's x range and the two rows' verticals end in different channels, no two wires of different
 nets meet by construction (tests/test_layout.py runs the full DRC deck and LVS on four lists). Pins are Metal3 labels on the text datatype (30/25) with a pin
-box (30/2) at the left end of their net's track.
+box (30/2) at the left end of their net's track; a clock net's pin at the right end, beside its
+switches (its gates are small: the antenna rule Ant.b bounds the length of its track).
 
 Devices of one group of two are placed side by side about the row's centre, the second mirrored
 in x (input pair, matched mirrors); other groups are kept together. A group of two devices of the
@@ -125,9 +126,17 @@ def _kit_db():
     for p in (tech / "python" / "pycell4klayout-api" / "source" / "python", tech / "python"):
         if str(p) not in sys.path:
             sys.path.insert(0, str(p))
+    import tempfile
     import pya  # noqa: E402
-    import sg13g2_pycell_lib  # noqa: F401,E402
-    import sg13g2_native_pcell_lib  # noqa: F401,E402
+    # the kit's PCell library writes and removes <tempdir>/<module>_pre.py while it loads: give it
+    # a folder of its own, or two processes loading it at once remove each other's file
+    old = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="oxstep_pycell_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401,E402
+        import sg13g2_native_pcell_lib  # noqa: F401,E402
+    finally:
+        tempfile.tempdir = old
     _DB = pya
     return pya
 
@@ -659,20 +668,25 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         lower[net].append(xj)
         upper[net].append(xj)
     x_left = x_tap - 1500
+    classes = net_classes(devices, vdd=vdd, vss=vss)
+    clocks = {n for n, c in classes.items() if c == "clock"}
+    # the pins at the left edge, but a clock's at the right edge, next to its switches: a clock
+    # net holds small gates only, and the antenna rule (Ant.b: metal at most 200 times the gate
+    # area on a net without diffusion) bounds its track's length
+    x_pin_r = max([max(xs) for xs in lower.values()] + [max(xs) for xs in upper.values()]) + 1500
+    pin_x = {p: (x_pin_r - 300 if p in clocks else x_left + 300) for p in pins}
     pin_ch = {}
     for p in pins:
         ch = "L" if p in lower else "U"
         pin_ch[p] = ch
-        (lower if ch == "L" else upper)[p].append(x_left + 300)
+        (lower if ch == "L" else upper)[p].append(pin_x[p])
 
     def spans(chan):
         return {n: (min(xs) - 300, max(xs) + 300) for n, xs in chan.items()}
     lspan, uspan = spans(lower), spans(upper)
     for p, ch in pin_ch.items():
         sp = lspan if ch == "L" else uspan
-        sp[p] = (x_left, sp[p][1])
-    classes = net_classes(devices, vdd=vdd, vss=vss)
-    clocks = {n for n, c in classes.items() if c == "clock"}
+        sp[p] = (x_left, sp[p][1]) if p not in clocks else (sp[p][0], x_pin_r)
     pairs = net_pairs(devices, exclude={vdd, vss})
     # a list with net classes gets shielded channels (see _pack_channel)
     shielded = bool(classes)
@@ -776,11 +790,12 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
             a, b = chan_span[sup]
             dr.box(topc, L_M3, snap(a), y - TRACK // 2, snap(b), y + TRACK // 2)
 
-    # ---- pins: label (text datatype) and pin box at the left end of the net's track
+    # ---- pins: label (text datatype) and pin box at the left end of the net's track (a clock's
+    # at the right end)
     for p in pins:
         y = (ly_of if pin_ch[p] == "L" else uy_of)[p]
-        dr.box(topc, L_M3_PIN, x_left, y - TRACK // 2, x_left + 600, y + TRACK // 2)
-        t = pya.Text(p, pya.Trans(x_left + 300, y))
+        dr.box(topc, L_M3_PIN, pin_x[p] - 300, y - TRACK // 2, pin_x[p] + 300, y + TRACK // 2)
+        t = pya.Text(p, pya.Trans(pin_x[p], y))
         t.size = 200
         topc.shapes(dr.li(L_M3_TEXT)).insert(t)
 
@@ -799,7 +814,7 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
                           for ch, sup, sp, ys in (("lower", vss, lspan, lshield_y),
                                                   ("upper", vdd, uspan, ushield_y))
                           for y in ys],
-        "pins": {p: [(x_left + 300) / 1000, (ly_of if pin_ch[p] == "L" else uy_of)[p] / 1000]
+        "pins": {p: [pin_x[p] / 1000, (ly_of if pin_ch[p] == "L" else uy_of)[p] / 1000]
                  for p in pins},
         "jumpers_x_um": {net: x / 1000 for net, x in x_jump.items()},
         "net_classes": {n: classes[n] for n in sorted(classes)},
@@ -872,19 +887,77 @@ def render_png(gds, topname, png, width=900):
 
 
 # ---------------------------------------------------------------- the flow step
+# ---------------------------------------------------------------- extracted coupling limits
+def coupling(cc, a, b):
+    """Coupling capacitance between nets a and b from {(net, net): fF} (either order)."""
+    return cc.get(tuple(sorted((a, b))), 0.0)
+
+
+def clock_coupling_fails(cc, nets, clocks, limit_ff):
+    """Failures of the net clock coupling into each net: per clock edge a phase and its
+    complement switch together, so the net coupling c(net, phi) - c(net, phib) must stay below
+    limit_ff in magnitude (each sign is a failure of its own), and so must c(net, phi) alone.
+    clocks: [(phi, phib), ...]. Returns a list of text (empty when all pass)."""
+    out = []
+    for net in nets:
+        for phi, phib in clocks:
+            c_net = coupling(cc, net, phi) - coupling(cc, net, phib)
+            if not abs(c_net) < limit_ff:
+                out.append(f"{net}: net coupling from {phi}/{phib} {c_net:+.4g} fF, limit "
+                           f"{limit_ff:g} fF")
+            if not coupling(cc, net, phi) < limit_ff:
+                out.append(f"{net}: coupling from {phi} {coupling(cc, net, phi):.4g} fF, limit "
+                           f"{limit_ff:g} fF")
+    return out
+
+
+def pn_balance_fails(cc, pairs, rel_tol):
+    """Failures of the total coupling of each P/N net pair: the two totals (every coupling
+    capacitor of the net) must differ by at most rel_tol of the larger, in either direction."""
+    def total(n):
+        return sum(v for k, v in cc.items() if n in k)
+    out = []
+    for p, n in pairs:
+        tp, tn = total(p), total(n)
+        if not abs(tp - tn) <= rel_tol * max(tp, tn):
+            out.append(f"{p} {tp:.4g} fF against {n} {tn:.4g} fF: differ by more than "
+                       f"{rel_tol:.0%}")
+    return out
+
+
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+
+def png_problem(path, max_bytes=300_000):
+    """None when path is a PNG (signature and a non-empty IHDR) no larger than max_bytes."""
+    path = Path(path)
+    if not path.is_file():
+        return f"{path.name} was not written"
+    data = path.read_bytes()
+    if not data.startswith(PNG_SIGNATURE) or data[12:16] != b"IHDR":
+        return f"{path.name} is not a PNG"
+    w, h = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    if w == 0 or h == 0:
+        return f"{path.name} is an empty image"
+    if len(data) > max_bytes:
+        return f"{path.name} is {len(data)} bytes, more than {max_bytes}"
+    return None
+
+
 def step(block, **opts):
-    """Run blocks/<block>/layout.py; pass only if it exits 0 and wrote the GDS with top cell
-    <block> and the PNG."""
-    script = kit.REPO / "blocks" / block / "layout.py"
+    """Run blocks/<block>/layout.py; pass only if it exits 0 and wrote, in this run, the GDS with
+    the one top cell <block> and the PNG (both removed before the script runs, so that a stale
+    file from an earlier run is never taken for this run's)."""
+    script = kit.blocks_dir() / block / "layout.py"
     if not script.is_file():
-        print(f"layout: no {script.relative_to(kit.REPO)}", file=sys.stderr)
+        print(f"layout: no {script}", file=sys.stderr)
         return 1
     out = kit.block_build(block)
     gds = out / f"{block}.gds"
-    png = kit.REPO / "blocks" / block / f"{block}_layout.png"
+    png = kit.blocks_dir() / block / f"{block}_layout.png"
     run_dir = out / "layout"
     run_dir.mkdir(parents=True, exist_ok=True)
-    for f in (gds,):
+    for f in (gds, png):
         if f.exists():
             f.unlink()
     env = kit.tool_env(run_dir)
@@ -898,12 +971,17 @@ def step(block, **opts):
         return 1
     import klayout.db as kdb
     ly = kdb.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except Exception as e:  # klayout raises RuntimeError subclasses on a bad file
+        print(f"layout: {gds.name} does not read: {e}", file=sys.stderr)
+        return 1
     tops = [c.name for c in ly.top_cells()]
     if tops != [block]:
         print(f"layout: top cells of {gds.name} are {tops}, expected [{block}]", file=sys.stderr)
         return 1
-    if not png.is_file():
-        print(f"layout: {png} was not written", file=sys.stderr)
+    bad = png_problem(png)
+    if bad:
+        print(f"layout: {bad}", file=sys.stderr)
         return 1
     return 0

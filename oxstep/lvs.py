@@ -16,9 +16,11 @@ The deck pairs top-level pins by name, so two swapped ports in the reference net
 line would pass; the port-order check compares that line with the block's declared pin order
 (blocks/<block>/block.yaml `pins:`).
 
-step(block, lvs_netlist=None, lvs_gds=None): LVS of build/<block>/<block>.gds (or lvs_gds) against
-build/<block>/<block>.cdl (or lvs_netlist); writes build/<block>/lvs/lvs.json
-{match, port_order_ok, details} and returns 0 only if both pass.
+step(block, lvs_netlist=None, lvs_gds=None): LVS of build/<block>/<block>.gds against
+build/<block>/<block>.cdl; writes build/<block>/lvs/lvs.json {block, top, gds, gds_sha256, netlist,
+netlist_sha256, match, port_order_ok, details} and returns 0 only if both pass. With other files
+(lvs_gds, lvs_netlist: `make lvs BLOCK=<b> LVS_GDS=... LVS_NETLIST=...`) the report goes to
+build/<block>/override/lvs/lvs.json and the block's own verdict is left as it was.
 """
 import json
 import re
@@ -79,6 +81,18 @@ def port_order(netlist, top, pins):
         bad = [f"{i}:{a}!={b}" for i, (a, b) in enumerate(zip(ports, pins)) if a != b]
         return False, f"ports out of declared order at {', '.join(bad)}"
     return False, f"ports {ports} are not the declared pins {list(pins)}"
+
+
+def port_order_diff(netlist, top, pins):
+    """[[position, port in the .subckt line, declared pin], ...] where they differ; None when the
+    line cannot be read."""
+    try:
+        ports = subckt_ports(Path(netlist).read_text(), top)
+    except (LvsError, OSError):
+        return None
+    n = max(len(ports), len(pins))
+    ports, want = list(ports) + [None] * (n - len(ports)), list(pins) + [None] * (n - len(pins))
+    return [[i, a, b] for i, (a, b) in enumerate(zip(ports, want)) if a != b]
 
 
 def lvs_dir():
@@ -146,7 +160,7 @@ def read_verdict(log, lvsdb, top):
             and p.first().name.lower() == top.lower() and p.second().name.lower() == top.lower()]
     if len(tops) != 1:
         raise LvsError(f"cross-reference does not pair the top cell {top} exactly once")
-    problems, prop_errors = [], []
+    problems, prop_errors, prop_devices, unpaired = [], [], [], {"layout": [], "reference": []}
     for cp in pairs:
         a, b = cp.first(), cp.second()
         cname = (a or b).name
@@ -158,6 +172,9 @@ def read_verdict(log, lvsdb, top):
             da, dbv = dp.first(), dp.second()
             if da is not None and dbv is not None and _sizes(da) != _sizes(dbv):
                 prop_errors.append(f"{cname}: {_dev(da)} vs {_dev(dbv)}")
+                prop_devices.append({"circuit": cname, "layout": da.expanded_name(),
+                                     "reference": dbv.expanded_name(), "layout_sizes": _sizes(da),
+                                     "reference_sizes": _sizes(dbv)})
             elif da is not None and dbv is not None:
                 problems.append(f"{cname}: device {_dev(da)} / {_dev(dbv)} "
                                 f"{_status(dp.status())} (same sizes, other connections)")
@@ -174,6 +191,10 @@ def read_verdict(log, lvsdb, top):
             if pa is None or pb is None:   # KLayout marks a pin on a dangling net as Match
                 problems.append(f"{cname}: unpaired pin {pa.name() if pa else '-'} / "
                                 f"{pb.name() if pb else '-'}")
+                if pa is not None:
+                    unpaired["layout"].append(pa.name())
+                if pb is not None:
+                    unpaired["reference"].append(pb.name())
             elif pp.status() != NX.Match:
                 problems.append(f"{cname}: pin {pa.name() if pa else '-'} / "
                                 f"{pb.name() if pb else '-'} {_status(pp.status())}")
@@ -194,12 +215,31 @@ def read_verdict(log, lvsdb, top):
         details["black_box"] = "; ".join(black)
     details["problems"] = problems[:50]
     details["property_errors"] = prop_errors[:50]
+    details["property_error_devices"] = prop_devices[:50]
+    details["unpaired_pins"] = {k: sorted(v) for k, v in unpaired.items()}
+    details["joined_pins"] = joined_pins(lay, top)
     xref_match = not problems and not prop_errors
     details["xref_verdict"] = "match" if xref_match else "mismatch"
     if log_match != xref_match:
         details["disagreement"] = "log and cross-reference disagree"
     match = log_match and xref_match and not black and "black_box" not in details
     return match, details
+
+
+def joined_pins(netlist, top):
+    """Sorted lists of the top circuit's pin labels that share one layout net (a short between
+    pins), e.g. [['outn', 'outp']]: KLayout gives such a net one pin named 'outn,outp'."""
+    c = next((x for x in netlist.each_circuit() if x.name.lower() == top.lower()), None)
+    if c is None:
+        return []
+    out = []
+    for net in c.each_net():
+        names = set()
+        for pr in net.each_pin():
+            names.update(x.strip() for x in c.pin_by_id(pr.pin_id()).name().split(",") if x.strip())
+        if len(names) > 1:
+            out.append(sorted(names))
+    return sorted(out)
 
 
 def _status(s):
@@ -238,6 +278,7 @@ def run(gds, netlist, top, run_dir, pins):
     ok, msg = port_order(netlist, top, pins)
     res["port_order_ok"] = ok
     res["details"]["port_order"] = msg
+    res["details"]["port_order_diff"] = port_order_diff(netlist, top, pins)
     try:
         rc, out, dt = run_deck(gds, netlist, top, run_dir)
         res["runtime_s"] = round(dt, 1)
@@ -253,23 +294,33 @@ def run(gds, netlist, top, run_dir, pins):
     return res
 
 
+def report_dir(block, override):
+    """build/<b>/lvs for the block's own files; build/<b>/override/lvs for other files (a run on
+    other files never replaces the block's verdict)."""
+    out = kit.block_build(block)
+    return out / "override" / "lvs" if override else out / "lvs"
+
+
 def step(block, lvs_netlist=None, lvs_gds=None, **opts):
     out = kit.block_build(block)
+    override = bool(lvs_netlist or lvs_gds)
     gds = Path(lvs_gds or out / f"{block}.gds")
     netlist = Path(lvs_netlist or out / f"{block}.cdl")
-    lvs_out = out / "lvs"
+    lvs_out = report_dir(block, override)
     try:
         pins = block_pins(block)
     except (LvsError, OSError) as e:
         print(f"LVS {block}: FAIL: {e}", file=sys.stderr)
         return 1
     res = run(gds, netlist, block, lvs_out / "run", pins)
+    res.update(identity(block, block, gds, netlist, override))
     lvs_out.mkdir(parents=True, exist_ok=True)
     (lvs_out / "lvs.json").write_text(json.dumps(res, indent=1) + "\n")
+    where = f" (other files; verdict in {lvs_out}, the block's own verdict untouched)" if override else ""
     if res["passed"]:
-        print(f"LVS {block}: match, ports in declared order ({res['runtime_s']} s)")
+        print(f"LVS {block}: match, ports in declared order ({res['runtime_s']} s){where}")
         return 0
-    print(f"LVS {block}: FAIL: match={res['match']} port_order_ok={res['port_order_ok']}",
+    print(f"LVS {block}: FAIL: match={res['match']} port_order_ok={res['port_order_ok']}{where}",
           file=sys.stderr)
     for k in ("error", "port_order", "black_box", "disagreement"):
         if k in res["details"]:
@@ -277,3 +328,14 @@ def step(block, lvs_netlist=None, lvs_gds=None, **opts):
     for p in res["details"].get("property_errors", [])[:10] + res["details"].get("problems", [])[:10]:
         print(f"  {p}", file=sys.stderr)
     return 1
+
+
+def identity(block, top, gds, netlist, override):
+    """The block and the files a report judged: path and SHA-256 (None when a file is missing)."""
+    def sha(p):
+        try:
+            return kit.sha256(p)
+        except kit.KitError:
+            return None
+    return {"block": block, "top": top, "override": override, "gds": str(gds),
+            "gds_sha256": sha(gds), "netlist": str(netlist), "netlist_sha256": sha(netlist)}

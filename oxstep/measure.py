@@ -59,6 +59,25 @@ def smallest(values):
     return min(vals)
 
 
+def smallest_of(named):
+    """(name, value) of the lowest value of {name: value}: the worst case of a min limit over
+    named cases (e.g. the two clock phases)."""
+    vals = {k: float(v) for k, v in dict(named).items()}
+    if not vals or not all(math.isfinite(v) for v in vals.values()):
+        raise MeasureError("need finite values")
+    k = min(vals, key=lambda n: vals[n])
+    return k, vals[k]
+
+
+def largest_of(named):
+    """(name, value) of the highest value of {name: value}: the worst case of a max limit."""
+    vals = {k: float(v) for k, v in dict(named).items()}
+    if not vals or not all(math.isfinite(v) for v in vals.values()):
+        raise MeasureError("need finite values")
+    k = max(vals, key=lambda n: vals[n])
+    return k, vals[k]
+
+
 # ------------------------------------------------------------------ gain and swing
 def gain_at_zero(vin, vout, window=0.02):
     """Slope d(vout)/d(vin) at the vout = 0 crossing, by a straight-line fit over the points with
@@ -162,44 +181,58 @@ def slew_rate(t, v, t_from, t_to, window):
     return float(np.max(np.abs(vu[k:] - vu[:-k])) / window)
 
 
-def prony2(t, e, t_from, t_to, dt):
-    """Two poles (1/s, complex allowed) of a response e(t) sampled on [t_from, t_to] at step dt:
-    e[n+2] = c1 e[n+1] + c0 e[n] by least squares, poles = ln(roots)/dt."""
-    t, e = _arrays(t, e)
-    n = int(math.floor((t_to - t_from) / dt)) + 1
-    if n < 8:
-        raise MeasureError("too few samples for a two-pole fit")
-    tu = t_from + dt * np.arange(n)
-    eu = np.interp(tu, t, e)
-    a = np.column_stack([eu[1:-1], eu[:-2]])
-    b = eu[2:]
-    (c1, c0), *_ = np.linalg.lstsq(a, b, rcond=None)
-    z = np.roots([1.0, -c1, -c0])
-    if np.any(np.abs(z) >= 1) or np.any(np.abs(z) == 0):
-        raise MeasureError(f"unstable or degenerate fit: z = {z}")
-    return np.log(z.astype(complex)) / dt
+def tone_gains(t, vin, vout, tones_hz, t_from, t_to):
+    """Complex gains vout/vin at each tone of a multi-tone transient, by a least-squares fit of a
+    cosine and a sine per tone plus a quadratic drift over [t_from, t_to] (the window must hold a
+    whole number of periods of every tone). MeasureError on a short window, a tone above the
+    sampling's Nyquist rate, or an input tone too small to divide by."""
+    t, vin, vout = _arrays(t, vin, vout)
+    sel = (t >= t_from) & (t <= t_to)
+    if sel.sum() < 4 * len(tones_hz) + 8:
+        raise MeasureError("too few samples in the tone window")
+    t, vin, vout = t[sel], vin[sel], vout[sel]
+    span = t_to - t_from
+    for f in tones_hz:
+        cycles = span * f
+        if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+            raise MeasureError(f"the window holds {cycles:.6g} periods of {f:g} Hz, not a whole number")
+        if np.max(np.diff(t)) * f > 0.25:
+            raise MeasureError(f"samples too sparse for {f:g} Hz")
+    x = (t - t_from) / span
+    cols = [np.ones_like(t), x, x * x]
+    for f in tones_hz:
+        cols += [np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)]
+    m = np.column_stack(cols)
+    ci, *_ = np.linalg.lstsq(m, vin, rcond=None)
+    co, *_ = np.linalg.lstsq(m, vout, rcond=None)
+    out = []
+    for k in range(len(tones_hz)):
+        a_in = complex(ci[3 + 2 * k], -ci[4 + 2 * k])
+        a_out = complex(co[3 + 2 * k], -co[4 + 2 * k])
+        if abs(a_in) < 1e-12:
+            raise MeasureError(f"no input tone at {tones_hz[k]:g} Hz")
+        out.append(a_out / a_in)
+    return np.array(out)
 
 
-def loop_from_poles(s, beta):
-    """From the two closed-loop poles of a two-pole loop beta*wu/(s(1+s/wp2)):
-    wp2 = -(s1+s2), beta*wu = s1*s2/wp2. Returns (f_unity_hz, pm_unity_deg, pm_beta_deg) where
-    f_unity is the crossover of the open loop at unity feedback, |wu/(jw(1+jw/wp2))| = 1."""
-    s1, s2 = s
-    wp2 = float(-(s1 + s2).real)
-    prod = float((s1 * s2).real)
-    if wp2 <= 0 or prod <= 0 or not 0 < beta <= 1:
-        raise MeasureError("poles do not describe a stable two-pole loop")
-    bwu = prod / wp2
-    wu = bwu / beta
-
-    def crossing(w_unity):
-        x = (w_unity / wp2) ** 2
-        return wp2 * math.sqrt((-1 + math.sqrt(1 + 4 * x)) / 2)
-
-    def pm(w_unity):
-        return 90.0 - math.degrees(math.atan(crossing(w_unity) / wp2))
-
-    return crossing(wu) / (2 * math.pi), pm(wu), pm(bwu)
+def gain_crossing(tones_hz, gains, level):
+    """(f, phase margin in deg) where |gain| falls through level, interpolated between the two
+    tones around it (log |gain| and the unwrapped phase, both linear in log f); the margin is
+    180 deg plus the phase there. MeasureError when |gain| does not fall through level between
+    two tones."""
+    f = np.asarray(tones_hz, dtype=float)
+    g = np.asarray(gains, dtype=complex)
+    if f.size != g.size or f.size < 2 or np.any(np.diff(f) <= 0) or level <= 0:
+        raise MeasureError("need rising tone frequencies, one gain each, and a positive level")
+    mag = np.abs(g)
+    ph = np.unwrap(np.angle(g))
+    for k in range(f.size - 1):
+        if mag[k] >= level > mag[k + 1]:
+            w = (math.log(mag[k]) - math.log(level)) / (math.log(mag[k]) - math.log(mag[k + 1]))
+            fx = math.exp(math.log(f[k]) + w * (math.log(f[k + 1]) - math.log(f[k])))
+            return fx, 180.0 + math.degrees(ph[k] + w * (ph[k + 1] - ph[k]))
+    raise MeasureError(f"|gain| does not fall through {level:g} between the tones "
+                       f"({', '.join(f'{x:.3g}' for x in mag)})")
 
 
 # ------------------------------------------------------------------ common mode
@@ -232,3 +265,14 @@ def settle_of_samples(times, samples, tol):
     return float(times[k + 1])
 
 
+
+
+def held_at(what, value, target, tol):
+    """A level a bench holds (e.g. an operating point's output common mode held by its DC loop):
+    MeasureError unless |value - target| <= tol; a level outside it is a failed operating point,
+    never a result."""
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (value, target, tol)) or tol < 0:
+        raise MeasureError(f"{what}: not a finite level or tolerance: {value!r}, {target!r}, {tol!r}")
+    if abs(value - target) > tol:
+        raise MeasureError(f"{what} is {value:.6g} V, not within {tol:g} V of {target:g} V")
+    return value

@@ -5,10 +5,7 @@ build/<b>/<b>.cdl (LVS form: element letters `M...`, `C...`). Both `.subckt` lin
 blocks/<b>/block.yaml in their declared order. A missing template, block file or a sizing error
 fails the step.
 """
-import importlib.util
 import re
-import sys
-from pathlib import Path
 
 import jinja2
 import yaml
@@ -24,7 +21,7 @@ class NetlistError(RuntimeError):
 
 
 def block_dir(block):
-    return kit.REPO / "blocks" / block
+    return kit.blocks_dir() / block
 
 
 def block_info(block):
@@ -35,15 +32,54 @@ def block_info(block):
 
 
 def load_sizing(block):
-    path = block_dir(block) / "sizing.py"
-    if not path.is_file():
-        raise NetlistError(f"missing {path}")
-    name = f"oxstep_sizing_{block}"
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    sys.modules[name] = mod
-    spec.loader.exec_module(mod)
-    return mod
+    try:
+        return kit.load_block_module(block, "sizing")
+    except kit.KitError as e:
+        raise NetlistError(str(e)) from None
+
+
+# The only elements a block's netlist may hold: the kit's devices (specification section 1).
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
+# element letter of each form: kit subcircuit calls (simulation) or element letters (LVS)
+DEVICE_LETTERS = {"spice": ("X",), "cdl": ("M", "C", "R")}
+
+
+def foreign_elements(text, subckt, form):
+    """Lines of a block netlist that are not a kit device: inside `.subckt <subckt>` every element
+    line must start with the form's letter and name one of KIT_DEVICES as its model; any other
+    element (E, G, B, V, I, L, an R or C with a value, a call of another subcircuit), any dot line
+    but `.ends`, and anything outside the subcircuit but comments and `.end` are returned."""
+    bad, inside, seen = [], False, False
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            if seen or len(tok) < 2 or tok[1] != subckt:
+                bad.append(line)
+            inside, seen = True, True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if head == ".end" and not inside:
+            continue
+        if not inside or head.startswith("."):
+            bad.append(line)
+            continue
+        plain = [t for t in tok[1:] if "=" not in t]
+        if tok[0][0].upper() not in DEVICE_LETTERS[form] or not plain or plain[-1] not in KIT_DEVICES:
+            bad.append(line)
+    if not seen:
+        bad.append(f"no .subckt {subckt}")
+    return bad
 
 
 def check_nets(devices, pins):
@@ -124,6 +160,11 @@ def step(block, **opts):
         problems = check_port_order(block, out)
     except NetlistError as exc:
         problems = [str(exc)]
+    subckt = block_info(block).get("subckt", block)
+    for form, text in out.items():
+        for line in foreign_elements(text, subckt, form):
+            problems.append(f"{block}.{EXT[form]}: not a kit device ({', '.join(KIT_DEVICES)}): "
+                            f"{line.strip()!r}")
     if problems:
         for p in problems:
             print(f"netlist: FAIL {block}: {p}")

@@ -5,9 +5,13 @@ Two Magic runs on a flattened copy of the top cell, each in its own folder under
   rc/  the same plus resistance (`extract do resistance`: Magic 8.3.6xx runs extresist inside
        `extract all`), written with `ext2spice extresist on`.
 The RC result is used when its run ends cleanly and agrees with the C run (same devices, same
-ports, same total capacitance); otherwise the C result is used and the report says why. Magic's
-resistance extraction adds each coupling capacitor once more to the substrate (Magic issue 550);
-the script zeroes those rnode capacitances and the total-capacitance comparison checks the result.
+ports, same total capacitance). Otherwise the C result is written for inspection, the report names
+the C route and why, and the step FAILS: the specification's L6 asks for parasitic R and C, so a
+C-only extraction is never a pass. Magic 8.3.629's resistance extraction (extresist) adds each
+coupling capacitor once more to both of its nets as substrate capacitance; the script sets those
+rnode capacitances to zero and the total-capacitance comparison with the C run checks the result
+(measured here: tests/test_pex.py plants the doubled copy in a copy of this package and sees the
+RC result refused).
 
 Gates (each fails the step, none is skipped): missing GDS or tool, a GDS the top cell cannot be read
 from, a Magic crash, non-zero exit or missing end marker, an extraction warning of Magic (such as one
@@ -16,13 +20,16 @@ missing from the extracted ports or connected to no device or resistor, zero dev
 by kind differing from the gates and MIM plates drawn in the GDS, no parasitic capacitor, and an
 extracted netlist that ngspice cannot load and solve (an operating point at mos_tt, cap_typ).
 
-The step also solves the same operating point on the schematic netlist build/<b>/<b>.spice when it
-exists and reports the largest pin-voltage difference (a figure for the report, not a gate).
+The pins' bias for the operating point comes from the block: `op_bias()` in blocks/<b>/sizing.py
+(pins it does not name: the supplies at the kit's VDD and 0 V, any other pin at VDD/2 through
+100 kOhm). The step also solves the same operating point on the schematic netlist
+build/<b>/<b>.spice when it exists and reports the largest pin-voltage difference (a figure for the
+report, not a gate).
 
-Report: build/<b>/pex/pex.json. Netlist: build/<b>/pex/<b>_pex.spice with `.subckt <b>` and the
+Report: build/<b>/pex/pex.json, naming the block, the GDS it read and the netlist it wrote, each
+with its SHA-256. Netlist: build/<b>/pex/<b>_pex.spice with `.subckt <b>` and the
 declared pin order (a wrapper subckt reorders Magic's ports by name when they differ).
 """
-import hashlib
 import json
 import math
 import re
@@ -40,20 +47,16 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 MAGICRC = ("libs.tech", "magic", "ihp-sg13g2.magicrc")
 ROUTE_RC = "magic RC: extresist"
 ROUTE_C = "magic C+coupling, no R"
-# Bias of the operating-point check per block (pins not named: vdd 1.2 V, vss 0 V, others 0.6 V
-# through 100 kOhm). ('v', V): source to ground; ('i', A): current from vdd into the pin;
-# ('open',): left unconnected.
-OP_BIAS = {
-    "ota": {"ibias": ("i", 15e-6), "vcm": ("v", 0.6), "inp": ("v", 0.45), "inn": ("v", 0.45),
-            "phi1": ("v", 1.2), "phi1b": ("v", 0.0), "phi2": ("v", 0.0), "phi2b": ("v", 1.2),
-            "outp": ("open",), "outn": ("open",)},
-}
 # Device models Magic writes for the layers drawn by the SG13_dev PCells the flow uses.
 MODEL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 # The RC result must keep the C run's total capacitance within this fraction (plus 1 fF).
 CTOTAL_REL_TOL = 0.02
 CTOTAL_ABS_TOL = 1e-15
-SUPPLY_PINS = {"vdd": 1.2, "vss": 0.0}
+# Bias kinds of the operating-point check: ('v', V) source to ground; ('i', A) current from vdd
+# into the pin; ('open',) left unconnected; ('r', ohm, V) through a resistor to a source.
+SUPPLY_PINS = {"vdd": kit.VDD, "vss": 0.0}
+MID_V = kit.VDD / 2
+MID_R = 100e3
 # Sum of extracted w*l per kind against the drawn gate (GatPoly AND Activ) and MIM areas.
 AREA_REL_TOL = 0.01
 AREA_ABS_TOL_UM2 = 1e-3
@@ -286,7 +289,7 @@ def magic_env(run_dir):
     return env
 
 
-def run_magic(run_dir, gds, top, pins, resistance, zero_rnode_caps=True):
+def run_magic(run_dir, gds, top, pins, resistance):
     """One Magic run in run_dir; returns {'netlist': Path, 'log': str, 'seconds': float,
     'markers': {...}}. PexError on a crash, a non-zero exit, a PEX_ERROR line, a missing end
     marker or missing/empty .ext/.spice output."""
@@ -302,7 +305,7 @@ def run_magic(run_dir, gds, top, pins, resistance, zero_rnode_caps=True):
     out = f"{top}_magic.spice"
     route = ROUTE_RC if resistance else ROUTE_C
     script = render("pex_magic.tcl.j2", gds="layout.gds", top=top, pins=pins,
-                    resistance=resistance, zero_rnode_caps=zero_rnode_caps, out=out, route=route)
+                    resistance=resistance, out=out, route=route)
     (run_dir / "pex.tcl").write_text(script)
     t0 = time.monotonic()
     proc = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc_file), "pex.tcl"],
@@ -445,7 +448,7 @@ def dropin_text(magic_text, net, subckt, pins, header):
 
 def effective_bias(pins, bias=None):
     """{pin: ('v', V) | ('i', A) | ('open',) | ('r', ohm, V)} for every pin: bias as given,
-    vdd/vss at 1.2 V/0 V, any other pin 0.6 V through 100 kOhm."""
+    vdd/vss at kit.VDD/0 V, any other pin VDD/2 through 100 kOhm."""
     bias = dict(bias or {})
     out = {}
     for p in pins:
@@ -453,7 +456,7 @@ def effective_bias(pins, bias=None):
         if kind is None and p in SUPPLY_PINS:
             kind = ("v", SUPPLY_PINS[p])
         if kind is None:
-            kind = ("r", 100e3, 0.6)
+            kind = ("r", MID_R, MID_V)
         if kind[0] not in ("v", "i", "open", "r"):
             raise ValueError(f"bias kind {kind!r}")
         out[p] = tuple(kind)
@@ -466,9 +469,9 @@ def op_check_deck(netlist_name, subckt, pins, bias=None):
     eff = effective_bias(pins, bias)
     lines = ["* oxstep.pex operating-point check of the extracted netlist",
              ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
-             f".include {netlist_name}", ".temp 27",
+             f".include {netlist_name}", f".temp {kit.TEMP_C}",
              f"Xdut {' '.join(pins)} {subckt}",
-             "Vmid oxmid 0 0.6"]
+             f"Vmid oxmid 0 {MID_V}"]
     for p in pins:
         kind = eff[p]
         if kind[0] == "r":
@@ -505,15 +508,10 @@ def op_check(netlist, subckt, pins, run_dir, bias=None):
 
 # ---------------------------------------------------------------- the whole extraction
 
-def _sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None, zero_rnode_caps=True):
+def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
     """Extract gds (top cell `top`) in run_dir; write <subckt>_pex.spice there and return the
-    report dict. PexError when a gate fails (the report then is not written by this function).
-    zero_rnode_caps=False keeps the capacitance extresist doubles (for the test that the C/RC
-    comparison rejects it)."""
+    report dict, whose 'pass' is False when the R+C route was asked for and did not run (the C
+    result is then written for inspection). PexError when a gate fails (no report written here)."""
     subckt = subckt or top
     run_dir = Path(run_dir)
     gds = Path(gds)
@@ -526,7 +524,7 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None, ze
     if layout["nmos"] + layout["pmos"] + layout["cmim"] == 0:
         raise PexError(f"the layout {gds} draws no MOS gate and no MIM plate")
 
-    report = {"block_top": top, "subckt": subckt, "gds": gds.name, "gds_sha256": _sha256(gds),
+    report = {"block_top": top, "subckt": subckt, "gds": gds.name, "gds_sha256": kit.sha256(gds),
               "declared_pins": list(pins), "layout_devices": layout, "magic_seconds": {}}
 
     # C with coupling: always, and the fallback.
@@ -545,8 +543,7 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None, ze
     c_why = "resistance not asked for"
     if resistance:
         try:
-            r_run = run_magic(run_dir / "rc", gds, top, pins, resistance=True,
-                              zero_rnode_caps=zero_rnode_caps)
+            r_run = run_magic(run_dir / "rc", gds, top, pins, resistance=True)
             report["magic_seconds"]["rc"] = round(r_run["seconds"], 2)
             r_text = r_run["netlist"].read_text()
             r_net = parse_netlist(r_text)
@@ -607,7 +604,13 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None, ze
         "cap_only_nets": cap_only_nets(chosen_net),
         "extracted_area_um2": gate_areas(chosen_net),
     })
-    report["pass"] = True
+    report["netlist_sha256"] = kit.sha256(out)
+    if resistance and route != ROUTE_RC:
+        report["pass"] = False
+        report["fail_reason"] = (f"the R+C route did not run ({why}); a C-only extraction does not "
+                                 f"give the parasitic R that L6 asks for")
+    else:
+        report["pass"] = True
     return report
 
 
@@ -620,6 +623,16 @@ def parse_netlist_any(text, subckt):
     raise PexError(f"no .subckt {subckt} in the written netlist")
 
 
+def largest_difference(a, b):
+    """(key, |a[key] - b[key]|) of the largest absolute difference over the keys both hold;
+    (None, None) when they share none."""
+    keys = [k for k in a if k in b]
+    if not keys:
+        return None, None
+    worst = max(keys, key=lambda k: abs(a[k] - b[k]))
+    return worst, abs(a[worst] - b[worst])
+
+
 def op_vs_schematic(schematic, subckt, pins, run_dir, extracted, bias):
     """For the report only (no gate): the same operating point on the schematic netlist and the
     largest pin-voltage difference to the extracted one; the reason when it could not run."""
@@ -629,10 +642,9 @@ def op_vs_schematic(schematic, subckt, pins, run_dir, extracted, bias):
         vals = op_check(schematic, subckt, pins, Path(run_dir) / "opcheck_schematic", bias=bias)
     except PexError as exc:
         return {"ran": False, "reason": str(exc)}
-    diffs = {k: extracted[k] - vals[k] for k in vals if k.startswith("v_") and k in extracted}
-    worst = max(diffs, key=lambda k: abs(diffs[k])) if diffs else None
-    out = {"ran": True, "values": vals, "max_abs_dv": abs(diffs[worst]) if worst else None,
-           "max_abs_dv_at": worst}
+    worst, dv = largest_difference({k: v for k, v in extracted.items() if k.startswith("v_")},
+                                   {k: v for k, v in vals.items() if k.startswith("v_")})
+    out = {"ran": True, "values": vals, "max_abs_dv": dv, "max_abs_dv_at": worst}
     if "i_vdd" in vals and "i_vdd" in extracted:
         out["i_vdd_schematic"], out["i_vdd_extracted"] = vals["i_vdd"], extracted["i_vdd"]
     return out
@@ -640,20 +652,27 @@ def op_vs_schematic(schematic, subckt, pins, run_dir, extracted, bias):
 
 # ---------------------------------------------------------------- the flow step
 
+def block_bias(block):
+    """The block's bias for the operating-point check: op_bias() of blocks/<b>/sizing.py, or None
+    (every pin then as effective_bias() says)."""
+    sizing = kit.load_block_module(block, "sizing", required=False)
+    fn = getattr(sizing, "op_bias", None) if sizing else None
+    return fn() if fn else None
+
+
 def step(block, **opts):
-    """make pex BLOCK=<block>: 0 when the extraction gate passes."""
+    """make pex BLOCK=<block>: 0 when the extraction gate passes (the R+C route ran)."""
     build = kit.block_build(block)
     run_dir = build / "pex"
     report_path = run_dir / "pex.json"
     try:
         subckt, pins = block_info(block)
-        gds = Path(opts.get("gds") or build / f"{block}.gds")
+        gds = build / f"{block}.gds"
         if run_dir.exists():
             shutil.rmtree(run_dir)
         run_dir.mkdir(parents=True)
-        rep = extract(gds, subckt, pins, run_dir, subckt=subckt,
-                      resistance=opts.get("resistance", True),
-                      bias=opts.get("bias", OP_BIAS.get(block)))
+        bias = block_bias(block)
+        rep = extract(gds, subckt, pins, run_dir, subckt=subckt, bias=bias)
     except (PexError, kit.KitError) as exc:
         run_dir.mkdir(parents=True, exist_ok=True)
         report_path.write_text(json.dumps({"block": block, "pass": False, "route": None,
@@ -662,8 +681,7 @@ def step(block, **opts):
         return 1
     rep["block"] = block
     rep["op_vs_schematic"] = op_vs_schematic(build / f"{block}.spice", subckt, pins, run_dir,
-                                             rep["op_check"]["values"],
-                                             opts.get("bias", OP_BIAS.get(block)))
+                                             rep["op_check"]["values"], bias)
     report_path.write_text(json.dumps(rep, indent=2) + "\n")
     print(f"PEX {block}: route {rep['route']} ({rep['route_reason']})")
     print(f"  devices {rep['devices_by_type']}, parasitic C {rep['parasitic_cap_count']} "
@@ -674,4 +692,7 @@ def step(block, **opts):
         print(f"  op point vs schematic: largest pin difference {ovs['max_abs_dv'] * 1e3:.2f} mV "
               f"({ovs['max_abs_dv_at']})")
     print(f"  netlist {run_dir / rep['netlist']}")
+    if not rep["pass"]:
+        print(f"PEX FAIL {block}: {rep['fail_reason']}")
+        return 1
     return 0

@@ -1,5 +1,5 @@
-"""Read the specification (../shared/specification.md) into the same shape as spec/oxstep.yaml,
-and compare the two.
+"""Read the OXSTEP specification (the file SPEC_PATH names, beside this repository) into the same
+shape as spec/oxstep.yaml, and compare the two.
 
 `parse_text(text)` reads the id tables (B, L, R, S, A, F, P), the limits of R1-R6 and S1-S2, the
 corner sections, the CI corners, the supply and temperature, and the measurement conditions of
@@ -272,3 +272,26 @@ def compare_kit(spec, kit_mod=kit):
 def spec_ids(copy_path=None):
     """The ids of the project's copy, in file order."""
     return list(load_copy(copy_path)["ids"])
+
+
+def design_values(path=None):
+    """The specification's numbers that a block's sizing and benches use, from the project's copy
+    (spec/oxstep.yaml, which tests/test_spec_copy.py holds equal to the specification):
+    vdd_v, temp_c, fclk_hz, r1_amplitude_v (peak differential), r2_tolerance (a fraction),
+    r5_supply_max_ua."""
+    c = load_copy(path)
+    try:
+        cond = c["conditions"]
+        out = {"vdd_v": c["supply"]["vdd_v"], "temp_c": c["temperature_c"],
+               "fclk_hz": cond["R1"]["fclk_mhz"] * 1e6,
+               "r1_amplitude_v": cond["R1"]["amplitude_v_peak_diff"],
+               "r2_tolerance": cond["R2"]["tolerance_pct"] / 100,
+               "r5_supply_max_ua": c["ids"]["R5"]["limit"]["value"]}
+        if c["ids"]["R5"]["limit"]["unit"] != "uA" or c["ids"]["R5"]["limit"]["sense"] != "max":
+            raise SpecError("project copy: R5 is not a maximum in uA")
+    except (KeyError, TypeError) as e:
+        raise SpecError(f"project copy lacks a design value: {e}") from None
+    for k, v in out.items():
+        if not _is_num(v) or not math.isfinite(v):
+            raise SpecError(f"project copy: {k} is not a number: {v!r}")
+    return out

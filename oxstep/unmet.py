@@ -9,11 +9,14 @@ ratchet file, an unknown or missing id, a garbled build output); unmet rows alon
 
 Evidence kinds (all must hold for a row with status 'built' to be met):
   {check: <block>}              build/<block>/check.json says pass
-  {drc: <block>} {lvs: <block>} {pex: <block>}   that gate's report judged by oxstep.check
+  {drc: <block>} {lvs: <block>} {pex: <block>}   that gate's report, of the block's own files
+                                (oxstep.check.read_gate), judged by oxstep.check
   {gds: <block>}                build/<block>/<block>.gds exists
-  {fault: <id>, check: <step>}  build/faults/<id>.json: caught true, caught by exactly that step
-  {fault: <id>, check: <step>, alone: true}  ... and its steps show the other gates (drc, lvs,
-                                check) run and passing on the faulty copy
+  {fault: <id>, block: <b>, check: <step>}  build/faults/<b>/<id>.json: caught true, caught by
+                                exactly that step for its planted reason, of the patch that the
+                                block's fault list names now (same SHA-256)
+  {fault: <id>, block: <b>, check: <step>, alone: true}  ... and its steps show the other gates
+                                (drc, lvs, check) run and passing on the faulty copy
 A row with status 'not built' or 'partial' is never met; 'partial' shows its evidence as its best
 figure. out_of_reach (analysis, at least three recorded attempts, best) lets a once-met row stay on
 the list without failing; none is out of reach now.
@@ -28,7 +31,7 @@ from pathlib import Path
 
 import yaml
 
-from . import check, kit, specfile
+from . import check, faults, kit, specfile
 
 STATUS_PATH = kit.REPO / "spec" / "status.yaml"
 MET_PATH = kit.REPO / "spec" / "met.yaml"
@@ -117,9 +120,11 @@ def validate_evidence(key, e, ids):
     if "fault" in e:
         if e["fault"] not in ids or not str(e["fault"]).startswith("F"):
             raise UnmetError(f"status.yaml {key}: fault {e['fault']!r} is not a fault id")
-        if not _text(e.get("check")) or not set(e) <= {"fault", "check", "alone"} \
-                or not isinstance(e.get("alone", False), bool):
-            raise UnmetError(f"status.yaml {key}: fault evidence needs fault, check and optionally alone: true")
+        if not _text(e.get("check")) or not set(e) <= {"fault", "block", "check", "alone"} \
+                or not isinstance(e.get("alone", False), bool) \
+                or not isinstance(e.get("block"), str) or not BLOCK_RE.match(e["block"]):
+            raise UnmetError(f"status.yaml {key}: fault evidence needs fault, block, check and "
+                             f"optionally alone: true")
         return
     if len(kinds) != 1 or len(e) != 1:
         raise UnmetError(f"status.yaml {key}: evidence item {e!r} not understood")
@@ -138,22 +143,49 @@ def _read_json(path):
         raise UnmetError(f"garbled JSON {path}: {e}") from None
 
 
+def _patch_mismatch(block, fid, record):
+    """None when the record is of the patch that the block's fault list names now (same path and
+    SHA-256); else why it is refused."""
+    try:
+        entry = faults.load_list(block).get(fid)
+    except faults.FaultError as exc:
+        raise UnmetError(str(exc)) from None
+    if entry is None:
+        return f"blocks/{block}/faults.yaml lists no {fid}"
+    if record.get("patch") != entry["patch"]:
+        return f"it planted {record.get('patch')!r}, the list names {entry['patch']!r}"
+    if record.get("extra_patches"):
+        return f"it applied other test bugs too: {record['extra_patches']}"
+    if record.get("patch_sha256") != kit.sha256(kit.REPO / entry["patch"]):
+        return "the patch has changed since the record was made"
+    return None
+
+
 def judge_evidence(e, build_dir):
     """(ok, note) for one evidence item; a missing output is not met, a garbled one raises."""
     b = Path(build_dir)
     if "fault" in e:
-        fid, want = e["fault"], e["check"].strip().lower()
-        d = _read_json(b / "faults" / f"{fid}.json")
+        fid, blk, want = e["fault"], e["block"], e["check"].strip().lower()
+        rel = f"build/faults/{blk}/{fid}.json"
+        d = _read_json(b / "faults" / blk / f"{fid}.json")
         if d is None:
-            return False, f"build/faults/{fid}.json missing (fault test not run)"
+            return False, f"{rel} missing (fault test not run)"
         if not isinstance(d, dict) or d.get("id") != fid or not isinstance(d.get("caught"), bool) \
-                or not isinstance(d.get("check"), str):
-            raise UnmetError(f"build/faults/{fid}.json: needs id {fid}, caught (bool), check (text)")
+                or not isinstance(d.get("check"), str) or d.get("block") != blk \
+                or not isinstance(d.get("patch"), str):
+            raise UnmetError(f"{rel}: needs id {fid}, block {blk}, patch, caught (bool), check (text)")
+        why = _patch_mismatch(blk, fid, d)
+        if why:
+            return False, f"{rel} refused: {why}"
         by = {s.strip().lower() for s in d["check"].split(",") if s.strip()}
         if d["caught"] is not True:
             return False, f"{fid} not caught by {d['check'] or 'any check'}"
         if by != {want}:
             return False, f"{fid} caught by {d['check']!r}, expected {want}"
+        named = [x for x in (d.get("steps") or []) if isinstance(x, dict) and x.get("must") == "fail"]
+        if len(named) != 1 or not isinstance(named[0].get("reason"), dict) \
+                or named[0]["reason"].get("met") is not True:
+            return False, f"{fid}: the record does not show {want} failing for the planted reason"
         if e.get("alone"):
             steps = d.get("steps")
             if not isinstance(steps, list) or not all(isinstance(x, dict) for x in steps):
@@ -163,8 +195,9 @@ def judge_evidence(e, build_dir):
             if not need <= passed or not all(x.get("as_expected") is True for x in steps):
                 return False, (f"{fid}: caught by {want}, but the record does not show "
                                f"{', '.join(sorted(need - passed)) or 'every step'} still passing")
-            return True, f"{fid} caught by {want} alone ({', '.join(sorted(need))} still pass)"
-        return True, f"{fid} caught by {want}"
+            return True, (f"{fid} caught by {want} alone ({', '.join(sorted(need))} still pass): "
+                          f"{named[0]['reason'].get('note')}")
+        return True, f"{fid} caught by {want}: {named[0]['reason'].get('note')}"
     (kind, blk), = e.items()
     if kind == "gds":
         p = b / blk / f"{blk}.gds"
@@ -179,10 +212,13 @@ def judge_evidence(e, build_dir):
         if (d.get("scope") or {}).get("signoff") is not True:
             return False, f"build/{blk}/check.json is a partial check (scope {d.get('scope')!r}), not a sign-off"
         return d["pass"], f"{blk} check {'pass' if d['pass'] else 'FAIL'} ({d.get('form')}, {n} corners)"
-    rel = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "pex": "pex/pex.json"}[kind]
-    d = _read_json(b / blk / rel)
-    if d is None:
+    rel = check.GATE_FILES[kind]
+    if not (b / blk / rel).is_file():
         return False, f"build/{blk}/{rel} missing ({kind} not run)"
+    try:
+        d = check.read_gate(kind, blk, b)
+    except check.CheckError as exc:
+        return False, f"{blk}: {exc}"
     ok, note = getattr(check, f"judge_{kind}")(d)
     return ok, f"{blk}: {note}"
 
@@ -353,12 +389,12 @@ def run(status_path=None, met_path=None, copy_path=None, build_dir=None, blocks_
     status = _load_yaml(status_path or STATUS_PATH, "status file")
     met = _load_yaml(met_path or MET_PATH, "ratchet file")
     return evaluate(spec_copy, status, met, Path(build_dir) if build_dir else kit.build_root(),
-                    Path(blocks_dir) if blocks_dir else kit.REPO / "blocks")
+                    Path(blocks_dir) if blocks_dir else kit.blocks_dir())
 
 
 def step(block=None, status_path=None, met_path=None, copy_path=None, build_dir=None, blocks_dir=None,
          quiet=False, **_opts):
-    bdir = Path(blocks_dir) if blocks_dir else kit.REPO / "blocks"
+    bdir = Path(blocks_dir) if blocks_dir else kit.blocks_dir()
     if block is not None and not (bdir / block / "block.yaml").is_file():
         print(f"UNMET LIST: broken input: unknown block {block!r} (no blocks/{block}/block.yaml)")
         return 2

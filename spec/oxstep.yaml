@@ -1,10 +1,10 @@
 # The project's copy of the specification's ids, limits, corners, supplies and conditions.
-# Source: ../shared/specification.md (its limits never change). tests/test_spec_copy.py parses the
+# Source: the OXSTEP specification (its limits never change). tests/test_spec_copy.py parses the
 # specification with oxstep/specfile.py and fails on any difference from this file.
 # Senses: max = value <= limit; min = value >= limit; within = |relative deviation| <= limit.
 # R4 'within 20 µs' is a time bound after the ramp's end: sense max.
 # Units in ASCII: us = µs, uA = µA, mm2 = mm².
-source: ../shared/specification.md
+source: the OXSTEP specification (kept beside this repository; oxstep/specfile.py names the file)
 
 supply: {vdd_v: 1.2}
 temperature_c: 27

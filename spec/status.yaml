@@ -5,7 +5,8 @@
 #     {check: <block>}  build/<block>/check.json pass (figures at every corner run, DRC, LVS, PEX)
 #     {drc: <block>} {lvs: <block>} {pex: <block>}  that gate's report
 #     {gds: <block>}    build/<block>/<block>.gds exists
-#     {fault: <id>, check: <step>}  build/faults/<id>.json caught true by that step
+#     {fault: <id>, block: <b>, check: <step>}  build/faults/<b>/<id>.json caught true by that
+#       step for its planted reason, of the patch blocks/<b>/faults.yaml names now
 #     alone: true (F7, F8, 'LVS alone'): the record's steps also show DRC and the figure check
 #       run on the faulty copy and passing
 #   out_of_reach: {analysis, attempts: [three or more], best}: only after analysis and three
@@ -63,27 +64,27 @@ ids:
   F3:
     status: built
     exists: "patch under tests/cases/faults: OTA outputs shorted in the layout"
-    evidence: [{fault: F3, check: lvs}]
+    evidence: [{fault: F3, block: ota, check: lvs}]
   F4:
     status: built
     exists: "patch under tests/cases/faults: two CMFB capacitors closer than the MIM spacing rule"
-    evidence: [{fault: F4, check: drc}]
+    evidence: [{fault: F4, block: ota, check: drc}]
   F5:
     status: built
     exists: "patch under tests/cases/faults: the OTA's input pair mis-sized"
-    evidence: [{fault: F5, check: check}]
+    evidence: [{fault: F5, block: ota, check: check}]
   F6:
     status: built
     exists: "patch under tests/cases/faults: a net opened in the OTA layout"
-    evidence: [{fault: F6, check: lvs}]
+    evidence: [{fault: F6, block: ota, check: lvs}]
   F7:
     status: built
     exists: "patch under tests/cases/faults: one device one grid step past the LVS tolerance"
-    evidence: [{fault: F7, check: lvs, alone: true}]
+    evidence: [{fault: F7, block: ota, check: lvs, alone: true}]
   F8:
     status: built
     exists: "patch under tests/cases/faults: two ports swapped in the .subckt line"
-    evidence: [{fault: F8, check: lvs, alone: true}]
+    evidence: [{fault: F8, block: ota, check: lvs, alone: true}]
 
   P1: {status: not built, reason: "next phase"}
   P2: {status: not built, reason: "next phase"}

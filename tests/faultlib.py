@@ -1,7 +1,10 @@
-"""Planted faults: copy the repository, apply a patch from tests/cases/faults/, run flow steps
-in the copy and compare each step's exit status with what the fault must cause.
+"""Planted faults: copy the repository, apply a block's fault patch (listed in
+blocks/<b>/faults.yaml, read by oxstep.faults), run the flow steps in the copy and compare each
+step's exit status and report with what the fault must cause.
 
-A patch is a deliberate test bug: it is applied to a copy, never to the product."""
+A patch is a deliberate test bug: it is applied to a copy, never to the product. A fault counts as
+caught only when its failing step exits 1 for the planted reason (oxstep.faults judges the step's
+report); a crash, a missing tool or a missing report is 'not caught'."""
 import json
 import os
 import shutil
@@ -10,7 +13,8 @@ import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
-FAULTS = REPO / "tests" / "cases" / "faults"
+sys.path.insert(0, str(REPO))
+from oxstep import faults, kit  # noqa: E402
 
 
 def repo_files():
@@ -32,7 +36,8 @@ def copy_repo(dest):
 
 
 def apply_patch(copy, patch):
-    text = Path(patch).read_text()
+    patch = Path(patch)
+    text = patch.read_text()
     head = "\n".join(text.splitlines()[:3]).lower()
     if "deliberate test bug" not in head:
         raise ValueError(f"{patch.name}: its first lines must say it is a deliberate test bug")
@@ -43,12 +48,13 @@ def apply_patch(copy, patch):
     return proc.stdout
 
 
-def run_step(copy, step, extra=(), jobs=1):
+def run_step(copy, block, step, extra=(), jobs=1):
     env = dict(os.environ)
     env["OXSTEP_BUILD"] = str(Path(copy) / "build")
-    env["PDK"] = "ihp-sg13g2"
+    env["PDK"] = kit.KIT
     env.pop("PYTHONPATH", None)
-    cmd = [sys.executable, "-m", "oxstep", step, "--block", "ota", "--form", "short",
+    env.pop("OXSTEP_BLOCKS", None)
+    cmd = [sys.executable, "-m", "oxstep", step, "--block", block, "--form", "short",
            "--jobs", str(jobs), *extra]
     proc = subprocess.run(cmd, cwd=copy, env=env, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
@@ -57,42 +63,54 @@ def run_step(copy, step, extra=(), jobs=1):
     return proc.returncode, proc.stdout
 
 
-def report(copy, step):
-    """The JSON verdict a step wrote in the copy's build folder (None if absent)."""
-    path = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "check": "check.json"}.get(step)
-    f = Path(copy) / "build" / "ota" / path if path else None
+def report(copy, block, step):
+    """The JSON verdict a step wrote in the copy's build folder (None if absent or garbled)."""
+    rel = faults.REPORTS.get(step)
+    f = Path(copy) / "build" / block / rel if rel else None
     if f is None or not f.is_file():
         return None
-    return json.loads(f.read_text())
+    try:
+        return json.loads(f.read_text())
+    except json.JSONDecodeError:
+        return None
 
 
-def plant(fault_id, patch_name, plan, workdir, jobs=1):
-    """plan: list of (step, extra_args, must, why) with must in {'pass', 'fail', 'refuses', 'setup'}.
-    'fail' marks the check the specification names; 'refuses' a step before it that also exits 1
-    on the fault (listed in the record, not counted as the named check).
-    'setup' steps must pass (they build inputs); a 'fail' step must exit 1 (a judged failure, not
-    a broken input) and, unless why is None, why(report) must be true of the report it wrote: the
-    fault is caught for the reason it was planted. Returns the record written to build/faults/<id>.json."""
-    copy = copy_repo(Path(workdir) / fault_id)
-    apply_patch(copy, FAULTS / patch_name)
+def plant(block, fault_id, entry, workdir, jobs=1, extra_patches=(), record_root=None):
+    """Plant one fault of a block's list in a fresh copy and run its steps. extra_patches (test
+    bugs of their own, such as a crashing LVS) are applied after the fault's patch. Returns the
+    record, also written to <record_root or the build root>/faults/<block>/<id>.json."""
+    copy = copy_repo(Path(workdir) / f"{block}-{fault_id}")
+    patch = REPO / entry["patch"]
+    apply_patch(copy, patch)
+    for extra in extra_patches:
+        apply_patch(copy, extra)
     steps = []
-    for step, extra, must, why in plan:
-        rc, out = run_step(copy, step, extra, jobs)
-        rep = report(copy, step)
-        if must in ("fail", "refuses"):
-            ok = rc == 1 and (why is None or (rep is not None and bool(why(rep))))
+    for st in entry["steps"]:
+        rc, out = run_step(copy, block, st["step"], st.get("args", []), jobs)
+        item = {"step": st["step"], "args": list(st.get("args", [])), "must": st["must"], "exit": rc}
+        if st["must"] in ("fail", "refuses"):
+            ok = rc == 1
+            if st["must"] == "fail":
+                met, note = faults.judge_reason(st["reason"], report(copy, block, st["step"]),
+                                                {"build": Path(copy) / "build", "block": block})
+                item["reason"] = {"wanted": st["reason"], "met": met, "note": note}
+                ok = ok and met
         else:
             ok = rc == 0
-        steps.append({"step": step, "args": list(extra), "must": must, "exit": rc, "as_expected": ok,
-                      "tail": out[-1500:]})
-        if not ok and must == "setup":
+        item.update(as_expected=ok, tail=out[-1500:])
+        steps.append(item)
+        if not ok and st["must"] == "setup":
             break
-    caught = all(s["as_expected"] for s in steps) and len(steps) == len(plan)
-    record = {"id": fault_id, "patch": patch_name, "caught": caught,
+    caught = all(s["as_expected"] for s in steps) and len(steps) == len(entry["steps"])
+    record = {"id": fault_id, "block": block, "patch": entry["patch"],
+              "patch_sha256": kit.sha256(patch),
+              "extra_patches": [str(Path(p).relative_to(REPO)) for p in extra_patches],
+              "caught": caught,
               "check": ", ".join(s["step"] for s in steps if s["must"] == "fail"),
               "also_refused_by": [s["step"] for s in steps if s["must"] == "refuses"],
               "steps": steps}
-    root = Path(os.environ.get("OXSTEP_BUILD") or REPO / "build")
-    (root / "faults").mkdir(parents=True, exist_ok=True)
-    (root / "faults" / f"{fault_id}.json").write_text(json.dumps(record, indent=1))
+    if record_root is not False:
+        path = faults.record_path(block, fault_id, record_root)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record, indent=1))
     return record

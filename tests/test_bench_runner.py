@@ -25,7 +25,8 @@ def fake_ngspice(tmp_path, monkeypatch, body):
     exe = bindir / "ngspice"
     exe.write_text("#!/bin/sh\n" + body + "\n")
     exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", str(bindir) + os.pathsep + "/usr/bin" + os.pathsep + "/bin")
+    # the fake first, then the PATH the tests run with (for sh)
+    monkeypatch.setenv("PATH", str(bindir) + os.pathsep + os.environ.get("PATH", ""))
     return exe
 
 
@@ -79,16 +80,22 @@ def test_garbled_or_failing_ngspice_fails_and_leaves_no_result(build, tmp_path, 
     assert not stale.exists()
 
 
-def test_results_without_waveforms_fail(build, tmp_path, monkeypatch):
-    """Every RESULT a bench could print, but no wrdata files: the figures cannot be made."""
+def test_results_without_waveforms_fail(build, tmp_path, monkeypatch, capsys):
+    """Every RESULT a bench could print, the operating point's output common mode at vcm and the
+    swing points readable, but no wrdata file: the figures fail on the missing waveform."""
     assert netlist.step("ota") == 0
+    vcm = bench.load_sizing("ota").bench_context()["vcm"]
     lines = ["RESULT %s 1.0" % n for n in (
-        "dc_gain_db", "ugf_mhz", "phase_margin_deg", "pm_beta_deg", "f_beta_mhz", "vocm_op",
+        "dc_gain_db", "ugf_mhz", "phase_margin_deg", "pm_beta_deg", "f_beta_mhz",
         "supply_current_ua", "supply_current_tran_ua")]
-    lines += ["RESULT swgain_%d 60" % i for i in range(30)]
-    lines += ["RESULT swvod_%d 0.0" % i for i in range(30)]
+    lines += [f"RESULT vocm_op {vcm}"]
+    n = len(bench.load_sizing("ota").bench_context()["swing_targets"])
+    lines += ["RESULT swgain_%d %g" % (i, 60 - 10 * (i // 2)) for i in range(n)]
+    lines += ["RESULT swvod_%d %g" % (i, (i + 1) // 2 * 0.1 * (1 if i % 2 else -1)) for i in range(n)]
     fake_ngspice(tmp_path, monkeypatch, "\n".join("echo '%s'" % l for l in lines))
     assert bench.step("ota", form="short", only=[TT]) != 0
+    out = capsys.readouterr().out
+    assert "figures: cannot read" in out and ".dat" in out, out[-2000:]
     assert not (build / "ota" / "results" / "schematic" / f"{TT}.json").exists()
 
 

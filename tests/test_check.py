@@ -1,9 +1,11 @@
 """The figure check (oxstep/check.py) on the made-up block in tests/cases/check: limits at and just
-past each bound, one corner past a limit while the others pass, missing and garbled inputs, the
-DRC/LVS/PEX gates, and the worst-value reductions in both orders."""
+past each bound, one corner past a limit while the others pass, cross-checks just past their
+tolerance on each side, missing and garbled inputs, the DRC/LVS/PEX gates, reports and results of
+other files refused, and the worst-value reductions in both orders."""
 import json
 import math
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,6 +13,8 @@ import pytest
 from oxstep import check, kit
 
 CASE = Path(__file__).parent / "cases" / "check"
+sys.path.insert(0, str(CASE))
+import files  # noqa: E402
 CORNERS = [kit.corner_name(c) for c in kit.SHORT_CORNERS]
 INF = math.inf
 
@@ -21,6 +25,7 @@ class Case:
         shutil.copytree(CASE / "blocks", root / "blocks")
         shutil.copytree(CASE / "outputs", root / "build")
         self.bdir = root / "build" / "demo"
+        files.write(self.bdir)
 
     def result_path(self, source, corner):
         return self.bdir / "results" / source / f"{corner}.json"
@@ -31,11 +36,29 @@ class Case:
         fn(d)
         p.write_text(json.dumps(d))
 
-    def set_value(self, source, corner, fid, value):
-        self.edit_result(source, corner, lambda d: d["figures"].__setitem__(fid, value))
+    def set_value(self, source, corner, fid, value, cross="same"):
+        """The figure's value; its cross-check value too (equal unless cross is given)."""
+        def edit(d):
+            d["figures"][fid] = value
+            if cross is not None:
+                d["crosscheck"][fid] = value if cross == "same" else cross
+        self.edit_result(source, corner, edit)
 
-    def write_gate(self, name, data):
+    def set_cross(self, source, corner, fid, value):
+        self.edit_result(source, corner, lambda d: d["crosscheck"].__setitem__(fid, value))
+
+    def identity(self, name):
+        """The identity fields of the committed report `name` (block, files and their hashes)."""
+        d = json.loads((CASE / "outputs" / "demo" / name / f"{name}.json").read_text())
+        return {k: v for k, v in d.items() if k in ("block", "top", "override", "gds_sha256",
+                                                    "netlist_sha256")}
+
+    def write_gate(self, name, data, identity=True):
+        """A gate report; a mapping gets the committed report's identity fields unless it names
+        its own (identity=False writes it as given)."""
         p = self.bdir / name / f"{name}.json"
+        if isinstance(data, dict) and identity:
+            data = {**self.identity(name), **data}
         p.write_text(data if isinstance(data, str) else json.dumps(data))
 
     def run(self, form="short", **kw):
@@ -254,6 +277,8 @@ def test_drc_gate_fails(case, data):
     case.write_gate("drc", data)
     rep = case.run()
     assert rep["pass"] is False and rep["gates"]["drc"]["ok"] is False
+    if isinstance(data, dict):      # judged on its content, not refused for its identity
+        assert "refused" not in rep["gates"]["drc"]["note"]
 
 
 def test_drc_gate_pass_and_just_past():
@@ -287,6 +312,8 @@ def test_lvs_gate_fails(case, data):
     case.write_gate("lvs", data)
     rep = case.run()
     assert rep["pass"] is False and rep["gates"]["lvs"]["ok"] is False
+    if isinstance(data, dict):
+        assert "refused" not in rep["gates"]["lvs"]["note"]
 
 
 def test_missing_lvs_fails(case):
@@ -302,6 +329,8 @@ def test_pex_gate_fails(case, data):
     case.write_gate("pex", data)
     rep = case.run()
     assert rep["pass"] is False and rep["gates"]["pex"]["ok"] is False
+    if isinstance(data, dict) and data.get("block", "demo") == "demo":
+        assert "refused" not in rep["gates"]["pex"]["note"]
 
 
 @pytest.mark.parametrize("name,data", [("drc", {"block": "ota", "errors_total": 0, "by_rule": {}}),
@@ -365,7 +394,7 @@ def test_report_worst_in_both_orders(case, first, second):
     case.set_value("schematic", CORNERS[2], "idd_ua", 65.0)
     case.set_value("schematic", CORNERS[0], "vocm_mv", first - 65)
     case.set_value("schematic", CORNERS[1], "vocm_mv", second - 65)
-    case.set_value("schematic", CORNERS[2], "vocm_mv", 0.0)
+    case.set_value("schematic", CORNERS[2], "vocm_mv", 0.5)
     rep = case.run()
     assert rep["pass"], rep["problems"]
     lo_c = CORNERS[0] if first < second else CORNERS[1]
@@ -431,3 +460,194 @@ def test_step_figures_only_via_cli_options(case, capsys):
     assert check.step("demo", "short", **kw) == 2
     assert check.step("demo", "short", sources="schematic", figures_only=True, **kw) == 0
     assert "partial check (not a sign-off)" in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- reports and results of other files
+
+@pytest.mark.parametrize("name,file", [("drc", "demo.gds"), ("lvs", "demo.gds"), ("lvs", "demo.cdl"),
+                                       ("pex", "demo.gds")])
+def test_gate_report_of_other_files_is_refused(case, name, file):
+    assert case.run()["gates"][name]["ok"] is True
+    (case.bdir / file).write_bytes(files.CONTENTS[file] + b"* one byte more\n")
+    rep = case.run()
+    g = rep["gates"][name]
+    assert rep["pass"] is False and g["ok"] is False
+    assert "refused" in g["note"] and "judged another" in g["note"], g["note"]
+
+
+@pytest.mark.parametrize("name", ["drc", "lvs", "pex"])
+def test_gate_report_whose_file_is_missing_is_refused(case, name):
+    (case.bdir / "demo.gds").unlink()
+    g = case.run()["gates"][name]
+    assert g["ok"] is False and "file is missing" in g["note"]
+
+
+@pytest.mark.parametrize("name", ["drc", "lvs"])
+def test_override_report_in_the_blocks_folder_is_refused(case, name):
+    case.write_gate(name, {**case.identity(name), **json.loads((case.bdir / name / f"{name}.json").read_text()),
+                           "override": True}, identity=False)
+    g = case.run()["gates"][name]
+    assert g["ok"] is False and "override" in g["note"]
+
+
+@pytest.mark.parametrize("name", ["drc", "lvs", "pex"])
+def test_gate_report_without_identity_is_refused(case, name):
+    d = json.loads((case.bdir / name / f"{name}.json").read_text())
+    for k in ("gds_sha256", "block"):
+        d2 = dict(d)
+        d2.pop(k)
+        case.write_gate(name, d2, identity=False)
+        g = case.run()["gates"][name]
+        assert g["ok"] is False and "refused" in g["note"], (k, g["note"])
+
+
+def test_drc_report_of_another_top_cell_is_refused(case):
+    case.write_gate("drc", {"top": "inv"})
+    g = case.run()["gates"]["drc"]
+    assert g["ok"] is False and "top cell" in g["note"]
+
+
+@pytest.mark.parametrize("source,file", [("schematic", "demo.spice"), ("extracted", "pex/demo_pex.spice")])
+def test_results_of_another_netlist_are_refused(case, source, file):
+    (case.bdir / file).write_bytes(files.CONTENTS[file] + b"* edited\n")
+    rep = case.run()
+    assert rep["pass"] is False
+    other = [s for s in check.SOURCES if s != source][0]
+    for f in rep["figures"].values():
+        assert all(v.startswith("ERROR") for v in f["verdicts"][source].values())
+        assert all(v == "pass" for v in f["verdicts"][other].values())
+    assert any("simulated another netlist" in p for p in rep["problems"])
+    (case.bdir / file).unlink()
+    assert any("netlist is missing" in p for p in case.run()["problems"])
+
+
+# ---------------------------------------------------------------- cross-checks judged at every corner
+
+# (figure, value, cross-check value at the tolerance's bound, direction that takes it just past)
+XSIDES = [("gain_db", 65.0, 64.0, "cross_down"),      # abs 1 dB: value - x = +1
+          ("gain_db", 65.0, 66.0, "cross_up"),        # value - x = -1
+          ("idd_ua", 105.0, 100.0, "value_up"),       # ratio 1.05
+          ("idd_ua", 95.0, 100.0, "value_down"),      # ratio 0.95
+          ("vocm_mv", 1.25, 1.0, "value_up"),         # ratio 1.25
+          ("vocm_mv", 0.8, 1.0, "value_down")]        # ratio 0.8
+
+
+@pytest.mark.parametrize("source", check.SOURCES)
+@pytest.mark.parametrize("fid,value,cross,past", XSIDES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_crosscheck_just_past_its_tolerance_fails(case, source, fid, value, cross, past, corner):
+    case.set_value(source, corner, fid, value, cross=cross)
+    rep = case.run()
+    assert rep["pass"], rep["problems"]
+    assert rep["figures"][fid]["xverdicts"][source][corner] == "agree"
+    if past == "cross_down":
+        cross = math.nextafter(cross, -INF)
+    elif past == "cross_up":
+        cross = math.nextafter(cross, INF)
+    else:   # the next floats until the ratio itself moves past the bound (division rounds)
+        toward = INF if past == "value_up" else -INF
+        r0 = value / cross
+        while value / cross == r0:
+            value = math.nextafter(value, toward)
+    case.set_value(source, corner, fid, value, cross=cross)
+    rep = case.run()
+    f = rep["figures"][fid]
+    assert rep["pass"] is False and f["pass"] is False and rep["misses"] == 1
+    assert f["verdicts"][source][corner] == "pass"           # the limit itself is met
+    assert f["xverdicts"][source][corner] == "DISAGREE"
+    others = [(s, c) for s in check.SOURCES for c in CORNERS if (s, c) != (source, corner)]
+    assert all(f["xverdicts"][s][c] == "agree" for s, c in others)
+    assert len(rep["problems"]) == 1 and "DISAGREE" in rep["problems"][0]
+
+
+def test_step_exit_1_on_a_disagreement(case):
+    case.set_value("schematic", CORNERS[0], "gain_db", 65.0, cross=63.9)
+    assert check.step("demo", "short", blocks_dir=case.root / "blocks", build_dir=case.root / "build",
+                      quiet=True) == 1
+
+
+@pytest.mark.parametrize("raw", [None, "NaN", "missing", "text"])
+def test_missing_or_garbled_crosscheck_value_fails(case, raw):
+    def edit(d):
+        if raw == "missing":
+            d["crosscheck"].pop("idd_ua")
+        else:
+            d["crosscheck"]["idd_ua"] = {"NaN": math.nan, "text": "100"}.get(raw)
+    case.edit_result("extracted", CORNERS[2], edit)
+    rep = case.run()
+    f = rep["figures"]["idd_ua"]
+    assert rep["pass"] is False and f["pass"] is False
+    assert f["xverdicts"]["extracted"][CORNERS[2]].startswith("ERROR")
+    assert f["verdicts"]["extracted"][CORNERS[2]] == "pass"
+
+
+def _set_tol(case, fid, tol):
+    import yaml
+    p = case.root / "blocks" / "demo" / "datasheet.yaml"
+    d = yaml.safe_load(p.read_text())
+    if tol is None:
+        d["figures"][fid].pop("crosscheck_tol")
+    else:
+        d["figures"][fid]["crosscheck_tol"] = tol
+    p.write_text(yaml.safe_dump(d))
+
+
+@pytest.mark.parametrize("tol", [None, {}, {"abs": -1}, {"abs": "1"}, {"ratio": [1.1, 1.2]},
+                                 {"ratio": [0.9]}, {"ratio": [0, 1.1]}, {"rel": 0.1},
+                                 {"abs": 1, "ratio": [0.9, 1.1]}])
+def test_missing_or_garbled_tolerance_fails(case, tol):
+    _set_tol(case, "idd_ua", tol)
+    rep = case.run()
+    assert rep["pass"] is False and rep["figures"]["idd_ua"]["pass"] is False
+    assert any("crosscheck_tol" in p for p in rep["problems"])
+
+
+@pytest.mark.parametrize("fid,loose,tight", [
+    ("gain_db", {"abs": 6.03}, {"abs": 6.02}),                                  # dB: 20 log10 2
+    ("idd_ua", {"ratio": [0.5, 1.05]}, {"ratio": [math.nextafter(0.5, 1), 1.05]}),
+    ("idd_ua", {"ratio": [0.95, 2.0]}, {"ratio": [0.95, math.nextafter(2.0, 0)]}),
+])
+def test_tolerance_that_cannot_catch_a_factor_of_two_fails(case, fid, loose, tight):
+    _set_tol(case, fid, tight)
+    assert case.run()["pass"] is True
+    _set_tol(case, fid, loose)
+    rep = case.run()
+    assert rep["pass"] is False
+    assert all(x.startswith("ERROR: tolerance too loose") for s in check.SOURCES
+               for x in rep["figures"][fid]["xverdicts"][s].values())
+
+
+def test_abs_tolerance_checked_against_each_cross_check_value(case):
+    """vocm_mv with {abs: 0.5}: a factor of 2 of x = 1.0 is 0.5 away, so that corner's tolerance is
+    too loose, while at x = 8 it is not; one corner at 1.0 fails alone."""
+    _set_tol(case, "vocm_mv", {"abs": math.nextafter(0.5, 0)})
+    assert case.run()["pass"] is True
+    _set_tol(case, "vocm_mv", {"abs": 0.5})
+    rep = case.run()
+    xv = rep["figures"]["vocm_mv"]["xverdicts"]
+    bad = [(s, c) for s in check.SOURCES for c in CORNERS if xv[s][c] != "agree"]
+    assert bad == [("schematic", CORNERS[0])], xv
+
+
+@pytest.mark.parametrize("cross,ok", [(0.0, False), (-1.0, False), (1.0, True)])
+def test_ratio_needs_a_nonzero_cross_check_of_the_same_sign(case, cross, ok):
+    case.set_value("schematic", CORNERS[1], "vocm_mv", 1.0, cross=cross)
+    assert case.run()["pass"] is ok
+
+
+def test_agree_and_factor_two_functions():
+    assert check.agree(2.0, 1.0, ("abs", 1.0))[0] is True
+    assert check.agree(math.nextafter(2.0, 3), 1.0, ("abs", 1.0))[0] is False
+    assert check.agree(1.25, 1.0, ("ratio", 0.8, 1.25))[0] is True
+    assert check.agree(math.nextafter(1.25, 2), 1.0, ("ratio", 0.8, 1.25))[0] is False
+    assert check.catches_factor_two(64.0, ("abs", 6.0), "dB") is True
+    assert check.catches_factor_two(64.0, ("abs", 6.03), "dB") is False
+    assert check.catches_factor_two(4.0, ("abs", 1.99), "us") is True
+    assert check.catches_factor_two(4.0, ("abs", 2.0), "us") is False
+
+
+def test_render_prints_each_crosscheck_value_and_verdict(case):
+    case.set_value("extracted", CORNERS[1], "idd_ua", 100.0, cross=90.0)
+    text = check.render(case.run())
+    assert "cross-checks" in text and "90 DISAGREE" in text and "100.5 agree" in text
+    assert "DISAGREES with its cross-check" in text

@@ -8,11 +8,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import sys
+
 import pytest
 
 from oxstep import datasheet, kit
 
 CASE = Path(__file__).parent / "cases" / "check"
+sys.path.insert(0, str(CASE))
+import files  # noqa: E402
 CORNERS = [kit.corner_name(c) for c in kit.SHORT_CORNERS]
 
 
@@ -22,6 +26,7 @@ class Case:
         shutil.copytree(CASE / "blocks", root / "blocks")
         shutil.copytree(CASE / "outputs", root / "build")
         self.bdir = root / "build" / "demo"
+        files.write(self.bdir)
         self.md = root / "blocks" / "demo" / "datasheet.md"
 
     def result(self, source, corner):
@@ -68,11 +73,14 @@ def test_full_datasheet(case):
     assert "| ac | made-up AC bench description |" in text
     assert "### currents\n\nmade-up design derivation" in text
     r = _row(_section(text, "Figures"), "gain_db")
-    assert r[5] == f"low 62 at {CORNERS[1]}" and r[6] == f"low 61.5 at {CORNERS[1]}"
+    assert r[5] == "abs(value - x) <= 1 dB", r[5]
+    assert r[6] == f"low 62 at {CORNERS[1]}" and r[7] == f"low 61.5 at {CORNERS[1]}"
+    assert _row(_section(text, "Figures"), "idd_ua")[5] == "0.95 <= value/x <= 1.05"
     r = _row(_section(text, "Figures"), "vocm_mv")
-    assert r[5] == f"low -5 at {CORNERS[1]}; high 7 at {CORNERS[2]}"
+    assert r[6] == f"low -5 at {CORNERS[1]}; high 7 at {CORNERS[2]}"
     sch = _section(text, "Values per corner: schematic")
-    assert _row(sch, CORNERS[0])[1:] == ["65 (x-check 64.9)", "100 (x-check 100.5)", "1 (x-check 1)"]
+    assert _row(sch, CORNERS[0])[1:] == ["65 (x-check 64.9, agrees)", "100 (x-check 100.5, agrees)",
+                                         "1 (x-check 1, agrees)"]
     assert "not run" not in text
     assert re.search(r"\| git commit \| [0-9a-f]{40}(-dirty)? \|", text)
     assert re.search(r"\| date \| \d{4}-\d\d-\d\d \d\d:\d\d UTC \|", text)
@@ -119,13 +127,14 @@ def test_full_form_without_results_is_not_run(case):
 @pytest.mark.parametrize("first,second", [(61.0, 70.0), (70.0, 61.0)])
 def test_worst_in_both_orders(case, first, second):
     for c, v in ((CORNERS[0], first), (CORNERS[1], second), (CORNERS[2], 65.0)):
-        case.edit("schematic", c, lambda d, v=v: d["figures"].update(gain_db=v, idd_ua=v))
+        case.edit("schematic", c, lambda d, v=v: (d["figures"].update(gain_db=v, idd_ua=v),
+                                                  d["crosscheck"].update(gain_db=v, idd_ua=v)))
     rc, text = case.step()
     lo_c = CORNERS[0] if first < second else CORNERS[1]
     hi_c = CORNERS[1] if first < second else CORNERS[0]
     fig = _section(text, "Figures")
-    assert _row(fig, "gain_db")[5] == f"low 61 at {lo_c}"
-    assert _row(fig, "idd_ua")[5] == f"high 70 at {hi_c}"
+    assert _row(fig, "gain_db")[6] == f"low 61 at {lo_c}"
+    assert _row(fig, "idd_ua")[6] == f"high 70 at {hi_c}"
 
 
 def test_miss_and_failed_gate_shown(case):
@@ -182,3 +191,12 @@ def test_git_commit_and_dirty(tmp_path):
     assert datasheet.git_commit(repo) == clean
     (repo / "new.txt").write_text("n\n")
     assert datasheet.git_commit(repo) == clean + "-dirty"
+
+
+def test_disagreeing_crosscheck_shown(case):
+    case.edit("schematic", CORNERS[1], lambda d: d["crosscheck"].update(idd_ua=80.0))
+    rc, text = case.step()
+    sch = _section(text, "Values per corner: schematic")
+    assert _row(sch, CORNERS[1])[2] == "90 (x-check 80, **DISAGREES**)"
+    assert _row(_section(text, "Figures"), "idd_ua")[-1] == "DISAGREES with its cross-check"
+    assert "| figure check | FAIL |" in text

@@ -417,33 +417,147 @@ def ota_coupling(tmp_path_factory):
     return {"cc": cc, "limit_ff": sz.CLOCK_COUPLING_MAX_FF}
 
 
-def _c(cc, a, b):
-    return cc.get(tuple(sorted((a, b))), 0.0)
+CMFB_ISLAND = ("cmfb", "c1bp", "c1bn")
+CLOCK_PAIRS = [("phi1", "phi1b"), ("phi2", "phi2b")]
+PN_PAIRS = [("outp", "outn"), ("c1ap", "c1an"), ("c1bp", "c1bn"), ("inp", "inn")]
+PN_TOL = 0.05
 
 
 def test_ota_net_clock_coupling_into_the_cmfb_island_is_within_the_sizing_limit(ota_coupling):
     """Per clock edge (phi and its complement switch together) the net coupling into the CMFB
     node and into each C1 control plate stays within sizing's CLOCK_COUPLING_MAX_FF."""
-    cc, lim = ota_coupling["cc"], ota_coupling["limit_ff"]
-    for net in ("cmfb", "c1bp", "c1bn"):
-        for phi in ("phi1", "phi2"):
-            net_c = _c(cc, net, phi) - _c(cc, net, phi + "b")
-            assert abs(net_c) < lim, (net, phi, net_c)
-    assert _c(cc, "cmfb", "phi2") < lim and _c(cc, "cmfb", "phi1") < lim
+    fails = layout.clock_coupling_fails(ota_coupling["cc"], CMFB_ISLAND, CLOCK_PAIRS,
+                                        ota_coupling["limit_ff"])
+    assert fails == []
 
 
 def test_ota_pn_nets_see_equal_parasitics(ota_coupling):
     cc = ota_coupling["cc"]
-
-    def total(n):
-        return sum(v for k, v in cc.items() if n in k)
-    for p, n in (("outp", "outn"), ("c1ap", "c1an"), ("c1bp", "c1bn"), ("inp", "inn")):
-        tp, tn = total(p), total(n)
-        assert abs(tp - tn) <= 0.05 * max(tp, tn), (p, tp, n, tn)
+    assert layout.pn_balance_fails(cc, PN_PAIRS, PN_TOL) == []
     # the capacitor across the open output switch (c1a to its own output) against the crossed one:
     # in phase 1 c1a steps by (vcm - vout) and kicks the output through it; on the step bench
     # (extracted, mos_ff) a larger coupling gave a kick past the 0.4 mV settling band, which is why
     # the layout spreads the switch wires
-    same = _c(cc, "c1ap", "outp") + _c(cc, "c1an", "outn")
-    cross = _c(cc, "c1ap", "outn") + _c(cc, "c1an", "outp")
+    c = layout.coupling
+    same = c(cc, "c1ap", "outp") + c(cc, "c1an", "outn")
+    cross = c(cc, "c1ap", "outn") + c(cc, "c1an", "outp")
     assert same - cross < 1.5, (same, cross)
+
+
+# ---------------------------------------------------------------- the coupling limits just past
+
+def _cc_within(limit=0.5):
+    """A made-up coupling table in which every net of the CMFB island passes: 0.3 fF from each
+    clock and 0.25 fF from its complement."""
+    cc = {}
+    for net in CMFB_ISLAND:
+        for phi, phib in CLOCK_PAIRS:
+            cc[tuple(sorted((net, phi)))] = 0.3
+            cc[tuple(sorted((net, phib)))] = 0.25
+    return cc
+
+
+@pytest.mark.parametrize("net", CMFB_ISLAND)
+@pytest.mark.parametrize("pair", CLOCK_PAIRS)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_clock_coupling_just_past_the_limit_on_one_net_fails_alone(net, pair, sign):
+    lim = 0.5
+    cc = _cc_within(lim)
+    assert layout.clock_coupling_fails(cc, CMFB_ISLAND, CLOCK_PAIRS, lim) == []
+    phi, phib = pair
+    if sign > 0:    # the phase couples more than its complement by just the limit
+        cc[tuple(sorted((net, phi)))] = 0.45
+        cc[tuple(sorted((net, phib)))] = 0.45 - lim
+    else:           # the complement couples more by just the limit
+        cc[tuple(sorted((net, phi)))] = 0.0
+        cc[tuple(sorted((net, phib)))] = lim
+    fails = layout.clock_coupling_fails(cc, CMFB_ISLAND, CLOCK_PAIRS, lim)
+    assert len(fails) == 1 and fails[0].startswith(f"{net}: net coupling from {phi}/{phib}"), fails
+    # a hair inside passes
+    cc[tuple(sorted((net, phib)))] = (0.45 - lim + 1e-9) if sign > 0 else lim - 1e-9
+    assert layout.clock_coupling_fails(cc, CMFB_ISLAND, CLOCK_PAIRS, lim) == []
+
+
+def test_clock_coupling_from_one_phase_alone_at_the_limit_fails():
+    cc = _cc_within()
+    cc[("cmfb", "phi2")] = 0.5
+    cc[("cmfb", "phi2b")] = 0.45
+    fails = layout.clock_coupling_fails(cc, CMFB_ISLAND, CLOCK_PAIRS, 0.5)
+    assert fails == ["cmfb: coupling from phi2 0.5 fF, limit 0.5 fF"]
+
+
+def _cc_balanced():
+    cc = {}
+    for i, (p, n) in enumerate(PN_PAIRS):
+        cc[tuple(sorted((p, f"x{i}")))] = 10.0
+        cc[tuple(sorted((n, f"y{i}")))] = 10.0
+    return cc
+
+
+@pytest.mark.parametrize("pair", PN_PAIRS)
+@pytest.mark.parametrize("heavier", [0, 1])
+def test_pn_balance_just_past_on_one_pair_fails_alone(pair, heavier):
+    cc = _cc_balanced()
+    assert layout.pn_balance_fails(cc, PN_PAIRS, PN_TOL) == []
+    i = PN_PAIRS.index(pair)
+    net, other = pair[heavier], f"{'xy'[heavier]}{i}"
+    at = 10.0 / (1 - PN_TOL)                  # the heavier one at the bound: differ by 5 % of it
+    cc[tuple(sorted((net, other)))] = at * (1 - 1e-12)
+    assert layout.pn_balance_fails(cc, PN_PAIRS, PN_TOL) == []
+    cc[tuple(sorted((net, other)))] = at * (1 + 1e-9)
+    fails = layout.pn_balance_fails(cc, PN_PAIRS, PN_TOL)
+    assert len(fails) == 1 and fails[0].startswith(f"{pair[0]} "), fails
+
+
+# ---------------------------------------------------------------- the layout step's own checks
+
+def _block_copy(tmp_path, monkeypatch, edit_sizing=None):
+    """blocks/ota copied to tmp_path/blocks (OXSTEP_BLOCKS) with an edit of its sizing.py, and
+    a build folder of its own (OXSTEP_BUILD)."""
+    import shutil
+    blocks = tmp_path / "blocks"
+    shutil.copytree(kit.REPO / "blocks" / "ota", blocks / "ota")
+    if edit_sizing:
+        p = blocks / "ota" / "sizing.py"
+        p.write_text(edit_sizing(p.read_text()))
+    monkeypatch.setenv("OXSTEP_BLOCKS", str(blocks))
+    monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path / "build"))
+    return blocks / "ota"
+
+
+def test_layout_step_writes_and_checks_its_own_png(tmp_path, monkeypatch):
+    bdir = _block_copy(tmp_path, monkeypatch)
+    assert layout.step("ota") == 0
+    assert layout.png_problem(bdir / "ota_layout.png") is None
+    assert (tmp_path / "build" / "ota" / "ota.gds").is_file()
+
+
+def test_layout_step_with_a_garbled_device_list_fails(tmp_path, monkeypatch):
+    def garble(text):
+        return text.replace("    check_devices(d)\n    return d\n",
+                            "    check_devices(d)\n    d[0].pop('w_um')\n    return d\n")
+    bdir = _block_copy(tmp_path, monkeypatch, garble)
+    (bdir / "ota_layout.png").write_bytes((kit.REPO / "blocks" / "ota" / "ota_layout.png").read_bytes())
+    assert layout.step("ota") == 1
+    assert not (tmp_path / "build" / "ota" / "ota.gds").exists()
+
+
+def test_layout_step_refuses_a_stale_png(tmp_path, monkeypatch):
+    """The script writes the GDS but no PNG; the committed PNG left from before must not pass."""
+    bdir = _block_copy(tmp_path, monkeypatch)
+    (bdir / "layout.py").write_text((bdir / "layout.py").read_text().replace(
+        'HERE / f"{BLOCK}_layout.png"', "None"))
+    assert layout.step("ota") == 1
+    assert not (bdir / "ota_layout.png").exists()
+
+
+@pytest.mark.parametrize("data,msg", [(b"", "not a PNG"), (b"GIF89a" + bytes(40), "not a PNG"),
+                                      (layout.PNG_SIGNATURE + bytes(4) + b"IHDR" + bytes(8), "empty image")])
+def test_png_problems(tmp_path, data, msg):
+    p = tmp_path / "x.png"
+    p.write_bytes(data)
+    assert msg in layout.png_problem(p)
+    assert "was not written" in layout.png_problem(tmp_path / "none.png")
+    good = kit.REPO / "blocks" / "ota" / "ota_layout.png"
+    assert layout.png_problem(good) is None
+    assert "more than" in layout.png_problem(good, max_bytes=1000)

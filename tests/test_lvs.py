@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from oxstep import lvs
+from oxstep import kit, lvs
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases" / "lvs"
@@ -41,12 +41,21 @@ def test_matching_inverter_passes(match_run):
     assert res["details"]["devices"] == {"layout": 2, "reference": 2}
 
 
-@pytest.mark.parametrize("case,dev", [("inv_w_plus_5nm.cdl", "MN"), ("inv_l_plus_5nm.cdl", "MP")])
-def test_size_one_grid_step_off_fails_as_property_error(inv_gds, tmp_path, case, dev):
+@pytest.mark.parametrize("case,dev,param", [("inv_w_plus_5nm.cdl", "MN", "W"), ("inv_l_plus_5nm.cdl", "MP", "L"),
+                                            ("inv_w_minus_5nm.cdl", "MN", "W"),
+                                            ("inv_l_minus_5nm.cdl", "MP", "L")])
+def test_size_one_grid_step_off_fails_as_property_error(inv_gds, tmp_path, case, dev, param):
+    """W or L one 5 nm grid step above or below the drawn size: a property error on that device
+    alone, in that parameter (the deck compares sizes with no tolerance)."""
     res = lvs.run(inv_gds, CASES / case, TOP, tmp_path / "run", PINS)
     assert res["passed"] is False and res["match"] is False
-    assert res["port_order_ok"] is True
-    assert any(dev in p for p in res["details"]["property_errors"]), res["details"]
+    assert res["port_order_ok"] is True and "error" not in res["details"]
+    devs = res["details"]["property_error_devices"]
+    assert [d["reference"] for d in devs] == [dev], res["details"]
+    lay, ref = devs[0]["layout_sizes"], devs[0]["reference_sizes"]
+    assert abs(lay[param] - ref[param]) == pytest.approx(0.005)
+    other = "L" if param == "W" else "W"
+    assert lay[other] == ref[other]
 
 
 def test_swapped_ports_pass_the_deck_but_fail_port_order(inv_gds, tmp_path):
@@ -55,6 +64,7 @@ def test_swapped_ports_pass_the_deck_but_fail_port_order(inv_gds, tmp_path):
     assert res["port_order_ok"] is False
     assert res["passed"] is False
     assert "0:y!=a" in res["details"]["port_order"]
+    assert res["details"]["port_order_diff"] == [[0, "y", "a"], [1, "a", "y"]]
 
 
 def test_shorted_pins_fail(tmp_path):
@@ -62,6 +72,7 @@ def test_shorted_pins_fail(tmp_path):
     res = lvs.run(gds, CASES / "inv.cdl", TOP, tmp_path / "run", PINS)
     assert res["passed"] is False and res["match"] is False
     assert res["details"]["log_verdict"] == "mismatch"
+    assert res["details"]["joined_pins"] == [["a", "y"]]
     assert res["details"]["property_errors"] == []      # sizes agree; connections do not
     assert any("net a,y" in p for p in res["details"]["problems"]), res["details"]
 
@@ -72,6 +83,7 @@ def test_opened_net_fails(tmp_path):
     assert res["passed"] is False and res["match"] is False
     assert res["details"]["log_verdict"] == "mismatch"
     assert any("unpaired pin - / A" in p for p in res["details"]["problems"]), res["details"]
+    assert res["details"]["unpaired_pins"] == {"layout": [], "reference": ["A"]}
 
 
 def test_subcircuit_calls_in_reference_fail(inv_gds, tmp_path):
@@ -214,3 +226,27 @@ def test_step_without_inputs_fails_and_writes_verdict(tmp_path, monkeypatch):
     assert lvs.step("ota") == 1
     res = json.loads((tmp_path / "ota" / "lvs" / "lvs.json").read_text())
     assert res["passed"] is False and res["match"] is False
+
+
+def test_step_on_other_files_leaves_the_blocks_verdict_as_it_was(inv_gds, tmp_path, monkeypatch):
+    """A block 'inv' in a copied blocks folder: its own files are judged into build/inv/lvs with
+    their SHA-256; a run on another netlist (LVS_NETLIST=) goes to build/inv/override/lvs/."""
+    blocks = tmp_path / "blocks"
+    (blocks / "inv").mkdir(parents=True)
+    (blocks / "inv" / "block.yaml").write_text("block: inv\nsubckt: inv\npins: [a, y, vdd, vss]\n")
+    monkeypatch.setenv("OXSTEP_BLOCKS", str(blocks))
+    monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path / "build"))
+    b = tmp_path / "build" / "inv"
+    b.mkdir(parents=True)
+    shutil.copy(inv_gds, b / "inv.gds")
+    shutil.copy(CASES / "inv.cdl", b / "inv.cdl")
+    assert lvs.step("inv") == 0
+    own = (b / "lvs" / "lvs.json").read_text()
+    res = json.loads(own)
+    assert res["block"] == "inv" and res["override"] is False
+    assert res["gds_sha256"] == kit.sha256(b / "inv.gds")
+    assert res["netlist_sha256"] == kit.sha256(b / "inv.cdl")
+    assert lvs.step("inv", lvs_netlist=str(CASES / "inv_w_plus_5nm.cdl")) == 1
+    over = json.loads((b / "override" / "lvs" / "lvs.json").read_text())
+    assert over["override"] is True and over["netlist_sha256"] == kit.sha256(CASES / "inv_w_plus_5nm.cdl")
+    assert (b / "lvs" / "lvs.json").read_text() == own

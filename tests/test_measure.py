@@ -116,32 +116,91 @@ def test_slew_rate_of_a_ramp():
     assert measure.slew_rate(t, -v, 0, 150e-9, 4e-9) == pytest.approx(20e6, rel=0.01)
 
 
-def test_prony_two_real_poles():
-    t = np.linspace(0, 300e-9, 3001)
-    s1, s2 = -1 / 20e-9, -1 / 3e-9
-    e = 1.1 * np.exp(s1 * t) - 0.1 * np.exp(s2 * t)
-    p = sorted(measure.prony2(t, e, 2e-9, 150e-9, 1e-9).real)
-    assert p[0] == pytest.approx(s2, rel=0.02)
-    assert p[1] == pytest.approx(s1, rel=0.01)
+TONES = [8e6, 16e6, 32e6, 64e6]
 
 
-def test_loop_from_poles_recovers_a_two_pole_loop():
-    beta, fu, fp2 = 0.42, 36e6, 150e6
-    wu, wp2 = 2 * math.pi * fu, 2 * math.pi * fp2
-    s = np.roots([1, wp2, beta * wu * wp2])       # closed-loop poles
-    ugf, pm1, pmb = measure.loop_from_poles(s, beta)
-    # crossover and phase margin at unity feedback of wu/(s(1+s/wp2))
-    wc = wp2 * math.sqrt((-1 + math.sqrt(1 + 4 * (wu / wp2) ** 2)) / 2)
-    assert abs(wu / (1j * wc * (1 + 1j * wc / wp2))) == pytest.approx(1.0)
-    assert ugf == pytest.approx(wc / (2 * math.pi), rel=1e-6)
-    assert ugf < fu
-    assert pm1 == pytest.approx(90 - math.degrees(math.atan(wc / wp2)), abs=1e-6)
-    assert pmb > pm1
+def _two_pole(f, a0=1400.0, fu=36e6, fp2=150e6):
+    """A(jw) = a0 / ((1 + jw/wp1)(1 + jw/wp2)) with wp1 = 2 pi fu / a0."""
+    w = 2 * math.pi * np.asarray(f)
+    return a0 / ((1 + 1j * w * a0 / (2 * math.pi * fu)) * (1 + 1j * w / (2 * math.pi * fp2)))
 
 
-def test_loop_from_poles_rejects_unstable():
+def _tone_run(gain_fn=_two_pole, amp=1e-3, drift=0.02, t_end=500e-9, n=10001):
+    """Input and output of a multi-tone transient through gain_fn, with a slow output drift."""
+    t = np.linspace(0, t_end, n)
+    vin = sum(amp * np.sin(2 * math.pi * f * t) for f in TONES)
+    vout = drift * (t / t_end) ** 2 + 0.001
+    for f in TONES:
+        g = complex(gain_fn(f))
+        vout = vout + amp * abs(g) * np.sin(2 * math.pi * f * t + np.angle(g))
+    return t, vin, vout
+
+
+def test_tone_gains_recover_a_known_transfer():
+    t, vin, vout = _tone_run()
+    g = measure.tone_gains(t, vin, vout, TONES, 250e-9, 500e-9)
+    assert np.allclose(g, _two_pole(np.array(TONES)), rtol=1e-4)
+
+
+def _exact_crossing(level, lo=1e6, hi=1e9):
+    """f where |_two_pole(f)| = level, by bisection on the closed form."""
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        lo, hi = (mid, hi) if abs(_two_pole(mid)) > level else (lo, mid)
+    return lo, 180 + math.degrees(np.angle(_two_pole(lo)))
+
+
+@pytest.mark.parametrize("level", [1.0, 1 / 0.42])
+def test_gain_crossing_of_a_two_pole_loop(level):
+    """Crossing and phase margin of the synthetic loop against the closed form, within 1.5 % and
+    1 deg (interpolation between octave-spaced tones); a factor of 2 is far outside."""
+    t, vin, vout = _tone_run()
+    g = measure.tone_gains(t, vin, vout, TONES, 250e-9, 500e-9)
+    f, pm = measure.gain_crossing(TONES, g, level)
+    fx, pmx = _exact_crossing(level)
+    assert f == pytest.approx(fx, rel=0.015)
+    assert pm == pytest.approx(pmx, abs=1.0)
+
+
+def test_gain_crossing_outside_the_tones_fails():
+    g = _two_pole(np.array(TONES))
+    with pytest.raises(MeasureError, match="does not fall through"):
+        measure.gain_crossing(TONES, g, 10.0)           # above the gain at the lowest tone
+    with pytest.raises(MeasureError, match="does not fall through"):
+        measure.gain_crossing(TONES, g, 0.1)            # below the gain at the highest tone
     with pytest.raises(MeasureError):
-        measure.loop_from_poles(np.array([1e6 + 0j, -2e8 + 0j]), 0.5)
+        measure.gain_crossing(TONES[::-1], g[::-1], 1.0)  # frequencies must rise
+
+
+def test_tone_window_not_a_whole_number_of_periods_fails():
+    t, vin, vout = _tone_run()
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.tone_gains(t, vin, vout, TONES, 250e-9, 490e-9)
+
+
+def test_tone_missing_from_the_input_fails():
+    t, vin, vout = _tone_run()
+    vin = vin - 1e-3 * np.sin(2 * math.pi * TONES[1] * t)
+    with pytest.raises(MeasureError, match="no input tone"):
+        measure.tone_gains(t, vin, vout, TONES, 250e-9, 500e-9)
+
+
+def test_tone_samples_too_sparse_fail():
+    t, vin, vout = _tone_run(n=101)
+    with pytest.raises(MeasureError):
+        measure.tone_gains(t, vin, vout, TONES, 250e-9, 500e-9)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_named_worst_cases_in_both_orders(order):
+    vals = {"a": 1.0, "b": 2.0}
+    named = {k: vals[k] for k in order}
+    assert measure.smallest_of(named) == ("a", 1.0)
+    assert measure.largest_of(named) == ("b", 2.0)
+    with pytest.raises(MeasureError):
+        measure.smallest_of({})
+    with pytest.raises(MeasureError):
+        measure.largest_of({"a": math.nan})
 
 
 # ---------------------------------------------------------------- common mode
@@ -180,3 +239,30 @@ def test_load_wrdata_reads_and_refuses_garbled(tmp_path):
         measure.load_wrdata(p, ["vod", "vocm"])
     with pytest.raises(MeasureError):
         measure.load_wrdata(tmp_path / "missing.dat", ["vod"])
+
+
+def _last_inside(target, tol, toward):
+    """The float farthest from target, on the side of toward, still within tol of it."""
+    v = target + (tol if toward > 0 else -tol)
+    while abs(v - target) > tol:
+        v = math.nextafter(v, target)
+    while abs(math.nextafter(v, toward) - target) <= tol:
+        v = math.nextafter(v, toward)
+    return v
+
+
+@pytest.mark.parametrize("toward", [math.inf, -math.inf])
+def test_held_level_just_past_its_tolerance_on_each_side(toward):
+    """An operating point's output common mode held at vcm 0.6 V within 20 mV (the OTA benches'
+    op_cm_tol_v): at the bound it passes, one float past it on either side fails."""
+    edge = _last_inside(0.6, 0.02, toward)
+    assert abs(edge - (0.6 + (0.02 if toward > 0 else -0.02))) < 1e-15
+    assert measure.held_at("vocm", edge, 0.6, 0.02) == edge
+    with pytest.raises(MeasureError, match="not within"):
+        measure.held_at("vocm", math.nextafter(edge, toward), 0.6, 0.02)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "0.6"])
+def test_held_level_not_a_number_fails(bad):
+    with pytest.raises(MeasureError):
+        measure.held_at("vocm", bad, 0.6, 0.02)

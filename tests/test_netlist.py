@@ -1,9 +1,9 @@
-"""oxstep/netlist.py: both netlist forms from the OTA's device list; failures on a missing template,
-a sizing error, a pin left unconnected, and a template whose .subckt line differs from block.yaml."""
+"""oxstep/netlist.py: both netlist forms from the OTA's device list; failures, each for its reason,
+on a missing template, a sizing error, a pin left unconnected, a template whose .subckt line
+differs from block.yaml, and any element that is not one of the kit's devices (an ideal element
+planted in a copy of the block)."""
 import importlib.util
-import re
 import shutil
-import sys
 from pathlib import Path
 
 import pytest
@@ -68,54 +68,108 @@ def test_step_writes_both_files_into_the_build_dir(tmp_path, monkeypatch):
 
 @pytest.fixture
 def block_copy(tmp_path, monkeypatch):
-    """A copy of blocks/ota that netlist reads in place of the repository's."""
+    """A copy of blocks/ota that netlist reads in place of the repository's (OXSTEP_BLOCKS)."""
     root = tmp_path / "blocks"
     shutil.copytree(REPO / "blocks" / "ota", root / "ota")
-    monkeypatch.setattr(netlist, "block_dir", lambda b: root / b)
+    monkeypatch.setenv("OXSTEP_BLOCKS", str(root))
     monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path / "build"))
     return root / "ota"
 
 
-def test_missing_template_fails(block_copy):
+def _edit(path, old, new):
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new))
+
+
+def test_missing_template_fails(block_copy, capsys):
     (block_copy / "ota.cdl.j2").unlink()
-    assert netlist.step("ota") != 0
+    assert netlist.step("ota") == 1
+    assert "missing template blocks/ota/ota.cdl.j2" in capsys.readouterr().out
     assert not (kit.build_root() / "ota" / "ota.cdl").exists()
 
 
-def test_sizing_error_fails(block_copy):
-    p = block_copy / "sizing.py"
-    p.write_text(p.read_text().replace('"tail":  (12.0, 1.0, 2)', '"tail":  (12.0, 0.1, 2)'))
-    assert '(12.0, 0.1, 2)' in p.read_text()
-    assert netlist.step("ota") != 0
+def test_sizing_error_fails(block_copy, capsys):
+    _edit(block_copy / "sizing.py", '"tail":  (12.0, 1.0, 2)', '"tail":  (12.0, 0.1, 2)')
+    assert netlist.step("ota") == 1
+    assert "sizing error" in capsys.readouterr().out
 
 
-def test_narrow_finger_fails(block_copy):
-    p = block_copy / "sizing.py"
-    p.write_text(p.read_text().replace("SWITCH = (0.3, 0.13, 1)", "SWITCH = (0.3, 0.13, 3)"))
-    assert netlist.step("ota") != 0
+def test_narrow_finger_fails(block_copy, capsys):
+    _edit(block_copy / "sizing.py", "SWITCH_N = (switch_width(4), SWITCH_L_UM, 1)",
+          "SWITCH_N = (switch_width(4), SWITCH_L_UM, 5)")
+    assert netlist.step("ota") == 1
+    assert "finger width" in capsys.readouterr().out
 
 
-def test_unconnected_pin_fails(block_copy):
-    y = block_copy / "block.yaml"
-    y.write_text(y.read_text().replace("vss, cmfb]", "vss, cmfb, spare]"))
-    assert netlist.step("ota") != 0
+def test_unconnected_pin_fails(block_copy, capsys):
+    _edit(block_copy / "block.yaml", "vss, cmfb]", "vss, cmfb, spare]")
+    assert netlist.step("ota") == 1
+    assert "pins connected to no device: ['spare']" in capsys.readouterr().out
 
 
-def test_template_with_swapped_ports_fails(block_copy):
-    p = block_copy / "ota.spice.j2"
-    p.write_text(p.read_text().replace("{{ pins | join(' ') }}", "outn outp {{ pins[:2] | join(' ') }} {{ pins[4:] | join(' ') }}"))
-    assert netlist.step("ota") != 0
+def test_template_with_swapped_ports_fails(block_copy, capsys):
+    _edit(block_copy / "ota.spice.j2", "{{ pins | join(' ') }}",
+          "outn outp {{ pins[:2] | join(' ') }} {{ pins[4:] | join(' ') }}")
+    assert netlist.step("ota") == 1
+    assert "ota.spice.j2: .subckt pins" in capsys.readouterr().out
 
 
-def test_missing_sizing_fails(block_copy):
+def test_missing_sizing_fails(block_copy, capsys):
     (block_copy / "sizing.py").unlink()
-    assert netlist.step("ota") != 0
+    assert netlist.step("ota") == 1
+    assert "sizing.py" in capsys.readouterr().out
 
 
 def test_cdl_with_swapped_ports_is_written_and_refused(block_copy):
-    p = block_copy / "ota.cdl.j2"
-    p.write_text(p.read_text().replace("{{ pins | join(' ') }}",
-                                       "{{ ([pins[1], pins[0]] + pins[2:]) | join(' ') }}"))
+    _edit(block_copy / "ota.cdl.j2", "{{ pins | join(' ') }}",
+          "{{ ([pins[1], pins[0]] + pins[2:]) | join(' ') }}")
     assert netlist.step("ota") == 1
     cdl = (kit.build_root() / "ota" / "ota.cdl").read_text()
     assert subckt_line(cdl)[2:4] == [PINS[1], PINS[0]]
+
+
+# ---------------------------------------------------------------- nothing but kit devices
+
+@pytest.mark.parametrize("form,template,line", [
+    ("spice", "ota.spice.j2", "Eideal outp 0 inp inn 1000"),        # controlled source
+    ("spice", "ota.spice.j2", "Gideal outp 0 inp inn 1m"),
+    ("spice", "ota.spice.j2", "Bideal outp 0 v=v(inp)"),            # behavioural source
+    ("spice", "ota.spice.j2", "Vbias vbp 0 0.6"),
+    ("spice", "ota.spice.j2", "Iideal vdd ibias 10u"),
+    ("spice", "ota.spice.j2", "Rideal outp outn 1meg"),             # an R with a value
+    ("spice", "ota.spice.j2", "Cideal outp 0 100f"),
+    ("spice", "ota.spice.j2", "Lideal outp 0 1u"),
+    ("spice", "ota.spice.j2", "Xsw outp outn phi1 idealswitch"),    # a call of another subcircuit
+    ("spice", "ota.spice.j2", "Sideal outp outn phi1 0 swmod"),     # an ideal switch
+    ("spice", "ota.spice.j2", ".model swmod sw vt=0.6"),
+    ("cdl", "ota.cdl.j2", "Rideal outp outn 1meg"),
+    ("cdl", "ota.cdl.j2", "MM99 outp inp vss vss nmos w=1u l=1u"),  # not the kit's model
+    ("cdl", "ota.cdl.j2", "XM99 outp inp vss vss sg13_lv_nmos w=1u l=1u"),  # X in the LVS form
+])
+def test_an_ideal_element_planted_in_a_copy_fails(block_copy, capsys, form, template, line):
+    _edit(block_copy / template, "{% endfor -%}\n", "{% endfor -%}\n" + line + "\n")
+    assert netlist.step("ota") == 1
+    out = capsys.readouterr().out
+    assert "not a kit device" in out and line in out, out
+
+
+def test_the_blocks_netlists_hold_kit_devices_only():
+    out = netlist.render("ota")
+    for form, text in out.items():
+        assert netlist.foreign_elements(text, "ota", form) == []
+
+
+@pytest.mark.parametrize("text,bad", [
+    (".subckt t a b\nX1 a b cap_cmim w=1u l=1u\n.ends\n", []),
+    (".subckt t a b\nX1 a b cap_cmim w=1u l=1u\n.ends\n.end\n", []),
+    ("* c\n.subckt t a b\n* c\nX1 a b\n+ cap_cmim w=1u l=1u\n.ends\n", []),
+    (".subckt t a b\nX1 a b cap_cmim w=1u l=1u\n.ends\nV1 a 0 1\n", ["V1 a 0 1"]),
+    ("V1 a 0 1\n.subckt t a b\n.ends\n", ["V1 a 0 1"]),
+    (".subckt t a b\n.include x.spice\n.ends\n", [".include x.spice"]),
+    (".subckt u a b\n.ends\n", [".subckt u a b"]),
+    (".subckt t a b\n.ends\n.subckt t a b\n.ends\n", [".subckt t a b"]),
+    ("", ["no .subckt t"]),
+])
+def test_foreign_elements_cases(text, bad):
+    assert netlist.foreign_elements(text, "t", "spice") == bad

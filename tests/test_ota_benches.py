@@ -1,14 +1,19 @@
 """The OTA's benches at the typical corner, run into a temporary build folder (netlist + sim, one
-corner, two ngspice runs at a time): each figure against its independent route, tightly enough to
-catch a factor of 2, a swapped edge or sense, and min for max; the result file's layout."""
+corner, two ngspice runs at a time): the result file's layout and the netlist it names, each figure
+against its independent route with the tolerance datasheet.yaml declares (the figure check judges
+the same at every corner), the worse clock phase, the sense of the outputs, the CMFB prediction in
+both orders, and the budget at the typical corner."""
 import json
 import math
 
 import pytest
 
-from oxstep import bench, kit, measure, netlist
+import yaml
+
+from oxstep import bench, check, kit, measure, netlist
 
 TT = "mos_tt-cap_typ-res_typ"
+FIG = kit.load_block_module("ota", "figures")
 
 
 @pytest.fixture(scope="module")
@@ -29,68 +34,36 @@ def result(tmp_path_factory):
     return data
 
 
-def fx(result, fid):
-    return result["figures"][fid], result["crosscheck"][fid]
-
-
 def test_result_file_layout(result):
     assert result["block"] == "ota" and result["source"] == "schematic" and result["corner"] == TT
-    assert sorted(result["run"]["benches"]) == ["ac", "cmfb", "dc", "loop1", "loopb", "step", "supply"]
+    assert sorted(result["run"]["benches"]) == ["ac", "ac_phi2", "cmbal", "cmfb", "dc", "step", "supply",
+                                                "tones", "tones_phi2"]
     assert result["run"]["netlist"].endswith("ota.spice")
-    for fid in ("dc_gain_db", "ugf_mhz", "phase_margin_deg", "settling_ns", "slew_v_per_us",
-                "swing_vpk_diff", "cm_error_mv", "supply_current_ua"):
-        v, x = fx(result, fid)
-        assert math.isfinite(v) and math.isfinite(x)
+    assert result["run"]["netlist_sha256"] == kit.sha256(result["_build"] / "ota" / "ota.spice")
+    ds = yaml.safe_load((kit.REPO / "blocks" / "ota" / "datasheet.yaml").read_text())["figures"]
+    assert set(result["figures"]) == set(ds) == set(result["crosscheck"])
+    for fid in ds:
+        assert math.isfinite(result["figures"][fid]) and math.isfinite(result["crosscheck"][fid])
 
 
-def test_gain_ac_against_dc_sweep(result):
-    ac, dc = fx(result, "dc_gain_db")
-    assert abs(ac - dc) <= 1.0          # a factor of 2 is 6 dB
+def test_every_crosscheck_agrees_within_its_declared_tolerance(result):
+    """The figure check judges this at every corner run; here at the typical corner, with the
+    tolerance datasheet.yaml declares, which must also reject a factor of 2."""
+    ds = yaml.safe_load((kit.REPO / "blocks" / "ota" / "datasheet.yaml").read_text())["figures"]
+    for fid, entry in ds.items():
+        tol = check.crosscheck_tol(fid, entry)
+        v, x = result["figures"][fid], result["crosscheck"][fid]
+        assert check.catches_factor_two(x, tol, entry["unit"]), fid
+        assert check.agree(v, x, tol)[0], (fid, v, x, tol)
 
 
-def test_ugf_ac_against_step(result):
-    ac, st = fx(result, "ugf_mhz")
-    assert 0.8 <= st / ac <= 1.25
-
-
-def test_phase_margin_ac_against_step(result):
-    ac, st = fx(result, "phase_margin_deg")
-    assert abs(ac - st) <= 10.0         # the two-pole model lumps the higher poles
-    acb, stb = fx(result, "pm_beta_deg")
-    assert abs(acb - stb) <= 10.0
-
-
-def test_settling_against_ac_prediction(result):
-    st, ac = fx(result, "settling_ns")
-    assert 0.7 <= st / ac <= 1.6
-
-
-def test_slew_against_currents_over_load(result):
-    st, pred = fx(result, "slew_v_per_us")
-    assert 0.7 <= st / pred <= 1.4
-
-
-def test_swing_ac_against_dc_sweep(result):
-    ac, dc = fx(result, "swing_vpk_diff")
-    assert abs(ac - dc) <= 0.05
-
-
-def test_cm_error_two_benches(result):
-    a, b = fx(result, "cm_error_mv")
-    # the two start from different input common modes (the integrator holds its input charge)
-    assert abs(a - b) <= max(3.0, 0.3 * max(a, b))
-
-
-def test_supply_current_op_against_transient_average(result):
-    op, tr = fx(result, "supply_current_ua")
-    assert abs(op - tr) <= 0.05 * op
-
-
-def test_cmfb_settling_against_capacitor_ratio(result):
-    """Within 1.5 clock periods of the charge-sharing prediction: a factor of 2 in the ratio
-    C2/(C1+C2) moves the prediction by about 3 periods."""
-    a, b = fx(result, "cmfb_settle_us")
-    assert abs(a - b) <= 1.5 * 0.625
+def test_worse_phase_is_reported(result):
+    """The open-loop figures are the lower of the two static phases' AC results."""
+    raw = result["run"]["raw"]
+    for fid in ("dc_gain_db", "ugf_mhz", "phase_margin_deg", "pm_beta_deg"):
+        assert result["figures"][fid] == min(raw["ac"][fid], raw["ac_phi2"][fid])
+    # with the CMFB refresh capacitors on the outputs (phase 2) the UGF is lower
+    assert raw["ac_phi2"]["ugf_mhz"] < raw["ac"]["ugf_mhz"]
 
 
 def test_cmfb_prediction_follows_the_ratio():
@@ -100,14 +73,14 @@ def test_cmfb_prediction_follows_the_ratio():
     def devs(c1, c2):
         return [{"kind": "cmim", "group": "cmfb_c1", "w_um": c1, "l_um": c1},
                 {"kind": "cmim", "group": "cmfb_c2", "w_um": c2, "l_um": c2}]
-    equal = bench.cmfb_settle_predicted_us(devs(7.1, 7.1), ctx)
+    equal = FIG.cmfb_settle_predicted_us(devs(7.1, 7.1), ctx)
     assert equal == pytest.approx((297.5 + 6 * 625) / 1e3)          # r = 1/2: ln 50 / ln 2 -> 6
-    big_c1 = bench.cmfb_settle_predicted_us(devs(10.0, 5.0), ctx)  # r = 1/5 -> 3 periods
-    big_c2 = bench.cmfb_settle_predicted_us(devs(5.0, 10.0), ctx)  # r = 4/5 -> 18 periods
+    big_c1 = FIG.cmfb_settle_predicted_us(devs(10.0, 5.0), ctx)  # r = 1/5 -> 3 periods
+    big_c2 = FIG.cmfb_settle_predicted_us(devs(5.0, 10.0), ctx)  # r = 4/5 -> 18 periods
     assert big_c1 == pytest.approx((297.5 + 3 * 625) / 1e3)
     assert big_c2 == pytest.approx((297.5 + 18 * 625) / 1e3)
     with pytest.raises(measure.MeasureError):
-        bench.cmfb_settle_predicted_us(devs(7.1, 7.1)[:1], ctx)
+        FIG.cmfb_settle_predicted_us(devs(7.1, 7.1)[:1], ctx)
 
 
 def test_sense_of_the_outputs(result):

@@ -41,15 +41,26 @@ def test_datasheet_figures_have_limits_benches_crosschecks_derivations(sz):
     assert set(ds["benches"]) == {p.name[:-7] for p in (OTA / "benches").glob("*.cir.j2")}
 
 
-def test_budget_is_at_least_the_briefs(sz):
+def test_budget_follows_from_the_specification(sz):
+    """The block's limits computed here from the specification's numbers (independently of the
+    derivation's code): swing = R1's level + the margin; CM error = its share of each output's
+    margin; supply = its share of R5; settling within one phase; the two OTAs inside R5."""
     f = sz.datasheet()["figures"]
-    assert f["dc_gain_db"]["min"] >= 60
-    assert 10 <= f["ugf_mhz"]["min"] <= 40
-    assert f["phase_margin_deg"]["min"] >= 60
-    assert f["swing_vpk_diff"]["min"] >= 0.5
-    assert f["cm_error_mv"]["max"] <= 20
-    assert f["supply_current_ua"]["max"] <= 120
-    assert f["settling_ns"]["max"] <= 1e9 / sz.FCLK_HZ / 2
+    assert f["swing_vpk_diff"]["min"] == pytest.approx(0.4 + sz.SWING_MARGIN_V)
+    assert f["cm_error_mv"]["max"] == pytest.approx(sz.CM_SHARE_OF_SWING_MARGIN * sz.SWING_MARGIN_V / 2 * 1e3)
+    assert f["supply_current_ua"]["max"] == pytest.approx(sz.OTA_SHARE_OF_R5 * 400)
+    assert 2 * f["supply_current_ua"]["max"] < 400
+    assert f["settling_ns"]["max"] <= 1e9 / 1.6e6 / 2
+    assert f["phase_margin_deg"]["min"] >= 60 and f["pm_beta_deg"]["min"] >= 60
+
+
+def test_switch_widths_meet_the_antenna_rule_with_the_margin(sz):
+    """Each clock net's gates: ANTENNA_MARGIN x CLOCK_NET_METAL_UM2 / Ant.b's 200 at least."""
+    need = sz.ANTENNA_MARGIN * sz.CLOCK_NET_METAL_UM2 / 200.0
+    devs = sz.devices()
+    for clk in ("phi1", "phi1b", "phi2", "phi2b"):
+        area = sum(d["w_um"] * d["l_um"] for d in devs if d["kind"] != "cmim" and d["nets"]["g"] == clk)
+        assert area >= need - 1e-9, (clk, area, need)
 
 
 def test_derivation_arithmetic(sz):

@@ -1,6 +1,7 @@
 """Extraction step (oxstep.pex) on small layouts drawn here with the kit's SG13_dev PCells, its gates
 on removed, garbled and short inputs, and cross-checks of the extracted R and C against closed-form
-values computed in the test from the kit's Magic tech numbers and the cmim model's area capacitance."""
+values computed in the test from the kit's Magic tech numbers and the cmim model's area capacitance.
+An R+C run that crashes, is refused or does not solve fails the gate (L6 asks for R and C)."""
 import json
 import os
 import re
@@ -61,7 +62,8 @@ def test_c_run_and_rc_run_agree_on_total_capacitance(tiny):
     rep, _ = tiny
     c, rc = rep["c_run"]["cap_total_fF"], rep["rc_run"]["cap_total_fF"]
     assert abs(rc - c) <= 0.02 * c
-    # the rnode capacitance zeroed is the doubled coupling (Magic issue 550), not nothing
+    # the rnode capacitance zeroed is extresist's second copy of the coupling, not nothing
+    # (test_rc_with_magic_doubled_coupling_fails_the_gate keeps it and sees the RC result refused)
     assert rep["rc_rnode_cap_zeroed_fF"] > 0
 
 
@@ -81,15 +83,15 @@ def _measure_cmim(run, rep, cap_corner):
     return spice.run_deck("\n".join(lines), d, name="cmim", expect=["c_top"])["c_top"]
 
 
-def test_extracted_cmim_capacitance_matches_hand_value(tiny):
+def test_extracted_cmim_capacitance_matches_area_and_perimeter(tiny):
     """1.5 fF/um2 x w x l + 40 aF/um x perimeter (cap_typ), plus a few fF of extracted parasitics
     at most: within 3 %, which a factor of 2 or a w/l in the wrong unit would miss by far."""
     rep, run = tiny
     w, l = layouts.MIM_W_UM, layouts.MIM_L_UM
-    hand = (1.5 * w * l + 0.040 * 2 * (w + l)) * 1e-15
+    c_area_perimeter = (1.5 * w * l + 0.040 * 2 * (w + l)) * 1e-15
     c = _measure_cmim(run, rep, "cap_typ")
-    assert abs(c - hand) <= 0.03 * hand, (c, hand)
-    assert c >= hand  # parasitics only add
+    assert abs(c - c_area_perimeter) <= 0.03 * c_area_perimeter, (c, c_area_perimeter)
+    assert c >= c_area_perimeter  # parasitics only add
 
 
 # ---------------------------------------------------------------- R and C of a wire vs the tech file
@@ -135,15 +137,15 @@ def test_wire_r_and_c_match_the_tech_file(tmp_path):
     perim = _tech_number("defaultperimeter", "allm1 metal1")    # aF/um
     sheet = _tech_number("resist", "(allm1)/metal1") * 1e-3     # mOhm/sq -> Ohm/sq
     dl = 100.0
-    hand_c = (dl * layouts.WIRE_W_UM * area + 2 * dl * perim) * 1e-18
-    hand_r = sheet * dl / layouts.WIRE_W_UM
+    c_tech = (dl * layouts.WIRE_W_UM * area + 2 * dl * perim) * 1e-18   # tech file's area + edge C
+    r_tech = sheet * dl / layouts.WIRE_W_UM                               # sheet R x squares
 
     def node_c(net):
         return sum(c for n1, n2, c in net["caps"] if "a" in (n1, n2) or n1.startswith("a."))
 
     c1, c2 = _wire_run(tmp_path, 100, False), _wire_run(tmp_path, 200, False)
     dc = node_c(c2) - node_c(c1)
-    assert abs(dc - hand_c) <= 0.02 * hand_c, (dc, hand_c)
+    assert abs(dc - c_tech) <= 0.02 * c_tech, (dc, c_tech)
 
     def r_to_drain(net):
         drain = net["devices"][0]["nodes"][0]
@@ -151,24 +153,24 @@ def test_wire_r_and_c_match_the_tech_file(tmp_path):
 
     r1, r2 = _wire_run(tmp_path, 100, True), _wire_run(tmp_path, 200, True)
     dr = r_to_drain(r2) - r_to_drain(r1)
-    assert abs(dr - hand_r) <= 0.02 * hand_r, (dr, hand_r)
+    assert abs(dr - r_tech) <= 0.02 * r_tech, (dr, r_tech)
 
 
 def test_sidewall_coupling_matches_the_tech_file(tmp_path):
     """Two Metal1 wires 100 um long, 1 um apart: coupling = length x sidewall / (space + offset)
-    with the tech file's `defaultsidewall allm1 metal1 <sidewall> <offset>` (Magic 8.3.679 was
-    reported to halve it; a factor of 2 fails here)."""
+    with the tech file's `defaultsidewall allm1 metal1 <sidewall> <offset>` (a factor of 2 fails
+    here)."""
     text = kit.kit_dir().joinpath(*EXTRACT_TECH).read_text()
     m = re.search(r"^\s*defaultsidewall\s+allm1\s+metal1\s+([-\d.]+)\s+([-\d.]+)", text, re.MULTILINE)
     assert m, "defaultsidewall allm1 metal1 not found in the extract tech"
     side, offset = float(m.group(1)), float(m.group(2))
     length, space = 100.0, 1.0
-    hand = length * side / (space + offset) * 1e-18
+    c_tech = length * side / (space + offset) * 1e-18
     gds = layouts.draw_pair(tmp_path / "pair.gds", length, space)
     run = pex.run_magic(tmp_path / "pair", gds, layouts.PAIR_TOP, ["a", "b"], resistance=False)
     net = pex.parse_netlist(run["netlist"].read_text())
     coupling = sum(c for n1, n2, c in net["caps"] if {n1, n2} == {"a", "b"})
-    assert abs(coupling - hand) <= 0.02 * hand, (coupling, hand)
+    assert abs(coupling - c_tech) <= 0.02 * c_tech, (coupling, c_tech)
 
 
 # ---------------------------------------------------------------- gates: inputs removed, garbled, short
@@ -292,7 +294,8 @@ FAKE_MATCH = {"crash": "crashed", "exit1": "exited 1", "no_end_marker": "did not
 def test_magic_failures_fail(tmp_path, monkeypatch, kind):
     gds = layouts.draw_tiny(tmp_path / "t.gds")
     path = _path_with(tmp_path, {"magic": FAKE_MAGIC[kind], "ngspice": kit.need_tool("ngspice")})
-    monkeypatch.setenv("PATH", path + os.pathsep + "/bin")
+    # the fake magic first, then the PATH the tests run with (for sh and kill)
+    monkeypatch.setenv("PATH", path + os.pathsep + os.environ.get("PATH", ""))
     with pytest.raises(pex.PexError, match=FAKE_MATCH[kind]):
         pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
 
@@ -342,10 +345,12 @@ def test_check_netlist_passes_the_reference():
     (lambda t: t.replace("sg13_lv_nmos", "sg13_lv_pmos"), "differ from the layout"),
     (lambda t: t.replace("X1 a b cap_cmim w=10u l=10u", "X1 a b cap_cmim w=10u l=10u\nX2 a b cap_cmim w=10u l=10u"),
      "differ from the layout"),
-    (lambda t: t.replace("w=1u l=0.5u", "w=1.015u l=0.5u"), "w\\*l sum"),
-    (lambda t: t.replace("w=1u l=0.5u", "w=0.985u l=0.5u"), "w\\*l sum"),
-    (lambda t: t.replace("cap_cmim w=10u", "cap_cmim w=10.2u"), "w\\*l sum"),
-    (lambda t: t.replace("cap_cmim w=10u", "cap_cmim w=9.8u"), "w\\*l sum"),
+    # the area tolerance is 1 % + 0.001 um2: 0.006 um2 of the 0.5 um2 gate, 1.001 um2 of the
+    # 100 um2 plate; each case is just past it (under 1 % of the tolerance past)
+    (lambda t: t.replace("w=1u l=0.5u", "w=1.0121u l=0.5u"), "w\\*l sum"),
+    (lambda t: t.replace("w=1u l=0.5u", "w=0.9879u l=0.5u"), "w\\*l sum"),
+    (lambda t: t.replace("cap_cmim w=10u", "cap_cmim w=10.1002u"), "w\\*l sum"),
+    (lambda t: t.replace("cap_cmim w=10u", "cap_cmim w=9.8998u"), "w\\*l sum"),
     (lambda t: t.replace("sg13_lv_nmos", "rppd"), "not a device of this flow"),
 ])
 def test_check_netlist_gates(edit, match):
@@ -358,8 +363,10 @@ def test_check_netlist_gates(edit, match):
         assert any(re.search(match, f) for f in fails), fails
 
 
-def test_check_netlist_area_within_tolerance_passes():
-    text = NETLIST.replace("w=1u l=0.5u", "w=1.005u l=0.5u")
+@pytest.mark.parametrize("old,new", [("w=1u l=0.5u", "w=1.0119u l=0.5u"), ("w=1u l=0.5u", "w=0.9881u l=0.5u"),
+                                     ("cap_cmim w=10u", "cap_cmim w=10.1u"), ("cap_cmim w=10u", "cap_cmim w=9.9u")])
+def test_check_netlist_area_just_within_tolerance_passes(old, new):
+    text = NETLIST.replace(old, new)
     assert pex.check_netlist(pex.parse_netlist(text), ["a", "b", "vss"], LAYOUT) == []
 
 
@@ -434,36 +441,79 @@ def test_dropin_wrapper_reorders_by_name():
     assert "t_pex_core" not in same and pex.parse_netlist_any(same, "t") == ["a", "b", "vss"]
 
 
-# ---------------------------------------------------------------- the RC route falls back, and says why
+# ---------------------------------------------------------------- the RC route must run: a fallback fails
 
-def test_rc_with_magic_doubled_coupling_is_rejected_for_c(tmp_path):
-    """Without zeroing extresist's rnode capacitance, the RC netlist's total C exceeds the C
-    run's by the doubled coupling: the step falls back to C and names the reason."""
+DOUBLED = Path(__file__).resolve().parent / "cases" / "pex" / "keep_doubled_coupling.patch"
+
+
+def test_rc_with_magic_doubled_coupling_fails_the_gate(tmp_path):
+    """A copy of the package whose script keeps extresist's second copy of each coupling capacitor
+    (a deliberate test bug, applied as a patch): the RC netlist's total C exceeds the C run's, the
+    RC result is refused, the C netlist is written and named, and the gate fails."""
+    import subprocess
+    import faultlib
+    copy = tmp_path / "copy"
+    faultlib.copy_repo(copy)
+    faultlib.apply_patch(copy, DOUBLED)
     gds = layouts.draw_tiny(tmp_path / "t.gds")
-    rep = pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex", zero_rnode_caps=False)
-    assert rep["route"] == pex.ROUTE_C
+    code = ("import json, sys; from oxstep import pex; "
+            f"rep = pex.extract({str(gds)!r}, 'tiny', {layouts.TINY_PINS!r}, {str(tmp_path / 'pex')!r}); "
+            "print('REPORT ' + json.dumps(rep))")
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    r = subprocess.run([sys.executable, "-c", code], cwd=copy, env=env, stdout=subprocess.PIPE,
+                       stderr=subprocess.STDOUT, text=True)
+    assert r.returncode == 0, r.stdout
+    rep = json.loads(r.stdout.split("REPORT ", 1)[1])
+    assert rep["route"] == pex.ROUTE_C and rep["pass"] is False
     assert "RC result rejected" in rep["route_reason"] and "total capacitance" in rep["route_reason"]
+    assert "L6" in rep["fail_reason"]
     assert rep["rc_run"]["cap_total_fF"] > 1.2 * rep["c_run"]["cap_total_fF"]
     assert "route: magic C+coupling, no R (RC result rejected" in (tmp_path / "pex" / "tiny_pex.spice").read_text()
 
 
-def test_rc_crash_falls_back_to_c_and_says_so(tmp_path, monkeypatch):
+def test_doubled_coupling_patch_says_it_is_a_test_bug():
+    assert "deliberate test bug" in DOUBLED.read_text().splitlines()[0].lower()
+
+
+def _crashing_rc(monkeypatch):
     real = pex.run_magic
 
     def crashing(run_dir, gds, top, pins, resistance, **kw):
         if resistance:
             raise pex.PexError("magic crashed (signal 11) in rc; see magic.log")
         return real(run_dir, gds, top, pins, resistance, **kw)
-
     monkeypatch.setattr(pex, "run_magic", crashing)
+
+
+def test_rc_crash_fails_the_gate_and_says_why(tmp_path, monkeypatch):
+    _crashing_rc(monkeypatch)
     gds = layouts.draw_tiny(tmp_path / "t.gds")
     rep = pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
     assert rep["route"] == pex.ROUTE_C and rep["res_count"] == 0
     assert "resistance extraction failed: magic crashed (signal 11)" in rep["route_reason"]
-    assert rep["pass"] is True and rep["parasitic_cap_count"] > 0
+    assert rep["pass"] is False and "did not run" in rep["fail_reason"]
+    from oxstep import check
+    ok, note = check.judge_pex(rep)
+    assert ok is False and "pass=False" in note
 
 
-def test_rc_netlist_ngspice_failure_falls_back_to_c(tmp_path, monkeypatch):
+def test_rc_crash_fails_the_step(tmp_path, monkeypatch):
+    """The flow step on a block whose R+C run crashes exits 1 and its report names the C route."""
+    _crashing_rc(monkeypatch)
+    blocks = tmp_path / "blocks"
+    (blocks / "tiny").mkdir(parents=True)
+    (blocks / "tiny" / "block.yaml").write_text(
+        "block: tiny\nsubckt: tiny\npins: [" + ", ".join(layouts.TINY_PINS) + "]\n")
+    monkeypatch.setenv("OXSTEP_BLOCKS", str(blocks))
+    monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path / "build"))
+    (tmp_path / "build" / "tiny").mkdir(parents=True)
+    layouts.draw_tiny(tmp_path / "build" / "tiny" / "tiny.gds")
+    assert pex.step("tiny") == 1
+    rep = json.loads((tmp_path / "build" / "tiny" / "pex" / "pex.json").read_text())
+    assert rep["pass"] is False and rep["route"] == pex.ROUTE_C and rep["block"] == "tiny"
+
+
+def test_rc_netlist_ngspice_failure_fails_the_gate(tmp_path, monkeypatch):
     real = pex.op_check
     calls = []
 
@@ -478,3 +528,32 @@ def test_rc_netlist_ngspice_failure_falls_back_to_c(tmp_path, monkeypatch):
     rep = pex.extract(gds, "tiny", layouts.TINY_PINS, tmp_path / "pex")
     assert "route: magic RC" in calls[0] and len(calls) == 2
     assert rep["route"] == pex.ROUTE_C and "RC netlist failed the ngspice check" in rep["route_reason"]
+    assert rep["pass"] is False
+
+
+def test_report_names_the_files_it_judged(tiny):
+    rep, run = tiny
+    assert rep["netlist_sha256"] == kit.sha256(run / rep["netlist"])
+    assert len(rep["gds_sha256"]) == 64
+
+
+# ---------------------------------------------------------------- largest values, both orders
+
+@pytest.mark.parametrize("order", [("v_a", "v_b", "v_c"), ("v_c", "v_b", "v_a")])
+def test_largest_pin_difference_in_both_orders(order):
+    ext = {"v_a": 0.60, "v_b": 0.30, "v_c": 1.20}
+    sch = {"v_a": 0.61, "v_b": 0.25, "v_c": 1.20}
+    a = {k: ext[k] for k in order}
+    b = {k: sch[k] for k in reversed(order)}
+    key, dv = pex.largest_difference(a, b)
+    assert key == "v_b" and dv == pytest.approx(0.05)
+    key, dv = pex.largest_difference(b, a)                  # the sign of the difference does not matter
+    assert key == "v_b" and dv == pytest.approx(0.05)
+    assert pex.largest_difference({"v_a": 1.0}, {"v_x": 1.0}) == (None, None)
+
+
+@pytest.mark.parametrize("values", [("1", "5", "3"), ("5", "3", "1"), ("3", "1", "5")])
+def test_res_max_in_every_order(values):
+    text = NETLIST.replace("R0 a b 2\n", "".join(f"R{i} a b {v}\n" for i, v in enumerate(values)))
+    s = pex.summarize(pex.parse_netlist(text))
+    assert s["res_max_ohm"] == 5.0 and s["res_count"] == 3 and s["res_total_ohm"] == 9.0

@@ -1,5 +1,5 @@
 """The project's copy of the specification (spec/oxstep.yaml) and oxstep.kit's corners and supply
-against ../shared/specification.md; and that a garbled copy or specification fails the comparison."""
+against the OXSTEP specification; and that a garbled copy or specification fails the comparison."""
 import copy
 import types
 
@@ -176,3 +176,58 @@ def _fake_kit(**over):
 def test_garbled_kit_fails(spec, over):
     assert specfile.compare_kit(spec, _fake_kit()) == []
     assert specfile.compare_kit(spec, _fake_kit(**over)) != []
+
+
+# --- what the benches and sizing use is the specification's
+
+def test_design_values_are_the_specifications(spec):
+    v = specfile.design_values()
+    assert v["vdd_v"] == spec["supply"]["vdd_v"] and v["temp_c"] == spec["temperature_c"]
+    assert v["fclk_hz"] == spec["conditions"]["R1"]["fclk_mhz"] * 1e6
+    assert v["r1_amplitude_v"] == spec["conditions"]["R1"]["amplitude_v_peak_diff"]
+    assert v["r2_tolerance"] == spec["conditions"]["R2"]["tolerance_pct"] / 100
+    assert v["r5_supply_max_ua"] == spec["ids"]["R5"]["limit"]["value"]
+
+
+@pytest.mark.parametrize("block", kit.all_blocks())
+def test_each_blocks_sizing_and_benches_use_the_specifications_values(spec, block):
+    """Every block's sizing constants that stand for a specification value, and its benches'
+    supply and temperature, equal the specification's."""
+    sz = kit.load_block_module(block, "sizing")
+    want = {"VDD": spec["supply"]["vdd_v"], "TEMP_C": spec["temperature_c"],
+            "FCLK_HZ": spec["conditions"]["R1"]["fclk_mhz"] * 1e6,
+            "VOUT_PK_DIFF": spec["conditions"]["R1"]["amplitude_v_peak_diff"],
+            "R2_LIMIT": spec["conditions"]["R2"]["tolerance_pct"] / 100,
+            "R5_SUPPLY_MAX_UA": spec["ids"]["R5"]["limit"]["value"]}
+    for name, value in want.items():
+        if hasattr(sz, name):
+            assert getattr(sz, name) == value, name
+    ctx = sz.bench_context()
+    assert ctx["vdd"] == spec["supply"]["vdd_v"] and ctx["temp"] == spec["temperature_c"]
+    if "period_ns" in ctx:
+        assert ctx["period_ns"] == pytest.approx(1e3 / spec["conditions"]["R1"]["fclk_mhz"])
+
+
+def test_extraction_check_uses_the_specifications_supply_and_temperature(spec):
+    from oxstep import pex
+    assert pex.SUPPLY_PINS["vdd"] == spec["supply"]["vdd_v"]
+    assert pex.MID_V == spec["supply"]["vdd_v"] / 2
+    deck = pex.op_check_deck("x.spice", "t", ["vdd", "vss", "a"])
+    assert f".temp {spec['temperature_c']}" in deck.splitlines()
+    assert f"V_vdd vdd 0 {spec['supply']['vdd_v']}" in deck.splitlines()
+
+
+@pytest.mark.parametrize("fn", [
+    lambda c: c["conditions"]["R1"].pop("fclk_mhz"),
+    lambda c: c["supply"].__setitem__("vdd_v", "1.2"),
+    lambda c: c["ids"]["R5"]["limit"].__setitem__("unit", "mA"),
+    lambda c: c.pop("temperature_c"),
+])
+def test_design_values_of_a_garbled_copy_fail(tmp_path, project_copy, fn):
+    import yaml
+    c = copy.deepcopy(project_copy)
+    fn(c)
+    p = tmp_path / "oxstep.yaml"
+    p.write_text(yaml.safe_dump(c))
+    with pytest.raises(specfile.SpecError):
+        specfile.design_values(p)

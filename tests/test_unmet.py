@@ -3,12 +3,16 @@ row once met and missed now, broken inputs fail, block figures that miss are lis
 worst and best values."""
 import json
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
 import yaml
 
-from oxstep import check, kit, specfile, unmet
+from oxstep import check, faults, kit, specfile, unmet
+
+sys.path.insert(0, str(Path(__file__).parent / "cases" / "check"))
+import files  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = [kit.corner_name(c) for c in kit.SHORT_CORNERS]
@@ -25,6 +29,9 @@ class Env:
         self.build.mkdir()
         self.blocks = root / "blocks"
         shutil.copytree(CASES / "check" / "blocks", self.blocks)
+        # the OTA's fault list (not the block: no block.yaml), for the fault records' patches
+        (self.blocks / "ota").mkdir()
+        shutil.copy(kit.REPO / "blocks" / "ota" / "faults.yaml", self.blocks / "ota")
 
     def set_met(self, rows):
         self.met.write_text("# test\n" + yaml.safe_dump({"met": rows}))
@@ -34,17 +41,20 @@ class Env:
         fn(d)
         self.status.write_text(yaml.safe_dump(d))
 
-    def fault(self, src_or_data, fid="F3"):
-        (self.build / "faults").mkdir(exist_ok=True)
-        p = self.build / "faults" / f"{fid}.json"
-        if isinstance(src_or_data, Path):
-            shutil.copy(src_or_data, p)
-        else:
-            p.write_text(src_or_data if isinstance(src_or_data, str) else json.dumps(src_or_data))
+    def fault(self, data, fid="F3", block="ota", complete=True):
+        """Write a fault record; a mapping is completed as a planted record of the OTA's list
+        (block, patch and its SHA-256, the failing step's reason met) unless it names them, or
+        complete is False."""
+        p = self.build / "faults" / block / f"{fid}.json"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        if isinstance(data, dict) and complete:
+            data = {**record(fid, data.get("caught", True), data.get("check", "lvs")), **data}
+        p.write_text(data if isinstance(data, str) else json.dumps(data))
 
     def demo_check(self, edit=None):
         """check.json of the made-up block, judged by oxstep.check from tests/cases/check."""
         shutil.copytree(CASES / "check" / "outputs" / "demo", self.build / "demo", dirs_exist_ok=True)
+        files.write(self.build / "demo")
         if edit:
             edit(self.build / "demo")
         assert check.step("demo", "short", blocks_dir=self.blocks, build_dir=self.build, quiet=True) in (0, 1, 2)
@@ -61,6 +71,17 @@ class Env:
 @pytest.fixture
 def env(tmp_path):
     return Env(tmp_path)
+
+
+def record(fid, caught=True, check_step="lvs", reason_met=True):
+    """A fault record as tests/faultlib.py writes it, for the OTA's fault fid."""
+    entry = faults.load_list("ota", blocks_dir=kit.REPO / "blocks")[fid]
+    steps = [{"step": check_step, "args": [], "must": "fail", "exit": 1 if caught else 0,
+              "as_expected": bool(caught),
+              "reason": {"wanted": {}, "met": reason_met, "note": "test input"}}]
+    return {"id": fid, "block": "ota", "patch": entry["patch"],
+            "patch_sha256": kit.sha256(kit.REPO / entry["patch"]), "extra_patches": [],
+            "caught": caught, "check": check_step or "", "also_refused_by": [], "steps": steps}
 
 
 def _rows(res):
@@ -92,10 +113,10 @@ def test_nothing_built_lists_every_id(env, capsys):
 
 def test_fault_caught_is_met_and_missed_is_regression(env, capsys):
     env.set_met(["F3"])
-    env.fault(CASES / "unmet" / "F3_caught.json")
+    env.fault(record("F3"))
     assert env.step() == 0
     assert "F3" not in _rows(env.run())
-    env.fault(CASES / "unmet" / "F3_missed.json")
+    env.fault(record("F3", caught=False))
     assert env.step() == 1
     out = capsys.readouterr().out
     assert "REGRESSION" in out and "F3" in out.split("REGRESSIONS")[1]
@@ -107,7 +128,8 @@ def test_fault_record_removed_is_regression(env):
 
 
 def _steps(*spec):
-    return [{"step": st, "args": [], "must": must, "exit": 0 if must != "fail" else 1, "as_expected": ok}
+    return [{"step": st, "args": [], "must": must, "exit": 0 if must != "fail" else 1, "as_expected": ok,
+             **({"reason": {"met": True, "note": "test input"}} if must == "fail" else {})}
             for st, must, ok in spec]
 
 
@@ -139,8 +161,35 @@ def test_fault_caught_by_lvs_alone(env, steps, met):
 @pytest.mark.parametrize("data", ["{", {"id": "F4", "caught": True, "check": "lvs"},
                                   {"id": "F3", "caught": "yes", "check": "lvs"}, {"id": "F3", "caught": True}, []])
 def test_garbled_fault_record_is_broken_input(env, data):
-    env.fault(data)
+    env.fault(data, complete=False)
     assert env.step() == 2
+
+
+def test_fault_record_of_a_changed_patch_is_not_met(env):
+    env.fault({"patch_sha256": "0" * 64})
+    r = _rows(env.run())["F3"]
+    assert r["status"] == "built, not met" and "patch has changed" in r["reason"]
+
+
+def test_fault_record_with_another_test_bug_applied_is_not_met(env):
+    env.fault({"extra_patches": ["tests/cases/faults/lvs_crash.patch"]})
+    assert "other test bugs" in _rows(env.run())["F3"]["reason"]
+
+
+def test_fault_record_of_another_patch_is_not_met(env):
+    env.fault({"patch": "tests/cases/faults/ota/F6_net_opened_in_layout.patch"})
+    assert "the list names" in _rows(env.run())["F3"]["reason"]
+
+
+def test_fault_caught_without_its_planted_reason_is_not_met(env):
+    env.fault(record("F3", reason_met=False))
+    r = _rows(env.run())["F3"]
+    assert r["status"] == "built, not met" and "planted reason" in r["reason"]
+
+
+def test_fault_record_under_another_block_is_not_read(env):
+    env.fault(record("F3"), block="demo")
+    assert "missing" in _rows(env.run())["F3"]["reason"]
 
 
 def test_block_figure_miss_listed_with_worst_and_best(env):
@@ -198,8 +247,13 @@ def test_block_gate_ratchet(env):
     env.demo_check()
     env.set_met(["demo/drc"])
     assert env.step() == 0
-    env.demo_check(lambda d: (d / "drc" / "drc.json").write_text(json.dumps({"errors_total": 1, "by_rule": {"M1.b": 1}})))
+    def one_error(d):
+        rep = json.loads((d / "drc" / "drc.json").read_text())
+        rep.update(errors_total=1, by_rule={"M1.b": 1})
+        (d / "drc" / "drc.json").write_text(json.dumps(rep))
+    env.demo_check(one_error)
     assert env.step() == 1
+    assert "M1.b" in _rows(env.run())["demo/drc"]["reason"]
 
 
 def test_partial_block_check_is_not_met(env):
@@ -240,9 +294,15 @@ def test_b2_met_from_check(env):
 
 def test_partial_row_shows_evidence_but_stays_unmet(env):
     (env.build / "ota" / "drc").mkdir(parents=True)
-    (env.build / "ota" / "drc" / "drc.json").write_text(json.dumps({"errors_total": 0, "by_rule": {}}))
+    (env.build / "ota" / "ota.gds").write_bytes(b"stand-in (test input)\n")
+    rep = {"block": "ota", "top": "ota", "override": False, "errors_total": 0, "by_rule": {},
+           "gds_sha256": kit.sha256(env.build / "ota" / "ota.gds")}
+    (env.build / "ota" / "drc" / "drc.json").write_text(json.dumps(rep))
     r = _rows(env.run())["L4"]
     assert r["status"] == "partial" and "DRC: 0 errors" in r["best"]
+    (env.build / "ota" / "ota.gds").write_bytes(b"another layout\n")
+    r = _rows(env.run())["L4"]
+    assert "refused" in r["best"] + r["reason"] and "DRC: 0 errors" not in r["best"]
 
 
 def test_stretch_regression_printed_not_failing(env, capsys):
@@ -320,10 +380,10 @@ def test_unknown_block_fails(env):
 
 
 def test_record_adds_met_rows(env):
-    env.fault(CASES / "unmet" / "F3_caught.json")
+    env.fault(record("F3"))
     added = unmet.record_met(env.met, status_path=env.status, build_dir=env.build, blocks_dir=env.blocks)
     assert added == ["F3"]
     assert yaml.safe_load(env.met.read_text())["met"] == ["F3"]
     assert env.met.read_text().startswith("# test")
-    env.fault(CASES / "unmet" / "F3_missed.json")
+    env.fault(record("F3", caught=False))
     assert env.step() == 1

@@ -23,11 +23,25 @@ bench-only DC loop on it (an ideal loop behind a very large inductor: closed at 
 frequency of interest and during the transient). In use it is left open.
 """
 import math
+import sys
 from pathlib import Path
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from oxstep import specfile  # noqa: E402
+
+# The specification's numbers (from the project's copy, spec/oxstep.yaml)
+SPEC = specfile.design_values()
+FCLK_HZ = SPEC["fclk_hz"]     # R1: fclk
+VDD = SPEC["vdd_v"]           # binding supply
+TEMP_C = SPEC["temp_c"]
+VOUT_PK_DIFF = SPEC["r1_amplitude_v"]   # R1: peak differential output
+R2_LIMIT = SPEC["r2_tolerance"]         # R2: amplitude within this fraction
+R5_SUPPLY_MAX_UA = SPEC["r5_supply_max_ua"]
+VCM = VDD / 2                 # output and input common mode: mid-supply
 
 # ---------------------------------------------------------------------------------------------
 # 1. The biquad's needs (estimates until B3 is sized)
-FCLK_HZ = 1.6e6
 T_NONOVERLAP_NS = 10.0        # estimate; B4 sets the real non-overlap
 T_EDGE_NS = 1.0               # clock edges in the benches
 # Fleischer-Laker low-pass biquad of the thesis (Practical Design of Analog Sinewave Generators,
@@ -42,25 +56,21 @@ C_PAR_VG_FF = 30.0            # estimate: switches and wiring at each virtual gr
 C_IN_OTA_FF = 20.0            # estimate: the OTA's own input capacitance (input pair, L=1 um)
 C_WIRE_OUT_FF = 30.0          # estimate: wiring and switch parasitics at each output
 C_EXT_LOAD_FF = 200.0         # estimate: what the biquad's output drives (probe/evaluator input)
-VOUT_PK_DIFF = 0.4            # spec R1: 0.4 V peak differential
-SWING_MARGIN_V = 0.1          # brief: 0.5 V peak differential linear swing
+SWING_MARGIN_V = 0.1          # block budget: swing margin over R1's output level (derivation)
 SETTLE_ACCURACY = 1e-3        # settle to 0.1 % within one phase
 LINEAR_SETTLE_SHARE = 0.5     # share of the phase given to small-signal settling
 SLEW_SHARE = 0.2              # share of the phase given to slewing the largest step
 STEP_BIG_V = 0.4              # largest differential output step per phase (bench step)
 STEP_SMALL_V = 0.01           # small step for the linear fit (UGF/PM from the step)
-R2_LIMIT = 0.03               # spec R2: amplitude within 3 %
 R2_SHARE_FINITE_GAIN = 2.0 / 3.0   # share of R2 given to the OTA's finite gain
-CM_ERROR_MAX_MV = 20.0        # brief: output common mode within 20 mV of vcm
-SUPPLY_MAX_UA = 120.0         # brief: at most 120 uA from the supply
+CM_SHARE_OF_SWING_MARGIN = 0.4   # block budget: share of each output's swing margin for CM error
+CM_ERROR_MAX_MV = round(CM_SHARE_OF_SWING_MARGIN * SWING_MARGIN_V / 2 * 1e3, 3)
+OTA_SHARE_OF_R5 = 0.3         # block budget: each of the biquad's two OTAs gets this share of R5
+SUPPLY_MAX_UA = round(OTA_SHARE_OF_R5 * R5_SUPPLY_MAX_UA, 3)
 CMFB_STEP_MV = 50.0           # initial CM error the CMFB bench starts from
 CMFB_SETTLE_TOL_MV = 1.0
 CMFB_SETTLE_MAX_US = 10.0     # CMFB must recover well inside the biquad's own start-up
 PM_MIN_DEG = 60.0
-
-VDD = 1.2
-VCM = 0.6
-TEMP_C = 27
 
 
 def gm_over_id(kind, l_um, id_per_w_ua_um):
@@ -222,7 +232,28 @@ CORE = {
 VBPC_DIODE = (2.5, 2.0, 1)     # MB6: PMOS diode making vbpc
 VBNC_DIODE = (1.3, 4.0, 1)     # MB8: NMOS diode making vbnc
 VBIC_DIODE = (1.0, 1.0, 1)     # MB10, MB11: stacked NMOS diodes making vbic
-SWITCH = (0.3, 0.13, 1)        # CMFB switches
+# CMFB switches: minimum L; W from the antenna rule (the kit's Ant.b: on a net without diffusion
+# the metal, summed over all layers, at most ANT_B_RATIO times the gate area). A clock net holds
+# switch gates only and its Metal3 track runs across both halves of the core to the P and the N
+# side's switches: CLOCK_NET_METAL_UM2, the largest clock net's metal on this layout (phi2:
+# 32.1 um2, read with klayout.db from the GDS of the layout step), with ANTENNA_MARGIN; the DRC
+# step's antenna deck checks the result. phi1 and phi2 each drive four NMOS gates, phi1b and phi2b
+# two PMOS gates.
+ANT_B_RATIO = 200.0
+CLOCK_NET_METAL_UM2 = 33.0
+ANTENNA_MARGIN = 1.5
+SWITCH_L_UM = 0.13
+
+
+def switch_width(n_gates):
+    """Width of each of n_gates switches on one clock net so that the net meets the antenna rule
+    with ANTENNA_MARGIN, rounded up to 0.1 um, at least 0.3 um."""
+    area = ANTENNA_MARGIN * CLOCK_NET_METAL_UM2 / ANT_B_RATIO / n_gates
+    return max(0.3, math.ceil(area / SWITCH_L_UM * 10 - 1e-9) / 10)
+
+
+SWITCH_N = (switch_width(4), SWITCH_L_UM, 1)
+SWITCH_P = (switch_width(2), SWITCH_L_UM, 1)
 
 
 def _scaled(kind_key, ratio, ng=1):
@@ -294,19 +325,28 @@ def devices():
         d.append(cap(f"C2{s}", C2_SIDE_UM, out, "cmfb", "cmfb_c2"))
         d.append(cap(f"C1{s}", C1_SIDE_UM, a, b, "cmfb_c1"))
         # output-side plate: transmission gates to vcm (phi1) and to the output (phi2)
-        d.append(mos(f"MS1N{s}", "nmos", *SWITCH, a, "phi1", "vcm", "cmfb_s1n"))
-        d.append(mos(f"MS1P{s}", "pmos", *SWITCH, a, "phi1b", "vcm", "cmfb_s1p"))
-        d.append(mos(f"MS2N{s}", "nmos", *SWITCH, a, "phi2", out, "cmfb_s2n"))
-        d.append(mos(f"MS2P{s}", "pmos", *SWITCH, a, "phi2b", out, "cmfb_s2p"))
+        d.append(mos(f"MS1N{s}", "nmos", *SWITCH_N, a, "phi1", "vcm", "cmfb_s1n"))
+        d.append(mos(f"MS1P{s}", "pmos", *SWITCH_P, a, "phi1b", "vcm", "cmfb_s1p"))
+        d.append(mos(f"MS2N{s}", "nmos", *SWITCH_N, a, "phi2", out, "cmfb_s2n"))
+        d.append(mos(f"MS2P{s}", "pmos", *SWITCH_P, a, "phi2b", out, "cmfb_s2p"))
         # control-side plate (about 0.4 V): NMOS switches to vbref (phi1) and to cmfb (phi2)
-        d.append(mos(f"MS3{s}", "nmos", *SWITCH, b, "phi1", "vbref", "cmfb_s3"))
-        d.append(mos(f"MS4{s}", "nmos", *SWITCH, b, "phi2", "cmfb", "cmfb_s4"))
+        d.append(mos(f"MS3{s}", "nmos", *SWITCH_N, b, "phi1", "vbref", "cmfb_s3"))
+        d.append(mos(f"MS4{s}", "nmos", *SWITCH_N, b, "phi2", "cmfb", "cmfb_s4"))
     # the layout engine keeps clock tracks apart from every other track (net class "clock")
     for dv in d:
         if dv["group"].startswith("cmfb_s"):
             dv["net_class"] = {"g": "clock"}
     check_devices(d)
     return d
+
+
+def op_bias():
+    """Pin bias of the extraction step's operating-point check (oxstep.pex): the design's bias
+    current into ibias, vcm and both inputs at VCM, phase 1 closed, outputs open; the cmfb pin is
+    left to the check's default (VDD/2 through 100 kOhm), as it has no DC path of its own."""
+    return {"ibias": ("i", IBIAS_UA * 1e-6), "vcm": ("v", VCM), "inp": ("v", VCM),
+            "inn": ("v", VCM), "phi1": ("v", VDD), "phi1b": ("v", 0.0), "phi2": ("v", 0.0),
+            "phi2b": ("v", VDD), "outp": ("open",), "outn": ("open",)}
 
 
 class SizingError(ValueError):
@@ -349,7 +389,25 @@ SWING_TARGETS = [0.0, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.4, -0.4, 0.45, -0.45, 0
 SWING_DROP_DB = 6.0
 CMFB_PERIODS = 20
 SUPPLY_PERIODS = 12
-LOOP1_CF_FF = 5000.0         # loop1 bench: feedback factor 1 - C_in,OTA/C_f, near unity
+CMBAL_PERIODS = 12
+# tones bench: open-loop gain and phase at octave-spaced tones around the loop's crossings
+# (2 MHz to 64 MHz: |A| = 1/beta and |A| = 1 stay between tones for a UGF from about 5 MHz up,
+# well below the limit, so that a mis-sized OTA still gets its cross-check)
+TONES_MHZ = [2.0, 4.0, 6.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.0]   # whole periods in 500 ns
+TONE_AMP_V = 0.5e-3           # on each input (1 mV differential per tone): small-signal
+TONE_FIT_FROM_NS = 500.0      # fit window [from, stop]: one period of the lowest tone
+TONE_TSTOP_NS = 1000.0
+
+
+# The benches' DC common-mode loop on pin cmfb (bench-only): drive = CM_LOOP_V0 + CM_LOOP_GAIN *
+# (output common mode - target), within the rails. With phase 2 held high, ngspice's operating
+# point failed to converge at some corners of the mis-sized OTA of fault F5 (gmin and source
+# stepping, then a transient op that had not settled; lower loop gains and first guesses each
+# failed at another corner); the AC and tones benches then open the loop and find its drive by
+# bisection (CM_BISECT_STEPS plain operating points, each of which converged).
+CM_LOOP_V0 = 0.4
+CM_LOOP_GAIN = 50
+CM_BISECT_STEPS = 24
 
 
 def bench_context():
@@ -378,7 +436,7 @@ def bench_context():
         "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "ibias_ua": IBIAS_UA,
         "period_ns": per, "half_ns": half, "t_on_ns": t_on, "t_edge_ns": T_EDGE_NS,
         "t_off1_ns": per - t_on - 2 * T_EDGE_NS, "t_on2_ns": t_on - T_EDGE_NS,
-        "l_big": f"{L_BIG_H:g}", "t_release": "1p", "op_cm_tol_v": 0.02, "cm_v0": 0.4, "cm_k": 50, "fb_gain": 1.0,
+        "l_big": f"{L_BIG_H:g}", "t_release": "1p", "op_cm_tol_v": 0.02, "cm_v0": CM_LOOP_V0, "cm_k": CM_LOOP_GAIN, "cm_bisect_steps": CM_BISECT_STEPS, "fb_gain": 1.0,
         "cl_ac_ff": round(dv["cl_ac_ff"], 2), "inv_beta_db": round(-20 * math.log10(w["beta"]), 4),
         "beta": w["beta"], "worst_name": dv["worst_name"],
         "ac_points_per_dec": 20, "swing_targets": SWING_TARGETS, "swing_f_hz": 1.0,
@@ -387,19 +445,18 @@ def bench_context():
         "cin_ff": round(w["cin"], 2), "cf_ff": round(w["cf"], 2), "cp_ext_ff": C_PAR_VG_FF,
         "cl_step_ff": round(dv["cl_step_ext_ff"], 2),
         "step_pwl_p": pwl(+1), "step_pwl_n": pwl(-1),
-        "loop_step_v": STEP_SMALL_V, "loop_t_step_ns": 20.0, "loop_tstep_ns": 0.05,
-        "loop_tstop_ns": 200.0, "loop_final_ns": 50.0, "loop_prony_span_ns": 60.0,
-        "loop1_cf_ff": LOOP1_CF_FF,
-        "loop_prony_dt_ns": 0.25, "step_tstep_ns": 0.5,
+        "tones_hz": [f * 1e6 for f in TONES_MHZ], "tone_amp_v": TONE_AMP_V,
+        "tone_tstep_ns": 0.05, "tone_tstop_ns": TONE_TSTOP_NS, "tone_fit_from_ns": TONE_FIT_FROM_NS,
+        "step_tstep_ns": 0.5,
         "step_tstop_ns": round(t_steps[-1] + per, 3),
         "step_windows_ns": windows, "settle_tol": SETTLE_ACCURACY, "final_span_ns": 100.0,
         "slew_span_ns": 150.0, "slew_window_ns": 4.0,
-        "prony_skip_ns": 4.0, "prony_span_ns": 150.0, "prony_dt_ns": 2.0,
         "slew_predicted_v_per_us": 2 * i_slew_ua / 2 / dv["worst"]["cleff"] * 1e3,
         "clk_tstep_ns": 2.0, "cmfb_step_mv": CMFB_STEP_MV, "cmfb_step_v": CMFB_STEP_MV / 1e3,
         "cmfb_tstop_ns": CMFB_PERIODS * per, "cmfb_periods": CMFB_PERIODS,
         "t_sample_ns": t_on - 5.0, "cmfb_tol_v": CMFB_SETTLE_TOL_MV / 1e3,
         "supply_tstop_ns": SUPPLY_PERIODS * per, "supply_avg_from_ns": 4 * per,
+        "cmbal_in_shift_v": w["beta"] * CMFB_STEP_MV / 1e3, "cmbal_tstop_ns": CMBAL_PERIODS * per,
     }
 
 
@@ -407,26 +464,31 @@ def bench_context():
 # The budget: blocks/ota/datasheet.yaml
 BENCHES = {
     "ac": "open-loop AC at the operating point held by the bench's DC loops (differential on the "
-          "inputs, common mode on pin cmfb, both behind 1e9 H, drives clamped to the rails); outputs loaded with C_L + C_f(1-beta) "
-          "of the worst integrator; phases static (phi1 high); then op + AC at 1 Hz with the "
+          "inputs, common mode on pin cmfb, both behind 1e9 H, drives clamped to the rails); "
+          "outputs loaded with C_L + C_f(1-beta) of the worst integrator; phi1 held high (the "
+          "CMFB refresh capacitors C1 off the outputs); then op + AC at 1 Hz with the "
           "differential loop holding each output level of swing_targets",
+    "ac_phi2": "as ac with phi2 held high (C1 across C2, on the outputs: the phase in which the "
+               "integrator settles)",
+    "tones": "the open loop of ac (same loads and DC loops, phi1 high) driven by ten 1 mV "
+             "differential tones at 2, 4, 6, 8, 12, 16, 24, 32, 48 and 64 MHz in one 1 us "
+             "transient; vod/vid fitted at each tone over the last 500 ns (whole periods of each); "
+             "|A| = 1 and |A| = 1/beta interpolated between tones (log gain and phase linear in "
+             "log f)",
+    "tones_phi2": "as tones with phi2 held high",
     "dc": "open-loop DC sweep of the differential input (4 uV steps, +-8 mV) with the common mode "
           "held on pin cmfb; gain at vod = 0 and incremental gain against output level",
     "step": "the worst integrator's capacitors around the OTA, CMFB clocked at fclk: 0.4 V "
             "differential output step up and down at the start of phase 2; settling to 0.1 % "
             "and slew",
-    "loop1": "phases static; 5 pF feedback capacitors from each output to the opposite input "
-             "(feedback factor near 1) with a 10 mV step source in series, the open-loop AC "
-             "load; two closed-loop poles of the step (Prony fit) give the loop's UGF and phase "
-             "margin",
-    "loopb": "as loop1 with the worst integrator's C_f, C_in (to vcm), C_p and C_L: the loop at "
-             "beta; its two poles give the phase margin at beta",
     "cmfb": "the worst integrator's capacitors around the OTA (inputs at vcm through C_in), CMFB "
             "clocked at fclk for 20 periods from an operating point whose output common mode is "
             "50 mV above vcm; output common mode against vcm",
     "supply": "the same integrator; supply current at the operating point (phi1 high) and "
-              "averaged over 8 periods of a clocked transient; output common mode over the last "
-              "period",
+              "averaged over 8 periods of a clocked transient",
+    "cmbal": "the same integrator, CMFB clocked for 12 periods from balance (output common mode "
+             "at vcm) with the inputs beta x 50 mV below vcm, where the cmfb bench's inputs end; "
+             "output common mode against vcm over the last period",
 }
 
 
@@ -479,43 +541,66 @@ def datasheet():
     figs = {
         "dc_gain_db": {
             "description": "open-loop differential DC gain at balance", "unit": "dB",
-            "min": dv["gain_min_db"], "bench": "ac (|A| at 1 Hz)",
+            "min": dv["gain_min_db"], "bench": "ac, ac_phi2 (|A| at 1 Hz; the lower of the two)",
             "crosscheck": "dc: slope of the open-loop DC transfer at vod = 0",
+            "crosscheck_tol": {"abs": 0.5},
+            "crosscheck_tol_why": "two readings of one DC transfer (AC at 1 Hz and a DC sweep's "
+                                  "slope) agree to a few thousandths of a dB; 0.5 dB also holds a "
+                                  "sweep step's rounding, and a factor of 2 (6.02 dB) is far out",
             "derivation": (
                 f"A finite gain A moves each integrator's pole to 1 - (1-beta)/(beta A); the "
                 f"biquad's damping term omega0 T/Q (omega0 T = 2 pi/16) grows by the sum, so "
                 f"dQ/Q = Q/(omega0 T) * sum((1-beta)/beta)/A = {dv['k_q']:.1f}/A, and the amplitude "
                 f"at f0 moves with Q. Giving the finite gain {R2_SHARE_FINITE_GAIN:.2f} of R2's "
                 f"{R2_LIMIT * 100:.0f} %: A >= {dv['a_min']:.0f} = {20 * math.log10(dv['a_min']):.2f} dB, "
-                f"rounded up to {dv['gain_min_db']} dB (the brief's floor is 60 dB).")},
+                f"rounded up to {dv['gain_min_db']} dB.")},
         "ugf_mhz": {
-            "description": "unity-gain frequency with the worst integrator's load C_L + C_f(1-beta)",
+            "description": "unity-gain frequency with the worst integrator's load C_L + C_f(1-beta), "
+                           "the lower of the two static clock phases",
             "unit": "MHz", "min": round(math.ceil(dv["ugf_min_mhz"] * 10) / 10, 1),
-            "bench": "ac",
-            "crosscheck": "loop1: two closed-loop poles of a 10 mV step in (near) unity "
-                          "capacitive feedback (Prony); two-pole loop wp2 = -(s1+s2), "
-                          "wu = s1 s2/wp2; UGF = its crossover",
+            "bench": "ac, ac_phi2",
+            "crosscheck": "tones (or tones_phi2, the phase of the figure): |vod/vid| = 1 "
+                          "interpolated between the transient's tones",
+            "crosscheck_tol": {"ratio": [0.95, 1.05]},
+            "crosscheck_tol_why": "interpolating log|A| linearly in log f between tones half an "
+                                  "octave apart errs by well under 1 % for a two-pole loop "
+                                  "(tests/test_measure.py checks 1.5 % at octave spacing); 5 % "
+                                  "also holds the CMFB switches' doublet in phase 2",
             "derivation": settle},
         "phase_margin_deg": {
-            "description": "phase margin at the UGF (unity feedback, the worst case of any beta)",
-            "unit": "deg", "min": PM_MIN_DEG, "bench": "ac",
-            "crosscheck": "loop1: the same two-pole loop's phase margin (a two-pole model: "
-                          "it lumps the higher poles into one)",
+            "description": "phase margin at the UGF (unity feedback, the worst case of any beta), "
+                           "the lower of the two static clock phases",
+            "unit": "deg", "min": PM_MIN_DEG, "bench": "ac, ac_phi2",
+            "crosscheck": "tones (or tones_phi2, the phase of the figure): 180 deg plus the phase "
+                          "of vod/vid interpolated at its |A| = 1",
+            "crosscheck_tol": {"abs": 3.0},
+            "crosscheck_tol_why": "the phase interpolated between the tones errs by under 1 deg "
+                                  "for a two-pole loop (tests/test_measure.py); 3 deg holds the "
+                                  "crossing's own error times the phase slope",
             "derivation": (f"{PM_MIN_DEG:g} deg keeps the closed loop (beta = {w['beta']:.3f}) free "
                            f"of ringing and its 0.1 % settling within a few of the time constants "
                            f"above; held at unity feedback, which any beta < 1 only improves.")},
         "pm_beta_deg": {
-            "description": "phase margin of the loop gain beta*A of the worst integrator",
-            "unit": "deg", "min": PM_MIN_DEG, "bench": "ac (phase at |A| = 1/beta)",
-            "crosscheck": "loopb: two-pole loop from the poles of a small step at beta",
+            "description": "phase margin of the loop gain beta*A of the worst integrator, the "
+                           "lower of the two static clock phases",
+            "unit": "deg", "min": PM_MIN_DEG, "bench": "ac, ac_phi2 (phase at |A| = 1/beta)",
+            "crosscheck": "tones (or tones_phi2): 180 deg plus the phase of vod/vid "
+                          "interpolated at |A| = 1/beta",
+            "crosscheck_tol": {"abs": 3.0},
+            "crosscheck_tol_why": "as phase_margin_deg",
             "derivation": "the margin of the loop that actually settles; not below the unity-"
                           "feedback limit."},
         "settling_ns": {
             "description": "settling of the 0.4 V differential output step to 0.1 %, worst of up "
                            "and down, in the worst integrator with the CMFB clocked",
             "unit": "ns", "max": round(tph, 1), "bench": "step",
-            "crosscheck": "ac: ln(1000)/(2 pi f_beta), f_beta where |A| = 1/beta (linear settling "
-                          "only)",
+            "crosscheck": "ac_phi2 (the settling phase): ln(1000)/(2 pi f_beta), f_beta where "
+                          "|A| = 1/beta (linear settling only)",
+            "crosscheck_tol": {"ratio": [0.7, 1.6]},
+            "crosscheck_tol_why": "the prediction leaves out slewing, the second pole and the "
+                                  "CMFB capacitors' switch doublet, which lengthen the step's "
+                                  "settling (up to about 1.4 times on the extracted netlist); a "
+                                  "factor of 2 either way is outside",
             "derivation": (f"{worst_txt} The step must settle within one phase: t_phase = "
                            f"{tph:.1f} ns. The bench step {STEP_BIG_V} V is the largest differential "
                            f"output change per phase assumed for the biquad (its 0.4 V peak tone "
@@ -525,6 +610,10 @@ def datasheet():
             "description": "differential slew rate of the large step, worst of up and down",
             "unit": "V/us", "min": round(math.ceil(dv["slew_min"] * 10) / 10, 1), "bench": "step",
             "crosscheck": "design currents over load: (I_in + min(I_in, I_br))/C_Leff",
+            "crosscheck_tol": {"ratio": [0.7, 1.4]},
+            "crosscheck_tol_why": "the computation takes the design currents and the estimated "
+                                  "load; the extracted wiring adds load (about 0.8 times on the "
+                                  "extracted netlist); a factor of 2 either way is outside",
             "derivation": (f"Slewing the {STEP_BIG_V} V step may take {SLEW_SHARE * 100:.0f} % of "
                            f"t_phase: SR >= {STEP_BIG_V}/({SLEW_SHARE} * {tph:.1f} ns) = "
                            f"{dv['slew_min']:.2f} V/us differential.")},
@@ -534,6 +623,10 @@ def datasheet():
                            f"{SWING_DROP_DB:g} dB below its value at balance",
             "unit": "V", "min": round(dv["swing_min"], 3), "bench": "ac (gain at output levels)",
             "crosscheck": "dc: incremental gain from the DC transfer sweep",
+            "crosscheck_tol": {"abs": 0.05},
+            "crosscheck_tol_why": "two readings of the same DC transfer (gain at held output "
+                                  "levels, and the sweep's differences smoothed over 5 points); "
+                                  "they agree within about 5 mV; 50 mV is a tenth of the figure",
             "derivation": (f"R1 wants {VOUT_PK_DIFF} V peak differential; {SWING_MARGIN_V} V margin "
                            f"for the internal integrator's level and corners: "
                            f"{dv['swing_min']:.2f} V. At the edge the gain is half its balance "
@@ -542,9 +635,21 @@ def datasheet():
             "description": "largest |output common mode - vcm| over the last clock period after "
                            "20 periods of the clocked CMFB",
             "unit": "mV", "max": CM_ERROR_MAX_MV, "bench": "cmfb",
-            "crosscheck": "supply: the same measure after 12 periods started from balance",
-            "derivation": (f"The brief's {CM_ERROR_MAX_MV:g} mV keeps both outputs of the 0.5 V "
-                           f"peak differential swing inside the range where the gain holds. "
+            "crosscheck": "cmbal: the same measure after 12 periods started from balance with "
+                          "the inputs where the cmfb bench's inputs end (a second transient that "
+                          "reaches the same periodic state from another start; it shares the "
+                          "simulator and the measure, so it does not check them)",
+            "crosscheck_tol": {"ratio": [0.85, 1.15]},
+            "crosscheck_tol_why": "both runs end in one periodic state: over the 45 corners on "
+                                  "both netlists they agreed within about 1 % (a helper's run of "
+                                  "this route before the switches were widened); no route by a DC "
+                                  "computation was found: the switches' charge injection is most "
+                                  "of the figure",
+            "derivation": (f"The block's budget: the swing margin of {SWING_MARGIN_V:g} V peak "
+                           f"differential over R1's {VOUT_PK_DIFF:g} V is {SWING_MARGIN_V / 2 * 1e3:g} mV "
+                           f"on each output; a common-mode error moves both outputs the same way "
+                           f"and may take {CM_SHARE_OF_SWING_MARGIN:.0%} of it: "
+                           f"{CM_ERROR_MAX_MV:g} mV. "
                            f"CMFB capacitors: a clock edge of {VDD:g} V coupled through C_cc onto "
                            f"the CMFB node moves the output common mode by C_cc VDD/(2 C2). The "
                            f"layout keeps C_cc (net, per clock edge) within "
@@ -564,6 +669,10 @@ def datasheet():
             "unit": "us", "max": CMFB_SETTLE_MAX_US, "bench": "cmfb",
             "crosscheck": "computed from the capacitors: each phase 2 leaves C2/(C1+C2) of the "
                           "error; settled at the sample of period ceil(ln(e0/tol)/ln((C1+C2)/C2))",
+            "crosscheck_tol": {"abs": round(1.5 * 1e6 / FCLK_HZ, 4)},
+            "crosscheck_tol_why": "the figure is read once per clock period: 1.5 periods; a factor "
+                                  "of 2 in the ratio C2/(C1+C2) moves the prediction by about 3 "
+                                  "periods",
             "derivation": (f"The biquad's tone settles with its envelope time constant Q/(pi f0) = "
                            f"{Q_BIQUAD / (math.pi * FCLK_HZ / 16) * 1e6:.0f} us; the CMFB must "
                            f"recover from a start-up error well inside it: {CMFB_SETTLE_MAX_US:g} us.")},
@@ -571,8 +680,15 @@ def datasheet():
             "description": "current from the 1.2 V supply, the bench's ibias source included",
             "unit": "uA", "max": SUPPLY_MAX_UA, "bench": "supply (operating point)",
             "crosscheck": "supply: average over 8 clocked periods",
-            "derivation": (f"The brief's {SUPPLY_MAX_UA:g} uA per OTA: two OTAs plus B1 and the "
-                           f"switch drivers stay inside R5's 400 uA. Design: ibias "
+            "crosscheck_tol": {"ratio": [0.98, 1.02]},
+            "crosscheck_tol_why": "the switches draw no static current: the clocked average "
+                                  "equals the operating point's within a few hundredths of a "
+                                  "percent; 2 % holds the switching charge",
+            "derivation": (f"The block's share of R5 ({R5_SUPPLY_MAX_UA:g} uA for everything laid "
+                           f"out): {OTA_SHARE_OF_R5:.0%} for each of the biquad's two OTAs, "
+                           f"{SUPPLY_MAX_UA:g} uA, leaving "
+                           f"{R5_SUPPLY_MAX_UA - 2 * SUPPLY_MAX_UA:g} uA for B1 and the switch "
+                           f"drivers. Design: ibias "
                            f"{IBIAS_UA:g} uA, tail {2 * I_IN_UA:g} uA, fold sources "
                            f"2 x {I_IN_UA + I_BR_UA:g} uA, bias and replica branches.")},
     }

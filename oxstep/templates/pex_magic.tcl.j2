@@ -78,7 +78,7 @@ for {set i 1} {$i <= $nfb} {incr i} { feedback find $i }
 {% if resistance %}
 if {![file exists {{ top }}.res.ext]} { pex_fail "resistance extraction wrote no {{ top }}.res.ext" }
 {% endif %}
-{% if resistance and zero_rnode_caps %}
+{% if resistance %}
 # extresist adds each coupling capacitor once more to both of its nets as capacitance to the
 # substrate (rnode capacitance) while ext2spice keeps the coupling capacitor too: set the rnode
 # capacitances to zero so that each capacitance is written once. The original is kept.

@@ -10,14 +10,30 @@
 Vdd vdd 0 {{ vdd }}
 Vss vss 0 0
 Vcm vcm 0 {{ vcm }}
+* the bench's DC common-mode loop: offset and gain (see op_held)
+.param cmv0={{ cm_v0 }} cmk={{ cm_k }}
 {%- endmacro %}
 
-{% macro static_phases() -%}
-* static phases for DC and AC: phi1 high, phi2 low
+{% macro rail(expr) -%}
+{#- expr held between 0 and vdd by a smooth clamp (a tanh about mid-supply): a hard max/min made
+    the operating point of a mis-sized OTA fail to converge with phase 2 held high -#}
+{{ vdd / 2 }} + {{ vdd / 2 }}*tanh((({{ expr }}) - {{ vdd / 2 }})/{{ vdd / 2 }})
+{%- endmacro %}
+
+{% macro static_phases(phase=1) -%}
+{% if phase == 1 -%}
+* static phases for DC and AC: phi1 high, phi2 low (the CMFB refresh capacitors C1 off the outputs)
 Vp1 phi1 0 {{ vdd }}
 Vp1b phi1b 0 0
 Vp2 phi2 0 0
 Vp2b phi2b 0 {{ vdd }}
+{%- else -%}
+* static phases: phi2 high, phi1 low (the CMFB refresh capacitors C1 across C2, on the outputs)
+Vp1 phi1 0 0
+Vp1b phi1b 0 {{ vdd }}
+Vp2 phi2 0 {{ vdd }}
+Vp2b phi2b 0 0
+{%- endif %}
 {%- endmacro %}
 
 {% macro clocked_phases() -%}
@@ -29,18 +45,65 @@ Vp2b phi2b 0 PULSE({{ vdd }} 0 {{ half_ns }}n {{ t_edge_ns }}n {{ t_edge_ns }}n 
 {%- endmacro %}
 
 {% macro cm_dc_loop(x, outp, outn, target, kind='ac') -%}
-* bench-only DC common-mode loop on pin cmfb{{ x }}, its drive clamped to the rails (an unclamped
+* bench-only DC common-mode loop on pin cmfb{{ x }}, its drive held between the rails (an unclamped
 * drive let the operating point of an extracted netlist settle far outside the rails):
 {%- if kind == 'ac' %}
 * closed at DC through a {{ l_big }} H inductor, open at every frequency of interest
-Ecm{{ x }} cmx{{ x }} 0 vol='max(0, min({{ vdd }}, {{ cm_v0 }} + {{ cm_k }}*((v({{ outp }})+v({{ outn }}))/2 - ({{ target }}))))'
+Ecm{{ x }} cmx{{ x }} 0 vol='{{ rail('cmv0 + cmk*((v(' ~ outp ~ ')+v(' ~ outn ~ '))/2 - (' ~ target ~ '))') }}'
 Lcm{{ x }} cmx{{ x }} cmfb{{ x }} {{ l_big }}
 {%- else %}
 * closed for the operating point, opened by an ideal bench switch at {{ t_release }} (then only the
 * cell's SC CMFB acts)
-Ecm{{ x }} cmx{{ x }} 0 vol='max(0, min({{ vdd }}, {{ cm_v0 }} + {{ cm_k }}*((v({{ outp }})+v({{ outn }}))/2 - ({{ target }}))))'
+Ecm{{ x }} cmx{{ x }} 0 vol='{{ rail('cmv0 + cmk*((v(' ~ outp ~ ')+v(' ~ outn ~ '))/2 - (' ~ target ~ '))') }}'
 Scm{{ x }} cmx{{ x }} cmfb{{ x }} rel 0 swrel
 {%- endif %}
+{%- endmacro %}
+
+{% macro op_guess(x, outp, outn) -%}
+* a first guess for the operating point (ngspice .nodeset, released after the first solution):
+* the outputs at vcm and the CMFB node at the DC loop's offset; with phase 2 held high the
+* operating point of a mis-sized OTA converged elsewhere without it
+.nodeset v({{ outp }})={{ vcm }} v({{ outn }})={{ vcm }} v(cmfb{{ x }})={{ cm_v0 }}
+{%- endmacro %}
+
+{% macro op_held(outp='outp', outn='outn') -%}
+* the operating point with the DC common-mode loop (gain cmk). Where ngspice's solution does not
+* hold the output common mode within {{ op_cm_tol_v }} V of vcm (with phase 2 held high its gmin and
+* source stepping failed at some corners of a mis-sized OTA, and the transient op it falls back to
+* had not settled), the loop is opened (cmk = 0) and its drive cmv0 found by bisection, {{ cm_bisect_steps }}
+* steps, each a plain operating point; the figure code checks the level this reports
+* (the vectors of the search are made before the first analysis, in the plot that every later
+* plot sees; each reset and op starts a new plot)
+let cm_gain = {{ cm_k }}
+let mid = {{ cm_v0 }}
+let lo = 0
+let hi = {{ vdd }}
+let k = 0
+let vo = 0
+op
+let vocm_try = (v({{ outp }})+v({{ outn }}))/2
+if abs(vocm_try - {{ vcm }}) > {{ op_cm_tol_v }}
+  alterparam cmk=0
+  while k < {{ cm_bisect_steps }}
+    let mid = (lo + hi)/2
+    alterparam cmv0=$&mid
+    reset
+    op
+    let vo = (v({{ outp }})+v({{ outn }}))/2
+    if vo > {{ vcm }}
+      let lo = mid
+    else
+      let hi = mid
+    end
+    let k = k + 1
+  end
+  let mid = (lo + hi)/2
+  alterparam cmv0=$&mid
+  reset
+  op
+  let cm_gain = 0
+end
+echo "RESULT cm_loop_gain $&cm_gain"
 {%- endmacro %}
 
 {% macro release() -%}
@@ -65,8 +128,7 @@ Cinn{{ x }} {{ src_n }} {{ inn }} {{ cin_ff }}f
 Cfp{{ x }} {{ outn }} {{ inp }} {{ cf_ff }}f
 Cfn{{ x }} {{ outp }} {{ inn }} {{ cf_ff }}f
 {% if in_shift -%}
-* the switches take the inputs {{ in_shift }} V below the outputs, so that the input common mode
-* starts at vcm while the output common mode starts {{ in_shift }} V above it
+* the switches hold the inputs {{ in_shift }} V below the outputs at the operating point
 Esfp{{ x }} sfp{{ x }} 0 vol='v({{ outn }}) - {{ in_shift }}'
 Esfn{{ x }} sfn{{ x }} 0 vol='v({{ outp }}) - {{ in_shift }}'
 Sfp{{ x }} sfp{{ x }} {{ inp }} rel 0 swrel

@@ -1,53 +1,2 @@
-{% import '_common.j2' as c with context %}
-{{ c.header('open-loop AC: gain, UGF, phase margin; gain against output level') }}
-{{ c.static_phases() }}
-* load of the worst integrator seen from the open loop: C_L + C_f (1 - beta) per output
-CLp outp 0 {{ cl_ac_ff }}f
-CLn outn 0 {{ cl_ac_ff }}f
-* bench-only differential DC loop: holds v(outp)-v(outn) at vodt at DC, open for AC
-.param vodt=0
-Efb fbx 0 vol='v(outp)-v(outn)-vodt'
-Lfb fbx fbd {{ l_big }}
-Rfb fbd 0 1
-Eipx inpx 0 vol='max(0, min({{ vdd }}, v(vcm) - {{ fb_gain }}*v(fbd)))'
-Einx innx 0 vol='max(0, min({{ vdd }}, v(vcm) + {{ fb_gain }}*v(fbd)))'
-Vacp inp inpx dc 0 ac 0.5
-Vacn inn innx dc 0 ac 0.5 180
-{{ c.cm_dc_loop('1', 'outp', 'outn', 'v(vcm)') }}
-{{ c.ota('1', 'inp', 'inn', 'outp', 'outn') }}
-.control
-{{ c.options() }}
-op
-let vocm = (v(outp)+v(outn))/2
-echo "RESULT vocm_op $&vocm"
-ac dec {{ ac_points_per_dec }} 1 10G
-let vod = v(outp)-v(outn)
-let gdb = db(vod)
-let ph = cph(vod)*180/pi
-meas ac a0 find gdb at=1
-meas ac fu when gdb=0
-meas ac phu find ph at=fu
-meas ac fb when gdb={{ inv_beta_db }}
-meas ac phb find ph at=fb
-let ugf_mhz = fu/1e6
-let pm = 180 + phu
-let pmb = 180 + phb
-let fb_mhz = fb/1e6
-echo "RESULT dc_gain_db $&a0"
-echo "RESULT ugf_mhz $&ugf_mhz"
-echo "RESULT phase_margin_deg $&pm"
-echo "RESULT pm_beta_deg $&pmb"
-echo "RESULT f_beta_mhz $&fb_mhz"
-* incremental gain against the output level: the DC loop holds vod at each target
-{% for v in swing_targets %}
-alterparam vodt={{ v }}
-reset
-op
-let vo = v(outp)-v(outn)
-echo "RESULT swvod_{{ loop.index0 }} $&vo"
-ac lin 1 {{ swing_f_hz }} {{ swing_f_hz }}
-let g0 = db(v(outp)-v(outn))
-echo "RESULT swgain_{{ loop.index0 }} $&g0"
-{% endfor %}
-.endc
-.end
+{% import '_ac.j2' as a with context %}
+{{ a.ac(1) }}

@@ -18,9 +18,7 @@ let idd = -i(Vdd)
 meas tran iavg avg idd from={{ supply_avg_from_ns }}n to={{ supply_tstop_ns }}n
 let iavg_ua = iavg*1e6
 echo "RESULT supply_current_tran_ua $&iavg_ua"
-let vocm = (v(outp)+v(outn))/2
-wrdata supply.dat vocm v(phi1)
-let npts = length(vocm)
+let npts = length(idd)
 echo "RESULT supply_points $&npts"
 .endc
 .end

@@ -6,8 +6,6 @@ wire: an nmos whose drain runs on as a Metal1 wire 1 um wide to the label `a`; t
 the wire's own R and C by difference.
 pair: two parallel Metal1 wires labelled `a` and `b`.
 """
-import os
-import sys
 from pathlib import Path
 
 TINY_PINS = ["g", "d", "s", "top", "bot", "vss"]  # declared order, not Magic's label order
@@ -19,14 +17,9 @@ MIM_W_UM = MIM_L_UM = 10.0
 
 
 def _pya():
-    kdir = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    for p in (kdir, kdir / "pycell4klayout-api" / "source" / "python"):
-        if str(p) not in sys.path:
-            sys.path.insert(0, str(p))
-    import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    import sg13g2_native_pcell_lib  # noqa: F401
-    return pya
+    """pya with the kit's SG13_dev PCells (loaded by oxstep.layout, in a private temporary folder)."""
+    from oxstep import layout
+    return layout._kit_db()
 
 
 def _pcell(ly, name, params):

@@ -11,6 +11,7 @@ figures:
     min: 60
     bench: ac
     crosscheck: dc sweep
+    crosscheck_tol: {abs: 1.0}
     derivation: made-up budget for the test
   idd_ua:
     description: supply current
@@ -18,6 +19,7 @@ figures:
     max: 120
     bench: op
     crosscheck: transient average
+    crosscheck_tol: {ratio: [0.95, 1.05]}
     derivation: made-up budget for the test
   vocm_mv:
     description: output common-mode error
@@ -26,6 +28,7 @@ figures:
     max: 20
     bench: cmfb
     crosscheck: dc operating point
+    crosscheck_tol: {ratio: [0.8, 1.25]}
     derivation: made-up budget for the test
 benches:
   ac: made-up AC bench description

@@ -1,0 +1,107 @@
+"""B2's figures and their cross-checks from the runs of its benches (blocks/ota/benches/*.cir.j2);
+called by the flow's sim and pexsim steps (oxstep.bench). Limits and the description of each route:
+blocks/ota/datasheet.yaml."""
+import math
+from pathlib import Path
+
+from oxstep import measure
+
+
+def cmfb_settle_predicted_us(devices, c):
+    """CMFB settling computed from the capacitors alone: each phase 2 shares the sense capacitor
+    C2's error with the refresh capacitor C1, leaving r = C2 / (C1 + C2) of it; the output common
+    mode is within tol after n = ceil(ln(e0 / tol) / ln(1 / r)) periods, read at the sample of
+    period n (end of its phase 1)."""
+    area = {}
+    for d in devices:
+        if d["kind"] == "cmim" and d["group"] in ("cmfb_c1", "cmfb_c2"):
+            area.setdefault(d["group"], set()).add(round(d["w_um"] * d["l_um"], 6))
+    if set(area) != {"cmfb_c1", "cmfb_c2"} or any(len(v) != 1 for v in area.values()):
+        raise measure.MeasureError(f"CMFB capacitors not found as one C1 and one C2 size: {area}")
+    c1, c2 = area["cmfb_c1"].pop(), area["cmfb_c2"].pop()
+    r = c2 / (c1 + c2)
+    n = math.ceil(math.log(c["cmfb_step_v"] / c["cmfb_tol_v"]) / math.log(1 / r) - 1e-12)
+    return (c["t_sample_ns"] + n * c["period_ns"]) * 1e-3
+
+
+PHASES = {1: "", 2: "_phi2"}     # bench name suffix of each static clock phase
+
+
+def tone_crossings(c, run, name, beta):
+    """(f_unity_hz, pm_deg, f_beta_hz, pm_beta_deg) of the open loop from a tones bench: the gain
+    vod/vid fitted at each tone, and where |A| falls through 1 and through 1/beta."""
+    ns = 1e-9
+    d = measure.load_wrdata(Path(run["run_dir"]) / f"{name}.dat", ["vod", "vid", "vocm"])
+    g = measure.tone_gains(d["x"], d["vid"], d["vod"], c["tones_hz"], c["tone_fit_from_ns"] * ns,
+                           c["tone_tstop_ns"] * ns)
+    fu, pm = measure.gain_crossing(c["tones_hz"], g, 1.0)
+    fb, pmb = measure.gain_crossing(c["tones_hz"], g, 1.0 / beta)
+    return fu, pm, fb, pmb
+
+
+def figures(sizing, runs):
+    """(figures, crosscheck) from the OTA's bench runs (blocks/ota/benches); limits and routes in
+    blocks/ota/datasheet.yaml. The open-loop figures are the worse of the two static clock
+    phases (phase 1: CMFB refresh capacitors off the outputs; phase 2: on them), each cross-checked
+    by the loop bench run in the same phase."""
+    c = sizing.bench_context()
+    ns = 1e-9
+    fig, cross = {}, {}
+    # the bench's DC loop holds the output common mode at vcm: anything else is a failed
+    # operating point, never a result
+    for b in ("ac", "ac_phi2", "tones", "tones_phi2", "supply"):
+        measure.held_at(f"{b}: operating point's output common mode", runs[b]["results"]["vocm_op"],
+                        c["vcm"], c["op_cm_tol_v"])
+    ac = {ph: runs[f"ac{sfx}"]["results"] for ph, sfx in PHASES.items()}
+    # -- the tones benches: the same open loop by a transient in each phase (independent of the
+    # AC analysis): loop gain and phase at four tones, crossings interpolated between them
+    tones = {ph: tone_crossings(c, runs[f"tones{sfx}"], f"tones{sfx}", c["beta"])
+             for ph, sfx in PHASES.items()}
+    # -- open-loop figures: the worse phase; the tones bench of that phase is the cross-check
+    ph, fig["dc_gain_db"] = measure.smallest_of({p: a["dc_gain_db"] for p, a in ac.items()})
+    ph, fig["ugf_mhz"] = measure.smallest_of({p: a["ugf_mhz"] for p, a in ac.items()})
+    cross["ugf_mhz"] = tones[ph][0] / 1e6
+    ph, fig["phase_margin_deg"] = measure.smallest_of({p: a["phase_margin_deg"] for p, a in ac.items()})
+    cross["phase_margin_deg"] = tones[ph][1]
+    ph, fig["pm_beta_deg"] = measure.smallest_of({p: a["pm_beta_deg"] for p, a in ac.items()})
+    cross["pm_beta_deg"] = tones[ph][3]
+    n = len(c["swing_targets"])
+    swing = {p: measure.swing_from_points([a[f"swvod_{i}"] for i in range(n)],
+                                          [a[f"swgain_{i}"] for i in range(n)], c["swing_drop_db"])
+             for p, a in ac.items()}
+    _, fig["swing_vpk_diff"] = measure.smallest_of(swing)
+    # -- dc sweep: gain and swing by a second route (DC: the phases do not matter)
+    dc = measure.load_wrdata(Path(runs["dc"]["run_dir"]) / "dc.dat", ["vod", "vocm"])
+    cross["dc_gain_db"] = measure.gain_at_zero(dc["x"], dc["vod"])
+    cross["swing_vpk_diff"] = measure.swing_from_sweep(dc["x"], dc["vod"], c["swing_drop_db"])
+    # -- step: settling and slew of the large steps, up and down (they settle in phase 2)
+    st = measure.load_wrdata(Path(runs["step"]["run_dir"]) / "step.dat", ["vod", "vocm", "phi1"])
+    t, vod = st["x"], st["vod"]
+    settle, slew = [], []
+    for (t0, t1) in c["step_windows_ns"][:2]:
+        ts, _ = measure.settling_time(t, vod, t0 * ns, t1 * ns, c["settle_tol"], c["final_span_ns"] * ns)
+        settle.append(ts / ns)
+        slew.append(measure.slew_rate(t, vod, t0 * ns, (t0 + c["slew_span_ns"]) * ns,
+                                      c["slew_window_ns"] * ns) / 1e6)
+    fig["settling_ns"] = measure.largest(settle)
+    fig["slew_v_per_us"] = measure.smallest(slew)
+    # settling predicted from the phase-2 AC loop-gain crossover (linear settling only)
+    cross["settling_ns"] = math.log(1 / c["settle_tol"]) / (2 * math.pi * ac[2]["f_beta_mhz"] * 1e6) / ns
+    cross["slew_v_per_us"] = c["slew_predicted_v_per_us"]
+    # -- common mode: cmfb bench (from an initial error) and cmbal bench (from balance)
+    cm = measure.load_wrdata(Path(runs["cmfb"]["run_dir"]) / "cmfb.dat", ["vocm", "phi1"])
+    tend = cm["x"][-1]
+    fig["cm_error_mv"] = measure.max_abs_dev(cm["x"], cm["vocm"], c["vcm"], tend - c["period_ns"] * ns,
+                                             tend) * 1e3
+    times = [(k * c["period_ns"] + c["t_sample_ns"]) * ns for k in range(c["cmfb_periods"])]
+    samples = measure.sample_at(cm["x"], cm["vocm"], times)
+    fig["cmfb_settle_us"] = measure.settle_of_samples(times, samples, c["cmfb_tol_v"]) / 1e-6
+    cross["cmfb_settle_us"] = cmfb_settle_predicted_us(sizing.devices(), c)
+    cb = measure.load_wrdata(Path(runs["cmbal"]["run_dir"]) / "cmbal.dat", ["vocm", "vicm", "phi1"])
+    tend = cb["x"][-1]
+    cross["cm_error_mv"] = measure.max_abs_dev(cb["x"], cb["vocm"], c["vcm"],
+                                               tend - c["period_ns"] * ns, tend) * 1e3
+    su = runs["supply"]["results"]
+    fig["supply_current_ua"] = su["supply_current_ua"]
+    cross["supply_current_ua"] = su["supply_current_tran_ua"]
+    return ({k: float(v) for k, v in fig.items()}, {k: float(v) for k, v in cross.items()})

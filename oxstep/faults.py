@@ -1,0 +1,200 @@
+"""Planted faults: a block's fault list (blocks/<b>/faults.yaml) and the reasons a fault must be
+caught for. Applying a patch to a copy and running the steps is the tests' part (tests/faultlib.py);
+this module reads the list and judges a step's report against the planted reason, so that a crash,
+a missing tool or a truncated report is never counted as a catch.
+
+faults.yaml: {<fault id>: {patch: <repo-relative path>, about: <text>, steps: [{step, must, args,
+reason}]}}; must is setup (builds inputs, must pass), pass (must still pass), fail (the check the
+specification names: exit 1 for the planted reason) or refuses (an earlier step that also exits 1
+on the fault). Reasons ({kind: argument}):
+  lvs_joined: [a, b]          LVS mismatch, no error, pins a and b on one layout net
+  lvs_pin_open: p             LVS mismatch, no error, pin p left unpaired (its net opened)
+  lvs_property_error: {device: M1, param: L}   LVS mismatch, no error, a property error on that
+                              reference device alone, in that parameter
+  lvs_ports_swapped: [a, b]   the deck matches (pins paired by name) and the port-order check
+                              fails at exactly the positions of a and b, swapped
+  drc_rule_at_planted: rule   DRC counts the rule, and each of its markers lies on the box that
+                              the patch wrote to build/<b>/layout/planted.json {rule, box_um}
+  figures_missed: [ids]       the figure check misses each named figure at some corner, and no
+                              input was missing or unreadable
+"""
+import json
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+MUSTS = ("setup", "pass", "fail", "refuses")
+STEPS = ("netlist", "sim", "layout", "drc", "lvs", "pex", "pexsim", "check")
+REPORTS = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "check": "check.json"}
+
+
+class FaultError(ValueError):
+    """A fault list or a record that cannot be trusted."""
+
+
+def _lvs_clean_mismatch(rep):
+    det = rep.get("details") if isinstance(rep, dict) else None
+    if not isinstance(det, dict):
+        return "no LVS details"
+    if det.get("error"):
+        return f"LVS did not run to a verdict: {det['error']}"
+    if rep.get("match") is not False or det.get("log_verdict") != "mismatch" \
+            or det.get("xref_verdict") != "mismatch":
+        return (f"no LVS mismatch verdict (match {rep.get('match')!r}, log "
+                f"{det.get('log_verdict')!r}, cross-reference {det.get('xref_verdict')!r})")
+    return None
+
+
+def lvs_joined(rep, arg, ctx):
+    bad = _lvs_clean_mismatch(rep)
+    if bad:
+        return False, bad
+    want = sorted(arg)
+    got = rep["details"].get("joined_pins") or []
+    if want in got:
+        return True, f"pins {' and '.join(want)} on one layout net"
+    return False, f"pins {want} not joined (joined: {got})"
+
+
+def lvs_pin_open(rep, arg, ctx):
+    bad = _lvs_clean_mismatch(rep)
+    if bad:
+        return False, bad
+    up = rep["details"].get("unpaired_pins") or {}
+    names = {str(x).lower() for side in ("layout", "reference") for x in up.get(side, [])}
+    if str(arg).lower() in names:
+        return True, f"pin {arg} unpaired: its net is open"
+    return False, f"pin {arg} not unpaired (unpaired: {up})"
+
+
+def lvs_property_error(rep, arg, ctx):
+    bad = _lvs_clean_mismatch(rep)
+    if bad:
+        return False, bad
+    devs = rep["details"].get("property_error_devices") or []
+    names = {str(d.get("reference", "")).lower() for d in devs}
+    if names != {str(arg["device"]).lower()}:
+        return False, f"property errors on {sorted(names) or 'no device'}, not on {arg['device']} alone"
+    p = arg["param"]
+    for d in devs:
+        a, b = (d.get("layout_sizes") or {}).get(p), (d.get("reference_sizes") or {}).get(p)
+        if a is None or b is None or a == b:
+            return False, f"{arg['device']}: its {p} does not differ ({a} vs {b})"
+    return True, f"property error on {arg['device']} ({p})"
+
+
+def lvs_ports_swapped(rep, arg, ctx):
+    det = rep.get("details") if isinstance(rep, dict) else {}
+    if (det or {}).get("error"):
+        return False, f"LVS did not run to a verdict: {det['error']}"
+    if rep.get("match") is not True:
+        return False, f"the deck did not match (match {rep.get('match')!r}): not the port order alone"
+    if rep.get("port_order_ok") is not False:
+        return False, "the port-order check passed"
+    diff = det.get("port_order_diff")
+    a, b = arg
+    if not isinstance(diff, list) or len(diff) != 2 or {(x[1], x[2]) for x in diff} != {(a, b), (b, a)}:
+        return False, f"port order differs otherwise: {diff}"
+    return True, f"ports {a} and {b} swapped in the .subckt line"
+
+
+def _overlaps(m, box, margin=0.01):
+    return not (m[2] < box[0] - margin or m[0] > box[2] + margin
+                or m[3] < box[1] - margin or m[1] > box[3] + margin)
+
+
+def drc_rule_at_planted(rep, arg, ctx):
+    if not isinstance(rep, dict) or rep.get("errors_total") is None:
+        return False, f"DRC did not run to a count: {rep.get('reason') if isinstance(rep, dict) else rep}"
+    planted = Path(ctx["build"]) / ctx["block"] / "layout" / "planted.json"
+    if not planted.is_file():
+        return False, f"no planted place recorded ({planted.name})"
+    pl = json.loads(planted.read_text())
+    if pl.get("rule") != arg:
+        return False, f"the patch planted {pl.get('rule')!r}, the list names {arg!r}"
+    n = (rep.get("by_rule") or {}).get(arg, 0)
+    marks = (rep.get("markers") or {}).get(arg) or []
+    if not n or not marks:
+        return False, f"DRC does not name {arg} (rules: {rep.get('by_rule')})"
+    off = [m for m in marks if not _overlaps(m, pl["box_um"])]
+    if off:
+        return False, f"{arg} markers away from the planted place {pl['box_um']}: {off[:3]}"
+    return True, f"{arg} named {n} times, at the planted place {pl['box_um']}"
+
+
+def figures_missed(rep, arg, ctx):
+    if not isinstance(rep, dict) or not isinstance(rep.get("figures"), dict):
+        return False, "no figure check report"
+    errs = [p for p in rep.get("problems", []) if ": MISS " not in p and ": DISAGREE " not in p]
+    if errs:
+        return False, f"inputs missing or unreadable: {errs[:3]}"
+    missed = []
+    for fid in arg:
+        f = rep["figures"].get(fid)
+        if not isinstance(f, dict):
+            return False, f"figure {fid} not in the report"
+        if not any(v == "MISS" for per in f.get("verdicts", {}).values() for v in per.values()):
+            return False, f"{fid} not missed"
+        missed.append(fid)
+    return True, f"misses {', '.join(missed)}"
+
+
+REASONS = {"lvs_joined": lvs_joined, "lvs_pin_open": lvs_pin_open,
+           "lvs_property_error": lvs_property_error, "lvs_ports_swapped": lvs_ports_swapped,
+           "drc_rule_at_planted": drc_rule_at_planted, "figures_missed": figures_missed}
+REASON_STEP = {"lvs_joined": "lvs", "lvs_pin_open": "lvs", "lvs_property_error": "lvs",
+               "lvs_ports_swapped": "lvs", "drc_rule_at_planted": "drc", "figures_missed": "check"}
+
+
+def judge_reason(reason, report, ctx):
+    """(met, note) of a planted reason {kind: argument} on a step's report (None when absent)."""
+    (kind, arg), = reason.items()
+    if report is None:
+        return False, "the step wrote no report"
+    try:
+        return REASONS[kind](report, arg, ctx)
+    except (KeyError, TypeError, ValueError, AttributeError) as e:
+        return False, f"report not understood: {type(e).__name__}: {e}"
+
+
+def load_list(block, blocks_dir=None, repo=None):
+    """The block's fault list (validated); {} when the block has none. Patch paths are relative
+    to the repository (repo, default this one)."""
+    repo = Path(repo or kit.REPO)
+    path = Path(blocks_dir or kit.blocks_dir()) / block / "faults.yaml"
+    if not path.is_file():
+        return {}
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as e:
+        raise FaultError(f"{path}: not YAML: {e}") from None
+    if not isinstance(data, dict) or not data:
+        raise FaultError(f"{path}: not a mapping of faults")
+    for fid, f in data.items():
+        where = f"{path.name} {fid}"
+        if not isinstance(f, dict) or not isinstance(f.get("patch"), str) or not f.get("steps"):
+            raise FaultError(f"{where}: needs patch and steps")
+        if not (repo / f["patch"]).is_file():
+            raise FaultError(f"{where}: no patch {f['patch']}")
+        fails = 0
+        for st in f["steps"]:
+            if not isinstance(st, dict) or st.get("step") not in STEPS or st.get("must") not in MUSTS:
+                raise FaultError(f"{where}: step {st!r} not understood")
+            if not isinstance(st.get("args", []), list):
+                raise FaultError(f"{where}: args of {st['step']} not a list")
+            if st["must"] == "fail":
+                fails += 1
+                r = st.get("reason")
+                if not isinstance(r, dict) or len(r) != 1 or next(iter(r)) not in REASONS:
+                    raise FaultError(f"{where}: a failing step needs one reason of {sorted(REASONS)}")
+                if REASON_STEP[next(iter(r))] != st["step"]:
+                    raise FaultError(f"{where}: reason {next(iter(r))} is not judged by {st['step']}")
+        if fails != 1:
+            raise FaultError(f"{where}: exactly one step must be the failing check ({fails})")
+    return data
+
+
+def record_path(block, fid, build=None):
+    return (Path(build) if build else kit.build_root()) / "faults" / block / f"{fid}.json"

@@ -40,4 +40,4 @@ write `build/faults/<id>.json` `{id, patch, caught, check, also_refused_by, step
   "crosscheck": {id: value from the independent route}, "run": {...}}`.
 - Limits of a block (its budget) live in `blocks/<b>/datasheet.yaml` under `figures:`, each with
   `min` and/or `max`, unit, bench and derivation. The specification's own limits, corners and
-  supplies are copied in `spec/oxstep.yaml` and compared with `../shared/specification.md` by a test.
+  supplies are copied in `spec/oxstep.yaml` and compared with the OXSTEP specification by a test.

@@ -42,9 +42,10 @@ shield tracks used.
 ## DRC (`oxstep/drc.py`)
 
     python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=<gds> \
-        --topcell=<top> --run_dir=<dir> --no_density --mp=1 --density_thr=1
+        --topcell=<top> --run_dir=<dir> --no_density --mp=1 --density_thr=1 --antenna
 
-Main and extra (maximal) decks, density left out, one thread. `make drc BLOCK=<b>` checks
+Main, extra (maximal) and antenna decks, one thread; density (and fill) left to a finished tile
+(specification, L4); nothing else switched off. `make drc BLOCK=<b>` checks
 `build/<b>/<b>.gds` (`LVS_GDS=<file>` checks another GDS) and writes `build/<b>/drc/drc.json`
 `{errors_total, by_rule, deck, options, report_file, runtime_s, passed, reason}`. The merged
 report is read strictly (see the module docstring); the step passes only on zero violations.
