@@ -3,12 +3,13 @@
 Writes build/<b>/<b>.spice (simulation form: kit subcircuits, `X... sg13_lv_nmos w= l= ng=`) and
 build/<b>/<b>.cdl (LVS form: element letters `M...`, `C...`). Both `.subckt` lines list the pins of
 blocks/<b>/block.yaml in their declared order. A missing template, block file or a sizing error
-fails the step.
+fails the step; so does any line of either form that is not one of the kit's devices
+(sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd): no ideal element (E, G, B, V, I, L, an R or C with a
+value, a switch, a call of another subcircuit, a .model) stays in a block's netlist.
 """
 import re
 
 import jinja2
-import yaml
 
 from . import kit
 

@@ -39,7 +39,6 @@ import time
 from pathlib import Path
 
 import jinja2
-import yaml
 
 from . import kit, spice
 

@@ -31,7 +31,7 @@ ids:
   L3: {status: not built, reason: "the reference B1 is not built"}
   L4:
     status: partial
-    exists: "DRC of B2 on the kit's full deck"
+    exists: "DRC of B2 on the kit's full deck: main, extra and antenna rules (density and fill left to a finished tile)"
     reason: "B1 and B3 not laid out"
     evidence: [{drc: ota}]
   L5:

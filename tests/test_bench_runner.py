@@ -4,11 +4,10 @@ leaves no result file behind. Fast: a fake ngspice stands in where the real one 
 import json
 import os
 import stat
-from pathlib import Path
 
 import pytest
 
-from oxstep import bench, kit, netlist
+from oxstep import bench, netlist
 
 TT = "mos_tt-cap_typ-res_typ"
 

@@ -387,3 +387,17 @@ def test_record_adds_met_rows(env):
     assert env.met.read_text().startswith("# test")
     env.fault(record("F3", caught=False))
     assert env.step() == 1
+
+
+def test_machinery_names_no_block():
+    """oxstep/ holds no block's name as a quoted string: a block's figures, bias and faults live in
+    its own folder (blocks/<b>/figures.py, sizing.py op_bias(), faults.yaml)."""
+    import re
+    names = kit.all_blocks()
+    assert names
+    for path in sorted((kit.REPO / "oxstep").rglob("*")):
+        if path.is_file() and path.suffix in (".py", ".j2"):
+            text = path.read_text()
+            for b in names:
+                assert not re.search(rf"""["']{re.escape(b)}["']""", text), (path, b)
+                assert f"figures_{b}" not in text, (path, b)

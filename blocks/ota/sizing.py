@@ -596,11 +596,11 @@ def datasheet():
             "unit": "ns", "max": round(tph, 1), "bench": "step",
             "crosscheck": "ac_phi2 (the settling phase): ln(1000)/(2 pi f_beta), f_beta where "
                           "|A| = 1/beta (linear settling only)",
-            "crosscheck_tol": {"ratio": [0.7, 1.6]},
-            "crosscheck_tol_why": "the prediction leaves out slewing, the second pole and the "
-                                  "CMFB capacitors' switch doublet, which lengthen the step's "
-                                  "settling (up to about 1.4 times on the extracted netlist); a "
-                                  "factor of 2 either way is outside",
+            "crosscheck_tol": {"ratio": [0.8, 1.25]},
+            "crosscheck_tol_why": "the prediction leaves out slewing and the higher poles; over "
+                                  "the 45 corners on both netlists (make at 6b372a0) the step's "
+                                  "settling was 0.976 to 1.029 times it; 0.8 to 1.25 leaves room "
+                                  "for those terms and rejects a factor of 2 either way",
             "derivation": (f"{worst_txt} The step must settle within one phase: t_phase = "
                            f"{tph:.1f} ns. The bench step {STEP_BIG_V} V is the largest differential "
                            f"output change per phase assumed for the biquad (its 0.4 V peak tone "
@@ -641,10 +641,10 @@ def datasheet():
                           "simulator and the measure, so it does not check them)",
             "crosscheck_tol": {"ratio": [0.85, 1.15]},
             "crosscheck_tol_why": "both runs end in one periodic state: over the 45 corners on "
-                                  "both netlists they agreed within about 1 % (a helper's run of "
-                                  "this route before the switches were widened); no route by a DC "
-                                  "computation was found: the switches' charge injection is most "
-                                  "of the figure",
+                                  "both netlists (make at 6b372a0) the figure was 0.993 to 1.001 "
+                                  "times the cross-check; no route by a DC computation was found "
+                                  "(the equilibrium v(cmfb) - v(vbref) predicts only the phase-2 "
+                                  "level): the switches' charge injection is most of the figure",
             "derivation": (f"The block's budget: the swing margin of {SWING_MARGIN_V:g} V peak "
                            f"differential over R1's {VOUT_PK_DIFF:g} V is {SWING_MARGIN_V / 2 * 1e3:g} mV "
                            f"on each output; a common-mode error moves both outputs the same way "

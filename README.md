@@ -3,30 +3,33 @@
 An on-chip stepped-sinewave test stimulus for IHP SG13G2 (1.2 V CMOS): a fully differential
 switched-capacitor biquad whose input capacitor is split into sin(2πn/16)-weighted branches, giving a
 tone at fclk/16 with an amplitude proportional to Vref, with its current reference, OTAs and sequencer.
-The specification is `../shared/specification.md` (kept beside this repository).
+The specification is the OXSTEP specification, kept beside this repository (CI reads it to compare
+the project's copy, `spec/oxstep.yaml`).
 
 ## Two commands on a fresh machine
-Both install the pinned Python packages (`requirements.txt`) and check that ngspice, KLayout, Magic and
-the kit (`$PDK_ROOT/ihp-sg13g2`) are there.
+Both install the pinned Python packages (`requirements.txt`, pytest-xdist among them) and check that
+ngspice, KLayout, Magic and the kit (`$PDK_ROOT/ihp-sg13g2`) are there.
 
-    make          # main job: every block built so far through every step at all 45 corners, its datasheet, the planted faults, the unmet list
-    make test     # the flow at the three CI corners, then the tests (gates, cross-checks, planted faults), then the unmet list
+    make          # main job: every block through every step at all 45 corners, its datasheet, the planted faults, the unmet list
+    make test     # every block's flow at the three CI corners, then the tests (gates, cross-checks, planted faults) on one worker per core, then the unmet list
 
-`.ci/run` runs `make test` with a 60-minute limit.
+`.ci/run` runs `make test` with a 60-minute limit; each stage prints its time.
 
 ## Steps
-Each step runs alone on one block and exits non-zero when its gate fails; outputs go to `build/<block>/`:
+Each step runs alone and exits non-zero when its gate fails (without `BLOCK=`, for every block);
+outputs go to `build/<block>/`:
 
     make netlist|sim|layout|drc|lvs|pex|pexsim|check BLOCK=ota [FORM=short|full] [JOBS=n]
-    make lvs BLOCK=ota LVS_NETLIST=<file> LVS_GDS=<file>    # the same LVS on another netlist or layout
+    make lvs BLOCK=ota LVS_NETLIST=<file> LVS_GDS=<file>    # the same LVS on other files; verdict in build/ota/override/
 
 See `docs/flow.md` for what each step reads and writes.
 
 ## Layout of the repository
 - `oxstep/`: the machinery (kit paths and corners, netlisting, ngspice runs, measurement, DRC/LVS/PEX
   wrappers, the figure check, the datasheet, the unmet list).
-- `blocks/<block>/`: one folder per block: sizing, netlist templates, benches, layout script, the
-  datasheet (`datasheet.yaml` with limits and derivation; `datasheet.md` with the results).
+- `blocks/<block>/`: one folder per block: sizing, netlist templates, benches, figure code
+  (`figures.py`), layout script, planted faults (`faults.yaml`), the datasheet (`datasheet.yaml`
+  with limits, cross-check tolerances and derivation; `datasheet.md` with the results).
 - `spec/`: the project's copy of the specification's limits, corners and supplies; the status of every
   specification id; the rows once met.
 - `tests/`: pytest tests; `tests/cases/` holds inputs the project writes itself (planted-fault patches

@@ -1,35 +1,57 @@
 # The OXSTEP flow: steps, files and interfaces
 
-One Python package (`oxstep/`) holds the machinery; one folder per block (`blocks/<block>/`) holds
-the circuit. Every step runs alone as `make <step> BLOCK=<block>` (which calls
-`python3 -m oxstep <step> --block <block>`) and exits non-zero when its gate fails. Outputs go to
-`build/<block>/` (ignored by git).
+One Python package (`oxstep/`) holds the machinery and names no block; one folder per block
+(`blocks/<block>/`) holds the circuit and everything of it. Every step runs alone as
+`make <step> BLOCK=<block>` (which calls `python3 -m oxstep <step> --block <block>`) and exits
+non-zero when its gate fails; without `BLOCK=` make runs the step for every block under `blocks/`.
+Outputs go to `build/<block>/` (ignored by git).
 
 | step | module | reads | writes |
 |---|---|---|---|
-| netlist | `oxstep.netlist` | `blocks/<b>/sizing.py`, `blocks/<b>/*.j2` | `build/<b>/<b>.spice` (simulation form, kit subcircuits `X`), `build/<b>/<b>.cdl` (LVS form, element letters `M`/`C`) |
-| sim | `oxstep.bench` | netlist, `blocks/<b>/benches/*.j2` | `build/<b>/results/schematic/<corner>.json` |
+| netlist | `oxstep.netlist` | `blocks/<b>/sizing.py`, `blocks/<b>/*.j2` | `build/<b>/<b>.spice` (simulation form, kit subcircuits `X`), `build/<b>/<b>.cdl` (LVS form, element letters `M`/`C`/`R`); refuses a port order other than block.yaml's and any element that is not one of the kit's four devices |
+| sim | `oxstep.bench` | netlist, `blocks/<b>/benches/*.j2`, `blocks/<b>/figures.py` | `build/<b>/results/schematic/<corner>.json` |
 | layout | `blocks/<b>/layout.py` on `oxstep.layout` | sizing's device list | `build/<b>/<b>.gds`, `blocks/<b>/<b>_layout.png` |
 | drc | `oxstep.drc` | GDS | `build/<b>/drc/`, verdict `build/<b>/drc/drc.json` |
-| lvs | `oxstep.lvs` | GDS, CDL (`LVS_GDS`, `LVS_NETLIST` override) | `build/<b>/lvs/`, verdict `build/<b>/lvs/lvs.json` |
-| pex | `oxstep.pex` | GDS | `build/<b>/pex/<b>_pex.spice` (`.subckt <b>` with the declared pin order) |
+| lvs | `oxstep.lvs` | GDS, CDL (`LVS_GDS`, `LVS_NETLIST`: other files, verdict in `build/<b>/override/lvs/`) | `build/<b>/lvs/`, verdict `build/<b>/lvs/lvs.json` |
+| pex | `oxstep.pex` | GDS, `op_bias()` of sizing.py | `build/<b>/pex/<b>_pex.spice` (`.subckt <b>` with the declared pin order), `build/<b>/pex/pex.json` |
 | pexsim | `oxstep.bench` | extracted netlist, benches | `build/<b>/results/extracted/<corner>.json` |
-| check | `oxstep.check` | results, `blocks/<b>/datasheet.yaml`, DRC/LVS/PEX reports | `build/<b>/check.json`; prints the figure table per corner and source, worst values, gate verdicts; exit 1 on a judged miss, 2 on a missing or unreadable input. `--sources schematic --figures-only` narrows it (planted-fault tests; such a check is no sign-off) |
-| datasheet | `oxstep.datasheet` | `datasheet.yaml`, results, reports | `blocks/<b>/datasheet.md` (values per corner and source, the run that made them) |
+| check | `oxstep.check` | results, `blocks/<b>/datasheet.yaml`, DRC/LVS/PEX reports | `build/<b>/check.json`; prints the figure table per corner and source, the cross-check table (each independent route's value and whether the figure agrees with it), worst values, gate verdicts; exit 1 on a judged miss or disagreement, 2 on a missing or unreadable input. `--sources schematic --figures-only` narrows it (planted-fault tests; such a check is no sign-off) |
+| datasheet | `oxstep.datasheet` | `datasheet.yaml`, results, reports | `blocks/<b>/datasheet.md` (values and cross-checks per corner and source, the run that made them) |
 | unmet | `oxstep.unmet` | `spec/oxstep.yaml`, `spec/status.yaml`, `spec/met.yaml`, check and fault records | prints the UNMET LIST; exit 1 when a row in `spec/met.yaml` is missed now, 2 on a broken input |
 
 Each step module exposes `step(block, **options) -> int` (0 when its gate passes).
 
-Reports: `drc.json` and `lvs.json` carry `passed`, `pex.json` carries `pass` and `route` (the
-extraction that ran); the check reads either field name. Planted faults (`tests/test_faults.py`)
-write `build/faults/<id>.json` `{id, patch, caught, check, also_refused_by, steps}`.
+Reports name what they judged: `drc.json` {block, top, gds_sha256, override}, `lvs.json` {block,
+top, gds_sha256, netlist_sha256, override}, `pex.json` {block, gds_sha256, netlist_sha256}, and
+each result file's `run.netlist_sha256`. The check (and the unmet list) refuses a report or result
+of another block, of an override run, or of files that differ from the block's own under
+`build/<b>/`. `drc.json` and `lvs.json` carry `passed`, `pex.json` carries `pass` and `route` (the
+extraction that ran; a C-only route fails the gate, L6 asking for R and C).
+
+Planted faults: `blocks/<b>/faults.yaml` lists each fault's patch (under `tests/cases/faults/<b>/`),
+the steps to run on a patched copy and the reason its named check must fail for
+(`oxstep/faults.py`); `tests/test_faults.py` plants them and writes
+`build/faults/<b>/<id>.json` `{id, block, patch, patch_sha256, caught, check, also_refused_by,
+steps}`. The unmet list counts a fault only when its record is of the patch listed now (same
+SHA-256), caught for its planted reason.
+
+## A block folder
+- `block.yaml`: spec id, subckt name and the declared pin order.
+- `sizing.py`: the device list `devices()`, the bench values `bench_context()`, the extraction
+  check's pin bias `op_bias()`, and the budget written to `datasheet.yaml` (limits, derivations,
+  each figure's cross-check and its tolerance `crosscheck_tol`: `{abs: a}` or
+  `{ratio: [lo, hi]}`). Numbers that stand for the specification's are read from
+  `spec/oxstep.yaml` (`oxstep.specfile.design_values`).
+- `<b>.spice.j2`, `<b>.cdl.j2`: the two netlist forms; `benches/*.cir.j2`: one ngspice deck each.
+- `figures.py`: `figures(sizing, runs) -> (figures, crosscheck)`.
+- `layout.py`, `faults.yaml`, `datasheet.yaml`, `datasheet.md`, `<b>_layout.png`.
 
 ## Conventions
 - Corners are named `mos_tt-cap_typ-res_typ` (`oxstep.kit.corner_name`). `FORM=short` runs the three
   corners CI runs; `FORM=full` runs all 45.
 - Every ngspice run has its own folder with the kit's `.spiceinit`, `PDK=ihp-sg13g2`, one thread
-  (`oxstep.kit.spice_run_dir`, `oxstep.kit.tool_env`). Benches print `RESULT <name> <value>`
-  lines that `oxstep.spice.parse_results` reads strictly.
+  (`oxstep.kit.spice_run_dir`, `oxstep.kit.tool_env`), and a temporary folder of its own. Benches
+  print `RESULT <name> <value>` lines that `oxstep.spice.parse_results` reads strictly.
 - The declared pin order of a block is `pins:` in `blocks/<b>/block.yaml`; every netlist's
   `.subckt` line must list exactly those pins in that order.
 - Device list (from `blocks/<b>/sizing.py: devices()`): a list of dicts
@@ -37,7 +59,10 @@ write `build/faults/<id>.json` `{id, patch, caught, check, also_refused_by, step
   (optionally `net_class: {terminal: "clock"}` for the layout's shielding) with sizes on
   the 5 nm grid; both netlist forms and the layout script are made from this one list.
 - Result files: `{"block", "source": "schematic"|"extracted", "corner", "figures": {id: value},
-  "crosscheck": {id: value from the independent route}, "run": {...}}`.
+  "crosscheck": {id: value from the independent route}, "run": {..., "netlist_sha256"}}`.
 - Limits of a block (its budget) live in `blocks/<b>/datasheet.yaml` under `figures:`, each with
-  `min` and/or `max`, unit, bench and derivation. The specification's own limits, corners and
-  supplies are copied in `spec/oxstep.yaml` and compared with the OXSTEP specification by a test.
+  `min` and/or `max`, unit, bench, cross-check and its tolerance, and derivation. The
+  specification's own limits, corners and supplies are copied in `spec/oxstep.yaml` and compared
+  with the OXSTEP specification by a test.
+- `make test` prints each stage's time (the flow's steps, the tests, the unmet list); the tests run
+  on one pytest-xdist worker per core (`TEST_WORKERS`), each test file on one worker.

@@ -5,8 +5,10 @@
 `layout.build(devices, pins, top)` draws a block from its device list (flow.md) with the kit's
 SG13_dev PCells (`nmos`, `pmos`, `cmim`) and returns `(layout, top_cell, info)`;
 `layout.write(layout, top, gds, png)` writes the GDS and a PNG drawn with the kit's `sg13g2.lyp`.
-`blocks/<b>/layout.py` calls both; `make layout BLOCK=<b>` runs it and checks that
-`build/<b>/<b>.gds` (top cell `<b>`) and `blocks/<b>/<b>_layout.png` were written.
+`blocks/<b>/layout.py` calls both; `make layout BLOCK=<b>` removes the GDS and the PNG, runs it,
+and checks that it wrote `build/<b>/<b>.gds` (one top cell, `<b>`) and a PNG
+(`blocks/<b>/<b>_layout.png`: signature, a non-empty image, at most 300 kB), so that a file left
+from an earlier run is never taken for this run's.
 
 Floor plan, bottom to top: substrate tie strip (vss), NMOS row (gate straps up), lower channel,
 upper channel (horizontal Metal3 tracks, one net per track segment, packed left-edge first), PMOS
@@ -14,7 +16,10 @@ row in one NWell (mirrored: gate straps down), NWell tie strip (vdd), capacitor 
 terminal (source bar, drain bar, gate strap) goes down or up in Metal2 at its own x to its net's
 track in the channel beside its row; capacitor plates come down in Metal4; a net with tracks in
 both channels gets a Metal4 jumper. Pins: a label on Metal3's text datatype (30/25) and a pin box
-(30/2) at the left end of the net's track. Groups of exactly two devices sit side by side about
+(30/2) at the left end of the net's track; a clock net's pin at the right end, beside its
+switches (a clock net holds small gates only and the antenna rule Ant.b, metal at most 200 times
+the gate area on a net without diffusion, bounds its track; the OTA's switch widths come from the
+same rule in its sizing). Groups of exactly two devices sit side by side about
 the row's centre, the second mirrored in x; other groups stay together. In every row the devices'
 gate sides lie on the channel edge.
 
@@ -26,9 +31,11 @@ the lower channel, vdd in the upper), then slots of net pairs each closed by ano
 then the other nets, so that no clock track runs beside a signal track. A switch's source, drain
 and gate wires are drawn further apart, since their coupling bridges the open switch.
 `tests/test_layout.py` extracts the OTA with Magic (C and coupling) and holds the net clock
-coupling into the CMFB nodes to sizing's `CLOCK_COUPLING_MAX_FF`, the total coupling of each P/N
-net pair to within 5 % of each other, and the coupling across the open output switch (less the
-crossed one) under 1.5 fF; the last two limits are set in the test.
+coupling into the CMFB nodes to sizing's `CLOCK_COUPLING_MAX_FF`
+(`layout.clock_coupling_fails`), the total coupling of each P/N net pair to within 5 % of each
+other (`layout.pn_balance_fails`), and the coupling across the open output switch (less the
+crossed one) under 1.5 fF; the last two limits are set in the test. Each limit has cases just
+past it, one net failing while the rest pass.
 
 The engine refuses (LayoutError, the step fails) what it cannot draw clean: sizes off the 5 nm
 grid, W not divisible into ng fingers, fingers under 0.3 um, L under 0.13 um, a PMOS finger over
@@ -46,22 +53,33 @@ shield tracks used.
 
 Main, extra (maximal) and antenna decks, one thread; density (and fill) left to a finished tile
 (specification, L4); nothing else switched off. `make drc BLOCK=<b>` checks
-`build/<b>/<b>.gds` (`LVS_GDS=<file>` checks another GDS) and writes `build/<b>/drc/drc.json`
-`{errors_total, by_rule, deck, options, report_file, runtime_s, passed, reason}`. The merged
-report is read strictly (see the module docstring); the step passes only on zero violations.
+`build/<b>/<b>.gds` and writes `build/<b>/drc/drc.json` `{block, top, gds, gds_sha256,
+override, errors_total, by_rule, markers, deck, options, report_file, runtime_s, passed,
+reason}`; `markers` places each violation (up to 50 per rule) in the top cell, in um.
+`LVS_GDS=<file>` checks another GDS into `build/<b>/override/drc/drc.json` and leaves the block's
+own verdict as it was. The merged report is read strictly (see the module docstring); the step
+passes only on zero violations. The figure check refuses a report whose GDS differs from
+`build/<b>/<b>.gds` (SHA-256) or that an override run wrote.
 
 ## LVS (`oxstep/lvs.py`)
 
     python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=<gds> \
         --netlist=<cdl> --topcell=<top> --run_dir=<dir> --run_mode=deep
 
-`make lvs BLOCK=<b>` (`LVS_NETLIST=`, `LVS_GDS=` for other inputs) writes
-`build/<b>/lvs/lvs.json` `{match, port_order_ok, details}`. Match needs the log's single verdict
-line and completion line, every circuit, device, net and pin of the cross-reference paired with
-status Match (a paired device with other W or L is listed as a property error), and no black box;
-the port-order check compares the netlist's `.subckt <b>` line with `pins:` in block.yaml.
+`make lvs BLOCK=<b>` writes `build/<b>/lvs/lvs.json` `{block, top, gds, gds_sha256, netlist,
+netlist_sha256, override, match, port_order_ok, details}`; with `LVS_NETLIST=` or `LVS_GDS=` (other
+inputs) it writes `build/<b>/override/lvs/lvs.json` and leaves the block's own verdict as it was.
+Match needs the log's single verdict line and completion line, every circuit, device, net and pin
+of the cross-reference paired with status Match (a paired device with other W or L is listed as a
+property error), and no black box; the port-order check compares the netlist's `.subckt <b>` line
+with `pins:` in block.yaml. `details` also names what a planted fault must show: `joined_pins`
+(pin labels on one layout net), `unpaired_pins`, `property_error_devices` (each with its layout
+and reference sizes) and `port_order_diff`.
 
 ## Editing a layout for a planted fault
+
+The planted faults of a block are listed in `blocks/<b>/faults.yaml` (patch, steps, and the reason
+each failing step must show; `oxstep/faults.py` judges the reason from the step's report).
 
 Between `build()` and `write()` in `blocks/<b>/layout.py` a patch can edit the database: short two
 pins with two Via3s and a Metal4 strap at their label points (`info["pins"]`, as

@@ -8,11 +8,11 @@ Written by `python3 -m oxstep datasheet --block ota --form full` from `blocks/ot
 |---|---|
 | command | `python3 -m oxstep datasheet --block ota --form full` |
 | corner set | full (45 corners) |
-| git commit | fe3bfef0b3ba4b33a7eb4383d73bffcf2e532251 |
-| date | 2026-12-17 21:28 UTC |
+| git commit | 6b372a011353708f8024468f9efe328ab1589d1f-dirty |
+| date | 2026-12-18 00:17 UTC |
 | figure check | PASS |
-| results, schematic | `python3 -m oxstep sim --block ota --form full --jobs 6`, form full, commit fe3bfef0b3ba4b33a7eb4383d73bffcf2e532251, date 2026-12-17 21:15 UTC, netlist build/ota/ota.spice, benches ac, cmfb, dc, loop1, loopb, step, supply |
-| results, extracted | `python3 -m oxstep pexsim --block ota --form full --jobs 6`, form full, commit fe3bfef0b3ba4b33a7eb4383d73bffcf2e532251, date 2026-12-17 21:19 UTC, netlist build/ota/pex/ota_pex.spice, benches ac, cmfb, dc, loop1, loopb, step, supply |
+| results, schematic | `python3 -m oxstep sim --block ota --form full --jobs 6`, form full, commit 6b372a011353708f8024468f9efe328ab1589d1f, date 2026-12-17 23:52 UTC, netlist build/ota/ota.spice, benches ac, ac_phi2, cmbal, cmfb, dc, step, supply, tones, tones_phi2 |
+| results, extracted | `python3 -m oxstep pexsim --block ota --form full --jobs 6`, form full, commit 6b372a011353708f8024468f9efe328ab1589d1f, date 2026-12-17 23:58 UTC, netlist build/ota/pex/ota_pex.spice, benches ac, ac_phi2, cmbal, cmfb, dc, step, supply, tones, tones_phi2 |
 
 ## Conditions
 
@@ -36,36 +36,38 @@ Written by `python3 -m oxstep datasheet --block ota --form full` from `blocks/ot
 
 worst: the lowest value for a min limit, the highest for a max limit, both for a two-sided limit, over the corners run.
 
-| id | figure | limit | bench | cross-check | worst, schematic | worst, extracted | verdict |
-|---|---|---|---|---|---|---|---|
-| dc_gain_db | open-loop differential DC gain at balance | >= 61.6 dB | ac (\|A\| at 1 Hz) | dc: slope of the open-loop DC transfer at vod = 0 | low 62.597 at mos_sf-cap_typ-res_typ | low 63.934 at mos_sf-cap_typ-res_typ | pass |
-| ugf_mhz | unity-gain frequency with the worst integrator's load C_L + C_f(1-beta) | >= 17.2 MHz | ac | loop1: two closed-loop poles of a 10 mV step in (near) unity capacitive feedback (Prony); two-pole loop wp2 = -(s1+s2), wu = s1 s2/wp2; UGF = its crossover | low 34.189 at mos_ss-cap_wcs-res_typ | low 30.242 at mos_ss-cap_wcs-res_typ | pass |
-| phase_margin_deg | phase margin at the UGF (unity feedback, the worst case of any beta) | >= 60 deg | ac | loop1: the same two-pole loop's phase margin (a two-pole model: it lumps the higher poles into one) | low 70.755 at mos_fs-cap_bcs-res_typ | low 65.061 at mos_fs-cap_bcs-res_typ | pass |
-| pm_beta_deg | phase margin of the loop gain beta*A of the worst integrator | >= 60 deg | ac (phase at \|A\| = 1/beta) | loopb: two-pole loop from the poles of a small step at beta | low 81.677 at mos_fs-cap_bcs-res_typ | low 78.799 at mos_fs-cap_bcs-res_typ | pass |
-| settling_ns | settling of the 0.4 V differential output step to 0.1 %, worst of up and down, in the worst integrator with the CMFB clocked | <= 302.5 ns | step | ac: ln(1000)/(2 pi f_beta), f_beta where \|A\| = 1/beta (linear settling only) | high 87.812 at mos_ss-cap_wcs-res_typ | high 113.5 at mos_ss-cap_wcs-res_typ | pass |
-| slew_v_per_us | differential slew rate of the large step, worst of up and down | >= 6.7 V/us | step | design currents over load: (I_in + min(I_in, I_br))/C_Leff | low 17.464 at mos_fs-cap_wcs-res_typ | low 14.245 at mos_fs-cap_wcs-res_typ | pass |
-| swing_vpk_diff | linear swing: the smaller output level (peak differential), positive or negative, at which the incremental open-loop gain is 6 dB below its value at balance | >= 0.5 V | ac (gain at output levels) | dc: incremental gain from the DC transfer sweep | low 0.51633 at mos_ff-cap_typ-res_typ | low 0.51378 at mos_ff-cap_typ-res_typ | pass |
-| cm_error_mv | largest \|output common mode - vcm\| over the last clock period after 20 periods of the clocked CMFB | <= 20 mV | cmfb | supply: the same measure after 12 periods started from balance | high 7.3949 at mos_ff-cap_bcs-res_typ | high 6.2874 at mos_ff-cap_bcs-res_typ | pass |
-| cmfb_settle_us | time until the output common mode, sampled at the end of each phase 1, stays within 1 mV of its final value, from a 50 mV initial error | <= 10 us | cmfb | computed from the capacitors: each phase 2 leaves C2/(C1+C2) of the error; settled at the sample of period ceil(ln(e0/tol)/ln((C1+C2)/C2)) | high 4.0475 at mos_tt-cap_typ-res_typ | high 4.0475 at mos_tt-cap_typ-res_typ | pass |
-| supply_current_ua | current from the 1.2 V supply, the bench's ibias source included | <= 120 uA | supply (operating point) | supply: average over 8 clocked periods | high 84.518 at mos_ff-cap_typ-res_typ | high 83.415 at mos_ff-cap_typ-res_typ | pass |
+| id | figure | limit | bench | cross-check | agreement | worst, schematic | worst, extracted | verdict |
+|---|---|---|---|---|---|---|---|---|
+| dc_gain_db | open-loop differential DC gain at balance | >= 61.6 dB | ac, ac_phi2 (\|A\| at 1 Hz; the lower of the two) | dc: slope of the open-loop DC transfer at vod = 0 | abs(value - x) <= 0.5 dB | low 62.596 at mos_sf-cap_typ-res_typ | low 63.933 at mos_sf-cap_typ-res_typ | pass |
+| ugf_mhz | unity-gain frequency with the worst integrator's load C_L + C_f(1-beta), the lower of the two static clock phases | >= 17.2 MHz | ac, ac_phi2 | tones (or tones_phi2, the phase of the figure): \|vod/vid\| = 1 interpolated between the transient's tones | 0.95 <= value/x <= 1.05 | low 31.368 at mos_sf-cap_wcs-res_typ | low 26.505 at mos_sf-cap_wcs-res_typ | pass |
+| phase_margin_deg | phase margin at the UGF (unity feedback, the worst case of any beta), the lower of the two static clock phases | >= 60 deg | ac, ac_phi2 | tones (or tones_phi2, the phase of the figure): 180 deg plus the phase of vod/vid interpolated at its \|A\| = 1 | abs(value - x) <= 3 deg | low 70.772 at mos_fs-cap_bcs-res_typ | low 65.083 at mos_fs-cap_bcs-res_typ | pass |
+| pm_beta_deg | phase margin of the loop gain beta*A of the worst integrator, the lower of the two static clock phases | >= 60 deg | ac, ac_phi2 (phase at \|A\| = 1/beta) | tones (or tones_phi2): 180 deg plus the phase of vod/vid interpolated at \|A\| = 1/beta | abs(value - x) <= 3 deg | low 81.684 at mos_fs-cap_bcs-res_typ | low 78.809 at mos_fs-cap_bcs-res_typ | pass |
+| settling_ns | settling of the 0.4 V differential output step to 0.1 %, worst of up and down, in the worst integrator with the CMFB clocked | <= 302.5 ns | step | ac_phi2 (the settling phase): ln(1000)/(2 pi f_beta), f_beta where \|A\| = 1/beta (linear settling only) | 0.8 <= value/x <= 1.25 | high 83.319 at mos_ss-cap_wcs-res_typ | high 98.797 at mos_ss-cap_wcs-res_typ | pass |
+| slew_v_per_us | differential slew rate of the large step, worst of up and down | >= 6.7 V/us | step | design currents over load: (I_in + min(I_in, I_br))/C_Leff | 0.7 <= value/x <= 1.4 | low 16.841 at mos_fs-cap_typ-res_typ | low 13.56 at mos_sf-cap_wcs-res_typ | pass |
+| swing_vpk_diff | linear swing: the smaller output level (peak differential), positive or negative, at which the incremental open-loop gain is 6 dB below its value at balance | >= 0.5 V | ac (gain at output levels) | dc: incremental gain from the DC transfer sweep | abs(value - x) <= 0.05 V | low 0.51621 at mos_ff-cap_typ-res_typ | low 0.51366 at mos_ff-cap_typ-res_typ | pass |
+| cm_error_mv | largest \|output common mode - vcm\| over the last clock period after 20 periods of the clocked CMFB | <= 20 mV | cmfb | cmbal: the same measure after 12 periods started from balance with the inputs where the cmfb bench's inputs end (a second transient that reaches the same periodic state from another start; it shares the simulator and the measure, so it does not check them) | 0.85 <= value/x <= 1.15 | high 8.8578 at mos_ff-cap_bcs-res_typ | high 10.013 at mos_ff-cap_bcs-res_typ | pass |
+| cmfb_settle_us | time until the output common mode, sampled at the end of each phase 1, stays within 1 mV of its final value, from a 50 mV initial error | <= 10 us | cmfb | computed from the capacitors: each phase 2 leaves C2/(C1+C2) of the error; settled at the sample of period ceil(ln(e0/tol)/ln((C1+C2)/C2)) | abs(value - x) <= 0.9375 us | high 4.0475 at mos_tt-cap_typ-res_typ | high 4.0475 at mos_tt-cap_typ-res_typ | pass |
+| supply_current_ua | current from the 1.2 V supply, the bench's ibias source included | <= 120 uA | supply (operating point) | supply: average over 8 clocked periods | 0.98 <= value/x <= 1.02 | high 84.518 at mos_ff-cap_typ-res_typ | high 83.415 at mos_ff-cap_typ-res_typ | pass |
 
 ## Benches
 
 | bench | what it runs |
 |---|---|
-| ac | open-loop AC at the operating point held by the bench's DC loops (differential on the inputs, common mode on pin cmfb, both behind 1e9 H, drives clamped to the rails); outputs loaded with C_L + C_f(1-beta) of the worst integrator; phases static (phi1 high); then op + AC at 1 Hz with the differential loop holding each output level of swing_targets |
+| ac | open-loop AC at the operating point held by the bench's DC loops (differential on the inputs, common mode on pin cmfb, both behind 1e9 H, drives clamped to the rails); outputs loaded with C_L + C_f(1-beta) of the worst integrator; phi1 held high (the CMFB refresh capacitors C1 off the outputs); then op + AC at 1 Hz with the differential loop holding each output level of swing_targets |
+| ac_phi2 | as ac with phi2 held high (C1 across C2, on the outputs: the phase in which the integrator settles) |
+| tones | the open loop of ac (same loads and DC loops, phi1 high) driven by ten 1 mV differential tones at 2, 4, 6, 8, 12, 16, 24, 32, 48 and 64 MHz in one 1 us transient; vod/vid fitted at each tone over the last 500 ns (whole periods of each); \|A\| = 1 and \|A\| = 1/beta interpolated between tones (log gain and phase linear in log f) |
+| tones_phi2 | as tones with phi2 held high |
 | dc | open-loop DC sweep of the differential input (4 uV steps, +-8 mV) with the common mode held on pin cmfb; gain at vod = 0 and incremental gain against output level |
 | step | the worst integrator's capacitors around the OTA, CMFB clocked at fclk: 0.4 V differential output step up and down at the start of phase 2; settling to 0.1 % and slew |
-| loop1 | phases static; 5 pF feedback capacitors from each output to the opposite input (feedback factor near 1) with a 10 mV step source in series, the open-loop AC load; two closed-loop poles of the step (Prony fit) give the loop's UGF and phase margin |
-| loopb | as loop1 with the worst integrator's C_f, C_in (to vcm), C_p and C_L: the loop at beta; its two poles give the phase margin at beta |
 | cmfb | the worst integrator's capacitors around the OTA (inputs at vcm through C_in), CMFB clocked at fclk for 20 periods from an operating point whose output common mode is 50 mV above vcm; output common mode against vcm |
-| supply | the same integrator; supply current at the operating point (phi1 high) and averaged over 8 periods of a clocked transient; output common mode over the last period |
+| supply | the same integrator; supply current at the operating point (phi1 high) and averaged over 8 periods of a clocked transient |
+| cmbal | the same integrator, CMFB clocked for 12 periods from balance (output common mode at vcm) with the inputs beta x 50 mV below vcm, where the cmfb bench's inputs end; output common mode against vcm over the last period |
 
 ## Derivation of the limits
 
 ### dc_gain_db
 
-A finite gain A moves each integrator's pole to 1 - (1-beta)/(beta A); the biquad's damping term omega0 T/Q (omega0 T = 2 pi/16) grows by the sum, so dQ/Q = Q/(omega0 T) * sum((1-beta)/beta)/A = 24.0/A, and the amplitude at f0 moves with Q. Giving the finite gain 0.67 of R2's 3 %: A >= 1201 = 61.59 dB, rounded up to 61.6 dB (the brief's floor is 60 dB).
+A finite gain A moves each integrator's pole to 1 - (1-beta)/(beta A); the biquad's damping term omega0 T/Q (omega0 T = 2 pi/16) grows by the sum, so dQ/Q = Q/(omega0 T) * sum((1-beta)/beta)/A = 24.0/A, and the amplitude at f0 moves with Q. Giving the finite gain 0.67 of R2's 3 %: A >= 1201 = 61.59 dB, rounded up to 61.6 dB.
 
 ### ugf_mhz
 
@@ -93,7 +95,7 @@ R1 wants 0.4 V peak differential; 0.1 V margin for the internal integrator's lev
 
 ### cm_error_mv
 
-The brief's 20 mV keeps both outputs of the 0.5 V peak differential swing inside the range where the gain holds. CMFB capacitors: a clock edge of 1.2 V coupled through C_cc onto the CMFB node moves the output common mode by C_cc VDD/(2 C2). The layout keeps C_cc (net, per clock edge) within 0.5 fF (clock tracks shielded by a supply track); giving that 20 % of the budget: 2 C2 >= 0.5 fF * 1.2 V / 4 mV, C2 >= 75.0 fF: square side 7.1 um (75.6 fF at 1.5 fF/um2, 4.0 mV at the coupling limit); C1 = C2. kT/C of 2 C2: 166 uV rms. The rest of the budget is for the switches' own charge injection and the CMFB's static error.
+The block's budget: the swing margin of 0.1 V peak differential over R1's 0.4 V is 50 mV on each output; a common-mode error moves both outputs the same way and may take 40% of it: 20 mV. CMFB capacitors: a clock edge of 1.2 V coupled through C_cc onto the CMFB node moves the output common mode by C_cc VDD/(2 C2). The layout keeps C_cc (net, per clock edge) within 0.5 fF (clock tracks shielded by a supply track); giving that 20 % of the budget: 2 C2 >= 0.5 fF * 1.2 V / 4 mV, C2 >= 75.0 fF: square side 7.1 um (75.6 fF at 1.5 fF/um2, 4.0 mV at the coupling limit); C1 = C2. kT/C of 2 C2: 166 uV rms. The rest of the budget is for the switches' own charge injection and the CMFB's static error.
 
 ### cmfb_settle_us
 
@@ -101,7 +103,7 @@ The biquad's tone settles with its envelope time constant Q/(pi f0) = 16 us; the
 
 ### supply_current_ua
 
-The brief's 120 uA per OTA: two OTAs plus B1 and the switch drivers stay inside R5's 400 uA. Design: ibias 10 uA, tail 20 uA, fold sources 2 x 15 uA, bias and replica branches.
+The block's share of R5 (400 uA for everything laid out): 30% for each of the biquad's two OTAs, 120 uA, leaving 160 uA for B1 and the switch drivers. Design: ibias 10 uA, tail 20 uA, fold sources 2 x 15 uA, bias and replica branches.
 
 ## Design derivation
 
@@ -134,104 +136,104 @@ Topology (Practical Design of Analog Sinewave Generators, section 3.3.3: a one-s
 | corner | dc_gain_db | ugf_mhz | phase_margin_deg | pm_beta_deg | settling_ns | slew_v_per_us | swing_vpk_diff | cm_error_mv | cmfb_settle_us | supply_current_ua |
 |---|---|---|---|---|---|---|---|---|---|---|
 | limit | >= 61.6 dB | >= 17.2 MHz | >= 60 deg | >= 60 deg | <= 302.5 ns | >= 6.7 V/us | >= 0.5 V | <= 20 mV | <= 10 us | <= 120 uA |
-| mos_tt-cap_typ-res_typ | 63.054 (x-check 63.053) | 35.25 (x-check 35.072) | 71.25 (x-check 75.884) | 81.901 (x-check 84.469) | 80.014 (x-check 72.174) | 17.733 (x-check 17.669) | 0.51857 (x-check 0.52186) | 5.8008 (x-check 4.0647) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_tt-cap_typ-res_wcs | 63.054 (x-check 63.053) | 35.25 (x-check 35.072) | 71.25 (x-check 75.884) | 81.901 (x-check 84.469) | 80.014 (x-check 72.174) | 17.733 (x-check 17.669) | 0.51857 (x-check 0.52186) | 5.8008 (x-check 4.0647) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_tt-cap_typ-res_bcs | 63.054 (x-check 63.053) | 35.25 (x-check 35.072) | 71.25 (x-check 75.884) | 81.901 (x-check 84.469) | 80.014 (x-check 72.174) | 17.733 (x-check 17.669) | 0.51857 (x-check 0.52186) | 5.8008 (x-check 4.0647) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_tt-cap_wcs-res_typ | 63.054 (x-check 63.053) | 34.942 (x-check 34.754) | 71.411 (x-check 76.021) | 81.977 (x-check 84.525) | 81.844 (x-check 72.852) | 17.565 (x-check 17.669) | 0.51857 (x-check 0.52186) | 5.4518 (x-check 3.7143) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_tt-cap_wcs-res_wcs | 63.054 (x-check 63.053) | 34.942 (x-check 34.754) | 71.411 (x-check 76.021) | 81.977 (x-check 84.525) | 81.844 (x-check 72.852) | 17.565 (x-check 17.669) | 0.51857 (x-check 0.52186) | 5.4518 (x-check 3.7143) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_tt-cap_wcs-res_bcs | 63.054 (x-check 63.053) | 34.942 (x-check 34.754) | 71.411 (x-check 76.021) | 81.977 (x-check 84.525) | 81.844 (x-check 72.852) | 17.565 (x-check 17.669) | 0.51857 (x-check 0.52186) | 5.4518 (x-check 3.7143) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_tt-cap_bcs-res_typ | 63.054 (x-check 63.053) | 35.569 (x-check 35.395) | 71.084 (x-check 75.743) | 81.824 (x-check 84.413) | 78.197 (x-check 71.502) | 17.91 (x-check 17.669) | 0.51857 (x-check 0.52186) | 6.223 (x-check 4.4887) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_tt-cap_bcs-res_wcs | 63.054 (x-check 63.053) | 35.569 (x-check 35.395) | 71.084 (x-check 75.743) | 81.824 (x-check 84.413) | 78.197 (x-check 71.502) | 17.91 (x-check 17.669) | 0.51857 (x-check 0.52186) | 6.223 (x-check 4.4887) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_tt-cap_bcs-res_bcs | 63.054 (x-check 63.053) | 35.569 (x-check 35.395) | 71.084 (x-check 75.743) | 81.824 (x-check 84.413) | 78.197 (x-check 71.502) | 17.91 (x-check 17.669) | 0.51857 (x-check 0.52186) | 6.223 (x-check 4.4887) | 4.0475 (x-check 4.0475) | 81.64 (x-check 81.64) |
-| mos_ss-cap_typ-res_typ | 63.309 (x-check 63.308) | 34.496 (x-check 34.384) | 71.222 (x-check 75.741) | 81.885 (x-check 84.392) | 85.1 (x-check 73.768) | 17.632 (x-check 17.669) | 0.52187 (x-check 0.52539) | 5.2273 (x-check 3.3294) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.99) |
-| mos_ss-cap_typ-res_wcs | 63.309 (x-check 63.308) | 34.496 (x-check 34.384) | 71.222 (x-check 75.741) | 81.885 (x-check 84.392) | 85.1 (x-check 73.768) | 17.632 (x-check 17.669) | 0.52187 (x-check 0.52539) | 5.2273 (x-check 3.3294) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.99) |
-| mos_ss-cap_typ-res_bcs | 63.309 (x-check 63.308) | 34.496 (x-check 34.384) | 71.222 (x-check 75.741) | 81.885 (x-check 84.392) | 85.1 (x-check 73.768) | 17.632 (x-check 17.669) | 0.52187 (x-check 0.52539) | 5.2273 (x-check 3.3294) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.99) |
-| mos_ss-cap_wcs-res_typ | 63.309 (x-check 63.308) | 34.189 (x-check 34.072) | 71.385 (x-check 75.879) | 81.963 (x-check 84.449) | 87.812 (x-check 74.476) | 17.473 (x-check 17.669) | 0.52187 (x-check 0.52539) | 4.9387 (x-check 3.0405) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.989) |
-| mos_ss-cap_wcs-res_wcs | 63.309 (x-check 63.308) | 34.189 (x-check 34.072) | 71.385 (x-check 75.879) | 81.963 (x-check 84.449) | 87.812 (x-check 74.476) | 17.473 (x-check 17.669) | 0.52187 (x-check 0.52539) | 4.9387 (x-check 3.0405) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.989) |
-| mos_ss-cap_wcs-res_bcs | 63.309 (x-check 63.308) | 34.189 (x-check 34.072) | 71.385 (x-check 75.879) | 81.963 (x-check 84.449) | 87.812 (x-check 74.476) | 17.473 (x-check 17.669) | 0.52187 (x-check 0.52539) | 4.9387 (x-check 3.0405) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.989) |
-| mos_ss-cap_bcs-res_typ | 63.309 (x-check 63.308) | 34.806 (x-check 34.702) | 71.056 (x-check 75.599) | 81.807 (x-check 84.335) | 82.468 (x-check 73.067) | 17.793 (x-check 17.669) | 0.52187 (x-check 0.52539) | 5.5764 (x-check 3.679) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.99) |
-| mos_ss-cap_bcs-res_wcs | 63.309 (x-check 63.308) | 34.806 (x-check 34.702) | 71.056 (x-check 75.599) | 81.807 (x-check 84.335) | 82.468 (x-check 73.067) | 17.793 (x-check 17.669) | 0.52187 (x-check 0.52539) | 5.5764 (x-check 3.679) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.99) |
-| mos_ss-cap_bcs-res_bcs | 63.309 (x-check 63.308) | 34.806 (x-check 34.702) | 71.056 (x-check 75.599) | 81.807 (x-check 84.335) | 82.468 (x-check 73.067) | 17.793 (x-check 17.669) | 0.52187 (x-check 0.52539) | 5.5764 (x-check 3.679) | 4.0475 (x-check 4.0475) | 78.989 (x-check 78.99) |
-| mos_ff-cap_typ-res_typ | 62.76 (x-check 62.76) | 36.2 (x-check 35.891) | 71.223 (x-check 76.009) | 81.906 (x-check 84.542) | 78.558 (x-check 70.397) | 17.92 (x-check 17.669) | 0.51633 (x-check 0.51943) | 6.8476 (x-check 5.2383) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_ff-cap_typ-res_wcs | 62.76 (x-check 62.76) | 36.2 (x-check 35.891) | 71.223 (x-check 76.009) | 81.906 (x-check 84.542) | 78.558 (x-check 70.397) | 17.92 (x-check 17.669) | 0.51633 (x-check 0.51943) | 6.8476 (x-check 5.2383) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_ff-cap_typ-res_bcs | 62.76 (x-check 62.76) | 36.2 (x-check 35.891) | 71.223 (x-check 76.009) | 81.906 (x-check 84.542) | 78.558 (x-check 70.397) | 17.92 (x-check 17.669) | 0.51633 (x-check 0.51943) | 6.8476 (x-check 5.2383) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_ff-cap_wcs-res_typ | 62.76 (x-check 62.76) | 35.856 (x-check 35.566) | 71.397 (x-check 76.146) | 81.98 (x-check 84.597) | 80.271 (x-check 71.042) | 17.704 (x-check 17.669) | 0.51633 (x-check 0.51943) | 6.396 (x-check 4.7853) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_ff-cap_wcs-res_wcs | 62.76 (x-check 62.76) | 35.856 (x-check 35.566) | 71.397 (x-check 76.146) | 81.98 (x-check 84.597) | 80.271 (x-check 71.042) | 17.704 (x-check 17.669) | 0.51633 (x-check 0.51943) | 6.396 (x-check 4.7853) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_ff-cap_wcs-res_bcs | 62.76 (x-check 62.76) | 35.856 (x-check 35.566) | 71.397 (x-check 76.146) | 81.98 (x-check 84.597) | 80.271 (x-check 71.042) | 17.704 (x-check 17.669) | 0.51633 (x-check 0.51943) | 6.396 (x-check 4.7853) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_ff-cap_bcs-res_typ | 62.76 (x-check 62.76) | 36.546 (x-check 36.222) | 71.048 (x-check 75.87) | 81.832 (x-check 84.486) | 76.851 (x-check 69.758) | 18.152 (x-check 17.669) | 0.51633 (x-check 0.51943) | 7.3949 (x-check 5.7859) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_ff-cap_bcs-res_wcs | 62.76 (x-check 62.76) | 36.546 (x-check 36.222) | 71.048 (x-check 75.87) | 81.832 (x-check 84.486) | 76.851 (x-check 69.758) | 18.152 (x-check 17.669) | 0.51633 (x-check 0.51943) | 7.3949 (x-check 5.7859) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_ff-cap_bcs-res_bcs | 62.76 (x-check 62.76) | 36.546 (x-check 36.222) | 71.048 (x-check 75.87) | 81.832 (x-check 84.486) | 76.851 (x-check 69.758) | 18.152 (x-check 17.669) | 0.51633 (x-check 0.51943) | 7.3949 (x-check 5.7859) | 4.0475 (x-check 4.0475) | 84.518 (x-check 84.519) |
-| mos_sf-cap_typ-res_typ | 62.597 (x-check 62.597) | 34.846 (x-check 34.69) | 71.543 (x-check 76.122) | 82.043 (x-check 84.558) | 81.345 (x-check 73.081) | 17.79 (x-check 17.669) | 0.51905 (x-check 0.52235) | 5.2387 (x-check 3.4712) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_sf-cap_typ-res_wcs | 62.597 (x-check 62.597) | 34.846 (x-check 34.69) | 71.543 (x-check 76.122) | 82.043 (x-check 84.558) | 81.345 (x-check 73.081) | 17.79 (x-check 17.669) | 0.51905 (x-check 0.52235) | 5.2387 (x-check 3.4712) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_sf-cap_typ-res_bcs | 62.597 (x-check 62.597) | 34.846 (x-check 34.69) | 71.543 (x-check 76.122) | 82.043 (x-check 84.558) | 81.345 (x-check 73.081) | 17.79 (x-check 17.669) | 0.51905 (x-check 0.52235) | 5.2387 (x-check 3.4712) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_sf-cap_wcs-res_typ | 62.597 (x-check 62.597) | 34.538 (x-check 34.375) | 71.703 (x-check 76.258) | 82.118 (x-check 84.612) | 83.211 (x-check 73.777) | 17.624 (x-check 17.669) | 0.51905 (x-check 0.52235) | 4.9363 (x-check 3.1679) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_sf-cap_wcs-res_wcs | 62.597 (x-check 62.597) | 34.538 (x-check 34.375) | 71.703 (x-check 76.258) | 82.118 (x-check 84.612) | 83.211 (x-check 73.777) | 17.624 (x-check 17.669) | 0.51905 (x-check 0.52235) | 4.9363 (x-check 3.1679) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_sf-cap_wcs-res_bcs | 62.597 (x-check 62.597) | 34.538 (x-check 34.375) | 71.703 (x-check 76.258) | 82.118 (x-check 84.612) | 83.211 (x-check 73.777) | 17.624 (x-check 17.669) | 0.51905 (x-check 0.52235) | 4.9363 (x-check 3.1679) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_sf-cap_bcs-res_typ | 62.597 (x-check 62.597) | 35.156 (x-check 35.011) | 71.382 (x-check 75.984) | 81.966 (x-check 84.502) | 79.499 (x-check 72.393) | 17.963 (x-check 17.669) | 0.51905 (x-check 0.52235) | 5.6045 (x-check 3.8381) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_sf-cap_bcs-res_wcs | 62.597 (x-check 62.597) | 35.156 (x-check 35.011) | 71.382 (x-check 75.984) | 81.966 (x-check 84.502) | 79.499 (x-check 72.393) | 17.963 (x-check 17.669) | 0.51905 (x-check 0.52235) | 5.6045 (x-check 3.8381) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_sf-cap_bcs-res_bcs | 62.597 (x-check 62.597) | 35.156 (x-check 35.011) | 71.382 (x-check 75.984) | 81.966 (x-check 84.502) | 79.499 (x-check 72.393) | 17.963 (x-check 17.669) | 0.51905 (x-check 0.52235) | 5.6045 (x-check 3.8381) | 4.0475 (x-check 4.0475) | 81.479 (x-check 81.48) |
-| mos_fs-cap_typ-res_typ | 63.487 (x-check 63.487) | 35.733 (x-check 35.51) | 70.934 (x-check 75.634) | 81.754 (x-check 84.377) | 78.941 (x-check 71.177) | 17.639 (x-check 17.669) | 0.51851 (x-check 0.52185) | 6.5449 (x-check 4.8279) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| mos_fs-cap_typ-res_wcs | 63.487 (x-check 63.487) | 35.733 (x-check 35.51) | 70.934 (x-check 75.634) | 81.754 (x-check 84.377) | 78.941 (x-check 71.177) | 17.639 (x-check 17.669) | 0.51851 (x-check 0.52185) | 6.5449 (x-check 4.8279) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| mos_fs-cap_typ-res_bcs | 63.487 (x-check 63.487) | 35.733 (x-check 35.51) | 70.934 (x-check 75.634) | 81.754 (x-check 84.377) | 78.941 (x-check 71.177) | 17.639 (x-check 17.669) | 0.51851 (x-check 0.52185) | 6.5449 (x-check 4.8279) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| mos_fs-cap_wcs-res_typ | 63.487 (x-check 63.487) | 35.4 (x-check 35.189) | 71.108 (x-check 75.773) | 81.83 (x-check 84.434) | 80.79 (x-check 71.836) | 17.464 (x-check 17.669) | 0.51851 (x-check 0.52185) | 6.1338 (x-check 4.4158) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| mos_fs-cap_wcs-res_wcs | 63.487 (x-check 63.487) | 35.4 (x-check 35.189) | 71.108 (x-check 75.773) | 81.83 (x-check 84.434) | 80.79 (x-check 71.836) | 17.464 (x-check 17.669) | 0.51851 (x-check 0.52185) | 6.1338 (x-check 4.4158) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| mos_fs-cap_wcs-res_bcs | 63.487 (x-check 63.487) | 35.4 (x-check 35.189) | 71.108 (x-check 75.773) | 81.83 (x-check 84.434) | 80.79 (x-check 71.836) | 17.464 (x-check 17.669) | 0.51851 (x-check 0.52185) | 6.1338 (x-check 4.4158) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| mos_fs-cap_bcs-res_typ | 63.487 (x-check 63.487) | 36.078 (x-check 35.837) | 70.755 (x-check 75.491) | 81.677 (x-check 84.319) | 77.102 (x-check 70.524) | 17.823 (x-check 17.669) | 0.51851 (x-check 0.52185) | 7.0419 (x-check 5.3262) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| mos_fs-cap_bcs-res_wcs | 63.487 (x-check 63.487) | 36.078 (x-check 35.837) | 70.755 (x-check 75.491) | 81.677 (x-check 84.319) | 77.102 (x-check 70.524) | 17.823 (x-check 17.669) | 0.51851 (x-check 0.52185) | 7.0419 (x-check 5.3262) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| mos_fs-cap_bcs-res_bcs | 63.487 (x-check 63.487) | 36.078 (x-check 35.837) | 70.755 (x-check 75.491) | 81.677 (x-check 84.319) | 77.102 (x-check 70.524) | 17.823 (x-check 17.669) | 0.51851 (x-check 0.52185) | 7.0419 (x-check 5.3262) | 4.0475 (x-check 4.0475) | 81.836 (x-check 81.836) |
-| worst | low 62.597 at mos_sf-cap_typ-res_typ | low 34.189 at mos_ss-cap_wcs-res_typ | low 70.755 at mos_fs-cap_bcs-res_typ | low 81.677 at mos_fs-cap_bcs-res_typ | high 87.812 at mos_ss-cap_wcs-res_typ | low 17.464 at mos_fs-cap_wcs-res_typ | low 0.51633 at mos_ff-cap_typ-res_typ | high 7.3949 at mos_ff-cap_bcs-res_typ | high 4.0475 at mos_tt-cap_typ-res_typ | high 84.518 at mos_ff-cap_typ-res_typ |
+| mos_tt-cap_typ-res_typ | 63.051 (x-check 63.053, agrees) | 32.261 (x-check 32.218, agrees) | 71.265 (x-check 71.03, agrees) | 81.908 (x-check 81.874, agrees) | 79.627 (x-check 79.478, agrees) | 16.947 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 7.091 (x-check 7.0918, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_tt-cap_typ-res_wcs | 63.051 (x-check 63.053, agrees) | 32.261 (x-check 32.218, agrees) | 71.265 (x-check 71.03, agrees) | 81.908 (x-check 81.874, agrees) | 79.627 (x-check 79.478, agrees) | 16.947 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 7.091 (x-check 7.0918, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_tt-cap_typ-res_bcs | 63.051 (x-check 63.053, agrees) | 32.261 (x-check 32.218, agrees) | 71.265 (x-check 71.03, agrees) | 81.908 (x-check 81.874, agrees) | 79.627 (x-check 79.478, agrees) | 16.947 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 7.091 (x-check 7.0918, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_tt-cap_wcs-res_typ | 63.051 (x-check 63.053, agrees) | 31.741 (x-check 31.722, agrees) | 71.426 (x-check 71.214, agrees) | 81.983 (x-check 81.944, agrees) | 81.35 (x-check 80.796, agrees) | 16.896 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 6.5962 (x-check 6.5963, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_tt-cap_wcs-res_wcs | 63.051 (x-check 63.053, agrees) | 31.741 (x-check 31.722, agrees) | 71.426 (x-check 71.214, agrees) | 81.983 (x-check 81.944, agrees) | 81.35 (x-check 80.796, agrees) | 16.896 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 6.5962 (x-check 6.5963, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_tt-cap_wcs-res_bcs | 63.051 (x-check 63.053, agrees) | 31.741 (x-check 31.722, agrees) | 71.426 (x-check 71.214, agrees) | 81.983 (x-check 81.944, agrees) | 81.35 (x-check 80.796, agrees) | 16.896 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 6.5962 (x-check 6.5963, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_tt-cap_bcs-res_typ | 63.051 (x-check 63.053, agrees) | 32.793 (x-check 32.728, agrees) | 71.1 (x-check 70.844, agrees) | 81.831 (x-check 81.802, agrees) | 77.908 (x-check 78.178, agrees) | 17.145 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 7.6897 (x-check 7.6887, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_tt-cap_bcs-res_wcs | 63.051 (x-check 63.053, agrees) | 32.793 (x-check 32.728, agrees) | 71.1 (x-check 70.844, agrees) | 81.831 (x-check 81.802, agrees) | 77.908 (x-check 78.178, agrees) | 17.145 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 7.6897 (x-check 7.6887, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_tt-cap_bcs-res_bcs | 63.051 (x-check 63.053, agrees) | 32.793 (x-check 32.728, agrees) | 71.1 (x-check 70.844, agrees) | 81.831 (x-check 81.802, agrees) | 77.908 (x-check 78.178, agrees) | 17.145 (x-check 17.669, agrees) | 0.51849 (x-check 0.52177, agrees) | 7.6897 (x-check 7.6887, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.639 (x-check 81.64, agrees) |
+| mos_ss-cap_typ-res_typ | 63.309 (x-check 63.308, agrees) | 32.007 (x-check 31.948, agrees) | 71.237 (x-check 71.058, agrees) | 81.893 (x-check 81.845, agrees) | 81.45 (x-check 80.913, agrees) | 17.041 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 6.6635 (x-check 6.6655, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ss-cap_typ-res_wcs | 63.309 (x-check 63.308, agrees) | 32.007 (x-check 31.948, agrees) | 71.237 (x-check 71.058, agrees) | 81.893 (x-check 81.845, agrees) | 81.45 (x-check 80.913, agrees) | 17.041 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 6.6635 (x-check 6.6655, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ss-cap_typ-res_bcs | 63.309 (x-check 63.308, agrees) | 32.007 (x-check 31.948, agrees) | 71.237 (x-check 71.058, agrees) | 81.893 (x-check 81.845, agrees) | 81.45 (x-check 80.913, agrees) | 17.041 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 6.6635 (x-check 6.6655, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ss-cap_wcs-res_typ | 63.309 (x-check 63.308, agrees) | 31.593 (x-check 31.546, agrees) | 71.4 (x-check 71.245, agrees) | 81.97 (x-check 81.918, agrees) | 83.319 (x-check 82.214, agrees) | 16.881 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 6.2236 (x-check 6.226, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ss-cap_wcs-res_wcs | 63.309 (x-check 63.308, agrees) | 31.593 (x-check 31.546, agrees) | 71.4 (x-check 71.245, agrees) | 81.97 (x-check 81.918, agrees) | 83.319 (x-check 82.214, agrees) | 16.881 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 6.2236 (x-check 6.226, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ss-cap_wcs-res_bcs | 63.309 (x-check 63.308, agrees) | 31.593 (x-check 31.546, agrees) | 71.4 (x-check 71.245, agrees) | 81.97 (x-check 81.918, agrees) | 83.319 (x-check 82.214, agrees) | 16.881 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 6.2236 (x-check 6.226, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ss-cap_bcs-res_typ | 63.309 (x-check 63.308, agrees) | 32.444 (x-check 32.37, agrees) | 71.072 (x-check 70.869, agrees) | 81.814 (x-check 81.773, agrees) | 79.589 (x-check 79.622, agrees) | 17.209 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 7.1945 (x-check 7.1959, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ss-cap_bcs-res_wcs | 63.309 (x-check 63.308, agrees) | 32.444 (x-check 32.37, agrees) | 71.072 (x-check 70.869, agrees) | 81.814 (x-check 81.773, agrees) | 79.589 (x-check 79.622, agrees) | 17.209 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 7.1945 (x-check 7.1959, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ss-cap_bcs-res_bcs | 63.309 (x-check 63.308, agrees) | 32.444 (x-check 32.37, agrees) | 71.072 (x-check 70.869, agrees) | 81.814 (x-check 81.773, agrees) | 79.589 (x-check 79.622, agrees) | 17.209 (x-check 17.669, agrees) | 0.52184 (x-check 0.52534, agrees) | 7.1945 (x-check 7.1959, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.989 (x-check 78.99, agrees) |
+| mos_ff-cap_typ-res_typ | 62.758 (x-check 62.76, agrees) | 33.028 (x-check 32.957, agrees) | 71.239 (x-check 70.973, agrees) | 81.913 (x-check 81.894, agrees) | 78.481 (x-check 77.583, agrees) | 17.381 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 8.127 (x-check 8.1224, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.519, agrees) |
+| mos_ff-cap_typ-res_wcs | 62.758 (x-check 62.76, agrees) | 33.028 (x-check 32.957, agrees) | 71.239 (x-check 70.973, agrees) | 81.913 (x-check 81.894, agrees) | 78.481 (x-check 77.583, agrees) | 17.381 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 8.127 (x-check 8.1224, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.519, agrees) |
+| mos_ff-cap_typ-res_bcs | 62.758 (x-check 62.76, agrees) | 33.028 (x-check 32.957, agrees) | 71.239 (x-check 70.973, agrees) | 81.913 (x-check 81.894, agrees) | 78.481 (x-check 77.583, agrees) | 17.381 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 8.127 (x-check 8.1224, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.519, agrees) |
+| mos_ff-cap_wcs-res_typ | 62.758 (x-check 62.76, agrees) | 32.484 (x-check 32.433, agrees) | 71.412 (x-check 71.153, agrees) | 81.987 (x-check 81.963, agrees) | 80.121 (x-check 78.877, agrees) | 17.082 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 7.5232 (x-check 7.5202, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.518, agrees) |
+| mos_ff-cap_wcs-res_wcs | 62.758 (x-check 62.76, agrees) | 32.484 (x-check 32.433, agrees) | 71.412 (x-check 71.153, agrees) | 81.987 (x-check 81.963, agrees) | 80.121 (x-check 78.877, agrees) | 17.082 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 7.5232 (x-check 7.5202, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.518, agrees) |
+| mos_ff-cap_wcs-res_bcs | 62.758 (x-check 62.76, agrees) | 32.484 (x-check 32.433, agrees) | 71.412 (x-check 71.153, agrees) | 81.987 (x-check 81.963, agrees) | 80.121 (x-check 78.877, agrees) | 17.082 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 7.5232 (x-check 7.5202, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.518, agrees) |
+| mos_ff-cap_bcs-res_typ | 62.758 (x-check 62.76, agrees) | 33.583 (x-check 33.5, agrees) | 71.064 (x-check 70.79, agrees) | 81.838 (x-check 81.824, agrees) | 76.842 (x-check 76.186, agrees) | 17.699 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 8.8578 (x-check 8.8512, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.519, agrees) |
+| mos_ff-cap_bcs-res_wcs | 62.758 (x-check 62.76, agrees) | 33.583 (x-check 33.5, agrees) | 71.064 (x-check 70.79, agrees) | 81.838 (x-check 81.824, agrees) | 76.842 (x-check 76.186, agrees) | 17.699 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 8.8578 (x-check 8.8512, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.519, agrees) |
+| mos_ff-cap_bcs-res_bcs | 62.758 (x-check 62.76, agrees) | 33.583 (x-check 33.5, agrees) | 71.064 (x-check 70.79, agrees) | 81.838 (x-check 81.824, agrees) | 76.842 (x-check 76.186, agrees) | 17.699 (x-check 17.669, agrees) | 0.51621 (x-check 0.51927, agrees) | 8.8578 (x-check 8.8512, agrees) | 4.0475 (x-check 4.0475, agrees) | 84.518 (x-check 84.519, agrees) |
+| mos_sf-cap_typ-res_typ | 62.596 (x-check 62.597, agrees) | 31.858 (x-check 31.835, agrees) | 71.558 (x-check 71.354, agrees) | 82.049 (x-check 82.009, agrees) | 80.861 (x-check 80.46, agrees) | 17.127 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 6.545 (x-check 6.5471, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_sf-cap_typ-res_wcs | 62.596 (x-check 62.597, agrees) | 31.858 (x-check 31.835, agrees) | 71.558 (x-check 71.354, agrees) | 82.049 (x-check 82.009, agrees) | 80.861 (x-check 80.46, agrees) | 17.127 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 6.545 (x-check 6.5471, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_sf-cap_typ-res_bcs | 62.596 (x-check 62.597, agrees) | 31.858 (x-check 31.835, agrees) | 71.558 (x-check 71.354, agrees) | 82.049 (x-check 82.009, agrees) | 80.861 (x-check 80.46, agrees) | 17.127 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 6.545 (x-check 6.5471, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_sf-cap_wcs-res_typ | 62.596 (x-check 62.597, agrees) | 31.368 (x-check 31.342, agrees) | 71.718 (x-check 71.537, agrees) | 82.125 (x-check 82.079, agrees) | 82.59 (x-check 81.811, agrees) | 16.907 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 6.1002 (x-check 6.1026, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_sf-cap_wcs-res_wcs | 62.596 (x-check 62.597, agrees) | 31.368 (x-check 31.342, agrees) | 71.718 (x-check 71.537, agrees) | 82.125 (x-check 82.079, agrees) | 82.59 (x-check 81.811, agrees) | 16.907 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 6.1002 (x-check 6.1026, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_sf-cap_wcs-res_bcs | 62.596 (x-check 62.597, agrees) | 31.368 (x-check 31.342, agrees) | 71.718 (x-check 71.537, agrees) | 82.125 (x-check 82.079, agrees) | 82.59 (x-check 81.811, agrees) | 16.907 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 6.1002 (x-check 6.1026, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_sf-cap_bcs-res_typ | 62.596 (x-check 62.597, agrees) | 32.39 (x-check 32.342, agrees) | 71.396 (x-check 71.169, agrees) | 81.973 (x-check 81.938, agrees) | 79.137 (x-check 79.128, agrees) | 17.236 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 7.0834 (x-check 7.0842, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_sf-cap_bcs-res_wcs | 62.596 (x-check 62.597, agrees) | 32.39 (x-check 32.342, agrees) | 71.396 (x-check 71.169, agrees) | 81.973 (x-check 81.938, agrees) | 79.137 (x-check 79.128, agrees) | 17.236 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 7.0834 (x-check 7.0842, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_sf-cap_bcs-res_bcs | 62.596 (x-check 62.597, agrees) | 32.39 (x-check 32.342, agrees) | 71.396 (x-check 71.169, agrees) | 81.973 (x-check 81.938, agrees) | 79.137 (x-check 79.128, agrees) | 17.236 (x-check 17.669, agrees) | 0.51899 (x-check 0.52227, agrees) | 7.0834 (x-check 7.0842, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.479 (x-check 81.48, agrees) |
+| mos_fs-cap_typ-res_typ | 63.487 (x-check 63.487, agrees) | 32.711 (x-check 32.648, agrees) | 70.951 (x-check 70.691, agrees) | 81.761 (x-check 81.734, agrees) | 78.586 (x-check 78.401, agrees) | 16.841 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 7.9626 (x-check 7.9602, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.836, agrees) |
+| mos_fs-cap_typ-res_wcs | 63.487 (x-check 63.487, agrees) | 32.711 (x-check 32.648, agrees) | 70.951 (x-check 70.691, agrees) | 81.761 (x-check 81.734, agrees) | 78.586 (x-check 78.401, agrees) | 16.841 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 7.9626 (x-check 7.9602, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.836, agrees) |
+| mos_fs-cap_typ-res_bcs | 63.487 (x-check 63.487, agrees) | 32.711 (x-check 32.648, agrees) | 70.951 (x-check 70.691, agrees) | 81.761 (x-check 81.734, agrees) | 78.586 (x-check 78.401, agrees) | 16.841 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 7.9626 (x-check 7.9602, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.836, agrees) |
+| mos_fs-cap_wcs-res_typ | 63.487 (x-check 63.487, agrees) | 32.19 (x-check 32.15, agrees) | 71.122 (x-check 70.875, agrees) | 81.837 (x-check 81.805, agrees) | 80.307 (x-check 79.684, agrees) | 16.886 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 7.4112 (x-check 7.4103, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.836, agrees) |
+| mos_fs-cap_wcs-res_wcs | 63.487 (x-check 63.487, agrees) | 32.19 (x-check 32.15, agrees) | 71.122 (x-check 70.875, agrees) | 81.837 (x-check 81.805, agrees) | 80.307 (x-check 79.684, agrees) | 16.886 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 7.4112 (x-check 7.4103, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.836, agrees) |
+| mos_fs-cap_wcs-res_bcs | 63.487 (x-check 63.487, agrees) | 32.19 (x-check 32.15, agrees) | 71.122 (x-check 70.875, agrees) | 81.837 (x-check 81.805, agrees) | 80.307 (x-check 79.684, agrees) | 16.886 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 7.4112 (x-check 7.4103, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.836, agrees) |
+| mos_fs-cap_bcs-res_typ | 63.487 (x-check 63.487, agrees) | 33.245 (x-check 33.167, agrees) | 70.772 (x-check 70.505, agrees) | 81.684 (x-check 81.663, agrees) | 76.865 (x-check 77.051, agrees) | 17.117 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 8.6302 (x-check 8.6261, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.837, agrees) |
+| mos_fs-cap_bcs-res_wcs | 63.487 (x-check 63.487, agrees) | 33.245 (x-check 33.167, agrees) | 70.772 (x-check 70.505, agrees) | 81.684 (x-check 81.663, agrees) | 76.865 (x-check 77.051, agrees) | 17.117 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 8.6302 (x-check 8.6261, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.837, agrees) |
+| mos_fs-cap_bcs-res_bcs | 63.487 (x-check 63.487, agrees) | 33.245 (x-check 33.167, agrees) | 70.772 (x-check 70.505, agrees) | 81.684 (x-check 81.663, agrees) | 76.865 (x-check 77.051, agrees) | 17.117 (x-check 17.669, agrees) | 0.51844 (x-check 0.52176, agrees) | 8.6302 (x-check 8.6261, agrees) | 4.0475 (x-check 4.0475, agrees) | 81.836 (x-check 81.837, agrees) |
+| worst | low 62.596 at mos_sf-cap_typ-res_typ | low 31.368 at mos_sf-cap_wcs-res_typ | low 70.772 at mos_fs-cap_bcs-res_typ | low 81.684 at mos_fs-cap_bcs-res_typ | high 83.319 at mos_ss-cap_wcs-res_typ | low 16.841 at mos_fs-cap_typ-res_typ | low 0.51621 at mos_ff-cap_typ-res_typ | high 8.8578 at mos_ff-cap_bcs-res_typ | high 4.0475 at mos_tt-cap_typ-res_typ | high 84.518 at mos_ff-cap_typ-res_typ |
 
 ## Values per corner: extracted
 
 | corner | dc_gain_db | ugf_mhz | phase_margin_deg | pm_beta_deg | settling_ns | slew_v_per_us | swing_vpk_diff | cm_error_mv | cmfb_settle_us | supply_current_ua |
 |---|---|---|---|---|---|---|---|---|---|---|
 | limit | >= 61.6 dB | >= 17.2 MHz | >= 60 deg | >= 60 deg | <= 302.5 ns | >= 6.7 V/us | >= 0.5 V | <= 20 mV | <= 10 us | <= 120 uA |
-| mos_tt-cap_typ-res_typ | 64.355 (x-check 64.354) | 31.183 (x-check 29.992) | 65.681 (x-check 70.464) | 79.114 (x-check 82.229) | 95.251 (x-check 79.914) | 14.47 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.588 (x-check 3.3698) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_tt-cap_typ-res_wcs | 64.355 (x-check 64.354) | 31.183 (x-check 29.992) | 65.681 (x-check 70.464) | 79.114 (x-check 82.229) | 95.251 (x-check 79.914) | 14.47 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.588 (x-check 3.3698) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_tt-cap_typ-res_bcs | 64.355 (x-check 64.354) | 31.183 (x-check 29.992) | 65.681 (x-check 70.464) | 79.114 (x-check 82.229) | 95.251 (x-check 79.914) | 14.47 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.588 (x-check 3.3698) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_tt-cap_wcs-res_typ | 64.355 (x-check 64.354) | 30.948 (x-check 29.767) | 65.855 (x-check 70.615) | 79.202 (x-check 82.298) | 97.431 (x-check 80.572) | 14.359 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.3824 (x-check 3.2013) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_tt-cap_wcs-res_wcs | 64.355 (x-check 64.354) | 30.948 (x-check 29.767) | 65.855 (x-check 70.615) | 79.202 (x-check 82.298) | 97.431 (x-check 80.572) | 14.359 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.3824 (x-check 3.2013) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_tt-cap_wcs-res_bcs | 64.355 (x-check 64.354) | 30.948 (x-check 29.767) | 65.855 (x-check 70.615) | 79.202 (x-check 82.298) | 97.431 (x-check 80.572) | 14.359 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.3824 (x-check 3.2013) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_tt-cap_bcs-res_typ | 64.355 (x-check 64.354) | 31.421 (x-check 30.221) | 65.506 (x-check 70.311) | 79.026 (x-check 82.159) | 93.064 (x-check 79.261) | 14.587 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.8316 (x-check 3.5682) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_tt-cap_bcs-res_wcs | 64.355 (x-check 64.354) | 31.421 (x-check 30.221) | 65.506 (x-check 70.311) | 79.026 (x-check 82.159) | 93.064 (x-check 79.261) | 14.587 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.8316 (x-check 3.5682) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_tt-cap_bcs-res_bcs | 64.355 (x-check 64.354) | 31.421 (x-check 30.221) | 65.506 (x-check 70.311) | 79.026 (x-check 82.159) | 93.064 (x-check 79.261) | 14.587 (x-check 17.669) | 0.51603 (x-check 0.51902) | 5.8316 (x-check 3.5682) | 4.0475 (x-check 4.0475) | 80.631 (x-check 80.632) |
-| mos_ss-cap_typ-res_typ | 64.536 (x-check 64.536) | 30.476 (x-check 29.351) | 65.553 (x-check 70.215) | 79.037 (x-check 82.09) | 110.14 (x-check 81.699) | 14.569 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.4946 (x-check 3.0873) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ss-cap_typ-res_wcs | 64.536 (x-check 64.536) | 30.476 (x-check 29.351) | 65.553 (x-check 70.215) | 79.037 (x-check 82.09) | 110.14 (x-check 81.699) | 14.569 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.4946 (x-check 3.0873) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ss-cap_typ-res_bcs | 64.536 (x-check 64.536) | 30.476 (x-check 29.351) | 65.553 (x-check 70.215) | 79.037 (x-check 82.09) | 110.14 (x-check 81.699) | 14.569 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.4946 (x-check 3.0873) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ss-cap_wcs-res_typ | 64.536 (x-check 64.536) | 30.242 (x-check 29.131) | 65.73 (x-check 70.368) | 79.127 (x-check 82.16) | 113.5 (x-check 82.386) | 14.451 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.3147 (x-check 2.9477) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ss-cap_wcs-res_wcs | 64.536 (x-check 64.536) | 30.242 (x-check 29.131) | 65.73 (x-check 70.368) | 79.127 (x-check 82.16) | 113.5 (x-check 82.386) | 14.451 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.3147 (x-check 2.9477) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ss-cap_wcs-res_bcs | 64.536 (x-check 64.536) | 30.242 (x-check 29.131) | 65.73 (x-check 70.368) | 79.127 (x-check 82.16) | 113.5 (x-check 82.386) | 14.451 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.3147 (x-check 2.9477) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ss-cap_bcs-res_typ | 64.536 (x-check 64.536) | 30.712 (x-check 29.575) | 65.374 (x-check 70.061) | 78.946 (x-check 82.019) | 106.78 (x-check 81.018) | 14.69 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.7068 (x-check 3.2504) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ss-cap_bcs-res_wcs | 64.536 (x-check 64.536) | 30.712 (x-check 29.575) | 65.374 (x-check 70.061) | 78.946 (x-check 82.019) | 106.78 (x-check 81.018) | 14.69 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.7068 (x-check 3.2504) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ss-cap_bcs-res_bcs | 64.536 (x-check 64.536) | 30.712 (x-check 29.575) | 65.374 (x-check 70.061) | 78.946 (x-check 82.019) | 106.78 (x-check 81.018) | 14.69 (x-check 17.669) | 0.51934 (x-check 0.52265) | 5.7068 (x-check 3.2504) | 4.0475 (x-check 4.0475) | 78.057 (x-check 78.058) |
-| mos_ff-cap_typ-res_typ | 64.151 (x-check 64.151) | 32.042 (x-check 30.75) | 65.78 (x-check 70.707) | 79.189 (x-check 82.368) | 91.906 (x-check 77.931) | 14.389 (x-check 17.669) | 0.51378 (x-check 0.51648) | 5.9792 (x-check 3.9306) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_ff-cap_typ-res_wcs | 64.151 (x-check 64.151) | 32.042 (x-check 30.75) | 65.78 (x-check 70.707) | 79.189 (x-check 82.368) | 91.906 (x-check 77.931) | 14.389 (x-check 17.669) | 0.51378 (x-check 0.51648) | 5.9792 (x-check 3.9306) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_ff-cap_typ-res_bcs | 64.151 (x-check 64.151) | 32.042 (x-check 30.75) | 65.78 (x-check 70.707) | 79.189 (x-check 82.368) | 91.906 (x-check 77.931) | 14.389 (x-check 17.669) | 0.51378 (x-check 0.51648) | 5.9792 (x-check 3.9306) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_ff-cap_wcs-res_typ | 64.151 (x-check 64.151) | 31.78 (x-check 30.519) | 65.965 (x-check 70.857) | 79.274 (x-check 82.436) | 93.735 (x-check 78.557) | 14.273 (x-check 17.669) | 0.51378 (x-check 0.51648) | 5.7203 (x-check 3.7058) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_ff-cap_wcs-res_wcs | 64.151 (x-check 64.151) | 31.78 (x-check 30.519) | 65.965 (x-check 70.857) | 79.274 (x-check 82.436) | 93.735 (x-check 78.557) | 14.273 (x-check 17.669) | 0.51378 (x-check 0.51648) | 5.7203 (x-check 3.7058) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_ff-cap_wcs-res_bcs | 64.151 (x-check 64.151) | 31.78 (x-check 30.519) | 65.965 (x-check 70.857) | 79.274 (x-check 82.436) | 93.735 (x-check 78.557) | 14.273 (x-check 17.669) | 0.51378 (x-check 0.51648) | 5.7203 (x-check 3.7058) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_ff-cap_bcs-res_typ | 64.151 (x-check 64.151) | 32.306 (x-check 30.985) | 65.594 (x-check 70.555) | 79.095 (x-check 82.3) | 90.067 (x-check 77.248) | 14.508 (x-check 17.669) | 0.51378 (x-check 0.51648) | 6.2874 (x-check 4.1971) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_ff-cap_bcs-res_wcs | 64.151 (x-check 64.151) | 32.306 (x-check 30.985) | 65.594 (x-check 70.555) | 79.095 (x-check 82.3) | 90.067 (x-check 77.248) | 14.508 (x-check 17.669) | 0.51378 (x-check 0.51648) | 6.2874 (x-check 4.1971) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_ff-cap_bcs-res_bcs | 64.151 (x-check 64.151) | 32.306 (x-check 30.985) | 65.594 (x-check 70.555) | 79.095 (x-check 82.3) | 90.067 (x-check 77.248) | 14.508 (x-check 17.669) | 0.51378 (x-check 0.51648) | 6.2874 (x-check 4.1971) | 4.0475 (x-check 4.0475) | 83.415 (x-check 83.416) |
-| mos_sf-cap_typ-res_typ | 63.934 (x-check 63.934) | 30.869 (x-check 29.713) | 66.11 (x-check 70.851) | 79.337 (x-check 82.391) | 97.592 (x-check 80.858) | 14.53 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.3307 (x-check 3.0824) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_sf-cap_typ-res_wcs | 63.934 (x-check 63.934) | 30.869 (x-check 29.713) | 66.11 (x-check 70.851) | 79.337 (x-check 82.391) | 97.592 (x-check 80.858) | 14.53 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.3307 (x-check 3.0824) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_sf-cap_typ-res_bcs | 63.934 (x-check 63.934) | 30.869 (x-check 29.713) | 66.11 (x-check 70.851) | 79.337 (x-check 82.391) | 97.592 (x-check 80.858) | 14.53 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.3307 (x-check 3.0824) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_sf-cap_wcs-res_typ | 63.934 (x-check 63.934) | 30.633 (x-check 29.489) | 66.283 (x-check 71) | 79.424 (x-check 82.459) | 99.778 (x-check 81.532) | 14.417 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.1423 (x-check 2.9317) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_sf-cap_wcs-res_wcs | 63.934 (x-check 63.934) | 30.633 (x-check 29.489) | 66.283 (x-check 71) | 79.424 (x-check 82.459) | 99.778 (x-check 81.532) | 14.417 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.1423 (x-check 2.9317) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_sf-cap_wcs-res_bcs | 63.934 (x-check 63.934) | 30.633 (x-check 29.489) | 66.283 (x-check 71) | 79.424 (x-check 82.459) | 99.778 (x-check 81.532) | 14.417 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.1423 (x-check 2.9317) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_sf-cap_bcs-res_typ | 63.934 (x-check 63.934) | 31.107 (x-check 29.941) | 65.936 (x-check 70.7) | 79.249 (x-check 82.323) | 95.404 (x-check 80.189) | 14.646 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.5529 (x-check 3.2592) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_sf-cap_bcs-res_wcs | 63.934 (x-check 63.934) | 31.107 (x-check 29.941) | 65.936 (x-check 70.7) | 79.249 (x-check 82.323) | 95.404 (x-check 80.189) | 14.646 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.5529 (x-check 3.2592) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_sf-cap_bcs-res_bcs | 63.934 (x-check 63.934) | 31.107 (x-check 29.941) | 65.936 (x-check 70.7) | 79.249 (x-check 82.323) | 95.404 (x-check 80.189) | 14.646 (x-check 17.669) | 0.51661 (x-check 0.51961) | 5.5529 (x-check 3.2592) | 4.0475 (x-check 4.0475) | 80.473 (x-check 80.474) |
-| mos_fs-cap_typ-res_typ | 64.761 (x-check 64.761) | 31.546 (x-check 30.32) | 65.246 (x-check 70.072) | 78.888 (x-check 82.065) | 92.23 (x-check 78.867) | 14.353 (x-check 17.669) | 0.51588 (x-check 0.5189) | 5.9351 (x-check 3.7449) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| mos_fs-cap_typ-res_wcs | 64.761 (x-check 64.761) | 31.546 (x-check 30.32) | 65.246 (x-check 70.072) | 78.888 (x-check 82.065) | 92.23 (x-check 78.867) | 14.353 (x-check 17.669) | 0.51588 (x-check 0.5189) | 5.9351 (x-check 3.7449) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| mos_fs-cap_typ-res_bcs | 64.761 (x-check 64.761) | 31.546 (x-check 30.32) | 65.246 (x-check 70.072) | 78.888 (x-check 82.065) | 92.23 (x-check 78.867) | 14.353 (x-check 17.669) | 0.51588 (x-check 0.5189) | 5.9351 (x-check 3.7449) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| mos_fs-cap_wcs-res_typ | 64.761 (x-check 64.761) | 31.311 (x-check 30.093) | 65.421 (x-check 70.225) | 78.976 (x-check 82.135) | 94.389 (x-check 79.507) | 14.245 (x-check 17.669) | 0.51588 (x-check 0.5189) | 5.7039 (x-check 3.5503) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| mos_fs-cap_wcs-res_wcs | 64.761 (x-check 64.761) | 31.311 (x-check 30.093) | 65.421 (x-check 70.225) | 78.976 (x-check 82.135) | 94.389 (x-check 79.507) | 14.245 (x-check 17.669) | 0.51588 (x-check 0.5189) | 5.7039 (x-check 3.5503) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| mos_fs-cap_wcs-res_bcs | 64.761 (x-check 64.761) | 31.311 (x-check 30.093) | 65.421 (x-check 70.225) | 78.976 (x-check 82.135) | 94.389 (x-check 79.507) | 14.245 (x-check 17.669) | 0.51588 (x-check 0.5189) | 5.7039 (x-check 3.5503) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| mos_fs-cap_bcs-res_typ | 64.761 (x-check 64.761) | 31.799 (x-check 30.55) | 65.061 (x-check 69.916) | 78.799 (x-check 81.993) | 90.051 (x-check 78.231) | 14.464 (x-check 17.669) | 0.51588 (x-check 0.5189) | 6.2093 (x-check 3.975) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| mos_fs-cap_bcs-res_wcs | 64.761 (x-check 64.761) | 31.799 (x-check 30.55) | 65.061 (x-check 69.916) | 78.799 (x-check 81.993) | 90.051 (x-check 78.231) | 14.464 (x-check 17.669) | 0.51588 (x-check 0.5189) | 6.2093 (x-check 3.975) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| mos_fs-cap_bcs-res_bcs | 64.761 (x-check 64.761) | 31.799 (x-check 30.55) | 65.061 (x-check 69.916) | 78.799 (x-check 81.993) | 90.051 (x-check 78.231) | 14.464 (x-check 17.669) | 0.51588 (x-check 0.5189) | 6.2093 (x-check 3.975) | 4.0475 (x-check 4.0475) | 80.822 (x-check 80.824) |
-| worst | low 63.934 at mos_sf-cap_typ-res_typ | low 30.242 at mos_ss-cap_wcs-res_typ | low 65.061 at mos_fs-cap_bcs-res_typ | low 78.799 at mos_fs-cap_bcs-res_typ | high 113.5 at mos_ss-cap_wcs-res_typ | low 14.245 at mos_fs-cap_wcs-res_typ | low 0.51378 at mos_ff-cap_typ-res_typ | high 6.2874 at mos_ff-cap_bcs-res_typ | high 4.0475 at mos_tt-cap_typ-res_typ | high 83.415 at mos_ff-cap_typ-res_typ |
+| mos_tt-cap_typ-res_typ | 64.354 (x-check 64.355, agrees) | 27.147 (x-check 27.072, agrees) | 65.702 (x-check 65.655, agrees) | 79.124 (x-check 79.031, agrees) | 93.122 (x-check 93.624, agrees) | 13.707 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 8.5874 (x-check 8.6367, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_tt-cap_typ-res_wcs | 64.354 (x-check 64.355, agrees) | 27.147 (x-check 27.072, agrees) | 65.702 (x-check 65.655, agrees) | 79.124 (x-check 79.031, agrees) | 93.122 (x-check 93.624, agrees) | 13.707 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 8.5874 (x-check 8.6367, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_tt-cap_typ-res_bcs | 64.354 (x-check 64.355, agrees) | 27.147 (x-check 27.072, agrees) | 65.702 (x-check 65.655, agrees) | 79.124 (x-check 79.031, agrees) | 93.122 (x-check 93.624, agrees) | 13.707 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 8.5874 (x-check 8.6367, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_tt-cap_wcs-res_typ | 64.354 (x-check 64.355, agrees) | 26.824 (x-check 26.748, agrees) | 65.875 (x-check 65.819, agrees) | 79.212 (x-check 79.122, agrees) | 94.995 (x-check 94.97, agrees) | 13.591 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 8.0236 (x-check 8.0724, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_tt-cap_wcs-res_wcs | 64.354 (x-check 64.355, agrees) | 26.824 (x-check 26.748, agrees) | 65.875 (x-check 65.819, agrees) | 79.212 (x-check 79.122, agrees) | 94.995 (x-check 94.97, agrees) | 13.591 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 8.0236 (x-check 8.0724, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_tt-cap_wcs-res_bcs | 64.354 (x-check 64.355, agrees) | 26.824 (x-check 26.748, agrees) | 65.875 (x-check 65.819, agrees) | 79.212 (x-check 79.122, agrees) | 94.995 (x-check 94.97, agrees) | 13.591 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 8.0236 (x-check 8.0724, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_tt-cap_bcs-res_typ | 64.354 (x-check 64.355, agrees) | 27.476 (x-check 27.408, agrees) | 65.527 (x-check 65.489, agrees) | 79.036 (x-check 78.939, agrees) | 91.231 (x-check 92.294, agrees) | 13.838 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 9.267 (x-check 9.3167, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_tt-cap_bcs-res_wcs | 64.354 (x-check 64.355, agrees) | 27.476 (x-check 27.408, agrees) | 65.527 (x-check 65.489, agrees) | 79.036 (x-check 78.939, agrees) | 91.231 (x-check 92.294, agrees) | 13.838 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 9.267 (x-check 9.3167, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_tt-cap_bcs-res_bcs | 64.354 (x-check 64.355, agrees) | 27.476 (x-check 27.408, agrees) | 65.527 (x-check 65.489, agrees) | 79.036 (x-check 78.939, agrees) | 91.231 (x-check 92.294, agrees) | 13.838 (x-check 17.669, agrees) | 0.51597 (x-check 0.51893, agrees) | 9.267 (x-check 9.3167, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.63 (x-check 80.631, agrees) |
+| mos_ss-cap_typ-res_typ | 64.536 (x-check 64.536, agrees) | 27.576 (x-check 27.458, agrees) | 65.574 (x-check 65.499, agrees) | 79.048 (x-check 78.961, agrees) | 96.552 (x-check 94.712, agrees) | 13.991 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 8.2846 (x-check 8.3385, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ss-cap_typ-res_wcs | 64.536 (x-check 64.536, agrees) | 27.576 (x-check 27.458, agrees) | 65.574 (x-check 65.499, agrees) | 79.048 (x-check 78.961, agrees) | 96.552 (x-check 94.712, agrees) | 13.991 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 8.2846 (x-check 8.3385, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ss-cap_typ-res_bcs | 64.536 (x-check 64.536, agrees) | 27.576 (x-check 27.458, agrees) | 65.574 (x-check 65.499, agrees) | 79.048 (x-check 78.961, agrees) | 96.552 (x-check 94.712, agrees) | 13.991 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 8.2846 (x-check 8.3385, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ss-cap_wcs-res_typ | 64.536 (x-check 64.536, agrees) | 27.345 (x-check 27.218, agrees) | 65.751 (x-check 65.667, agrees) | 79.138 (x-check 79.055, agrees) | 98.797 (x-check 95.974, agrees) | 13.886 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 7.7624 (x-check 7.8158, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ss-cap_wcs-res_wcs | 64.536 (x-check 64.536, agrees) | 27.345 (x-check 27.218, agrees) | 65.751 (x-check 65.667, agrees) | 79.138 (x-check 79.055, agrees) | 98.797 (x-check 95.974, agrees) | 13.886 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 7.7624 (x-check 7.8158, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ss-cap_wcs-res_bcs | 64.536 (x-check 64.536, agrees) | 27.345 (x-check 27.218, agrees) | 65.751 (x-check 65.667, agrees) | 79.138 (x-check 79.055, agrees) | 98.797 (x-check 95.974, agrees) | 13.886 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 7.7624 (x-check 7.8158, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ss-cap_bcs-res_typ | 64.536 (x-check 64.536, agrees) | 27.815 (x-check 27.708, agrees) | 65.395 (x-check 65.33, agrees) | 78.957 (x-check 78.867, agrees) | 94.286 (x-check 93.459, agrees) | 14.097 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 8.9134 (x-check 8.9679, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ss-cap_bcs-res_wcs | 64.536 (x-check 64.536, agrees) | 27.815 (x-check 27.708, agrees) | 65.395 (x-check 65.33, agrees) | 78.957 (x-check 78.867, agrees) | 94.286 (x-check 93.459, agrees) | 14.097 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 8.9134 (x-check 8.9679, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ss-cap_bcs-res_bcs | 64.536 (x-check 64.536, agrees) | 27.815 (x-check 27.708, agrees) | 65.395 (x-check 65.33, agrees) | 78.957 (x-check 78.867, agrees) | 94.286 (x-check 93.459, agrees) | 14.097 (x-check 17.669, agrees) | 0.5193 (x-check 0.5226, agrees) | 8.9134 (x-check 8.9679, agrees) | 4.0475 (x-check 4.0475, agrees) | 78.057 (x-check 78.058, agrees) |
+| mos_ff-cap_typ-res_typ | 64.149 (x-check 64.151, agrees) | 27.646 (x-check 27.585, agrees) | 65.801 (x-check 65.809, agrees) | 79.199 (x-check 79.097, agrees) | 91.852 (x-check 91.376, agrees) | 13.908 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 9.2401 (x-check 9.2821, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.415, agrees) |
+| mos_ff-cap_typ-res_wcs | 64.149 (x-check 64.151, agrees) | 27.646 (x-check 27.585, agrees) | 65.801 (x-check 65.809, agrees) | 79.199 (x-check 79.097, agrees) | 91.852 (x-check 91.376, agrees) | 13.908 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 9.2401 (x-check 9.2821, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.415, agrees) |
+| mos_ff-cap_typ-res_bcs | 64.149 (x-check 64.151, agrees) | 27.646 (x-check 27.585, agrees) | 65.801 (x-check 65.809, agrees) | 79.199 (x-check 79.097, agrees) | 91.852 (x-check 91.376, agrees) | 13.908 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 9.2401 (x-check 9.2821, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.415, agrees) |
+| mos_ff-cap_wcs-res_typ | 64.149 (x-check 64.151, agrees) | 27.298 (x-check 27.228, agrees) | 65.986 (x-check 65.969, agrees) | 79.284 (x-check 79.186, agrees) | 93.565 (x-check 92.678, agrees) | 13.733 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 8.5999 (x-check 8.6418, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.415, agrees) |
+| mos_ff-cap_wcs-res_wcs | 64.149 (x-check 64.151, agrees) | 27.298 (x-check 27.228, agrees) | 65.986 (x-check 65.969, agrees) | 79.284 (x-check 79.186, agrees) | 93.565 (x-check 92.678, agrees) | 13.733 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 8.5999 (x-check 8.6418, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.415, agrees) |
+| mos_ff-cap_wcs-res_bcs | 64.149 (x-check 64.151, agrees) | 27.298 (x-check 27.228, agrees) | 65.986 (x-check 65.969, agrees) | 79.284 (x-check 79.186, agrees) | 93.565 (x-check 92.678, agrees) | 13.733 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 8.5999 (x-check 8.6418, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.415, agrees) |
+| mos_ff-cap_bcs-res_typ | 64.149 (x-check 64.151, agrees) | 28.001 (x-check 27.952, agrees) | 65.615 (x-check 65.605, agrees) | 79.106 (x-check 79.008, agrees) | 90.128 (x-check 90.09, agrees) | 13.774 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 10.013 (x-check 10.055, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.416, agrees) |
+| mos_ff-cap_bcs-res_wcs | 64.149 (x-check 64.151, agrees) | 28.001 (x-check 27.952, agrees) | 65.615 (x-check 65.605, agrees) | 79.106 (x-check 79.008, agrees) | 90.128 (x-check 90.09, agrees) | 13.774 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 10.013 (x-check 10.055, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.416, agrees) |
+| mos_ff-cap_bcs-res_bcs | 64.149 (x-check 64.151, agrees) | 28.001 (x-check 27.952, agrees) | 65.615 (x-check 65.605, agrees) | 79.106 (x-check 79.008, agrees) | 90.128 (x-check 90.09, agrees) | 13.774 (x-check 17.669, agrees) | 0.51366 (x-check 0.51632, agrees) | 10.013 (x-check 10.055, agrees) | 4.0475 (x-check 4.0475, agrees) | 83.415 (x-check 83.416, agrees) |
+| mos_sf-cap_typ-res_typ | 63.933 (x-check 63.934, agrees) | 26.829 (x-check 26.755, agrees) | 66.13 (x-check 66.072, agrees) | 79.347 (x-check 79.259, agrees) | 95.054 (x-check 94.81, agrees) | 13.679 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 8.2174 (x-check 8.2679, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_sf-cap_typ-res_wcs | 63.933 (x-check 63.934, agrees) | 26.829 (x-check 26.755, agrees) | 66.13 (x-check 66.072, agrees) | 79.347 (x-check 79.259, agrees) | 95.054 (x-check 94.81, agrees) | 13.679 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 8.2174 (x-check 8.2679, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_sf-cap_typ-res_bcs | 63.933 (x-check 63.934, agrees) | 26.829 (x-check 26.755, agrees) | 66.13 (x-check 66.072, agrees) | 79.347 (x-check 79.259, agrees) | 95.054 (x-check 94.81, agrees) | 13.679 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 8.2174 (x-check 8.2679, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_sf-cap_wcs-res_typ | 63.933 (x-check 63.934, agrees) | 26.505 (x-check 26.433, agrees) | 66.303 (x-check 66.235, agrees) | 79.434 (x-check 79.349, agrees) | 96.892 (x-check 96.193, agrees) | 13.56 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 7.6807 (x-check 7.7306, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_sf-cap_wcs-res_wcs | 63.933 (x-check 63.934, agrees) | 26.505 (x-check 26.433, agrees) | 66.303 (x-check 66.235, agrees) | 79.434 (x-check 79.349, agrees) | 96.892 (x-check 96.193, agrees) | 13.56 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 7.6807 (x-check 7.7306, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_sf-cap_wcs-res_bcs | 63.933 (x-check 63.934, agrees) | 26.505 (x-check 26.433, agrees) | 66.303 (x-check 66.235, agrees) | 79.434 (x-check 79.349, agrees) | 96.892 (x-check 96.193, agrees) | 13.56 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 7.6807 (x-check 7.7306, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_sf-cap_bcs-res_typ | 63.933 (x-check 63.934, agrees) | 27.161 (x-check 27.089, agrees) | 65.956 (x-check 65.907, agrees) | 79.259 (x-check 79.168, agrees) | 93.203 (x-check 93.445, agrees) | 13.822 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 8.8646 (x-check 8.9155, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_sf-cap_bcs-res_wcs | 63.933 (x-check 63.934, agrees) | 27.161 (x-check 27.089, agrees) | 65.956 (x-check 65.907, agrees) | 79.259 (x-check 79.168, agrees) | 93.203 (x-check 93.445, agrees) | 13.822 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 8.8646 (x-check 8.9155, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_sf-cap_bcs-res_bcs | 63.933 (x-check 63.934, agrees) | 27.161 (x-check 27.089, agrees) | 65.956 (x-check 65.907, agrees) | 79.259 (x-check 79.168, agrees) | 93.203 (x-check 93.445, agrees) | 13.822 (x-check 17.669, agrees) | 0.51654 (x-check 0.51953, agrees) | 8.8646 (x-check 8.9155, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.472 (x-check 80.473, agrees) |
+| mos_fs-cap_typ-res_typ | 64.761 (x-check 64.761, agrees) | 27.48 (x-check 27.411, agrees) | 65.267 (x-check 65.234, agrees) | 78.898 (x-check 78.798, agrees) | 90.811 (x-check 92.331, agrees) | 13.705 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 9.1 (x-check 9.1471, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| mos_fs-cap_typ-res_wcs | 64.761 (x-check 64.761, agrees) | 27.48 (x-check 27.411, agrees) | 65.267 (x-check 65.234, agrees) | 78.898 (x-check 78.798, agrees) | 90.811 (x-check 92.331, agrees) | 13.705 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 9.1 (x-check 9.1471, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| mos_fs-cap_typ-res_bcs | 64.761 (x-check 64.761, agrees) | 27.48 (x-check 27.411, agrees) | 65.267 (x-check 65.234, agrees) | 78.898 (x-check 78.798, agrees) | 90.811 (x-check 92.331, agrees) | 13.705 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 9.1 (x-check 9.1471, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| mos_fs-cap_wcs-res_typ | 64.761 (x-check 64.761, agrees) | 27.157 (x-check 27.083, agrees) | 65.441 (x-check 65.399, agrees) | 78.986 (x-check 78.89, agrees) | 92.724 (x-check 93.64, agrees) | 13.588 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 8.4963 (x-check 8.5432, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| mos_fs-cap_wcs-res_wcs | 64.761 (x-check 64.761, agrees) | 27.157 (x-check 27.083, agrees) | 65.441 (x-check 65.399, agrees) | 78.986 (x-check 78.89, agrees) | 92.724 (x-check 93.64, agrees) | 13.588 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 8.4963 (x-check 8.5432, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| mos_fs-cap_wcs-res_bcs | 64.761 (x-check 64.761, agrees) | 27.157 (x-check 27.083, agrees) | 65.441 (x-check 65.399, agrees) | 78.986 (x-check 78.89, agrees) | 92.724 (x-check 93.64, agrees) | 13.588 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 8.4963 (x-check 8.5432, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| mos_fs-cap_bcs-res_typ | 64.761 (x-check 64.761, agrees) | 27.811 (x-check 27.751, agrees) | 65.083 (x-check 65.067, agrees) | 78.809 (x-check 78.706, agrees) | 88.873 (x-check 91.037, agrees) | 13.836 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 9.8274 (x-check 9.875, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| mos_fs-cap_bcs-res_wcs | 64.761 (x-check 64.761, agrees) | 27.811 (x-check 27.751, agrees) | 65.083 (x-check 65.067, agrees) | 78.809 (x-check 78.706, agrees) | 88.873 (x-check 91.037, agrees) | 13.836 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 9.8274 (x-check 9.875, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| mos_fs-cap_bcs-res_bcs | 64.761 (x-check 64.761, agrees) | 27.811 (x-check 27.751, agrees) | 65.083 (x-check 65.067, agrees) | 78.809 (x-check 78.706, agrees) | 88.873 (x-check 91.037, agrees) | 13.836 (x-check 17.669, agrees) | 0.51582 (x-check 0.51881, agrees) | 9.8274 (x-check 9.875, agrees) | 4.0475 (x-check 4.0475, agrees) | 80.822 (x-check 80.823, agrees) |
+| worst | low 63.933 at mos_sf-cap_typ-res_typ | low 26.505 at mos_sf-cap_wcs-res_typ | low 65.083 at mos_fs-cap_bcs-res_typ | low 78.809 at mos_fs-cap_bcs-res_typ | high 98.797 at mos_ss-cap_wcs-res_typ | low 13.56 at mos_sf-cap_wcs-res_typ | low 0.51366 at mos_ff-cap_typ-res_typ | high 10.013 at mos_ff-cap_bcs-res_typ | high 4.0475 at mos_tt-cap_typ-res_typ | high 83.415 at mos_ff-cap_typ-res_typ |
 
 ## Sign-off verdicts
 
