@@ -464,7 +464,9 @@ def bench_context():
 # The budget: blocks/ota/datasheet.yaml
 BENCHES = {
     "ac": "open-loop AC at the operating point held by the bench's DC loops (differential on the "
-          "inputs, common mode on pin cmfb, both behind 1e9 H, drives clamped to the rails); "
+          "inputs, common mode on pin cmfb, both behind 1e9 H, drives held between the rails; "
+          "where the common mode is not held, the loop is opened and its drive found by "
+          "bisection); "
           "outputs loaded with C_L + C_f(1-beta) of the worst integrator; phi1 held high (the "
           "CMFB refresh capacitors C1 off the outputs); then op + AC at 1 Hz with the "
           "differential loop holding each output level of swing_targets",
@@ -621,7 +623,8 @@ def datasheet():
             "description": "linear swing: the smaller output level (peak differential), positive "
                            "or negative, at which the incremental open-loop gain is "
                            f"{SWING_DROP_DB:g} dB below its value at balance",
-            "unit": "V", "min": round(dv["swing_min"], 3), "bench": "ac (gain at output levels)",
+            "unit": "V", "min": round(dv["swing_min"], 3),
+            "bench": "ac, ac_phi2 (gain at output levels; the lower of the two)",
             "crosscheck": "dc: incremental gain from the DC transfer sweep",
             "crosscheck_tol": {"abs": 0.05},
             "crosscheck_tol_why": "two readings of the same DC transfer (gain at held output "
@@ -705,7 +708,8 @@ def datasheet():
             "step_caps_ff": {"c_in": ctx["cin_ff"], "c_f": ctx["cf_ff"],
                              "c_p_external": ctx["cp_ext_ff"], "c_l": ctx["cl_step_ff"]},
             "feedback_factor": round(w["beta"], 4),
-            "phases": "phi1 high at t = 0; static benches hold phi1 high, phi2 low",
+            "phases": "clocked benches: phi1 high at t = 0; static benches: ac, tones and dc hold "
+                      "phi1 high, ac_phi2 and tones_phi2 hold phi2 high",
         },
         "derivation": {
             "capacitors": caps, "worst_integrator": worst_txt, "settling": settle,

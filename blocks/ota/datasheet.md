@@ -8,7 +8,7 @@ Written by `python3 -m oxstep datasheet --block ota --form full` from `blocks/ot
 |---|---|
 | command | `python3 -m oxstep datasheet --block ota --form full` |
 | corner set | full (45 corners) |
-| git commit | 6b372a011353708f8024468f9efe328ab1589d1f-dirty |
+| git commit | ae213f236b1aa709da0770a3c5af2f10171df71e |
 | date | 2026-12-18 00:17 UTC |
 | figure check | PASS |
 | results, schematic | `python3 -m oxstep sim --block ota --form full --jobs 6`, form full, commit 6b372a011353708f8024468f9efe328ab1589d1f, date 2026-12-17 23:52 UTC, netlist build/ota/ota.spice, benches ac, ac_phi2, cmbal, cmfb, dc, step, supply, tones, tones_phi2 |
