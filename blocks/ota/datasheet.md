@@ -8,7 +8,7 @@ Written by `python3 -m oxstep datasheet --block ota --form full` from `blocks/ot
 |---|---|
 | command | `python3 -m oxstep datasheet --block ota --form full` |
 | corner set | full (45 corners) |
-| git commit | ae213f236b1aa709da0770a3c5af2f10171df71e |
+| git commit | 5c3257077a5bcd4c5d6dfca8531f737916b99a62 |
 | date | 2026-12-18 00:17 UTC |
 | figure check | PASS |
 | results, schematic | `python3 -m oxstep sim --block ota --form full --jobs 6`, form full, commit 6b372a011353708f8024468f9efe328ab1589d1f, date 2026-12-17 23:52 UTC, netlist build/ota/ota.spice, benches ac, ac_phi2, cmbal, cmfb, dc, step, supply, tones, tones_phi2 |
@@ -30,7 +30,7 @@ Written by `python3 -m oxstep datasheet --block ota --form full` from `blocks/ot
 | load_ac_ff_per_output | 697.7 |
 | step_caps_ff | {'c_in': 300.0, 'c_f': 257.4, 'c_p_external': 30.0, 'c_l': 549.4} |
 | feedback_factor | 0.4238 |
-| phases | phi1 high at t = 0; static benches hold phi1 high, phi2 low |
+| phases | clocked benches: phi1 high at t = 0; static benches: ac, tones and dc hold phi1 high, ac_phi2 and tones_phi2 hold phi2 high |
 
 ## Figures
 
@@ -44,7 +44,7 @@ worst: the lowest value for a min limit, the highest for a max limit, both for a
 | pm_beta_deg | phase margin of the loop gain beta*A of the worst integrator, the lower of the two static clock phases | >= 60 deg | ac, ac_phi2 (phase at \|A\| = 1/beta) | tones (or tones_phi2): 180 deg plus the phase of vod/vid interpolated at \|A\| = 1/beta | abs(value - x) <= 3 deg | low 81.684 at mos_fs-cap_bcs-res_typ | low 78.809 at mos_fs-cap_bcs-res_typ | pass |
 | settling_ns | settling of the 0.4 V differential output step to 0.1 %, worst of up and down, in the worst integrator with the CMFB clocked | <= 302.5 ns | step | ac_phi2 (the settling phase): ln(1000)/(2 pi f_beta), f_beta where \|A\| = 1/beta (linear settling only) | 0.8 <= value/x <= 1.25 | high 83.319 at mos_ss-cap_wcs-res_typ | high 98.797 at mos_ss-cap_wcs-res_typ | pass |
 | slew_v_per_us | differential slew rate of the large step, worst of up and down | >= 6.7 V/us | step | design currents over load: (I_in + min(I_in, I_br))/C_Leff | 0.7 <= value/x <= 1.4 | low 16.841 at mos_fs-cap_typ-res_typ | low 13.56 at mos_sf-cap_wcs-res_typ | pass |
-| swing_vpk_diff | linear swing: the smaller output level (peak differential), positive or negative, at which the incremental open-loop gain is 6 dB below its value at balance | >= 0.5 V | ac (gain at output levels) | dc: incremental gain from the DC transfer sweep | abs(value - x) <= 0.05 V | low 0.51621 at mos_ff-cap_typ-res_typ | low 0.51366 at mos_ff-cap_typ-res_typ | pass |
+| swing_vpk_diff | linear swing: the smaller output level (peak differential), positive or negative, at which the incremental open-loop gain is 6 dB below its value at balance | >= 0.5 V | ac, ac_phi2 (gain at output levels; the lower of the two) | dc: incremental gain from the DC transfer sweep | abs(value - x) <= 0.05 V | low 0.51621 at mos_ff-cap_typ-res_typ | low 0.51366 at mos_ff-cap_typ-res_typ | pass |
 | cm_error_mv | largest \|output common mode - vcm\| over the last clock period after 20 periods of the clocked CMFB | <= 20 mV | cmfb | cmbal: the same measure after 12 periods started from balance with the inputs where the cmfb bench's inputs end (a second transient that reaches the same periodic state from another start; it shares the simulator and the measure, so it does not check them) | 0.85 <= value/x <= 1.15 | high 8.8578 at mos_ff-cap_bcs-res_typ | high 10.013 at mos_ff-cap_bcs-res_typ | pass |
 | cmfb_settle_us | time until the output common mode, sampled at the end of each phase 1, stays within 1 mV of its final value, from a 50 mV initial error | <= 10 us | cmfb | computed from the capacitors: each phase 2 leaves C2/(C1+C2) of the error; settled at the sample of period ceil(ln(e0/tol)/ln((C1+C2)/C2)) | abs(value - x) <= 0.9375 us | high 4.0475 at mos_tt-cap_typ-res_typ | high 4.0475 at mos_tt-cap_typ-res_typ | pass |
 | supply_current_ua | current from the 1.2 V supply, the bench's ibias source included | <= 120 uA | supply (operating point) | supply: average over 8 clocked periods | 0.98 <= value/x <= 1.02 | high 84.518 at mos_ff-cap_typ-res_typ | high 83.415 at mos_ff-cap_typ-res_typ | pass |
@@ -53,7 +53,7 @@ worst: the lowest value for a min limit, the highest for a max limit, both for a
 
 | bench | what it runs |
 |---|---|
-| ac | open-loop AC at the operating point held by the bench's DC loops (differential on the inputs, common mode on pin cmfb, both behind 1e9 H, drives clamped to the rails); outputs loaded with C_L + C_f(1-beta) of the worst integrator; phi1 held high (the CMFB refresh capacitors C1 off the outputs); then op + AC at 1 Hz with the differential loop holding each output level of swing_targets |
+| ac | open-loop AC at the operating point held by the bench's DC loops (differential on the inputs, common mode on pin cmfb, both behind 1e9 H, drives held between the rails; where the common mode is not held, the loop is opened and its drive found by bisection); outputs loaded with C_L + C_f(1-beta) of the worst integrator; phi1 held high (the CMFB refresh capacitors C1 off the outputs); then op + AC at 1 Hz with the differential loop holding each output level of swing_targets |
 | ac_phi2 | as ac with phi2 held high (C1 across C2, on the outputs: the phase in which the integrator settles) |
 | tones | the open loop of ac (same loads and DC loops, phi1 high) driven by ten 1 mV differential tones at 2, 4, 6, 8, 12, 16, 24, 32, 48 and 64 MHz in one 1 us transient; vod/vid fitted at each tone over the last 500 ns (whole periods of each); \|A\| = 1 and \|A\| = 1/beta interpolated between tones (log gain and phase linear in log f) |
 | tones_phi2 | as tones with phi2 held high |
