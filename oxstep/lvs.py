@@ -30,7 +30,7 @@ import time
 from pathlib import Path
 
 
-from . import kit
+from . import kit, spice
 
 MATCH_LINE = "Congratulations! Netlists match."
 NOMATCH_LINE = "Netlists don't match"
@@ -51,14 +51,8 @@ def block_pins(block):
 def subckt_ports(netlist_text, name):
     """Ports of `.subckt <name>` in a SPICE/CDL text ('+' continuation lines joined); LvsError
     if the line is missing or appears twice. Parameters (a=b) after the ports are dropped."""
-    lines = []
-    for raw in netlist_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     found = []
-    for ln in lines:
+    for ln in spice.join_continuations(netlist_text):
         toks = ln.split()
         if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1].lower() == name.lower():
             found.append([t for t in toks[2:] if "=" not in t])

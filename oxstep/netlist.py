@@ -11,7 +11,7 @@ import re
 
 import jinja2
 
-from . import kit
+from . import kit, spice
 
 FORMS = {"spice": "{b}.spice.j2", "cdl": "{b}.cdl.j2"}
 EXT = {"spice": "spice", "cdl": "cdl"}
@@ -51,13 +51,7 @@ def foreign_elements(text, subckt, form):
     element (E, G, B, V, I, L, an R or C with a value, a call of another subcircuit), any dot line
     but `.ends`, and anything outside the subcircuit but comments and `.end` are returned."""
     bad, inside, seen = [], False, False
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in spice.join_continuations(text):
         tok = line.split()
         if not tok or tok[0].startswith("*"):
             continue

@@ -25,6 +25,17 @@ class SpiceError(RuntimeError):
     """ngspice did not give a trustworthy result."""
 
 
+def join_continuations(text):
+    """The lines of a SPICE/CDL text with each '+' continuation line joined to the one before."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def parse_results(text, expect=()):
     """Return {name: float} from RESULT lines; raise SpiceError on a garbled or missing one."""
     out = {}
