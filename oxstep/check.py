@@ -452,13 +452,6 @@ def own_files(bdir, block):
             "schematic": bdir / f"{block}.spice", "extracted": bdir / "pex" / f"{block}_pex.spice"}
 
 
-def _sha_or_none(path):
-    try:
-        return kit.sha256(path)
-    except kit.KitError:
-        return None
-
-
 def identity_problem(d, block, wants):
     """None when report d names `block`, is no override run's, and names each file of wants
     ({report field: (sha256 or None, what)}) with that SHA-256; else the reason it is refused."""
@@ -485,9 +478,9 @@ def read_gate(name, block, build_dir=None):
     rel = GATE_FILES[name]
     d = read_json(bdir / rel)
     files = own_files(bdir, block)
-    gds = (_sha_or_none(files["gds"]), "GDS")
+    gds = (kit.sha256_or_none(files["gds"]), "GDS")
     wants = {"drc": {"gds_sha256": gds},
-             "lvs": {"gds_sha256": gds, "netlist_sha256": (_sha_or_none(files["cdl"]), "CDL netlist")},
+             "lvs": {"gds_sha256": gds, "netlist_sha256": (kit.sha256_or_none(files["cdl"]), "CDL netlist")},
              "pex": {"gds_sha256": gds}}[name]
     why = identity_problem(d, block, wants)
     if why:
@@ -504,7 +497,7 @@ def read_result(block, source, corner, build_dir=None):
     d = read_json(bdir / "results" / source / f"{corner}.json")
     run = d.get("run") if isinstance(d, dict) else None
     got = run.get("netlist_sha256") if isinstance(run, dict) else None
-    want = _sha_or_none(own_files(bdir, block)[source])
+    want = kit.sha256_or_none(own_files(bdir, block)[source])
     if want is None:
         raise CheckError(f"results/{source}/{corner}.json cannot be tied to the {source} netlist: "
                          f"the netlist is missing")

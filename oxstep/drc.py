@@ -275,11 +275,8 @@ def step(block, lvs_gds=None, **opts):
     gds = Path(lvs_gds or out / f"{block}.gds")
     run_dir = out / "override" / "drc" if override else out / "drc"
     res = run(gds, block, run_dir / "run")
-    try:
-        sha = kit.sha256(gds)
-    except kit.KitError:
-        sha = None
-    res.update({"block": block, "top": block, "override": override, "gds_sha256": sha})
+    res.update({"block": block, "top": block, "override": override,
+                "gds_sha256": kit.sha256_or_none(gds)})
     run_dir.mkdir(parents=True, exist_ok=True)
     res_file = run_dir / "drc.json"
     res_file.write_text(json.dumps(res, indent=1) + "\n")

@@ -169,6 +169,14 @@ def sha256(path):
     return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
+def sha256_or_none(path):
+    """SHA-256 of a file, or None when it is missing (a report then names no file)."""
+    try:
+        return sha256(path)
+    except KitError:
+        return None
+
+
 def fresh_dir(path):
     """An empty folder at path (a previous run's files removed)."""
     path = Path(path)

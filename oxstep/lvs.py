@@ -326,10 +326,6 @@ def step(block, lvs_netlist=None, lvs_gds=None, **opts):
 
 def identity(block, top, gds, netlist, override):
     """The block and the files a report judged: path and SHA-256 (None when a file is missing)."""
-    def sha(p):
-        try:
-            return kit.sha256(p)
-        except kit.KitError:
-            return None
     return {"block": block, "top": top, "override": override, "gds": str(gds),
-            "gds_sha256": sha(gds), "netlist": str(netlist), "netlist_sha256": sha(netlist)}
+            "gds_sha256": kit.sha256_or_none(gds), "netlist": str(netlist),
+            "netlist_sha256": kit.sha256_or_none(netlist)}

@@ -52,6 +52,9 @@ def test_budget_follows_from_the_specification(sz):
     assert 2 * f["supply_current_ua"]["max"] < 400
     assert f["settling_ns"]["max"] <= 1e9 / 1.6e6 / 2
     assert f["phase_margin_deg"]["min"] >= 60 and f["pm_beta_deg"]["min"] >= 60
+    # the bounds the earlier version of this test held
+    assert f["dc_gain_db"]["min"] >= 60
+    assert 10 <= f["ugf_mhz"]["min"] <= 40
 
 
 def test_switch_widths_meet_the_antenna_rule_with_the_margin(sz):
