@@ -8,6 +8,7 @@ STEPS = {
     "sim": ("oxstep.bench", {"source": "schematic"}),
     "layout": ("oxstep.layout", {}),
     "drc": ("oxstep.drc", {}),
+    "guardring": ("oxstep.guardring", {}),
     "lvs": ("oxstep.lvs", {}),
     "pex": ("oxstep.pex", {}),
     "pexsim": ("oxstep.bench", {"source": "extracted"}),

@@ -4,8 +4,9 @@ build/<b>/results/<source>/<corner>.json. Returns non-zero when any bench fails 
 is missing. It does not judge limits (oxstep.check does).
 
 A block provides blocks/<b>/benches/*.cir.j2, in blocks/<b>/sizing.py `bench_context()` (template
-values), and in blocks/<b>/figures.py `figures(sizing, runs) -> (figures, crosscheck)`, which turns
-the runs' RESULT values and waveform files into its figures and their independent cross-checks.
+values), and in blocks/<b>/figures.py `figures(sizing, runs[, corner]) -> (figures, crosscheck)`,
+which turns the runs' RESULT values and waveform files into its figures and their independent
+cross-checks (`corner`, the (mos, cap, res) names, for a cross-check computed per corner).
 Each result file names the netlist it simulated with its SHA-256 (the check refuses results of
 another netlist).
 """
@@ -58,11 +59,30 @@ def render(block, bench, ctx):
         raise BenchError(f"missing bench template {bench}.cir.j2") from None
 
 
-def corner_context(sizing, corner, source, netlist):
+def used_netlists(block, source):
+    """{other block: its netlist of this source} for the blocks that block.yaml `uses:` names (a
+    bench that instantiates another block, e.g. a bias source); BenchError when one is missing."""
+    uses = block_info(block).get("uses") or []
+    if not isinstance(uses, list) or not all(isinstance(b, str) for b in uses):
+        raise BenchError(f"blocks/{block}/block.yaml: uses is not a list of blocks")
+    return {b: netlist_path(b, source) for b in uses}
+
+
+def corner_context(sizing, corner, source, netlist, used=None):
     ctx = dict(sizing.bench_context())
     ctx.update(mos=corner[0], cap=corner[1], res=corner[2], corner_name=kit.corner_name(corner),
-               source=source, netlist=str(netlist))
+               source=source, netlist=str(netlist),
+               used_netlists={b: str(p) for b, p in (used or {}).items()})
     return ctx
+
+
+def call_figures(fig_fn, sizing, runs, corner):
+    """figures(sizing, runs), or figures(sizing, runs, corner=(mos, cap, res)) when the block's
+    function takes the corner (a cross-check computed for that corner)."""
+    import inspect
+    if "corner" in inspect.signature(fig_fn).parameters:
+        return fig_fn(sizing, runs, corner=tuple(corner))
+    return fig_fn(sizing, runs)
 
 
 def run_one(block, bench, ctx, run_dir):
@@ -78,6 +98,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
         sizing = load_sizing(block)
         block_info(block)
         netlist = netlist_path(block, source)
+        used = used_netlists(block, source)
         benches = bench_names(block)
         corners = kit.corners(form)
         if only:
@@ -90,6 +111,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
         if fig_fn is None:
             raise BenchError(f"blocks/{block}/figures.py has no figures(sizing, runs)")
         netlist_sha = kit.sha256(netlist)
+        used_sha = {b: kit.sha256(p) for b, p in used.items()}
         kit.need_tool("ngspice")
         kit.pdk_root()
     except (BenchError, kit.KitError, Exception) as exc:  # anything missing fails the step
@@ -108,7 +130,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
         for corner in corners:
             cname = kit.corner_name(corner)
-            ctx = corner_context(sizing, corner, source, netlist)
+            ctx = corner_context(sizing, corner, source, netlist, used)
             for b in benches:
                 run_dir = sim_root / cname / b
                 tasks[(cname, b)] = pool.submit(run_one, block, b, ctx, run_dir)
@@ -132,7 +154,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
             failed += 1
             continue
         try:
-            figures, cross = fig_fn(sizing, runs)
+            figures, cross = call_figures(fig_fn, sizing, runs, corner)
         except Exception as exc:
             print(f"sim: FAIL {block} {source} {cname}: figures: {exc}")
             traceback.print_exc()
@@ -150,6 +172,8 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
                        "netlist": os.path.relpath(netlist, kit.build_root().parent)
                        if kit.build_root().parent in netlist.parents else str(netlist),
                        "netlist_sha256": netlist_sha,
+                       "uses": {b: {"netlist": str(used[b]), "netlist_sha256": used_sha[b]}
+                                for b in sorted(used)},
                        "form": form,
                        "run_dirs": {b: runs[b]["run_dir"] for b in benches},
                        "seconds": {b: runs[b]["seconds"] for b in benches},

@@ -255,6 +255,29 @@ def judge_pex(d):
     return True, f"PEX: route {route.strip()}"
 
 
+GUARDRING_ITEMS = ("ring", "closed", "contacts", "devices_inside", "connected")
+
+
+def judge_guardring(d):
+    """guardring.json: its pass field exactly true and every item of the rule judged and ok."""
+    if not isinstance(d, dict):
+        return False, "guardring.json is not a mapping"
+    items = d.get("items")
+    if not isinstance(items, dict):
+        return False, "guardring.json: no items"
+    bad = []
+    for k in GUARDRING_ITEMS:
+        it = items.get(k)
+        if not isinstance(it, dict) or it.get("ok") is not True:
+            note = it.get("note") if isinstance(it, dict) else "missing"
+            bad.append(f"{k}: {note}")
+    if bad:
+        return False, "guard ring: " + "; ".join(bad)
+    if d.get("pass") is not True:
+        return False, f"guardring.json: its own verdict is pass={d.get('pass')!r}"
+    return True, "guard ring: closed, contacted, every device inside, on its net"
+
+
 def result_figures(data, block, source, corner):
     """The figures mapping of one result file's data; CheckError if it names another
     block/source/corner or lacks a figures mapping."""
@@ -396,7 +419,9 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
         agreed = sum(1 for s in sources for x in fr["xverdicts"][s].values() if x == "agree")
         fr["pass"] = (ok_all and len(allv) == len(sources) * len(corners)
                       and agreed == len(sources) * len(corners))
-    for name, judge_fn in (("drc", judge_drc), ("lvs", judge_lvs), ("pex", judge_pex)):
+    judges = {"drc": judge_drc, "lvs": judge_lvs, "pex": judge_pex, "guardring": judge_guardring}
+    for name in [g for g in GATE_FILES if g in gates or g in BASE_GATES]:
+        judge_fn = judges[name]
         if figures_only:
             break
         d = gates.get(name)
@@ -442,7 +467,25 @@ def load_datasheet(path):
     return data
 
 
-GATE_FILES = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "pex": "pex/pex.json"}
+GATE_FILES = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "pex": "pex/pex.json",
+              "guardring": "guardring/guardring.json"}
+# the gates of every block; guardring only for a block whose block.yaml names a guard_ring net
+BASE_GATES = ("drc", "lvs", "pex")
+
+
+def block_gates(block, blocks_dir=None):
+    """(gates, uses) of a block: the gates its check judges (BASE_GATES, plus guardring when its
+    block.yaml names a guard_ring net, specification L3) and the blocks its benches use (block.yaml
+    `uses`); CheckError when block.yaml cannot be read."""
+    try:
+        data = kit.read_block_yaml((Path(blocks_dir) if blocks_dir else kit.blocks_dir()) / block
+                                   / "block.yaml")
+    except kit.KitError as e:
+        raise CheckError(str(e)) from None
+    uses = data.get("uses") or []
+    if not isinstance(uses, list) or not all(isinstance(b, str) for b in uses):
+        raise CheckError(f"{block}/block.yaml: uses is not a list of blocks")
+    return BASE_GATES + (("guardring",) if data.get("guard_ring") is not None else ()), uses
 
 
 def own_files(bdir, block):
@@ -481,18 +524,20 @@ def read_gate(name, block, build_dir=None):
     gds = (kit.sha256_or_none(files["gds"]), "GDS")
     wants = {"drc": {"gds_sha256": gds},
              "lvs": {"gds_sha256": gds, "netlist_sha256": (kit.sha256_or_none(files["cdl"]), "CDL netlist")},
-             "pex": {"gds_sha256": gds}}[name]
+             "pex": {"gds_sha256": gds},
+             "guardring": {"gds_sha256": gds}}[name]
     why = identity_problem(d, block, wants)
     if why:
         raise CheckError(f"{rel} refused: it {why}")
-    if name == "drc" and d.get("top") != block:
+    if name in ("drc", "guardring") and d.get("top") != block:
         raise CheckError(f"{rel} refused: it judged top cell {d.get('top')!r}, expected {block!r}")
     return d
 
 
-def read_result(block, source, corner, build_dir=None):
+def read_result(block, source, corner, build_dir=None, uses_of=()):
     """One result file, refused (CheckError) unless it names the SHA-256 of the block's own netlist
-    of that source."""
+    of that source and, for each block in uses_of (block.yaml `uses`), that block's netlist of the
+    same source as build/ holds it now."""
     bdir = (Path(build_dir) if build_dir else kit.build_root()) / block
     d = read_json(bdir / "results" / source / f"{corner}.json")
     run = d.get("run") if isinstance(d, dict) else None
@@ -504,17 +549,31 @@ def read_result(block, source, corner, build_dir=None):
     if got != want:
         raise CheckError(f"results/{source}/{corner}.json refused: it simulated another netlist "
                          f"(netlist_sha256 {str(got)[:12]}..., the block's is {want[:12]}...)")
+    # the other blocks its benches instantiate (block.yaml uses): their netlists as they are now
+    uses = run.get("uses", {})
+    want_uses = list(uses_of or ())
+    if not isinstance(uses, dict) or sorted(uses) != sorted(want_uses):
+        raise CheckError(f"results/{source}/{corner}.json refused: it names the used blocks "
+                         f"{sorted(uses) if isinstance(uses, dict) else uses!r}, block.yaml uses "
+                         f"{sorted(want_uses)}")
+    broot = bdir.parent
+    for ub in want_uses:
+        w = kit.sha256_or_none(own_files(broot / ub, ub)[source])
+        g = (uses.get(ub) or {}).get("netlist_sha256")
+        if w is None or g != w:
+            raise CheckError(f"results/{source}/{corner}.json refused: it used another {ub} "
+                             f"{source} netlist than build/{ub} holds")
     return d
 
 
-def collect(block, corners, sources=SOURCES, build_dir=None):
+def collect(block, corners, sources=SOURCES, build_dir=None, gate_names=BASE_GATES, uses_of=()):
     """Read result files and gate reports from build_dir/<block>; errors become CheckError values."""
     bdir = Path(build_dir) if build_dir else kit.build_root()
     results, stray = {}, []
     for s in sources:
         for c in corners:
             try:
-                results[(s, c)] = read_result(block, s, c, bdir)
+                results[(s, c)] = read_result(block, s, c, bdir, uses_of)
             except CheckError as e:
                 results[(s, c)] = e
     rdir = bdir / block / "results"
@@ -529,7 +588,7 @@ def collect(block, corners, sources=SOURCES, build_dir=None):
                     except ValueError:
                         stray.append(f"results/{sub.name}/{f.name}: unknown corner")
     gates = {}
-    for name in GATE_FILES:
+    for name in gate_names:
         try:
             gates[name] = read_gate(name, block, bdir)
         except CheckError as e:
@@ -559,10 +618,18 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, f
     except CheckError as e:
         ds = None
         err = str(e)
-    results, gates, stray = collect(block, corners, sources, build_dir)
+    gate_err = None
+    try:
+        gate_names, uses = block_gates(block, bdir)
+    except CheckError as e:
+        gate_names, uses, gate_err = BASE_GATES, (), str(e)
+    results, gates, stray = collect(block, corners, sources, build_dir, gate_names, uses)
     rep = evaluate(block, ds or {}, results, gates, corners, sources, form, figures_only)
     if ds is None:
         rep["problems"].insert(0, err)
+        rep["pass"] = False
+    if gate_err:
+        rep["problems"].insert(0, gate_err)
         rep["pass"] = False
     if stray:
         rep["problems"] += stray

@@ -26,7 +26,7 @@ import yaml
 from . import kit
 
 MUSTS = ("setup", "pass", "fail", "refuses")
-STEPS = ("netlist", "sim", "layout", "drc", "lvs", "pex", "pexsim", "check")
+STEPS = ("netlist", "sim", "layout", "drc", "guardring", "lvs", "pex", "pexsim", "check")
 REPORTS = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "check": "check.json"}
 
 

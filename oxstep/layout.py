@@ -2,11 +2,15 @@
 
 The layout is generated from a block's device list (flow.md: `{name, kind: nmos|pmos|cmim,
 w_um, l_um, ng, nets, group}`), so that new sizes give a new layout with no edit of the drawing.
+A poly resistor is `{name, kind: rppd, w_um, l_um, bends: 0|1, nets: {a, b, sub}, group}` with sub
+the vss net (the kit's rppd has the substrate as its third node); rppd_lvs_params() gives the w, l,
+b and ps that the kit's LVS deck extracts from it (with one bend its l is not the model's l).
 
 Floor plan (bottom to top):
 
     ptap strip (vss)                    substrate ties, Metal1, dropped to the vss track
-    NMOS row                            gate straps face up
+    NMOS row                            gate straps face up; rppd resistors here too, turned so
+                                        that both terminals are taken straight up (_res_cell)
     lower channel                       horizontal Metal3 tracks, one net each (packed)
     upper channel                       horizontal Metal3 tracks
     PMOS row (one NWell)                mirrored in y: gate straps face down
@@ -41,6 +45,11 @@ coupling of its source and drain wires is a capacitor across the open switch. A 
 classes is packed without shields (pairs adjacent). In every row the devices' gate sides lie on the
 channel edge, so that the wires of a short device do not run side by side across the row.
 
+build(..., guard_ring=True) closes one substrate tie ring (Activ, pSD, Cont, Metal1, as the tie
+strips) around everything drawn, RING_GAP outside the block's bounding box; its Metal1 is joined to
+the vss tie strip's Metal1 at both ends of that strip, so the ring is vss by metal. The Metal3 pins
+lie inside it and are reached over it. oxstep.guardring judges such a ring on the GDS.
+
 `step(block)` runs blocks/<block>/layout.py, which calls `build()` and `write()`.
 """
 import os
@@ -69,6 +78,7 @@ L_V4 = (66, 0)
 L_M5 = (67, 0)
 L_TV1 = (125, 0)
 L_TM1 = (126, 0)
+L_POLYRES = (128, 0)
 
 # ---------------------------------------------------------------- dimensions, nm (5 nm grid)
 GRID = 5
@@ -95,6 +105,22 @@ BOTTOM_TIE_H = 870         # room for that strip: 190 gap + 260 Metal1 + 20 Acti
 CAP_PITCH_EXTRA = 3600  # beyond the MIM width, see _cap_cell
 MIN_CAP_SIDE = 1700
 NET_CLASSES = ("clock",)
+# rppd (kit DRC deck: Rppd.a min. GatPoly width 0.50, Rppd.e min. SalBlock length 0.50 um)
+MIN_RES_W = 500
+MIN_RES_L = 500
+# bends 0 or 1: with two or more the kit's PCell (default ps 0.18 um < SalBlock 0.2 + 0.2) pushes
+# the contacts out of the body and shortens it, and the LVS deck's extracted l is then no simple
+# function of w and l (w/l/b 1/4/2 gave 5.395, 1/4/3 gave 5.595); with ps >= 0.4 um the PCell
+# fails for an even b >= 2
+MAX_RES_BENDS = 1
+RES_PS = 180          # the PCell's default poly space between stripes (ps), nm
+# guard ring (a _tie strip closed around the block): Metal1 width, pSD past the Metal1, the gap
+# between the block's bounding box and the ring's pSD, the largest contact pitch
+RING_M1 = 260
+RING_PSD_EXT = 120
+RING_GAP = 500
+RING_CONT_PITCH = 720
+RES_MARGIN = 400      # below an rppd's pSD/EXTBlock: clear of the tie strip's pSD (EXTB.c, pSD.b 0.31)
 
 
 class LayoutError(RuntimeError):
@@ -179,6 +205,23 @@ def check_devices(devices, vdd="vdd", vss="vss"):
             for k in ("w_um", "l_um"):
                 if nm(d[k]) < MIN_CAP_SIDE:
                     raise LayoutError(f"{d['name']}: cmim side {d[k]} um < {MIN_CAP_SIDE / 1000} um")
+        elif kind == "rppd":
+            if set(nets) != {"a", "b", "sub"}:
+                raise LayoutError(f"{d['name']}: rppd nets must be a, b, sub: {nets}")
+            if nets["sub"] != vss:
+                raise LayoutError(f"{d['name']}: rppd sub (the substrate) must be {vss}, is {nets['sub']}")
+            if nets["a"] == nets["b"]:
+                raise LayoutError(f"{d['name']}: rppd a and b on one net {nets['a']}")
+            bends = d.get("bends", 0)
+            if not isinstance(bends, int) or isinstance(bends, bool) or not 0 <= bends <= MAX_RES_BENDS:
+                raise LayoutError(f"{d['name']}: rppd bends must be an integer 0..{MAX_RES_BENDS}: "
+                                  f"{bends!r}")
+            if d.get("ng", 1) != 1:
+                raise LayoutError(f"{d['name']}: rppd has no fingers (ng must be 1 or absent)")
+            if nm(d["w_um"]) < MIN_RES_W:
+                raise LayoutError(f"{d['name']}: rppd w {d['w_um']} um < {MIN_RES_W / 1000} um (Rppd.a)")
+            if nm(d["l_um"]) < MIN_RES_L:
+                raise LayoutError(f"{d['name']}: rppd l {d['l_um']} um < {MIN_RES_L / 1000} um (Rppd.e)")
         else:
             raise LayoutError(f"{d['name']}: unknown kind {kind!r}")
 
@@ -250,6 +293,8 @@ class _Dev:
         self.bbox = bbox      # (x1, y1, x2, y2), NWell excluded
         self.kind = kind
         self.trans = None
+        # terminals taken by a vertical Metal2 wire to a track, in drawing order
+        self.wires = ("a", "b") if kind == "rppd" else ("s", "d", "g")
 
 
 def _mos_cell(dr, spec):
@@ -364,6 +409,54 @@ def _cap_cell(dr, spec):
     dr.cbox(cell, L_M4, tx, ty, PAD)
     terms = {"bot": (bx, by), "top": (tx, ty)}
     return _Dev(spec, cell, terms, _core_bbox(ly, cell), "cmim")
+
+
+def rppd_lvs_params(spec):
+    """{w, l, b, ps} (um, b an integer) that the kit's LVS deck extracts from this engine's rppd:
+    the reference netlist must carry them (`R<name> a b sub rppd w=<w>u l=<l>u ps=<ps>u b=<b> m=1`).
+    With no bend these are the device's w, l (ps 0, may be left out). With one bend the deck gives
+    l = l_um + w_um (its length edge plus the width) and ps = 0.18 um, while the ngspice model's l
+    is the length of one stripe: the LVS netlist and the simulation netlist differ there."""
+    w, l, b = nm(spec["w_um"]), nm(spec["l_um"]), int(spec.get("bends", 0))
+    if b == 0:
+        return {"w": w / 1000, "l": l / 1000, "b": 0, "ps": 0.0}
+    if b == 1:
+        return {"w": w / 1000, "l": (l + w) / 1000, "b": 1, "ps": RES_PS / 1000}
+    raise LayoutError(f"{spec['name']}: rppd bends {b} > {MAX_RES_BENDS}")
+
+
+def _res_cell(dr, spec):
+    """rppd PCell turned so that its two terminals can be taken straight up (+y) by Metal2 wires
+    that meet nothing else of the device: with an even number of bends the terminals are at the
+    two ends of the body, turned R90 they lie at its two x ends; with an odd number both are on
+    one side at different x, mirrored in y (M0) they face up. A Via1 with a Metal1 and Metal2 pad
+    on each terminal's Metal1; the bbox has RES_MARGIN more below (pSD/EXTBlock clear of the
+    tie strip under the row)."""
+    ly = dr.ly
+    w, l = nm(spec["w_um"]), nm(spec["l_um"])
+    bends = int(spec.get("bends", 0))
+    pc = _pcell(ly, "rppd", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "b": str(bends)})
+    m1 = _shapes(ly, pc, L_M1)
+    body = _shapes(ly, pc, L_POLYRES)
+    if len(m1) != 2 or not body:
+        raise LayoutError(f"{spec['name']}: rppd PCell has {len(m1)} Metal1 terminals, "
+                          f"{len(body)} PolyRes shapes")
+    if body[0][:3] != (0, 0, w) and bends == 0:
+        raise LayoutError(f"{spec['name']}: unexpected rppd PCell body {body}")
+    cell = ly.create_cell(f"dev_{spec['name']}")
+    t = _DB.Trans(_DB.Trans.R90 if bends % 2 == 0 else _DB.Trans.M0, 0, 0)
+    cell.insert(_DB.CellInstArray(pc.cell_index(), t))
+    plus, minus = sorted(m1, key=lambda b: (b[1], b[0]))   # PLUS: the lower left one
+    terms = {}
+    for role, b in (("a", plus), ("b", minus)):
+        c = t * _DB.Point(snap((b[0] + b[2]) / 2), snap((b[1] + b[3]) / 2))
+        dr.via(cell, L_V1, L_M1, L_M2, c.x, c.y)
+        terms[role] = (c.x, c.y)
+    xa, xb = terms["a"][0], terms["b"][0]
+    if abs(xa - xb) < PAD + 210:      # M2.b between the two terminal pads (never seen)
+        raise LayoutError(f"{spec['name']}: rppd terminals {abs(xa - xb)} nm apart in x")
+    x1, y1, x2, y2 = _core_bbox(ly, cell)
+    return _Dev(spec, cell, terms, (x1, y1 - RES_MARGIN, x2, y2), "rppd")
 
 
 # ---------------------------------------------------------------- placement
@@ -493,8 +586,8 @@ def net_pairs(devices, exclude=()):
         if len(devs) != 2:
             continue
         a, b = devs
-        if (a["kind"], a["w_um"], a["l_um"], a.get("ng", 1)) != \
-                (b["kind"], b["w_um"], b["l_um"], b.get("ng", 1)):
+        if (a["kind"], a["w_um"], a["l_um"], a.get("ng", 1), a.get("bends", 0)) != \
+                (b["kind"], b["w_um"], b["l_um"], b.get("ng", 1), b.get("bends", 0)):
             continue
         for role in sorted(a["nets"]):
             na, nb = a["nets"][role], b["nets"].get(role)
@@ -576,8 +669,13 @@ def _pack_channel(spans, clocks, supply, pairs, shielded, row_below, near=()):
     return ({n: total - 1 - k for n, k in pos.items()}, total, [total - 1 - k for k in shields])
 
 
-def build(devices, pins, top, vdd="vdd", vss="vss"):
-    """Draw the block. Returns (layout, top_cell, info) with info: bbox_um, tracks, rows."""
+def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
+    """Draw the block. Returns (layout, top_cell, info) with info: bbox_um, tracks, rows.
+
+    guard_ring: one closed substrate tie ring (Activ, pSD, Cont, Metal1 as in _tie) around
+    everything drawn, RING_GAP outside the block's bounding box, its Metal1 joined to the vss tie
+    strip's Metal1 at both ends of that strip (vss by metal); info["guard_ring"] gives its net,
+    outer box (Activ) and widths. The pins' Metal3 tracks lie inside it and are reached over it."""
     pya = _kit_db()
     check_devices(devices, vdd=vdd, vss=vss)
     nets = all_nets(devices)
@@ -585,9 +683,10 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         if p not in nets:
             raise LayoutError(f"pin {p} is on no device")
     kinds = {d["kind"] for d in devices}
-    for s, k in ((vss, "nmos"), (vdd, "pmos")):
+    for s, k in ((vss, "nmos"), (vdd, "pmos"), (vss, "rppd")):
         if k in kinds and s not in pins:
-            raise LayoutError(f"supply {s} (the {k} bulk) is not a pin")
+            what = "the rppd substrate" if k == "rppd" else f"the {k} bulk"
+            raise LayoutError(f"supply {s} ({what}) is not a pin")
 
     ly = pya.Layout()
     ly.dbu = 0.001
@@ -602,12 +701,17 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         made[d["name"]] = _mos_cell(dr, d)
     for d in cspecs:
         made[d["name"]] = _cap_cell(dr, d)
+    rspecs = [d for d in devices if d["kind"] == "rppd"]
+    for d in rspecs:
+        made[d["name"]] = _res_cell(dr, d)
 
     x_tap = 0                      # tie drops (Metal2) at the left of both rows
     x_rows = x_tap + HP + ROW_GAP + 300
     # a second NWell tie strip under the PMOS row when its tallest finger needs it (LU.a)
     bottom_tie = any(nm(d["w_um"]) // int(d.get("ng", 1)) > ONE_TIE_PFINGER_W for d in pspecs)
-    nrow = [(made[s["name"]], m) for s, m in row_order(nspecs)]
+    # resistors sit in the NMOS row (on the substrate; both terminals taken up to the lower channel)
+    nrow = [(made[s["name"]], m)
+            for s, m in row_order([d for d in devices if d["kind"] in ("nmos", "rppd")])]
     prow = [(made[s["name"]], m) for s, m in row_order(pspecs)]
     crow = [(made[s["name"]], m) for s, m in row_order(cspecs)]
 
@@ -622,13 +726,13 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
     lower, upper = {}, {}          # net -> list of x
     pts = []                       # (channel, net, x, y, kind) kind: m2 (device) or m4 (cap)
     for d, _ in nrow:
-        for role in ("s", "d", "g"):
+        for role in d.wires:
             x, y = _tpoint(d, role)
             net = d.spec["nets"][role]
             lower.setdefault(net, []).append(x)
             pts.append(("L", net, x, y, "m2"))
     for d, _ in prow:
-        for role in ("s", "d", "g"):
+        for role in d.wires:
             x, _y = _tpoint(d, role)
             net = d.spec["nets"][role]
             upper.setdefault(net, []).append(x)
@@ -717,13 +821,13 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
 
     # ---- Metal2 verticals from MOS terminals to their tracks
     for d, _ in nrow:
-        for role in ("s", "d", "g"):
+        for role in d.wires:
             x, y = _tpoint(d, role)
             yt = ly_of[d.spec["nets"][role]]
             dr.box(topc, L_M2, x - WIRE // 2, y, x + WIRE // 2, yt)
             dr.via(topc, L_V2, L_M2, L_M3, x, yt)
     for d, _ in prow:
-        for role in ("s", "d", "g"):
+        for role in d.wires:
             x, y = _tpoint(d, role)
             yt = uy_of[d.spec["nets"][role]]
             dr.box(topc, L_M2, x - WIRE // 2, yt, x + WIRE // 2, y)
@@ -799,6 +903,12 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         t.size = 200
         topc.shapes(dr.li(L_M3_TEXT)).insert(t)
 
+    ring = None
+    if guard_ring:
+        if not nrow:
+            raise LayoutError("a guard ring needs the vss tie strip (an nmos or rppd device)")
+        ring = _guard_ring(dr, topc, (x_t1, y_tm1, x_t2, y_tm2), vss)
+
     bb = topc.bbox()
     info = {
         "bbox_um": [bb.left / 1000, bb.bottom / 1000, bb.right / 1000, bb.top / 1000],
@@ -819,10 +929,57 @@ def build(devices, pins, top, vdd="vdd", vss="vss"):
         "jumpers_x_um": {net: x / 1000 for net, x in x_jump.items()},
         "net_classes": {n: classes[n] for n in sorted(classes)},
         "net_pairs": [list(p) for p in pairs],
-        "rows": {"nmos": [d.spec["name"] for d, _ in nrow], "pmos": [d.spec["name"] for d, _ in prow],
-                 "cmim": [d.spec["name"] for d, _ in crow]},
+        "rows": {"nmos": [d.spec["name"] for d, _ in nrow if d.kind == "nmos"],
+                 "pmos": [d.spec["name"] for d, _ in prow],
+                 "cmim": [d.spec["name"] for d, _ in crow],
+                 "rppd": [d.spec["name"] for d, _ in nrow if d.kind == "rppd"]},
     }
+    if ring is not None:
+        info["guard_ring"] = ring
     return ly, topc, info
+
+
+def _ring_contacts(a, b):
+    """Contact centres from a to b (both included) at most RING_CONT_PITCH apart, on the grid."""
+    n = max(1, -(-(b - a) // RING_CONT_PITCH))
+    return [a + snap((b - a) * k / n) for k in range(n + 1)]
+
+
+def _guard_ring(dr, cell, tie, vss):
+    """Draw the guard ring around everything in cell; tie = the vss tie strip's Metal1 box
+    (x1, y1, x2, y2), joined to the ring by Metal1 straps on its own line at both ends.
+    Returns info["guard_ring"]."""
+    bb = cell.bbox()
+    # Metal1 centre line of the ring: pSD (RING_PSD_EXT past the Metal1) RING_GAP clear of bb
+    off = RING_GAP + RING_PSD_EXT + RING_M1 // 2
+    cx1, cy1 = snap(bb.left - off), snap(bb.bottom - off)
+    cx2, cy2 = snap(bb.right + off), snap(bb.top + off)
+    h = RING_M1 // 2
+    sides = [(cx1 - h, cy1 - h, cx2 + h, cy1 + h), (cx1 - h, cy2 - h, cx2 + h, cy2 + h),
+             (cx1 - h, cy1 - h, cx1 + h, cy2 + h), (cx2 - h, cy1 - h, cx2 + h, cy2 + h)]
+    for x1, y1, x2, y2 in sides:
+        dr.box(cell, L_M1, x1, y1, x2, y2)
+        dr.box(cell, L_ACTIV, x1 - 20, y1 - 20, x2 + 20, y2 + 20)
+        dr.box(cell, L_PSD, x1 - RING_PSD_EXT, y1 - RING_PSD_EXT, x2 + RING_PSD_EXT,
+               y2 + RING_PSD_EXT)
+    pts = set()
+    for x in _ring_contacts(cx1, cx2):
+        pts.update({(x, cy1), (x, cy2)})
+    for y in _ring_contacts(cy1, cy2):
+        pts.update({(cx1, y), (cx2, y)})
+    for x, y in sorted(pts):
+        dr.cbox(cell, L_CONT, x, y, CONT)
+    # the joints: the vss tie strip's Metal1 carried out to the ring on both sides
+    tx1, ty1, tx2, ty2 = tie
+    joints = [(cx1 + h, ty1, tx1, ty2), (tx2, ty1, cx2 - h, ty2)]
+    for j in joints:
+        dr.box(cell, L_M1, *j)
+    ax1, ay1, ax2, ay2 = cx1 - h - 20, cy1 - h - 20, cx2 + h + 20, cy2 + h + 20
+    return {"net": vss, "outer_um": [ax1 / 1000, ay1 / 1000, ax2 / 1000, ay2 / 1000],
+            "width_um": (RING_M1 + 40) / 1000, "metal1_width_um": RING_M1 / 1000,
+            "psd_width_um": (RING_M1 + 2 * RING_PSD_EXT) / 1000,
+            "cont_pitch_max_um": RING_CONT_PITCH / 1000, "contacts": len(pts),
+            "joints_um": [[v / 1000 for v in j] for j in joints]}
 
 
 def _free_x(x0, taken, clear=JUMPER_CLEAR):

@@ -245,11 +245,15 @@ def _status(s):
     return str(s)
 
 
+SIZE_PARAMS = ("W", "L", "w", "l", "b", "ps")   # b, ps: the deck's rppd bends and poly space
+
+
 def _sizes(d):
-    """{W, L (or w, l)} of a device, rounded to 0.1 nm: what a property error is about."""
+    """{W, L (or w, l; an rppd's b and ps too)} of a device, rounded to 0.1 nm: what a property
+    error is about."""
     out = {}
     for pd in d.device_class().parameter_definitions():
-        if pd.name in ("W", "L", "w", "l"):
+        if pd.name in SIZE_PARAMS:
             out[pd.name] = round(d.parameter(pd.name), 4)
     return out
 
@@ -258,7 +262,7 @@ def _dev(d):
     params = []
     dc = d.device_class()
     for pd in dc.parameter_definitions():
-        if pd.name in ("W", "L", "w", "l"):
+        if pd.name in SIZE_PARAMS:
             params.append(f"{pd.name}={d.parameter(pd.name):g}")
     return f"{dc.name} {d.expanded_name()} ({', '.join(params)})"
 

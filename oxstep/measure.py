@@ -276,3 +276,47 @@ def held_at(what, value, target, tol):
     if abs(value - target) > tol:
         raise MeasureError(f"{what} is {value:.6g} V, not within {tol:g} V of {target:g} V")
     return value
+
+
+def band_entry_time(x, series, finals, band, never=None):
+    """The x from which every series stays within +-band (a fraction) of its final value: the
+    point after the last one outside the band of any series (x[0] when none is outside). A series
+    outside its band at its last point gives `never` when given, else an error; so does a final
+    value of 0 (no band)."""
+    x = np.asarray(x, dtype=float)
+    last = -1
+    for y, f in zip(series, finals):
+        y = np.asarray(y, dtype=float)
+        if len(y) != len(x):
+            raise MeasureError("a series and x differ in length")
+        if not np.isfinite(f) or f == 0:
+            raise MeasureError(f"final value {f!r}: no band")
+        out = np.nonzero(np.abs(y / f - 1) > band)[0]
+        if len(out) and out[-1] == len(x) - 1:
+            if never is not None:
+                return float(never)
+            raise MeasureError("outside its band at the last point")
+        if len(out):
+            last = max(last, int(out[-1]))
+    return float(x[last + 1]) if last >= 0 else float(x[0])
+
+
+def compliance_edge(v, i, v_at, drop):
+    """The highest voltage above v_at up to which the current i(v) stays at or above (1 - drop)
+    times its value at v_at (linear interpolation); the sweep's end if it never drops."""
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if not v[0] <= v_at <= v[-1]:
+        raise MeasureError(f"{v_at:.4g} V outside the sweep [{v[0]:.4g}, {v[-1]:.4g}]")
+    i_ref = float(np.interp(v_at, v, i))
+    if not i_ref > 0:
+        raise MeasureError(f"current at {v_at:.4g} V is {i_ref:.4g}: no compliance")
+    lim = (1 - drop) * i_ref
+    k0 = int(np.searchsorted(v, v_at))
+    for k in range(max(k0, 1), len(v)):
+        if i[k] < lim:
+            if i[k - 1] < lim:
+                return float(max(v[k - 1], v_at))
+            f = (i[k - 1] - lim) / (i[k - 1] - i[k])
+            return float(max(v[k - 1] + f * (v[k] - v[k - 1]), v_at))
+    return float(v[-1])

@@ -278,7 +278,8 @@ def design_values(path=None):
     """The specification's numbers that a block's sizing and benches use, from the project's copy
     (spec/oxstep.yaml, which tests/test_spec_copy.py holds equal to the specification):
     vdd_v, temp_c, fclk_hz, r1_amplitude_v (peak differential), r2_tolerance (a fraction),
-    r5_supply_max_ua."""
+    r3_tolerance (a fraction), r3_supplies_v, r4_max_us (after the ramp's end), r4_ramps_us,
+    r4_ramp_to_v, r4_band (a fraction), r5_supply_max_ua."""
     c = load_copy(path)
     try:
         cond = c["conditions"]
@@ -286,12 +287,25 @@ def design_values(path=None):
                "fclk_hz": cond["R1"]["fclk_mhz"] * 1e6,
                "r1_amplitude_v": cond["R1"]["amplitude_v_peak_diff"],
                "r2_tolerance": cond["R2"]["tolerance_pct"] / 100,
+               "r3_tolerance": c["ids"]["R3"]["limit"]["value"] / 100,
+               "r4_max_us": c["ids"]["R4"]["limit"]["value"],
+               "r4_ramp_to_v": cond["R4"]["ramp_to_v"],
+               "r4_band": cond["R4"]["band_pct"] / 100,
                "r5_supply_max_ua": c["ids"]["R5"]["limit"]["value"]}
+        lists = {"r3_supplies_v": cond["R3"]["supplies_v"], "r4_ramps_us": cond["R4"]["ramps_us"]}
         if c["ids"]["R5"]["limit"]["unit"] != "uA" or c["ids"]["R5"]["limit"]["sense"] != "max":
             raise SpecError("project copy: R5 is not a maximum in uA")
+        if c["ids"]["R3"]["limit"]["unit"] != "%" or c["ids"]["R3"]["limit"]["sense"] != "within":
+            raise SpecError("project copy: R3 is not a band in %")
+        if c["ids"]["R4"]["limit"]["unit"] != "us" or c["ids"]["R4"]["limit"]["sense"] != "max":
+            raise SpecError("project copy: R4 is not a maximum in us")
     except (KeyError, TypeError) as e:
         raise SpecError(f"project copy lacks a design value: {e}") from None
     for k, v in out.items():
         if not _is_num(v) or not math.isfinite(v):
             raise SpecError(f"project copy: {k} is not a number: {v!r}")
+    for k, v in lists.items():
+        if not isinstance(v, list) or not v or not all(_is_num(x) and math.isfinite(x) for x in v):
+            raise SpecError(f"project copy: {k} is not a list of numbers: {v!r}")
+        out[k] = list(v)
     return out

@@ -36,7 +36,7 @@ from . import check, faults, kit, specfile
 STATUS_PATH = kit.REPO / "spec" / "status.yaml"
 MET_PATH = kit.REPO / "spec" / "met.yaml"
 STATUSES = ("not built", "partial", "built")
-GATES = ("drc", "lvs", "pex")
+GATES = ("drc", "lvs", "pex", "guardring")
 
 
 class UnmetError(ValueError):
@@ -116,7 +116,7 @@ BLOCK_RE = re.compile(r"^[a-z][a-z0-9_]*$")
 def validate_evidence(key, e, ids):
     if not isinstance(e, dict) or not e:
         raise UnmetError(f"status.yaml {key}: evidence item {e!r} is not a mapping")
-    kinds = [k for k in e if k in ("check", "drc", "lvs", "pex", "gds", "fault")]
+    kinds = [k for k in e if k in ("check", "drc", "lvs", "pex", "guardring", "gds", "fault")]
     if "fault" in e:
         if e["fault"] not in ids or not str(e["fault"]).startswith("F"):
             raise UnmetError(f"status.yaml {key}: fault {e['fault']!r} is not a fault id")

@@ -169,6 +169,18 @@ def _one(**kw):
     (_one(kind="res"), "unknown kind"),
     (_one(kind="cmim", w_um=1.5, l_um=5.0, nets={"top": "a", "bot": "y"}), "cmim side"),
     (_one(nets={"d": "y", "g": "a", "s": "vss"}), "nets must be"),
+    (_one(kind="rppd", w_um=1.0, l_um=5.0, nets={"a": "a", "b": "y", "sub": "vdd"}), "sub"),
+    (_one(kind="rppd", w_um=1.0, l_um=5.0, nets={"a": "a", "b": "y"}), "rppd nets must be"),
+    (_one(kind="rppd", w_um=1.0, l_um=5.0, nets={"a": "a", "b": "a", "sub": "vss"}), "one net"),
+    (_one(kind="rppd", w_um=0.495, l_um=5.0, nets={"a": "a", "b": "y", "sub": "vss"}), "Rppd.a"),
+    (_one(kind="rppd", w_um=1.0, l_um=0.495, nets={"a": "a", "b": "y", "sub": "vss"}), "Rppd.e"),
+    (_one(kind="rppd", w_um=1.002, l_um=5.0, nets={"a": "a", "b": "y", "sub": "vss"}), "grid"),
+    (_one(kind="rppd", w_um=1.0, l_um=5.0, bends=2, nets={"a": "a", "b": "y", "sub": "vss"}),
+     "bends"),
+    (_one(kind="rppd", w_um=1.0, l_um=5.0, bends=-1, nets={"a": "a", "b": "y", "sub": "vss"}),
+     "bends"),
+    (_one(kind="rppd", w_um=1.0, l_um=5.0, ng=2, nets={"a": "a", "b": "y", "sub": "vss"}),
+     "fingers"),
 ])
 def test_engine_refuses(dev, msg):
     with pytest.raises(layout.LayoutError, match=msg):
@@ -183,6 +195,25 @@ def test_engine_refuses_a_pin_on_no_device():
 def test_engine_refuses_a_missing_supply_pin():
     with pytest.raises(layout.LayoutError, match="supply vss"):
         layout.build([_one()], ["a", "y"], "t")
+
+
+def test_engine_refuses_an_rppd_without_its_substrate_pin():
+    r = _one(kind="rppd", w_um=1.0, l_um=5.0, nets={"a": "a", "b": "y", "sub": "vss"})
+    with pytest.raises(layout.LayoutError, match="rppd substrate"):
+        layout.build([r], ["a", "y"], "t")
+
+
+def test_engine_refuses_a_guard_ring_without_the_vss_tie_strip():
+    c = {"name": "C", "kind": "cmim", "w_um": 2.0, "l_um": 2.0, "nets": {"top": "a", "bot": "y"}}
+    with pytest.raises(layout.LayoutError, match="guard ring needs"):
+        layout.build([c], ["a", "y"], "t", guard_ring=True)
+
+
+def test_rppd_lvs_params_follow_the_deck():
+    r = _one(kind="rppd", w_um=0.5, l_um=4.0, nets={"a": "a", "b": "y", "sub": "vss"})
+    assert layout.rppd_lvs_params(r) == {"w": 0.5, "l": 4.0, "b": 0, "ps": 0.0}
+    r["bends"] = 1
+    assert layout.rppd_lvs_params(r) == {"w": 0.5, "l": 4.5, "b": 1, "ps": 0.18}
 
 
 def test_step_fails_without_a_layout_script(tmp_path, monkeypatch):

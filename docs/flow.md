@@ -55,7 +55,8 @@ SHA-256), caught for its planted reason.
 - The declared pin order of a block is `pins:` in `blocks/<b>/block.yaml`; every netlist's
   `.subckt` line must list exactly those pins in that order.
 - Device list (from `blocks/<b>/sizing.py: devices()`): a list of dicts
-  `{name, kind: nmos|pmos|cmim, w_um, l_um, ng, nets: {d,g,s,b} or {top,bot}, group}`
+  `{name, kind: nmos|pmos|cmim, w_um, l_um, ng, nets: {d,g,s,b} or {top,bot}, group}`, or a poly
+  resistor `{name, kind: rppd, w_um, l_um, bends: 0|1, nets: {a, b, sub: vss}, group}`
   (optionally `net_class: {terminal: "clock"}` for the layout's shielding) with sizes on
   the 5 nm grid; both netlist forms and the layout script are made from this one list.
 - Result files: `{"block", "source": "schematic"|"extracted", "corner", "figures": {id: value},

@@ -3,7 +3,7 @@
 ## Layout engine (`oxstep/layout.py`)
 
 `layout.build(devices, pins, top)` draws a block from its device list (flow.md) with the kit's
-SG13_dev PCells (`nmos`, `pmos`, `cmim`) and returns `(layout, top_cell, info)`;
+SG13_dev PCells (`nmos`, `pmos`, `cmim`, `rppd`) and returns `(layout, top_cell, info)`;
 `layout.write(layout, top, gds, png)` writes the GDS and a PNG drawn with the kit's `sg13g2.lyp`.
 `blocks/<b>/layout.py` calls both; `make layout BLOCK=<b>` removes the GDS and the PNG, runs it,
 and checks that it wrote `build/<b>/<b>.gds` (one top cell, `<b>`) and a PNG
@@ -42,9 +42,42 @@ grid, W not divisible into ng fingers, fingers under 0.3 um, L under 0.13 um, a 
 38 um (over 18 um adds a second NWell tie strip for LU.a), a PMOS bulk other than vdd or NMOS bulk
 other than vss, a cmim side under 1.7 um, a pin on no device.
 
+Poly resistors (`kind: rppd`, the kit's rppd PCell with w, l and b = `bends`): they sit in the
+NMOS row, turned so that both terminals are taken straight up in Metal2 to their tracks (no bend:
+turned R90, the terminals at the two x ends; one bend: mirrored in y, both terminals facing the
+channel), 0.4 um more room below for the tie strip's pSD. `sub` must be vss (the substrate, tied by
+the strip under the row). The engine refuses w or l under 0.5 um (Rppd.a, Rppd.e), a sub other
+than vss, a and b on one net, and more than one bend: with two or more the kit's PCell (default
+poly space 0.18 um) pushes the contacts out of the body, and the LVS deck's l is then no simple
+function of w and l. The kit's LVS deck compares the rppd's w, l, ps and b with no tolerance (a
+relative change of 1e-5 fails, 1e-6 passes; 5 nm on w or l fails); with one bend it extracts
+l = l_um + w_um and ps = 0.18 um, which the reference netlist must carry
+(`layout.rppd_lvs_params`), while the ngspice model's l is one stripe's length.
+
+Guard ring: `build(..., guard_ring=True)` closes one substrate tie ring (Activ, pSD, Cont every
+0.72 um at most, Metal1 0.26 um, as the tie strips) 0.5 um outside the block's bounding box
+(pSD to box), its Metal1 joined to the vss tie strip's Metal1 at both ends of that strip;
+`info["guard_ring"]` = `{net, outer_um (Activ), width_um, metal1_width_um, psd_width_um,
+cont_pitch_max_um, contacts, joints_um}`. The pins' Metal3 tracks lie inside it and are reached
+over it. A list without the vss tie strip (no nmos or rppd) is refused.
+
 `build/<b>/layout/layout.json`: bounding box (um), rows, track counts, each net's track segments
 (channel, y, x span), pin label points, jumper positions, and the net classes, net pairs and
 shield tracks used.
+
+## Guard-ring rule (`oxstep/guardring.py`)
+
+`guardring.judge(gds, top, vss_net)` reads the GDS with klayout.db and judges five items, each
+`{ok, note}`: `ring` (the substrate tie shape, Activ and pSD under Metal1 outside NWell, with the
+largest bounding box runs along at least half of each side of that box and leaves an interior),
+`closed` (its merged polygon has a hole), `contacts` (every point of it within 1 um of a Cont on
+it: no contact-free stretch over 2 um), `devices_inside` (GatPoly, NWell, PolyRes, MIM and other
+Activ inside the largest piece of its bounding box less the ring) and `connected` (its Metal1
+reaches the vss_net label on a text datatype 25 of Metal1..TopMetal2 through metal and vias only).
+A failed `ring` leaves the others not judged; a missing or unreadable GDS fails. `step(block)`
+judges `build/<b>/<b>.gds` when block.yaml has `guard_ring: <net>` and writes
+`build/<b>/guardring/guardring.json` `{block, top, gds, gds_sha256, vss_net, pass, items,
+ring_shape, ...}`; without `guard_ring` it judges nothing, writes no report and returns 0.
 
 ## DRC (`oxstep/drc.py`)
 
@@ -74,7 +107,7 @@ of the cross-reference paired with status Match (a paired device with other W or
 property error), and no black box; the port-order check compares the netlist's `.subckt <b>` line
 with `pins:` in block.yaml. `details` also names what a planted fault must show: `joined_pins`
 (pin labels on one layout net), `unpaired_pins`, `property_error_devices` (each with its layout
-and reference sizes) and `port_order_diff`.
+and reference sizes: W and L, and an rppd's b and ps too) and `port_order_diff`.
 
 ## Editing a layout for a planted fault
 
