@@ -17,6 +17,12 @@ on the fault). Reasons ({kind: argument}):
                               the patch wrote to build/<b>/layout/planted.json {rule, box_um}
   figures_missed: [ids]       the figure check misses each named figure at some corner, and no
                               input was missing or unreadable
+  figures_missed_alone: {missed: [ids], passed: [ids]}   as figures_missed, and each figure of
+                              passed is judged and passes at every corner (one output's figures
+                              miss while another's still pass)
+A fault may carry known_miss: {analysis, attempts: [three or more]}: a fault that the named check
+does not catch, kept in the list (tests/test_faults.py still plants it and expects it caught; the
+test is marked as an expected failure there and the unmet list shows it with its analysis).
 """
 import json
 from pathlib import Path
@@ -141,11 +147,27 @@ def figures_missed(rep, arg, ctx):
     return True, f"misses {', '.join(missed)}"
 
 
+def figures_missed_alone(rep, arg, ctx):
+    ok, note = figures_missed(rep, arg["missed"], ctx)
+    if not ok:
+        return False, note
+    for fid in arg["passed"]:
+        f = rep["figures"].get(fid)
+        if not isinstance(f, dict):
+            return False, f"figure {fid} not in the report"
+        verd = [v for per in f.get("verdicts", {}).values() for v in per.values()]
+        if not verd or any(v != "pass" for v in verd):
+            return False, f"{fid} does not pass at every corner ({sorted(set(verd))})"
+    return True, f"{note}; {', '.join(arg['passed'])} still pass"
+
+
 REASONS = {"lvs_joined": lvs_joined, "lvs_pin_open": lvs_pin_open,
            "lvs_property_error": lvs_property_error, "lvs_ports_swapped": lvs_ports_swapped,
-           "drc_rule_at_planted": drc_rule_at_planted, "figures_missed": figures_missed}
+           "drc_rule_at_planted": drc_rule_at_planted, "figures_missed": figures_missed,
+           "figures_missed_alone": figures_missed_alone}
 REASON_STEP = {"lvs_joined": "lvs", "lvs_pin_open": "lvs", "lvs_property_error": "lvs",
-               "lvs_ports_swapped": "lvs", "drc_rule_at_planted": "drc", "figures_missed": "check"}
+               "lvs_ports_swapped": "lvs", "drc_rule_at_planted": "drc", "figures_missed": "check",
+               "figures_missed_alone": "check"}
 
 
 def judge_reason(reason, report, ctx):
@@ -193,6 +215,13 @@ def load_list(block, blocks_dir=None, repo=None):
                     raise FaultError(f"{where}: reason {next(iter(r))} is not judged by {st['step']}")
         if fails != 1:
             raise FaultError(f"{where}: exactly one step must be the failing check ({fails})")
+        km = f.get("known_miss")
+        if km is not None:
+            if not isinstance(km, dict) or not isinstance(km.get("analysis"), str) \
+                    or not km["analysis"].strip() or not isinstance(km.get("attempts"), list) \
+                    or len(km["attempts"]) < 3 or not all(isinstance(a, str) and a.strip()
+                                                          for a in km["attempts"]):
+                raise FaultError(f"{where}: known_miss needs an analysis and three or more attempts")
     return data
 
 

@@ -118,8 +118,11 @@ def validate_evidence(key, e, ids):
         raise UnmetError(f"status.yaml {key}: evidence item {e!r} is not a mapping")
     kinds = [k for k in e if k in ("check", "drc", "lvs", "pex", "guardring", "gds", "fault")]
     if "fault" in e:
-        if e["fault"] not in ids or not str(e["fault"]).startswith("F"):
-            raise UnmetError(f"status.yaml {key}: fault {e['fault']!r} is not a fault id")
+        if not isinstance(e["fault"], str) or not (
+                (e["fault"] in ids and e["fault"].startswith("F"))
+                or (e["fault"] not in ids and re.fullmatch(r"[a-z][a-z0-9_]*", e["fault"]))):
+            raise UnmetError(f"status.yaml {key}: fault {e['fault']!r} is neither a fault id of "
+                             f"the specification nor a block fault's name")
         if not _text(e.get("check")) or not set(e) <= {"fault", "block", "check", "alone"} \
                 or not isinstance(e.get("alone", False), bool) \
                 or not isinstance(e.get("block"), str) or not BLOCK_RE.match(e["block"]):
@@ -228,7 +231,13 @@ def _fmt(v):
 
 
 def block_rows(block, blocks_dir, build_dir, notes):
-    """Rows {key, met, status, best, reason} of one block's figures and gates from check.json."""
+    """Rows {key, met, status, best, reason} of one block: its figures and gates from check.json,
+    and its own planted faults (fault_rows)."""
+    return check_rows(block, blocks_dir, build_dir, notes) + fault_rows(block, blocks_dir, build_dir)
+
+
+def check_rows(block, blocks_dir, build_dir, notes):
+    """Rows of one block's figures and gates from check.json."""
     rows = []
     if not (Path(blocks_dir) / block / "datasheet.yaml").is_file():
         rows.append({"key": f"{block}/datasheet", "met": False, "status": "not built",
@@ -298,6 +307,33 @@ def block_rows(block, blocks_dir, build_dir, notes):
         probs = d.get("problems") or ["check failed"]
         rows.append({"key": f"{block}/check", "met": False, "status": "FAIL", "best": "-",
                      "reason": str(probs[0])})
+    return rows
+
+
+def fault_rows(block, blocks_dir, build_dir):
+    """Rows of the block's own planted faults (blocks/<b>/faults.yaml) whose ids are not the
+    specification's (those are judged through spec/status.yaml's evidence): met when the record
+    of the listed patch says caught; a fault with known_miss shows its analysis."""
+    try:
+        lst = faults.load_list(block, blocks_dir)
+    except faults.FaultError as e:
+        raise UnmetError(str(e)) from None
+    rows = []
+    for fid, entry in lst.items():
+        if re.fullmatch(r"F\d+", str(fid)):
+            continue
+        key = f"{block}/fault/{fid}"
+        ev = {"fault": fid, "block": block, "check": next(
+            st["step"] for st in entry["steps"] if st["must"] == "fail")}
+        ok, note = judge_evidence(ev, build_dir)
+        km = entry.get("known_miss")
+        if km is not None and not ok:
+            rows.append({"key": key, "met": False, "status": "KNOWN MISS", "best": note,
+                         "reason": f"{' '.join(km['analysis'].split())} Attempts: "
+                                   + "; ".join(km["attempts"])})
+        else:
+            rows.append({"key": key, "met": ok, "status": "NOT CAUGHT", "best": note,
+                         "reason": f"{entry.get('about', '')}: must be caught by {ev['check']}"})
     return rows
 
 

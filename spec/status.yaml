@@ -13,7 +13,11 @@
 #     recorded attempts; such a row stays on the list. None is out of reach now.
 # blocks.<block>.<figure>: {tried, reason} shown beside a block figure that misses its limit.
 ids:
-  B1: {status: not built, reason: "constant-gm reference not started; the OTA bench drives its bias pin from an ideal current source"}
+  B1:
+    status: built
+    exists: "blocks/iref: sizing from measured device tables, netlists, benches (R3, R4, zero state, compliance), layout in a guard ring, DRC, guard-ring rule, LVS, PEX; planted faults (issue 6)"
+    evidence: [{check: iref}, {fault: output2_mirror_ratio_halved, block: iref, check: check},
+               {fault: rppd_one_grid_step_wider_in_layout, block: iref, check: lvs, alone: true}]
   B2:
     status: built
     exists: "blocks/ota: sizing, netlists, benches, layout, DRC, LVS, PEX (issue 2)"
@@ -24,32 +28,41 @@ ids:
 
   L1:
     status: partial
-    exists: "B2 laid out with a klayout.db script"
-    reason: "B1 and B3 not built"
-    evidence: [{gds: ota}]
+    exists: "B1 and B2 laid out with klayout.db scripts"
+    reason: "B3 not built"
+    evidence: [{gds: iref}, {gds: ota}]
   L2: {status: not built, reason: "the capacitor array belongs to B3, not built"}
-  L3: {status: not built, reason: "the reference B1 is not built"}
+  L3:
+    status: built
+    exists: "B1 inside a closed substrate-tie ring on vss; the guard-ring rule (oxstep/guardring.py) is a gate of its own"
+    evidence: [{guardring: iref}]
   L4:
     status: partial
-    exists: "DRC of B2 on the kit's full deck: main, extra and antenna rules (density and fill left to a finished tile)"
-    reason: "B1 and B3 not laid out"
-    evidence: [{drc: ota}]
+    exists: "DRC of B1 and B2 on the kit's full deck: main, extra and antenna rules (density and fill left to a finished tile)"
+    reason: "B3 not laid out"
+    evidence: [{drc: iref}, {drc: ota}]
   L5:
     status: partial
-    exists: "LVS of B2 with pins, device sizes and the port-order check"
-    reason: "B1 and B3 not laid out"
-    evidence: [{lvs: ota}]
+    exists: "LVS of B1 and B2 with pins, device sizes (rppd's w, l, b) and the port-order check"
+    reason: "B3 not laid out"
+    evidence: [{lvs: iref}, {lvs: ota}]
   L6:
     status: partial
-    exists: "Magic extraction of B2"
-    reason: "B1 and B3 not laid out"
-    evidence: [{pex: ota}]
+    exists: "Magic extraction of B1 and B2"
+    reason: "B3 not laid out"
+    evidence: [{pex: iref}, {pex: ota}]
   L7: {status: not built, reason: "no top-level bench yet (needs B5)"}
 
   R1: {status: not built, reason: "THD needs the biquad B3 and the subsystem B5"}
   R2: {status: not built, reason: "amplitude scaling needs B3 and B5"}
-  R3: {status: not built, reason: "reference current needs B1"}
-  R4: {status: not built, reason: "start-up needs B1"}
+  R3:
+    status: built
+    exists: "blocks/iref figures iout1/iout2 at 1.08, 1.2 and 1.32 V against the design value, every corner, schematic and extracted"
+    evidence: [{check: iref}]
+  R4:
+    status: built
+    exists: "blocks/iref figures startup_us_ramp1us and startup_us_ramp10us, every corner, schematic and extracted; the start-up fault is a known miss (blocks/iref/faults.yaml)"
+    evidence: [{check: iref}]
   R5: {status: not built, reason: "total supply current needs B1 and B3 laid out"}
   R6: {status: not built, reason: "area needs the top-level layout"}
   S1: {status: not built, reason: "THD needs B3 and B5 (stretch)"}
@@ -91,4 +104,5 @@ ids:
   P3: {status: not built, reason: "next phase"}
 
 blocks:
+  iref: {}
   ota: {}

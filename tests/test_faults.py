@@ -31,15 +31,23 @@ def planted(tmp_path_factory):
 
 
 def test_every_block_fault_list_is_read():
-    assert ("ota", "F3") in PLANS and len(PLANS) >= 6
+    assert ("ota", "F3") in PLANS and ("iref", "output2_mirror_ratio_halved") in PLANS
+    assert len(PLANS) >= 9
 
 
 @pytest.mark.parametrize("key", sorted(PLANS), ids=lambda k: f"{k[0]}-{k[1]}")
 def test_fault_caught_for_its_planted_reason(planted, key):
+    """Every fault caught for its planted reason. A fault with known_miss in its list (analysis
+    and three attempts) that is not caught is an expected failure, shown on the unmet list; one
+    that is caught fails here until its known_miss is removed."""
     rec = planted[key]
     bad = [f"{s['step']} must {s['must']} but exited {s['exit']}"
            + (f" ({s['reason']['note']})" if "reason" in s else "") + f":\n{s['tail']}"
            for s in rec["steps"] if not s["as_expected"]]
+    if PLANS[key].get("known_miss") is not None:
+        assert not rec["caught"], f"{key} is caught now: remove its known_miss from the list"
+        pytest.xfail(f"{key}: known miss (listed on the unmet list): " + "; ".join(
+            b.splitlines()[0] for b in bad))
     assert rec["caught"], f"{key} not caught:\n" + "\n".join(bad)
     named = [s for s in rec["steps"] if s["must"] == "fail"]
     assert len(named) == 1 and named[0]["reason"]["met"] is True

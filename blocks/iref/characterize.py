@@ -9,7 +9,8 @@ sizing reads it and never runs a simulator). Per corner and device (the sizes of
     beta-multiplier's loop equation (M2's source sits on the resistor);
   - "gm_gds" devices (cascodes, mirrors, start-up switch): |Vgs| swept 0 .. 0.7 V in 5 mV steps at
     |Vds| and |Vds| + 10 mV (bulk at its rail, source at the rail): Id, gm = dId/dVgs, gds from
-    the two sweeps, for the budget's output-conductance and leakage terms.
+    the two sweeps, for the budget's output-conductance and leakage terms;
+  - "startup_pullup_a": the start-up pull-up MS1's current (gate at 0 V, drain at 10 mV).
 """
 import json
 import sys
@@ -106,6 +107,24 @@ echo "RESULT done 1"
             "gds_s": [float(f"{x:.4e}") for x in gds]}
 
 
+def pullup_current(mos, dev, run_dir):
+    """MS1's current: PMOS (W, L) with source and bulk at vdd, gate at 0 V, drain at 10 mV (st
+    while the reference runs)."""
+    w, l = dev
+    deck = HEAD.format(what="start-up pull-up", mos=mos, temp=kit.TEMP_C) + f"""Vdd vdd 0 {kit.VDD}
+Vd d 0 0.01
+X1 d 0 vdd vdd sg13_lv_pmos w={w}u l={l}u ng=1
+.control
+set num_threads=1
+op
+let i1 = -i(Vd)
+echo "RESULT i_a $&i1"
+.endc
+.end
+"""
+    return spice.run_deck(deck, run_dir, name="pullup", expect=["i_a"])["i_a"]
+
+
 def main():
     sz = load_sizing()
     root = kit.build_root() / "iref" / "char"
@@ -114,6 +133,7 @@ def main():
         c = out["corners"][mos] = {"core": core_table(mos, sz.CORE_N, root / mos / "core")}
         for name, (kind, dev, vds) in sz.TABLED.items():
             c[name] = gm_gds_table(mos, kind, dev, vds, root / mos / name)
+        c["startup_pullup_a"] = float(f"{abs(pullup_current(mos, sz.START_PULLUP, root / mos / 'pullup')):.4e}")
     out["sizes"] = {"core": list(sz.CORE_N),
                     **{k: {"kind": v[0], "w_um": v[1][0], "l_um": v[1][1], "vds_v": v[2]}
                        for k, v in sz.TABLED.items()}}

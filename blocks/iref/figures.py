@@ -12,15 +12,17 @@ def _tag(v):
 
 def startup_time_us(sizing, c, run, name, ramp_us):
     """Time from the ramp's start until every output stays within the band of its final value
-    (the mean of the last r4_final_span_us); a reference whose final current is below a tenth
-    of the design value never left the zero state: the whole simulated time."""
+    (the mean of the last r4_final_span_us). A reference whose final current lies outside R3's
+    band about the design value did not reach its design state (stuck at zero or elsewhere):
+    the whole simulated time, a miss with its value."""
     n = c["n_outputs"]
     cols = [f"i{k}" for k in range(1, n + 1)]
     d = measure.load_wrdata(Path(run["run_dir"]) / f"{name}.dat", cols + ["vdd"])
     t = d["x"]
     t_end = t[-1]
     finals = [measure.final_value(t, d[k], t_end, c["r4_final_span_us"] * 1e-6) for k in cols]
-    if min(finals) < 0.1 * c["i_design_ua"] * 1e-6:
+    lo, hi = (1 - c["r3_tol"]) * c["i_design_ua"] * 1e-6, (1 + c["r3_tol"]) * c["i_design_ua"] * 1e-6
+    if not all(lo <= f <= hi for f in finals):
         return t_end / 1e-6
     return measure.band_entry_time(t, [d[k] for k in cols], finals, c["r4_band"], never=t_end) / 1e-6
 

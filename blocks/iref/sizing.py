@@ -1,17 +1,22 @@
 """B1 sizing: the constant-gm (beta-multiplier) current reference with start-up and cascoded outputs.
 
 Topology (every device a kit device; nets in devices()):
-- Core: NMOS MN1 (W/L = NF1 fingers of CORE_N) and MN2 (K times MN1) share their gate vbn; MN2's
+- Core: NMOS MN1 (diode, NF1 fingers of CORE_N) and MN2 (K times MN1) share their gate vbn; MN2's
   source sits on the rppd resistor RR1. A 1:1 PMOS mirror (MP3 diode side, MP4) forces equal
   currents, so the core current solves V_R(I) = Vgs1(I) - Vgs2(I, Vsb = V_R) = I * R: in weak
-  inversion V_R is about VT ln K, the current about VT ln K / R. Both NMOS and both PMOS are
-  cascoded (MN1C/MN2C at vbnc, MP3C/MP4C at vbpc), each mirror's diode taken through its cascode,
-  so that the supply moves no device's drain voltage: MN2's drain would otherwise follow vdd and
-  its drain-induced Vth shift would move V_R directly (a trial with simple NMOS gave -1.9/+1.7 %
-  over 1.08..1.32 V; with the cascodes +-0.1 %).
-- Cascode biases: vbpc from a PMOS diode MPB fed by MNB (a copy of MN1 at half its current),
-  vbnc from an NMOS diode MNN fed by MPN (a copy of MP3 at half its current); each diode is long
-  and narrow so that its Vgs exceeds the cascode's by the mirror device's saturation voltage.
+  inversion V_R is about VT ln K, the current about VT ln K / R. The PMOS mirror is cascoded
+  (MP3C/MP4C at vbpc, MP3's diode taken through its cascode), and MN2's drain is held by MN2C at
+  vbnc, so that the supply moves no core device's drain voltage (a trial without MN2C gave
+  -1.9/+1.7 % over 1.08..1.32 V: MN2's drain followed vdd and its drain-induced threshold shift
+  moved V_R). MN2C is sized so that MN2's drain sits V_R above vbn: MN1 and MN2 then see the same
+  Vds (vbn) at every corner and their drain-induced shifts cancel in V_R (a trial with MN1 taken
+  through a cascode too left MN1 at 0.12..0.17 V and MN2 at 0.17..0.28 V: the MOS corners moved the
+  current -2.2/+2.1 %; with equal Vds -1.2/+0.6 %).
+- Cascode biases: vbpc from a PMOS diode MPB fed by MNB (a copy of MN1 at half its current), a
+  long narrow diode whose |Vgs| exceeds the cascodes' by the mirror devices' saturation voltage;
+  vbnc from an NMOS diode MNN stacked on MN1R (a copy of MN1 at half its width) and fed by MPN (a
+  copy of MP3 at half its current): vbnc = vbn + Vgs(MNN), and MN2C (2K fingers of MNN's size, at
+  twice its current) then sits V_R = VT ln K above MNN's source in weak inversion.
 - Outputs: N_OUTPUTS copies of the PMOS mirror, each NOUT times MP3 with its cascode at vbpc,
   sourcing I_OUT into a load like the OTA's ibias pin (a diode-connected NMOS).
 - Start-up: MS1 (a long PMOS, always on) pulls node st up; MS3 (gate st) then sinks current from
@@ -90,6 +95,7 @@ TABLED = {
     "p_mirror": ("pmos", P_MIRROR, 0.3),
     "p_casc": ("pmos", P_CASC, 0.4),
     "n_casc": ("nmos", VBNC_DIODE, 0.3),
+    "n_core": ("nmos", CORE_N, 0.2),
     "n_switch": ("nmos", START_SWITCH, 0.6),
 }
 
@@ -243,12 +249,14 @@ def derive():
         _, gm_c, gds_c = op_of(c["p_casc"], io / NOUT)
         gm_c, gds_c = gm_c * NOUT, gds_c * NOUT
         g_out = gds_m * gds_c / gm_c
-        # core: vbp follows vdd; MN2C holds MN2's drain: dVds2 = dV gds/gm of MN2C (K fingers
-        # of N_CASC); MN2's threshold shift dVds2 gds2/gm2 moves V_R
+        # core: vbp follows vdd; MN2C holds MN2's drain: dVds2 = dV gds/gm of MN2C
+        # (N2C_FINGERS fingers of VBNC_DIODE); at a constant current MN2's gate-source voltage
+        # moves by dVds2 gds2/gm2, which moves V_R
         _, gm_nc, gds_nc = op_of(c["n_casc"], i_core / N2C_FINGERS)
+        _, gm_n2, gds_n2 = op_of(c["n_core"], i_core / (K * NF1))
         dvds2 = dv * gds_nc / gm_nc
         supply[mos] = {"output_pct": 100 * dv * g_out / io,
-                       "core_pct": 100 * dvds2 * 0.02 / vr,
+                       "core_pct": 100 * dvds2 * gds_n2 / gm_n2 / vr,
                        "g_out_ns": g_out * 1e9}
     # the cascode's drain voltage sets the mirror device's Vds: MP3C's drain is vbp
     # (vdd - |Vgs3|), the output cascode's the load (~0.3..0.4 V): dVsd = dVd gds_c/gm_c
@@ -262,6 +270,7 @@ def derive():
     leak = tt["n_switch"]["id_a"][0]
     leak_pct = 100 * leak / i_core
     worst_supply = max(max(s["output_pct"] + s["core_pct"] for s in supply.values()), 0.0)
+    pullup_ua = {m: cor[m]["startup_pullup_a"] * 1e6 for m in kit.MOS_CORNERS}
     budget = {
         "rppd_pct": [round(100 * min(res_only.values()), 2), round(100 * max(res_only.values()), 2)],
         "mos_pct": [round(100 * min(mos_only.values()), 2), round(100 * max(mos_only.values()), 2)],
@@ -275,7 +284,7 @@ def derive():
     budget["total_pct"] = [round(lo, 2), round(hi, 2)]
     _DERIVED = {"l_um": l_um, "r_typ_ohm": r_typ, "i_core_a": i_core, "i_design_ua": i_design * 1e6,
                 "v_r": vr, "n_slope": n_slope, "vg1": vg1, "corners_ua": {k: v * 1e6 for k, v in corners.items()},
-                "supply": supply, "budget": budget, "vgs3": vgs3}
+                "supply": supply, "budget": budget, "vgs3": vgs3, "pullup_ua": pullup_ua}
     return _DERIVED
 
 
@@ -373,7 +382,7 @@ def bench_context():
         "zero_tstop_us": ZERO_TSTOP_US, "zero_edge_ns": ZERO_EDGE_NS,
         "compliance_step_v": COMPLIANCE_STEP_V, "compliance_ramp_us": COMPLIANCE_RAMP_US,
         "compliance_drop": COMPLIANCE_DROP,
-        "i_design_ua": d["i_design_ua"],
+        "i_design_ua": d["i_design_ua"], "r3_tol": R3_TOL,
     }
 
 
@@ -431,8 +440,9 @@ def datasheet():
             "spec_id": "R4",
             "description": f"time from the start of a {ramp:g} us supply ramp (0 to {VDD:g} V, "
                            f"every node at 0 V) until every output enters and stays within "
-                           f"+-{R4_BAND:.0%} of its final value; a reference that never settles "
-                           f"gives the whole simulated time",
+                           f"+-{R4_BAND:.0%} of its final value; a reference that never settles, "
+                           f"or whose final current lies outside R3's band (stuck at zero or "
+                           f"elsewhere), gives the whole simulated time",
             "unit": "us", "max": ramp + R4_MAX_US, "bench": f"r4_ramp{_ttag(ramp)}",
             "limit_why": f"R4: within {R4_MAX_US:g} us after the ramp's end, i.e. {ramp:g} + "
                          f"{R4_MAX_US:g} us after its start (the figure minus {ramp:g} us is the "
@@ -520,12 +530,19 @@ def datasheet():
             f"({START_SWITCH[0]:g}/{START_SWITCH[1]:g} um) sinks current from vbp, and MS4 (the same) "
             f"pulls vbpc down, until MS2 "
             f"({START_SENSE[0]:g}/{START_SENSE[1]:g} um, as MN1, so that it sinks about the core "
-            f"current in saturation) pulls st down: MS1's current, well below the core's, flows "
-            f"for good and is in supply_current_ua."),
+            f"current in saturation) pulls st down. MS1's current once the reference runs (table: "
+            f"gate at 0 V, drain at 10 mV) is " + ", ".join(
+                f"{m} {v * 1e3:.0f} nA" for m, v in d["pullup_ua"].items())
+            + f"; it flows for good and is part of supply_current_ua (design about "
+            f"{2 * I_CORE_UA + I_CORE_UA + N_OUTPUTS * I_OUT_UA:g} uA: core 2 x {I_CORE_UA:g}, "
+            f"cascode biases 2 x {I_CORE_UA / 2:g}, outputs {N_OUTPUTS} x {I_OUT_UA:g} uA, plus "
+            f"the pull-up)."),
         "cascode_biases": (
-            "vbpc: MPB 1/8 um diode at half the core current (MNB, half of MN1); vbnc: MNN 1/4 um "
-            "diode at half the core current (MPN, half of MP3): long, narrow diodes whose |Vgs| "
-            "exceeds the cascodes' by the mirror devices' saturation voltage."),
+            f"vbpc: MPB {VBPC_DIODE[0]:g}/{VBPC_DIODE[1]:g} um diode at half the core current "
+            f"(MNB, half of MN1). vbnc: MNN {VBNC_DIODE[0]:g}/{VBNC_DIODE[1]:g} um diode on MN1R "
+            f"(half of MN1) at half the core current (MPN, half of MP3); MN2C is {N2C_FINGERS} "
+            f"fingers of MNN's size at twice MNN's current, so that in weak inversion it sits "
+            f"VT ln K above MNN's source: MN2's drain at about vbn + V_R."),
         "topology": " ".join(__doc__.split("\n\n")[1].split()),
     }
     return {

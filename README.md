@@ -19,7 +19,7 @@ ngspice, KLayout, Magic and the kit (`$PDK_ROOT/ihp-sg13g2`) are there.
 Each step runs alone and exits non-zero when its gate fails (without `BLOCK=`, for every block);
 outputs go to `build/<block>/`:
 
-    make netlist|sim|layout|drc|lvs|pex|pexsim|check BLOCK=ota [FORM=short|full] [JOBS=n]
+    make netlist|sim|layout|drc|guardring|lvs|pex|pexsim|check BLOCK=ota [FORM=short|full] [JOBS=n]
     make lvs BLOCK=ota LVS_NETLIST=<file> LVS_GDS=<file>    # the same LVS on other files; verdict in build/ota/override/
 
 See `docs/flow.md` for what each step reads and writes.
@@ -27,7 +27,8 @@ See `docs/flow.md` for what each step reads and writes.
 ## Layout of the repository
 - `oxstep/`: the machinery (kit paths and corners, netlisting, ngspice runs, measurement, DRC/LVS/PEX
   wrappers, the figure check, the datasheet, the unmet list).
-- `blocks/<block>/`: one folder per block: sizing, netlist templates, benches, figure code
+- `blocks/<block>/`: one folder per block (`iref`: B1, the current reference; `ota`: B2, the
+  OTA): sizing, netlist templates, benches, figure code
   (`figures.py`), layout script, planted faults (`faults.yaml`), the datasheet (`datasheet.yaml`
   with limits, cross-check tolerances and derivation; `datasheet.md` with the results).
 - `spec/`: the project's copy of the specification's limits, corners and supplies; the status of every

@@ -9,9 +9,10 @@ Outputs go to `build/<block>/` (ignored by git).
 | step | module | reads | writes |
 |---|---|---|---|
 | netlist | `oxstep.netlist` | `blocks/<b>/sizing.py`, `blocks/<b>/*.j2` | `build/<b>/<b>.spice` (simulation form, kit subcircuits `X`), `build/<b>/<b>.cdl` (LVS form, element letters `M`/`C`/`R`); refuses a port order other than block.yaml's and any element that is not one of the kit's four devices |
-| sim | `oxstep.bench` | netlist, `blocks/<b>/benches/*.j2`, `blocks/<b>/figures.py` | `build/<b>/results/schematic/<corner>.json` |
+| sim | `oxstep.bench` | netlist, `blocks/<b>/benches/*.j2`, `blocks/<b>/figures.py`; the netlists of the blocks that block.yaml `uses:` (same source) | `build/<b>/results/schematic/<corner>.json` |
 | layout | `blocks/<b>/layout.py` on `oxstep.layout` | sizing's device list | `build/<b>/<b>.gds`, `blocks/<b>/<b>_layout.png` |
 | drc | `oxstep.drc` | GDS | `build/<b>/drc/`, verdict `build/<b>/drc/drc.json` |
+| guardring | `oxstep.guardring` | GDS, block.yaml `guard_ring: <net>` | `build/<b>/guardring/guardring.json` (items ring, closed, contacts, devices_inside, connected); a block without `guard_ring` gets no report and the check judges no such gate (specification L3) |
 | lvs | `oxstep.lvs` | GDS, CDL (`LVS_GDS`, `LVS_NETLIST`: other files, verdict in `build/<b>/override/lvs/`) | `build/<b>/lvs/`, verdict `build/<b>/lvs/lvs.json` |
 | pex | `oxstep.pex` | GDS, `op_bias()` of sizing.py | `build/<b>/pex/<b>_pex.spice` (`.subckt <b>` with the declared pin order), `build/<b>/pex/pex.json` |
 | pexsim | `oxstep.bench` | extracted netlist, benches | `build/<b>/results/extracted/<corner>.json` |
@@ -23,7 +24,8 @@ Each step module exposes `step(block, **options) -> int` (0 when its gate passes
 
 Reports name what they judged: `drc.json` {block, top, gds_sha256, override}, `lvs.json` {block,
 top, gds_sha256, netlist_sha256, override}, `pex.json` {block, gds_sha256, netlist_sha256}, and
-each result file's `run.netlist_sha256`. The check (and the unmet list) refuses a report or result
+each result file's `run.netlist_sha256` (and `run.uses`: the netlist of each used block with its
+SHA-256), `guardring.json` {block, top, gds_sha256}. The check (and the unmet list) refuses a report or result
 of another block, of an override run, or of files that differ from the block's own under
 `build/<b>/`. `drc.json` and `lvs.json` carry `passed`, `pex.json` carries `pass` and `route` (the
 extraction that ran; a C-only route fails the gate, L6 asking for R and C).
@@ -33,17 +35,23 @@ the steps to run on a patched copy and the reason its named check must fail for
 (`oxstep/faults.py`); `tests/test_faults.py` plants them and writes
 `build/faults/<b>/<id>.json` `{id, block, patch, patch_sha256, caught, check, also_refused_by,
 steps}`. The unmet list counts a fault only when its record is of the patch listed now (same
-SHA-256), caught for its planted reason.
+SHA-256), caught for its planted reason. A fault the named check does not catch stays in the list
+with `known_miss: {analysis, attempts}`: its test is an expected failure and the unmet list shows it
+(`<b>/fault/<id>`, KNOWN MISS) with the analysis. Reasons include `figures_missed_alone` (some
+figures miss while others still pass at every corner: one output of a block).
 
 ## A block folder
-- `block.yaml`: spec id, subckt name and the declared pin order.
+- `block.yaml`: spec id, subckt name and the declared pin order; optionally `guard_ring: <net>`
+  (the layout's guard ring and its rule) and `uses: [<block>]` (blocks whose netlists its benches
+  instantiate, e.g. the OTA biased from the reference).
 - `sizing.py`: the device list `devices()`, the bench values `bench_context()`, the extraction
   check's pin bias `op_bias()`, and the budget written to `datasheet.yaml` (limits, derivations,
   each figure's cross-check and its tolerance `crosscheck_tol`: `{abs: a}` or
   `{ratio: [lo, hi]}`). Numbers that stand for the specification's are read from
   `spec/oxstep.yaml` (`oxstep.specfile.design_values`).
 - `<b>.spice.j2`, `<b>.cdl.j2`: the two netlist forms; `benches/*.cir.j2`: one ngspice deck each.
-- `figures.py`: `figures(sizing, runs) -> (figures, crosscheck)`.
+- `figures.py`: `figures(sizing, runs[, corner]) -> (figures, crosscheck)` (`corner`: the
+  (mos, cap, res) names, for a cross-check computed per corner).
 - `layout.py`, `faults.yaml`, `datasheet.yaml`, `datasheet.md`, `<b>_layout.png`.
 
 ## Conventions
