@@ -8,7 +8,10 @@ of which must agree: the deck log (<gds stem>.log) must hold exactly one verdict
 completion line; the cross-reference in <gds stem>.lvsdb must pair every circuit, device, net and
 pin with status Match and every pin paired with a pin (a pin left on a dangling net is reported
 as Match by KLayout; the deck's flag_missing_ports and this check both catch it); a paired device
-whose W or L differ is a property error;
+whose compared parameters differ is a property error. The deck leaves an rppd whose w, l, ps or b
+differ unpaired (with its nets and pins) where it pairs a MOS with a mismatch: unpaired devices are
+paired again by a second compare of the two netlists with parameters ignored (repair_by_topology),
+and a pair whose terminal nets all match and whose parameters differ is a property error too;
 neither netlist may hold a black box (a circuit with no devices and no subcircuits, or a log line
 naming one). A missing or truncated log or database, or a missing tool, fails.
 
@@ -155,6 +158,7 @@ def read_verdict(log, lvsdb, top):
     if len(tops) != 1:
         raise LvsError(f"cross-reference does not pair the top cell {top} exactly once")
     problems, prop_errors, prop_devices, unpaired = [], [], [], {"layout": [], "reference": []}
+    unpaired_devs = []   # (circuit, layout circuit, reference circuit, layout / reference device or None)
     for cp in pairs:
         a, b = cp.first(), cp.second()
         cname = (a or b).name
@@ -164,17 +168,14 @@ def read_verdict(log, lvsdb, top):
             if dp.status() == NX.Match:
                 continue
             da, dbv = dp.first(), dp.second()
-            if da is not None and dbv is not None and _sizes(da) != _sizes(dbv):
-                prop_errors.append(f"{cname}: {_dev(da)} vs {_dev(dbv)}")
-                prop_devices.append({"circuit": cname, "layout": da.expanded_name(),
-                                     "reference": dbv.expanded_name(), "layout_sizes": _sizes(da),
-                                     "reference_sizes": _sizes(dbv)})
+            if da is not None and dbv is not None and _differing(da, dbv):
+                _property_error(prop_errors, prop_devices, cname, da, dbv, "deck")
             elif da is not None and dbv is not None:
                 problems.append(f"{cname}: device {_dev(da)} / {_dev(dbv)} "
                                 f"{_status(dp.status())} (same sizes, other connections)")
             else:
-                problems.append(f"{cname}: unpaired device "
-                                f"{_dev(da) if da else '-'} / {_dev(dbv) if dbv else '-'}")
+                unpaired_devs.append((cname, a.name.lower() if a else None,
+                                      b.name.lower() if b else None, da, dbv))
         for np_ in xref.each_net_pair(cp):
             if np_.status() != NX.Match:
                 na, nb = np_.first(), np_.second()
@@ -192,6 +193,27 @@ def read_verdict(log, lvsdb, top):
             elif pp.status() != NX.Match:
                 problems.append(f"{cname}: pin {pa.name() if pa else '-'} / "
                                 f"{pb.name() if pb else '-'} {_status(pp.status())}")
+    # The deck leaves a resistor whose w, l, ps or b differ unpaired (with its nets and pins)
+    # instead of pairing it with a parameter mismatch as it does MOS: pair such devices by
+    # topology alone and report those whose compared parameters differ as property errors.
+    lay_left = {(ca, a.id()): a for _, ca, _, a, _ in unpaired_devs if a is not None}
+    ref_left = {(cb, b.id()): b for _, _, cb, _, b in unpaired_devs if b is not None}
+    if lay_left and ref_left:
+        try:
+            repaired = repair_by_topology(lay, ref)
+        except Exception as e:  # klayout raises RuntimeError subclasses
+            repaired = {}
+            details["repair_error"] = f"topology re-compare failed: {e}"
+        for cname, ca, _, a, _ in unpaired_devs:
+            rkey = repaired.get((ca, a.id())) if a is not None else None
+            if rkey is None or rkey not in ref_left or not _differing(a, ref_left[rkey]):
+                continue
+            _property_error(prop_errors, prop_devices, cname, a, ref_left[rkey],
+                            "topology, parameters ignored")
+            del lay_left[(ca, a.id())], ref_left[rkey]
+    for cname, ca, cb, a, b in unpaired_devs:
+        if (a is not None and (ca, a.id()) in lay_left) or (b is not None and (cb, b.id()) in ref_left):
+            problems.append(f"{cname}: unpaired device {_dev(a) if a else '-'} / {_dev(b) if b else '-'}")
     black = []
     details["devices"] = {}
     for nl, side in ((lay, "layout"), (ref, "reference")):
@@ -245,25 +267,92 @@ def _status(s):
     return str(s)
 
 
-SIZE_PARAMS = ("W", "L", "w", "l", "b", "ps")   # b, ps: the deck's rppd bends and poly space
+# KLayout's default parameter compare (no tolerance set by the deck): a primary parameter differs
+# when |a - b| > 1e-6 x mean(|a|, |b|) (measured with rppd w: 1.2e-6 relative fails, 0.8e-6 passes).
+REL_TOL = 1e-6
+
+
+def _compared(d):
+    """Names of the primary parameters of a device's class: those the deck compares."""
+    return [pd.name for pd in d.device_class().parameter_definitions() if pd.is_primary]
 
 
 def _sizes(d):
-    """{W, L (or w, l; an rppd's b and ps too)} of a device, rounded to 0.1 nm: what a property
-    error is about."""
+    """{W, L, ... (upper case)} of a device: its compared parameters (MOS W, L, RFMODE; rppd W, L,
+    PS, B, M; um, rounded to 1e-7 um)."""
+    return {n.upper(): round(d.parameter(n), 7) for n in _compared(d)}
+
+
+def _differing(a, b):
+    """Upper-case names of the compared parameters of two devices that differ beyond REL_TOL."""
+    sa, sb = _sizes(a), _sizes(b)
+    out = []
+    for n in sorted(set(sa) | set(sb)):
+        va, vb = sa.get(n), sb.get(n)
+        if va is None or vb is None or abs(va - vb) > REL_TOL * 0.5 * (abs(va) + abs(vb)):
+            out.append(n)
+    return out
+
+
+def _property_error(prop_errors, prop_devices, cname, da, dbv, paired_by):
+    diff = _differing(da, dbv)
+    prop_errors.append(f"{cname}: {_dev(da)} vs {_dev(dbv)}: {', '.join(diff)} differ")
+    prop_devices.append({"circuit": cname, "layout": da.expanded_name(),
+                         "reference": dbv.expanded_name(), "layout_sizes": _sizes(da),
+                         "reference_sizes": _sizes(dbv), "differs": diff, "paired_by": paired_by})
+
+
+def repair_by_topology(lay, ref):
+    """{(circuit, layout device id): (circuit, reference device id)} from a second compare of
+    copies of the two netlists with every parameter ignored (connections only; names compared
+    case-insensitively as the deck's SPICE reader does): device pairs with status Match whose
+    terminal nets are all paired with each other with status Match."""
+    import klayout.db as kdb
+    a, b = lay.dup(), ref.dup()
+    for nl in (a, b):
+        nl.case_sensitive = False
+        for dc in nl.each_device_class():
+            if dc.equal_parameters is not None:
+                raise LvsError(f"device class {dc.name} has a parameter compare of its own")
+            for pd in dc.parameter_definitions():   # the default compare reads primary ones only
+                dc.enable_parameter(pd.name, False)
+    xr = kdb.NetlistCrossReference()
+    kdb.NetlistComparer().compare(a, b, xr)
+    match = kdb.NetlistCrossReference.Match
     out = {}
-    for pd in d.device_class().parameter_definitions():
-        if pd.name in SIZE_PARAMS:
-            out[pd.name] = round(d.parameter(pd.name), 4)
+    for cp in xr.each_circuit_pair():
+        ca, cb = cp.first(), cp.second()
+        if ca is None or cb is None:
+            continue
+        # (Circuit.each_net on these copies corrupted the heap here: net names from the pairs)
+        pairs = [(np_.first(), np_.second(), np_.status()) for np_ in xr.each_net_pair(cp)]
+        names = [n.expanded_name() for n, _, _ in pairs if n is not None]
+        if len(names) != len(set(names)):   # two layout nets of one name: not told apart here
+            continue
+        nets = {}   # layout net name -> reference net name, for net pairs with status Match
+        for na, nb, st in pairs:
+            if na is not None and nb is not None and st == match:
+                nets[na.expanded_name()] = nb.expanded_name()
+
+        def terminal_nets(d):
+            return [d.net_for_terminal(td.id()) for td in d.device_class().terminal_definitions()]
+
+        for dp in xr.each_device_pair(cp):
+            da, db_ = dp.first(), dp.second()
+            if da is None or db_ is None or dp.status() != match:
+                continue
+            ta, tb = terminal_nets(da), terminal_nets(db_)
+            if None in ta or None in tb or len(ta) != len(tb):
+                continue
+            mapped = [nets.get(n.expanded_name()) for n in ta]
+            if None not in mapped and sorted(mapped) == sorted(n.expanded_name() for n in tb):
+                out[(ca.name.lower(), da.id())] = (cb.name.lower(), db_.id())
     return out
 
 
 def _dev(d):
-    params = []
     dc = d.device_class()
-    for pd in dc.parameter_definitions():
-        if pd.name in SIZE_PARAMS:
-            params.append(f"{pd.name}={d.parameter(pd.name):g}")
+    params = [f"{n}={v:g}" for n, v in _sizes(d).items()]
     return f"{dc.name} {d.expanded_name()} ({', '.join(params)})"
 
 

@@ -16,9 +16,18 @@ RC result refused).
 Gates (each fails the step, none is skipped): missing GDS or tool, a GDS the top cell cannot be read
 from, a Magic crash, non-zero exit or missing end marker, an extraction warning of Magic (such as one
 label on two unconnected nets), missing or empty .ext/.spice, a declared pin
-missing from the extracted ports or connected to no device or resistor, zero devices, device counts
-by kind differing from the gates and MIM plates drawn in the GDS, no parasitic capacitor, and an
-extracted netlist that ngspice cannot load and solve (an operating point at mos_tt, cap_typ).
+missing from the extracted ports or connected to no device or resistor, zero devices, a device line
+not of its kind's form, device counts by kind differing from the gates, MIM plates and rppd bodies
+drawn in the GDS, an extracted rppd whose w and centre-line length fit no drawn body, a MOS body or
+rppd substrate on a net that is no pin, no parasitic capacitor, and an extracted netlist that
+ngspice cannot load and solve (an operating point at mos_tt, cap_typ, res_typ).
+
+rppd: Magic writes `X.. a b sub rppd w= l=` with l the body's centre-line length and no b; a bent
+body is rewritten in the model's terms (stripe l, b, ps measured from the drawn body), which the
+model counts as 2/kappa weff + ps per bend where Magic's l counts 2 w + ps (rppd_model_terms; the
+report lists each line as Magic wrote it and as written). Magic's extresist also adds the contact
+resistance of each terminal (5 Ohm for w = 1 um, measured), which the model's end resistance
+already holds (its `postsim` switch is left at 0).
 
 The pins' bias for the operating point comes from the block: `op_bias()` in blocks/<b>/sizing.py
 (pins it does not name: the supplies at the kit's VDD and 0 V, any other pin at VDD/2 through
@@ -46,8 +55,11 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 MAGICRC = ("libs.tech", "magic", "ihp-sg13g2.magicrc")
 ROUTE_RC = "magic RC: extresist"
 ROUTE_C = "magic C+coupling, no R"
-# Device models Magic writes for the layers drawn by the SG13_dev PCells the flow uses.
-MODEL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
+# Device models Magic writes for the layers drawn by the SG13_dev PCells the flow uses, and the
+# number of nodes each device line has (rppd: its two ends and the substrate).
+MODEL_KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd"}
+KINDS = ("nmos", "pmos", "cmim", "rppd")
+NODES = {"nmos": 4, "pmos": 4, "cmim": 2, "rppd": 3}
 # The RC result must keep the C run's total capacitance within this fraction (plus 1 fF).
 CTOTAL_REL_TOL = 0.02
 CTOTAL_ABS_TOL = 1e-15
@@ -56,12 +68,15 @@ CTOTAL_ABS_TOL = 1e-15
 SUPPLY_PINS = {"vdd": kit.VDD, "vss": 0.0}
 MID_V = kit.VDD / 2
 MID_R = 100e3
-# Sum of extracted w*l per kind against the drawn gate (GatPoly AND Activ) and MIM areas.
+# Sum of extracted w*l per kind against the drawn gate (GatPoly AND Activ), MIM and rppd body areas.
 AREA_REL_TOL = 0.01
 AREA_ABS_TOL_UM2 = 1e-3
+# Each extracted rppd's w and centre-line length against a drawn body's: one 5 nm grid step.
+RPPD_TOL_UM = 0.005
 
 # GDS layers (layer, datatype) of the kit used for the device count from geometry.
 L_ACTIV, L_GATPOLY, L_NWELL, L_MIM, L_THICKOX = (1, 0), (5, 0), (31, 0), (36, 0), (44, 0)
+L_NSD, L_PSD, L_SALBLOCK, L_EXTBLOCK, L_POLYRES = (7, 0), (14, 0), (28, 0), (111, 0), (128, 0)
 
 
 class PexError(RuntimeError):
@@ -82,8 +97,11 @@ def block_info(block):
 def layout_devices(gds, top):
     """Devices drawn in the GDS, counted from geometry with klayout.db (independent of Magic):
     MOS fingers = polygons of GatPoly AND Activ (pmos inside NWell, nmos outside), MIM plates =
-    polygons of MIM. Returns {'nmos': n, 'pmos': n, 'cmim': n, 'gate_area_um2': {...},
-    'mim_area_um2': a}; PexError when the file cannot be read or has no such top cell."""
+    polygons of MIM, rppd bodies = polygons of PolyRes AND pSD AND SalBlock AND EXTBlock NOT nSD
+    (as the kit's LVS deck and Magic's tech file derive them; see rppd_body). Returns {'nmos': n,
+    'pmos': n, 'cmim': n, 'rppd': n, 'gate_area_um2': {...}, 'mim_area_um2': a,
+    'rppd_area_um2': a, 'rppd_bodies': [...]}; PexError when the file cannot be read, has no such
+    top cell, or draws ThickGateOx or a poly resistor other than rppd."""
     import klayout.db as kdb
     ly = kdb.Layout()
     try:
@@ -108,10 +126,56 @@ def layout_devices(gds, top):
     pgates = gates & nwell
     ngates = gates - nwell
     mim = region(L_MIM)
+    polyres = region(L_POLYRES)
+    rppd = (polyres & region(L_PSD) & region(L_SALBLOCK) & region(L_EXTBLOCK)) - region(L_NSD)
+    if not (polyres - rppd).is_empty():
+        raise PexError("the layout has PolyRes outside an rppd body (no pSD, SalBlock or EXTBlock, "
+                       "or nSD over it): only rppd is expected")
+    heads = region(L_GATPOLY)
+    bodies = [rppd_body(poly, heads, ly.dbu) for poly in rppd.each()]
     um2 = ly.dbu ** 2
     return {"nmos": ngates.count(), "pmos": pgates.count(), "cmim": mim.count(),
+            "rppd": len(bodies),
             "gate_area_um2": {"nmos": ngates.area() * um2, "pmos": pgates.area() * um2},
-            "mim_area_um2": mim.area() * um2}
+            "mim_area_um2": mim.area() * um2, "rppd_area_um2": rppd.area() * um2,
+            "rppd_bodies": sorted(bodies, key=lambda b: (b["w"], b["lc"]))}
+
+
+def rppd_body(poly, heads, dbu):
+    """One rppd body (a merged polygon) measured from geometry, in um: w = the length of its two
+    terminal edges (shared with GatPoly heads, as the kit's LVS deck finds its ports), lc = area / w
+    (the centre-line length of a strip of constant width), b = bends ((corners - 4) / 4 of a
+    serpentine), ps = the smallest space between its stripes (notch; 0 when b = 0) and l = the
+    stripe length in the model's terms, (lc - b (2 w + ps)) / (b + 1), as the kit's rppd PCell
+    draws it. 'error' names what does not fit that form (then w, l, b, ps are None)."""
+    import klayout.db as kdb
+    body = kdb.Region(poly)
+    out = {"lc": None, "w": None, "l": None, "b": None, "ps": None, "error": None,
+           "box_um": [round(v * dbu, 4) for v in (poly.bbox().left, poly.bbox().bottom,
+                                                   poly.bbox().right, poly.bbox().top)]}
+    terms = (body.edges() & (heads.interacting(body) - body).edges()).merged()
+    lengths = sorted(e.length() for e in terms.each())
+    if len(lengths) != 2 or lengths[0] != lengths[1]:
+        out["error"] = f"terminal edges {[round(x * dbu, 4) for x in lengths]} um, not two of one width"
+        return out
+    w = lengths[0] * dbu
+    lc = poly.area() * dbu * dbu / w
+    n = poly.num_points()
+    if poly.holes() or n % 4:
+        out["error"] = f"not a serpentine ({n} corners)"
+        return out
+    b = (n - 4) // 4
+    ps = 0.0
+    if b:
+        pairs = body.notch_check(round(lc / dbu), False, kdb.Metrics.Projection)
+        dists = [ep.distance() for ep in pairs.each()]
+        if not dists:
+            out["error"] = "bent body without a notch between its stripes"
+            return out
+        ps = min(dists) * dbu
+    out.update({"lc": round(lc, 6), "w": round(w, 6), "b": b, "ps": round(ps, 6),
+                "l": round((lc - b * (2 * w + ps)) / (b + 1), 6)})
+    return out
 
 
 # ---------------------------------------------------------------- SPICE reading
@@ -214,15 +278,19 @@ def cap_only_nets(net):
 
 
 def body_fails(net, pins):
-    """MOS bodies on a net that is no declared pin (no substrate or well tie to a pin)."""
+    """MOS bodies and rppd substrate nodes on a net that is no declared pin (no substrate or well
+    tie to a pin)."""
     bad = {}
     for d in net["devices"]:
-        if MODEL_KIND.get(d["model"]) in ("nmos", "pmos") and len(d["nodes"]) == 4:
-            body = base_net(d["nodes"][3])
+        kind = MODEL_KIND.get(d["model"])
+        if kind in ("nmos", "pmos", "rppd") and len(d["nodes"]) == NODES[kind]:
+            body = base_net(d["nodes"][-1])
             if body not in pins:
-                bad.setdefault(body, []).append(d["name"])
-    return [f"MOS bodies on net {b}, which is no pin (no substrate/well tie to a pin): "
-            f"{', '.join(names[:5])}{' ...' if len(names) > 5 else ''}" for b, names in sorted(bad.items())]
+                what = "rppd substrates" if kind == "rppd" else "MOS bodies"
+                bad.setdefault((what, body), []).append(d["name"])
+    return [f"{what} on net {b}, which is no pin (no substrate/well tie to a pin): "
+            f"{', '.join(names[:5])}{' ...' if len(names) > 5 else ''}"
+            for (what, b), names in sorted(bad.items())]
 
 
 def summarize(net):
@@ -249,26 +317,118 @@ def summarize(net):
 
 
 def device_kinds(net):
-    """{'nmos': n, 'pmos': n, 'cmim': n}; PexError on a model the flow does not draw."""
-    kinds = {"nmos": 0, "pmos": 0, "cmim": 0}
+    """{'nmos': n, 'pmos': n, 'cmim': n, 'rppd': n}; PexError on a model the flow does not draw
+    or a device line of another form: the kind's node count, w and l above zero, and for rppd a
+    whole b >= 0 and ps >= 0 when given."""
+    kinds = dict.fromkeys(KINDS, 0)
     for d in net["devices"]:
         kind = MODEL_KIND.get(d["model"])
         if kind is None:
             raise PexError(f"extracted device {d['name']} is a {d['model']}: not a device of this flow")
+        if len(d["nodes"]) != NODES[kind]:
+            raise PexError(f"extracted {d['model']} {d['name']} has {len(d['nodes'])} nodes, "
+                           f"expected {NODES[kind]}")
+        for k in ("w", "l"):
+            if not d["params"].get(k, 0) > 0:
+                raise PexError(f"extracted {d['model']} {d['name']} has no {k} above zero")
+        if kind == "rppd":
+            b, ps = d["params"].get("b", 0), d["params"].get("ps", 0)
+            if b < 0 or b != int(b) or ps < 0:
+                raise PexError(f"extracted rppd {d['name']} has b={b:g} ps={ps:g}: not bends and "
+                               f"a stripe space")
         kinds[kind] += 1
     return kinds
 
 
+def rppd_centreline_um(params):
+    """Centre-line length (um) of an rppd line: l when straight, (b + 1) l + b (2 w + ps) when the
+    line gives the model's stripe length, bends and stripe space."""
+    w, l = params["w"] * 1e6, params["l"] * 1e6
+    b, ps = params.get("b", 0), params.get("ps", 0) * 1e6
+    return (b + 1) * l + b * (2 * w + ps)
+
+
 def gate_areas(net):
-    """Sum of w*l (um^2) per MOS kind and of the cmim w*l, from the extracted device lines."""
-    out = {"nmos": 0.0, "pmos": 0.0, "cmim": 0.0}
+    """Sum of w*l (um^2) per MOS kind, of the cmim w*l and of the rppd w * centre-line length,
+    from the extracted device lines."""
+    out = dict.fromkeys(KINDS, 0.0)
     for d in net["devices"]:
         kind = MODEL_KIND.get(d["model"])
         w, l = d["params"].get("w"), d["params"].get("l")
         if w is None or l is None:
             raise PexError(f"extracted device {d['name']} has no w or l")
-        out[kind] += w * l * 1e12
+        if kind == "rppd":
+            out[kind] += w * 1e6 * rppd_centreline_um(d["params"])
+        else:
+            out[kind] += w * l * 1e12
     return out
+
+
+def match_rppd(net, bodies):
+    """Pair each extracted rppd with a drawn body of the same w and centre-line length (within
+    RPPD_TOL_UM). Returns ([(device, body)], [failure strings]): a device with no free body, a
+    body left over, a body that is not of the PCell's form, or a device that fits bodies of other
+    stripe lengths, bends or spaces (which one it is cannot be told) fail."""
+    fails, pairs = [], []
+    free = list(bodies)
+    for b in bodies:
+        if b.get("error"):
+            fails.append(f"rppd body at {b['box_um']} um: {b['error']}")
+    for d in net["devices"]:
+        if MODEL_KIND.get(d["model"]) != "rppd":
+            continue
+        w, lc = d["params"]["w"] * 1e6, rppd_centreline_um(d["params"])
+        fit = [b for b in free if not b.get("error")
+               and abs(b["w"] - w) <= RPPD_TOL_UM and abs(b["lc"] - lc) <= RPPD_TOL_UM]
+        if not fit:
+            fails.append(f"extracted rppd {d['name']} (w {w:.4f} um, centre line {lc:.4f} um) fits "
+                         f"no drawn rppd body")
+            continue
+        if len({(b["l"], b["b"], b["ps"]) for b in fit}) > 1:
+            fails.append(f"extracted rppd {d['name']} fits drawn bodies of other stripe lengths, "
+                         f"bends or spaces")
+            continue
+        free.remove(fit[0])
+        pairs.append((d, fit[0]))
+    for b in free:
+        if not b.get("error"):
+            fails.append(f"drawn rppd body at {b['box_um']} um (w {b['w']} um, centre line "
+                         f"{b['lc']} um) has no extracted rppd")
+    return pairs, fails
+
+
+def _um(x):
+    return f"{round(x, 5):g}u"
+
+
+def rppd_model_terms(text, net, bodies):
+    """Magic (the kit's `device rsubcircuit rppd ... w=w l=l`) writes a bent rppd as one straight
+    strip of its centre-line length, l = (b + 1) l + b (2 w + ps), and no b, which the model reads
+    as leff = l; the model's own bend term is 2/kappa weff + ps (resistors_mod.lib, subcircuit
+    rppd). Each bent rppd line is rewritten in the model's terms with the stripe length, b and ps
+    of its drawn body (match_rppd); straight ones are left as Magic wrote them. Returns (text,
+    [{device, magic, written}])."""
+    pairs, fails = match_rppd(net, bodies)
+    if fails:
+        raise PexError("; ".join(fails))
+    lines = text.split("\n")
+    done = []
+    for d, body in pairs:
+        if not body["b"]:
+            continue
+        idx = [i for i, ln in enumerate(lines) if ln.split()[:1] == [d["name"]]]
+        if len(idx) != 1:
+            raise PexError(f"rppd {d['name']}: {len(idx)} lines start with its name")
+        i = idx[0]
+        j = i + 1
+        while j < len(lines) and lines[j].startswith("+"):
+            j += 1
+        old = " ".join([lines[i]] + [ln[1:].strip() for ln in lines[i + 1:j]])
+        toks = [t for t in old.split() if "=" not in t or t.split("=", 1)[0].lower() not in ("l", "b", "ps")]
+        new = " ".join(toks + [f"l={_um(body['l'])}", f"b={body['b']}", f"ps={_um(body['ps'])}"])
+        lines[i:j] = [new]
+        done.append({"device": d["name"], "magic": old, "written": new})
+    return "\n".join(lines), done
 
 
 # ---------------------------------------------------------------- running Magic
@@ -375,20 +535,22 @@ def check_netlist(net, pins, layout, want_caps=True):
     except PexError as exc:
         fails.append(str(exc))
         return fails
-    drawn = {k: layout[k] for k in ("nmos", "pmos", "cmim")}
+    drawn = {k: layout[k] for k in KINDS}
     if kinds != drawn:
-        fails.append(f"extracted devices {kinds} differ from the layout's gates and MIM plates {drawn}")
+        fails.append(f"extracted devices {kinds} differ from the layout's gates, MIM plates and "
+                     f"rppd bodies {drawn}")
     try:
         areas = gate_areas(net)
     except PexError as exc:
         fails.append(str(exc))
         return fails
     drawn_area = {"nmos": layout["gate_area_um2"]["nmos"], "pmos": layout["gate_area_um2"]["pmos"],
-                  "cmim": layout["mim_area_um2"]}
+                  "cmim": layout["mim_area_um2"], "rppd": layout["rppd_area_um2"]}
     for kind, want in drawn_area.items():
         if abs(areas[kind] - want) > AREA_REL_TOL * want + AREA_ABS_TOL_UM2:
             fails.append(f"extracted {kind} w*l sum {areas[kind]:.4f} um2 differs from the layout's "
                          f"{want:.4f} um2")
+    fails += match_rppd(net, layout["rppd_bodies"])[1]
     if want_caps and not any(c > 0 for _, _, c in net["caps"]):
         fails.append("no parasitic capacitor in the extracted netlist although capacitance was extracted")
     touched = set()
@@ -463,11 +625,11 @@ def effective_bias(pins, bias=None):
 
 
 def op_check_deck(netlist_name, subckt, pins, bias=None):
-    """A deck that loads the extracted netlist at mos_tt/cap_typ and solves one operating point
+    """A deck that loads the extracted netlist at mos_tt/cap_typ/res_typ and solves one operating point
     with the pins connected as effective_bias() says (currents flow from vdd into the pin)."""
     eff = effective_bias(pins, bias)
     lines = ["* oxstep.pex operating-point check of the extracted netlist",
-             ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
+             ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ", ".lib cornerRES.lib res_typ",
              f".include {netlist_name}", f".temp {kit.TEMP_C}",
              f"Xdut {' '.join(pins)} {subckt}",
              f"Vmid oxmid 0 {MID_V}"]
@@ -520,8 +682,8 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
     kit.need_tool("ngspice")
     run_dir.mkdir(parents=True, exist_ok=True)
     layout = layout_devices(gds, top)
-    if layout["nmos"] + layout["pmos"] + layout["cmim"] == 0:
-        raise PexError(f"the layout {gds} draws no MOS gate and no MIM plate")
+    if sum(layout[k] for k in KINDS) == 0:
+        raise PexError(f"the layout {gds} draws no MOS gate, no MIM plate and no rppd")
 
     report = {"block_top": top, "subckt": subckt, "gds": gds.name, "gds_sha256": kit.sha256(gds),
               "declared_pins": list(pins), "layout_devices": layout, "magic_seconds": {}}
@@ -534,6 +696,7 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
     fails = check_netlist(c_net, pins, layout)
     if fails:
         raise PexError("C extraction: " + "; ".join(fails))
+    c_text, c_net, report["rppd_model_terms"] = in_model_terms(c_text, c_net, pins, layout)
     c_sum = summarize(c_net)
     report["c_run"] = c_sum
     report["substrate_node"] = substrate_node(c_run["ext"])
@@ -547,6 +710,8 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
             r_text = r_run["netlist"].read_text()
             r_net = parse_netlist(r_text)
             r_fails = check_netlist(r_net, pins, layout)
+            if not r_fails:
+                r_text, r_net, _ = in_model_terms(r_text, r_net, pins, layout)
             report["rc_run"] = summarize(r_net)
             report["rc_rnode_cap_zeroed_fF"] = float(r_run["markers"].get("PEX_RNODE_CAP_AF", "nan")) * 1e-3
             r_fails += compare_runs(c_net, r_net)
@@ -583,7 +748,7 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
     chosen_text, chosen_net = text, net
     report["route"] = route
     report["route_reason"] = why
-    report["op_check"] = {"corner": "mos_tt-cap_typ",
+    report["op_check"] = {"corner": "mos_tt-cap_typ-res_typ",
                           "bias": {p: list(v) for p, v in effective_bias(pins, bias).items()},
                           "values": op}
     report["netlist"] = out.name
@@ -611,6 +776,18 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
     else:
         report["pass"] = True
     return report
+
+
+def in_model_terms(text, net, pins, layout):
+    """rppd_model_terms on a checked netlist, then the gates once more on the rewritten one."""
+    text, done = rppd_model_terms(text, net, layout["rppd_bodies"])
+    if not done:
+        return text, net, done
+    new = parse_netlist(text)
+    fails = check_netlist(new, pins, layout)
+    if fails:
+        raise PexError("rppd lines rewritten in the model's terms: " + "; ".join(fails))
+    return text, new, done
 
 
 def parse_netlist_any(text, subckt):

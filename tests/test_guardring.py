@@ -112,8 +112,8 @@ def test_lvs_matches_with_rppd_and_ring(ringed):
 
 
 @pytest.mark.parametrize("name,edit,param", [
-    ("R1", lambda ln: ln.replace("l=10u", "l=10.005u"), "l"),       # one 5 nm step
-    ("R2", lambda ln: ln.replace("b=1", "b=0"), "b"),
+    ("R1", lambda ln: ln.replace("l=10u", "l=10.005u"), "L"),       # one 5 nm step
+    ("R2", lambda ln: ln.replace("b=1", "b=0"), "B"),
 ])
 def test_lvs_rppd_size_one_step_off_is_a_property_error(ringed, tmp_path, name, edit, param):
     lines = ringed["cdl"].read_text().splitlines()

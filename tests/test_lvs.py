@@ -2,7 +2,10 @@
 matching netlist passes; W or L one grid step (5 nm) off, two pins shorted in the layout, a pin's
 track cut open and kit subcircuit calls in place of element letters fail; two ports swapped in the `.subckt` line pass the
 deck but fail the port-order check; a missing, truncated or garbled log or database and a missing
-klayout fail."""
+klayout fail. On a layout with two rppd (one bent) and an nmos (tests/cases/pex/rppd_layout.py):
+the matching netlist passes; w or l one grid step off, b one off, w just past the deck's relative
+tolerance (1e-6) and the bent rppd in the PCell's terms each fail as a property error on that
+resistor alone; an rppd drawn one grid step wider is a property error on its W."""
 import json
 import shutil
 import sys
@@ -10,12 +13,14 @@ from pathlib import Path
 
 import pytest
 
-from oxstep import kit, lvs
+from oxstep import faults, kit, lvs
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases" / "lvs"
 sys.path.insert(0, str(HERE / "cases" / "layout"))
+sys.path.insert(0, str(HERE / "cases" / "pex"))
 import tiny  # noqa: E402
+import rppd_layout  # noqa: E402
 
 PINS = tiny.INV_PINS
 TOP = tiny.INV_TOP
@@ -250,3 +255,96 @@ def test_step_on_other_files_leaves_the_blocks_verdict_as_it_was(inv_gds, tmp_pa
     over = json.loads((b / "override" / "lvs" / "lvs.json").read_text())
     assert over["override"] is True and over["netlist_sha256"] == kit.sha256(CASES / "inv_w_plus_5nm.cdl")
     assert (b / "lvs" / "lvs.json").read_text() == own
+
+
+# ---------------------------------------------------------------- rppd
+
+@pytest.fixture(scope="module")
+def rppd_gds(tmp_path_factory):
+    return rppd_layout.draw(tmp_path_factory.mktemp("lvs_rppd") / "rtest.gds")
+
+
+def _rppd_run(gds, cdl, run):
+    return lvs.run(gds, cdl, rppd_layout.TOP, run, rppd_layout.PINS)
+
+
+def test_rppd_matching_passes(rppd_gds, tmp_path):
+    res = _rppd_run(rppd_gds, CASES / "rppd.cdl", tmp_path / "run")
+    assert res["passed"] is True, res["details"]
+    assert res["details"]["property_errors"] == [] and res["details"]["problems"] == []
+    assert res["details"]["devices"] == {"layout": 3, "reference": 3}
+
+
+def _property_error_alone(res, dev, param):
+    assert res["passed"] is False and res["match"] is False
+    det = res["details"]
+    assert det["log_verdict"] == "mismatch" and "error" not in det and "repair_error" not in det
+    devs = det["property_error_devices"]
+    assert [d["reference"] for d in devs] == [dev], det
+    assert devs[0]["differs"] == [param], devs
+    assert not any("unpaired device" in p for p in det["problems"]), det["problems"]
+    ok, why = faults.lvs_property_error(res, {"device": dev, "param": param}, None)
+    assert ok is True, why
+    return devs[0]
+
+
+@pytest.mark.parametrize("case,dev,param,delta", [
+    ("rppd_r1_w_plus_5nm.cdl", "R1", "W", 0.005), ("rppd_r1_w_minus_5nm.cdl", "R1", "W", 0.005),
+    ("rppd_r1_l_plus_5nm.cdl", "R1", "L", 0.005), ("rppd_r1_l_minus_5nm.cdl", "R1", "L", 0.005),
+    ("rppd_r2_l_plus_5nm.cdl", "R2", "L", 0.005),
+    ("rppd_r1_b_plus_1.cdl", "R1", "B", 1), ("rppd_r2_b_plus_1.cdl", "R2", "B", 1)])
+def test_rppd_parameter_off_fails_as_property_error_on_that_resistor(rppd_gds, tmp_path, case, dev,
+                                                                     param, delta):
+    """The deck leaves such a resistor unpaired (its nets and pins too); lvs.py pairs it by its
+    connections and names the differing parameter."""
+    res = _rppd_run(rppd_gds, CASES / case, tmp_path / "run")
+    d = _property_error_alone(res, dev, param)
+    assert d["paired_by"] == "topology, parameters ignored"
+    assert abs(d["layout_sizes"][param] - d["reference_sizes"][param]) == pytest.approx(delta)
+    for other in set(d["layout_sizes"]) - {param}:
+        assert d["layout_sizes"][other] == d["reference_sizes"][other]
+
+
+@pytest.mark.parametrize("w,passes", [("1.0000012u", False), ("0.9999988u", False),
+                                      ("1.0000008u", True), ("0.9999992u", True)])
+def test_rppd_w_tolerance_of_the_deck_both_sides(rppd_gds, tmp_path, w, passes):
+    """KLayout's default relative tolerance (1e-6 of the mean) applies to rppd's w: 1.2e-6 off
+    fails on either side, 0.8e-6 passes."""
+    cdl = tmp_path / "r.cdl"
+    text = (CASES / "rppd.cdl").read_text()
+    assert "RR1 r1a r1b vss rppd w=1u " in text
+    cdl.write_text(text.replace("RR1 r1a r1b vss rppd w=1u ", f"RR1 r1a r1b vss rppd w={w} "))
+    res = _rppd_run(rppd_gds, cdl, tmp_path / "run")
+    if passes:
+        assert res["passed"] is True, res["details"]
+    else:
+        _property_error_alone(res, "R1", "W")
+
+
+def test_bent_rppd_in_the_pcells_terms_fails(rppd_gds, tmp_path):
+    """The PCell's w=1u l=10u b=1 (ps 0.18u by default) as the netlist line: the deck measures
+    l = 11u (stripe + w) and ps = 0.18u, so l and ps differ."""
+    res = _rppd_run(rppd_gds, CASES / "rppd_r2_pcell_terms.cdl", tmp_path / "run")
+    assert res["passed"] is False
+    devs = res["details"]["property_error_devices"]
+    assert [d["reference"] for d in devs] == ["R2"] and devs[0]["differs"] == ["L", "PS"], devs
+    assert devs[0]["layout_sizes"]["L"] == 11.0 and devs[0]["layout_sizes"]["PS"] == 0.18
+
+
+def test_rppd_drawn_one_grid_step_wider_is_a_property_error_on_its_w(tmp_path):
+    gds = rppd_layout.draw(tmp_path / "rtest.gds", res={"R1": {"w": 1.005}})
+    res = _rppd_run(gds, CASES / "rppd.cdl", tmp_path / "run")
+    d = _property_error_alone(res, "R1", "W")
+    assert d["layout_sizes"]["W"] == 1.005 and d["reference_sizes"]["W"] == 1.0
+
+
+def test_rppd_on_other_nets_and_other_w_is_no_property_error(rppd_gds, tmp_path):
+    """R1 given another w and one end on another pin: connections differ too, so it stays an
+    unpaired device, not a property error."""
+    cdl = tmp_path / "r.cdl"
+    text = (CASES / "rppd.cdl").read_text()
+    cdl.write_text(text.replace("RR1 r1a r1b vss rppd w=1u ", "RR1 r1a r2b vss rppd w=1.005u "))
+    res = _rppd_run(rppd_gds, cdl, tmp_path / "run")
+    assert res["passed"] is False and res["match"] is False
+    assert res["details"]["property_error_devices"] == []
+    assert any("unpaired device" in p and "R1" in p for p in res["details"]["problems"]), res["details"]

@@ -1,7 +1,11 @@
 """Extraction step (oxstep.pex) on small layouts drawn here with the kit's SG13_dev PCells, its gates
 on removed, garbled and short inputs, and cross-checks of the extracted R and C against closed-form
 values computed in the test from the kit's Magic tech numbers and the cmim model's area capacitance.
-An R+C run that crashes, is refused or does not solve fails the gate (L6 asks for R and C)."""
+An R+C run that crashes, is refused or does not solve fails the gate (L6 asks for R and C).
+rppd (tests/cases/pex/rppd_layout.py): the extraction passes; each extracted rppd holds the PCell's
+w, l, b and ps within one 5 nm grid step (the bent one rewritten from Magic's centre-line length);
+its resistance at res_typ (ngspice) is the schematic's within 0.5 %, the schematic's the model
+formula's within 0.1 %; rppd lines of another form, or one grid step past the drawn sizes, fail."""
 import json
 import os
 import re
@@ -246,7 +250,7 @@ def test_layout_without_devices_fails(tmp_path):
     top.shapes(ly.layer(8, 0)).insert(pya.Box(0, 0, 5000, 1000))
     top.shapes(ly.layer(8, 25)).insert(pya.Text("g", pya.Trans(100, 500)))
     ly.write(str(tmp_path / "w.gds"))
-    with pytest.raises(pex.PexError, match="draws no MOS gate and no MIM plate"):
+    with pytest.raises(pex.PexError, match="draws no MOS gate, no MIM plate and no rppd"):
         pex.extract(tmp_path / "w.gds", "tiny", ["g"], tmp_path / "pex")
 
 
@@ -326,8 +330,8 @@ C1 a b 0.5f $ **FLOATING
 R0 a b 2
 .ends
 """
-LAYOUT = {"nmos": 1, "pmos": 0, "cmim": 1, "gate_area_um2": {"nmos": 0.5, "pmos": 0.0},
-          "mim_area_um2": 100.0}
+LAYOUT = {"nmos": 1, "pmos": 0, "cmim": 1, "rppd": 0, "gate_area_um2": {"nmos": 0.5, "pmos": 0.0},
+          "mim_area_um2": 100.0, "rppd_area_um2": 0.0, "rppd_bodies": []}
 
 
 def test_check_netlist_passes_the_reference():
@@ -351,7 +355,8 @@ def test_check_netlist_passes_the_reference():
     (lambda t: t.replace("w=1u l=0.5u", "w=0.9879u l=0.5u"), "w\\*l sum"),
     (lambda t: t.replace("cap_cmim w=10u", "cap_cmim w=10.1002u"), "w\\*l sum"),
     (lambda t: t.replace("cap_cmim w=10u", "cap_cmim w=9.8998u"), "w\\*l sum"),
-    (lambda t: t.replace("sg13_lv_nmos", "rppd"), "not a device of this flow"),
+    (lambda t: t.replace("sg13_lv_nmos", "rsil"), "not a device of this flow"),
+    (lambda t: t.replace("X0 a b vss vss sg13_lv_nmos", "X0 a b vss sg13_lv_nmos"), "has 3 nodes, expected 4"),
 ])
 def test_check_netlist_gates(edit, match):
     text = edit(NETLIST)
@@ -557,3 +562,252 @@ def test_res_max_in_every_order(values):
     text = NETLIST.replace("R0 a b 2\n", "".join(f"R{i} a b {v}\n" for i, v in enumerate(values)))
     s = pex.summarize(pex.parse_netlist(text))
     assert s["res_max_ohm"] == 5.0 and s["res_count"] == 3 and s["res_total_ohm"] == 9.0
+
+
+# ---------------------------------------------------------------- rppd
+
+import rppd_layout  # noqa: E402  (tests/cases/pex)
+
+MODELS = ("libs.tech", "ngspice", "models")
+
+
+@pytest.fixture(scope="module")
+def rppd_run(tmp_path_factory):
+    """The rppd layout (R1 straight, R2 with one bend, an nmos) extracted once: (report, folder, gds)."""
+    d = tmp_path_factory.mktemp("pex_rppd")
+    gds = rppd_layout.draw(d / "rtest.gds")
+    rep = pex.extract(gds, rppd_layout.TOP, rppd_layout.PINS, d / "pex")
+    return rep, d / "pex", gds
+
+
+def _rppd_lines(text):
+    net = pex.parse_netlist(text.split("\n.subckt rtest ", 1)[0])
+    return sorted((d for d in net["devices"] if d["model"] == "rppd"),
+                  key=lambda d: pex.rppd_centreline_um(d["params"]))
+
+
+def test_rppd_extraction_passes(rppd_run):
+    rep, _, _ = rppd_run
+    assert rep["pass"] is True and rep["route"] == pex.ROUTE_RC, rep.get("route_reason")
+    assert rep["devices_by_type"] == {"rppd": 2, "sg13_lv_nmos": 1}
+    assert rep["layout_devices"]["rppd"] == 2 and rep["layout_devices"]["nmos"] == 1
+    assert rep["ports"] == rppd_layout.PINS and rep["res_count"] > 0
+
+
+def test_extracted_rppd_holds_the_drawn_sizes(rppd_run):
+    """The kit's rppd subcircuit with the PCell's w, l (per stripe), b and ps within one 5 nm grid
+    step; the bent one as Magic wrote it has l = its centre-line length (body area / w from the
+    GDS) and no b."""
+    rep, run, gds = rppd_run
+    r1, r2 = _rppd_lines((run / rep["netlist"]).read_text())
+    for d, name in ((r1, "R1"), (r2, "R2")):
+        want = rppd_layout.RES[name]
+        p = d["params"]
+        assert len(d["nodes"]) == 3 and pex.base_net(d["nodes"][2]) == "vss"
+        assert abs(p["w"] * 1e6 - want["w"]) <= 0.005 and abs(p["l"] * 1e6 - want["l"]) <= 0.005, p
+        assert p.get("b", 0) == want["b"]
+        if want["b"]:
+            assert abs(p["ps"] * 1e6 - want["ps"]) <= 0.005, p
+    (magic,) = rep["rppd_model_terms"]
+    m = pex.parse_netlist(".subckt t r2a r2b vss\n" + magic["magic"] + "\n.ends\n")["devices"][0]
+    area = dict(rppd_layout.body_areas(gds))[rppd_layout.RES["R2"]["x"] / 1000]
+    assert "b" not in m["params"] and abs(m["params"]["l"] * 1e6 - area / 1.0) <= 0.005, (magic, area)
+
+
+def _model_numbers():
+    """kappa, the weff offset, rzspec and xw of the kit's rppd model and rsh_rppd at res_typ."""
+    models = kit.kit_dir().joinpath(*MODELS)
+    text = (models / "resistors_mod.lib").read_text()
+    sub = text[text.index(".subckt rppd"):]
+    sub = sub[:sub.index(".ends")]
+
+    def num(pattern, where):
+        m = re.search(pattern, where)
+        assert m, pattern
+        return float(m.group(1))
+    corner = (models / "cornerRES.lib").read_text()
+    m = re.search(r"^\.LIB res_typ\s*$(.*?)^\.ENDL res_typ", corner, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert m, "no res_typ section in cornerRES.lib"
+    typ = m.group(1)
+    return {"kappa": num(r"kappa=([\d.eE+-]+)", sub), "dw": num(r"weff=w\+([\d.eE+-]+)", sub),
+            "rzspec": num(r"rzspec=([\d.eE+-]+)", sub), "xw": num(r"xw=([\d.eE+-]+)", sub) * 1e-6,
+            "rsh": num(r"rsh_rppd\s*=\s*([\d.eE+-]+)", typ)}
+
+
+def _formula_ohm(w, l, b, ps, k):
+    """The model's resistance: leff = (b+1) l + (2/kappa weff + ps) b, R3-CMC's width w + dw + xw,
+    and rzspec / w at each end."""
+    weff = w + k["dw"]
+    leff = (b + 1) * l + (2 / k["kappa"] * weff + ps) * b
+    return k["rsh"] * leff / (weff + k["xw"]) + 2 * k["rzspec"] / w
+
+
+def _resistances(run, netlists):
+    """{tag: (R r1a-r1b, R r2a-r2b)} at res_typ, 27 C, 0.1 V across each resistor, one ngspice run;
+    netlists: {tag: (file name, text, subckt, its pins)}."""
+    d = run / "rmeas"
+    d.mkdir(exist_ok=True)
+    lines = ["* rppd resistances", ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
+             ".lib cornerRES.lib res_typ", f".temp {kit.TEMP_C}"]
+    expect = []
+    for tag, (name, text, sub, pins) in netlists.items():
+        (d / name).write_text(text)
+        lines.append(f".include {name}")
+        nodes = {"r1a": f"{tag}1", "r2a": f"{tag}2"}
+        lines.append(f"X{tag} " + " ".join(nodes.get(p, "0" if p in ("r1b", "r2b", "vss") else f"{tag}_{p}")
+                                           for p in pins) + f" {sub}")
+        for i in (1, 2):
+            lines.append(f"V{tag}{i} {tag}{i} 0 0.1")
+    lines += [".control", "set num_threads=1", "op"]
+    for tag in netlists:
+        for i in (1, 2):
+            lines += [f"let r{i}_{tag} = -0.1/i(V{tag}{i})", f'echo "RESULT r{i}_{tag} $&r{i}_{tag}"']
+            expect.append(f"r{i}_{tag}")
+    lines += [".endc", ".end", ""]
+    res = spice.run_deck("\n".join(lines), d, name="rmeas", expect=expect)
+    return {tag: (res[f"r1_{tag}"], res[f"r2_{tag}"]) for tag in netlists}
+
+
+def test_extracted_rppd_resistance_matches_the_schematic(rppd_run):
+    """At res_typ: the schematic's R1 and R2 (ngspice) agree with the model's formula within
+    0.1 %; the extracted ones exceed them by Magic's terminal contact resistance (5 Ohm at each
+    end, which the model's end resistance already holds): within 0.5 %. Magic's own line for the
+    bent R2 (l = centre line, no b) reads 2 w - 2/kappa weff more per bend: its excess over the
+    schematic is that formula's within 1 %, about 4 % of R2 (why the line is rewritten)."""
+    rep, run, _ = rppd_run
+    sch = "\n".join([".subckt rsch r1a r1b r2a r2b vss",
+                     "XR1 r1a r1b vss rppd w=1u l=10u b=0", "XR2 r2a r2b vss rppd w=1u l=10u b=1 ps=0.18u",
+                     ".ends", ""])
+    (magic,) = rep["rppd_model_terms"]
+    mline = magic["magic"].split()
+    mag = "\n".join([".subckt rmag r1a r1b r2a r2b vss", "XR1 r1a r1b vss rppd w=1u l=10u",
+                     "XR2 r2a r2b vss " + " ".join(mline[4:]), ".ends", ""])
+    five = ["r1a", "r1b", "r2a", "r2b", "vss"]
+    got = _resistances(run, {"s": ("sch.spice", sch, "rsch", five),
+                             "e": (rep["netlist"], (run / rep["netlist"]).read_text(), "rtest", rppd_layout.PINS),
+                             "m": ("mag.spice", mag, "rmag", five)})
+    k = _model_numbers()
+    r = rppd_layout.RES
+    formula = [_formula_ohm(r[n]["w"] * 1e-6, r[n]["l"] * 1e-6, r[n]["b"], r[n]["ps"] * 1e-6, k)
+               for n in ("R1", "R2")]
+    for i in (0, 1):
+        assert got["s"][i] == pytest.approx(formula[i], rel=1e-3), (got, formula)
+        assert 0 < got["e"][i] - got["s"][i] <= 0.005 * got["s"][i], got
+    lc = 2 * 10e-6 + 2 * 1e-6 + 0.18e-6
+    excess = _formula_ohm(1e-6, lc, 0, 0, k) - formula[1]
+    assert got["m"][1] - got["s"][1] == pytest.approx(excess, rel=0.01), (got, excess)
+    assert 0.03 < excess / formula[1] < 0.06
+
+
+def test_rppd_bodies_of_the_pcell_are_measured_from_geometry(tmp_path):
+    """Stripe length, bends and space of rppd PCells with 1 to 3 bends, widths 0.5-2 um, from
+    the GDS alone (no Magic): each as the PCell was asked."""
+    gds, _ = rppd_layout.draw_bends(tmp_path / "b.gds")
+    bodies = pex.layout_devices(gds, rppd_layout.BENDS_TOP)["rppd_bodies"]
+    got = sorted((b["w"], b["l"], b["b"], b["ps"]) for b in bodies)
+    assert got == sorted(rppd_layout.BENDS), bodies
+    assert all(b["error"] is None for b in bodies)
+
+
+def test_bent_rppd_lines_are_rewritten_in_the_models_terms(tmp_path):
+    gds, pins = rppd_layout.draw_bends(tmp_path / "b.gds")
+    rep = pex.extract(gds, rppd_layout.BENDS_TOP, pins, tmp_path / "pex")
+    assert rep["pass"] is True and rep["devices_by_type"] == {"rppd": len(rppd_layout.BENDS)}
+    net = pex.parse_netlist((tmp_path / "pex" / rep["netlist"]).read_text())
+    got = sorted((round(d["params"]["w"] * 1e6, 4), round(d["params"]["l"] * 1e6, 4), d["params"]["b"],
+                  round(d["params"]["ps"] * 1e6, 4)) for d in net["devices"])
+    assert got == sorted(rppd_layout.BENDS)
+    assert len(rep["rppd_model_terms"]) == len(rppd_layout.BENDS)
+
+
+def test_polyres_outside_rppd_is_refused(tmp_path):
+    pya = layouts._pya()
+    gds = rppd_layout.draw(tmp_path / "r.gds")
+    ly = pya.Layout()
+    ly.read(str(gds))
+    ly.cell(rppd_layout.TOP).shapes(ly.layer(128, 0)).insert(pya.Box(-8000, 0, -7000, 5000))
+    ly.write(str(gds))
+    with pytest.raises(pex.PexError, match="PolyRes outside an rppd body"):
+        pex.layout_devices(gds, rppd_layout.TOP)
+
+
+RNET = """* two rppd
+.subckt t a b c vss
+X0 a b vss rppd l=10u w=1u
+X1 b c vss rppd w=1u l=10u b=1 ps=0.18u
+C0 a vss 1f
+R0 a b 2
+.ends
+"""
+RLAYOUT = {"nmos": 0, "pmos": 0, "cmim": 0, "rppd": 2, "gate_area_um2": {"nmos": 0.0, "pmos": 0.0},
+           "mim_area_um2": 0.0, "rppd_area_um2": 32.18, "rppd_bodies": [
+               {"w": 1.0, "lc": 10.0, "l": 10.0, "b": 0, "ps": 0.0, "error": None, "box_um": [0, 0, 1, 10]},
+               {"w": 1.0, "lc": 22.18, "l": 10.0, "b": 1, "ps": 0.18, "error": None, "box_um": [5, 0, 7.18, 11]}]}
+RPINS = ["a", "b", "c", "vss"]
+
+
+def test_rppd_reference_netlist_passes():
+    assert pex.check_netlist(pex.parse_netlist(RNET), RPINS, RLAYOUT) == []
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("X0 a b vss rppd", "X0 a b rppd", "has 2 nodes, expected 3"),
+    ("X0 a b vss rppd", "X0 a b vss vss rppd", "has 4 nodes, expected 3"),
+    ("l=10u w=1u", "l=10u", "no w above zero"),
+    ("l=10u w=1u", "w=1u", "no l above zero"),
+    ("l=10u w=1u", "l=10u w=0", "no w above zero"),
+    ("b=1 ps", "b=1.5 ps", "b=1.5"),
+    ("b=1 ps", "b=-1 ps", "b=-1"),
+    ("ps=0.18u", "ps=-0.18u", "ps=-1.8e-07"),
+    ("X0 a b vss rppd", "X0 a b sub rppd", "rppd substrates on net sub"),
+    ("X0 a b vss rppd", "X0 a b vss rsil", "not a device of this flow"),
+    # one grid step (5 nm) is the tolerance on w and on the centre line: just past it on each side
+    ("l=10u w=1u", "l=10u w=1.0051u", "fits no drawn rppd body"),
+    ("l=10u w=1u", "l=10u w=0.9949u", "fits no drawn rppd body"),
+    ("l=10u w=1u", "l=10.0051u w=1u", "fits no drawn rppd body"),
+    ("l=10u w=1u", "l=9.9949u w=1u", "fits no drawn rppd body"),
+    ("ps=0.18u", "ps=0.1851u", "fits no drawn rppd body"),
+    ("b=1 ps=0.18u", "b=0 ps=0.18u", "fits no drawn rppd body"),
+    ("X1 b c vss rppd w=1u l=10u b=1 ps=0.18u", "X1 b c vss rppd w=1u l=22.18u", None),
+    ("X1 b c vss rppd w=1u l=10u b=1 ps=0.18u\n",
+     "X1 b c vss rppd w=1u l=10u b=1 ps=0.18u\nX2 b c vss rppd w=1u l=10u\n", "differ from the layout"),
+])
+def test_rppd_lines_not_of_the_drawn_form_fail(old, new, match):
+    text = RNET.replace(old, new)
+    assert text != RNET
+    fails = pex.check_netlist(pex.parse_netlist(text), RPINS, RLAYOUT)
+    if match is None:   # Magic's own form of the bent one: its centre line fits the body
+        assert fails == []
+    else:
+        assert any(re.search(re.escape(match), f) for f in fails), fails
+
+
+@pytest.mark.parametrize("old, new", [("l=10u w=1u", "l=10u w=1.0049u"), ("l=10u w=1u", "l=9.9951u w=1u"),
+                                      ("ps=0.18u", "ps=0.1849u")])
+def test_rppd_lines_just_within_one_grid_step_pass(old, new):
+    assert pex.check_netlist(pex.parse_netlist(RNET.replace(old, new)), RPINS, RLAYOUT) == []
+
+
+@pytest.mark.parametrize("bad", ["X0 a b vss rppd l=1x0u w=1u", "X0 a b vss rppd l=10u w=1u b=one"])
+def test_garbled_rppd_numbers_are_refused(bad):
+    with pytest.raises(pex.PexError, match="not a SPICE number"):
+        pex.parse_netlist(RNET.replace("X0 a b vss rppd l=10u w=1u", bad))
+
+
+def test_rppd_rewrite_gives_the_models_terms_and_keeps_straight_lines():
+    net = pex.parse_netlist(RNET.replace("w=1u l=10u b=1 ps=0.18u", "l=22.18u w=1u"))
+    text, done = pex.rppd_model_terms(RNET.replace("w=1u l=10u b=1 ps=0.18u", "l=22.18u w=1u"), net,
+                                      RLAYOUT["rppd_bodies"])
+    assert [d["device"] for d in done] == ["X1"]
+    assert "X1 b c vss rppd w=1u l=10u b=1 ps=0.18u" in text.splitlines()
+    assert "X0 a b vss rppd l=10u w=1u" in text.splitlines()
+    assert pex.check_netlist(pex.parse_netlist(text), RPINS, RLAYOUT) == []
+
+
+def test_ambiguous_rppd_body_is_refused():
+    """Two drawn bodies of one w and centre line but other bends: which one a line is cannot be told."""
+    lay = dict(RLAYOUT, rppd_bodies=[dict(RLAYOUT["rppd_bodies"][1], b=0, l=22.18, ps=0.0),
+                                     RLAYOUT["rppd_bodies"][1]], rppd_area_um2=44.36)
+    text = RNET.replace("l=10u w=1u", "l=22.18u w=1u").replace("w=1u l=10u b=1 ps=0.18u", "l=22.18u w=1u")
+    fails = pex.check_netlist(pex.parse_netlist(text), RPINS, lay)
+    assert any("other stripe lengths, bends or spaces" in f for f in fails), fails

@@ -350,8 +350,8 @@ def test_missing_met_fails(env):
 @pytest.mark.parametrize("fn", [
     lambda d: d["ids"].pop("L7"),
     lambda d: d["ids"].__setitem__("R7", {"status": "not built", "reason": "x"}),
-    lambda d: d["ids"]["B1"].__setitem__("status", "done"),
-    lambda d: d["ids"]["B1"].pop("reason"),
+    lambda d: d["ids"]["B3"].__setitem__("status", "done"),
+    lambda d: d["ids"]["B3"].pop("reason"),
     lambda d: d["ids"]["B2"].__setitem__("evidence", []),
     lambda d: d["ids"]["B2"].__setitem__("evidence", [{"check": "ota", "drc": "ota"}]),
     lambda d: d["ids"]["B2"].__setitem__("evidence", [{"simulate": "ota"}]),

@@ -107,7 +107,18 @@ of the cross-reference paired with status Match (a paired device with other W or
 property error), and no black box; the port-order check compares the netlist's `.subckt <b>` line
 with `pins:` in block.yaml. `details` also names what a planted fault must show: `joined_pins`
 (pin labels on one layout net), `unpaired_pins`, `property_error_devices` (each with its layout
-and reference sizes: W and L, and an rppd's b and ps too) and `port_order_diff`.
+and reference sizes, upper case: MOS W, L, RFMODE; rppd W, L, PS, B, M; the parameters that
+differ; and who paired it) and `port_order_diff`.
+
+rppd in the deck (measured with tests/cases/pex/rppd_layout.py): w, l, ps, b and m are compared
+with KLayout's default relative tolerance of 1e-6 (no tolerance is set by the deck), so one 5 nm
+step of w or l, or b off by one, fails. Such a resistor is left unpaired by the deck, with its nets
+and pins (a MOS is paired with a parameter mismatch); lvs.py pairs the unpaired devices again by
+their connections alone and lists those whose parameters differ as property errors (`paired_by`:
+"topology, parameters ignored"). The deck measures a bent rppd its own way: for b = 1 its l is the
+stripe length plus w and ps is the space between the stripes, so the PCell w=1u l=10u b=1 (ps 0.18u)
+needs `R.. a b sub rppd w=1u l=11u ps=0.18u b=1 m=1` in the CDL; for b >= 2 its l was not the
+stripe length plus w (PCell w=1u l=10u b=2: 11.395u; b=3: 11.595u; w=2u l=8u b=2: 10.73u).
 
 ## Editing a layout for a planted fault
 
