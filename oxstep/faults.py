@@ -4,9 +4,11 @@ this module reads the list and judges a step's report against the planted reason
 a missing tool or a truncated report is never counted as a catch.
 
 faults.yaml: {<fault id>: {patch: <repo-relative path>, about: <text>, steps: [{step, must, args,
-reason}]}}; must is setup (builds inputs, must pass), pass (must still pass), fail (the check the
-specification names: exit 1 for the planted reason) or refuses (an earlier step that also exits 1
-on the fault). Reasons ({kind: argument}):
+reason, block}]}}; must is setup (builds inputs, must pass), pass (must still pass), fail (the check
+the specification names: exit 1 for the planted reason) or refuses (an earlier step that also exits
+1 on the fault). block (optional) runs a setup step for another block whose files the fault's block
+needs (block.yaml `uses`, e.g. {step: netlist, block: iref, must: setup}).
+Reasons ({kind: argument}):
   lvs_joined: [a, b]          LVS mismatch, no error, pins a and b on one layout net
   lvs_pin_open: p             LVS mismatch, no error, pin p left unpaired (its net opened)
   lvs_property_error: {device: M1, param: L}   LVS mismatch, no error, a property error on that
@@ -206,6 +208,15 @@ def load_list(block, blocks_dir=None, repo=None):
                 raise FaultError(f"{where}: step {st!r} not understood")
             if not isinstance(st.get("args", []), list):
                 raise FaultError(f"{where}: args of {st['step']} not a list")
+            if "block" in st and st["block"] != block:
+                other = st["block"]
+                if not isinstance(other, str) or not other or \
+                        not (Path(blocks_dir or kit.blocks_dir()) / other / "block.yaml").is_file():
+                    raise FaultError(f"{where}: step {st['step']} names no block of the "
+                                     f"repository: {other!r}")
+                if st["must"] != "setup":
+                    raise FaultError(f"{where}: a step of another block ({other}) can only be a "
+                                     f"setup step")
             if st["must"] == "fail":
                 fails += 1
                 r = st.get("reason")

@@ -59,7 +59,7 @@ def run_step(copy, block, step, extra=(), jobs=1):
     proc = subprocess.run(cmd, cwd=copy, env=env, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
     (Path(copy) / "build").mkdir(exist_ok=True)
-    (Path(copy) / "build" / f"step-{step}.out").write_text(proc.stdout)
+    (Path(copy) / "build" / f"step-{block}-{step}.out").write_text(proc.stdout)
     return proc.returncode, proc.stdout
 
 
@@ -86,8 +86,12 @@ def plant(block, fault_id, entry, workdir, jobs=1, extra_patches=(), record_root
         apply_patch(copy, extra)
     steps = []
     for st in entry["steps"]:
-        rc, out = run_step(copy, block, st["step"], st.get("args", []), jobs)
+        # a setup step may be of another block whose files this block's steps need (its uses)
+        of = st.get("block", block)
+        rc, out = run_step(copy, of, st["step"], st.get("args", []), jobs)
         item = {"step": st["step"], "args": list(st.get("args", [])), "must": st["must"], "exit": rc}
+        if of != block:
+            item["block"] = of
         if st["must"] in ("fail", "refuses"):
             ok = rc == 1
             if st["must"] == "fail":

@@ -1,4 +1,5 @@
-"""oxstep/bench.py failure cases: a missing netlist (schematic or extracted), no ngspice on PATH,
+"""oxstep/bench.py failure cases: a missing netlist (schematic or extracted, the block's own or that
+of a block its benches use), no ngspice on PATH,
 garbled or error-reporting ngspice output, missing waveform files, an unknown corner; a failed corner
 leaves no result file behind. Fast: a fake ngspice stands in where the real one is not needed."""
 import json
@@ -41,18 +42,35 @@ def test_missing_extracted_netlist_fails_clearly(build, capsys):
     assert "pex" in out and "missing netlist" in out
 
 
+def test_missing_netlist_of_a_used_block_fails(build, capsys):
+    """The OTA's ac_iref bench instantiates B1 (block.yaml uses: [iref]): without B1's netlist the
+    step fails before any run and writes no result."""
+    assert netlist.step("ota") == 0
+    assert bench.step("ota", source="schematic", form="short", only=[TT]) != 0
+    out = capsys.readouterr().out
+    assert "missing netlist" in out and "iref" in out
+    assert not (build / "ota" / "results" / "schematic" / f"{TT}.json").exists()
+
+
+def _netlists():
+    """The OTA's netlist and that of the block its benches use (B1)."""
+    assert netlist.step("iref") == 0
+    assert netlist.step("ota") == 0
+
+
 def test_unknown_source_fails(build):
     assert netlist.step("ota") == 0
     assert bench.step("ota", source="layout", form="short", only=[TT]) != 0
 
 
-def test_corner_not_in_form_fails(build):
-    assert netlist.step("ota") == 0
+def test_corner_not_in_form_fails(build, capsys):
+    _netlists()
     assert bench.step("ota", form="short", only=["mos_sf-cap_typ-res_typ"]) != 0
+    assert "corners not in form" in capsys.readouterr().out
 
 
 def test_no_ngspice_on_path_fails(build, tmp_path, monkeypatch, capsys):
-    assert netlist.step("ota") == 0
+    _netlists()
     empty = tmp_path / "emptybin"
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
@@ -70,7 +88,7 @@ def test_no_ngspice_on_path_fails(build, tmp_path, monkeypatch, capsys):
     'exit 0',                                                       # prints nothing
 ])
 def test_garbled_or_failing_ngspice_fails_and_leaves_no_result(build, tmp_path, monkeypatch, body):
-    assert netlist.step("ota") == 0
+    _netlists()
     stale = build / "ota" / "results" / "schematic" / f"{TT}.json"
     stale.parent.mkdir(parents=True, exist_ok=True)
     stale.write_text(json.dumps({"figures": {"dc_gain_db": 99.0}}))
@@ -82,7 +100,7 @@ def test_garbled_or_failing_ngspice_fails_and_leaves_no_result(build, tmp_path, 
 def test_results_without_waveforms_fail(build, tmp_path, monkeypatch, capsys):
     """Every RESULT a bench could print, the operating point's output common mode at vcm and the
     swing points readable, but no wrdata file: the figures fail on the missing waveform."""
-    assert netlist.step("ota") == 0
+    _netlists()
     vcm = bench.load_sizing("ota").bench_context()["vcm"]
     lines = ["RESULT %s 1.0" % n for n in (
         "dc_gain_db", "ugf_mhz", "phase_margin_deg", "pm_beta_deg", "f_beta_mhz",

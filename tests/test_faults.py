@@ -71,3 +71,33 @@ def test_crashing_lvs_leaves_the_fault_not_caught(tmp_path):
 
 def test_crash_patch_says_it_is_a_test_bug():
     assert "deliberate test bug" in CRASH.read_text().splitlines()[0].lower()
+
+
+def _list_with(tmp_path, step):
+    """The OTA's fault list with its F5's first step replaced by step, in a blocks folder of its
+    own (the OTA's and B1's block.yaml)."""
+    import shutil
+    import yaml
+    blocks = tmp_path / "blocks"
+    for b in ("ota", "iref"):
+        (blocks / b).mkdir(parents=True)
+        shutil.copy(faultlib.REPO / "blocks" / b / "block.yaml", blocks / b)
+    d = yaml.safe_load((faultlib.REPO / "blocks" / "ota" / "faults.yaml").read_text())
+    d["F5"]["steps"][0] = step
+    (blocks / "ota" / "faults.yaml").write_text(yaml.safe_dump(d))
+    return blocks
+
+
+def test_a_setup_step_of_a_used_block_is_read(tmp_path):
+    step = {"step": "netlist", "block": "iref", "must": "setup"}
+    assert faults.load_list("ota", blocks_dir=_list_with(tmp_path, step))["F5"]["steps"][0] == step
+
+
+@pytest.mark.parametrize("step,msg", [
+    ({"step": "netlist", "block": "noblock", "must": "setup"}, "names no block"),
+    ({"step": "netlist", "block": 3, "must": "setup"}, "names no block"),
+    ({"step": "netlist", "block": "iref", "must": "pass"}, "only be a setup step"),
+])
+def test_a_bad_step_of_another_block_is_refused(tmp_path, step, msg):
+    with pytest.raises(faults.FaultError, match=msg):
+        faults.load_list("ota", blocks_dir=_list_with(tmp_path, step))

@@ -22,6 +22,7 @@ def result(tmp_path_factory):
     old = kit.os.environ.get("OXSTEP_BUILD")
     kit.os.environ["OXSTEP_BUILD"] = str(build)
     try:
+        assert netlist.step("iref") == 0       # ac_iref instantiates B1 (block.yaml uses)
         assert netlist.step("ota") == 0
         assert bench.step("ota", source="schematic", form="short", jobs=2, only=[TT]) == 0
         data = json.loads((build / "ota" / "results" / "schematic" / f"{TT}.json").read_text())
@@ -36,8 +37,8 @@ def result(tmp_path_factory):
 
 def test_result_file_layout(result):
     assert result["block"] == "ota" and result["source"] == "schematic" and result["corner"] == TT
-    assert sorted(result["run"]["benches"]) == ["ac", "ac_phi2", "cmbal", "cmfb", "dc", "step", "supply",
-                                                "tones", "tones_phi2"]
+    assert sorted(result["run"]["benches"]) == ["ac", "ac_iref", "ac_phi2", "cmbal", "cmfb", "dc",
+                                                "step", "supply", "tones", "tones_phi2"]
     assert result["run"]["netlist"].endswith("ota.spice")
     assert result["run"]["netlist_sha256"] == kit.sha256(result["_build"] / "ota" / "ota.spice")
     ds = yaml.safe_load((kit.REPO / "blocks" / "ota" / "datasheet.yaml").read_text())["figures"]
@@ -64,6 +65,27 @@ def test_worse_phase_is_reported(result):
         assert result["figures"][fid] == min(raw["ac"][fid], raw["ac_phi2"][fid])
     # with the CMFB refresh capacitors on the outputs (phase 2) the UGF is lower
     assert raw["ac_phi2"]["ugf_mhz"] < raw["ac"]["ugf_mhz"]
+
+
+def test_ac_iref_is_biased_from_b1(result):
+    """ac_iref: B1's netlist (recorded with its SHA-256) in place of the ideal source; its current
+    reaches the OTA's ibias pin; the deck is ac's but for the bias."""
+    build = result["_build"]
+    b1 = build / "iref" / "iref.spice"
+    assert result["run"]["uses"] == {"iref": {"netlist": str(b1), "netlist_sha256": kit.sha256(b1)}}
+    raw = result["run"]["raw"]["ac_iref"]
+    # B1's output at the typical corner is near its 10 uA; the ideal source is gone
+    assert 9.0 <= raw["ibias_ua"] <= 11.5 and 9.0 <= raw["iout2_ua"] <= 11.5
+    deck = (build / "ota" / "sim" / "schematic" / TT / "ac_iref" / "ac_iref.cir").read_text()
+    ac = (build / "ota" / "sim" / "schematic" / TT / "ac" / "ac.cir").read_text()
+    assert "Iib1" in ac and "Iib1" not in deck
+    assert f".include {build / 'iref' / 'iref.spice'}" in deck
+    assert "XB1 iout1 iout2 vdd vss iref" in deck and "Vmib1 iout1 ibias1 0" in deck
+    # the OTA's supply current counts its ibias current, as the ideal benches count their source
+    assert result["figures"]["supply_current_ua_iref"] > raw["ibias_ua"]
+    for fid in ("dc_gain_db", "ugf_mhz", "phase_margin_deg", "pm_beta_deg"):
+        assert result["figures"][f"{fid}_iref"] == raw[fid]
+        assert result["crosscheck"][f"{fid}_iref"] == result["run"]["raw"]["ac"][fid]
 
 
 def test_cmfb_prediction_follows_the_ratio():

@@ -57,6 +57,29 @@ def test_budget_follows_from_the_specification(sz):
     assert 10 <= f["ugf_mhz"]["min"] <= 40
 
 
+def test_iref_figures_keep_the_limits_of_their_quantity(sz):
+    """Each figure of the ac_iref bench (the OTA biased from B1) has the limit of the OTA's figure
+    for the same quantity, and a cross-check tolerance that holds B1's spread of its current yet
+    rejects a factor of 2."""
+    from oxstep import check
+    f = sz.datasheet()["figures"]
+    iref = [k for k in f if k.endswith("_iref")]
+    assert sorted(iref) == sorted(f"{b}_iref" for b in ("dc_gain_db", "ugf_mhz", "phase_margin_deg",
+                                                          "pm_beta_deg", "supply_current_ua",
+                                                          "swing_vpk_diff"))
+    lo, hi = sz.IREF_SPREAD_UA
+    for k in iref:
+        base = f[k[:-len("_iref")]]
+        assert {x: f[k].get(x) for x in ("unit", "min", "max")} == \
+            {x: base.get(x) for x in ("unit", "min", "max")}, k
+        assert f[k]["bench"].startswith("ac_iref") and f[k]["derivation"] and f[k]["description"]
+        tol = check.crosscheck_tol(k, f[k])
+        x = 60.0 if f[k]["unit"] in ("dB", "deg") else 30.0
+        assert check.catches_factor_two(x, tol, f[k]["unit"]), k
+        if tol[0] == "ratio":       # the currents' own spread passes
+            assert tol[1] < lo / sz.IBIAS_UA and hi / sz.IBIAS_UA < tol[2], k
+
+
 def test_switch_widths_meet_the_antenna_rule_with_the_margin(sz):
     """Each clock net's gates: ANTENNA_MARGIN x CLOCK_NET_METAL_UM2 / Ant.b's 200 at least."""
     need = sz.ANTENNA_MARGIN * sz.CLOCK_NET_METAL_UM2 / 200.0

@@ -399,8 +399,8 @@ BENCHES = {
                  "gives each output's final value (mean of the last microsecond) and the last "
                  "crossings of the band's edges",
     "r4x_ramp10": "as r4x_ramp1 with the 10 us ramp",
-    "zero_state": "the supply at 1.2 V from t = 0 with every node at 0 V (uic): a 20 us transient "
-                  "from the zero-current state; currents and supply current at its end",
+    "zero_state": "every node at 0 V (uic), the supply brought to 1.2 V in 10 ns: a 20 us "
+                  "transient (gear); currents and supply current at its end",
     "compliance": "supply at 1.08 V, the output's load replaced by a voltage source swept from 0 "
                   "to 1.08 V in 2 mV steps (DC), one output at a time, the other into its load",
     "compliance_tran": "as compliance, the voltage source ramped from 0 to 1.08 V in 200 us "
@@ -425,7 +425,7 @@ def datasheet():
                 "spec_id": "R3",
                 "description": f"current of output iout{k} into its load at {v:g} V supply",
                 "unit": "uA", "min": lo_ua, "max": hi_ua, "bench": "r3",
-                "limit_why": f"R3: within +-{R3_TOL:.0%} of the design value {ides:.4f} uA",
+                "derivation": f"R3: within +-{R3_TOL:.0%} of the design value {ides:.4f} uA",
                 "crosscheck": "the loop equation solved on the corner's MOS table and the "
                               "corner's rppd sheet resistance (sizing.predicted_current_ua; "
                               "no bench run read), times the output ratio",
@@ -444,7 +444,7 @@ def datasheet():
                            f"or whose final current lies outside R3's band (stuck at zero or "
                            f"elsewhere), gives the whole simulated time",
             "unit": "us", "max": ramp + R4_MAX_US, "bench": f"r4_ramp{_ttag(ramp)}",
-            "limit_why": f"R4: within {R4_MAX_US:g} us after the ramp's end, i.e. {ramp:g} + "
+            "derivation": f"R4: within {R4_MAX_US:g} us after the ramp's end, i.e. {ramp:g} + "
                          f"{R4_MAX_US:g} us after its start (the figure minus {ramp:g} us is the "
                          f"time after the ramp's end; negative: settled before it)",
             "crosscheck": f"r4x_ramp{_ttag(ramp)}: the same ramp integrated by the trapezoidal "
@@ -460,10 +460,13 @@ def datasheet():
         }
     figs["zero_state_ua"] = {
         "spec_id": "R4",
-        "description": "current of output iout1 after 20 us from the zero-current state (every "
-                       "node at 0 V, supply at 1.2 V from t = 0)",
+        "description": f"current of output iout1 {ZERO_TSTOP_US:g} us after a start from every "
+                       f"node at 0 V with the supply brought to {VDD:g} V in {ZERO_EDGE_NS:g} ns",
         "unit": "uA", "min": lo_ua, "max": hi_ua, "bench": "zero_state",
-        "limit_why": "the reference must leave the zero-current state and reach R3's band",
+        "derivation": "from every node at 0 V the reference must reach R3's band (this start, "
+                     "like R4's ramps, does not hold the zero-current state itself: the PMOS "
+                     "gates start at 0 V, not at vdd; see the start-up fault's analysis in "
+                     "faults.yaml)",
         "crosscheck": "r3: the operating point's current of iout1 at 1.2 V",
         "crosscheck_tol": {"ratio": [0.99, 1.01]},
         "crosscheck_tol_why": "the same state reached from the zero state and by the operating "
@@ -473,7 +476,7 @@ def datasheet():
         "description": "current from the 1.2 V supply at the operating point, the outputs' "
                        "currents into their loads included",
         "unit": "uA", "max": SUPPLY_MAX_UA, "bench": "r3",
-        "limit_why": f"block budget: {SUPPLY_SHARE_OF_R5:.0%} of R5's {R5_SUPPLY_MAX_UA:g} uA "
+        "derivation": f"block budget: {SUPPLY_SHARE_OF_R5:.0%} of R5's {R5_SUPPLY_MAX_UA:g} uA "
                      f"(the two OTAs take 30 % each)",
         "crosscheck": "zero_state: the supply current at the end of the transient",
         "crosscheck_tol": {"ratio": [0.98, 1.02]},
@@ -485,7 +488,7 @@ def datasheet():
                        f"{COMPLIANCE_DROP:.0%} of its value at the load's voltage) minus (the "
                        f"load's voltage)",
         "unit": "mV", "min": COMPLIANCE_MARGIN_MIN_MV, "bench": "compliance",
-        "limit_why": "block budget: headroom for the OTA's ibias pin above the replica load "
+        "derivation": "block budget: headroom for the OTA's ibias pin above the replica load "
                      "(mismatch, extraction)",
         "crosscheck": "compliance_tran: the same measure on a 200 us transient ramp of the output",
         "crosscheck_tol": {"abs": 20.0},

@@ -25,6 +25,7 @@ def cmfb_settle_predicted_us(devices, c):
 
 
 PHASES = {1: "", 2: "_phi2"}     # bench name suffix of each static clock phase
+IREF_OPEN_LOOP = ("dc_gain_db", "ugf_mhz", "phase_margin_deg", "pm_beta_deg")   # from ac_iref
 
 
 def tone_crossings(c, run, name, beta):
@@ -49,7 +50,7 @@ def figures(sizing, runs):
     fig, cross = {}, {}
     # the bench's DC loop holds the output common mode at vcm: anything else is a failed
     # operating point, never a result
-    for b in ("ac", "ac_phi2", "tones", "tones_phi2", "supply"):
+    for b in ("ac", "ac_phi2", "ac_iref", "tones", "tones_phi2", "supply"):
         measure.held_at(f"{b}: operating point's output common mode", runs[b]["results"]["vocm_op"],
                         c["vcm"], c["op_cm_tol_v"])
     ac = {ph: runs[f"ac{sfx}"]["results"] for ph, sfx in PHASES.items()}
@@ -104,4 +105,17 @@ def figures(sizing, runs):
     su = runs["supply"]["results"]
     fig["supply_current_ua"] = su["supply_current_ua"]
     cross["supply_current_ua"] = su["supply_current_tran_ua"]
+    # -- biased from B1 (ac_iref: the ac bench of phase 1 with B1's iout1 into pin ibias): each
+    # against the same quantity with the ideal source (ac of phase 1; the supply bench's
+    # operating point, phase 1 too), within a tolerance that holds B1's spread of its current
+    ir = runs["ac_iref"]["results"]
+    for fid in IREF_OPEN_LOOP:
+        fig[f"{fid}_iref"] = ir[fid]
+        cross[f"{fid}_iref"] = ac[1][fid]
+    fig["supply_current_ua_iref"] = ir["supply_current_ua"]
+    fig["swing_vpk_diff_iref"] = measure.swing_from_points([ir[f"swvod_{i}"] for i in range(n)],
+                                                           [ir[f"swgain_{i}"] for i in range(n)],
+                                                           c["swing_drop_db"])
+    cross["swing_vpk_diff_iref"] = swing[1]
+    cross["supply_current_ua_iref"] = su["supply_current_ua"]
     return ({k: float(v) for k, v in fig.items()}, {k: float(v) for k, v in cross.items()})

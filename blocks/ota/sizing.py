@@ -434,6 +434,9 @@ def bench_context():
     i_slew_ua = I_IN_UA + min(I_IN_UA, I_BR_UA)
     return {
         "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "ibias_ua": IBIAS_UA,
+        # ac_iref: B1's second output into a diode of the OTA's ibias diode MB1's size
+        "ibias_load_w_um": _scaled("tail", IBIAS_UA / (2 * I_IN_UA))[0],
+        "ibias_load_l_um": _scaled("tail", IBIAS_UA / (2 * I_IN_UA))[1],
         "period_ns": per, "half_ns": half, "t_on_ns": t_on, "t_edge_ns": T_EDGE_NS,
         "t_off1_ns": per - t_on - 2 * T_EDGE_NS, "t_on2_ns": t_on - T_EDGE_NS,
         "l_big": f"{L_BIG_H:g}", "t_release": "1p", "op_cm_tol_v": 0.02, "cm_v0": CM_LOOP_V0, "cm_k": CM_LOOP_GAIN, "cm_bisect_steps": CM_BISECT_STEPS, "fb_gain": 1.0,
@@ -478,6 +481,11 @@ BENCHES = {
              "|A| = 1 and |A| = 1/beta interpolated between tones (log gain and phase linear in "
              "log f)",
     "tones_phi2": "as tones with phi2 held high",
+    "ac_iref": "as ac (phi1 held high, same loads and DC loops) with the OTA's ibias pin fed by "
+               "B1's output iout1 (blocks/iref, the netlist of the same source, on the bench's "
+               "vdd and vss) in place of the ideal source; B1's iout2 into a diode-connected "
+               "NMOS of the OTA's ibias diode size; 0 V ammeters on both outputs and the OTA's "
+               "vdd pin",
     "dc": "open-loop DC sweep of the differential input (4 uV steps, +-8 mV) with the common mode "
           "held on pin cmfb; gain at vod = 0 and incremental gain against output level",
     "step": "the worst integrator's capacitors around the OTA, CMFB clocked at fclk: 0.4 V "
@@ -695,6 +703,7 @@ def datasheet():
                            f"{IBIAS_UA:g} uA, tail {2 * I_IN_UA:g} uA, fold sources "
                            f"2 x {I_IN_UA + I_BR_UA:g} uA, bias and replica branches.")},
     }
+    figs.update(iref_figures(figs))
     return {
         "block": "ota", "spec_id": "B2",
         "generated_by": "python3 blocks/ota/sizing.py (do not edit by hand)",
@@ -737,6 +746,93 @@ def datasheet():
         "benches": BENCHES,
         "figures": figs,
     }
+
+
+# B1's output current into the OTA's ibias pin over the 45 corners at 1.2 V (the ac_iref bench,
+# run on top of 5a15800: 9.03 to 11.29 uA): the spread the ac_iref figures' tolerances hold
+IREF_SPREAD_UA = (9.0, 11.3)
+
+
+def iref_figures(figs):
+    """The figures of the ac_iref bench (the OTA biased from B1): each with the limit of the OTA's
+    figure for the same quantity, copied from it (so the two cannot drift apart)."""
+    lo, hi = IREF_SPREAD_UA
+    b1 = (f"pin ibias fed by B1's output iout1 (blocks/iref, the netlist of the same source; its "
+          f"iout2 into a diode-connected sg13_lv_nmos of the OTA's ibias diode size) in place of "
+          f"the ideal {IBIAS_UA:g} uA source")
+    derive_txt = (f"the OTA's own limit for the same quantity (the {{}} entry): the budget holds "
+                  f"with the bias the biquad gives it, B1's {lo:g} to {hi:g} uA over the corners, "
+                  f"not only with the bench's ideal {IBIAS_UA:g} uA")
+    sweep = (f"the ac bench with its ideal source set to {lo:g} and {hi:g} uA at the three CI "
+             f"corners (run on top of 5a15800)")
+    over45 = "over the 45 corners (ac_iref against ac, run on top of 5a15800) B1's bias"
+    spec = {
+        "dc_gain_db": dict(
+            description="open-loop differential DC gain at balance, phase 1 held high, " + b1,
+            bench="ac_iref (|A| at 1 Hz)",
+            crosscheck="ac (phase 1, the ideal source): the same gain",
+            crosscheck_tol={"abs": 1.0},
+            crosscheck_tol_why=(f"{sweep} moved the gain by -0.18 to +0.17 dB; {over45} moved "
+                                f"it by -0.16 to +0.17 dB; 1 dB holds that and a factor of 2 "
+                                f"(6.02 dB) is far out")),
+        "ugf_mhz": dict(
+            description="unity-gain frequency with the worst integrator's load, phase 1 held "
+                        "high, " + b1,
+            bench="ac_iref",
+            crosscheck="ac (phase 1, the ideal source): the same UGF",
+            crosscheck_tol={"ratio": [0.8, 1.25]},
+            crosscheck_tol_why=(f"{sweep} gave 0.930 to 1.086 times the UGF at {IBIAS_UA:g} uA "
+                                f"(gm about as I^0.7); {over45} gave 0.932 to 1.086 times it; "
+                                f"0.8 to 1.25 holds that and rejects a factor of 2 either way")),
+        "phase_margin_deg": dict(
+            description="phase margin at the UGF (unity feedback), phase 1 held high, " + b1,
+            bench="ac_iref",
+            crosscheck="ac (phase 1, the ideal source): the same phase margin",
+            crosscheck_tol={"abs": 3.0},
+            crosscheck_tol_why=(f"{sweep} moved it by -0.48 to +0.41 deg; {over45} by -0.47 "
+                                f"to +0.39 deg; 3 deg holds that and rejects a factor of 2 "
+                                f"(about 35 deg)")),
+        "pm_beta_deg": dict(
+            description="phase margin of the worst integrator's loop gain beta*A, phase 1 held "
+                        "high, " + b1,
+            bench="ac_iref (phase at |A| = 1/beta)",
+            crosscheck="ac (phase 1, the ideal source): the same phase margin",
+            crosscheck_tol={"abs": 3.0},
+            crosscheck_tol_why=(f"{sweep} moved it by -0.23 to +0.19 deg; {over45} by -0.22 "
+                                f"to +0.18 deg; 3 deg holds that and rejects a factor of 2 "
+                                f"(about 40 deg)")),
+        "swing_vpk_diff": dict(
+            description=f"linear swing (output level at which the incremental open-loop gain is "
+                        f"{SWING_DROP_DB:g} dB below its value at balance), phase 1 held high, " + b1,
+            bench="ac_iref (gain at output levels)",
+            crosscheck="ac (phase 1, the ideal source): the same swing",
+            crosscheck_tol={"abs": 0.05},
+            crosscheck_tol_why=(f"{over45} moved it by -0.022 to +0.020 V (a larger current "
+                                f"takes more headroom); 50 mV holds that, a tenth of the figure")),
+        "supply_current_ua": dict(
+            description="current the OTA takes from the 1.2 V supply at the operating point "
+                        "(phase 1 high): its vdd pin plus its ibias current from B1 (as the "
+                        "ideal benches count their source); B1's own current left out; " + b1,
+            bench="ac_iref (0 V ammeters on the OTA's vdd pin and on iout1)",
+            crosscheck="supply (the ideal source): its operating point's supply current",
+            crosscheck_tol={"ratio": [0.8, 1.25]},
+            crosscheck_tol_why=(f"the OTA's branches mirror its ibias current, so the current "
+                                f"follows B1's ({lo / IBIAS_UA:.2f} to {hi / IBIAS_UA:.2f} times "
+                                f"the ideal {IBIAS_UA:g} uA); over the 45 corners (ac_iref "
+                                f"against supply, run on top of 5a15800) it was 0.911 to 1.116 "
+                                f"times the ideal bench's; 0.8 to 1.25 holds that and rejects a "
+                                f"factor of 2 either way")),
+    }
+    out = {}
+    for base, e in spec.items():
+        ref = figs[base]
+        lim = {k: ref[k] for k in ("min", "max") if k in ref}
+        out[f"{base}_iref"] = {"description": e["description"], "unit": ref["unit"], **lim,
+                               "bench": e["bench"], "crosscheck": e["crosscheck"],
+                               "crosscheck_tol": e["crosscheck_tol"],
+                               "crosscheck_tol_why": e["crosscheck_tol_why"],
+                               "derivation": derive_txt.format(base)}
+    return out
 
 
 def write_datasheet(path=None):

@@ -1,7 +1,14 @@
-{#- The open-loop AC bench with one clock phase held high (phase 1 or 2). -#}
+{#- The open-loop AC bench with one clock phase held high (phase 1 or 2); bias 'ideal' (the
+    bench's ideal current source) or 'iref' (an output of B1, blocks/iref, in its place). -#}
 {% import '_common.j2' as c with context %}
-{% macro ac(phase) -%}
-{{ c.header('open-loop AC with phase ' ~ phase ~ ' held high: gain, UGF, phase margin; gain against output level') }}
+{% macro ac(phase, bias='ideal') -%}
+{{ c.header('open-loop AC with phase ' ~ phase ~ ' held high: gain, UGF, phase margin; gain against '
+            ~ 'output level' ~ (', biased from B1' if bias == 'iref' else '')) }}
+{% if bias == 'iref' -%}
+.include {{ used_netlists.iref }}
+* an extracted rppd's body is held only by capacitors: a path for the matrix (as B1's own benches)
+.options rshunt=1e12
+{% endif -%}
 {{ c.static_phases(phase) }}
 * load of the worst integrator seen from the open loop: C_L + C_f (1 - beta) per output
 CLp outp 0 {{ cl_ac_ff }}f
@@ -17,12 +24,19 @@ Vacp inp inpx dc 0 ac 0.5
 Vacn inn innx dc 0 ac 0.5 180
 {{ c.cm_dc_loop('1', 'outp', 'outn', 'v(vcm)') }}
 {{ c.op_guess('1', 'outp', 'outn') }}
+{% if bias == 'iref' -%}
+{{ c.ota_from_iref('1', 'inp', 'inn', 'outp', 'outn') }}
+{% else -%}
 {{ c.ota('1', 'inp', 'inn', 'outp', 'outn') }}
+{% endif -%}
 .control
 {{ c.options() }}
 {{ c.op_held() }}
 let vocm = (v(outp)+v(outn))/2
 echo "RESULT vocm_op $&vocm"
+{% if bias == 'iref' -%}
+{{ c.iref_currents('1') }}
+{% endif -%}
 ac dec {{ ac_points_per_dec }} 1 10G
 let vod = v(outp)-v(outn)
 let gdb = db(vod)

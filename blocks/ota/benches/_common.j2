@@ -118,6 +118,31 @@ Iib{{ x }} vdd ibias{{ x }} {{ ibias_ua }}u
 X{{ x }} {{ inp }} {{ inn }} {{ outp }} {{ outn }} vcm ibias{{ x }} phi1 phi1b phi2 phi2b vdd vss cmfb{{ x }} ota
 {%- endmacro %}
 
+{% macro ota_from_iref(x, inp, inn, outp, outn) -%}
+* in place of the ideal bias source: B1 (subckt iref, its {{ source }} netlist) on the bench's vdd
+* and vss; iout1 into the OTA's ibias pin, iout2 into a load like that pin (a diode-connected
+* NMOS of the OTA's ibias diode size); 0 V ammeters on both outputs and on the OTA's own vdd pin
+XB1 iout1 iout2 vdd vss iref
+Vmib{{ x }} iout1 ibias{{ x }} 0
+Vmib2 iout2 ld2 0
+Xld2 ld2 ld2 vss vss sg13_lv_nmos w={{ ibias_load_w_um }}u l={{ ibias_load_l_um }}u ng=1
+Vmdd{{ x }} vdd vddo{{ x }} 0
+X{{ x }} {{ inp }} {{ inn }} {{ outp }} {{ outn }} vcm ibias{{ x }} phi1 phi1b phi2 phi2b vddo{{ x }} vss cmfb{{ x }} ota
+{%- endmacro %}
+
+{% macro iref_currents(x) -%}
+* currents at the operating point: the OTA's (its vdd pin plus its ibias current, as the ideal
+* benches count their ibias source) and B1's own (its supply current less the OTA's ibias)
+let iota_ua = (i(vmdd{{ x }}) + i(vmib{{ x }}))*1e6
+let ib1_ua = i(vmib{{ x }})*1e6
+let ib2_ua = i(vmib2)*1e6
+let iref_own_ua = (-i(vdd) - i(vmdd{{ x }}) - i(vmib{{ x }}))*1e6
+echo "RESULT supply_current_ua $&iota_ua"
+echo "RESULT ibias_ua $&ib1_ua"
+echo "RESULT iout2_ua $&ib2_ua"
+echo "RESULT iref_own_ua $&iref_own_ua"
+{%- endmacro %}
+
 {% macro integrator(x, inp, inn, outp, outn, src_p='vcm', src_n='vcm', in_shift=0) -%}
 * the worst integrator's capacitors around OTA {{ x }}: C_in from {{ src_p }}/{{ src_n }} to the inputs,
 * C_f from each output to the opposite input, C_p at each input, C_L at each output (the CMFB

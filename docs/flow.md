@@ -34,16 +34,20 @@ Planted faults: `blocks/<b>/faults.yaml` lists each fault's patch (under `tests/
 the steps to run on a patched copy and the reason its named check must fail for
 (`oxstep/faults.py`); `tests/test_faults.py` plants them and writes
 `build/faults/<b>/<id>.json` `{id, block, patch, patch_sha256, caught, check, also_refused_by,
-steps}`. The unmet list counts a fault only when its record is of the patch listed now (same
-SHA-256), caught for its planted reason. A fault the named check does not catch stays in the list
-with `known_miss: {analysis, attempts}`: its test is an expected failure and the unmet list shows it
+steps}`. A setup step may name another block (`{step: netlist, block: iref, must: setup}`) whose
+files the block's steps need (its `uses`); its record item then carries that `block`. The unmet
+list counts a fault only when its record is of the patch listed now (same SHA-256), caught for its
+planted reason. A fault the named check does not catch stays in the list with `known_miss:
+{analysis, attempts}`: its test is an expected failure and the unmet list shows it
 (`<b>/fault/<id>`, KNOWN MISS) with the analysis. Reasons include `figures_missed_alone` (some
 figures miss while others still pass at every corner: one output of a block).
 
 ## A block folder
 - `block.yaml`: spec id, subckt name and the declared pin order; optionally `guard_ring: <net>`
-  (the layout's guard ring and its rule) and `uses: [<block>]` (blocks whose netlists its benches
-  instantiate, e.g. the OTA biased from the reference).
+  (the layout's guard ring and its rule) and `uses:`, the blocks whose netlists its benches
+  instantiate (a bench gets `used_netlists`, {block: netlist of the same source}; each result file
+  records their SHA-256 under `run.uses`, and the check refuses a result made with another netlist
+  of a used block).
 - `sizing.py`: the device list `devices()`, the bench values `bench_context()`, the extraction
   check's pin bias `op_bias()`, and the budget written to `datasheet.yaml` (limits, derivations,
   each figure's cross-check and its tolerance `crosscheck_tol`: `{abs: a}` or
