@@ -237,6 +237,13 @@ def _runs(tmp_path, knees=(0.8, 0.7), vloads=(0.35, 0.36)):
     synth.write_wrdata(d / "compliance_tran.dat", tt,
                        [("i(vsw1)", _out(vt, knees[0])), ("i(vsw2)", _out(vt, knees[1]))])
     runs["compliance_tran"] = {"results": {"done": 1.0}, "run_dir": str(d)}
+    # linesweep: the outputs rise linearly with the supply, 0.9 %/V and 0.8 %/V about 1.2 V
+    d = tmp_path / "linesweep"
+    d.mkdir()
+    vs = np.round(np.arange(1.08, 1.3201, 0.01), 4)
+    synth.write_wrdata(d / "linesweep.dat", vs,
+                       [("i(vm1)", x3 * (1 + 0.009 * (vs - 1.2))), ("i(vm2)", x3 * (1 + 0.008 * (vs - 1.2)))])
+    runs["linesweep"] = {"results": {"done": 1.0}, "run_dir": str(d)}
     return runs
 
 
@@ -249,6 +256,10 @@ def test_figures_of_a_made_up_corner(tmp_path, knees):
     fig, cross = FIG.figures(SZ, _runs(tmp_path, knees), CORNER)
     ds = synth.datasheet()
     assert set(fig) == set(cross) == set(ds["figures"])
+    # supply sensitivity: r3's 1.001..1.003 (output 1) and 1.004..1.006 (output 2) over 0.24 V;
+    # the sweep's 0.9 and 0.8 %/V: the larger output each (r3's output 1 at 0.002/1.002 per 0.24 V)
+    assert fig["supply_sensitivity_pct_per_v"] == pytest.approx(0.002 / 1.002 / 0.24 * 100, rel=1e-9)
+    assert cross["supply_sensitivity_pct_per_v"] == pytest.approx(0.9, rel=1e-6)
     x3 = SZ.predicted_current_ua("mos_ss", "res_wcs")
     for k, tag, f in R3_FACTORS:
         assert fig[f"iout{k}_ua_{tag}"] == pytest.approx(x3 * f, rel=1e-12)

@@ -3,6 +3,8 @@ called by the flow's sim and pexsim steps (oxstep.bench). Limits and the descrip
 blocks/iref/datasheet.yaml."""
 from pathlib import Path
 
+import numpy as np
+
 from oxstep import measure
 
 
@@ -46,6 +48,18 @@ def figures(sizing, runs, corner):
         fig[key] = startup_time_us(sizing, c, runs[name], name, ramp)
         rx = runs[name.replace("r4_", "r4x_")]["results"]
         cross[key] = measure.largest([max(rx[f"tlo{k}"], rx[f"thi{k}"]) for k in range(1, n + 1)]) / 1e-6
+    # supply sensitivity: the three operating points of r3; cross-check: the DC sweep
+    lo_v, hi_v, mid = min(c["supplies"]), max(c["supplies"]), c["vdd"]
+    sens = [abs(r3[f"iout{k}_a_{_tag(hi_v)}"] - r3[f"iout{k}_a_{_tag(lo_v)}"])
+            / r3[f"iout{k}_a_{_tag(mid)}"] / (hi_v - lo_v) * 100 for k in range(1, n + 1)]
+    fig["supply_sensitivity_pct_per_v"] = measure.largest(sens)
+    ls = measure.load_wrdata(Path(runs["linesweep"]["run_dir"]) / "linesweep.dat",
+                             [f"i{k}" for k in range(1, n + 1)])
+    sens_x = []
+    for k in range(1, n + 1):
+        i_lo, i_mid, i_hi = (float(np.interp(v, ls["x"], ls[f"i{k}"])) for v in (lo_v, mid, hi_v))
+        sens_x.append(abs(i_hi - i_lo) / i_mid / (hi_v - lo_v) * 100)
+    cross["supply_sensitivity_pct_per_v"] = measure.largest(sens_x)
     zs = runs["zero_state"]["results"]
     fig["zero_state_ua"] = zs["iout1_a_end"] * 1e6
     cross["zero_state_ua"] = r3[f"iout1_a_{_tag(c['vdd'])}"] * 1e6

@@ -79,6 +79,7 @@ SUPPLY_SHARE_OF_R5 = 0.1  # block budget: B1's share of R5
 SUPPLY_MAX_UA = round(SUPPLY_SHARE_OF_R5 * R5_SUPPLY_MAX_UA, 3)
 COMPLIANCE_MARGIN_MIN_MV = 100.0   # block budget: output headroom above the load at 1.08 V
 COMPLIANCE_DROP = 0.01   # compliance: where the current falls 1 % below its value at the load
+SUPPLY_SENS_MAX_PCT_PER_V = 4.0   # block budget: +-0.12 V x 4 %/V = +-0.48 % of R3's band
 
 # rppd (resistors_mod.lib, .subckt rppd and model res_rppd): sheet resistance per corner
 # (cornerRES.lib), end resistance rzspec/w per end, weff = w + 6 nm, model xw = 6 nm,
@@ -234,10 +235,12 @@ def derive():
     res_only = {res: dev[f"mos_tt-{res}"] for res in RPPD_RSH}
     mos_only = {mos: dev[f"{mos}-res_typ"] for mos in kit.MOS_CORNERS}
     # slope: n = 1 / (VT dln(I)/dVg) of MN1 at its current (tt), from the table
+    def slope(core):
+        return (core_vg(core, 1.01 * i_core / NF1) - core_vg(core, i_core / NF1)) / (VT * math.log(1.01))
     core = tt["core"]
     vg1 = core_vg(core, i_core / NF1)
-    vg2 = core_vg(core, 1.01 * i_core / NF1)
-    n_slope = (vg2 - vg1) / (VT * math.log(1.01))
+    n_slope = slope(core)
+    n_corners = {m: slope(cor[m]["core"]) for m in kit.MOS_CORNERS}
     # supply through output conductance (cascoded output), per +-0.12 V, from the tables
     dv = max(abs(v - VDD) for v in R3_SUPPLIES_V)
     supply = {}
@@ -283,7 +286,7 @@ def derive():
     hi = budget["corners_pct"][1] + worst_supply + abs(mirror_pct) + leak_pct
     budget["total_pct"] = [round(lo, 2), round(hi, 2)]
     _DERIVED = {"l_um": l_um, "r_typ_ohm": r_typ, "i_core_a": i_core, "i_design_ua": i_design * 1e6,
-                "v_r": vr, "n_slope": n_slope, "vg1": vg1, "corners_ua": {k: v * 1e6 for k, v in corners.items()},
+                "v_r": vr, "n_slope": n_slope, "n_corners": n_corners, "vg1": vg1, "corners_ua": {k: v * 1e6 for k, v in corners.items()},
                 "supply": supply, "budget": budget, "vgs3": vgs3, "pullup_ua": pullup_ua}
     return _DERIVED
 
@@ -381,7 +384,7 @@ def bench_context():
         "r4_band": R4_BAND, "r4_final_span_us": R4_FINAL_SPAN_US,
         "zero_tstop_us": ZERO_TSTOP_US, "zero_edge_ns": ZERO_EDGE_NS,
         "compliance_step_v": COMPLIANCE_STEP_V, "compliance_ramp_us": COMPLIANCE_RAMP_US,
-        "compliance_drop": COMPLIANCE_DROP,
+        "compliance_drop": COMPLIANCE_DROP, "line_step_v": 0.01,
         "i_design_ua": d["i_design_ua"], "r3_tol": R3_TOL,
     }
 
@@ -401,6 +404,8 @@ BENCHES = {
     "r4x_ramp10": "as r4x_ramp1 with the 10 us ramp",
     "zero_state": "every node at 0 V (uic), the supply brought to 1.2 V in 10 ns: a 20 us "
                   "transient (gear); currents and supply current at its end",
+    "linesweep": "DC sweep of the supply from 1.08 to 1.32 V in 10 mV steps (each point continued "
+                 "from the last), outputs into their loads",
     "compliance": "supply at 1.08 V, the output's load replaced by a voltage source swept from 0 "
                   "to 1.08 V in 2 mV steps (DC), one output at a time, the other into its load",
     "compliance_tran": "as compliance, the voltage source ramped from 0 to 1.08 V in 200 us "
@@ -482,6 +487,21 @@ def datasheet():
         "crosscheck_tol": {"ratio": [0.98, 1.02]},
         "crosscheck_tol_why": "the same state by an operating point and at a transient's end",
     }
+    figs["supply_sensitivity_pct_per_v"] = {
+        "description": f"the larger over both outputs of |I({max(R3_SUPPLIES_V):g} V) - "
+                       f"I({min(R3_SUPPLIES_V):g} V)| / I({VDD:g} V) / "
+                       f"{max(R3_SUPPLIES_V) - min(R3_SUPPLIES_V):.2f} V",
+        "unit": "%/V", "max": SUPPLY_SENS_MAX_PCT_PER_V, "bench": "r3",
+        "derivation": f"block budget: over R3's +-{max(abs(v - VDD) for v in R3_SUPPLIES_V):.2f} V "
+                      f"the supply may move the current by {SUPPLY_SENS_MAX_PCT_PER_V * 0.12:.2f} % "
+                      f"of R3's +-{R3_TOL:.0%} (the budget's supply term is "
+                      f"{d['budget']['supply_pct']:.2f} %)",
+        "crosscheck": "linesweep: the same ratio from a DC sweep of the supply (another analysis: "
+                      "each point continued from the last)",
+        "crosscheck_tol": {"ratio": [0.8, 1.25]},
+        "crosscheck_tol_why": "the same operating points reached another way; 0.8 to 1.25 rejects "
+                              "a factor of 2 and a slope taken over another span",
+    }
     figs["compliance_margin_mv"] = {
         "description": f"at {min(R3_SUPPLIES_V):g} V supply, the lower over both outputs of "
                        f"(the highest output voltage at which the current stays within "
@@ -509,7 +529,8 @@ def datasheet():
             f"(outputs {I_OUT_UA:g} uA, the OTA's ibias)."),
         "region": (
             f"Weak to moderate inversion: MN1 at {d['i_core_a'] * 1e6 / (NF1 * CORE_N[0]):.3f} "
-            f"uA/um; the table's slope factor there n = {d['n_slope']:.2f} (n = dVg/(VT dln I)); "
+            f"uA/um; the table's slope factor there n = {d['n_slope']:.2f} (n = dVg/(VT dln I); "
+            + ", ".join(f"{m} {v:.3f}" for m, v in d["n_corners"].items()) + "); "
             f"V_R = {d['v_r'] * 1e3:.1f} mV against VT ln K = {VT * math.log(K) * 1e3:.1f} mV for "
             f"pure weak inversion. Why: in weak inversion the current is set by VT ln K / R, so "
             f"the MOS corners move it little; in strong inversion it would go as 1/(mu Cox R^2) "

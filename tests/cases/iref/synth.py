@@ -68,6 +68,8 @@ def baseline(ds, sz):
                 v, x = 0.75 * e["max"], 0.75 * e["max"] * 1.005
             elif fid == "compliance_margin_mv":
                 v, x = e["min"] + 200.0, e["min"] + 205.0
+            elif fid == "supply_sensitivity_pct_per_v":
+                v, x = 0.4 * e["max"], 0.4 * e["max"] * 1.01
             else:
                 raise AssertionError(f"no baseline for figure {fid} (a new figure of the datasheet)")
             fig[fid], cross[fid] = float(v), float(x)
