@@ -567,6 +567,14 @@ def datasheet():
             f"(half of MN1) at half the core current (MPN, half of MP3); MN2C is {N2C_FINGERS} "
             f"fingers of MNN's size at twice MNN's current, so that in weak inversion it sits "
             f"VT ln K above MNN's source: MN2's drain at about vbn + V_R."),
+        "layout": (
+            "blocks/iref/layout.py draws the device list with the layout engine inside a closed "
+            "substrate-tie ring (Activ, pSD, contacts, Metal1) on vss, joined to the vss tie strip "
+            "by Metal1 at both ends (block.yaml guard_ring: vss; the rule is the guardring gate). "
+            "No n-well ring: the PMOS row sits in one NWell whose vdd tie strip runs along the "
+            "row (the engine's); the block carries DC currents only and switches nothing, so a "
+            "second ring against its own injection was not wanted; the vss ring keeps the "
+            "biquad's switching currents in the substrate away from the core."),
         "topology": " ".join(__doc__.split("\n\n")[1].split()),
     }
     return {

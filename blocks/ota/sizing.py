@@ -226,11 +226,20 @@ CORE = {
     "icas":  (6.0, 0.5, 1),    # M11, M12, NMOS cascodes on the input pair, I_IN each
     "top":   (64.0, 2.0, 8),   # M3, M4, PMOS, I_IN + I_BR each
     "pcas":  (10.0, 1.0, 2),   # M5, M6, PMOS, I_BR
-    "ncas":  (5.0, 2.0, 1),    # M7, M8, NMOS, I_BR
-    "sink":  (4.0, 3.0, 1),    # M9, M10, NMOS, I_BR
+    "ncas":  (10.0, 2.0, 2),   # M7, M8, NMOS, I_BR (first cut 5/2: see below)
+    "sink":  (8.0, 3.0, 1),    # M9, M10, NMOS, I_BR (first cut 4/3: see below)
 }
 VBPC_DIODE = (2.5, 2.0, 1)     # MB6: PMOS diode making vbpc
-VBNC_DIODE = (1.3, 4.0, 1)     # MB8: NMOS diode making vbnc
+VBNC_DIODE = (2.0, 4.0, 1)     # MB8: NMOS diode making vbnc (first cut 1.3/4)
+# The linear swing over B1's bias spread (ibias 8.5 to 11.5 uA). With the first cut it ended where
+# the low-going output's NMOS cascode M7/M8 left saturation: its source sn sits at vbnc - Vgs(M7),
+# and the vbnc diode MB8 (strong inversion) lifts sn by 20 mV from 8.5 to 11.5 uA while the sink's
+# Vdsat rises by 13 mV; at 11.5 uA (mos_ff) M7 had Vds 0.150 V < Vdsat 0.161 V (PSP vdss, ac bench
+# op) at vod = 0.5 V, and the swing was 0.490 V. The sink M9/M10 (Vdsat 0.188 V there) left no room
+# to lower sn. Twice the sink's width (Vdsat 0.157 V) and twice M7/M8's (0.139 V), with MB8
+# widened so that sn falls to 0.189 V: the sinks keep 20 mV over their Vdsat at 8.5 uA (the gain
+# falls steeply below that), and both cascodes reach their edges together at 11.5 uA (swing
+# 0.527 V, mos_ff).
 VBIC_DIODE = (1.0, 1.0, 1)     # MB10, MB11: stacked NMOS diodes making vbic
 # CMFB switches: minimum L; W from the antenna rule (the kit's Ant.b: on a net without diffusion
 # the metal, summed over all layers, at most ANT_B_RATIO times the gate area). A clock net holds
