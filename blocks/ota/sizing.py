@@ -226,7 +226,7 @@ CORE = {
     "icas":  (6.0, 0.5, 1),    # M11, M12, NMOS cascodes on the input pair, I_IN each
     "top":   (64.0, 2.0, 8),   # M3, M4, PMOS, I_IN + I_BR each
     "pcas":  (10.0, 1.0, 2),   # M5, M6, PMOS, I_BR
-    "ncas":  (10.0, 2.0, 2),   # M7, M8, NMOS, I_BR (first cut 5/2: see below)
+    "ncas":  (8.0, 2.0, 1),    # M7, M8, NMOS, I_BR (first cut 5/2: see below)
     "sink":  (8.0, 3.0, 1),    # M9, M10, NMOS, I_BR (first cut 4/3: see below)
 }
 VBPC_DIODE = (2.5, 2.0, 1)     # MB6: PMOS diode making vbpc
@@ -235,11 +235,12 @@ VBNC_DIODE = (2.0, 4.0, 1)     # MB8: NMOS diode making vbnc (first cut 1.3/4)
 # the low-going output's NMOS cascode M7/M8 left saturation: its source sn sits at vbnc - Vgs(M7),
 # and the vbnc diode MB8 (strong inversion) lifts sn by 20 mV from 8.5 to 11.5 uA while the sink's
 # Vdsat rises by 13 mV; at 11.5 uA (mos_ff) M7 had Vds 0.150 V < Vdsat 0.161 V (PSP vdss, ac bench
-# op) at vod = 0.5 V, and the swing was 0.490 V. The sink M9/M10 (Vdsat 0.188 V there) left no room
-# to lower sn. Twice the sink's width (Vdsat 0.157 V) and twice M7/M8's (0.139 V), with MB8
-# widened so that sn falls to 0.189 V: the sinks keep 20 mV over their Vdsat at 8.5 uA (the gain
-# falls steeply below that), and both cascodes reach their edges together at 11.5 uA (swing
-# 0.527 V, mos_ff).
+# op) at vod = 0.5 V, and the swing was 0.490 V. The sink M9/M10 (Vdsat 0.188 V there, 19 mV to
+# spare) left no room to lower sn. Now twice the sink's width (Vdsat 0.157 V), M7/M8 8 um (0.145 V;
+# one finger: a second one moved the switch wiring past the layout test's c1a-to-output coupling
+# bound) and MB8 widened so that sn falls to 0.186 V: at vod = 0.5 V M7 keeps 24 mV, M7 and the
+# PMOS cascode M6 reach their edges together near 0.55 V (swing 0.524 V, mos_ff), and at 8.5 uA
+# the sinks keep 21 mV over their Vdsat (the gain falls steeply below about 10 mV).
 VBIC_DIODE = (1.0, 1.0, 1)     # MB10, MB11: stacked NMOS diodes making vbic
 # CMFB switches: minimum L; W from the antenna rule (the kit's Ant.b: on a net without diffusion
 # the metal, summed over all layers, at most ANT_B_RATIO times the gate area). A clock net holds
@@ -757,8 +758,8 @@ def datasheet():
     }
 
 
-# B1's output current into the OTA's ibias pin over the 45 corners at 1.2 V (the ac_iref bench,
-# run on top of 5a15800: 9.03 to 11.29 uA): the spread the ac_iref figures' tolerances hold
+# B1's output current into the OTA's ibias pin over the 45 corners at 1.2 V (blocks/iref, make at
+# 30acb01: 9.00 to 11.31 uA): the spread the ac_iref figures' tolerances hold
 IREF_SPREAD_UA = (9.0, 11.3)
 
 
@@ -772,51 +773,47 @@ def iref_figures(figs):
     derive_txt = (f"the OTA's own limit for the same quantity (the {{}} entry): the budget holds "
                   f"with the bias the biquad gives it, B1's {lo:g} to {hi:g} uA over the corners, "
                   f"not only with the bench's ideal {IBIAS_UA:g} uA")
-    sweep = (f"the ac bench with its ideal source set to {lo:g} and {hi:g} uA at the three CI "
-             f"corners (run on top of 5a15800)")
-    over45 = "over the 45 corners (ac_iref against ac, run on top of 5a15800) B1's bias"
+    over45 = ("over the 45 corners on both netlists (ac_iref against ac, `make flow BLOCK=ota "
+              "FORM=full` at 30acb01 with the OTA's sizing of this commit) B1's bias")
     spec = {
         "dc_gain_db": dict(
             description="open-loop differential DC gain at balance, phase 1 held high, " + b1,
             bench="ac_iref (|A| at 1 Hz)",
             crosscheck="ac (phase 1, the ideal source): the same gain",
             crosscheck_tol={"abs": 1.0},
-            crosscheck_tol_why=(f"{sweep} moved the gain by -0.18 to +0.17 dB; {over45} moved "
-                                f"it by -0.16 to +0.17 dB; 1 dB holds that and a factor of 2 "
-                                f"(6.02 dB) is far out")),
+            crosscheck_tol_why=(f"{over45} moved the gain by -0.14 to +0.13 dB; 1 dB holds that "
+                                f"and a factor of 2 (6.02 dB) is far out")),
         "ugf_mhz": dict(
             description="unity-gain frequency with the worst integrator's load, phase 1 held "
                         "high, " + b1,
             bench="ac_iref",
             crosscheck="ac (phase 1, the ideal source): the same UGF",
             crosscheck_tol={"ratio": [0.8, 1.25]},
-            crosscheck_tol_why=(f"{sweep} gave 0.930 to 1.086 times the UGF at {IBIAS_UA:g} uA "
-                                f"(gm about as I^0.7); {over45} gave 0.932 to 1.086 times it; "
-                                f"0.8 to 1.25 holds that and rejects a factor of 2 either way")),
+            crosscheck_tol_why=(f"{over45} gave 0.932 to 1.085 times the UGF at {IBIAS_UA:g} uA "
+                                f"(gm about as I^0.7); 0.8 to 1.25 holds that and rejects a "
+                                f"factor of 2 either way")),
         "phase_margin_deg": dict(
             description="phase margin at the UGF (unity feedback), phase 1 held high, " + b1,
             bench="ac_iref",
             crosscheck="ac (phase 1, the ideal source): the same phase margin",
             crosscheck_tol={"abs": 3.0},
-            crosscheck_tol_why=(f"{sweep} moved it by -0.48 to +0.41 deg; {over45} by -0.47 "
-                                f"to +0.39 deg; 3 deg holds that and rejects a factor of 2 "
-                                f"(about 35 deg)")),
+            crosscheck_tol_why=(f"{over45} moved it by -0.59 to +0.50 deg; 3 deg holds that and "
+                                f"rejects a factor of 2 (about 32 deg)")),
         "pm_beta_deg": dict(
             description="phase margin of the worst integrator's loop gain beta*A, phase 1 held "
                         "high, " + b1,
             bench="ac_iref (phase at |A| = 1/beta)",
             crosscheck="ac (phase 1, the ideal source): the same phase margin",
             crosscheck_tol={"abs": 3.0},
-            crosscheck_tol_why=(f"{sweep} moved it by -0.23 to +0.19 deg; {over45} by -0.22 "
-                                f"to +0.18 deg; 3 deg holds that and rejects a factor of 2 "
-                                f"(about 40 deg)")),
+            crosscheck_tol_why=(f"{over45} moved it by -0.30 to +0.25 deg; 3 deg holds that and "
+                                f"rejects a factor of 2 (about 39 deg)")),
         "swing_vpk_diff": dict(
             description=f"linear swing (output level at which the incremental open-loop gain is "
                         f"{SWING_DROP_DB:g} dB below its value at balance), phase 1 held high, " + b1,
             bench="ac_iref (gain at output levels)",
             crosscheck="ac (phase 1, the ideal source): the same swing",
             crosscheck_tol={"abs": 0.05},
-            crosscheck_tol_why=(f"{over45} moved it by -0.022 to +0.020 V (a larger current "
+            crosscheck_tol_why=(f"{over45} moved it by -0.025 to +0.015 V (a larger current "
                                 f"takes more headroom); 50 mV holds that, a tenth of the figure")),
         "supply_current_ua": dict(
             description="current the OTA takes from the 1.2 V supply at the operating point "
@@ -827,10 +824,9 @@ def iref_figures(figs):
             crosscheck_tol={"ratio": [0.8, 1.25]},
             crosscheck_tol_why=(f"the OTA's branches mirror its ibias current, so the current "
                                 f"follows B1's ({lo / IBIAS_UA:.2f} to {hi / IBIAS_UA:.2f} times "
-                                f"the ideal {IBIAS_UA:g} uA); over the 45 corners (ac_iref "
-                                f"against supply, run on top of 5a15800) it was 0.911 to 1.116 "
-                                f"times the ideal bench's; 0.8 to 1.25 holds that and rejects a "
-                                f"factor of 2 either way")),
+                                f"the ideal {IBIAS_UA:g} uA); {over45.replace('ac_iref against ac', 'ac_iref against supply')} "
+                                f"gave 0.910 to 1.116 times the ideal bench's current; 0.8 to 1.25 "
+                                f"holds that and rejects a factor of 2 either way")),
     }
     out = {}
     for base, e in spec.items():
