@@ -165,7 +165,12 @@ def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_
         print(f"datasheet {block}: {e}")
         return 1
     corners = [kit.corner_name(c) for c in kit.corners(form)]
-    res, gates, stray = check.collect(block, corners, check.SOURCES, broot)
+    try:
+        gate_names, uses = check.block_gates(block, bdir)
+    except check.CheckError as e:
+        print(f"datasheet {block}: {e}")
+        return 1
+    res, gates, stray = check.collect(block, corners, check.SOURCES, broot, gate_names, uses)
     rep = check.evaluate(block, ds, res, gates, corners, check.SOURCES, form)
     if stray:
         rep["problems"] += stray
