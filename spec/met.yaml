@@ -22,3 +22,31 @@ met:
 - ota/drc
 - ota/lvs
 - ota/pex
+- B1
+- L3
+- R3
+- R4
+- iref/iout1_ua_1v08
+- iref/iout1_ua_1v2
+- iref/iout1_ua_1v32
+- iref/iout2_ua_1v08
+- iref/iout2_ua_1v2
+- iref/iout2_ua_1v32
+- iref/startup_us_ramp1us
+- iref/startup_us_ramp10us
+- iref/zero_state_ua
+- iref/supply_current_ua
+- iref/supply_sensitivity_pct_per_v
+- iref/compliance_margin_mv
+- iref/drc
+- iref/lvs
+- iref/pex
+- iref/guardring
+- iref/fault/output2_mirror_ratio_halved
+- iref/fault/rppd_one_grid_step_wider_in_layout
+- ota/dc_gain_db_iref
+- ota/ugf_mhz_iref
+- ota/phase_margin_deg_iref
+- ota/pm_beta_deg_iref
+- ota/swing_vpk_diff_iref
+- ota/supply_current_ua_iref
