@@ -1015,6 +1015,38 @@ def _tie(dr, cell, x1, x2, y1, y2, p_type):
         x += 720
 
 
+# ---------------------------------------------------------------- a block's layout script
+def block_inputs(here):
+    """(block, pins, devices, guard_ring) of a block folder `here`: block.yaml's name and pins,
+    sizing.py's devices(), and guard_ring True when block.yaml names `guard_ring: vss` (the
+    engine's ring is on vss; another net is an error)."""
+    import importlib.util
+    here = Path(here)
+    data = kit.read_block_yaml(here / "block.yaml")
+    block = data.get("block", here.name)
+    ring = data.get("guard_ring")
+    if ring not in (None, "vss"):
+        raise LayoutError(f"{block}: guard_ring {ring!r}: this engine draws the ring on vss only")
+    spec = importlib.util.spec_from_file_location(f"{block}_sizing_layout", here / "sizing.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return block, list(data["pins"]), mod.devices(), ring == "vss"
+
+
+def write_block(ly, top, info, block, here, n_devices):
+    """Write build/<b>/<b>.gds, blocks/<b>/<b>_layout.png and build/<b>/layout/layout.json
+    (bounding box, rows, tracks); print one line. Returns 0."""
+    import json
+    out = kit.block_build(block)
+    write(ly, top, out / f"{block}.gds", Path(here) / f"{block}_layout.png")
+    (out / "layout").mkdir(parents=True, exist_ok=True)
+    (out / "layout" / "layout.json").write_text(json.dumps(info, indent=1) + "\n")
+    w, h = info["size_um"]
+    print(f"layout {block}: {n_devices} devices, {w:.2f} x {h:.2f} um, "
+          f"tracks lower/upper {info['tracks']['lower']}/{info['tracks']['upper']}")
+    return 0
+
+
 # ---------------------------------------------------------------- output
 def write(layout, top, gds, png=None, png_width=900):
     """Write the GDS and, if asked, a small PNG drawn with the kit's layer properties."""

@@ -576,8 +576,11 @@ def test_layout_step_with_a_garbled_device_list_fails(tmp_path, monkeypatch):
 def test_layout_step_refuses_a_stale_png(tmp_path, monkeypatch):
     """The script writes the GDS but no PNG; the committed PNG left from before must not pass."""
     bdir = _block_copy(tmp_path, monkeypatch)
-    (bdir / "layout.py").write_text((bdir / "layout.py").read_text().replace(
-        'HERE / f"{BLOCK}_layout.png"', "None"))
+    text = (bdir / "layout.py").read_text()
+    call = "return layout.write_block(ly, top, info, block, HERE, len(devices))"
+    assert call in text
+    (bdir / "layout.py").write_text(text.replace(
+        call, 'layout.write(ly, top, layout.kit.block_build(block) / f"{block}.gds")\n    return 0'))
     assert layout.step("ota") == 1
     assert not (bdir / "ota_layout.png").exists()
 

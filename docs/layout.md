@@ -5,7 +5,9 @@
 `layout.build(devices, pins, top)` draws a block from its device list (flow.md) with the kit's
 SG13_dev PCells (`nmos`, `pmos`, `cmim`, `rppd`) and returns `(layout, top_cell, info)`;
 `layout.write(layout, top, gds, png)` writes the GDS and a PNG drawn with the kit's `sg13g2.lyp`.
-`blocks/<b>/layout.py` calls both; `make layout BLOCK=<b>` removes the GDS and the PNG, runs it,
+`blocks/<b>/layout.py` takes its inputs from `layout.block_inputs(folder)` (block.yaml's name,
+pins and guard ring, sizing's devices), calls `build()` and writes with `layout.write_block()`
+(GDS, PNG, `build/<b>/layout/layout.json`); `make layout BLOCK=<b>` removes the GDS and the PNG, runs it,
 and checks that it wrote `build/<b>/<b>.gds` (one top cell, `<b>`) and a PNG
 (`blocks/<b>/<b>_layout.png`: signature, a non-empty image, at most 300 kB), so that a file left
 from an earlier run is never taken for this run's.
@@ -125,7 +127,7 @@ stripe length plus w (PCell w=1u l=10u b=2: 11.395u; b=3: 11.595u; w=2u l=8u b=2
 The planted faults of a block are listed in `blocks/<b>/faults.yaml` (patch, steps, and the reason
 each failing step must show; `oxstep/faults.py` judges the reason from the step's report).
 
-Between `build()` and `write()` in `blocks/<b>/layout.py` a patch can edit the database: short two
+Between `build()` and `write_block()` in `blocks/<b>/layout.py` a patch can edit the database: short two
 pins with two Via3s and a Metal4 strap at their label points (`info["pins"]`, as
 `tests/cases/layout/tiny.py: draw_inv_short` does; Metal4 crosses the tracks between without
 touching them), open a net by cutting a gap into one of its tracks (`info["net_tracks"]`), or
