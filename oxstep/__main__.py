@@ -15,6 +15,9 @@ STEPS = {
     "check": ("oxstep.check", {}),
     "datasheet": ("oxstep.datasheet", {}),
     "unmet": ("oxstep.unmet", {}),
+    # a digital block (block.yaml kind: rtl): its testbench with Icarus, its Verilator library
+    "rtl": ("oxstep.rtl", {"part": "rtl"}),
+    "cosim": ("oxstep.rtl", {"part": "cosim"}),
 }
 
 

@@ -36,7 +36,15 @@ def bench_names(block):
 
 
 def netlist_path(block, source):
+    """The block's netlist of that source; for an RTL block (block.yaml kind: rtl) its Verilator
+    model for d_cosim (build/<b>/<top>.so, the same for both sources)."""
     bdir = kit.build_root() / block
+    info = block_info(block)
+    if info.get("kind") == "rtl":
+        p = bdir / f"{info.get('top', block)}.so"
+        if not p.is_file():
+            raise BenchError(f"missing model {p} (run `python3 -m oxstep cosim --block {block}` first)")
+        return p
     if source == "schematic":
         p = bdir / f"{block}.spice"
         hint = f"run `python3 -m oxstep netlist --block {block}` first"

@@ -489,8 +489,16 @@ def block_gates(block, blocks_dir=None):
 
 
 def own_files(bdir, block):
-    """The block's own files under build/<b>/ that its reports must name: {kind: Path}."""
+    """The block's own files under build/<b>/ that its reports must name: {kind: Path}. An RTL
+    block's (block.yaml kind: rtl) model for d_cosim stands for both netlist sources."""
     bdir = Path(bdir)
+    try:
+        info = kit.read_block_yaml(kit.blocks_dir() / block / "block.yaml")
+    except kit.KitError:
+        info = {}
+    if info.get("kind") == "rtl":
+        so = bdir / f"{info.get('top', block)}.so"
+        return {"schematic": so, "extracted": so}
     return {"gds": bdir / f"{block}.gds", "cdl": bdir / f"{block}.cdl",
             "schematic": bdir / f"{block}.spice", "extracted": bdir / "pex" / f"{block}_pex.spice"}
 

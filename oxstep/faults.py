@@ -22,6 +22,8 @@ Reasons ({kind: argument}):
   figures_missed_alone: {missed: [ids], passed: [ids]}   as figures_missed, and each figure of
                               passed is judged and passes at every corner (one output's figures
                               miss while another's still pass)
+  rtl_check_fails: name       the RTL testbench ran to its TB DONE line (read strictly, no error)
+                              and its check of that name failed
 A fault may carry known_miss: {analysis, attempts: [three or more]}: a fault that the named check
 does not catch, kept in the list (tests/test_faults.py still plants it and expects it caught; the
 test is marked as an expected failure there and the unmet list shows it with its analysis).
@@ -34,8 +36,10 @@ import yaml
 from . import kit
 
 MUSTS = ("setup", "pass", "fail", "refuses")
-STEPS = ("netlist", "sim", "layout", "drc", "guardring", "lvs", "pex", "pexsim", "check")
-REPORTS = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "check": "check.json"}
+STEPS = ("netlist", "sim", "layout", "drc", "guardring", "lvs", "pex", "pexsim", "check", "rtl",
+         "cosim")
+REPORTS = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "check": "check.json",
+           "rtl": "rtl/rtl.json", "cosim": "cosim/cosim.json"}
 
 
 class FaultError(ValueError):
@@ -163,13 +167,34 @@ def figures_missed_alone(rep, arg, ctx):
     return True, f"{note}; {', '.join(arg['passed'])} still pass"
 
 
+def rtl_check_fails(rep, arg, ctx):
+    if not isinstance(rep, dict) or not isinstance(rep.get("checks"), dict):
+        return False, "no RTL testbench report"
+    if rep.get("error"):
+        return False, f"the testbench did not run to a verdict: {rep['error']}"
+    checks = rep["checks"]
+    n_fail = sum(1 for v in checks.values() if v != "pass")
+    if rep.get("n_checks") != len(checks) or rep.get("n_failed") != n_fail or not checks:
+        return False, (f"counts {rep.get('n_checks')}/{rep.get('n_failed')} disagree with the "
+                       f"checks ({len(checks)}, {n_fail} failed)")
+    if rep.get("passed") is not False:
+        return False, "the testbench passed"
+    v = checks.get(arg)
+    if v is None:
+        return False, f"no check {arg} (checks: {sorted(checks)})"
+    if not (isinstance(v, str) and v.startswith("fail")):
+        return False, f"check {arg} did not fail ({v!r})"
+    others = sorted(k for k, x in checks.items() if x != "pass" and k != arg)
+    return True, f"check {arg} {v}" + (f"; also failed: {', '.join(others)}" if others else "")
+
+
 REASONS = {"lvs_joined": lvs_joined, "lvs_pin_open": lvs_pin_open,
            "lvs_property_error": lvs_property_error, "lvs_ports_swapped": lvs_ports_swapped,
            "drc_rule_at_planted": drc_rule_at_planted, "figures_missed": figures_missed,
-           "figures_missed_alone": figures_missed_alone}
+           "figures_missed_alone": figures_missed_alone, "rtl_check_fails": rtl_check_fails}
 REASON_STEP = {"lvs_joined": "lvs", "lvs_pin_open": "lvs", "lvs_property_error": "lvs",
                "lvs_ports_swapped": "lvs", "drc_rule_at_planted": "drc", "figures_missed": "check",
-               "figures_missed_alone": "check"}
+               "figures_missed_alone": "check", "rtl_check_fails": "rtl"}
 
 
 def judge_reason(reason, report, ctx):

@@ -5,7 +5,9 @@ build/<b>/<b>.cdl (LVS form: element letters `M...`, `C...`). Both `.subckt` lin
 blocks/<b>/block.yaml in their declared order. A missing template, block file or a sizing error
 fails the step; so does any line of either form that is not one of the kit's devices
 (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd): no ideal element (E, G, B, V, I, L, an R or C with a
-value, a switch, a call of another subcircuit, a .model) stays in a block's netlist.
+value, a switch, a .model) stays in a block's netlist. The one other element allowed is an instance
+of a block that block.yaml `uses` (device kind `block` in the device list), with exactly that
+block's declared pins.
 """
 import re
 
@@ -45,11 +47,25 @@ KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd")
 DEVICE_LETTERS = {"spice": ("X",), "cdl": ("M", "C", "R")}
 
 
-def foreign_elements(text, subckt, form):
+def used_instances(block):
+    """{subckt: pin count} of the blocks that block.yaml `uses` and that have a subcircuit (the
+    instances a netlist of this block may hold)."""
+    out = {}
+    for b in block_info(block).get("uses") or []:
+        info = block_info(b)
+        if info.get("subckt") and info.get("pins"):
+            out[info["subckt"]] = len(info["pins"])
+    return out
+
+
+def foreign_elements(text, subckt, form, instances=None):
     """Lines of a block netlist that are not a kit device: inside `.subckt <subckt>` every element
-    line must start with the form's letter and name one of KIT_DEVICES as its model; any other
-    element (E, G, B, V, I, L, an R or C with a value, a call of another subcircuit), any dot line
-    but `.ends`, and anything outside the subcircuit but comments and `.end` are returned."""
+    line must start with the form's letter and name one of KIT_DEVICES as its model, or be an `X`
+    instance of a subcircuit of `instances` ({subckt: pin count}, the used blocks) with that many
+    nets; any other element (E, G, B, V, I, L, an R or C with a value, a call of any other
+    subcircuit), any dot line but `.ends`, and anything outside the subcircuit but comments and
+    `.end` are returned."""
+    instances = instances or {}
     bad, inside, seen = [], False, False
     for line in spice.join_continuations(text):
         tok = line.split()
@@ -70,6 +86,9 @@ def foreign_elements(text, subckt, form):
             bad.append(line)
             continue
         plain = [t for t in tok[1:] if "=" not in t]
+        if tok[0][0].upper() == "X" and plain and plain[-1] in instances \
+                and len(plain) - 1 == instances[plain[-1]] and len(plain) == len(tok) - 1:
+            continue
         if tok[0][0].upper() not in DEVICE_LETTERS[form] or not plain or plain[-1] not in KIT_DEVICES:
             bad.append(line)
     if not seen:
@@ -102,6 +121,16 @@ def render(block):
         raise NetlistError("sizing gave no devices")
     pins = list(info["pins"])
     check_nets(devices, pins)
+    uses = info.get("uses") or []
+    for d in devices:
+        if d.get("kind") == "block":
+            if d.get("block") not in uses:
+                raise NetlistError(f"{d['name']}: an instance of {d.get('block')!r}, which "
+                                   f"block.yaml does not use")
+            want = list(block_info(d["block"]).get("pins") or [])
+            if list(d.get("pins") or []) != want or list(d["nets"]) != want:
+                raise NetlistError(f"{d['name']}: pins {d.get('pins')} differ from "
+                                   f"blocks/{d['block']}/block.yaml {want}")
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(block_dir(block))),
                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     out = {}
@@ -156,8 +185,13 @@ def step(block, **opts):
     except NetlistError as exc:
         problems = [str(exc)]
     subckt = block_info(block).get("subckt", block)
+    try:
+        instances = used_instances(block)
+    except NetlistError as exc:
+        problems.append(str(exc))
+        instances = {}
     for form, text in out.items():
-        for line in foreign_elements(text, subckt, form):
+        for line in foreign_elements(text, subckt, form, instances):
             problems.append(f"{block}.{EXT[form]}: not a kit device ({', '.join(KIT_DEVICES)}): "
                             f"{line.strip()!r}")
     if problems:

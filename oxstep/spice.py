@@ -18,7 +18,10 @@ RESULT_RE = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$")
 FATAL_RE = re.compile(r"(^Error|^\s*Error:|Fatal error|timestep too small|"
                       r"doAnalyses: |no such vector|simulation\(s\) aborted|"
                       r"Could not find|can't find|unknown subckt|"
-                      r"is not a valid|Unknown model type)", re.IGNORECASE | re.MULTILINE)
+                      r"is not a valid|Unknown model type|"
+                      # a d_cosim library that did not load (ngspice goes on with its outputs at 0)
+                      r"Cannot open shared library|failed to load simulation binary)",
+                      re.IGNORECASE | re.MULTILINE)
 
 
 class SpiceError(RuntimeError):

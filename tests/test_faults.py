@@ -21,12 +21,16 @@ def _workers():
 
 
 @pytest.fixture(scope="module")
-def planted(tmp_path_factory):
-    """Plant every fault once, in parallel (each copy runs its steps one after another)."""
+def planted(request, tmp_path_factory):
+    """Plant every fault whose test is selected (all of them unless -k narrows the run) once, in
+    parallel (each copy runs its steps one after another)."""
+    chosen = {item.callspec.params["key"] for item in request.session.items
+              if "planted" in getattr(item, "fixturenames", ())
+              and "key" in getattr(getattr(item, "callspec", None), "params", {})}
     work = tmp_path_factory.mktemp("faults")
     with ThreadPoolExecutor(max_workers=_workers()) as pool:
         futs = {key: pool.submit(faultlib.plant, key[0], key[1], entry, work)
-                for key, entry in PLANS.items()}
+                for key, entry in PLANS.items() if key in chosen}
         return {key: f.result() for key, f in futs.items()}
 
 

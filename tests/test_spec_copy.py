@@ -189,10 +189,14 @@ def test_design_values_are_the_specifications(spec):
     assert v["r5_supply_max_ua"] == spec["ids"]["R5"]["limit"]["value"]
 
 
-@pytest.mark.parametrize("block", kit.all_blocks())
+ANALOG_BLOCKS = [b for b in kit.all_blocks() if kit.block_yaml(b).get("kind") != "rtl"]
+
+
+@pytest.mark.parametrize("block", ANALOG_BLOCKS)
 def test_each_blocks_sizing_and_benches_use_the_specifications_values(spec, block):
     """Every block's sizing constants that stand for a specification value, and its benches'
-    supply and temperature, equal the specification's."""
+    supply and temperature, equal the specification's (every block but a digital one, block.yaml
+    kind: rtl, which has no sizing or benches)."""
     sz = kit.load_block_module(block, "sizing")
     want = {"VDD": spec["supply"]["vdd_v"], "TEMP_C": spec["temperature_c"],
             "FCLK_HZ": spec["conditions"]["R1"]["fclk_mhz"] * 1e6,

@@ -1,0 +1,52 @@
+{#- Shared parts of B3's benches. ctx: blocks/biquad/sizing.py bench_context() and oxstep/bench.py corner_context(). -#}
+{% macro header(title) -%}
+* OXSTEP biquad bench: {{ title }} ({{ corner_name }}, {{ source }} netlist)
+.lib cornerMOSlv.lib {{ mos }}
+.lib cornerCAP.lib {{ cap }}
+.lib cornerRES.lib {{ res }}
+.include {{ used_netlists['ota'] }}
+.include {{ netlist }}
+.temp {{ temp }}
+{%- endmacro %}
+
+{% macro refs(ramp_us=None) -%}
+{% if ramp_us is none -%}
+Vdd vdd 0 {{ vdd }}
+Vcm vcm 0 {{ vcm }}
+Vrp refp 0 {{ '%.9f' % refp }}
+Vrn refn 0 {{ '%.9f' % refn }}
+{%- else -%}
+* supply and references ramp together from 0 V (all-zero start)
+Vdd vdd 0 PWL(0 0 {{ ramp_us }}u {{ vdd }})
+Vcm vcm 0 PWL(0 0 {{ ramp_us }}u {{ vcm }})
+Vrp refp 0 PWL(0 0 {{ ramp_us }}u {{ '%.9f' % refp }})
+Vrn refn 0 PWL(0 0 {{ ramp_us }}u {{ '%.9f' % refn }})
+{%- endif %}
+Vss vss 0 0
+* each OTA's bias (B1's design current) from an ideal source, decoupled on the pin
+Ib1 vdd ibias1 {{ ibias_ua }}u
+Ib2 vdd ibias2 {{ ibias_ua }}u
+Cb1 ibias1 0 {{ ibias_decouple_pf }}p
+Cb2 ibias2 0 {{ ibias_decouple_pf }}p
+{%- endmacro %}
+
+{% macro sequencer(rst_release_us) -%}
+* B4: the sequencer's RTL through d_cosim (Verilator), clocked by B3's phase 1 (pin seqclk);
+* reset asserted at 50 ns (the model's outputs are 0 until its first reset edge), released mid-phase-2
+Vrst rst 0 PWL(0 {{ vdd }} 50n {{ vdd }} 51n 0 {{ rst_release_us }}u 0 {{ '%.6f' % (rst_release_us + 0.001) }}u {{ vdd }})
+aadc [seqclk rst] [dclk drst] adcb
+.model adcb adc_bridge(in_low={{ vdd / 2 }} in_high={{ vdd / 2 }})
+aseq [dclk drst] [dsel1 dsel2 dsel3 dsel4 dsign dframe] seqmodel
+.model seqmodel d_cosim simulation="{{ used_netlists['seq'] }}"
+adac [dsel1 dsel2 dsel3 dsel4 dsign dframe] [sel1 sel2 sel3 sel4 sign frame] dacb
+.model dacb dac_bridge(out_low=0 out_high={{ vdd }} t_rise=1n t_fall=1n)
+{%- endmacro %}
+
+{% macro dut() -%}
+Xbq outp outn refp refn vcm clk seqclk sel1 sel2 sel3 sel4 sign ibias1 ibias2 vdd vss biquad
+{%- endmacro %}
+
+{% macro options() -%}
+set num_threads=1
+option method=trap xtrtol=7
+{%- endmacro %}

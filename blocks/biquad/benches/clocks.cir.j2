@@ -1,0 +1,36 @@
+{% import '_common.j2' as c with context %}
+{{ c.header('phases and static supply current: the cross-checks of nonoverlap_ns and supply_current_ua') }}
+{{ c.refs() }}
+Vclk clk 0 PULSE({{ vdd }} 0 {{ t_hold_us }}u {{ edge_ns }}n {{ edge_ns }}n {{ clk_low_ns }}n {{ period_ns }}n)
+{{ c.sequencer(rst_release_us) }}
+{{ c.dut() }}
+.ic v(xbq.g1p)={{ ic.g }} v(xbq.g1n)={{ ic.g }} v(xbq.g2p)={{ ic.g }} v(xbq.g2n)={{ ic.g }}
+.ic v(xbq.v1p)={{ '%.9f' % ic.v1p }} v(xbq.v1n)={{ '%.9f' % ic.v1n }} v(outp)={{ '%.9f' % ic.outp }} v(outn)={{ '%.9f' % ic.outn }}
+.ic v(xbq.cmfb1)={{ ic.cmfb }} v(xbq.cmfb2)={{ ic.cmfb }}
+.control
+set num_threads=1
+option method=gear xtrtol=7
+* a few clocks by the gear rule at a 0.5 ns step cap; the gaps timed by ngspice's meas on the
+* last four clocks (the thd bench times them in Python on its own trapezoidal run)
+tran 0.5n {{ '%.4f' % (t_hold_us + 8 * period_ns * 1e-3) }}u 0 0.5n
+meas tran a_f when v(xbq.phi1d)={{ nonoverlap_level * vdd }} fall=5
+meas tran a_r when v(xbq.phi2)={{ nonoverlap_level * vdd }} rise=5
+meas tran b_f when v(xbq.phi2d)={{ nonoverlap_level * vdd }} fall=5
+meas tran b_r when v(xbq.phi1)={{ nonoverlap_level * vdd }} rise=5
+meas tran c_f when v(xbq.phi1d)={{ nonoverlap_level * vdd }} fall=6
+meas tran c_r when v(xbq.phi2)={{ nonoverlap_level * vdd }} rise=6
+meas tran d_f when v(xbq.phi2d)={{ nonoverlap_level * vdd }} fall=6
+meas tran d_r when v(xbq.phi1)={{ nonoverlap_level * vdd }} rise=6
+let gaps = vector(4)
+let gaps[0] = a_r - a_f
+let gaps[1] = b_r - b_f
+let gaps[2] = c_r - c_f
+let gaps[3] = d_r - d_f
+let nov = vecmin(gaps) * 1e9
+echo "RESULT nonoverlap_min_ns $&nov"
+* static supply current: phase 1 held, the 0.5 us before the first phase 2
+meas tran idd_static avg i(Vdd) from={{ t_hold_us - 0.5 }}u to={{ t_hold_us - 0.01 }}u
+let istat = -idd_static * 1e6
+echo "RESULT idd_static_ua $&istat"
+.endc
+.end

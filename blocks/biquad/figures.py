@@ -1,0 +1,127 @@
+"""B3's figures and their cross-checks from the runs of its benches (blocks/biquad/benches/*.cir.j2);
+called by the flow's sim step (oxstep.bench). Limits and each route: blocks/biquad/datasheet.yaml.
+The tone is measured as the specification's section 4.1 defines it: the differential output
+sampled once per clock at the end of phase 1 (the phase in which it is held), a window of 16 whole
+output periods opened once the tone's residual transient is below SETTLE_RESOLUTION of the
+fundamental, THD over harmonics 2 to 8 of the coherent FFT (oxstep.tone)."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+from oxstep import measure, tone
+
+
+def load_thd(run):
+    return measure.load_wrdata(Path(run["run_dir"]) / "thd.dat",
+                               ["vp", "vn", "idd", "phi1", "phi1d", "phi2", "phi2d"])
+
+
+def sample_times(c):
+    """End of phase 1 before the k-th phase 2 (k = 1 .. n_clocks - 1): clk falls at
+    t_hold + k T; the sample is taken sample_before_ns earlier (the output is held all phase 1)."""
+    t0 = c["t_hold_us"] * 1e-6
+    per = c["period_ns"] * 1e-9
+    k = np.arange(1, c["n_clocks"])
+    return t0 + k * per - c["sample_before_ns"] * 1e-9
+
+
+def window(c):
+    """(index of the window's first sample in sample_times, its start time)."""
+    i0 = c["n_settle"]
+    return i0, sample_times(c)[i0]
+
+
+def crossing_times(t, v, level, rising):
+    """Times where v crosses level in one sense (linear interpolation)."""
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else (s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * (0 - s[idx]) / (s[idx + 1] - s[idx])
+
+
+def nonoverlap_ns(t, d, level, t_from):
+    """Smallest gap over the run after t_from between a falling phase and the next rising one:
+    phi1d falls -> phi2 rises, and phi2d falls -> phi1 rises (the delayed phase is the last of a
+    pair to open), each at `level`. MeasureError when a falling edge has no rising edge after it."""
+    gaps = []
+    for fall, rise in (("phi1d", "phi2"), ("phi2d", "phi1")):
+        tf = crossing_times(t, d[fall], level, rising=False)
+        tr = crossing_times(t, d[rise], level, rising=True)
+        tf = tf[tf > t_from]
+        tr = tr[tr > t_from]
+        if len(tf) < 4 or len(tr) < 4:
+            raise measure.MeasureError(f"too few edges of {fall}/{rise} after {t_from:.3g} s")
+        for x in tf[:-1]:
+            nxt = tr[tr > x]
+            if not len(nxt):
+                raise measure.MeasureError(f"{fall} falls at {x:.6g} s with no {rise} edge after it")
+            gaps.append(nxt[0] - x)
+    return min(gaps) * 1e9
+
+
+def direct_image_dbc(t, v, f0, t_start, periods, order):
+    """An image's level by direct correlation on the simulator's own time points (trapezoidal
+    integral of v(t) e^{-j w t} over whole periods): the cross-check of tone.images."""
+    t_end = t_start + periods / f0
+    m = (t >= t_start) & (t <= t_end)
+    tt = np.concatenate([[t_start], t[m], [t_end]])
+    vv = np.interp(tt, t, v)
+    def amp(f):
+        z = vv * np.exp(-2j * math.pi * f * tt)
+        return 2 * abs(np.trapezoid(z, tt)) / (t_end - t_start)
+    return 20 * math.log10(amp(order * f0) / amp(f0))
+
+
+def figures(sizing, runs, corner=None):
+    c = sizing.bench_context()
+    fig, cross = {}, {}
+    d = load_thd(runs["thd"])
+    t = d["x"]
+    vd = d["vp"] - d["vn"]
+    ts = sample_times(c)
+    x_all = tone.samples_at(t, vd, ts)
+    i0, t_win = window(c)
+    n = c["n_window"]
+    x = x_all[i0:i0 + n]
+    if len(x) != n:
+        raise measure.MeasureError(f"window holds {len(x)} samples, not {n}")
+    tf = tone.tone_figures(x, c["periods"])
+    a1 = tf["a1"]
+    # the window opens only once the residual transient is below the resolution
+    resid = tone.settled_envelope(x_all[:i0 + n], c["steps"], i0, a1)
+    if not resid <= c["settle_resolution"]:
+        raise measure.MeasureError(f"tone not settled: period-to-period residual {resid:.3g} of A1 "
+                                   f"over the window (resolution {c['settle_resolution']:g})")
+    lsq = tone.lsq_harmonics(x, c["periods"])
+    fft_amps = {k: tf["h_amp"][k] for k in range(2, 9)}
+    lsq_amps = {k: lsq[k] for k in range(2, 9)}
+    routes = tone.compare_routes(fft_amps, lsq_amps, a1)
+    if not all(r["ok"] for r in routes.values()):
+        bad = {k: r for k, r in routes.items() if not r["ok"]}
+        raise measure.MeasureError(f"FFT and least-squares harmonics disagree: {bad}")
+    fig["thd_db"] = tf["thd_db"]
+    cross["thd_db"] = 10 * math.log10(sum(lsq[k] ** 2 for k in range(2, 9)) / lsq[1] ** 2)
+    fig["sfdr_db"] = tf["sfdr_db"]
+    cross["sfdr_db"] = -20 * math.log10(max(lsq[k] for k in range(2, 8)) / lsq[1])
+    for k in range(2, 9):
+        fig[f"h{k}_dbc"] = tf["h_dbc"][k]
+        cross[f"h{k}_dbc"] = 20 * math.log10(max(lsq[k], 1e-30) / lsq[1])
+    fig["amplitude_v"] = a1
+    cross["amplitude_v"] = lsq[1]
+    # the hold's images on the continuous output, over the same window
+    f0 = 1.0 / (c["steps"] * c["period_ns"] * 1e-9)
+    im = tone.images(t, vd, f0, t_win, c["periods"])
+    for order in (15, 17):
+        fig[f"image{order}_dbc"] = im[order]
+        cross[f"image{order}_dbc"] = direct_image_dbc(t, vd, f0, t_win, c["periods"], order)
+    # supply current over the window's whole periods
+    m = (t >= t_win) & (t <= t_win + c["periods"] / f0)
+    tt = t[m]
+    fig["supply_current_ua"] = -np.trapezoid(d["idd"][m], tt) / (tt[-1] - tt[0]) * 1e6
+    # cross-check: the static current of another run (phase 1 held) plus the drivers' estimate
+    cross["supply_current_ua"] = (runs["clocks"]["results"]["idd_static_ua"]
+                                  + sizing.dynamic_supply_ua())
+    # non-overlap of the phases over the window
+    fig["nonoverlap_ns"] = nonoverlap_ns(t, d, c["nonoverlap_level"] * c["vdd"], t_win)
+    cross["nonoverlap_ns"] = runs["clocks"]["results"]["nonoverlap_min_ns"]
+    return fig, cross

@@ -1,0 +1,488 @@
+"""B3 sizing by calculation: the stepped-input Fleischer-Laker low-pass biquad at fclk = 1.6 MHz.
+
+Run `python3 blocks/biquad/sizing.py` to (re)write blocks/biquad/datasheet.yaml. `devices()` is the
+one device list from which the netlists are made (two B2 OTAs as instances of block `ota`).
+
+Architecture (Practical Design of Analog Sinewave Generators, sections 3.3.2 A and B): the
+Fleischer-Laker biquad of blocks/biquad/filter_design.py, fully differential, its input capacitor CJ
+split into four branches C_jk = CJ sin(k pi/8) (eq. (3.12)); one branch per clock, chosen by B4's
+selects, its sign by B4's `sign`. Each branch's bottom plate goes from one reference to the other
+(refp -> refn or refn -> refp by the sign), so a side sees +-Vref and the differential charge per
+step is 2 C_jk Vref; Vref = v(refp) - v(refn).
+Phases from the master clock, at transistor level: phi1 (clk high) samples, phi2 (clk low)
+transfers; phi1d and phi2d are the same phases delayed (bottom-plate sampling: the switch on the
+virtual-ground side opens first, so its charge does not depend on the signal). The output V2 is
+held during phi1 and sampled at the end of phi1. B4 is clocked by phase 1 (pin seqclk): it steps
+when phase 1 rises, which the non-overlap logic lets happen only after phase 2's delayed edge has
+fallen, so a branch cannot change between its sample (phase 1) and its transfer (phase 2).
+"""
+import math
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+for _p in (str(HERE.parent.parent), str(HERE)):
+    if _p not in sys.path:
+        sys.path.insert(0, _p)
+from oxstep import specfile  # noqa: E402
+import filter_design as fd  # noqa: E402
+
+SPEC = specfile.design_values()
+FCLK_HZ = SPEC["fclk_hz"]
+VDD = SPEC["vdd_v"]
+TEMP_C = SPEC["temp_c"]
+VOUT_PK_DIFF = SPEC["r1_amplitude_v"]      # R1: the tone's peak differential amplitude
+R2_TOL = SPEC["r2_tolerance"]
+R5_SUPPLY_MAX_UA = SPEC["r5_supply_max_ua"]
+VCM = VDD / 2
+STEPS = 16
+F_RATIO = 1.0 / STEPS                        # f0 = fclk/16 (specification section 2)
+
+# ---------------------------------------------------------------------------------------------
+# 1. Filter: the thesis's design targets (section 3.3.2 A): f0 = fclk/16, Q = 5, 6 dB at f0
+Q_POLE = 5.0
+GAIN_F0_DB = 6.0
+THESIS_TABLE_3_10 = {"CA": 5.194, "CB": 12.749, "CC": 1.0, "CD": 2.574, "CF": 1.014, "CJ": 2.0}
+SWAP_FACTOR = 2.0                            # bottom plate refp <-> refn: 2 C Vref per step
+
+
+def ratios():
+    """(unscaled ratios as the thesis's criteria give them, ratios after dynamic-range scaling, k)."""
+    base = fd.fl_lowpass_ratios(F_RATIO, Q_POLE, GAIN_F0_DB)
+    scaled, k = fd.dynamic_range_scale(base, F_RATIO)
+    return base, scaled, k
+
+
+# ---------------------------------------------------------------------------------------------
+# 2. Unit capacitor: kT/C and cap_cmim matching
+KT = 1.380649e-23 * (273.15 + TEMP_C)
+CMIM_FF_PER_UM2 = 1.5                        # kit notes: cap_cmim 1.50 fF/um2 typical
+CMIM_FF_PER_UM_EDGE = 0.04                   # kit notes: plus 40 aF/um of perimeter
+CMIM_MISMATCH_PCT_UM = 1.0                   # kit's model: sigma = 1 %/sqrt(area in um2) per device
+NOISE_BIN_MAX_DBC = -80.0                    # block budget: kT/C noise per FFT bin (16 periods)
+MATCH_THD_MAX_DB = -70.0                     # block budget: array mismatch, 99.9 % of draws
+MATCH_DRAWS = 400
+MATCH_SEED = 7
+UNIT_SIDE_STEP_UM = 0.05
+FFT_PERIODS = 16                             # R1: at least 16 output periods
+
+
+def cmim_ff(w_um, l_um):
+    return CMIM_FF_PER_UM2 * w_um * l_um + CMIM_FF_PER_UM_EDGE * 2 * (w_um + l_um)
+
+
+def noise_gains(caps):
+    """Sum of h(n)^2 of V2's response to a unit charge (in units of the unit capacitor times 1 V)
+    into integrator 1 and into integrator 2 (the difference equations of filter_design)."""
+    A, B, C, D, F = (caps[k] for k in ("CA", "CB", "CC", "CD", "CF"))
+    out = []
+    for where in (1, 2):
+        v1 = v2 = 0.0
+        acc = 0.0
+        for n in range(4000):
+            q1 = 1.0 if (where == 1 and n == 0) else 0.0
+            q2 = 1.0 if (where == 2 and n == 0) else 0.0
+            v1 = v1 + (A / D) * v2 + q1 / D
+            v2 = (B * v2 - C * v1 + q2) / (B + F)
+            acc += v2 * v2
+        out.append(acc)
+    return out
+
+
+def output_noise_v(caps, cu_ff):
+    """rms differential kT/C noise of V2 (sampled, whole Nyquist band): each switched capacitor C
+    leaves a charge of variance 2 kT C per clock (two switch openings) at its integrator's input;
+    the array counted at its average branch (CJ * mean of sin(k pi/8) over the 16 steps); the two
+    sides add."""
+    g1, g2 = noise_gains(caps)
+    mean_branch = sum(math.sin(k * math.pi / 8) for k, _ in fd.step_levels()) / STEPS
+    c1 = caps["CJ"] * mean_branch + caps["CA"]
+    c2 = caps["CC"] + caps["CF"]
+    var_side = 2 * KT * (c1 * g1 + c2 * g2) / (cu_ff * 1e-15)
+    return math.sqrt(2 * var_side)
+
+
+def noise_bin_dbc(caps, cu_ff, vref):
+    """kT/C noise in one bin of a 16-period, one-sample-per-clock FFT against the fundamental."""
+    n = FFT_PERIODS * STEPS
+    a1 = fd.ideal_k0(caps, SWAP_FACTOR) * vref
+    vn = output_noise_v(caps, cu_ff)
+    # white over n/2 bins; a bin's rms against the fundamental's rms a1/sqrt(2)
+    return 20 * math.log10(vn / math.sqrt(n / 2) / (a1 / math.sqrt(2)))
+
+
+def thd_of(y):
+    import numpy as np
+    seg = y[-FFT_PERIODS * STEPS:]
+    x = np.abs(np.fft.rfft(seg))
+    x[-1] /= 2
+    return 10 * math.log10(sum(x[FFT_PERIODS * h] ** 2 for h in range(2, 9)) / x[FFT_PERIODS] ** 2)
+
+
+def clocks_to_settle(caps, resolution):
+    r = fd.pole_radius(caps)
+    return math.ceil(math.log(resolution) / math.log(r))
+
+
+def mismatch_thd_db(caps, unit_area_um2, vref):
+    """99.9th percentile of THD over MATCH_DRAWS draws (fixed seed) of the four branch weights,
+    each branch drawn with the kit model's sigma for its area (units in parallel average)."""
+    import numpy as np
+    rng = np.random.default_rng(MATCH_SEED)
+    w = fd.branch_weights(caps["CJ"])
+    clocks = clocks_to_settle(caps, 1e-6) + FFT_PERIODS * STEPS
+    vals = []
+    for _ in range(MATCH_DRAWS):
+        ww = {0: 0.0}
+        for k, c in w.items():
+            area = c * unit_area_um2
+            sigma = CMIM_MISMATCH_PCT_UM / 100 / math.sqrt(area)
+            ww[k] = c * (1 + sigma * rng.standard_normal())
+        vals.append(thd_of(fd.simulate(caps, ww, vref, clocks, SWAP_FACTOR)))
+    return float(np.percentile(vals, 99.9))
+
+
+def unit_capacitor():
+    """The smallest square unit (side on UNIT_SIDE_STEP_UM) that meets the noise budget; the
+    mismatch THD is then computed for it (and must meet its budget)."""
+    _, caps, _ = ratios()
+    vref = vref_for(caps)
+    side = 4.0
+    while noise_bin_dbc(caps, cmim_ff(side, side), vref) > NOISE_BIN_MAX_DBC:
+        side = round(side + UNIT_SIDE_STEP_UM, 3)
+    cu = cmim_ff(side, side)
+    return {"side_um": side, "cu_ff": cu, "noise_bin_dbc": noise_bin_dbc(caps, cu, vref),
+            "noise_rms_uv": output_noise_v(caps, cu) * 1e6}
+
+
+def vref_for(caps):
+    """Vref for R1's level by design: 0.4 V / k0."""
+    return VOUT_PK_DIFF / fd.ideal_k0(caps, SWAP_FACTOR)
+
+
+# ---------------------------------------------------------------------------------------------
+# 3. Capacitors from unit cells: n squares of the unit side plus one partial cell of the same
+# width whose length brings the capacitance (area and perimeter terms) to the ratio
+GRID_UM = 0.005
+MIM_MIN_L_UM = 1.5           # partial cells shorter than this are merged into a longer last cell
+
+
+def _grid(x):
+    return round(round(x / GRID_UM) * GRID_UM, 3)
+
+
+def cell_lengths(ratio, side, cu):
+    """Lengths (um) of the cells (width `side`) whose capacitances sum to ratio * cu."""
+    n = int(math.floor(ratio + 1e-9))
+    rem = ratio - n
+    cells = [side] * n
+    if rem * cu > 1e-6:
+        target = rem * cu
+        l = (target - CMIM_FF_PER_UM_EDGE * 2 * side) / (CMIM_FF_PER_UM2 * side + 2 * CMIM_FF_PER_UM_EDGE)
+        if l < MIM_MIN_L_UM and cells:
+            cells.pop()
+            target += cu
+            l = (target - CMIM_FF_PER_UM_EDGE * 2 * side) / (CMIM_FF_PER_UM2 * side + 2 * CMIM_FF_PER_UM_EDGE)
+        cells.append(_grid(l))
+    return cells
+
+
+def capacitors():
+    """{name: {ratio, cells: [lengths], c_ff (kit model, typical), realised ratio}} for one side."""
+    _, caps, _ = ratios()
+    u = unit_capacitor()
+    side, cu = u["side_um"], u["cu_ff"]
+    want = {"CA": caps["CA"], "CB": caps["CB"], "CC": caps["CC"], "CD": caps["CD"],
+            "CF": caps["CF"]}
+    for k, w in fd.branch_weights(caps["CJ"]).items():
+        want[f"CJ{k}"] = w
+    out = {}
+    for name, r in want.items():
+        cells = cell_lengths(r, side, cu)
+        c = sum(cmim_ff(side, l) for l in cells)
+        out[name] = {"ratio": r, "cells": cells, "c_ff": c, "realised": c / cu}
+    return out
+
+
+def realised_ratios():
+    """The ratios as drawn (kit model's area and perimeter terms), CJ = the k = 4 branch."""
+    caps = capacitors()
+    out = {k: caps[k]["realised"] for k in ("CA", "CB", "CC", "CD", "CF")}
+    out["CJ"] = caps["CJ4"]["realised"]
+    return out, {k: caps[f"CJ{k}"]["realised"] for k in range(1, 5)}
+
+
+def k0():
+    """Ideal amplitude of the fundamental (V peak differential) per volt of Vref, from the drawn
+    ratios: the stepped charge is exactly swap * Vref * sum of the drawn branch weights' sampled
+    sine only when the weights are exact; with drawn weights the fundamental of the drawn step
+    sequence is used (its bin of the 16-point DFT of the drawn levels)."""
+    import numpy as np
+    r, w = realised_ratios()
+    lv = fd.step_levels()
+    seq = np.array([sg * (w[k] if k else 0.0) for k, sg in lv]) / r["CJ"]
+    fund = abs(np.fft.fft(seq)[1]) * 2 / STEPS          # amplitude of the sequence's fundamental
+    return SWAP_FACTOR * fund * float(abs(fd.t_out(r, F_RATIO)))
+
+
+VREF_V = None   # set below: VOUT_PK_DIFF / k0()
+
+
+# ---------------------------------------------------------------------------------------------
+# 4. Switches, phases and drivers (sizes; the budget in derivation())
+SW_N = (0.5, 0.13)           # transmission gate NMOS W/L (um)
+SW_P = (1.0, 0.13)           # transmission gate PMOS
+LOGIC_N = (0.5, 0.13)
+LOGIC_P = (1.0, 0.13)
+DRIVER_N = (1.5, 0.13)       # phase buffers' last stage
+DRIVER_P = (3.0, 0.13)
+DELAY_N = (0.3, 1.0)         # delay inverters (phase to delayed phase, non-overlap feedback)
+DELAY_P = (0.6, 1.0)
+MIN_FINGER_W_UM = 0.15
+
+
+def mos(name, kind, wl, d, g, s, group):
+    w, l = wl
+    return {"name": name, "kind": kind, "w_um": _grid(w), "l_um": _grid(l), "ng": 1,
+            "nets": {"d": d, "g": g, "s": s, "b": "vss" if kind == "nmos" else "vdd"},
+            "group": group}
+
+
+def inv(name, a, y, n=LOGIC_N, p=LOGIC_P, group="logic"):
+    return [mos(f"{name}N", "nmos", n, y, a, "vss", group),
+            mos(f"{name}P", "pmos", p, y, a, "vdd", group)]
+
+
+def nand2(name, a, b, y, group="logic"):
+    n2 = (LOGIC_N[0] * 2, LOGIC_N[1])
+    return [mos(f"{name}NA", "nmos", n2, y, a, f"{name.lower()}_x", group),
+            mos(f"{name}NB", "nmos", n2, f"{name.lower()}_x", b, "vss", group),
+            mos(f"{name}PA", "pmos", LOGIC_P, y, a, "vdd", group),
+            mos(f"{name}PB", "pmos", LOGIC_P, y, b, "vdd", group)]
+
+
+def nor2(name, a, b, y, group="clockgen"):
+    p2 = (LOGIC_P[0] * 2, LOGIC_P[1])
+    return [mos(f"{name}NA", "nmos", LOGIC_N, y, a, "vss", group),
+            mos(f"{name}NB", "nmos", LOGIC_N, y, b, "vss", group),
+            mos(f"{name}PA", "pmos", p2, f"{name.lower()}_x", a, "vdd", group),
+            mos(f"{name}PB", "pmos", p2, y, b, f"{name.lower()}_x", group)]
+
+
+def aoi22(name, a, b, c, d, y, group="logic"):
+    """y = not(a b + c d)."""
+    n2 = (LOGIC_N[0] * 2, LOGIC_N[1])
+    p2 = (LOGIC_P[0] * 2, LOGIC_P[1])
+    x, m = f"{name.lower()}_x", f"{name.lower()}_m"
+    return [mos(f"{name}NA", "nmos", n2, y, a, x, group),
+            mos(f"{name}NB", "nmos", n2, x, b, "vss", group),
+            mos(f"{name}NC", "nmos", n2, y, c, f"{x}2", group),
+            mos(f"{name}ND", "nmos", n2, f"{x}2", d, "vss", group),
+            mos(f"{name}PA", "pmos", p2, m, a, "vdd", group),
+            mos(f"{name}PB", "pmos", p2, m, b, "vdd", group),
+            mos(f"{name}PC", "pmos", p2, y, c, m, group),
+            mos(f"{name}PD", "pmos", p2, y, d, m, group)]
+
+
+def tgate(name, a, b, g, gb, group="switch"):
+    return [mos(f"{name}N", "nmos", SW_N, a, g, b, group),
+            mos(f"{name}P", "pmos", SW_P, a, gb, b, group)]
+
+
+def cap_cells(name, cells, top, bot, side_um, group):
+    out = []
+    for i, l in enumerate(cells):
+        out.append({"name": f"{name}_{i}", "kind": "cmim", "w_um": _grid(side_um), "l_um": _grid(l),
+                    "ng": 1, "nets": {"top": top, "bot": bot}, "group": group})
+    return out
+
+
+OTA_PINS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi1b", "phi2", "phi2b", "vdd",
+            "vss", "cmfb"]
+
+
+def devices():
+    """B3's devices: the clock generator, the select gating, the switches, the
+    capacitors (per side p/n) and the two OTAs (instances of block ota)."""
+    d = []
+    # --- phases from clk: cross-coupled NORs, each phase delayed to its d-phase, the other NOR
+    # fed from the d-phase through a delay (phi2 rises only after phi1d has fallen, and back)
+    d += inv("CKI", "clk", "ckb", group="clockgen")
+    d += nor2("NOR1", "ckb", "fb2", "p1")
+    d += nor2("NOR2", "clk", "fb1", "p2")
+    for ph in ("1", "2"):
+        p = f"p{ph}"
+        # phase buffers: first stage gives the complement, second the phase
+        d += inv(f"B{ph}A", p, f"phi{ph}b", n=DRIVER_N, p=DRIVER_P, group="clockgen")
+        d += inv(f"B{ph}B", f"phi{ph}b", f"phi{ph}", n=DRIVER_N, p=DRIVER_P, group="clockgen")
+        # delayed phase
+        d += inv(f"D{ph}A", p, f"{p}da", n=DELAY_N, p=DELAY_P, group="clockgen")
+        d += inv(f"D{ph}B", f"{p}da", f"{p}d", n=DELAY_N, p=DELAY_P, group="clockgen")
+        d += inv(f"B{ph}C", f"{p}d", f"phi{ph}db", n=DRIVER_N, p=DRIVER_P, group="clockgen")
+        d += inv(f"B{ph}D", f"phi{ph}db", f"phi{ph}d", n=DRIVER_N, p=DRIVER_P, group="clockgen")
+        # non-overlap feedback from the delayed phase
+        d += inv(f"F{ph}A", f"phi{ph}d", f"fb{ph}a", n=DELAY_N, p=DELAY_P, group="clockgen")
+        d += inv(f"F{ph}B", f"fb{ph}a", f"fb{ph}", n=DELAY_N, p=DELAY_P, group="clockgen")
+    # --- B4's clock: phase 1 buffered out (the sequencer steps when phase 1 rises, after phase
+    # 2's delayed edge has fallen, so a branch never changes between its sample and its transfer)
+    d += inv("SCA", "phi1", "seqclkb", group="clockgen")
+    d += inv("SCB", "seqclkb", "seqclk", n=DRIVER_N, p=DRIVER_P, group="clockgen")
+    # --- complements of the selects and the sign
+    for k in range(1, 5):
+        d += inv(f"IS{k}", f"sel{k}", f"s{k}b")
+    d += inv("ISG", "sign", "sgb")
+    # x = sign ? phi1d : phi2d (refp side's sample phase), y = the other
+    d += aoi22("AX", "sign", "phi1d", "sgb", "phi2d", "xb")
+    d += inv("IX", "xb", "x")
+    d += aoi22("AY", "sign", "phi2d", "sgb", "phi1d", "yb")
+    d += inv("IY", "yb", "y")
+    for k in range(1, 5):
+        d += nand2(f"GA{k}", f"sel{k}", "x", f"a{k}b") + inv(f"IA{k}", f"a{k}b", f"a{k}")
+        d += nand2(f"GB{k}", f"sel{k}", "y", f"b{k}b") + inv(f"IB{k}", f"b{k}b", f"b{k}")
+        d += nand2(f"GT{k}", f"sel{k}", "phi2", f"t{k}b") + inv(f"IT{k}", f"t{k}b", f"t{k}")
+    # --- capacitors and switches, per side
+    caps = capacitors()
+    side = unit_capacitor()["side_um"]
+    for s in ("p", "n"):
+        S = s.upper()
+        g1, v1, g2, v2 = f"g1{s}", f"v1{s}", f"g2{s}", f"out{s}"
+        d += cap_cells(f"CD{S}", caps["CD"]["cells"], g1, v1, side, "cap_cd")
+        d += cap_cells(f"CB{S}", caps["CB"]["cells"], g2, v2, side, "cap_cb")
+        for name, left_phase1, left_phase2, top_node, grp in (
+                ("CA", v2, "vcm", g1, "cap_ca"),     # samples V2 in phi1, into integrator 1 in phi2
+                ("CC", "vcm", v1, g2, "cap_cc"),     # reset in phi1, V1 into integrator 2 in phi2
+                ("CF", "vcm", v2, g2, "cap_cf")):    # reset in phi1, beside CB in phi2
+            lft, top = f"{name.lower()}l{s}", f"{name.lower()}t{s}"
+            d += cap_cells(f"{name}{S}", caps[name]["cells"], top, lft, side, grp)
+            d += tgate(f"S{name}L1{S}", lft, left_phase1, "phi1d", "phi1db")
+            d += tgate(f"S{name}L2{S}", lft, left_phase2, "phi2d", "phi2db")
+            d += tgate(f"S{name}T1{S}", top, "vcm", "phi1", "phi1b")
+            d += tgate(f"S{name}T2{S}", top, top_node, "phi2", "phi2b")
+        for k in range(1, 5):
+            lft, top = f"j{k}l{s}", f"j{k}t{s}"
+            d += cap_cells(f"CJ{k}{S}", caps[f"CJ{k}"]["cells"], top, lft, side, f"cap_cj{k}")
+            ga, gb = (f"a{k}", f"a{k}b") if s == "p" else (f"b{k}", f"b{k}b")
+            ha, hb = (f"b{k}", f"b{k}b") if s == "p" else (f"a{k}", f"a{k}b")
+            d += tgate(f"SJ{k}R{S}", lft, "refp", ga, gb)
+            d += tgate(f"SJ{k}Q{S}", lft, "refn", ha, hb)
+            d += tgate(f"SJ{k}V{S}", lft, "vcm", f"s{k}b", f"sel{k}")
+            d += tgate(f"SJ{k}T1{S}", top, "vcm", "phi1", "phi1b")
+            d += tgate(f"SJ{k}T2{S}", top, g1, f"t{k}", f"t{k}b")
+    # --- the two OTAs: outp follows inp, so side p's virtual ground is inn
+    for i, (gp, gn, op, on) in ((1, ("g1n", "g1p", "v1p", "v1n")), (2, ("g2n", "g2p", "outp", "outn"))):
+        nets = dict(zip(OTA_PINS, [gp, gn, op, on, "vcm", f"ibias{i}", "phi1", "phi1b", "phi2",
+                                   "phi2b", "vdd", "vss", f"cmfb{i}"]))
+        d.append({"name": f"OTA{i}", "kind": "block", "block": "ota", "pins": list(OTA_PINS),
+                  "nets": nets, "group": "ota"})
+    check_devices(d)
+    return d
+
+
+class SizingError(ValueError):
+    pass
+
+
+def check_devices(devs):
+    names = set()
+    for dv in devs:
+        if dv["name"] in names:
+            raise SizingError(f"duplicate device name {dv['name']}")
+        names.add(dv["name"])
+        if dv["kind"] == "block":
+            if list(dv["nets"]) != dv["pins"]:
+                raise SizingError(f"{dv['name']}: nets must follow the instance's pin order")
+            continue
+        for key in ("w_um", "l_um"):
+            x = dv[key]
+            if x <= 0 or abs(x / GRID_UM - round(x / GRID_UM)) > 1e-6:
+                raise SizingError(f"{dv['name']}: {key}={x} is not on the {GRID_UM} um grid")
+        if dv["kind"] in ("nmos", "pmos"):
+            if dv["w_um"] < MIN_FINGER_W_UM - 1e-9 or dv["l_um"] < 0.13 - 1e-9:
+                raise SizingError(f"{dv['name']}: below the minimum W or L")
+        elif dv["kind"] == "cmim":
+            if min(dv["w_um"], dv["l_um"]) < 1.14 - 1e-9:
+                raise SizingError(f"{dv['name']}: cmim side below MIM.a 1.14 um")
+        else:
+            raise SizingError(f"{dv['name']}: unknown kind {dv['kind']}")
+    return True
+
+
+# ---------------------------------------------------------------------------------------------
+# 5. Benches
+IBIAS_UA = 10.0              # each OTA's bias (B1's design output current)
+IBIAS_DECOUPLE_PF = 1.0      # bench: decoupling on each bias pin (an ideal source alone left the
+                             # OTA's bias node without a capacitive anchor: ngspice's timestep
+                             # collapsed at clock edges at one corner in three)
+CLK_EDGE_NS = 2.0
+T_HOLD_US = 2.0              # phase 1 held from t = 0 (the operating point) before the first phase 2
+SETTLE_RESOLUTION = 1e-3     # the tone's residual transient at the window's start, against A1
+SETTLE_MARGIN_CLOCKS = 16    # the residual is measured over one output period before the window
+CMFB_IC_V = 0.3              # listed initial condition of each OTA's CMFB node (its value in a
+                             # 40 us run at the three CI corners: 0.300 to 0.302 V)
+TRAN_MAX_STEP_NS = 50.0
+POWERUP_RAMP_US = 5.0
+POWERUP_CLOCKS = 160
+DRIFT_LIMIT_MV = 1.0
+NONOVERLAP_LEVEL = 0.2       # phases compared where they cross 20 % of VDD
+
+
+def steady_state_ic():
+    """Differential V1 and V2 of the ideal (drawn-ratio) difference equations in steady state,
+    after the transfer of step 15 (the bench's first phase 2 transfers step 0)."""
+    r, w = realised_ratios()
+    ww = {0: 0.0, **w}
+    vref = VOUT_PK_DIFF / k0()
+    A, B, C, D, F = (r[k] for k in ("CA", "CB", "CC", "CD", "CF"))
+    lv = fd.step_levels()
+    v1 = v2 = 0.0
+    for n in range(STEPS * 200):
+        k, sg = lv[n % STEPS]
+        q = SWAP_FACTOR * sg * ww[k] * vref
+        v1 = v1 + (A / D) * v2 + q / D
+        v2 = (B * v2 - C * v1) / (B + F)
+    return v1, v2          # n = 3199: step 15 just transferred
+
+
+def ic_settle_clocks():
+    """Clocks before the window: the residual (assumed at most 5 % of A1 from a listed start at the
+    ideal steady state: the OTAs' finite gain, parasitics and the CMFB's own settling) decays as
+    r^n below SETTLE_RESOLUTION, plus one period to measure it."""
+    _, caps, _ = ratios()
+    return clocks_to_settle(caps, SETTLE_RESOLUTION / 0.05) + SETTLE_MARGIN_CLOCKS
+
+
+def bench_context():
+    per_ns = 1e9 / FCLK_HZ
+    vref = VOUT_PK_DIFF / k0()
+    v1, v2 = steady_state_ic()
+    n_settle = ic_settle_clocks()
+    n_window = FFT_PERIODS * STEPS
+    n_clocks = n_settle + n_window + 1
+    t_stop_us = T_HOLD_US + n_clocks * per_ns * 1e-3
+    return {
+        "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "vref": vref, "k0": k0(),
+        "refp": VCM + vref / 2, "refn": VCM - vref / 2,
+        "ibias_ua": IBIAS_UA, "ibias_decouple_pf": IBIAS_DECOUPLE_PF,
+        "period_ns": per_ns, "edge_ns": CLK_EDGE_NS, "t_hold_us": T_HOLD_US,
+        "clk_low_ns": per_ns / 2 - CLK_EDGE_NS, "rst_release_us": T_HOLD_US + per_ns / 4 * 1e-3,
+        "ic": {"v1p": VCM + v1 / 2, "v1n": VCM - v1 / 2, "outp": VCM + v2 / 2, "outn": VCM - v2 / 2,
+               "g": VCM, "cmfb": CMFB_IC_V},
+        "n_settle": n_settle, "n_window": n_window, "n_clocks": n_clocks,
+        "t_stop_us": t_stop_us, "tmax_ns": TRAN_MAX_STEP_NS,
+        "sample_before_ns": 10.0, "steps": STEPS, "periods": FFT_PERIODS,
+        "settle_resolution": SETTLE_RESOLUTION, "nonoverlap_level": NONOVERLAP_LEVEL,
+        "powerup_ramp_us": POWERUP_RAMP_US, "powerup_clocks": POWERUP_CLOCKS,
+        "powerup_t_stop_us": POWERUP_RAMP_US + 1.0 + POWERUP_CLOCKS * per_ns * 1e-3,
+        "drift_limit_mv": DRIFT_LIMIT_MV,
+    }
+
+
+COX_FF_PER_UM2 = 15.7          # estimate: eps_ox / t_ox for a 2.2 nm oxide
+
+
+def dynamic_supply_ua():
+    """The switch drivers' and logic's share of the supply current, estimated: every gate of B3's
+    own MOS (the OTAs' bias excluded) charged to VDD once per clock, C = W L Cox."""
+    c_ff = sum(d["w_um"] * d["l_um"] * COX_FF_PER_UM2 for d in devices()
+               if d["kind"] in ("nmos", "pmos"))
+    return c_ff * 1e-15 * VDD * FCLK_HZ * 1e6

@@ -20,17 +20,20 @@ Each step runs alone and exits non-zero when its gate fails (without `BLOCK=`, f
 outputs go to `build/<block>/`:
 
     make netlist|sim|layout|drc|guardring|lvs|pex|pexsim|check BLOCK=ota [FORM=short|full] [JOBS=n]
+    python3 -m oxstep rtl|cosim --block seq    # a digital block: its Icarus testbench; its d_cosim library (Verilator)
     make lvs BLOCK=ota LVS_NETLIST=<file> LVS_GDS=<file>    # the same LVS on other files; verdict in build/ota/override/
 
 See `docs/flow.md` for what each step reads and writes.
 
 ## Layout of the repository
 - `oxstep/`: the machinery (kit paths and corners, netlisting, ngspice runs, measurement, DRC/LVS/PEX
-  wrappers, the figure check, the datasheet, the unmet list).
+  wrappers, the RTL testbench and d_cosim build, the figure check, the datasheet, the unmet list).
 - `blocks/<block>/`: one folder per block (`iref`: B1, the current reference; `ota`: B2, the
   OTA): sizing, netlist templates, benches, figure code
   (`figures.py`), layout script, planted faults (`faults.yaml`), the datasheet (`datasheet.yaml`
-  with limits, cross-check tolerances and derivation; `datasheet.md` with the results).
+  with limits, cross-check tolerances and derivation; `datasheet.md` with the results). A digital
+  block (`seq`: B4, the step sequencer and clock divider) holds its Verilog, its Icarus testbench
+  (`tb/`) and its planted faults instead.
 - `spec/`: the project's copy of the specification's limits, corners and supplies; the status of every
   specification id; the rows once met.
 - `tests/`: pytest tests; `tests/cases/` holds inputs the project writes itself (planted-fault patches

@@ -18,9 +18,14 @@ Outputs go to `build/<block>/` (ignored by git).
 | pexsim | `oxstep.bench` | extracted netlist, benches | `build/<b>/results/extracted/<corner>.json` |
 | check | `oxstep.check` | results, `blocks/<b>/datasheet.yaml`, DRC/LVS/PEX reports | `build/<b>/check.json`; prints the figure table per corner and source, the cross-check table (each independent route's value and whether the figure agrees with it), worst values, gate verdicts; exit 1 on a judged miss or disagreement, 2 on a missing or unreadable input. `--sources schematic --figures-only` narrows it (planted-fault tests; such a check is no sign-off) |
 | datasheet | `oxstep.datasheet` | `datasheet.yaml`, results, reports | `blocks/<b>/datasheet.md` (values and cross-checks per corner and source, the run that made them) |
+| rtl | `oxstep.rtl` (`step_rtl`) | a digital block's block.yaml (`kind: rtl`, `top`, `rtl`, `testbench`), its Verilog and testbench | `build/<b>/rtl/` (Icarus: `iverilog -g2012`, `vvp -n`), verdict `build/<b>/rtl/rtl.json` {block, top, rtl, testbench (path: SHA-256), checks, n_checks, n_failed, passed}; the testbench prints only `CHECK <name> PASS`, `CHECK <name> FAIL <detail>` and a last `TB DONE <checks> <failed>`, read strictly |
+| cosim | `oxstep.rtl` (`step_cosim`) | the same block's Verilog | `build/<b>/<top>.so` for ngspice's d_cosim (Verilator through ngspice's `vlnggen` script in `build/<b>/cosim/`), `build/<b>/cosim/cosim.json` {block, top, rtl, so, so_sha256, command, ports, march_native}; fails when the library is missing, a flag is -march=native, or the port lists are not block.yaml's pins in order, one bit each |
 | unmet | `oxstep.unmet` | `spec/oxstep.yaml`, `spec/status.yaml`, `spec/met.yaml`, check and fault records | prints the UNMET LIST; exit 1 when a row in `spec/met.yaml` is missed now, 2 on a broken input |
 
-Each step module exposes `step(block, **options) -> int` (0 when its gate passes).
+Each step module exposes `step(block, **options) -> int` (0 when its gate passes); `oxstep.rtl`
+serves two steps (`step(block, part="rtl"|"cosim")`, also as `step_rtl` and `step_cosim`). The
+`rtl` and `cosim` steps are for a digital block only (block.yaml `kind: rtl`, such as B4's `seq`);
+`make` does not run them yet.
 
 Reports name what they judged: `drc.json` {block, top, gds_sha256, override}, `lvs.json` {block,
 top, gds_sha256, netlist_sha256, override}, `pex.json` {block, gds_sha256, netlist_sha256}, and
