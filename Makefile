@@ -3,7 +3,8 @@
 # three CI corners, the tests (gates, cross-checks, planted faults) and prints the unmet list.
 # BLOCK=<b> narrows any target to one block; each step runs alone: make <step> BLOCK=<b>.
 .DEFAULT_GOAL := all
-BLOCKS := $(sort $(patsubst blocks/%/block.yaml,%,$(wildcard blocks/*/block.yaml)))
+# every block, each after the blocks it uses (block.yaml uses:)
+BLOCKS := $(shell $(or $(PYTHON),python3) -m oxstep blocks)
 BLOCK ?= $(BLOCKS)
 FORM ?= full
 JOBS ?= $(shell nproc)
@@ -16,7 +17,7 @@ STEPS = netlist sim layout drc guardring lvs pex pexsim check
 TEST_WORKERS ?= $(JOBS)
 NOW = date +%s
 
-.PHONY: all flow test unmet datasheet faults clean setup $(STEPS)
+.PHONY: all flow test unmet datasheet faults clean setup rtl cosim $(STEPS)
 
 # pinned Python packages (requirements.txt); the tools (ngspice, KLayout, Magic) and the kit come
 # with the machine and are checked, not installed.
@@ -37,13 +38,13 @@ faults:
 
 # every step of every block (BLOCK narrows it), each step's time printed
 flow:
-	@set -e; for b in $(BLOCK); do for s in $(STEPS); do \
+	@set -e; for b in $(BLOCK); do for s in $$($(OX) steps $$b); do \
 	  echo "=== $$s ($$b, $(FORM) corners)"; t0=$$($(NOW)); \
 	  $(OX) $$s --block $$b --form $(FORM) --jobs $(JOBS); \
 	  echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; \
 	done; done
 
-$(STEPS) datasheet:
+$(STEPS) rtl cosim datasheet:
 	@set -e; for b in $(BLOCK); do $(OX) $@ --block $$b --form $(FORM) --jobs $(JOBS) $(LVS_OPTS); done
 
 unmet:

@@ -21,7 +21,24 @@ STEPS = {
 }
 
 
+def list_main(argv):
+    """python3 -m oxstep blocks: every block in dependency order; python3 -m oxstep steps B: the
+    flow's steps of block B (oxstep.kit.block_steps)."""
+    from . import kit
+    if argv[0] == "blocks":
+        print(" ".join(kit.blocks_in_order()))
+    else:
+        if len(argv) != 2:
+            print("usage: python3 -m oxstep steps <block>")
+            return 2
+        print(" ".join(kit.block_steps(argv[1])))
+    return 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] in ("blocks", "steps"):
+        return list_main(argv)
     ap = argparse.ArgumentParser(prog="oxstep")
     ap.add_argument("step", choices=sorted(STEPS))
     ap.add_argument("--block", required=True, help="a folder under blocks/ (make runs every one)")
@@ -32,6 +49,9 @@ def main(argv=None):
     ap.add_argument("--lvs-gds", default=None)
     ap.add_argument("--sources", default=None,
                     help="check: comma list of sources (schematic, extracted); default both")
+    ap.add_argument("--corners", default=None,
+                    help="sim, pexsim, check: comma list of corner names of the form (a narrower "
+                         "run: the planted-fault tests; such a check is no sign-off)")
     ap.add_argument("--figures-only", action="store_true",
                     help="check: judge the figures only, not DRC/LVS/PEX (a partial check, not a sign-off)")
     args = ap.parse_args(argv)
@@ -43,6 +63,14 @@ def main(argv=None):
         opts["sources"] = args.sources
     if args.figures_only:
         opts["figures_only"] = True
+    if args.corners is not None:
+        names = [c.strip() for c in args.corners.split(",") if c.strip()]
+        if args.step in ("sim", "pexsim"):
+            opts["only"] = names
+        elif args.step == "check":
+            opts["corners"] = names
+        else:
+            ap.error(f"--corners applies to sim, pexsim and check, not {args.step}")
     rc = mod.step(args.block, **opts)
     return int(rc)
 

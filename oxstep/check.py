@@ -45,6 +45,13 @@ def figure_limits(fid, entry):
     if not isinstance(entry.get("unit"), str) or not entry["unit"].strip():
         raise CheckError(f"figure {fid}: no unit")
     lo, hi = entry.get("min"), entry.get("max")
+    report = entry.get("report", False)
+    if report not in (True, False):
+        raise CheckError(f"figure {fid}: report is not true or false: {report!r}")
+    if report:
+        if lo is not None or hi is not None or "min" in entry or "max" in entry:
+            raise CheckError(f"figure {fid}: a reported figure (report: true) has no limit")
+        return None, None
     if lo is None and hi is None:
         raise CheckError(f"figure {fid}: neither min nor max")
     for name, v in (("min", lo), ("max", hi)):
@@ -292,6 +299,42 @@ def result_figures(data, block, source, corner):
     return figs
 
 
+def evaluate_stretch(datasheet, figs, problems):
+    """The specification's stretch rows (datasheet.yaml `stretch: {id: {figure, min|max}}`),
+    judged on the values of their figure at every corner and source: printed, gating nothing. A
+    garbled entry or a stretch row of a figure the datasheet does not have is a problem (fails)."""
+    out = {}
+    st = datasheet.get("stretch") if isinstance(datasheet, dict) else None
+    if st is None:
+        return out
+    if not isinstance(st, dict):
+        problems.append("datasheet.yaml: stretch is not a mapping")
+        return out
+    for sid, e in st.items():
+        if not isinstance(e, dict) or e.get("figure") not in figs:
+            problems.append(f"stretch {sid}: no figure of the datasheet named")
+            continue
+        lo, hi = e.get("min"), e.get("max")
+        if (lo is None) == (hi is None) or not is_number(lo if lo is not None else hi):
+            problems.append(f"stretch {sid}: needs one finite min or max")
+            continue
+        f = figs[e["figure"]]
+        verd, vals = {}, {}
+        for s, byc in f["values"].items():
+            for c, v in byc.items():
+                if v is None:
+                    continue
+                ok, _ = judge(v, lo, hi)
+                vals[f"{s}:{c}"] = v
+                verd[f"{s}:{c}"] = "meets" if ok else "MISSES"
+        worst = (worst_for_limit(vals, lo, hi) if vals else {})
+        out[sid] = {"figure": e["figure"], "min": lo, "max": hi, "unit": f.get("unit"),
+                    "verdicts": verd, "values": vals,
+                    "worst": {k: {"where": w, "value": v} for k, (w, v) in worst.items()},
+                    "met": bool(verd) and all(x == "meets" for x in verd.values())}
+    return out
+
+
 def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=None, figures_only=False):
     """Judge everything. results: {(source, corner_name): data dict or CheckError}; gates:
     {'drc': data or CheckError, 'lvs': ..., 'pex': ...}. Returns the report (pass: bool).
@@ -333,6 +376,7 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             problems.append(str(e))
             fr.setdefault("error", str(e))
         unit = entry.get("unit") if isinstance(entry, dict) else None
+        fr["report"] = bool(isinstance(entry, dict) and entry.get("report") is True)
         fr.update(description=(entry or {}).get("description") if isinstance(entry, dict) else None,
                   unit=unit, min=lo, max=hi,
                   crosscheck_tol=list(tol) if tol else None)
@@ -363,7 +407,9 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
                         xverd[c] = "ERROR: no value"
                         raise CheckError(f"figure {fid} is not a finite number: {v!r}")
                     vals[c] = v
-                    if lo is None and hi is None:
+                    if lo is None and hi is None and fr.get("report"):
+                        verd[c] = "reported"
+                    elif lo is None and hi is None:
                         verd[c] = "ERROR: no limit"
                         ok_all = False
                     else:
@@ -412,6 +458,9 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
                 fr["best"][s] = {"corner": bc, "value": bv}
         # worst over both sources together
         allv = {f"{s}:{c}": v for s in sources for c, v in fr["values"][s].items() if v is not None}
+        if allv and fr["report"]:
+            fr["range_all"] = {"low": dict(zip(("where", "value"), worst_low(allv))),
+                               "high": dict(zip(("where", "value"), worst_high(allv)))}
         if allv and (lo is not None or hi is not None):
             fr["worst_all"] = {k: {"where": w, "value": v} for k, (w, v) in worst_for_limit(allv, lo, hi).items()}
             bw, bv = best_for_limit(allv, lo, hi)
@@ -419,6 +468,7 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
         agreed = sum(1 for s in sources for x in fr["xverdicts"][s].values() if x == "agree")
         fr["pass"] = (ok_all and len(allv) == len(sources) * len(corners)
                       and agreed == len(sources) * len(corners))
+    rep["stretch"] = evaluate_stretch(datasheet, rep["figures"], problems)
     judges = {"drc": judge_drc, "lvs": judge_lvs, "pex": judge_pex, "guardring": judge_guardring}
     for name in [g for g in GATE_FILES if g in gates or g in BASE_GATES]:
         judge_fn = judges[name]
@@ -617,10 +667,95 @@ def parse_sources(sources):
     return sources
 
 
-def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, figures_only=False):
-    """Read everything and judge it: the report (without writing or printing)."""
+def block_scope(block, blocks_dir=None):
+    """What a block's check can judge: 'full' (every source and gate), 'schematic' (block.yaml
+    `views: [schematic]`: no layout yet, so the schematic figures only; the rest is on the unmet
+    list) or 'rtl' (kind: rtl: its testbench and d_cosim model reports). CheckError if unreadable."""
+    try:
+        data = kit.read_block_yaml((Path(blocks_dir) if blocks_dir else kit.blocks_dir()) / block
+                                   / "block.yaml")
+    except kit.KitError as e:
+        raise CheckError(str(e)) from None
+    if data.get("kind") == "rtl":
+        return "rtl"
+    views = data.get("views")
+    if views is None:
+        return "full"
+    if views == ["schematic"]:
+        return "schematic"
+    raise CheckError(f"{block}/block.yaml: views {views!r} (only [schematic] or none)")
+
+
+def run_rtl(block, build_dir=None):
+    """An RTL block's check: its testbench report (rtl.json) passed and its d_cosim model
+    (cosim.json) was built from the RTL files as they are now (SHA-256 of each)."""
+    from . import rtl as rtl_mod
+    bdir = (Path(build_dir) if build_dir else kit.build_root()) / block
+    rep = {"block": block, "form": None, "corners": [], "sources": [], "figures": {},
+           "scope": {"rtl": True, "signoff": True}, "gates": {}, "problems": [], "misses": 0}
+    try:
+        info = kit.read_block_yaml(kit.blocks_dir() / block / "block.yaml")
+        want = {str(f): kit.sha256(kit.blocks_dir() / block / f) for f in info.get("rtl") or []}
+        if not want:
+            raise CheckError("block.yaml names no rtl files")
+    except (kit.KitError, OSError) as e:
+        rep["problems"].append(str(e))
+        rep["pass"] = False
+        return rep
+    for name in ("rtl", "cosim"):
+        try:
+            d = read_json(bdir / name / f"{name}.json")
+            got = dict(d.get("rtl") or {})
+            if d.get("block") != block:
+                raise CheckError(f"{name}.json names block {d.get('block')!r}")
+            if sorted(Path(k).name for k in got) != sorted(Path(k).name for k in want) or \
+                    sorted(got.values()) != sorted(want.values()):
+                raise CheckError(f"{name}.json judged other RTL files than blocks/{block} holds now")
+            if name == "rtl":
+                tb = info.get("testbench")
+                tb_sha = kit.sha256(kit.blocks_dir() / block / tb) if tb else None
+                if tb_sha is None or list((d.get("testbench") or {}).values()) != [tb_sha]:
+                    raise CheckError("rtl.json judged another testbench than block.yaml names now")
+            ok = d.get("passed") is True if name == "rtl" else (d.get("so_sha256") is not None)
+            if name == "cosim":
+                so = bdir / f"{info.get('top', block)}.so"
+                ok = ok and so.is_file() and kit.sha256(so) == d.get("so_sha256")
+            note = f"{name}.json: {'pass' if ok else 'FAIL'}"
+        except CheckError as e:
+            ok, note = False, f"{name}.json refused or unreadable: {e}"
+        rep["gates"][name] = {"ok": ok, "note": note}
+        if not ok:
+            rep["problems"].append(note)
+            rep["misses"] += 1
+    rep["pass"] = not rep["problems"]
+    return rep
+
+
+def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, figures_only=False,
+        only=None):
+    """Read everything and judge it: the report (without writing or printing). only: a subset of
+    the form's corner names (a narrower check: no sign-off)."""
     corners = [kit.corner_name(c) for c in kit.corners(form)]
+    if only is not None:
+        bad = [c for c in only if c not in corners]
+        if bad or not only:
+            raise CheckError(f"corners {only!r}: each one of form {form}'s")
+        corners = [c for c in corners if c in only]
     bdir = Path(blocks_dir) if blocks_dir else kit.blocks_dir()
+    try:
+        scope = block_scope(block, bdir)
+    except CheckError as e:
+        rep = evaluate(block, {}, {}, {}, corners, sources, form, figures_only)
+        rep["problems"].insert(0, str(e))
+        rep["pass"] = False
+        return rep
+    if scope == "rtl":
+        return run_rtl(block, build_dir)
+    if scope == "schematic":
+        # no layout yet: the schematic figures only (the layout, its gates and the extracted
+        # figures stand on the unmet list)
+        sources = [s for s in sources if s == "schematic"]
+        figures_only = True
     try:
         ds = load_datasheet(bdir / block / "datasheet.yaml")
     except CheckError as e:
@@ -631,8 +766,15 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, f
         gate_names, uses = block_gates(block, bdir)
     except CheckError as e:
         gate_names, uses, gate_err = BASE_GATES, (), str(e)
-    results, gates, stray = collect(block, corners, sources, build_dir, gate_names, uses)
+    results, gates, stray = collect(block, corners, sources, build_dir,
+                                    () if scope == "schematic" else gate_names, uses)
     rep = evaluate(block, ds or {}, results, gates, corners, sources, form, figures_only)
+    if only is not None:
+        rep["scope"]["signoff"] = False
+        rep["scope"]["corners_narrowed"] = list(corners)
+        rep["scope"]["views"] = ["schematic"]
+        rep["scope"]["note"] = ("schematic only (block.yaml views): the layout, DRC, LVS, "
+                                "extraction and the extracted figures are not built")
     if ds is None:
         rep["problems"].insert(0, err)
         rep["pass"] = False
@@ -640,8 +782,9 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, f
         rep["problems"].insert(0, gate_err)
         rep["pass"] = False
     if stray:
+        stray = [s for s in stray if not (scope == "schematic" and s.startswith("results/extracted"))]
         rep["problems"] += stray
-        rep["pass"] = False
+        rep["pass"] = rep["pass"] and not stray
     return rep
 
 
@@ -657,7 +800,11 @@ def render(rep):
     figs = rep["figures"]
     lines.append(f"FIGURE CHECK {rep['block']}: {rep['form']} form, {len(corners)} corners, "
                  f"sources {', '.join(rep['sources'])}")
-    if not rep.get("scope", {}).get("signoff", True):
+    if rep.get("scope", {}).get("rtl"):
+        lines.append(f"RTL block: its testbench and d_cosim model reports")
+    elif rep.get("scope", {}).get("note"):
+        lines.append(f"partial check (not a sign-off): {rep['scope']['note']}")
+    elif not rep.get("scope", {}).get("signoff", True):
         lines.append("partial check (not a sign-off): " + ("figures only, DRC/LVS/PEX not judged; "
                      if not rep["scope"]["gates"] else "") + f"sources {', '.join(rep['sources'])}")
     for s in rep["sources"]:
@@ -665,7 +812,8 @@ def render(rep):
         lines.append(f"== {rep['block']} / {s}")
         head = ["corner"] + list(figs)
         rows = [["limit"] + [limit_text(f.get("min"), f.get("max"), f.get("unit") or "")
-                             if (f.get("min") is not None or f.get("max") is not None) else "NO LIMIT"
+                             if (f.get("min") is not None or f.get("max") is not None) else
+                             ("reported" if f.get("report") else "NO LIMIT")
                              for f in figs.values()]]
         for c in corners:
             row = [c]
@@ -704,13 +852,25 @@ def render(rep):
             parts.append(f"{s}: " + ", ".join(f"{side} {fmt(x['value'])} at {x['corner']}"
                                               for side, x in wst.items()))
         lim = limit_text(f.get("min"), f.get("max"), f.get("unit") or "") \
-            if (f.get("min") is not None or f.get("max") is not None) else "NO LIMIT"
+            if (f.get("min") is not None or f.get("max") is not None) else \
+            ("reported, no limit" if f.get("report") else "NO LIMIT")
+        if f.get("report") and f.get("range_all"):
+            ra = f["range_all"]
+            parts = [f"range {fmt(ra['low']['value'])} ({ra['low']['where']}) .. "
+                     f"{fmt(ra['high']['value'])} ({ra['high']['where']})"]
         verds = [v for s in rep["sources"] for v in f["verdicts"].get(s, {}).values()]
         xverds = [v for s in rep["sources"] for v in f.get("xverdicts", {}).get(s, {}).values()]
         state = "pass" if f["pass"] else ("MISS" if "MISS" in verds else
                                           "DISAGREES with its cross-check" if "DISAGREE" in xverds
                                           else "ERROR (not run or unreadable)")
         lines.append(f"  {fid} [{lim}] {state}: " + "; ".join(parts))
+    for sid, st in (rep.get("stretch") or {}).items():
+        lim = limit_text(st["min"], st["max"], st.get("unit") or "")
+        wst = "; ".join(f"worst {fmt(x['value'])} at {x['where']}" for x in st["worst"].values())
+        nmiss = sum(1 for v in st["verdicts"].values() if v != "meets")
+        state = "met" if st["met"] else f"MISSED at {nmiss} of {len(st['verdicts'])}"
+        lines.append(f"  STRETCH {sid} ({st['figure']} [{lim}], printed, gating nothing): "
+                     f"{state}; {wst}")
     lines.append("")
     for name, g in rep["gates"].items():
         lines.append(f"{name.upper()}: {'pass' if g['ok'] else 'FAIL'}: {g['note']}")
@@ -727,7 +887,7 @@ def render(rep):
 
 
 def step(block, form="short", blocks_dir=None, build_dir=None, quiet=False, sources=None,
-         figures_only=False, **_opts):
+         figures_only=False, corners=None, **_opts):
     """make check BLOCK=<b>: 0 when every figure meets its limit at every corner of the form for
     each source, and DRC, LVS and PEX pass; 1 when a value misses its limit or a gate report says
     fail; 2 when nothing misses but an input is missing or unreadable (never a pass). sources (e.g. 'schematic') and figures_only narrow the
@@ -737,8 +897,12 @@ def step(block, form="short", blocks_dir=None, build_dir=None, quiet=False, sour
     except CheckError as e:
         print(f"CHECK {block}: FAIL: {e}")
         return 2
-    rep = run(block, form, blocks_dir=blocks_dir, build_dir=build_dir, sources=sources,
-              figures_only=bool(figures_only))
+    try:
+        rep = run(block, form, blocks_dir=blocks_dir, build_dir=build_dir, sources=sources,
+                  figures_only=bool(figures_only), only=corners)
+    except CheckError as e:
+        print(f"CHECK {block}: FAIL: {e}")
+        return 2
     out = (Path(build_dir) if build_dir else kit.build_root()) / block
     out.mkdir(parents=True, exist_ok=True)
     (out / "check.json").write_text(json.dumps(rep, indent=1, sort_keys=False) + "\n")

@@ -149,7 +149,10 @@ def figures_missed(rep, arg, ctx):
             return False, f"figure {fid} not in the report"
         if not any(v == "MISS" for per in f.get("verdicts", {}).values() for v in per.values()):
             return False, f"{fid} not missed"
-        missed.append(fid)
+        worst = [f"{w['value']:.6g} at {w['where']}" for w in (f.get("worst_all") or {}).values()
+                 if isinstance(w, dict) and "value" in w]
+        lim = "; ".join(f"{k} {f[k]:.6g}" for k in ("min", "max") if f.get(k) is not None)
+        missed.append(f"{fid} (worst {', '.join(worst) or '?'}; limit {lim or '?'})")
     return True, f"misses {', '.join(missed)}"
 
 

@@ -138,6 +138,50 @@ def all_blocks(root=None):
     return sorted(p.name for p in root.iterdir() if (p / "block.yaml").is_file())
 
 
+ANALOG_STEPS = ("netlist", "sim", "layout", "drc", "guardring", "lvs", "pex", "pexsim", "check")
+RTL_STEPS = ("rtl", "cosim", "check")
+SCHEMATIC_STEPS = ("netlist", "sim", "check")
+
+
+def block_steps(block, root=None):
+    """The flow's steps for a block, in order: an RTL block (kind: rtl) runs its testbench, builds
+    its d_cosim model and is checked; a block whose block.yaml says `views: [schematic]` (no
+    layout yet: its layout steps are on the unmet list) runs netlist, sim and check; every other
+    block runs every step."""
+    info = read_block_yaml((Path(root) if root else blocks_dir()) / block / "block.yaml")
+    if info.get("kind") == "rtl":
+        return RTL_STEPS
+    views = info.get("views")
+    if views is None:
+        return ANALOG_STEPS
+    if views == ["schematic"]:
+        return SCHEMATIC_STEPS
+    raise KitError(f"{block}/block.yaml: views {views!r} (only [schematic] or none)")
+
+
+def blocks_in_order(root=None):
+    """Every block, each after the blocks its block.yaml `uses` (their netlists come first)."""
+    names = all_blocks(root)
+    uses = {b: list(read_block_yaml((Path(root) if root else blocks_dir()) / b / "block.yaml")
+                    .get("uses") or []) for b in names}
+    out, seen = [], set()
+
+    def visit(b, stack=()):
+        if b in seen:
+            return
+        if b in stack:
+            raise KitError(f"blocks use each other in a loop: {' -> '.join(stack + (b,))}")
+        for u in uses.get(b, []):
+            if u not in uses:
+                raise KitError(f"{b}/block.yaml uses {u!r}, which is no block")
+            visit(u, stack + (b,))
+        seen.add(b)
+        out.append(b)
+    for b in names:
+        visit(b)
+    return out
+
+
 def block_yaml(block):
     return read_block_yaml(blocks_dir() / block / "block.yaml")
 

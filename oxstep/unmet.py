@@ -239,6 +239,12 @@ def block_rows(block, blocks_dir, build_dir, notes):
 def check_rows(block, blocks_dir, build_dir, notes):
     """Rows of one block's figures and gates from check.json."""
     rows = []
+    try:
+        scope = check.block_scope(block, blocks_dir)
+    except check.CheckError as e:
+        raise UnmetError(str(e)) from None
+    if scope == "rtl":
+        return rtl_rows(block, build_dir)
     if not (Path(blocks_dir) / block / "datasheet.yaml").is_file():
         rows.append({"key": f"{block}/datasheet", "met": False, "status": "not built",
                      "best": "-", "reason": f"blocks/{block}/datasheet.yaml missing"})
@@ -251,7 +257,14 @@ def check_rows(block, blocks_dir, build_dir, notes):
     if not isinstance(d, dict) or not isinstance(d.get("figures"), dict) or not isinstance(d.get("gates"), dict) \
             or not isinstance(d.get("pass"), bool):
         raise UnmetError(f"build/{block}/check.json: garbled")
-    if (d.get("scope") or {}).get("signoff") is not True:
+    sc = d.get("scope") or {}
+    if scope == "schematic" and sc.get("views") == ["schematic"] and not sc.get("corners_narrowed") \
+            and sc.get("sources") == ["schematic"]:
+        # no layout yet: its figures on the schematic count, and the block's missing views stand
+        # as a row of their own
+        rows.append({"key": f"{block}/views", "met": False, "status": "partial", "best": "-",
+                     "reason": str(sc.get("note") or "schematic only")})
+    elif sc.get("signoff") is not True:
         rows.append({"key": f"{block}/check", "met": False, "status": "partial", "best": "-",
                      "reason": f"build/{block}/check.json is a partial check (scope {d.get('scope')!r}): "
                                f"run make check BLOCK={block}"})
@@ -260,6 +273,8 @@ def check_rows(block, blocks_dir, build_dir, notes):
     for fid, f in d["figures"].items():
         if not isinstance(f, dict) or not isinstance(f.get("pass"), bool):
             raise UnmetError(f"build/{block}/check.json: figure {fid} garbled")
+        if f.get("report") is True and f["pass"]:
+            continue        # reported beside the judged figures, no limit of its own
         key = f"{block}/{fid}"
         note = notes.get(fid, {}) if isinstance(notes, dict) else {}
         lim = check.limit_text(f.get("min"), f.get("max"), f.get("unit") or "") \
@@ -307,6 +322,30 @@ def check_rows(block, blocks_dir, build_dir, notes):
         probs = d.get("problems") or ["check failed"]
         rows.append({"key": f"{block}/check", "met": False, "status": "FAIL", "best": "-",
                      "reason": str(probs[0])})
+    return rows
+
+
+def rtl_rows(block, build_dir):
+    """Rows of an RTL block: its testbench and d_cosim model gates from check.json."""
+    d = _read_json(Path(build_dir) / block / "check.json")
+    if d is None:
+        return [{"key": f"{block}/check", "met": False, "status": "not run", "best": "-",
+                 "reason": f"build/{block}/check.json missing: run make check BLOCK={block}"}]
+    if not isinstance(d, dict) or not isinstance(d.get("gates"), dict) \
+            or not isinstance(d.get("pass"), bool) or not (d.get("scope") or {}).get("rtl"):
+        raise UnmetError(f"build/{block}/check.json: garbled or not an RTL block's check")
+    rows = []
+    for g in ("rtl", "cosim"):
+        v = d["gates"].get(g)
+        if not isinstance(v, dict) or not isinstance(v.get("ok"), bool):
+            rows.append({"key": f"{block}/{g}", "met": False, "status": "not run", "best": "-",
+                         "reason": f"build/{block}/check.json has no {g} gate"})
+            continue
+        rows.append({"key": f"{block}/{g}", "met": v["ok"], "status": "FAIL", "best": "-",
+                     "reason": str(v.get("note"))})
+    if not d["pass"] and all(r["met"] for r in rows):
+        rows.append({"key": f"{block}/check", "met": False, "status": "FAIL", "best": "-",
+                     "reason": str((d.get("problems") or ["check failed"])[0])})
     return rows
 
 

@@ -22,16 +22,22 @@ ids:
     status: built
     exists: "blocks/ota: sizing, netlists, benches, layout, DRC, LVS, PEX (issue 2)"
     evidence: [{check: ota}]
-  B3: {status: not built, reason: "biquad not started (needs two B2 and the capacitor array)"}
-  B4: {status: not built, reason: "sequencer and clock divider not started"}
+  B3:
+    status: partial
+    exists: "blocks/biquad (issue 7): Fleischer-Laker sizing with the Table 3.10 known answer, unit capacitor from kT/C and matching, the schematic netlist (two B2 OTAs, capacitor array, transmission-gate switches, non-overlapping phases and drivers at transistor level), THD/SFDR/images/amplitude/supply/non-overlap benches run with B4 by d_cosim, every corner run on the schematic"
+    reason: "schematic only: no layout, DRC, LVS or extraction; the extracted figures, R2 at four settings and A2 not built"
+  B4:
+    status: built
+    exists: "blocks/seq (issue 7): RTL, Icarus self-checking testbench, Verilator model for d_cosim in B3's benches, planted wrong sequence"
+    evidence: [{check: seq}, {fault: wrong_sequence, block: seq, check: rtl}]
   B5: {status: not built, reason: "subsystem bench not started (needs B1, B3, B4)"}
 
   L1:
     status: partial
     exists: "B1 and B2 laid out with klayout.db scripts"
-    reason: "B3 not built"
+    reason: "B3 not laid out yet (schematic only)"
     evidence: [{gds: iref}, {gds: ota}]
-  L2: {status: not built, reason: "the capacitor array belongs to B3, not built"}
+  L2: {status: not built, reason: "B3's capacitor array is not laid out yet (schematic only)"}
   L3:
     status: built
     exists: "B1 inside a closed substrate-tie ring on vss; the guard-ring rule (oxstep/guardring.py) is a gate of its own"
@@ -39,22 +45,28 @@ ids:
   L4:
     status: partial
     exists: "DRC of B1 and B2 on the kit's full deck: main, extra and antenna rules (density and fill left to a finished tile)"
-    reason: "B3 not laid out"
+    reason: "B3 not laid out yet (schematic only)"
     evidence: [{drc: iref}, {drc: ota}]
   L5:
     status: partial
     exists: "LVS of B1 and B2 with pins, device sizes (rppd's w, l, b) and the port-order check"
-    reason: "B3 not laid out"
+    reason: "B3 not laid out yet (schematic only)"
     evidence: [{lvs: iref}, {lvs: ota}]
   L6:
     status: partial
     exists: "Magic extraction of B1 and B2"
-    reason: "B3 not laid out"
+    reason: "B3 not laid out yet (schematic only)"
     evidence: [{pex: iref}, {pex: ota}]
   L7: {status: not built, reason: "no top-level bench yet (needs B5)"}
 
-  R1: {status: not built, reason: "THD needs the biquad B3 and the subsystem B5"}
-  R2: {status: not built, reason: "amplitude scaling needs B3 and B5"}
+  R1:
+    status: partial
+    exists: "blocks/biquad thd_db on the schematic at every corner run (ideal 10 uA bias, B4 by d_cosim)"
+    reason: "not yet with B1's bias in the subsystem (B5) nor on the extracted netlist (L7, A1)"
+  R2:
+    status: partial
+    exists: "blocks/biquad amplitude_v against k0 Vref at one setting (R1's level), schematic"
+    reason: "the four Vref settings and the extracted netlist need B5's bench"
   R3:
     status: built
     exists: "blocks/iref figures iout1/iout2 at 1.08, 1.2 and 1.32 V against the design value, every corner, schematic and extracted"
@@ -65,14 +77,23 @@ ids:
     evidence: [{check: iref}]
   R5: {status: not built, reason: "total supply current needs B1 and B3 laid out"}
   R6: {status: not built, reason: "area needs the top-level layout"}
-  S1: {status: not built, reason: "THD needs B3 and B5 (stretch)"}
-  S2: {status: not built, reason: "SFDR needs B3 and B5 (stretch)"}
+  S1:
+    status: partial
+    exists: "blocks/biquad: thd_db printed against -60 dB (stretch, gating nothing) at every corner run, schematic"
+    reason: "stretch: not yet on the subsystem (B5) or the extracted netlist"
+  S2:
+    status: partial
+    exists: "blocks/biquad: sfdr_db printed against 62 dB (stretch, gating nothing) at every corner run, schematic"
+    reason: "stretch: not yet on the subsystem (B5) or the extracted netlist"
 
   A1: {status: not built, reason: "needs the extracted subsystem output (B5)"}
   A2: {status: not built, reason: "signature check not written; needs the generator's output"}
   A3: {status: not built, reason: "Monte Carlo of THD needs B3 and B5"}
 
-  F1: {status: not built, reason: "needs THD from B3 (R1)"}
+  F1:
+    status: built
+    exists: "patch under tests/cases/faults/biquad: the k = 2 step-weight capacitor drawn at twice its ratio (THD at the typical corner)"
+    evidence: [{fault: F1, block: biquad, check: check}]
   F2: {status: not built, reason: "needs THD from B3 (R1)"}
   F3:
     status: built
@@ -106,3 +127,5 @@ ids:
 blocks:
   iref: {}
   ota: {}
+  biquad: {}
+  seq: {}

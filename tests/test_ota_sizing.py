@@ -52,9 +52,17 @@ def test_budget_follows_from_the_specification(sz):
     assert 2 * f["supply_current_ua"]["max"] < 400
     assert f["settling_ns"]["max"] <= 1e9 / 1.6e6 / 2
     assert f["phase_margin_deg"]["min"] >= 60 and f["pm_beta_deg"]["min"] >= 60
-    # the bounds the earlier version of this test held
-    assert f["dc_gain_db"]["min"] >= 60
+    # the bound the earlier version of this test held
     assert 10 <= f["ugf_mhz"]["min"] <= 40
+    # gain: R2's 3 % times the finite gain's 2/3 share against dQ/Q = Q/(omega0 T) *
+    # sum((1-beta)/beta)/A, Q = 5, omega0 T = 2 pi/16, the betas from B3's drawn capacitors (the
+    # earlier fixed bound, 60 dB, was about the estimate before B3: Table 3.10, 100 fF, 61.6 dB)
+    c = _b3_caps()
+    cp = sz.C_PAR_VG_FF + sz.C_IN_OTA_FF
+    b1 = c["CD"] / (c["CD"] + c["CJ4"] + c["CA"] + cp)
+    b2 = (c["CB"] + c["CF"]) / (c["CB"] + c["CF"] + c["CC"] + cp)
+    a_min = 5.0 / (2 * math.pi / 16) * ((1 - b1) / b1 + (1 - b2) / b2) / (0.03 * 2 / 3)
+    assert 20 * math.log10(a_min) <= f["dc_gain_db"]["min"] < 20 * math.log10(a_min) + 0.1
 
 
 def test_iref_figures_keep_the_limits_of_their_quantity(sz):
@@ -87,6 +95,49 @@ def test_switch_widths_meet_the_antenna_rule_with_the_margin(sz):
     for clk in ("phi1", "phi1b", "phi2", "phi2b"):
         area = sum(d["w_um"] * d["l_um"] for d in devs if d["kind"] != "cmim" and d["nets"]["g"] == clk)
         assert area >= need - 1e-9, (clk, area, need)
+
+
+def _b3_caps():
+    """B3's drawn capacitors per side (fF), read from blocks/biquad/sizing.py here on its own."""
+    from oxstep import kit
+    return {k: v["c_ff"] for k, v in kit.load_block_module("biquad", "sizing").capacitors().items()}
+
+
+def test_budget_takes_b3s_capacitors_and_topology(sz):
+    """Integrator 1: feedback CD, CJ4 and CA at its virtual ground, CC as load; integrator 2: CB
+    and CF as feedback, CC at its virtual ground, the output as load (blocks/biquad/sizing.py's
+    device list); integrator 2's phase 1 (CA sampling V2) is faster than the worst."""
+    c = _b3_caps()
+    d = sz.derive()
+    cp = sz.C_PAR_VG_FF + sz.C_IN_OTA_FF
+    cm = d["cmfb_load_ff"]
+    from oxstep import kit
+    assert d["c_unit_ff"] == kit.load_block_module("biquad", "sizing").unit_capacitor()["cu_ff"]
+    assert (d["i1"]["cf"], d["i1"]["cin"], d["i1"]["cp"], d["i1"]["cl"]) == pytest.approx(
+        (c["CD"], c["CJ4"] + c["CA"], cp, c["CC"] + sz.C_WIRE_OUT_FF + cm))
+    assert (d["i2"]["cf"], d["i2"]["cin"], d["i2"]["cp"], d["i2"]["cl"]) == pytest.approx(
+        (c["CB"] + c["CF"], c["CC"], cp, sz.C_EXT_LOAD_FF + sz.C_WIRE_OUT_FF + cm))
+    hold = d["i2_hold"]
+    assert (hold["cf"], hold["cin"], hold["cl"]) == pytest.approx(
+        (c["CB"], 0.0, c["CA"] + sz.C_EXT_LOAD_FF + sz.C_WIRE_OUT_FF + cm / 2))
+    assert hold["c_over_beta"] < d["worst"]["c_over_beta"]
+    # the bench's integrator is the worst one's
+    ctx = sz.bench_context()
+    w = d["worst"]
+    assert (ctx["cin_ff"], ctx["cf_ff"]) == pytest.approx((w["cin"], w["cf"]), abs=0.01)
+
+
+@pytest.mark.parametrize("hold,ok", [(1000.0 * (1 - 1e-9), True), (1000.0, False),
+                                     (1000.0 * (1 + 1e-9), False), (float("nan"), False)])
+def test_hold_phase_must_be_faster_than_the_worst(sz, hold, ok):
+    """Integrator 2's phase 1 against the worst phase-2 integrator: just below passes; equal,
+    just above and an unreadable value fail."""
+    worst, h = {"c_over_beta": 1000.0}, {"c_over_beta": hold}
+    if ok:
+        assert sz.check_hold_covered(worst, h)
+    else:
+        with pytest.raises(sz.SizingError, match="phase 1"):
+            sz.check_hold_covered(worst, h)
 
 
 def test_derivation_arithmetic(sz):

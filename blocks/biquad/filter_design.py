@@ -38,7 +38,7 @@ def fl_lowpass_ratios(f_ratio, q, gain_db, cc=1.0, cj=2.0):
     CA CC / (CD (CB+CF)) = 1 + b0 + b1; the gain at f0 fixes the product CD (CB+CF); the split
     between CD and CB+CF is CD = CC/|1 - exp(-j w0)| (the one choice the thesis does not state:
     with it the band-pass response of eq. (3.10) and the low-pass output have the same gain at
-    f0, and Table 3.10 comes out within 0.6 %)."""
+    f0, and Table 3.10 comes out within 0.8 %)."""
     b1, b0 = bilinear_poles(f_ratio, q)
     z0 = cmath.exp(1j * 2 * math.pi * f_ratio)
     den_n = 1 + b1 / z0 + b0 / z0 ** 2

@@ -225,8 +225,6 @@ def k0():
     return SWAP_FACTOR * fund * float(abs(fd.t_out(r, F_RATIO)))
 
 
-VREF_V = None   # set below: VOUT_PK_DIFF / k0()
-
 
 # ---------------------------------------------------------------------------------------------
 # 4. Switches, phases and drivers (sizes; the budget in derivation())
@@ -486,3 +484,263 @@ def dynamic_supply_ua():
     c_ff = sum(d["w_um"] * d["l_um"] * COX_FF_PER_UM2 for d in devices()
                if d["kind"] in ("nmos", "pmos"))
     return c_ff * 1e-15 * VDD * FCLK_HZ * 1e6
+
+
+# ---------------------------------------------------------------------------------------------
+# 6. The budget and its derivation (datasheet.yaml)
+NONOVERLAP_MIN_NS = 0.5    # block budget (derivation in datasheet())
+B1_SUPPLY_MAX_UA = 40.0      # blocks/iref/datasheet.yaml supply_current_ua max (B1's share of R5)
+# distortion budget: shares of R1's harmonic amplitude (added as powers)
+DISTORTION_SHARES = {"capacitor mismatch (array weights)": 0.10, "charge injection": 0.20,
+                     "clock feedthrough": 0.10, "switch on-resistance": 0.10,
+                     "OTA settling and slewing": 0.30, "OTA nonlinearity": 0.40}
+
+
+def _spec_limit(sid):
+    from oxstep import specfile
+    return specfile.load_copy()["ids"][sid]["limit"]
+
+
+def distortion_budget():
+    """Each mechanism's share of R1 and the design's estimate of it (dBc of the fundamental)."""
+    r1 = _spec_limit("R1")["value"]
+    total = 10 ** (r1 / 20)
+    shares = {k: 20 * math.log10(total * math.sqrt(s)) for k, s in DISTORTION_SHARES.items()}
+    _, caps, _ = ratios()
+    u = unit_capacitor()
+    vref = VOUT_PK_DIFF / k0()
+    # charge injection: the top-plate switch opens first, at the virtual ground; only the virtual
+    # ground's excursion (output / OTA gain) makes its channel charge depend on the signal
+    a0 = 10 ** (60 / 20)                       # the OTA's gain limit (blocks/ota datasheet, >= 60 dB)
+    q_ch_per_v = (SW_N[0] * SW_N[1] + SW_P[0] * SW_P[1]) * COX_FF_PER_UM2 * 1e-15
+    q_sig = SWAP_FACTOR * caps["CJ"] * u["cu_ff"] * 1e-15 * vref
+    inj = q_ch_per_v * (VOUT_PK_DIFF / 2 / a0) / q_sig
+    # on-resistance: the largest switched capacitor through both devices of a gate at mid-supply,
+    # the kit notes' 18.4 uA at 1u/0.13u, Vgs = Vds = 0.6 V (triode conductance ~ 2 I / Vov)
+    g_per_um = 2 * 18.4e-6 / 0.15
+    r_on = 1 / (g_per_um * (SW_N[0] + SW_P[0] / 2))
+    c_big = max(caps[k] for k in ("CA", "CC", "CF")) * u["cu_ff"] * 1e-15
+    t_phase = 0.5 / FCLK_HZ * 0.9
+    ron_err = math.exp(-t_phase / (r_on * c_big))
+    est = {"capacitor mismatch (array weights)": mismatch_thd_db(caps, u["side_um"] ** 2, vref),
+           "charge injection": 20 * math.log10(max(inj, 1e-12)),
+           "clock feedthrough": None,
+           "switch on-resistance": 20 * math.log10(max(ron_err, 1e-12)),
+           "OTA settling and slewing": None, "OTA nonlinearity": None}
+    return {"r1_db": r1, "shares_dbc": shares, "estimates_dbc": est, "r_on_ohm": r_on,
+            "tau_on_ns": r_on * c_big * 1e9, "t_phase_ns": t_phase * 1e9}
+
+
+def datasheet():
+    """B3's budget with its derivation (deterministic: no simulation)."""
+    base, caps, k = ratios()
+    u = unit_capacitor()
+    cc = capacitors()
+    kk = k0()
+    vref = VOUT_PK_DIFF / kk
+    r1 = _spec_limit("R1")
+    s1, s2 = _spec_limit("S1"), _spec_limit("S2")
+    r5 = _spec_limit("R5")["value"]
+    db = distortion_budget()
+    tab = THESIS_TABLE_3_10
+    lp_dc = 20 * math.log10(abs(fd.t_out(tab, 0.0)))
+    f = [i / 4096 for i in range(1, 2048)]
+    mags = [abs(x) for x in fd.t_out(tab, f)]
+    i_pk = max(range(len(mags)), key=lambda i: mags[i])
+    lsq_tol_db = round(20 * math.log10(1.1), 3)
+    figs = {
+        "thd_db": {
+            "spec_id": "R1", "description": "THD over harmonics 2 to 8 of the coherent FFT of the "
+            "differential output sampled once per clock at the end of phase 1, 16 output periods, "
+            "Vref = 0.4 V / k0", "unit": "dB", "max": r1["value"], "bench": "thd",
+            "derivation": f"R1: {r1['text']}",
+            "crosscheck": "the same samples fitted by least squares (DC and harmonics 1 to 8, no "
+                          "FFT; oxstep.tone.lsq_harmonics), THD from the fitted amplitudes",
+            "crosscheck_tol": {"abs": lsq_tol_db},
+            "crosscheck_tol_why": "10 % on every harmonic's amplitude (the issue's agreement for "
+                                  "harmonics above -80 dBc; each harmonic is also compared alone "
+                                  "in figures.py, and a disagreement fails the run)"},
+        "amplitude_v": {
+            "spec_id": "R2", "description": "peak amplitude of the fundamental (differential), "
+            "measured as for R1, at Vref = 0.4 V / k0 (R2 at one of its four settings)",
+            "unit": "V", "min": VOUT_PK_DIFF * (1 - R2_TOL), "max": VOUT_PK_DIFF * (1 + R2_TOL),
+            "bench": "thd",
+            "derivation": f"R2: within {R2_TOL:.0%} of k0 Vref = {VOUT_PK_DIFF:g} V "
+                          f"(k0 = {kk:.6f} from the drawn ratios, never fitted)",
+            "crosscheck": "the least-squares fit's fundamental on the same samples",
+            "crosscheck_tol": {"ratio": [0.999, 1.001]},
+            "crosscheck_tol_why": "two readings of one sampled tone: equal to rounding"},
+        "sfdr_db": {
+            "spec_id": "S2", "report": True, "description": "the fundamental over the largest "
+            "other component below fclk/2 (DC and the Nyquist bin excluded)", "unit": "dB",
+            "bench": "thd", "derivation": "reported; S2 judges it (printed, gating nothing)",
+            "crosscheck": "the least-squares harmonics 2 to 7: the largest against the fundamental",
+            "crosscheck_tol": {"abs": lsq_tol_db},
+            "crosscheck_tol_why": "as thd_db; a spur that is no harmonic (an unsettled transient) "
+                                  "shows as a disagreement"},
+        "image15_dbc": {
+            "report": True, "description": "the hold's image at 15 f0 on the continuous output "
+            "(ideal hold: -23.52 dBc)", "unit": "dB", "bench": "thd",
+            "derivation": "reported beside THD, not counted in it (specification section 4.1)",
+            "crosscheck": "direct correlation of the output with exp(-j 2 pi 15 f0 t) on the "
+                          "simulator's own time points (trapezoidal), against the fundamental's",
+            "crosscheck_tol": {"abs": 0.5},
+            "crosscheck_tol_why": "resampling at 64 points per clock against the raw time points"},
+        "image17_dbc": {
+            "report": True, "description": "the hold's image at 17 f0 on the continuous output "
+            "(ideal hold: -24.61 dBc)", "unit": "dB", "bench": "thd",
+            "derivation": "reported beside THD, not counted in it (specification section 4.1)",
+            "crosscheck": "as image15_dbc at 17 f0", "crosscheck_tol": {"abs": 0.5},
+            "crosscheck_tol_why": "as image15_dbc"},
+        "supply_current_ua": {
+            "spec_id": "R5", "description": "average current from the 1.2 V supply over the "
+            "window's 16 output periods while generating the R1 tone (both OTAs with their "
+            "bench bias, drivers and switches)", "unit": "uA",
+            "max": r5 - B1_SUPPLY_MAX_UA, "bench": "thd",
+            "derivation": f"R5 ({r5:g} uA for B1 and B3) less B1's own limit "
+                          f"({B1_SUPPLY_MAX_UA:g} uA)",
+            "crosscheck": "clocks bench: the static current with phase 1 held (another run), plus "
+                          "the drivers' estimate (sizing.dynamic_supply_ua: every gate charged "
+                          "once per clock)",
+            "crosscheck_tol": {"ratio": [0.95, 1.05]},
+            "crosscheck_tol_why": "the OTAs' bias dominates; the dynamic part is an estimate of "
+                                  "about 1 uA"},
+        "nonoverlap_ns": {
+            "description": "smallest gap, over the window's clocks, from phi1d falling to phi2 "
+            f"rising and from phi2d falling to phi1 rising, each at {NONOVERLAP_LEVEL:.0%} of VDD",
+            "unit": "ns", "min": NONOVERLAP_MIN_NS, "bench": "thd",
+            "derivation": "block budget: the two phases' switches never conduct together (a "
+                          "gap measured at 20 % of VDD, below both devices' thresholds)",
+            "crosscheck": "clocks bench: gear integration at a 0.5 ns step cap, gaps timed by "
+                          "ngspice's meas on clocks 5 and 6",
+            "crosscheck_tol": {"abs": 0.3},
+            "crosscheck_tol_why": "two integrations of the same edges (trapezoidal at 50 ns cap "
+                                  "with breakpoints, gear at 0.5 ns)"},
+    }
+    for h in range(2, 9):
+        figs[f"h{h}_dbc"] = {
+            "report": True, "description": f"harmonic {h} against the fundamental (coherent FFT)",
+            "unit": "dB", "bench": "thd", "derivation": "reported (THD's terms)",
+            "crosscheck": "the least-squares fit's harmonic on the same samples",
+            "crosscheck_tol": {"abs": lsq_tol_db},
+            "crosscheck_tol_why": "10 % on the amplitude"}
+    ds = {
+        "block": "biquad", "spec_id": "B3",
+        "generated_by": "python3 blocks/biquad/sizing.py (do not edit by hand)",
+        "conditions": {"vdd_v": VDD, "temp_c": TEMP_C, "fclk_hz": FCLK_HZ, "f0_hz": FCLK_HZ / STEPS,
+                       "vref_v": vref, "k0": kk, "ibias_ua": IBIAS_UA,
+                       "corners": "all 45 (form full); CI: the three of form short",
+                       "netlist": "schematic only (no layout yet)"},
+        "design": {
+            "targets": {"f0_over_fclk": F_RATIO, "q": Q_POLE, "gain_at_f0_db": GAIN_F0_DB},
+            "ratios_thesis_criteria": {k: round(v, 4) for k, v in base.items()},
+            "table_3_10": tab,
+            "table_3_10_deviation_pct": {k: round((base[k] / tab[k] - 1) * 100, 3) for k in tab},
+            "dynamic_range_scale_k": round(k, 4),
+            "ratios_scaled": {kk_: round(v, 4) for kk_, v in caps.items()},
+            "unit_cap": {"side_um": u["side_um"], "cu_ff": round(u["cu_ff"], 3),
+                         "noise_bin_dbc": round(u["noise_bin_dbc"], 3),
+                         "noise_rms_uv": round(u["noise_rms_uv"], 1)},
+            "capacitors": {n: {"cells_l_um": c["cells"], "ratio": round(c["ratio"], 5),
+                               "realised": round(c["realised"], 5), "c_ff": round(c["c_ff"], 2)}
+                           for n, c in cc.items()},
+            "k0": kk, "vref_v": vref, "pole_radius": fd.pole_radius(caps),
+            "settle_clocks": ic_settle_clocks(), "window_clocks": FFT_PERIODS * STEPS,
+        },
+        "derivation": {
+            "output_node": (
+                "The generator's output is V2, the output of OTA2, the integrator with CB and the "
+                "damping CF; the input array feeds OTA1 (CD), whose output V1 reaches OTA2 through "
+                "CC, and CA returns V2 to OTA1. V2/u = -CJ CC / Den(z) with Den(z) = CD(CB+CF) - "
+                "(2 CD CB + CD CF - CA CC) z^-1 + CD CB z^-2, the denominator of the thesis's "
+                "eq. (3.10). For Table 3.10 its DC gain is CJ/CA = "
+                f"{lp_dc:.2f} dB (the thesis's Tables 3.15 and 3.16: -8 dB) and its peak "
+                f"{20 * math.log10(mags[i_pk]):.2f} dB at {f[i_pk] * 16:.3f} fclk/16. Reading "
+                "note: eq. (3.10) as printed (numerator CD CJ z^-1 (1 - z^-1)) has no DC gain: it "
+                "is the band-pass response of the CB/CF integrator when CJ feeds that integrator."),
+            "ratios": (
+                "Poles: the bilinear transform (pre-warped to f0 = fclk/16) of an s-domain pair "
+                f"with Q = {Q_POLE:g}; CB/(CB+CF) and CA CC/(CD(CB+CF)) follow. Gain: |V2/u| = "
+                f"{GAIN_F0_DB:g} dB at f0 with CC = 1 and CJ = 2 fixes CD(CB+CF); the split "
+                "CD = CC/|1 - exp(-j w0)| is the one choice the thesis does not state. Known "
+                "answer: the thesis's own targets give Table 3.10 within 1 % "
+                f"({', '.join(f'{k} {(base[k] / tab[k] - 1) * 100:+.2f} %' for k in tab)}). "
+                f"Dynamic range: V1 swings {k:.3f} times V2 at f0; CD and CC are scaled by that "
+                "factor so that both OTAs swing alike (V2 unchanged)."),
+            "unit_cap": (
+                f"kT/C: every switched capacitor leaves 2 kT C of charge noise per clock at its "
+                f"integrator's input; through the filter's noise gains the output noise is "
+                f"{u['noise_rms_uv']:.0f} uV rms (both sides), {u['noise_bin_dbc']:.1f} dBc in one "
+                f"bin of the 16-period FFT, against the budget {NOISE_BIN_MAX_DBC:g} dBc (the A2 "
+                f"threshold): the unit cell is {u['side_um']:g} um square ({u['cu_ff']:.1f} fF "
+                f"typical, kit model 1.5 fF/um2 + 0.04 fF/um). Matching: with the kit's mismatch "
+                f"model (1 %/sqrt(area) per device) the 99.9th percentile of THD over "
+                f"{MATCH_DRAWS} draws of the branch weights (seed {MATCH_SEED}) is "
+                f"{db['estimates_dbc']['capacitor mismatch (array weights)']:.1f} dB, against "
+                f"{MATCH_THD_MAX_DB:g} dB. Each capacitor: whole cells plus one cell of the same "
+                f"width whose length brings area and perimeter to the ratio."),
+            "k0": (f"k0 = 2 |V2/u(f0)| times the fundamental of the drawn step sequence = "
+                   f"{kk:.6f} (2: each branch's bottom plate goes from one reference to the "
+                   f"other); Vref = 0.4 V / k0 = {vref * 1e3:.3f} mV."),
+            "switch_scheme": (
+                "Bottom-plate sampling with delayed phases: the switch on the virtual-ground side "
+                "(phi1, phi2) opens before the one on the driven side (phi1d, phi2d), so the "
+                "charge that stays is the top-plate switch's, taken at vcm or the virtual ground "
+                "and the same each clock. Transmission gates everywhere (every node sits near "
+                "mid-supply, where either device alone is weak). Distortion budget (shares of R1's "
+                f"harmonic amplitude, as powers; R1 {db['r1_db']:g} dB): " + "; ".join(
+                    f"{k} {db['shares_dbc'][k]:.1f} dBc" + (
+                        f" (estimate {db['estimates_dbc'][k]:.1f} dBc)"
+                        if db["estimates_dbc"][k] is not None else "")
+                    for k in DISTORTION_SHARES) + ". Charge injection: only the virtual ground's "
+                "excursion (output over the OTA's 60 dB) makes it signal-dependent. Clock "
+                "feedthrough: the gate overlap's charge is the same each clock and the same on "
+                "both sides (an offset, no harmonic). On-resistance: "
+                f"{db['r_on_ohm'] / 1e3:.1f} kOhm with the largest switched capacitor gives "
+                f"tau = {db['tau_on_ns']:.2f} ns against a {db['t_phase_ns']:.0f} ns phase. "
+                "Settling, slewing and the OTAs' nonlinearity are left to the OTA's budget "
+                "(blocks/ota/datasheet.yaml) and measured by the THD bench."),
+            "phases": (
+                "Phases from the master clock: cross-coupled NOR gates, each phase delayed "
+                "through two long-channel inverters to its d-phase, and the other NOR fed from the "
+                "d-phase through two more, so phi2 rises only after phi1d has fallen (and back). "
+                "B4 is clocked by phase 1 (pin seqclk), so a select never changes between a "
+                "branch's sample and its transfer."),
+            "bench": (
+                f"thd: a start from listed initial conditions (the ideal steady state after step "
+                f"15 on both integrators, virtual grounds at vcm, each CMFB node at {CMFB_IC_V} "
+                f"V), phase 1 held {T_HOLD_US:g} us; the window opens after "
+                f"{ic_settle_clocks()} clocks (a residual of 5 % decays below "
+                f"{SETTLE_RESOLUTION:g} of the fundamental at the pole radius "
+                f"{fd.pole_radius(caps):.5f} per clock, plus one period to measure it) and the run "
+                f"fails unless the measured period-to-period residual over the window is below "
+                f"{SETTLE_RESOLUTION:g}. Each OTA's bias: an ideal 10 uA source with 1 pF on the pin."),
+        },
+        "figures": figs,
+        "stretch": {"S1": {"figure": "thd_db", "max": s1["value"]},
+                    "S2": {"figure": "sfdr_db", "min": s2["value"]}},
+    }
+    return ds
+
+
+def write_datasheet(path=None):
+    import yaml
+    path = Path(path) if path else HERE / "datasheet.yaml"
+    text = ("# B3 biquad budget and its derivation. Generated by `python3 blocks/biquad/sizing.py`; "
+            "do not edit.\n" + yaml.safe_dump(_plain(datasheet()), sort_keys=False, width=100))
+    path.write_text(text)
+    return path
+
+
+def _plain(x):
+    if isinstance(x, dict):
+        return {k: _plain(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_plain(v) for v in x]
+    if hasattr(x, "item"):
+        return x.item()
+    return x
+
+
+if __name__ == "__main__":
+    print(f"wrote {write_datasheet()}")

@@ -22,6 +22,8 @@ DC operating point (AC and DC benches, the start of every transient here and in 
 bench-only DC loop on it (an ideal loop behind a very large inductor: closed at DC, open at every
 frequency of interest and during the transient). In use it is left open.
 """
+import functools
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -41,21 +43,57 @@ R5_SUPPLY_MAX_UA = SPEC["r5_supply_max_ua"]
 VCM = VDD / 2                 # output and input common mode: mid-supply
 
 # ---------------------------------------------------------------------------------------------
-# 1. The biquad's needs (estimates until B3 is sized)
-T_NONOVERLAP_NS = 10.0        # estimate; B4 sets the real non-overlap
+# 1. The biquad's needs: B3's capacitors as blocks/biquad/sizing.py sizes them; the parasitics,
+# the non-overlap and the external load are still estimates
+T_NONOVERLAP_NS = 10.0        # estimate; the biquad's clock generator sets the real non-overlap
 T_EDGE_NS = 1.0               # clock edges in the benches
-# Fleischer-Laker low-pass biquad of the thesis (Practical Design of Analog Sinewave Generators,
-# section 3.3.2 A, Table 3.10): normalised capacitors, f0 = fclk/16, Q = 5, 6 dB peak. B3 (the OXSTEP biquad)
-# has the same f0/fclk, Q and peak gain, so the same ratios serve as estimates until B3 sizes its own.
-CAP_RATIOS = {"CA": 5.194, "CB": 12.749, "CC": 1.0, "CD": 2.574, "CF": 1.014, "CJ": 2.0}
-Q_BIQUAD = 5.0
-C_UNIT_FF = 100.0             # unit capacitor (estimate, see derivation)
+BIQUAD_DIR = Path(__file__).resolve().parent.parent / "biquad"
+# Before B3 was sized this budget took the thesis's Table 3.10 ratios (Practical Design of Analog
+# Sinewave Generators, section 3.3.2 A; not dynamic-range scaled) with a 100 fF unit capacitor and
+# an assumed topology (integrator 1: feedback CD, inputs CJ and CC, load CA; integrator 2: feedback
+# CB, inputs CA and CF, load CC and the output). Its numbers (worst: integrator 1), kept so the
+# change can be read (UGF, slew and gain: the limits of datasheet.yaml then):
+BUDGET_BEFORE_B3 = {
+    "ratios": {"CA": 5.194, "CB": 12.749, "CC": 1.0, "CD": 2.574, "CF": 1.014, "CJ": 2.0},
+    "c_unit_ff": 100.0, "beta": 0.4238, "c_l_ff": 700.6, "c_leff_ff": 849.0,
+    "c_leff_over_beta_ff": 2003.0, "ugf_min_mhz": 17.2, "gm_min_us": 91.0, "slew_min": 6.7,
+    "gain_min_db": 61.6, "k_q": 24.0}
+
+
+@functools.lru_cache(maxsize=1)
+def biquad_sizing():
+    """blocks/biquad/sizing.py as a module. Its folder goes on sys.path (as B3 puts it there for
+    its filter_design); the file is loaded under its own name, since a plain `import sizing` would
+    take whichever sizing.py (this one or B3's) is first on sys.path or already imported."""
+    if str(BIQUAD_DIR) not in sys.path:
+        sys.path.insert(0, str(BIQUAD_DIR))
+    spec = importlib.util.spec_from_file_location("oxstep_ota_uses_biquad_sizing",
+                                                  BIQUAD_DIR / "sizing.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@functools.lru_cache(maxsize=1)
+def biquad_caps():
+    """B3's numbers this budget uses: its ratios after dynamic-range scaling, its unit capacitor,
+    and its capacitors as drawn (fF, kit model typical; CJ = the largest branch CJ4)."""
+    bq = biquad_sizing()
+    _, scaled, k = bq.ratios()
+    unit = bq.unit_capacitor()
+    drawn = bq.capacitors()
+    c = {name: drawn[name]["c_ff"] for name in ("CA", "CB", "CC", "CD", "CF")}
+    c["CJ"] = drawn["CJ4"]["c_ff"]
+    return {"ratios": scaled, "scale_k": k, "c_unit_ff": unit["cu_ff"], "unit_side_um": unit["side_um"],
+            "c_ff": c, "cj1_ff": drawn["CJ1"]["c_ff"],
+            "cj1_area_um2": sum(unit["side_um"] * l for l in drawn["CJ1"]["cells"]),
+            "q": bq.Q_POLE, "f_ratio": bq.F_RATIO}
 CMIM_FF_PER_UM2 = 1.5         # kit notes: cap_cmim 1.50 fF/um2 typical
 CMIM_PAIR_SIGMA_10X10 = 0.13  # kit notes: measured pair ratio sigma (%) of 10x10 um cmim
-C_PAR_VG_FF = 30.0            # estimate: switches and wiring at each virtual ground
-C_IN_OTA_FF = 20.0            # estimate: the OTA's own input capacitance (input pair, L=1 um)
-C_WIRE_OUT_FF = 30.0          # estimate: wiring and switch parasitics at each output
-C_EXT_LOAD_FF = 200.0         # estimate: what the biquad's output drives (probe/evaluator input)
+C_PAR_VG_FF = 30.0            # estimate (still): switches and wiring at each virtual ground
+C_IN_OTA_FF = 20.0            # estimate (still): the OTA's own input capacitance (input pair, L=1 um)
+C_WIRE_OUT_FF = 30.0          # estimate (still): wiring and switch parasitics at each output
+C_EXT_LOAD_FF = 200.0         # estimate (still): what the biquad's output drives (probe/evaluator input)
 SWING_MARGIN_V = 0.1          # block budget: swing margin over R1's output level (derivation)
 SETTLE_ACCURACY = 1e-3        # settle to 0.1 % within one phase
 LINEAR_SETTLE_SHARE = 0.5     # share of the phase given to small-signal settling
@@ -112,30 +150,51 @@ def operating_points():
     return out
 
 
+def check_hold_covered(worst, hold):
+    """The step bench settles the worst phase-2 integrator; integrator 2's phase 1 (holding V2
+    while CA samples it) must be faster (smaller C_Leff/beta), or the bench does not cover it."""
+    if not hold["c_over_beta"] < worst["c_over_beta"]:
+        raise SizingError(f"integrator 2's phase 1 (CA sampling V2): C_Leff/beta "
+                          f"{hold['c_over_beta']:.0f} fF not below the worst phase-2 integrator's "
+                          f"{worst['c_over_beta']:.0f} fF: the step bench does not cover it")
+    return True
+
+
 def derive():
     """Every number of the budget, with the arithmetic that gives it. Returns a dict."""
-    r = CAP_RATIOS
-    cu = C_UNIT_FF
+    b3 = biquad_caps()
+    c = b3["c_ff"]
+    cu = b3["c_unit_ff"]
     period_ns = 1e9 / FCLK_HZ
     t_phase_ns = period_ns / 2 - T_NONOVERLAP_NS
-    # unit capacitor: matching of the smallest array element CJ*sin(pi/8)
-    c_small = r["CJ"] * math.sin(math.pi / 8) * cu
-    area_small = c_small / CMIM_FF_PER_UM2
+    # unit capacitor (B3's): matching of the smallest array element CJ1 = CJ sin(pi/8) as drawn
+    c_small = b3["cj1_ff"]
+    area_small = b3["cj1_area_um2"]
     sigma_small = CMIM_PAIR_SIGMA_10X10 / math.sqrt(2) * math.sqrt(100.0 / area_small)
     ktc_uv = math.sqrt(1.380649e-23 * 300.15 / (cu * 1e-15)) * 1e6
-    # integrator 1: feedback CD, inputs CJ (array at its largest level) and CC; loads CA
     cp = C_PAR_VG_FF + C_IN_OTA_FF
-    cmfb_load = 2 * (C1_SIDE_UM ** 2) * CMIM_FF_PER_UM2      # C2 always, C1 in phi2
-    i1 = {"cf": r["CD"] * cu, "cin": (r["CJ"] + r["CC"]) * cu, "cp": cp}
-    i1["cl"] = r["CA"] * cu + C_WIRE_OUT_FF + cmfb_load
-    i2 = {"cf": r["CB"] * cu, "cin": (r["CA"] + r["CF"]) * cu, "cp": cp}
-    i2["cl"] = r["CC"] * cu + C_EXT_LOAD_FF + C_WIRE_OUT_FF + cmfb_load
-    for i in (i1, i2):
+    c2 = C2_SIDE_UM ** 2 * CMIM_FF_PER_UM2
+    cmfb_load = c2 + C1_SIDE_UM ** 2 * CMIM_FF_PER_UM2      # C2 always, C1 in phi2
+    # B3's topology (blocks/biquad/filter_design.py), per side; both integrators settle in phase 2.
+    # Integrator 1: feedback CD; at its virtual ground one array branch (at most CJ) and CA; its
+    # output drives CC into integrator 2's virtual ground (taken as ground: the larger load)
+    i1 = {"cf": c["CD"], "cin": c["CJ"] + c["CA"], "cp": cp}
+    i1["cl"] = c["CC"] + C_WIRE_OUT_FF + cmfb_load
+    # Integrator 2: CB and, in phase 2, CF beside it (both from the output to the virtual ground:
+    # the feedback); CC at the virtual ground; the output drives the external load
+    i2 = {"cf": c["CB"] + c["CF"], "cin": c["CC"], "cp": cp}
+    i2["cl"] = C_EXT_LOAD_FF + C_WIRE_OUT_FF + cmfb_load
+    # Integrator 2 in phase 1 holds V2 while CA samples it: feedback CB alone, nothing switched to
+    # its virtual ground, load CA, the external load and C2
+    i2h = {"cf": c["CB"], "cin": 0.0, "cp": cp}
+    i2h["cl"] = c["CA"] + C_EXT_LOAD_FF + C_WIRE_OUT_FF + c2
+    for i in (i1, i2, i2h):
         i["beta"] = i["cf"] / (i["cf"] + i["cin"] + i["cp"])
         i["cleff"] = i["cl"] + i["cf"] * (1 - i["beta"])
         i["c_over_beta"] = i["cleff"] / i["beta"]
     worst = i1 if i1["c_over_beta"] >= i2["c_over_beta"] else i2
-    worst_name = "integrator 1 (feedback CD)" if worst is i1 else "integrator 2 (feedback CB)"
+    worst_name = "integrator 1 (feedback CD)" if worst is i1 else "integrator 2 (feedback CB+CF)"
+    check_hold_covered(worst, i2h)
     n_tau = math.log(1 / SETTLE_ACCURACY)
     tau_ns = LINEAR_SETTLE_SHARE * t_phase_ns / n_tau
     f_cl_mhz = 1e3 / (2 * math.pi * tau_ns)
@@ -144,8 +203,8 @@ def derive():
     slew_min = STEP_BIG_V / (SLEW_SHARE * t_phase_ns * 1e-3)        # V/us, differential
     # finite gain: each integrator's pole moves to 1 - (1-beta)/(beta A); the biquad's damping
     # term (omega0 T / Q) grows by the sum, so dQ/Q = Q/(omega0 T) * sum((1-beta)/beta) / A
-    w0t = 2 * math.pi / 16
-    k_q = Q_BIQUAD / w0t * sum((1 - i["beta"]) / i["beta"] for i in (i1, i2))
+    w0t = 2 * math.pi * b3["f_ratio"]
+    k_q = b3["q"] / w0t * sum((1 - i["beta"]) / i["beta"] for i in (i1, i2))
     a_min = k_q / (R2_LIMIT * R2_SHARE_FINITE_GAIN)
     gain_min_db = math.ceil(20 * math.log10(a_min) * 10) / 10
     swing = VOUT_PK_DIFF + SWING_MARGIN_V
@@ -153,9 +212,10 @@ def derive():
     cl_step_ext = worst["cl"] - cmfb_load
     cl_ac = cl_step_ext + worst["cf"] * (1 - worst["beta"])
     return {
-        "period_ns": period_ns, "t_phase_ns": t_phase_ns, "c_unit_ff": cu,
+        "period_ns": period_ns, "t_phase_ns": t_phase_ns, "c_unit_ff": cu, "b3": b3,
         "c_small_ff": c_small, "sigma_small_pct": sigma_small, "ktc_uv": ktc_uv,
-        "i1": i1, "i2": i2, "worst": worst, "worst_name": worst_name, "cmfb_load_ff": cmfb_load,
+        "i1": i1, "i2": i2, "i2_hold": i2h, "worst": worst, "worst_name": worst_name,
+        "cmfb_load_ff": cmfb_load,
         "n_tau": n_tau, "tau_ns": tau_ns, "f_cl_mhz": f_cl_mhz, "ugf_min_mhz": ugf_min,
         "gm_min_us": gm_min_us, "slew_min": slew_min, "k_q": k_q, "a_min": a_min,
         "gain_min_db": gain_min_db, "swing_min": swing, "cl_step_ext_ff": cl_step_ext,
@@ -532,25 +592,39 @@ def datasheet():
                 f"C_Leff = C_L + C_f(1-beta) = {i['cleff']:.1f} fF; C_Leff/beta = "
                 f"{i['c_over_beta']:.0f} fF")
 
+    b3, old = dv["b3"], BUDGET_BEFORE_B3
+    r, c = b3["ratios"], b3["c_ff"]
+    rat = ", ".join(f"{k} {r[k]:.3f}" for k in ("CA", "CB", "CC", "CD", "CF", "CJ"))
+    drawn = ", ".join(f"{k} {c[k]:.1f}" for k in ("CA", "CB", "CC", "CD", "CF", "CJ"))
     caps = (
-        f"Biquad: the thesis's fully differential Fleischer-Laker low-pass (Practical Design of "
-        f"Analog Sinewave Generators, section 3.3.2 A, Table 3.10: CA {CAP_RATIOS['CA']}, CB "
-        f"{CAP_RATIOS['CB']}, CC 1, CD {CAP_RATIOS['CD']}, CF {CAP_RATIOS['CF']}, CJ 2; f0 = fclk/16, "
-        f"Q = 5, 6 dB peak), the same f0/fclk and Q as B3's; its ratios are ESTIMATES until B3 is "
-        f"sized. Input array (section 3.3.2 B): C_jk = CJ sin(k pi/8), k = 1..4. Unit capacitor "
-        f"C_u = {cu:.0f} fF (estimate): the smallest array element CJ sin(pi/8) = "
-        f"{dv['c_small_ff']:.1f} fF ({dv['c_small_ff'] / CMIM_FF_PER_UM2:.0f} um2 of cap_cmim) has a "
-        f"sigma of {dv['sigma_small_pct']:.2f} % from the kit notes' 0.13 % pair sigma at 10x10 um "
-        f"(the thesis asks below 1 % step error for 70 dB); kT/C of C_u is "
-        f"{dv['ktc_uv']:.0f} uV rms, far below a coherent FFT bin's level at -62 dBc (S2). "
-        f"Parasitics (estimates): {C_PAR_VG_FF:.0f} fF switches and wiring plus "
+        f"Biquad: B3 as sized by blocks/biquad/sizing.py, the fully differential Fleischer-Laker "
+        f"low-pass of blocks/biquad/filter_design.py (Practical Design of Analog Sinewave "
+        f"Generators, section 3.3.2 A: f0 = fclk/16, Q = {b3['q']:g}, 6 dB at f0), its ratios after "
+        f"dynamic-range scaling (CD and CC times {b3['scale_k']:.3f}): {rat}. Unit capacitor C_u = "
+        f"{cu:.1f} fF (B3's: the smallest {b3['unit_side_um']:g} um square cap_cmim that keeps the "
+        f"kT/C noise within its budget per FFT bin); drawn per side (kit model, typical, fF): "
+        f"{drawn} (CJ: the largest branch CJ4). Input array (section 3.3.2 B): C_jk = CJ "
+        f"sin(k pi/8), k = 1..4; the smallest, CJ1 = {dv['c_small_ff']:.1f} fF "
+        f"({b3['cj1_area_um2']:.0f} um2 of cap_cmim), has a sigma of {dv['sigma_small_pct']:.2f} % "
+        f"from the kit notes' 0.13 % pair sigma at 10x10 um (the thesis asks below 1 % step error "
+        f"for 70 dB); kT/C of C_u is {dv['ktc_uv']:.0f} uV rms. "
+        f"Parasitics, still estimates: {C_PAR_VG_FF:.0f} fF switches and wiring plus "
         f"{C_IN_OTA_FF:.0f} fF OTA input at each virtual ground; {C_WIRE_OUT_FF:.0f} fF at each "
-        f"output; the CMFB capacitors C2 (always) and C1 (phase 2) add "
-        f"{dv['cmfb_load_ff']:.0f} fF per output; the biquad output drives an estimated "
-        f"{C_EXT_LOAD_FF:.0f} fF.")
-    worst_txt = (f"{integ('Integrator 1 (feedback CD; inputs CJ at its largest level and CC; load CA)', i1)}. "
-                 f"{integ('Integrator 2 (feedback CB; inputs CA and CF; load CC and the output)', i2)}. "
-                 f"Worst (largest C_Leff/beta, slowest): {dv['worst_name']}.")
+        f"output; the biquad output drives an estimated {C_EXT_LOAD_FF:.0f} fF. The CMFB "
+        f"capacitors in the OTA's cell, C2 (always) and C1 (phase 2), add "
+        f"{dv['cmfb_load_ff']:.0f} fF per output. Before B3 was sized this budget used estimates: "
+        f"Table 3.10's ratios unscaled (" + ", ".join(f"{k} {v:g}" for k, v in old["ratios"].items())
+        + f"), C_u {old['c_unit_ff']:g} fF and an assumed topology (integrator 1: inputs CJ and "
+        f"CC, load CA; integrator 2: inputs CA and CF, load CC and the output); worst integrator 1 "
+        f"with beta {old['beta']:g}, C_L {old['c_l_ff']:g} fF, C_Leff {old['c_leff_ff']:g} fF, "
+        f"C_Leff/beta {old['c_leff_over_beta_ff']:g} fF, UGF >= {old['ugf_min_mhz']:g} MHz, gm >= "
+        f"{old['gm_min_us']:g} uS, slew >= {old['slew_min']:g} V/us, gain >= "
+        f"{old['gain_min_db']:g} dB.")
+    worst_txt = (f"{integ('Integrator 1 in phase 2 (feedback CD; at its virtual ground CJ at its largest level and CA; load CC into integrator 2, whose virtual ground is taken as ground)', i1)}. "
+                 f"{integ('Integrator 2 in phase 2 (feedback CB with CF beside it; at its virtual ground CC; load the output)', i2)}. "
+                 f"Worst (largest C_Leff/beta, slowest): {dv['worst_name']}. "
+                 f"{integ('Integrator 2 in phase 1, holding V2 while CA samples it (feedback CB; nothing switched to its virtual ground; load CA, the output and C2)', dv['i2_hold'])}: "
+                 f"faster than the worst, so the phase-2 budget holds it.")
     settle = (f"fclk = {FCLK_HZ / 1e6:g} MHz, period {dv['period_ns']:.1f} ns; one phase minus an "
               f"estimated {T_NONOVERLAP_NS:g} ns non-overlap: t_phase = {tph:.1f} ns. Settling to "
               f"0.1 % takes ln(1000) = {dv['n_tau']:.2f} time constants; half of t_phase goes to "
@@ -695,7 +769,7 @@ def datasheet():
                                   "of 2 in the ratio C2/(C1+C2) moves the prediction by about 3 "
                                   "periods",
             "derivation": (f"The biquad's tone settles with its envelope time constant Q/(pi f0) = "
-                           f"{Q_BIQUAD / (math.pi * FCLK_HZ / 16) * 1e6:.0f} us; the CMFB must "
+                           f"{dv['b3']['q'] / (math.pi * FCLK_HZ * dv['b3']['f_ratio']) * 1e6:.0f} us; the CMFB must "
                            f"recover from a start-up error well inside it: {CMFB_SETTLE_MAX_US:g} us.")},
         "supply_current_ua": {
             "description": "current from the 1.2 V supply, the bench's ibias source included",

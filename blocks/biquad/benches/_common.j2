@@ -46,7 +46,10 @@ adac [dsel1 dsel2 dsel3 dsel4 dsign dframe] [sel1 sel2 sel3 sel4 sign frame] dac
 Xbq outp outn refp refn vcm clk seqclk sel1 sel2 sel3 sel4 sign ibias1 ibias2 vdd vss biquad
 {%- endmacro %}
 
-{% macro options() -%}
+{% macro options(method='trap') -%}
 set num_threads=1
-option method=trap xtrtol=7
+* gmin 1e-10 S (the default 1e-12 left ngspice's timestep collapsing at a clock edge at one corner
+* in three; 1e-10 S across a 1 pF integrating capacitor moves its pole by 6e-5 per clock, against
+* the design's 0.038)
+option method={{ method }} xtrtol=7 gmin=1e-10
 {%- endmacro %}

@@ -8,8 +8,7 @@ Vclk clk 0 PULSE({{ vdd }} 0 {{ t_hold_us }}u {{ edge_ns }}n {{ edge_ns }}n {{ c
 .ic v(xbq.v1p)={{ '%.9f' % ic.v1p }} v(xbq.v1n)={{ '%.9f' % ic.v1n }} v(outp)={{ '%.9f' % ic.outp }} v(outn)={{ '%.9f' % ic.outn }}
 .ic v(xbq.cmfb1)={{ ic.cmfb }} v(xbq.cmfb2)={{ ic.cmfb }}
 .control
-set num_threads=1
-option method=gear xtrtol=7
+{{ c.options('gear') }}
 * a few clocks by the gear rule at a 0.5 ns step cap; the gaps timed by ngspice's meas on the
 * last four clocks (the thd bench times them in Python on its own trapezoidal run)
 tran 0.5n {{ '%.4f' % (t_hold_us + 8 * period_ns * 1e-3) }}u 0 0.5n
