@@ -16,6 +16,9 @@ STEPS = netlist sim layout drc guardring lvs pex pexsim check
 # pytest workers: one per core (pytest-xdist); each test file stays on one worker
 TEST_WORKERS ?= $(JOBS)
 NOW = date +%s
+# a recipe over $(BLOCK) fails when there is no block (`python3 -m oxstep blocks` failed: a loop, a
+# use of no block, an unreadable block.yaml), never runs nothing and passes
+NEED_BLOCKS = test -n "$(strip $(BLOCK))" || { echo "no blocks: python3 -m oxstep blocks failed or found none"; exit 1; }
 
 .PHONY: all flow test unmet datasheet faults clean setup rtl cosim $(STEPS)
 
@@ -28,7 +31,7 @@ setup:
 
 all: setup
 	$(MAKE) --no-print-directory flow FORM=full
-	@set -e; for b in $(BLOCK); do $(OX) datasheet --block $$b --form full; done
+	@set -e; $(NEED_BLOCKS); for b in $(BLOCK); do $(OX) datasheet --block $$b --form full; done
 	$(MAKE) --no-print-directory faults
 	$(OX) unmet --block $(firstword $(BLOCK))
 
@@ -38,14 +41,14 @@ faults:
 
 # every step of every block (BLOCK narrows it), each step's time printed
 flow:
-	@set -e; for b in $(BLOCK); do for s in $$($(OX) steps $$b); do \
+	@set -e; $(NEED_BLOCKS); for b in $(BLOCK); do steps=$$($(OX) steps $$b); for s in $$steps; do \
 	  echo "=== $$s ($$b, $(FORM) corners)"; t0=$$($(NOW)); \
 	  $(OX) $$s --block $$b --form $(FORM) --jobs $(JOBS); \
 	  echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; \
 	done; done
 
 $(STEPS) rtl cosim datasheet:
-	@set -e; for b in $(BLOCK); do $(OX) $@ --block $$b --form $(FORM) --jobs $(JOBS) $(LVS_OPTS); done
+	@set -e; $(NEED_BLOCKS); for b in $(BLOCK); do $(OX) $@ --block $$b --form $(FORM) --jobs $(JOBS) $(LVS_OPTS); done
 
 unmet:
 	$(OX) unmet --block $(firstword $(BLOCK))

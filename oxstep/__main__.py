@@ -25,13 +25,15 @@ def list_main(argv):
     """python3 -m oxstep blocks: every block in dependency order; python3 -m oxstep steps B: the
     flow's steps of block B (oxstep.kit.block_steps)."""
     from . import kit
-    if argv[0] == "blocks":
-        print(" ".join(kit.blocks_in_order()))
-    else:
-        if len(argv) != 2:
-            print("usage: python3 -m oxstep steps <block>")
-            return 2
-        print(" ".join(kit.block_steps(argv[1])))
+    if argv[0] == "steps" and len(argv) != 2 or argv[0] == "blocks" and len(argv) != 1:
+        print("usage: python3 -m oxstep blocks | python3 -m oxstep steps <block>", file=sys.stderr)
+        return 2
+    try:
+        out = kit.blocks_in_order() if argv[0] == "blocks" else kit.block_steps(argv[1])
+    except kit.KitError as e:
+        print(f"oxstep {argv[0]}: FAIL: {e}", file=sys.stderr)
+        return 2
+    print(" ".join(out))
     return 0
 
 

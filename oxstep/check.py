@@ -301,8 +301,9 @@ def result_figures(data, block, source, corner):
 
 def evaluate_stretch(datasheet, figs, problems):
     """The specification's stretch rows (datasheet.yaml `stretch: {id: {figure, min|max}}`),
-    judged on the values of their figure at every corner and source: printed, gating nothing. A
-    garbled entry or a stretch row of a figure the datasheet does not have is a problem (fails)."""
+    judged on the values of their figure at every corner and source: printed, gating nothing; a
+    value that was not read is 'not judged' and the row is then not met. A garbled entry or a
+    stretch row of a figure the datasheet does not have is a problem (fails)."""
     out = {}
     st = datasheet.get("stretch") if isinstance(datasheet, dict) else None
     if st is None:
@@ -311,7 +312,7 @@ def evaluate_stretch(datasheet, figs, problems):
         problems.append("datasheet.yaml: stretch is not a mapping")
         return out
     for sid, e in st.items():
-        if not isinstance(e, dict) or e.get("figure") not in figs:
+        if not isinstance(e, dict) or not isinstance(e.get("figure"), str) or e["figure"] not in figs:
             problems.append(f"stretch {sid}: no figure of the datasheet named")
             continue
         lo, hi = e.get("min"), e.get("max")
@@ -322,7 +323,8 @@ def evaluate_stretch(datasheet, figs, problems):
         verd, vals = {}, {}
         for s, byc in f["values"].items():
             for c, v in byc.items():
-                if v is None:
+                if v is None:       # not read: not judged, so the row is not met
+                    verd[f"{s}:{c}"] = "not judged"
                     continue
                 ok, _ = judge(v, lo, hi)
                 vals[f"{s}:{c}"] = v
@@ -686,41 +688,54 @@ def block_scope(block, blocks_dir=None):
     raise CheckError(f"{block}/block.yaml: views {views!r} (only [schematic] or none)")
 
 
-def run_rtl(block, build_dir=None):
+def run_rtl(block, build_dir=None, blocks_dir=None):
     """An RTL block's check: its testbench report (rtl.json) passed and its d_cosim model
-    (cosim.json) was built from the RTL files as they are now (SHA-256 of each)."""
-    from . import rtl as rtl_mod
+    (cosim.json) passed and was built from the RTL files as they are now (SHA-256 of each); a
+    report that is missing, garbled or not a mapping fails its gate."""
     bdir = (Path(build_dir) if build_dir else kit.build_root()) / block
+    src = (Path(blocks_dir) if blocks_dir else kit.blocks_dir()) / block
     rep = {"block": block, "form": None, "corners": [], "sources": [], "figures": {},
            "scope": {"rtl": True, "signoff": True}, "gates": {}, "problems": [], "misses": 0}
     try:
-        info = kit.read_block_yaml(kit.blocks_dir() / block / "block.yaml")
-        want = {str(f): kit.sha256(kit.blocks_dir() / block / f) for f in info.get("rtl") or []}
+        info = kit.read_block_yaml(src / "block.yaml")
+        files = info.get("rtl")
+        if not isinstance(files, list) or not all(isinstance(f, str) and f for f in files):
+            raise CheckError("block.yaml: rtl is not a list of files")
+        want = {f: kit.sha256(src / f) for f in files}
         if not want:
             raise CheckError("block.yaml names no rtl files")
-    except (kit.KitError, OSError) as e:
+    except (kit.KitError, OSError, CheckError) as e:
         rep["problems"].append(str(e))
         rep["pass"] = False
         return rep
     for name in ("rtl", "cosim"):
         try:
             d = read_json(bdir / name / f"{name}.json")
-            got = dict(d.get("rtl") or {})
+            if not isinstance(d, dict):
+                raise CheckError(f"{name}.json is not a mapping")
             if d.get("block") != block:
                 raise CheckError(f"{name}.json names block {d.get('block')!r}")
+            got = d.get("rtl")
+            if not isinstance(got, dict):
+                raise CheckError(f"{name}.json: rtl is not a mapping of file to SHA-256")
             if sorted(Path(k).name for k in got) != sorted(Path(k).name for k in want) or \
-                    sorted(got.values()) != sorted(want.values()):
+                    sorted(map(str, got.values())) != sorted(want.values()):
                 raise CheckError(f"{name}.json judged other RTL files than blocks/{block} holds now")
             if name == "rtl":
                 tb = info.get("testbench")
-                tb_sha = kit.sha256(kit.blocks_dir() / block / tb) if tb else None
-                if tb_sha is None or list((d.get("testbench") or {}).values()) != [tb_sha]:
-                    raise CheckError("rtl.json judged another testbench than block.yaml names now")
-            ok = d.get("passed") is True if name == "rtl" else (d.get("so_sha256") is not None)
-            if name == "cosim":
+                tb_sha = kit.sha256_or_none(src / tb) if isinstance(tb, str) and tb else None
+                tbs = d.get("testbench")
+                if tb_sha is None or not isinstance(tbs, dict) or list(tbs.values()) != [tb_sha]:
+                    raise CheckError("rtl.json judged another testbench than block.yaml names now "
+                                     "(or the testbench is missing)")
+            ok = d.get("passed") is True
+            err = f": {d['error']}" if d.get("error") else ""
+            why = "" if ok else f" (passed={d.get('passed')!r}{err})"
+            if name == "cosim" and ok:
                 so = bdir / f"{info.get('top', block)}.so"
-                ok = ok and so.is_file() and kit.sha256(so) == d.get("so_sha256")
-            note = f"{name}.json: {'pass' if ok else 'FAIL'}"
+                ok = d.get("so_sha256") is not None and so.is_file() and kit.sha256(so) == d["so_sha256"]
+                why = "" if ok else f" ({so.name} missing or not the library cosim.json names)"
+            note = f"{name}.json: {'pass' if ok else 'FAIL'}{why}"
         except CheckError as e:
             ok, note = False, f"{name}.json refused or unreadable: {e}"
         rep["gates"][name] = {"ok": ok, "note": note}
@@ -750,7 +765,7 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, f
         rep["pass"] = False
         return rep
     if scope == "rtl":
-        return run_rtl(block, build_dir)
+        return run_rtl(block, build_dir, bdir)
     if scope == "schematic":
         # no layout yet: the schematic figures only (the layout, its gates and the extracted
         # figures stand on the unmet list)
@@ -772,6 +787,7 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, f
     if only is not None:
         rep["scope"]["signoff"] = False
         rep["scope"]["corners_narrowed"] = list(corners)
+    if scope == "schematic":
         rep["scope"]["views"] = ["schematic"]
         rep["scope"]["note"] = ("schematic only (block.yaml views): the layout, DRC, LVS, "
                                 "extraction and the extracted figures are not built")
@@ -867,8 +883,12 @@ def render(rep):
     for sid, st in (rep.get("stretch") or {}).items():
         lim = limit_text(st["min"], st["max"], st.get("unit") or "")
         wst = "; ".join(f"worst {fmt(x['value'])} at {x['where']}" for x in st["worst"].values())
-        nmiss = sum(1 for v in st["verdicts"].values() if v != "meets")
-        state = "met" if st["met"] else f"MISSED at {nmiss} of {len(st['verdicts'])}"
+        nmiss = sum(1 for v in st["verdicts"].values() if v == "MISSES")
+        nnot = sum(1 for v in st["verdicts"].values() if v not in ("meets", "MISSES"))
+        n = len(st["verdicts"])
+        state = "met" if st["met"] else "; ".join(
+            ([f"MISSED at {nmiss} of {n}"] if nmiss else [])
+            + ([f"not judged at {nnot} of {n} (no value)"] if nnot or not n else []))
         lines.append(f"  STRETCH {sid} ({st['figure']} [{lim}], printed, gating nothing): "
                      f"{state}; {wst}")
     lines.append("")

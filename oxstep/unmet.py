@@ -288,10 +288,14 @@ def check_rows(block, blocks_dir, build_dir, notes):
             best.append(f"{s} {_fmt(x.get('value'))} at {x.get('corner')}")
         verds = [x for v in (f.get("verdicts") or {}).values() for x in v.values()]
         nmiss = sum(1 for x in verds if x == "MISS")
-        nerr = sum(1 for x in verds if x not in ("MISS", "pass"))
+        nerr = sum(1 for x in verds if x not in ("MISS", "pass", "reported"))
+        xverds = [x for v in (f.get("xverdicts") or {}).values() for x in v.values()]
+        ndis = sum(1 for x in xverds if x == "DISAGREE")
         parts = []
         if nmiss:
             parts.append(f"misses {lim} at {nmiss} of {len(verds)} runs")
+        if ndis:
+            parts.append(f"disagrees with its cross-check at {ndis} of {len(xverds)} runs")
         if nerr or not verds:
             parts.append(f"not run or unreadable at {nerr} of {len(verds)} runs (limit {lim})")
         reason = "; ".join(parts) + f" ({form})"
@@ -301,7 +305,8 @@ def check_rows(block, blocks_dir, build_dir, notes):
             reason += f"; tried: not recorded (spec/status.yaml blocks.{block}.{fid}.tried)"
         if note.get("reason"):
             reason += f"; {note['reason']}"
-        rows.append({"key": key, "met": f["pass"], "status": "MISS" if nmiss else "not run",
+        rows.append({"key": key, "met": f["pass"],
+                     "status": "MISS" if nmiss else "DISAGREE" if ndis else "not run",
                      "best": "worst " + "; ".join(worst) + (" -- best " + "; ".join(best) if best else "")
                      if worst else "not measured",
                      "reason": reason, "out_of_reach": note.get("out_of_reach")})

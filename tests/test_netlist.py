@@ -3,6 +3,7 @@ on a missing template, a sizing error, a pin left unconnected, a template whose 
 differs from block.yaml, and any element that is not one of the kit's devices (an ideal element
 planted in a copy of the block)."""
 import importlib.util
+import json
 import shutil
 from pathlib import Path
 
@@ -173,3 +174,121 @@ def test_the_blocks_netlists_hold_kit_devices_only():
 ])
 def test_foreign_elements_cases(text, bad):
     assert netlist.foreign_elements(text, "t", "spice") == bad
+
+
+# ---------------------------------------------------------------- instances of a used block
+
+LEAF_PINS = ["a", "b", "vss"]
+TOP_DEVICES = [
+    {"name": "C1", "kind": "cmim", "w_um": 5.0, "l_um": 5.0, "nets": {"top": "x", "bot": "y"}},
+    {"name": "L1", "kind": "block", "block": "leaf", "pins": LEAF_PINS,
+     "nets": {"a": "x", "b": "y", "vss": "vss"}},
+]
+SIZING_FROM_JSON = ('"""Test input: the devices of a made-up block, read from devices.json."""\n'
+                    "import json\nfrom pathlib import Path\n\n\ndef devices():\n"
+                    '    return json.loads((Path(__file__).parent / "devices.json").read_text())\n')
+
+
+@pytest.fixture
+def pair(tmp_path, monkeypatch):
+    """Made-up blocks `leaf` and `top` (top uses leaf; B3's templates), read through OXSTEP_BLOCKS."""
+    root = tmp_path / "blocks"
+    (root / "leaf").mkdir(parents=True)
+    (root / "leaf" / "block.yaml").write_text("# test input\nblock: leaf\nsubckt: leaf\n"
+                                              f"pins: [{', '.join(LEAF_PINS)}]\n")
+    top = root / "top"
+    top.mkdir()
+    (top / "block.yaml").write_text("# test input\nblock: top\nsubckt: top\npins: [x, y, vss]\n"
+                                    "uses: [leaf]\n")
+    (top / "sizing.py").write_text(SIZING_FROM_JSON)
+    (top / "devices.json").write_text(json.dumps(TOP_DEVICES))
+    for form in ("spice", "cdl"):
+        shutil.copy(REPO / "blocks" / "biquad" / f"biquad.{form}.j2", top / f"top.{form}.j2")
+    monkeypatch.setenv("OXSTEP_BLOCKS", str(root))
+    monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path / "build"))
+    return top
+
+
+def _devices(top, fn):
+    devs = json.loads((top / "devices.json").read_text())
+    fn(devs)
+    (top / "devices.json").write_text(json.dumps(devs))
+
+
+def test_instance_of_a_used_block_is_accepted(pair):
+    assert netlist.used_instances("top") == {"leaf": 3}
+    out = netlist.render("top")
+    for form, text in out.items():
+        assert "XL1 x y vss leaf" in text.splitlines()
+        assert netlist.foreign_elements(text, "top", form, {"leaf": 3}) == []
+        # without the used blocks, the instance is foreign
+        assert netlist.foreign_elements(text, "top", form) == ["XL1 x y vss leaf"]
+    assert netlist.step("top") == 0
+
+
+@pytest.mark.parametrize("form", ["spice", "cdl"])
+@pytest.mark.parametrize("line,ok", [
+    ("XL1 x y vss leaf", True),
+    ("XL1 x y leaf", False),                 # a pin too few
+    ("XL1 x y vss vss leaf", False),         # a pin too many
+    ("XL1 x y vss stem", False),             # a subcircuit not used
+    ("XL1 x y vss leaf m=2", False),         # a parameter on the instance
+    ("L1 x y vss leaf", False),              # not an instance line
+    ("XL1", False),
+])
+def test_foreign_elements_instances(form, line, ok):
+    text = f".subckt top x y vss\n{line}\n.ends top\n"
+    assert netlist.foreign_elements(text, "top", form, {"leaf": 3}) == ([] if ok else [line])
+
+
+@pytest.mark.parametrize("line", ["XL2 x y leaf", "XL2 x y vss vss leaf", "XL2 x y vss stem"])
+def test_instance_planted_in_a_template_fails(pair, capsys, line):
+    _edit(pair / "top.spice.j2", "{% endfor -%}\n", "{% endfor -%}\n" + line + "\n")
+    assert netlist.step("top") == 1
+    out = capsys.readouterr().out
+    assert "not a kit device" in out and line in out, out
+
+
+@pytest.mark.parametrize("fn,why", [
+    (lambda d: d[1].__setitem__("block", "stem"), "does not use"),
+    (lambda d: d[1].__setitem__("block", "top"), "does not use"),
+    (lambda d: d[1].pop("block"), "does not use"),
+    (lambda d: d[1].__setitem__("pins", ["a", "b"]), "differ from"),
+    (lambda d: d[1].__setitem__("pins", ["a", "b", "vss", "vdd"]), "differ from"),
+    (lambda d: d[1].__setitem__("pins", ["b", "a", "vss"]), "differ from"),
+    (lambda d: d[1].__setitem__("nets", {"b": "y", "a": "x", "vss": "vss"}), "differ from"),
+    (lambda d: d[1].__setitem__("nets", {"a": "x", "b": "y", "vss": "vss", "vdd": "x"}), "differ from"),
+])
+def test_render_refuses_a_block_instance(pair, capsys, fn, why):
+    _devices(pair, fn)
+    with pytest.raises(netlist.NetlistError, match=why):
+        netlist.render("top")
+    assert netlist.step("top") == 1
+    assert why in capsys.readouterr().out
+
+
+def test_render_refuses_an_instance_of_a_block_whose_pins_changed(pair):
+    leaf = pair.parent / "leaf" / "block.yaml"
+    leaf.write_text(leaf.read_text().replace("pins: [a, b, vss]", "pins: [a, b, vdd, vss]"))
+    with pytest.raises(netlist.NetlistError, match="differ from blocks/leaf/block.yaml"):
+        netlist.render("top")
+
+
+def test_render_refuses_a_use_of_a_missing_block(pair):
+    shutil.rmtree(pair.parent / "leaf")
+    with pytest.raises(netlist.NetlistError):
+        netlist.render("top")
+    with pytest.raises(netlist.NetlistError):
+        netlist.used_instances("top")
+
+
+def test_the_biquads_ota_instances_are_accepted():
+    """B3's netlists: kit devices and instances of the OTA it uses, with the OTA's pin count."""
+    inst = netlist.used_instances("biquad")
+    assert inst == {"ota": len(PINS)}
+    out = netlist.render("biquad")
+    for form, text in out.items():
+        lines = [l for l in text.splitlines() if l.split() and l.split()[-1] == "ota"]
+        assert len(lines) == 2, lines
+        assert netlist.foreign_elements(text, "biquad", form, inst) == []
+        assert sorted(netlist.foreign_elements(text, "biquad", form)) == sorted(lines)
