@@ -93,6 +93,17 @@ def call_figures(fig_fn, sizing, runs, corner):
     return fig_fn(sizing, runs)
 
 
+def bench_runs_at(sizing, bench, corner):
+    """A bench runs at every corner unless sizing.BENCH_CORNERS names it 'typical' (a long bench
+    the specification asks at the typical corner only, e.g. a power-up from the all-zero state)."""
+    only = getattr(sizing, "BENCH_CORNERS", {}).get(bench)
+    if only is None:
+        return True
+    if only != "typical":
+        raise BenchError(f"BENCH_CORNERS[{bench!r}] = {only!r}: only 'typical'")
+    return tuple(corner) == kit.TYPICAL
+
+
 def run_one(block, bench, ctx, run_dir):
     deck = render(block, bench, ctx)
     t0 = time.time()
@@ -140,6 +151,8 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
             cname = kit.corner_name(corner)
             ctx = corner_context(sizing, corner, source, netlist, used)
             for b in benches:
+                if not bench_runs_at(sizing, b, corner):
+                    continue
                 run_dir = sim_root / cname / b
                 tasks[(cname, b)] = pool.submit(run_one, block, b, ctx, run_dir)
         outcomes = {}
@@ -154,7 +167,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
         out_file = res_root / f"{cname}.json"
         if out_file.exists():
             out_file.unlink()
-        runs = {b: outcomes[(cname, b)] for b in benches}
+        runs = {b: outcomes[(cname, b)] for b in benches if (cname, b) in outcomes}
         errors = {b: str(r) for b, r in runs.items() if isinstance(r, Exception)}
         if errors:
             for b, e in errors.items():
@@ -183,9 +196,9 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
                        "uses": {b: {"netlist": str(used[b]), "netlist_sha256": used_sha[b]}
                                 for b in sorted(used)},
                        "form": form,
-                       "run_dirs": {b: runs[b]["run_dir"] for b in benches},
-                       "seconds": {b: runs[b]["seconds"] for b in benches},
-                       "raw": {b: runs[b]["results"] for b in benches}}}
+                       "run_dirs": {b: runs[b]["run_dir"] for b in runs},
+                       "seconds": {b: runs[b]["seconds"] for b in runs},
+                       "raw": {b: runs[b]["results"] for b in runs}}}
         out_file.write_text(json.dumps(doc, indent=1, sort_keys=True) + "\n")
         print(f"sim: {block} {source} {cname}: " +
               ", ".join(f"{k}={v:.4g}" for k, v in sorted(figures.items())))

@@ -383,9 +383,17 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
                   unit=unit, min=lo, max=hi,
                   crosscheck_tol=list(tol) if tol else None)
         ok_all = "error" not in fr
+        # a figure the datasheet asks at the typical corner only (corners: typical)
+        fc = entry.get("corners") if isinstance(entry, dict) else None
+        if fc not in (None, "typical"):
+            problems.append(f"figure {fid}: corners {fc!r} (only 'typical' or none)")
+            ok_all = False
+        fcorners = [c for c in corners if c == kit.corner_name(kit.TYPICAL)] \
+            if fc == "typical" else list(corners)
+        fr["corners"] = fcorners
         for s in sources:
             vals, xc, verd, xverd = {}, {}, {}, {}
-            for c in corners:
+            for c in fcorners:
                 data = results.get((s, c))
                 try:
                     try:
@@ -449,8 +457,8 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
                     verd[c] = f"ERROR: {e}"
                     ok_all = False
                     problems.append(f"{fid} {s} {c}: {e}")
-            fr["values"][s] = {c: vals.get(c) for c in corners}
-            fr["crosscheck"][s] = {c: xc.get(c) for c in corners}
+            fr["values"][s] = {c: vals.get(c) for c in fcorners}
+            fr["crosscheck"][s] = {c: xc.get(c) for c in fcorners}
             fr["verdicts"][s] = verd
             fr["xverdicts"][s] = xverd
             if vals and (lo is not None or hi is not None):
@@ -468,8 +476,8 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             bw, bv = best_for_limit(allv, lo, hi)
             fr["best_all"] = {"where": bw, "value": bv}
         agreed = sum(1 for s in sources for x in fr["xverdicts"][s].values() if x == "agree")
-        fr["pass"] = (ok_all and len(allv) == len(sources) * len(corners)
-                      and agreed == len(sources) * len(corners))
+        fr["pass"] = (ok_all and len(allv) == len(sources) * len(fcorners)
+                      and agreed == len(sources) * len(fcorners))
     rep["stretch"] = evaluate_stretch(datasheet, rep["figures"], problems)
     judges = {"drc": judge_drc, "lvs": judge_lvs, "pex": judge_pex, "guardring": judge_guardring}
     for name in [g for g in GATE_FILES if g in gates or g in BASE_GATES]:
@@ -834,6 +842,9 @@ def render(rep):
         for c in corners:
             row = [c]
             for f in figs.values():
+                if c not in f.get("corners", corners):
+                    row.append("(typical only)")
+                    continue
                 v = f["values"].get(s, {}).get(c)
                 verd = f["verdicts"].get(s, {}).get(c, "ERROR")
                 row.append(f"{fmt(v)} {verd}" if not verd.startswith("ERROR") else "ERROR")
@@ -849,6 +860,9 @@ def render(rep):
         for c in corners:
             row = [c]
             for f in figs.values():
+                if c not in f.get("corners", corners):
+                    row.append("-")
+                    continue
                 x = f["crosscheck"].get(s, {}).get(c)
                 xv = f.get("xverdicts", {}).get(s, {}).get(c, "ERROR")
                 row.append(f"{fmt(x)} {xv}" if not xv.startswith("ERROR") else f"{fmt(x)} {xv[:40]}")

@@ -31,6 +31,9 @@ class KitError(RuntimeError):
     """A tool, file or kit path that a step needs is missing."""
 
 
+TYPICAL = ("mos_tt", "cap_typ", "res_typ")
+
+
 def corner_name(corner):
     """('mos_tt', 'cap_typ', 'res_typ') -> 'mos_tt-cap_typ-res_typ'."""
     return "-".join(corner)

@@ -124,4 +124,26 @@ def figures(sizing, runs, corner=None):
     # non-overlap of the phases over the window
     fig["nonoverlap_ns"] = nonoverlap_ns(t, d, c["nonoverlap_level"] * c["vdd"], t_win)
     cross["nonoverlap_ns"] = runs["clocks"]["results"]["nonoverlap_min_ns"]
+    # the power-up from zero (typical corner only: sizing.BENCH_CORNERS)
+    if "powerup" in runs:
+        fig["powerup_drift_mv"] = powerup_drift_mv(c, runs["powerup"])
+        cross["powerup_drift_mv"] = runs["powerup"]["results"]["drift_meas_mv"]
     return fig, cross
+
+
+def powerup_drift_mv(c, run):
+    """Route 2 of the power-up figure: the largest change of any node over the last output
+    period, on ngspice's linearised grid (one point per clock, 0.1 us before each phase 2)."""
+    nodes = c["powerup_nodes"]
+    d = measure.load_wrdata(Path(run["run_dir"]) / "powerup.dat", [f"n{i}" for i in range(len(nodes))])
+    t = d["x"]
+    per = c["period_ns"] * 1e-9
+    t2 = c["powerup_t_stop_us"] * 1e-6
+    t1 = t2 - c["steps"] * per
+    if abs(t[-1] - t2) > 1e-12 or t[0] > t1:
+        raise measure.MeasureError(f"power-up grid ends at {t[-1]:.9g} s, not {t2:.9g} s")
+    worst = 0.0
+    for i in range(len(nodes)):
+        a, b = np.interp([t1, t2], t, d[f"n{i}"])
+        worst = max(worst, abs(b - a))
+    return worst * 1e3

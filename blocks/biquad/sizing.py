@@ -417,11 +417,41 @@ SETTLE_RESOLUTION = 1e-3     # the tone's residual transient at the window's sta
 SETTLE_MARGIN_CLOCKS = 16    # the residual is measured over one output period before the window
 CMFB_IC_V = 0.3              # listed initial condition of each OTA's CMFB node (its value in a
                              # 40 us run at the three CI corners: 0.300 to 0.302 V)
-TRAN_MAX_STEP_NS = 50.0
+TRAN_MAX_STEP_NS = 20.0      # step cap: at 50 ns ngspice's timestep collapsed at a clock edge at
+                             # one CI corner in three (the same decks at 20 and 25 ns ran through)
 POWERUP_RAMP_US = 5.0
-POWERUP_CLOCKS = 160
+POWERUP_CLOCKS = 160         # from zero the tone's per-period change falls as r^n: 0.2 V * 0.46 *
+                             # 0.9624^160 = 0.2 mV at the outputs
 DRIFT_LIMIT_MV = 1.0
+BENCH_CORNERS = {"powerup": "typical"}   # specification: the power-up bench at the typical corner
 NONOVERLAP_LEVEL = 0.2       # phases compared where they cross 20 % of VDD
+
+
+def powerup_nodes():
+    """Every node of B3 and of its two OTAs, as ngspice names them in the benches (instance xbq;
+    B3's pins are the bench's nets), the supplies and bench-driven pins left out."""
+    import importlib.util
+    driven = {"vdd", "vss", "vcm", "refp", "refn", "clk", "ibias1", "ibias2", "sel1", "sel2",
+              "sel3", "sel4", "sign"}
+    pins = ["outp", "outn", "refp", "refn", "vcm", "clk", "seqclk", "sel1", "sel2", "sel3",
+            "sel4", "sign", "ibias1", "ibias2", "vdd", "vss"]
+    nets = set()
+    otas = []
+    for dv in devices():
+        if dv["kind"] == "block":
+            otas.append(dv)
+            nets.update(dv["nets"].values())
+        else:
+            nets.update(dv["nets"].values())
+    out = [n if n in pins else f"xbq.{n}" for n in sorted(nets) if n not in driven]
+    spec = importlib.util.spec_from_file_location("oxstep_biquad_ota_sizing",
+                                                  HERE.parent / "ota" / "sizing.py")
+    ota = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ota)
+    ota_nets = sorted({n for dv in ota.devices() for n in dv["nets"].values()} - set(OTA_PINS))
+    for inst in otas:
+        out += [f"xbq.x{inst['name'].lower()}.{n}" for n in ota_nets]
+    return out
 
 
 def steady_state_ic():
@@ -441,12 +471,17 @@ def steady_state_ic():
     return v1, v2          # n = 3199: step 15 just transferred
 
 
+IC_RESIDUAL = 0.02           # the residual transient from the listed start, against A1: the first
+                             # period's change was 0.62 % (tt), 0.26 % (ss) and 0.38 % (ff) in 60 us
+                             # runs of the CI corners; the bench fails where it is not settled
+
+
 def ic_settle_clocks():
-    """Clocks before the window: the residual (assumed at most 5 % of A1 from a listed start at the
-    ideal steady state: the OTAs' finite gain, parasitics and the CMFB's own settling) decays as
-    r^n below SETTLE_RESOLUTION, plus one period to measure it."""
+    """Clocks before the window: the residual IC_RESIDUAL (the real circuit's steady state differs
+    from the ideal one the initial conditions list: the OTAs' finite gain, parasitics, the CMFB's
+    own settling) decays as r^n below SETTLE_RESOLUTION, plus one period to measure it."""
     _, caps, _ = ratios()
-    return clocks_to_settle(caps, SETTLE_RESOLUTION / 0.05) + SETTLE_MARGIN_CLOCKS
+    return clocks_to_settle(caps, SETTLE_RESOLUTION / IC_RESIDUAL) + SETTLE_MARGIN_CLOCKS
 
 
 def bench_context():
@@ -457,6 +492,9 @@ def bench_context():
     n_window = FFT_PERIODS * STEPS
     n_clocks = n_settle + n_window + 1
     t_stop_us = T_HOLD_US + n_clocks * per_ns * 1e-3
+    # power-up: phase 1 held until a whole number of clocks plus 0.1 us after the ramp, so that the
+    # bench's print grid (one point per clock) falls 0.1 us before each phase 2
+    pu_hold = math.ceil((POWERUP_RAMP_US + 1.0) / (per_ns * 1e-3)) * per_ns * 1e-3 + 0.1
     return {
         "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "vref": vref, "k0": k0(),
         "refp": VCM + vref / 2, "refn": VCM - vref / 2,
@@ -470,7 +508,9 @@ def bench_context():
         "sample_before_ns": 10.0, "steps": STEPS, "periods": FFT_PERIODS,
         "settle_resolution": SETTLE_RESOLUTION, "nonoverlap_level": NONOVERLAP_LEVEL,
         "powerup_ramp_us": POWERUP_RAMP_US, "powerup_clocks": POWERUP_CLOCKS,
-        "powerup_t_stop_us": POWERUP_RAMP_US + 1.0 + POWERUP_CLOCKS * per_ns * 1e-3,
+        "powerup_hold_us": pu_hold, "powerup_rst_us": pu_hold + per_ns / 4 * 1e-3,
+        "powerup_t_stop_us": pu_hold + POWERUP_CLOCKS * per_ns * 1e-3 - 0.1,
+        "powerup_nodes": powerup_nodes(),
         "drift_limit_mv": DRIFT_LIMIT_MV,
     }
 
@@ -617,6 +657,19 @@ def datasheet():
             "crosscheck_tol_why": "two integrations of the same edges (trapezoidal at 50 ns cap "
                                   "with breakpoints, gear at 0.5 ns)"},
     }
+    figs["powerup_drift_mv"] = {
+        "corners": "typical",
+        "description": "power-up from the all-zero state (supply ramp 0 to 1.2 V in "
+                       f"{POWERUP_RAMP_US:g} us, then {POWERUP_CLOCKS} clocks): the largest change "
+                       "of any node of B3 and its OTAs over the last output period, at the same "
+                       "instant of phase 1",
+        "unit": "mV", "max": DRIFT_LIMIT_MV, "bench": "powerup",
+        "derivation": "block budget: every node periodic at its operating point to 1 mV (the "
+                      "specification asks the power-up at the typical corner)",
+        "crosscheck": "the same nodes read by ngspice's meas at the two instants (route 1) against "
+                      "Python on ngspice's linearised grid (route 2)",
+        "crosscheck_tol": {"abs": 0.05},
+        "crosscheck_tol_why": "two interpolations of one run"}
     for h in range(2, 9):
         figs[f"h{h}_dbc"] = {
             "report": True, "description": f"harmonic {h} against the fundamental (coherent FFT)",
@@ -710,7 +763,7 @@ def datasheet():
                 f"thd: a start from listed initial conditions (the ideal steady state after step "
                 f"15 on both integrators, virtual grounds at vcm, each CMFB node at {CMFB_IC_V} "
                 f"V), phase 1 held {T_HOLD_US:g} us; the window opens after "
-                f"{ic_settle_clocks()} clocks (a residual of 5 % decays below "
+                f"{ic_settle_clocks()} clocks (a residual of {IC_RESIDUAL:.0%} decays below "
                 f"{SETTLE_RESOLUTION:g} of the fundamental at the pole radius "
                 f"{fd.pole_radius(caps):.5f} per clock, plus one period to measure it) and the run "
                 f"fails unless the measured period-to-period residual over the window is below "
