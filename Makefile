@@ -26,7 +26,7 @@ NEED_BLOCKS = test -n "$(strip $(BLOCK))" || { echo "no blocks: python3 -m oxste
 # with the machine and are checked, not installed.
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
-	@for t in ngspice klayout magic git; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@for t in ngspice klayout magic iverilog vvp verilator g++ git; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 
 all: setup

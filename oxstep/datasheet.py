@@ -3,9 +3,16 @@ limit, bench, cross-check and derivation; its values per corner for the schemati
 netlist with the worst values; the DRC, LVS and PEX verdicts; and the run that made them (command,
 corner set, git commit, date). A value that was not measured shows 'not run', never a number.
 
-Exit status: 0 when the datasheet is written with every figure measured at every corner of the
-form; 1 when something was not run or an input is missing (the file is still written when the
-datasheet.yaml can be read). Misses against the limits are shown and are the figure check's gate.
+The scope is the figure check's (oxstep.check.run): for a block whose block.yaml says
+`views: [schematic]` the schematic's figures only, and the datasheet says that the layout, its gates
+and the extracted figures were not run. A reported figure (report: true) shows its range, a figure
+asked at the typical corner only (corners: typical) says so at the other corners, and the
+specification's stretch rows are shown beside the figures (printed, gating nothing).
+
+Exit status: 0 when the datasheet is written with every figure of its scope measured at every
+corner of the form; 1 when something was not run or an input is missing (the file is still written
+when the datasheet.yaml can be read). Misses against the limits are shown and are the figure
+check's gate.
 """
 import datetime
 import re
@@ -44,19 +51,29 @@ def fmt(v):
 
 
 def _limit(f):
+    if f.get("report") and f.get("min") is None and f.get("max") is None:
+        return "reported (no limit)"
     if f.get("min") is None and f.get("max") is None:
         return "NO LIMIT"
     return check.limit_text(f.get("min"), f.get("max"), f.get("unit") or "")
 
 
-def _worst_text(f, source):
-    w = f["worst"].get(source)
-    if not w:
+def _worst_text(f, source, corners=None):
+    """The worst value(s) of a figure with a limit, the range of a reported one; the corners run."""
+    vals = {c: v for c, v in f["values"].get(source, {}).items() if v is not None}
+    if f.get("report") and vals:
+        (lc, lv), (hc, hv) = check.worst_low(vals), check.worst_high(vals)
+        text = f"range {fmt(lv)} at {lc} .. {fmt(hv)} at {hc}"
+    elif f["worst"].get(source):
+        text = "; ".join(f"{side} {fmt(x['value'])} at {x['corner']}"
+                         for side, x in f["worst"][source].items())
+    else:
         return "not run"
-    n = sum(1 for v in f["values"].get(source, {}).values() if v is not None)
     tot = len(f["values"].get(source, {}))
-    part = "" if n == tot else f" (only {n} of {tot} corners run)"
-    return "; ".join(f"{side} {fmt(x['value'])} at {x['corner']}" for side, x in w.items()) + part
+    part = "" if len(vals) == tot else f" (only {len(vals)} of {tot} corners run)"
+    if corners is not None and f.get("corners", corners) != list(corners):
+        part += " (typical corner only)"
+    return text + part
 
 
 def _verdict(f, sources):
@@ -68,18 +85,35 @@ def _verdict(f, sources):
         return "DISAGREES with its cross-check"
     if any(v != "agree" for v in xverds) or len(xverds) != len(verds):
         return "incomplete (cross-check not judged at some corners)"
-    if not verds or any(v != "pass" for v in verds):
+    if not verds or any(v not in ("pass", "reported") for v in verds):
         return "incomplete (not run at some corners)"
-    return "pass"
+    return "reported" if all(v == "reported" for v in verds) else "pass"
 
 
 def _cell(s):
     return str(s).replace("|", "\\|").replace("\n", " ").strip()
 
 
+def _stretch_state(st):
+    n = len(st["verdicts"])
+    nmiss = sum(1 for v in st["verdicts"].values() if v == "MISSES")
+    nnot = sum(1 for v in st["verdicts"].values() if v not in ("meets", "MISSES"))
+    if st["met"]:
+        return "met"
+    return "; ".join(([f"MISSED at {nmiss} of {n}"] if nmiss else [])
+                     + ([f"not judged at {nnot} of {n} (no value)"] if nnot or not n else []))
+
+
 def render(block, ds, rep, run_info, results, png=None):
     figs = ds.get("figures", {})
     srcs = rep["sources"]
+    scope = rep.get("scope", {})
+    # what this block's scope leaves out (block.yaml views: [schematic]), said wherever it shows
+    left_out = scope.get("note") or ("" if scope.get("signoff", True) else "a narrower check")
+    views = f" (block.yaml views: [{', '.join(scope['views'])}])" if scope.get("views") else ""
+    no_source = {s: (f"not run: no {s} netlist{views}" if views else f"not run: {left_out}")
+                 for s in check.SOURCES}
+    no_gate = f"no layout{views}" if views else left_out
     L = [f"# {block}: datasheet", "",
          f"Written by `{run_info['command']}` from `blocks/{block}/datasheet.yaml` (limits, benches, "
          f"derivations) and the results under `build/{block}/`. Do not edit by hand.", ""]
@@ -88,10 +122,16 @@ def render(block, ds, rep, run_info, results, png=None):
           f"| corner set | {rep['form']} ({len(rep['corners'])} corners) |",
           f"| git commit | {run_info['commit']} |",
           f"| date | {run_info['date']} |",
-          f"| figure check | {'PASS' if rep['pass'] else 'FAIL'} |"]
+          f"| figure check | {'PASS' if rep['pass'] else 'FAIL'}"
+          + ("" if scope.get("signoff", True) else " (not a sign-off: see scope)") + " |"]
+    if left_out:
+        L.append(f"| scope | {_cell(left_out)} |")
     for s in srcs:
         runs = sorted({scrub(r, run_info.get("roots", ())) for r in results.get(s, [])})
         L.append(f"| results, {s} | " + ("; ".join(_cell(r) for r in runs) if runs else "not run") + " |")
+    for s in check.SOURCES:
+        if s not in srcs:
+            L.append(f"| results, {s} | {_cell(no_source[s])} |")
     L.append("")
     cond = ds.get("conditions")
     if isinstance(cond, dict) and cond:
@@ -107,9 +147,19 @@ def render(block, ds, rep, run_info, results, png=None):
         L.append(f"| {fid} | {_cell(e.get('description', ''))} | {_limit(f)} | {_cell(e.get('bench', ''))} | "
                  f"{_cell(e.get('crosscheck', ''))} | "
                  f"{check.tol_text(tuple(f['crosscheck_tol']), f.get('unit') or '') if f.get('crosscheck_tol') else 'none declared'} | "
-                 + " | ".join(_cell(_worst_text(f, s)) for s in srcs)
+                 + " | ".join(_cell(_worst_text(f, s, rep["corners"])) for s in srcs)
                  + f" | {_verdict(f, srcs)} |")
     L.append("")
+    stretch = rep.get("stretch") or {}
+    if stretch:
+        L += ["## Stretch rows", "", "The specification's stretch figures: printed, gating nothing.", "",
+              "| id | figure | limit | worst | verdict |", "|---|---|---|---|---|"]
+        for sid, st in stretch.items():
+            worst = "; ".join(f"{fmt(x['value'])} at {x['where']}" for x in st["worst"].values())
+            L.append(f"| {_cell(sid)} | {_cell(st['figure'])} | "
+                     f"{check.limit_text(st['min'], st['max'], st.get('unit') or '')} | "
+                     f"{_cell(worst) or 'not run'} | {_stretch_state(st)} |")
+        L.append("")
     benches = ds.get("benches")
     if isinstance(benches, dict) and benches:
         L += ["## Benches", "", "| bench | what it runs |", "|---|---|"]
@@ -134,6 +184,9 @@ def render(block, ds, rep, run_info, results, png=None):
         for c in rep["corners"]:
             cells = []
             for f in rep["figures"].values():
+                if c not in f.get("corners", rep["corners"]):
+                    cells.append("typical corner only")
+                    continue
                 v = f["values"].get(s, {}).get(c)
                 verd = f["verdicts"].get(s, {}).get(c, "")
                 if v is None:
@@ -145,11 +198,18 @@ def render(block, ds, rep, run_info, results, png=None):
                     cells.append(fmt(v) + (" **MISS**" if verd == "MISS" else "")
                                  + f" (x-check {fmt(x)}, {_cell(xv)})")
             L.append(f"| {c} | " + " | ".join(cells) + " |")
-        L.append("| worst | " + " | ".join(_cell(_worst_text(f, s)) for f in rep["figures"].values()) + " |")
+        L.append("| worst | " + " | ".join(_cell(_worst_text(f, s, rep["corners"]))
+                                         for f in rep["figures"].values()) + " |")
         L.append("")
+    for s in check.SOURCES:
+        if s not in srcs:
+            L += [f"## Values per corner: {s}", "", _cell(no_source[s]), ""]
     L += ["## Sign-off verdicts", "", "| step | verdict | report |", "|---|---|---|"]
     for g, v in rep["gates"].items():
         L.append(f"| {g.upper()} | {'pass' if v['ok'] else 'FAIL'} | {_cell(scrub(v['note'], run_info.get('roots', ())))} |")
+    if not scope.get("gates", True):
+        for g in check.BASE_GATES:
+            L.append(f"| {g.upper()} | not run | {_cell(no_gate)} |")
     L.append("")
     if png:
         L += ["## Layout", "", f"![{block} layout]({png})", ""]
@@ -167,14 +227,15 @@ def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_
     corners = [kit.corner_name(c) for c in kit.corners(form)]
     try:
         gate_names, uses = check.block_gates(block, bdir)
+        # the figure check's own judgement and scope (a schematic-only block: no extracted
+        # netlist, no gates)
+        rep = check.run(block, form, blocks_dir=bdir, build_dir=broot)
     except check.CheckError as e:
         print(f"datasheet {block}: {e}")
         return 1
-    res, gates, stray = check.collect(block, corners, check.SOURCES, broot, gate_names, uses)
-    rep = check.evaluate(block, ds, res, gates, corners, check.SOURCES, form)
-    if stray:
-        rep["problems"] += stray
-        rep["pass"] = False
+    scope = rep.get("scope", {})
+    res, gates, _stray = check.collect(block, corners, rep["sources"], broot,
+                                       gate_names if scope.get("gates", True) else (), uses)
     runs = {}
     for (s, _c), d in res.items():
         if isinstance(d, dict) and isinstance(d.get("run"), dict):
@@ -197,6 +258,7 @@ def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_
                if any(v is None for s in rep["sources"] for v in f["values"].get(s, {}).values())]
     print(f"datasheet {block}: wrote {out.name} ({form}, {len(corners)} corners); "
           f"figure check {'PASS' if rep['pass'] else 'FAIL'}"
-          + (f"; not run: {', '.join(missing)}" if missing else ""))
+          + (f"; not run: {', '.join(missing)}" if missing else "")
+          + (f"; not run by scope: {scope['note']}" if scope.get("note") else ""))
     bad_gates = [g for g, v in gates.items() if isinstance(v, Exception)]
     return 1 if (missing or bad_gates or not rep["figures"]) else 0

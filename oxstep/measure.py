@@ -35,6 +35,12 @@ def load_wrdata(path, columns):
         raise MeasureError(f"{path}: expected {len(columns) + 1} columns, got shape {data.shape}")
     if len(head) != data.shape[1]:
         raise MeasureError(f"{path}: header {head} does not match {data.shape[1]} columns")
+    for name in head:
+        try:
+            float(name)
+        except ValueError:
+            continue
+        raise MeasureError(f"{path}: the first line is data, not the header of names")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
     out = {"x": data[:, 0]}

@@ -39,19 +39,20 @@ def crossing_times(t, v, level, rising):
     return t[idx] + (t[idx + 1] - t[idx]) * (0 - s[idx]) / (s[idx + 1] - s[idx])
 
 
-def nonoverlap_ns(t, d, level, t_from):
-    """Smallest gap over the run after t_from between a falling phase and the next rising one:
-    phi1d falls -> phi2 rises, and phi2d falls -> phi1 rises (the delayed phase is the last of a
-    pair to open), each at `level`. MeasureError when a falling edge has no rising edge after it."""
+def nonoverlap_ns(t, d, level, t_from, t_to):
+    """Smallest gap between a falling phase and the next rising one over the falling edges in
+    [t_from, t_to]: phi1d falls -> phi2 rises, and phi2d falls -> phi1 rises (the delayed phase
+    is the last of a pair to open), each at `level`. MeasureError when a falling edge has no
+    rising edge after it."""
     gaps = []
     for fall, rise in (("phi1d", "phi2"), ("phi2d", "phi1")):
         tf = crossing_times(t, d[fall], level, rising=False)
         tr = crossing_times(t, d[rise], level, rising=True)
-        tf = tf[tf > t_from]
+        tf = tf[(tf > t_from) & (tf <= t_to)]
         tr = tr[tr > t_from]
         if len(tf) < 4 or len(tr) < 4:
             raise measure.MeasureError(f"too few edges of {fall}/{rise} after {t_from:.3g} s")
-        for x in tf[:-1]:
+        for x in tf:
             nxt = tr[tr > x]
             if not len(nxt):
                 raise measure.MeasureError(f"{fall} falls at {x:.6g} s with no {rise} edge after it")
@@ -122,7 +123,8 @@ def figures(sizing, runs, corner=None):
     cross["supply_current_ua"] = (runs["clocks"]["results"]["idd_static_ua"]
                                   + sizing.dynamic_supply_ua())
     # non-overlap of the phases over the window
-    fig["nonoverlap_ns"] = nonoverlap_ns(t, d, c["nonoverlap_level"] * c["vdd"], t_win)
+    fig["nonoverlap_ns"] = nonoverlap_ns(t, d, c["nonoverlap_level"] * c["vdd"], t_win,
+                                         t_win + c["periods"] / f0)
     cross["nonoverlap_ns"] = runs["clocks"]["results"]["nonoverlap_min_ns"]
     # the power-up from zero (typical corner only: sizing.BENCH_CORNERS)
     if "powerup" in runs:

@@ -408,6 +408,7 @@ def check_devices(devs):
 # ---------------------------------------------------------------------------------------------
 # 5. Benches
 IBIAS_UA = 10.0              # each OTA's bias (B1's design output current)
+REF_SERIES_OHM = 10.0        # bench: vcm, refp and refn each through 10 ohm (see benches/_common.j2)
 IBIAS_DECOUPLE_PF = 1.0      # bench: decoupling on each bias pin (an ideal source alone left the
                              # OTA's bias node without a capacitive anchor: ngspice's timestep
                              # collapsed at clock edges at one corner in three)
@@ -423,27 +424,33 @@ POWERUP_RAMP_US = 5.0
 POWERUP_CLOCKS = 160         # from zero the tone's per-period change falls as r^n: 0.2 V * 0.46 *
                              # 0.9624^160 = 0.2 mV at the outputs
 DRIFT_LIMIT_MV = 1.0
-BENCH_CORNERS = {"powerup": "typical"}   # specification: the power-up bench at the typical corner
+BENCH_CORNERS = {"powerup": "typical"}   # the power-up bench at the typical corner (issue 7 asks
+                                         # it there; the specification names no power-up bench)
 NONOVERLAP_LEVEL = 0.2       # phases compared where they cross 20 % of VDD
 
 
 def powerup_nodes():
-    """Every node of B3 and of its two OTAs, as ngspice names them in the benches (instance xbq;
-    B3's pins are the bench's nets), the supplies and bench-driven pins left out."""
+    """The nodes the power-up figure follows, as ngspice names them in the benches (instance xbq;
+    B3's pins are the bench's nets): B3's analog nodes and every node of its two OTAs (the
+    supplies, bench-driven pins and B3's logic and phase nets left out)."""
     import importlib.util
     driven = {"vdd", "vss", "vcm", "refp", "refn", "clk", "ibias1", "ibias2", "sel1", "sel2",
               "sel3", "sel4", "sign"}
     pins = ["outp", "outn", "refp", "refn", "vcm", "clk", "seqclk", "sel1", "sel2", "sel3",
             "sel4", "sign", "ibias1", "ibias2", "vdd", "vss"]
-    nets = set()
+    nets, gates = set(), set()
     otas = []
     for dv in devices():
         if dv["kind"] == "block":
             otas.append(dv)
-            nets.update(dv["nets"].values())
         else:
-            nets.update(dv["nets"].values())
-    out = [n if n in pins else f"xbq.{n}" for n in sorted(nets) if n not in driven]
+            gates.add(dv["nets"].get("g"))
+        nets.update(dv["nets"].values())
+    # B3's own logic and phase nets (those that drive a gate of B3's) swing rail to rail each
+    # clock and are left out: the analog nodes (capacitor plates, virtual grounds, outputs) and
+    # every node of the OTAs remain
+    out = [n if n in pins else f"xbq.{n}" for n in sorted(nets)
+           if n not in driven and n not in gates]
     spec = importlib.util.spec_from_file_location("oxstep_biquad_ota_sizing",
                                                   HERE.parent / "ota" / "sizing.py")
     ota = importlib.util.module_from_spec(spec)
@@ -499,6 +506,7 @@ def bench_context():
         "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "vref": vref, "k0": k0(),
         "refp": VCM + vref / 2, "refn": VCM - vref / 2,
         "ibias_ua": IBIAS_UA, "ibias_decouple_pf": IBIAS_DECOUPLE_PF,
+        "ref_series_ohm": REF_SERIES_OHM,
         "period_ns": per_ns, "edge_ns": CLK_EDGE_NS, "t_hold_us": T_HOLD_US,
         "clk_low_ns": per_ns / 2 - CLK_EDGE_NS, "rst_release_us": T_HOLD_US + per_ns / 4 * 1e-3,
         "ic": {"v1p": VCM + v1 / 2, "v1n": VCM - v1 / 2, "outp": VCM + v2 / 2, "outn": VCM - v2 / 2,
@@ -651,21 +659,23 @@ def datasheet():
             "unit": "ns", "min": NONOVERLAP_MIN_NS, "bench": "thd",
             "derivation": "block budget: the two phases' switches never conduct together (a "
                           "gap measured at 20 % of VDD, below both devices' thresholds)",
-            "crosscheck": "clocks bench: gear integration at a 0.5 ns step cap, gaps timed by "
+            "crosscheck": "clocks bench: gear integration at a 2 ns step cap, gaps timed by "
                           "ngspice's meas on clocks 5 and 6",
             "crosscheck_tol": {"abs": 0.3},
-            "crosscheck_tol_why": "two integrations of the same edges (trapezoidal at 50 ns cap "
-                                  "with breakpoints, gear at 0.5 ns)"},
+            "crosscheck_tol_why": "two integrations of the same edges (trapezoidal at a 20 ns cap "
+                                  "with breakpoints, gear at 2 ns)"},
     }
     figs["powerup_drift_mv"] = {
         "corners": "typical",
         "description": "power-up from the all-zero state (supply ramp 0 to 1.2 V in "
                        f"{POWERUP_RAMP_US:g} us, then {POWERUP_CLOCKS} clocks): the largest change "
-                       "of any node of B3 and its OTAs over the last output period, at the same "
-                       "instant of phase 1",
+                       "of any analog node of B3 (capacitor plates, virtual grounds, outputs) and of "
+                       "any node of its OTAs over the last output period, at the same instant of "
+                       "phase 1",
         "unit": "mV", "max": DRIFT_LIMIT_MV, "bench": "powerup",
-        "derivation": "block budget: every node periodic at its operating point to 1 mV (the "
-                      "specification asks the power-up at the typical corner)",
+        "derivation": "block budget: every analog node periodic at its operating point to 1 mV "
+                      "(run at the typical corner only, a project choice: the specification "
+                      "names no power-up bench)",
         "crosscheck": "the same nodes read by ngspice's meas at the two instants (route 1) against "
                       "Python on ngspice's linearised grid (route 2)",
         "crosscheck_tol": {"abs": 0.05},

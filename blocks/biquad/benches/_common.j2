@@ -10,18 +10,24 @@
 {%- endmacro %}
 
 {% macro refs(ramp_us=None) -%}
+* vcm and the reference pair through {{ ref_series_ohm }} ohm each (a reference buffer's output;
+* ideal sources straight onto the switched capacitors left ngspice's timestep collapsing at clock
+* edges: the sources' branch currents did not converge)
 {% if ramp_us is none -%}
 Vdd vdd 0 {{ vdd }}
-Vcm vcm 0 {{ vcm }}
-Vrp refp 0 {{ '%.9f' % refp }}
-Vrn refn 0 {{ '%.9f' % refn }}
+Vcm vcms 0 {{ vcm }}
+Vrp refps 0 {{ '%.9f' % refp }}
+Vrn refns 0 {{ '%.9f' % refn }}
 {%- else -%}
 * supply and references ramp together from 0 V (all-zero start)
 Vdd vdd 0 PWL(0 0 {{ ramp_us }}u {{ vdd }})
-Vcm vcm 0 PWL(0 0 {{ ramp_us }}u {{ vcm }})
-Vrp refp 0 PWL(0 0 {{ ramp_us }}u {{ '%.9f' % refp }})
-Vrn refn 0 PWL(0 0 {{ ramp_us }}u {{ '%.9f' % refn }})
+Vcm vcms 0 PWL(0 0 {{ ramp_us }}u {{ vcm }})
+Vrp refps 0 PWL(0 0 {{ ramp_us }}u {{ '%.9f' % refp }})
+Vrn refns 0 PWL(0 0 {{ ramp_us }}u {{ '%.9f' % refn }})
 {%- endif %}
+Rcm vcms vcm {{ ref_series_ohm }}
+Rrp refps refp {{ ref_series_ohm }}
+Rrn refns refn {{ ref_series_ohm }}
 Vss vss 0 0
 * each OTA's bias (B1's design current) from an ideal source, decoupled on the pin
 Ib1 vdd ibias1 {{ ibias_ua }}u
@@ -48,6 +54,8 @@ Xbq outp outn refp refn vcm clk seqclk sel1 sel2 sel3 sel4 sign ibias1 ibias2 vd
 
 {% macro options(method='trap') -%}
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * gmin 1e-10 S (the default 1e-12 left ngspice's timestep collapsing at a clock edge at one corner
 * in three; 1e-10 S across a 1 pF integrating capacitor moves its pole by 6e-5 per clock, against
 * the design's 0.038)
