@@ -20,7 +20,7 @@ NOW = date +%s
 # use of no block, an unreadable block.yaml), never runs nothing and passes
 NEED_BLOCKS = test -n "$(strip $(BLOCK))" || { echo "no blocks: python3 -m oxstep blocks failed or found none"; exit 1; }
 
-.PHONY: all flow test unmet datasheet faults clean setup rtl cosim $(STEPS)
+.PHONY: all flow flow-parallel test unmet datasheet faults clean setup rtl cosim $(STEPS)
 
 # pinned Python packages (requirements.txt); the tools (ngspice, KLayout, Magic) and the kit come
 # with the machine and are checked, not installed.
@@ -47,6 +47,25 @@ flow:
 	  echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; \
 	done; done
 
+# the same steps with the blocks side by side: every block's first steps (its netlist or model,
+# which the blocks that use it need) in dependency order, then the rest of every block at once,
+# each block's output to build/flow-<block>.log, printed in order once all have ended (the long
+# schematic benches of one block then run beside the layout steps of the others)
+flow-parallel:
+	@set -e; $(NEED_BLOCKS); mkdir -p build; for b in $(BLOCK); do steps=$$($(OX) steps $$b first); for s in $$steps; do \
+	  echo "=== $$s ($$b, $(FORM) corners)"; t0=$$($(NOW)); \
+	  $(OX) $$s --block $$b --form $(FORM) --jobs $(JOBS); \
+	  echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; \
+	done; done; \
+	pids=""; for b in $(BLOCK); do steps=$$($(OX) steps $$b rest); \
+	  ( set -e; for s in $$steps; do \
+	      echo "=== $$s ($$b, $(FORM) corners)"; t0=$$($(NOW)); \
+	      $(OX) $$s --block $$b --form $(FORM) --jobs $(JOBS); \
+	      echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; \
+	    done ) > build/flow-$$b.log 2>&1 & pids="$$pids $$!"; \
+	done; rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for b in $(BLOCK); do cat build/flow-$$b.log; done; exit $$rc
+
 $(STEPS) rtl cosim datasheet:
 	@set -e; $(NEED_BLOCKS); for b in $(BLOCK); do $(OX) $@ --block $$b --form $(FORM) --jobs $(JOBS) $(LVS_OPTS); done
 
@@ -57,7 +76,7 @@ unmet:
 # stage's time printed; the exit status is non-zero when any stage fails
 test: setup
 	@rc=0; t0=$$($(NOW)); \
-	$(MAKE) --no-print-directory flow FORM=short || rc=1; \
+	$(MAKE) --no-print-directory flow-parallel FORM=short || rc=1; \
 	echo "=== stage flow (short corners, blocks: $(BLOCK)) done in $$(( $$($(NOW)) - t0 )) s"; t0=$$($(NOW)); \
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadfile --durations=15 tests || rc=1; \
 	echo "=== stage tests ($(TEST_WORKERS) workers) done in $$(( $$($(NOW)) - t0 )) s"; t0=$$($(NOW)); \

@@ -25,11 +25,20 @@ def list_main(argv):
     """python3 -m oxstep blocks: every block in dependency order; python3 -m oxstep steps B: the
     flow's steps of block B (oxstep.kit.block_steps)."""
     from . import kit
-    if argv[0] == "steps" and len(argv) != 2 or argv[0] == "blocks" and len(argv) != 1:
-        print("usage: python3 -m oxstep blocks | python3 -m oxstep steps <block>", file=sys.stderr)
+    part = argv[2] if argv[0] == "steps" and len(argv) == 3 else None
+    if argv[0] == "steps" and (len(argv) not in (2, 3) or part not in (None, "first", "rest")) \
+            or argv[0] == "blocks" and len(argv) != 1:
+        print("usage: python3 -m oxstep blocks | python3 -m oxstep steps <block> [first|rest]",
+              file=sys.stderr)
         return 2
     try:
         out = kit.blocks_in_order() if argv[0] == "blocks" else kit.block_steps(argv[1])
+        if part is not None:
+            # first: the steps that make the block's netlist or model (what a block that uses
+            # it needs); rest: the others. `make test` runs every block's first steps in order,
+            # then the rest of every block at once.
+            first = [s for s in out if s in ("netlist", "rtl", "cosim")]
+            out = first if part == "first" else [s for s in out if s not in first]
     except kit.KitError as e:
         print(f"oxstep {argv[0]}: FAIL: {e}", file=sys.stderr)
         return 2

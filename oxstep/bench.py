@@ -93,14 +93,18 @@ def call_figures(fig_fn, sizing, runs, corner):
     return fig_fn(sizing, runs)
 
 
-def bench_runs_at(sizing, bench, corner):
-    """A bench runs at every corner unless sizing.BENCH_CORNERS names it 'typical' (a long bench
-    the specification asks at the typical corner only, e.g. a power-up from the all-zero state)."""
+def bench_runs_at(sizing, bench, corner, form="full"):
+    """A bench runs at every corner unless sizing.BENCH_CORNERS restricts it: 'typical' (the
+    typical corner only) or 'typical, full form' (the typical corner of the full form only: a
+    long bench that `make` runs and CI's short form leaves out, e.g. a power-up from the all-zero
+    state). The datasheet's figure says the same (corners: typical; forms: [full])."""
     only = getattr(sizing, "BENCH_CORNERS", {}).get(bench)
     if only is None:
         return True
-    if only != "typical":
-        raise BenchError(f"BENCH_CORNERS[{bench!r}] = {only!r}: only 'typical'")
+    if only not in ("typical", "typical, full form"):
+        raise BenchError(f"BENCH_CORNERS[{bench!r}] = {only!r}: 'typical' or 'typical, full form'")
+    if only == "typical, full form" and form != "full":
+        return False
     return tuple(corner) == kit.TYPICAL
 
 
@@ -151,7 +155,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
             cname = kit.corner_name(corner)
             ctx = corner_context(sizing, corner, source, netlist, used)
             for b in benches:
-                if not bench_runs_at(sizing, b, corner):
+                if not bench_runs_at(sizing, b, corner, form):
                     continue
                 run_dir = sim_root / cname / b
                 tasks[(cname, b)] = pool.submit(run_one, block, b, ctx, run_dir)

@@ -390,6 +390,14 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             ok_all = False
         fcorners = [c for c in corners if c == kit.corner_name(kit.TYPICAL)] \
             if fc == "typical" else list(corners)
+        # a figure of the full form only (forms: [full]): not judged in the short form
+        ff = entry.get("forms") if isinstance(entry, dict) else None
+        if ff not in (None, ["full"]):
+            problems.append(f"figure {fid}: forms {ff!r} (only [full] or none)")
+            ok_all = False
+        if ff == ["full"] and form != "full":
+            fcorners = []
+            fr["not_judged"] = "full form only"
         fr["corners"] = fcorners
         for s in sources:
             vals, xc, verd, xverd = {}, {}, {}, {}
@@ -843,7 +851,7 @@ def render(rep):
             row = [c]
             for f in figs.values():
                 if c not in f.get("corners", corners):
-                    row.append("(typical only)")
+                    row.append("(full form only)" if f.get("not_judged") else "(typical only)")
                     continue
                 v = f["values"].get(s, {}).get(c)
                 verd = f["verdicts"].get(s, {}).get(c, "ERROR")

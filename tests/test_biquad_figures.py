@@ -37,7 +37,10 @@ def fig():
 
 @pytest.fixture(scope="module")
 def ds():
-    return check.load_datasheet(DATASHEET)
+    # the power-up figure judged in these short-form cases too (its forms: [full] dropped)
+    d = check.load_datasheet(DATASHEET)
+    d["figures"]["powerup_drift_mv"].pop("forms", None)
+    return d
 
 
 @pytest.fixture(scope="module")
@@ -144,7 +147,13 @@ def test_direct_image_route_alone(base, ctx, fig):
 
 
 # ---------------------------------------------------------------- 2. non-overlap
-IN_WINDOW_CLOCKS = [96, 223, 350]      # the window's first clock, one inside, the one before its last
+def _window_clocks():
+    c = synth.sizing().bench_context()
+    first = c["n_settle"] + 1
+    return [first, first + c["n_window"] // 2, c["n_clocks"] - 2]
+
+
+IN_WINDOW_CLOCKS = _window_clocks()      # the window's first clock, one inside, the one before its last
 
 
 @pytest.mark.parametrize("clock", IN_WINDOW_CLOCKS)
@@ -152,7 +161,7 @@ IN_WINDOW_CLOCKS = [96, 223, 350]      # the window's first clock, one inside, t
 def test_smallest_gap_is_found_in_either_pair_and_clock(tmp_path, sz, fig, pair, clock):
     """The smallest gap (0.8 ns) in one pair at one clock, the other pair's smallest (0.9 ns) at
     another clock: both orders of the pairs, each clock of the window."""
-    other = 100 if clock != 100 else 101
+    other = IN_WINDOW_CLOCKS[0] + 4 if clock != IN_WINDOW_CLOCKS[0] + 4 else IN_WINDOW_CLOCKS[0] + 5
     if pair == "a":
         kw = {"gaps_a": {clock: 0.8}, "gaps_b": {other: 0.9}}
     else:

@@ -120,9 +120,12 @@ def limit_problems(spec, ds, b1, ctx, ci, typical, bench_corners):
     need("ci_corners", typical == spec["ci_corners"][0], f"typical {typical}")
     # the power-up figure: typical corner only, in the datasheet and in the flow's bench list
     pu = figs.get("powerup_drift_mv", {})
-    need("powerup", pu.get("corners") == "typical" and pu.get("bench") == "powerup",
-         f"powerup_drift_mv corners {pu.get('corners')!r}, bench {pu.get('bench')!r}")
-    need("powerup", bench_corners == {"powerup": "typical"}, f"BENCH_CORNERS {bench_corners}")
+    need("powerup", pu.get("corners") == "typical" and pu.get("forms") == ["full"]
+         and pu.get("bench") == "powerup",
+         f"powerup_drift_mv corners {pu.get('corners')!r}, forms {pu.get('forms')!r}, "
+         f"bench {pu.get('bench')!r}")
+    need("powerup", bench_corners == {"powerup": "typical, full form"},
+         f"BENCH_CORNERS {bench_corners}")
     others = [f for f, e in figs.items() if e.get("corners") is not None and f != "powerup_drift_mv"]
     need("powerup", not others, f"other typical-only figures {others}")
     return out
@@ -206,7 +209,7 @@ PATCHES = [
     ("spec periods 17", "spec", _set(["conditions", "R1", "min_output_periods"], 17), "window"),
     ("15 steps", "ctx", _set(["steps"], 15), "window"),
     ("window 255", "ctx", _set(["n_window"], 255), "window"),
-    ("run one clock short", "ctx", _set(["n_clocks"], 351), "window"),
+    ("run one clock short", "ctx", _set(["n_clocks"], 333), "window"),
     ("spec harmonics 2..7", "spec", _set(["conditions", "R1", "thd_harmonics"], [2, 7]), "harmonics"),
     ("spec harmonics 2..9", "spec", _set(["conditions", "R1", "thd_harmonics"], [2, 9]), "harmonics"),
     ("h8 figure missing", "ds", _set(["figures", "h8_dbc"], _DROP), "harmonics"),
@@ -221,6 +224,8 @@ PATCHES = [
     ("typical changed", "typical", _set([0], "mos_ss"), "ci_corners"),
     ("powerup at every corner", "ds", _set(["figures", "powerup_drift_mv", "corners"], _DROP), "powerup"),
     ("powerup bench", "ds", _set(["figures", "powerup_drift_mv", "bench"], "thd"), "powerup"),
+    ("powerup in the short form too", "ds", _set(["figures", "powerup_drift_mv", "forms"], _DROP),
+     "powerup"),
     ("BENCH_CORNERS empty", "bench_corners", _set(["powerup"], _DROP), "powerup"),
     ("thd bench typical only", "bench_corners", _set(["thd"], "typical"), "powerup"),
     ("another typical-only figure", "ds", _set(["figures", "thd_db", "corners"], "typical"), "powerup"),

@@ -47,7 +47,14 @@ class B3Case:
         for b in ("biquad", "ota", "seq"):
             (self.blocks / b).mkdir(parents=True)
             shutil.copyfile(kit.REPO / "blocks" / b / "block.yaml", self.blocks / b / "block.yaml")
-        shutil.copyfile(synth.BIQUAD / "datasheet.yaml", self.blocks / "biquad" / "datasheet.yaml")
+        # B3's datasheet with its power-up figure judged in the short form too (its `forms:
+        # [full]` dropped), so that these three-corner cases exercise the typical-only figure;
+        # test_full_form_only_figure_is_not_judged_in_short keeps it
+        import yaml
+        ds = yaml.safe_load((synth.BIQUAD / "datasheet.yaml").read_text())
+        if not getattr(self, "keep_forms", False):
+            ds["figures"]["powerup_drift_mv"].pop("forms", None)
+        (self.blocks / "biquad" / "datasheet.yaml").write_text(yaml.safe_dump(ds, sort_keys=False))
         for rel, data in STAND_INS.items():
             p = self.build / rel
             p.parent.mkdir(parents=True, exist_ok=True)
@@ -232,3 +239,16 @@ def test_full_scope_block_keeps_extracted_and_gates(tmp_path, monkeypatch):
         assert _row(_section(text, "Sign-off verdicts"), g)[1] == "pass"
     assert _row(_section(text, "Stretch rows"), "S1")[-1] == "met"
     assert _section(text, "Values per corner: extracted").count("agrees") == 9
+
+
+def test_full_form_only_figure_is_not_judged_in_short(tmp_path):
+    from oxstep import check
+    """B3's power-up figure (forms: [full]) in a short-form check: not judged, said so."""
+    import yaml
+    src = yaml.safe_load((synth.BIQUAD / "datasheet.yaml").read_text())
+    assert src["figures"]["powerup_drift_mv"].get("forms") == ["full"]
+    corners = [kit.corner_name(c) for c in kit.corners("short")]
+    rep = check.evaluate("biquad", src, {}, {}, corners, ["schematic"], "short", figures_only=True)
+    f = rep["figures"]["powerup_drift_mv"]
+    assert f.get("not_judged") == "full form only" and f["corners"] == [] and f["pass"] is True
+    assert rep["figures"]["thd_db"]["pass"] is False        # no results: the others fail

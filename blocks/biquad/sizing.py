@@ -424,8 +424,10 @@ POWERUP_RAMP_US = 5.0
 POWERUP_CLOCKS = 160         # from zero the tone's per-period change falls as r^n: 0.2 V * 0.46 *
                              # 0.9624^160 = 0.2 mV at the outputs
 DRIFT_LIMIT_MV = 1.0
-BENCH_CORNERS = {"powerup": "typical"}   # the power-up bench at the typical corner (issue 7 asks
-                                         # it there; the specification names no power-up bench)
+# the power-up bench at the typical corner (issue 7 asks it there; the specification names no
+# power-up bench), in the full form only (`make`): CI's two cores cannot hold it with the THD
+# benches and the planted F1 within the hour
+BENCH_CORNERS = {"powerup": "typical, full form"}
 NONOVERLAP_LEVEL = 0.2       # phases compared where they cross 20 % of VDD
 
 
@@ -478,7 +480,7 @@ def steady_state_ic():
     return v1, v2          # n = 3199: step 15 just transferred
 
 
-IC_RESIDUAL = 0.02           # the residual transient from the listed start, against A1: the first
+IC_RESIDUAL = 0.01           # the residual transient from the listed start, against A1: the first
                              # period's change was 0.62 % (tt), 0.26 % (ss) and 0.38 % (ff) in 60 us
                              # runs of the CI corners; the bench fails where it is not settled
 
@@ -666,7 +668,7 @@ def datasheet():
                                   "with breakpoints, gear at 2 ns)"},
     }
     figs["powerup_drift_mv"] = {
-        "corners": "typical",
+        "corners": "typical", "forms": ["full"],
         "description": "power-up from the all-zero state (supply ramp 0 to 1.2 V in "
                        f"{POWERUP_RAMP_US:g} us, then {POWERUP_CLOCKS} clocks): the largest change "
                        "of any analog node of B3 (capacitor plates, virtual grounds, outputs) and of "
@@ -674,8 +676,8 @@ def datasheet():
                        "phase 1",
         "unit": "mV", "max": DRIFT_LIMIT_MV, "bench": "powerup",
         "derivation": "block budget: every analog node periodic at its operating point to 1 mV "
-                      "(run at the typical corner only, a project choice: the specification "
-                      "names no power-up bench)",
+                      "(run at the typical corner of the full form only, a project choice: the "
+                      "specification names no power-up bench; CI's short form leaves it out)",
         "crosscheck": "the same nodes read by ngspice's meas at the two instants (route 1) against "
                       "Python on ngspice's linearised grid (route 2)",
         "crosscheck_tol": {"abs": 0.05},

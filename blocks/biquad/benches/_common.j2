@@ -58,6 +58,9 @@ set wr_singlescale
 set wr_vecnames
 * gmin 1e-10 S (the default 1e-12 left ngspice's timestep collapsing at a clock edge at one corner
 * in three; 1e-10 S across a 1 pF integrating capacitor moves its pole by 6e-5 per clock, against
-* the design's 0.038)
-option method={{ method }} xtrtol=7 gmin=1e-10
+* the design's 0.038). The trapezoidal rule damped slightly (xmu 0.45; 0.5 is the plain rule):
+* the plain rule rang at the switch edges and left sporadic charge errors of 1 to 2 per mille of the
+* tone in the integrators and a 1.3 % amplitude error; with xmu 0.45 an 85 us run at mos_ss agreed
+* with gear, with trtol 1 and with reltol 1e-4 (amplitude within 0.1 %, the same residual decay)
+option method={{ method }} xtrtol=7 gmin=1e-10{{ ' xmu=0.45' if method == 'trap' else '' }}
 {%- endmacro %}

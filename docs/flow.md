@@ -84,3 +84,20 @@ figures miss while others still pass at every corner: one output of a block).
   with the OXSTEP specification by a test.
 - `make test` prints each stage's time (the flow's steps, the tests, the unmet list); the tests run
   on one pytest-xdist worker per core (`TEST_WORKERS`), each test file on one worker.
+
+## Block kinds and scopes
+- `python3 -m oxstep blocks` lists the blocks in dependency order (each after the blocks its
+  block.yaml `uses`); `python3 -m oxstep steps <b>` gives a block's steps (`oxstep.kit.block_steps`):
+  every step for a laid-out block; `netlist sim check` for a block whose block.yaml says
+  `views: [schematic]` (no layout yet: the check judges the schematic figures only, its scope says
+  so and the unmet list shows a `<b>/views` row); `rtl cosim check` for a digital block
+  (`kind: rtl`, the check judges rtl.json and cosim.json against the RTL files' SHA-256).
+- A block may instantiate a block it `uses` (device kind `block` in its device list, with that
+  block's declared pins); the bench includes the used block's netlist (an RTL block's Verilator
+  model for d_cosim stands for its netlist).
+- datasheet.yaml figures: `min`/`max` (judged), or `report: true` (printed with its range, its
+  cross-check still judged, no limit), `corners: typical` (judged at the typical corner only; the
+  bench is listed in the block's `sizing.BENCH_CORNERS`); `stretch:` rows (`{S1: {figure, max}}`)
+  are judged and printed, gating nothing.
+- `--corners a,b` narrows sim, pexsim and check to some corners of the form (the planted-fault
+  tests; such a check is no sign-off).
