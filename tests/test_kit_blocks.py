@@ -130,6 +130,15 @@ def test_cli_blocks_and_steps(tmp_path, monkeypatch, capsys):
         assert tuple(capsys.readouterr().out.split()) == want
     assert cli.main(["steps"]) == 2
     assert cli.main(["steps", "aa", "zz"]) == 2
+    # first: the steps that make a block's netlist or model; rest: the others, in order
+    for b, first, rest in (("aa", ("netlist",), ("sim", "check")),
+                           ("mm", ("rtl", "cosim"), ("check",)),
+                           ("zz", ("netlist",), kit.ANALOG_STEPS[1:])):
+        assert cli.main(["steps", b, "first"]) == 0
+        assert tuple(capsys.readouterr().out.split()) == first
+        assert cli.main(["steps", b, "rest"]) == 0
+        assert tuple(capsys.readouterr().out.split()) == rest
+    assert cli.main(["steps", "aa", "middle"]) == 2
 
 
 @pytest.mark.parametrize("argv", [["steps", "nokit"], ["steps", "bad"], ["blocks"]])

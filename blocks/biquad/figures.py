@@ -13,8 +13,17 @@ from oxstep import measure, tone
 
 
 def load_thd(run):
-    return measure.load_wrdata(Path(run["run_dir"]) / "thd.dat",
-                               ["vp", "vn", "idd", "phi1", "phi1d", "phi2", "phi2d"])
+    """The thd bench's waveforms; ngspice writes a time point twice at some breakpoints (the
+    same time, the values of the point accepted last): the earlier of two equal times is dropped,
+    and times that go back raise (MeasureError)."""
+    d = measure.load_wrdata(Path(run["run_dir"]) / "thd.dat",
+                            ["vp", "vn", "idd", "phi1", "phi1d", "phi2", "phi2d"])
+    t = d["x"]
+    dt = np.diff(t)
+    if np.any(dt < 0):
+        raise measure.MeasureError("thd.dat: time goes back")
+    keep = np.append(dt > 0, True)
+    return {k: v[keep] for k, v in d.items()}
 
 
 def sample_times(c):
