@@ -40,6 +40,16 @@ def tone_crossings(c, run, name, beta):
     return fu, pm, fb, pmb
 
 
+def settling_predicted_ns(f_beta_mhz, slew_v_per_us, step_v, tol):
+    """Slew then linear settling of a step of step_v to tol of it: tau = 1/(2 pi f_beta); the
+    output slews at slew_v_per_us until its error is SR tau (where the linear response's own
+    slope equals the slew rate), then decays as exp(-t/tau)."""
+    tau_ns = 1e3 / (2 * math.pi * f_beta_mhz)
+    v_lin = slew_v_per_us * tau_ns * 1e-3
+    t_slew = max(0.0, step_v - v_lin) / slew_v_per_us * 1e3
+    return t_slew + tau_ns * math.log(min(step_v, v_lin) / (tol * step_v))
+
+
 def figures(sizing, runs):
     """(figures, crosscheck) from the OTA's bench runs (blocks/ota/benches); limits and routes in
     blocks/ota/datasheet.yaml. The open-loop figures are the worse of the two static clock
@@ -86,8 +96,10 @@ def figures(sizing, runs):
                                       c["slew_window_ns"] * ns) / 1e6)
     fig["settling_ns"] = measure.largest(settle)
     fig["slew_v_per_us"] = measure.smallest(slew)
-    # settling predicted from the phase-2 AC loop-gain crossover (linear settling only)
-    cross["settling_ns"] = math.log(1 / c["settle_tol"]) / (2 * math.pi * ac[2]["f_beta_mhz"] * 1e6) / ns
+    # settling predicted from the phase-2 AC loop-gain crossover and the design slew rate: the
+    # step slews until its error is SR tau, then settles linearly
+    cross["settling_ns"] = settling_predicted_ns(ac[2]["f_beta_mhz"], c["slew_predicted_v_per_us"],
+                                                 c["step_big_v"], c["settle_tol"])
     cross["slew_v_per_us"] = c["slew_predicted_v_per_us"]
     # -- common mode: cmfb bench (from an initial error) and cmbal bench (from balance)
     cm = measure.load_wrdata(Path(runs["cmfb"]["run_dir"]) / "cmfb.dat", ["vocm", "phi1"])

@@ -523,6 +523,7 @@ def bench_context():
         "step_tstep_ns": 0.5,
         "step_tstop_ns": round(t_steps[-1] + per, 3),
         "step_windows_ns": windows, "settle_tol": SETTLE_ACCURACY, "final_span_ns": 100.0,
+        "step_big_v": STEP_BIG_V,
         "slew_span_ns": 150.0, "slew_window_ns": 4.0,
         "slew_predicted_v_per_us": 2 * i_slew_ua / 2 / dv["worst"]["cleff"] * 1e3,
         "clk_tstep_ns": 2.0, "cmfb_step_mv": CMFB_STEP_MV, "cmfb_step_v": CMFB_STEP_MV / 1e3,
@@ -688,13 +689,20 @@ def datasheet():
             "description": "settling of the 0.4 V differential output step to 0.1 %, worst of up "
                            "and down, in the worst integrator with the CMFB clocked",
             "unit": "ns", "max": round(tph, 1), "bench": "step",
-            "crosscheck": "ac_phi2 (the settling phase): ln(1000)/(2 pi f_beta), f_beta where "
-                          "|A| = 1/beta (linear settling only)",
-            "crosscheck_tol": {"ratio": [0.8, 1.25]},
-            "crosscheck_tol_why": "the prediction leaves out slewing and the higher poles; over "
-                                  "the 45 corners on both netlists (make at 6b372a0) the step's "
-                                  "settling was 0.976 to 1.029 times it; 0.8 to 1.25 leaves room "
-                                  "for those terms and rejects a factor of 2 either way",
+            "crosscheck": "ac_phi2 (the settling phase) with the design slew rate: tau = "
+                          "1/(2 pi f_beta), f_beta where |A| = 1/beta; the step slews at the "
+                          "predicted slew rate SR until its error is SR tau, then settles linearly: "
+                          "t = (V - SR tau)/SR + tau ln(SR tau/(0.001 V))",
+            "crosscheck_tol": {"ratio": [0.8, 1.35]},
+            "crosscheck_tol_why": "the prediction leaves out the higher poles. With the estimated "
+                                  "capacitors (before issue 7) the linear term alone was 0.976 to "
+                                  "1.029 times the step's settling over the 45 corners on both "
+                                  "netlists; with B3's drawn capacitors (larger feedback and input "
+                                  "capacitors) the extracted step settled 1.16 to 1.28 times the "
+                                  "slew-and-linear prediction at the three CI corners (schematic "
+                                  "1.01 to 1.04): the extracted wiring brings the higher poles "
+                                  "closer. 0.8 to 1.35 holds that and rejects a factor of 2 either "
+                                  "way",
             "derivation": (f"{worst_txt} The step must settle within one phase: t_phase = "
                            f"{tph:.1f} ns. The bench step {STEP_BIG_V} V is the largest differential "
                            f"output change per phase assumed for the biquad (its 0.4 V peak tone "
