@@ -72,14 +72,21 @@ $(STEPS) rtl cosim datasheet:
 unmet:
 	$(OX) unmet --block $(firstword $(BLOCK))
 
-# the flow at the CI corners, then the tests on one worker per core, then the unmet list; each
-# stage's time printed; the exit status is non-zero when any stage fails
+# the flow at the CI corners, then the tests on one worker per core, then the unmet list; the
+# planted faults (each on its own copy of the repository, needing nothing of the flow) run from
+# the start beside them; each stage's time printed; the exit status is non-zero when any stage fails
 test: setup
-	@rc=0; t0=$$($(NOW)); \
+	@rc=0; t0=$$($(NOW)); mkdir -p build; \
+	( tf=$$($(NOW)); $(PYTHON) -m pytest -q -p no:cacheprovider --durations=15 tests/test_faults.py; \
+	  frc=$$?; echo "=== stage planted faults done in $$(( $$($(NOW)) - tf )) s (exit $$frc)"; exit $$frc ) \
+	  > build/faults-stage.log 2>&1 & fpid=$$!; \
 	$(MAKE) --no-print-directory flow-parallel FORM=short || rc=1; \
 	echo "=== stage flow (short corners, blocks: $(BLOCK)) done in $$(( $$($(NOW)) - t0 )) s"; t0=$$($(NOW)); \
-	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadfile --durations=15 tests || rc=1; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadfile --durations=15 \
+	  --ignore=tests/test_faults.py tests || rc=1; \
 	echo "=== stage tests ($(TEST_WORKERS) workers) done in $$(( $$($(NOW)) - t0 )) s"; t0=$$($(NOW)); \
+	wait $$fpid || rc=1; cat build/faults-stage.log; \
+	echo "=== stage planted faults waited for $$(( $$($(NOW)) - t0 )) s more"; t0=$$($(NOW)); \
 	$(OX) unmet --block $(firstword $(BLOCK)) || rc=1; \
 	echo "=== stage unmet list done in $$(( $$($(NOW)) - t0 )) s"; \
 	echo "make test: exit $$rc"; exit $$rc

@@ -69,6 +69,22 @@ def nonoverlap_ns(t, d, level, t_from, t_to):
     return min(gaps) * 1e9
 
 
+def sfdr_direct_db(x, periods):
+    """SFDR by a direct sum (no FFT): each bin m = 1 .. N/2 - 1 but the fundamental's (m =
+    periods) correlated with exp(-j 2 pi m n / N) term by term; the fundamental over the largest.
+    The cross-check of tone.tone_figures' SFDR (the largest spur need not be a harmonic: the
+    tone's residual transient leaks into the bins beside the fundamental)."""
+    x = np.asarray(x, dtype=float)
+    n = len(x)
+    k = np.arange(n)
+
+    def amp(m):
+        return 2 * abs(np.sum(x * np.exp(-2j * math.pi * m * k / n))) / n
+    a1 = amp(periods)
+    spur = max(amp(m) for m in range(1, n // 2) if m != periods)
+    return 20 * math.log10(a1 / spur)
+
+
 def direct_image_dbc(t, v, f0, t_start, periods, order):
     """An image's level by direct correlation on the simulator's own time points (trapezoidal
     integral of v(t) e^{-j w t} over whole periods): the cross-check of tone.images."""
@@ -112,7 +128,7 @@ def figures(sizing, runs, corner=None):
     fig["thd_db"] = tf["thd_db"]
     cross["thd_db"] = 10 * math.log10(sum(lsq[k] ** 2 for k in range(2, 9)) / lsq[1] ** 2)
     fig["sfdr_db"] = tf["sfdr_db"]
-    cross["sfdr_db"] = -20 * math.log10(max(lsq[k] for k in range(2, 8)) / lsq[1])
+    cross["sfdr_db"] = sfdr_direct_db(x, c["periods"])
     for k in range(2, 9):
         fig[f"h{k}_dbc"] = tf["h_dbc"][k]
         cross[f"h{k}_dbc"] = 20 * math.log10(max(lsq[k], 1e-30) / lsq[1])

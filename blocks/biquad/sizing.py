@@ -624,10 +624,12 @@ def datasheet():
             "spec_id": "S2", "report": True, "description": "the fundamental over the largest "
             "other component below fclk/2 (DC and the Nyquist bin excluded)", "unit": "dB",
             "bench": "thd", "derivation": "reported; S2 judges it (printed, gating nothing)",
-            "crosscheck": "the least-squares harmonics 2 to 7: the largest against the fundamental",
+            "crosscheck": "a direct sum over every bin below fclk/2 (each bin correlated term by "
+                          "term, no FFT; figures.sfdr_direct_db): the fundamental over the largest",
             "crosscheck_tol": {"abs": lsq_tol_db},
-            "crosscheck_tol_why": "as thd_db; a spur that is no harmonic (an unsettled transient) "
-                                  "shows as a disagreement"},
+            "crosscheck_tol_why": "two computations of one spectrum; the largest spur need not be "
+                                  "a harmonic (at the CI corners it was the residual transient's "
+                                  "leakage into the bins beside the fundamental, -84 dBc)"},
         "image15_dbc": {
             "report": True, "description": "the hold's image at 15 f0 on the continuous output "
             "(ideal hold: -23.52 dBc)", "unit": "dB", "bench": "thd",
