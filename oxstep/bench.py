@@ -16,6 +16,7 @@ import math
 import os
 import time
 import traceback
+from pathlib import Path
 
 import jinja2
 
@@ -108,11 +109,30 @@ def bench_runs_at(sizing, bench, corner, form="full"):
     return tuple(corner) == kit.TYPICAL
 
 
-def run_one(block, bench, ctx, run_dir):
-    deck = render(block, bench, ctx)
-    t0 = time.time()
-    res = spice.run_deck(deck, run_dir, name=bench)
-    return {"results": res, "run_dir": str(run_dir), "seconds": round(time.time() - t0, 2)}
+TIMESTEP_COLLAPSE = "timestep too small"
+
+
+def run_one(block, bench, ctx, run_dir, retries=()):
+    """Run one bench. retries: a fixed list of context overrides (sizing.BENCH_RETRIES[bench],
+    e.g. another step cap) tried in order, each in a run folder of its own, only when ngspice's
+    timestep collapsed ("Timestep too small"); any other failure, or the last attempt's, fails.
+    The result names every attempt and the one whose figures count."""
+    attempts = []
+    for i, over in enumerate([{}] + list(retries)):
+        rdir = Path(run_dir) if i == 0 else Path(f"{run_dir}_retry{i}")
+        deck = render(block, bench, {**ctx, **over})
+        t0 = time.time()
+        try:
+            res = spice.run_deck(deck, rdir, name=bench)
+        except spice.SpiceError as exc:
+            attempts.append({"run_dir": str(rdir), "override": over, "error": str(exc)})
+            if TIMESTEP_COLLAPSE not in str(exc).lower() or i == len(retries):
+                raise spice.SpiceError(f"{exc}" + (f" (after {i} retries: "
+                                       f"{[a['override'] for a in attempts[1:]]})" if i else ""))
+            continue
+        attempts.append({"run_dir": str(rdir), "override": over, "error": None})
+        return {"results": res, "run_dir": str(rdir), "seconds": round(time.time() - t0, 2),
+                "attempts": attempts}
 
 
 def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
@@ -158,7 +178,8 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
                 if not bench_runs_at(sizing, b, corner, form):
                     continue
                 run_dir = sim_root / cname / b
-                tasks[(cname, b)] = pool.submit(run_one, block, b, ctx, run_dir)
+                retries = getattr(sizing, "BENCH_RETRIES", {}).get(b, ())
+                tasks[(cname, b)] = pool.submit(run_one, block, b, ctx, run_dir, retries)
         outcomes = {}
         for key, fut in tasks.items():
             try:
@@ -202,7 +223,9 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
                        "form": form,
                        "run_dirs": {b: runs[b]["run_dir"] for b in runs},
                        "seconds": {b: runs[b]["seconds"] for b in runs},
-                       "raw": {b: runs[b]["results"] for b in runs}}}
+                       "raw": {b: runs[b]["results"] for b in runs},
+                       "attempts": {b: runs[b]["attempts"] for b in runs
+                                    if len(runs[b].get("attempts", [])) > 1}}}
         out_file.write_text(json.dumps(doc, indent=1, sort_keys=True) + "\n")
         print(f"sim: {block} {source} {cname}: " +
               ", ".join(f"{k}={v:.4g}" for k, v in sorted(figures.items())))

@@ -87,6 +87,11 @@ def run_deck(deck_text, run_dir, name="bench", expect=(), steps_limit=None):
     log = proc.stdout
     (Path(run_dir) / f"{name}.out").write_text(log)
     if proc.returncode != 0:
-        raise SpiceError(f"ngspice exited {proc.returncode} on {deck}; see {name}.out")
+        try:
+            check_log(log)
+            why = ""
+        except SpiceError as exc:
+            why = f": {exc}"
+        raise SpiceError(f"ngspice exited {proc.returncode} on {deck}; see {name}.out{why}")
     check_log(log)
     return parse_results(log, expect)

@@ -276,6 +276,12 @@ def check_rows(block, blocks_dir, build_dir, notes):
         if f.get("report") is True and f["pass"]:
             continue        # reported beside the judged figures, no limit of its own
         key = f"{block}/{fid}"
+        if f.get("not_judged"):
+            # a figure of another form (forms: [full]): not run here, so not met here
+            rows.append({"key": key, "met": False, "status": "not run", "best": "-",
+                         "reason": f"{f['not_judged']}: `make` (the full form) judges it; this "
+                                   f"check is of form {d.get('form')}"})
+            continue
         note = notes.get(fid, {}) if isinstance(notes, dict) else {}
         lim = check.limit_text(f.get("min"), f.get("max"), f.get("unit") or "") \
             if (f.get("min") is not None or f.get("max") is not None) else "no limit"

@@ -50,3 +50,11 @@ met:
 - ota/pm_beta_deg_iref
 - ota/swing_vpk_diff_iref
 - ota/supply_current_ua_iref
+- B4
+- biquad/thd_db
+- biquad/amplitude_v
+- biquad/supply_current_ua
+- biquad/nonoverlap_ns
+- seq/rtl
+- seq/cosim
+- seq/fault/wrong_sequence

@@ -428,6 +428,10 @@ DRIFT_LIMIT_MV = 1.0
 # power-up bench), in the full form only (`make`): CI's two cores cannot hold it with the THD
 # benches and the planted F1 within the hour
 BENCH_CORNERS = {"powerup": "typical, full form"}
+# a run whose timestep collapsed at a clock edge ("Timestep too small": seen once in four 222 us
+# runs at the 20 ns step cap, at 158 us of the typical corner with F1 planted) is run again from
+# the start at these step caps, in this order (oxstep.bench.run_one; the result names each attempt)
+BENCH_RETRIES = {b: ({"tmax_ns": 15.0}, {"tmax_ns": 25.0}) for b in ("thd", "powerup")}
 NONOVERLAP_LEVEL = 0.2       # phases compared where they cross 20 % of VDD
 
 
