@@ -398,6 +398,10 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
         if ff == ["full"] and form != "full":
             fcorners = []
             fr["not_judged"] = "full form only"
+        elif not fcorners and fc == "typical":
+            fr["not_judged"] = "typical corner only, not in the corners checked"
+        elif not fcorners:
+            fr["not_judged"] = "no corner checked"
         fr["corners"] = fcorners
         for s in sources:
             vals, xc, verd, xverd = {}, {}, {}, {}
@@ -484,7 +488,8 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             bw, bv = best_for_limit(allv, lo, hi)
             fr["best_all"] = {"where": bw, "value": bv}
         agreed = sum(1 for s in sources for x in fr["xverdicts"][s].values() if x == "agree")
-        fr["pass"] = (ok_all and len(allv) == len(sources) * len(fcorners)
+        # a figure judged at no corner is 'not judged', never a pass
+        fr["pass"] = (ok_all and bool(fcorners) and len(allv) == len(sources) * len(fcorners)
                       and agreed == len(sources) * len(fcorners))
     rep["stretch"] = evaluate_stretch(datasheet, rep["figures"], problems)
     judges = {"drc": judge_drc, "lvs": judge_lvs, "pex": judge_pex, "guardring": judge_guardring}
@@ -504,9 +509,15 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
         rep["gates"][name] = {"ok": ok, "note": note}
         if not ok:
             problems.append(note)
-    rep["pass"] = (not problems and bool(rep["figures"])
-                   and all(f["pass"] for f in rep["figures"].values())
+    # figures that this check could not judge (another form, or no corner of theirs checked):
+    # listed, never passed; the check passes on what it judged and says it is not complete
+    rep["not_judged"] = {fid: f["not_judged"] for fid, f in rep["figures"].items()
+                         if f.get("not_judged")}
+    judged = [f for f in rep["figures"].values() if not f.get("not_judged")]
+    rep["pass"] = (not problems and bool(judged)
+                   and all(f["pass"] for f in judged)
                    and all(g["ok"] for g in rep["gates"].values()))
+    rep["complete"] = rep["pass"] and not rep["not_judged"]
     return rep
 
 
@@ -711,7 +722,8 @@ def run_rtl(block, build_dir=None, blocks_dir=None):
     bdir = (Path(build_dir) if build_dir else kit.build_root()) / block
     src = (Path(blocks_dir) if blocks_dir else kit.blocks_dir()) / block
     rep = {"block": block, "form": None, "corners": [], "sources": [], "figures": {},
-           "scope": {"rtl": True, "signoff": True}, "gates": {}, "problems": [], "misses": 0}
+           "scope": {"rtl": True, "signoff": True}, "gates": {}, "problems": [], "misses": 0,
+           "not_judged": {}}
     try:
         info = kit.read_block_yaml(src / "block.yaml")
         files = info.get("rtl")
@@ -759,6 +771,7 @@ def run_rtl(block, build_dir=None, blocks_dir=None):
             rep["problems"].append(note)
             rep["misses"] += 1
     rep["pass"] = not rep["problems"]
+    rep["complete"] = rep["pass"]
     return rep
 
 
@@ -851,7 +864,7 @@ def render(rep):
             row = [c]
             for f in figs.values():
                 if c not in f.get("corners", corners):
-                    row.append("(full form only)" if f.get("not_judged") else "(typical only)")
+                    row.append("(NOT JUDGED)" if f.get("not_judged") else "(typical only)")
                     continue
                 v = f["values"].get(s, {}).get(c)
                 verd = f["verdicts"].get(s, {}).get(c, "ERROR")
@@ -898,7 +911,8 @@ def render(rep):
                      f"{fmt(ra['high']['value'])} ({ra['high']['where']})"]
         verds = [v for s in rep["sources"] for v in f["verdicts"].get(s, {}).values()]
         xverds = [v for s in rep["sources"] for v in f.get("xverdicts", {}).get(s, {}).values()]
-        state = "pass" if f["pass"] else ("MISS" if "MISS" in verds else
+        state = f"NOT JUDGED ({f['not_judged']})" if f.get("not_judged") else \
+            "pass" if f["pass"] else ("MISS" if "MISS" in verds else
                                           "DISAGREES with its cross-check" if "DISAGREE" in xverds
                                           else "ERROR (not run or unreadable)")
         lines.append(f"  {fid} [{lim}] {state}: " + "; ".join(parts))
@@ -924,7 +938,12 @@ def render(rep):
         if len(rep["problems"]) > len(shown):
             lines.append(f"  ... {len(rep['problems']) - len(shown)} more in check.json")
     lines.append("")
-    lines.append(f"CHECK {rep['block']}: {'PASS' if rep['pass'] else 'FAIL'}")
+    nj = rep.get("not_judged") or {}
+    if nj:
+        lines.append(f"NOT JUDGED by this check ({len(nj)}, never counted as a pass; on the unmet "
+                     f"list): " + "; ".join(f"{k} ({v})" for k, v in nj.items()))
+    lines.append(f"CHECK {rep['block']}: {'PASS' if rep['pass'] else 'FAIL'}"
+                 + (f" on the judged figures, {len(nj)} NOT JUDGED" if nj else ""))
     return "\n".join(lines)
 
 

@@ -125,6 +125,8 @@ def render(block, ds, rep, run_info, results, png=None):
           f"| git commit | {run_info['commit']} |",
           f"| date | {run_info['date']} |",
           f"| figure check | {'PASS' if rep['pass'] else 'FAIL'}"
+          + (f" on the judged figures; not judged: {', '.join(rep['not_judged'])}"
+             if rep.get("not_judged") else "")
           + ("" if scope.get("signoff", True) else " (not a sign-off: see scope)") + " |"]
     if left_out:
         L.append(f"| scope | {_cell(left_out)} |")

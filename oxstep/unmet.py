@@ -214,6 +214,12 @@ def judge_evidence(e, build_dir):
         n = len(d.get("corners", []))
         if (d.get("scope") or {}).get("signoff") is not True:
             return False, f"build/{blk}/check.json is a partial check (scope {d.get('scope')!r}), not a sign-off"
+        nj = d.get("not_judged")
+        if not isinstance(nj, dict):
+            raise UnmetError(f"build/{blk}/check.json: no not_judged mapping")
+        if d["pass"] and nj:
+            return False, (f"{blk} check pass on the judged figures ({d.get('form')}, {n} corners), "
+                           f"not judged: {', '.join(sorted(nj))}")
         return d["pass"], f"{blk} check {'pass' if d['pass'] else 'FAIL'} ({d.get('form')}, {n} corners)"
     rel = check.GATE_FILES[kind]
     if not (b / blk / rel).is_file():
@@ -277,10 +283,12 @@ def check_rows(block, blocks_dir, build_dir, notes):
             continue        # reported beside the judged figures, no limit of its own
         key = f"{block}/{fid}"
         if f.get("not_judged"):
-            # a figure of another form (forms: [full]): not run here, so not met here
-            rows.append({"key": key, "met": False, "status": "not run", "best": "-",
-                         "reason": f"{f['not_judged']}: `make` (the full form) judges it; this "
-                                   f"check is of form {d.get('form')}"})
+            # a figure this check did not judge (another form, or its corner not checked)
+            rows.append({"key": key, "met": False, "status": "not judged", "best": "-",
+                         "reason": f"{f['not_judged']}: this check is of form {d.get('form')} "
+                                   f"at {len(d.get('corners', []))} corners"
+                                   + ("; `make` (the full form) judges it"
+                                      if "full form" in str(f["not_judged"]) else "")})
             continue
         note = notes.get(fid, {}) if isinstance(notes, dict) else {}
         lim = check.limit_text(f.get("min"), f.get("max"), f.get("unit") or "") \

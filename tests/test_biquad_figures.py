@@ -500,6 +500,25 @@ def test_sfdr_is_printed_with_its_range(ds, corner_figures):
     assert check.render(rep).count("(typical only)") == len(CORNERS) - 1
 
 
+def test_typical_only_figure_on_corners_without_it_is_not_judged(ds, corner_figures):
+    """The power-up figure (corners: typical) checked on the two extreme corners only: not
+    judged, never a pass; the check passes on what it judged, says so, and is not complete."""
+    res = _results(corner_figures, {c: -65.0 for c in CORNERS[1:]})
+    rep = check.evaluate("biquad", ds, res, {}, CORNERS[1:], ["schematic"], "short",
+                         figures_only=True)
+    pu = rep["figures"]["powerup_drift_mv"]
+    assert pu["corners"] == [] and pu["pass"] is False
+    assert pu["not_judged"] == "typical corner only, not in the corners checked"
+    assert rep["not_judged"] == {"powerup_drift_mv": pu["not_judged"]}
+    assert rep["pass"] is True and rep["complete"] is False, rep["problems"]
+    text = check.render(rep)
+    assert "powerup_drift_mv [<= 1 mV] NOT JUDGED" in text
+    assert text.splitlines()[-1] == "CHECK biquad: PASS on the judged figures, 1 NOT JUDGED"
+    # with the typical corner among them it is judged, and the check is complete
+    rep = _evaluate(ds, _results(corner_figures, {c: -65.0 for c in CORNERS}))
+    assert rep["not_judged"] == {} and rep["complete"] is True
+
+
 def test_missing_corner_result_fails_the_check(ds, corner_figures):
     res = _results(corner_figures, {c: -65.0 for c in CORNERS})
     res[("schematic", CORNERS[2])] = check.CheckError("no result")

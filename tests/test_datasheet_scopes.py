@@ -250,5 +250,9 @@ def test_full_form_only_figure_is_not_judged_in_short(tmp_path):
     corners = [kit.corner_name(c) for c in kit.corners("short")]
     rep = check.evaluate("biquad", src, {}, {}, corners, ["schematic"], "short", figures_only=True)
     f = rep["figures"]["powerup_drift_mv"]
-    assert f.get("not_judged") == "full form only" and f["corners"] == [] and f["pass"] is True
+    # not judged is never a pass: listed in the report and its headline
+    assert f.get("not_judged") == "full form only" and f["corners"] == [] and f["pass"] is False
+    assert rep["not_judged"] == {"powerup_drift_mv": "full form only"}
+    assert rep["complete"] is False
+    assert "powerup_drift_mv [<= 1 mV] NOT JUDGED (full form only)" in check.render(rep)
     assert rep["figures"]["thd_db"]["pass"] is False        # no results: the others fail

@@ -276,11 +276,22 @@ SIGNOFF = {"sources": ["schematic", "extracted"], "gates": True, "signoff": True
 
 def test_b2_met_from_check(env):
     (env.build / "ota").mkdir()
-    ok = {"pass": True, "form": "short", "corners": CORNERS, "scope": SIGNOFF}
+    ok = {"pass": True, "form": "short", "corners": CORNERS, "scope": SIGNOFF, "not_judged": {}}
     (env.build / "ota" / "check.json").write_text(json.dumps(ok))
     assert "B2" not in _rows(env.run())
     env.set_met(["B2"])
     assert env.step() == 0
+    # a check that passed on the figures it judged, with one it did not judge: not met
+    (env.build / "ota" / "check.json").write_text(json.dumps(
+        dict(ok, not_judged={"settling_ns": "full form only"})))
+    assert env.step() == 1
+    r = _rows(env.run())["B2"]
+    assert r["met"] is False and "not judged: settling_ns" in r["reason"]
+    # a check.json without its not_judged mapping cannot be trusted
+    no_nj = dict(ok)
+    no_nj.pop("not_judged")
+    (env.build / "ota" / "check.json").write_text(json.dumps(no_nj))
+    assert env.step() == 2
     (env.build / "ota" / "check.json").write_text(json.dumps(dict(ok, **{"pass": False})))
     assert env.step() == 1
     partial = {"sources": ["schematic"], "gates": False, "signoff": False}
