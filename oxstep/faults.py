@@ -25,8 +25,11 @@ Reasons ({kind: argument}):
   rtl_check_fails: name       the RTL testbench ran to its TB DONE line (read strictly, no error)
                               and its check of that name failed
 A fault may carry known_miss: {analysis, attempts: [three or more]}: a fault that the named check
-does not catch, kept in the list (tests/test_faults.py still plants it and expects it caught; the
-test is marked as an expected failure there and the unmet list shows it with its analysis).
+does not catch, kept in the list (tests/test_faults.py still plants it and expects it caught). Its
+reason must be a figure reason. The miss counts as expected (known_miss_verdict) only when the
+record shows every other step run as listed and the named check run to a verdict in which each
+figure named by the reason is judged at every corner and passes; only then is the test marked as
+an expected failure and the unmet list shows it with its analysis.
 """
 import json
 from pathlib import Path
@@ -211,6 +214,106 @@ def judge_reason(reason, report, ctx):
         return False, f"report not understood: {type(e).__name__}: {e}"
 
 
+FIGURE_REASONS = ("figures_missed", "figures_missed_alone")
+
+
+def _reason_figures(kind, arg):
+    """The figures a figure reason asks to miss."""
+    return list(arg["missed"]) if kind == "figures_missed_alone" else list(arg)
+
+
+def _input_problems(rep):
+    return [p for p in rep.get("problems", []) if not isinstance(p, str)
+            or (": MISS " not in p and ": DISAGREE " not in p)]
+
+
+def known_miss_verdict(record, entry):
+    """(is_expected_miss, note) of a planted record of a fault listed with known_miss. True only
+    when every step other than the named check ran as the list says (a setup step exited 0), the
+    named check ran to a verdict (exit 0 or 1, never 2, its report written and read, no input
+    missing or unreadable) and each figure named by the reason was judged at every corner of the
+    report, for each source, and passes there (its limit and its cross-check): the fault is missed
+    because the figure passes, not because something did not run. Otherwise the note says what
+    did not run or was not judged; a caught fault says that its known_miss must be removed."""
+    if not isinstance(record, dict) or not isinstance(record.get("steps"), list) \
+            or not all(isinstance(x, dict) for x in record["steps"]) \
+            or not isinstance(record.get("caught"), bool):
+        return False, "the record is garbled (needs caught and a list of steps)"
+    if record.get("patch") != entry.get("patch"):
+        return False, f"the record planted {record.get('patch')!r}, the list names {entry.get('patch')!r}"
+    if record.get("extra_patches"):
+        return False, f"the record applied other test bugs too: {record['extra_patches']}"
+    if record["caught"]:
+        return False, "caught: remove its known_miss from the list"
+    named = [st for st in entry["steps"] if st["must"] == "fail"]
+    (kind, arg), = named[0]["reason"].items()
+    if kind not in FIGURE_REASONS:
+        return False, f"a known miss is judged for a figure reason only, not {kind}"
+    steps = record["steps"]
+    if len(steps) > len(entry["steps"]):
+        return False, f"the record has {len(steps)} steps, the list {len(entry['steps'])}"
+    rep = code = None
+    for i, st in enumerate(entry["steps"]):
+        name = st["step"] + (f" of {st['block']}" if "block" in st else "")
+        if i >= len(steps):
+            return False, f"{name} ({st['must']}) did not run"
+        item = steps[i]
+        if item.get("step") != st["step"] or item.get("must") != st["must"] \
+                or item.get("block", st.get("block")) != st.get("block"):
+            return False, (f"the record's step {i + 1} is {item.get('step')!r} "
+                           f"({item.get('must')!r}), the list's {name} ({st['must']})")
+        code = item.get("exit")
+        if not isinstance(code, int) or isinstance(code, bool):
+            return False, f"{name} has no exit status in the record"
+        if st["must"] in ("setup", "pass") and code != 0:
+            return False, f"{name} ({st['must']}) exited {code}"
+        if st["must"] == "refuses" and code != 1:
+            return False, f"{name} (refuses) exited {code}"
+        if st["must"] == "fail":
+            if code not in (0, 1):
+                return False, (f"{name} exited {code}, not a verdict"
+                               + (" (an input missing or unreadable)" if code == 2 else ""))
+            state = item.get("report_state")
+            if state != "written" or not isinstance(item.get("report"), dict):
+                return False, f"{name} report {state or 'not recorded'}"
+            rep, check_exit, check_name = item["report"], code, name
+    if not isinstance(rep.get("figures"), dict) or not isinstance(rep.get("problems"), list) \
+            or not isinstance(rep.get("pass"), bool):
+        return False, f"{check_name} report garbled (needs figures, problems and pass)"
+    if rep["pass"] is not (check_exit == 0):
+        return False, f"{check_name} exited {check_exit} but its report says pass {rep['pass']}"
+    errs = _input_problems(rep)
+    if errs:
+        return False, f"{check_name}: inputs missing or unreadable: {errs[:3]}"
+    met, note = judge_reason(named[0]["reason"], rep, {})
+    if met:
+        return False, f"caught by {check_name} ({note}): remove its known_miss from the list"
+    corners, sources = rep.get("corners"), rep.get("sources")
+    if not isinstance(corners, list) or not corners or not isinstance(sources, list) or not sources:
+        return False, f"{check_name} report names no corner or no source"
+    shown = []
+    for fid in _reason_figures(kind, arg):
+        f = rep["figures"].get(fid)
+        if not isinstance(f, dict):
+            return False, f"figure {fid} not in the {check_name} report"
+        for s in sources:
+            verd = (f.get("verdicts") or {}).get(s) or {}
+            xverd = (f.get("xverdicts") or {}).get(s) or {}
+            for c in corners:
+                if verd.get(c) != "pass":
+                    return False, f"{fid} not judged to pass at {s} {c} ({verd.get(c) or 'no verdict'})"
+                if xverd.get(c) != "agree":
+                    return False, (f"{fid} at {s} {c}: its cross-check "
+                                   f"{xverd.get(c) or 'not judged'}")
+        if f.get("pass") is not True:
+            return False, f"{fid} does not pass in the {check_name} report"
+        worst = [f"{k} {w['value']:.6g} at {w['where']}" for k, w in (f.get("worst_all") or {}).items()
+                 if isinstance(w, dict) and isinstance(w.get("value"), (int, float))]
+        shown.append(f"{fid} ({'; '.join(worst) or 'no worst value'})")
+    return True, (f"{check_name} ran to exit {check_exit}; {', '.join(shown)} judged and passing at "
+                  f"{len(corners)} corners x {len(sources)} sources")
+
+
 def load_list(block, blocks_dir=None, repo=None):
     """The block's fault list (validated); {} when the block has none. Patch paths are relative
     to the repository (repo, default this one)."""
@@ -261,6 +364,10 @@ def load_list(block, blocks_dir=None, repo=None):
                     or len(km["attempts"]) < 3 or not all(isinstance(a, str) and a.strip()
                                                           for a in km["attempts"]):
                 raise FaultError(f"{where}: known_miss needs an analysis and three or more attempts")
+            kinds = [next(iter(st["reason"])) for st in f["steps"] if st["must"] == "fail"]
+            if kinds[0] not in FIGURE_REASONS:
+                raise FaultError(f"{where}: known_miss needs a figure reason ({', '.join(FIGURE_REASONS)}), "
+                                 f"not {kinds[0]}")
     return data
 
 

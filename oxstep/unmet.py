@@ -363,7 +363,10 @@ def rtl_rows(block, build_dir):
 def fault_rows(block, blocks_dir, build_dir):
     """Rows of the block's own planted faults (blocks/<b>/faults.yaml) whose ids are not the
     specification's (those are judged through spec/status.yaml's evidence): met when the record
-    of the listed patch says caught; a fault with known_miss shows its analysis."""
+    of the listed patch says caught; 'not run' when there is no record. A fault with known_miss
+    shows its analysis (KNOWN MISS) only when its record shows an expected miss
+    (faults.known_miss_verdict: everything ran and the reason's figures pass); otherwise the row
+    says what did not run or was not judged."""
     try:
         lst = faults.load_list(block, blocks_dir)
     except faults.FaultError as e:
@@ -375,15 +378,31 @@ def fault_rows(block, blocks_dir, build_dir):
         key = f"{block}/fault/{fid}"
         ev = {"fault": fid, "block": block, "check": next(
             st["step"] for st in entry["steps"] if st["must"] == "fail")}
+        must = f"{entry.get('about', '')}: must be caught by {ev['check']}"
+        path = faults.record_path(block, fid, build_dir)
+        if not path.is_file():
+            rows.append({"key": key, "met": False, "status": "not run", "best": "-",
+                         "reason": f"build/faults/{block}/{fid}.json missing (fault test not "
+                                   f"run: tests/test_faults.py); {must}"})
+            continue
         ok, note = judge_evidence(ev, build_dir)
         km = entry.get("known_miss")
         if km is not None and not ok:
-            rows.append({"key": key, "met": False, "status": "KNOWN MISS", "best": note,
-                         "reason": f"{' '.join(km['analysis'].split())} Attempts: "
-                                   + "; ".join(km["attempts"])})
+            record = _read_json(path)
+            why = _patch_mismatch(block, fid, record)
+            expected, km_note = (False, f"record refused: {why}") if why \
+                else faults.known_miss_verdict(record, entry)
+            if expected:
+                rows.append({"key": key, "met": False, "status": "KNOWN MISS", "best": km_note,
+                             "reason": f"{' '.join(km['analysis'].split())} Attempts: "
+                                       + "; ".join(km["attempts"])})
+            else:
+                rows.append({"key": key, "met": False, "status": "NOT CAUGHT", "best": note,
+                             "reason": f"listed as a known miss, but not an expected miss: "
+                                       f"{km_note}; {must}"})
         else:
             rows.append({"key": key, "met": ok, "status": "NOT CAUGHT", "best": note,
-                         "reason": f"{entry.get('about', '')}: must be caught by {ev['check']}"})
+                         "reason": must})
     return rows
 
 

@@ -63,16 +63,17 @@ def run_step(copy, block, step, extra=(), jobs=1):
     return proc.returncode, proc.stdout
 
 
-def report(copy, block, step):
-    """The JSON verdict a step wrote in the copy's build folder (None if absent or garbled)."""
+def read_report(copy, block, step):
+    """(state, report) of the JSON verdict a step wrote in the copy's build folder: state
+    'written' (report read), 'missing' or 'garbled' (report None)."""
     rel = faults.REPORTS.get(step)
     f = Path(copy) / "build" / block / rel if rel else None
     if f is None or not f.is_file():
-        return None
+        return "missing", None
     try:
-        return json.loads(f.read_text())
-    except json.JSONDecodeError:
-        return None
+        return "written", json.loads(f.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError):
+        return "garbled", None
 
 
 def plant(block, fault_id, entry, workdir, jobs=1, extra_patches=(), record_root=None):
@@ -95,9 +96,12 @@ def plant(block, fault_id, entry, workdir, jobs=1, extra_patches=(), record_root
         if st["must"] in ("fail", "refuses"):
             ok = rc == 1
             if st["must"] == "fail":
-                met, note = faults.judge_reason(st["reason"], report(copy, block, st["step"]),
+                state, rep = read_report(copy, block, st["step"])
+                met, note = faults.judge_reason(st["reason"], rep,
                                                 {"build": Path(copy) / "build", "block": block})
                 item["reason"] = {"wanted": st["reason"], "met": met, "note": note}
+                # the named check's report, for judging a known miss (faults.known_miss_verdict)
+                item.update(report_state=state, report=rep)
                 ok = ok and met
         else:
             ok = rc == 0

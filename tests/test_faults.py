@@ -42,7 +42,10 @@ def test_every_block_fault_list_is_read():
 @pytest.mark.parametrize("key", sorted(PLANS), ids=lambda k: f"{k[0]}-{k[1]}")
 def test_fault_caught_for_its_planted_reason(planted, key):
     """Every fault caught for its planted reason. A fault with known_miss in its list (analysis
-    and three attempts) that is not caught is an expected failure, shown on the unmet list; one
+    and three attempts) that is not caught is an expected failure, shown on the unmet list, only
+    when every other step ran as listed and the named check ran to a verdict in which the
+    reason's figures were judged at every corner and pass (faults.known_miss_verdict); a setup
+    step that failed, a check without a verdict or report, or a figure not judged fails here. One
     that is caught fails here until its known_miss is removed."""
     rec = planted[key]
     bad = [f"{s['step']} must {s['must']} but exited {s['exit']}"
@@ -50,8 +53,10 @@ def test_fault_caught_for_its_planted_reason(planted, key):
            for s in rec["steps"] if not s["as_expected"]]
     if PLANS[key].get("known_miss") is not None:
         assert not rec["caught"], f"{key} is caught now: remove its known_miss from the list"
-        pytest.xfail(f"{key}: known miss (listed on the unmet list): " + "; ".join(
-            b.splitlines()[0] for b in bad))
+        expected, note = faults.known_miss_verdict(rec, PLANS[key])
+        assert expected, (f"{key} is listed as a known miss, but not an expected miss: {note}\n"
+                          + "\n".join(bad))
+        pytest.xfail(f"{key}: known miss (listed on the unmet list): {note}")
     assert rec["caught"], f"{key} not caught:\n" + "\n".join(bad)
     named = [s for s in rec["steps"] if s["must"] == "fail"]
     assert len(named) == 1 and named[0]["reason"]["met"] is True

@@ -39,13 +39,19 @@ Planted faults: `blocks/<b>/faults.yaml` lists each fault's patch (under `tests/
 the steps to run on a patched copy and the reason its named check must fail for
 (`oxstep/faults.py`); `tests/test_faults.py` plants them and writes
 `build/faults/<b>/<id>.json` `{id, block, patch, patch_sha256, caught, check, also_refused_by,
-steps}`. A setup step may name another block (`{step: netlist, block: iref, must: setup}`) whose
+steps}` (the named check's step keeps its report and `report_state`: written, missing or
+garbled). A setup step may name another block (`{step: netlist, block: iref, must: setup}`) whose
 files the block's steps need (its `uses`); its record item then carries that `block`. The unmet
 list counts a fault only when its record is of the patch listed now (same SHA-256), caught for its
 planted reason. A fault the named check does not catch stays in the list with `known_miss:
-{analysis, attempts}`: its test is an expected failure and the unmet list shows it
-(`<b>/fault/<id>`, KNOWN MISS) with the analysis. Reasons include `figures_missed_alone` (some
-figures miss while others still pass at every corner: one output of a block).
+{analysis, attempts}` (a figure reason only). Its test is an expected failure and the unmet list
+shows it (`<b>/fault/<id>`, KNOWN MISS) with the analysis only when the record shows every other
+step run as listed (a setup step exit 0) and the named check run to a verdict (exit 0 or 1, its
+report written, no input missing) in which each figure of the reason is judged at every corner
+and passes, limit and cross-check (`faults.known_miss_verdict`); otherwise the test fails and the
+row says what did not run. A fault without a record is listed as 'not run'. Reasons include
+`figures_missed_alone` (some figures miss while others still pass at every corner: one output of
+a block).
 
 ## A block folder
 - `block.yaml`: spec id, subckt name and the declared pin order; optionally `guard_ring: <net>`
