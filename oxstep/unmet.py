@@ -146,11 +146,11 @@ def _read_json(path):
         raise UnmetError(f"garbled JSON {path}: {e}") from None
 
 
-def _patch_mismatch(block, fid, record):
-    """None when the record is of the patch that the block's fault list names now (same path and
-    SHA-256); else why it is refused."""
+def _patch_mismatch(block, fid, record, blocks_dir=None):
+    """None when the record is of the patch that the block's fault list (in blocks_dir, by default
+    the repository's) names now (same path and SHA-256); else why it is refused."""
     try:
-        entry = faults.load_list(block).get(fid)
+        entry = faults.load_list(block, blocks_dir).get(fid)
     except faults.FaultError as exc:
         raise UnmetError(str(exc)) from None
     if entry is None:
@@ -397,7 +397,7 @@ def fault_rows(block, blocks_dir, build_dir):
         km = entry.get("known_miss")
         if km is not None and not ok:
             record = _read_json(path)
-            why = _patch_mismatch(block, fid, record)
+            why = _patch_mismatch(block, fid, record, blocks_dir)
             expected, km_note = (False, f"record refused: {why}") if why \
                 else faults.known_miss_verdict(record, entry)
             if expected:
