@@ -591,8 +591,9 @@ def identity_problem(d, block, wants):
 
 
 def read_gate(name, block, build_dir=None):
-    """A gate report of the block (drc, lvs, pex) whose identity matches the block's own files;
-    CheckError when missing, garbled, of another block or of other files."""
+    """A gate report of the block (drc, lvs, pex, guardring) whose identity matches the block's own
+    files (and, for guardring, whose ring net vss_net is block.yaml's guard_ring net); CheckError
+    when missing, garbled, of another block, of other files or of another ring net."""
     bdir = (Path(build_dir) if build_dir else kit.build_root()) / block
     rel = GATE_FILES[name]
     d = read_json(bdir / rel)
@@ -607,6 +608,14 @@ def read_gate(name, block, build_dir=None):
         raise CheckError(f"{rel} refused: it {why}")
     if name in ("drc", "guardring") and d.get("top") != block:
         raise CheckError(f"{rel} refused: it judged top cell {d.get('top')!r}, expected {block!r}")
+    if name == "guardring":
+        try:
+            net = kit.read_block_yaml(kit.blocks_dir() / block / "block.yaml").get("guard_ring")
+        except kit.KitError as e:
+            raise CheckError(f"{rel} refused: no guard_ring net to compare with: {e}") from None
+        if not isinstance(net, str) or d.get("vss_net") != net:
+            raise CheckError(f"{rel} refused: it judged a ring on net {d.get('vss_net')!r}, "
+                             f"block.yaml's guard_ring is {net!r}")
     return d
 
 

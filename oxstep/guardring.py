@@ -13,9 +13,16 @@ each {ok: True | False | None, note}:
                     contact-free stretch between two contacts is longer than MAX_CONT_GAP_UM (and no
                     end of a cut ring reaches further than half of it past its last contact);
                     judged within the shape only, so a gap cut out of the ring does not fail it
-    devices_inside  every device shape (GatPoly, NWell, PolyRes: the rppd body, MIM, and Activ other
-                    than the ring's own) lies inside the interior: the largest piece of the shape's
-                    bounding box less the shape (so that a ring with a gap still has an interior)
+    devices_inside  every device shape (GatPoly, NWell, PolyRes: the rppd body, MIM, and every Activ
+                    but the ring's own) lies inside the interior: the largest piece of the shape's
+                    bounding box less the shape (so that a ring with a gap still has an interior).
+                    The ring's own Activ is the Activ within RING_ACTIV_REACH_UM (0.05 um) of the
+                    tie shape (the engine, oxstep.layout, draws it 0.02 um past the ring's Metal1);
+                    every other Activ is a device shape, also one that touches the ring and so
+                    merges with its Activ: what of it lies outside the interior past that reach
+                    fails the item, one touching the ring from inside passes. The item judges where
+                    a shape lies, not what it connects to (an Activ touching the ring joins the
+                    substrate tie: LVS judges that)
     connected       the ring's Metal1 is on the net that carries the label vss_net (a text on the
                     label datatype 25 of Metal1..TopMetal2, e.g. the Metal3 pin label 30/25), traced
                     through Metal1..TopMetal2 and Via1..TopVia2 only: no path through Cont, Activ or
@@ -31,6 +38,7 @@ build/<block>/<block>.gds (top cell <block>) and writes build/<block>/guardring/
 {block, top, gds, gds_sha256, vss_net, pass, items, ring_shape, error?, ...}; returns 0 on pass and
 1 on a failed item or any missing or unreadable input. A block.yaml without `guard_ring` is not
 judged: step prints that, removes a report left from an earlier run, writes none and returns 0.
+oxstep.check refuses a report whose vss_net is not block.yaml's guard_ring net.
 """
 import json
 import sys
@@ -42,6 +50,7 @@ ITEMS = ("ring", "closed", "contacts", "devices_inside", "connected")
 MAX_CONT_GAP_UM = 2.0   # longest contact-free stretch of the ring
 RING_SIDE_MIN = 0.5     # share of each side of its bounding box the ring runs along
 LIST_MAX = 10           # boxes listed in a note
+RING_ACTIV_REACH_UM = 0.05  # how far the ring's own Activ may reach past its tie shape
 
 ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, MIM, POLYRES = (
     (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0), (36, 0), (128, 0))
@@ -54,7 +63,8 @@ LABEL_DATATYPE = 25
 def _empty_report(gds, top, vss_net):
     return {"rule": "guard ring (specification section 3, L3)", "top": top, "gds": str(gds),
             "gds_sha256": kit.sha256_or_none(gds), "vss_net": vss_net,
-            "max_cont_gap_um": MAX_CONT_GAP_UM, "ring_side_min": RING_SIDE_MIN, "pass": False,
+            "max_cont_gap_um": MAX_CONT_GAP_UM, "ring_side_min": RING_SIDE_MIN,
+            "ring_activ_reach_um": RING_ACTIV_REACH_UM, "pass": False,
             "items": {k: {"ok": None, "note": "not judged"} for k in ITEMS}, "ring_shape": None}
 
 
@@ -170,13 +180,17 @@ def judge(gds_path, top, vss_net="vss"):
     pieces = sorted(outside.merged().each(), key=lambda p: (-p.area(), p.bbox().left, p.bbox().bottom))
     interior = kdb.Region(pieces[0])
     rep["ring_shape"]["interior_bbox_um"] = _um(pieces[0].bbox(), dbu)
-    devs = reg(GATPOLY) + reg(NWELL) + reg(POLYRES) + reg(MIM) + activ.not_interacting(rr)
+    # every Activ but the ring's own (within RING_ACTIV_REACH_UM of the tie shape): a device's
+    # Activ that touches the ring merges with it, so it is cut from the ring's Activ, not dropped
+    own = round(RING_ACTIV_REACH_UM / dbu)
+    devs = reg(GATPOLY) + reg(NWELL) + reg(POLYRES) + reg(MIM) + (activ - rr.sized(own))
     out = devs - interior
     if devs.is_empty():
         items["devices_inside"] = {"ok": False, "note": "no device shape in the cell"}
     elif out.is_empty():
         items["devices_inside"] = {"ok": True, "note": "every device shape (GatPoly, NWell, PolyRes, "
-                                                       "MIM, other Activ) inside the ring's interior"}
+                                                       "MIM, every Activ but the ring's own) inside "
+                                                       "the ring's interior"}
     else:
         items["devices_inside"] = {"ok": False, "note": f"device shapes outside the ring's interior: "
                                                         f"{_boxes(out, dbu)} um"}

@@ -1,16 +1,18 @@
 """The guard-ring rule (oxstep.guardring) on a small list with poly resistors drawn by the layout
 engine with guard_ring=True: the clean ring passes every item and the kit's full DRC deck and LVS;
 variants edited with klayout.db on the built GDS (a gap cut out of the ring, a device outside it,
-the ring removed, its vss joint cut, contact-free stretches just past and just inside the limit)
-each fail the rule on their own item only; a missing or garbled GDS never passes; the step reads
-block.yaml's guard_ring."""
+a device's Activ touching the ring or one grid step clear of it from outside and from inside, the
+ring's Activ reaching just past its own reach, the ring removed, its vss joint cut, contact-free
+stretches just past and just inside the limit) each fail the rule on their own item only, or pass
+where the shape is inside; a missing or garbled GDS never passes; the step reads block.yaml's
+guard_ring; the check refuses a report of another ring net than block.yaml's."""
 import json
 import sys
 from pathlib import Path
 
 import pytest
 
-from oxstep import drc, guardring, layout, lvs
+from oxstep import check, drc, guardring, kit, layout, lvs
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE / "cases" / "layout"))
@@ -185,6 +187,69 @@ def test_device_box_outside_the_ring_fails_devices_inside_only(ringed, tmp_path)
     assert _failing(rep) == ["devices_inside"], rep["items"]
 
 
+# a device's Activ (MN1's, copied flat into the top cell alone, so that no GatPoly or other layer
+# can fail the item in its place) beside the middle of the ring's right side: touching the ring's
+# Activ or one grid step (5 nm) clear of it, from outside or from inside. The rule judges where a
+# device shape lies, inside the ring's interior or outside it, never what it connects to: an
+# Activ touching the ring joins the substrate tie, which LVS judges (an extra device or a short).
+@pytest.mark.parametrize("side,gap_nm", [("outside", 0), ("outside", 5), ("inside", 0),
+                                         ("inside", 5)])
+def test_device_activ_beside_the_ring(ringed, tmp_path, side, gap_nm):
+    import klayout.db as kdb
+    (_x1, y1, x2, y2), _ = _ring_boxes(ringed["info"])
+    width = round(ringed["info"]["guard_ring"]["width_um"] * 1000)
+    ym = layout.snap((y1 + y2) / 2)
+    for _jx1, jy1, _jx2, jy2 in ringed["info"]["guard_ring"]["joints_um"]:
+        assert not (jy1 * 1000 - 3000 < ym < jy2 * 1000 + 3000)     # clear of the vss joints
+    placed = {}
+
+    def put(ly, top):
+        mos = ly.cell("dev_MN1")
+        act = kdb.Region(mos.begin_shapes_rec(ly.find_layer(*layout.L_ACTIV))).merged()
+        b = act.bbox()
+        dx = (x2 + gap_nm - b.left if side == "outside" else x2 - width - gap_nm - b.right)
+        moved = act.moved(dx, ym - b.center().y)
+        placed["box"] = moved.bbox()
+        top.shapes(ly.layer(*layout.L_ACTIV)).insert(moved)
+    gds = _edit(ringed["gds"], tmp_path / f"{side}{gap_nm}.gds", put)
+    box = placed["box"]
+    assert (box.left - x2 if side == "outside" else x2 - width - box.right) == gap_nm
+    rep = guardring.judge(gds, TOP, "vss")
+    if side == "inside":
+        assert _failing(rep) == [], rep["items"]
+        assert rep["pass"] is True
+        return
+    assert _failing(rep) == ["devices_inside"], rep["items"]
+    assert rep["pass"] is False
+    # the shape named is the planted Activ less the ring's own Activ (within RING_ACTIV_REACH_UM
+    # of the ring's Metal1, which lies (width - metal1_width) / 2 inside its Activ's edge)
+    g = ringed["info"]["guard_ring"]
+    m1_edge = x2 - round((g["width_um"] - g["metal1_width_um"]) / 2 * 1000)
+    reach = round(guardring.RING_ACTIV_REACH_UM * 1000)
+    assert box.left < m1_edge + reach
+    want = [(m1_edge + reach) / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000]
+    note = rep["items"]["devices_inside"]["note"]
+    assert note.endswith(f"{[want]} um"), note
+
+
+@pytest.mark.parametrize("extra_nm,ok", [(0, True), (5, False)])
+def test_ring_activ_reaching_just_past_its_own_reach_fails_devices_inside(ringed, tmp_path,
+                                                                        extra_nm, ok):
+    """The ring's Activ widened outward along its whole right side to RING_ACTIV_REACH_UM past its
+    Metal1 (still the ring's own) and one grid step further (that sliver is judged a device shape
+    outside the interior)."""
+    import klayout.db as kdb
+    (_x1, y1, x2, y2), _ = _ring_boxes(ringed["info"])
+    g = ringed["info"]["guard_ring"]
+    m1_edge = x2 - round((g["width_um"] - g["metal1_width_um"]) / 2 * 1000)
+    far = m1_edge + round(guardring.RING_ACTIV_REACH_UM * 1000) + extra_nm
+    assert far > x2
+    gds = _edit(ringed["gds"], tmp_path / "reach.gds", lambda ly, top: top.shapes(
+        ly.layer(*layout.L_ACTIV)).insert(kdb.Box(x2 - 100, y1, far, y2)))
+    rep = guardring.judge(gds, TOP, "vss")
+    assert _failing(rep) == ([] if ok else ["devices_inside"]), rep["items"]
+
+
 def test_ring_removed_fails_ring_and_judges_nothing_else(ringed, tmp_path):
     import klayout.db as kdb
     (x1, y1, x2, y2), _ = _ring_boxes(ringed["info"])
@@ -338,3 +403,53 @@ def test_step_fails_without_block_yaml(tmp_path, monkeypatch):
     monkeypatch.setenv("OXSTEP_BLOCKS", str(tmp_path / "blocks"))
     monkeypatch.setenv("OXSTEP_BUILD", str(tmp_path / "build"))
     assert guardring.step("nokit_block") == 1
+
+
+# ---------------------------------------------------------------- the check's gate
+
+def _iref_tree(tmp_path, monkeypatch):
+    """B1's made-up build (tests/cases/iref/synth.py) read by the check; blocks/iref/block.yaml
+    names guard_ring: vss."""
+    from cases.iref import synth
+    monkeypatch.delenv("OXSTEP_BLOCKS", raising=False)
+    assert kit.block_yaml("iref")["guard_ring"] == "vss"
+    return synth.Tree(tmp_path, synth.baseline(synth.datasheet(), synth.sizing()))
+
+
+def _set_ring_net(tree, fn):
+    p = tree.bdir / check.GATE_FILES["guardring"]
+    d = json.loads(p.read_text())
+    fn(d)
+    p.write_text(json.dumps(d))
+
+
+def test_check_passes_a_ring_report_of_block_yamls_net(tmp_path, monkeypatch):
+    tree = _iref_tree(tmp_path, monkeypatch)
+    _set_ring_net(tree, lambda d: d.__setitem__("vss_net", "vss"))
+    rep = tree.run()
+    assert rep["gates"]["guardring"]["ok"] is True, rep["gates"]["guardring"]
+    assert rep["pass"] is True, rep["problems"]
+
+
+@pytest.mark.parametrize("net", ["vdd", "VSS", "", None, "drop"])
+def test_check_refuses_a_ring_report_of_another_net(tmp_path, monkeypatch, net):
+    tree = _iref_tree(tmp_path, monkeypatch)
+    _set_ring_net(tree, lambda d: d.pop("vss_net") if net == "drop" else
+                  d.__setitem__("vss_net", net))
+    rep = tree.run()
+    g = rep["gates"]["guardring"]
+    assert rep["pass"] is False and g["ok"] is False
+    assert "refused" in g["note"] and "guard_ring is 'vss'" in g["note"], g["note"]
+    assert tree.step() != 0
+
+
+def test_check_refuses_a_ring_report_when_block_yaml_names_no_ring_net(tmp_path, monkeypatch):
+    tree = _iref_tree(tmp_path, monkeypatch)
+    blocks = tmp_path / "blocks"
+    (blocks / "iref").mkdir(parents=True)
+    text = (kit.REPO / "blocks" / "iref" / "block.yaml").read_text()
+    (blocks / "iref" / "block.yaml").write_text(
+        "".join(ln for ln in text.splitlines(True) if not ln.startswith("guard_ring:")))
+    monkeypatch.setenv("OXSTEP_BLOCKS", str(blocks))
+    with pytest.raises(check.CheckError, match="guard_ring is None"):
+        check.read_gate("guardring", "iref", tree.build)

@@ -32,7 +32,7 @@ GOOD_GATES = {
     "lvs": {"match": True, "port_order_ok": True},
     "pex": {"route": "magic C+R (made-up test report)"},
     "guardring": {"items": {k: {"ok": True, "note": "made-up"} for k in check.GUARDRING_ITEMS},
-                  "pass": True},
+                  "vss_net": "vss", "pass": True},
 }
 
 
