@@ -30,7 +30,8 @@ switches (its gates are small: the antenna rule Ant.b bounds the length of its t
 Devices of one group of two are placed side by side about the row's centre, the second mirrored
 in x (input pair, matched mirrors); other groups are kept together. A group of two devices of the
 same kind and size gives net pairs (`net_pairs`: each terminal whose two nets differ); the nets of a
-pair share one span on two adjacent lines.
+pair share one span on two adjacent lines in each channel where both run along it (a net met in one
+place only in a channel is packed alone there: `channel_pairs`).
 
 Net classes: a device may carry `net_class: {terminal: "clock"}`. A list with any net class is
 drawn with shielded channels (`_pack_channel`): from the device row outwards, the clock tracks on
@@ -609,6 +610,17 @@ def net_pairs(devices, exclude=()):
     return out
 
 
+def channel_pairs(pairs, chan):
+    """The pairs that share one span in a channel (chan: {net: [x of its vias there]}): those whose
+    two nets each run along it (vias more than one PAD apart). A net met in one place only (a
+    terminal with its jumper over it) is packed alone: the partner's span would give it a track
+    that joins nothing past that place (a dead Metal3 stub)."""
+    def runs(n):
+        xs = chan.get(n) or ()
+        return bool(xs) and max(xs) - min(xs) > PAD
+    return [p for p in pairs if runs(p[0]) and runs(p[1])]
+
+
 def switched_nets(devices, clocks, vdd="vdd", vss="vss"):
     """Nets on the source or drain of a device whose gate is a clock net (the switches' nets)."""
     out = set()
@@ -795,9 +807,10 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
     # a list with net classes gets shielded channels (see _pack_channel)
     shielded = bool(classes)
     near = switched_nets(devices, clocks, vdd=vdd, vss=vss)
-    lline, nl, lshield = _pack_channel(lspan, clocks, vss, pairs, shielded, row_below=True,
+    lpairs, upairs = channel_pairs(pairs, lower), channel_pairs(pairs, upper)
+    lline, nl, lshield = _pack_channel(lspan, clocks, vss, lpairs, shielded, row_below=True,
                                        near=near)
-    uline, nu, ushield = _pack_channel(uspan, clocks, vdd, pairs, shielded, row_below=False,
+    uline, nu, ushield = _pack_channel(uspan, clocks, vdd, upairs, shielded, row_below=False,
                                        near=near)
 
     y_l0 = n_top + CHAN_GAP
@@ -929,6 +942,7 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
         "jumpers_x_um": {net: x / 1000 for net, x in x_jump.items()},
         "net_classes": {n: classes[n] for n in sorted(classes)},
         "net_pairs": [list(p) for p in pairs],
+        "channel_pairs": {"lower": [list(p) for p in lpairs], "upper": [list(p) for p in upairs]},
         "rows": {"nmos": [d.spec["name"] for d, _ in nrow if d.kind == "nmos"],
                  "pmos": [d.spec["name"] for d, _ in prow],
                  "cmim": [d.spec["name"] for d, _ in crow],

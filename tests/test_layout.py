@@ -1,7 +1,9 @@
 """Layout engine (oxstep.layout): a stand-in device list of the OTA's shape and a copy with other
 sizes are drawn, then checked with the kit's full DRC deck (zero errors) and its LVS deck against
 a netlist written from the same list (match, sizes and pins); pins, device parameters, symmetric
-placement of pairs and the engine's refusals are checked on the drawn database."""
+placement of pairs and the engine's refusals are checked on the drawn database; B1 and the OTA,
+drawn from their own folders, have no metal that joins nothing (floating, or a Metal3 track joined
+at one via only)."""
 import copy
 import sys
 from pathlib import Path
@@ -298,6 +300,8 @@ def test_clock_tracks_are_shielded_from_every_other_track():
 
 
 def test_each_net_of_a_pair_has_its_partner_and_a_supply_beside_it():
+    """In each channel, every pair that runs along it (info channel_pairs); a pair left out there
+    has a net met in one place only (a track no longer than one via's span)."""
     _ly, _top, info = layout.build(_clocked(), standin_ota.PINS, "ota")
     assert info["net_pairs"]
     checked = 0
@@ -305,9 +309,14 @@ def test_each_net_of_a_pair_has_its_partner_and_a_supply_beside_it():
         lines = _all_lines(info, chan)
         ys = sorted(lines)
         pitch = layout.TRACK_PITCH / 1000
+        la = _lines(info, chan)
         for a, b in info["net_pairs"]:
-            la, lb = _lines(info, chan), None
             if a not in la or b not in la:
+                continue
+            if [a, b] not in info["channel_pairs"][chan]:
+                spans = [t["x_um"] for n in (a, b) for t in info["net_tracks"][n]
+                         if t["channel"] == chan]
+                assert min(x2 - x1 for x1, x2 in spans) <= (layout.TRACK_PITCH + layout.PAD) / 1000
                 continue
             ya, yb = la[a], la[b]
             assert abs(abs(ya - yb) - pitch) < 1e-6, (a, b)
@@ -411,6 +420,106 @@ def test_a_switch_has_its_wires_further_apart():
     assert gaps(sw)[0] - gaps(plain)[0] == layout.SW_SRC_OFFSET
     assert gaps(sw)[1] - gaps(plain)[1] == layout.SW_GATE_OFFSET - layout.GATE_OFFSET
     assert layout.SW_SRC_OFFSET > 0 and layout.SW_GATE_OFFSET > layout.GATE_OFFSET
+
+
+# ---------------------------------------------------------------- metal that joins nothing
+
+# each metal from Metal1 up with the cuts below and above it (Cont, Via1..Via4, TopVia1, TopVia2)
+METAL_CUTS = [((8, 0), [(6, 0), (19, 0)]), ((10, 0), [(19, 0), (29, 0)]),
+              ((30, 0), [(29, 0), (49, 0)]), ((50, 0), [(49, 0), (66, 0)]),
+              ((67, 0), [(66, 0), (125, 0)]), ((126, 0), [(125, 0), (133, 0)]),
+              ((134, 0), [(133, 0)])]
+
+
+def dead_metal(ly, top, shield_ys_nm=()):
+    """[(layer, bbox um, why)]: each merged piece of a metal that touches no cut (below or above)
+    and no pin box of its layer (floating); and each Metal3 piece longer than one via's span
+    (TRACK_PITCH) whose cuts and pin boxes all lie in one place (a track joined at one via only:
+    the metal past it joins nothing), but the supply shield tracks at shield_ys_nm (joined at their
+    tie drop alone, by design)."""
+    import pya
+
+    def reg(ld):
+        li = ly.find_layer(*ld)
+        return pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li)).merged()
+    out = []
+    for metal, cuts in METAL_CUTS:
+        conn = reg((metal[0], 2))
+        for c in cuts:
+            conn += reg(c)
+        for poly in reg(metal).each():
+            b = poly.bbox()
+            here = (conn & pya.Region(poly)).merged()
+            why = None
+            if here.is_empty():
+                why = "floating"
+            elif (metal == layout.L_M3 and here.count() == 1 and b.width() > layout.TRACK_PITCH
+                  and b.center().y not in shield_ys_nm):
+                why = "joined at one place only"
+            if why:
+                out.append((metal, [round(v / 1000, 3) for v in (b.left, b.bottom, b.right, b.top)],
+                            why))
+    return out
+
+
+@pytest.fixture(scope="module", params=["iref", "ota"])
+def block_drawn(request):
+    """A block drawn from its own folder (block.yaml, sizing.py) as its layout script draws it."""
+    block, pins, devs, ring = layout.block_inputs(kit.REPO / "blocks" / request.param)
+    ly, top, info = layout.build(devs, pins, block, guard_ring=ring)
+    shields = {round(t["y_um"] * 1000) for t in info["shield_tracks"]}
+    return {"block": block, "ly": ly, "top": top, "info": info, "shields": shields}
+
+
+def test_block_layout_has_no_metal_that_joins_nothing(block_drawn):
+    """B1 (and the OTA): no floating metal on any layer, no Metal3 track joined at one via only
+    (B1 had a 73.6 um vbn track in the upper channel, joined at one via, from the span of its
+    pair partner vbp)."""
+    d = block_drawn
+    assert dead_metal(d["ly"], d["top"], d["shields"]) == []
+
+
+def test_dead_metal_finds_a_floating_box_and_a_track_joined_at_one_via(block_drawn):
+    """The finder on the drawn block with planted metal: a floating 37 um Metal3 box and a
+    floating Metal2 box above everything, and (B1) the vbn pad in the upper channel widened to
+    vbp's span there (the track the pair's shared span drew before channel_pairs)."""
+    import pya
+    d = block_drawn
+    ly, top, info = d["ly"], d["top"], d["info"]
+    cell = ly.cell(ly.add_cell(f"{d['block']}_planted"))
+    cell.copy_tree(top)
+    y = top.bbox().top + 2000
+    cell.shapes(ly.layer(*layout.L_M3)).insert(pya.Box(0, y, 37000, y + layout.TRACK))
+    cell.shapes(ly.layer(*layout.L_M2)).insert(pya.Box(0, y + 1000, 5000, y + 1200))
+    want = [(layout.L_M2, [0.0, (y + 1000) / 1000, 5.0, (y + 1200) / 1000], "floating"),
+            (layout.L_M3, [0.0, y / 1000, 37.0, (y + layout.TRACK) / 1000], "floating")]
+    if d["block"] == "iref":
+        vbn = [t for t in info["net_tracks"]["vbn"] if t["channel"] == "upper"]
+        vbp = [t for t in info["net_tracks"]["vbp"] if t["channel"] == "upper"]
+        assert len(vbn) == 1 and len(vbp) == 1
+        assert vbn[0]["x_um"][1] - vbn[0]["x_um"][0] == pytest.approx(layout.TRACK_PITCH / 1000)
+        yv = round(vbn[0]["y_um"] * 1000)
+        x1, x2 = (round(v * 1000) for v in vbp[0]["x_um"])
+        cell.shapes(ly.layer(*layout.L_M3)).insert(
+            pya.Box(x1, yv - layout.TRACK // 2, x2, yv + layout.TRACK // 2))
+        want.append((layout.L_M3, [x1 / 1000, (yv - layout.TRACK // 2) / 1000, x2 / 1000,
+                                   (yv + layout.TRACK // 2) / 1000], "joined at one place only"))
+    assert sorted(dead_metal(ly, cell, d["shields"])) == sorted(want)
+
+
+def test_channel_pairs_leave_out_a_net_met_in_one_place():
+    """A net whose vias in a channel lie within one PAD of each other (just at and just past) is
+    no pair's partner there."""
+    pairs = [("a", "b"), ("c", "d")]
+    chan = {"a": [100, 5000], "b": [700, 700], "c": [0, 2000], "d": [20, 9000, 20]}
+    assert layout.channel_pairs(pairs, chan) == [("c", "d")]
+    chan["b"].append(700 + layout.PAD)                           # at: still one place
+    assert layout.channel_pairs(pairs, chan) == [("c", "d")]
+    chan["b"].append(700 + layout.PAD + layout.GRID)             # one grid step past
+    assert layout.channel_pairs(pairs, chan) == pairs
+    chan["c"] = [0, layout.PAD]
+    assert layout.channel_pairs(pairs, chan) == [("a", "b")]     # either net of the pair
+    assert layout.channel_pairs(pairs, {"a": [1, 2000]}) == []   # b not in the channel
 
 
 # ---------------------------------------------------------------- the OTA's extracted coupling
