@@ -77,21 +77,34 @@ def used_netlists(block, source):
     return {b: netlist_path(b, source) for b in uses}
 
 
-def corner_context(sizing, corner, source, netlist, used=None):
-    ctx = dict(sizing.bench_context())
+def corner_context(sizing, corner, source, netlist, used=None, form="full"):
+    """The bench's template values: sizing.bench_context(form) when it takes a form, else
+    sizing.bench_context(); then the corner, source and netlists."""
+    import inspect
+    takes_form = "form" in inspect.signature(sizing.bench_context).parameters
+    ctx = dict(sizing.bench_context(form) if takes_form else sizing.bench_context())
     ctx.update(mos=corner[0], cap=corner[1], res=corner[2], corner_name=kit.corner_name(corner),
                source=source, netlist=str(netlist),
                used_netlists={b: str(p) for b, p in (used or {}).items()})
     return ctx
 
 
-def call_figures(fig_fn, sizing, runs, corner):
-    """figures(sizing, runs), or figures(sizing, runs, corner=(mos, cap, res)) when the block's
-    function takes the corner (a cross-check computed for that corner)."""
+def call_figures(fig_fn, sizing, runs, corner, form="full"):
+    """(figures, crosscheck, notes) of figures(sizing, runs[, corner=(mos, cap, res)][, form=...]):
+    the corner when the block's function takes it (a cross-check computed for that corner), the
+    form when it takes it (a bench whose window or length differs by form). A function may return
+    a third mapping, notes: values reported beside the figures (never judged); {} otherwise."""
     import inspect
-    if "corner" in inspect.signature(fig_fn).parameters:
-        return fig_fn(sizing, runs, corner=tuple(corner))
-    return fig_fn(sizing, runs)
+    params = inspect.signature(fig_fn).parameters
+    kw = {}
+    if "corner" in params:
+        kw["corner"] = tuple(corner)
+    if "form" in params:
+        kw["form"] = form
+    out = fig_fn(sizing, runs, **kw)
+    if not isinstance(out, tuple) or len(out) not in (2, 3):
+        raise BenchError("figures() must return (figures, crosscheck) or (figures, crosscheck, notes)")
+    return out if len(out) == 3 else (out[0], out[1], {})
 
 
 def bench_runs_at(sizing, bench, corner, form="full"):
@@ -173,7 +186,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
     with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
         for corner in corners:
             cname = kit.corner_name(corner)
-            ctx = corner_context(sizing, corner, source, netlist, used)
+            ctx = corner_context(sizing, corner, source, netlist, used, form)
             for b in benches:
                 if not bench_runs_at(sizing, b, corner, form):
                     continue
@@ -200,7 +213,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
             failed += 1
             continue
         try:
-            figures, cross = call_figures(fig_fn, sizing, runs, corner)
+            figures, cross, notes = call_figures(fig_fn, sizing, runs, corner, form)
         except Exception as exc:
             print(f"sim: FAIL {block} {source} {cname}: figures: {exc}")
             traceback.print_exc()
@@ -213,7 +226,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
             failed += 1
             continue
         doc = {"block": block, "source": source, "corner": cname, "figures": figures,
-               "crosscheck": cross,
+               "crosscheck": cross, "notes": notes,
                "run": {**run_of, "benches": benches, "corner": cname, "source": source,
                        "netlist": os.path.relpath(netlist, kit.build_root().parent)
                        if kit.build_root().parent in netlist.parents else str(netlist),

@@ -491,6 +491,18 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
         # a figure judged at no corner is 'not judged', never a pass
         fr["pass"] = (ok_all and bool(fcorners) and len(allv) == len(sources) * len(fcorners)
                       and agreed == len(sources) * len(fcorners))
+    # runs that a bench had to repeat (another step cap after a timestep collapse), each attempt
+    # named, and the values each result reports beside its figures (notes, never judged)
+    rep["retries"], rep["notes"] = [], {}
+    for (s, c), data in sorted(results.items()):
+        if s not in sources or c not in corners or not isinstance(data, dict):
+            continue
+        att = (data.get("run") or {}).get("attempts") or {}
+        for b, lst in sorted(att.items()) if isinstance(att, dict) else ():
+            if isinstance(lst, list) and len(lst) > 1:
+                rep["retries"].append({"source": s, "corner": c, "bench": b, "attempts": lst})
+        if isinstance(data.get("notes"), dict) and data["notes"]:
+            rep["notes"].setdefault(s, {})[c] = data["notes"]
     rep["stretch"] = evaluate_stretch(datasheet, rep["figures"], problems)
     judges = {"drc": judge_drc, "lvs": judge_lvs, "pex": judge_pex, "guardring": judge_guardring}
     for name in [g for g in GATE_FILES if g in gates or g in BASE_GATES]:
@@ -947,6 +959,11 @@ def render(rep):
         if len(rep["problems"]) > len(shown):
             lines.append(f"  ... {len(rep['problems']) - len(shown)} more in check.json")
     lines.append("")
+    for r in rep.get("retries") or []:
+        tried = "; ".join(f"{a.get('override') or 'first run'}: {a.get('error') or 'ran through'}"
+                          for a in r["attempts"])
+        lines.append(f"RETRIED {r['bench']} ({r['source']}, {r['corner']}), the last attempt's "
+                     f"figures count: {tried}")
     nj = rep.get("not_judged") or {}
     if nj:
         lines.append(f"NOT JUDGED by this check ({len(nj)}, never counted as a pass; on the unmet "

@@ -92,6 +92,18 @@ def _verdict(f, sources):
     return "reported" if all(v == "reported" for v in verds) else "pass"
 
 
+def _flat(d, head=""):
+    """{'a': {'b': 1}} -> {'a.b': 1}."""
+    out = {}
+    for k, v in d.items():
+        key = f"{head}{k}"
+        if isinstance(v, dict):
+            out.update(_flat(v, key + "."))
+        else:
+            out[key] = v
+    return out
+
+
 def _cell(s):
     return str(s).replace("|", "\\|").replace("\n", " ").strip()
 
@@ -208,6 +220,29 @@ def render(block, ds, rep, run_info, results, png=None):
     for s in check.SOURCES:
         if s not in srcs:
             L += [f"## Values per corner: {s}", "", _cell(no_source[s]), ""]
+    if rep.get("retries"):
+        L += ["## Bench retries", "", "Runs repeated at another step cap after a timestep "
+              "collapse; the last attempt's figures count.", "",
+              "| source | corner | bench | attempts |", "|---|---|---|---|"]
+        for r in rep["retries"]:
+            L.append(f"| {r['source']} | {r['corner']} | {r['bench']} | " + _cell("; ".join(
+                f"{a.get('override') or 'first run'}: {a.get('error') or 'ran through'}"
+                for a in r["attempts"])) + " |")
+        L.append("")
+    for s in srcs:
+        notes = (rep.get("notes") or {}).get(s) or {}
+        if not notes:
+            continue
+        keys = sorted({k for n in notes.values() for k in _flat(n)})
+        L += [f"## Reported beside the figures: {s}", "", "Values the benches report beside the "
+              "figures (never judged).", "", "| corner | " + " | ".join(keys) + " |",
+              "|---" * (1 + len(keys)) + "|"]
+        for c in rep["corners"]:
+            if c in notes:
+                fl = _flat(notes[c])
+                L.append(f"| {c} | " + " | ".join(_cell(fmt(fl[k]) if isinstance(fl.get(k), float)
+                                                        else fl.get(k, "-")) for k in keys) + " |")
+        L.append("")
     L += ["## Sign-off verdicts", "", "| step | verdict | report |", "|---|---|---|"]
     for g, v in rep["gates"].items():
         L.append(f"| {g.upper()} | {'pass' if v['ok'] else 'FAIL'} | {_cell(scrub(v['note'], run_info.get('roots', ())))} |")

@@ -96,6 +96,53 @@ def foreign_elements(text, subckt, form, instances=None):
     return bad
 
 
+# the kit's drawing grid and the smallest devices the blocks draw
+GRID_UM = 0.005
+MIN_FINGER_W_UM = 0.15       # sg13_lv_nmos/pmos finger width
+MIN_L_UM = 0.13
+MIN_CMIM_SIDE_UM = 1.14      # MIM.a
+
+
+def check_devices(devs, error=ValueError, grid_um=GRID_UM, min_finger_w_um=MIN_FINGER_W_UM,
+                  min_l_um=MIN_L_UM, min_cmim_side_um=MIN_CMIM_SIDE_UM):
+    """A block's device list (its sizing's devices()) against the kit's grid and minimum sizes,
+    raising `error` (the block's SizingError) on the first fault: names unique; an instance of
+    another block (kind block) with its nets in its pin order; for MOS (nmos, pmos) W, L and the
+    finger width W/ng on the grid, the finger width and L not below the minimum, nets d g s b;
+    for cmim W and L on the grid and not below MIM.a, nets top bot; any other kind refused."""
+    names = set()
+    for dv in devs:
+        if dv["name"] in names:
+            raise error(f"duplicate device name {dv['name']}")
+        names.add(dv["name"])
+        if dv["kind"] == "block":
+            if list(dv["nets"]) != dv["pins"]:
+                raise error(f"{dv['name']}: nets must follow the instance's pin order")
+            continue
+        for key in ("w_um", "l_um"):
+            x = dv[key]
+            if x <= 0 or abs(x / grid_um - round(x / grid_um)) > 1e-6:
+                raise error(f"{dv['name']}: {key}={x} is not on the {grid_um} um grid")
+        if dv["kind"] in ("nmos", "pmos"):
+            fw = dv["w_um"] / dv["ng"]
+            if abs(fw / grid_um - round(fw / grid_um)) > 1e-6:
+                raise error(f"{dv['name']}: finger width {fw} not on the {grid_um} um grid")
+            if fw < min_finger_w_um - 1e-9:
+                raise error(f"{dv['name']}: finger width {fw} < {min_finger_w_um}")
+            if dv["l_um"] < min_l_um - 1e-9:
+                raise error(f"{dv['name']}: L below {min_l_um} um")
+            if set(dv["nets"]) != {"d", "g", "s", "b"}:
+                raise error(f"{dv['name']}: MOS nets must be d g s b")
+        elif dv["kind"] == "cmim":
+            if min(dv["w_um"], dv["l_um"]) < min_cmim_side_um - 1e-9:
+                raise error(f"{dv['name']}: cmim side below MIM.a {min_cmim_side_um} um")
+            if set(dv["nets"]) != {"top", "bot"}:
+                raise error(f"{dv['name']}: cmim nets must be top bot")
+        else:
+            raise error(f"{dv['name']}: unknown kind {dv['kind']}")
+    return True
+
+
 def check_nets(devices, pins):
     """Every pin used by some device; every device net a string."""
     used = set()

@@ -219,6 +219,132 @@ def compare_routes(fft_amps, lsq_amps, a1, tol=0.10, floor_dbc=-80.0, quiet_dbc=
     return out
 
 
+# ------------------------------------------------------------------ periodic part beside a decaying pole pair
+def _periodic_columns(n, spp, ks, offset=0):
+    """DC, then cos and sin of each harmonic k (cos only at fs/2), at samples offset .. offset+n-1."""
+    ph = 2 * np.pi * (np.arange(n) + offset) / spp
+    cols, where = [np.ones(n)], {}
+    for k in ks:
+        if 2 * k > spp:
+            raise MeasureError(f"harmonic {k} lies beyond fs/2 at {spp} samples per period")
+        where[k] = len(cols)
+        cols.append(np.cos(k * ph))
+        if 2 * k < spp:
+            cols.append(np.sin(k * ph))
+    return cols, where
+
+
+def _pole_columns(n, r, theta):
+    m = np.arange(n)
+    env = r ** m
+    return [env * np.cos(theta * m), env * np.sin(theta * m)]
+
+
+def fit_with_pole_pair(x, samples_per_period, r0, theta0, harmonics=range(1, 9), refine=40):
+    """Least-squares fit (no FFT) of DC plus harmonics 1..8 of f0 = fs/samples_per_period AND a
+    decaying pole pair r**m (p cos(theta m) + q sin(theta m)), m = 0 .. len(x)-1, to the samples x:
+    a window that need not hold whole periods and may start before the tone has settled. The
+    pole pair (r, theta) is found by a fixed, deterministic search around (r0, theta0) (the
+    design's pole radius per clock and angle): `refine` rounds of a 9 x 9 grid, each round
+    narrowing around the best point; for each (r, theta) the rest is linear.
+    Returns {amps: {k: steady-state peak amplitude}, r, theta, transient: (p, q) at m = 0,
+    residual_rms, cond}. MeasureError on a window too short for the model or a singular fit."""
+    x = _finite_1d(x, "samples", 1)
+    spp = _whole(samples_per_period, "samples per period", 3)
+    ks = [_whole(k, "harmonic", 1) for k in harmonics]
+    if not ks or len(set(ks)) != len(ks):
+        raise MeasureError(f"harmonics {ks}: need distinct harmonics")
+    r0, theta0 = float(r0), float(theta0)
+    if not (0 < r0 < 1 and 0 < theta0 < math.pi):
+        raise MeasureError(f"pole guess r0 {r0!r}, theta0 {theta0!r}: need 0 < r0 < 1, 0 < theta0 < pi")
+    base, where = _periodic_columns(x.size, spp, ks)
+    if x.size < 2 * (len(base) + 2):
+        raise MeasureError(f"{x.size} samples for {len(base) + 2} columns: too short to fit")
+
+    def solve(r, th):
+        m = np.column_stack(base + _pole_columns(x.size, r, th))
+        coef, _, rank, sv = np.linalg.lstsq(m, x, rcond=None)
+        if rank != m.shape[1]:
+            return None
+        res = x - m @ coef
+        return float(res @ res), coef, float(sv[0] / sv[-1])
+
+    # the search: r in (0, 1) on a log-distance scale from 1, theta around theta0
+    u0 = math.log(1 - r0)
+    best = None
+    du, dth = 1.5, 0.25 * theta0
+    cu, cth = u0, theta0
+    for _ in range(int(refine)):
+        for i in range(9):
+            for j in range(9):
+                u = cu + du * (i - 4) / 4
+                th = cth + dth * (j - 4) / 4
+                r = 1 - math.exp(u)
+                if not (0 < r < 1 and 0 < th < math.pi):
+                    continue
+                got = solve(r, th)
+                if got is not None and (best is None or got[0] < best[0]):
+                    best = (got[0], got[1], got[2], u, th)
+        if best is None:
+            raise MeasureError("no (r, theta) of the search gives a full-rank fit")
+        cu, cth = best[3], best[4]
+        du, dth = du / 2, dth / 2
+    sse, coef, cond, u, th = best
+    out = {}
+    for k in ks:
+        i = where[k]
+        out[k] = float(math.hypot(coef[i], coef[i + 1]) if 2 * k < spp else abs(coef[i]))
+    npar = len(base) + 2
+    return {"amps": out, "r": 1 - math.exp(u), "theta": th,
+            "transient": (float(coef[-2]), float(coef[-1])),
+            "periodic": [float(v) for v in coef[:-2]], "harmonics": ks, "spp": spp,
+            "residual_rms": math.sqrt(sse / max(1, x.size - npar)), "cond": cond}
+
+
+def fit_model(fit, m):
+    """The fitted model (periodic part plus the pole pair) at sample indices m, counted from the
+    fit window's first sample (they may lie beyond the window)."""
+    m = np.asarray(m, dtype=float)
+    ph = 2 * np.pi * m / fit["spp"]
+    coef = fit["periodic"]
+    y = np.full(m.shape, coef[0])
+    i = 1
+    for k in fit["harmonics"]:
+        y = y + coef[i] * np.cos(k * ph)
+        i += 1
+        if 2 * k < fit["spp"]:
+            y = y + coef[i] * np.sin(k * ph)
+            i += 1
+    r, th = fit["r"], fit["theta"]
+    p, q = fit["transient"]
+    return y + (r ** m) * (p * np.cos(th * m) + q * np.sin(th * m))
+
+
+def transient_leakage(fit, start, n_window, periods, harmonics=range(2, 9)):
+    """{k: peak amplitude} that the fitted pole pair, continued from its fit window's first sample
+    to the window [start, start + n_window), puts into the coherent spectrum's bin k*periods: how
+    far the window's harmonic bins are from the steady state (the FFT's leakage of the residual
+    transient)."""
+    n = _whole(n_window, "window samples")
+    periods = _whole(periods, "periods")
+    start = _whole(start, "start", 0)
+    r, th = fit["r"], fit["theta"]
+    p, q = fit["transient"]
+    m = np.arange(start, start + n)
+    d = (r ** m) * (p * np.cos(th * m) + q * np.sin(th * m))
+    amp = np.abs(np.fft.rfft(d)) / n
+    amp[1:] *= 2
+    if n % 2 == 0:
+        amp[-1] /= 2
+    out = {}
+    for k in harmonics:
+        b = _whole(k, "harmonic", 1) * periods
+        if 2 * b > n:
+            raise MeasureError(f"harmonic {k} (bin {b}) beyond fs/2")
+        out[k] = float(amp[b])
+    return out
+
+
 # ------------------------------------------------------------------ settling
 def settled_envelope(x_all, samples_per_period, start_index, a1):
     """Largest |x[n] - x[n - samples_per_period]| / a1 over n = start_index .. end: how far the

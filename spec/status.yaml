@@ -15,20 +15,20 @@
 ids:
   B1:
     status: built
-    exists: "blocks/iref: sizing from measured device tables, netlists, benches (R3, R4, zero state, compliance), layout in a guard ring, DRC, guard-ring rule, LVS, PEX; planted faults (issue 6)"
+    exists: "blocks/iref: sizing from measured device tables, netlists, benches (R3, R4, zero state, compliance), layout in a guard ring, DRC, guard-ring rule, LVS, PEX; planted faults"
     evidence: [{check: iref}, {fault: output2_mirror_ratio_halved, block: iref, check: check},
                {fault: rppd_one_grid_step_wider_in_layout, block: iref, check: lvs, alone: true}]
   B2:
     status: built
-    exists: "blocks/ota: sizing, netlists, benches, layout, DRC, LVS, PEX (issue 2)"
+    exists: "blocks/ota: sizing, netlists, benches, layout, DRC, LVS, PEX"
     evidence: [{check: ota}]
   B3:
     status: partial
-    exists: "blocks/biquad (issue 7): Fleischer-Laker sizing with the Table 3.10 known answer, unit capacitor from kT/C and matching, the schematic netlist (two B2 OTAs, capacitor array, transmission-gate switches, non-overlapping phases and drivers at transistor level), THD/SFDR/images/amplitude/supply/non-overlap benches run with B4 by d_cosim, every corner run on the schematic"
+    exists: "blocks/biquad: Fleischer-Laker sizing with the Table 3.10 known answer, unit capacitor from kT/C and matching, the schematic netlist (two B2 OTAs, capacitor array, transmission-gate switches, non-overlapping phases and drivers at transistor level), THD/SFDR/images/amplitude/supply/non-overlap benches run with B4 by d_cosim, every corner run on the schematic"
     reason: "schematic only: no layout, DRC, LVS or extraction; the extracted figures, R2 at four settings and A2 not built"
   B4:
     status: built
-    exists: "blocks/seq (issue 7): RTL, Icarus self-checking testbench, Verilator model for d_cosim in B3's benches, planted wrong sequence"
+    exists: "blocks/seq: RTL, Icarus self-checking testbench, Verilator model for d_cosim in B3's benches, planted wrong sequence"
     evidence: [{check: seq}, {fault: wrong_sequence, block: seq, check: rtl}]
   B5: {status: not built, reason: "subsystem bench not started (needs B1, B3, B4)"}
 

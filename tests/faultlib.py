@@ -76,6 +76,22 @@ def read_report(copy, block, step):
         return "garbled", None
 
 
+def bench_retries(copy, block, source):
+    """[{corner, bench, attempts}] of the result files in the copy whose benches ran more than
+    once; a garbled result file is listed as such."""
+    out = []
+    for f in sorted((Path(copy) / "build" / block / "results" / source).glob("*.json")):
+        try:
+            att = (json.loads(f.read_text()).get("run") or {}).get("attempts") or {}
+        except (json.JSONDecodeError, AttributeError):
+            out.append({"corner": f.stem, "bench": None, "attempts": "result file garbled"})
+            continue
+        for b, lst in sorted(att.items()):
+            if isinstance(lst, list) and len(lst) > 1:
+                out.append({"corner": f.stem, "bench": b, "attempts": lst})
+    return out
+
+
 def plant(block, fault_id, entry, workdir, jobs=1, extra_patches=(), record_root=None):
     """Plant one fault of a block's list in a fresh copy and run its steps. extra_patches (test
     bugs of their own, such as a crashing LVS) are applied after the fault's patch. Returns the
@@ -106,6 +122,11 @@ def plant(block, fault_id, entry, workdir, jobs=1, extra_patches=(), record_root
         else:
             ok = rc == 0
         item.update(as_expected=ok, tail=out[-1500:])
+        if st["step"] in ("sim", "pexsim"):
+            # every bench that ran again after a timestep collapse, shown in the record (a
+            # collapse is never a catch: it fails the setup step when the last attempt fails too)
+            item["retries"] = bench_retries(copy, of, "schematic" if st["step"] == "sim"
+                                            else "extracted")
         steps.append(item)
         if not ok and st["must"] == "setup":
             break

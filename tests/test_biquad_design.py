@@ -310,33 +310,67 @@ def fundamental_per_vref(caps, weights, swap=2.0):
     return abs(x[PERIODS]) * 2 / (PERIODS * STEPS), v2[:, 0]
 
 
-def test_k0_is_the_simulated_fundamental_per_volt(sz, fd, drawn):
-    r, w, *_ = drawn
-    k0_sim, v2 = fundamental_per_vref(r, w)
-    k0 = sz.k0()
-    assert abs(k0 / k0_sim - 1) < 1e-6
-    # fd.simulate runs the same equations
-    assert np.max(np.abs(fd.simulate(r, {0: 0.0, **w}, 1.0, len(v2), 2.0) - v2)) < 1e-12
-    # the 1e-6 gate tells the drawn weights from the ideal ones (ideal k0 of the target ratios)
+def ideal_weights(scaled):
+    return {k: scaled["CJ"] * math.sin(k * math.pi / 8) for k in range(1, 5)}
+
+
+def test_k0_is_the_simulated_fundamental_per_volt_of_the_ideal_design(sz, fd, drawn):
+    """R2's k0: the fundamental per volt of Vref of the equations with the design's ideal
+    (scaled) ratios and step weights sin(k pi/8); the drawn cells give drawn_k0, reported only."""
     _, scaled, _ = sz.ratios()
-    assert abs(fd.ideal_k0(scaled) / k0_sim - 1) > 1e-6
+    k0_sim, v2 = fundamental_per_vref(scaled, ideal_weights(scaled))
+    assert abs(sz.k0() / k0_sim - 1) < 1e-6
+    r, w, *_ = drawn
+    k0_drawn_sim, v2d = fundamental_per_vref(r, w)
+    assert abs(sz.drawn_k0() / k0_drawn_sim - 1) < 1e-6
+    # fd.simulate runs the same equations
+    assert np.max(np.abs(fd.simulate(r, {0: 0.0, **w}, 1.0, len(v2d), 2.0) - v2d)) < 1e-12
+    # the 1e-6 gate tells the drawn weights from the ideal ones
+    assert abs(k0_drawn_sim / k0_sim - 1) > 1e-6
     # and swap factor 1 from 2
-    assert abs(fundamental_per_vref(r, w, swap=1.0)[0] / k0 - 1) > 0.4
+    assert abs(fundamental_per_vref(scaled, ideal_weights(scaled), swap=1.0)[0] / sz.k0() - 1) > 0.4
+
+
+def test_k0_and_vref_do_not_follow_the_drawn_cells(sz, monkeypatch):
+    """A drawn capacitor off its ratio (F1's CJ2 at twice its ratio, CF 4 % large) moves
+    drawn_k0, never k0 or the Vref settings: the amplitude check then sees the drawing's error."""
+    k0, vrefs = sz.k0(), sz.vref_settings_v()
+    real = sz.capacitors
+    for name, factor, moves in (("CJ2", 2.0, 0.25), ("CF", 1.04, -0.0385)):
+        def drawn_off(name=name, factor=factor):
+            caps = real()
+            caps[name] = dict(caps[name], realised=caps[name]["realised"] * factor)
+            return caps
+        monkeypatch.setattr(sz, "capacitors", drawn_off)
+        assert sz.k0() == k0 and sz.vref_settings_v() == vrefs
+        assert sz.drawn_k0() / sz.k0() - 1 == pytest.approx(moves, abs=0.003)
+        monkeypatch.setattr(sz, "capacitors", real)
+
+
+def test_vref_settings_span_a_quarter_to_r1s_level(sz):
+    v = sz.vref_settings_v()
+    assert len(v) == 4 and v == tuple(sorted(v))
+    assert v[-1] * sz.k0() == pytest.approx(0.4, rel=1e-12)
+    assert v[0] * sz.k0() == pytest.approx(0.1, rel=1e-12)
 
 
 def test_r1_vref_is_04_over_k0(sz):
     assert sz.VOUT_PK_DIFF == 0.4                     # specification, R1
-    ctx = sz.bench_context()
-    k0 = sz.k0()
-    assert ctx["k0"] == pytest.approx(k0, rel=1e-12)
-    assert ctx["vref"] == pytest.approx(0.4 / k0, rel=1e-12)
-    assert ctx["refp"] - ctx["refn"] == pytest.approx(ctx["vref"], rel=1e-12)
+    for form in ("short", "full"):
+        ctx = sz.bench_context(form)
+        k0 = sz.k0()
+        assert ctx["k0"] == pytest.approx(k0, rel=1e-12)
+        assert ctx["vref"] == pytest.approx(0.4 / k0, rel=1e-12)
+        assert ctx["refp"] - ctx["refn"] == pytest.approx(ctx["vref"], rel=1e-12)
 
 
 def test_r1_level_by_simulation(sz, drawn):
-    r, w, *_ = drawn
-    k0_sim, _ = fundamental_per_vref(r, w)
+    _, scaled, _ = sz.ratios()
+    k0_sim, _ = fundamental_per_vref(scaled, ideal_weights(scaled))
     assert k0_sim * sz.bench_context()["vref"] == pytest.approx(0.4, rel=1e-6)
+    # the drawn cells land within 1e-4 of it (their ratios' rounding to the grid)
+    r, w, *_ = drawn
+    assert fundamental_per_vref(r, w)[0] * sz.bench_context()["vref"] == pytest.approx(0.4, rel=1e-4)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -361,10 +395,10 @@ def not_periodic_by(caps, weights, vref, state):
     return max(np.max(np.abs(v1[:STEPS] - v1[STEPS:])), np.max(np.abs(v2[:STEPS] - v2[STEPS:])))
 
 
-def test_steady_state_ic_is_periodic_from_the_start(sz, drawn):
+def test_ideal_steady_state_ic_is_periodic_from_the_start(sz, drawn):
     r, w, *_ = drawn
     vref = 0.4 / sz.k0()
-    ic = sz.steady_state_ic()
+    ic = sz.steady_state_ic(gain_db=None)
     assert not_periodic_by(r, w, vref, ic) < 1e-9
     assert np.allclose(ic, periodic_state(r, w, vref), rtol=0, atol=1e-9)
     # the 1e-9 gate fails for a start from zero and for the state one step early (after step 14)
@@ -372,6 +406,50 @@ def test_steady_state_ic_is_periodic_from_the_start(sz, drawn):
     q = step_sequence(w, STEPS, vref)
     v1, v2 = run_fl(r, q[:, None], state=ic)
     assert not_periodic_by(r, w, vref, (v1[14, 0], v2[14, 0])) > 1e-3
+
+
+def finite_gain_state(caps, weights, vref, a, cp):
+    """Periodic state after step 15 with OTA gain a and parasitic cp (unit capacitors) at each
+    virtual ground, written here from charge conservation at the virtual ground (voltage -V/a):
+    phase 2 of integrator 1 keeps CD's and cp's charge and takes CA's (V2 sampled in phase 1) and
+    the branch's; integrator 2 keeps CB's and cp's and takes CC's and CF's (both reset in phase 1).
+    Each step is linear in (v1, v2): composed over 16 steps and solved for the fixed point."""
+    A, B, C, D, F = (caps[k] for k in ("CA", "CB", "CC", "CD", "CF"))
+    e = 1.0 / a
+    lv = [(min(n % 8, 8 - n % 8), 1.0 if n < 8 else -1.0) for n in range(STEPS)]
+    M, c = np.eye(2), np.zeros(2)
+    for k, sg in lv:
+        cj = weights[k] if k else 0.0
+        d1 = D * (1 + e) + (cp + A + cj) * e
+        row1 = np.array([(D * (1 + e) + cp * e) / d1, A / d1])
+        c1 = 2.0 * sg * cj * vref / d1
+        d2 = (B + F) * (1 + e) + (cp + C) * e
+        # v2(n) = ((B (1 + e) + cp e) v2' - C v1(n)) / d2
+        row2 = np.array([-C * row1[0] / d2, ((B * (1 + e) + cp * e) - C * row1[1]) / d2])
+        P = np.vstack([row1, row2])
+        b = np.array([c1, -C * c1 / d2])
+        M, c = P @ M, P @ c + b
+    return np.linalg.solve(np.eye(2) - M, c)
+
+
+def test_listed_initial_conditions_are_the_finite_gain_steady_state(sz, drawn):
+    """The bench's start: the periodic state of the equations with the OTA's gain and the
+    virtual ground's parasitic, within 1e-9 of this file's own derivation; and about 1 % below
+    the ideal state in amplitude (the steady state the schematic reached)."""
+    r, w, u, *_ = drawn
+    vref = 0.4 / sz.k0()
+    a = 10 ** (sz.IC_OTA_GAIN_DB / 20)
+    cp = sz.IC_VG_PARASITIC_FF / u["cu_ff"]
+    ic = sz.steady_state_ic()
+    assert np.allclose(ic, finite_gain_state(r, w, vref, a, cp), rtol=0, atol=1e-9)
+    ideal = sz.steady_state_ic(gain_db=None)
+    assert not np.allclose(ic, ideal, rtol=0, atol=1e-4)
+    # the gain and the parasitic each count: a gain 6 dB off or no parasitic moves the state
+    assert not np.allclose(ic, finite_gain_state(r, w, vref, a / 2, cp), rtol=0, atol=1e-5)
+    assert not np.allclose(ic, finite_gain_state(r, w, vref, a, 0.0), rtol=0, atol=1e-7)
+    ctx = sz.bench_context("short")
+    assert ctx["ic"]["outp"] - ctx["ic"]["outn"] == pytest.approx(ic[1], abs=1e-9)
+    assert ctx["ic"]["v1p"] - ctx["ic"]["v1n"] == pytest.approx(ic[0], abs=1e-9)
 
 
 # ---------------------------------------------------------------------------------------------

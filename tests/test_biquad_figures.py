@@ -49,7 +49,7 @@ def base(tmp_path_factory, sz, fig):
     root = tmp_path_factory.mktemp("biquad_base")
     runs = {"thd": synth.thd_run(root / "thd"), "clocks": synth.clocks_run(),
             "powerup": synth.powerup_run(root / "powerup", drifts_mv={5: 0.3})}
-    f, x = fig.figures(sz, runs, kit.TYPICAL)
+    f, x, *_ = fig.figures(sz, runs, kit.TYPICAL)
     return f, x, runs
 
 
@@ -77,7 +77,7 @@ def test_planted_tone_comes_out(base):
 def test_real_sizing_module_gives_the_same(base, fig):
     """The stand-in for the sizing module (values cached) changes nothing: the real module."""
     f, x, runs = base
-    f2, x2 = fig.figures(synth.sizing(), runs, kit.TYPICAL)
+    f2, x2, *_ = fig.figures(synth.sizing(), runs, kit.TYPICAL)
     assert f2 == f and x2 == x
 
 
@@ -87,7 +87,7 @@ def test_sfdr_is_the_largest_harmonic_in_both_orders(tmp_path, sz, fig, h3, h5):
     h[3] = (h3, h[3][1])
     h[5] = (h5, h[5][1])
     runs = {"thd": synth.thd_run(tmp_path, harmonics=h), "clocks": synth.clocks_run()}
-    f, x = fig.figures(sz, runs)
+    f, x, *_ = fig.figures(sz, runs)
     assert f["sfdr_db"] == pytest.approx(55.0, abs=TOL_DB)
     assert x["sfdr_db"] == pytest.approx(55.0, abs=TOL_DB)
     assert f["h3_dbc"] == pytest.approx(h3, abs=TOL_DB) and f["h5_dbc"] == pytest.approx(h5, abs=TOL_DB)
@@ -99,7 +99,7 @@ def test_nyquist_harmonic_counts_its_cosine_part(tmp_path, sz, fig):
     h = dict(synth.HARMONICS)
     h[8] = (-52.0, math.pi / 3)
     runs = {"thd": synth.thd_run(tmp_path, harmonics=h), "clocks": synth.clocks_run()}
-    f, _ = fig.figures(sz, runs)
+    f, *_ = fig.figures(sz, runs)
     seen8 = -52.0 + 20 * math.log10(0.5)
     assert f["h8_dbc"] == pytest.approx(seen8, abs=TOL_DB)
     want = dict(h)
@@ -167,7 +167,7 @@ def test_smallest_gap_is_found_in_either_pair_and_clock(tmp_path, sz, fig, pair,
     else:
         kw = {"gaps_b": {clock: 0.8}, "gaps_a": {other: 0.9}}
     runs = {"thd": synth.thd_run(tmp_path, **kw), "clocks": synth.clocks_run(0.8)}
-    f, x = fig.figures(sz, runs)
+    f, x, *_ = fig.figures(sz, runs)
     assert f["nonoverlap_ns"] == pytest.approx(0.8, abs=1e-6)
     assert x["nonoverlap_ns"] == 0.8
 
@@ -176,7 +176,7 @@ def test_smallest_gap_is_found_in_either_pair_and_clock(tmp_path, sz, fig, pair,
 def test_gap_before_the_window_is_not_counted(tmp_path, sz, fig, pair):
     kw = {"gaps_a": {50: 0.2}} if pair == "a" else {"gaps_b": {50: 0.2}}
     runs = {"thd": synth.thd_run(tmp_path, **kw), "clocks": synth.clocks_run()}
-    f, _ = fig.figures(sz, runs)
+    f, *_ = fig.figures(sz, runs)
     assert f["nonoverlap_ns"] == pytest.approx(min(synth.GAP_A_NS, synth.GAP_B_NS), abs=1e-6)
 
 
@@ -185,7 +185,7 @@ def test_gap_of_the_last_clock_is_found(tmp_path, sz, fig, ctx, pair):
     last = ctx["n_clocks"] - 1
     kw = {"gaps_a": {last: 0.8}} if pair == "a" else {"gaps_b": {last: 0.8}}
     runs = {"thd": synth.thd_run(tmp_path, **kw), "clocks": synth.clocks_run(0.8)}
-    f, _ = fig.figures(sz, runs)
+    f, *_ = fig.figures(sz, runs)
     assert f["nonoverlap_ns"] == pytest.approx(0.8, abs=1e-6)
 
 
@@ -235,17 +235,23 @@ def _own_residual(ctx, transient):
     return max(abs(x[j] - x[j - spp]) for j in range(i0, i0 + n)) / a1
 
 
-@pytest.mark.parametrize("resid,raises", [(1.001e-3, True), (0.999e-3, False)])
-def test_unsettled_tone_raises(tmp_path, sz, fig, ctx, resid, raises):
+@pytest.mark.parametrize("form,resolution", [("full", 1e-4), ("short", 1e-3)])
+@pytest.mark.parametrize("factor,raises", [(1.001, True), (0.999, False)])
+def test_unsettled_tone_raises(tmp_path, sz, fig, form, resolution, factor, raises):
+    """Each form's settle resolution (the specification's 16 periods after 1e-4; CI's 4 after
+    1e-3), just past and just inside."""
+    ctx = sz.bench_context(form)
+    assert ctx["settle_resolution"] == resolution
+    resid = resolution * factor
     tr = _transient_for(ctx, resid)
     own = _own_residual(ctx, tr)
     assert (own > ctx["settle_resolution"]) == raises and abs(own / resid - 1) < 1e-4, own
-    runs = {"thd": synth.thd_run(tmp_path, transient=tr), "clocks": synth.clocks_run()}
+    runs = {"thd": synth.thd_run(tmp_path, transient=tr, c=ctx), "clocks": synth.clocks_run()}
     if raises:
         with pytest.raises(MeasureError, match="tone not settled"):
-            fig.figures(sz, runs)
+            fig.figures(sz, runs, form=form)
     else:
-        f, _ = fig.figures(sz, runs)
+        f, *_ = fig.figures(sz, runs, form=form)
         assert db(f["amplitude_v"], synth.A1) < TOL_DB
 
 
@@ -315,7 +321,7 @@ def test_thd_file_without_its_header_raises(tmp_path, sz, fig, thd_text):
 def test_unbroken_copy_passes(tmp_path, sz, fig, thd_text):
     """The file the broken cases start from gives figures (so each raise comes from its break)."""
     (tmp_path / "thd.dat").write_text(thd_text)
-    f, _ = fig.figures(sz, {"thd": {"run_dir": str(tmp_path), "results": {}},
+    f, *_ = fig.figures(sz, {"thd": {"run_dir": str(tmp_path), "results": {}},
                             "clocks": synth.clocks_run()})
     assert f["thd_db"] == pytest.approx(synth.planted_thd_db(), abs=TOL_DB)
 
@@ -388,7 +394,7 @@ def test_missing_powerup_result_raises(base, sz, fig):
 def test_supply_current_is_the_planted_average(tmp_path, sz, fig, ctx, static_ua, clocks_static_ua):
     runs = {"thd": synth.thd_run(tmp_path, idd_static_ua=static_ua),
             "clocks": synth.clocks_run(idd_static_ua=clocks_static_ua)}
-    f, x = fig.figures(sz, runs)
+    f, x, *_ = fig.figures(sz, runs)
     spike = synth.IDD_SPIKE_UA * synth.IDD_SPIKE_NS / 2 / ctx["period_ns"]
     assert f["supply_current_ua"] == pytest.approx(static_ua + spike, abs=1e-6)
     assert x["supply_current_ua"] == clocks_static_ua + sz.dynamic_supply_ua()
@@ -411,7 +417,7 @@ def corner_figures(tmp_path_factory, sz, fig):
                     "clocks": synth.clocks_run()}
             if corner == TYPICAL:
                 runs["powerup"] = synth.powerup_run(d / "powerup", drifts_mv={7: 0.2})
-            cache[key] = fig.figures(sz, runs, kit.parse_corner(corner))
+            cache[key] = fig.figures(sz, runs, kit.parse_corner(corner))[:2]
         return cache[key]
     return make
 
@@ -541,11 +547,11 @@ def test_powerup_figure_and_its_crosscheck(tmp_path, sz, fig, base):
     _, _, good = base
     runs = {"thd": good["thd"], "clocks": good["clocks"],
             "powerup": synth.powerup_run(tmp_path, drift_meas_mv=0.61, drifts_mv={42: -0.6})}
-    f, x = fig.figures(sz, runs, kit.TYPICAL)
+    f, x, *_ = fig.figures(sz, runs, kit.TYPICAL)
     assert f["powerup_drift_mv"] == pytest.approx(0.6, abs=1e-9)
     assert x["powerup_drift_mv"] == 0.61
     runs.pop("powerup")
-    f, x = fig.figures(sz, runs)
+    f, x, *_ = fig.figures(sz, runs)
     assert "powerup_drift_mv" not in f and "powerup_drift_mv" not in x
 
 

@@ -248,7 +248,7 @@ def test_thd_counts_exactly_the_specification_harmonics(tmp_path, spec):
     lo, hi = spec["conditions"]["R1"]["thd_harmonics"]
     h = {k: (-60.0, 0.3 * k if k < 8 else 0.0) for k in range(2, 9)}
     runs = {"thd": synth.thd_run(tmp_path, harmonics=h), "clocks": synth.clocks_run()}
-    f, _ = synth.figures_module().figures(synth.Sizing(), runs)
+    f, *_ = synth.figures_module().figures(synth.Sizing(), runs)
     want = 10 * math.log10(sum(10 ** (-60.0 / 10) for _ in range(lo, hi + 1)))
     assert f["thd_db"] == pytest.approx(want, abs=0.01)
     assert set(k for k in f if k.startswith("h") and k.endswith("_dbc")) == \

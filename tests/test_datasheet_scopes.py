@@ -37,7 +37,7 @@ def corner_figures(tmp_path_factory):
                 "clocks": synth.clocks_run()}
         if c == TYPICAL:
             runs["powerup"] = synth.powerup_run(root / c / "powerup", drifts_mv={9: 0.25})
-        out[c] = synth.figures_module().figures(synth.Sizing(), runs, kit.parse_corner(c))
+        out[c] = synth.figures_module().figures(synth.Sizing(), runs, kit.parse_corner(c))[:2]
     return out
 
 

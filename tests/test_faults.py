@@ -5,6 +5,7 @@ alone', DRC and the schematic figures must still pass. Records go to build/fault
 for the unmet list. A crashing LVS run planted in a copy (tests/cases/faults/lvs_crash.patch) must
 leave F3 recorded as not caught."""
 import os
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -48,6 +49,10 @@ def test_fault_caught_for_its_planted_reason(planted, key):
     step that failed, a check without a verdict or report, or a figure not judged fails here. One
     that is caught fails here until its known_miss is removed."""
     rec = planted[key]
+    retried = [f"{s['step']} {r['corner']} {r['bench']}: {r['attempts']}"
+               for s in rec["steps"] for r in s.get("retries") or []]
+    if retried:     # shown in the run's warnings summary and kept in the record, never hidden
+        warnings.warn(f"{key}: benches ran again after a timestep collapse: " + "; ".join(retried))
     bad = [f"{s['step']} must {s['must']} but exited {s['exit']}"
            + (f" ({s['reason']['note']})" if "reason" in s else "") + f":\n{s['tail']}"
            for s in rec["steps"] if not s["as_expected"]]

@@ -313,3 +313,77 @@ def test_samples_at_interpolates_and_refuses_bad_waveforms():
     for tt, vv, times in bad:
         with pytest.raises(MeasureError):
             tone.samples_at(tt, vv, times)
+
+
+# ------------------------------------------------------------------ the pole-pair fit route
+def _tone_with_transient(n, harmonics, e0=0.0, r=0.962, theta=0.3906, psi=0.4, start=0, a1=0.4,
+                         dc=0.01):
+    """a1 cos(2 pi m/16 + 0.3) + harmonics {k: (dBc, phase)} + e0 r^m cos(theta m + psi),
+    m = start .. start + n - 1 (the transient counted from m = 0)."""
+    m = np.arange(start, start + n, dtype=float)
+    x = dc + a1 * np.cos(2 * np.pi * m / 16 + 0.3)
+    for k, (dbc, ph) in harmonics.items():
+        x = x + a1 * 10 ** (dbc / 20) * np.cos(2 * np.pi * k * m / 16 + ph)
+    return x + e0 * r ** m * np.cos(theta * m + psi)
+
+
+HARM = {2: (-95.0, 0.2), 3: (-88.0, 1.3), 5: (-100.0, -0.7), 8: (-110.0, 0.0)}
+
+
+def test_pole_pair_fit_recovers_the_steady_harmonics_from_an_unsettled_start():
+    """A tone with a residual transient of 1 % (a window that is not whole periods, 91 samples):
+    the fit gives each harmonic within 1 % and the pole pair; the coherent FFT of a whole-period
+    window of the same unsettled samples is off by far more (its leakage)."""
+    x = _tone_with_transient(91, HARM, e0=0.004)
+    fit = tone.fit_with_pole_pair(x, 16, 0.9624, 0.3909)
+    a1 = fit["amps"][1]
+    assert a1 == pytest.approx(0.4, rel=1e-6)
+    for k, (dbc, _) in HARM.items():
+        assert 20 * math.log10(fit["amps"][k] / a1) == pytest.approx(dbc, abs=0.09)
+    assert fit["r"] == pytest.approx(0.962, abs=1e-5) and fit["theta"] == pytest.approx(0.3906, abs=1e-5)
+    fft = tone.tone_figures(x[27:91], 4, min_periods=4)
+    assert abs(fft["h_dbc"][2] - HARM[2][0]) > 3.0
+
+
+def test_fit_model_predicts_the_window_and_the_leakage():
+    """The fitted model continued over a later window reproduces the samples there, and
+    transient_leakage is the difference between that window's harmonic bins and the steady ones."""
+    x = _tone_with_transient(100, HARM, e0=0.004)
+    fit = tone.fit_with_pole_pair(x[8:99], 16, 0.9624, 0.3909)
+    pred = tone.fit_model(fit, np.arange(35 - 8, 35 - 8 + 64))
+    assert np.max(np.abs(pred - x[35:99])) < 1e-9
+    leak = tone.transient_leakage(fit, 35 - 8, 64, 4)
+    only = _tone_with_transient(64, {}, e0=0.004, start=35, a1=0.0, dc=0.0)
+    amp = np.abs(np.fft.rfft(only)) / 64 * 2
+    for k in range(2, 8):
+        assert leak[k] == pytest.approx(amp[4 * k], rel=1e-6, abs=1e-15)
+
+
+def test_fit_route_tells_a_harmonic_that_changes_within_the_record():
+    """H3 doubled in the window's samples alone (the tone not periodic over the record): the
+    prediction, fitted on samples 8 to 99 of which the window is 64, differs from the window's FFT
+    by more than the figures' 10 % (0.83 dB); with H3 steady they agree within 0.01 dB."""
+    x = _tone_with_transient(99, HARM, e0=0.002)
+    y = x.copy()
+    m = np.arange(35, 99)
+    y[35:99] += 0.4 * 10 ** (-88.0 / 20) * np.cos(2 * np.pi * 3 * m / 16 + 1.3)   # H3 twice
+    for data, differs in ((x, False), (y, True)):
+        fit = tone.fit_with_pole_pair(data[8:99], 16, 0.9624, 0.3909)
+        pred = tone.tone_figures(tone.fit_model(fit, np.arange(27, 27 + 64)), 4, min_periods=4)
+        got = tone.tone_figures(data[35:99], 4, min_periods=4)
+        d = abs(got["h_dbc"][3] - pred["h_dbc"][3])
+        assert (d > 0.83) if differs else (d < 0.01), d
+
+
+@pytest.mark.parametrize("bad,msg", [
+    (dict(x=np.ones(10)), "too short"),
+    (dict(r0=1.0), "pole guess"),
+    (dict(theta0=0.0), "pole guess"),
+    (dict(x=np.array([1.0, np.nan] * 40)), "non-finite"),
+    (dict(spp=2), "samples per period"),
+])
+def test_pole_pair_fit_refuses_what_it_cannot_fit(bad, msg):
+    args = dict(x=_tone_with_transient(91, HARM, e0=0.004), spp=16, r0=0.9624, theta0=0.3909)
+    args.update(bad)
+    with pytest.raises(MeasureError, match=msg):
+        tone.fit_with_pole_pair(args["x"], args["spp"], args["r0"], args["theta0"])

@@ -1,15 +1,22 @@
 """B3's figures and their cross-checks from the runs of its benches (blocks/biquad/benches/*.cir.j2);
 called by the flow's sim step (oxstep.bench). Limits and each route: blocks/biquad/datasheet.yaml.
 The tone is measured as the specification's section 4.1 defines it: the differential output
-sampled once per clock at the end of phase 1 (the phase in which it is held), a window of 16 whole
-output periods opened once the tone's residual transient is below SETTLE_RESOLUTION of the
-fundamental, THD over harmonics 2 to 8 of the coherent FFT (oxstep.tone)."""
+sampled once per clock at the end of phase 1 (the phase in which it is held), a window of whole
+output periods (full form: 16, the specification's R1; short form: 4, CI) opened once the tone's
+residual transient is below the form's settle resolution, THD over harmonics 2 to 8 of the
+coherent FFT (oxstep.tone). Each tone figure's cross-check is the window's reading predicted by a
+least-squares fit of the periodic tone beside the filter's decaying pole pair on a longer window
+that is not whole periods (tone_routes); the fit's steady state, the resolution floor and the
+residual transient's leakage are reported beside the figures (notes)."""
 import math
 from pathlib import Path
 
 import numpy as np
 
 from oxstep import measure, tone
+
+SAMPLE_INSTANTS_NS = (10.0, 20.0, 100.0, 200.0)   # THD reported against the sampling instant
+LEAKAGE_SHARE = 0.1          # the share of the residual transient's leakage taken as unresolved
 
 
 def load_thd(run):
@@ -98,8 +105,69 @@ def direct_image_dbc(t, v, f0, t_start, periods, order):
     return 20 * math.log10(amp(order * f0) / amp(f0))
 
 
-def figures(sizing, runs, corner=None):
-    c = sizing.bench_context()
+def fit_window(c, n_samples):
+    """(first, last + 1) of the cross-check's fit: from sample fit_start to the window's end, one
+    sample later when that span would hold whole output periods (the fit must not span the FFT's
+    own bins)."""
+    first, stop = c["fit_start"], c["n_settle"] + c["n_window"]
+    if stop > n_samples:
+        raise measure.MeasureError(f"{n_samples} samples, the window ends at {stop}")
+    if (stop - first) % c["steps"] == 0:
+        first += 1
+    return first, stop
+
+
+def tone_routes(c, x_all):
+    """The window's tone by the coherent FFT (the figures) and by the independent route (the
+    cross-checks): a least-squares fit, on samples from fit_start to the window's end (not whole
+    periods), of DC and harmonics 1 to 8 beside the filter's decaying pole pair; its model continued
+    over the window predicts what the FFT of the window must read (the steady tone plus the residual
+    transient's leakage) and gives the steady state. floor: where a harmonic or spur is not resolved
+    (three times the fit's residual per bin of the window); leakage: the residual transient's
+    largest share of a harmonic bin."""
+    i0, n, periods = c["n_settle"], c["n_window"], c["periods"]
+    x = x_all[i0:i0 + n]
+    if len(x) != n:
+        raise measure.MeasureError(f"window holds {len(x)} samples, not {n}")
+    fft = tone.tone_figures(x, periods, min_periods=periods)
+    a, b = fit_window(c, len(x_all))
+    fit = tone.fit_with_pole_pair(x_all[a:b], c["steps"], c["pole_radius"], c["pole_angle"])
+    pred = tone.fit_model(fit, np.arange(i0 - a, i0 - a + n))
+    pfig = tone.tone_figures(pred, periods, min_periods=periods)
+    a1 = fft["a1"]
+    leak = tone.transient_leakage(fit, i0 - a, n, periods)
+    # not resolved: within three times the fit's residual per bin of the window, or within a tenth
+    # of the residual transient's largest leakage into a harmonic bin (the fitted transient's own
+    # error)
+    floor_amp = 3 * fit["residual_rms"] * math.sqrt(2.0 / n) + LEAKAGE_SHARE * max(leak.values())
+    st = fit["amps"]
+    notes = {
+        "thd_steady_db": 10 * math.log10(sum(st[k] ** 2 for k in range(2, 9)) / st[1] ** 2),
+        "h_steady_dbc": {k: 20 * math.log10(max(st[k], 1e-30) / st[1]) for k in range(2, 9)},
+        "amplitude_steady_v": st[1],
+        "pole_radius": fit["r"], "pole_angle": fit["theta"],
+        "fit_samples": [a, b], "fit_residual_rms_v": fit["residual_rms"],
+        "floor_dbc": 20 * math.log10(floor_amp / a1),
+        "leakage_dbc": 20 * math.log10(max(max(leak.values()), 1e-30) / a1),
+    }
+    return x, pred, fft, pfig, floor_amp, notes
+
+
+def _floored_dbc(amp, floor_amp, a1):
+    """A component's dBc, or the floor's where it is below the floor (not resolved)."""
+    return 20 * math.log10(max(amp, floor_amp) / a1)
+
+
+def sfdr_floored_db(amps, periods, floor_amp):
+    """The fundamental over the largest other bin strictly between DC and fs/2 (as
+    tone.tone_figures), the floor standing for any bin below it."""
+    n2 = len(amps) - 1
+    others = [m for m in range(1, n2) if m != periods]
+    return 20 * math.log10(amps[periods] / max(max(amps[m] for m in others), floor_amp))
+
+
+def figures(sizing, runs, corner=None, form="full"):
+    c = sizing.bench_context(form)
     fig, cross = {}, {}
     d = load_thd(runs["thd"])
     t = d["x"]
@@ -108,32 +176,33 @@ def figures(sizing, runs, corner=None):
     x_all = tone.samples_at(t, vd, ts)
     i0, t_win = window(c)
     n = c["n_window"]
-    x = x_all[i0:i0 + n]
-    if len(x) != n:
-        raise measure.MeasureError(f"window holds {len(x)} samples, not {n}")
-    tf = tone.tone_figures(x, c["periods"])
+    x, pred, tf, pf, floor_amp, notes = tone_routes(c, x_all)
     a1 = tf["a1"]
-    # the window opens only once the residual transient is below the resolution
+    # the window opens only once the residual transient is below the form's resolution
     resid = tone.settled_envelope(x_all[:i0 + n], c["steps"], i0, a1)
+    notes["settle_residual"] = resid
     if not resid <= c["settle_resolution"]:
         raise measure.MeasureError(f"tone not settled: period-to-period residual {resid:.3g} of A1 "
                                    f"over the window (resolution {c['settle_resolution']:g})")
-    lsq = tone.lsq_harmonics(x, c["periods"])
-    fft_amps = {k: tf["h_amp"][k] for k in range(2, 9)}
-    lsq_amps = {k: lsq[k] for k in range(2, 9)}
-    routes = tone.compare_routes(fft_amps, lsq_amps, a1)
-    if not all(r["ok"] for r in routes.values()):
-        bad = {k: r for k, r in routes.items() if not r["ok"]}
-        raise measure.MeasureError(f"FFT and least-squares harmonics disagree: {bad}")
     fig["thd_db"] = tf["thd_db"]
-    cross["thd_db"] = 10 * math.log10(sum(lsq[k] ** 2 for k in range(2, 9)) / lsq[1] ** 2)
-    fig["sfdr_db"] = tf["sfdr_db"]
-    cross["sfdr_db"] = sfdr_direct_db(x, c["periods"])
+    cross["thd_db"] = pf["thd_db"]
+    famp = tone.coherent_spectrum(x, c["periods"], c["periods"])
+    pamp = tone.coherent_spectrum(pred, c["periods"], c["periods"])
+    fig["sfdr_db"] = sfdr_floored_db(famp, c["periods"], floor_amp)
+    cross["sfdr_db"] = sfdr_floored_db(pamp, c["periods"], floor_amp)
     for k in range(2, 9):
-        fig[f"h{k}_dbc"] = tf["h_dbc"][k]
-        cross[f"h{k}_dbc"] = 20 * math.log10(max(lsq[k], 1e-30) / lsq[1])
+        fig[f"h{k}_dbc"] = _floored_dbc(tf["h_amp"][k], floor_amp, a1)
+        cross[f"h{k}_dbc"] = _floored_dbc(pf["h_amp"][k], floor_amp, pf["a1"])
     fig["amplitude_v"] = a1
-    cross["amplitude_v"] = lsq[1]
+    cross["amplitude_v"] = pf["a1"]
+    # THD against the sampling instant (reported beside: the output is held in phase 1 but still
+    # settles early in it)
+    notes["thd_by_sample_before_ns"] = {}
+    for before in SAMPLE_INSTANTS_NS:
+        cc = dict(c, sample_before_ns=before)
+        xs = tone.samples_at(t, vd, sample_times(cc))[i0:i0 + n]
+        notes["thd_by_sample_before_ns"][before] = tone.tone_figures(
+            xs, c["periods"], min_periods=c["periods"])["thd_db"]
     # the hold's images on the continuous output, over the same window
     f0 = 1.0 / (c["steps"] * c["period_ns"] * 1e-9)
     im = tone.images(t, vd, f0, t_win, c["periods"])
@@ -155,7 +224,7 @@ def figures(sizing, runs, corner=None):
     if "powerup" in runs:
         fig["powerup_drift_mv"] = powerup_drift_mv(c, runs["powerup"])
         cross["powerup_drift_mv"] = runs["powerup"]["results"]["drift_meas_mv"]
-    return fig, cross
+    return fig, cross, notes
 
 
 def powerup_drift_mv(c, run):

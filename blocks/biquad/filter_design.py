@@ -79,6 +79,18 @@ def pole_radius(caps):
     return math.sqrt(caps["CB"] / (caps["CB"] + caps["CF"]))
 
 
+def pole_angle(caps):
+    """Angle (rad per clock) of the pole pair, the roots of Den(z) (z^2 Den(z) = CD(CB+CF) z^2 -
+    (2 CD CB + CD CF - CA CC) z + CD CB): the residual transient rings as r^n cos(angle n)."""
+    a = caps["CD"] * (caps["CB"] + caps["CF"])
+    b = -(2 * caps["CD"] * caps["CB"] + caps["CD"] * caps["CF"] - caps["CA"] * caps["CC"])
+    c = caps["CD"] * caps["CB"]
+    disc = b * b - 4 * a * c
+    if disc >= 0:
+        raise ValueError("the pole pair is real: no ringing")
+    return math.atan2(math.sqrt(-disc), -b)
+
+
 def dynamic_range_scale(caps, f_ratio):
     """Scale CD and CC by k = |V1/V2| at f0 so that both integrators swing alike at the tone
     (V1 -> V1/k, V2 unchanged). Returns (scaled caps, k)."""

@@ -213,10 +213,19 @@ def realised_ratios():
 
 
 def k0():
-    """Ideal amplitude of the fundamental (V peak differential) per volt of Vref, from the drawn
-    ratios: the stepped charge is exactly swap * Vref * sum of the drawn branch weights' sampled
-    sine only when the weights are exact; with drawn weights the fundamental of the drawn step
-    sequence is used (its bin of the 16-point DFT of the drawn levels)."""
+    """R2's ideal Vref scaling: the fundamental's peak amplitude (V differential) per volt of Vref
+    from the design's ideal ratios (the dynamic-range-scaled ratios of filter_design, never the
+    drawn cells): the step weights are exactly sin(2 pi n/16), so the input's fundamental is
+    swap * Vref and k0 = swap |V2/u(f0)|. The drawn capacitors (capacitors(), a planted fault among
+    them) never enter it: a drawn ratio off its design value moves the amplitude, not the target."""
+    _, caps, _ = ratios()
+    return fd.ideal_k0(caps, SWAP_FACTOR)
+
+
+def drawn_k0():
+    """The same gain from the drawn cells (kit model's area and perimeter terms): the fundamental
+    of the drawn step sequence times 2 |V2/u(f0)| of the drawn ratios. Reported beside k0 (how far
+    the drawing is from the design), never a target."""
     import numpy as np
     r, w = realised_ratios()
     lv = fd.step_levels()
@@ -224,6 +233,15 @@ def k0():
     fund = abs(np.fft.fft(seq)[1]) * 2 / STEPS          # amplitude of the sequence's fundamental
     return SWAP_FACTOR * fund * float(abs(fd.t_out(r, F_RATIO)))
 
+
+# R2: four Vref settings from a quarter of R1's level up to R1's level (specification 4.1), fixed
+# voltages computed once from the ideal k0; the last is R1's (0.4 V peak differential by design)
+VREF_FRACTIONS = (0.25, 0.5, 0.75, 1.0)
+
+
+def vref_settings_v():
+    kk = k0()
+    return tuple(VOUT_PK_DIFF * f / kk for f in VREF_FRACTIONS)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -381,28 +399,9 @@ class SizingError(ValueError):
 
 
 def check_devices(devs):
-    names = set()
-    for dv in devs:
-        if dv["name"] in names:
-            raise SizingError(f"duplicate device name {dv['name']}")
-        names.add(dv["name"])
-        if dv["kind"] == "block":
-            if list(dv["nets"]) != dv["pins"]:
-                raise SizingError(f"{dv['name']}: nets must follow the instance's pin order")
-            continue
-        for key in ("w_um", "l_um"):
-            x = dv[key]
-            if x <= 0 or abs(x / GRID_UM - round(x / GRID_UM)) > 1e-6:
-                raise SizingError(f"{dv['name']}: {key}={x} is not on the {GRID_UM} um grid")
-        if dv["kind"] in ("nmos", "pmos"):
-            if dv["w_um"] < MIN_FINGER_W_UM - 1e-9 or dv["l_um"] < 0.13 - 1e-9:
-                raise SizingError(f"{dv['name']}: below the minimum W or L")
-        elif dv["kind"] == "cmim":
-            if min(dv["w_um"], dv["l_um"]) < 1.14 - 1e-9:
-                raise SizingError(f"{dv['name']}: cmim side below MIM.a 1.14 um")
-        else:
-            raise SizingError(f"{dv['name']}: unknown kind {dv['kind']}")
-    return True
+    """The device list against the kit's grid and minimum sizes (oxstep.netlist.check_devices)."""
+    from oxstep import netlist
+    return netlist.check_devices(devs, SizingError, grid_um=GRID_UM)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -414,8 +413,11 @@ IBIAS_DECOUPLE_PF = 1.0      # bench: decoupling on each bias pin (an ideal sour
                              # collapsed at clock edges at one corner in three)
 CLK_EDGE_NS = 2.0
 T_HOLD_US = 2.0              # phase 1 held from t = 0 (the operating point) before the first phase 2
-SETTLE_RESOLUTION = 1e-3     # the tone's residual transient at the window's start, against A1
 SETTLE_MARGIN_CLOCKS = 16    # the residual is measured over one output period before the window
+SAMPLE_BEFORE_NS = 10.0      # each sample 10 ns before phase 1 ends (the output is held in phase 1)
+FIT_START_CLOCKS = 8         # the cross-check's fit starts 8 samples after the start (the OTAs' and
+                             # CMFB's own settling from the listed start is over; the tone's decaying
+                             # pole pair is fitted beside the periodic part)
 CMFB_IC_V = 0.3              # listed initial condition of each OTA's CMFB node (its value in a
                              # 40 us run at the three CI corners: 0.300 to 0.302 V)
 TRAN_MAX_STEP_NS = 20.0      # step cap: at 50 ns ngspice's timestep collapsed at a clock edge at
@@ -424,9 +426,9 @@ POWERUP_RAMP_US = 5.0
 POWERUP_CLOCKS = 160         # from zero the tone's per-period change falls as r^n: 0.2 V * 0.46 *
                              # 0.9624^160 = 0.2 mV at the outputs
 DRIFT_LIMIT_MV = 1.0
-# the power-up bench at the typical corner (issue 7 asks it there; the specification names no
-# power-up bench), in the full form only (`make`): CI's two cores cannot hold it with the THD
-# benches and the planted F1 within the hour
+# the power-up bench at the typical corner (a project choice: the specification names no power-up
+# bench), in the full form only (`make`): CI's two cores cannot hold it with the THD benches and
+# the planted F1 within the hour
 BENCH_CORNERS = {"powerup": "typical, full form"}
 # a run whose timestep collapsed at a clock edge ("Timestep too small": seen once in four 222 us
 # runs at the 20 ns step cap, at 158 us of the typical corner with F1 planted) is run again from
@@ -467,49 +469,79 @@ def powerup_nodes():
     return out
 
 
-def steady_state_ic():
-    """Differential V1 and V2 of the ideal (drawn-ratio) difference equations in steady state,
-    after the transfer of step 15 (the bench's first phase 2 transfers step 0)."""
+# The listed initial conditions: the periodic steady state of the switched-capacitor equations
+# with each OTA's finite gain and the parasitic capacitance at its virtual ground (charge
+# conservation at the virtual ground, whose voltage is -V/A). The ideal equations (A infinite) put
+# V2 1.08 % above and 0.53 deg ahead of the steady state that the schematic reached at the three
+# CI corners (make test at 8261896): a residual transient of 1.1e-2 of the tone that took 77 clocks
+# to fall to 1e-3. With the OTA's gain the equations come within 0.9e-3 to 1.1e-3 of it.
+IC_OTA_GAIN_DB = 62.8        # the OTA's open-loop DC gain: 62.69 to 62.89 dB at the CI corners and
+                             # 62.39 to 63.20 dB over all 45 (blocks/ota/datasheet.md, schematic)
+IC_VG_PARASITIC_FF = 50.0    # at each virtual ground: the OTA budget's estimate (30 fF of switches
+                             # and wiring, 20 fF of OTA input; blocks/ota/datasheet.yaml)
+IC_RESIDUAL = 2e-3           # bound on the listed start's distance from the steady state, against
+                             # A1: 0.9e-3 to 1.1e-3 measured at the CI corners; 0.4 dB of gain
+                             # spread over the 45 corners adds at most 0.6e-3
+
+
+def steady_state_ic(gain_db=IC_OTA_GAIN_DB, vg_parasitic_ff=IC_VG_PARASITIC_FF):
+    """Differential V1 and V2 after the transfer of step 15 (the bench's first phase 2 transfers
+    step 0) in the periodic steady state of the drawn-ratio equations with finite OTA gain A and a
+    parasitic Cp at each virtual ground (gain_db None: the ideal equations). Phase 2 of
+    integrator 1 (CD; CA and the branch onto its virtual ground):
+        V1 (CD (1 + 1/A) + (Cp + CA + Cj)/A) = V1' (CD (1 + 1/A) + Cp/A) + CA V2' + q
+    and of integrator 2 (CB; CF and CC onto its virtual ground):
+        V2 ((CB + CF)(1 + 1/A) + (Cp + CC)/A) = V2' (CB (1 + 1/A) + Cp/A) - CC V1."""
     r, w = realised_ratios()
     ww = {0: 0.0, **w}
-    vref = VOUT_PK_DIFF / k0()
+    vref = vref_settings_v()[-1]
     A, B, C, D, F = (r[k] for k in ("CA", "CB", "CC", "CD", "CF"))
+    g = 0.0 if gain_db is None else 10 ** (-gain_db / 20)
+    cp = vg_parasitic_ff / unit_capacitor()["cu_ff"]
     lv = fd.step_levels()
     v1 = v2 = 0.0
     for n in range(STEPS * 200):
         k, sg = lv[n % STEPS]
         q = SWAP_FACTOR * sg * ww[k] * vref
-        v1 = v1 + (A / D) * v2 + q / D
-        v2 = (B * v2 - C * v1) / (B + F)
+        v1 = ((D * (1 + g) + cp * g) * v1 + A * v2 + q) / (D * (1 + g) + (cp + A + ww[k]) * g)
+        v2 = ((B * (1 + g) + cp * g) * v2 - C * v1) / ((B + F) * (1 + g) + (cp + C) * g)
     return v1, v2          # n = 3199: step 15 just transferred
 
 
-IC_RESIDUAL = 0.01           # the residual transient from the listed start, against A1: the first
-                             # period's change was 0.62 % (tt), 0.26 % (ss) and 0.38 % (ff) in 60 us
-                             # runs of the CI corners; the bench fails where it is not settled
+# The two forms of the tone bench. full (`make`, the datasheet, the specification's R1 over at
+# least 16 output periods): 16 periods opened once the residual transient is below 1e-4 of the
+# tone. short (CI's three corners): 4 periods (64 samples, a multiple of 8k for k = 1 .. 8) once it
+# is below 1e-3. The short form is judged against the full form on committed samples
+# (tests/test_biquad_forms.py): amplitude within 0.2 %, each harmonic above -90 dBc within 10 %,
+# THD within 1 dB or both below -80 dB.
+FORMS = {"full": {"periods": FFT_PERIODS, "settle_resolution": 1e-4},
+         "short": {"periods": 4, "settle_resolution": 1e-3}}
 
 
-def ic_settle_clocks():
-    """Clocks before the window: the residual IC_RESIDUAL (the real circuit's steady state differs
-    from the ideal one the initial conditions list: the OTAs' finite gain, parasitics, the CMFB's
-    own settling) decays as r^n below SETTLE_RESOLUTION, plus one period to measure it."""
+def ic_settle_clocks(form="full"):
+    """Clocks before the window: the listed start's residual (IC_RESIDUAL) decays as r^n below
+    the form's settle resolution, plus one output period over which the residual is measured."""
     _, caps, _ = ratios()
-    return clocks_to_settle(caps, SETTLE_RESOLUTION / IC_RESIDUAL) + SETTLE_MARGIN_CLOCKS
+    return clocks_to_settle(caps, FORMS[form]["settle_resolution"] / IC_RESIDUAL) \
+        + SETTLE_MARGIN_CLOCKS
 
 
-def bench_context():
+def bench_context(form="full"):
+    if form not in FORMS:
+        raise ValueError(f"form {form!r}: one of {sorted(FORMS)}")
     per_ns = 1e9 / FCLK_HZ
-    vref = VOUT_PK_DIFF / k0()
+    vref = vref_settings_v()[-1]
     v1, v2 = steady_state_ic()
-    n_settle = ic_settle_clocks()
-    n_window = FFT_PERIODS * STEPS
+    periods = FORMS[form]["periods"]
+    n_settle = ic_settle_clocks(form)
+    n_window = periods * STEPS
     n_clocks = n_settle + n_window + 1
     t_stop_us = T_HOLD_US + n_clocks * per_ns * 1e-3
     # power-up: phase 1 held until a whole number of clocks plus 0.1 us after the ramp, so that the
     # bench's print grid (one point per clock) falls 0.1 us before each phase 2
     pu_hold = math.ceil((POWERUP_RAMP_US + 1.0) / (per_ns * 1e-3)) * per_ns * 1e-3 + 0.1
     return {
-        "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "vref": vref, "k0": k0(),
+        "form": form, "vdd": VDD, "vcm": VCM, "temp": TEMP_C, "vref": vref, "k0": k0(),
         "refp": VCM + vref / 2, "refn": VCM - vref / 2,
         "ibias_ua": IBIAS_UA, "ibias_decouple_pf": IBIAS_DECOUPLE_PF,
         "ref_series_ohm": REF_SERIES_OHM,
@@ -519,8 +551,10 @@ def bench_context():
                "g": VCM, "cmfb": CMFB_IC_V},
         "n_settle": n_settle, "n_window": n_window, "n_clocks": n_clocks,
         "t_stop_us": t_stop_us, "tmax_ns": TRAN_MAX_STEP_NS,
-        "sample_before_ns": 10.0, "steps": STEPS, "periods": FFT_PERIODS,
-        "settle_resolution": SETTLE_RESOLUTION, "nonoverlap_level": NONOVERLAP_LEVEL,
+        "sample_before_ns": SAMPLE_BEFORE_NS, "steps": STEPS, "periods": periods,
+        "settle_resolution": FORMS[form]["settle_resolution"], "nonoverlap_level": NONOVERLAP_LEVEL,
+        "fit_start": FIT_START_CLOCKS, "pole_radius": fd.pole_radius(ratios()[1]),
+        "pole_angle": fd.pole_angle(ratios()[1]),
         "powerup_ramp_us": POWERUP_RAMP_US, "powerup_clocks": POWERUP_CLOCKS,
         "powerup_hold_us": pu_hold, "powerup_rst_us": pu_hold + per_ns / 4 * 1e-3,
         "powerup_t_stop_us": pu_hold + POWERUP_CLOCKS * per_ns * 1e-3 - 0.1,
@@ -591,7 +625,7 @@ def datasheet():
     u = unit_capacitor()
     cc = capacitors()
     kk = k0()
-    vref = VOUT_PK_DIFF / kk
+    vref = vref_settings_v()[-1]
     r1 = _spec_limit("R1")
     s1, s2 = _spec_limit("S1"), _spec_limit("S2")
     r5 = _spec_limit("R5")["value"]
@@ -602,38 +636,40 @@ def datasheet():
     mags = [abs(x) for x in fd.t_out(tab, f)]
     i_pk = max(range(len(mags)), key=lambda i: mags[i])
     lsq_tol_db = round(20 * math.log10(1.1), 3)
+    XC = ("the window's tone predicted by another route: DC, harmonics 1 to 8 and the filter's "
+          "decaying pole pair fitted by least squares (no FFT; oxstep.tone.fit_with_pole_pair) on "
+          f"the samples from the {FIT_START_CLOCKS}th to the window's end (not whole periods, the "
+          "residual transient included), the fitted model continued over the window")
     figs = {
         "thd_db": {
             "spec_id": "R1", "description": "THD over harmonics 2 to 8 of the coherent FFT of the "
-            "differential output sampled once per clock at the end of phase 1, 16 output periods, "
-            "Vref = 0.4 V / k0", "unit": "dB", "max": r1["value"], "bench": "thd",
+            "differential output sampled once per clock at the end of phase 1, over the form's "
+            "window (full: 16 output periods, the specification's R1; short: 4), Vref = 0.4 V / "
+            "k0", "unit": "dB", "max": r1["value"], "bench": "thd",
             "derivation": f"R1: {r1['text']}",
-            "crosscheck": "the same samples fitted by least squares (DC and harmonics 1 to 8, no "
-                          "FFT; oxstep.tone.lsq_harmonics), THD from the fitted amplitudes",
+            "crosscheck": f"THD of {XC}",
             "crosscheck_tol": {"abs": lsq_tol_db},
-            "crosscheck_tol_why": "10 % on every harmonic's amplitude (the issue's agreement for "
-                                  "harmonics above -80 dBc; each harmonic is also compared alone "
-                                  "in figures.py, and a disagreement fails the run)"},
+            "crosscheck_tol_why": "10 % on the harmonics' amplitude; the fit also gives the steady "
+                                  "state (notes thd_steady_db) and the resolution floor"},
         "amplitude_v": {
             "spec_id": "R2", "description": "peak amplitude of the fundamental (differential), "
-            "measured as for R1, at Vref = 0.4 V / k0 (R2 at one of its four settings)",
+            "measured as for R1, at Vref = 0.4 V / k0 (R2 at the last of its four settings)",
             "unit": "V", "min": VOUT_PK_DIFF * (1 - R2_TOL), "max": VOUT_PK_DIFF * (1 + R2_TOL),
             "bench": "thd",
-            "derivation": f"R2: within {R2_TOL:.0%} of k0 Vref = {VOUT_PK_DIFF:g} V "
-                          f"(k0 = {kk:.6f} from the drawn ratios, never fitted)",
-            "crosscheck": "the least-squares fit's fundamental on the same samples",
+            "derivation": f"R2: within {R2_TOL:.0%} of k0 Vref = {VOUT_PK_DIFF:g} V (k0 = "
+                          f"{kk:.6f} from the design's ideal ratios and step weights, never from "
+                          f"the drawn cells, never fitted)",
+            "crosscheck": f"the fundamental of {XC}",
             "crosscheck_tol": {"ratio": [0.999, 1.001]},
-            "crosscheck_tol_why": "two readings of one sampled tone: equal to rounding"},
+            "crosscheck_tol_why": "two readings of one sampled tone"},
         "sfdr_db": {
             "spec_id": "S2", "report": True, "description": "the fundamental over the largest "
             "other component below fclk/2 (DC and the Nyquist bin excluded)", "unit": "dB",
             "bench": "thd", "derivation": "reported; S2 judges it (printed, gating nothing)",
-            "crosscheck": "a direct sum over every bin below fclk/2 (each bin correlated term by "
-                          "term, no FFT; figures.sfdr_direct_db): the fundamental over the largest",
+            "crosscheck": f"the same reading of {XC}",
             "crosscheck_tol": {"abs": lsq_tol_db},
-            "crosscheck_tol_why": "two computations of one spectrum; the largest spur need not be "
-                                  "a harmonic (at the CI corners it was the residual transient's "
-                                  "leakage into the bins beside the fundamental, -84 dBc)"},
+            "crosscheck_tol_why": "10 % on the largest spur; a spur below the resolution floor "
+                                  "(notes floor_dbc) counts as the floor in both routes"},
         "image15_dbc": {
             "report": True, "description": "the hold's image at 15 f0 on the continuous output "
             "(ideal hold: -23.52 dBc)", "unit": "dB", "bench": "thd",
@@ -650,7 +686,7 @@ def datasheet():
             "crosscheck_tol_why": "as image15_dbc"},
         "supply_current_ua": {
             "spec_id": "R5", "description": "average current from the 1.2 V supply over the "
-            "window's 16 output periods while generating the R1 tone (both OTAs with their "
+            "window's output periods while generating the R1 tone (both OTAs with their "
             "bench bias, drivers and switches)", "unit": "uA",
             "max": r5 - B1_SUPPLY_MAX_UA, "bench": "thd",
             "derivation": f"R5 ({r5:g} uA for B1 and B3) less B1's own limit "
@@ -690,17 +726,25 @@ def datasheet():
         "crosscheck_tol_why": "two interpolations of one run"}
     for h in range(2, 9):
         figs[f"h{h}_dbc"] = {
-            "report": True, "description": f"harmonic {h} against the fundamental (coherent FFT)",
+            "report": True, "description": f"harmonic {h} against the fundamental (coherent FFT; "
+                                           "the resolution floor where it is below it)",
             "unit": "dB", "bench": "thd", "derivation": "reported (THD's terms)",
-            "crosscheck": "the least-squares fit's harmonic on the same samples",
+            "crosscheck": f"the harmonic of {XC}",
             "crosscheck_tol": {"abs": lsq_tol_db},
-            "crosscheck_tol_why": "10 % on the amplitude"}
+            "crosscheck_tol_why": "10 % on the amplitude; a harmonic below the resolution floor "
+                                  "(notes floor_dbc) is printed as the floor in both routes"}
     ds = {
         "block": "biquad", "spec_id": "B3",
         "generated_by": "python3 blocks/biquad/sizing.py (do not edit by hand)",
         "conditions": {"vdd_v": VDD, "temp_c": TEMP_C, "fclk_hz": FCLK_HZ, "f0_hz": FCLK_HZ / STEPS,
-                       "vref_v": vref, "k0": kk, "ibias_ua": IBIAS_UA,
+                       "vref_v": vref, "k0": kk,
+                       "vref_settings_v": [round(v, 9) for v in vref_settings_v()],
+                       "ibias_ua": IBIAS_UA,
                        "corners": "all 45 (form full); CI: the three of form short",
+                       "forms": {f: {"window_periods": v["periods"],
+                                     "settle_clocks": ic_settle_clocks(f),
+                                     "settle_resolution": v["settle_resolution"]}
+                                 for f, v in FORMS.items()},
                        "netlist": "schematic only (no layout yet)"},
         "design": {
             "targets": {"f0_over_fclk": F_RATIO, "q": Q_POLE, "gain_at_f0_db": GAIN_F0_DB},
@@ -715,8 +759,8 @@ def datasheet():
             "capacitors": {n: {"cells_l_um": c["cells"], "ratio": round(c["ratio"], 5),
                                "realised": round(c["realised"], 5), "c_ff": round(c["c_ff"], 2)}
                            for n, c in cc.items()},
-            "k0": kk, "vref_v": vref, "pole_radius": fd.pole_radius(caps),
-            "settle_clocks": ic_settle_clocks(), "window_clocks": FFT_PERIODS * STEPS,
+            "k0": kk, "drawn_k0": drawn_k0(), "vref_v": vref,
+            "pole_radius": fd.pole_radius(caps), "pole_angle": fd.pole_angle(caps),
         },
         "derivation": {
             "output_node": (
@@ -750,9 +794,15 @@ def datasheet():
                 f"{db['estimates_dbc']['capacitor mismatch (array weights)']:.1f} dB, against "
                 f"{MATCH_THD_MAX_DB:g} dB. Each capacitor: whole cells plus one cell of the same "
                 f"width whose length brings area and perimeter to the ratio."),
-            "k0": (f"k0 = 2 |V2/u(f0)| times the fundamental of the drawn step sequence = "
+            "k0": (f"k0 = 2 |V2/u(f0)| of the design's ideal (dynamic-range-scaled) ratios = "
                    f"{kk:.6f} (2: each branch's bottom plate goes from one reference to the "
-                   f"other); Vref = 0.4 V / k0 = {vref * 1e3:.3f} mV."),
+                   f"other; the ideal step weights sin(2 pi n/16) have a fundamental of 1). The "
+                   f"drawn cells give {drawn_k0():.6f} ({(drawn_k0() / kk - 1) * 100:+.4f} %): "
+                   f"reported, never the target, so that a drawn ratio off its design value "
+                   f"moves the amplitude against R2. Vref settings (R2: a quarter of R1's level "
+                   f"up to R1's), fixed voltages computed once from k0: "
+                   + ", ".join(f"{v * 1e3:.4f}" for v in vref_settings_v())
+                   + " mV; R1's Vref = 0.4 V / k0 is the last."),
             "switch_scheme": (
                 "Bottom-plate sampling with delayed phases: the switch on the virtual-ground side "
                 "(phi1, phi2) opens before the one on the driven side (phi1d, phi2d), so the "
@@ -778,14 +828,19 @@ def datasheet():
                 "B4 is clocked by phase 1 (pin seqclk), so a select never changes between a "
                 "branch's sample and its transfer."),
             "bench": (
-                f"thd: a start from listed initial conditions (the ideal steady state after step "
-                f"15 on both integrators, virtual grounds at vcm, each CMFB node at {CMFB_IC_V} "
-                f"V), phase 1 held {T_HOLD_US:g} us; the window opens after "
-                f"{ic_settle_clocks()} clocks (a residual of {IC_RESIDUAL:.0%} decays below "
-                f"{SETTLE_RESOLUTION:g} of the fundamental at the pole radius "
-                f"{fd.pole_radius(caps):.5f} per clock, plus one period to measure it) and the run "
-                f"fails unless the measured period-to-period residual over the window is below "
-                f"{SETTLE_RESOLUTION:g}. Each OTA's bias: an ideal 10 uA source with 1 pF on the pin."),
+                f"thd: a start from listed initial conditions (the periodic steady state after "
+                f"step 15 of the drawn-ratio equations with each OTA's finite gain, "
+                f"{IC_OTA_GAIN_DB:g} dB, and {IC_VG_PARASITIC_FF:g} fF at each virtual ground; "
+                f"virtual grounds at vcm, each CMFB node at {CMFB_IC_V} V), phase 1 held "
+                f"{T_HOLD_US:g} us. The start is within {IC_RESIDUAL:g} of the tone of the steady "
+                f"state; at the pole radius {fd.pole_radius(caps):.5f} per clock the window opens "
+                + " and ".join(
+                    f"after {ic_settle_clocks(f)} clocks in the {f} form (below "
+                    f"{v['settle_resolution']:g}, plus one period to measure it; window "
+                    f"{v['periods']} periods)" for f, v in FORMS.items())
+                + ". The run fails unless the measured period-to-period residual over the window "
+                "is below the form's resolution. Each OTA's bias: an ideal 10 uA source with 1 pF "
+                "on the pin."),
         },
         "figures": figs,
         "stretch": {"S1": {"figure": "thd_db", "max": s1["value"]},

@@ -424,31 +424,9 @@ class SizingError(ValueError):
 
 
 def check_devices(devs):
-    names = set()
-    for dv in devs:
-        if dv["name"] in names:
-            raise SizingError(f"duplicate device name {dv['name']}")
-        names.add(dv["name"])
-        for key in ("w_um", "l_um"):
-            x = dv[key]
-            if x <= 0 or abs(x / GRID_UM - round(x / GRID_UM)) > 1e-6:
-                raise SizingError(f"{dv['name']}: {key}={x} is not on the {GRID_UM} um grid")
-        if dv["kind"] in ("nmos", "pmos"):
-            fw = dv["w_um"] / dv["ng"]
-            if abs(fw / GRID_UM - round(fw / GRID_UM)) > 1e-6:
-                raise SizingError(f"{dv['name']}: finger width {fw} not on grid")
-            if fw < MIN_FINGER_W_UM - 1e-9:
-                raise SizingError(f"{dv['name']}: finger width {fw} < {MIN_FINGER_W_UM}")
-            if dv["l_um"] < 0.13 - 1e-9:
-                raise SizingError(f"{dv['name']}: L below 0.13 um")
-            if set(dv["nets"]) != {"d", "g", "s", "b"}:
-                raise SizingError(f"{dv['name']}: MOS nets must be d g s b")
-        elif dv["kind"] == "cmim":
-            if set(dv["nets"]) != {"top", "bot"}:
-                raise SizingError(f"{dv['name']}: cmim nets must be top bot")
-        else:
-            raise SizingError(f"{dv['name']}: unknown kind {dv['kind']}")
-    return True
+    """The device list against the kit's grid and minimum sizes (oxstep.netlist.check_devices)."""
+    from oxstep import netlist
+    return netlist.check_devices(devs, SizingError, grid_um=GRID_UM)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -69,8 +69,8 @@ def figures_module():
 
 
 @functools.lru_cache(maxsize=None)
-def _context():
-    return sizing().bench_context()
+def _context(form="full"):
+    return sizing().bench_context(form)
 
 
 @functools.lru_cache(maxsize=None)
@@ -83,8 +83,8 @@ class Sizing:
     computed once by the real module (a fresh copy of the context each call)."""
     BENCH_CORNERS = property(lambda self: sizing().BENCH_CORNERS)
 
-    def bench_context(self):
-        return copy.deepcopy(_context())
+    def bench_context(self, form="full"):
+        return copy.deepcopy(_context(form))
 
     def dynamic_supply_ua(self):
         return _dynamic()
