@@ -420,8 +420,11 @@ FIT_START_CLOCKS = 8         # the cross-check's fit starts 8 samples after the 
                              # pole pair is fitted beside the periodic part)
 CMFB_IC_V = 0.3              # listed initial condition of each OTA's CMFB node (its value in a
                              # 40 us run at the three CI corners: 0.300 to 0.302 V)
-TRAN_MAX_STEP_NS = 20.0      # step cap: at 50 ns ngspice's timestep collapsed at a clock edge at
-                             # one CI corner in three (the same decks at 20 and 25 ns ran through)
+# step cap 10 ns: the short form's steady-state THD (the fit's) at caps 20, 15 and 10 ns read
+# -93.4, -95.0 and -96.1 dB at mos_tt and -86.5, -92.1 and -91.4 dB at mos_ss (at 20 ns an H5 of
+# -89.6 dBc at mos_ss that 15 and 10 ns put at -103 dBc: the integration's own error); 10 ns cost
+# 6 % more than 20 ns (the clock edges, not the cap, set the step count)
+TRAN_MAX_STEP_NS = 10.0
 POWERUP_RAMP_US = 5.0
 POWERUP_CLOCKS = 160         # from zero the tone's per-period change falls as r^n: 0.2 V * 0.46 *
                              # 0.9624^160 = 0.2 mV at the outputs
@@ -430,10 +433,13 @@ DRIFT_LIMIT_MV = 1.0
 # bench), in the full form only (`make`): CI's two cores cannot hold it with the THD benches and
 # the planted F1 within the hour
 BENCH_CORNERS = {"powerup": "typical, full form"}
-# a run whose timestep collapsed at a clock edge ("Timestep too small": seen once in four 222 us
-# runs at the 20 ns step cap, at 158 us of the typical corner with F1 planted) is run again from
-# the start at these step caps, in this order (oxstep.bench.run_one; the result names each attempt)
-BENCH_RETRIES = {b: ({"tmax_ns": 15.0}, {"tmax_ns": 25.0}) for b in ("thd", "powerup")}
+# a run whose timestep collapsed at a clock edge ("Timestep too small": the same deck collapses at
+# the same edge every time, byte for byte; another step cap moves the edges' time steps and the
+# collapse goes or moves: at 20 ns two of the three CI corners' full-form runs collapsed, at 196 and
+# 215 clocks, and ran through at 15 ns) is run again from the start at these step caps, in this
+# order, each within the 10 ns cap's accuracy class (oxstep.bench.run_one; the result names each
+# attempt; tests/test_biquad_retry.py holds a retry's figures against the 10 ns run's)
+BENCH_RETRIES = {b: ({"tmax_ns": 8.0}, {"tmax_ns": 12.0}) for b in ("thd", "powerup")}
 NONOVERLAP_LEVEL = 0.2       # phases compared where they cross 20 % of VDD
 
 

@@ -65,8 +65,11 @@ a block).
   `{ratio: [lo, hi]}`). Numbers that stand for the specification's are read from
   `spec/oxstep.yaml` (`oxstep.specfile.design_values`).
 - `<b>.spice.j2`, `<b>.cdl.j2`: the two netlist forms; `benches/*.cir.j2`: one ngspice deck each.
-- `figures.py`: `figures(sizing, runs[, corner]) -> (figures, crosscheck)` (`corner`: the
-  (mos, cap, res) names, for a cross-check computed per corner).
+- `figures.py`: `figures(sizing, runs[, corner][, form]) -> (figures, crosscheck[, notes])`
+  (`corner`: the (mos, cap, res) names, for a cross-check computed per corner; `form`: short or
+  full, for a bench whose window or length differs by form, with `bench_context(form)` in
+  sizing.py; `notes`: values reported beside the figures, never judged, kept in the result file
+  and printed by the datasheet).
 - `layout.py`, `faults.yaml`, `datasheet.yaml`, `datasheet.md`, `<b>_layout.png`.
 
 ## Conventions
@@ -83,7 +86,12 @@ a block).
   (optionally `net_class: {terminal: "clock"}` for the layout's shielding) with sizes on
   the 5 nm grid; both netlist forms and the layout script are made from this one list.
 - Result files: `{"block", "source": "schematic"|"extracted", "corner", "figures": {id: value},
-  "crosscheck": {id: value from the independent route}, "run": {..., "netlist_sha256"}}`.
+  "crosscheck": {id: value from the independent route}, "notes": {...}, "run": {...,
+  "netlist_sha256", "attempts"}}`. A bench whose ngspice run collapsed ("Timestep too small") runs
+  again from the start at the step caps its sizing lists (`BENCH_RETRIES`); `run.attempts` names
+  every attempt, the check prints each retried run (RETRIED ...) and the datasheet lists them;
+  the planted-fault records keep them (a collapse is never a catch: a setup step that fails after
+  its retries leaves the fault not caught).
 - Limits of a block (its budget) live in `blocks/<b>/datasheet.yaml` under `figures:`, each with
   `min` and/or `max`, unit, bench, cross-check and its tolerance, and derivation. The
   specification's own limits, corners and supplies are copied in `spec/oxstep.yaml` and compared
@@ -103,7 +111,12 @@ a block).
   model for d_cosim stands for its netlist).
 - datasheet.yaml figures: `min`/`max` (judged), or `report: true` (printed with its range, its
   cross-check still judged, no limit), `corners: typical` (judged at the typical corner only; the
-  bench is listed in the block's `sizing.BENCH_CORNERS`); `stretch:` rows (`{S1: {figure, max}}`)
-  are judged and printed, gating nothing.
+  bench is listed in the block's `sizing.BENCH_CORNERS`), `forms: [full]` (judged in the full
+  form only); `stretch:` rows (`{S1: {figure, max}}`) are judged and printed, gating nothing.
+- A figure that a check judges at no corner (a full-form figure in the short form, a typical-only
+  figure on a corner list without the typical corner) is NOT JUDGED, never a pass: check.json
+  lists it under `not_judged` (and `complete` is false), the headline says so, the check's exit
+  status is that of the judged figures, and the unmet list holds the figure as 'not judged' and
+  counts a `{check: <b>}` evidence as met only when nothing is left not judged.
 - `--corners a,b` narrows sim, pexsim and check to some corners of the form (the planted-fault
   tests; such a check is no sign-off).
