@@ -176,7 +176,8 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
     jobs = max(1, int(jobs or 1))
     from .datasheet import git_commit
     run_of = {"command": f"python3 -m oxstep {'sim' if source == 'schematic' else 'pexsim'} "
-                         f"--block {block} --form {form} --jobs {jobs}",
+                         f"--block {block} --form {form} --jobs {jobs}"
+                         + (f" --corners {','.join(only)}" if only else ""),
               "commit": git_commit(),
               "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
     sim_root = kit.build_root() / block / "sim" / source

@@ -61,12 +61,12 @@ ids:
 
   R1:
     status: partial
-    exists: "blocks/biquad thd_db on the schematic at every corner run (ideal 10 uA bias, B4 by d_cosim)"
-    reason: "not yet with B1's bias in the subsystem (B5) nor on the extracted netlist (L7, A1)"
+    exists: "blocks/biquad thd_db on the schematic (ideal 10 uA bias, B4 by d_cosim): the short form (4 periods) at the 3 CI corners in CI; the full form (the specification's 16 periods) at the 3 CI corners by the tests' committed samples, all 45 when make has run (blocks/biquad/datasheet.md names its run)"
+    reason: "B3's THD is judged on B3 alone with ideal bias sources: not yet with B1's bias in the subsystem (B5) nor on the extracted netlist (L7, A1); the 45-corner full form comes from make, CI runs 3 of 45 corners in the short form"
   R2:
     status: partial
-    exists: "blocks/biquad amplitude_v against k0 Vref at one setting (R1's level), schematic"
-    reason: "the four Vref settings and the extracted netlist need B5's bench"
+    exists: "blocks/biquad amplitude_v against k0 Vref at one setting (R1's level), schematic; k0 from the design's ideal ratios and the four Vref settings fixed in blocks/biquad/datasheet.yaml"
+    reason: "the amplitude is judged at one of the four Vref settings, on the schematic only: the four settings and the extracted netlist need B5's bench; CI runs 3 of 45 corners"
   R3:
     status: built
     exists: "blocks/iref figures iout1/iout2 at 1.08, 1.2 and 1.32 V against the design value, every corner, schematic and extracted"
@@ -94,7 +94,7 @@ ids:
     status: built
     exists: "patch under tests/cases/faults/biquad: the k = 2 step-weight capacitor drawn at twice its ratio (THD at the typical corner)"
     evidence: [{fault: F1, block: biquad, check: check}]
-  F2: {status: not built, reason: "needs THD from B3 (R1)"}
+  F2: {status: not built, reason: "one of B1's bias mirrors halved must slow an OTA of B3 enough to break THD: it needs B1's currents in B3's bench, the subsystem (B5); B3's own benches bias the OTAs from ideal sources"}
   F3:
     status: built
     exists: "patch under tests/cases/faults: OTA outputs shorted in the layout"

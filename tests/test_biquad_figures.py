@@ -147,59 +147,76 @@ def test_direct_image_route_alone(base, ctx, fig):
 
 
 # ---------------------------------------------------------------- 2. non-overlap
-def _window_clocks():
+def _gap_clocks():
     c = synth.sizing().bench_context()
-    first = c["n_settle"] + 1
-    return [first, first + c["n_window"] // 2, c["n_clocks"] - 2]
+    first = c["clocks_gap_first"]
+    return [first, first + c["steps"] // 2, first + c["steps"] - 1]
 
 
-IN_WINDOW_CLOCKS = _window_clocks()      # the window's first clock, one inside, the one before its last
+GAP_CLOCKS = _gap_clocks()      # the clocks bench's first timed clock, one inside, its last
 
 
-@pytest.mark.parametrize("clock", IN_WINDOW_CLOCKS)
+@pytest.mark.parametrize("clock", GAP_CLOCKS)
 @pytest.mark.parametrize("pair", ["a", "b"])
 def test_smallest_gap_is_found_in_either_pair_and_clock(tmp_path, sz, fig, pair, clock):
-    """The smallest gap (0.8 ns) in one pair at one clock, the other pair's smallest (0.9 ns) at
-    another clock: both orders of the pairs, each clock of the window."""
-    other = IN_WINDOW_CLOCKS[0] + 4 if clock != IN_WINDOW_CLOCKS[0] + 4 else IN_WINDOW_CLOCKS[0] + 5
+    """The smallest gap (0.8 ns) in one pair at one clock of the clocks bench, the other pair's
+    smallest (0.9 ns) at another clock: both orders of the pairs, each timed clock."""
+    other = GAP_CLOCKS[0] + 4 if clock != GAP_CLOCKS[0] + 4 else GAP_CLOCKS[0] + 5
     if pair == "a":
         kw = {"gaps_a": {clock: 0.8}, "gaps_b": {other: 0.9}}
     else:
         kw = {"gaps_b": {clock: 0.8}, "gaps_a": {other: 0.9}}
-    runs = {"thd": synth.thd_run(tmp_path, **kw), "clocks": synth.clocks_run(0.8)}
+    runs = {"thd": synth.thd_run(tmp_path / "thd"),
+            "clocks": synth.clocks_run(0.8, run_dir=tmp_path / "clocks", **kw)}
     f, x, *_ = fig.figures(sz, runs)
     assert f["nonoverlap_ns"] == pytest.approx(0.8, abs=1e-6)
-    assert x["nonoverlap_ns"] == 0.8
+    # the cross-check is the tone run's own typical gap (no 0.8 planted there)
+    assert x["nonoverlap_ns"] == pytest.approx(min(synth.GAP_A_NS, synth.GAP_B_NS), abs=1e-6)
 
 
 @pytest.mark.parametrize("pair", ["a", "b"])
-def test_gap_before_the_window_is_not_counted(tmp_path, sz, fig, pair):
-    kw = {"gaps_a": {50: 0.2}} if pair == "a" else {"gaps_b": {50: 0.2}}
-    runs = {"thd": synth.thd_run(tmp_path, **kw), "clocks": synth.clocks_run()}
+def test_gap_before_or_after_the_timed_clocks_is_not_counted(tmp_path, sz, fig, pair):
+    first, last = GAP_CLOCKS[0], GAP_CLOCKS[-1]
+    gaps = {first - 2: 0.2, last + 1: 0.3}
+    kw = {"gaps_a": gaps} if pair == "a" else {"gaps_b": gaps}
+    runs = {"thd": synth.thd_run(tmp_path / "thd"),
+            "clocks": synth.clocks_run(run_dir=tmp_path / "clocks", **kw)}
     f, *_ = fig.figures(sz, runs)
     assert f["nonoverlap_ns"] == pytest.approx(min(synth.GAP_A_NS, synth.GAP_B_NS), abs=1e-6)
 
 
 @pytest.mark.parametrize("pair", ["a", "b"])
-def test_gap_of_the_last_clock_is_found(tmp_path, sz, fig, ctx, pair):
-    last = ctx["n_clocks"] - 1
-    kw = {"gaps_a": {last: 0.8}} if pair == "a" else {"gaps_b": {last: 0.8}}
-    runs = {"thd": synth.thd_run(tmp_path, **kw), "clocks": synth.clocks_run(0.8)}
-    f, *_ = fig.figures(sz, runs)
-    assert f["nonoverlap_ns"] == pytest.approx(0.8, abs=1e-6)
+def test_cross_check_is_the_median_of_each_pair_in_the_tone_window(tmp_path, sz, fig, ctx, pair):
+    """One gap of 0.2 ns at one clock of the tone's window leaves the median; every gap of one
+    pair at 0.6 ns moves it (both pairs in turn)."""
+    clock = ctx["n_settle"] + 3
+    one = {"gaps_a": {clock: 0.2}} if pair == "a" else {"gaps_b": {clock: 0.2}}
+    every = {k: 0.6 for k in range(ctx["n_clocks"])}
+    all_ = {"gaps_a": every} if pair == "a" else {"gaps_b": every}
+    for kw, want in ((one, min(synth.GAP_A_NS, synth.GAP_B_NS)), (all_, 0.6)):
+        runs = {"thd": synth.thd_run(tmp_path / "thd", **kw),
+                "clocks": synth.clocks_run(run_dir=tmp_path / "clocks")}
+        _, x, *_ = fig.figures(sz, runs)
+        assert x["nonoverlap_ns"] == pytest.approx(want, abs=1e-6)
 
 
 @pytest.mark.parametrize("phase,follows", [("phi2", "phi1d"), ("phi1", "phi2d")])
-def test_falling_edge_without_a_rising_edge_raises(tmp_path, sz, fig, phase, follows):
-    runs = {"thd": synth.thd_run(tmp_path, stop_rising=(phase, 300)), "clocks": synth.clocks_run()}
+@pytest.mark.parametrize("where", ["clocks", "thd"])
+def test_falling_edge_without_a_rising_edge_raises(tmp_path, sz, fig, ctx, phase, follows, where):
+    if where == "clocks":
+        runs = {"thd": synth.thd_run(tmp_path / "thd"),
+                "clocks": synth.clocks_run(run_dir=tmp_path / "clocks",
+                                           stop_rising=(phase, GAP_CLOCKS[1]))}
+    else:
+        runs = {"thd": synth.thd_run(tmp_path / "thd", stop_rising=(phase, ctx["n_settle"] + 8)),
+                "clocks": synth.clocks_run(run_dir=tmp_path / "clocks")}
     with pytest.raises(MeasureError, match=f"{follows} falls at .* no {phase} edge after it"):
         fig.figures(sz, runs)
 
 
-@pytest.mark.parametrize("phase", ["phi2", "phi1"])
-def test_last_falling_edge_without_a_rising_edge_raises(tmp_path, sz, fig, ctx, phase):
-    runs = {"thd": synth.thd_run(tmp_path, stop_rising=(phase, ctx["n_clocks"] - 1)),
-            "clocks": synth.clocks_run()}
+def test_clocks_run_without_its_waveforms_raises(tmp_path, sz, fig):
+    runs = {"thd": synth.thd_run(tmp_path / "thd"),
+            "clocks": synth.clocks_run(run_dir=tmp_path / "clocks", write_waveforms=False)}
     with pytest.raises(MeasureError):
         fig.figures(sz, runs)
 

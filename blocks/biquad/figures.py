@@ -55,12 +55,24 @@ def crossing_times(t, v, level, rising):
     return t[idx] + (t[idx + 1] - t[idx]) * (0 - s[idx]) / (s[idx + 1] - s[idx])
 
 
-def nonoverlap_ns(t, d, level, t_from, t_to):
+def load_clocks(run):
+    """The clocks bench's phase waveforms (gear at a 2 ns cap), as load_thd reads the thd bench's."""
+    d = measure.load_wrdata(Path(run["run_dir"]) / "clocks.dat", ["phi1", "phi1d", "phi2", "phi2d"])
+    dt = np.diff(d["x"])
+    if np.any(dt < 0):
+        raise measure.MeasureError("clocks.dat: time goes back")
+    keep = np.append(dt > 0, True)
+    return {k: v[keep] for k, v in d.items()}
+
+
+def nonoverlap_ns(t, d, level, t_from, t_to, reduce="min"):
     """Smallest gap between a falling phase and the next rising one over the falling edges in
     [t_from, t_to]: phi1d falls -> phi2 rises, and phi2d falls -> phi1 rises (the delayed phase
-    is the last of a pair to open), each at `level`. MeasureError when a falling edge has no
-    rising edge after it."""
-    gaps = []
+    is the last of a pair to open), each at `level`. reduce 'median': each pair's median gap, the
+    smaller of the two. MeasureError when a falling edge has no rising edge after it."""
+    if reduce not in ("min", "median"):
+        raise ValueError(f"reduce {reduce!r}")
+    per_pair = []
     for fall, rise in (("phi1d", "phi2"), ("phi2d", "phi1")):
         tf = crossing_times(t, d[fall], level, rising=False)
         tr = crossing_times(t, d[rise], level, rising=True)
@@ -68,28 +80,14 @@ def nonoverlap_ns(t, d, level, t_from, t_to):
         tr = tr[tr > t_from]
         if len(tf) < 4 or len(tr) < 4:
             raise measure.MeasureError(f"too few edges of {fall}/{rise} after {t_from:.3g} s")
+        gaps = []
         for x in tf:
             nxt = tr[tr > x]
             if not len(nxt):
                 raise measure.MeasureError(f"{fall} falls at {x:.6g} s with no {rise} edge after it")
             gaps.append(nxt[0] - x)
-    return min(gaps) * 1e9
-
-
-def sfdr_direct_db(x, periods):
-    """SFDR by a direct sum (no FFT): each bin m = 1 .. N/2 - 1 but the fundamental's (m =
-    periods) correlated with exp(-j 2 pi m n / N) term by term; the fundamental over the largest.
-    The cross-check of tone.tone_figures' SFDR (the largest spur need not be a harmonic: the
-    tone's residual transient leaks into the bins beside the fundamental)."""
-    x = np.asarray(x, dtype=float)
-    n = len(x)
-    k = np.arange(n)
-
-    def amp(m):
-        return 2 * abs(np.sum(x * np.exp(-2j * math.pi * m * k / n))) / n
-    a1 = amp(periods)
-    spur = max(amp(m) for m in range(1, n // 2) if m != periods)
-    return 20 * math.log10(a1 / spur)
+        per_pair.append(min(gaps) if reduce == "min" else float(np.median(gaps)))
+    return min(per_pair) * 1e9
 
 
 def direct_image_dbc(t, v, f0, t_start, periods, order):
@@ -216,10 +214,16 @@ def figures(sizing, runs, corner=None, form="full"):
     # cross-check: the static current of another run (phase 1 held) plus the drivers' estimate
     cross["supply_current_ua"] = (runs["clocks"]["results"]["idd_static_ua"]
                                   + sizing.dynamic_supply_ua())
-    # non-overlap of the phases over the window
-    fig["nonoverlap_ns"] = nonoverlap_ns(t, d, c["nonoverlap_level"] * c["vdd"], t_win,
-                                         t_win + c["periods"] / f0)
-    cross["nonoverlap_ns"] = runs["clocks"]["results"]["nonoverlap_min_ns"]
+    # non-overlap of the phases: the clocks bench's gear run over one output period of clocks
+    level = c["nonoverlap_level"] * c["vdd"]
+    per = c["period_ns"] * 1e-9
+    g_from = c["t_hold_us"] * 1e-6 + c["clocks_gap_first"] * per
+    dc = load_clocks(runs["clocks"])
+    fig["nonoverlap_ns"] = nonoverlap_ns(dc["x"], dc, level, g_from, g_from + c["steps"] * per)
+    notes["nonoverlap_meas_clocks_5_6_ns"] = runs["clocks"]["results"]["nonoverlap_min_ns"]
+    # cross-check: the tone's own run over its window, each pair's median gap
+    cross["nonoverlap_ns"] = nonoverlap_ns(t, d, level, t_win, t_win + c["periods"] / f0,
+                                           reduce="median")
     # the power-up from zero (typical corner only: sizing.BENCH_CORNERS)
     if "powerup" in runs:
         fig["powerup_drift_mv"] = powerup_drift_mv(c, runs["powerup"])

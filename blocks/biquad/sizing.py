@@ -441,6 +441,8 @@ BENCH_CORNERS = {"powerup": "typical, full form"}
 # attempt; tests/test_biquad_retry.py holds a retry's figures against the 10 ns run's)
 BENCH_RETRIES = {b: ({"tmax_ns": 8.0}, {"tmax_ns": 12.0}) for b in ("thd", "powerup")}
 NONOVERLAP_LEVEL = 0.2       # phases compared where they cross 20 % of VDD
+CLOCKS_GAP_FIRST = 5         # the clocks bench times the gaps of clocks 5 to 20 (counted from 0 at the
+                             # first clk fall): one output period, every step of the sequence
 
 
 def powerup_nodes():
@@ -558,6 +560,7 @@ def bench_context(form="full"):
         "n_settle": n_settle, "n_window": n_window, "n_clocks": n_clocks,
         "t_stop_us": t_stop_us, "tmax_ns": TRAN_MAX_STEP_NS,
         "sample_before_ns": SAMPLE_BEFORE_NS, "steps": STEPS, "periods": periods,
+        "clocks_bench_clocks": CLOCKS_GAP_FIRST + STEPS + 1, "clocks_gap_first": CLOCKS_GAP_FIRST,
         "settle_resolution": FORMS[form]["settle_resolution"], "nonoverlap_level": NONOVERLAP_LEVEL,
         "fit_start": FIT_START_CLOCKS, "pole_radius": fd.pole_radius(ratios()[1]),
         "pole_angle": fd.pole_angle(ratios()[1]),
@@ -704,16 +707,19 @@ def datasheet():
             "crosscheck_tol_why": "the OTAs' bias dominates; the dynamic part is an estimate of "
                                   "about 1 uA"},
         "nonoverlap_ns": {
-            "description": "smallest gap, over the window's clocks, from phi1d falling to phi2 "
-            f"rising and from phi2d falling to phi1 rising, each at {NONOVERLAP_LEVEL:.0%} of VDD",
-            "unit": "ns", "min": NONOVERLAP_MIN_NS, "bench": "thd",
+            "description": "smallest gap from phi1d falling to phi2 rising and from phi2d falling "
+            f"to phi1 rising, each at {NONOVERLAP_LEVEL:.0%} of VDD, over one output period of "
+            f"clocks (every step of the sequence, both signs) from clock {CLOCKS_GAP_FIRST}",
+            "unit": "ns", "min": NONOVERLAP_MIN_NS, "bench": "clocks",
             "derivation": "block budget: the two phases' switches never conduct together (a "
                           "gap measured at 20 % of VDD, below both devices' thresholds)",
-            "crosscheck": "clocks bench: gear integration at a 2 ns step cap, gaps timed by "
-                          "ngspice's meas on clocks 5 and 6",
+            "crosscheck": "thd bench (another run: trapezoidal at the tone's step cap): over the "
+                          "window's clocks the median gap of each pair, the smaller of the two",
             "crosscheck_tol": {"abs": 0.3},
-            "crosscheck_tol_why": "two integrations of the same edges (trapezoidal at a 20 ns cap "
-                                  "with breakpoints, gear at 2 ns)"},
+            "crosscheck_tol_why": "two integrations of the same edges; the figure's gear run at "
+                                  "a 2 ns cap resolves each edge, the tone's run steps over some "
+                                  "(a single gap there read 0.65 ns where its median was 0.94 ns), "
+                                  "so its median, not its smallest gap, stands for it"},
     }
     figs["powerup_drift_mv"] = {
         "corners": "typical", "forms": ["full"],

@@ -9,10 +9,12 @@ Vclk clk 0 PULSE({{ vdd }} 0 {{ t_hold_us }}u {{ edge_ns }}n {{ edge_ns }}n {{ c
 .ic v(xbq.cmfb1)={{ ic.cmfb }} v(xbq.cmfb2)={{ ic.cmfb }}
 .control
 {{ c.options('gear') }}
-* a few clocks by the gear rule at a 2 ns step cap (0.5 ns: ngspice's timestep collapsed at the
-* first rising clock edge at the typical corner); the gaps timed by ngspice's meas on clocks 5 and
-* 6 (the thd bench times them in Python on its own trapezoidal run at a 20 ns cap)
-tran 2n {{ '%.4f' % (t_hold_us + 8 * period_ns * 1e-3) }}u 0 2n
+* {{ clocks_bench_clocks }} clocks by the gear rule at a 2 ns step cap (0.5 ns: ngspice's timestep
+* collapsed at the first rising clock edge at the typical corner): the phases written for Python
+* (the gaps over clocks {{ clocks_gap_first }} to {{ clocks_gap_first + steps - 1 }}, every step of
+* the sequence, both signs), and timed by ngspice's meas on clocks 5 and 6
+tran 2n {{ '%.4f' % (t_hold_us + clocks_bench_clocks * period_ns * 1e-3) }}u 0 2n
+wrdata clocks.dat v(xbq.phi1) v(xbq.phi1d) v(xbq.phi2) v(xbq.phi2d)
 meas tran a_f when v(xbq.phi1d)={{ nonoverlap_level * vdd }} fall=5
 meas tran a_r when v(xbq.phi2)={{ nonoverlap_level * vdd }} rise=5
 meas tran b_f when v(xbq.phi2d)={{ nonoverlap_level * vdd }} fall=5

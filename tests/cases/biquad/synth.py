@@ -281,12 +281,36 @@ def thd_run(run_dir, layout="single", **kw):
     return {"run_dir": str(run_dir), "results": {"points": float(w["time"].size)}}
 
 
-def clocks_run(nonoverlap_min_ns=min(GAP_A_NS, GAP_B_NS), idd_static_ua=None):
-    """The clocks bench's RESULTs (its cross-check values; no waveform file)."""
+def clocks_run(nonoverlap_min_ns=min(GAP_A_NS, GAP_B_NS), idd_static_ua=None, run_dir=None,
+               gaps_a=None, gaps_b=None, stop_rising=None, write_waveforms=True):
+    """The clocks bench's run: its RESULTs (ngspice's meas of clocks 5 and 6, the static current)
+    and its phase waveforms (clocks.dat, the bench's clocks_bench_clocks clocks, gaps as
+    phase_edges plants them) in run_dir (a new temporary folder when not given)."""
+    import tempfile
     if idd_static_ua is None:
         idd_static_ua = expected_idd_ua() - _dynamic()
-    return {"results": {"nonoverlap_min_ns": float(nonoverlap_min_ns),
+    run_dir = Path(run_dir) if run_dir else Path(tempfile.mkdtemp(prefix="synth_clocks_"))
+    if write_waveforms:
+        c = dict(context())
+        c["n_clocks"] = c["clocks_bench_clocks"]
+        ph = phase_edges(c, gaps_a, gaps_b, stop_rising)
+        t_last = c["t_hold_us"] * 1e-6 + c["clocks_bench_clocks"] * c["period_ns"] * 1e-9
+        t = _grid_plain(list(ph.values()), t_last, c["period_ns"] * 1e-9)
+        cols = {"time": t}
+        for name in ("phi1", "phi1d", "phi2", "phi2d"):
+            cols[f"v(xbq.{name})"] = _at(t, ph[name])
+        write_wrdata(run_dir / "clocks.dat", cols)
+    return {"run_dir": str(run_dir),
+            "results": {"nonoverlap_min_ns": float(nonoverlap_min_ns),
                         "idd_static_ua": float(idd_static_ua)}}
+
+
+def _grid_plain(breakpoint_lists, t_last, per):
+    """Every breakpoint up to t_last and FILL_PER_CLOCK points per clock."""
+    must = [t for pts in breakpoint_lists for t, _ in pts if t <= t_last] + [t_last]
+    fill = list(np.arange(0.0, t_last, per / FILL_PER_CLOCK))
+    t = np.unique(np.round(np.array(must + fill), 16))
+    return t[np.concatenate([[True], np.diff(t) > 1e-15])]
 
 
 # ------------------------------------------------------------------ power-up
