@@ -601,3 +601,27 @@ def test_broken_powerup_file_raises(tmp_path, fig, ctx, how):
                                    + [" ".join(ln.split()[:-1]) for ln in ls[1:]]))
     with pytest.raises(MeasureError):
         fig.powerup_drift_mv(ctx, run)
+
+
+def test_a_retried_run_is_shown_by_the_check_and_the_datasheet(ds, corner_figures):
+    """A result whose thd bench ran again after a collapse: the check lists it (RETRIED, with every
+    attempt) and still judges its figures; the datasheet prints a bench-retries table; the notes
+    each result reports are kept per corner. A result without retries lists none."""
+    from oxstep import datasheet
+    res = _results(corner_figures, {c: -65.0 for c in CORNERS})
+    att = [{"run_dir": "a", "override": {}, "error": "ngspice reported: 'Timestep too small'"},
+           {"run_dir": "b", "override": {"tmax_ns": 8.0}, "error": None}]
+    res[("schematic", CORNERS[1])]["run"]["attempts"] = {"thd": att}
+    res[("schematic", CORNERS[2])]["notes"] = {"thd_steady_db": -70.5}
+    rep = _evaluate(ds, res)
+    assert rep["pass"] is True
+    assert rep["retries"] == [{"source": "schematic", "corner": CORNERS[1], "bench": "thd",
+                               "attempts": att}]
+    text = check.render(rep)
+    assert f"RETRIED thd (schematic, {CORNERS[1]})" in text and "{'tmax_ns': 8.0}: ran through" in text
+    md = datasheet.render("biquad", ds, rep, {"command": "x", "commit": "c", "date": "d"}, {})
+    assert "## Bench retries" in md and CORNERS[1] in md.split("## Bench retries")[1]
+    assert rep["notes"]["schematic"] == {CORNERS[2]: {"thd_steady_db": -70.5}}
+    assert "thd_steady_db" in md
+    rep = _evaluate(ds, _results(corner_figures, {c: -65.0 for c in CORNERS}))
+    assert rep["retries"] == [] and "RETRIED" not in check.render(rep)

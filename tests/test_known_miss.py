@@ -310,3 +310,20 @@ def test_the_known_miss_row_of_a_record_of_a_changed_patch(tmp_path):
 def test_a_caught_known_miss_is_met_on_the_list(tmp_path):
     _write(tmp_path, FID, planted_record(check_report(verdicts={CORNERS[0]: "MISS"})))
     assert _rows(tmp_path)[f"{BLOCK}/fault/{FID}"]["met"] is True
+
+
+def test_a_plants_bench_retries_are_read_from_its_result_files(tmp_path):
+    """faultlib.bench_retries: every bench of a result file that ran more than once, with its
+    attempts; a file with one attempt lists none; a garbled file is listed as such."""
+    import json
+    import faultlib
+    res = tmp_path / "build" / "biquad" / "results" / "schematic"
+    res.mkdir(parents=True)
+    att = [{"override": {}, "error": "Timestep too small"}, {"override": {"tmax_ns": 8.0}, "error": None}]
+    (res / "mos_tt-cap_typ-res_typ.json").write_text(json.dumps({"run": {"attempts": {"thd": att}}}))
+    (res / "mos_ss-cap_wcs-res_wcs.json").write_text(json.dumps({"run": {"attempts": {}}}))
+    (res / "mos_ff-cap_bcs-res_bcs.json").write_text("{garbled")
+    got = faultlib.bench_retries(tmp_path, "biquad", "schematic")
+    assert {"corner": "mos_tt-cap_typ-res_typ", "bench": "thd", "attempts": att} in got
+    assert {"corner": "mos_ff-cap_bcs-res_bcs", "bench": None, "attempts": "result file garbled"} in got
+    assert len(got) == 2
