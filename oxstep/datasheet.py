@@ -9,6 +9,10 @@ and the extracted figures were not run. A reported figure (report: true) shows i
 asked at the typical corner only (corners: typical) says so at the other corners, and the
 specification's stretch rows are shown beside the figures (printed, gating nothing).
 
+A figure's need (datasheet.yaml `need: {min and/or max, by, derivation}`: what a user of the block
+needs, beside the limit, which never changes) is printed beside its limit, with its own verdict
+over the same values; the figure check judges the limit only. A garbled need fails the step.
+
 Exit status: 0 when the datasheet is written with every figure of its scope measured at every
 corner of the form; 1 when something was not run or an input is missing (the file is still written
 when the datasheet.yaml can be read). Misses against the limits are shown and are the figure
@@ -56,6 +60,72 @@ def _limit(f):
     if f.get("min") is None and f.get("max") is None:
         return "NO LIMIT"
     return check.limit_text(f.get("min"), f.get("max"), f.get("unit") or "")
+
+
+NEED_KEYS = {"min", "max", "by", "derivation"}
+
+
+def need_of(fid, entry):
+    """A figure's need as {'min', 'max', 'by', 'derivation'} (min or max may be None), or None
+    when it has none. check.CheckError when it is garbled: not a mapping, an unknown key, no
+    finite min or max, min above max, no `by`."""
+    if not isinstance(entry, dict) or "need" not in entry:
+        return None
+    n = entry["need"]
+    if not isinstance(n, dict):
+        raise check.CheckError(f"figure {fid}: need is not a mapping: {n!r}")
+    extra = set(n) - NEED_KEYS
+    if extra:
+        raise check.CheckError(f"figure {fid}: need has unknown keys {sorted(extra)}")
+    lo, hi = n.get("min"), n.get("max")
+    if lo is None and hi is None:
+        raise check.CheckError(f"figure {fid}: need has neither min nor max")
+    for name, v in (("min", lo), ("max", hi)):
+        if name in n and not check.is_number(v):
+            raise check.CheckError(f"figure {fid}: need {name} is not a finite number: {v!r}")
+    if lo is not None and hi is not None and lo > hi:
+        raise check.CheckError(f"figure {fid}: need min {lo} > max {hi}")
+    if not isinstance(n.get("by"), str) or not n["by"].strip():
+        raise check.CheckError(f"figure {fid}: need without `by` (whose need it is)")
+    return {"min": lo, "max": hi, "by": n["by"].strip(),
+            "derivation": str(n.get("derivation") or "").strip()}
+
+
+def needs_of(ds):
+    """{fid: need} of every figure of a datasheet.yaml that has one; check.CheckError if garbled."""
+    figs = ds.get("figures") if isinstance(ds, dict) else None
+    out = {}
+    for fid, entry in (figs or {}).items():
+        n = need_of(fid, entry)
+        if n is not None:
+            out[fid] = n
+    return out
+
+
+def need_text(n, unit=""):
+    return "need " + check.limit_text(n["min"], n["max"], unit)
+
+
+def _limit_with_need(f, need):
+    return _limit(f) + (f" ({need_text(need, f.get('unit') or '')})" if need else "")
+
+
+def need_verdict(f, need, sources):
+    """The need judged over the figure's values, one per corner and netlist: 'met at N of N'
+    (every value run and within the need), 'MISSED at k of N', or 'not judged ...' when a value
+    is missing."""
+    vals = [(s, c, v) for s in sources for c, v in f["values"].get(s, {}).items()]
+    if f.get("not_judged"):
+        return f"not judged in this form ({f['not_judged']})"
+    if not vals:
+        return "not judged (not run)"
+    missed = [(s, c) for s, c, v in vals if v is not None and not check.judge(v, need["min"], need["max"])[0]]
+    unrun = sum(1 for _, _, v in vals if v is None)
+    if missed:
+        return f"MISSED at {len(missed)} of {len(vals)}" + (f" ({unrun} not run)" if unrun else "")
+    if unrun:
+        return f"not judged at {unrun} of {len(vals)} (not run)"
+    return f"met at {len(vals)} of {len(vals)}"
 
 
 def _worst_text(f, source, corners=None):
@@ -108,6 +178,7 @@ def _stretch_state(st):
 
 def render(block, ds, rep, run_info, results, png=None):
     figs = ds.get("figures", {})
+    needs = needs_of(ds)
     srcs = rep["sources"]
     scope = rep.get("scope", {})
     # what this block's scope leaves out (block.yaml views: [schematic]), said wherever it shows
@@ -146,12 +217,27 @@ def render(block, ds, rep, run_info, results, png=None):
           + " | verdict |", "|---" * (7 + len(srcs)) + "|"]
     for fid, f in rep["figures"].items():
         e = figs.get(fid) if isinstance(figs.get(fid), dict) else {}
-        L.append(f"| {fid} | {_cell(e.get('description', ''))} | {_limit(f)} | {_cell(e.get('bench', ''))} | "
+        L.append(f"| {fid} | {_cell(e.get('description', ''))} | {_limit_with_need(f, needs.get(fid))} | {_cell(e.get('bench', ''))} | "
                  f"{_cell(e.get('crosscheck', ''))} | "
                  f"{check.tol_text(tuple(f['crosscheck_tol']), f.get('unit') or '') if f.get('crosscheck_tol') else 'none declared'} | "
                  + " | ".join(_cell(_worst_text(f, s, rep["corners"])) for s in srcs)
                  + f" | {_verdict(f, srcs)} |")
     L.append("")
+    if needs:
+        L += ["## Needs beside the limits", "",
+              "A need is what a user of the block needs; the limit beside it does not change. "
+              "The figure check judges the limit; the need is judged here over the same values.", "",
+              "| id | limit | need | by | " + " | ".join(f"worst, {s}" for s in srcs)
+              + " | need verdict |", "|---" * (5 + len(srcs)) + "|"]
+        for fid, n in needs.items():
+            f = rep["figures"].get(fid)
+            if f is None:
+                continue
+            L.append(f"| {fid} | {_limit(f)} | {check.limit_text(n['min'], n['max'], f.get('unit') or '')} | "
+                     f"{_cell(n['by'])} | "
+                     + " | ".join(_cell(_worst_text(f, s, rep["corners"])) for s in srcs)
+                     + f" | {need_verdict(f, n, srcs)} |")
+        L.append("")
     stretch = rep.get("stretch") or {}
     if stretch:
         L += ["## Stretch rows", "", "The specification's stretch figures: printed, gating nothing.", "",
@@ -171,6 +257,10 @@ def render(block, ds, rep, run_info, results, png=None):
     for fid in rep["figures"]:
         e = figs.get(fid) if isinstance(figs.get(fid), dict) else {}
         L += [f"### {fid}", "", str(e.get("derivation") or "no derivation given").strip(), ""]
+        if fid in needs:
+            n = needs[fid]
+            L += [f"Need {check.limit_text(n['min'], n['max'], e.get('unit') or '')} ({n['by']}): "
+                  + (n["derivation"] or "no derivation given"), ""]
     der = ds.get("derivation")
     if isinstance(der, dict) and der:
         L += ["## Design derivation", ""]
@@ -182,7 +272,8 @@ def render(block, ds, rep, run_info, results, png=None):
         L += [f"## Values per corner: {s}", ""]
         L.append("| corner | " + " | ".join(rep["figures"]) + " |")
         L.append("|---" * (1 + len(rep["figures"])) + "|")
-        L.append("| limit | " + " | ".join(_limit(f) for f in rep["figures"].values()) + " |")
+        L.append("| limit | " + " | ".join(_limit_with_need(f, needs.get(fid))
+                                         for fid, f in rep["figures"].items()) + " |")
         for c in rep["corners"]:
             cells = []
             for f in rep["figures"].values():
@@ -265,6 +356,7 @@ def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_
         return 1
     try:
         ds = check.load_datasheet(bdir / block / "datasheet.yaml")
+        needs_of(ds)
     except check.CheckError as e:
         print(f"datasheet {block}: {e}")
         return 1

@@ -200,3 +200,72 @@ def test_disagreeing_crosscheck_shown(case):
     assert _row(sch, CORNERS[1])[2] == "90 (x-check 80, **DISAGREES**)"
     assert _row(_section(text, "Figures"), "idd_ua")[-1] == "DISAGREES with its cross-check"
     assert "| figure check | FAIL |" in text
+
+
+def _set_need(case, fid, need):
+    """Give a figure of the demo's datasheet.yaml a need (or a garbled one)."""
+    import yaml
+    p = case.root / "blocks" / "demo" / "datasheet.yaml"
+    ds = yaml.safe_load(p.read_text())
+    ds["figures"][fid]["need"] = need
+    p.write_text(yaml.safe_dump(ds, sort_keys=False))
+
+
+def test_need_is_printed_beside_the_limit_and_judged(case):
+    """A need (lower than the min limit, above the max limit's values) is printed beside the
+    limit in the figure table and the per-corner tables, in a table of its own with its verdict,
+    and with its derivation; the figure check's verdict stays the limit's."""
+    _set_need(case, "gain_db", {"min": 61.5, "by": "a made-up user", "derivation": "made-up need"})
+    _set_need(case, "idd_ua", {"max": 111.0, "by": "another made-up user"})
+    rc, text = case.step()
+    assert rc == 0
+    fig = _section(text, "Figures")
+    assert _row(fig, "gain_db")[2] == ">= 60 dB (need >= 61.5 dB)"
+    assert _row(fig, "idd_ua")[2] == "<= 120 uA (need <= 111 uA)"
+    assert _row(fig, "vocm_mv")[2] == "-20 .. 20 mV"
+    needs = _section(text, "Needs beside the limits")
+    assert _row(needs, "gain_db")[1:4] == [">= 60 dB", ">= 61.5 dB", "a made-up user"]
+    assert _row(needs, "gain_db")[-1] == "met at 6 of 6"
+    assert _row(needs, "idd_ua")[-1] == "met at 6 of 6"
+    assert "Need >= 61.5 dB (a made-up user): made-up need" in text
+    assert "Need <= 111 uA (another made-up user): no derivation given" in text
+    assert _row(_section(text, "Values per corner: schematic"), "limit")[1:3] == [
+        ">= 60 dB (need >= 61.5 dB)", "<= 120 uA (need <= 111 uA)"]
+
+
+@pytest.mark.parametrize("fid,need", [("gain_db", {"min": 61.5 + 1e-6, "by": "u"}),
+                                      ("idd_ua", {"max": 111.0 - 1e-6, "by": "u"}),
+                                      ("vocm_mv", {"min": -6.0, "max": 8.0 - 1e-6, "by": "u"}),
+                                      ("vocm_mv", {"min": -6.0 + 1e-6, "max": 8.0, "by": "u"})])
+def test_need_just_past_its_value_is_missed(case, fid, need):
+    """One value of one netlist just past the need (each side): the need is MISSED at 1 of 6;
+    the figure check, which judges the limit only, still passes."""
+    _set_need(case, fid, need)
+    rc, text = case.step()
+    assert rc == 0
+    assert _row(_section(text, "Needs beside the limits"), fid)[-1] == "MISSED at 1 of 6"
+    assert _row(_section(text, "Figures"), fid)[-1] == "pass"
+
+
+def test_need_not_judged_when_a_value_is_missing(case):
+    _set_need(case, "gain_db", {"min": 50, "by": "u"})
+    case.result("extracted", CORNERS[2]).unlink()
+    rc, text = case.step()
+    assert rc == 1
+    assert _row(_section(text, "Needs beside the limits"), "gain_db")[-1] == "not judged at 1 of 6 (not run)"
+
+
+@pytest.mark.parametrize("need,msg", [
+    ("56.2", "not a mapping"),
+    ({"by": "u"}, "neither min nor max"),
+    ({"min": "abc", "by": "u"}, "not a finite number"),
+    ({"min": float("nan"), "by": "u"}, "not a finite number"),
+    ({"min": 5, "max": 4, "by": "u"}, "min 5 > max 4"),
+    ({"min": 50}, "without `by`"),
+    ({"min": 50, "by": "u", "mni": 1}, "unknown keys"),
+])
+def test_garbled_need_fails(case, need, msg, capsys):
+    _set_need(case, "gain_db", need)
+    rc, _text = case.step()
+    assert rc == 1
+    assert msg in capsys.readouterr().out

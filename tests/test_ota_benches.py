@@ -131,3 +131,64 @@ def test_the_budget_is_met_at_the_typical_corner(result):
         if "max" in f and v > f["max"]:
             misses.append(f"{fid} {v} > {f['max']}")
     assert not misses
+
+
+def test_wiring_caps_of_a_netlist(tmp_path):
+    """Differential-mode capacitance per side: the coupling between the two nets of a pair twice
+    on each side, every other capacitor on either net once, subnodes counted as their net; a
+    netlist without capacitor elements gives 0."""
+    p = tmp_path / "made_up_pex.spice"
+    p.write_text("* made-up extracted netlist (test input)\n.subckt ota inp inn outp outn vss\n"
+                 "C1 outp outn 10f\nC2 outp vss 3f\nC3 outn.t1 vss 5f\nC4 inp vss 2f\n"
+                 "C5 a_1# a_2# 7f\nC6 inn.n2 outp 1f\n.ends\n")
+    got = FIG.wiring_caps_ff(p, (("inp", "inn"), ("outp", "outn")))
+    assert got[("outp", "outn")] == pytest.approx((2 * 2 * 10 + 3 + 5 + 1) / 2)
+    assert got[("inp", "inn")] == pytest.approx((2 + 1) / 2)
+    q = tmp_path / "made_up.spice"
+    q.write_text("* made-up schematic netlist (test input)\n.subckt ota inp inn outp outn vss\n"
+                 "XM1 outp inp vss vss sg13_lv_nmos w=1u l=1u ng=1\n.ends\n")
+    assert FIG.wiring_caps_ff(q, (("inp", "inn"),)) == {("inp", "inn"): 0.0}
+
+
+def test_bench_netlist_is_the_decks_first_include(tmp_path):
+    run = tmp_path / "ac_phi2"
+    run.mkdir()
+    (run / "ac_phi2.cir").write_text("* deck\n.lib cornerMOSlv.lib mos_tt\n.include /x/ota_pex.spice\n"
+                                     ".include /x/other.spice\n")
+    assert str(FIG.bench_netlist({"run_dir": str(run)})) == "/x/ota_pex.spice"
+    (run / "ac_phi2.cir").write_text("* deck without include\n")
+    with pytest.raises(measure.MeasureError):
+        FIG.bench_netlist({"run_dir": str(run)})
+
+
+CAPS = {"cf": 1000.0, "cin": 500.0, "cp": 0.0, "cl": 500.0}
+
+
+def test_settling_prediction_by_hand():
+    """cf 1000, cin 500, cp 0, cl 500 fF, 15 uA, f_beta 20 MHz, 0.4 V to 0.1 %: the input step
+    0.8 V moves the virtual ground by 500*0.8/(1500 - 1000^2/1500) = 0.48 V and the output the
+    other way by 0.48*1000/1500 = 0.32 V: 0.72 V run; C' = 500 + 1000/3 fF, SR = 18 V/us,
+    tau = 7.958 ns; slews (0.72 - SR tau)/SR, then tau ln(SR tau/0.72 mV)."""
+    tau = 1e3 / (2 * math.pi * 20.0)
+    sr = 15.0 / (500 + 1000 / 3) * 1e3
+    want = (0.72 - sr * tau * 1e-3) / sr * 1e3 + tau * math.log(sr * tau * 1e-3 / 0.72e-3)
+    got = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3)
+    assert got == pytest.approx(want, rel=1e-9)
+    assert 74.0 < got < 74.3
+    # linear only when the whole run is below SR tau: tau ln(1/tol)
+    assert FIG.settling_predicted_ns(20.0, CAPS, 1500.0, 0.4, 1e-3) == pytest.approx(tau * math.log(1000))
+
+
+def test_settling_prediction_follows_its_inputs():
+    """A factor of 2 in f_beta or the slew current moves the prediction well outside the
+    figure's tolerance; wiring capacitance at the outputs or at the virtual grounds only slows
+    it (smaller beta, larger load), in both orders."""
+    base = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3)
+    assert FIG.settling_predicted_ns(10.0, CAPS, 15.0, 0.4, 1e-3) > 1.25 * base
+    assert FIG.settling_predicted_ns(40.0, CAPS, 15.0, 0.4, 1e-3) < 0.8 * base
+    assert FIG.settling_predicted_ns(20.0, CAPS, 7.5, 0.4, 1e-3) > 1.25 * base
+    out_small = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3, 0.0, 40.0)
+    out_large = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3, 0.0, 80.0)
+    vg_small = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3, 20.0, 0.0)
+    vg_large = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3, 40.0, 0.0)
+    assert base < out_small < out_large and base < vg_small < vg_large

@@ -52,17 +52,49 @@ def test_budget_follows_from_the_specification(sz):
     assert 2 * f["supply_current_ua"]["max"] < 400
     assert f["settling_ns"]["max"] <= 1e9 / 1.6e6 / 2
     assert f["phase_margin_deg"]["min"] >= 60 and f["pm_beta_deg"]["min"] >= 60
-    # the bound the earlier version of this test held
+    # the bounds the earlier version of this test held
+    assert f["dc_gain_db"]["min"] >= 60
     assert 10 <= f["ugf_mhz"]["min"] <= 40
-    # gain: R2's 3 % times the finite gain's 2/3 share against dQ/Q = Q/(omega0 T) *
-    # sum((1-beta)/beta)/A, Q = 5, omega0 T = 2 pi/16, the betas from B3's drawn capacitors (the
-    # earlier fixed bound, 60 dB, was about the estimate before B3: Table 3.10, 100 fF, 61.6 dB)
+    # gain and UGF, computed here on their own. The limits: the first derivation, before B3 was
+    # sized (Table 3.10's ratios unscaled, C_u 100 fF; integrator 1: feedback CD, inputs CJ and
+    # CC, load CA; integrator 2: feedback CB, inputs CA and CF, load CC and the output). The need:
+    # B3's drawn capacitors. Both: R2's 3 % times the finite gain's 2/3 share against dQ/Q =
+    # Q/(omega0 T) * sum((1-beta)/beta)/A, Q = 5, omega0 T = 2 pi/16; UGF = f_cl/beta of the
+    # slower integrator, f_cl from 0.1 % settling in half a phase
+    cp = 30.0 + 20.0
+    cm = 2 * 7.1 ** 2 * 1.5
+    r = {"CA": 5.194, "CB": 12.749, "CC": 1.0, "CD": 2.574, "CF": 1.014, "CJ": 2.0}
+    r = {k: v * 100.0 for k, v in r.items()}
+    first = [(r["CD"], r["CJ"] + r["CC"], r["CA"] + 30 + cm), (r["CB"], r["CA"] + r["CF"], r["CC"] + 200 + 30 + cm)]
     c = _b3_caps()
-    cp = sz.C_PAR_VG_FF + sz.C_IN_OTA_FF
-    b1 = c["CD"] / (c["CD"] + c["CJ4"] + c["CA"] + cp)
-    b2 = (c["CB"] + c["CF"]) / (c["CB"] + c["CF"] + c["CC"] + cp)
-    a_min = 5.0 / (2 * math.pi / 16) * ((1 - b1) / b1 + (1 - b2) / b2) / (0.03 * 2 / 3)
-    assert 20 * math.log10(a_min) <= f["dc_gain_db"]["min"] < 20 * math.log10(a_min) + 0.1
+    drawn = [(c["CD"], c["CJ4"] + c["CA"], c["CC"] + 30 + cm), (c["CB"] + c["CF"], c["CC"], 200 + 30 + cm)]
+    tph = 1e9 / 1.6e6 / 2 - 10.0
+    f_cl = 1e3 / (2 * math.pi * 0.5 * tph / math.log(1000))
+
+    def gain_and_ugf(integrators):
+        betas = [cf / (cf + cin + cp) for cf, cin, _ in integrators]
+        slow = max(zip(betas, integrators), key=lambda x: (x[1][2] + x[1][0] * (1 - x[0])) / x[0])
+        a_min = 5.0 / (2 * math.pi / 16) * sum((1 - b) / b for b in betas) / (0.03 * 2 / 3)
+        return 20 * math.log10(a_min), f_cl / slow[0], betas
+    g1, u1, b1 = gain_and_ugf(first)
+    g2, u2, _ = gain_and_ugf(drawn)
+    assert b1[0] == pytest.approx(0.4238, abs=5e-5)
+    for fid, lim, need in (("dc_gain_db", g1, g2), ("ugf_mhz", u1, u2)):
+        assert lim <= f[fid]["min"] < lim + 0.1, fid
+        assert need <= f[fid]["need"]["min"] < need + 0.1, fid
+        assert f[fid]["need"]["min"] < f[fid]["min"], fid       # the limit holds the need
+    assert (f["dc_gain_db"]["min"], f["ugf_mhz"]["min"]) == (61.6, 17.2)
+    assert (f["dc_gain_db"]["need"]["min"], f["ugf_mhz"]["need"]["min"]) == (56.2, 11.5)
+
+
+def test_first_derivation_stops_when_it_would_move_a_limit(sz, monkeypatch):
+    """The limits of dc_gain_db and ugf_mhz come from the first derivation; a change of its
+    inputs that would move them (here CD 5 % larger) stops the sizing."""
+    assert sz.derive_first()["gain_min_db"] == 61.6
+    ratios = dict(sz.FIRST_BUDGET["ratios"], CD=sz.FIRST_BUDGET["ratios"]["CD"] * 1.05)
+    monkeypatch.setitem(sz.FIRST_BUDGET, "ratios", ratios)
+    with pytest.raises(sz.SizingError, match="a limit never changes"):
+        sz.derive_first()
 
 
 def test_iref_figures_keep_the_limits_of_their_quantity(sz):
@@ -78,8 +110,8 @@ def test_iref_figures_keep_the_limits_of_their_quantity(sz):
     lo, hi = sz.IREF_SPREAD_UA
     for k in iref:
         base = f[k[:-len("_iref")]]
-        assert {x: f[k].get(x) for x in ("unit", "min", "max")} == \
-            {x: base.get(x) for x in ("unit", "min", "max")}, k
+        assert {x: f[k].get(x) for x in ("unit", "min", "max", "need")} == \
+            {x: base.get(x) for x in ("unit", "min", "max", "need")}, k
         assert f[k]["bench"].startswith("ac_iref") and f[k]["derivation"] and f[k]["description"]
         tol = check.crosscheck_tol(k, f[k])
         x = 60.0 if f[k]["unit"] in ("dB", "deg") else 30.0

@@ -40,14 +40,67 @@ def tone_crossings(c, run, name, beta):
     return fu, pm, fb, pmb
 
 
-def settling_predicted_ns(f_beta_mhz, slew_v_per_us, step_v, tol):
-    """Slew then linear settling of a step of step_v to tol of it: tau = 1/(2 pi f_beta); the
-    output slews at slew_v_per_us until its error is SR tau (where the linear response's own
-    slope equals the slew rate), then decays as exp(-t/tau)."""
-    tau_ns = 1e3 / (2 * math.pi * f_beta_mhz)
-    v_lin = slew_v_per_us * tau_ns * 1e-3
-    t_slew = max(0.0, step_v - v_lin) / slew_v_per_us * 1e3
-    return t_slew + tau_ns * math.log(min(step_v, v_lin) / (tol * step_v))
+def bench_netlist(run):
+    """The OTA netlist a bench ran: the first `.include` of its deck (the benches' header includes
+    the block's netlist, schematic or extracted, before anything else)."""
+    deck = Path(run["run_dir"]) / (Path(run["run_dir"]).name.split("_retry")[0] + ".cir")
+    for line in deck.read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".include" and len(tok) == 2:
+            return Path(tok[1])
+    raise measure.MeasureError(f"{deck.name}: no .include of the block's netlist")
+
+
+def wiring_caps_ff(netlist, pairs):
+    """Per side, the differential-mode capacitance (fF) that the netlist's own capacitor elements
+    put on each pair of nets (a, b): every capacitor on a or b, the one between a and b counted
+    twice (the two sides move in opposite directions), the sum over both sides halved. A
+    schematic netlist has no capacitor elements (its devices' own capacitances are in their
+    models): 0. Subnodes of an extracted net (<net>.t<n>, <net>.n<n>) count as the net."""
+    from oxstep import pex
+    net = pex.parse_netlist(Path(netlist).read_text())
+    out = {}
+    for a, b in pairs:
+        total = 0.0
+        for n1, n2, c in net["caps"]:
+            ends = {pex.base_net(n1), pex.base_net(n2)}
+            if ends == {a, b}:
+                total += 4 * c          # on both sides, twice each
+            elif ends & {a, b}:
+                total += c
+        out[(a, b)] = total / 2 * 1e15
+    return out
+
+
+def settling_predicted_ns(f_beta_mhz, caps_ff, i_slew_ua, step_v, tol, c_vg_par_ff=0.0,
+                          c_out_par_ff=0.0):
+    """Settling of the step bench's integrator to tol of its step, predicted from the open loop's
+    f_beta (|A| = 1/beta, the AC bench's beta and load) and the design slew current.
+    caps_ff: the integrator as the step bench builds it (per side: cf, cin, cp, cl; cp and cl
+    with the design's estimates of the OTA's input and the CMFB capacitors); c_vg_par_ff and
+    c_out_par_ff: the netlist's own wiring capacitance at each virtual ground and each output,
+    which the step sees and the AC bench's beta does not.
+    - beta' = cf/(cf+cin+cp+c_vg); load C' = cl + c_out + cf(1-beta'); the AC bench's load was
+      cl + c_out + cf(1-beta). f_beta' = f_beta * (beta'/beta) * (load/C') (one pole).
+    - the input step V cf/cin first moves the output the other way by capacitive division (the
+      OTA's output current is finite): y = x cf/(cf+cl+c_out), x = cin Vin/(cin+cp+c_vg+cf -
+      cf^2/(cf+cl+c_out)); the bench's step runs V + y and its band is tol (V + y).
+    - slews at SR = i_slew/C' until its error is SR tau, tau = 1/(2 pi f_beta'), then settles
+      linearly: t = (V + y - SR tau)/SR + tau ln(SR tau/(tol (V + y)))."""
+    cf, cin, cp, cl = (caps_ff[k] for k in ("cf", "cin", "cp", "cl"))
+    beta = cf / (cf + cin + cp)
+    beta_x = cf / (cf + cin + cp + c_vg_par_ff)
+    load = cl + c_out_par_ff + cf * (1 - beta)
+    load_x = cl + c_out_par_ff + cf * (1 - beta_x)
+    f_b = f_beta_mhz * (beta_x / beta) * (load / load_x)
+    c_node_out = cf + cl + c_out_par_ff
+    x = cin * (step_v * cf / cin) / (cin + cp + c_vg_par_ff + cf - cf * cf / c_node_out)
+    v_run = step_v + x * cf / c_node_out
+    sr = i_slew_ua / load_x * 1e3                     # V/us (uA/fF = 1e3 V/us)
+    tau_ns = 1e3 / (2 * math.pi * f_b)
+    v_lin = sr * tau_ns * 1e-3
+    t_slew = max(0.0, v_run - v_lin) / sr * 1e3
+    return t_slew + tau_ns * math.log(min(v_run, v_lin) / (tol * v_run))
 
 
 def figures(sizing, runs):
@@ -96,10 +149,13 @@ def figures(sizing, runs):
                                       c["slew_window_ns"] * ns) / 1e6)
     fig["settling_ns"] = measure.largest(settle)
     fig["slew_v_per_us"] = measure.smallest(slew)
-    # settling predicted from the phase-2 AC loop-gain crossover and the design slew rate: the
-    # step slews until its error is SR tau, then settles linearly
-    cross["settling_ns"] = settling_predicted_ns(ac[2]["f_beta_mhz"], c["slew_predicted_v_per_us"],
-                                                 c["step_big_v"], c["settle_tol"])
+    # settling predicted from the phase-2 AC loop-gain crossover and the design slew current,
+    # with the load the step sees: the netlist's own wiring capacitance at the virtual grounds
+    # and the outputs (read from the netlist ac_phi2 ran; none in a schematic netlist)
+    par = wiring_caps_ff(bench_netlist(runs["ac_phi2"]), (("inp", "inn"), ("outp", "outn")))
+    cross["settling_ns"] = settling_predicted_ns(
+        ac[2]["f_beta_mhz"], c["settle_caps_ff"], c["slew_current_ua"], c["step_big_v"],
+        c["settle_tol"], par[("inp", "inn")], par[("outp", "outn")])
     cross["slew_v_per_us"] = c["slew_predicted_v_per_us"]
     # -- common mode: cmfb bench (from an initial error) and cmbal bench (from balance)
     cm = measure.load_wrdata(Path(runs["cmfb"]["run_dir"]) / "cmfb.dat", ["vocm", "phi1"])

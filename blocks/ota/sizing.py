@@ -48,16 +48,20 @@ VCM = VDD / 2                 # output and input common mode: mid-supply
 T_NONOVERLAP_NS = 10.0        # estimate; the biquad's clock generator sets the real non-overlap
 T_EDGE_NS = 1.0               # clock edges in the benches
 BIQUAD_DIR = Path(__file__).resolve().parent.parent / "biquad"
-# Before B3 was sized this budget took the thesis's Table 3.10 ratios (Practical Design of Analog
-# Sinewave Generators, section 3.3.2 A; not dynamic-range scaled) with a 100 fF unit capacitor and
-# an assumed topology (integrator 1: feedback CD, inputs CJ and CC, load CA; integrator 2: feedback
-# CB, inputs CA and CF, load CC and the output). Its numbers (worst: integrator 1), kept so the
-# change can be read (UGF, slew and gain: the limits of datasheet.yaml then):
-BUDGET_BEFORE_B3 = {
+# The limits of dc_gain_db and ugf_mhz (and of their _iref figures) come from the budget's first
+# derivation, made before B3 was sized, and never change: the thesis's Table 3.10 ratios
+# (Practical Design of Analog Sinewave Generators, section 3.3.2 A; not dynamic-range scaled)
+# with a 100 fF unit capacitor and an assumed topology (integrator 1: feedback CD, inputs CJ and
+# CC, load CA; integrator 2: feedback CB, inputs CA and CF, load CC and the output), with the
+# estimates of parasitics and loads of that derivation. derive_first() recomputes it from these
+# inputs; FIRST_LIMITS holds the limits it gave, and the sizing stops if the two ever differ.
+# B3's drawn capacitors (derive()) give the biquad's need, written beside each limit.
+FIRST_BUDGET = {
     "ratios": {"CA": 5.194, "CB": 12.749, "CC": 1.0, "CD": 2.574, "CF": 1.014, "CJ": 2.0},
-    "c_unit_ff": 100.0, "beta": 0.4238, "c_l_ff": 700.6, "c_leff_ff": 849.0,
-    "c_leff_over_beta_ff": 2003.0, "ugf_min_mhz": 17.2, "gm_min_us": 91.0, "slew_min": 6.7,
-    "gain_min_db": 61.6, "k_q": 24.0}
+    "c_unit_ff": 100.0, "q": 5.0, "f_ratio": 1.0 / 16, "c_p_ff": 30.0 + 20.0,
+    "c_wire_out_ff": 30.0, "c_ext_load_ff": 200.0, "cmfb_load_ff": 2 * 7.1 ** 2 * 1.5}
+FIRST_LIMITS = {"dc_gain_db": 61.6, "ugf_mhz": 17.2}
+NEED_BY = "the biquad (B3) with its drawn capacitors, blocks/biquad/sizing.py"
 
 
 @functools.lru_cache(maxsize=1)
@@ -158,6 +162,49 @@ def check_hold_covered(worst, hold):
                           f"{hold['c_over_beta']:.0f} fF not below the worst phase-2 integrator's "
                           f"{worst['c_over_beta']:.0f} fF: the step bench does not cover it")
     return True
+
+
+def _settling_budget(beta, cleff):
+    """UGF and gm that settle an integrator of feedback factor beta and load cleff to
+    SETTLE_ACCURACY in LINEAR_SETTLE_SHARE of the phase."""
+    t_phase_ns = 1e9 / FCLK_HZ / 2 - T_NONOVERLAP_NS
+    tau_ns = LINEAR_SETTLE_SHARE * t_phase_ns / math.log(1 / SETTLE_ACCURACY)
+    f_cl_mhz = 1e3 / (2 * math.pi * tau_ns)
+    ugf = f_cl_mhz / beta
+    return {"tau_ns": tau_ns, "f_cl_mhz": f_cl_mhz, "ugf_min_mhz": ugf,
+            "gm_min_us": 2 * math.pi * ugf * 1e6 * cleff * 1e-15 * 1e6}
+
+
+def _finite_gain(betas, q, f_ratio):
+    """dQ/Q = Q/(omega0 T) * sum((1-beta)/beta) / A = k_q/A; A from the finite gain's share of
+    R2, rounded up to 0.1 dB."""
+    k_q = q / (2 * math.pi * f_ratio) * sum((1 - b) / b for b in betas)
+    a_min = k_q / (R2_LIMIT * R2_SHARE_FINITE_GAIN)
+    return {"k_q": k_q, "a_min": a_min, "gain_min_db": math.ceil(20 * math.log10(a_min) * 10) / 10}
+
+
+def derive_first():
+    """The first derivation (FIRST_BUDGET, before B3 was sized): the limits of dc_gain_db and
+    ugf_mhz. SizingError if it no longer gives FIRST_LIMITS."""
+    fb = FIRST_BUDGET
+    r, cu, cp = fb["ratios"], fb["c_unit_ff"], fb["c_p_ff"]
+    i1 = {"cf": r["CD"] * cu, "cin": (r["CJ"] + r["CC"]) * cu, "cp": cp,
+          "cl": r["CA"] * cu + fb["c_wire_out_ff"] + fb["cmfb_load_ff"]}
+    i2 = {"cf": r["CB"] * cu, "cin": (r["CA"] + r["CF"]) * cu, "cp": cp,
+          "cl": r["CC"] * cu + fb["c_ext_load_ff"] + fb["c_wire_out_ff"] + fb["cmfb_load_ff"]}
+    for i in (i1, i2):
+        i["beta"] = i["cf"] / (i["cf"] + i["cin"] + i["cp"])
+        i["cleff"] = i["cl"] + i["cf"] * (1 - i["beta"])
+        i["c_over_beta"] = i["cleff"] / i["beta"]
+    worst = i1 if i1["c_over_beta"] >= i2["c_over_beta"] else i2
+    out = {"i1": i1, "i2": i2, "worst": worst,
+           **_settling_budget(worst["beta"], worst["cleff"]),
+           **_finite_gain((i1["beta"], i2["beta"]), fb["q"], fb["f_ratio"])}
+    got = {"dc_gain_db": out["gain_min_db"], "ugf_mhz": math.ceil(out["ugf_min_mhz"] * 10) / 10}
+    if got != FIRST_LIMITS:
+        raise SizingError(f"the first derivation gives {got}, not the limits it set, "
+                          f"{FIRST_LIMITS}: a limit never changes")
+    return out
 
 
 def derive():
@@ -524,6 +571,10 @@ def bench_context():
         "step_tstop_ns": round(t_steps[-1] + per, 3),
         "step_windows_ns": windows, "settle_tol": SETTLE_ACCURACY, "final_span_ns": 100.0,
         "step_big_v": STEP_BIG_V,
+        # the step bench's integrator per side (cp and cl with the design's estimates of the OTA's
+        # input and the CMFB capacitors) and the design slew current: the settling prediction's
+        "settle_caps_ff": {k: w[k] for k in ("cf", "cin", "cp", "cl")},
+        "slew_current_ua": i_slew_ua,
         "slew_span_ns": 150.0, "slew_window_ns": 4.0,
         "slew_predicted_v_per_us": 2 * i_slew_ua / 2 / dv["worst"]["cleff"] * 1e3,
         "clk_tstep_ns": 2.0, "cmfb_step_mv": CMFB_STEP_MV, "cmfb_step_v": CMFB_STEP_MV / 1e3,
@@ -593,7 +644,8 @@ def datasheet():
                 f"C_Leff = C_L + C_f(1-beta) = {i['cleff']:.1f} fF; C_Leff/beta = "
                 f"{i['c_over_beta']:.0f} fF")
 
-    b3, old = dv["b3"], BUDGET_BEFORE_B3
+    b3, first = dv["b3"], derive_first()
+    f1, f2, fw = first["i1"], first["i2"], first["worst"]
     r, c = b3["ratios"], b3["c_ff"]
     rat = ", ".join(f"{k} {r[k]:.3f}" for k in ("CA", "CB", "CC", "CD", "CF", "CJ"))
     drawn = ", ".join(f"{k} {c[k]:.1f}" for k in ("CA", "CB", "CC", "CD", "CF", "CJ"))
@@ -613,14 +665,19 @@ def datasheet():
         f"{C_IN_OTA_FF:.0f} fF OTA input at each virtual ground; {C_WIRE_OUT_FF:.0f} fF at each "
         f"output; the biquad output drives an estimated {C_EXT_LOAD_FF:.0f} fF. The CMFB "
         f"capacitors in the OTA's cell, C2 (always) and C1 (phase 2), add "
-        f"{dv['cmfb_load_ff']:.0f} fF per output. Before B3 was sized this budget used estimates: "
-        f"Table 3.10's ratios unscaled (" + ", ".join(f"{k} {v:g}" for k, v in old["ratios"].items())
-        + f"), C_u {old['c_unit_ff']:g} fF and an assumed topology (integrator 1: inputs CJ and "
-        f"CC, load CA; integrator 2: inputs CA and CF, load CC and the output); worst integrator 1 "
-        f"with beta {old['beta']:g}, C_L {old['c_l_ff']:g} fF, C_Leff {old['c_leff_ff']:g} fF, "
-        f"C_Leff/beta {old['c_leff_over_beta_ff']:g} fF, UGF >= {old['ugf_min_mhz']:g} MHz, gm >= "
-        f"{old['gm_min_us']:g} uS, slew >= {old['slew_min']:g} V/us, gain >= "
-        f"{old['gain_min_db']:g} dB.")
+        f"{dv['cmfb_load_ff']:.0f} fF per output. These capacitors load the benches and give the "
+        f"biquad's need. The limits of dc_gain_db and ugf_mhz come from the budget's first "
+        f"derivation, made before B3 was sized, and do not change: Table 3.10's ratios unscaled ("
+        + ", ".join(f"{k} {v:g}" for k, v in FIRST_BUDGET["ratios"].items())
+        + f"), C_u {FIRST_BUDGET['c_unit_ff']:g} fF and an assumed topology (integrator 1: "
+        f"feedback CD, inputs CJ and CC, load CA; integrator 2: feedback CB, inputs CA and CF, "
+        f"load CC and the output), the same parasitic estimates; integrator 1 beta "
+        f"{f1['beta']:.4f}, C_L {f1['cl']:.1f} fF, C_Leff {f1['cleff']:.1f} fF, C_Leff/beta "
+        f"{f1['c_over_beta']:.0f} fF (the worst); integrator 2 beta {f2['beta']:.4f}: UGF >= "
+        f"{first['ugf_min_mhz']:.2f} MHz (limit {FIRST_LIMITS['ugf_mhz']:g} MHz), gm >= "
+        f"{first['gm_min_us']:.0f} uS, gain >= {first['gain_min_db']:g} dB (limit "
+        f"{FIRST_LIMITS['dc_gain_db']:g} dB). With B3's drawn capacitors the biquad needs UGF >= "
+        f"{dv['ugf_min_mhz']:.2f} MHz and gain >= {dv['gain_min_db']:g} dB: the limits hold both.")
     worst_txt = (f"{integ('Integrator 1 in phase 2 (feedback CD; at its virtual ground CJ at its largest level and CA; load CC into integrator 2, whose virtual ground is taken as ground)', i1)}. "
                  f"{integ('Integrator 2 in phase 2 (feedback CB with CF beside it; at its virtual ground CC; load the output)', i2)}. "
                  f"Worst (largest C_Leff/beta, slowest): {dv['worst_name']}. "
@@ -631,12 +688,32 @@ def datasheet():
               f"0.1 % takes ln(1000) = {dv['n_tau']:.2f} time constants; half of t_phase goes to "
               f"small-signal settling (the rest to slewing, the second pole and parasitics after "
               f"extraction): tau <= {dv['tau_ns']:.1f} ns, closed-loop bandwidth >= "
-              f"{dv['f_cl_mhz']:.2f} MHz, UGF with the worst load >= f_cl/beta = "
-              f"{dv['ugf_min_mhz']:.2f} MHz (gm >= 2 pi UGF C_Leff = {dv['gm_min_us']:.0f} uS).")
+              f"{dv['f_cl_mhz']:.2f} MHz. Limit (the first derivation, before B3 was sized: worst "
+              f"integrator 1 of Table 3.10's ratios, beta {fw['beta']:.4f}, C_Leff "
+              f"{fw['cleff']:.1f} fF): UGF with the worst load >= f_cl/beta = "
+              f"{first['ugf_min_mhz']:.2f} MHz, rounded up to {FIRST_LIMITS['ugf_mhz']:g} MHz (gm "
+              f">= 2 pi UGF C_Leff = {first['gm_min_us']:.0f} uS); it does not change. The "
+              f"biquad's need (B3's drawn capacitors: {dv['worst_name']}, beta {w['beta']:.4f}, "
+              f"C_Leff {w['cleff']:.1f} fF): UGF >= {dv['ugf_min_mhz']:.2f} MHz, rounded up to "
+              f"{math.ceil(dv['ugf_min_mhz'] * 10) / 10:g} MHz (gm >= {dv['gm_min_us']:.0f} uS), "
+              f"below the limit.")
+    need_ugf = (f"The worst integrator with B3's drawn capacitors, {dv['worst_name']}: beta = "
+                f"{w['beta']:.4f}, C_Leff = {w['cleff']:.1f} fF; settling to 0.1 % in half of "
+                f"t_phase = {tph:.1f} ns needs tau <= {dv['tau_ns']:.1f} ns, closed-loop bandwidth "
+                f">= {dv['f_cl_mhz']:.2f} MHz, UGF >= f_cl/beta = {dv['ugf_min_mhz']:.2f} MHz, "
+                f"rounded up to {math.ceil(dv['ugf_min_mhz'] * 10) / 10:g} MHz (gm >= "
+                f"{dv['gm_min_us']:.0f} uS).")
+    need_gain = (f"dQ/Q = Q/(omega0 T) * sum((1-beta)/beta)/A with B3's drawn capacitors (beta "
+                 f"{i1['beta']:.4f} and {i2['beta']:.4f} for integrators 1 and 2 in phase 2): "
+                 f"{dv['k_q']:.1f}/A; the finite gain's {R2_SHARE_FINITE_GAIN:.2f} of R2's "
+                 f"{R2_LIMIT * 100:.0f} %: A >= {dv['a_min']:.0f} = "
+                 f"{20 * math.log10(dv['a_min']):.2f} dB, rounded up to {dv['gain_min_db']:g} dB.")
     figs = {
         "dc_gain_db": {
             "description": "open-loop differential DC gain at balance", "unit": "dB",
-            "min": dv["gain_min_db"], "bench": "ac, ac_phi2 (|A| at 1 Hz; the lower of the two)",
+            "min": FIRST_LIMITS["dc_gain_db"],
+            "need": {"min": dv["gain_min_db"], "by": NEED_BY, "derivation": need_gain},
+            "bench": "ac, ac_phi2 (|A| at 1 Hz; the lower of the two)",
             "crosscheck": "dc: slope of the open-loop DC transfer at vod = 0",
             "crosscheck_tol": {"abs": 0.5},
             "crosscheck_tol_why": "two readings of one DC transfer (AC at 1 Hz and a DC sweep's "
@@ -645,14 +722,23 @@ def datasheet():
             "derivation": (
                 f"A finite gain A moves each integrator's pole to 1 - (1-beta)/(beta A); the "
                 f"biquad's damping term omega0 T/Q (omega0 T = 2 pi/16) grows by the sum, so "
-                f"dQ/Q = Q/(omega0 T) * sum((1-beta)/beta)/A = {dv['k_q']:.1f}/A, and the amplitude "
-                f"at f0 moves with Q. Giving the finite gain {R2_SHARE_FINITE_GAIN:.2f} of R2's "
-                f"{R2_LIMIT * 100:.0f} %: A >= {dv['a_min']:.0f} = {20 * math.log10(dv['a_min']):.2f} dB, "
-                f"rounded up to {dv['gain_min_db']} dB.")},
+                f"dQ/Q = Q/(omega0 T) * sum((1-beta)/beta)/A, and the amplitude at f0 moves with "
+                f"Q; the finite gain gets {R2_SHARE_FINITE_GAIN:.2f} of R2's "
+                f"{R2_LIMIT * 100:.0f} %. Limit (the first derivation, before B3 was sized: "
+                f"Table 3.10's ratios unscaled, C_u {FIRST_BUDGET['c_unit_ff']:g} fF, beta "
+                f"{f1['beta']:.4f} and {f2['beta']:.4f}): {first['k_q']:.1f}/A, A >= "
+                f"{first['a_min']:.0f} = {20 * math.log10(first['a_min']):.2f} dB, rounded up to "
+                f"{FIRST_LIMITS['dc_gain_db']:g} dB; it does not change. The biquad's need (B3's "
+                f"drawn capacitors, beta {i1['beta']:.4f} and {i2['beta']:.4f}): "
+                f"{dv['k_q']:.1f}/A, A >= {dv['a_min']:.0f} = "
+                f"{20 * math.log10(dv['a_min']):.2f} dB, {dv['gain_min_db']:g} dB, below the "
+                f"limit.")},
         "ugf_mhz": {
             "description": "unity-gain frequency with the worst integrator's load C_L + C_f(1-beta), "
                            "the lower of the two static clock phases",
-            "unit": "MHz", "min": round(math.ceil(dv["ugf_min_mhz"] * 10) / 10, 1),
+            "unit": "MHz", "min": FIRST_LIMITS["ugf_mhz"],
+            "need": {"min": round(math.ceil(dv["ugf_min_mhz"] * 10) / 10, 1), "by": NEED_BY,
+                     "derivation": need_ugf},
             "bench": "ac, ac_phi2",
             "crosscheck": "tones (or tones_phi2, the phase of the figure): |vod/vid| = 1 "
                           "interpolated between the transient's tones",
@@ -689,20 +775,30 @@ def datasheet():
             "description": "settling of the 0.4 V differential output step to 0.1 %, worst of up "
                            "and down, in the worst integrator with the CMFB clocked",
             "unit": "ns", "max": round(tph, 1), "bench": "step",
-            "crosscheck": "ac_phi2 (the settling phase) with the design slew rate: tau = "
-                          "1/(2 pi f_beta), f_beta where |A| = 1/beta; the step slews at the "
-                          "predicted slew rate SR until its error is SR tau, then settles linearly: "
-                          "t = (V - SR tau)/SR + tau ln(SR tau/(0.001 V))",
-            "crosscheck_tol": {"ratio": [0.8, 1.35]},
-            "crosscheck_tol_why": "the prediction leaves out the higher poles. With the estimated "
-                                  "capacitors (before issue 7) the linear term alone was 0.976 to "
-                                  "1.029 times the step's settling over the 45 corners on both "
-                                  "netlists; with B3's drawn capacitors (larger feedback and input "
-                                  "capacitors) the extracted step settled 1.16 to 1.28 times the "
-                                  "slew-and-linear prediction at the three CI corners (schematic "
-                                  "1.01 to 1.04): the extracted wiring brings the higher poles "
-                                  "closer. 0.8 to 1.35 holds that and rejects a factor of 2 either "
-                                  "way",
+            "crosscheck": "ac_phi2 (the settling phase) with the design slew current and the load "
+                          "the step sees: the netlist's own capacitance at the virtual grounds "
+                          "and the outputs (capacitor elements on inp/inn and outp/outn, the "
+                          "coupling between the two sides twice; none in the schematic netlist) "
+                          "lowers beta to beta' and raises the load to C' = C_L + C_out + "
+                          "C_f(1-beta'); f_beta (|A| = 1/beta) scaled by beta'/beta and the AC "
+                          "bench's load over C', tau = 1/(2 pi f_beta'); the input step first "
+                          "moves the output the other way by y (capacitive division), so the "
+                          "step runs V + y = 0.4 V + y and its band is 0.1 % of that; it slews "
+                          "at SR = I/C' until its error is SR tau, then settles linearly: t = "
+                          "(V + y - SR tau)/SR + tau ln(SR tau/(0.001 (V + y)))",
+            "crosscheck_tol": {"ratio": [0.8, 1.25]},
+            "crosscheck_tol_why": "the prediction leaves out the higher poles, which make the "
+                                  "closed loop's dominant pole faster than f_beta (the schematic "
+                                  "step settles sooner than predicted), and the slew recovery of "
+                                  "the OTA's internal nodes (fold and bias nodes), which carry "
+                                  "more capacitance after extraction (the extracted step "
+                                  "overshoots by about 2 % after slewing). At the three CI "
+                                  "corners (`make flow BLOCK=ota FORM=short JOBS=3` at 8261896, "
+                                  "this prediction computed from those runs) the step's settling "
+                                  "was 0.847 to 0.866 times it on the schematic and 0.949 to 1.051 "
+                                  "times it on the extracted netlist (with the design load and no "
+                                  "first move of the output: 1.006 to 1.041 and 1.155 to 1.267); "
+                                  "0.8 to 1.25 holds that and rejects a factor of 2 either way",
             "derivation": (f"{worst_txt} The step must settle within one phase: t_phase = "
                            f"{tph:.1f} ns. The bench step {STEP_BIG_V} V is the largest differential "
                            f"output change per phase assumed for the biquad (its 0.4 V peak tone "
@@ -814,7 +910,8 @@ def datasheet():
         },
         "derivation": {
             "capacitors": caps, "worst_integrator": worst_txt, "settling": settle,
-            "currents": (f"gm >= {dv['gm_min_us']:.0f} uS: NMOS input pair at I_in = {I_IN_UA:g} uA "
+            "currents": (f"gm >= {first['gm_min_us']:.0f} uS (the UGF limit's; the biquad "
+                         f"needs {dv['gm_min_us']:.0f} uS): NMOS input pair at I_in = {I_IN_UA:g} uA "
                          f"each; at its density {ops['input']['id_per_w_ua_um']:.2f} uA/um "
                          f"(W/L {CORE['input'][0]:g}/{CORE['input'][1]:g}) the measured table gives "
                          f"gm/Id = {ops['input']['gm_id']:.1f}, so gm = "
@@ -914,6 +1011,8 @@ def iref_figures(figs):
     for base, e in spec.items():
         ref = figs[base]
         lim = {k: ref[k] for k in ("min", "max") if k in ref}
+        if "need" in ref:
+            lim["need"] = dict(ref["need"])      # a copy: no YAML alias in datasheet.yaml
         out[f"{base}_iref"] = {"description": e["description"], "unit": ref["unit"], **lim,
                                "bench": e["bench"], "crosscheck": e["crosscheck"],
                                "crosscheck_tol": e["crosscheck_tol"],
