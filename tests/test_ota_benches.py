@@ -164,31 +164,68 @@ def test_bench_netlist_is_the_decks_first_include(tmp_path):
 CAPS = {"cf": 1000.0, "cin": 500.0, "cp": 0.0, "cl": 500.0}
 
 
+def _slower_closed_loop_pole(f_beta_mhz, pm_deg):
+    """The same two-pole loop solved here another way: p2 and w_c from the margin, the closed
+    loop's poles as the roots of s^2/p2 + s + w_c (numpy), the slower one's real part (rad/ns)."""
+    import numpy as np
+    w_b = 2 * math.pi * f_beta_mhz * 1e-3
+    p2 = w_b * math.tan(math.radians(pm_deg))          # tan(pm) = 1/tan(90 - pm)
+    w_c = w_b * math.hypot(1.0, w_b / p2)
+    return min(abs(r.real) for r in np.roots([1 / p2, 1.0, w_c]))
+
+
+@pytest.mark.parametrize("pm", [70.0, 76.0, 80.0, 85.0])
+def test_closed_loop_tau_from_the_margin(pm):
+    """tau of the slower closed-loop pole against the roots found by numpy; the loop model has
+    |L| = 1 at w_beta and the margin asked there; with a margin near 90 deg tau tends to
+    1/w_beta; at 80 deg the pole is 1.325 times w_beta (a factor of 2 would be far off)."""
+    tau = FIG.closed_loop_tau_ns(20.0, pm)
+    assert 1 / tau == pytest.approx(_slower_closed_loop_pole(20.0, pm), rel=1e-9)
+    w_b = 2 * math.pi * 20e-3
+    p2 = w_b * math.tan(math.radians(pm))
+    w_c = w_b * math.hypot(1.0, w_b / p2)
+    loop = w_c / (1j * w_b * (1 + 1j * w_b / p2))
+    assert abs(loop) == pytest.approx(1.0) and 180 + math.degrees(math.atan2(loop.imag, loop.real)) == pytest.approx(pm)
+    if pm == 80.0:
+        assert w_b * tau == pytest.approx(1 / 1.325, rel=1e-3)
+    assert FIG.closed_loop_tau_ns(20.0, 89.9999) == pytest.approx(1 / w_b, rel=1e-4)
+
+
+@pytest.mark.parametrize("f,pm", [(20.0, 0.0), (20.0, 90.0), (20.0, float("nan")), (0.0, 80.0),
+                                  (-1.0, 80.0)])
+def test_closed_loop_tau_rejects_what_is_no_two_pole_loop(f, pm):
+    with pytest.raises(measure.MeasureError):
+        FIG.closed_loop_tau_ns(f, pm)
+
+
 def test_settling_prediction_by_hand():
-    """cf 1000, cin 500, cp 0, cl 500 fF, 15 uA, f_beta 20 MHz, 0.4 V to 0.1 %: the input step
-    0.8 V moves the virtual ground by 500*0.8/(1500 - 1000^2/1500) = 0.48 V and the output the
-    other way by 0.48*1000/1500 = 0.32 V: 0.72 V run; C' = 500 + 1000/3 fF, SR = 18 V/us,
-    tau = 7.958 ns; slews (0.72 - SR tau)/SR, then tau ln(SR tau/0.72 mV)."""
-    tau = 1e3 / (2 * math.pi * 20.0)
+    """cf 1000, cin 500, cp 0, cl 500 fF, 15 uA, f_beta 20 MHz with 80 deg there, 0.4 V to
+    0.1 %: the input step 0.8 V moves the virtual ground by 500*0.8/(1500 - 1000^2/1500) =
+    0.48 V and the output the other way by 0.48*1000/1500 = 0.32 V: 0.72 V run; C' = 500 +
+    1000/3 fF, SR = 18 V/us; tau of the slower closed-loop pole; slews (0.72 - SR tau)/SR, then
+    tau ln(SR tau/0.72 mV)."""
+    tau = 1 / _slower_closed_loop_pole(20.0, 80.0)
     sr = 15.0 / (500 + 1000 / 3) * 1e3
     want = (0.72 - sr * tau * 1e-3) / sr * 1e3 + tau * math.log(sr * tau * 1e-3 / 0.72e-3)
-    got = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3)
+    got = FIG.settling_predicted_ns(20.0, 80.0, CAPS, 15.0, 0.4, 1e-3)
     assert got == pytest.approx(want, rel=1e-9)
-    assert 74.0 < got < 74.3
+    assert 63.8 < got < 64.4        # tau 6.006 ns: 33.99 ns slewing, 30.10 ns linear
     # linear only when the whole run is below SR tau: tau ln(1/tol)
-    assert FIG.settling_predicted_ns(20.0, CAPS, 1500.0, 0.4, 1e-3) == pytest.approx(tau * math.log(1000))
+    assert FIG.settling_predicted_ns(20.0, 80.0, CAPS, 1500.0, 0.4, 1e-3) == pytest.approx(tau * math.log(1000))
 
 
 def test_settling_prediction_follows_its_inputs():
     """A factor of 2 in f_beta or the slew current moves the prediction well outside the
-    figure's tolerance; wiring capacitance at the outputs or at the virtual grounds only slows
-    it (smaller beta, larger load), in both orders."""
-    base = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3)
-    assert FIG.settling_predicted_ns(10.0, CAPS, 15.0, 0.4, 1e-3) > 1.25 * base
-    assert FIG.settling_predicted_ns(40.0, CAPS, 15.0, 0.4, 1e-3) < 0.8 * base
-    assert FIG.settling_predicted_ns(20.0, CAPS, 7.5, 0.4, 1e-3) > 1.25 * base
-    out_small = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3, 0.0, 40.0)
-    out_large = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3, 0.0, 80.0)
-    vg_small = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3, 20.0, 0.0)
-    vg_large = FIG.settling_predicted_ns(20.0, CAPS, 15.0, 0.4, 1e-3, 40.0, 0.0)
+    figure's tolerance; a smaller margin (slower second pole) slows it; wiring capacitance at
+    the outputs or at the virtual grounds only slows it (smaller beta, larger load), in both
+    orders."""
+    base = FIG.settling_predicted_ns(20.0, 80.0, CAPS, 15.0, 0.4, 1e-3)
+    assert FIG.settling_predicted_ns(10.0, 80.0, CAPS, 15.0, 0.4, 1e-3) > 1.25 * base
+    assert FIG.settling_predicted_ns(40.0, 80.0, CAPS, 15.0, 0.4, 1e-3) < 0.8 * base
+    assert FIG.settling_predicted_ns(20.0, 80.0, CAPS, 7.5, 0.4, 1e-3) > 1.25 * base
+    assert FIG.settling_predicted_ns(20.0, 85.0, CAPS, 15.0, 0.4, 1e-3) > base
+    out_small = FIG.settling_predicted_ns(20.0, 80.0, CAPS, 15.0, 0.4, 1e-3, 0.0, 40.0)
+    out_large = FIG.settling_predicted_ns(20.0, 80.0, CAPS, 15.0, 0.4, 1e-3, 0.0, 80.0)
+    vg_small = FIG.settling_predicted_ns(20.0, 80.0, CAPS, 15.0, 0.4, 1e-3, 20.0, 0.0)
+    vg_large = FIG.settling_predicted_ns(20.0, 80.0, CAPS, 15.0, 0.4, 1e-3, 40.0, 0.0)
     assert base < out_small < out_large and base < vg_small < vg_large

@@ -72,21 +72,40 @@ def wiring_caps_ff(netlist, pairs):
     return out
 
 
-def settling_predicted_ns(f_beta_mhz, caps_ff, i_slew_ua, step_v, tol, c_vg_par_ff=0.0,
-                          c_out_par_ff=0.0):
+def closed_loop_tau_ns(f_beta_mhz, pm_beta_deg):
+    """Time constant of the closed loop's dominant pole from the open loop at its crossing
+    |A| = 1/beta: f_beta and the phase margin there. The loop gain near the crossing taken as
+    w_c/(s (1 + s/p2)): the margin's deficit from 90 deg gives p2 = w_beta/tan(90 - pm) and
+    w_c = w_beta sqrt(1 + (w_beta/p2)^2); the closed loop s^2/p2 + s + w_c = 0 has its slower
+    pole at p2 (1 - sqrt(1 - 4 w_c/p2))/2, faster than w_beta; with complex poles (4 w_c > p2)
+    their envelope decays at p2/2. MeasureError outside 0 < pm < 90 deg."""
+    if not 0.0 < pm_beta_deg < 90.0 or not f_beta_mhz > 0.0:
+        raise measure.MeasureError(f"f_beta {f_beta_mhz!r} MHz, margin {pm_beta_deg!r} deg: no "
+                                   f"two-pole loop")
+    w_b = 2 * math.pi * f_beta_mhz * 1e-3               # rad/ns
+    p2 = w_b / math.tan(math.radians(90.0 - pm_beta_deg))
+    w_c = w_b * math.sqrt(1 + (w_b / p2) ** 2)
+    disc = 1 - 4 * w_c / p2
+    s1 = p2 * (1 - math.sqrt(disc)) / 2 if disc > 0 else p2 / 2
+    return 1.0 / s1
+
+
+def settling_predicted_ns(f_beta_mhz, pm_beta_deg, caps_ff, i_slew_ua, step_v, tol,
+                          c_vg_par_ff=0.0, c_out_par_ff=0.0):
     """Settling of the step bench's integrator to tol of its step, predicted from the open loop's
-    f_beta (|A| = 1/beta, the AC bench's beta and load) and the design slew current.
-    caps_ff: the integrator as the step bench builds it (per side: cf, cin, cp, cl; cp and cl
-    with the design's estimates of the OTA's input and the CMFB capacitors); c_vg_par_ff and
-    c_out_par_ff: the netlist's own wiring capacitance at each virtual ground and each output,
-    which the step sees and the AC bench's beta does not.
+    crossing |A| = 1/beta (f_beta and the phase margin there, the AC bench's beta and load) and
+    the design slew current. caps_ff: the integrator as the step bench builds it (per side: cf,
+    cin, cp, cl; cp and cl with the design's estimates of the OTA's input and the CMFB
+    capacitors); c_vg_par_ff and c_out_par_ff: the netlist's own wiring capacitance at each
+    virtual ground and each output, which the step sees and the AC bench's beta does not.
     - beta' = cf/(cf+cin+cp+c_vg); load C' = cl + c_out + cf(1-beta'); the AC bench's load was
-      cl + c_out + cf(1-beta). f_beta' = f_beta * (beta'/beta) * (load/C') (one pole).
+      cl + c_out + cf(1-beta). f_beta' = f_beta * (beta'/beta) * (load/C') (one pole); tau from
+      f_beta' and the margin (closed_loop_tau_ns).
     - the input step V cf/cin first moves the output the other way by capacitive division (the
       OTA's output current is finite): y = x cf/(cf+cl+c_out), x = cin Vin/(cin+cp+c_vg+cf -
       cf^2/(cf+cl+c_out)); the bench's step runs V + y and its band is tol (V + y).
-    - slews at SR = i_slew/C' until its error is SR tau, tau = 1/(2 pi f_beta'), then settles
-      linearly: t = (V + y - SR tau)/SR + tau ln(SR tau/(tol (V + y)))."""
+    - slews at SR = i_slew/C' until its error is SR tau, then settles linearly:
+      t = (V + y - SR tau)/SR + tau ln(SR tau/(tol (V + y)))."""
     cf, cin, cp, cl = (caps_ff[k] for k in ("cf", "cin", "cp", "cl"))
     beta = cf / (cf + cin + cp)
     beta_x = cf / (cf + cin + cp + c_vg_par_ff)
@@ -97,7 +116,7 @@ def settling_predicted_ns(f_beta_mhz, caps_ff, i_slew_ua, step_v, tol, c_vg_par_
     x = cin * (step_v * cf / cin) / (cin + cp + c_vg_par_ff + cf - cf * cf / c_node_out)
     v_run = step_v + x * cf / c_node_out
     sr = i_slew_ua / load_x * 1e3                     # V/us (uA/fF = 1e3 V/us)
-    tau_ns = 1e3 / (2 * math.pi * f_b)
+    tau_ns = closed_loop_tau_ns(f_b, pm_beta_deg)
     v_lin = sr * tau_ns * 1e-3
     t_slew = max(0.0, v_run - v_lin) / sr * 1e3
     return t_slew + tau_ns * math.log(min(v_run, v_lin) / (tol * v_run))
@@ -149,13 +168,14 @@ def figures(sizing, runs):
                                       c["slew_window_ns"] * ns) / 1e6)
     fig["settling_ns"] = measure.largest(settle)
     fig["slew_v_per_us"] = measure.smallest(slew)
-    # settling predicted from the phase-2 AC loop-gain crossover and the design slew current,
-    # with the load the step sees: the netlist's own wiring capacitance at the virtual grounds
-    # and the outputs (read from the netlist ac_phi2 ran; none in a schematic netlist)
+    # settling predicted from the phase-2 AC loop gain's crossing (f_beta and the margin there)
+    # and the design slew current, with the load the step sees: the netlist's own wiring
+    # capacitance at the virtual grounds and the outputs (read from the netlist ac_phi2 ran;
+    # none in a schematic netlist)
     par = wiring_caps_ff(bench_netlist(runs["ac_phi2"]), (("inp", "inn"), ("outp", "outn")))
     cross["settling_ns"] = settling_predicted_ns(
-        ac[2]["f_beta_mhz"], c["settle_caps_ff"], c["slew_current_ua"], c["step_big_v"],
-        c["settle_tol"], par[("inp", "inn")], par[("outp", "outn")])
+        ac[2]["f_beta_mhz"], ac[2]["pm_beta_deg"], c["settle_caps_ff"], c["slew_current_ua"],
+        c["step_big_v"], c["settle_tol"], par[("inp", "inn")], par[("outp", "outn")])
     cross["slew_v_per_us"] = c["slew_predicted_v_per_us"]
     # -- common mode: cmfb bench (from an initial error) and cmbal bench (from balance)
     cm = measure.load_wrdata(Path(runs["cmfb"]["run_dir"]) / "cmfb.dat", ["vocm", "phi1"])
