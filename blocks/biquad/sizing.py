@@ -598,6 +598,13 @@ def _spec_limit(sid):
     return specfile.load_copy()["ids"][sid]["limit"]
 
 
+def ota_gain_limit_db():
+    """The OTA's DC gain limit (dc_gain_db min of blocks/ota/datasheet.yaml)."""
+    import yaml
+    ds = yaml.safe_load((HERE.parent / "ota" / "datasheet.yaml").read_text())
+    return float(ds["figures"]["dc_gain_db"]["min"])
+
+
 def distortion_budget():
     """Each mechanism's share of R1 and the design's estimate of it (dBc of the fundamental)."""
     r1 = _spec_limit("R1")["value"]
@@ -608,7 +615,7 @@ def distortion_budget():
     vref = VOUT_PK_DIFF / k0()
     # charge injection: the top-plate switch opens first, at the virtual ground; only the virtual
     # ground's excursion (output / OTA gain) makes its channel charge depend on the signal
-    a0 = 10 ** (60 / 20)                       # the OTA's gain limit (blocks/ota datasheet, >= 60 dB)
+    a0 = 10 ** (ota_gain_limit_db() / 20)      # the OTA's gain limit (blocks/ota/datasheet.yaml)
     q_ch_per_v = (SW_N[0] * SW_N[1] + SW_P[0] * SW_P[1]) * COX_FF_PER_UM2 * 1e-15
     q_sig = SWAP_FACTOR * caps["CJ"] * u["cu_ff"] * 1e-15 * vref
     inj = q_ch_per_v * (VOUT_PK_DIFF / 2 / a0) / q_sig
@@ -826,7 +833,8 @@ def datasheet():
                         f" (estimate {db['estimates_dbc'][k]:.1f} dBc)"
                         if db["estimates_dbc"][k] is not None else "")
                     for k in DISTORTION_SHARES) + ". Charge injection: only the virtual ground's "
-                "excursion (output over the OTA's 60 dB) makes it signal-dependent. Clock "
+                f"excursion (output over the OTA's {ota_gain_limit_db():g} dB) makes it "
+                "signal-dependent. Clock "
                 "feedthrough: the gate overlap's charge is the same each clock and the same on "
                 "both sides (an offset, no harmonic). On-resistance: "
                 f"{db['r_on_ohm'] / 1e3:.1f} kOhm with the largest switched capacitor gives "

@@ -751,7 +751,9 @@ def datasheet():
                           "feedback limit."},
         "settling_ns": {
             "description": "settling of the 0.4 V differential output step to 0.1 %, worst of up "
-                           "and down, in the worst integrator with the CMFB clocked",
+                           "and down, in the worst integrator with the CMFB clocked (the input "
+                           "edge first moves the output the other way, so the output runs about "
+                           "0.67 V; the 0.1 % band is of that run)",
             "unit": "ns", "max": round(tph, 1), "bench": "step",
             "crosscheck": "ac_phi2 (the settling phase) with the design slew current and the load "
                           "the step sees: the netlist's own capacitance at the virtual grounds "
