@@ -8,8 +8,8 @@ Written by `python3 -m oxstep datasheet --block ota --form full` from `blocks/ot
 |---|---|
 | command | `python3 -m oxstep datasheet --block ota --form full` |
 | corner set | full (45 corners) |
-| git commit | 593626335ce51ca440ffa1822e59df6ba60a233f |
-| date | 2026-12-18 14:17 UTC |
+| git commit | d74699067ba8bb86239502165c83b297b92944ca |
+| date | 2026-12-18 14:25 UTC |
 | figure check | PASS |
 | results, schematic | `python3 -m oxstep sim --block ota --form full --jobs 3`, form full, commit 593626335ce51ca440ffa1822e59df6ba60a233f, date 2026-12-18 13:16 UTC, netlist build/ota/ota.spice, benches ac, ac_iref, ac_phi2, cmbal, cmfb, dc, step, supply, tones, tones_phi2 |
 | results, extracted | `python3 -m oxstep pexsim --block ota --form full --jobs 3`, form full, commit 593626335ce51ca440ffa1822e59df6ba60a233f, date 2026-12-18 13:32 UTC, netlist build/ota/pex/ota_pex.spice, benches ac, ac_iref, ac_phi2, cmbal, cmfb, dc, step, supply, tones, tones_phi2 |
@@ -42,7 +42,7 @@ worst: the lowest value for a min limit, the highest for a max limit, both for a
 | ugf_mhz | unity-gain frequency with the worst integrator's load C_L + C_f(1-beta), the lower of the two static clock phases | >= 17.2 MHz (need >= 11.5 MHz) | ac, ac_phi2 | tones (or tones_phi2, the phase of the figure): \|vod/vid\| = 1 interpolated between the transient's tones | 0.95 <= value/x <= 1.05 | low 27.279 at mos_sf-cap_wcs-res_typ | low 23.58 at mos_sf-cap_wcs-res_typ | pass |
 | phase_margin_deg | phase margin at the UGF (unity feedback, the worst case of any beta), the lower of the two static clock phases | >= 60 deg | ac, ac_phi2 | tones (or tones_phi2, the phase of the figure): 180 deg plus the phase of vod/vid interpolated at its \|A\| = 1 | abs(value - x) <= 3 deg | low 73.613 at mos_fs-cap_bcs-res_typ | low 68.222 at mos_fs-cap_bcs-res_typ | pass |
 | pm_beta_deg | phase margin of the loop gain beta*A of the worst integrator, the lower of the two static clock phases | >= 60 deg | ac, ac_phi2 (phase at \|A\| = 1/beta) | tones (or tones_phi2): 180 deg plus the phase of vod/vid interpolated at \|A\| = 1/beta | abs(value - x) <= 3 deg | low 79.49 at mos_fs-cap_bcs-res_typ | low 75.732 at mos_fs-cap_bcs-res_typ | pass |
-| settling_ns | settling of the 0.4 V differential output step to 0.1 %, worst of up and down, in the worst integrator with the CMFB clocked | <= 302.5 ns | step | ac_phi2 (the settling phase) with the design slew current and the load the step sees: the netlist's own capacitance at the virtual grounds and the outputs (capacitor elements on inp/inn and outp/outn, the coupling between the two sides twice; none in the schematic netlist) lowers beta to beta' and raises the load to C' = C_L + C_out + C_f(1-beta'); f_beta (\|A\| = 1/beta) scaled by beta'/beta and the AC bench's load over C'; tau = 1/s1, s1 the slower pole of the closed loop of w_c/(s (1 + s/p2)), p2 = w_beta/tan(90 deg - pm_beta) from the phase margin at f_beta; the input step first moves the output the other way by y (capacitive division), so the step runs V + y = 0.4 V + y and its band is 0.1 % of that; it slews at SR = I/C' until its error is SR tau, then settles linearly: t = (V + y - SR tau)/SR + tau ln(SR tau/(0.001 (V + y))) | 0.8 <= value/x <= 1.25 | high 72.956 at mos_ff-cap_wcs-res_typ | high 99.476 at mos_ss-cap_wcs-res_typ | pass |
+| settling_ns | settling of the 0.4 V differential output step to 0.1 %, worst of up and down, in the worst integrator with the CMFB clocked (the input edge first moves the output the other way, so the output runs about 0.67 V; the 0.1 % band is of that run) | <= 302.5 ns | step | ac_phi2 (the settling phase) with the design slew current and the load the step sees: the netlist's own capacitance at the virtual grounds and the outputs (capacitor elements on inp/inn and outp/outn, the coupling between the two sides twice; none in the schematic netlist) lowers beta to beta' and raises the load to C' = C_L + C_out + C_f(1-beta'); f_beta (\|A\| = 1/beta) scaled by beta'/beta and the AC bench's load over C'; tau = 1/s1, s1 the slower pole of the closed loop of w_c/(s (1 + s/p2)), p2 = w_beta/tan(90 deg - pm_beta) from the phase margin at f_beta; the input step first moves the output the other way by y (capacitive division), so the step runs V + y = 0.4 V + y and its band is 0.1 % of that; it slews at SR = I/C' until its error is SR tau, then settles linearly: t = (V + y - SR tau)/SR + tau ln(SR tau/(0.001 (V + y))) | 0.8 <= value/x <= 1.25 | high 72.956 at mos_ff-cap_wcs-res_typ | high 99.476 at mos_ss-cap_wcs-res_typ | pass |
 | slew_v_per_us | differential slew rate of the large step, worst of up and down | >= 6.7 V/us | step | design currents over load: (I_in + min(I_in, I_br))/C_Leff | 0.7 <= value/x <= 1.4 | low 16.841 at mos_ff-cap_typ-res_typ | low 15.131 at mos_ff-cap_bcs-res_typ | pass |
 | swing_vpk_diff | linear swing: the smaller output level (peak differential), positive or negative, at which the incremental open-loop gain is 6 dB below its value at balance | >= 0.5 V | ac, ac_phi2 (gain at output levels; the lower of the two) | dc: incremental gain from the DC transfer sweep | abs(value - x) <= 0.05 V | low 0.55187 at mos_ff-cap_typ-res_typ | low 0.54986 at mos_ff-cap_typ-res_typ | pass |
 | cm_error_mv | largest \|output common mode - vcm\| over the last clock period after 20 periods of the clocked CMFB | <= 20 mV | cmfb | cmbal: the same measure after 12 periods started from balance with the inputs where the cmfb bench's inputs end (a second transient that reaches the same periodic state from another start; it shares the simulator and the measure, so it does not check them) | 0.85 <= value/x <= 1.15 | high 9.2662 at mos_fs-cap_bcs-res_typ | high 10.553 at mos_ff-cap_bcs-res_typ | pass |
