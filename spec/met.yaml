@@ -58,3 +58,4 @@ met:
 - seq/rtl
 - seq/cosim
 - seq/fault/wrong_sequence
+- F1
