@@ -317,7 +317,9 @@ def render(block, ds, rep, run_info, results, png=None):
               "| source | corner | bench | attempts |", "|---|---|---|---|"]
         for r in rep["retries"]:
             L.append(f"| {r['source']} | {r['corner']} | {r['bench']} | " + _cell("; ".join(
-                f"{a.get('override') or 'first run'}: {a.get('error') or 'ran through'}"
+                f"{a.get('override') or 'first run'}: "
+                + (scrub(str(a['error']).split('ngspice reported: ')[-1], run_info.get('roots', ()))
+                   if a.get('error') else 'ran through')
                 for a in r["attempts"])) + " |")
         L.append("")
     for s in srcs:

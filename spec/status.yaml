@@ -62,7 +62,7 @@ ids:
   R1:
     status: partial
     exists: "blocks/biquad thd_db on the schematic (ideal 10 uA bias, B4 by d_cosim): the short form (4 periods) at the 3 CI corners in CI; the full form (the specification's 16 periods) at the 3 CI corners by the tests' committed samples, all 45 when make has run (blocks/biquad/datasheet.md names its run)"
-    reason: "B3's THD is judged on B3 alone with ideal bias sources: not yet with B1's bias in the subsystem (B5) nor on the extracted netlist (L7, A1); the 45-corner full form comes from make, CI runs 3 of 45 corners in the short form"
+    reason: "B3's THD is judged on B3 alone with ideal bias sources: not yet with B1's bias in the subsystem (B5) nor on the extracted netlist (L7, A1). CI runs 3 of 45 corners in the short form. The full form (make flow BLOCK=biquad FORM=full at 836999a, blocks/biquad/datasheet.md) gave figures at 36 of 45 corners (THD at most -91.5 dB); at the 9 mos_sf corners the run fails its settle rule: the tone is periodic to 2e-6 of A1 by clock 176, then a disturbance at clock 194 (the output common mode steps by about 3 mV) leaves a period-to-period residual of 1.1e-4 to 1.5e-4 of A1 over the window against 1e-4; the same clock at step caps of 8, 10 and 12 ns (so not the integration's), cause not found; THD of those runs' windows -96 to -101 dB, not judged"
   R2:
     status: partial
     exists: "blocks/biquad amplitude_v against k0 Vref at one setting (R1's level), schematic; k0 from the design's ideal ratios and the four Vref settings fixed in blocks/biquad/datasheet.yaml"

@@ -8,11 +8,11 @@ Written by `python3 -m oxstep datasheet --block iref --form full` from `blocks/i
 |---|---|
 | command | `python3 -m oxstep datasheet --block iref --form full` |
 | corner set | full (45 corners) |
-| git commit | 30e1a6e050a8179b3e3e7bf2c93a2c871ad76770-dirty |
-| date | 2026-12-18 04:47 UTC |
+| git commit | 22424feb0352a71171d1cc04a0d009ced8337b5a-dirty |
+| date | 2026-12-18 16:13 UTC |
 | figure check | PASS |
-| results, schematic | `python3 -m oxstep sim --block iref --form full --jobs 6`, form full, commit 30acb01e1942d4da0cd7fdef4187f6cd0878c192, date 2026-12-18 03:43 UTC, netlist build/iref/iref.spice, benches compliance, compliance_tran, linesweep, r3, r4_ramp1, r4_ramp10, r4x_ramp1, r4x_ramp10, zero_state |
-| results, extracted | `python3 -m oxstep pexsim --block iref --form full --jobs 6`, form full, commit 30acb01e1942d4da0cd7fdef4187f6cd0878c192, date 2026-12-18 03:45 UTC, netlist build/iref/pex/iref_pex.spice, benches compliance, compliance_tran, linesweep, r3, r4_ramp1, r4_ramp10, r4x_ramp1, r4x_ramp10, zero_state |
+| results, schematic | `python3 -m oxstep sim --block iref --form full --jobs 2`, form full, commit 22424feb0352a71171d1cc04a0d009ced8337b5a, date 2026-12-18 14:58 UTC, netlist build/iref/iref.spice, benches compliance, compliance_tran, linesweep, r3, r4_ramp1, r4_ramp10, r4x_ramp1, r4x_ramp10, zero_state |
+| results, extracted | `python3 -m oxstep pexsim --block iref --form full --jobs 2`, form full, commit 22424feb0352a71171d1cc04a0d009ced8337b5a, date 2026-12-18 15:01 UTC, netlist build/iref/pex/iref_pex.spice, benches compliance, compliance_tran, linesweep, r3, r4_ramp1, r4_ramp10, r4x_ramp1, r4x_ramp10, zero_state |
 
 ## Conditions
 
@@ -38,7 +38,7 @@ worst: the lowest value for a min limit, the highest for a max limit, both for a
 | iout2_ua_1v2 | current of output iout2 into its load at 1.2 V supply | 8.50042 .. 11.5006 uA | r3 | the loop equation solved on the corner's MOS table and the corner's rppd sheet resistance (sizing.predicted_current_ua; no bench run read), times the output ratio | 0.96 <= value/x <= 1.04 | low 9.0276 at mos_ss-cap_typ-res_wcs; high 11.286 at mos_ff-cap_typ-res_bcs | low 8.9882 at mos_ss-cap_typ-res_wcs; high 11.228 at mos_ff-cap_typ-res_bcs | pass |
 | iout2_ua_1v32 | current of output iout2 into its load at 1.32 V supply | 8.50042 .. 11.5006 uA | r3 | the loop equation solved on the corner's MOS table and the corner's rppd sheet resistance (sizing.predicted_current_ua; no bench run read), times the output ratio | 0.96 <= value/x <= 1.04 | low 9.0481 at mos_ss-cap_typ-res_wcs; high 11.307 at mos_ff-cap_typ-res_bcs | low 9.0082 at mos_ss-cap_typ-res_wcs; high 11.249 at mos_ff-cap_typ-res_bcs | pass |
 | startup_us_ramp1us | time from the start of a 1 us supply ramp (0 to 1.2 V, every node at 0 V) until every output enters and stays within +-5% of its final value; a reference that never settles, or whose final current lies outside R3's band (stuck at zero or elsewhere), gives the whole simulated time | <= 21 us | r4_ramp1 | r4x_ramp1: the same ramp integrated by the trapezoidal rule at half the step, each output's last crossing of the band's edges found by ngspice's meas (another integrator and another measuring code; the same circuit) | 0.9 <= value/x <= 1.1 | high 1.215 at mos_ss-cap_typ-res_wcs | high 1.355 at mos_ss-cap_typ-res_wcs | pass |
-| startup_us_ramp10us | time from the start of a 10 us supply ramp (0 to 1.2 V, every node at 0 V) until every output enters and stays within +-5% of its final value; a reference that never settles, or whose final current lies outside R3's band (stuck at zero or elsewhere), gives the whole simulated time | <= 30 us | r4_ramp10 | r4x_ramp10: the same ramp integrated by the trapezoidal rule at half the step, each output's last crossing of the band's edges found by ngspice's meas (another integrator and another measuring code; the same circuit) | 0.9 <= value/x <= 1.1 | high 6.2896 at mos_ss-cap_typ-res_bcs | high 6.4896 at mos_ss-cap_typ-res_bcs | pass |
+| startup_us_ramp10us | time from the start of a 10 us supply ramp (0 to 1.2 V, every node at 0 V) until every output enters and stays within +-5% of its final value; a reference that never settles, or whose final current lies outside R3's band (stuck at zero or elsewhere), gives the whole simulated time | <= 30 us | r4_ramp10 | r4x_ramp10: the same ramp integrated by the trapezoidal rule at half the step, each output's last crossing of the band's edges found by ngspice's meas (another integrator and another measuring code; the same circuit) | 0.9 <= value/x <= 1.1 | high 6.2896 at mos_ss-cap_typ-res_bcs | high 6.4796 at mos_ss-cap_typ-res_bcs | pass |
 | zero_state_ua | current of output iout1 20 us after a start from every node at 0 V with the supply brought to 1.2 V in 10 ns | 8.50042 .. 11.5006 uA | zero_state | r3: the operating point's current of iout1 at 1.2 V | 0.99 <= value/x <= 1.01 | low 9.0276 at mos_ss-cap_typ-res_wcs; high 11.286 at mos_ff-cap_typ-res_bcs | low 9.0078 at mos_ss-cap_typ-res_wcs; high 11.256 at mos_ff-cap_typ-res_bcs | pass |
 | supply_current_ua | current from the 1.2 V supply at the operating point, the outputs' currents into their loads included | <= 40 uA | r3 | zero_state: the supply current at the end of the transient | 0.98 <= value/x <= 1.02 | high 32.114 at mos_ff-cap_typ-res_bcs | high 32.011 at mos_ff-cap_typ-res_bcs | pass |
 | supply_sensitivity_pct_per_v | the larger over both outputs of \|I(1.32 V) - I(1.08 V)\| / I(1.2 V) / 0.24 V | <= 4 %/V | r3 | linesweep: the same ratio from a DC sweep of the supply (another analysis: each point continued from the last) | 0.8 <= value/x <= 1.25 | high 2.1529 at mos_ss-cap_typ-res_bcs | high 2.1208 at mos_ss-cap_typ-res_bcs | pass |
@@ -195,52 +195,52 @@ Topology (every device a kit device; nets in devices()): - Core: NMOS MN1 (diode
 | corner | iout1_ua_1v08 | iout1_ua_1v2 | iout1_ua_1v32 | iout2_ua_1v08 | iout2_ua_1v2 | iout2_ua_1v32 | startup_us_ramp1us | startup_us_ramp10us | zero_state_ua | supply_current_ua | supply_sensitivity_pct_per_v | compliance_margin_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | 8.50042 .. 11.5006 uA | 8.50042 .. 11.5006 uA | 8.50042 .. 11.5006 uA | 8.50042 .. 11.5006 uA | 8.50042 .. 11.5006 uA | 8.50042 .. 11.5006 uA | <= 21 us | <= 30 us | 8.50042 .. 11.5006 uA | <= 40 uA | <= 4 %/V | >= 100 mV |
-| mos_tt-cap_typ-res_typ | 10.028 (x-check 10, agrees) | 10.051 (x-check 10, agrees) | 10.071 (x-check 10, agrees) | 10.005 (x-check 10, agrees) | 10.028 (x-check 10, agrees) | 10.047 (x-check 10, agrees) | 1.205 (x-check 1.2161, agrees) | 5.8396 (x-check 5.8313, agrees) | 10.051 (x-check 10.051, agrees) | 28.5 (x-check 28.5, agrees) | 1.7618 (x-check 1.7612, agrees) | 478.68 (x-check 477.35, agrees) |
-| mos_tt-cap_typ-res_wcs | 9.0985 (x-check 9.0695, agrees) | 9.1189 (x-check 9.0695, agrees) | 9.1362 (x-check 9.0695, agrees) | 9.0784 (x-check 9.0695, agrees) | 9.0987 (x-check 9.0695, agrees) | 9.116 (x-check 9.0695, agrees) | 1.245 (x-check 1.2498, agrees) | 5.7696 (x-check 5.7646, agrees) | 9.1189 (x-check 9.1189, agrees) | 25.942 (x-check 25.942, agrees) | 1.7249 (x-check 1.7252, agrees) | 494.21 (x-check 492.8, agrees) |
-| mos_tt-cap_typ-res_bcs | 11.17 (x-check 11.146, agrees) | 11.196 (x-check 11.146, agrees) | 11.218 (x-check 11.146, agrees) | 11.142 (x-check 11.146, agrees) | 11.168 (x-check 11.146, agrees) | 11.19 (x-check 11.146, agrees) | 1.165 (x-check 1.1778, agrees) | 5.9196 (x-check 5.9134, agrees) | 11.196 (x-check 11.196, agrees) | 31.635 (x-check 31.635, agrees) | 1.805 (x-check 1.805, agrees) | 460.69 (x-check 459.45, agrees) |
-| mos_tt-cap_wcs-res_typ | 10.028 (x-check 10, agrees) | 10.051 (x-check 10, agrees) | 10.071 (x-check 10, agrees) | 10.005 (x-check 10, agrees) | 10.028 (x-check 10, agrees) | 10.047 (x-check 10, agrees) | 1.205 (x-check 1.2161, agrees) | 5.8396 (x-check 5.8313, agrees) | 10.051 (x-check 10.051, agrees) | 28.5 (x-check 28.5, agrees) | 1.7618 (x-check 1.7612, agrees) | 478.68 (x-check 477.35, agrees) |
-| mos_tt-cap_wcs-res_wcs | 9.0985 (x-check 9.0695, agrees) | 9.1189 (x-check 9.0695, agrees) | 9.1362 (x-check 9.0695, agrees) | 9.0784 (x-check 9.0695, agrees) | 9.0987 (x-check 9.0695, agrees) | 9.116 (x-check 9.0695, agrees) | 1.245 (x-check 1.2498, agrees) | 5.7696 (x-check 5.7646, agrees) | 9.1189 (x-check 9.1189, agrees) | 25.942 (x-check 25.942, agrees) | 1.7249 (x-check 1.7252, agrees) | 494.21 (x-check 492.8, agrees) |
-| mos_tt-cap_wcs-res_bcs | 11.17 (x-check 11.146, agrees) | 11.196 (x-check 11.146, agrees) | 11.218 (x-check 11.146, agrees) | 11.142 (x-check 11.146, agrees) | 11.168 (x-check 11.146, agrees) | 11.19 (x-check 11.146, agrees) | 1.165 (x-check 1.1778, agrees) | 5.9196 (x-check 5.9134, agrees) | 11.196 (x-check 11.196, agrees) | 31.635 (x-check 31.635, agrees) | 1.805 (x-check 1.805, agrees) | 460.69 (x-check 459.45, agrees) |
-| mos_tt-cap_bcs-res_typ | 10.028 (x-check 10, agrees) | 10.051 (x-check 10, agrees) | 10.071 (x-check 10, agrees) | 10.005 (x-check 10, agrees) | 10.028 (x-check 10, agrees) | 10.047 (x-check 10, agrees) | 1.205 (x-check 1.2161, agrees) | 5.8396 (x-check 5.8313, agrees) | 10.051 (x-check 10.051, agrees) | 28.5 (x-check 28.5, agrees) | 1.7618 (x-check 1.7612, agrees) | 478.68 (x-check 477.35, agrees) |
-| mos_tt-cap_bcs-res_wcs | 9.0985 (x-check 9.0695, agrees) | 9.1189 (x-check 9.0695, agrees) | 9.1362 (x-check 9.0695, agrees) | 9.0784 (x-check 9.0695, agrees) | 9.0987 (x-check 9.0695, agrees) | 9.116 (x-check 9.0695, agrees) | 1.245 (x-check 1.2498, agrees) | 5.7696 (x-check 5.7646, agrees) | 9.1189 (x-check 9.1189, agrees) | 25.942 (x-check 25.942, agrees) | 1.7249 (x-check 1.7252, agrees) | 494.21 (x-check 492.8, agrees) |
-| mos_tt-cap_bcs-res_bcs | 11.17 (x-check 11.146, agrees) | 11.196 (x-check 11.146, agrees) | 11.218 (x-check 11.146, agrees) | 11.142 (x-check 11.146, agrees) | 11.168 (x-check 11.146, agrees) | 11.19 (x-check 11.146, agrees) | 1.165 (x-check 1.1778, agrees) | 5.9196 (x-check 5.9134, agrees) | 11.196 (x-check 11.196, agrees) | 31.635 (x-check 31.635, agrees) | 1.805 (x-check 1.805, agrees) | 460.69 (x-check 459.45, agrees) |
-| mos_ss-cap_typ-res_typ | 9.9028 (x-check 9.9074, agrees) | 9.9295 (x-check 9.9074, agrees) | 9.9522 (x-check 9.9074, agrees) | 9.8801 (x-check 9.9074, agrees) | 9.9067 (x-check 9.9074, agrees) | 9.9293 (x-check 9.9074, agrees) | 1.335 (x-check 1.3366, agrees) | 6.4296 (x-check 6.4155, agrees) | 9.9295 (x-check 9.9295, agrees) | 27.98 (x-check 27.98, agrees) | 2.0717 (x-check 2.0722, agrees) | 438.07 (x-check 436.86, agrees) |
-| mos_ss-cap_typ-res_wcs | 8.9841 (x-check 8.983, agrees) | 9.0078 (x-check 8.983, agrees) | 9.0279 (x-check 8.983, agrees) | 8.9646 (x-check 8.983, agrees) | 8.9882 (x-check 8.983, agrees) | 9.0082 (x-check 8.983, agrees) | 1.355 (x-check 1.3631, agrees) | 6.3696 (x-check 6.3575, agrees) | 9.0078 (x-check 9.0078, agrees) | 25.46 (x-check 25.46, agrees) | 2.0288 (x-check 2.0291, agrees) | 453.57 (x-check 452.28, agrees) |
-| mos_ss-cap_typ-res_bcs | 11.031 (x-check 11.043, agrees) | 11.061 (x-check 11.043, agrees) | 11.087 (x-check 11.043, agrees) | 11.004 (x-check 11.043, agrees) | 11.034 (x-check 11.043, agrees) | 11.06 (x-check 11.043, agrees) | 1.305 (x-check 1.3083, agrees) | 6.4896 (x-check 6.4829, agrees) | 11.061 (x-check 11.061, agrees) | 31.07 (x-check 31.07, agrees) | 2.1208 (x-check 2.1217, agrees) | 420.1 (x-check 418.97, agrees) |
-| mos_ss-cap_wcs-res_typ | 9.9028 (x-check 9.9074, agrees) | 9.9295 (x-check 9.9074, agrees) | 9.9522 (x-check 9.9074, agrees) | 9.8801 (x-check 9.9074, agrees) | 9.9067 (x-check 9.9074, agrees) | 9.9293 (x-check 9.9074, agrees) | 1.335 (x-check 1.3366, agrees) | 6.4296 (x-check 6.4155, agrees) | 9.9295 (x-check 9.9295, agrees) | 27.98 (x-check 27.98, agrees) | 2.0717 (x-check 2.0722, agrees) | 438.07 (x-check 436.86, agrees) |
-| mos_ss-cap_wcs-res_wcs | 8.9841 (x-check 8.983, agrees) | 9.0078 (x-check 8.983, agrees) | 9.0279 (x-check 8.983, agrees) | 8.9646 (x-check 8.983, agrees) | 8.9882 (x-check 8.983, agrees) | 9.0082 (x-check 8.983, agrees) | 1.355 (x-check 1.3631, agrees) | 6.3696 (x-check 6.3575, agrees) | 9.0078 (x-check 9.0078, agrees) | 25.46 (x-check 25.46, agrees) | 2.0288 (x-check 2.0291, agrees) | 453.57 (x-check 452.28, agrees) |
-| mos_ss-cap_wcs-res_bcs | 11.031 (x-check 11.043, agrees) | 11.061 (x-check 11.043, agrees) | 11.087 (x-check 11.043, agrees) | 11.004 (x-check 11.043, agrees) | 11.034 (x-check 11.043, agrees) | 11.06 (x-check 11.043, agrees) | 1.305 (x-check 1.3083, agrees) | 6.4896 (x-check 6.4829, agrees) | 11.061 (x-check 11.061, agrees) | 31.07 (x-check 31.07, agrees) | 2.1208 (x-check 2.1217, agrees) | 420.1 (x-check 418.97, agrees) |
-| mos_ss-cap_bcs-res_typ | 9.9028 (x-check 9.9074, agrees) | 9.9295 (x-check 9.9074, agrees) | 9.9522 (x-check 9.9074, agrees) | 9.8801 (x-check 9.9074, agrees) | 9.9067 (x-check 9.9074, agrees) | 9.9293 (x-check 9.9074, agrees) | 1.335 (x-check 1.3366, agrees) | 6.4296 (x-check 6.4155, agrees) | 9.9295 (x-check 9.9295, agrees) | 27.98 (x-check 27.98, agrees) | 2.0717 (x-check 2.0722, agrees) | 438.07 (x-check 436.86, agrees) |
-| mos_ss-cap_bcs-res_wcs | 8.9841 (x-check 8.983, agrees) | 9.0078 (x-check 8.983, agrees) | 9.0279 (x-check 8.983, agrees) | 8.9646 (x-check 8.983, agrees) | 8.9882 (x-check 8.983, agrees) | 9.0082 (x-check 8.983, agrees) | 1.355 (x-check 1.3631, agrees) | 6.3696 (x-check 6.3575, agrees) | 9.0078 (x-check 9.0078, agrees) | 25.46 (x-check 25.46, agrees) | 2.0288 (x-check 2.0291, agrees) | 453.57 (x-check 452.28, agrees) |
-| mos_ss-cap_bcs-res_bcs | 11.031 (x-check 11.043, agrees) | 11.061 (x-check 11.043, agrees) | 11.087 (x-check 11.043, agrees) | 11.004 (x-check 11.043, agrees) | 11.034 (x-check 11.043, agrees) | 11.06 (x-check 11.043, agrees) | 1.305 (x-check 1.3083, agrees) | 6.4896 (x-check 6.4829, agrees) | 11.061 (x-check 11.061, agrees) | 31.07 (x-check 31.07, agrees) | 2.1208 (x-check 2.1217, agrees) | 420.1 (x-check 418.97, agrees) |
-| mos_ff-cap_typ-res_typ | 10.087 (x-check 10.026, agrees) | 10.108 (x-check 10.026, agrees) | 10.127 (x-check 10.026, agrees) | 10.063 (x-check 10.026, agrees) | 10.084 (x-check 10.026, agrees) | 10.103 (x-check 10.026, agrees) | 1.162 (x-check 1.1501, agrees) | 5.2496 (x-check 5.2427, agrees) | 10.108 (x-check 10.108, agrees) | 28.855 (x-check 28.855, agrees) | 1.62 (x-check 1.6197, agrees) | 518.43 (x-check 516.98, agrees) |
-| mos_ff-cap_typ-res_wcs | 9.1542 (x-check 9.0934, agrees) | 9.1729 (x-check 9.0934, agrees) | 9.1896 (x-check 9.0934, agrees) | 9.1336 (x-check 9.0934, agrees) | 9.1523 (x-check 9.0934, agrees) | 9.1689 (x-check 9.0934, agrees) | 1.162 (x-check 1.148, agrees) | 5.1496 (x-check 5.1422, agrees) | 9.1729 (x-check 9.1729, agrees) | 26.28 (x-check 26.28, agrees) | 1.608 (x-check 1.608, agrees) | 533.9 (x-check 532.36, agrees) |
-| mos_ff-cap_typ-res_bcs | 11.233 (x-check 11.173, agrees) | 11.256 (x-check 11.173, agrees) | 11.277 (x-check 11.173, agrees) | 11.205 (x-check 11.173, agrees) | 11.228 (x-check 11.173, agrees) | 11.249 (x-check 11.173, agrees) | 1.162 (x-check 1.1502, agrees) | 5.3696 (x-check 5.3608, agrees) | 11.256 (x-check 11.256, agrees) | 32.011 (x-check 32.011, agrees) | 1.6435 (x-check 1.6436, agrees) | 500.52 (x-check 499.17, agrees) |
-| mos_ff-cap_wcs-res_typ | 10.087 (x-check 10.026, agrees) | 10.108 (x-check 10.026, agrees) | 10.127 (x-check 10.026, agrees) | 10.063 (x-check 10.026, agrees) | 10.084 (x-check 10.026, agrees) | 10.103 (x-check 10.026, agrees) | 1.162 (x-check 1.1501, agrees) | 5.2496 (x-check 5.2427, agrees) | 10.108 (x-check 10.108, agrees) | 28.855 (x-check 28.855, agrees) | 1.62 (x-check 1.6197, agrees) | 518.43 (x-check 516.98, agrees) |
-| mos_ff-cap_wcs-res_wcs | 9.1542 (x-check 9.0934, agrees) | 9.1729 (x-check 9.0934, agrees) | 9.1896 (x-check 9.0934, agrees) | 9.1336 (x-check 9.0934, agrees) | 9.1523 (x-check 9.0934, agrees) | 9.1689 (x-check 9.0934, agrees) | 1.162 (x-check 1.148, agrees) | 5.1496 (x-check 5.1422, agrees) | 9.1729 (x-check 9.1729, agrees) | 26.28 (x-check 26.28, agrees) | 1.608 (x-check 1.608, agrees) | 533.9 (x-check 532.36, agrees) |
-| mos_ff-cap_wcs-res_bcs | 11.233 (x-check 11.173, agrees) | 11.256 (x-check 11.173, agrees) | 11.277 (x-check 11.173, agrees) | 11.205 (x-check 11.173, agrees) | 11.228 (x-check 11.173, agrees) | 11.249 (x-check 11.173, agrees) | 1.162 (x-check 1.1502, agrees) | 5.3696 (x-check 5.3608, agrees) | 11.256 (x-check 11.256, agrees) | 32.011 (x-check 32.011, agrees) | 1.6435 (x-check 1.6436, agrees) | 500.52 (x-check 499.17, agrees) |
-| mos_ff-cap_bcs-res_typ | 10.087 (x-check 10.026, agrees) | 10.108 (x-check 10.026, agrees) | 10.127 (x-check 10.026, agrees) | 10.063 (x-check 10.026, agrees) | 10.084 (x-check 10.026, agrees) | 10.103 (x-check 10.026, agrees) | 1.162 (x-check 1.1501, agrees) | 5.2496 (x-check 5.2427, agrees) | 10.108 (x-check 10.108, agrees) | 28.855 (x-check 28.855, agrees) | 1.62 (x-check 1.6197, agrees) | 518.43 (x-check 516.98, agrees) |
-| mos_ff-cap_bcs-res_wcs | 9.1542 (x-check 9.0934, agrees) | 9.1729 (x-check 9.0934, agrees) | 9.1896 (x-check 9.0934, agrees) | 9.1336 (x-check 9.0934, agrees) | 9.1523 (x-check 9.0934, agrees) | 9.1689 (x-check 9.0934, agrees) | 1.162 (x-check 1.148, agrees) | 5.1496 (x-check 5.1422, agrees) | 9.1729 (x-check 9.1729, agrees) | 26.28 (x-check 26.28, agrees) | 1.608 (x-check 1.608, agrees) | 533.9 (x-check 532.36, agrees) |
-| mos_ff-cap_bcs-res_bcs | 11.233 (x-check 11.173, agrees) | 11.256 (x-check 11.173, agrees) | 11.277 (x-check 11.173, agrees) | 11.205 (x-check 11.173, agrees) | 11.228 (x-check 11.173, agrees) | 11.249 (x-check 11.173, agrees) | 1.162 (x-check 1.1502, agrees) | 5.3696 (x-check 5.3608, agrees) | 11.256 (x-check 11.256, agrees) | 32.011 (x-check 32.011, agrees) | 1.6435 (x-check 1.6436, agrees) | 500.52 (x-check 499.17, agrees) |
-| mos_sf-cap_typ-res_typ | 9.9774 (x-check 9.954, agrees) | 10.001 (x-check 9.954, agrees) | 10.021 (x-check 9.954, agrees) | 9.9541 (x-check 9.954, agrees) | 9.9773 (x-check 9.954, agrees) | 9.9971 (x-check 9.954, agrees) | 1.2532 (x-check 1.258, agrees) | 5.8596 (x-check 5.8587, agrees) | 10.001 (x-check 10.001, agrees) | 28.409 (x-check 28.409, agrees) | 1.7999 (x-check 1.7994, agrees) | 459.03 (x-check 457.7, agrees) |
-| mos_sf-cap_typ-res_wcs | 9.0519 (x-check 9.0263, agrees) | 9.0726 (x-check 9.0263, agrees) | 9.0902 (x-check 9.0263, agrees) | 9.0318 (x-check 9.0263, agrees) | 9.0525 (x-check 9.0263, agrees) | 9.07 (x-check 9.0263, agrees) | 1.2818 (x-check 1.2852, agrees) | 5.8296 (x-check 5.8231, agrees) | 9.0726 (x-check 9.0726, agrees) | 25.861 (x-check 25.861, agrees) | 1.7585 (x-check 1.759, agrees) | 474.55 (x-check 473.13, agrees) |
-| mos_sf-cap_typ-res_bcs | 11.114 (x-check 11.093, agrees) | 11.14 (x-check 11.093, agrees) | 11.163 (x-check 11.093, agrees) | 11.086 (x-check 11.093, agrees) | 11.113 (x-check 11.093, agrees) | 11.135 (x-check 11.093, agrees) | 1.2237 (x-check 1.2289, agrees) | 5.9096 (x-check 5.9056, agrees) | 11.14 (x-check 11.14, agrees) | 31.532 (x-check 31.532, agrees) | 1.8476 (x-check 1.8478, agrees) | 441.05 (x-check 439.81, agrees) |
-| mos_sf-cap_wcs-res_typ | 9.9774 (x-check 9.954, agrees) | 10.001 (x-check 9.954, agrees) | 10.021 (x-check 9.954, agrees) | 9.9541 (x-check 9.954, agrees) | 9.9773 (x-check 9.954, agrees) | 9.9971 (x-check 9.954, agrees) | 1.2532 (x-check 1.258, agrees) | 5.8596 (x-check 5.8587, agrees) | 10.001 (x-check 10.001, agrees) | 28.409 (x-check 28.409, agrees) | 1.7999 (x-check 1.7994, agrees) | 459.03 (x-check 457.7, agrees) |
-| mos_sf-cap_wcs-res_wcs | 9.0519 (x-check 9.0263, agrees) | 9.0726 (x-check 9.0263, agrees) | 9.0902 (x-check 9.0263, agrees) | 9.0318 (x-check 9.0263, agrees) | 9.0525 (x-check 9.0263, agrees) | 9.07 (x-check 9.0263, agrees) | 1.2818 (x-check 1.2852, agrees) | 5.8296 (x-check 5.8231, agrees) | 9.0726 (x-check 9.0726, agrees) | 25.861 (x-check 25.861, agrees) | 1.7585 (x-check 1.759, agrees) | 474.55 (x-check 473.13, agrees) |
-| mos_sf-cap_wcs-res_bcs | 11.114 (x-check 11.093, agrees) | 11.14 (x-check 11.093, agrees) | 11.163 (x-check 11.093, agrees) | 11.086 (x-check 11.093, agrees) | 11.113 (x-check 11.093, agrees) | 11.135 (x-check 11.093, agrees) | 1.2237 (x-check 1.2289, agrees) | 5.9096 (x-check 5.9056, agrees) | 11.14 (x-check 11.14, agrees) | 31.532 (x-check 31.532, agrees) | 1.8476 (x-check 1.8478, agrees) | 441.05 (x-check 439.81, agrees) |
-| mos_sf-cap_bcs-res_typ | 9.9774 (x-check 9.954, agrees) | 10.001 (x-check 9.954, agrees) | 10.021 (x-check 9.954, agrees) | 9.9541 (x-check 9.954, agrees) | 9.9773 (x-check 9.954, agrees) | 9.9971 (x-check 9.954, agrees) | 1.2532 (x-check 1.258, agrees) | 5.8596 (x-check 5.8587, agrees) | 10.001 (x-check 10.001, agrees) | 28.409 (x-check 28.409, agrees) | 1.7999 (x-check 1.7994, agrees) | 459.03 (x-check 457.7, agrees) |
-| mos_sf-cap_bcs-res_wcs | 9.0519 (x-check 9.0263, agrees) | 9.0726 (x-check 9.0263, agrees) | 9.0902 (x-check 9.0263, agrees) | 9.0318 (x-check 9.0263, agrees) | 9.0525 (x-check 9.0263, agrees) | 9.07 (x-check 9.0263, agrees) | 1.2818 (x-check 1.2852, agrees) | 5.8296 (x-check 5.8231, agrees) | 9.0726 (x-check 9.0726, agrees) | 25.861 (x-check 25.861, agrees) | 1.7585 (x-check 1.759, agrees) | 474.55 (x-check 473.13, agrees) |
-| mos_sf-cap_bcs-res_bcs | 11.114 (x-check 11.093, agrees) | 11.14 (x-check 11.093, agrees) | 11.163 (x-check 11.093, agrees) | 11.086 (x-check 11.093, agrees) | 11.113 (x-check 11.093, agrees) | 11.135 (x-check 11.093, agrees) | 1.2237 (x-check 1.2289, agrees) | 5.9096 (x-check 5.9056, agrees) | 11.14 (x-check 11.14, agrees) | 31.532 (x-check 31.532, agrees) | 1.8476 (x-check 1.8478, agrees) | 441.05 (x-check 439.81, agrees) |
-| mos_fs-cap_typ-res_typ | 10.045 (x-check 10.013, agrees) | 10.067 (x-check 10.013, agrees) | 10.087 (x-check 10.013, agrees) | 10.022 (x-check 10.013, agrees) | 10.044 (x-check 10.013, agrees) | 10.063 (x-check 10.013, agrees) | 1.202 (x-check 1.1843, agrees) | 5.8796 (x-check 5.8726, agrees) | 10.067 (x-check 10.067, agrees) | 28.503 (x-check 28.503, agrees) | 1.7341 (x-check 1.7334, agrees) | 498.18 (x-check 496.85, agrees) |
-| mos_fs-cap_typ-res_wcs | 9.1142 (x-check 9.0809, agrees) | 9.1344 (x-check 9.0809, agrees) | 9.1516 (x-check 9.0809, agrees) | 9.0942 (x-check 9.0809, agrees) | 9.1143 (x-check 9.0809, agrees) | 9.1314 (x-check 9.0809, agrees) | 1.172 (x-check 1.1429, agrees) | 5.7796 (x-check 5.7736, agrees) | 9.1344 (x-check 9.1344, agrees) | 25.943 (x-check 25.943, agrees) | 1.7051 (x-check 1.7055, agrees) | 513.66 (x-check 512.26, agrees) |
-| mos_fs-cap_typ-res_bcs | 11.187 (x-check 11.159, agrees) | 11.213 (x-check 11.159, agrees) | 11.235 (x-check 11.159, agrees) | 11.16 (x-check 11.159, agrees) | 11.185 (x-check 11.159, agrees) | 11.207 (x-check 11.159, agrees) | 1.232 (x-check 1.2109, agrees) | 5.9996 (x-check 5.9908, agrees) | 11.213 (x-check 11.213, agrees) | 31.639 (x-check 31.639, agrees) | 1.7688 (x-check 1.7694, agrees) | 480.22 (x-check 479, agrees) |
-| mos_fs-cap_wcs-res_typ | 10.045 (x-check 10.013, agrees) | 10.067 (x-check 10.013, agrees) | 10.087 (x-check 10.013, agrees) | 10.022 (x-check 10.013, agrees) | 10.044 (x-check 10.013, agrees) | 10.063 (x-check 10.013, agrees) | 1.202 (x-check 1.1843, agrees) | 5.8796 (x-check 5.8726, agrees) | 10.067 (x-check 10.067, agrees) | 28.503 (x-check 28.503, agrees) | 1.7341 (x-check 1.7334, agrees) | 498.18 (x-check 496.85, agrees) |
-| mos_fs-cap_wcs-res_wcs | 9.1142 (x-check 9.0809, agrees) | 9.1344 (x-check 9.0809, agrees) | 9.1516 (x-check 9.0809, agrees) | 9.0942 (x-check 9.0809, agrees) | 9.1143 (x-check 9.0809, agrees) | 9.1314 (x-check 9.0809, agrees) | 1.172 (x-check 1.1429, agrees) | 5.7796 (x-check 5.7736, agrees) | 9.1344 (x-check 9.1344, agrees) | 25.943 (x-check 25.943, agrees) | 1.7051 (x-check 1.7055, agrees) | 513.66 (x-check 512.26, agrees) |
-| mos_fs-cap_wcs-res_bcs | 11.187 (x-check 11.159, agrees) | 11.213 (x-check 11.159, agrees) | 11.235 (x-check 11.159, agrees) | 11.16 (x-check 11.159, agrees) | 11.185 (x-check 11.159, agrees) | 11.207 (x-check 11.159, agrees) | 1.232 (x-check 1.2109, agrees) | 5.9996 (x-check 5.9908, agrees) | 11.213 (x-check 11.213, agrees) | 31.639 (x-check 31.639, agrees) | 1.7688 (x-check 1.7694, agrees) | 480.22 (x-check 479, agrees) |
-| mos_fs-cap_bcs-res_typ | 10.045 (x-check 10.013, agrees) | 10.067 (x-check 10.013, agrees) | 10.087 (x-check 10.013, agrees) | 10.022 (x-check 10.013, agrees) | 10.044 (x-check 10.013, agrees) | 10.063 (x-check 10.013, agrees) | 1.202 (x-check 1.1843, agrees) | 5.8796 (x-check 5.8726, agrees) | 10.067 (x-check 10.067, agrees) | 28.503 (x-check 28.503, agrees) | 1.7341 (x-check 1.7334, agrees) | 498.18 (x-check 496.85, agrees) |
-| mos_fs-cap_bcs-res_wcs | 9.1142 (x-check 9.0809, agrees) | 9.1344 (x-check 9.0809, agrees) | 9.1516 (x-check 9.0809, agrees) | 9.0942 (x-check 9.0809, agrees) | 9.1143 (x-check 9.0809, agrees) | 9.1314 (x-check 9.0809, agrees) | 1.172 (x-check 1.1429, agrees) | 5.7796 (x-check 5.7736, agrees) | 9.1344 (x-check 9.1344, agrees) | 25.943 (x-check 25.943, agrees) | 1.7051 (x-check 1.7055, agrees) | 513.66 (x-check 512.26, agrees) |
-| mos_fs-cap_bcs-res_bcs | 11.187 (x-check 11.159, agrees) | 11.213 (x-check 11.159, agrees) | 11.235 (x-check 11.159, agrees) | 11.16 (x-check 11.159, agrees) | 11.185 (x-check 11.159, agrees) | 11.207 (x-check 11.159, agrees) | 1.232 (x-check 1.2109, agrees) | 5.9996 (x-check 5.9908, agrees) | 11.213 (x-check 11.213, agrees) | 31.639 (x-check 31.639, agrees) | 1.7688 (x-check 1.7694, agrees) | 480.22 (x-check 479, agrees) |
-| worst | low 8.9841 at mos_ss-cap_typ-res_wcs; high 11.233 at mos_ff-cap_typ-res_bcs | low 9.0078 at mos_ss-cap_typ-res_wcs; high 11.256 at mos_ff-cap_typ-res_bcs | low 9.0279 at mos_ss-cap_typ-res_wcs; high 11.277 at mos_ff-cap_typ-res_bcs | low 8.9646 at mos_ss-cap_typ-res_wcs; high 11.205 at mos_ff-cap_typ-res_bcs | low 8.9882 at mos_ss-cap_typ-res_wcs; high 11.228 at mos_ff-cap_typ-res_bcs | low 9.0082 at mos_ss-cap_typ-res_wcs; high 11.249 at mos_ff-cap_typ-res_bcs | high 1.355 at mos_ss-cap_typ-res_wcs | high 6.4896 at mos_ss-cap_typ-res_bcs | low 9.0078 at mos_ss-cap_typ-res_wcs; high 11.256 at mos_ff-cap_typ-res_bcs | high 32.011 at mos_ff-cap_typ-res_bcs | high 2.1208 at mos_ss-cap_typ-res_bcs | low 420.1 at mos_ss-cap_typ-res_bcs |
+| mos_tt-cap_typ-res_typ | 10.028 (x-check 10, agrees) | 10.051 (x-check 10, agrees) | 10.071 (x-check 10, agrees) | 10.005 (x-check 10, agrees) | 10.028 (x-check 10, agrees) | 10.047 (x-check 10, agrees) | 1.215 (x-check 1.2288, agrees) | 5.8496 (x-check 5.8428, agrees) | 10.051 (x-check 10.051, agrees) | 28.5 (x-check 28.5, agrees) | 1.7618 (x-check 1.7612, agrees) | 478.68 (x-check 477.35, agrees) |
+| mos_tt-cap_typ-res_wcs | 9.0985 (x-check 9.0695, agrees) | 9.1189 (x-check 9.0695, agrees) | 9.1362 (x-check 9.0695, agrees) | 9.0784 (x-check 9.0695, agrees) | 9.0987 (x-check 9.0695, agrees) | 9.116 (x-check 9.0695, agrees) | 1.255 (x-check 1.2595, agrees) | 5.7796 (x-check 5.7769, agrees) | 9.1189 (x-check 9.1189, agrees) | 25.942 (x-check 25.942, agrees) | 1.7249 (x-check 1.7252, agrees) | 494.21 (x-check 492.8, agrees) |
+| mos_tt-cap_typ-res_bcs | 11.17 (x-check 11.146, agrees) | 11.196 (x-check 11.146, agrees) | 11.218 (x-check 11.146, agrees) | 11.142 (x-check 11.146, agrees) | 11.168 (x-check 11.146, agrees) | 11.19 (x-check 11.146, agrees) | 1.185 (x-check 1.1947, agrees) | 5.9296 (x-check 5.9236, agrees) | 11.196 (x-check 11.196, agrees) | 31.635 (x-check 31.635, agrees) | 1.805 (x-check 1.805, agrees) | 460.69 (x-check 459.45, agrees) |
+| mos_tt-cap_wcs-res_typ | 10.028 (x-check 10, agrees) | 10.051 (x-check 10, agrees) | 10.071 (x-check 10, agrees) | 10.005 (x-check 10, agrees) | 10.028 (x-check 10, agrees) | 10.047 (x-check 10, agrees) | 1.215 (x-check 1.2288, agrees) | 5.8496 (x-check 5.8428, agrees) | 10.051 (x-check 10.051, agrees) | 28.5 (x-check 28.5, agrees) | 1.7618 (x-check 1.7612, agrees) | 478.68 (x-check 477.35, agrees) |
+| mos_tt-cap_wcs-res_wcs | 9.0985 (x-check 9.0695, agrees) | 9.1189 (x-check 9.0695, agrees) | 9.1362 (x-check 9.0695, agrees) | 9.0784 (x-check 9.0695, agrees) | 9.0987 (x-check 9.0695, agrees) | 9.116 (x-check 9.0695, agrees) | 1.255 (x-check 1.2595, agrees) | 5.7796 (x-check 5.7769, agrees) | 9.1189 (x-check 9.1189, agrees) | 25.942 (x-check 25.942, agrees) | 1.7249 (x-check 1.7252, agrees) | 494.21 (x-check 492.8, agrees) |
+| mos_tt-cap_wcs-res_bcs | 11.17 (x-check 11.146, agrees) | 11.196 (x-check 11.146, agrees) | 11.218 (x-check 11.146, agrees) | 11.142 (x-check 11.146, agrees) | 11.168 (x-check 11.146, agrees) | 11.19 (x-check 11.146, agrees) | 1.185 (x-check 1.1947, agrees) | 5.9296 (x-check 5.9236, agrees) | 11.196 (x-check 11.196, agrees) | 31.635 (x-check 31.635, agrees) | 1.805 (x-check 1.805, agrees) | 460.69 (x-check 459.45, agrees) |
+| mos_tt-cap_bcs-res_typ | 10.028 (x-check 10, agrees) | 10.051 (x-check 10, agrees) | 10.071 (x-check 10, agrees) | 10.005 (x-check 10, agrees) | 10.028 (x-check 10, agrees) | 10.047 (x-check 10, agrees) | 1.215 (x-check 1.2288, agrees) | 5.8496 (x-check 5.8428, agrees) | 10.051 (x-check 10.051, agrees) | 28.5 (x-check 28.5, agrees) | 1.7618 (x-check 1.7612, agrees) | 478.68 (x-check 477.35, agrees) |
+| mos_tt-cap_bcs-res_wcs | 9.0985 (x-check 9.0695, agrees) | 9.1189 (x-check 9.0695, agrees) | 9.1362 (x-check 9.0695, agrees) | 9.0784 (x-check 9.0695, agrees) | 9.0987 (x-check 9.0695, agrees) | 9.116 (x-check 9.0695, agrees) | 1.255 (x-check 1.2595, agrees) | 5.7796 (x-check 5.7769, agrees) | 9.1189 (x-check 9.1189, agrees) | 25.942 (x-check 25.942, agrees) | 1.7249 (x-check 1.7252, agrees) | 494.21 (x-check 492.8, agrees) |
+| mos_tt-cap_bcs-res_bcs | 11.17 (x-check 11.146, agrees) | 11.196 (x-check 11.146, agrees) | 11.218 (x-check 11.146, agrees) | 11.142 (x-check 11.146, agrees) | 11.168 (x-check 11.146, agrees) | 11.19 (x-check 11.146, agrees) | 1.185 (x-check 1.1947, agrees) | 5.9296 (x-check 5.9236, agrees) | 11.196 (x-check 11.196, agrees) | 31.635 (x-check 31.635, agrees) | 1.805 (x-check 1.805, agrees) | 460.69 (x-check 459.45, agrees) |
+| mos_ss-cap_typ-res_typ | 9.9028 (x-check 9.9074, agrees) | 9.9295 (x-check 9.9074, agrees) | 9.9522 (x-check 9.9074, agrees) | 9.8801 (x-check 9.9074, agrees) | 9.9067 (x-check 9.9074, agrees) | 9.9293 (x-check 9.9074, agrees) | 1.325 (x-check 1.3322, agrees) | 6.4096 (x-check 6.4038, agrees) | 9.9295 (x-check 9.9295, agrees) | 27.98 (x-check 27.98, agrees) | 2.0717 (x-check 2.0722, agrees) | 438.07 (x-check 436.86, agrees) |
+| mos_ss-cap_typ-res_wcs | 8.9841 (x-check 8.983, agrees) | 9.0078 (x-check 8.983, agrees) | 9.0279 (x-check 8.983, agrees) | 8.9646 (x-check 8.983, agrees) | 8.9882 (x-check 8.983, agrees) | 9.0082 (x-check 8.983, agrees) | 1.355 (x-check 1.3582, agrees) | 6.3496 (x-check 6.3446, agrees) | 9.0078 (x-check 9.0078, agrees) | 25.46 (x-check 25.46, agrees) | 2.0288 (x-check 2.0291, agrees) | 453.57 (x-check 452.28, agrees) |
+| mos_ss-cap_typ-res_bcs | 11.031 (x-check 11.043, agrees) | 11.061 (x-check 11.043, agrees) | 11.087 (x-check 11.043, agrees) | 11.004 (x-check 11.043, agrees) | 11.034 (x-check 11.043, agrees) | 11.06 (x-check 11.043, agrees) | 1.295 (x-check 1.3045, agrees) | 6.4796 (x-check 6.4726, agrees) | 11.061 (x-check 11.061, agrees) | 31.07 (x-check 31.07, agrees) | 2.1208 (x-check 2.1217, agrees) | 420.1 (x-check 418.97, agrees) |
+| mos_ss-cap_wcs-res_typ | 9.9028 (x-check 9.9074, agrees) | 9.9295 (x-check 9.9074, agrees) | 9.9522 (x-check 9.9074, agrees) | 9.8801 (x-check 9.9074, agrees) | 9.9067 (x-check 9.9074, agrees) | 9.9293 (x-check 9.9074, agrees) | 1.325 (x-check 1.3322, agrees) | 6.4096 (x-check 6.4038, agrees) | 9.9295 (x-check 9.9295, agrees) | 27.98 (x-check 27.98, agrees) | 2.0717 (x-check 2.0722, agrees) | 438.07 (x-check 436.86, agrees) |
+| mos_ss-cap_wcs-res_wcs | 8.9841 (x-check 8.983, agrees) | 9.0078 (x-check 8.983, agrees) | 9.0279 (x-check 8.983, agrees) | 8.9646 (x-check 8.983, agrees) | 8.9882 (x-check 8.983, agrees) | 9.0082 (x-check 8.983, agrees) | 1.355 (x-check 1.3582, agrees) | 6.3496 (x-check 6.3446, agrees) | 9.0078 (x-check 9.0078, agrees) | 25.46 (x-check 25.46, agrees) | 2.0288 (x-check 2.0291, agrees) | 453.57 (x-check 452.28, agrees) |
+| mos_ss-cap_wcs-res_bcs | 11.031 (x-check 11.043, agrees) | 11.061 (x-check 11.043, agrees) | 11.087 (x-check 11.043, agrees) | 11.004 (x-check 11.043, agrees) | 11.034 (x-check 11.043, agrees) | 11.06 (x-check 11.043, agrees) | 1.295 (x-check 1.3045, agrees) | 6.4796 (x-check 6.4726, agrees) | 11.061 (x-check 11.061, agrees) | 31.07 (x-check 31.07, agrees) | 2.1208 (x-check 2.1217, agrees) | 420.1 (x-check 418.97, agrees) |
+| mos_ss-cap_bcs-res_typ | 9.9028 (x-check 9.9074, agrees) | 9.9295 (x-check 9.9074, agrees) | 9.9522 (x-check 9.9074, agrees) | 9.8801 (x-check 9.9074, agrees) | 9.9067 (x-check 9.9074, agrees) | 9.9293 (x-check 9.9074, agrees) | 1.325 (x-check 1.3322, agrees) | 6.4096 (x-check 6.4038, agrees) | 9.9295 (x-check 9.9295, agrees) | 27.98 (x-check 27.98, agrees) | 2.0717 (x-check 2.0722, agrees) | 438.07 (x-check 436.86, agrees) |
+| mos_ss-cap_bcs-res_wcs | 8.9841 (x-check 8.983, agrees) | 9.0078 (x-check 8.983, agrees) | 9.0279 (x-check 8.983, agrees) | 8.9646 (x-check 8.983, agrees) | 8.9882 (x-check 8.983, agrees) | 9.0082 (x-check 8.983, agrees) | 1.355 (x-check 1.3582, agrees) | 6.3496 (x-check 6.3446, agrees) | 9.0078 (x-check 9.0078, agrees) | 25.46 (x-check 25.46, agrees) | 2.0288 (x-check 2.0291, agrees) | 453.57 (x-check 452.28, agrees) |
+| mos_ss-cap_bcs-res_bcs | 11.031 (x-check 11.043, agrees) | 11.061 (x-check 11.043, agrees) | 11.087 (x-check 11.043, agrees) | 11.004 (x-check 11.043, agrees) | 11.034 (x-check 11.043, agrees) | 11.06 (x-check 11.043, agrees) | 1.295 (x-check 1.3045, agrees) | 6.4796 (x-check 6.4726, agrees) | 11.061 (x-check 11.061, agrees) | 31.07 (x-check 31.07, agrees) | 2.1208 (x-check 2.1217, agrees) | 420.1 (x-check 418.97, agrees) |
+| mos_ff-cap_typ-res_typ | 10.087 (x-check 10.026, agrees) | 10.108 (x-check 10.026, agrees) | 10.127 (x-check 10.026, agrees) | 10.063 (x-check 10.026, agrees) | 10.084 (x-check 10.026, agrees) | 10.103 (x-check 10.026, agrees) | 1.192 (x-check 1.187, agrees) | 5.2496 (x-check 5.2442, agrees) | 10.108 (x-check 10.108, agrees) | 28.855 (x-check 28.855, agrees) | 1.62 (x-check 1.6197, agrees) | 518.43 (x-check 516.98, agrees) |
+| mos_ff-cap_typ-res_wcs | 9.1542 (x-check 9.0934, agrees) | 9.1729 (x-check 9.0934, agrees) | 9.1896 (x-check 9.0934, agrees) | 9.1336 (x-check 9.0934, agrees) | 9.1523 (x-check 9.0934, agrees) | 9.1689 (x-check 9.0934, agrees) | 1.202 (x-check 1.1891, agrees) | 5.1496 (x-check 5.1438, agrees) | 9.1729 (x-check 9.1729, agrees) | 26.28 (x-check 26.28, agrees) | 1.608 (x-check 1.608, agrees) | 533.9 (x-check 532.36, agrees) |
+| mos_ff-cap_typ-res_bcs | 11.233 (x-check 11.173, agrees) | 11.256 (x-check 11.173, agrees) | 11.277 (x-check 11.173, agrees) | 11.205 (x-check 11.173, agrees) | 11.228 (x-check 11.173, agrees) | 11.249 (x-check 11.173, agrees) | 1.192 (x-check 1.1835, agrees) | 5.3696 (x-check 5.3622, agrees) | 11.256 (x-check 11.256, agrees) | 32.011 (x-check 32.011, agrees) | 1.6435 (x-check 1.6436, agrees) | 500.52 (x-check 499.17, agrees) |
+| mos_ff-cap_wcs-res_typ | 10.087 (x-check 10.026, agrees) | 10.108 (x-check 10.026, agrees) | 10.127 (x-check 10.026, agrees) | 10.063 (x-check 10.026, agrees) | 10.084 (x-check 10.026, agrees) | 10.103 (x-check 10.026, agrees) | 1.192 (x-check 1.187, agrees) | 5.2496 (x-check 5.2442, agrees) | 10.108 (x-check 10.108, agrees) | 28.855 (x-check 28.855, agrees) | 1.62 (x-check 1.6197, agrees) | 518.43 (x-check 516.98, agrees) |
+| mos_ff-cap_wcs-res_wcs | 9.1542 (x-check 9.0934, agrees) | 9.1729 (x-check 9.0934, agrees) | 9.1896 (x-check 9.0934, agrees) | 9.1336 (x-check 9.0934, agrees) | 9.1523 (x-check 9.0934, agrees) | 9.1689 (x-check 9.0934, agrees) | 1.202 (x-check 1.1891, agrees) | 5.1496 (x-check 5.1438, agrees) | 9.1729 (x-check 9.1729, agrees) | 26.28 (x-check 26.28, agrees) | 1.608 (x-check 1.608, agrees) | 533.9 (x-check 532.36, agrees) |
+| mos_ff-cap_wcs-res_bcs | 11.233 (x-check 11.173, agrees) | 11.256 (x-check 11.173, agrees) | 11.277 (x-check 11.173, agrees) | 11.205 (x-check 11.173, agrees) | 11.228 (x-check 11.173, agrees) | 11.249 (x-check 11.173, agrees) | 1.192 (x-check 1.1835, agrees) | 5.3696 (x-check 5.3622, agrees) | 11.256 (x-check 11.256, agrees) | 32.011 (x-check 32.011, agrees) | 1.6435 (x-check 1.6436, agrees) | 500.52 (x-check 499.17, agrees) |
+| mos_ff-cap_bcs-res_typ | 10.087 (x-check 10.026, agrees) | 10.108 (x-check 10.026, agrees) | 10.127 (x-check 10.026, agrees) | 10.063 (x-check 10.026, agrees) | 10.084 (x-check 10.026, agrees) | 10.103 (x-check 10.026, agrees) | 1.192 (x-check 1.187, agrees) | 5.2496 (x-check 5.2442, agrees) | 10.108 (x-check 10.108, agrees) | 28.855 (x-check 28.855, agrees) | 1.62 (x-check 1.6197, agrees) | 518.43 (x-check 516.98, agrees) |
+| mos_ff-cap_bcs-res_wcs | 9.1542 (x-check 9.0934, agrees) | 9.1729 (x-check 9.0934, agrees) | 9.1896 (x-check 9.0934, agrees) | 9.1336 (x-check 9.0934, agrees) | 9.1523 (x-check 9.0934, agrees) | 9.1689 (x-check 9.0934, agrees) | 1.202 (x-check 1.1891, agrees) | 5.1496 (x-check 5.1438, agrees) | 9.1729 (x-check 9.1729, agrees) | 26.28 (x-check 26.28, agrees) | 1.608 (x-check 1.608, agrees) | 533.9 (x-check 532.36, agrees) |
+| mos_ff-cap_bcs-res_bcs | 11.233 (x-check 11.173, agrees) | 11.256 (x-check 11.173, agrees) | 11.277 (x-check 11.173, agrees) | 11.205 (x-check 11.173, agrees) | 11.228 (x-check 11.173, agrees) | 11.249 (x-check 11.173, agrees) | 1.192 (x-check 1.1835, agrees) | 5.3696 (x-check 5.3622, agrees) | 11.256 (x-check 11.256, agrees) | 32.011 (x-check 32.011, agrees) | 1.6435 (x-check 1.6436, agrees) | 500.52 (x-check 499.17, agrees) |
+| mos_sf-cap_typ-res_typ | 9.9774 (x-check 9.954, agrees) | 10.001 (x-check 9.954, agrees) | 10.021 (x-check 9.954, agrees) | 9.9541 (x-check 9.954, agrees) | 9.9773 (x-check 9.954, agrees) | 9.9971 (x-check 9.954, agrees) | 1.255 (x-check 1.2551, agrees) | 5.8496 (x-check 5.8398, agrees) | 10.001 (x-check 10.001, agrees) | 28.409 (x-check 28.409, agrees) | 1.7999 (x-check 1.7994, agrees) | 459.03 (x-check 457.7, agrees) |
+| mos_sf-cap_typ-res_wcs | 9.0519 (x-check 9.0263, agrees) | 9.0726 (x-check 9.0263, agrees) | 9.0902 (x-check 9.0263, agrees) | 9.0318 (x-check 9.0263, agrees) | 9.0525 (x-check 9.0263, agrees) | 9.07 (x-check 9.0263, agrees) | 1.275 (x-check 1.2817, agrees) | 5.8096 (x-check 5.8021, agrees) | 9.0726 (x-check 9.0726, agrees) | 25.861 (x-check 25.861, agrees) | 1.7585 (x-check 1.759, agrees) | 474.55 (x-check 473.13, agrees) |
+| mos_sf-cap_typ-res_bcs | 11.114 (x-check 11.093, agrees) | 11.14 (x-check 11.093, agrees) | 11.163 (x-check 11.093, agrees) | 11.086 (x-check 11.093, agrees) | 11.113 (x-check 11.093, agrees) | 11.135 (x-check 11.093, agrees) | 1.225 (x-check 1.2268, agrees) | 5.8896 (x-check 5.8891, agrees) | 11.14 (x-check 11.14, agrees) | 31.532 (x-check 31.532, agrees) | 1.8476 (x-check 1.8478, agrees) | 441.05 (x-check 439.8, agrees) |
+| mos_sf-cap_wcs-res_typ | 9.9774 (x-check 9.954, agrees) | 10.001 (x-check 9.954, agrees) | 10.021 (x-check 9.954, agrees) | 9.9541 (x-check 9.954, agrees) | 9.9773 (x-check 9.954, agrees) | 9.9971 (x-check 9.954, agrees) | 1.255 (x-check 1.2551, agrees) | 5.8496 (x-check 5.8398, agrees) | 10.001 (x-check 10.001, agrees) | 28.409 (x-check 28.409, agrees) | 1.7999 (x-check 1.7994, agrees) | 459.03 (x-check 457.7, agrees) |
+| mos_sf-cap_wcs-res_wcs | 9.0519 (x-check 9.0263, agrees) | 9.0726 (x-check 9.0263, agrees) | 9.0902 (x-check 9.0263, agrees) | 9.0318 (x-check 9.0263, agrees) | 9.0525 (x-check 9.0263, agrees) | 9.07 (x-check 9.0263, agrees) | 1.275 (x-check 1.2817, agrees) | 5.8096 (x-check 5.8021, agrees) | 9.0726 (x-check 9.0726, agrees) | 25.861 (x-check 25.861, agrees) | 1.7585 (x-check 1.759, agrees) | 474.55 (x-check 473.13, agrees) |
+| mos_sf-cap_wcs-res_bcs | 11.114 (x-check 11.093, agrees) | 11.14 (x-check 11.093, agrees) | 11.163 (x-check 11.093, agrees) | 11.086 (x-check 11.093, agrees) | 11.113 (x-check 11.093, agrees) | 11.135 (x-check 11.093, agrees) | 1.225 (x-check 1.2268, agrees) | 5.8896 (x-check 5.8891, agrees) | 11.14 (x-check 11.14, agrees) | 31.532 (x-check 31.532, agrees) | 1.8476 (x-check 1.8478, agrees) | 441.05 (x-check 439.8, agrees) |
+| mos_sf-cap_bcs-res_typ | 9.9774 (x-check 9.954, agrees) | 10.001 (x-check 9.954, agrees) | 10.021 (x-check 9.954, agrees) | 9.9541 (x-check 9.954, agrees) | 9.9773 (x-check 9.954, agrees) | 9.9971 (x-check 9.954, agrees) | 1.255 (x-check 1.2551, agrees) | 5.8496 (x-check 5.8398, agrees) | 10.001 (x-check 10.001, agrees) | 28.409 (x-check 28.409, agrees) | 1.7999 (x-check 1.7994, agrees) | 459.03 (x-check 457.7, agrees) |
+| mos_sf-cap_bcs-res_wcs | 9.0519 (x-check 9.0263, agrees) | 9.0726 (x-check 9.0263, agrees) | 9.0902 (x-check 9.0263, agrees) | 9.0318 (x-check 9.0263, agrees) | 9.0525 (x-check 9.0263, agrees) | 9.07 (x-check 9.0263, agrees) | 1.275 (x-check 1.2817, agrees) | 5.8096 (x-check 5.8021, agrees) | 9.0726 (x-check 9.0726, agrees) | 25.861 (x-check 25.861, agrees) | 1.7585 (x-check 1.759, agrees) | 474.55 (x-check 473.13, agrees) |
+| mos_sf-cap_bcs-res_bcs | 11.114 (x-check 11.093, agrees) | 11.14 (x-check 11.093, agrees) | 11.163 (x-check 11.093, agrees) | 11.086 (x-check 11.093, agrees) | 11.113 (x-check 11.093, agrees) | 11.135 (x-check 11.093, agrees) | 1.225 (x-check 1.2268, agrees) | 5.8896 (x-check 5.8891, agrees) | 11.14 (x-check 11.14, agrees) | 31.532 (x-check 31.532, agrees) | 1.8476 (x-check 1.8478, agrees) | 441.05 (x-check 439.8, agrees) |
+| mos_fs-cap_typ-res_typ | 10.045 (x-check 10.013, agrees) | 10.067 (x-check 10.013, agrees) | 10.087 (x-check 10.013, agrees) | 10.022 (x-check 10.013, agrees) | 10.044 (x-check 10.013, agrees) | 10.063 (x-check 10.013, agrees) | 1.052 (x-check 1.0023, agrees) | 5.8796 (x-check 5.8741, agrees) | 10.067 (x-check 10.067, agrees) | 28.503 (x-check 28.503, agrees) | 1.7341 (x-check 1.7334, agrees) | 498.18 (x-check 496.85, agrees) |
+| mos_fs-cap_typ-res_wcs | 9.1142 (x-check 9.0809, agrees) | 9.1344 (x-check 9.0809, agrees) | 9.1516 (x-check 9.0809, agrees) | 9.0942 (x-check 9.0809, agrees) | 9.1143 (x-check 9.0809, agrees) | 9.1314 (x-check 9.0809, agrees) | 0.9896 (x-check 0.97249, agrees) | 5.7796 (x-check 5.7753, agrees) | 9.1344 (x-check 9.1344, agrees) | 25.943 (x-check 25.943, agrees) | 1.7051 (x-check 1.7055, agrees) | 513.66 (x-check 512.26, agrees) |
+| mos_fs-cap_typ-res_bcs | 11.187 (x-check 11.159, agrees) | 11.213 (x-check 11.159, agrees) | 11.235 (x-check 11.159, agrees) | 11.16 (x-check 11.159, agrees) | 11.185 (x-check 11.159, agrees) | 11.207 (x-check 11.159, agrees) | 1.122 (x-check 1.0907, agrees) | 5.9996 (x-check 5.9922, agrees) | 11.213 (x-check 11.213, agrees) | 31.639 (x-check 31.639, agrees) | 1.7688 (x-check 1.7694, agrees) | 480.22 (x-check 479, agrees) |
+| mos_fs-cap_wcs-res_typ | 10.045 (x-check 10.013, agrees) | 10.067 (x-check 10.013, agrees) | 10.087 (x-check 10.013, agrees) | 10.022 (x-check 10.013, agrees) | 10.044 (x-check 10.013, agrees) | 10.063 (x-check 10.013, agrees) | 1.052 (x-check 1.0023, agrees) | 5.8796 (x-check 5.8741, agrees) | 10.067 (x-check 10.067, agrees) | 28.503 (x-check 28.503, agrees) | 1.7341 (x-check 1.7334, agrees) | 498.18 (x-check 496.85, agrees) |
+| mos_fs-cap_wcs-res_wcs | 9.1142 (x-check 9.0809, agrees) | 9.1344 (x-check 9.0809, agrees) | 9.1516 (x-check 9.0809, agrees) | 9.0942 (x-check 9.0809, agrees) | 9.1143 (x-check 9.0809, agrees) | 9.1314 (x-check 9.0809, agrees) | 0.9896 (x-check 0.97249, agrees) | 5.7796 (x-check 5.7753, agrees) | 9.1344 (x-check 9.1344, agrees) | 25.943 (x-check 25.943, agrees) | 1.7051 (x-check 1.7055, agrees) | 513.66 (x-check 512.26, agrees) |
+| mos_fs-cap_wcs-res_bcs | 11.187 (x-check 11.159, agrees) | 11.213 (x-check 11.159, agrees) | 11.235 (x-check 11.159, agrees) | 11.16 (x-check 11.159, agrees) | 11.185 (x-check 11.159, agrees) | 11.207 (x-check 11.159, agrees) | 1.122 (x-check 1.0907, agrees) | 5.9996 (x-check 5.9922, agrees) | 11.213 (x-check 11.213, agrees) | 31.639 (x-check 31.639, agrees) | 1.7688 (x-check 1.7694, agrees) | 480.22 (x-check 479, agrees) |
+| mos_fs-cap_bcs-res_typ | 10.045 (x-check 10.013, agrees) | 10.067 (x-check 10.013, agrees) | 10.087 (x-check 10.013, agrees) | 10.022 (x-check 10.013, agrees) | 10.044 (x-check 10.013, agrees) | 10.063 (x-check 10.013, agrees) | 1.052 (x-check 1.0023, agrees) | 5.8796 (x-check 5.8741, agrees) | 10.067 (x-check 10.067, agrees) | 28.503 (x-check 28.503, agrees) | 1.7341 (x-check 1.7334, agrees) | 498.18 (x-check 496.85, agrees) |
+| mos_fs-cap_bcs-res_wcs | 9.1142 (x-check 9.0809, agrees) | 9.1344 (x-check 9.0809, agrees) | 9.1516 (x-check 9.0809, agrees) | 9.0942 (x-check 9.0809, agrees) | 9.1143 (x-check 9.0809, agrees) | 9.1314 (x-check 9.0809, agrees) | 0.9896 (x-check 0.97249, agrees) | 5.7796 (x-check 5.7753, agrees) | 9.1344 (x-check 9.1344, agrees) | 25.943 (x-check 25.943, agrees) | 1.7051 (x-check 1.7055, agrees) | 513.66 (x-check 512.26, agrees) |
+| mos_fs-cap_bcs-res_bcs | 11.187 (x-check 11.159, agrees) | 11.213 (x-check 11.159, agrees) | 11.235 (x-check 11.159, agrees) | 11.16 (x-check 11.159, agrees) | 11.185 (x-check 11.159, agrees) | 11.207 (x-check 11.159, agrees) | 1.122 (x-check 1.0907, agrees) | 5.9996 (x-check 5.9922, agrees) | 11.213 (x-check 11.213, agrees) | 31.639 (x-check 31.639, agrees) | 1.7688 (x-check 1.7694, agrees) | 480.22 (x-check 479, agrees) |
+| worst | low 8.9841 at mos_ss-cap_typ-res_wcs; high 11.233 at mos_ff-cap_typ-res_bcs | low 9.0078 at mos_ss-cap_typ-res_wcs; high 11.256 at mos_ff-cap_typ-res_bcs | low 9.0279 at mos_ss-cap_typ-res_wcs; high 11.277 at mos_ff-cap_typ-res_bcs | low 8.9646 at mos_ss-cap_typ-res_wcs; high 11.205 at mos_ff-cap_typ-res_bcs | low 8.9882 at mos_ss-cap_typ-res_wcs; high 11.228 at mos_ff-cap_typ-res_bcs | low 9.0082 at mos_ss-cap_typ-res_wcs; high 11.249 at mos_ff-cap_typ-res_bcs | high 1.355 at mos_ss-cap_typ-res_wcs | high 6.4796 at mos_ss-cap_typ-res_bcs | low 9.0078 at mos_ss-cap_typ-res_wcs; high 11.256 at mos_ff-cap_typ-res_bcs | high 32.011 at mos_ff-cap_typ-res_bcs | high 2.1208 at mos_ss-cap_typ-res_bcs | low 420.1 at mos_ss-cap_typ-res_bcs |
 
 ## Sign-off verdicts
 
