@@ -170,15 +170,7 @@ def lsq_harmonics(x, periods, harmonics=range(1, 9), min_periods=16):
     ks = [_whole(k, "harmonic", 1) for k in harmonics]
     if not ks or len(set(ks)) != len(ks):
         raise MeasureError(f"harmonics {ks}: need distinct harmonics")
-    ph = 2 * np.pi * np.arange(x.size) / spp
-    cols, where = [np.ones(x.size)], {}
-    for k in ks:
-        if 2 * k > spp:
-            raise MeasureError(f"harmonic {k} lies beyond fs/2 at {spp} samples per period")
-        where[k] = len(cols)
-        cols.append(np.cos(k * ph))
-        if 2 * k < spp:
-            cols.append(np.sin(k * ph))
+    cols, where = _periodic_columns(x.size, spp, ks)
     m = np.column_stack(cols)
     coef, _, rank, _ = np.linalg.lstsq(m, x, rcond=None)
     if rank != m.shape[1]:
