@@ -16,6 +16,7 @@ held during phi1 and sampled at the end of phi1. B4 is clocked by phase 1 (pin s
 when phase 1 rises, which the non-overlap logic lets happen only after phase 2's delayed edge has
 fallen, so a branch cannot change between its sample (phase 1) and its transfer (phase 2).
 """
+import functools
 import math
 import sys
 from pathlib import Path
@@ -161,77 +162,189 @@ def vref_for(caps):
 
 
 # ---------------------------------------------------------------------------------------------
-# 3. Capacitors from unit cells: n squares of the unit side plus one partial cell of the same
-# width whose length brings the capacitance (area and perimeter terms) to the ratio
+# 3. Capacitors from one unit cell. Every capacitor is a whole number of identical square cells
+# (one cell drawn for the whole array, specification L2). The step weights set the scale: CJ4 is
+# N4 cells and CJk round(N4 sin(k pi/8)); N4 is the smallest count whose weight rounding alone
+# leaves THD at or below WEIGHT_ROUNDING_MAX_DBC (difference equations, ideal OTA). The filter's
+# counts (CA, CB, CC, CD, CF) are the whole numbers within 2 of the scaled ratios that put the pole
+# pair nearest the design's (angle and radius), then nearest the ratios. These counts are the
+# design: k0, the pole and the bench's start come from them.
 GRID_UM = 0.005
-MIM_MIN_L_UM = 1.5           # partial cells shorter than this are merged into a longer last cell
+WEIGHT_ROUNDING_MAX_DBC = -70.0     # block budget: THD of the rounded step weights alone
+N4_RANGE = range(4, 41)
+FILTER_COUNT_REACH = 2
+FILTER_CAPS = ("CA", "CB", "CC", "CD", "CF")
 
 
 def _grid(x):
     return round(round(x / GRID_UM) * GRID_UM, 3)
 
 
-def cell_lengths(ratio, side, cu):
-    """Lengths (um) of the cells (width `side`) whose capacitances sum to ratio * cu."""
-    n = int(math.floor(ratio + 1e-9))
-    rem = ratio - n
-    cells = [side] * n
-    if rem * cu > 1e-6:
-        target = rem * cu
-        l = (target - CMIM_FF_PER_UM_EDGE * 2 * side) / (CMIM_FF_PER_UM2 * side + 2 * CMIM_FF_PER_UM_EDGE)
-        if l < MIM_MIN_L_UM and cells:
-            cells.pop()
-            target += cu
-            l = (target - CMIM_FF_PER_UM_EDGE * 2 * side) / (CMIM_FF_PER_UM2 * side + 2 * CMIM_FF_PER_UM_EDGE)
-        cells.append(_grid(l))
-    return cells
+def _weight_counts(n4):
+    return {k: round(n4 * math.sin(k * math.pi / 8)) for k in range(1, 5)}
+
+
+def _filter_counts(n4):
+    """Whole-cell filter capacitors for the scale m = n4 / 2 cells per reference unit."""
+    import itertools
+    _, caps, _ = ratios()
+    m = n4 / 2
+    want = {k: caps[k] * m for k in FILTER_CAPS}
+    ra, aa = fd.pole_radius(caps), fd.pole_angle(caps)
+    best = None
+    ranges = [range(max(1, math.floor(want[k]) - FILTER_COUNT_REACH),
+                    math.ceil(want[k]) + FILTER_COUNT_REACH + 1) for k in FILTER_CAPS]
+    for combo in itertools.product(*ranges):
+        c = dict(zip(FILTER_CAPS, combo))
+        c["CJ"] = n4
+        try:
+            a = fd.pole_angle(c)
+        except ValueError:
+            continue
+        err = abs(a - aa) / aa + abs(fd.pole_radius(c) - ra) / (1 - ra)
+        dev = sum(abs(c[k] - want[k]) / want[k] for k in FILTER_CAPS)
+        key = (round(err, 9), round(dev, 9), combo)
+        if best is None or key < best[0]:
+            best = (key, {k: c[k] for k in FILTER_CAPS})
+    return best[1]
+
+
+def weight_rounding_thd_db(n4):
+    """THD (dB) of the tone with the step weights rounded at scale n4 and the filter's counts."""
+    c = _filter_counts(n4)
+    w = _weight_counts(n4)
+    m = n4 / 2
+    caps = {k: v / m for k, v in c.items()}
+    caps["CJ"] = n4 / m
+    ww = {k: v / m for k, v in w.items()}
+    clocks = clocks_to_settle(caps, 1e-9) + FFT_PERIODS * STEPS
+    return thd_of(fd.simulate(caps, ww, 0.1, clocks, SWAP_FACTOR))
+
+
+@functools.lru_cache(maxsize=1)
+def unit_counts():
+    """{name: cells} for one side: CA, CB, CC, CD, CF and CJ1 .. CJ4 (the design)."""
+    for n4 in N4_RANGE:
+        if weight_rounding_thd_db(n4) <= WEIGHT_ROUNDING_MAX_DBC:
+            out = dict(_filter_counts(n4))
+            out.update({f"CJ{k}": v for k, v in _weight_counts(n4).items()})
+            return out
+    raise SizingError(f"no CJ4 count in {N4_RANGE} keeps the weight rounding at "
+                      f"{WEIGHT_ROUNDING_MAX_DBC} dB")
+
+
+def cells_per_unit():
+    """m: cells per reference unit (the ratio 1 of ratios(); CJ4 = 2 units)."""
+    return unit_counts()["CJ4"] / 2
+
+
+def design_ratios():
+    """(ratios {CA, CB, CC, CD, CF, CJ} in reference units, weights {1..4}) from the counts."""
+    n, m = unit_counts(), cells_per_unit()
+    r = {k: n[k] / m for k in FILTER_CAPS}
+    r["CJ"] = n["CJ4"] / m
+    return r, {k: n[f"CJ{k}"] / m for k in range(1, 5)}
+
+
+@functools.lru_cache(maxsize=1)
+def array_unit():
+    """The drawn unit cell: the square (side on the grid) nearest one reference unit / m, made
+    larger by grid steps until the kT/C budget holds for the drawn counts."""
+    cu = unit_capacitor()["cu_ff"]
+    target = cu / cells_per_unit()
+    a, b = CMIM_FF_PER_UM2, 4 * CMIM_FF_PER_UM_EDGE
+    side = _grid((-b + math.sqrt(b * b + 4 * a * target)) / (2 * a))
+    r, _ = design_ratios()
+    vref = VOUT_PK_DIFF / k0()
+    m = cells_per_unit()
+    while noise_bin_dbc(r, cmim_ff(side, side) * m, vref) > NOISE_BIN_MAX_DBC:
+        side = _grid(side + GRID_UM)
+    c = cmim_ff(side, side)
+    return {"side_um": side, "c_ff": c, "target_ff": target,
+            "noise_bin_dbc": noise_bin_dbc(r, c * m, vref),
+            "mismatch_thd_db": mismatch_thd_db(r, side * side * m, vref)}
 
 
 def capacitors():
-    """{name: {ratio, cells: [lengths], c_ff (kit model, typical), realised ratio}} for one side."""
-    _, caps, _ = ratios()
-    u = unit_capacitor()
-    side, cu = u["side_um"], u["cu_ff"]
-    want = {"CA": caps["CA"], "CB": caps["CB"], "CC": caps["CC"], "CD": caps["CD"],
-            "CF": caps["CF"]}
-    for k, w in fd.branch_weights(caps["CJ"]).items():
-        want[f"CJ{k}"] = w
+    """{name: {count, cells: [side] * count, c_ff (kit model, typical), area_um2, realised}} for one
+    side; realised = count / m (reference units), the drawn ratio."""
+    u = array_unit()
+    side, c1, m = u["side_um"], u["c_ff"], cells_per_unit()
     out = {}
-    for name, r in want.items():
-        cells = cell_lengths(r, side, cu)
-        c = sum(cmim_ff(side, l) for l in cells)
-        out[name] = {"ratio": r, "cells": cells, "c_ff": c, "realised": c / cu}
+    for name, n in unit_counts().items():
+        out[name] = {"count": n, "cells": [side] * n, "c_ff": n * c1, "area_um2": n * side * side,
+                     "realised": n / m}
     return out
 
 
 def realised_ratios():
-    """The ratios as drawn (kit model's area and perimeter terms), CJ = the k = 4 branch."""
+    """The ratios as drawn (reference units), CJ = the k = 4 branch."""
     caps = capacitors()
-    out = {k: caps[k]["realised"] for k in ("CA", "CB", "CC", "CD", "CF")}
+    out = {k: caps[k]["realised"] for k in FILTER_CAPS}
     out["CJ"] = caps["CJ4"]["realised"]
     return out, {k: caps[f"CJ{k}"]["realised"] for k in range(1, 5)}
 
 
-def k0():
-    """R2's ideal Vref scaling: the fundamental's peak amplitude (V differential) per volt of Vref
-    from the design's ideal ratios (the dynamic-range-scaled ratios of filter_design, never the
-    drawn cells): the step weights are exactly sin(2 pi n/16), so the input's fundamental is
-    swap * Vref and k0 = swap |V2/u(f0)|. The drawn capacitors (capacitors(), a planted fault among
-    them) never enter it: a drawn ratio off its design value moves the amplitude, not the target."""
-    _, caps, _ = ratios()
-    return fd.ideal_k0(caps, SWAP_FACTOR)
-
-
-def drawn_k0():
-    """The same gain from the drawn cells (kit model's area and perimeter terms): the fundamental
-    of the drawn step sequence times 2 |V2/u(f0)| of the drawn ratios. Reported beside k0 (how far
-    the drawing is from the design), never a target."""
+def _k0_of(r, w):
     import numpy as np
-    r, w = realised_ratios()
     lv = fd.step_levels()
     seq = np.array([sg * (w[k] if k else 0.0) for k, sg in lv]) / r["CJ"]
     fund = abs(np.fft.fft(seq)[1]) * 2 / STEPS          # amplitude of the sequence's fundamental
-    return SWAP_FACTOR * fund * float(abs(fd.t_out(r, F_RATIO)))
+    return float(SWAP_FACTOR * fund * abs(fd.t_out(r, F_RATIO)))
+
+
+def k0():
+    """R2's Vref scaling: the fundamental's peak amplitude (V differential) per volt of Vref from
+    the design's counts (unit_counts): the fundamental of the step sequence (rounded weights) times
+    2 |V2/u(f0)|. The drawn cells (capacitors(), where a planted fault may sit) never enter it: a
+    drawn ratio off its design value moves the amplitude, not the target."""
+    return _k0_of(*design_ratios())
+
+
+def drawn_k0():
+    """The same gain from the drawn cells (capacitors()). Reported beside k0, never a target."""
+    return _k0_of(*realised_ratios())
+
+
+def cap_array():
+    """The array's table for oxstep.caparray and the layout rule: one group per capacitor and side
+    (top plate on the integrator or switch side, bottom plate on the driven side), the p and n
+    groups mirrored, dummies with both plates on vss."""
+    groups = []
+    for s in ("p", "n"):
+        for name, n in capacitors().items():
+            top, bot = _cap_nets(name, s)
+            groups.append({"name": f"{name}{s.upper()}", "count": n["count"], "top": top,
+                           "bot": bot})
+    return {"unit_side_um": array_unit()["side_um"], "groups": groups,
+            "mirror": [(f"{k}P", f"{k}N") for k in capacitors()], "dummy_net": ARRAY_DUMMY_NET}
+
+
+ARRAY_DUMMY_NET = "vss"
+
+
+def array_plan():
+    """oxstep.caparray's placement of cap_array() (rows, columns, each place's group or dummy)."""
+    from oxstep import caparray
+    t = cap_array()
+    return caparray.plan(t["groups"], t["mirror"], t["dummy_net"])
+
+
+def array_dummies():
+    """Number of dummy cells in the array's plan (ring and fillers)."""
+    return int(array_plan()["n_dummy"])
+
+
+def _cap_nets(name, s):
+    """(top, bottom) nets of capacitor `name` on side s."""
+    if name == "CD":
+        return f"g1{s}", f"v1{s}"
+    if name == "CB":
+        return f"g2{s}", f"out{s}"
+    if name in ("CA", "CC", "CF"):
+        return f"{name.lower()}t{s}", f"{name.lower()}l{s}"
+    k = name[2:]
+    return f"j{k}t{s}", f"j{k}l{s}"
 
 
 # R2: four Vref settings from a quarter of R1's level up to R1's level (specification 4.1), fixed
@@ -358,7 +471,7 @@ def devices():
         d += nand2(f"GT{k}", f"sel{k}", "phi2", f"t{k}b") + inv(f"IT{k}", f"t{k}b", f"t{k}")
     # --- capacitors and switches, per side
     caps = capacitors()
-    side = unit_capacitor()["side_um"]
+    side = array_unit()["side_um"]
     for s in ("p", "n"):
         S = s.upper()
         g1, v1, g2, v2 = f"g1{s}", f"v1{s}", f"g2{s}", f"out{s}"
@@ -384,6 +497,10 @@ def devices():
             d += tgate(f"SJ{k}V{S}", lft, "vcm", f"s{k}b", f"sel{k}")
             d += tgate(f"SJ{k}T1{S}", top, "vcm", "phi1", "phi1b")
             d += tgate(f"SJ{k}T2{S}", top, g1, f"t{k}", f"t{k}b")
+    # --- the array's dummy cells (the ring and the fillers of oxstep.caparray's plan), both
+    # plates on ARRAY_DUMMY_NET
+    d += cap_cells("CDUM", [side] * array_dummies(), ARRAY_DUMMY_NET, ARRAY_DUMMY_NET, side,
+                   "cap_dummy")
     # --- the two OTAs: outp follows inp, so side p's virtual ground is inn
     for i, (gp, gn, op, on) in ((1, ("g1n", "g1p", "v1p", "v1n")), (2, ("g2n", "g2p", "outp", "outn"))):
         nets = dict(zip(OTA_PINS, [gp, gn, op, on, "vcm", f"ibias{i}", "phi1", "phi1b", "phi2",
@@ -529,7 +646,7 @@ FORMS = {"full": {"periods": FFT_PERIODS, "settle_resolution": 1e-4},
 def ic_settle_clocks(form="full"):
     """Clocks before the window: the listed start's residual (IC_RESIDUAL) decays as r^n below
     the form's settle resolution, plus one output period over which the residual is measured."""
-    _, caps, _ = ratios()
+    caps, _ = design_ratios()
     return clocks_to_settle(caps, FORMS[form]["settle_resolution"] / IC_RESIDUAL) \
         + SETTLE_MARGIN_CLOCKS
 
@@ -562,8 +679,8 @@ def bench_context(form="full"):
         "sample_before_ns": SAMPLE_BEFORE_NS, "steps": STEPS, "periods": periods,
         "clocks_bench_clocks": CLOCKS_GAP_FIRST + STEPS + 1, "clocks_gap_first": CLOCKS_GAP_FIRST,
         "settle_resolution": FORMS[form]["settle_resolution"], "nonoverlap_level": NONOVERLAP_LEVEL,
-        "fit_start": FIT_START_CLOCKS, "pole_radius": fd.pole_radius(ratios()[1]),
-        "pole_angle": fd.pole_angle(ratios()[1]),
+        "fit_start": FIT_START_CLOCKS, "pole_radius": fd.pole_radius(design_ratios()[0]),
+        "pole_angle": fd.pole_angle(design_ratios()[0]),
         "powerup_ramp_us": POWERUP_RAMP_US, "powerup_clocks": POWERUP_CLOCKS,
         "powerup_hold_us": pu_hold, "powerup_rst_us": pu_hold + per_ns / 4 * 1e-3,
         "powerup_t_stop_us": pu_hold + POWERUP_CLOCKS * per_ns * 1e-3 - 0.1,
@@ -610,8 +727,9 @@ def distortion_budget():
     r1 = _spec_limit("R1")["value"]
     total = 10 ** (r1 / 20)
     shares = {k: 20 * math.log10(total * math.sqrt(s)) for k, s in DISTORTION_SHARES.items()}
-    _, caps, _ = ratios()
+    caps, _ = design_ratios()
     u = unit_capacitor()
+    au = array_unit()
     vref = VOUT_PK_DIFF / k0()
     # charge injection: the top-plate switch opens first, at the virtual ground; only the virtual
     # ground's excursion (output / OTA gain) makes its channel charge depend on the signal
@@ -626,7 +744,7 @@ def distortion_budget():
     c_big = max(caps[k] for k in ("CA", "CC", "CF")) * u["cu_ff"] * 1e-15
     t_phase = 0.5 / FCLK_HZ * 0.9
     ron_err = math.exp(-t_phase / (r_on * c_big))
-    est = {"capacitor mismatch (array weights)": mismatch_thd_db(caps, u["side_um"] ** 2, vref),
+    est = {"capacitor mismatch (array weights)": au["mismatch_thd_db"],
            "charge injection": 20 * math.log10(max(inj, 1e-12)),
            "clock feedthrough": None,
            "switch on-resistance": 20 * math.log10(max(ron_err, 1e-12)),
@@ -639,6 +757,8 @@ def datasheet():
     """B3's budget with its derivation (deterministic: no simulation)."""
     base, caps, k = ratios()
     u = unit_capacitor()
+    au = array_unit()
+    dr, _ = design_ratios()
     cc = capacitors()
     kk = k0()
     vref = vref_settings_v()[-1]
@@ -775,11 +895,23 @@ def datasheet():
             "unit_cap": {"side_um": u["side_um"], "cu_ff": round(u["cu_ff"], 3),
                          "noise_bin_dbc": round(u["noise_bin_dbc"], 3),
                          "noise_rms_uv": round(u["noise_rms_uv"], 1)},
-            "capacitors": {n: {"cells_l_um": c["cells"], "ratio": round(c["ratio"], 5),
+            "array_unit": {"side_um": au["side_um"], "c_ff": round(au["c_ff"], 4),
+                           "cells_per_reference_unit": cells_per_unit(),
+                           "noise_bin_dbc": round(au["noise_bin_dbc"], 3),
+                           "mismatch_thd_db": round(au["mismatch_thd_db"], 2),
+                           "weight_rounding_thd_db": round(weight_rounding_thd_db(
+                               unit_counts()["CJ4"]), 2)},
+            "capacitors": {n: {"cells": c["count"], "ratio_scaled": round(
+                                   caps[n if n in caps else "CJ"] * (1 if n in caps else math.sin(
+                                       int(n[2:]) * math.pi / 8)), 5),
                                "realised": round(c["realised"], 5), "c_ff": round(c["c_ff"], 2)}
                            for n, c in cc.items()},
+            "array": {"dummy_net": ARRAY_DUMMY_NET, "dummies": array_dummies(),
+                      "rows": array_plan()["R"], "cols": array_plan()["C"]},
             "k0": kk, "drawn_k0": drawn_k0(), "vref_v": vref,
-            "pole_radius": fd.pole_radius(caps), "pole_angle": fd.pole_angle(caps),
+            "pole_radius": fd.pole_radius(dr), "pole_angle": fd.pole_angle(dr),
+            "pole_radius_scaled_ratios": fd.pole_radius(caps),
+            "pole_angle_scaled_ratios": fd.pole_angle(caps),
         },
         "derivation": {
             "output_node": (
@@ -806,17 +938,30 @@ def datasheet():
                 f"integrator's input; through the filter's noise gains the output noise is "
                 f"{u['noise_rms_uv']:.0f} uV rms (both sides), {u['noise_bin_dbc']:.1f} dBc in one "
                 f"bin of the 16-period FFT, against the budget {NOISE_BIN_MAX_DBC:g} dBc (the A2 "
-                f"threshold): the unit cell is {u['side_um']:g} um square ({u['cu_ff']:.1f} fF "
-                f"typical, kit model 1.5 fF/um2 + 0.04 fF/um). Matching: with the kit's mismatch "
-                f"model (1 %/sqrt(area) per device) the 99.9th percentile of THD over "
-                f"{MATCH_DRAWS} draws of the branch weights (seed {MATCH_SEED}) is "
-                f"{db['estimates_dbc']['capacitor mismatch (array weights)']:.1f} dB, against "
-                f"{MATCH_THD_MAX_DB:g} dB. Each capacitor: whole cells plus one cell of the same "
-                f"width whose length brings area and perimeter to the ratio."),
-            "k0": (f"k0 = 2 |V2/u(f0)| of the design's ideal (dynamic-range-scaled) ratios = "
-                   f"{kk:.6f} (2: each branch's bottom plate goes from one reference to the "
-                   f"other; the ideal step weights sin(2 pi n/16) have a fundamental of 1). The "
-                   f"drawn cells give {drawn_k0():.6f} ({(drawn_k0() / kk - 1) * 100:+.4f} %): "
+                f"threshold): the reference unit (ratio 1) is {u['cu_ff']:.1f} fF typical "
+                f"(a {u['side_um']:g} um square; kit model 1.5 fF/um2 + 0.04 fF/um). "
+                "One cell for the whole array (specification L2): CJ4 is N4 cells and CJk "
+                f"round(N4 sin(k pi/8)); N4 = {unit_counts()['CJ4']} is the smallest count whose "
+                "weight rounding alone leaves THD at or below "
+                f"{WEIGHT_ROUNDING_MAX_DBC:g} dB (difference equations, ideal OTA: "
+                f"{weight_rounding_thd_db(unit_counts()['CJ4']):.1f} dB); the filter's counts are "
+                f"the whole numbers within {FILTER_COUNT_REACH} of the scaled ratios times "
+                f"m = {cells_per_unit():g} cells per unit that put the pole pair nearest the "
+                f"design's (radius {fd.pole_radius(dr):.5f} against {fd.pole_radius(caps):.5f}, "
+                f"angle {fd.pole_angle(dr):.5f} against {fd.pole_angle(caps):.5f} rad per "
+                "clock). Counts per side: "
+                + ", ".join(f"{n} {c['count']}" for n, c in cc.items())
+                + f". The cell: {au['side_um']:g} um square, {au['c_ff']:.2f} fF typical "
+                f"(kT/C with the drawn counts: {au['noise_bin_dbc']:.2f} dBc per bin). Matching: "
+                f"with the kit's mismatch model (1 %/sqrt(area) per device) the 99.9th percentile "
+                f"of THD over {MATCH_DRAWS} draws of the branch weights (seed {MATCH_SEED}) is "
+                f"{au['mismatch_thd_db']:.1f} dB, against {MATCH_THD_MAX_DB:g} dB. The array "
+                f"(oxstep.caparray): {array_dummies()} dummy cells (the ring and fillers), both "
+                f"plates on {ARRAY_DUMMY_NET}."),
+            "k0": (f"k0 = 2 |V2/u(f0)| times the fundamental of the step sequence, both from the "
+                   f"design's counts = {kk:.6f} (2: each branch's bottom plate goes from one "
+                   f"reference to the other). The drawn cells give {drawn_k0():.6f} "
+                   f"({(drawn_k0() / kk - 1) * 100:+.4f} %): "
                    f"reported, never the target, so that a drawn ratio off its design value "
                    f"moves the amplitude against R2. Vref settings (R2: a quarter of R1's level "
                    f"up to R1's), fixed voltages computed once from k0: "
@@ -853,7 +998,7 @@ def datasheet():
                 f"{IC_OTA_GAIN_DB:g} dB, and {IC_VG_PARASITIC_FF:g} fF at each virtual ground; "
                 f"virtual grounds at vcm, each CMFB node at {CMFB_IC_V} V), phase 1 held "
                 f"{T_HOLD_US:g} us. The start is within {IC_RESIDUAL:g} of the tone of the steady "
-                f"state; at the pole radius {fd.pole_radius(caps):.5f} per clock the window opens "
+                f"state; at the pole radius {fd.pole_radius(dr):.5f} per clock the window opens "
                 + " and ".join(
                     f"after {ic_settle_clocks(f)} clocks in the {f} form (below "
                     f"{v['settle_resolution']:g}, plus one period to measure it; window "

@@ -90,7 +90,7 @@ def biquad_caps():
     c["CJ"] = drawn["CJ4"]["c_ff"]
     return {"ratios": scaled, "scale_k": k, "c_unit_ff": unit["cu_ff"], "unit_side_um": unit["side_um"],
             "c_ff": c, "cj1_ff": drawn["CJ1"]["c_ff"],
-            "cj1_area_um2": sum(unit["side_um"] * l for l in drawn["CJ1"]["cells"]),
+            "cj1_area_um2": drawn["CJ1"]["area_um2"],
             "q": bq.Q_POLE, "f_ratio": bq.F_RATIO}
 CMIM_FF_PER_UM2 = 1.5         # kit notes: cap_cmim 1.50 fF/um2 typical
 CMIM_PAIR_SIGMA_10X10 = 0.13  # kit notes: measured pair ratio sigma (%) of 10x10 um cmim
