@@ -460,7 +460,7 @@ def run_magic(run_dir, gds, top, pins, resistance):
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    shutil.copyfile(gds, run_dir / "layout.gds")
+    top_labels_only(gds, run_dir / "layout.gds", top)
     out = f"{top}_magic.spice"
     route = ROUTE_RC if resistance else ROUTE_C
     script = render("pex_magic.tcl.j2", gds="layout.gds", top=top, pins=pins,
@@ -503,6 +503,29 @@ def run_magic(run_dir, gds, top, pins, resistance):
     if feedback:
         raise PexError(f"magic extraction warnings ({nfb}): " + "; ".join(sorted(set(feedback))))
     return {"netlist": netlist, "ext": ext, "log": log, "seconds": seconds, "markers": markers}
+
+
+def top_labels_only(src, dst, top):
+    """Copy the GDS src to dst with every text removed from the cells below `top` (a subcell
+    placed twice, such as B3's two OTAs, would label two nets with one pin name; a subcell's
+    label on a net that a top-cell label also names would give it two names). Returns the
+    number of texts removed."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(src))
+    topc = ly.cell(top)
+    removed = 0
+    if topc is not None:
+        for c in ly.each_cell():
+            if c.cell_index() == topc.cell_index():
+                continue
+            for li in ly.layer_indexes():
+                texts = [s for s in c.shapes(li).each() if s.is_text()]
+                for s in texts:
+                    c.shapes(li).erase(s)
+                removed += len(texts)
+    ly.write(str(dst))
+    return removed
 
 
 def substrate_node(ext_path):
@@ -624,13 +647,17 @@ def effective_bias(pins, bias=None):
     return out
 
 
-def op_check_deck(netlist_name, subckt, pins, bias=None):
+def op_check_deck(netlist_name, subckt, pins, bias=None, options=(), includes=()):
     """A deck that loads the extracted netlist at mos_tt/cap_typ/res_typ and solves one operating point
-    with the pins connected as effective_bias() says (currents flow from vdd into the pin)."""
+    with the pins connected as effective_bias() says (currents flow from vdd into the pin).
+    options: ngspice option lines of the block (op_options(): e.g. `.option rshunt=1e12` for a
+    block whose switched-capacitor nodes have no DC path); includes: netlists of the blocks it
+    instantiates (a schematic that calls another block's subcircuit)."""
     eff = effective_bias(pins, bias)
     lines = ["* oxstep.pex operating-point check of the extracted netlist",
              ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ", ".lib cornerRES.lib res_typ",
-             f".include {netlist_name}", f".temp {kit.TEMP_C}",
+             *[f".include {i}" for i in includes],
+             f".include {netlist_name}", f".temp {kit.TEMP_C}", *options,
              f"Xdut {' '.join(pins)} {subckt}",
              f"Vmid oxmid 0 {MID_V}"]
     for p in pins:
@@ -652,7 +679,7 @@ def op_check_deck(netlist_name, subckt, pins, bias=None):
     return "\n".join(lines)
 
 
-def op_check(netlist, subckt, pins, run_dir, bias=None):
+def op_check(netlist, subckt, pins, run_dir, bias=None, options=(), includes=()):
     """Run the op check in run_dir; returns the RESULT values; PexError when ngspice fails."""
     run_dir = Path(run_dir)
     if run_dir.exists():
@@ -660,7 +687,8 @@ def op_check(netlist, subckt, pins, run_dir, bias=None):
     run_dir.mkdir(parents=True)
     shutil.copyfile(netlist, run_dir / Path(netlist).name)
     expect = [f"v_{p}" for p in pins]
-    deck = op_check_deck(Path(netlist).name, subckt, pins, bias)
+    deck = op_check_deck(Path(netlist).name, subckt, pins, bias, options=options,
+                         includes=[str(Path(i).resolve()) for i in includes])
     try:
         return spice.run_deck(deck, run_dir, name="opcheck", expect=expect)
     except spice.SpiceError as exc:
@@ -669,7 +697,7 @@ def op_check(netlist, subckt, pins, run_dir, bias=None):
 
 # ---------------------------------------------------------------- the whole extraction
 
-def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
+def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None, options=()):
     """Extract gds (top cell `top`) in run_dir; write <subckt>_pex.spice there and return the
     report dict, whose 'pass' is False when the R+C route was asked for and did not run (the C
     result is then written for inspection). PexError when a gate fails (no report written here)."""
@@ -736,7 +764,7 @@ def extract(gds, top, pins, run_dir, subckt=None, resistance=True, bias=None):
             raise PexError(f"written netlist's .subckt {subckt} ports {final} differ from the "
                            f"declared {pins}")
         try:
-            op = op_check(out, subckt, pins, run_dir / "opcheck", bias=bias)
+            op = op_check(out, subckt, pins, run_dir / "opcheck", bias=bias, options=options)
         except PexError as exc:
             if route == ROUTE_RC:
                 report["rc_error"] = str(exc)
@@ -809,13 +837,14 @@ def largest_difference(a, b):
     return worst, abs(a[worst] - b[worst])
 
 
-def op_vs_schematic(schematic, subckt, pins, run_dir, extracted, bias):
+def op_vs_schematic(schematic, subckt, pins, run_dir, extracted, bias, options=(), includes=()):
     """For the report only (no gate): the same operating point on the schematic netlist and the
     largest pin-voltage difference to the extracted one; the reason when it could not run."""
     if not Path(schematic).is_file():
         return {"ran": False, "reason": f"no schematic netlist {Path(schematic).name}"}
     try:
-        vals = op_check(schematic, subckt, pins, Path(run_dir) / "opcheck_schematic", bias=bias)
+        vals = op_check(schematic, subckt, pins, Path(run_dir) / "opcheck_schematic", bias=bias,
+                        options=options, includes=includes)
     except PexError as exc:
         return {"ran": False, "reason": str(exc)}
     worst, dv = largest_difference({k: v for k, v in extracted.items() if k.startswith("v_")},
@@ -836,6 +865,25 @@ def block_bias(block):
     return fn() if fn else None
 
 
+def block_op_options(block):
+    """The block's ngspice option lines for the operating-point check (op_options() of its
+    sizing), or none."""
+    sizing = kit.load_block_module(block, "sizing", required=False)
+    fn = getattr(sizing, "op_options", None) if sizing else None
+    return list(fn()) if fn else []
+
+
+def used_schematics(block):
+    """The schematic netlists of the blocks that block.yaml `uses` and that have one (the
+    subcircuits a schematic netlist of this block calls)."""
+    out = []
+    for b in kit.block_yaml(block).get("uses") or []:
+        p = kit.block_build(b) / f"{b}.spice"
+        if p.is_file():
+            out.append(p)
+    return out
+
+
 def step(block, **opts):
     """make pex BLOCK=<block>: 0 when the extraction gate passes (the R+C route ran)."""
     build = kit.block_build(block)
@@ -848,7 +896,8 @@ def step(block, **opts):
             shutil.rmtree(run_dir)
         run_dir.mkdir(parents=True)
         bias = block_bias(block)
-        rep = extract(gds, subckt, pins, run_dir, subckt=subckt, bias=bias)
+        options = block_op_options(block)
+        rep = extract(gds, subckt, pins, run_dir, subckt=subckt, bias=bias, options=options)
     except (PexError, kit.KitError) as exc:
         run_dir.mkdir(parents=True, exist_ok=True)
         report_path.write_text(json.dumps({"block": block, "pass": False, "route": None,
@@ -857,7 +906,8 @@ def step(block, **opts):
         return 1
     rep["block"] = block
     rep["op_vs_schematic"] = op_vs_schematic(build / f"{block}.spice", subckt, pins, run_dir,
-                                             rep["op_check"]["values"], bias)
+                                             rep["op_check"]["values"], bias, options=options,
+                                             includes=used_schematics(block))
     report_path.write_text(json.dumps(rep, indent=2) + "\n")
     print(f"PEX {block}: route {rep['route']} ({rep['route_reason']})")
     print(f"  devices {rep['devices_by_type']}, parasitic C {rep['parasitic_cap_count']} "

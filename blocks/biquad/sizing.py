@@ -515,6 +515,26 @@ class SizingError(ValueError):
     pass
 
 
+def op_bias():
+    """Pin bias of the extraction step's operating-point check (oxstep.pex): phase 1 held (clk
+    high), every select and the sign low, the references at R1's setting, each OTA's design bias
+    current into its pin, the outputs and seqclk open."""
+    vref = vref_settings_v()[-1]
+    out = {"clk": ("v", VDD), "sign": ("v", 0.0), "vcm": ("v", VCM),
+           "refp": ("v", VCM + vref / 2), "refn": ("v", VCM - vref / 2),
+           "ibias1": ("i", IBIAS_UA * 1e-6), "ibias2": ("i", IBIAS_UA * 1e-6),
+           "seqclk": ("open",), "outp": ("open",), "outn": ("open",)}
+    out.update({f"sel{k}": ("v", 0.0) for k in range(1, 5)})
+    return out
+
+
+def op_options():
+    """The integrators' virtual grounds (and each CMFB node) hold capacitors and gates only: no DC
+    path in phase 1. 1e12 ohm from every node to ground lets the operating point be solved (the
+    kit notes' remedy for nodes tied only to capacitors)."""
+    return [".option rshunt=1e12"]
+
+
 def check_devices(devs):
     """The device list against the kit's grid and minimum sizes (oxstep.netlist.check_devices)."""
     from oxstep import netlist

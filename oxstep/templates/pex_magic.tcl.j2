@@ -50,7 +50,9 @@ puts "PEX_PORTS_KEPT: $keep"
 puts "PEX_PORTS_DROPPED: $drop"
 
 # Flat extraction: extresist needs a flat cell, and Magic's hierarchical writer moves
-# substrate capacitance between nets (ext2spice hierarchy on).
+# substrate capacitance between nets (ext2spice hierarchy on). The subcells' labels were removed
+# before (oxstep.pex.top_labels_only): a subcell placed twice (B3's two OTAs) would put its pin
+# names on two nets; the top cell's labels name the nets.
 flatten {{ top }}_oxpexflat
 load {{ top }}_oxpexflat
 cellname delete {{ top }}
