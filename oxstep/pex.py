@@ -616,6 +616,19 @@ def dropin_text(magic_text, net, subckt, pins, header):
     body = magic_text
     if net["ports"] == list(pins) and net["subckt"] == subckt:
         return header + body
+    if sorted(net["ports"]) == sorted(pins) and len(set(pins)) == len(pins):
+        # the same port names in another order: the .subckt line is written again in the
+        # declared order (a port is bound by its name inside; no wrapper level, so that the
+        # benches reach internal nodes as x<inst>.<net> as on the schematic)
+        body, n = re.subn(rf"^\.subckt\s+{re.escape(net['subckt'])}\s[^\n]*(\n\+[^\n]*)*",
+                          f".subckt {subckt} {' '.join(pins)}\n* Magic's port order: "
+                          f"{' '.join(net['ports'])}", body, count=1,
+                          flags=re.MULTILINE | re.IGNORECASE)
+        if n != 1:
+            raise PexError(f"no .subckt {net['subckt']} line to reorder")
+        body = re.sub(rf"^(\.ends)\s+{re.escape(net['subckt'])}\s*$", rf"\1 {subckt}", body,
+                      flags=re.MULTILINE | re.IGNORECASE)
+        return header + body
     core = f"{subckt}_pex_core"
     body = re.sub(rf"^(\.subckt\s+){re.escape(net['subckt'])}(\s)", rf"\g<1>{core}\g<2>", body,
                   count=1, flags=re.MULTILINE | re.IGNORECASE)

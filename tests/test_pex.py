@@ -441,7 +441,13 @@ def test_dropin_wrapper_reorders_by_name():
     net = pex.parse_netlist(NETLIST)
     text = pex.dropin_text(NETLIST, net, "t", ["vss", "b", "a"], "* h\n")
     assert pex.parse_netlist_any(text, "t") == ["vss", "b", "a"]
-    assert "Xcore a b vss t_pex_core" in text
+    # the same names in another order: the .subckt line written again, no wrapper level, the
+    # devices on the same named nodes
+    assert "t_pex_core" not in text and "Xcore" not in text
+    assert pex.parse_netlist(text)["devices"] == net["devices"]
+    # other names: a wrapper by position (Magic's ports) around the core
+    other = pex.dropin_text(NETLIST, net, "t", ["x", "y", "z"], "* h\n")
+    assert "Xcore a b vss t_pex_core" in other
     same = pex.dropin_text(NETLIST, net, "t", ["a", "b", "vss"], "* h\n")
     assert "t_pex_core" not in same and pex.parse_netlist_any(same, "t") == ["a", "b", "vss"]
 
@@ -581,7 +587,7 @@ def rppd_run(tmp_path_factory):
 
 
 def _rppd_lines(text):
-    net = pex.parse_netlist(text.split("\n.subckt rtest ", 1)[0])
+    net = pex.parse_netlist(text)
     return sorted((d for d in net["devices"] if d["model"] == "rppd"),
                   key=lambda d: pex.rppd_centreline_um(d["params"]))
 
