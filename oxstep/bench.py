@@ -89,10 +89,12 @@ def corner_context(sizing, corner, source, netlist, used=None, form="full"):
     return ctx
 
 
-def call_figures(fig_fn, sizing, runs, corner, form="full"):
+def call_figures(fig_fn, sizing, runs, corner, form="full", source="schematic"):
     """(figures, crosscheck, notes) of figures(sizing, runs[, corner=(mos, cap, res)][, form=...]):
     the corner when the block's function takes it (a cross-check computed for that corner), the
-    form when it takes it (a bench whose window or length differs by form). A function may return
+    form when it takes it (a bench whose window or length differs by form), the netlist source
+    when it takes it (a bench that follows nodes by name: the extracted netlist names only the
+    labelled ones). A function may return
     a third mapping, notes: values reported beside the figures (never judged); {} otherwise."""
     import inspect
     params = inspect.signature(fig_fn).parameters
@@ -101,6 +103,8 @@ def call_figures(fig_fn, sizing, runs, corner, form="full"):
         kw["corner"] = tuple(corner)
     if "form" in params:
         kw["form"] = form
+    if "source" in params:
+        kw["source"] = source
     out = fig_fn(sizing, runs, **kw)
     if not isinstance(out, tuple) or len(out) not in (2, 3):
         raise BenchError("figures() must return (figures, crosscheck) or (figures, crosscheck, notes)")
@@ -214,7 +218,7 @@ def step(block, source="schematic", form="short", jobs=1, only=None, **opts):
             failed += 1
             continue
         try:
-            figures, cross, notes = call_figures(fig_fn, sizing, runs, corner, form)
+            figures, cross, notes = call_figures(fig_fn, sizing, runs, corner, form, source)
         except Exception as exc:
             print(f"sim: FAIL {block} {source} {cname}: figures: {exc}")
             traceback.print_exc()

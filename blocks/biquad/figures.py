@@ -164,7 +164,7 @@ def sfdr_floored_db(amps, periods, floor_amp):
     return 20 * math.log10(amps[periods] / max(max(amps[m] for m in others), floor_amp))
 
 
-def figures(sizing, runs, corner=None, form="full"):
+def figures(sizing, runs, corner=None, form="full", source="schematic"):
     c = sizing.bench_context(form)
     fig, cross = {}, {}
     d = load_thd(runs["thd"])
@@ -226,15 +226,16 @@ def figures(sizing, runs, corner=None, form="full"):
                                            reduce="median")
     # the power-up from zero (typical corner only: sizing.BENCH_CORNERS)
     if "powerup" in runs:
-        fig["powerup_drift_mv"] = powerup_drift_mv(c, runs["powerup"])
+        fig["powerup_drift_mv"] = powerup_drift_mv(c, runs["powerup"], source)
         cross["powerup_drift_mv"] = runs["powerup"]["results"]["drift_meas_mv"]
     return fig, cross, notes
 
 
-def powerup_drift_mv(c, run):
+def powerup_drift_mv(c, run, source="schematic"):
     """Route 2 of the power-up figure: the largest change of any node over the last output
-    period, on ngspice's linearised grid (one point per clock, 0.1 us before each phase 2)."""
-    nodes = c["powerup_nodes"]
+    period, on ngspice's linearised grid (one point per clock, 0.1 us before each phase 2). On
+    the extracted netlist the nodes that keep their names (sizing.powerup_nodes)."""
+    nodes = c["powerup_nodes"] if source == "schematic" else c["powerup_nodes_extracted"]
     d = measure.load_wrdata(Path(run["run_dir"]) / "powerup.dat", [f"n{i}" for i in range(len(nodes))])
     t = d["x"]
     per = c["period_ns"] * 1e-9

@@ -582,10 +582,20 @@ CLOCKS_GAP_FIRST = 5         # the clocks bench times the gaps of clocks 5 to 20
                              # first clk fall): one output period, every step of the sequence
 
 
-def powerup_nodes():
+# B3's internal nets that the layout labels (blocks/biquad/layout.py) so that the extracted
+# netlist keeps their names: the nets the benches set (.ic) or probe
+LABELLED_NETS = ("g1p", "g1n", "g2p", "g2n", "v1p", "v1n", "cmfb1", "cmfb2",
+                 "phi1", "phi1d", "phi2", "phi2d")
+
+
+def powerup_nodes(source="schematic"):
     """The nodes the power-up figure follows, as ngspice names them in the benches (instance xbq;
     B3's pins are the bench's nets): B3's analog nodes and every node of its two OTAs (the
-    supplies, bench-driven pins and B3's logic and phase nets left out)."""
+    supplies, bench-driven pins and B3's logic and phase nets left out). On the extracted netlist
+    (flat, only labelled nets named) the pins and LABELLED_NETS among them."""
+    if source == "extracted":
+        return [n for n in powerup_nodes() if "." not in n
+                or n.split(".", 1)[1] in LABELLED_NETS]
     import importlib.util
     driven = {"vdd", "vss", "vcm", "refp", "refn", "clk", "ibias1", "ibias2", "sel1", "sel2",
               "sel3", "sel4", "sign"}
@@ -705,6 +715,7 @@ def bench_context(form="full"):
         "powerup_hold_us": pu_hold, "powerup_rst_us": pu_hold + per_ns / 4 * 1e-3,
         "powerup_t_stop_us": pu_hold + POWERUP_CLOCKS * per_ns * 1e-3 - 0.1,
         "powerup_nodes": powerup_nodes(),
+        "powerup_nodes_extracted": powerup_nodes("extracted"),
         "drift_limit_mv": DRIFT_LIMIT_MV,
     }
 
