@@ -108,6 +108,117 @@ def _deal(weights):
     return out
 
 
+def _columns(items, h, k, odd_first):
+    """Quads of each pair into h columns of k: a list (column 0 next to the axis) of
+    [(pair, n)] with None for spare quads (fillers).
+
+    Items (pairs with quads, plus the spare quads as one item) are made h in number: while fewer,
+    the largest is cut in two halves; while more, the two smallest are joined (their column then
+    holds both). Columns are then filled as in the alias method: the smallest item under k takes
+    a column and the largest item tops it up, so a column holds at most two items (pairs) and a
+    large pair is spread over several columns. Column order: the j-th odd pair's column (one that
+    holds it) at j from the axis, so that its single middle-row cell needs no wire of its own;
+    then each next place takes the column whose pairs were placed least recently (farthest),
+    ties to the column built first."""
+    spare = h * k - sum(n for _, n in items)
+    its = [[n, [(a, n)]] for a, n in items if n > 0]
+    if spare:
+        its.append([spare, [(None, spare)]])
+    if not its:
+        return [[(None, k)] for _ in range(h)]
+    while len(its) < h:
+        its.sort(key=lambda t: -t[0])
+        n, parts = its[0]
+        if n < 2:
+            break
+        lo = n // 2
+        its[0:1] = [[n - lo, _take(parts, n - lo)], [lo, _take(parts, lo, from_end=True)]]
+    while len(its) > h:
+        its.sort(key=lambda t: t[0])
+        (n1, p1), (n2, p2) = its[0], its[1]
+        its[0:2] = [[n1 + n2, p1 + p2]]
+    bins = []
+    small = sorted([t for t in its if t[0] < k], key=lambda t: t[0])
+    large = sorted([t for t in its if t[0] >= k], key=lambda t: -t[0])
+    while small and large:
+        s = small.pop(0)
+        lg = large[0]
+        need = k - s[0]
+        bins.append(_merge(s[1] + _take(lg[1], need)))
+        lg[1] = _take(lg[1], lg[0] - need, from_end=True)
+        lg[0] -= need
+        if lg[0] < k:
+            large.pop(0)
+            if lg[0] > 0:
+                small.append(lg)
+                small.sort(key=lambda t: t[0])
+        large.sort(key=lambda t: -t[0])
+    while large:
+        lg = large.pop(0)
+        while lg[0] >= k:
+            bins.append(_merge(_take(lg[1], k)))
+            lg[1] = _take(lg[1], lg[0] - k, from_end=True)
+            lg[0] -= k
+        if lg[0]:
+            small.append(lg)
+    if small:   # left over only when an item was under k with no large item to top it up
+        rest = [x for t in small for x in t[1]]
+        bins.append(_merge(rest))
+    if len(bins) != h or any(sum(n for _, n in b) != k for b in bins):
+        raise CapArrayError("internal: column packing")
+    order = [None] * h
+    used = set()
+    for j, a in enumerate(odd_first):
+        if j >= h:
+            break
+        for bi, b in enumerate(bins):
+            if bi not in used and any(x == a for x, _ in b):
+                order[j] = bi
+                used.add(bi)
+                break
+    last = {}
+    for pos in range(h):
+        if order[pos] is not None:
+            for x, _ in bins[order[pos]]:
+                last[x] = pos
+    for pos in range(h):
+        if order[pos] is not None:
+            continue
+        best = None
+        for bi, b in enumerate(bins):
+            if bi in used:
+                continue
+            gap = min((pos - last[x] if x in last else 10 ** 6) for x, _ in b if x is not None) \
+                if any(x is not None for x, _ in b) else 10 ** 6 + 1
+            if best is None or gap > best[0]:
+                best = (gap, bi)
+        order[pos] = best[1]
+        used.add(best[1])
+        for x, _ in bins[best[1]]:
+            last[x] = pos
+    return [bins[i] for i in order]
+
+
+def _take(parts, n, from_end=False):
+    """n quads from a list of (pair, count), from its start (or end), keeping the order."""
+    seq = list(reversed(parts)) if from_end else list(parts)
+    out = []
+    for a, m in seq:
+        if n <= 0:
+            break
+        t = min(m, n)
+        out.append((a, t))
+        n -= t
+    return list(reversed(out)) if from_end else out
+
+
+def _merge(parts):
+    out = {}
+    for a, n in parts:
+        out[a] = out.get(a, 0) + n
+    return [(a, n) for a, n in out.items() if n]
+
+
 def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0):
     """Place the groups on a common-centroid grid with a complete dummy ring.
 
@@ -129,15 +240,17 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0):
     pairs), the smallest larger side max(C px, R py) (the least area times aspect ratio), then the
     fewest fillers, then the fewest cells, then the fewest columns.
 
-    Spreading: each pair's quads are cut into max(1, q // k) pieces of near-equal size (q quads,
-    so a piece of a large pair is about one column tall); the pieces are ordered so that the
-    pieces of one pair lie evenly apart along the sequence (stride keys (i + 0.5) / n, ties to the
-    larger piece, then table order), and laid column by column from the axis outwards, top row
-    first, spare quads last (outer columns). In each column the quads it holds are then dealt in
-    turn among its pairs in proportion (_deal), so a pair's cells are spread over the column's
-    height, not stacked. A large pair thus lies in several columns apart from each other and, by
-    the quads, in all four quarters. Columns are kept to few pairs each (one vertical channel per
-    column carries its top-plate wires): pairs_per_column gives the count of each half column.
+    Spreading (the wiring sets its limits: each column's top-plate wires run in one channel beside
+    it, two per pair, so a column should hold few pairs): the quads of the pairs are packed into
+    the h columns of the upper-left quarter by _columns (at most two pairs per column whenever
+    the pairs with quads, with the spare quads as one more item, number h or fewer; a pair larger
+    than a column is cut and spread over several columns), the columns ordered so that columns
+    holding one pair lie apart, and the j-th odd pair's single cell lies in a column holding that
+    pair. In each column the quads are dealt in turn among its pairs and its spare quads in
+    proportion (_deal), so a pair's cells alternate down the column's height instead of being
+    stacked. By the quads every group then lies in all four quarters (first group of a pair
+    upper-left and lower-right, second upper-right and lower-left). pairs_per_column gives the
+    number of pairs of each quad column (column 0 next to the axis).
     """
     by_name, pairs = _check_table(groups, mirror, dummy_net)
     if not (px_um > 0 and py_um > 0):
@@ -156,37 +269,21 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0):
             if r in (0, R - 1) or c in (0, C - 1):
                 grid[r][c] = RING
 
-    # pieces of each pair, ordered by stride keys
-    pieces = []
-    for a, b in pairs:
-        q = quads[a]
-        if q == 0:
-            continue
-        n = max(1, q // k)
-        sizes = [q // n + (1 if i < q % n else 0) for i in range(n)]
-        for i, s in enumerate(sizes):
-            pieces.append(((i + 0.5) / n, -s, order[a], a, s))
-    pieces.sort()
-    seq = []
-    for *_, a, s in pieces:
-        seq.extend([a] * s)
-    seq.extend([None] * (h * k - len(seq)))
-    # quad columns: the quad column index i = 0 next to the axis (grid column C/2-1-i)
+    cols = _columns([(a, quads[a]) for a, _ in pairs], h, k, [a for a, _ in odd_pairs])
     top_rows = [R - 2 - j for j in range(k)]          # upper inner rows, top first
     pairs_per_column = []
-    for i in range(h):
-        col = seq[i * k:(i + 1) * k]
-        names = [a for a in dict.fromkeys(col) if a is not None]
-        counts = [col.count(a) for a in names]
-        dealt = [names[j] for j in _deal(counts)] if names else []
-        dealt += [None] * (k - len(dealt))
-        pairs_per_column.append(len(names))
+    partner = dict(pairs)
+    for i, col in enumerate(cols):                     # i = 0 next to the axis
+        names = [a for a, _ in col]
+        counts = [n for _, n in col]
+        dealt = [names[j] for j in _deal(counts)]
+        pairs_per_column.append(len([a for a in names if a is not None]))
         c = C // 2 - 1 - i
         for j, a in enumerate(dealt):
             if a is None:
                 continue
             r = top_rows[j]
-            b = dict(pairs)[a]
+            b = partner[a]
             grid[r][c] = a
             grid[R - 1 - r][C - 1 - c] = a
             grid[r][C - 1 - c] = b

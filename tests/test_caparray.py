@@ -131,6 +131,17 @@ def test_plan_test_table_size_and_spread():
         if g["count"] // 2 > k:
             cols = {c for c, r in cells[g["name"]] if r > p["R"] // 2}
             assert len(cols) >= 2, g["name"]
+    # at most two pairs in a column (its channel carries four top-plate wires), counted here
+    mid = (p["R"] - 1) // 2
+    for c in range(1, p["C"] - 1):
+        names = {p["grid"][r][c] for r in range(1, p["R"] - 1) if r != mid} - {ca.FILL}
+        stems = {n[:-1] for n in names}
+        assert len(stems) <= 2, (c, names)
+        # an odd group's single cell lies in a column that holds its group already
+        single = p["grid"][mid][c]
+        if single != ca.FILL:
+            assert single in names, (c, single)
+    assert max(p["pairs_per_column"]) == 2
 
 
 def test_plan_size_is_least_larger_side():
