@@ -332,3 +332,316 @@ def show(p):
         out.append("".join("#" if x == RING else "." if x == FILL else sym[idx[x] % len(sym)]
                            for x in row))
     return "\n".join(out)
+
+
+# ---------------------------------------------------------------- drawing
+# Kit DRC deck values (libs.tech/klayout/tech/drc/rule_decks: sg13g2_tech_default.json, beol/*.drc,
+# sg13g2_maximal.drc), nm:
+#   MIM.b 600 MIM space; MIM.c 600 Metal5 enclosure of MIM (the PCell's plate); MIM.e 600
+#   TopMetal1 space to MIM; TM1.a 1640 TopMetal1 width; TM1.b 1640 TopMetal1 space;
+#   TV1.a 420 TopVia1 size; TV1.c 100 Metal5 enclosure of TopVia1; TV1.d 420 TopMetal1
+#   enclosure of TopVia1; Vn.a 190 Via3/Via4 size; Mn.c 5 / Mn.c1 50 (endcap) metal enclosure
+#   of a via; Mn.a 200 width; Mn.b 210 space; Mn.e 240 space next to a line wider than 0.39 um
+#   over a parallel run above 1 um (Metal5 plates and islands); Mn.d 0.144 um2 area.
+TM1_W = 1640          # TM1.a, TM1.b
+TV1 = 420             # TV1.a
+TV1_M5 = 100          # TV1.c
+TV1_TM1 = 420         # TV1.d
+M5_WIDE_SPACE = 240   # Mn.e
+MN_SPACE = 210        # Mn.b
+MN_W = 200            # Mn.a
+VIA = 190             # Vn.a
+ENDCAP = 50           # Mn.c1
+M4_AREA = 144000      # Mn.d, nm2 (0.144 um2)
+TRACK_PITCH = MN_W + MN_SPACE   # 410: channel tracks (Metal3)
+TERM_PITCH = 610      # the array conventions' safer term spacing (at least 410)
+
+# unit cell, relative to the MIM's lower-left corner (MIM S x S), x beyond the MIM's right edge:
+ISL_X1 = 600 + M5_WIDE_SPACE          # Metal5 island 240 clear of the plate (MIM.c 600 + Mn.e)
+ISL_X2 = ISL_X1 + TV1 + 2 * TV1_M5    # 1460
+TV1_X1 = ISL_X1 + TV1_M5              # 940
+TAB_X2 = TV1_X1 + TV1 + TV1_TM1       # 1780: TopMetal1 tab end
+TOPV4_DX = (ISL_X1 + ISL_X2) // 2     # 1150: top plate's Via4 (under the island)
+TOPV4_DY = -500                       # from the cell's middle
+CHAN_X1 = ISL_X2                      # channel tracks clear of every Metal5 (the island's edge)
+
+
+def _tracks_fit(width):
+    return max(0, (width + MN_SPACE) // TRACK_PITCH)
+
+
+def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
+    """Draw the planned array in `layout` (a klayout.db Layout with dbu 1 nm) as one cell `name`.
+
+    Returns (macro, info): macro = {"name", "cell", "bbox", "terms": [(net, x_nm, y_nm)]} with
+    every term a vertical Metal4 wire (200 nm) ending on the bbox bottom, labelled on 50/25;
+    info = {"px_nm", "py_nm", "bbox", "grid", "centroid_nm", "coupling", "tracks", "terms_min_nm",
+    "unit_cell", "n_cells"}.
+
+    Unit cell (one definition, every cell, dummies too, all in one orientation): the kit's cmim
+    PCell (w = l = S), a TopMetal1 tab to the right of the MIM over a TopVia1 on a Metal5 island
+    (outside the plate) with a Via4 and a Metal4 pad under it. Wiring, per grid column: the
+    bottom plates go down by a Via4 onto vertical Metal4 tracks under the column's plates (one per
+    bottom net of the column, and one of the dummy net last); the top plates' Metal4 pads go right
+    by a Metal4 stub to vertical Metal3 tracks in the channel between the island and the next
+    column's plate (one per top net of the column; no Metal5 above), a dummy's pad left to the
+    dummy track. Below the array the channel tracks fan out in Metal3 and turn into Metal4 terms
+    at TERM_PITCH; every track ends as a term on the bbox bottom (a net leaves by one wire per
+    column it has cells in).
+    """
+    from . import layout as L
+    pya = L._kit_db()
+    if layout.dbu != 0.001:
+        raise CapArrayError(f"layout dbu {layout.dbu} um, not 0.001")
+    if layout.has_cell(name) or layout.has_cell(f"{name}_unit"):
+        raise CapArrayError(f"a cell {name} is in the layout already")
+    by_name, _ = _check_table(groups, [(a, b) for a, b in plan["pairs"]], dummy_net)
+    if [dict(g) for g in groups] != plan["groups"] or dummy_net != plan["dummy_net"]:
+        raise CapArrayError("the plan was made from another table")
+    S = L.nm(unit_side_um)
+    if S < TM1_W + 2 * 260:
+        raise CapArrayError(f"unit side {unit_side_um} um is below this cell's minimum "
+                            f"{(TM1_W + 520) / 1000} um")
+    R, C, grid = plan["R"], plan["C"], plan["grid"]
+    dr = L._Drawer(layout)
+
+    # ------------------------------------------------ unit cell
+    pc = L._pcell(layout, "cmim", {"w": f"{S / 1000:g}u", "l": f"{S / 1000:g}u"})
+    mim = L._shapes(layout, pc, (36, 0))
+    plate = L._shapes(layout, pc, L.L_M5)
+    tm1 = L._shapes(layout, pc, L.L_TM1)
+    if mim != [(0, 0, S, S)] or plate != [(-600, -600, S + 600, S + 600)] or len(tm1) != 1:
+        raise CapArrayError(f"unexpected cmim PCell shapes: MIM {mim}, Metal5 {plate}, TM1 {tm1}")
+    tm1 = tm1[0]
+    yc = (S // 2) // L.GRID * L.GRID
+    unit = layout.create_cell(f"{name}_unit")
+    unit.insert(pya.CellInstArray(pc.cell_index(), pya.Trans()))
+    tab = (tm1[2] - 200, yc - TM1_W // 2, S + TAB_X2, yc + TM1_W // 2)
+    isl = (S + ISL_X1, yc + TOPV4_DY - VIA // 2 - 155, S + ISL_X2, yc + TV1 // 2 + TV1_M5)
+    tv1 = (S + TV1_X1, yc - TV1 // 2, S + TV1_X1 + TV1, yc + TV1 // 2)
+    tv4 = (S + TOPV4_DX, yc + TOPV4_DY)
+    pad = (S + TOPV4_DX - VIA // 2 - ENDCAP, tv4[1] - MN_W // 2,
+           S + TOPV4_DX + VIA // 2 + ENDCAP, tv4[1] + MN_W // 2)
+    dr.box(unit, L.L_TM1, *tab)
+    dr.box(unit, L.L_M5, *isl)
+    dr.box(unit, L.L_TV1, *tv1)
+    dr.cbox(unit, L.L_V4, *tv4, VIA)
+    dr.box(unit, L.L_M4, *pad)
+    # TopMetal1 extent of one cell (PCell plate and tab) and the pitch it needs (TM1.b)
+    t_x1, t_y1 = min(tm1[0], tab[0]), min(tm1[1], tab[1])
+    t_x2, t_y2 = max(tm1[2], tab[2]), max(tm1[3], tab[3])
+
+    # ------------------------------------------------ nets per column
+    cols_top, cols_bot = [], []
+    for c in range(C):
+        tops, bots = {}, []
+        for r in range(R):
+            g = grid[r][c]
+            if g in (RING, FILL):
+                continue
+            t, b = by_name[g]["top"], by_name[g]["bot"]
+            if t != dummy_net:
+                tops[t] = max(tops.get(t, -1), r)
+            if b != dummy_net and b not in bots:
+                bots.append(b)
+        # channel tracks: the one reaching least high next to the island (fewest stubs crossing)
+        cols_top.append(sorted(tops, key=lambda n: (tops[n], n)))
+        cols_bot.append(sorted(bots))
+    n_t = max(len(x) for x in cols_top)
+    n_b = max(len(x) for x in cols_bot) + 1          # + the dummy net's track
+    n_terms = n_b + n_t
+    # TM1.b: the tab's right end to the next cell's TopMetal1 left end
+    px = t_x2 + TM1_W - t_x1
+    # MIM.e: the tab to the next MIM
+    px = max(px, S + TAB_X2 + 600)
+    # Metal5 plates apart (Mn.e)
+    px = max(px, S + 1200 + M5_WIDE_SPACE, S + ISL_X2 + M5_WIDE_SPACE + 600)
+    # channel: n_t tracks between the island's edge and the next plate
+    # (a stub's Via3 endcap reaches 45 nm past its track: kept clear of the next plate too)
+    px = max(px, S + CHAN_X1 + n_t * TRACK_PITCH - MN_SPACE + (ENDCAP - 5) + 600)
+    tp = TERM_PITCH
+    px = max(px, n_terms * tp)
+    py = max(t_y2 + TM1_W - t_y1, S + 1200 + M5_WIDE_SPACE)
+    px = -(-px // L.GRID) * L.GRID
+    py = -(-py // L.GRID) * L.GRID
+    # bottom tracks under the plates: first one clear of the left column's stub ends
+    # (channel track right edge at px - 600 at most, its Via3's endcap 45 nm past it)
+    bx0 = -600 + 45 + MN_SPACE + MN_W // 2               # -245
+    bx = [bx0 + tp * i for i in range(n_b)]
+    if bx[-1] + VIA // 2 + ENDCAP > S + 600:             # Via4 inside the plate with its endcap
+        raise CapArrayError(f"{n_b} bottom tracks do not fit under a {S / 1000} um cell")
+    chan = [S + CHAN_X1 + MN_W // 2 + TRACK_PITCH * j for j in range(n_t)]
+    term_x_top = [bx0 + tp * (n_b + j) for j in range(n_t)]
+
+    # ------------------------------------------------ frame
+    first_level = -600 - 300                      # below row 0's plates
+    n_lv = max(1, n_t)
+    bottom = first_level - TRACK_PITCH * (n_lv - 1) - MN_W // 2 - 500
+    x0 = 600                                       # plate of column 0 starts at x = 0
+    y0 = -bottom
+    X = [x0 + c * px for c in range(C)]
+    Y = [y0 + r * py for r in range(R)]
+    top = layout.create_cell(name)
+    wires = {}        # net -> layer -> boxes (array coordinates), the wiring's record
+
+    def rec(net, ld, b):
+        wires.setdefault(net, {}).setdefault(ld, []).append(b)
+
+    def box(net, ld, x1, y1, x2, y2):
+        dr.box(top, ld, x1, y1, x2, y2)
+        rec(net, ld, (x1, y1, x2, y2))
+
+    def via(net, ld, x, y):
+        box(net, ld, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+    for r in range(R):
+        for c in range(C):
+            g = grid[r][c]
+            ox, oy = X[c], Y[r]
+            top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(ox, oy)))
+            tnet = dummy_net if g in (RING, FILL) else by_name[g]["top"]
+            bnet = dummy_net if g in (RING, FILL) else by_name[g]["bot"]
+            rec(bnet, L.L_M5, (ox - 600, oy - 600, ox + S + 600, oy + S + 600))
+            rec(tnet, L.L_M5, tuple(v + o for v, o in zip(isl, (ox, oy, ox, oy))))
+            rec(tnet, L.L_TM1, tuple(v + o for v, o in zip(tab, (ox, oy, ox, oy))))
+            rec(tnet, L.L_TM1, tuple(v + o for v, o in zip(tm1, (ox, oy, ox, oy))))
+            rec(tnet, L.L_M4, tuple(v + o for v, o in zip(pad, (ox, oy, ox, oy))))
+            rec(tnet, "MIM", (ox, oy, ox + S, oy + S))
+            # bottom plate: Via4 onto its net's track (the dummy net's is the last)
+            slot = n_b - 1 if bnet == dummy_net else cols_bot[c].index(bnet)
+            via(bnet, L.L_V4, ox + bx[slot], oy + yc)
+            sy1, sy2 = oy + tv4[1] - MN_W // 2, oy + tv4[1] + MN_W // 2
+            if tnet == dummy_net:
+                # pad left to the dummy track (only unused track places lie between)
+                box(tnet, L.L_M4, ox + bx[n_b - 1] - MN_W // 2, sy1, ox + pad[2], sy2)
+            else:
+                j = cols_top[c].index(tnet)
+                x2 = max(ox + chan[j] + VIA // 2 + ENDCAP,
+                         ox + pad[0] + -(-M4_AREA // MN_W) + 20)
+                box(tnet, L.L_M4, ox + pad[0], sy1, x2, sy2)
+                via(tnet, L.L_V3, ox + chan[j], oy + tv4[1])
+
+    terms = []
+    for c in range(C):
+        ox = X[c]
+        # bottom tracks (Metal4) from the highest via down to the bbox bottom
+        for i, net in list(enumerate(cols_bot[c])) + [(n_b - 1, dummy_net)]:
+            rows = [r for r in range(R) if (dummy_net if grid[r][c] in (RING, FILL)
+                                            else by_name[grid[r][c]]["bot"]) == net]
+            if net == dummy_net:
+                rows += [r for r in range(R) if grid[r][c] in (RING, FILL)
+                         or by_name[grid[r][c]]["top"] == dummy_net]
+            if not rows:
+                continue
+            ytop = max(Y[r] + yc + VIA // 2 + ENDCAP for r in rows)
+            if net == dummy_net:
+                ytop = max(ytop, max(Y[r] + tv4[1] + MN_W // 2 for r in rows))
+            x = ox + bx[i]
+            box(net, L.L_M4, x - MN_W // 2, 0, x + MN_W // 2, ytop)
+            terms.append((net, x, 0))
+        # channel tracks (Metal3), fan-out, Metal4 terms
+        for j, net in enumerate(cols_top[c]):
+            rtop = max(r for r in range(R) if grid[r][c] not in (RING, FILL)
+                       and by_name[grid[r][c]]["top"] == net)
+            ytop = Y[rtop] + tv4[1] + VIA // 2 + ENDCAP
+            xt, xT = ox + chan[j], ox + term_x_top[j]
+            left = xT <= xt
+            lv = j if left else len(cols_top[c]) - 1 - j
+            yl = y0 + first_level - TRACK_PITCH * lv
+            box(net, L.L_M3, xt - MN_W // 2, yl - MN_W // 2, xt + MN_W // 2, ytop)
+            a, b = sorted((xt, xT))
+            box(net, L.L_M3, a - MN_W // 2 - (ENDCAP - 5 if xT == a else 0), yl - MN_W // 2,
+                b + MN_W // 2 + (ENDCAP - 5 if xT == b else 0), yl + MN_W // 2)
+            via(net, L.L_V3, xT, yl)
+            box(net, L.L_M4, xT - MN_W // 2, 0, xT + MN_W // 2, yl + VIA // 2 + ENDCAP)
+            terms.append((net, xT, 0))
+    text_li = layout.layer(50, 25)
+    for net, x, y in terms:
+        top.shapes(text_li).insert(pya.Text(net, pya.Trans(x, y + 200)))
+
+    bb = top.bbox()
+    bbox = (bb.left, bb.bottom, bb.right, bb.top)
+    if bbox[1] != 0:
+        raise CapArrayError(f"internal: the terms do not end on the bbox bottom ({bbox})")
+    xs = sorted(x for _, x, _ in terms)
+    term_min = min((b - a for a, b in zip(xs, xs[1:])), default=None)
+    if term_min is not None and term_min < MN_W + MN_SPACE:
+        raise CapArrayError(f"internal: terms {term_min} nm apart")
+    # centroids from the drawn MIM centres
+    cen = {}
+    for r in range(R):
+        for c in range(C):
+            cen.setdefault(grid[r][c], []).append((X[c] + S / 2, Y[r] + S / 2))
+    allc = [p for v in cen.values() for p in v]
+    gx = sum(p[0] for p in allc) / len(allc)
+    gy = sum(p[1] for p in allc) / len(allc)
+    centroid = {g["name"]: (sum(p[0] for p in cen[g["name"]]) / len(cen[g["name"]]),
+                            sum(p[1] for p in cen[g["name"]]) / len(cen[g["name"]]))
+                for g in groups}
+    macro = {"name": name, "cell": top, "bbox": bbox, "terms": terms}
+    info = {"px_nm": px, "py_nm": py, "bbox": bbox, "grid": [list(row) for row in grid],
+            "centre_nm": (gx, gy), "centroid_nm": centroid,
+            "centroid_offset_nm": {k: (v[0] - gx, v[1] - gy) for k, v in centroid.items()},
+            "tracks": {"bottom_per_column": [len(b) + 1 for b in cols_bot],
+                       "top_per_column": [len(t) for t in cols_top]},
+            "terms_min_nm": term_min, "unit_cell": unit.name, "unit_side_nm": S,
+            "n_cells": R * C,
+            "coupling": coupling(wires, sorted({g["top"] for g in groups} - {dummy_net}))}
+    return macro, info
+
+
+def coupling(wires, top_nets, run_window_nm=1000):
+    """The wiring's coupling to the top plates, from the drawing's own record `wires`
+    (net -> layer -> boxes). Per top net:
+      m5_overlap_um2: its Metal3/Metal4 wires under Metal5 of any other net (other groups' and its
+        own group's bottom plates, other top nets' islands);
+      tm1_over_m5_um2: its TopMetal1 outside its MIMs over Metal5 of any other net (the tab over
+        its own plate's 0.6 um rim: the same in every cell, so in proportion to the count);
+      run_um: {layer: {other net: um}}: parallel run of its wires with another net's wires on the
+        same layer (Metal3, Metal4) less than run_window_nm apart (edge pairs, projected);
+      cross_um2: its Metal3/Metal4 wires over/under another net's wire on the other layer.
+    """
+    import klayout.db as kdb
+
+    def reg(net, ld):
+        rg = kdb.Region()
+        for b in wires.get(net, {}).get(ld, []):
+            rg.insert(kdb.Box(*b))
+        rg.merge()
+        return rg
+
+    from . import layout as L
+    nets = sorted(wires)
+    m5 = {n: reg(n, L.L_M5) for n in nets}
+    m4 = {n: reg(n, L.L_M4) for n in nets}
+    m3 = {n: reg(n, L.L_M3) for n in nets}
+    out = {}
+    for n in top_nets:
+        other5 = kdb.Region()
+        for o in nets:
+            if o != n:
+                other5 += m5[o]
+        other5.merge()
+        low = (m3[n] + m4[n]).merged()
+        tm1_out = reg(n, L.L_TM1) - reg(n, "MIM")
+        runs = {}
+        for name, lay in (("Metal3", m3), ("Metal4", m4)):
+            per = {}
+            for o in nets:
+                if o == n or lay[o].is_empty() or lay[n].is_empty():
+                    continue
+                ep = lay[n].separation_check(lay[o], run_window_nm, False, kdb.Metrics.Projection)
+                length = sum(e.first.length() for e in ep.each())
+                if length:
+                    per[o] = round(length / 1000, 3)
+            runs[name] = per
+        cross = 0
+        for o in nets:
+            if o != n:
+                cross += (m3[n] & m4[o]).area() + (m4[n] & m3[o]).area()
+        out[n] = {"m5_overlap_um2": round((low & other5).area() / 1e6, 4),
+                  "tm1_over_m5_um2": round((tm1_out & other5).area() / 1e6, 4),
+                  "run_um": runs,
+                  "run_total_um": round(sum(v for d in runs.values() for v in d.values()), 3),
+                  "cross_um2": round(cross / 1e6, 4)}
+    return out
