@@ -21,6 +21,81 @@ class CapArrayError(ValueError):
     """The table cannot be placed (or drawn) under the array's rules."""
 
 
+# ---------------------------------------------------------------- geometry
+# Kit DRC deck values (libs.tech/klayout/tech/drc/rule_decks: sg13g2_tech_default.json, beol/*.drc,
+# sg13g2_maximal.drc), nm:
+#   MIM.b 600 MIM space; MIM.c 600 Metal5 enclosure of MIM (the PCell's plate); MIM.e 600
+#   TopMetal1 space to MIM; TM1.a 1640 TopMetal1 width; TM1.b 1640 TopMetal1 space;
+#   TV1.a 420 TopVia1 size; TV1.c 100 Metal5 enclosure of TopVia1; TV1.d 420 TopMetal1
+#   enclosure of TopVia1; Vn.a 190 Via3/Via4 size; Mn.c 5 / Mn.c1 50 (endcap) metal enclosure
+#   of a via; Mn.a 200 width; Mn.b 210 space; Mn.e 240 space next to a line wider than 0.39 um
+#   over a parallel run above 1 um (Metal5 plates and islands); Mn.d 0.144 um2 area.
+TM1_W = 1640          # TM1.a, TM1.b
+TV1 = 420             # TV1.a
+TV1_M5 = 100          # TV1.c
+TV1_TM1 = 420         # TV1.d
+M5_WIDE_SPACE = 240   # Mn.e
+MN_SPACE = 210        # Mn.b
+MN_W = 200            # Mn.a
+VIA = 190             # Vn.a
+ENDCAP = 50           # Mn.c1
+M4_AREA = 144000      # Mn.d, nm2 (0.144 um2)
+TRACK_PITCH = MN_W + MN_SPACE   # 410: channel tracks (Metal3)
+TERM_PITCH = 610      # the array conventions' safer term spacing (at least 410)
+JOG_MIN = 150         # a fan-out jog shorter than this is not drawn (the term moves < 150 nm)
+
+# unit cell, relative to the MIM's lower-left corner (MIM S x S), x beyond the MIM's right edge:
+ISL_X1 = 600 + M5_WIDE_SPACE          # Metal5 island 240 clear of the plate (MIM.c 600 + Mn.e)
+ISL_X2 = ISL_X1 + TV1 + 2 * TV1_M5    # 1460
+TV1_X1 = ISL_X1 + TV1_M5              # 940
+TAB_X2 = TV1_X1 + TV1 + TV1_TM1       # 1780: TopMetal1 tab end
+TOPV4_DX = (ISL_X1 + ISL_X2) // 2     # 1150: top plate's Via4 (under the island)
+TOPV4_DY = -500                       # from the cell's middle
+CHAN_X1 = ISL_X2                      # channel tracks clear of every Metal5 (the island's edge)
+PLATE_ENC = 600                       # the PCell's Metal5 past the MIM (MIM.c)
+PCELL_TM1_INSET = 260                 # the PCell's TopMetal1 inside the MIM (checked by draw)
+GRID = 5
+
+
+def _up(v):
+    return -(-v // GRID) * GRID
+
+
+def unit_geometry(S):
+    """Unit-cell shapes relative to the MIM's lower-left corner (S nm): dict of boxes."""
+    yc = (S // 2) // GRID * GRID
+    tm1 = (PCELL_TM1_INSET, PCELL_TM1_INSET, S - PCELL_TM1_INSET, S - PCELL_TM1_INSET)
+    tv4 = (S + TOPV4_DX, yc + TOPV4_DY)
+    return {
+        "yc": yc, "tm1": tm1, "tv4": tv4,
+        "tab": (tm1[2] - 200, yc - TM1_W // 2, S + TAB_X2, yc + TM1_W // 2),
+        "isl": (S + ISL_X1, tv4[1] - VIA // 2 - 155, S + ISL_X2, yc + TV1 // 2 + TV1_M5),
+        "tv1": (S + TV1_X1, yc - TV1 // 2, S + TV1_X1 + TV1, yc + TV1 // 2),
+        "pad": (S + TOPV4_DX - VIA // 2 - ENDCAP, tv4[1] - MN_W // 2,
+                S + TOPV4_DX + VIA // 2 + ENDCAP, tv4[1] + MN_W // 2),
+    }
+
+
+def pitch_nm(S, n_top, n_bot):
+    """(px, py) in nm of a grid of unit cells of side S nm whose widest column carries n_top
+    channel tracks (top nets) and n_bot bottom tracks (the dummy net's included)."""
+    g = unit_geometry(S)
+    tm1, tab = g["tm1"], g["tab"]
+    t_x1, t_y1 = min(tm1[0], tab[0]), min(tm1[1], tab[1])
+    t_x2, t_y2 = max(tm1[2], tab[2]), max(tm1[3], tab[3])
+    px = max(t_x2 + TM1_W - t_x1,                          # TM1.b, tab to the next TopMetal1
+             S + TAB_X2 + 600,                             # MIM.e, tab to the next MIM
+             S + 2 * PLATE_ENC + M5_WIDE_SPACE,            # Mn.e, plate to plate
+             S + ISL_X2 + M5_WIDE_SPACE + PLATE_ENC,       # Mn.e, island to the next plate
+             # channel: n_top tracks from the island's edge, a stub's Via3 endcap (45 nm past
+             # its track) clear of the next plate
+             S + CHAN_X1 + n_top * TRACK_PITCH - MN_SPACE + (ENDCAP - 5) + PLATE_ENC,
+             (n_top + n_bot) * TERM_PITCH)                  # terms at TERM_PITCH
+    py = max(t_y2 + TM1_W - t_y1, S + 2 * PLATE_ENC + M5_WIDE_SPACE)
+    return _up(px), _up(py)
+
+
+
 # ---------------------------------------------------------------- placement
 def _check_table(groups, mirror, dummy_net):
     if not groups:
@@ -70,8 +145,12 @@ def _check_table(groups, mirror, dummy_net):
     return by_name, pairs
 
 
-def _size(quads, n_odd, px, py):
-    """(h, k): columns per half inside the ring and quad rows (rows above the middle row)."""
+ASPECT_MAX = 1.25     # "near square": the longer side at most this times the shorter
+
+
+def _size(quads, n_odd, pitch):
+    """(h, k): columns per half inside the ring and quad rows (rows above the middle row);
+    pitch(h, k) -> (px, py)."""
     best = None
     h_min = max(1, n_odd)
     span = 2 * isqrt(quads) + 6
@@ -82,11 +161,29 @@ def _size(quads, n_odd, px, py):
             rows = 2 * k + 2 + (1 if n_odd else 0)
             if rows < 3:
                 continue
+            px, py = pitch(h, k)
             fill = 4 * (h * k - quads) + (2 * (h - n_odd) if n_odd else 0)
-            key = (max(cols * px, rows * py), fill, rows * cols, cols)
+            w, hh = cols * px, rows * py
+            if max(w, hh) <= ASPECT_MAX * min(w, hh):
+                key = (0, w * hh, fill, cols)
+            else:
+                key = (1, max(w, hh), fill, cols)
             if best is None or key < best[0]:
                 best = (key, h, k)
     return best[1], best[2]
+
+
+def _column_tracks(cols, odd_first):
+    """(top, bottom) track counts of the widest column: two top and two bottom nets per pair in
+    it, one more of each for an odd single whose pair it does not hold; bottom + the dummy net."""
+    n = 0
+    for i, col in enumerate(cols):
+        names = {a for a, _ in col if a is not None}
+        m = 2 * len(names)
+        if i < len(odd_first) and odd_first[i] not in names:
+            m += 1
+        n = max(n, m)
+    return n, n + 1
 
 
 def _deal(weights):
@@ -219,7 +316,7 @@ def _merge(parts):
     return [(a, n) for a, n in out.items() if n]
 
 
-def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0):
+def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0, unit_side_um=None):
     """Place the groups on a common-centroid grid with a complete dummy ring.
 
     Returns {"R", "C", "grid", "groups", "odd", "centroid_px", "n_ring", "n_fill", "n_dummy",
@@ -236,9 +333,14 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0):
     (first group left, second right) so its x offset is (j + 0.5) / count pitches, and fillers.
     Spare quad positions and middle-row places are fillers; the ring is complete.
 
-    Size: over h columns per half and k quad rows that hold the quads (and h >= the number of odd
-    pairs), the smallest larger side max(C px, R py) (the least area times aspect ratio), then the
-    fewest fillers, then the fewest cells, then the fewest columns.
+    Size: over h columns per half and k quad rows that hold the quads (h >= the number of odd
+    pairs; h and k each from their least up to 2 isqrt(q) + 5 more, q quads): among the grids whose longer side (um) is at most ASPECT_MAX (1.25) times the shorter,
+    the least area, then the fewest fillers, then the fewest columns; if there is none, the
+    smallest longer side (the least area times aspect ratio), then the fewest fillers, then the
+    fewest columns. The pitch is px_um, py_um, or
+    with unit_side_um the pitch draw() will use (pitch_nm) for each candidate's widest column
+    (its track counts from the packing, _column_tracks: an upper bound, as two groups may share a
+    net); px_um/py_um in the result are the pitch used.
 
     Spreading (the wiring sets its limits: each column's top-plate wires run in one channel beside
     it, two per pair, so a column should hold few pairs): the quads of the pairs are packed into
@@ -260,7 +362,22 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0):
     odd_pairs = [(a, b) for a, b in pairs if by_name[a]["count"] % 2]
     odd_pairs.sort(key=lambda p: (by_name[p[0]]["count"], order[p[0]]))
     q_total = sum(quads.values())
-    h, k = _size(q_total, len(odd_pairs), px_um, py_um)
+    items = [(a, quads[a]) for a, _ in pairs]
+    odd_first = [a for a, _ in odd_pairs]
+    if unit_side_um is None:
+        def pitch(h, k):
+            return px_um, py_um
+    else:
+        S = round(unit_side_um * 1000)
+        if abs(S - unit_side_um * 1000) > 1e-6 or S % GRID:
+            raise CapArrayError(f"unit side {unit_side_um} um is not on the {GRID} nm grid")
+
+        def pitch(h, k):
+            n_t, n_b = _column_tracks(_columns(items, h, k, odd_first), odd_first)
+            px, py = pitch_nm(S, n_t, n_b)
+            return px / 1000, py / 1000
+    h, k = _size(q_total, len(odd_pairs), pitch)
+    px_um, py_um = pitch(h, k)
     C = 2 * h + 2
     R = 2 * k + 2 + (1 if odd_pairs else 0)
     grid = [[FILL] * C for _ in range(R)]
@@ -269,7 +386,7 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0):
             if r in (0, R - 1) or c in (0, C - 1):
                 grid[r][c] = RING
 
-    cols = _columns([(a, quads[a]) for a, _ in pairs], h, k, [a for a, _ in odd_pairs])
+    cols = _columns(items, h, k, odd_first)
     top_rows = [R - 2 - j for j in range(k)]          # upper inner rows, top first
     pairs_per_column = []
     partner = dict(pairs)
@@ -335,41 +452,6 @@ def show(p):
 
 
 # ---------------------------------------------------------------- drawing
-# Kit DRC deck values (libs.tech/klayout/tech/drc/rule_decks: sg13g2_tech_default.json, beol/*.drc,
-# sg13g2_maximal.drc), nm:
-#   MIM.b 600 MIM space; MIM.c 600 Metal5 enclosure of MIM (the PCell's plate); MIM.e 600
-#   TopMetal1 space to MIM; TM1.a 1640 TopMetal1 width; TM1.b 1640 TopMetal1 space;
-#   TV1.a 420 TopVia1 size; TV1.c 100 Metal5 enclosure of TopVia1; TV1.d 420 TopMetal1
-#   enclosure of TopVia1; Vn.a 190 Via3/Via4 size; Mn.c 5 / Mn.c1 50 (endcap) metal enclosure
-#   of a via; Mn.a 200 width; Mn.b 210 space; Mn.e 240 space next to a line wider than 0.39 um
-#   over a parallel run above 1 um (Metal5 plates and islands); Mn.d 0.144 um2 area.
-TM1_W = 1640          # TM1.a, TM1.b
-TV1 = 420             # TV1.a
-TV1_M5 = 100          # TV1.c
-TV1_TM1 = 420         # TV1.d
-M5_WIDE_SPACE = 240   # Mn.e
-MN_SPACE = 210        # Mn.b
-MN_W = 200            # Mn.a
-VIA = 190             # Vn.a
-ENDCAP = 50           # Mn.c1
-M4_AREA = 144000      # Mn.d, nm2 (0.144 um2)
-TRACK_PITCH = MN_W + MN_SPACE   # 410: channel tracks (Metal3)
-TERM_PITCH = 610      # the array conventions' safer term spacing (at least 410)
-
-# unit cell, relative to the MIM's lower-left corner (MIM S x S), x beyond the MIM's right edge:
-ISL_X1 = 600 + M5_WIDE_SPACE          # Metal5 island 240 clear of the plate (MIM.c 600 + Mn.e)
-ISL_X2 = ISL_X1 + TV1 + 2 * TV1_M5    # 1460
-TV1_X1 = ISL_X1 + TV1_M5              # 940
-TAB_X2 = TV1_X1 + TV1 + TV1_TM1       # 1780: TopMetal1 tab end
-TOPV4_DX = (ISL_X1 + ISL_X2) // 2     # 1150: top plate's Via4 (under the island)
-TOPV4_DY = -500                       # from the cell's middle
-CHAN_X1 = ISL_X2                      # channel tracks clear of every Metal5 (the island's edge)
-
-
-def _tracks_fit(width):
-    return max(0, (width + MN_SPACE) // TRACK_PITCH)
-
-
 def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
     """Draw the planned array in `layout` (a klayout.db Layout with dbu 1 nm) as one cell `name`.
 
@@ -412,24 +494,18 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
     tm1 = L._shapes(layout, pc, L.L_TM1)
     if mim != [(0, 0, S, S)] or plate != [(-600, -600, S + 600, S + 600)] or len(tm1) != 1:
         raise CapArrayError(f"unexpected cmim PCell shapes: MIM {mim}, Metal5 {plate}, TM1 {tm1}")
-    tm1 = tm1[0]
-    yc = (S // 2) // L.GRID * L.GRID
+    geo = unit_geometry(S)
+    if tm1 != [geo["tm1"]]:
+        raise CapArrayError(f"unexpected cmim PCell TopMetal1 {tm1}, not {geo['tm1']}")
+    yc, tm1, tab, isl, tv1, tv4, pad = (geo[k] for k in ("yc", "tm1", "tab", "isl", "tv1",
+                                                         "tv4", "pad"))
     unit = layout.create_cell(f"{name}_unit")
     unit.insert(pya.CellInstArray(pc.cell_index(), pya.Trans()))
-    tab = (tm1[2] - 200, yc - TM1_W // 2, S + TAB_X2, yc + TM1_W // 2)
-    isl = (S + ISL_X1, yc + TOPV4_DY - VIA // 2 - 155, S + ISL_X2, yc + TV1 // 2 + TV1_M5)
-    tv1 = (S + TV1_X1, yc - TV1 // 2, S + TV1_X1 + TV1, yc + TV1 // 2)
-    tv4 = (S + TOPV4_DX, yc + TOPV4_DY)
-    pad = (S + TOPV4_DX - VIA // 2 - ENDCAP, tv4[1] - MN_W // 2,
-           S + TOPV4_DX + VIA // 2 + ENDCAP, tv4[1] + MN_W // 2)
     dr.box(unit, L.L_TM1, *tab)
     dr.box(unit, L.L_M5, *isl)
     dr.box(unit, L.L_TV1, *tv1)
     dr.cbox(unit, L.L_V4, *tv4, VIA)
     dr.box(unit, L.L_M4, *pad)
-    # TopMetal1 extent of one cell (PCell plate and tab) and the pitch it needs (TM1.b)
-    t_x1, t_y1 = min(tm1[0], tab[0]), min(tm1[1], tab[1])
-    t_x2, t_y2 = max(tm1[2], tab[2]), max(tm1[3], tab[3])
 
     # ------------------------------------------------ nets per column
     cols_top, cols_bot = [], []
@@ -449,21 +525,8 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
         cols_bot.append(sorted(bots))
     n_t = max(len(x) for x in cols_top)
     n_b = max(len(x) for x in cols_bot) + 1          # + the dummy net's track
-    n_terms = n_b + n_t
-    # TM1.b: the tab's right end to the next cell's TopMetal1 left end
-    px = t_x2 + TM1_W - t_x1
-    # MIM.e: the tab to the next MIM
-    px = max(px, S + TAB_X2 + 600)
-    # Metal5 plates apart (Mn.e)
-    px = max(px, S + 1200 + M5_WIDE_SPACE, S + ISL_X2 + M5_WIDE_SPACE + 600)
-    # channel: n_t tracks between the island's edge and the next plate
-    # (a stub's Via3 endcap reaches 45 nm past its track: kept clear of the next plate too)
-    px = max(px, S + CHAN_X1 + n_t * TRACK_PITCH - MN_SPACE + (ENDCAP - 5) + 600)
+    px, py = pitch_nm(S, n_t, n_b)
     tp = TERM_PITCH
-    px = max(px, n_terms * tp)
-    py = max(t_y2 + TM1_W - t_y1, S + 1200 + M5_WIDE_SPACE)
-    px = -(-px // L.GRID) * L.GRID
-    py = -(-py // L.GRID) * L.GRID
     # bottom tracks under the plates: first one clear of the left column's stub ends
     # (channel track right edge at px - 600 at most, its Via3's endcap 45 nm past it)
     bx0 = -600 + 45 + MN_SPACE + MN_W // 2               # -245
@@ -545,13 +608,18 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
                        and by_name[grid[r][c]]["top"] == net)
             ytop = Y[rtop] + tv4[1] + VIA // 2 + ENDCAP
             xt, xT = ox + chan[j], ox + term_x_top[j]
+            if abs(xT - xt) < JOG_MIN:
+                xT = xt       # no jog: a short one would leave its Via3 without an endcap (V3.c1)
             left = xT <= xt
             lv = j if left else len(cols_top[c]) - 1 - j
             yl = y0 + first_level - TRACK_PITCH * lv
-            box(net, L.L_M3, xt - MN_W // 2, yl - MN_W // 2, xt + MN_W // 2, ytop)
-            a, b = sorted((xt, xT))
-            box(net, L.L_M3, a - MN_W // 2 - (ENDCAP - 5 if xT == a else 0), yl - MN_W // 2,
-                b + MN_W // 2 + (ENDCAP - 5 if xT == b else 0), yl + MN_W // 2)
+            if xT == xt:
+                box(net, L.L_M3, xt - MN_W // 2, yl - VIA // 2 - ENDCAP, xt + MN_W // 2, ytop)
+            else:
+                box(net, L.L_M3, xt - MN_W // 2, yl - MN_W // 2, xt + MN_W // 2, ytop)
+                a, b = sorted((xt, xT))
+                box(net, L.L_M3, a - MN_W // 2 - (ENDCAP - 5 if xT == a else 0), yl - MN_W // 2,
+                    b + MN_W // 2 + (ENDCAP - 5 if xT == b else 0), yl + MN_W // 2)
             via(net, L.L_V3, xT, yl)
             box(net, L.L_M4, xT - MN_W // 2, 0, xT + MN_W // 2, yl + VIA // 2 + ENDCAP)
             terms.append((net, xT, 0))

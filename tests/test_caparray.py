@@ -144,27 +144,57 @@ def test_plan_test_table_size_and_spread():
     assert max(p["pairs_per_column"]) == 2
 
 
-def test_plan_size_is_least_larger_side():
-    """Against every (h, k) tried here apart: no other grid holding the quads has a smaller
-    larger side, for a square pitch and a 2:1 pitch (which must turn the grid)."""
+def _best_grid(quads, n_odd, px, py):
+    """The size rule written here apart: all (h, k) holding the quads; near square (longer side
+    at most 1.25 x the shorter) by least area, else by least longer side."""
+    cands = []
+    for h in range(max(1, n_odd), 120):
+        for k in range(1, 120):
+            if h * k < quads:
+                continue
+            w, hh = (2 * h + 2) * px, (2 * k + 2 + (1 if n_odd else 0)) * py
+            fill = 4 * (h * k - quads) + (2 * (h - n_odd) if n_odd else 0)
+            cands.append((w, hh, fill))
+    near = [c for c in cands if max(c[0], c[1]) <= 1.25 * min(c[0], c[1])]
+    if near:
+        return min(c[0] * c[1] for c in near), near
+    return min(max(c[0], c[1]) for c in cands), None
+
+
+def test_plan_size_rule():
+    """Against every (h, k) tried here apart: the least area among near-square grids, for a
+    square pitch and a 2:1 pitch either way (which must turn the grid)."""
     groups, mirror = tables.TEST_TABLE
-    for px, py in ((1.0, 1.0), (2.0, 1.0), (1.0, 2.0)):
+    for px, py in ((1.0, 1.0), (2.0, 1.0), (1.0, 2.0), (6.575, 4.48)):
         p = ca.plan(groups, mirror, "vss", px_um=px, py_um=py)
-        got = max(p["C"] * px, p["R"] * py)
-        best = min(max((2 * h + 2) * px, (2 * k + 3) * py)
-                   for h in range(4, 200) for k in range(1, 200) if h * k >= 121)
-        assert got == best
+        w, h = p["C"] * px, p["R"] * py
+        best, near = _best_grid(121, 4, px, py)
+        assert near and max(w, h) <= 1.25 * min(w, h)
+        assert w * h == pytest.approx(best)
         if px == 2.0:
             assert p["R"] > p["C"]
         if py == 2.0:
             assert p["C"] > p["R"]
 
 
+def test_plan_size_falls_back_to_least_longer_side():
+    """One group pair of count 2 at a 10:1 pitch: no near-square grid within plan's search range
+    (h and k each up to 2 isqrt(q) + 5 past their least); the smallest longer side is taken."""
+    groups, mirror = tables.table([("CX", 2, "xt", "xb")])
+    p = ca.plan(groups, mirror, "vss", px_um=10.0, py_um=1.0)
+    sides = [max((2 * h + 2) * 10.0, (2 * k + 2) * 1.0) for h in range(1, 9) for k in range(1, 9)]
+    assert max(p["C"] * 10.0, p["R"]) == min(sides) == 40.0
+    assert (p["C"], p["R"]) == (4, 4)
+
+
 def test_plan_square_in_um():
     groups, mirror = tables.TEST_TABLE
-    p = ca.plan(groups, mirror, "vss", px_um=7.3, py_um=4.7)
-    w, h = p["C"] * 7.3, p["R"] * 4.7
-    assert max(w, h) / min(w, h) < 1.15
+    p = ca.plan(groups, mirror, "vss", unit_side_um=3.04)
+    w, h = p["C"] * p["px_um"], p["R"] * p["py_um"]
+    assert max(w, h) / min(w, h) <= 1.25
+    # the pitch plan() used is the one pitch_nm gives for the widest column's tracks
+    n = 2 * max(p["pairs_per_column"])
+    assert (round(p["px_um"] * 1000), round(p["py_um"] * 1000)) == ca.pitch_nm(3040, n, n + 1)
 
 
 def test_plan_refusals():

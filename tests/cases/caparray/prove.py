@@ -72,17 +72,11 @@ def cdl(plan, groups, side_um, dummy_net, subckt, pins):
     return "\n".join(lines) + "\n"
 
 
-def build(table, side_um, out, name="caparray", dummy_net="vss", pitch_um=None):
-    """Plan (at the drawn pitch), draw, add the harness, write GDS and CDL into `out`."""
+def build(table, side_um, out, name="caparray", dummy_net="vss"):
+    """Plan (at the pitch draw will use), draw, add the harness, write GDS and CDL into `out`."""
     groups, mirror = table
     pya = L._kit_db()
-    # the pitch depends on the plan's column contents: plan, draw, plan again at the drawn pitch
-    p = caparray.plan(groups, mirror, dummy_net, *(pitch_um or (1.0, 1.0)))
-    if pitch_um is None:
-        ly0 = pya.Layout()
-        ly0.dbu = 0.001
-        _, i0 = caparray.draw(ly0, p, groups, side_um, dummy_net, name)
-        p = caparray.plan(groups, mirror, dummy_net, i0["px_nm"] / 1000, i0["py_nm"] / 1000)
+    p = caparray.plan(groups, mirror, dummy_net, unit_side_um=side_um)
     ly = pya.Layout()
     ly.dbu = 0.001
     t0 = time.monotonic()
