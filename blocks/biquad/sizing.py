@@ -327,7 +327,7 @@ def array_plan():
     """oxstep.caparray's placement of cap_array() (rows, columns, each place's group or dummy)."""
     from oxstep import caparray
     t = cap_array()
-    return caparray.plan(t["groups"], t["mirror"], t["dummy_net"])
+    return caparray.plan(t["groups"], t["mirror"], t["dummy_net"], unit_side_um=t["unit_side_um"])
 
 
 def array_dummies():
