@@ -173,17 +173,21 @@ def _size(quads, n_odd, pitch):
     return best[1], best[2]
 
 
-def _column_tracks(cols, odd_first):
+def _column_tracks(cols, odd_first, shield):
     """(top, bottom) track counts of the widest column: two top and two bottom nets per pair in
-    it, one more of each for an odd single whose pair it does not hold; bottom + the dummy net."""
-    n = 0
+    it, one more of each for an odd single whose pair it does not hold; bottom + the dummy net's;
+    top + one shield between two pairs' tracks (shield) or between a pair and a single."""
+    nt = nb = 0
     for i, col in enumerate(cols):
         names = {a for a, _ in col if a is not None}
         m = 2 * len(names)
+        units = len(names)
         if i < len(odd_first) and odd_first[i] not in names:
             m += 1
-        n = max(n, m)
-    return n, n + 1
+            units += 1
+        nt = max(nt, m + (max(0, units - 1) if shield else 0))
+        nb = max(nb, m + 1)
+    return nt, nb
 
 
 def _deal(weights):
@@ -316,7 +320,7 @@ def _merge(parts):
     return [(a, n) for a, n in out.items() if n]
 
 
-def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0, unit_side_um=None):
+def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0, unit_side_um=None, shield=True):
     """Place the groups on a common-centroid grid with a complete dummy ring.
 
     Returns {"R", "C", "grid", "groups", "odd", "centroid_px", "n_ring", "n_fill", "n_dummy",
@@ -340,7 +344,8 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0, unit_side_um=None):
     fewest columns. The pitch is px_um, py_um, or
     with unit_side_um the pitch draw() will use (pitch_nm) for each candidate's widest column
     (its track counts from the packing, _column_tracks: an upper bound, as two groups may share a
-    net); px_um/py_um in the result are the pitch used.
+    net); px_um/py_um in the result are the pitch used. shield (kept in the plan for draw): a
+    track of the dummy net between two pairs' tracks in each channel (see draw).
 
     Spreading (the wiring sets its limits: each column's top-plate wires run in one channel beside
     it, two per pair, so a column should hold few pairs): the quads of the pairs are packed into
@@ -373,7 +378,7 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0, unit_side_um=None):
             raise CapArrayError(f"unit side {unit_side_um} um is not on the {GRID} nm grid")
 
         def pitch(h, k):
-            n_t, n_b = _column_tracks(_columns(items, h, k, odd_first), odd_first)
+            n_t, n_b = _column_tracks(_columns(items, h, k, odd_first), odd_first, shield)
             px, py = pitch_nm(S, n_t, n_b)
             return px / 1000, py / 1000
     h, k = _size(q_total, len(odd_pairs), pitch)
@@ -436,7 +441,7 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0, unit_side_um=None):
             "pairs": pairs, "odd": odd, "centroid_px": centroid,
             "n_ring": n_ring, "n_fill": n_fill, "n_dummy": n_ring + n_fill, "n_active": n_active,
             "px_um": px_um, "py_um": py_um, "pairs_per_column": pairs_per_column,
-            "dummy_net": dummy_net}
+            "dummy_net": dummy_net, "shield": bool(shield)}
 
 
 def show(p):
@@ -466,7 +471,8 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
     bottom plates go down by a Via4 onto vertical Metal4 tracks under the column's plates (one per
     bottom net of the column, and one of the dummy net last); the top plates' Metal4 pads go right
     by a Metal4 stub to vertical Metal3 tracks in the channel between the island and the next
-    column's plate (one per top net of the column; no Metal5 above), a dummy's pad left to the
+    column's plate (one per top net of the column, ordered by _channel_order, with plan["shield"]
+    a track of the dummy net between two pairs' tracks; no Metal5 above), a dummy's pad left to the
     dummy track. Below the array the channel tracks fan out in Metal3 and turn into Metal4 terms
     at TERM_PITCH; every track ends as a term on the bbox bottom (a net leaves by one wire per
     column it has cells in).
@@ -508,6 +514,10 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
     dr.box(unit, L.L_M4, *pad)
 
     # ------------------------------------------------ nets per column
+    pair_of = {}
+    for i, (a, b) in enumerate(plan["pairs"]):
+        for x in (a, b):
+            pair_of.setdefault(by_name[x]["top"], i)
     cols_top, cols_bot = [], []
     for c in range(C):
         tops, bots = {}, []
@@ -520,8 +530,7 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
                 tops[t] = max(tops.get(t, -1), r)
             if b != dummy_net and b not in bots:
                 bots.append(b)
-        # channel tracks: the one reaching least high next to the island (fewest stubs crossing)
-        cols_top.append(sorted(tops, key=lambda n: (tops[n], n)))
+        cols_top.append(_channel_order(tops, pair_of, dummy_net if plan["shield"] else None))
         cols_bot.append(sorted(bots))
     n_t = max(len(x) for x in cols_top)
     n_b = max(len(x) for x in cols_bot) + 1          # + the dummy net's track
@@ -605,7 +614,7 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
         # channel tracks (Metal3), fan-out, Metal4 terms
         for j, net in enumerate(cols_top[c]):
             rtop = max(r for r in range(R) if grid[r][c] not in (RING, FILL)
-                       and by_name[grid[r][c]]["top"] == net)
+                       and (by_name[grid[r][c]]["top"] == net or net == dummy_net))
             ytop = Y[rtop] + tv4[1] + VIA // 2 + ENDCAP
             xt, xT = ox + chan[j], ox + term_x_top[j]
             if abs(xT - xt) < JOG_MIN:
@@ -646,6 +655,11 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
     centroid = {g["name"]: (sum(p[0] for p in cen[g["name"]]) / len(cen[g["name"]]),
                             sum(p[1] for p in cen[g["name"]]) / len(cen[g["name"]]))
                 for g in groups}
+    partner = {}
+    for a, b in plan["pairs"]:
+        ta, tb = by_name[a]["top"], by_name[b]["top"]
+        partner.setdefault(ta, tb)
+        partner.setdefault(tb, ta)
     macro = {"name": name, "cell": top, "bbox": bbox, "terms": terms}
     info = {"px_nm": px, "py_nm": py, "bbox": bbox, "grid": [list(row) for row in grid],
             "centre_nm": (gx, gy), "centroid_nm": centroid,
@@ -654,11 +668,35 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
                        "top_per_column": [len(t) for t in cols_top]},
             "terms_min_nm": term_min, "unit_cell": unit.name, "unit_side_nm": S,
             "n_cells": R * C,
-            "coupling": coupling(wires, sorted({g["top"] for g in groups} - {dummy_net}))}
+            "coupling": coupling(wires, sorted({g["top"] for g in groups} - {dummy_net}),
+                                 partner=partner, quiet=dummy_net)}
     return macro, info
 
 
-def coupling(wires, top_nets, run_window_nm=1000):
+def _channel_order(tops, pair_of, shield_net=None):
+    """Channel tracks left to right (from the island): each mirror pair's two top nets side by
+    side, the one reaching higher first, the next pair turned round ([U1, L1, L2, U2, U3, L3,
+    ...]), pairs in table order: a top net's neighbours are its mirror partner (the other half's
+    node of the same group, at the same potential in a balanced circuit) and the next pair's net
+    of the same side (over the lower or the upper half only), or with shield_net a track of that
+    net between two pairs. Nets of no pair last, by name."""
+    units = {}
+    for n in tops:
+        units.setdefault(pair_of.get(n), []).append(n)
+    out = []
+    for i, key in enumerate(sorted(k for k in units if k is not None)):
+        u = sorted(units[key], key=lambda n: (-tops[n], n))
+        if out and shield_net:
+            out.append(shield_net)
+        out.extend(u if i % 2 == 0 else u[::-1])
+    for n in sorted(units.get(None, [])):
+        if out and shield_net:
+            out.append(shield_net)
+        out.append(n)
+    return out
+
+
+def coupling(wires, top_nets, run_window_nm=1000, partner=None, quiet=None):
     """The wiring's coupling to the top plates, from the drawing's own record `wires`
     (net -> layer -> boxes). Per top net:
       m5_overlap_um2: its Metal3/Metal4 wires under Metal5 of any other net (other groups' and its
@@ -667,6 +705,8 @@ def coupling(wires, top_nets, run_window_nm=1000):
         its own plate's 0.6 um rim: the same in every cell, so in proportion to the count);
       run_um: {layer: {other net: um}}: parallel run of its wires with another net's wires on the
         same layer (Metal3, Metal4) less than run_window_nm apart (edge pairs, projected);
+      run_partner_um / run_dummy_um / run_other_um: that run with its mirror partner's top net /
+        the dummy net (quiet: shields, dummy wires) / all other nets;
       cross_um2: its Metal3/Metal4 wires over/under another net's wire on the other layer.
     """
     import klayout.db as kdb
@@ -707,7 +747,14 @@ def coupling(wires, top_nets, run_window_nm=1000):
         for o in nets:
             if o != n:
                 cross += (m3[n] & m4[o]).area() + (m4[n] & m3[o]).area()
+        mate = (partner or {}).get(n)
+        run_mate = sum(v for d in runs.values() for o, v in d.items() if o == mate)
+        run_quiet = sum(v for d in runs.values() for o, v in d.items() if o == quiet)
+        run_all = sum(v for d in runs.values() for v in d.values())
         out[n] = {"m5_overlap_um2": round((low & other5).area() / 1e6, 4),
+                  "run_partner_um": round(run_mate, 3),
+                  "run_dummy_um": round(run_quiet, 3),
+                  "run_other_um": round(run_all - run_mate - run_quiet, 3),
                   "tm1_over_m5_um2": round((tm1_out & other5).area() / 1e6, 4),
                   "run_um": runs,
                   "run_total_um": round(sum(v for d in runs.values() for v in d.values()), 3),
