@@ -640,8 +640,7 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
     bbox = (bb.left, bb.bottom, bb.right, bb.top)
     if bbox[1] != 0:
         raise CapArrayError(f"internal: the terms do not end on the bbox bottom ({bbox})")
-    xs = sorted(x for _, x, _ in terms)
-    term_min = min((b - a for a, b in zip(xs, xs[1:])), default=None)
+    term_min = min_gap([x for _, x, _ in terms])
     if term_min is not None and term_min < MN_W + MN_SPACE:
         raise CapArrayError(f"internal: terms {term_min} nm apart")
     # centroids from the drawn MIM centres
@@ -671,6 +670,12 @@ def draw(layout, plan, groups, unit_side_um, dummy_net, name="caparray"):
             "coupling": coupling(wires, sorted({g["top"] for g in groups} - {dummy_net}),
                                  partner=partner, quiet=dummy_net)}
     return macro, info
+
+
+def min_gap(xs):
+    """The least distance between two of the values (None for fewer than two)."""
+    xs = sorted(xs)
+    return min((b - a for a, b in zip(xs, xs[1:])), default=None)
 
 
 def _channel_order(tops, pair_of, shield_net=None):

@@ -193,8 +193,9 @@ def test_plan_square_in_um():
     w, h = p["C"] * p["px_um"], p["R"] * p["py_um"]
     assert max(w, h) / min(w, h) <= 1.25
     # the pitch plan() used is the one pitch_nm gives for the widest column's tracks
-    n = 2 * max(p["pairs_per_column"])
-    assert (round(p["px_um"] * 1000), round(p["py_um"] * 1000)) == ca.pitch_nm(3040, n, n + 1)
+    m = max(p["pairs_per_column"])      # pairs; with shields m - 1 dummy tracks between them
+    assert (round(p["px_um"] * 1000), round(p["py_um"] * 1000)) == \
+        ca.pitch_nm(3040, 2 * m + m - 1, 2 * m + 1)
 
 
 def test_plan_refusals():
@@ -242,3 +243,276 @@ def test_rule_checker_catches_planted_faults():
         def move(g):
             g[fr][fc], g[r][c] = g[r][c], ca.FILL
         assert broken(move)
+
+
+# ---------------------------------------------------------------- the drawing
+import prove  # noqa: E402
+
+SIDE = 3.04
+
+
+@pytest.fixture(scope="module")
+def small(tmp_path_factory):
+    return prove.build(tables.SMALL, SIDE, tmp_path_factory.mktemp("caparray_small"))
+
+
+def _boxes(ly, cell, ld, rec=True):
+    import klayout.db as kdb
+    li = ly.find_layer(*ld)
+    if li is None:
+        return []
+    it = cell.begin_shapes_rec(li) if rec else None
+    out = []
+    if rec:
+        while not it.at_end():
+            out.append(it.shape().bbox().transformed(it.trans()))
+            it.next()
+    else:
+        out = [s.bbox() for s in cell.shapes(li).each() if not s.is_text()]
+    return [kdb.Box(b) for b in out]
+
+
+def test_min_gap_is_the_least_in_either_order():
+    assert ca.min_gap([0, 610, 1020]) == 410
+    assert ca.min_gap([1020, 610, 0]) == 410
+    assert ca.min_gap([0, 410, 1020]) == 410
+    assert ca.min_gap([5]) is None
+
+
+def test_macro_follows_the_conventions(small):
+    """Cell name, bbox, terms: vertical Metal4 200 nm wires ending on the bbox bottom, a 50/25
+    label naming the net on each inside the cell, at least 410 nm apart; every net of the table
+    and the dummy net leaves."""
+    import klayout.db as kdb
+    ly, macro, info = small["ly"], small["macro"], small["info"]
+    cell = macro["cell"]
+    assert macro["name"] == cell.name == "caparray"
+    b = cell.bbox()
+    assert macro["bbox"] == (b.left, b.bottom, b.right, b.top) == info["bbox"]
+    m4 = [x for x in _boxes(ly, cell, (50, 0), rec=False) if x.bottom == b.bottom]
+    texts = {}
+    for s in cell.shapes(ly.find_layer(50, 25)).each():
+        if s.is_text():
+            texts.setdefault(s.text.string, []).append(kdb.Point(s.text.x, s.text.y))
+    xs = []
+    for net, x, y in macro["terms"]:
+        assert y == b.bottom
+        w = [m for m in m4 if m.left == x - 100 and m.right == x + 100]
+        assert len(w) == 1 and w[0].height() > w[0].width(), (net, x)
+        assert sum(1 for p in texts.get(net, []) if w[0].contains(p) and b.contains(p)) == 1, net
+        xs.append(x)
+    assert len(m4) == len(macro["terms"])
+    assert sum(len(v) for v in texts.values()) == len(macro["terms"])
+    assert ca.min_gap(xs) >= 410 and info["terms_min_nm"] == ca.min_gap(xs) == 610
+    groups, _ = tables.SMALL
+    want = {g["top"] for g in groups} | {g["bot"] for g in groups} | {"vss"}
+    assert {n for n, _, _ in macro["terms"]} == want
+
+
+def test_one_unit_cell_on_a_regular_grid(small):
+    """Every cell, dummies too, is one instance of one cell holding one MIM S x S; the MIM
+    centres lie on the pitch grid of R x C."""
+    ly, cell, info, p = small["ly"], small["macro"]["cell"], small["info"], small["plan"]
+    insts = list(cell.each_inst())
+    assert len({i.cell_index for i in insts}) == 1 and len(insts) == p["R"] * p["C"]
+    mims = _boxes(ly, cell, (36, 0))
+    S = round(SIDE * 1000)
+    assert len(mims) == p["R"] * p["C"]
+    assert all(m.width() == S and m.height() == S for m in mims)
+    xs = sorted({m.center().x for m in mims})
+    ys = sorted({m.center().y for m in mims})
+    assert len(xs) == p["C"] and len(ys) == p["R"]
+    assert {b - a for a, b in zip(xs, xs[1:])} == {info["px_nm"]}
+    assert {b - a for a, b in zip(ys, ys[1:])} == {info["py_nm"]}
+
+
+def test_drawn_centroids(small):
+    """Centroids from the GDS's MIM shapes and the plan's labels, against info, the plan's
+    offsets and the conventions' tolerances for even groups (1 grid unit in x and y) and in y."""
+    _centroid_check(small, tables.SMALL[0])
+
+
+def _centroid_check(small, groups):
+    ly, cell, info, p = small["ly"], small["macro"]["cell"], small["info"], small["plan"]
+    mims = _boxes(ly, cell, (36, 0))
+    xs = sorted({m.center().x for m in mims})
+    ys = sorted({m.center().y for m in mims})
+    pts = {}
+    for m in mims:
+        c, r = xs.index(m.center().x), ys.index(m.center().y)
+        pts.setdefault(p["grid"][r][c], []).append((m.center().x, m.center().y))
+    allp = [q for v in pts.values() for q in v]
+    gx = sum(q[0] for q in allp) / len(allp)
+    gy = sum(q[1] for q in allp) / len(allp)
+    px = info["px_nm"]
+    tol_odd = (px // 10) // 5 * 5
+    for g in groups:
+        v = pts[g["name"]]
+        cx = sum(q[0] for q in v) / len(v)
+        cy = sum(q[1] for q in v) / len(v)
+        assert info["centroid_nm"][g["name"]] == pytest.approx((cx, cy), abs=1e-6)
+        assert abs(cy - gy) <= 5
+        if g["count"] % 2 == 0:
+            assert abs(cx - gx) <= 5, g["name"]
+        assert cx - gx == pytest.approx(p["centroid_px"][g["name"]][0] * px, abs=1e-6)
+    return tol_odd
+
+
+def test_drawn_centroids_of_the_test_table(tmp_path):
+    """The conventions' test table drawn (no kit run): every odd group within 0.1 px (rounded
+    down to the grid) in x, every group within 1 grid unit in y, even groups in x too. (On the
+    small table the odd groups of 3 and 5 cells are off by 0.17 and 0.3 px: their single cell.)"""
+    b = prove.build(tables.TEST_TABLE, SIDE, tmp_path)
+    tol = _centroid_check(b, tables.TEST_TABLE[0])
+    for g in tables.TEST_TABLE[0]:
+        dx, dy = b["info"]["centroid_offset_nm"][g["name"]]
+        assert abs(dy) <= 5
+        assert abs(dx) <= (tol if g["count"] % 2 else 5), g["name"]
+
+
+def _nets_from_gds(ly, top):
+    """Flat extraction of the harness GDS (Metal3..TopMetal1 with their vias, Metal3 labels):
+    {net: {layer: Region}} from the GDS alone, apart from draw()'s own record."""
+    import klayout.db as kdb
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    lay = {}
+    for name, ld in (("m3", (30, 0)), ("v3", (49, 0)), ("m4", (50, 0)), ("v4", (66, 0)),
+                     ("m5", (67, 0)), ("tv1", (125, 0)), ("tm1", (126, 0)), ("mim", (36, 0))):
+        lay[name] = l2n.make_layer(ly.layer(*ld), name)
+    txt = l2n.make_text_layer(ly.layer(30, 25), "m3t")
+    for a in ("m3", "m4", "m5", "tm1"):
+        l2n.connect(lay[a])
+    for a, v, b in (("m3", "v3", "m4"), ("m4", "v4", "m5"), ("m5", "tv1", "tm1")):
+        l2n.connect(lay[a], lay[v])
+        l2n.connect(lay[v], lay[b])
+    l2n.connect(lay["m3"], txt)
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(top.name)
+    out = {}
+    for net in circ.each_net():
+        if not net.name:
+            continue
+        out[net.name] = {k: l2n.shapes_of_net(net, lay[k], True).merged()
+                         for k in ("m3", "m4", "m5", "tm1")}
+    return out, l2n.layer_by_name("mim")
+
+
+def test_coupling_statement_against_the_gds(small):
+    """The coupling figures of info, recomputed from the GDS (nets by extraction, the harness's
+    tracks cut off at the macro's bottom): Metal5 overlap, TopMetal1 over Metal5, parallel runs.
+    TopMetal1 over Metal5 also against its formula (each cell's tab over its plate's rim:
+    0.6 um x 1.64 um), and the Metal3 runs in the array's rows by a second method (intervals of
+    facing vertical Metal3 boxes)."""
+    import klayout.db as kdb
+    ly = small["ly"]
+    top = ly.cell(small["top"])
+    nets, _ = _nets_from_gds(ly, top)
+    b = small["macro"]["bbox"]
+    clip = kdb.Region(kdb.Box(*b))
+    mims = kdb.Region([x for x in _boxes(ly, small["macro"]["cell"], (36, 0))])
+    coup = small["info"]["coupling"]
+    groups = tables.SMALL[0]
+    assert set(coup) == {g["top"] for g in groups}
+    for n, v in coup.items():
+        other5 = kdb.Region()
+        for o, d in nets.items():
+            if o != n:
+                other5 += d["m5"]
+        low = (nets[n]["m3"] + nets[n]["m4"]) & clip
+        assert v["m5_overlap_um2"] == pytest.approx((low & other5).area() / 1e6, abs=1e-4)
+        assert v["m5_overlap_um2"] == 0.0
+        tm1 = (nets[n]["tm1"] - mims) & other5
+        assert v["tm1_over_m5_um2"] == pytest.approx(tm1.area() / 1e6, abs=1e-4)
+        count = sum(g["count"] for g in groups if g["top"] == n)
+        assert v["tm1_over_m5_um2"] == pytest.approx(count * 0.6 * 1.64, abs=1e-4)
+        for lname, key in (("Metal3", "m3"), ("Metal4", "m4")):
+            mine = (nets[n][key] & clip).merged()
+            for o, d in nets.items():
+                if o == n:
+                    continue
+                ep = mine.separation_check((d[key] & clip).merged(), 1000, False,
+                                           kdb.Metrics.Projection)
+                got = sum(e.first.length() for e in ep.each()) / 1000
+                assert v["run_um"][lname].get(o, 0.0) == pytest.approx(got, abs=1e-3), (n, o)
+    # second method, Metal3 in the rows (above the fan-out): facing vertical boxes < 1 um apart
+    y_cut = min(m.bottom for m in _boxes(ly, small["macro"]["cell"], (67, 0)))
+    rows = kdb.Region(kdb.Box(b[0], y_cut, b[2], b[3]))
+    for n in coup:
+        mine = [x for x in (nets[n]["m3"] & rows).merged().each()]
+        total = 0.0
+        sep = 0.0
+        for o, d in nets.items():
+            if o == n:
+                continue
+            for a in mine:
+                for q in (d["m3"] & rows).merged().each():
+                    ab, qb = a.bbox(), q.bbox()
+                    gap = max(qb.left - ab.right, ab.left - qb.right)
+                    over = min(ab.top, qb.top) - max(ab.bottom, qb.bottom)
+                    if 0 < gap < 1000 and over > 0:
+                        total += over
+        ref = (nets[n]["m3"] & rows).merged()
+        for o, d in nets.items():
+            if o != n:
+                ep = ref.separation_check((d["m3"] & rows).merged(), 1000, False,
+                                          kdb.Metrics.Projection)
+                sep += sum(e.first.length() for e in ep.each())
+        assert total > 0 and total == pytest.approx(sep, rel=1e-6), n
+
+
+@pytest.fixture(scope="module")
+def small_checked(small, tmp_path_factory):
+    d, v = prove.check(small, tmp_path_factory.mktemp("caparray_small_runs"))
+    return d, v
+
+
+def test_small_array_full_drc_deck_clean_and_lvs_match(small_checked):
+    d, v = small_checked
+    assert d["passed"] is True and d["errors_total"] == 0, (d["reason"], d["by_rule"])
+    assert v["passed"] is True and v["match"] is True, v["details"]
+
+
+def test_lvs_sees_a_wrong_reference(small, tmp_path):
+    """The reference netlist garbled two ways (one active cell's top net changed; one dummy
+    line removed): the LVS must fail each."""
+    from oxstep import lvs
+    src = small["cdl"].read_text().splitlines()
+    i = next(k for k, ln in enumerate(src) if ln.startswith("CCXP_"))
+    wrong_net = list(src)
+    wrong_net[i] = wrong_net[i].replace(" xtp ", " ytp ")
+    j = next(k for k, ln in enumerate(src) if ln.startswith("CD_"))
+    one_less = src[:j] + src[j + 1:]
+    for tag, lines in (("net", wrong_net), ("dummy", one_less)):
+        assert lines != src
+        f = tmp_path / f"{tag}.cdl"
+        f.write_text("\n".join(lines) + "\n")
+        res = lvs.run(small["gds"], f, small["top"], tmp_path / tag, small["pins"])
+        assert res["passed"] is False and res["match"] is False, tag
+
+
+def test_drc_and_lvs_see_a_broken_drawing(small, tmp_path):
+    """The drawn GDS broken in a copy: one bottom plate's Via4 removed (LVS must fail), one
+    Metal3 channel track widened into its neighbour's space (DRC must fail)."""
+    import klayout.db as kdb
+    from oxstep import drc, lvs
+    ly = kdb.Layout()
+    ly.read(str(small["gds"]))
+    cell = ly.cell("caparray")
+    v4 = ly.find_layer(66, 0)
+    via = next(s for s in cell.shapes(v4).each())
+    cell.shapes(v4).erase(via)
+    g1 = tmp_path / "no_via.gds"
+    ly.write(str(g1))
+    res = lvs.run(g1, small["cdl"], small["top"], tmp_path / "lvs", small["pins"])
+    assert res["passed"] is False
+    ly = kdb.Layout()
+    ly.read(str(small["gds"]))
+    cell = ly.cell("caparray")
+    m3 = ly.find_layer(30, 0)
+    tr = max((s for s in cell.shapes(m3).each()), key=lambda s: s.bbox().height())
+    b = tr.bbox()
+    cell.shapes(m3).insert(kdb.Box(b.right, b.bottom, b.right + 150, b.top))
+    g2 = tmp_path / "wide.gds"
+    ly.write(str(g2))
+    res = drc.run(g2, small["top"], tmp_path / "drc")
+    assert res["passed"] is False and res["errors_total"] > 0
