@@ -10,6 +10,13 @@ plain data (it names no block):
 
 Grid: row 0 at the bottom, column 0 at the left; grid[r][c] is a group name, RING (the dummy ring:
 row 0, row R-1, column 0, column C-1) or FILL (a spare place inside the ring, also a dummy cell).
+
+The dummy count for a unit side S (um) is plan(groups, mirror, dummy_net, unit_side_um=S)
+["n_dummy"]: with unit_side_um the plan sizes its grid with the pitch draw() will use. Every cell
+is drawn in one orientation (the n half is not mirrored in geometry, only in placement): each
+cell's top-plate contact lies right of its MIM, so a cell and its mirror partner have the same
+surroundings shifted, not mirrored. tests/cases/caparray/prove.py draws a table with the wiring
+the layout engine would add below it and runs the kit's DRC deck and LVS on it.
 """
 from math import ceil, isqrt
 
@@ -338,7 +345,8 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0, unit_side_um=None, shi
     Spare quad positions and middle-row places are fillers; the ring is complete.
 
     Size: over h columns per half and k quad rows that hold the quads (h >= the number of odd
-    pairs; h and k each from their least up to 2 isqrt(q) + 5 more, q quads): among the grids whose longer side (um) is at most ASPECT_MAX (1.25) times the shorter,
+    pairs; h and k each from their least up to 2 isqrt(q) + 5 more, q quads): among the grids
+    whose longer side (um) is at most ASPECT_MAX (1.25) times the shorter,
     the least area, then the fewest fillers, then the fewest columns; if there is none, the
     smallest longer side (the least area times aspect ratio), then the fewest fillers, then the
     fewest columns. The pitch is px_um, py_um, or
@@ -430,7 +438,8 @@ def plan(groups, mirror, dummy_net, px_um=1.0, py_um=1.0, unit_side_um=None, shi
         n = sums.get(g["name"], [0])[0]
         if n != g["count"]:
             raise CapArrayError(f"internal: group {g['name']} placed {n} times, not {g['count']}")
-    centroid = {g["name"]: (sums[g["name"]][1] / g["count"] - cx, sums[g["name"]][2] / g["count"] - cy)
+    centroid = {g["name"]: (sums[g["name"]][1] / g["count"] - cx,
+                            sums[g["name"]][2] / g["count"] - cy)
                 for g in groups}
     n_ring = 2 * C + 2 * R - 4
     n_fill = sums.get(FILL, [0])[0]
@@ -701,7 +710,7 @@ def _channel_order(tops, pair_of, shield_net=None):
     return out
 
 
-def coupling(wires, top_nets, run_window_nm=1000, partner=None, quiet=None):
+def coupling(wires, top_nets, run_window_nm=1000, partner=None, quiet=None, near_window_nm=410):
     """The wiring's coupling to the top plates, from the drawing's own record `wires`
     (net -> layer -> boxes). Per top net:
       m5_overlap_um2: its Metal3/Metal4 wires under Metal5 of any other net (other groups' and its
@@ -711,7 +720,9 @@ def coupling(wires, top_nets, run_window_nm=1000, partner=None, quiet=None):
       run_um: {layer: {other net: um}}: parallel run of its wires with another net's wires on the
         same layer (Metal3, Metal4) less than run_window_nm apart (edge pairs, projected);
       run_partner_um / run_dummy_um / run_other_um: that run with its mirror partner's top net /
-        the dummy net (quiet: shields, dummy wires) / all other nets;
+        the dummy net (quiet: shields, dummy wires) / all other nets; run_other_near_um: the run
+        with all other nets less than near_window_nm apart (a wire next to it with nothing between:
+        at 0.21 um, where the next wire out lies at 0.62 um);
       cross_um2: its Metal3/Metal4 wires over/under another net's wire on the other layer.
     """
     import klayout.db as kdb
@@ -738,6 +749,7 @@ def coupling(wires, top_nets, run_window_nm=1000, partner=None, quiet=None):
         low = (m3[n] + m4[n]).merged()
         tm1_out = reg(n, L.L_TM1) - reg(n, "MIM")
         runs = {}
+        near = 0
         for name, lay in (("Metal3", m3), ("Metal4", m4)):
             per = {}
             for o in nets:
@@ -747,6 +759,10 @@ def coupling(wires, top_nets, run_window_nm=1000, partner=None, quiet=None):
                 length = sum(e.first.length() for e in ep.each())
                 if length:
                     per[o] = round(length / 1000, 3)
+                if o not in (quiet, (partner or {}).get(n)):
+                    ep = lay[n].separation_check(lay[o], near_window_nm, False,
+                                                 kdb.Metrics.Projection)
+                    near += sum(e.first.length() for e in ep.each())
             runs[name] = per
         cross = 0
         for o in nets:
@@ -760,6 +776,7 @@ def coupling(wires, top_nets, run_window_nm=1000, partner=None, quiet=None):
                   "run_partner_um": round(run_mate, 3),
                   "run_dummy_um": round(run_quiet, 3),
                   "run_other_um": round(run_all - run_mate - run_quiet, 3),
+                  "run_other_near_um": round(near / 1000, 3),
                   "tm1_over_m5_um2": round((tm1_out & other5).area() / 1e6, 4),
                   "run_um": runs,
                   "run_total_um": round(sum(v for d in runs.values() for v in d.values()), 3),

@@ -412,6 +412,12 @@ def test_coupling_statement_against_the_gds(small):
     mims = kdb.Region([x for x in _boxes(ly, small["macro"]["cell"], (36, 0))])
     coup = small["info"]["coupling"]
     groups = tables.SMALL[0]
+    partner = {}
+    for a, c in tables.SMALL[1]:
+        ta = next(g["top"] for g in groups if g["name"] == a)
+        tc = next(g["top"] for g in groups if g["name"] == c)
+        partner[ta], partner[tc] = tc, ta
+    near = {}
     assert set(coup) == {g["top"] for g in groups}
     for n, v in coup.items():
         other5 = kdb.Region()
@@ -434,6 +440,11 @@ def test_coupling_statement_against_the_gds(small):
                                            kdb.Metrics.Projection)
                 got = sum(e.first.length() for e in ep.each()) / 1000
                 assert v["run_um"][lname].get(o, 0.0) == pytest.approx(got, abs=1e-3), (n, o)
+                if o not in ("vss", partner[n]):
+                    ep = mine.separation_check((d[key] & clip).merged(), 410, False,
+                                               kdb.Metrics.Projection)
+                    near[n] = near.get(n, 0.0) + sum(e.first.length() for e in ep.each()) / 1000
+        assert v["run_other_near_um"] == pytest.approx(near.get(n, 0.0), abs=1e-3), n
     # second method, Metal3 in the rows (above the fan-out): facing vertical boxes < 1 um apart
     y_cut = min(m.bottom for m in _boxes(ly, small["macro"]["cell"], (67, 0)))
     rows = kdb.Region(kdb.Box(b[0], y_cut, b[2], b[3]))

@@ -114,13 +114,14 @@ def main(argv):
                "size_um": [(x2 - x1) / 1000, (y2 - y1) / 1000], "terms": len(b["macro"]["terms"]),
                "terms_min_nm": info["terms_min_nm"], "tracks": info["tracks"],
                "draw_s": round(b["draw_s"], 2),
-               "drc": {k: d[k] for k in ("passed", "reason", "errors_total", "by_rule", "runtime_s")},
+               "drc": {k: d[k] for k in ("passed", "reason", "errors_total", "by_rule",
+                                         "runtime_s")},
                "lvs": {"passed": v["passed"], "match": v["match"], "runtime_s": v["runtime_s"],
                        "error": v["details"].get("error")},
                "centroid_offset_nm": info["centroid_offset_nm"], "coupling": info["coupling"]}
     (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     if key == "TEST_TABLE":
-        L.render_png(b["gds"], "caparray", REPO / "build" / "caparray.png", 1200)
+        L.render_png(b["gds"], "caparray", REPO / "build" / "caparray.png", 1000)
     print(json.dumps({k: summary[k] for k in ("R", "C", "px_nm", "py_nm", "size_um", "terms_min_nm",
                                               "drc", "lvs")}, indent=1))
     return 0 if d["passed"] and v["passed"] else 1
