@@ -12,7 +12,7 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 OX = $(PYTHON) -m oxstep
 LVS_OPTS = $(if $(LVS_NETLIST),--lvs-netlist $(abspath $(LVS_NETLIST))) $(if $(LVS_GDS),--lvs-gds $(abspath $(LVS_GDS)))
-STEPS = netlist sim layout drc guardring lvs pex pexsim check
+STEPS = netlist sim layout drc guardring capgate lvs pex pexsim check
 # pytest workers: one per core (pytest-xdist); each test file stays on one worker
 TEST_WORKERS ?= $(JOBS)
 NOW = date +%s

@@ -9,6 +9,7 @@ STEPS = {
     "layout": ("oxstep.layout", {}),
     "drc": ("oxstep.drc", {}),
     "guardring": ("oxstep.guardring", {}),
+    "capgate": ("oxstep.capgate", {}),
     "lvs": ("oxstep.lvs", {}),
     "pex": ("oxstep.pex", {}),
     "pexsim": ("oxstep.bench", {"source": "extracted"}),

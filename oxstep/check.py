@@ -285,6 +285,30 @@ def judge_guardring(d):
     return True, "guard ring: closed, contacted, every device inside, on its net"
 
 
+CAPGATE_ITEMS = ("inventory", "centroid", "dummy_ring", "neighbourhood", "mirror")
+
+
+def judge_capgate(d):
+    """capgate.json (the capacitor-array rule, specification L2): its pass field exactly true and
+    every item of the rule judged and ok."""
+    if not isinstance(d, dict):
+        return False, "capgate.json is not a mapping"
+    items = d.get("items")
+    if not isinstance(items, dict):
+        return False, "capgate.json: no items"
+    bad = []
+    for k in CAPGATE_ITEMS:
+        it = items.get(k)
+        if not isinstance(it, dict) or it.get("ok") is not True:
+            note = it.get("note") if isinstance(it, dict) else "missing"
+            bad.append(f"{k}: {note}")
+    if bad:
+        return False, "capacitor array: " + "; ".join(bad)
+    if d.get("pass") is not True:
+        return False, f"capgate.json: its own verdict is pass={d.get('pass')!r}"
+    return True, "capacitor array: unit cells as the table, common centroid, dummy ring, mirrored"
+
+
 def result_figures(data, block, source, corner):
     """The figures mapping of one result file's data; CheckError if it names another
     block/source/corner or lacks a figures mapping."""
@@ -505,6 +529,7 @@ def evaluate(block, datasheet, results, gates, corners, sources=SOURCES, form=No
             rep["notes"].setdefault(s, {})[c] = data["notes"]
     rep["stretch"] = evaluate_stretch(datasheet, rep["figures"], problems)
     judges = {"drc": judge_drc, "lvs": judge_lvs, "pex": judge_pex, "guardring": judge_guardring}
+    judges["capgate"] = judge_capgate
     for name in [g for g in GATE_FILES if g in gates or g in BASE_GATES]:
         judge_fn = judges[name]
         if figures_only:
@@ -560,6 +585,9 @@ def load_datasheet(path):
 
 GATE_FILES = {"drc": "drc/drc.json", "lvs": "lvs/lvs.json", "pex": "pex/pex.json",
               "guardring": "guardring/guardring.json"}
+# capgate (specification L2): for a block whose block.yaml has cap_array; read like guardring
+# (block, top cell, the GDS's SHA-256)
+GATE_FILES["capgate"] = "capgate/capgate.json"
 # the gates of every block; guardring only for a block whose block.yaml names a guard_ring net
 BASE_GATES = ("drc", "lvs", "pex")
 
@@ -576,7 +604,8 @@ def block_gates(block, blocks_dir=None):
     uses = data.get("uses") or []
     if not isinstance(uses, list) or not all(isinstance(b, str) for b in uses):
         raise CheckError(f"{block}/block.yaml: uses is not a list of blocks")
-    return BASE_GATES + (("guardring",) if data.get("guard_ring") is not None else ()), uses
+    gates = BASE_GATES + (("guardring",) if data.get("guard_ring") is not None else ())
+    return gates + (("capgate",) if data.get("cap_array") is not None else ()), uses
 
 
 def own_files(bdir, block):
@@ -625,11 +654,11 @@ def read_gate(name, block, build_dir=None):
     wants = {"drc": {"gds_sha256": gds},
              "lvs": {"gds_sha256": gds, "netlist_sha256": (kit.sha256_or_none(files["cdl"]), "CDL netlist")},
              "pex": {"gds_sha256": gds},
-             "guardring": {"gds_sha256": gds}}[name]
+             "guardring": {"gds_sha256": gds}, "capgate": {"gds_sha256": gds}}[name]
     why = identity_problem(d, block, wants)
     if why:
         raise CheckError(f"{rel} refused: it {why}")
-    if name in ("drc", "guardring") and d.get("top") != block:
+    if name in ("drc", "guardring", "capgate") and d.get("top") != block:
         raise CheckError(f"{rel} refused: it judged top cell {d.get('top')!r}, expected {block!r}")
     if name == "guardring":
         try:

@@ -141,7 +141,8 @@ def all_blocks(root=None):
     return sorted(p.name for p in root.iterdir() if (p / "block.yaml").is_file())
 
 
-ANALOG_STEPS = ("netlist", "sim", "layout", "drc", "guardring", "lvs", "pex", "pexsim", "check")
+ANALOG_STEPS = ("netlist", "sim", "layout", "drc", "guardring", "capgate", "lvs", "pex", "pexsim",
+                "check")
 RTL_STEPS = ("rtl", "cosim", "check")
 SCHEMATIC_STEPS = ("netlist", "sim", "check")
 

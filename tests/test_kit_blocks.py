@@ -30,8 +30,8 @@ def test_block_steps(tmp_path, fields, want):
 
 
 def test_block_steps_values():
-    assert kit.ANALOG_STEPS == ("netlist", "sim", "layout", "drc", "guardring", "lvs", "pex",
-                                "pexsim", "check")
+    assert kit.ANALOG_STEPS == ("netlist", "sim", "layout", "drc", "guardring", "capgate", "lvs",
+                                "pex", "pexsim", "check")
     assert kit.SCHEMATIC_STEPS == ("netlist", "sim", "check")
     assert kit.RTL_STEPS == ("rtl", "cosim", "check")
 

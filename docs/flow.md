@@ -13,6 +13,7 @@ Outputs go to `build/<block>/` (ignored by git).
 | layout | `blocks/<b>/layout.py` on `oxstep.layout` | sizing's device list | `build/<b>/<b>.gds`, `blocks/<b>/<b>_layout.png` |
 | drc | `oxstep.drc` | GDS | `build/<b>/drc/`, verdict `build/<b>/drc/drc.json` |
 | guardring | `oxstep.guardring` | GDS, block.yaml `guard_ring: <net>` | `build/<b>/guardring/guardring.json` (items ring, closed, contacts, devices_inside, connected); a block without `guard_ring` gets no report and the check judges no such gate (specification L3) |
+| capgate | `oxstep.capgate` | GDS, block.yaml `cap_array: {cell, dummy_net}`, `cap_array()` of sizing.py (the group table) | `build/<b>/capgate/capgate.json` (items inventory, centroid, dummy_ring, neighbourhood, mirror); a block without `cap_array` gets no report and the check judges no such gate (specification L2) |
 | lvs | `oxstep.lvs` | GDS, CDL (`LVS_GDS`, `LVS_NETLIST`: other files, verdict in `build/<b>/override/lvs/`) | `build/<b>/lvs/`, verdict `build/<b>/lvs/lvs.json` |
 | pex | `oxstep.pex` | GDS, `op_bias()` of sizing.py | `build/<b>/pex/<b>_pex.spice` (`.subckt <b>` with the declared pin order), `build/<b>/pex/pex.json` |
 | pexsim | `oxstep.bench` | extracted netlist, benches | `build/<b>/results/extracted/<corner>.json` |
@@ -30,7 +31,7 @@ serves two steps (`step(block, part="rtl"|"cosim")`, also as `step_rtl` and `ste
 Reports name what they judged: `drc.json` {block, top, gds_sha256, override}, `lvs.json` {block,
 top, gds_sha256, netlist_sha256, override}, `pex.json` {block, gds_sha256, netlist_sha256}, and
 each result file's `run.netlist_sha256` (and `run.uses`: the netlist of each used block with its
-SHA-256), `guardring.json` {block, top, gds_sha256}. The check (and the unmet list) refuses a report or result
+SHA-256), `guardring.json` {block, top, gds_sha256}, `capgate.json` {block, top, gds_sha256}. The check (and the unmet list) refuses a report or result
 of another block, of an override run, or of files that differ from the block's own under
 `build/<b>/`. `drc.json` and `lvs.json` carry `passed`, `pex.json` carries `pass` and `route` (the
 extraction that ran; a C-only route fails the gate, L6 asking for R and C).

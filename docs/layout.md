@@ -81,6 +81,31 @@ judges `build/<b>/<b>.gds` when block.yaml has `guard_ring: <net>` and writes
 `build/<b>/guardring/guardring.json` `{block, top, gds, gds_sha256, vss_net, pass, items,
 ring_shape, ...}`; without `guard_ring` it judges nothing, writes no report and returns 0.
 
+## Capacitor-array rule (`oxstep/capgate.py`)
+
+`capgate.judge(gds, top, expected, cell="caparray")` reads the GDS with klayout.db, finds the
+array cell placed under `top`, flattens a copy and judges it against `expected` (plain data:
+`{unit_side_um, groups: [{name, count, top, bot}], mirror: [(p, n)], dummy_net}`). Each MIM is a
+unit cell; its top plate (the MIM through Vmim, TopMetal1 and the metal stack) and its bottom
+plate (the Metal5 under it) are traced with LayoutToNetlist to the nets named by the array's
+Metal4 labels (50/25); a cell's group is the table's (top, bottom) pair, a dummy has both plates
+on dummy_net. Five items, each `{ok, note}`: `inventory` (every MIM a rectangle with w and l within
+5 nm of the unit side, every cell of a group or a dummy, each group's count the table's, every
+label on Metal4, the array placed once), `centroid` (each group's mean MIM centre against the
+centre of the grid: 1 grid unit of 5 nm in x and y for an even count; for an odd count 1 in y and
+floor(0.1 px / 5 nm) in x; the note lists every group's offset in grid units, `largest_offset`
+names the largest in x and in y), `dummy_ring` (a full grid at one pitch, each MIM centre within
+10 nm of its place, every ring place a dummy), `neighbourhood` (every active cell has a unit cell
+at each of its 8 neighbouring places) and `mirror` (each p group's cells the mirror images of its
+n partner's about the grid's vertical axis, within 10 nm, one to one). No array cell, an array
+without MIM, a missing or unreadable GDS or a garbled table: every item not judged, pass false.
+`step(block)` judges `build/<b>/<b>.gds` when block.yaml has `cap_array: {cell, dummy_net}`
+against `blocks/<b>/sizing.py` `cap_array()` and writes `build/<b>/capgate/capgate.json`
+`{block, top, cell, gds, gds_sha256, expected, expected_source, grid, counts, centroids,
+largest_offset, pass, items, ...}`; without `cap_array` it judges nothing and returns 0. The
+figure check refuses a report of another block, top cell or GDS (SHA-256). Tests:
+`tests/test_capgate.py` on arrays drawn by `tests/cases/capgate/arrays.py`.
+
 ## DRC (`oxstep/drc.py`)
 
     python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=<gds> \
