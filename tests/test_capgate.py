@@ -3,9 +3,10 @@ drawer (tests/cases/capgate/arrays.py, the kit's cmim PCell, the array conventio
 terminals): the conventions' test table (246 cells per half) on 26 x 25 places and a small table
 (4 and 5 cells per half) on 10 x 9 places pass every item; planted cases each fail the item they
 plant (and only it where the plan lets the others pass), with the centroid limits just past and
-just inside on each side; the step and the check's gate. Generated GDS files go to tmp folders.
-The centroid offsets the rule reports are compared with the tests' own computation from the plan
-(arrays.centres)."""
+just inside on each side; arrays placed and drawn by oxstep.caparray (the conventions' test table
+and B3's own table pass; planted plans and GDS edits); the step and the check's gate. Generated
+GDS files go to tmp folders. The centroid offsets the rule reports are compared with the tests'
+own computation from the plan (arrays.centres) and with caparray.draw's own record."""
 import copy
 import hashlib
 import json
@@ -603,3 +604,252 @@ def test_check_judges_no_capgate_for_a_block_without_cap_array(tmp_path, monkeyp
     tree, blocks = _iref_tree(tmp_path, monkeypatch, cap_array=False)
     rep = _run_check(tree, blocks)
     assert "capgate" not in rep["gates"] and rep["pass"] is True, rep["problems"]
+
+
+# ---------------------------------------------------------------- arrays of oxstep.caparray
+# The product's placement and drawing (caparray.plan, caparray.draw) of the conventions' test
+# table (tests/cases/caparray/tables.py TEST_TABLE) and of B3's own table (blocks/biquad/sizing.py
+# cap_array()), placed once in a top cell `capblk`; planted cases change the plan's grid (a test
+# input handed to draw) or edit the written GDS (unit instances moved, removed or swapped for a
+# unit of another MIM size). Where a planted dummy has active neighbours, those fail the
+# neighbourhood item too: the expected items are computed from the plan.
+
+CA_SIDE = 3.04
+
+
+def _ca_table():
+    from cases.caparray import tables
+    groups, mirror = tables.TEST_TABLE
+    return {"unit_side_um": CA_SIDE, "groups": groups, "mirror": [list(m) for m in mirror],
+            "dummy_net": "vss"}
+
+
+def _ca_draw(gds, table, edit_plan=None):
+    """caparray.plan + draw of table (edit_plan(plan) changes the plan first), the array placed
+    once in `capblk`, written without PCell context; returns (plan, info)."""
+    from oxstep import caparray, layout
+    pya = layout._kit_db()
+    p = caparray.plan(table["groups"], table["mirror"], table["dummy_net"],
+                      unit_side_um=table["unit_side_um"])
+    if edit_plan:
+        edit_plan(p)
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    macro, info = caparray.draw(ly, p, table["groups"], table["unit_side_um"], table["dummy_net"])
+    top = ly.create_cell(arrays.TOP)
+    top.insert(pya.CellInstArray(macro["cell"].cell_index(), pya.Trans(7000, 9000)))
+    opts = pya.SaveLayoutOptions()
+    opts.write_context_info = False
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(gds), opts)
+    return p, info
+
+
+@pytest.fixture(scope="module")
+def ca(tmp_path_factory):
+    table = _ca_table()
+    gds = tmp_path_factory.mktemp("caparray") / "good.gds"
+    p, info = _ca_draw(gds, table)
+    return {"table": table, "plan": p, "info": info, "gds": gds}
+
+
+def _ca_kind(p, c, r):
+    g = p["grid"][r][c]
+    return "dummy" if g.startswith("*") else g
+
+
+def _ca_active_neighbours(p, c, r):
+    return [(c + a, r + b) for a in (-1, 0, 1) for b in (-1, 0, 1) if (a, b) != (0, 0)
+            and 0 <= c + a < p["C"] and 0 <= r + b < p["R"] and _ca_kind(p, c + a, r + b) != "dummy"]
+
+
+def _ca_edit(ca, out, fn):
+    """A copy of the good GDS with fn(layout, array cell, {place: unit instance}) applied."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(ca["gds"]))
+    arr = ly.cell("caparray")
+    unit = ly.cell(ca["info"]["unit_cell"])
+    insts = [i for i in arr.each_inst() if i.cell_index == unit.cell_index()]
+    xs = [i.trans.disp.x for i in insts]
+    ys = [i.trans.disp.y for i in insts]
+    px, py = ca["info"]["px_nm"], ca["info"]["py_nm"]
+    places = {(round((i.trans.disp.x - min(xs)) / px), round((i.trans.disp.y - min(ys)) / py)): i
+              for i in insts}
+    assert len(places) == ca["plan"]["R"] * ca["plan"]["C"]
+    fn(ly, arr, places)
+    ly.write(str(out))
+    return out
+
+
+def _ca_judge(gds, table):
+    return capgate.judge(gds, arrays.TOP, table)
+
+
+def test_caparray_drawing_of_the_test_table_passes(ca):
+    rep = _ca_judge(ca["gds"], ca["table"])
+    assert _failing(rep) == [], rep["items"]
+    p, info = ca["plan"], ca["info"]
+    assert rep["grid"]["columns"] == p["C"] and rep["grid"]["rows"] == p["R"]
+    assert rep["grid"]["pitch_x_nm"] == info["px_nm"] and rep["grid"]["pitch_y_nm"] == info["py_nm"]
+    assert rep["counts"]["dummy"] == p["n_dummy"]
+    # the drawing's own centroid offsets (from its placement, not read back) agree
+    for g, (dx, dy) in info["centroid_offset_nm"].items():
+        assert rep["centroids"][g]["dx_units"] == pytest.approx(dx / 5, abs=1e-3), g
+        assert rep["centroids"][g]["dy_units"] == pytest.approx(dy / 5, abs=1e-3), g
+        px_dx, px_dy = p["centroid_px"][g]
+        assert dx == pytest.approx(px_dx * info["px_nm"]) and dy == pytest.approx(px_dy * info["py_nm"])
+
+
+def test_caparray_drawing_of_b3s_own_table_passes(tmp_path):
+    """B3's table as blocks/biquad/sizing.py cap_array() gives it now, placed and drawn by
+    oxstep.caparray (the array alone: the block's assembly is not judged here)."""
+    table = kit.load_block_module("biquad", "sizing").cap_array()
+    _ca_draw(tmp_path / "b3.gds", table)
+    rep = _ca_judge(tmp_path / "b3.gds", table)
+    assert _failing(rep) == [], rep["items"]
+
+
+def _ca_one_pitch_move(p, table):
+    """(G, partner, ((c, r), (c2, r2)), axis): an even p group's cell (c, r) in the left half and
+    a filler place (c2, r2) there, count(G) pitches away along one axis, whose mirror places hold
+    G's partner and a filler."""
+    C, R, grid = p["C"], p["R"], p["grid"]
+    counts = {g["name"]: g["count"] for g in table["groups"]}
+    for a, b in table["mirror"]:
+        n = counts[a]
+        if n % 2:
+            continue
+        for r in range(R):
+            for c in range(C // 2):
+                if grid[r][c] != a or grid[r][C - 1 - c] != b:
+                    continue
+                for (dc, dr), axis in (((0, n), "y"), ((0, -n), "y"), ((n, 0), "x"), ((-n, 0), "x")):
+                    c2, r2 = c + dc, r + dr
+                    if 0 < c2 < C // 2 and 0 < r2 < R - 1 and grid[r2][c2] == "*fill" \
+                            and grid[r2][C - 1 - c2] == "*fill":
+                        return a, b, ((c, r), (c2, r2)), axis
+    return None
+
+
+def test_caparray_plan_with_one_group_pair_one_pitch_off_fails_centroid_only(tmp_path, ca):
+    move = _ca_one_pitch_move(ca["plan"], ca["table"])
+    assert move is not None, "no such move in the plan"
+    g, partner, ((c, r), (c2, r2)), axis = move
+    C = ca["plan"]["C"]
+
+    def edit(p):
+        grid = p["grid"]
+        grid[r][c], grid[r2][c2] = "*fill", g
+        grid[r][C - 1 - c], grid[r2][C - 1 - c2] = "*fill", partner
+    _p, info = _ca_draw(tmp_path / "pitch.gds", ca["table"], edit)
+    rep = _ca_judge(tmp_path / "pitch.gds", ca["table"])
+    assert _failing(rep) == ["centroid"], rep["items"]
+    assert _bad_groups(rep) == sorted([g, partner])
+    n = next(x["count"] for x in ca["table"]["groups"] if x["name"] == g)
+    if axis == "y":
+        step = (r2 - r) / n * info["py_nm"] / 5
+        assert abs(r2 - r) == n
+        assert rep["centroids"][g]["dy_units"] == rep["centroids"][partner]["dy_units"] == step
+    else:
+        step = (c2 - c) / n * info["px_nm"] / 5
+        assert abs(c2 - c) == n
+        assert rep["centroids"][g]["dx_units"] == step
+        assert rep["centroids"][partner]["dx_units"] == -step
+    for k, (dx, dy) in info["centroid_offset_nm"].items():
+        assert rep["centroids"][k]["dx_units"] == pytest.approx(dx / 5, abs=1e-3), k
+        assert rep["centroids"][k]["dy_units"] == pytest.approx(dy / 5, abs=1e-3), k
+
+
+def test_caparray_plan_with_n_cells_of_two_pairs_traded_fails_mirror_only(tmp_path, ca):
+    """The n cells of a CAP quad and a CFP quad trade places: each group stays point-symmetric,
+    CAN and CFN are no longer CAP's and CFP's mirror images."""
+    p0 = ca["plan"]
+    C, R = p0["C"], p0["R"]
+
+    def quad(a):
+        return next((c, r) for r in range(1, R - 1) for c in range(1, C // 2)
+                    if r != R // 2 and p0["grid"][r][c] == a
+                    and p0["grid"][R - 1 - r][C - 1 - c] == a)
+    qa, qf = quad("CAP"), quad("CFP")
+
+    def edit(p):
+        grid = p["grid"]
+        for (c, r), (d, s) in (((C - 1 - qa[0], qa[1]), (C - 1 - qf[0], qf[1])),
+                               ((qa[0], R - 1 - qa[1]), (qf[0], R - 1 - qf[1]))):
+            assert grid[r][c] == "CAN" and grid[s][d] == "CFN"
+            grid[r][c], grid[s][d] = "CFN", "CAN"
+    _ca_draw(tmp_path / "mirror.gds", ca["table"], edit)
+    rep = _ca_judge(tmp_path / "mirror.gds", ca["table"])
+    assert _failing(rep) == ["mirror"], rep["items"]
+
+
+def _ca_ring_places(p):
+    C, R = p["C"], p["R"]
+    return {"bottom": (C // 2, 0), "top": (C // 2, R - 1), "left": (0, R // 2 - 3),
+            "right": (C - 1, R // 2 + 3)}
+
+
+@pytest.mark.parametrize("side", ["bottom", "left", "top", "right"])
+def test_caparray_drawing_with_one_dummy_missing_fails_dummy_ring(tmp_path, ca, side):
+    c, r = _ca_ring_places(ca["plan"])[side]
+    assert _ca_kind(ca["plan"], c, r) == "dummy"
+    gds = _ca_edit(ca, tmp_path / "miss.gds", lambda ly, arr, pl: pl[(c, r)].delete())
+    rep = _ca_judge(gds, ca["table"])
+    want = ["dummy_ring"] + (["neighbourhood"] if _ca_active_neighbours(ca["plan"], c, r) else [])
+    assert _failing(rep) == want, rep["items"]
+    assert f"1 ring place(s) without a cell: [{(c, r)}]" in rep["items"]["dummy_ring"]["note"]
+
+
+@pytest.mark.parametrize("delta,ok", [(10, False), (5, True), (-10, False), (-5, True)])
+def test_caparray_drawing_with_a_dummy_of_another_size(tmp_path, ca, delta, ok):
+    """The ring's middle-bottom dummy's MIM drawn delta nm wider (a copy of the unit cell with its
+    own copy of the cmim cell, the MIM box edited)."""
+    c, r = _ca_ring_places(ca["plan"])["bottom"]
+
+    def resize(ly, arr, pl):
+        import klayout.db as kdb
+        inst = pl[(c, r)]
+        unit = ly.cell(inst.cell_index)
+        unit2 = ly.cell(ly.add_cell(unit.name + "_other"))
+        unit2.copy_tree(unit)
+        mim = ly.find_layer(*capgate.MIM)
+        for ci in list(unit2.called_cells()):
+            cell = ly.cell(ci)
+            if cell.shapes(mim).size():
+                boxes = [s.bbox() for s in cell.shapes(mim).each()]
+                cell.shapes(mim).clear()
+                for b in boxes:
+                    cell.shapes(mim).insert(kdb.Box(b.left, b.bottom, b.right + delta, b.top))
+        inst.cell_index = unit2.cell_index()
+    gds = _ca_edit(ca, tmp_path / "size.gds", resize)
+    rep = _ca_judge(gds, ca["table"])
+    if ok:
+        assert _failing(rep) == [], rep["items"]
+        return
+    want = ["inventory"] + (["neighbourhood"] if _ca_active_neighbours(ca["plan"], c, r) else [])
+    assert _failing(rep) == want, rep["items"]
+    assert f"place {(c, r)} {3040 + delta} x 3040 nm" in rep["items"]["inventory"]["note"]
+
+
+@pytest.mark.parametrize("axis", ["dx", "dy"])
+@pytest.mark.parametrize("nm,ok", [(6, False), (-6, False), (5, True), (-5, True)])
+def test_caparray_drawing_with_a_group_moved_just_past_and_just_inside(tmp_path, ca, axis, nm, ok):
+    """Every unit instance of CAP (28 cells) moved by nm in x or y (their pads stay on the wires
+    they land on)."""
+    import klayout.db as kdb
+    places = [(c, r) for r in range(ca["plan"]["R"]) for c in range(ca["plan"]["C"])
+              if ca["plan"]["grid"][r][c] == "CAP"]
+    assert len(places) == 28
+
+    def move(ly, arr, pl):
+        for pl_ in places:
+            t = pl[pl_].trans
+            pl[pl_].trans = kdb.Trans(t.disp.x + (nm if axis == "dx" else 0),
+                                      t.disp.y + (nm if axis == "dy" else 0))
+    gds = _ca_edit(ca, tmp_path / "move.gds", move)
+    rep = _ca_judge(gds, ca["table"])
+    assert _failing(rep) == ([] if ok else ["centroid"]), rep["items"]
+    assert _bad_groups(rep) == ([] if ok else ["CAP"])
+    assert rep["centroids"]["CAP"][f"{axis}_units"] == nm / 5
+    assert rep["counts"]["CAP"] == 28      # the moved cells still on their nets

@@ -104,7 +104,8 @@ against `blocks/<b>/sizing.py` `cap_array()` and writes `build/<b>/capgate/capga
 `{block, top, cell, gds, gds_sha256, expected, expected_source, grid, counts, centroids,
 largest_offset, pass, items, ...}`; without `cap_array` it judges nothing and returns 0. The
 figure check refuses a report of another block, top cell or GDS (SHA-256). Tests:
-`tests/test_capgate.py` on arrays drawn by `tests/cases/capgate/arrays.py`.
+`tests/test_capgate.py` on arrays drawn by `tests/cases/capgate/arrays.py` and by
+`oxstep.caparray` (plan and draw, with planted plans and GDS edits).
 
 ## DRC (`oxstep/drc.py`)
 
