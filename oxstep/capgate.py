@@ -40,7 +40,9 @@ PLACE_TOL_NM (2 grid units) only decides which place a cell is at; where cells l
 unit is the centroid item's judgement. pass is True only when every item is True. A missing or
 unreadable GDS, a missing top cell, no array cell under it, an array without MIM or a garbled
 table gives a report with `error`, every item not judged and pass False. The report names the top
-cell, the array cell, the GDS path and its SHA-256, and the expected table with its source.
+cell, the array cell, the GDS path and its SHA-256, and the expected table with its source;
+`library_cells` lists cells that klayout drew again on reading from a PCell library registered in
+the judging process (then judged on the library's shapes, not the file's; none in the flow's step).
 
 step(block): with block.yaml `cap_array: {cell: <name>, dummy_net: <net>}` it judges
 build/<block>/<block>.gds (top cell <block>) against blocks/<block>/sizing.py cap_array() and
@@ -236,6 +238,9 @@ def judge(gds_path, top, expected, cell="caparray", source=None):
         ly.read(str(gds))
     except Exception as e:  # klayout raises RuntimeError subclasses on a bad file
         return fail_all(f"{gds.name} does not read: {e}")
+    # cells klayout drew again on reading from a PCell library registered in this process (their
+    # shapes are the library's, not the file's); none in the flow's step, which registers none
+    rep["library_cells"] = sorted(c.name for c in ly.each_cell() if c.is_library_cell())
     tcell = ly.cell(top)
     if tcell is None:
         return fail_all(f"{gds.name} has no cell {top}")

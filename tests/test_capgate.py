@@ -95,6 +95,7 @@ def test_conventions_array_passes_every_item(tmp_path, conv):
     assert _failing(rep) == [], rep["items"]
     assert rep["pass"] is True and "error" not in rep
     assert rep["top"] == arrays.TOP and rep["cell"] == "caparray" and rep["placements"] == 1
+    assert rep["library_cells"] == []       # read from the file's shapes (no PCell context)
     assert rep["gds_sha256"] == hashlib.sha256(info["gds"].read_bytes()).hexdigest()
     assert rep["expected"] == capgate.read_table(conv["table"])
     # counts: the table's, and the dummies of the plan (ring 98 + fillers)
