@@ -106,6 +106,19 @@ BOTTOM_TIE_H = 870         # room for that strip: 190 gap + 260 Metal1 + 20 Acti
 CAP_PITCH_EXTRA = 3600  # beyond the MIM width, see _cap_cell
 MIN_CAP_SIDE = 1700
 NET_CLASSES = ("clock",)
+# macros (build(macros=...)): the gap between macros in their row and between the NWell (or the
+# upper channel) and their bottom edge; terms at least MIN_TERM_PITCH apart (M4.a + M4.b)
+MACRO_GAP = 2000
+MIN_TERM_PITCH = 410
+# Ant.b on a pin's track (_antenna_bridges): the estimated Metal3 ratio (track area over the gate
+# area it reaches) above which the track is cut and joined by a Metal4 bridge: 0.6 of Ant.b's 200,
+# leaving 80 to Metal1, Metal2 and Metal4 (the OTA's clock tracks, estimated at up to 112, pass
+# the full deck without a bridge; B3's sel4 at 175 and sign at 181 did not); the cut's width, the
+# bridge's half length and its clearance to vertical Metal4 wires
+ANT_BRIDGE_RATIO = 120.0
+BRIDGE_GAP = 400
+BRIDGE_HALF = BRIDGE_GAP // 2 + 290
+BRIDGE_CLEAR = 500
 # rppd (kit DRC deck: Rppd.a min. GatPoly width 0.50, Rppd.e min. SalBlock length 0.50 um)
 MIN_RES_W = 500
 MIN_RES_L = 500
@@ -236,9 +249,22 @@ def all_nets(devices):
 
 # ---------------------------------------------------------------- the drawing
 class _Drawer:
-    def __init__(self, layout):
+    """Shapes into cells of one Layout. Cells this drawing makes are named with `prefix`: its
+    dev_* cells always, a PCell variant cell when the Layout did not hold it before (`before`: the
+    cell indices present when the drawing began; KLayout keeps one variant cell per PCell and
+    parameter set, so a variant that is already there is the same cell, shared)."""
+
+    def __init__(self, layout, prefix=""):
         self.ly = layout
         self._li = {}
+        self.prefix = prefix
+        self.before = {c.cell_index() for c in layout.each_cell()}
+
+    def new_cell(self, name):
+        name = self.prefix + name
+        if self.ly.has_cell(name):
+            raise LayoutError(f"cell {name} is in the layout already (another name prefix?)")
+        return self.ly.create_cell(name)
 
     def li(self, ld):
         if ld not in self._li:
@@ -265,10 +291,19 @@ class _Drawer:
         self.cbox(cell, hi, x, y, PAD)
 
 
-def _pcell(layout, name, params):
-    cell = layout.create_cell(name, "SG13_dev", params)
+def _pcell(dr, name, params):
+    cell = dr.ly.create_cell(name, "SG13_dev", params)
     if cell is None:
         raise LayoutError(f"the kit's SG13_dev library did not give a {name} PCell")
+    if dr.prefix and cell.cell_index() not in dr.before and not cell.name.startswith(dr.prefix):
+        # KLayout names a new variant <pcell>$<k> unique among the names present, so the one
+        # made next may take a name that is free again: the prefixed name is made unique here
+        base = new = dr.prefix + cell.name
+        k = 0
+        while dr.ly.has_cell(new):
+            k += 1
+            new = f"{base}${k}"
+        dr.ly.rename_cell(cell.cell_index(), new)
     return cell
 
 
@@ -306,8 +341,8 @@ def _mos_cell(dr, spec):
     ly = dr.ly
     ng = int(spec.get("ng", 1))
     w, l = nm(spec["w_um"]), nm(spec["l_um"])
-    pc = _pcell(ly, spec["kind"], {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "ng": str(ng)})
-    cell = ly.create_cell(f"dev_{spec['name']}")
+    pc = _pcell(dr, spec["kind"], {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "ng": str(ng)})
+    cell = dr.new_cell(f"dev_{spec['name']}")
     cell.insert(_DB.CellInstArray(pc.cell_index(), _DB.Trans()))
 
     act = _shapes(ly, pc, L_ACTIV)
@@ -390,8 +425,8 @@ def _cap_cell(dr, spec):
     Terminal points are Metal4 pads at y = -300 (below the MIM), taken down in Metal4."""
     ly = dr.ly
     w, l = nm(spec["w_um"]), nm(spec["l_um"])
-    pc = _pcell(ly, "cmim", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u"})
-    cell = ly.create_cell(f"dev_{spec['name']}")
+    pc = _pcell(dr, "cmim", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u"})
+    cell = dr.new_cell(f"dev_{spec['name']}")
     cell.insert(_DB.CellInstArray(pc.cell_index(), _DB.Trans()))
     mim = _shapes(ly, pc, (36, 0))
     if not mim or mim[0][:2] != (0, 0) or mim[0][2] != w or mim[0][3] != l:
@@ -436,7 +471,7 @@ def _res_cell(dr, spec):
     ly = dr.ly
     w, l = nm(spec["w_um"]), nm(spec["l_um"])
     bends = int(spec.get("bends", 0))
-    pc = _pcell(ly, "rppd", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "b": str(bends)})
+    pc = _pcell(dr, "rppd", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "b": str(bends)})
     m1 = _shapes(ly, pc, L_M1)
     body = _shapes(ly, pc, L_POLYRES)
     if len(m1) != 2 or not body:
@@ -444,7 +479,7 @@ def _res_cell(dr, spec):
                           f"{len(body)} PolyRes shapes")
     if body[0][:3] != (0, 0, w) and bends == 0:
         raise LayoutError(f"{spec['name']}: unexpected rppd PCell body {body}")
-    cell = ly.create_cell(f"dev_{spec['name']}")
+    cell = dr.new_cell(f"dev_{spec['name']}")
     t = _DB.Trans(_DB.Trans.R90 if bends % 2 == 0 else _DB.Trans.M0, 0, 0)
     cell.insert(_DB.CellInstArray(pc.cell_index(), t))
     plus, minus = sorted(m1, key=lambda b: (b[1], b[0]))   # PLUS: the lower left one
@@ -681,8 +716,154 @@ def _pack_channel(spans, clocks, supply, pairs, shielded, row_below, near=()):
     return ({n: total - 1 - k for n, k in pos.items()}, total, [total - 1 - k for k in shields])
 
 
-def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
+def check_macros(macros, layout):
+    """A macro: {"name", "cell": a pya.Cell of `layout`, "bbox": (x1, y1, x2, y2) nm in the cell's
+    coordinates, holding all of the cell, "terms": [(net, x, y), ...]} with every term on the
+    bottom edge (y = y1), its Metal4 (200 nm wide, x +- 100) there in the cell, inside the bbox
+    by that half width and at least MIN_TERM_PITCH from the next term. Refuses anything else."""
+    names = set()
+    for m in macros:
+        for key in ("name", "cell", "bbox", "terms"):
+            if key not in m:
+                raise LayoutError(f"macro {m.get('name', m)!r} has no {key}")
+        name = m["name"]
+        if name in names:
+            raise LayoutError(f"macro name {name} twice")
+        names.add(name)
+        cell = m["cell"]
+        if layout.cell(cell.cell_index()) is None or \
+                layout.cell(cell.cell_index()).name != cell.name:
+            raise LayoutError(f"macro {name}: its cell is not in the layout")
+        x1, y1, x2, y2 = m["bbox"]
+        if any(v % GRID for v in (x1, y1, x2, y2)) or x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"macro {name}: bbox {m['bbox']} is empty or off the grid")
+        b = cell.bbox()
+        if b.empty() or b.left < x1 or b.bottom < y1 or b.right > x2 or b.top > y2:
+            raise LayoutError(f"macro {name}: cell {cell.name} ({b}) is not inside its bbox "
+                              f"{m['bbox']}")
+        if not m["terms"]:
+            raise LayoutError(f"macro {name} has no terms")
+        m4 = None
+        li = layout.find_layer(*L_M4)
+        if li is not None:
+            m4 = _DB.Region(cell.begin_shapes_rec(li))
+        xs = []
+        for t in m["terms"]:
+            if len(t) != 3 or not isinstance(t[0], str) or not t[0]:
+                raise LayoutError(f"macro {name}: term {t!r} is not (net, x, y)")
+            net, x, y = t
+            if y != y1:
+                raise LayoutError(f"macro {name}: term {net} at y {y} is not on its bottom edge {y1}")
+            if x % GRID or x - WIRE // 2 < x1 or x + WIRE // 2 > x2:
+                raise LayoutError(f"macro {name}: term {net} at x {x} off the grid or not inside "
+                                  f"the bbox")
+            foot = _DB.Region(_DB.Box(x - WIRE // 2, y1, x + WIRE // 2, y1 + WIRE))
+            if m4 is None or not (foot - m4).is_empty():
+                raise LayoutError(f"macro {name}: no Metal4 wire of term {net} at x {x} on the "
+                                  f"bottom edge")
+            xs.append(x)
+        xs.sort()
+        for a, c in zip(xs, xs[1:]):
+            if c - a < MIN_TERM_PITCH:
+                raise LayoutError(f"macro {name}: terms at x {a} and {c} are closer than "
+                                  f"{MIN_TERM_PITCH} nm")
+
+
+def block_macro(layout, cell, info, take, name, clear=1500, pitch=800, drop=1500):
+    """A block drawn by build() (its top `cell` in `layout`, its `info`) wrapped for another
+    block's top row: a cell `name` holding it, where each pin in `take` has its Metal3 track
+    carried on past the block's bounding box (a pin at the left end of its track to the left, one
+    at the right end, a clock, to the right; the nearest column `clear` out, the next `pitch`
+    further) to a Via3 and a Metal4 wire straight down to the wrapper's bottom edge, `drop` below
+    the block. Returns (cell, bbox, {pin: (x, y)}): the wrapper, its bbox and each term's point
+    on the bottom edge, in the wrapper's coordinates (the block at its own origin). The pins not
+    in `take` are not brought out."""
+    pya = _kit_db()
+    if layout.has_cell(name):
+        raise LayoutError(f"cell {name} is in the layout already")
+    x1, y1, x2, y2 = (round(v * 1000) for v in info["bbox_um"])
+    missing = [p for p in take if p not in info["pins"]]
+    if missing:
+        raise LayoutError(f"{cell.name} has no pins {missing}")
+    xc = (x1 + x2) / 2
+    side = {p: ("L" if info["pins"][p][0] * 1000 < xc else "R") for p in take}
+    w = layout.create_cell(name)
+    w.insert(pya.CellInstArray(cell.cell_index(), pya.Trans()))
+    dr = _Drawer(layout)
+    yb = y1 - drop
+    pos = {}
+    for s in ("L", "R"):
+        # the nearest column for the pin nearest the bottom: the columns never cross a track
+        # carried out further (each track ends at its own column)
+        ps = sorted((p for p in take if side[p] == s), key=lambda p: info["pins"][p][1])
+        for k, p in enumerate(ps):
+            px, py = (round(v * 1000) for v in info["pins"][p])
+            if s == "L":
+                x = x1 - clear - k * pitch
+                dr.box(w, L_M3, x - VIA // 2 - 50, py - TRACK // 2, px, py + TRACK // 2)
+            else:
+                x = x2 + clear + k * pitch
+                dr.box(w, L_M3, px, py - TRACK // 2, x + VIA // 2 + 50, py + TRACK // 2)
+            dr.cbox(w, L_V3, x, py, VIA)
+            dr.box(w, L_M4, x - WIRE // 2, yb, x + WIRE // 2, py + VIA // 2 + 50)
+            pos[p] = (x, yb)
+    b = w.bbox()
+    return w, (b.left, b.bottom, b.right, b.top), pos
+
+
+def _antenna_bridges(devices, macros, pins, pin_x, pin_ch, lower, upper, lspan, uspan, taken,
+                     vdd, vss):
+    """{net: (channel, x)}: where a pin's track is cut and joined by a Metal4 bridge. The kit's
+    antenna deck sums, layer by layer, the metal of a net as it is joined up to that layer, over
+    its gates' area; a net with no diffusion in the block (an input: MOS gates only, no source,
+    drain, resistor or macro term) is held to Ant.b (200). A pin at the block's edge gives its
+    track a stretch from the pin to the first terminal that carries no gate; cut there and
+    joined in Metal4, that stretch is no part of the gates' net at the Metal3 step, and at the
+    Metal4 step only the Metal4 counts. A pin's track gets the bridge when its Metal3 area over
+    the gate area it reaches in that channel is above ANT_BRIDGE_RATIO, at the first x next to
+    its first terminal that keeps the bridge BRIDGE_CLEAR from every vertical Metal4 wire
+    (`taken`: capacitor and macro drops, jumpers); none when the stretch has no room for it."""
+    diff = {vdd, vss}
+    gate = {}
+    for d in devices:
+        n = d["nets"]
+        if d["kind"] in ("nmos", "pmos"):
+            diff.update((n["s"], n["d"]))
+            key = (n["g"], "L" if d["kind"] == "nmos" else "U")
+            gate[key] = gate.get(key, 0.0) + d["w_um"] * d["l_um"]
+        elif d["kind"] == "rppd":
+            diff.update((n["a"], n["b"]))
+    diff.update(t[0] for m in macros for t in m["terms"])
+    out = {}
+    for p in pins:
+        ch = pin_ch[p]
+        g = gate.get((p, ch), 0.0)
+        if p in diff or g <= 0:
+            continue
+        a, b = (lspan if ch == "L" else uspan)[p]
+        if (b - a) * TRACK / 1e6 / g <= ANT_BRIDGE_RATIO:
+            continue
+        xs = [x for x in (lower if ch == "L" else upper)[p] if x != pin_x[p]]
+        left = pin_x[p] - a < b - pin_x[p]          # the pin at the track's left end
+        step = -200 if left else 200
+        xc = snap(min(xs) - 200 - BRIDGE_HALF) if left else snap(max(xs) + 200 + BRIDGE_HALF)
+        while (xc - BRIDGE_HALF - 145 >= a + 600) if left else (xc + BRIDGE_HALF + 145 <= b - 600):
+            if all(abs(t - xc) >= BRIDGE_HALF + BRIDGE_CLEAR for t in taken):
+                out[p] = (ch, xc)
+                break
+            xc += step
+    return out
+
+
+def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False, layout=None, prefix="",
+          macros=()):
     """Draw the block. Returns (layout, top_cell, info) with info: bbox_um, tracks, rows.
+
+    layout: a pya.Layout (dbu 1 nm) to draw into, else a new one; prefix: the start of the name of
+    every cell this drawing makes but the top cell (see _Drawer), so that a block drawn by this
+    engine can be drawn into another block's Layout and placed there (block_macro) with the same
+    drawing as on its own. macros: cells of that Layout placed in the top row (see check_macros);
+    their terms are taken down to their nets' tracks, and their nets count as the devices' nets.
 
     guard_ring: one closed substrate tie ring (Activ, pSD, Cont, Metal1 as in _tie) around
     everything drawn, RING_GAP outside the block's bounding box, its Metal1 joined to the vss tie
@@ -690,19 +871,30 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
     outer box (Activ) and widths. The pins' Metal3 tracks lie inside it and are reached over it."""
     pya = _kit_db()
     check_devices(devices, vdd=vdd, vss=vss)
-    nets = all_nets(devices)
+    macros = list(macros)
+    if macros and layout is None:
+        raise LayoutError("macros are cells of a Layout: pass that Layout (layout=)")
+    check_macros(macros, layout)
+    nets = all_nets(devices) | {t[0] for m in macros for t in m["terms"]}
     for p in pins:
         if p not in nets:
-            raise LayoutError(f"pin {p} is on no device")
+            raise LayoutError(f"pin {p} is on no device or macro")
     kinds = {d["kind"] for d in devices}
     for s, k in ((vss, "nmos"), (vdd, "pmos"), (vss, "rppd")):
         if k in kinds and s not in pins:
             what = "the rppd substrate" if k == "rppd" else f"the {k} bulk"
             raise LayoutError(f"supply {s} ({what}) is not a pin")
 
-    ly = pya.Layout()
-    ly.dbu = 0.001
-    dr = _Drawer(ly)
+    if layout is None:
+        ly = pya.Layout()
+        ly.dbu = 0.001
+    else:
+        ly = layout
+        if abs(ly.dbu - 0.001) > 1e-12:
+            raise LayoutError(f"the layout's dbu is {ly.dbu} um, this engine draws in 1 nm")
+        if ly.has_cell(top):
+            raise LayoutError(f"cell {top} is in the layout already")
+    dr = _Drawer(ly, prefix)
     topc = ly.create_cell(top)
 
     nspecs = [d for d in devices if d["kind"] == "nmos"]
@@ -760,7 +952,13 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
         d._x = xc - x1
         d._m = m
         xc += (x2 - x1) + 1800
-    x_right = max(x_right, xc - 1800)
+    # macros to the right of the capacitors, in list order
+    xm = xc + (MACRO_GAP - 1800 if crow else 0)
+    mac_x = []
+    for m in macros:
+        mac_x.append(xm - m["bbox"][0])
+        xm += m["bbox"][2] - m["bbox"][0] + MACRO_GAP
+    x_right = max(x_right, xc - 1800, xm - MACRO_GAP)
     cap_pts = []
     for d, m in crow:
         for role in ("bot", "top"):
@@ -769,11 +967,17 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
             ch = "U" if net in upper else ("L" if net in lower else "U")
             (upper if ch == "U" else lower).setdefault(net, []).append(x)
             cap_pts.append((ch, net, x, d, role))
+    mac_pts = []                   # (channel, net, x) of each macro term
+    for m, dx in zip(macros, mac_x):
+        for net, tx, _ty in m["terms"]:
+            ch = "U" if net in upper else ("L" if net in lower else "U")
+            (upper if ch == "U" else lower).setdefault(net, []).append(dx + tx)
+            mac_pts.append((ch, net, dx + tx))
 
     # ---- jumpers (Metal4) for nets in both channels: inside the overlap of the net's two spans
     # where possible, clear of every other Metal4 wire (capacitor drops and other jumpers)
     both = sorted(set(lower) & set(upper))
-    taken = [x for _c, _n, x, _d, _r in cap_pts]
+    taken = [x for _c, _n, x, _d, _r in cap_pts] + [x for _c, _n, x in mac_pts]
     x_jump = {}
     for net in both:
         a = max(min(lower[net]), min(upper[net]))
@@ -803,6 +1007,8 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
     for p, ch in pin_ch.items():
         sp = lspan if ch == "L" else uspan
         sp[p] = (x_left, sp[p][1]) if p not in clocks else (sp[p][0], x_pin_r)
+    bridges = _antenna_bridges(devices, macros, pins, pin_x, pin_ch, lower, upper, lspan, uspan,
+                               taken, vdd, vss)
     pairs = net_pairs(devices, exclude={vdd, vss})
     # a list with net classes gets shielded channels (see _pack_channel)
     shielded = bool(classes)
@@ -892,6 +1098,23 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
         dr.box(topc, L_M4, x - WIRE // 2, yt, x + WIRE // 2, ytop)
         dr.via(topc, L_V3, L_M3, L_M4, x, yt)
 
+    # ---- macros above the NWell, each term taken straight down in Metal4 (a 200 nm wire with
+    # its Via3 at its lower end: 5 nm side enclosure, 50 nm end cap, so terms 410 nm apart pass)
+    y_mac = nw_top + MACRO_GAP     # the macros' bottom edge
+    mac_info = []
+    for m, dx in zip(macros, mac_x):
+        t = pya.Trans(pya.Trans.R0, dx, y_mac - m["bbox"][1])
+        topc.insert(pya.CellInstArray(m["cell"].cell_index(), t))
+        x1, y1, x2, y2 = m["bbox"]
+        mac_info.append({"name": m["name"], "cell": m["cell"].name,
+                         "bbox_um": [(x1 + dx) / 1000, y_mac / 1000, (x2 + dx) / 1000,
+                                     (y2 - y1 + y_mac) / 1000],
+                         "terms": [[net, (tx + dx) / 1000, y_mac / 1000] for net, tx, _ in m["terms"]]})
+    for ch, net, x in mac_pts:
+        yt = (uy_of if ch == "U" else ly_of)[net]
+        dr.box(topc, L_M4, x - WIRE // 2, yt - VIA // 2 - 50, x + WIRE // 2, y_mac)
+        dr.cbox(topc, L_V3, x, yt, VIA)
+
     # ---- jumpers
     for net, x in x_jump.items():
         dr.box(topc, L_M4, x - WIRE // 2, ly_of[net], x + WIRE // 2, uy_of[net])
@@ -899,9 +1122,20 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
         dr.via(topc, L_V3, L_M3, L_M4, x, uy_of[net])
 
     # ---- tracks
-    for chan_span, y_of in ((lspan, ly_of), (uspan, uy_of)):
+    for ch, chan_span, y_of in (("L", lspan, ly_of), ("U", uspan, uy_of)):
         for net, (a, b) in chan_span.items():
-            dr.box(topc, L_M3, snap(a), y_of[net] - TRACK // 2, snap(b), y_of[net] + TRACK // 2)
+            y = y_of[net]
+            xc = bridges.get(net, (None, None))[1] if bridges.get(net, (None,))[0] == ch else None
+            if xc is None:
+                dr.box(topc, L_M3, snap(a), y - TRACK // 2, snap(b), y + TRACK // 2)
+                continue
+            # the track cut at xc and joined by a Metal4 bridge (see _antenna_bridges)
+            h = BRIDGE_GAP // 2
+            dr.box(topc, L_M3, snap(a), y - TRACK // 2, xc - h, y + TRACK // 2)
+            dr.box(topc, L_M3, xc + h, y - TRACK // 2, snap(b), y + TRACK // 2)
+            for xv in (xc - h - 145, xc + h + 145):
+                dr.cbox(topc, L_V3, xv, y, VIA)
+            dr.box(topc, L_M4, xc - BRIDGE_HALF, y - WIRE // 2, xc + BRIDGE_HALF, y + WIRE // 2)
     for chan_span, sup, ys in ((lspan, vss, lshield_y), (uspan, vdd, ushield_y)):
         for y in ys:
             a, b = chan_span[sup]
@@ -940,13 +1174,17 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False):
         "pins": {p: [pin_x[p] / 1000, (ly_of if pin_ch[p] == "L" else uy_of)[p] / 1000]
                  for p in pins},
         "jumpers_x_um": {net: x / 1000 for net, x in x_jump.items()},
+        "antenna_bridges": {net: {"channel": "lower" if ch == "L" else "upper", "x_um": x / 1000}
+                            for net, (ch, x) in sorted(bridges.items())},
         "net_classes": {n: classes[n] for n in sorted(classes)},
         "net_pairs": [list(p) for p in pairs],
         "channel_pairs": {"lower": [list(p) for p in lpairs], "upper": [list(p) for p in upairs]},
         "rows": {"nmos": [d.spec["name"] for d, _ in nrow if d.kind == "nmos"],
                  "pmos": [d.spec["name"] for d, _ in prow],
                  "cmim": [d.spec["name"] for d, _ in crow],
-                 "rppd": [d.spec["name"] for d, _ in nrow if d.kind == "rppd"]},
+                 "rppd": [d.spec["name"] for d, _ in nrow if d.kind == "rppd"],
+                 "macros": [m["name"] for m in macros]},
+        "macros": mac_info,
     }
     if ring is not None:
         info["guard_ring"] = ring
