@@ -181,6 +181,15 @@ def _kit_db():
     return pya
 
 
+def new_layout():
+    """An empty pya.Layout in this engine's unit (1 nm), with the kit's PCells loaded: the Layout
+    a block with macros is drawn into (build(layout=...))."""
+    pya = _kit_db()
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    return ly
+
+
 # ---------------------------------------------------------------- device list checks
 def check_devices(devices, vdd="vdd", vss="vss"):
     names = set()

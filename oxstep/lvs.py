@@ -19,9 +19,23 @@ The deck pairs top-level pins by name, so two swapped ports in the reference net
 line would pass; the port-order check compares that line with the block's declared pin order
 (blocks/<block>/block.yaml `pins:`).
 
+A block that places another laid-out block (its CDL calls `X... <subckt>` of a block in block.yaml
+`uses`) is compared hierarchically: the reference netlist is the block's CDL followed by the CDL
+subcircuit of each block it calls, and of each block those call (build/<used>/<used>.cdl, as the
+used block's netlist step wrote it; a missing one fails), written to the report folder as
+<block>_lvs.cdl; each used subcircuit's `.subckt` line must list its block.yaml pins in order. The
+deck's alignment pairs the layout cell of that name with the subcircuit (a layout cell no
+subcircuit names is flattened into its parent), so the used block is extracted and compared like
+every other device, never as a black box. A used block's pin that the layout leaves open (its net
+reaches nothing outside the used cell, so the extracted cell has no pin there) is a reference pin
+without a layout partner; it is accepted only when, at every call of that subcircuit in the
+reference, the pin's net reaches nothing else (no device, no other subcircuit pin, no pin of the
+caller): details 'open_subcircuit_pins'. Any other unpaired pin is a problem.
+
 step(block, lvs_netlist=None, lvs_gds=None): LVS of build/<block>/<block>.gds against
-build/<block>/<block>.cdl; writes build/<block>/lvs/lvs.json {block, top, gds, gds_sha256, netlist,
-netlist_sha256, match, port_order_ok, details} and returns 0 only if both pass. With other files
+build/<block>/<block>.cdl (with the used blocks' subcircuits, above); writes
+build/<block>/lvs/lvs.json {block, top, gds, gds_sha256, netlist, netlist_sha256, used_netlists,
+match, port_order_ok, details} and returns 0 only if both pass. With other files
 (lvs_gds, lvs_netlist: `make lvs BLOCK=<b> LVS_GDS=... LVS_NETLIST=...`) the report goes to
 build/<block>/override/lvs/lvs.json and the block's own verdict is left as it was.
 """
@@ -158,6 +172,7 @@ def read_verdict(log, lvsdb, top):
     if len(tops) != 1:
         raise LvsError(f"cross-reference does not pair the top cell {top} exactly once")
     problems, prop_errors, prop_devices, unpaired = [], [], [], {"layout": [], "reference": []}
+    open_pins = []
     unpaired_devs = []   # (circuit, layout circuit, reference circuit, layout / reference device or None)
     for cp in pairs:
         a, b = cp.first(), cp.second()
@@ -183,6 +198,10 @@ def read_verdict(log, lvsdb, top):
                                 f"{_status(np_.status())}")
         for pp in xref.each_pin_pair(cp):
             pa, pb = pp.first(), pp.second()
+            if pa is None and pb is not None and b is not None and b.name.lower() != top.lower() \
+                    and open_in_every_call(ref, b, pb):
+                open_pins.append(f"{b.name}:{pb.name()}")
+                continue
             if pa is None or pb is None:   # KLayout marks a pin on a dangling net as Match
                 problems.append(f"{cname}: unpaired pin {pa.name() if pa else '-'} / "
                                 f"{pb.name() if pb else '-'}")
@@ -233,6 +252,7 @@ def read_verdict(log, lvsdb, top):
     details["property_errors"] = prop_errors[:50]
     details["property_error_devices"] = prop_devices[:50]
     details["unpaired_pins"] = {k: sorted(v) for k, v in unpaired.items()}
+    details["open_subcircuit_pins"] = sorted(open_pins)
     details["joined_pins"] = joined_pins(lay, top)
     xref_match = not problems and not prop_errors
     details["xref_verdict"] = "match" if xref_match else "mismatch"
@@ -240,6 +260,24 @@ def read_verdict(log, lvsdb, top):
         details["disagreement"] = "log and cross-reference disagree"
     match = log_match and xref_match and not black and "black_box" not in details
     return match, details
+
+
+def open_in_every_call(ref, circuit, pin):
+    """True when `circuit` (of the reference netlist `ref`) is called at least once and at every
+    call the net on `pin` reaches nothing else: no device terminal, no pin of the caller, and no
+    subcircuit pin but this one."""
+    calls = 0
+    for c in ref.each_circuit():
+        for sc in c.each_subcircuit():
+            if sc.circuit_ref().name != circuit.name:
+                continue
+            calls += 1
+            net = sc.net_for_pin(pin.id())
+            if net is None:
+                continue                  # the call leaves it unconnected
+            if net.terminal_count() != 0 or net.pin_count() != 0 or net.subcircuit_pin_count() != 1:
+                return False
+    return calls > 0
 
 
 def joined_pins(netlist, top):
@@ -388,6 +426,69 @@ def report_dir(block, override):
     return out / "override" / "lvs" if override else out / "lvs"
 
 
+def _calls_and_defs(text):
+    """({called subckt}, {defined subckt}) of a CDL text, lower case: an X line's last token
+    that is no parameter, and each .subckt line's name."""
+    calls, defs = set(), set()
+    for ln in spice.join_continuations(text):
+        toks = ln.split()
+        if not toks:
+            continue
+        if toks[0].lower() == ".subckt" and len(toks) >= 2:
+            defs.add(toks[1].lower())
+        elif toks[0][:1].upper() == "X":
+            plain = [t for t in toks[1:] if "=" not in t]
+            if plain:
+                calls.add(plain[-1].lower())
+    return calls, defs
+
+
+def used_blocks(block, _seen=None):
+    """{subckt (lower case): (block, subckt, pins)} of the blocks that `block` uses (block.yaml
+    `uses`, and theirs in turn) and that have a subcircuit."""
+    seen = _seen if _seen is not None else set()
+    out = {}
+    for b in kit.block_yaml(block).get("uses") or []:
+        if b in seen:
+            continue
+        seen.add(b)
+        info = kit.block_yaml(b)
+        if info.get("subckt"):
+            out[info["subckt"].lower()] = (b, info["subckt"], list(info["pins"]))
+        out.update(used_blocks(b, seen))
+    return out
+
+
+def compose_netlist(block, netlist, dest):
+    """The reference netlist of a block that calls other laid-out blocks: `netlist` followed by
+    build/<b>/<b>.cdl of each used block it calls and does not define, and of each block those
+    call, written to dest. Returns [{block, netlist, netlist_sha256, port_order_ok, port_order}]
+    (empty when it calls none; dest is then a copy of netlist). LvsError when a called used
+    block's CDL is missing."""
+    text = Path(netlist).read_text()
+    uses = used_blocks(block)
+    pieces, used = [text], []
+    calls, defs = _calls_and_defs(text)
+    todo = sorted(c for c in calls - defs if c in uses)
+    while todo:
+        sub = todo.pop(0)
+        b, name, pins = uses[sub]
+        f = kit.block_build(b) / f"{b}.cdl"
+        if not f.is_file():
+            raise LvsError(f"{block} calls {name}: no {f} (run the netlist step of {b})")
+        t = f.read_text()
+        ok, msg = port_order(f, name, pins)
+        used.append({"block": b, "netlist": str(f), "netlist_sha256": kit.sha256(f),
+                     "port_order_ok": ok, "port_order": msg})
+        pieces.append(t)
+        c2, d2 = _calls_and_defs(t)
+        defs |= d2 | {sub}
+        todo = sorted(set(todo) | {c for c in c2 - defs if c in uses})
+    Path(dest).parent.mkdir(parents=True, exist_ok=True)
+    Path(dest).write_text("".join(p if p.endswith("\n") else p + "\n" for p in pieces))
+    return used
+
+
 def step(block, lvs_netlist=None, lvs_gds=None, **opts):
     out = kit.block_build(block)
     override = bool(lvs_netlist or lvs_gds)
@@ -399,8 +500,29 @@ def step(block, lvs_netlist=None, lvs_gds=None, **opts):
     except (LvsError, OSError) as e:
         print(f"LVS {block}: FAIL: {e}", file=sys.stderr)
         return 1
-    res = run(gds, netlist, block, lvs_out / "run", pins)
+    ref = lvs_out / f"{block}_lvs.cdl"
+    used, compose_error = [], None
+    try:
+        if not netlist.is_file():
+            raise LvsError(f"no input {netlist}")
+        used = compose_netlist(block, netlist, ref)
+    except (LvsError, kit.KitError, OSError) as e:
+        compose_error = str(e)
+        ref.unlink(missing_ok=True)
+    if compose_error is None:
+        res = run(gds, ref, block, lvs_out / "run", pins)
+    else:                          # no reference netlist: the deck is not run
+        res = {"gds": str(gds), "netlist": str(netlist), "top": block,
+               "deck": "ihp-sg13g2 klayout run_lvs.py --run_mode=deep", "match": False,
+               "port_order_ok": port_order(netlist, block, pins)[0], "runtime_s": None,
+               "passed": False, "details": {"error": compose_error}}
     res.update(identity(block, block, gds, netlist, override))
+    res["reference_netlist"] = str(ref) if compose_error is None else None
+    res["used_netlists"] = used
+    bad_used = [u for u in used if not u["port_order_ok"]]
+    if bad_used:
+        res["details"]["used_port_order"] = [f"{u['block']}: {u['port_order']}" for u in bad_used]
+        res["passed"] = False
     lvs_out.mkdir(parents=True, exist_ok=True)
     (lvs_out / "lvs.json").write_text(json.dumps(res, indent=1) + "\n")
     where = f" (other files; verdict in {lvs_out}, the block's own verdict untouched)" if override else ""
@@ -409,7 +531,7 @@ def step(block, lvs_netlist=None, lvs_gds=None, **opts):
         return 0
     print(f"LVS {block}: FAIL: match={res['match']} port_order_ok={res['port_order_ok']}{where}",
           file=sys.stderr)
-    for k in ("error", "port_order", "black_box", "disagreement"):
+    for k in ("error", "port_order", "used_port_order", "black_box", "disagreement"):
         if k in res["details"]:
             print(f"  {k}: {res['details'][k]}", file=sys.stderr)
     for p in res["details"].get("property_errors", [])[:10] + res["details"].get("problems", [])[:10]:
