@@ -740,8 +740,7 @@ def check_macros(macros, layout):
             raise LayoutError(f"macro name {name} twice")
         names.add(name)
         cell = m["cell"]
-        if layout.cell(cell.cell_index()) is None or \
-                layout.cell(cell.cell_index()).name != cell.name:
+        if cell.layout() is not layout:
             raise LayoutError(f"macro {name}: its cell is not in the layout")
         x1, y1, x2, y2 = m["bbox"]
         if any(v % GRID for v in (x1, y1, x2, y2)) or x2 <= x1 or y2 <= y1:
@@ -1116,6 +1115,7 @@ def build(devices, pins, top, vdd="vdd", vss="vss", guard_ring=False, layout=Non
         topc.insert(pya.CellInstArray(m["cell"].cell_index(), t))
         x1, y1, x2, y2 = m["bbox"]
         mac_info.append({"name": m["name"], "cell": m["cell"].name,
+                         "origin_um": [dx / 1000, (y_mac - m["bbox"][1]) / 1000],
                          "bbox_um": [(x1 + dx) / 1000, y_mac / 1000, (x2 + dx) / 1000,
                                      (y2 - y1 + y_mac) / 1000],
                          "terms": [[net, (tx + dx) / 1000, y_mac / 1000] for net, tx, _ in m["terms"]]})
