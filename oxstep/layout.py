@@ -15,7 +15,8 @@ Floor plan (bottom to top):
     upper channel                       horizontal Metal3 tracks
     PMOS row (one NWell)                mirrored in y: gate straps face down
     ntap strip (vdd)                    NWell ties
-    capacitor row                       cap_cmim, plates taken down in Metal4
+    top row                             cap_cmim, plates taken down in Metal4; then the macros,
+                                        left to right, their terms taken down in Metal4
 
 Every MOS terminal (source strap, drain strap, gate strap) is taken by a vertical Metal2 wire from
 its own x position to its net's track in the channel next to its row; the capacitor plates come
@@ -23,7 +24,8 @@ down in Metal4 (which nothing else uses except the jumpers). A net with a track 
 joined by a Metal4 jumper inside its span, clear of the other Metal4 wires. A PMOS finger taller
 than 18 um adds a second NWell tie strip under the PMOS row (latch-up rule LU.a). Because every vertical of a row lies inside its own
 device's x range and the two rows' verticals end in different channels, no two wires of different
-nets meet by construction (tests/test_layout.py runs the full DRC deck and LVS on four lists). Pins are Metal3 labels on the text datatype (30/25) with a pin
+nets meet by construction (tests/test_layout.py runs the full DRC deck and LVS on four lists,
+tests/test_layout_macros.py on lists with macros and with a bridge). Pins are Metal3 labels on the text datatype (30/25) with a pin
 box (30/2) at the left end of their net's track; a clock net's pin at the right end, beside its
 switches (its gates are small: the antenna rule Ant.b bounds the length of its track).
 
@@ -45,6 +47,25 @@ the row, and a switch's three wires are drawn further apart (SW_SRC_OFFSET, SW_G
 coupling of its source and drain wires is a capacitor across the open switch. A list without net
 classes is packed without shields (pairs adjacent). In every row the devices' gate sides lie on the
 channel edge, so that the wires of a short device do not run side by side across the row.
+
+Macros (build(macros=[...], layout=...)): cells of the same Layout placed in the top row after the
+capacitors, MACRO_GAP apart and MACRO_GAP above the NWell; a macro is {"name", "cell", "bbox",
+"terms": [(net, x, y)]} with each term a 200 nm Metal4 wire ending on its bottom edge
+(check_macros). Each term is taken straight down in Metal4 to its net's Metal3 track (upper
+channel unless the net has only a lower track) with a Via3 at the wire's lower end; a net met only
+on macros gets a track like any other, and the jumpers keep JUMPER_CLEAR from the drops. A block
+drawn by this engine becomes a macro by block_macro(): drawn into the same Layout under a cell-name
+prefix (build(layout=..., prefix=...): its dev_* and new PCell variant cells carry the prefix, its
+top cell keeps its name, the drawing is that of the block on its own), then wrapped in a cell where
+each pin taken has its track carried past the block's bounding box (a left pin to the left, a
+clock pin, at the right end of its track, to the right) to a Via3 and a Metal4 wire down to the
+wrapper's bottom edge.
+
+Antenna (Ant.b: the kit's deck sums each layer's metal of a net, joined up to that layer, over its
+gate area; at most 200 on a net without diffusion): a pin on a net of MOS gates only (an input)
+whose track's Metal3 over the gate area it reaches in its channel is above ANT_BRIDGE_RATIO has its
+track cut between the pin and its first terminal and joined there by a short Metal4 bridge
+(_antenna_bridges): the pin's stretch is then no part of the gates' net at the Metal3 step.
 
 build(..., guard_ring=True) closes one substrate tie ring (Activ, pSD, Cont, Metal1, as the tie
 strips) around everything drawn, RING_GAP outside the block's bounding box; its Metal1 is joined to
