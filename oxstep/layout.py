@@ -322,6 +322,10 @@ class _Drawer:
 
 
 def _pcell(dr, name, params):
+    """The kit's PCell variant `name` with params in dr's Layout (a _Drawer: its prefix applies;
+    a plain Layout: no prefix)."""
+    if not isinstance(dr, _Drawer):
+        dr = _Drawer(dr)
     cell = dr.ly.create_cell(name, "SG13_dev", params)
     if cell is None:
         raise LayoutError(f"the kit's SG13_dev library did not give a {name} PCell")

@@ -509,7 +509,7 @@ def test_biquad_has_no_metal_that_joins_nothing(biquad):
 def test_biquad_cmim_devices_are_in_the_array_macro_only(biquad):
     info, devs = biquad["info"], biquad["devs"]
     n_cmim = sum(1 for d in devs if d["kind"] == "cmim")
-    assert info["rows"]["cmim"] == [] and info["array"]["cells"] == n_cmim
+    assert info["rows"]["cmim"] == [] and info["array"]["n_cells"] == n_cmim
     pya = layout._kit_db()
     ly = biquad["ly"]
     arr = ly.cell("caparray")
@@ -517,3 +517,20 @@ def test_biquad_cmim_devices_are_in_the_array_macro_only(biquad):
     assert mim.count() == n_cmim
     mos = sum(1 for d in devs if d["kind"] in ("nmos", "pmos"))
     assert len(info["rows"]["nmos"]) + len(info["rows"]["pmos"]) == mos
+
+
+@pytest.mark.parametrize("edit,msg", [
+    (lambda devs: devs.remove(next(d for d in devs if d["name"] == "CAP_0")), "differ"),
+    (lambda devs: next(d for d in devs if d["name"] == "CDUM_0")["nets"].update(top="vdd"),
+     "differ"),
+    (lambda devs: next(d for d in devs if d["name"] == "CBN_3").update(l_um=3.045), "sizes"),
+])
+def test_biquad_array_refuses_cells_other_than_the_lists(edit, msg):
+    """One cell missing, a dummy on another net, one cell one grid step longer: refused before
+    the array is drawn."""
+    mod = kit.load_block_module("biquad", "layout")
+    sizing = kit.load_block_module("biquad", "sizing")
+    _b, _p, devs, _ = layout.block_inputs(kit.REPO / "blocks" / "biquad")
+    edit(devs)
+    with pytest.raises(layout.LayoutError, match=msg):
+        mod.array_macro(layout.new_layout(), devs, sizing)
