@@ -14,7 +14,8 @@ from an earlier run is never taken for this run's.
 
 Floor plan, bottom to top: substrate tie strip (vss), NMOS row (gate straps up), lower channel,
 upper channel (horizontal Metal3 tracks, one net per track segment, packed left-edge first), PMOS
-row in one NWell (mirrored: gate straps down), NWell tie strip (vdd), capacitor row. Every MOS
+row in one NWell (mirrored: gate straps down), NWell tie strip (vdd), top row (capacitors, then
+macros). Every MOS
 terminal (source bar, drain bar, gate strap) goes down or up in Metal2 at its own x to its net's
 track in the channel beside its row; capacitor plates come down in Metal4; a net with tracks in
 both channels gets a Metal4 jumper. Pins: a label on Metal3's text datatype (30/25) and a pin box
@@ -38,6 +39,37 @@ coupling into the CMFB nodes to sizing's `CLOCK_COUPLING_MAX_FF`
 other (`layout.pn_balance_fails`), and the coupling across the open output switch (less the
 crossed one) under 1.5 fF; the last two limits are set in the test. Each limit has cases just
 past it, one net failing while the rest pass.
+
+Antenna bridge: a pin on a net of MOS gates only (an input such as B3's clk, sel1..sel4 and sign)
+whose track's Metal3 area over the gate area it reaches in its channel is above 120
+(`ANT_BRIDGE_RATIO`, 0.6 of Ant.b's 200) has its track cut between the pin and its first terminal
+and joined by a Metal4 bridge (`info["antenna_bridges"]`): the kit's antenna deck sums the metal
+of a net as joined up to each layer, so the pin's stretch is no part of the gates' net at the
+Metal3 step. The OTA's clock tracks (estimated at up to 112) pass the full deck without one and are
+drawn as before; B3's sel4 (175) and sign (181) and clk (307) failed Ant.b_Metal3 before the
+bridge (full deck on the first B3 strip with its OTAs, no capacitors).
+
+Macros: `build(..., layout=ly, prefix="p_", macros=[...])` draws into a given Layout
+(`layout.new_layout()`), names every cell it makes but the top cell with the prefix (a PCell
+variant the Layout holds already is shared), and places the macros, cells of that Layout
+(`{name, cell, bbox, terms: [(net, x_nm, y_nm)]}`, each term a 200 nm Metal4 wire ending on the
+bottom edge, terms at least 410 nm apart: `layout.check_macros`), left to right in the top row,
+2 um apart and 2 um above the NWell. Each term is taken straight down in Metal4 to its net's
+Metal3 track with a Via3 at the wire's end; a net met on macros only gets a track; jumpers keep
+clear of the drops. `layout.block_macro(ly, cell, info, pins, name)` wraps a block drawn by the
+engine into ly: each pin taken has its track carried past the block's bounding box (left pins to
+the left, a clock pin at the right end of its track to the right) to a Metal4 wire down to the
+wrapper's bottom edge; `info["macros"]` gives each macro's placed bbox, origin and terms.
+`tests/test_layout_macros.py` runs the full DRC deck and LVS on a small list with an inverter
+block and a MIM cell as macros, follows every term down to its track, and checks that a block
+drawn under a prefix into another Layout is the same drawing as on its own.
+
+B3 (`blocks/biquad/layout.py`): the 276 MOS devices in the engine's rows; the top row holds OTA1,
+the capacitor array (`oxstep.caparray.draw` of sizing's `cap_array()` and `array_plan()`, its
+cells checked against the list's cmim devices) and OTA2. Both OTAs are one wrapper of block ota's
+own cell `ota` (drawn as blocks/ota/layout.py draws it, prefix `ota_`), with every pin but `cmfb`
+brought out (cmfb1 and cmfb2 reach nothing else in B3). 427.44 x 209.79 um (89 676 um2), tracks
+lower/upper 37/74 (`python3 -m oxstep layout --block biquad` at d603d6a).
 
 The engine refuses (LayoutError, the step fails) what it cannot draw clean: sizes off the 5 nm
 grid, W not divisible into ng fingers, fingers under 0.3 um, L under 0.13 um, a PMOS finger over
@@ -102,7 +134,7 @@ passes only on zero violations. The figure check refuses a report whose GDS diff
         --netlist=<cdl> --topcell=<top> --run_dir=<dir> --run_mode=deep
 
 `make lvs BLOCK=<b>` writes `build/<b>/lvs/lvs.json` `{block, top, gds, gds_sha256, netlist,
-netlist_sha256, override, match, port_order_ok, details}`; with `LVS_NETLIST=` or `LVS_GDS=` (other
+netlist_sha256, reference_netlist, used_netlists, override, match, port_order_ok, details}`; with `LVS_NETLIST=` or `LVS_GDS=` (other
 inputs) it writes `build/<b>/override/lvs/lvs.json` and leaves the block's own verdict as it was.
 Match needs the log's single verdict line and completion line, every circuit, device, net and pin
 of the cross-reference paired with status Match (a paired device with other W or L is listed as a
@@ -111,6 +143,21 @@ with `pins:` in block.yaml. `details` also names what a planted fault must show:
 (pin labels on one layout net), `unpaired_pins`, `property_error_devices` (each with its layout
 and reference sizes, upper case: MOS W, L, RFMODE; rppd W, L, PS, B, M; the parameters that
 differ; and who paired it) and `port_order_diff`.
+
+A block that places another laid-out block (its CDL calls `X... ota`, a block in block.yaml
+`uses`): the reference netlist is the block's CDL followed by each called block's
+`build/<used>/<used>.cdl` (recursively), written as `build/<b>/lvs/<b>_lvs.cdl`; a missing one
+fails, and each used subcircuit's ports must be in its block.yaml order (`used_port_order`). The
+deck's alignment pairs the layout cell `ota` with the subcircuit `ota` (cells no subcircuit names
+are flattened), so the OTA is extracted and compared like every device, never as a black box. A
+used block's pin that the layout leaves open (the extracted cell has no pin there) is accepted
+only when its net reaches nothing else at every call in the reference
+(`details["open_subcircuit_pins"]`, B3: `OTA:CMFB`); any other unpaired pin fails. The deck
+combines parallel cap_cmim cells of one net pair and compares their A, P and m (cell count).
+B3 at d603d6a: match with pins and sizes, 343 devices a side after the combination (276 MOS, 48
+in the ota subcircuit, 19 cmim groups: 18 capacitors and the dummies), 17.6 s
+(`python3 -m oxstep lvs --block biquad`); DRC (full deck with antenna) clean, 150.6 s
+(`python3 -m oxstep drc --block biquad`).
 
 rppd in the deck (measured with tests/cases/pex/rppd_layout.py): w, l, ps, b and m are compared
 with KLayout's default relative tolerance of 1e-6 (no tolerance is set by the deck), so one 5 nm
