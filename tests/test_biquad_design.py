@@ -1,9 +1,10 @@
 """B3's design code (blocks/biquad/filter_design.py, blocks/biquad/sizing.py) against routes of its
 own: a time-domain run of the circuit's difference equations written here, numpy polynomial roots,
 a bilinear transform done by mapping poles, FFTs of simulated sequences, Parseval sums, a periodic
-steady state solved by linear algebra. No ngspice. Each design gate (ratios, gains, poles,
-scaling, k0, periodicity, noise, matching, cells, F1, device list) has a case past it that must
-fail; the agreement tolerances between the code and the routes here have none."""
+steady state solved by linear algebra, a search of whole-cell counts. No ngspice. Each design gate
+(ratios, gains, poles, scaling, k0, periodicity, noise, matching, weight rounding, counts, cells,
+F1, device list) has a case past it that must fail; the agreement tolerances between the code and
+the routes here have none."""
 import importlib.util
 import math
 from pathlib import Path
@@ -41,6 +42,29 @@ def drawn(sz):
     """(realised ratios, realised branch weights, unit capacitor, capacitors, devices)."""
     r, w = sz.realised_ratios()
     return r, w, sz.unit_capacitor(), sz.capacitors(), sz.devices()
+
+
+@pytest.fixture(scope="module")
+def counts(sz):
+    """The design's whole-cell counts per side (unit_counts)."""
+    return dict(sz.unit_counts())
+
+
+@pytest.fixture(scope="module")
+def cell(sz):
+    """The drawn unit cell (array_unit)."""
+    return sz.array_unit()
+
+
+def fresh_sizing(**planted):
+    """A fresh copy of sizing.py (its caches empty) with the named module values planted."""
+    spec = importlib.util.spec_from_file_location("biquad_sizing_fresh", BIQUAD / "sizing.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    for k, v in planted.items():
+        assert hasattr(mod, k), k
+        setattr(mod, k, v)
+    return mod
 
 
 # ---------------------------------------------------------------------------------------------
@@ -303,6 +327,17 @@ def test_dynamic_range_scaling(sz, fd):
 # ---------------------------------------------------------------------------------------------
 # 5. k0 and R1's Vref
 
+FILTER = ("CA", "CB", "CC", "CD", "CF")
+
+
+def count_caps(counts):
+    """The difference equations' capacitors and step weights in cells, from whole-cell counts
+    {CA .. CF, CJ1 .. CJ4} (the equations are the same in any unit; CJ is CJ4's count)."""
+    caps = {k: float(counts[k]) for k in FILTER}
+    caps["CJ"] = float(counts["CJ4"])
+    return caps, {k: float(counts[f"CJ{k}"]) for k in range(1, 5)}
+
+
 def fundamental_per_vref(caps, weights, swap=2.0):
     q = step_sequence(weights, SETTLE + PERIODS * STEPS, 1.0, swap)
     _, v2 = run_fl(caps, q[:, None])
@@ -314,36 +349,77 @@ def ideal_weights(scaled):
     return {k: scaled["CJ"] * math.sin(k * math.pi / 8) for k in range(1, 5)}
 
 
-def test_k0_is_the_simulated_fundamental_per_volt_of_the_ideal_design(sz, fd, drawn):
-    """R2's k0: the fundamental per volt of Vref of the equations with the design's ideal
-    (scaled) ratios and step weights sin(k pi/8); the drawn cells give drawn_k0, reported only."""
-    _, scaled, _ = sz.ratios()
-    k0_sim, v2 = fundamental_per_vref(scaled, ideal_weights(scaled))
+def sequence_fundamental(weights):
+    """Sum over one period of the step sequence times sin(2 pi n/16), written out: k = 1, 2, 3
+    each four times, k = 4 twice (|sin(2 pi n/16)| = sin(k pi/8))."""
+    s = {k: math.sin(k * math.pi / 8) for k in range(1, 5)}
+    return 4 * sum(weights[k] * s[k] for k in (1, 2, 3)) + 2 * weights[4] * s[4]
+
+
+def test_k0_is_the_simulated_fundamental_per_volt_of_the_counts(sz, fd, drawn, counts):
+    """R2's k0: the fundamental per volt of Vref of the equations run here with the design's
+    whole-cell counts (filter counts and rounded step weights, unit_counts). k0 of the ideal
+    design (scaled ratios, weights sin(k pi/8)) is 1.1 % higher and k0 of the counts' filter
+    with unrounded weights 0.34 % higher: the 1e-6 gate tells all three apart. The drawn cells
+    (no fault) give drawn_k0 = k0."""
+    caps, w = count_caps(counts)
+    k0_sim, v2 = fundamental_per_vref(caps, w)
     assert abs(sz.k0() / k0_sim - 1) < 1e-6
-    r, w, *_ = drawn
-    k0_drawn_sim, v2d = fundamental_per_vref(r, w)
-    assert abs(sz.drawn_k0() / k0_drawn_sim - 1) < 1e-6
-    # fd.simulate runs the same equations
-    assert np.max(np.abs(fd.simulate(r, {0: 0.0, **w}, 1.0, len(v2d), 2.0) - v2d)) < 1e-12
-    # the 1e-6 gate tells the drawn weights from the ideal ones
-    assert abs(k0_drawn_sim / k0_sim - 1) > 1e-6
+    # design_ratios are the counts over m = CJ4 / 2 cells per reference unit
+    m = counts["CJ4"] / 2
+    r, wr = sz.design_ratios()
+    assert r == pytest.approx({**{k: counts[k] / m for k in FILTER}, "CJ": 2.0}, rel=1e-12)
+    assert wr == pytest.approx({k: counts[f"CJ{k}"] / m for k in range(1, 5)}, rel=1e-12)
+    # ideal-ratio k0 and the counts' filter with ideal weights: both past the 1e-6 gate
+    _, scaled, _ = sz.ratios()
+    k0_ideal, _ = fundamental_per_vref(scaled, ideal_weights(scaled))
+    assert abs(k0_ideal / k0_sim - 1) > 1e-3
+    assert k0_ideal / k0_sim - 1 == pytest.approx(0.0110, abs=5e-4)
+    k0_unrounded, _ = fundamental_per_vref(caps, ideal_weights(caps))
+    assert abs(k0_unrounded / k0_sim - 1) > 1e-3
     # and swap factor 1 from 2
-    assert abs(fundamental_per_vref(scaled, ideal_weights(scaled), swap=1.0)[0] / sz.k0() - 1) > 0.4
+    assert abs(fundamental_per_vref(caps, w, swap=1.0)[0] / sz.k0() - 1) > 0.4
+    # the drawn cells as they are
+    rd, wd, *_ = drawn
+    k0_drawn_sim, v2d = fundamental_per_vref(rd, wd)
+    assert abs(sz.drawn_k0() / k0_drawn_sim - 1) < 1e-6
+    assert abs(k0_drawn_sim / k0_sim - 1) < 1e-9
+    # fd.simulate runs the same equations
+    assert np.max(np.abs(fd.simulate(rd, {0: 0.0, **wd}, 1.0, len(v2d), 2.0) - v2d)) < 1e-12
 
 
-def test_k0_and_vref_do_not_follow_the_drawn_cells(sz, monkeypatch):
-    """A drawn capacitor off its ratio (F1's CJ2 at twice its ratio, CF 4 % large) moves
-    drawn_k0, never k0 or the Vref settings: the amplitude check then sees the drawing's error."""
+def test_k0_and_vref_do_not_follow_the_drawn_cells(sz, monkeypatch, counts):
+    """A drawn capacitor off its count (F1's CJ2 at twice its cells, CF 4 % large) moves drawn_k0,
+    never k0 or the Vref settings: the amplitude check then sees the drawing's error. The move is
+    the equations' here: for CJ2 doubled it is CJ2's share of the rounded step sequence's
+    fundamental, 4 n2 sin(pi/4) / (4 (n1 s1 + n2 s2 + n3 s3) + 2 n4) = 25.80 % (the ideal
+    weights' share is 25 %, past the 1e-6 gate)."""
     k0, vrefs = sz.k0(), sz.vref_settings_v()
+    caps, w = count_caps(counts)
+    k0_sim, _ = fundamental_per_vref(caps, w)
+    share2 = 4 * w[2] * math.sin(math.pi / 4) / sequence_fundamental(w)
+    assert share2 == pytest.approx(0.2580, abs=5e-5)
+    assert abs(share2 - 0.25) > 1e-3
     real = sz.capacitors
-    for name, factor, moves in (("CJ2", 2.0, 0.25), ("CF", 1.04, -0.0385)):
+    for name, factor in (("CJ2", 2.0), ("CF", 1.04)):
+        c2, w2 = dict(caps), dict(w)
+        if name in c2:
+            c2[name] *= factor
+        else:
+            w2[int(name[2:])] *= factor
+        moves = fundamental_per_vref(c2, w2)[0] / k0_sim - 1
+
         def drawn_off(name=name, factor=factor):
-            caps = real()
-            caps[name] = dict(caps[name], realised=caps[name]["realised"] * factor)
-            return caps
+            caps_ = real()
+            caps_[name] = dict(caps_[name], realised=caps_[name]["realised"] * factor)
+            return caps_
         monkeypatch.setattr(sz, "capacitors", drawn_off)
         assert sz.k0() == k0 and sz.vref_settings_v() == vrefs
-        assert sz.drawn_k0() / sz.k0() - 1 == pytest.approx(moves, abs=0.003)
+        assert sz.drawn_k0() / sz.k0() - 1 == pytest.approx(moves, abs=1e-6)
+        if name == "CJ2":
+            assert moves == pytest.approx(share2, abs=1e-9)
+        else:
+            assert moves == pytest.approx(-0.0385, abs=0.003)
         monkeypatch.setattr(sz, "capacitors", real)
 
 
@@ -364,13 +440,16 @@ def test_r1_vref_is_04_over_k0(sz):
         assert ctx["refp"] - ctx["refn"] == pytest.approx(ctx["vref"], rel=1e-12)
 
 
-def test_r1_level_by_simulation(sz, drawn):
-    _, scaled, _ = sz.ratios()
-    k0_sim, _ = fundamental_per_vref(scaled, ideal_weights(scaled))
-    assert k0_sim * sz.bench_context()["vref"] == pytest.approx(0.4, rel=1e-6)
-    # the drawn cells land within 1e-4 of it (their ratios' rounding to the grid)
+def test_r1_level_by_simulation(sz, drawn, counts):
+    """At R1's Vref the counts' equations (and the drawn cells, no fault) give 0.4 V within 1e-6;
+    the ideal design's ratios and weights would give 0.4 V times 1.011 (past it)."""
+    vref = sz.bench_context()["vref"]
+    k0_sim, _ = fundamental_per_vref(*count_caps(counts))
+    assert k0_sim * vref == pytest.approx(0.4, rel=1e-6)
     r, w, *_ = drawn
-    assert fundamental_per_vref(r, w)[0] * sz.bench_context()["vref"] == pytest.approx(0.4, rel=1e-4)
+    assert fundamental_per_vref(r, w)[0] * vref == pytest.approx(0.4, rel=1e-6)
+    _, scaled, _ = sz.ratios()
+    assert fundamental_per_vref(scaled, ideal_weights(scaled))[0] * vref != pytest.approx(0.4, rel=1e-3)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -453,7 +532,7 @@ def test_listed_initial_conditions_are_the_finite_gain_steady_state(sz, drawn):
 
 
 # ---------------------------------------------------------------------------------------------
-# 7. Unit capacitor: kT/C budget and matching
+# 7. Reference unit and the drawn cell: kT/C budget and matching
 
 def my_noise_bin_dbc(caps, cu_ff, a1=0.4, temp_c=27.0):
     """kT/C noise in one bin of a 256-point FFT against a fundamental of a1 (peak): noise gains
@@ -474,6 +553,8 @@ def my_noise_bin_dbc(caps, cu_ff, a1=0.4, temp_c=27.0):
 
 
 def test_unit_capacitor_meets_noise_budget_one_step_smaller_does_not(sz, drawn):
+    """The reference unit (ratio 1 of the scaled ratios): the smallest square on the 0.05 um
+    step whose kT/C noise per bin meets the budget."""
     _, caps, _ = sz.ratios()
     u = drawn[2]
     side, step = u["side_um"], sz.UNIT_SIDE_STEP_UM
@@ -490,6 +571,78 @@ def test_unit_capacitor_meets_noise_budget_one_step_smaller_does_not(sz, drawn):
     mine_s, _ = my_noise_bin_dbc(caps, cmim_ff(smaller, smaller))
     assert mine_s > sz.NOISE_BIN_MAX_DBC
     assert sz.noise_bin_dbc(caps, cmim_ff(smaller, smaller), vref) > sz.NOISE_BIN_MAX_DBC
+
+
+GRID = 0.005
+
+
+def nearest_grid_side(target_ff):
+    """The square side on the 5 nm grid whose kit-model capacitance is nearest target_ff (the
+    quadratic solved here, then the grid points around it compared)."""
+    s0 = (-0.16 + math.sqrt(0.16 ** 2 + 4 * 1.5 * target_ff)) / 3.0
+    cands = [round((round(s0 / GRID) + i) * GRID, 3) for i in range(-3, 4)]
+    return min(cands, key=lambda s: abs(cmim_ff(s, s) - target_ff))
+
+
+def my_cell_side(ref_cu_ff, counts, budget=-80.0):
+    """The drawn cell by the rule of section 3: nearest the reference unit / m on the grid, then
+    one grid step larger while the kT/C noise of the counts misses the budget (R1's 0.4 V; the
+    equations in cells, so the cell is the noise's unit)."""
+    caps, _ = count_caps(counts)
+    m = counts["CJ4"] / 2
+    side = nearest_grid_side(ref_cu_ff / m)
+    while my_noise_bin_dbc(caps, cmim_ff(side, side))[0] > budget:
+        side = round(side + GRID, 3)
+    return side
+
+
+def test_array_cell_is_the_nearest_to_the_reference_unit_and_meets_kt_c(sz, drawn, counts, cell):
+    """The drawn cell: 3.04 um, the grid side nearest the reference unit (78.91 fF) / m (5.5),
+    14.3476 fF. Its noise with the counts, computed here against R1's 0.4 V fundamental:
+    -80.090 dBc per bin, within the -80 dBc budget, so it is not grown; one grid step smaller
+    (3.035 um) at the same counts reads -80.076 dBc, also within the budget (the rule takes the
+    nearest side, not the smallest that meets the budget: the growth is held by the next test)."""
+    m = counts["CJ4"] / 2
+    target = drawn[2]["cu_ff"] / m
+    assert cell["target_ff"] == pytest.approx(target, rel=1e-12)
+    side = nearest_grid_side(target)
+    assert cell["side_um"] == side == 3.04
+    assert cell["c_ff"] == pytest.approx(cmim_ff(side, side), rel=1e-12)
+    caps, _ = count_caps(counts)
+    mine, _ = my_noise_bin_dbc(caps, cmim_ff(side, side))
+    assert cell["noise_bin_dbc"] == pytest.approx(mine, abs=1e-6)
+    assert mine <= sz.NOISE_BIN_MAX_DBC
+    assert mine == pytest.approx(-80.090, abs=0.001)
+    # against the fundamental of the unrounded weights (0.34 % high) the figure would be 0.029 dB
+    # lower: the 1e-6 agreement tells the two apart
+    a1_wrong = 0.4 * sz.fd.ideal_k0(caps) / sz.k0()
+    assert abs(my_noise_bin_dbc(caps, cmim_ff(side, side), a1=a1_wrong)[0] - mine) > 0.02
+    smaller = round(side - GRID, 3)
+    mine_s, _ = my_noise_bin_dbc(caps, cmim_ff(smaller, smaller))
+    assert mine < mine_s <= sz.NOISE_BIN_MAX_DBC
+    assert my_cell_side(drawn[2]["cu_ff"], counts) == side
+
+
+@pytest.mark.parametrize("planted_side", [2.9, 2.95])
+def test_array_cell_grows_until_the_kt_c_budget_holds(counts, planted_side):
+    """A reference unit planted smaller (a square of 2.9 or 2.95 um times m cells) puts the nearest
+    cell below the budget: sizing grows it to the side computed here, which meets the budget
+    while one grid step smaller misses it (the gate just past each side)."""
+    mod = fresh_sizing()
+    m = counts["CJ4"] / 2
+    ref = cmim_ff(planted_side, planted_side) * m
+    mod.unit_capacitor = lambda: {"side_um": planted_side, "cu_ff": ref}
+    got = mod.array_unit()
+    caps, _ = count_caps(counts)
+    start = nearest_grid_side(ref / m)
+    assert my_noise_bin_dbc(caps, cmim_ff(start, start))[0] > mod.NOISE_BIN_MAX_DBC
+    side = my_cell_side(ref, counts)
+    assert got["side_um"] == side > start
+    assert my_noise_bin_dbc(caps, cmim_ff(side, side))[0] <= mod.NOISE_BIN_MAX_DBC
+    smaller = round(side - GRID, 3)
+    assert my_noise_bin_dbc(caps, cmim_ff(smaller, smaller))[0] > mod.NOISE_BIN_MAX_DBC
+    assert got["noise_bin_dbc"] == pytest.approx(
+        my_noise_bin_dbc(caps, cmim_ff(side, side))[0], abs=1e-6)
 
 
 def my_mismatch_thd_db(sz, caps, unit_area_um2, vref):
@@ -511,72 +664,256 @@ def my_mismatch_thd_db(sz, caps, unit_area_um2, vref):
     return float(np.percentile([thd_db(v2[:, i]) for i in range(v2.shape[1])], 99.9))
 
 
-def test_unit_capacitor_matching(sz, drawn):
-    _, caps, _ = sz.ratios()
-    area = drawn[2]["side_um"] ** 2
-    vref = sz.vref_for(caps)
-    code = sz.mismatch_thd_db(caps, area, vref)
-    mine = my_mismatch_thd_db(sz, caps, area, vref)
-    assert code == pytest.approx(mine, abs=1e-6)
-    assert code <= sz.MATCH_THD_MAX_DB
-    # the gate fails for a unit far below the drawn one (0.5 um2)
-    assert my_mismatch_thd_db(sz, caps, 0.5, vref) > sz.MATCH_THD_MAX_DB
+def test_array_cell_matching(sz, counts, cell):
+    """The mismatch THD of the drawn array (cell side^2 times m um2 per reference unit, the
+    design's ratios): sizing's figure against this file's draws, -86.9 dB within the -70 dB
+    budget. Just past the budget on either side: the area where the draws here reach -70 dB
+    (scaled from the drawn one as 10 dB per decade), 2 % larger passes, 2 % smaller fails."""
+    r, _ = sz.design_ratios()
+    m = counts["CJ4"] / 2
+    area = cell["side_um"] ** 2 * m
+    vref = 0.4 / sz.k0()
+    mine = my_mismatch_thd_db(sz, r, area, vref)
+    assert cell["mismatch_thd_db"] == pytest.approx(mine, abs=1e-6)
+    assert mine <= sz.MATCH_THD_MAX_DB
+    assert mine == pytest.approx(-86.87, abs=0.01)
+    edge = area * 10 ** ((mine - sz.MATCH_THD_MAX_DB) / 10)
+    for factor, passes in ((1.02, True), (0.98, False)):
+        got = my_mismatch_thd_db(sz, r, edge * factor, vref)
+        assert sz.mismatch_thd_db(r, edge * factor, vref) == pytest.approx(got, abs=1e-6)
+        assert (got <= sz.MATCH_THD_MAX_DB) is passes, (factor, got)
+        assert abs(got - sz.MATCH_THD_MAX_DB) < 0.2
 
 
 # ---------------------------------------------------------------------------------------------
-# 8. Capacitor cells
+# 8. Whole-cell counts and the capacitor cells
 
-def cells_by_capacitor(devices):
-    """{(capacitor, side): [(w, l), ...]} from the device list's cmim cells (names CAP_0, CJ1N_2)."""
+def pole_of(caps):
+    """(radius, angle) of Den(z)'s upper pole by numpy's roots."""
+    z = max(np.roots(den_coeffs(caps)), key=lambda x: x.imag)
+    return float(abs(z)), float(np.angle(z))
+
+
+def my_filter_counts(scaled, n4, reach=2):
+    """Whole-cell CA .. CF within `reach` of the scaled ratios times m = n4/2 (floor - reach to
+    ceil + reach, at least 1), the one whose pole pair is nearest the scaled ratios' (angle error
+    over the angle plus radius error over 1 - radius), then nearest the ratios (sum of relative
+    deviations). The poles of every candidate by the quadratic's formula (complex pairs only),
+    the chosen one's by numpy's roots. Returns (counts, its pole error, the plain rounding's
+    counts, their pole error)."""
+    import itertools
+    m = n4 / 2
+    want = {k: scaled[k] * m for k in FILTER}
+    rd, ad = pole_of(scaled)
+    axes = [np.arange(max(1, math.floor(want[k]) - reach), math.ceil(want[k]) + reach + 1)
+            for k in FILTER]
+    g = np.array(list(itertools.product(*axes)), dtype=float)
+    A, B, C, D, F = g.T
+    a2, a1, a0 = D * (B + F), -(2 * D * B + D * F - A * C), D * B
+    disc = 4 * a2 * a0 - a1 * a1
+    ang = np.arctan2(np.sqrt(np.clip(disc, 0, None)), -a1)
+    err = np.where(disc > 0, np.abs(ang - ad) / ad + np.abs(np.sqrt(a0 / a2) - rd) / (1 - rd),
+                   np.inf)
+    dev = sum(np.abs(g[:, i] - want[k]) / want[k] for i, k in enumerate(FILTER))
+    best = np.lexsort((dev, np.round(err, 9)))[0]
+    out = {k: int(v) for k, v in zip(FILTER, g[best])}
+
+    def pole_err(c):
+        r, a = pole_of({**c, "CJ": float(n4)})
+        return abs(a - ad) / ad + abs(r - rd) / (1 - rd)
+    assert pole_err(out) == pytest.approx(float(err[best]), abs=1e-9)
+    plain = {k: int(round(want[k])) for k in FILTER}
+    return out, pole_err(out), plain, pole_err(plain)
+
+
+def my_weight_counts(n4):
+    return {k: int(round(n4 * math.sin(k * math.pi / 8))) for k in range(1, 5)}
+
+
+def my_rounding_thd(scaled, n4):
+    """THD of the tone with the counts at scale n4 (this file's search, equations and FFT)."""
+    filt, *_ = my_filter_counts(scaled, n4)
+    counts = {**filt, **{f"CJ{k}": v for k, v in my_weight_counts(n4).items()}}
+    caps, w = count_caps(counts)
+    _, v2 = run_fl(caps, step_sequence(w, SETTLE + PERIODS * STEPS, 0.1)[:, None])
+    return thd_db(v2[:, 0]), counts
+
+
+@pytest.fixture(scope="module")
+def rounding(sz):
+    """{n4: (THD, counts)} for n4 = 2 .. 13, computed here."""
+    _, scaled, _ = sz.ratios()
+    return {n4: my_rounding_thd(scaled, n4) for n4 in range(2, 14)}
+
+
+def test_n4_is_the_smallest_meeting_the_weight_rounding_budget(sz, counts, rounding):
+    """N4 = 11 cells: the rounding THD computed here is -73.47 dB, within the -70 dB budget; every
+    smaller count misses it (N4 = 10 by 0.24 dB, -69.76 dB). The counts are the ones found here;
+    sizing's own THD figure agrees within 1e-6 dB."""
+    assert sz.WEIGHT_ROUNDING_MAX_DBC == -70.0
+    n4 = counts["CJ4"]
+    assert n4 == 11
+    thd, mine = rounding[n4]
+    assert thd <= sz.WEIGHT_ROUNDING_MAX_DBC and thd == pytest.approx(-73.47, abs=0.01)
+    assert counts == mine
+    for n in range(2, n4):
+        assert rounding[n][0] > sz.WEIGHT_ROUNDING_MAX_DBC, n
+    assert rounding[10][0] == pytest.approx(-69.76, abs=0.01)
+    for n in (10, 11, 12):
+        assert sz.weight_rounding_thd_db(n) == pytest.approx(rounding[n][0], abs=1e-6)
+
+
+@pytest.mark.parametrize("offset,want", [(+0.005, 10), (-0.005, 11)])
+def test_weight_rounding_gate_just_past_each_side(sz, rounding, offset, want):
+    """The budget planted 0.005 dB above N4 = 10's THD admits 10; 0.005 dB below, 11."""
+    mod = fresh_sizing(WEIGHT_ROUNDING_MAX_DBC=rounding[10][0] + offset)
+    assert mod.unit_counts() == rounding[want][1]
+
+
+def test_n4_search_takes_the_smallest_not_the_best(sz, rounding):
+    """Budget planted at -74 dB: 13 is the smallest count within it (computed here), and the
+    search stops there; with -70 dB both 11 and 13 meet it and 11 is taken. A budget no count
+    in N4_RANGE meets fails the sizing."""
+    mod = fresh_sizing(WEIGHT_ROUNDING_MAX_DBC=-74.0)
+    smallest = min(n for n, (t, _) in rounding.items() if t <= -74.0)
+    assert smallest == 13
+    assert mod.unit_counts() == rounding[13][1]
+    assert rounding[13][0] < rounding[11][0] <= -70.0
+    assert sz.unit_counts()["CJ4"] == 11
+    with pytest.raises(Exception) as e:
+        fresh_sizing(WEIGHT_ROUNDING_MAX_DBC=-200.0).unit_counts()
+    assert type(e.value).__name__ == "SizingError"
+
+
+def test_step_weight_counts_are_n4_sin(counts):
+    n4 = counts["CJ4"]
+    assert {k: counts[f"CJ{k}"] for k in range(1, 5)} == my_weight_counts(n4) == \
+        {1: 4, 2: 8, 3: 10, 4: 11}
+
+
+def test_filter_counts_within_reach_and_nearest_the_pole_pair(sz, counts, rounding):
+    """CA .. CF = 28, 73, 31, 75, 6: within 2 of the scaled ratios times m = 5.5, the nearest pole
+    pair (error 0.031) in that reach by this file's search; the plain rounding (29, 71, 29, 75, 6)
+    is farther (0.061). A count planted outside the reach is caught."""
+    _, scaled, _ = sz.ratios()
+    assert sz.FILTER_COUNT_REACH == 2
+    n4 = counts["CJ4"]
+    mine, err, plain, err_plain = my_filter_counts(scaled, n4)
+    assert {k: counts[k] for k in FILTER} == mine == {"CA": 28, "CB": 73, "CC": 31, "CD": 75,
+                                                      "CF": 6}
+    assert err < err_plain
+    assert (err, err_plain) == pytest.approx((0.0311, 0.0612), abs=5e-4)
+
+    def outside(c):
+        return [k for k in FILTER if not (math.floor(scaled[k] * n4 / 2) - 2 <= c[k]
+                                         <= math.ceil(scaled[k] * n4 / 2) + 2)]
+    assert outside(counts) == []
+    assert outside(dict(counts, CB=math.ceil(scaled["CB"] * n4 / 2) + 3)) == ["CB"]
+    assert outside(dict(counts, CF=math.floor(scaled["CF"] * n4 / 2) - 3)) == ["CF"]
+    # the code's pole figures are this file's roots of the counts
+    r, a = pole_of(count_caps(counts)[0])
+    assert sz.fd.pole_radius(sz.design_ratios()[0]) == pytest.approx(r, abs=1e-12)
+    assert sz.fd.pole_angle(sz.design_ratios()[0]) == pytest.approx(a, abs=1e-12)
+
+
+def cells_by_group(devices):
+    """{(capacitor, side): [device, ...]} of the cmim devices named <cap><P|N>_<i>, the dummies
+    (CDUM_<i>) under ("CDUM", "")."""
     out = {}
     for d in devices:
         if d["kind"] != "cmim":
             continue
         stem = d["name"].rsplit("_", 1)[0]
-        out.setdefault((stem[:-1], stem[-1]), []).append((d["w_um"], d["l_um"]))
+        key = ("CDUM", "") if stem == "CDUM" else (stem[:-1], stem[-1])
+        out.setdefault(key, []).append(d)
     return out
 
 
-def cell_ratio_misses(cells, targets, side, perimeter=True, tol=1e-3):
-    cu = cmim_ff(side, side) if perimeter else 1.5 * side * side
-    misses = []
-    for (name, s), cl in cells.items():
-        c = sum(cmim_ff(w, l) if perimeter else 1.5 * w * l for w, l in cl)
-        if abs(c / cu / targets[name] - 1) > tol:
-            misses.append((name, s))
-    missing = {(n, s) for n in targets for s in "PN"} - set(cells)
-    return misses + sorted(missing)
+def cell_misses(devices, counts, side, n_dummy, dummy_net="vss"):
+    """What is wrong with the array as listed: a cmim device not a side x side square, a
+    capacitor of one side whose cell count is not its count (or missing), cells of one capacitor
+    on different nets, a dummy count not n_dummy, a dummy with a plate off dummy_net."""
+    out = []
+    cells = cells_by_group(devices)
+    for d in devices:
+        if d["kind"] == "cmim" and (d["w_um"], d["l_um"]) != (side, side):
+            out.append(("size", d["name"]))
+    for name, n in counts.items():
+        for s in "PN":
+            cl = cells.get((name, s), [])
+            if len(cl) != n:
+                out.append((name, s))
+            elif len({tuple(sorted(d["nets"].items())) for d in cl}) != 1:
+                out.append(("nets", name, s))
+    dummies = cells.get(("CDUM", ""), [])
+    if len(dummies) != n_dummy:
+        out.append(("dummies", len(dummies)))
+    for d in dummies:
+        if d["nets"] != {"top": dummy_net, "bot": dummy_net}:
+            out.append(("dummy_nets", d["name"]))
+    extra = set(cells) - {(n, s) for n in counts for s in "PN"} - {("CDUM", "")}
+    return out + sorted(("extra",) + k for k in extra)
 
 
-def cap_targets(sz):
-    _, scaled, _ = sz.ratios()
-    t = {k: scaled[k] for k in ("CA", "CB", "CC", "CD", "CF")}
-    t.update({f"CJ{k}": scaled["CJ"] * math.sin(k * math.pi / 8) for k in range(1, 5)})
-    return t
+def plan_places(plan):
+    from collections import Counter
+    return Counter(x for row in plan["grid"] for x in row)
 
 
-def test_capacitor_cells_realise_their_ratios(sz, drawn):
-    side = drawn[2]["side_um"]
-    cells = cells_by_capacitor(drawn[4])
-    targets = cap_targets(sz)
-    assert set(cells) == {(n, s) for n in targets for s in "PN"}
-    assert cell_ratio_misses(cells, targets, side) == []
-    for (name, s), cl in cells.items():
-        assert cl == cells[(name, "P")]                      # both sides alike
-        assert all(w == side for w, _ in cl)                 # one width: the unit's side
-        assert [l for _, l in cl] == drawn[3][name]["cells"]
+def test_capacitor_cells_are_whole_counts_of_one_cell(sz, drawn, counts, cell):
+    """Every cmim device is the 3.04 um cell; each capacitor has its count of cells on each side
+    (p and n alike); the dummies are the plan's (108: its ring and fillers, counted here from the
+    plan's grid), both plates on vss; the plan holds each group's count. Each capacitor's entry:
+    count x the kit model's cell, count x side^2, realised = count / m."""
+    devs, caps = drawn[4], drawn[3]
+    side = cell["side_um"]
+    plan = sz.array_plan()
+    places = plan_places(plan)
+    n_dummy = places["*ring"] + places["*fill"]
+    assert n_dummy == plan["n_dummy"] == sz.array_dummies() == 108
+    assert plan["R"] * plan["C"] == 2 * sum(counts.values()) + n_dummy
+    for name, n in counts.items():
+        assert places[f"{name}P"] == places[f"{name}N"] == n
+    assert cell_misses(devs, counts, side, n_dummy) == []
+    assert sz.ARRAY_DUMMY_NET == "vss"
+    m = counts["CJ4"] / 2
+    assert set(caps) == set(counts)
+    for name, n in counts.items():
+        c = caps[name]
+        assert c["count"] == n and c["cells"] == [side] * n
+        assert c["c_ff"] == pytest.approx(n * cmim_ff(side, side), rel=1e-12)
+        assert c["area_um2"] == pytest.approx(n * side * side, rel=1e-12)
+        assert c["realised"] == pytest.approx(n / m, rel=1e-12)
+    r, w = sz.realised_ratios()
+    assert (r, w) == sz.design_ratios()
 
 
-def test_cell_ratio_gate_fails_without_perimeter_term_or_a_cell(sz, drawn):
-    side = drawn[2]["side_um"]
-    cells = cells_by_capacitor(drawn[4])
-    targets = cap_targets(sz)
-    assert cell_ratio_misses(cells, targets, side, perimeter=False) != []
-    garbled = dict(cells)
-    garbled[("CD", "N")] = garbled[("CD", "N")][:-1]
-    assert cell_ratio_misses(garbled, targets, side) == [("CD", "N")]
-    del garbled[("CA", "P")]
-    assert ("CA", "P") in cell_ratio_misses(garbled, targets, side)
+def test_cell_checks_fail_on_garbled_lists(sz, drawn, counts, cell):
+    devs = drawn[4]
+    side = cell["side_um"]
+    n_dummy = sz.array_dummies()
+    i_cd = next(i for i, d in enumerate(devs) if d["name"].startswith("CDN_"))
+    bigger = list(devs)
+    bigger[i_cd] = dict(devs[i_cd], l_um=round(side + GRID, 3))
+    assert cell_misses(bigger, counts, side, n_dummy) == [("size", devs[i_cd]["name"])]
+    short = devs[:i_cd] + devs[i_cd + 1:]
+    assert cell_misses(short, counts, side, n_dummy) == [("CD", "N")]
+    no_ca = [d for d in devs if not d["name"].startswith("CAP_")]
+    assert cell_misses(no_ca, counts, side, n_dummy) == [("CA", "P")]
+    i_dum = next(i for i, d in enumerate(devs) if d["name"].startswith("CDUM_"))
+    live = list(devs)
+    live[i_dum] = dict(devs[i_dum], nets={"top": "g1p", "bot": "vss"})
+    assert cell_misses(live, counts, side, n_dummy) == [("dummy_nets", devs[i_dum]["name"])]
+    fewer = devs[:i_dum] + devs[i_dum + 1:]
+    assert cell_misses(fewer, counts, side, n_dummy) == [("dummies", n_dummy - 1)]
+    # a count off by one, in either direction, against the list as drawn
+    assert cell_misses(devs, dict(counts, CJ1=counts["CJ1"] + 1), side, n_dummy) == \
+        [("CJ1", "P"), ("CJ1", "N")]
+    assert cell_misses(devs, dict(counts, CJ1=counts["CJ1"] - 1), side, n_dummy) == \
+        [("CJ1", "P"), ("CJ1", "N")]
+    stray = list(devs)
+    stray[i_cd] = dict(devs[i_cd], nets={"top": "g1p", "bot": "vss"})
+    assert ("nets", "CD", "N") in cell_misses(stray, counts, side, n_dummy)
 
 
 def cell_rule_misses(devices, min_side=1.14, grid=0.005):
@@ -603,37 +940,25 @@ def test_capacitor_cells_obey_mim_a_and_grid(drawn):
 # ---------------------------------------------------------------------------------------------
 # 9. F1 in the model
 
-def test_f1_doubled_branch_misses_r1_in_the_ideal_circuit(sz, fd, drawn):
-    """One branch weight doubled (drawn ratios and weights, swap 2, harmonics 2..8 of 16 periods
-    after 3200 clocks): THD as computed here at commit ed304d8's sizing: k = 1: -46.29 dB,
-    k = 2: -44.35 dB, k = 3: -47.27 dB, k = 4: -44.35 dB; all above R1's -50 dB. The drawn
-    weights undoubled: below -100 dB."""
-    r, w, *_ = drawn
-    recorded = {1: -46.29, 2: -44.35, 3: -47.27, 4: -44.35}
+def test_f1_doubled_branch_misses_r1_in_the_ideal_circuit(sz, fd, counts):
+    """One branch's cells doubled (F1 doubles CJ2's: its patch in tests/cases/faults/biquad), the
+    counts' equations, swap 2, harmonics 2..8 of 16 periods after 3200 clocks: THD as computed
+    here at commit d4aabd1's counts: k = 1: -46.48 dB, k = 2: -43.73 dB, k = 3: -47.15 dB,
+    k = 4: -44.11 dB; all above R1's -50 dB. The counts undoubled: the weight rounding's
+    -73.47 dB."""
+    caps, w = count_caps(counts)
+    recorded = {1: -46.48, 2: -43.73, 3: -47.15, 4: -44.11}
     clocks = SETTLE + PERIODS * STEPS
     q = np.stack([step_sequence({**w, k: 2 * w[k]}, clocks) for k in range(1, 5)]
                  + [step_sequence(w, clocks)], axis=1)
-    _, v2 = run_fl(r, q)
+    _, v2 = run_fl(caps, q)
     thd = {k: thd_db(v2[:, k - 1]) for k in range(1, 5)}
     for k in range(1, 5):
         assert thd[k] > -50.0
         assert thd[k] == pytest.approx(recorded[k], abs=0.01)
         assert sz.thd_of(v2[:, k - 1]) == pytest.approx(thd[k], abs=1e-9)
-    assert thd_db(v2[:, 4]) < -100.0
-
-
-def test_thd_measure_orders_and_scale():
-    """thd_db here: a known third harmonic at -40 dB, fundamental and harmonic in either order of
-    size; a missing fundamental or a garbled sequence raises."""
-    n = np.arange(SETTLE + PERIODS * STEPS)
-    y = np.sin(2 * np.pi * n / 16) + 0.01 * np.sin(2 * np.pi * 3 * n / 16 + 0.3)
-    assert thd_db(y) == pytest.approx(-40.0, abs=1e-9)
-    y2 = 0.01 * np.sin(2 * np.pi * n / 16) + np.sin(2 * np.pi * 3 * n / 16)
-    assert thd_db(y2) == pytest.approx(40.0, abs=1e-9)
-    with pytest.raises(ValueError):
-        thd_db(np.sin(2 * np.pi * 3 * n / 16))
-    with pytest.raises(ValueError):
-        thd_db(np.full(len(n), np.nan))
+    assert thd_db(v2[:, 4]) == pytest.approx(-73.47, abs=0.01)
+    assert thd_db(v2[:, 4]) == pytest.approx(sz.weight_rounding_thd_db(counts["CJ4"]), abs=1e-6)
 
 
 # ---------------------------------------------------------------------------------------------

@@ -84,7 +84,8 @@ def test_budget_follows_from_the_specification(sz):
         assert need <= f[fid]["need"]["min"] < need + 0.1, fid
         assert f[fid]["need"]["min"] < f[fid]["min"], fid       # the limit holds the need
     assert (f["dc_gain_db"]["min"], f["ugf_mhz"]["min"]) == (61.6, 17.2)
-    assert (f["dc_gain_db"]["need"]["min"], f["ugf_mhz"]["need"]["min"]) == (56.2, 11.5)
+    # the need at commit d4aabd1's whole-cell counts (3.04 um cells: CD 75, CB 73, CC 31 ...)
+    assert (f["dc_gain_db"]["need"]["min"], f["ugf_mhz"]["need"]["min"]) == (56.2, 11.4)
 
 
 def test_first_derivation_stops_when_it_would_move_a_limit(sz, monkeypatch):

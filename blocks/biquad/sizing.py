@@ -255,7 +255,8 @@ def array_unit():
     a, b = CMIM_FF_PER_UM2, 4 * CMIM_FF_PER_UM_EDGE
     side = _grid((-b + math.sqrt(b * b + 4 * a * target)) / (2 * a))
     r, _ = design_ratios()
-    vref = VOUT_PK_DIFF / k0()
+    # noise_bin_dbc's fundamental is ideal_k0(r) vref: R1's level (0.4 V) at vref_for(r)
+    vref = vref_for(r)
     m = cells_per_unit()
     while noise_bin_dbc(r, cmim_ff(side, side) * m, vref) > NOISE_BIN_MAX_DBC:
         side = _grid(side + GRID_UM)
