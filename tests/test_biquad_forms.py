@@ -1,5 +1,5 @@
-"""B3's short form (CI: 4 output periods after 35 clocks) against its full form (make: the
-specification's 16 periods after 95 clocks) at the three CI corners, on committed samples of the
+"""B3's short form (CI: 4 output periods after 34 clocks) against its full form (make: the
+specification's 16 periods after 92 clocks) at the three CI corners, on committed samples of the
 project's own runs (tests/cases/biquad/forms/, written by tests/cases/biquad/samples.py; runs.yaml
 names each run). Agreement: amplitude within 0.2 %, each harmonic that the full form puts above
 -90 dBc within 10 %, THD within 1 dB or both below -80 dB. The agreement rule itself is held to
