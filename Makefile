@@ -50,7 +50,14 @@ flow:
 # the same steps with the blocks side by side: every block's first steps (its netlist or model,
 # which the blocks that use it need) in dependency order, then the rest of every block at once,
 # each block's output to build/flow-<block>.log, printed in order once all have ended (the long
-# schematic benches of one block then run beside the layout steps of the others)
+# schematic benches of one block then run beside the layout steps of the others). Within a
+# block, its schematic benches (sim) run beside its layout steps and extracted benches (layout
+# .. pexsim, in order, stopping at the first that fails); its check runs once both have passed.
+# one step of block $$b: its name and time printed; the step's exit status
+RUN_STEP = { echo "=== $$s ($$b, $(FORM) corners)"; t0=$$($(NOW)); \
+	  $(OX) $$s --block $$b --form $(FORM) --jobs $(JOBS) && \
+	  echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; }
+
 flow-parallel:
 	@set -e; $(NEED_BLOCKS); mkdir -p build; for b in $(BLOCK); do steps=$$($(OX) steps $$b first); for s in $$steps; do \
 	  echo "=== $$s ($$b, $(FORM) corners)"; t0=$$($(NOW)); \
@@ -58,11 +65,13 @@ flow-parallel:
 	  echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; \
 	done; done; \
 	pids=""; for b in $(BLOCK); do steps=$$($(OX) steps $$b rest); \
-	  ( set -e; for s in $$steps; do \
-	      echo "=== $$s ($$b, $(FORM) corners)"; t0=$$($(NOW)); \
-	      $(OX) $$s --block $$b --form $(FORM) --jobs $(JOBS); \
-	      echo "=== $$s ($$b) done in $$(( $$($(NOW)) - t0 )) s"; \
-	    done ) > build/flow-$$b.log 2>&1 & pids="$$pids $$!"; \
+	  ( sim=""; mid=""; last=""; for s in $$steps; do case $$s in sim) sim=sim;; check) last=check;; \
+	      *) mid="$$mid $$s";; esac; done; \
+	    if [ -n "$$sim" ]; then ( s=sim; $(RUN_STEP) ) > build/flow-$$b-sim.log 2>&1 & spid=$$!; fi; \
+	    rc=0; for s in $$mid; do $(RUN_STEP) || { rc=1; break; }; done; \
+	    if [ -n "$$sim" ]; then wait $$spid || rc=1; cat build/flow-$$b-sim.log; fi; \
+	    if [ $$rc = 0 ]; then for s in $$last; do $(RUN_STEP) || rc=1; done; fi; exit $$rc \
+	  ) > build/flow-$$b.log 2>&1 & pids="$$pids $$!"; \
 	done; rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	for b in $(BLOCK); do cat build/flow-$$b.log; done; exit $$rc
 

@@ -394,6 +394,30 @@ def _dev(d):
     return f"{dc.name} {d.expanded_name()} ({', '.join(params)})"
 
 
+def pin_labels_only(src, dst, top, pins):
+    """Copy the GDS src to dst with the top cell's texts that name no declared pin removed (the
+    subcells' texts kept: a used block's cell names its own pins). Returns the removed texts'
+    names, sorted. LvsError when src cannot be read or has no cell `top`."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(src))
+    except Exception as exc:
+        raise LvsError(f"cannot read {src}: {exc}") from None
+    cell = ly.cell(top)
+    if cell is None:
+        raise LvsError(f"{src} has no cell {top}")
+    removed = []
+    for li in ly.layer_indexes():
+        for sh in [x for x in cell.shapes(li).each() if x.is_text()]:
+            if sh.text_string not in pins:
+                removed.append(sh.text_string)
+                cell.shapes(li).erase(sh)
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(dst))
+    return sorted(removed)
+
+
 def run(gds, netlist, top, run_dir, pins):
     """Run and judge; never raises for a failed or broken run (the failure is in the dict)."""
     res = {"gds": str(gds), "netlist": str(netlist), "top": top,
@@ -405,11 +429,15 @@ def run(gds, netlist, top, run_dir, pins):
     res["details"]["port_order"] = msg
     res["details"]["port_order_diff"] = port_order_diff(netlist, top, pins)
     try:
-        rc, out, dt = run_deck(gds, netlist, top, run_dir)
+        # the deck makes every label of the top cell a pin: the internal nets' labels (names the
+        # extracted netlist keeps for the benches) are left out of the copy it reads
+        lvs_gds = Path(run_dir).resolve().parent / "lvs_input" / Path(gds).name
+        res["internal_labels_left_out"] = pin_labels_only(gds, lvs_gds, top, pins)
+        rc, out, dt = run_deck(lvs_gds, netlist, top, run_dir)
         res["runtime_s"] = round(dt, 1)
         if rc != 0:
             raise LvsError(f"run_lvs.py exited {rc}")
-        log, db = outputs(gds, run_dir)
+        log, db = outputs(lvs_gds, run_dir)
         match, det = read_verdict(log, db, top)
         res["match"] = match
         res["details"].update(det)

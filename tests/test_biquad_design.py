@@ -862,7 +862,7 @@ def plan_places(plan):
 
 def test_capacitor_cells_are_whole_counts_of_one_cell(sz, drawn, counts, cell):
     """Every cmim device is the 3.04 um cell; each capacitor has its count of cells on each side
-    (p and n alike); the dummies are the plan's (108: its ring and fillers, counted here from the
+    (p and n alike); the dummies are the plan's (146: its ring and fillers, counted here from the
     plan's grid), both plates on vss; the plan holds each group's count. Each capacitor's entry:
     count x the kit model's cell, count x side^2, realised = count / m."""
     devs, caps = drawn[4], drawn[3]
@@ -870,7 +870,7 @@ def test_capacitor_cells_are_whole_counts_of_one_cell(sz, drawn, counts, cell):
     plan = sz.array_plan()
     places = plan_places(plan)
     n_dummy = places["*ring"] + places["*fill"]
-    assert n_dummy == plan["n_dummy"] == sz.array_dummies() == 108
+    assert n_dummy == plan["n_dummy"] == sz.array_dummies() == 146
     assert plan["R"] * plan["C"] == 2 * sum(counts.values()) + n_dummy
     for name, n in counts.items():
         assert places[f"{name}P"] == places[f"{name}N"] == n

@@ -53,7 +53,7 @@ def ota_macros(ly, devices, pins):
                "terms": [(d["nets"][p], x, y) for p, (x, y) in pos.items()]} for d in insts]
     left_open = sorted(p for p in insts[0]["pins"] if p not in takes[0])
     return macros, {"ota_bbox_um": oinfo["bbox_um"], "ota_pins_taken": takes[0],
-                    "ota_pins_open": left_open}
+                    "ota_pins_open": left_open, "pins_um": oinfo["pins"]}
 
 
 def array_macro(ly, devices, sizing):
@@ -93,7 +93,40 @@ def build(devices, pins, block="biquad"):
     _ly, top, info = layout.build(mos, pins, block, layout=ly, macros=[otas[0], array, otas[1]])
     info["ota"] = ota_info
     info["array"] = array_info
+    info["labels"] = label_nets(ly, top, info, devices, sizing.LABELLED_NETS)
     return ly, top, info
+
+
+def label_nets(ly, top, info, devices, nets):
+    """A Metal3 text (30/25) on each of B3's internal nets that the benches set or probe
+    (sizing.LABELLED_NETS), so that the extracted netlist keeps its name: at the middle of its
+    first track, or, for an OTA's open cmfb node (net of the OTA instance's cmfb pin), on the OTA
+    cell's own cmfb pin track, placed from the top cell (the OTA cell's labels are its own).
+    Returns {net: [x_um, y_um]}."""
+    pya = layout._kit_db()
+    li = ly.layer(*layout.L_M3_TEXT)
+    out = {}
+    otas = {d["name"]: d for d in devices if d["kind"] == "block"}
+    for net in nets:
+        tracks = info["net_tracks"].get(net)
+        if tracks:
+            tr = tracks[0]
+            x = layout.snap((tr["x_um"][0] + tr["x_um"][1]) / 2 * 1000)
+            y = round(tr["y_um"] * 1000)
+        else:
+            hit = [(m, p) for m in info["macros"] if m["name"] in otas
+                   for p, n in otas[m["name"]]["nets"].items() if n == net]
+            if len(hit) != 1 or hit[0][1] not in info["ota"]["pins_um"]:
+                raise layout.LayoutError(f"labelled net {net}: no track and no single OTA pin")
+            m, p = hit[0]
+            px, py = info["ota"]["pins_um"][p]
+            x = round((m["origin_um"][0] + px) * 1000)
+            y = round((m["origin_um"][1] + py) * 1000)
+        t = pya.Text(net, pya.Trans(x, y))
+        t.size = 200
+        top.shapes(li).insert(t)
+        out[net] = [x / 1000, y / 1000]
+    return out
 
 
 def main():

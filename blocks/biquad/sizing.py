@@ -667,11 +667,12 @@ def steady_state_ic(gain_db=IC_OTA_GAIN_DB, vg_parasitic_ff=IC_VG_PARASITIC_FF):
 # The two forms of the tone bench. full (`make`, the datasheet, the specification's R1 over at
 # least 16 output periods): 16 periods opened once the residual transient is below 1e-4 of the
 # tone. short (CI's three corners): 4 periods (64 samples, a multiple of 8k for k = 1 .. 8) once it
-# is below 1e-3. The short form is judged against the full form on committed samples
-# (tests/test_biquad_forms.py): amplitude within 0.2 %, each harmonic above -90 dBc within 10 %,
+# is below 3e-4 (1e-3 left H3, at -87 dBc with the whole-cell weights, 0.9 to 1.2 dB above the
+# full form's at the CI corners: still settling at 34 clocks, within 0.3 dB from about 50). The
+# short form is judged against the full form on committed samples (tests/test_biquad_forms.py): amplitude within 0.2 %, each harmonic above -90 dBc within 10 %,
 # THD within 1 dB or both below -80 dB.
 FORMS = {"full": {"periods": FFT_PERIODS, "settle_resolution": 1e-4},
-         "short": {"periods": 4, "settle_resolution": 1e-3}}
+         "short": {"periods": 4, "settle_resolution": 3e-4}}
 
 
 def ic_settle_clocks(form="full"):

@@ -5,7 +5,8 @@ blocks/biquad/figures.py samples it, from the project's own ngspice runs).
   python3 tests/cases/biquad/samples.py forms SHORT_BUILD FULL_BUILD
       the short and full forms' thd runs at the three CI corners, from two build folders
       (`python3 -m oxstep sim --block biquad --form short`, and `--form full --corners <the three>`
-      with OXSTEP_BUILD=FULL_BUILD): forms/<corner>_<form>.txt and forms/runs.yaml
+      with OXSTEP_BUILD=FULL_BUILD): forms/<corner>_<form>.txt and forms/runs.yaml; a build
+      given as - keeps that form's samples written before
   python3 tests/cases/biquad/samples.py retry CORNER CAP [CAP ...]
       renders the short form's thd deck at CORNER with each step cap (ns), runs it (one ngspice
       thread each, in build/samples-retry/), writes retry/<corner>_<cap>ns.txt and retry/runs.yaml
@@ -40,10 +41,15 @@ def write(folder, name, x, meta, index):
 
 def forms(short_build, full_build):
     sz = load_sizing(BLOCK)
-    index = {}
+    old = HERE / "forms" / "runs.yaml"
+    index = yaml.safe_load(old.read_text()) if old.is_file() else {}
     for corner in kit.corners("short"):
         cname = kit.corner_name(corner)
         for form, build in (("short", short_build), ("full", full_build)):
+            if build == "-":        # this form's samples kept as written before
+                if f"{cname}_{form}" not in index:
+                    raise SystemExit(f"no earlier {cname}_{form} samples to keep")
+                continue
             res = yaml.safe_load((Path(build) / BLOCK / "results" / "schematic" / f"{cname}.json")
                                  .read_text())
             run = res["run"]
