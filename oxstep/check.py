@@ -749,7 +749,8 @@ def parse_sources(sources):
 def block_scope(block, blocks_dir=None):
     """What a block's check can judge: 'full' (every source and gate), 'schematic' (block.yaml
     `views: [schematic]`: no layout yet, so the schematic figures only; the rest is on the unmet
-    list) or 'rtl' (kind: rtl: its testbench and d_cosim model reports). CheckError if unreadable."""
+    list), 'layout' (`views: [schematic, layout]`: the layout's gates and the schematic figures;
+    the extracted figures on the unmet list) or 'rtl' (kind: rtl: its testbench and d_cosim model reports). CheckError if unreadable."""
     try:
         data = kit.read_block_yaml((Path(blocks_dir) if blocks_dir else kit.blocks_dir()) / block
                                    / "block.yaml")
@@ -762,7 +763,10 @@ def block_scope(block, blocks_dir=None):
         return "full"
     if views == ["schematic"]:
         return "schematic"
-    raise CheckError(f"{block}/block.yaml: views {views!r} (only [schematic] or none)")
+    if views == ["schematic", "layout"]:
+        return "layout"
+    raise CheckError(f"{block}/block.yaml: views {views!r} (only [schematic], [schematic, layout] "
+                     f"or none)")
 
 
 def run_rtl(block, build_dir=None, blocks_dir=None):
@@ -850,6 +854,8 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, f
         # figures stand on the unmet list)
         sources = [s for s in sources if s == "schematic"]
         figures_only = True
+    if scope == "layout":
+        sources = [s for s in sources if s == "schematic"]
     try:
         ds = load_datasheet(bdir / block / "datasheet.yaml")
     except CheckError as e:
@@ -866,6 +872,11 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, f
     if only is not None:
         rep["scope"]["signoff"] = False
         rep["scope"]["corners_narrowed"] = list(corners)
+    if scope == "layout":
+        rep["scope"]["views"] = ["schematic", "layout"]
+        rep["scope"]["signoff"] = False
+        rep["scope"]["note"] = ("the layout's gates and the schematic figures (block.yaml views: "
+                                "[schematic, layout]): the extracted figures are not run")
     if scope == "schematic":
         rep["scope"]["views"] = ["schematic"]
         rep["scope"]["note"] = ("schematic only (block.yaml views): the layout, DRC, LVS, "
@@ -877,7 +888,8 @@ def run(block, form="short", blocks_dir=None, build_dir=None, sources=SOURCES, f
         rep["problems"].insert(0, gate_err)
         rep["pass"] = False
     if stray:
-        stray = [s for s in stray if not (scope == "schematic" and s.startswith("results/extracted"))]
+        stray = [s for s in stray if not (scope in ("schematic", "layout")
+                                          and s.startswith("results/extracted"))]
         rep["problems"] += stray
         rep["pass"] = rep["pass"] and not stray
     return rep

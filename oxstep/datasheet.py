@@ -188,7 +188,7 @@ def _stretch_state(st):
                      + ([f"not judged at {nnot} of {n} (no value)"] if nnot or not n else []))
 
 
-def render(block, ds, rep, run_info, results, png=None):
+def render(block, ds, rep, run_info, results, png=None, layout=None):
     figs = ds.get("figures", {})
     needs = needs_of(ds)
     srcs = rep["sources"]
@@ -343,9 +343,40 @@ def render(block, ds, rep, run_info, results, png=None):
         for g in check.BASE_GATES:
             L.append(f"| {g.upper()} | not run | {_cell(no_gate)} |")
     L.append("")
+    if png or layout:
+        L += ["## Layout", ""]
+    if layout:
+        L += layout_lines(layout)
     if png:
-        L += ["## Layout", "", f"![{block} layout]({png})", ""]
+        L += [f"![{block} layout]({png})", ""]
     return "\n".join(L)
+
+
+def layout_lines(lay):
+    """The layout's size against R6, and the capacitor array's centroid table (oxstep.capgate's
+    report), as markdown lines. lay: {size_um, r6_mm2, run, capgate (or None)}."""
+    w, h = lay["size_um"]
+    area = w * h * 1e-6
+    out = [f"Bounding box {w:.2f} x {h:.2f} um = {area:.4f} mm2 (build/<b>/layout/layout.json of "
+           f"{lay['run']}); the specification's R6 bounds the whole subsystem's top-level "
+           f"bounding box at {lay['r6_mm2']:g} mm2: this block alone is "
+           f"{area / lay['r6_mm2'] * 100:.0f} % of it.", ""]
+    cg = lay.get("capgate")
+    if cg:
+        g = cg.get("grid", {})
+        out += [f"Capacitor array (oxstep.capgate, {'pass' if cg.get('pass') else 'FAIL'}): "
+                f"{g.get('columns')} x {g.get('rows')} places at {g.get('pitch_x_nm')} x "
+                f"{g.get('pitch_y_nm')} nm, {cg.get('counts', {}).get('dummy')} dummies; each "
+                f"group's centroid against the array's centre in grid units of "
+                f"{cg.get('grid_nm')} nm:", "",
+                "| group | cells | dx | dy | tolerance x | tolerance y | verdict |",
+                "|---|---|---|---|---|---|---|"]
+        for name, c in (cg.get("centroids") or {}).items():
+            out.append(f"| {name} | {c.get('n')} | {c.get('dx_units')} | {c.get('dy_units')} | "
+                       f"{c.get('tol_x_units')} | {c.get('tol_y_units')} | "
+                       f"{'pass' if c.get('ok') else 'FAIL'} |")
+        out.append("")
+    return out
 
 
 def rtl_datasheet(block, bdir, broot, out_path=None):
@@ -382,6 +413,21 @@ def rtl_datasheet(block, bdir, broot, out_path=None):
     out.write_text(scrub("\n".join(lines) + "\n", (str(broot.parent), str(kit.REPO))))
     print(f"datasheet {block}: wrote {out}")
     return 0 if rep["pass"] else 1
+
+
+def layout_facts(block, broot, info):
+    """{size_um, r6_mm2, run, capgate} of build/<b>/layout/layout.json (None when there is
+    none) and build/<b>/capgate/capgate.json (when the block has one)."""
+    import json
+    lj = Path(broot) / block / "layout" / "layout.json"
+    if not lj.is_file():
+        return None
+    from . import specfile
+    r6 = specfile.load_copy()["ids"]["R6"]["limit"]["value"]
+    cg = Path(broot) / block / "capgate" / "capgate.json"
+    return {"size_um": json.loads(lj.read_text())["size_um"], "r6_mm2": r6,
+            "run": f"`python3 -m oxstep layout --block {block}` at {info['commit']}",
+            "capgate": json.loads(cg.read_text()) if cg.is_file() else None}
 
 
 def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_opts):
@@ -426,7 +472,7 @@ def step(block, form="full", blocks_dir=None, build_dir=None, out_path=None, **_
             "commit": git_commit(), "roots": (broot, kit.REPO, bdir),
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
     png = f"{block}_layout.png" if (bdir / block / f"{block}_layout.png").is_file() else None
-    text = render(block, ds, rep, info, runs, png)
+    text = render(block, ds, rep, info, runs, png, layout_facts(block, broot, info))
     out = Path(out_path) if out_path else bdir / block / "datasheet.md"
     out.write_text(text + "\n", encoding="utf-8")
     missing = [fid for fid, f in rep["figures"].items()

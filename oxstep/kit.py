@@ -145,13 +145,17 @@ ANALOG_STEPS = ("netlist", "sim", "layout", "drc", "guardring", "capgate", "lvs"
                 "check")
 RTL_STEPS = ("rtl", "cosim", "check")
 SCHEMATIC_STEPS = ("netlist", "sim", "check")
+# a block laid out whose extracted benches are not run (block.yaml views: [schematic, layout]):
+# its layout gates and extraction run, its figures on the schematic only
+LAYOUT_STEPS = ("netlist", "sim", "layout", "drc", "guardring", "capgate", "lvs", "pex", "check")
 
 
 def block_steps(block, root=None):
     """The flow's steps for a block, in order: an RTL block (kind: rtl) runs its testbench, builds
     its d_cosim model and is checked; a block whose block.yaml says `views: [schematic]` (no
-    layout yet: its layout steps are on the unmet list) runs netlist, sim and check; every other
-    block runs every step."""
+    layout yet: its layout steps are on the unmet list) runs netlist, sim and check; `views:
+    [schematic, layout]` (laid out, its extracted benches not run: on the unmet list) runs every
+    step but pexsim; every other block runs every step."""
     info = read_block_yaml((Path(root) if root else blocks_dir()) / block / "block.yaml")
     if info.get("kind") == "rtl":
         return RTL_STEPS
@@ -160,7 +164,10 @@ def block_steps(block, root=None):
         return ANALOG_STEPS
     if views == ["schematic"]:
         return SCHEMATIC_STEPS
-    raise KitError(f"{block}/block.yaml: views {views!r} (only [schematic] or none)")
+    if views == ["schematic", "layout"]:
+        return LAYOUT_STEPS
+    raise KitError(f"{block}/block.yaml: views {views!r} (only [schematic], [schematic, layout] "
+                   f"or none)")
 
 
 def blocks_in_order(root=None):

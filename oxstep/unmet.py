@@ -9,7 +9,7 @@ ratchet file, an unknown or missing id, a garbled build output); unmet rows alon
 
 Evidence kinds (all must hold for a row with status 'built' to be met):
   {check: <block>}              build/<block>/check.json says pass
-  {drc: <block>} {lvs: <block>} {pex: <block>}   that gate's report, of the block's own files
+  {drc: <block>} {lvs: <block>} {pex: <block>} {capgate: <block>}   that gate's report, of the block's own files
                                 (oxstep.check.read_gate), judged by oxstep.check
   {gds: <block>}                build/<block>/<block>.gds exists
   {fault: <id>, block: <b>, check: <step>}  build/faults/<b>/<id>.json: caught true, caught by
@@ -36,7 +36,7 @@ from . import check, faults, kit, specfile
 STATUS_PATH = kit.REPO / "spec" / "status.yaml"
 MET_PATH = kit.REPO / "spec" / "met.yaml"
 STATUSES = ("not built", "partial", "built")
-GATES = ("drc", "lvs", "pex", "guardring")
+GATES = ("drc", "lvs", "pex", "guardring", "capgate")
 
 
 class UnmetError(ValueError):
@@ -116,7 +116,7 @@ BLOCK_RE = re.compile(r"^[a-z][a-z0-9_]*$")
 def validate_evidence(key, e, ids):
     if not isinstance(e, dict) or not e:
         raise UnmetError(f"status.yaml {key}: evidence item {e!r} is not a mapping")
-    kinds = [k for k in e if k in ("check", "drc", "lvs", "pex", "guardring", "gds", "fault")]
+    kinds = [k for k in e if k in ("check", *GATES, "gds", "fault")]
     if "fault" in e:
         if not isinstance(e["fault"], str) or not (
                 (e["fault"] in ids and e["fault"].startswith("F"))
@@ -270,6 +270,13 @@ def check_rows(block, blocks_dir, build_dir, notes):
         # as a row of their own
         rows.append({"key": f"{block}/views", "met": False, "status": "partial", "best": "-",
                      "reason": str(sc.get("note") or "schematic only")})
+    elif scope == "layout" and sc.get("views") == ["schematic", "layout"] \
+            and not sc.get("corners_narrowed") and sc.get("sources") == ["schematic"] \
+            and sc.get("gates") is True:
+        # laid out, its extracted benches not run: the schematic figures and the gates count,
+        # and the extracted figures stand as a row of their own
+        rows.append({"key": f"{block}/extracted", "met": False, "status": "partial", "best": "-",
+                     "reason": str(sc.get("note") or "extracted figures not run")})
     elif sc.get("signoff") is not True:
         rows.append({"key": f"{block}/check", "met": False, "status": "partial", "best": "-",
                      "reason": f"build/{block}/check.json is a partial check (scope {d.get('scope')!r}): "

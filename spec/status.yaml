@@ -24,8 +24,9 @@ ids:
     evidence: [{check: ota}]
   B3:
     status: partial
-    exists: "blocks/biquad: Fleischer-Laker sizing with the Table 3.10 known answer, unit capacitor from kT/C and matching, the schematic netlist (two B2 OTAs, capacitor array, transmission-gate switches, non-overlapping phases and drivers at transistor level), THD/SFDR/images/amplitude/supply/non-overlap benches run with B4 by d_cosim, every corner run on the schematic"
-    reason: "schematic only: no layout, DRC, LVS or extraction; the extracted figures, R2 at four settings and A2 not built"
+    exists: "blocks/biquad: Fleischer-Laker sizing with the Table 3.10 known answer, capacitors as whole counts of one 3.04 um unit cell (CJ4 = 11 cells), the schematic netlist (two B2 OTAs, capacitor array, transmission-gate switches, non-overlapping phases and drivers at transistor level), THD/SFDR/images/amplitude/supply/non-overlap benches run with B4 by d_cosim, every corner run on the schematic; laid out whole (blocks/biquad/layout.py: the engine's MOS rows, both OTAs as block ota's cell, the common-centroid array of oxstep.caparray), full DRC with antenna rules, the array rule (capgate), LVS with no black box, Magic R+C extraction"
+    reason: "the benches are not run on the extracted netlist (block.yaml views: [schematic, layout]): with the R+C netlist (646 cmim cells, 436 MOS, 6092 parasitic C, 2245 R) the extracted clocks bench at mos_tt stayed at 2.676 us of its 15.75 us for 4 minutes of one core (the schematic's whole bench takes 83 to 118 s), cause not found; the extracted figures, the OTA's load budget from the extracted capacitances, R2 at four settings and A2 not built. Area 436.06 x 216.80 um = 0.0945 mm2, more than R6's 0.06 mm2 for the whole subsystem"
+    evidence: [{drc: biquad}, {lvs: biquad}, {pex: biquad}, {capgate: biquad}]
   B4:
     status: built
     exists: "blocks/seq: RTL, Icarus self-checking testbench, Verilator model for d_cosim in B3's benches, planted wrong sequence"
@@ -33,39 +34,38 @@ ids:
   B5: {status: not built, reason: "subsystem bench not started (needs B1, B3, B4)"}
 
   L1:
-    status: partial
-    exists: "B1 and B2 laid out with klayout.db scripts"
-    reason: "B3 not laid out yet (schematic only)"
-    evidence: [{gds: iref}, {gds: ota}]
-  L2: {status: not built, reason: "B3's capacitor array is not laid out yet (schematic only)"}
+    status: built
+    exists: "B1, B2 and B3 laid out with klayout.db scripts"
+    evidence: [{gds: iref}, {gds: ota}, {gds: biquad}]
+  L2:
+    status: built
+    exists: "B3's array (oxstep.caparray): one unit cell, every group's centroid at the centre (odd counts: one cell in the middle row, x within 0.1 pitch), mirrored halves, a complete ring of dummies on vss; the array rule oxstep.capgate judges it on the GDS"
+    evidence: [{capgate: biquad}]
   L3:
     status: built
     exists: "B1 inside a closed substrate-tie ring on vss; the guard-ring rule (oxstep/guardring.py) is a gate of its own"
     evidence: [{guardring: iref}]
   L4:
-    status: partial
-    exists: "DRC of B1 and B2 on the kit's full deck: main, extra and antenna rules (density and fill left to a finished tile)"
-    reason: "B3 not laid out yet (schematic only)"
-    evidence: [{drc: iref}, {drc: ota}]
+    status: built
+    exists: "DRC of B1, B2 and B3 on the kit's full deck: main, extra and antenna rules (density and fill left to a finished tile)"
+    evidence: [{drc: iref}, {drc: ota}, {drc: biquad}]
   L5:
-    status: partial
-    exists: "LVS of B1 and B2 with pins, device sizes (rppd's w, l, b) and the port-order check"
-    reason: "B3 not laid out yet (schematic only)"
-    evidence: [{lvs: iref}, {lvs: ota}]
+    status: built
+    exists: "LVS of B1, B2 and B3 with pins, device sizes (rppd's w, l, b; cap_cmim A, P and cell count) and the port-order check; B3's two OTAs matched as block ota's cell (no black box)"
+    evidence: [{lvs: iref}, {lvs: ota}, {lvs: biquad}]
   L6:
-    status: partial
-    exists: "Magic extraction of B1 and B2"
-    reason: "B3 not laid out yet (schematic only)"
-    evidence: [{pex: iref}, {pex: ota}]
+    status: built
+    exists: "Magic R+C extraction of B1, B2 and B3, the report naming the route that ran"
+    evidence: [{pex: iref}, {pex: ota}, {pex: biquad}]
   L7: {status: not built, reason: "no top-level bench yet (needs B5)"}
 
   R1:
     status: partial
     exists: "blocks/biquad thd_db on the schematic (ideal 10 uA bias, B4 by d_cosim): the short form (4 periods) at the 3 CI corners in CI; the full form (the specification's 16 periods) at the 3 CI corners by the tests' committed samples, all 45 when make has run (blocks/biquad/datasheet.md names its run)"
-    reason: "B3's THD is judged on B3 alone with ideal bias sources: not yet with B1's bias in the subsystem (B5) nor on the extracted netlist (L7, A1). CI runs 3 of 45 corners in the short form. The full form (make flow BLOCK=biquad FORM=full at 836999a, blocks/biquad/datasheet.md) gave figures at 36 of 45 corners (THD at most -91.5 dB); at the 9 mos_sf corners the run fails its settle rule: the tone is periodic to 2e-6 of A1 by clock 176, then a disturbance at clock 194 (the output common mode steps by about 3 mV) leaves a period-to-period residual of 1.1e-4 to 1.5e-4 of A1 over the window against 1e-4; the same clock at step caps of 8, 10 and 12 ns (so not the integration's), cause not found; THD of those runs' windows -96 to -101 dB, not judged"
+    reason: "B3's THD is judged on B3 alone with ideal bias sources: not yet with B1's bias in the subsystem (B5) nor on the extracted netlist (L7, A1; B3's extracted benches are not run, see B3). With the capacitors as whole cells (CJ4 = 11) the weight rounding alone gives -73.5 dB (the design's equations); the schematic short form at mos_tt read -73.4 dB. CI runs 3 of 45 corners in the short form. Before the whole cells, the full form (make flow BLOCK=biquad FORM=full at 836999a, blocks/biquad/datasheet.md) gave figures at 36 of 45 corners (THD at most -91.5 dB); at the 9 mos_sf corners the run fails its settle rule: the tone is periodic to 2e-6 of A1 by clock 176, then a disturbance at clock 194 (the output common mode steps by about 3 mV) leaves a period-to-period residual of 1.1e-4 to 1.5e-4 of A1 over the window against 1e-4; the same clock at step caps of 8, 10 and 12 ns (so not the integration's), cause not found; THD of those runs' windows -96 to -101 dB, not judged"
   R2:
     status: partial
-    exists: "blocks/biquad amplitude_v against k0 Vref at one setting (R1's level), schematic; k0 from the design's ideal ratios and the four Vref settings fixed in blocks/biquad/datasheet.yaml"
+    exists: "blocks/biquad amplitude_v against k0 Vref at one setting (R1's level), schematic; k0 from the design's unit-cell counts and the four Vref settings fixed in blocks/biquad/datasheet.yaml"
     reason: "the amplitude is judged at one of the four Vref settings, on the schematic only: the four settings and the extracted netlist need B5's bench; CI runs 3 of 45 corners"
   R3:
     status: built
@@ -97,12 +97,12 @@ ids:
   F2: {status: not built, reason: "one of B1's bias mirrors halved must slow an OTA of B3 enough to break THD: it needs B1's currents in B3's bench, the subsystem (B5); B3's own benches bias the OTAs from ideal sources"}
   F3:
     status: built
-    exists: "patch under tests/cases/faults: OTA outputs shorted in the layout"
-    evidence: [{fault: F3, block: ota, check: lvs}]
+    exists: "patches under tests/cases/faults: the outputs shorted in the layout of the OTA and of the biquad"
+    evidence: [{fault: F3, block: ota, check: lvs}, {fault: F3, block: biquad, check: lvs}]
   F4:
     status: built
-    exists: "patch under tests/cases/faults: two CMFB capacitors closer than the MIM spacing rule"
-    evidence: [{fault: F4, block: ota, check: drc}]
+    exists: "patches under tests/cases/faults: two CMFB capacitors of the OTA and two cells of the biquad's array closer than the MIM spacing rule"
+    evidence: [{fault: F4, block: ota, check: drc}, {fault: F4, block: biquad, check: drc}]
   F5:
     status: built
     exists: "patch under tests/cases/faults: the OTA's input pair mis-sized"

@@ -348,6 +348,7 @@ def _block_yaml(bl, name, extra):
 
 
 @pytest.mark.parametrize("extra,want", [({}, "full"), ({"views": "[schematic]"}, "schematic"),
+                                        ({"views": "[schematic, layout]"}, "layout"),
                                         ({"kind": "rtl"}, "rtl"),
                                         ({"kind": "rtl", "views": "[schematic]"}, "rtl")])
 def test_block_scope(bl, extra, want):
@@ -355,7 +356,7 @@ def test_block_scope(bl, extra, want):
     assert check.block_scope("blk", bl.blocks) == want
 
 
-@pytest.mark.parametrize("views", ["[schematic, layout]", "[layout]", "[]", "schematic", "{a: 1}",
+@pytest.mark.parametrize("views", ["[layout, schematic]", "[layout]", "[]", "schematic", "{a: 1}",
                                    "[Schematic]", "[schematic, schematic]", "3"])
 def test_block_scope_other_views_is_an_error(bl, views):
     _block_yaml(bl, "blk", {"views": views})
@@ -374,7 +375,7 @@ def test_block_scope_unreadable_block_yaml_is_an_error(bl):
 
 def test_run_with_garbled_views_fails(tone):
     p = tone.blocks / "tonegen" / "block.yaml"
-    p.write_text(p.read_text() + "views: [schematic, layout]\n")
+    p.write_text(p.read_text() + "views: [layout, schematic]\n")
     rc, rep = step(tone)
     assert rc == 2 and rep["pass"] is False and "views" in rep["problems"][0]
 
@@ -578,3 +579,17 @@ def test_cli_corners(tone, capsys):
     with pytest.raises(SystemExit) as e:
         cli.main(["drc", "--block", "tonegen", "--corners", CORNERS[0]])
     assert e.value.code == 2
+
+
+def test_layout_scope_judges_the_gates_and_the_schematic(bl):
+    """views: [schematic, layout]: the gates are judged, the figures on the schematic only, and
+    the check is no sign-off (the extracted figures are not run)."""
+    lay = bl.analog(views=["schematic", "layout"])
+    rc, rep = step(lay)
+    sc = rep["scope"]
+    assert sc["views"] == ["schematic", "layout"] and sc["signoff"] is False
+    assert sc["gates"] is True and rep["sources"] == ["schematic"]
+    assert rep["gates"] != {}
+    for f in rep["figures"].values():
+        assert list(f["verdicts"]) == ["schematic"]
+    assert "extracted figures are not run" in sc["note"]

@@ -269,3 +269,25 @@ def test_garbled_need_fails(case, need, msg, capsys):
     rc, _text = case.step()
     assert rc == 1
     assert msg in capsys.readouterr().out
+
+
+def test_layout_lines_give_the_area_against_r6_and_the_centroid_table():
+    """The layout section: the bounding box's area against R6's bound, and each group's
+    centroid row as the array rule's report gives it (an odd group's offset, a failed group)."""
+    from oxstep import datasheet as dsm
+    lay = {"size_um": [300.0, 100.0], "r6_mm2": 0.06, "run": "run X",
+           "capgate": {"pass": False, "grid_nm": 5, "counts": {"dummy": 12},
+                       "grid": {"columns": 6, "rows": 5, "pitch_x_nm": 7000, "pitch_y_nm": 4500},
+                       "centroids": {"AP": {"n": 3, "dx_units": -46.7, "dy_units": 0.0,
+                                            "tol_x_units": 140, "tol_y_units": 1, "ok": True},
+                                     "BP": {"n": 4, "dx_units": 2.0, "dy_units": 0.0,
+                                            "tol_x_units": 1, "tol_y_units": 1, "ok": False}}}}
+    text = "\n".join(dsm.layout_lines(lay))
+    assert "300.00 x 100.00 um = 0.0300 mm2" in text and "50 % of it" in text
+    assert "| AP | 3 | -46.7 | 0.0 | 140 | 1 | pass |" in text
+    assert "| BP | 4 | 2.0 | 0.0 | 1 | 1 | FAIL |" in text
+    assert "FAIL): 6 x 5 places" in text
+    lay["size_um"] = [600.0, 100.0]
+    assert "100 % of it" in "\n".join(dsm.layout_lines(lay))
+    lay["capgate"] = None
+    assert "centroid" not in "\n".join(dsm.layout_lines(lay))

@@ -21,6 +21,7 @@ def block(root, name, **fields):
 @pytest.mark.parametrize("fields,want", [
     ({}, kit.ANALOG_STEPS),
     ({"views": "[schematic]"}, kit.SCHEMATIC_STEPS),
+    ({"views": "[schematic, layout]"}, kit.LAYOUT_STEPS),
     ({"kind": "rtl"}, kit.RTL_STEPS),
     ({"kind": "rtl", "views": "[schematic]"}, kit.RTL_STEPS),
 ])
@@ -33,10 +34,13 @@ def test_block_steps_values():
     assert kit.ANALOG_STEPS == ("netlist", "sim", "layout", "drc", "guardring", "capgate", "lvs",
                                 "pex", "pexsim", "check")
     assert kit.SCHEMATIC_STEPS == ("netlist", "sim", "check")
+    assert kit.LAYOUT_STEPS == ("netlist", "sim", "layout", "drc", "guardring", "capgate", "lvs",
+                                "pex", "check")
     assert kit.RTL_STEPS == ("rtl", "cosim", "check")
 
 
-@pytest.mark.parametrize("views", ["[schematic, layout]", "[layout]", "[]", "schematic", "{a: 1}", "1"])
+@pytest.mark.parametrize("views", ["[layout, schematic]", "[layout]", "[]", "schematic", "{a: 1}", "1",
+                                   "[schematic, layout, extracted]"])
 def test_block_steps_unknown_views_is_an_error(tmp_path, views):
     block(tmp_path, "blk", views=views)
     with pytest.raises(kit.KitError):
@@ -114,6 +118,8 @@ def test_the_repository_blocks():
             assert steps == kit.RTL_STEPS
         elif info.get("views") == ["schematic"]:
             assert steps == kit.SCHEMATIC_STEPS
+        elif info.get("views") == ["schematic", "layout"]:
+            assert steps == kit.LAYOUT_STEPS
         else:
             assert steps == kit.ANALOG_STEPS
 

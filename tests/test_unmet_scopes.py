@@ -209,3 +209,17 @@ def test_rows_in_the_unmet_list(bl, tmp_path):
                        "stepper/cosim"}
     assert res["regressions"] == []
     assert {"tonegen/sinad_db", "stepper/cosim"} <= set(res["newly_met"])
+
+
+def test_layout_view_block_has_an_extracted_row_and_its_gates(bl):
+    """views: [schematic, layout]: the schematic figures and the gates give their rows, and the
+    extracted figures stand as one row of their own (never met)."""
+    lay = bl.analog(views=["schematic", "layout"])
+    do_check(lay)
+    r = rows(lay)
+    e = r["tonegen/extracted"]
+    assert e["met"] is False and e["status"] == "partial" and "extracted figures" in e["reason"]
+    assert "tonegen/views" not in r and "tonegen/check" not in r
+    assert {k for k in r if k.endswith(("drc", "lvs", "pex"))} == {"tonegen/drc", "tonegen/lvs",
+                                                                  "tonegen/pex"}
+    assert r["tonegen/thd_db"]["met"] is True
