@@ -105,7 +105,10 @@ a block).
   block.yaml `uses`); `python3 -m oxstep steps <b>` gives a block's steps (`oxstep.kit.block_steps`):
   every step for a laid-out block; `netlist sim check` for a block whose block.yaml says
   `views: [schematic]` (no layout yet: the check judges the schematic figures only, its scope says
-  so and the unmet list shows a `<b>/views` row); `rtl cosim check` for a digital block
+  so and the unmet list shows a `<b>/views` row); every step but `pexsim` for `views: [schematic,
+  layout]` (laid out, its benches not run on the extracted netlist: the check judges the gates and
+  the schematic figures, and the unmet list shows a `<b>/extracted` row; B3 now, see
+  spec/status.yaml); `rtl cosim check` for a digital block
   (`kind: rtl`, the check judges rtl.json and cosim.json against the RTL files' SHA-256).
 - A block may instantiate a block it `uses` (device kind `block` in its device list, with that
   block's declared pins); the bench includes the used block's netlist (an RTL block's Verilator
