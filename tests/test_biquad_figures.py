@@ -252,11 +252,11 @@ def _own_residual(ctx, transient):
     return max(abs(x[j] - x[j - spp]) for j in range(i0, i0 + n)) / a1
 
 
-@pytest.mark.parametrize("form,resolution", [("full", 1e-4), ("short", 1e-3)])
+@pytest.mark.parametrize("form,resolution", [("full", 1e-4), ("short", 3e-4)])
 @pytest.mark.parametrize("factor,raises", [(1.001, True), (0.999, False)])
 def test_unsettled_tone_raises(tmp_path, sz, fig, form, resolution, factor, raises):
     """Each form's settle resolution (the specification's 16 periods after 1e-4; CI's 4 after
-    1e-3), just past and just inside."""
+    3e-4), just past and just inside."""
     ctx = sz.bench_context(form)
     assert ctx["settle_resolution"] == resolution
     resid = resolution * factor

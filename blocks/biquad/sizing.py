@@ -553,9 +553,14 @@ CLK_EDGE_NS = 2.0
 T_HOLD_US = 2.0              # phase 1 held from t = 0 (the operating point) before the first phase 2
 SETTLE_MARGIN_CLOCKS = 16    # the residual is measured over one output period before the window
 SAMPLE_BEFORE_NS = 10.0      # each sample 10 ns before phase 1 ends (the output is held in phase 1)
-FIT_START_CLOCKS = 8         # the cross-check's fit starts 8 samples after the start (the OTAs' and
-                             # CMFB's own settling from the listed start is over; the tone's decaying
-                             # pole pair is fitted beside the periodic part)
+FIT_START_CLOCKS = 24        # the cross-check's fit starts 24 samples after the start, where the
+                             # OTAs' and CMFB's own settling from the listed start is over (the
+                             # tone's decaying pole pair is fitted beside the periodic part). It was
+                             # 8: with the whole-cell design (harmonics at -100 to -110 dBc above the
+                             # floor) the short form at mos_ss then read H2 and H4 0.83 and 0.90 dB
+                             # from the fit (tolerance 0.828 dB): the early samples carry transients
+                             # other than the pole pair. From 24 the largest difference over the CI
+                             # corners was 0.38 dB (this commit's runs, recomputed from the samples)
 CMFB_IC_V = 0.3              # listed initial condition of each OTA's CMFB node (its value in a
                              # 40 us run at the three CI corners: 0.300 to 0.302 V)
 # step cap 10 ns: the short form's steady-state THD (the fit's) at caps 20, 15 and 10 ns read

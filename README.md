@@ -17,8 +17,8 @@ ngspice, KLayout, Magic, Icarus Verilog, Verilator, g++ and the kit (`$PDK_ROOT/
 
 Forms: `FORM=short` (CI) runs the three CI corners and each bench's short form; `FORM=full` (`make`)
 runs all 45 corners and the full form. B3's tone bench differs by form (`blocks/biquad/sizing.py`
-FORMS): the full form takes the specification's R1 window of 16 output periods after 95 clocks;
-the short form 4 periods after 35 clocks, judged against the full form on committed samples
+FORMS): the full form takes the specification's R1 window of 16 output periods after 92 clocks;
+the short form 4 periods after 65 clocks, judged against the full form on committed samples
 (`tests/test_biquad_forms.py`). A figure that a form does not judge (the power-up figure in the
 short form) is printed as NOT JUDGED and listed on the unmet list, never passed.
 
