@@ -263,7 +263,11 @@ def step_cosim(block, **_opts):
     rep, built = run_cosim(block, out)
     if built is not None:
         dest = bbuild / f"{rep['top']}.so"
-        shutil.copyfile(built, dest)
+        # a new file moved into place: a library rewritten in place under a running ngspice that
+        # has it loaded crashes that run (seen: signal 11 with no message)
+        tmp = dest.with_name(dest.name + ".new")
+        shutil.copyfile(built, tmp)
+        os.replace(tmp, dest)
         rep.update(so=_shown(dest), so_sha256=kit.sha256(dest), passed=True)
     else:
         stale = bbuild / f"{rep['top']}.so" if rep["top"] else None

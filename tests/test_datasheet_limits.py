@@ -199,13 +199,13 @@ def _replace_in(md, title, old, new, count=1):
 @pytest.mark.parametrize("title,fid,old,new", [
     ("Figures", "dc_gain_db", "| >= 61.6 dB (need >= 56.2 dB) |", "| >= 61.5 dB (need >= 56.2 dB) |"),
     ("Figures", "settling_ns", "| <= 302.5 ns |", "| <= 302.6 ns |"),
-    ("Figures", "ugf_mhz", "| >= 17.2 MHz (need >= 11.5 MHz) |", "| >= 17.2 MHz (need >= 11.4 MHz) |"),
-    ("Figures", "ugf_mhz", "| >= 17.2 MHz (need >= 11.5 MHz) |", "| >= 17.2 MHz |"),
+    ("Figures", "ugf_mhz", "| >= 17.2 MHz (need >= 11.4 MHz) |", "| >= 17.2 MHz (need >= 11.5 MHz) |"),
+    ("Figures", "ugf_mhz", "| >= 17.2 MHz (need >= 11.4 MHz) |", "| >= 17.2 MHz |"),
     ("Figures", "slew_v_per_us", "| >= 6.7 V/us |", "| >= 6.7 V/ms |"),
     ("Values per corner: schematic", "cm_error_mv", "| <= 20 mV |", "| <= 21 mV |"),
     ("Values per corner: extracted", "swing_vpk_diff", "| >= 0.5 V |", "| >= 0.4 V |"),
     ("Needs beside the limits", "dc_gain_db", "| >= 61.6 dB | >= 56.2 dB |", "| >= 61.6 dB | >= 56.1 dB |"),
-    ("Needs beside the limits", "ugf_mhz", "| >= 17.2 MHz | >= 11.5 MHz |", "| >= 17.3 MHz | >= 11.5 MHz |"),
+    ("Needs beside the limits", "ugf_mhz", "| >= 17.2 MHz | >= 11.4 MHz |", "| >= 17.3 MHz | >= 11.4 MHz |"),
 ])
 def test_one_changed_limit_is_found(title, fid, old, new):
     """One printed limit (or need, or unit) changed in one place, the rest as written: exactly

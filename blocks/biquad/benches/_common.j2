@@ -63,4 +63,10 @@ set wr_vecnames
 * tone in the integrators and a 1.3 % amplitude error; with xmu 0.45 an 85 us run at mos_ss agreed
 * with gear, with trtol 1 and with reltol 1e-4 (amplitude within 0.1 %, the same residual decay)
 option method={{ method }} xtrtol=7 gmin=1e-10{{ ' xmu=0.45' if method == 'trap' else '' }}
+{% if source == 'extracted' -%}
+* the extracted netlist's resistor networks (2245 R, 2034 nodes of no capacitance, vss alone 1168
+* nodes): the default sparse solver spent 9.2 ms a Newton iteration factoring them (0.09 ms on the
+* schematic); KLU 0.9 ms, the same timepoints and iterations, waveforms within 0.5 uV to 3 us
+option klu
+{% endif -%}
 {%- endmacro %}
