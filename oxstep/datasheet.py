@@ -357,7 +357,7 @@ def layout_lines(lay):
     report), as markdown lines. lay: {size_um, r6_mm2, run, capgate (or None)}."""
     w, h = lay["size_um"]
     area = w * h * 1e-6
-    out = [f"Bounding box {w:.2f} x {h:.2f} um = {area:.4f} mm2 (build/<b>/layout/layout.json of "
+    out = [f"Bounding box {w:.2f} x {h:.2f} um = {area:.4f} mm2 (layout.json of "
            f"{lay['run']}); the specification's R6 bounds the whole subsystem's top-level "
            f"bounding box at {lay['r6_mm2']:g} mm2: this block alone is "
            f"{area / lay['r6_mm2'] * 100:.0f} % of it.", ""]
@@ -426,7 +426,8 @@ def layout_facts(block, broot, info):
     r6 = specfile.load_copy()["ids"]["R6"]["limit"]["value"]
     cg = Path(broot) / block / "capgate" / "capgate.json"
     return {"size_um": json.loads(lj.read_text())["size_um"], "r6_mm2": r6,
-            "run": f"`python3 -m oxstep layout --block {block}` at {info['commit']}",
+            "run": f"`python3 -m oxstep layout --block {block}`, read when this datasheet was "
+                   f"written at {info['commit']}",
             "capgate": json.loads(cg.read_text()) if cg.is_file() else None}
 
 
