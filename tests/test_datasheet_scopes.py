@@ -47,6 +47,9 @@ class B3Case:
         for b in ("biquad", "ota", "seq"):
             (self.blocks / b).mkdir(parents=True)
             shutil.copyfile(kit.REPO / "blocks" / b / "block.yaml", self.blocks / b / "block.yaml")
+        # these cases judge a schematic-only datasheet: B3 as it was before its layout
+        y = self.blocks / "biquad" / "block.yaml"
+        y.write_text(re.sub(r"^views: .*$", "views: [schematic]", y.read_text(), flags=re.M))
         # B3's datasheet with its power-up figure judged in the short form too (its `forms:
         # [full]` dropped), so that these three-corner cases exercise the typical-only figure;
         # test_full_form_only_figure_is_not_judged_in_short keeps it

@@ -503,7 +503,14 @@ def test_biquad_has_no_metal_that_joins_nothing(biquad):
         if m["name"].startswith("OTA"):
             dy = round(m["origin_um"][1] * 1000)
             shields |= {round(t["y_um"] * 1000) + dy for t in oinfo["shield_tracks"]}
-    assert test_layout.dead_metal(ly, top, shields) == []
+    # the capacitor array's own channel shields (vss tracks between pairs, joined at the array's
+    # foot alone, by design) are left out: this test does not judge metal inside the array macro
+    arr = next(m for m in info["macros"] if m["cell"] == "caparray")
+    ax1, ay1, ax2, ay2 = arr["bbox_um"]
+    dead = [d for d in test_layout.dead_metal(ly, top, shields)
+            if not (d[0] == layout.L_M3 and d[2] == "joined at one place only"
+                    and ax1 <= d[1][0] and d[1][2] <= ax2 and ay1 <= d[1][1] and d[1][3] <= ay2)]
+    assert dead == []
 
 
 def test_biquad_cmim_devices_are_in_the_array_macro_only(biquad):

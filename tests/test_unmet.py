@@ -112,18 +112,18 @@ def test_nothing_built_lists_every_id(env, capsys):
 
 
 def test_fault_caught_is_met_and_missed_is_regression(env, capsys):
-    env.set_met(["F3"])
-    env.fault(record("F3"))
+    env.set_met(["F6"])
+    env.fault(record("F6"), "F6")
     assert env.step() == 0
-    assert "F3" not in _rows(env.run())
-    env.fault(record("F3", caught=False))
+    assert "F6" not in _rows(env.run())
+    env.fault(record("F6", caught=False), "F6")
     assert env.step() == 1
     out = capsys.readouterr().out
-    assert "REGRESSION" in out and "F3" in out.split("REGRESSIONS")[1]
+    assert "REGRESSION" in out and "F6" in out.split("REGRESSIONS")[1]
 
 
 def test_fault_record_removed_is_regression(env):
-    env.set_met(["F3"])
+    env.set_met(["F6"])
     assert env.step() == 1
 
 
@@ -134,12 +134,12 @@ def _steps(*spec):
 
 
 def test_fault_caught_by_another_check_is_not_met(env):
-    env.fault({"id": "F3", "caught": True, "check": "drc", "details": ""})
-    assert _rows(env.run())["F3"]["status"] == "built, not met"
-    env.fault({"id": "F3", "caught": True, "check": "lvs, drc", "details": ""})
-    assert "F3" in _rows(env.run())
-    env.fault({"id": "F3", "caught": True, "check": "lvs", "details": ""})
-    assert "F3" not in _rows(env.run())
+    env.fault({"id": "F6", "caught": True, "check": "drc", "details": ""}, "F6")
+    assert _rows(env.run())["F6"]["status"] == "built, not met"
+    env.fault({"id": "F6", "caught": True, "check": "lvs, drc", "details": ""}, "F6")
+    assert "F6" in _rows(env.run())
+    env.fault({"id": "F6", "caught": True, "check": "lvs", "details": ""}, "F6")
+    assert "F6" not in _rows(env.run())
 
 
 @pytest.mark.parametrize("steps,met", [
@@ -304,15 +304,16 @@ def test_b2_met_from_check(env):
 
 
 def test_partial_row_shows_evidence_but_stays_unmet(env):
-    (env.build / "ota" / "drc").mkdir(parents=True)
-    (env.build / "ota" / "ota.gds").write_bytes(b"stand-in (test input)\n")
-    rep = {"block": "ota", "top": "ota", "override": False, "errors_total": 0, "by_rule": {},
-           "gds_sha256": kit.sha256(env.build / "ota" / "ota.gds")}
-    (env.build / "ota" / "drc" / "drc.json").write_text(json.dumps(rep))
-    r = _rows(env.run())["L4"]
+    # B3 is partial (its extracted benches not run), its evidence B3's own DRC among others
+    (env.build / "biquad" / "drc").mkdir(parents=True)
+    (env.build / "biquad" / "biquad.gds").write_bytes(b"stand-in (test input)\n")
+    rep = {"block": "biquad", "top": "biquad", "override": False, "errors_total": 0, "by_rule": {},
+           "gds_sha256": kit.sha256(env.build / "biquad" / "biquad.gds")}
+    (env.build / "biquad" / "drc" / "drc.json").write_text(json.dumps(rep))
+    r = _rows(env.run())["B3"]
     assert r["status"] == "partial" and "DRC: 0 errors" in r["best"]
-    (env.build / "ota" / "ota.gds").write_bytes(b"another layout\n")
-    r = _rows(env.run())["L4"]
+    (env.build / "biquad" / "biquad.gds").write_bytes(b"another layout\n")
+    r = _rows(env.run())["B3"]
     assert "refused" in r["best"] + r["reason"] and "DRC: 0 errors" not in r["best"]
 
 
@@ -391,12 +392,12 @@ def test_unknown_block_fails(env):
 
 
 def test_record_adds_met_rows(env):
-    env.fault(record("F3"))
+    env.fault(record("F6"), "F6")
     added = unmet.record_met(env.met, status_path=env.status, build_dir=env.build, blocks_dir=env.blocks)
-    assert added == ["F3"]
-    assert yaml.safe_load(env.met.read_text())["met"] == ["F3"]
+    assert added == ["F6"]
+    assert yaml.safe_load(env.met.read_text())["met"] == ["F6"]
     assert env.met.read_text().startswith("# test")
-    env.fault(record("F3", caught=False))
+    env.fault(record("F6", caught=False), "F6")
     assert env.step() == 1
 
 
