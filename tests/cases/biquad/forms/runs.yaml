@@ -1,9 +1,9 @@
 mos_ff-cap_bcs-res_bcs_full:
   attempts: 1
   command: python3 -m oxstep sim --block biquad --form full --jobs 3 --corners mos_tt-cap_typ-res_typ,mos_ss-cap_wcs-res_wcs,mos_ff-cap_bcs-res_bcs
-  commit: 687efbcc89c3478dd62a8e5c70d0c3c9447ae8d6
+  commit: db4125d5ebc21cb1d81dd0a0ba37c53bd207df59-dirty
   corner: mos_ff-cap_bcs-res_bcs
-  date: 2026-12-18 18:29 UTC
+  date: 2026-12-18 20:27 UTC
   form: full
   settle_clocks: 92
   tmax_ns: 10.0
@@ -21,9 +21,9 @@ mos_ff-cap_bcs-res_bcs_short:
 mos_ss-cap_wcs-res_wcs_full:
   attempts: 1
   command: python3 -m oxstep sim --block biquad --form full --jobs 3 --corners mos_tt-cap_typ-res_typ,mos_ss-cap_wcs-res_wcs,mos_ff-cap_bcs-res_bcs
-  commit: 687efbcc89c3478dd62a8e5c70d0c3c9447ae8d6
+  commit: db4125d5ebc21cb1d81dd0a0ba37c53bd207df59-dirty
   corner: mos_ss-cap_wcs-res_wcs
-  date: 2026-12-18 18:29 UTC
+  date: 2026-12-18 20:27 UTC
   form: full
   settle_clocks: 92
   tmax_ns: 10.0
@@ -41,9 +41,9 @@ mos_ss-cap_wcs-res_wcs_short:
 mos_tt-cap_typ-res_typ_full:
   attempts: 1
   command: python3 -m oxstep sim --block biquad --form full --jobs 3 --corners mos_tt-cap_typ-res_typ,mos_ss-cap_wcs-res_wcs,mos_ff-cap_bcs-res_bcs
-  commit: 687efbcc89c3478dd62a8e5c70d0c3c9447ae8d6
+  commit: db4125d5ebc21cb1d81dd0a0ba37c53bd207df59-dirty
   corner: mos_tt-cap_typ-res_typ
-  date: 2026-12-18 18:29 UTC
+  date: 2026-12-18 20:27 UTC
   form: full
   settle_clocks: 92
   tmax_ns: 10.0
