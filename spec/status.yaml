@@ -25,7 +25,7 @@ ids:
   B3:
     status: partial
     exists: "blocks/biquad: Fleischer-Laker sizing with the Table 3.10 known answer, capacitors as whole counts of one 3.04 um unit cell (CJ4 = 11 cells), the schematic netlist (two B2 OTAs, capacitor array, transmission-gate switches, non-overlapping phases and drivers at transistor level), THD/SFDR/images/amplitude/supply/non-overlap benches run with B4 by d_cosim, every corner run on the schematic; laid out whole (blocks/biquad/layout.py: the engine's MOS rows, both OTAs as block ota's cell, the common-centroid array of oxstep.caparray), full DRC with antenna rules, the array rule (capgate), LVS with no black box, Magic R+C extraction"
-    reason: "the benches are not run on the extracted netlist in the flow yet (block.yaml views: [schematic, layout]). A first extracted run crashed when B4's model was rewritten under it (fixed: cosim moves a new file into place); measured since on the R+C netlist (646 cmim cells, 436 MOS, 6092 parasitic C, 2245 R): the default sparse solver spends 9.2 ms a Newton iteration factoring the resistor networks (0.09 ms on the schematic), so the short THD bench would take about 23 core-minutes; with KLU (now in the benches' extracted form) 6.2 core-minutes for the THD bench and 2.3 for the clocks bench, the same timepoints, waveforms within 0.5 uV to 3 us. One extracted run (pexsim, short form, mos_tt, at 8ac2b2f with KLU) took 6.0 min of wall time for both benches and failed the THD bench's settle rule: period-to-period residual 1.1e-2 of A1 over the window against 3e-4, the listed start being the schematic's steady state and the extracted circuit's about 1 % away (see the parasitics below); not yet run at the other CI corners and not gated. Extracted capacitance (Magic C run) at each virtual ground about 600 fF (g1p 599.5, of it 218.3 to g1n and 165.0 to vss; g2p 488.4) and 41.5 fF from g1p to v1p beside CD (3.9 % of CD): the OTA budget's 30 fF estimate is far off; with the extracted totals the OTA budget's need becomes UGF 15.1 MHz (limit 17.2) and gain 62.1 dB, above the OTA's first limit 61.6 dB (measured 62.39 to 63.20 dB over 45 corners at 5936263). R2 at four settings and A2 not built. Area 436.06 x 216.80 um = 0.0945 mm2, more than R6's 0.06 mm2 for the whole subsystem"
+    reason: "the benches are not run on the extracted netlist in the flow yet (block.yaml views: [schematic, layout]). A first extracted run crashed when B4's model was rewritten under it (fixed: cosim moves a new file into place); measured since on the R+C netlist (646 cmim cells, 436 MOS, 6092 parasitic C, 2245 R): the default sparse solver spends 9.2 ms a Newton iteration factoring the resistor networks (0.09 ms on the schematic), so the short THD bench would take about 23 core-minutes; with KLU (now in the benches' extracted form) 6.2 core-minutes for the THD bench and 2.3 for the clocks bench, the same timepoints, waveforms within 0.5 uV to 3 us. One extracted run (pexsim, short form, mos_tt, on fdee745 with the KLU option that ff7142d then committed) took 6.0 min of wall time for both benches and failed the THD bench's settle rule: period-to-period residual 1.1e-2 of A1 over the window against 3e-4, the listed start being the schematic's steady state and the extracted circuit's about 1 % away (see the parasitics below); not yet run at the other CI corners and not gated. Extracted capacitance (Magic C run) at each virtual ground about 600 fF (g1p 599.5, of it 218.3 to g1n and 165.0 to vss; g2p 488.4) and 41.5 fF from g1p to v1p beside CD (3.9 % of CD): the OTA budget's 30 fF estimate is far off; with the extracted totals the OTA budget's need becomes UGF 15.1 MHz (limit 17.2) and gain 62.1 dB, above the OTA's first limit 61.6 dB (measured 62.39 to 63.20 dB over 45 corners at 5936263). R2 at four settings and A2 not built. Area 436.06 x 216.80 um = 0.0945 mm2, more than R6's 0.06 mm2 for the whole subsystem"
     evidence: [{drc: biquad}, {lvs: biquad}, {pex: biquad}, {capgate: biquad}]
   B4:
     status: built
