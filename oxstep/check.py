@@ -265,48 +265,40 @@ def judge_pex(d):
 GUARDRING_ITEMS = ("ring", "closed", "contacts", "devices_inside", "connected")
 
 
-def judge_guardring(d):
-    """guardring.json: its pass field exactly true and every item of the rule judged and ok."""
+def judge_rule_report(d, report, items, label, ok_text):
+    """A layout rule's report (guardring.json, capgate.json): its pass field exactly true and
+    every item of the rule judged and ok. Returns (ok, note)."""
     if not isinstance(d, dict):
-        return False, "guardring.json is not a mapping"
-    items = d.get("items")
-    if not isinstance(items, dict):
-        return False, "guardring.json: no items"
+        return False, f"{report} is not a mapping"
+    got = d.get("items")
+    if not isinstance(got, dict):
+        return False, f"{report}: no items"
     bad = []
-    for k in GUARDRING_ITEMS:
-        it = items.get(k)
+    for k in items:
+        it = got.get(k)
         if not isinstance(it, dict) or it.get("ok") is not True:
             note = it.get("note") if isinstance(it, dict) else "missing"
             bad.append(f"{k}: {note}")
     if bad:
-        return False, "guard ring: " + "; ".join(bad)
+        return False, f"{label}: " + "; ".join(bad)
     if d.get("pass") is not True:
-        return False, f"guardring.json: its own verdict is pass={d.get('pass')!r}"
-    return True, "guard ring: closed, contacted, every device inside, on its net"
+        return False, f"{report}: its own verdict is pass={d.get('pass')!r}"
+    return True, f"{label}: {ok_text}"
+
+
+def judge_guardring(d):
+    """guardring.json: the guard-ring rule (specification L3)."""
+    return judge_rule_report(d, "guardring.json", GUARDRING_ITEMS, "guard ring",
+                             "closed, contacted, every device inside, on its net")
 
 
 CAPGATE_ITEMS = ("inventory", "centroid", "dummy_ring", "neighbourhood", "mirror")
 
 
 def judge_capgate(d):
-    """capgate.json (the capacitor-array rule, specification L2): its pass field exactly true and
-    every item of the rule judged and ok."""
-    if not isinstance(d, dict):
-        return False, "capgate.json is not a mapping"
-    items = d.get("items")
-    if not isinstance(items, dict):
-        return False, "capgate.json: no items"
-    bad = []
-    for k in CAPGATE_ITEMS:
-        it = items.get(k)
-        if not isinstance(it, dict) or it.get("ok") is not True:
-            note = it.get("note") if isinstance(it, dict) else "missing"
-            bad.append(f"{k}: {note}")
-    if bad:
-        return False, "capacitor array: " + "; ".join(bad)
-    if d.get("pass") is not True:
-        return False, f"capgate.json: its own verdict is pass={d.get('pass')!r}"
-    return True, "capacitor array: unit cells as the table, common centroid, dummy ring, mirrored"
+    """capgate.json: the capacitor-array rule (specification L2)."""
+    return judge_rule_report(d, "capgate.json", CAPGATE_ITEMS, "capacitor array",
+                             "unit cells as the table, common centroid, dummy ring, mirrored")
 
 
 def result_figures(data, block, source, corner):

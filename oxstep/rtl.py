@@ -18,7 +18,8 @@ The script exits 0 even when Verilator fails, so the step judges the files: the 
 Verilator error, and the generated port lists (inputs.h, outputs.h: the order of d_cosim's input
 and output vectors) must be block.yaml's pins in order, each port one bit (d_cosim bridges a vector
 port MSB first). The generated makefiles and the compile lines of the log must not hold
--march=native. The library is copied to build/<b>/<top>.so. Writes build/<b>/cosim/cosim.json
+-march=native. The library is moved into place as build/<b>/<top>.so (a new file, never
+rewritten under a running ngspice). Writes build/<b>/cosim/cosim.json
 {block, top, rtl: {path: sha256}, so, so_sha256, command, ports, march_native, passed, error?}.
 """
 import json
